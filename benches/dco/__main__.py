@@ -1,0 +1,121 @@
+import csv
+import resource
+import sys
+
+import numpy as np
+
+from benches.dco import tuning
+from mayvane import spice
+from mayvane.oscillator import overlap_pct
+
+TOP = tuning.CODES - 1
+TARGETS = (4.0e9, 4.5e9, 5.0e9)
+STARTUP = 6e-9
+
+
+def startup(folder):
+    """Bias and DCO from zero supply, then the slowest and fastest bands at fine code 255."""
+    settings = [(tuning.BANDS - 1, TOP), (0, TOP)]
+    vectors, results = tuning.measure(settings, folder, "startup", from_zero=True, meters=True,
+                                      first_settle=STARTUP)
+    time = vectors["time"]
+    currents = {}
+    for name, sign in (("fine", 1), ("unit", -1), ("dtc", 1)):
+        wave = sign * vectors["i(v%s)" % name]
+        early = np.interp(results[0][2][2], time, wave)
+        late = wave[-1]
+        if not late > 0 or abs(early - late) > 0.01 * late:
+            raise spice.SimulationError("startup: i_%s at %.4g A after %.3g ns, %.4g A at the end"
+                                        % (name, early, results[0][2][2] * 1e9, late))
+        currents[name] = late
+    estimate = tuning.Estimate(fastest=1 / results[1][0], slowest=1 / results[0][0])
+    return estimate, currents
+
+
+def write_table(path, table):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["band", "f_fine0_ghz", "f_fine255_ghz", "share_fine0_pct", "share_fine255_pct"])
+        for band in range(tuning.BANDS):
+            low, high = table[(band, 0)], table[(band, TOP)]
+            writer.writerow([band, "%.5f" % (low[0] / 1e9), "%.5f" % (high[0] / 1e9),
+                             "%.2f" % (low[1] * 100), "%.2f" % (high[1] * 100)])
+
+
+def plot(path, table, corner):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    bands = np.arange(tuning.BANDS)
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(8, 5), dpi=100, sharex=True)
+    for fine, style in ((0, "C0"), (TOP, "C1")):
+        upper.plot(bands, [table[(band, fine)][0] / 1e9 for band in bands], style, label="fine %d" % fine)
+        lower.plot(bands, [table[(band, fine)][1] * 100 for band in bands], style)
+    upper.axhspan(4.0, 5.0, color="0.9")
+    upper.set_ylabel("frequency (GHz)")
+    upper.legend()
+    lower.axhline(36, color="0.5", linestyle="--")
+    lower.set_ylabel("fine share (%)")
+    lower.set_xlabel("band")
+    upper.set_title("DCO tuning, schematic, %s, wire scale %g" % (corner["corner"], corner["wire_scale"]))
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def main():
+    corner = spice.corner()
+    folder = corner["dir"]
+
+    estimate, currents = startup(folder)
+    table = tuning.band_table(folder, estimate)
+
+    # the op start of the sweeps must agree with the run from zero supply
+    fastest = table[(0, TOP)][0]
+    if abs(fastest * estimate.fastest - 1) > 0.01:
+        raise spice.SimulationError("band 0 at fine 255: %.5g Hz in the sweep, %.5g Hz after start-up"
+                                    % (fastest, 1 / estimate.fastest))
+    for band in range(tuning.BANDS):
+        if not table[(band, 0)][0] < table[(band, TOP)][0]:
+            raise spice.SimulationError("band %d: fine code 255 is not faster than code 0" % band)
+
+    write_table(folder / "dco_bands.csv", table)
+    plot(folder / "dco_tuning.png", table, corner)
+
+    low = np.array([table[(band, 0)][0] for band in range(tuning.BANDS)])
+    high = np.array([table[(band, TOP)][0] for band in range(tuning.BANDS)])
+    shares = [share for _, share in table.values()]
+
+    found = {}
+    for target in TARGETS:
+        found[target] = tuning.find_codes(target, folder, table=table, estimate=estimate,
+                                          power=target == TARGETS[-1])
+
+    print("f_low_ghz = %.4f" % (low.min() / 1e9))
+    print("f_high_ghz = %.4f" % (high.max() / 1e9))
+    print("overlap_pct = %.2f" % overlap_pct(low, high, 4.0e9, 5.0e9))
+    print("fine_share_pct = %.2f" % (min(shares) * 100))
+    for target, tag in ((4.0e9, "4g0"), (5.0e9, "5g0")):
+        codes = found[target]
+        print("band_%s = %d" % (tag, codes.band))
+        print("fine_%s = %d" % (tag, codes.fine))
+        print("kdco_%s_pct = %.4f" % (tag, codes.step * 100))
+    print("dco_power_mw = %.3f" % (found[TARGETS[-1]].power * 1e3))
+
+    for target in TARGETS:
+        codes = found[target]
+        print("codes for %.1f GHz: band %d, fine %d, measured %.4f GHz, step %.4f %% per LSB"
+              % (target / 1e9, codes.band, codes.fine, codes.frequency / 1e9, codes.step * 100))
+    print("bias after start-up from zero: i_fine %.4f mA, i_unit %.2f uA, i_dtc %.2f uA"
+          % (currents["fine"] * 1e3, currents["unit"] * 1e6, currents["dtc"] * 1e6))
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print("ngspice cpu %.1f s" % (used.ru_utime + used.ru_stime))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except spice.SimulationError as error:
+        print("dco bench failed: %s" % error, file=sys.stderr)
+        sys.exit(1)

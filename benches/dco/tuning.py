@@ -1,0 +1,275 @@
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from mayvane import spice
+from mayvane.oscillator import pick_band, stage_cycle
+from mayvane.waveform import MeasurementError, crossings
+
+BANDS = 64
+CODES = 256
+STEP = "2p"
+
+# time for one BUFx2 to swing each band bit's switch gates at the slow corner, bit 0 first,
+# and the band-0 period there; faster corners scale the times by their own band-0 period
+BAND_SETTLE = (0.08e-9, 0.12e-9, 0.2e-9, 0.3e-9, 0.55e-9, 1.05e-9)
+SLOW_FASTEST = 150e-12
+FINE_SETTLE = 1.8e-9
+START_SETTLE = 1.0e-9
+
+# The OSDI operating point can fail or land on a spurious solution with no shunt on the
+# nodes; 10 Gohm (70 pA at 0.7 V) fixes every deck tried, and the others are fallbacks.
+SHUNTS = ("rshunt=1e10", "rshunt=1e9", "rshunt=1e12 noopiter")
+
+
+@dataclass
+class Codes:
+    band: int
+    fine: int
+    frequency: float
+    step: float
+    power: float = float("nan")
+
+
+@dataclass
+class Estimate:
+    """Period model: linear in band, or measured per band at code 255, with the code-0 period
+    at most `spread` above code 255."""
+    fastest: float
+    slowest: float
+    spread: float = 0.15
+    measured: dict = None
+
+    def period(self, band, fine):
+        if self.measured and band in self.measured:
+            period = self.measured[band]
+        else:
+            period = self.fastest + (self.slowest - self.fastest) * band / (BANDS - 1)
+        return period * (1 + self.spread * (CODES - 1 - fine) / (CODES - 1))
+
+    def speed(self):
+        """Band-bit settling scale, 1 at the slow corner's band-0 period and less at faster corners."""
+        return min(1.0, self.fastest / SLOW_FASTEST)
+
+
+# bounds that hold at every corner and wire scale, for a run with no estimate yet
+UNKNOWN = Estimate(fastest=0.2e-9, slowest=1.0e-9, spread=0.0)
+
+
+def _bits(code, width):
+    return [(code >> bit) & 1 for bit in range(width)]
+
+
+def _pwl(times, levels, edge=20e-12):
+    points = ["0 {vdd*%d}" % levels[0]]
+    for time, (before, after) in zip(times[1:], zip(levels, levels[1:])):
+        if before != after:
+            points.append("%.1fp {vdd*%d} %.1fp {vdd*%d}" % (time * 1e12, before, (time + edge) * 1e12, after))
+    return " ".join(points)
+
+
+def schedule(settings, estimate, first_settle=START_SETTLE, periods=1.8):
+    """Start and measurement windows (start, settled, stop) of each (band, fine) setting."""
+    windows = []
+    time = 0.0
+    previous = None
+    for band, fine in settings:
+        period = estimate.period(band, fine)
+        if previous is None:
+            settle = first_settle + period
+        else:
+            changed = previous[0] ^ band
+            settle = max([BAND_SETTLE[bit] for bit in range(6) if changed >> bit & 1] + [0.0]) * estimate.speed()
+            if fine != previous[1]:
+                settle = max(settle, FINE_SETTLE)
+            settle += 0.5 * period
+        windows.append((time, time + settle, time + settle + periods * period))
+        time = windows[-1][2]
+        previous = (band, fine)
+    return windows
+
+
+def stop_time(windows):
+    """End of the last window, rounded up to whole picoseconds as the deck writes it."""
+    return math.ceil(windows[-1][2] * 1e12) * 1e-12
+
+
+def deck(settings, windows, from_zero=False, meters=False, saves=(), options=SHUNTS[0]):
+    """Bias, DCO and the tap's three loads, with band and fine codes stepping through settings."""
+    stop = stop_time(windows)
+    times = [window[0] for window in windows]
+    supply = "pwl(0 0 200p {vdd})" if from_zero else "{vdd}"
+    lines = [
+        "* dco tuning run",
+        spice.header(levels=["dco"]).rstrip(),
+        "",
+        "vsup vdd 0 %s" % supply,
+        "vlogic logic 0 %s" % supply,
+        "xhigh 0 logic high TIEHIx1_ASAP7_75t_R",
+        "xlow 0 logic low TIELOx1_ASAP7_75t_R",
+    ]
+
+    ports = {}
+    for name, width, index in (("band", 6, 0), ("fine", 8, 1)):
+        levels = [_bits(setting[index], width) for setting in settings]
+        for bit in range(width):
+            column = [level[bit] for level in levels]
+            net = "%s%d" % (name, bit)
+            if len(set(column)) == 1:
+                ports[net] = "high" if column[0] else "low"
+            else:
+                lines.append("v%s drive_%s 0 pwl(%s)" % (net, net, _pwl(times, column)))
+                lines.append("x%s 0 logic drive_%s %s BUFx2_ASAP7_75t_R" % (net, net, net))
+                ports[net] = net
+
+    def meter(name, block_side, load_side):
+        if meters:
+            return "v%s %s %s 0" % (name, block_side, load_side)
+        return None
+
+    fine_net, unit_net, dtc_net = ("bias_fine", "bias_unit", "bias_dtc") if meters else ("i_fine", "i_unit", "i_dtc")
+    band_ports = " ".join(ports["band%d" % bit] for bit in range(5, -1, -1))
+    fine_ports = " ".join(ports["fine%d" % bit] for bit in range(7, -1, -1))
+    lines += [
+        "xbias high %s %s %s vdd 0 bias" % (fine_net, unit_net, dtc_net),
+        "xdco %s %s i_fine i_unit tap vdd 0 dco" % (band_ports, fine_ports),
+        "ndtc i_dtc i_dtc 0 0 nmos_lvt l=40n nfin=8",
+    ]
+    lines += [line for line in (meter("fine", fine_net, "i_fine"), meter("unit", unit_net, "i_unit"),
+                                meter("dtc", dtc_net, "i_dtc")) if line]
+    for index in range(1, 4):
+        lines.append("xload%d 0 logic tap load%d BUFx2_ASAP7_75t_R" % (index, index))
+        lines.append("cload%d load%d 0 1f" % (index, index))
+
+    probes = ["v(xdco.xring.n4)", "v(xdco.xring.n5)", "i(vsup)"] + list(saves)
+    if meters:
+        probes += ["i(vfine)", "i(vunit)", "i(vdtc)"]
+    lines += ["", ".option " + options]
+    if from_zero:
+        lines.append(".tran %s %dp uic" % (STEP, round(stop * 1e12)))
+    else:
+        # the op point is a metastable ring, so one node is held low to start it
+        lines.append(".ic v(xdco.xring.n1)=0 v(xdco.xring.n2)={vdd}")
+        lines.append(".tran %s %dp" % (STEP, round(stop * 1e12)))
+    lines += [".save " + " ".join(probes), ".end", ""]
+    return "\n".join(lines)
+
+
+def measure(settings, folder, name, estimate=UNKNOWN, from_zero=False, meters=False, saves=(),
+            first_settle=START_SETTLE):
+    """Simulate the settings in one transient; returns the vectors and, per setting, (frequency, share, window)."""
+    corner = spice.corner()
+    windows = schedule(settings, estimate, first_settle)
+    for attempt, options in enumerate(SHUNTS):
+        try:
+            vectors = spice.run(deck(settings, windows, from_zero, meters, saves, options), folder, name,
+                                stop=stop_time(windows))
+            break
+        except spice.SimulationError:
+            if attempt == len(SHUNTS) - 1:
+                raise
+    results = []
+    for (band, fine), (start, settled, stop) in zip(settings, windows):
+        try:
+            period, share = stage_cycle(vectors["time"], vectors["v(xdco.xring.n4)"], vectors["v(xdco.xring.n5)"],
+                                        corner["vdd"] / 2, settled, stop)
+        except MeasurementError as error:
+            raise spice.SimulationError("%s: band %d fine %d: %s" % (name, band, fine, error))
+        results.append((1 / period, share, (start, settled, stop)))
+    return vectors, results
+
+
+def probe(folder, fine=CODES - 1):
+    """Fastest and slowest band periods at this corner, from one short run."""
+    _, results = measure([(0, fine), (BANDS - 1, fine)], folder, "probe")
+    return Estimate(fastest=1 / results[0][0], slowest=1 / results[1][0])
+
+
+def band_table(folder, estimate, fine_codes=(CODES - 1, 0)):
+    """Frequency and share of every band at each fine code, bands in Gray order, one run per code."""
+    order = [index ^ (index >> 1) for index in range(BANDS)]
+    table = {}
+    for fine in fine_codes:
+        _, results = measure([(band, fine) for band in order], folder, "bands_fine%d" % fine, estimate)
+        for band, (frequency, share, _) in zip(order, results):
+            table[(band, fine)] = (frequency, share)
+        if fine == CODES - 1:
+            # later codes are timed from the periods just measured
+            estimate = Estimate(estimate.fastest, estimate.slowest, spread=0.13,
+                                measured={band: 1 / table[(band, fine)][0] for band in range(BANDS)})
+    return table
+
+
+def _search_band(target, folder, estimate):
+    """Slowest band whose mid-code frequency is still at or above target, by successive approximation."""
+    band = 0
+    for bit in range(5, -1, -1):
+        trial = band | (1 << bit)
+        _, results = measure([(trial, CODES // 2)], folder, "search_band%d" % trial, estimate)
+        if results[0][0] >= target:
+            band = trial
+    return band
+
+
+def find_codes(target_hz, folder, table=None, estimate=None, power=False):
+    """Band and fine code for target_hz, the band chosen to put it nearest mid fine range.
+
+    Returns Codes with the frequency measured at those codes and the fine step
+    (fraction of the frequency per LSB) measured 16 codes apart around them;
+    with power=True also the supply power of bias and DCO at those codes.
+    """
+    estimate = estimate or probe(folder)
+    top = CODES - 1
+    if table is None:
+        near = _search_band(target_hz, folder, estimate)
+        candidates = [band for band in (near - 1, near, near + 1) if 0 <= band < BANDS]
+        settings = [(band, top) for band in candidates] + [(band, 0) for band in reversed(candidates)]
+        _, results = measure(settings, folder, "candidates_%.0fmhz" % (target_hz / 1e6), estimate)
+        table = {setting: result[:2] for setting, result in zip(settings, results)}
+    bands = sorted({band for band, _ in table})
+    low = [table[(band, 0)][0] for band in bands]
+    high = [table[(band, top)][0] for band in bands]
+    band = bands[pick_band(low, high, target_hz)]
+
+    # first guess from the period, which is close to linear in the fine current
+    f_low, f_high = table[(band, 0)][0], table[(band, top)][0]
+    guess = int(np.clip(round(top * (1 / f_low - 1 / target_hz) / (1 / f_low - 1 / f_high)), 0, top))
+    label = "fine_%.0fmhz" % (target_hz / 1e6)
+
+    # each code starts from its own operating point, so no fine step has to settle
+    runs = {}
+
+    def run(fine):
+        if fine not in runs:
+            runs[fine] = measure([(band, fine)], folder, "%s_%d" % (label, fine), estimate)
+        return runs[fine][1][0][0]
+
+    other = guess + 16 if guess + 16 <= top else guess - 16
+    slope = (run(other) - run(guess)) / (other - guess)
+    if slope <= 0:
+        raise spice.SimulationError("%s: frequency does not rise with the fine code at band %d" % (label, band))
+    fine = int(np.clip(round(guess + (target_hz - run(guess)) / slope), 0, top))
+    if abs(run(fine) - target_hz) > slope:
+        fine = int(np.clip(round(fine + (target_hz - run(fine)) / slope), 0, top))
+    frequency = run(fine)
+    vectors, results = runs[fine]
+    codes = Codes(band=band, fine=fine, frequency=frequency, step=slope / frequency)
+    if power:
+        _, settled, stop = results[0][2]
+        codes.power = supply_power(vectors, settled, stop)
+    return codes
+
+
+def supply_power(vectors, start, stop):
+    """Mean power of the vsup supply over the whole periods between start and stop."""
+    corner = spice.corner()
+    time = vectors["time"]
+    edges = crossings(time, vectors["v(xdco.xring.n4)"], corner["vdd"] / 2, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 2:
+        raise spice.SimulationError("fewer than two rising edges for the supply power")
+    inside = (time > edges[0]) & (time < edges[-1])
+    points = np.concatenate(([edges[0]], time[inside], [edges[-1]]))
+    current = np.interp(points, time, vectors["i(vsup)"])
+    return -np.trapezoid(current, points) / (edges[-1] - edges[0]) * corner["vdd"]

@@ -1,0 +1,226 @@
+from mayvane import spice
+
+REFERENCE_PERIOD = 4e-9
+REFERENCE_DELAY = 1e-9
+EDGE = 20e-12
+RESET_RELEASE = 10e-9
+
+# Every run starts from zero with the supply ramped over RAMP, since the
+# dynamic nodes of the TSPC divider give no operating point.
+RAMP = 100e-12
+BUFFER = "BUFx2_ASAP7_75t_R"
+
+
+def bits(name, width):
+    return ["%s%d" % (name, k) for k in range(width - 1, -1, -1)]
+
+
+def ports(block):
+    """Port list of each block, as the transistor cells have them."""
+    return {
+        "dco": bits("band", 6) + bits("fine", 8) + ["i_fine", "i_unit", "tap", "vdd", "vss"],
+        "divider": ["tap"] + bits("p", 4) + ["dtc_out", "div_rst", "div_out", "div_out_b", "vdd", "vss"],
+        "dtc": ["ref"] + bits("code", 8) + ["i_dtc", "dtc_out", "vdd", "vss"],
+        "saff": ["dtc_out", "div_out", "div_out_b", "q", "q_b", "vdd", "vss"],
+        "dco_counter": ["tap", "ref", "ref_rt"] + bits("count", 6) + ["vdd", "vss"],
+    }[block]
+
+
+def levels(blocks):
+    """Levels above the leaves that the transistor choices need."""
+    return [name for name in ("dco", "divider") if blocks[name] == "transistor"]
+
+
+def header(blocks):
+    return spice.header(levels(blocks)) + ".include %s\n" % (spice.ROOT / "model" / "standins.sp")
+
+
+def options():
+    # The kit's BUFx2 with its input low needs a looser current tolerance: at
+    # the default 1 pA its operating point fails and each transient step
+    # takes many iterations.
+    return ".options abstol=1e-10"
+
+
+def control(blocks, osdi, name):
+    """Batch control: the DCO model is loaded before the netlist is read, then run and write."""
+    lines = [".control"]
+    if blocks["dco"] == "standin":
+        lines.append("pre_osdi %s" % osdi)
+    lines += ["run", "write %s.raw" % name, ".endc"]
+    return "\n".join(lines)
+
+
+def instance(block, blocks, parameters=""):
+    name = block if blocks[block] == "transistor" else block + "_model"
+    line = "X%s %s %s" % (block, " ".join(ports(block)), name)
+    return line + (" " + parameters if parameters and blocks[block] == "standin" else "")
+
+
+def supplies():
+    return "\n".join([
+        "Vss vss 0 0",
+        "Vdd vdd vss PWL(0 0 %g {vdd})" % RAMP,
+        "Vref ref_source vss PULSE(0 {vdd} %g %g %g %g %g)" % (
+            REFERENCE_DELAY, EDGE, EDGE, REFERENCE_PERIOD / 2 - EDGE, REFERENCE_PERIOD),
+        "Rref ref_source ref {100*res_scale}",
+    ])
+
+
+def bias(blocks):
+    """Bias block when a transistor DCO or DTC needs its currents."""
+    if blocks["dco"] != "transistor" and blocks["dtc"] != "transistor":
+        return ""
+    return static_bits(["bias_en"], 1, True) + "\nXbias bias_en i_fine i_unit i_dtc vdd vss bias"
+
+
+def kick(blocks):
+    """Unequal start on two ring nodes of a transistor DCO (names from spice/ring.sp)."""
+    if blocks["dco"] != "transistor":
+        return ""
+    return ".ic v(xdco.xring.n1)=0 v(xdco.xring.n2)={vdd}"
+
+
+def output_load(blocks):
+    """Output buffer and converter load behind a transistor DCO."""
+    if blocks["dco"] != "transistor":
+        return ""
+    return "Xclk_buffer tap clk_out vdd vss clk_buffer\nCclk_load clk_out vss {50f*cap_scale}"
+
+
+def driven(nets, source_nets):
+    """Kit buffers from source nets onto the inputs of a transistor block."""
+    return "\n".join("Xbuffer_%s vss vdd %s %s %s" % (net, source, net, BUFFER)
+                     for net, source in zip(nets, source_nets))
+
+
+def static_bits(nets, value, buffered):
+    """Bits that stay put during a run: tie cells for a transistor block."""
+    lines = []
+    for k, net in enumerate(nets):
+        high = (value >> (len(nets) - 1 - k)) & 1
+        if buffered:
+            cell = "TIEHIx1_ASAP7_75t_R" if high else "TIELOx1_ASAP7_75t_R"
+            lines.append("Xtie_%s vss vdd %s %s" % (net, net, cell))
+        else:
+            lines.append("V%s %s vss %s" % (net, net, "{vdd}" if high else "0"))
+    return "\n".join(lines)
+
+
+def stepped_bits(nets, steps, dwell, buffered):
+    """PWL sources with 20 ps edges stepping a bus through codes, each for dwell seconds.
+
+    A stand-in takes the sources directly, a transistor block through kit buffers.
+    """
+    lines = []
+    for k, net in enumerate(nets):
+        points = []
+        for index, code in enumerate(steps):
+            level = "{vdd}" if (code >> (len(nets) - 1 - k)) & 1 else "0"
+            start = index * dwell
+            points.append("%g %s %g %s" % (start + (EDGE if index else 0), level,
+                                           (index + 1) * dwell, level))
+        source = net + "_source" if buffered else net
+        lines.append("V%s %s vss PWL(%s)" % (source, source, " ".join(points)))
+    if buffered:
+        lines.append(driven(nets, [net + "_source" for net in nets]))
+    return "\n".join(lines)
+
+
+def logic(vvp, registers, blocks):
+    """The RTL in Icarus through d_cosim, with bridges, and kit buffers into transistor blocks."""
+    inputs = ["ref", "rst_n", "q"] + bits("count", 6)
+    # in the port order of pll_cosim, each with the block it drives
+    groups = [("dco", bits("band", 6) + bits("fine", 8)), ("divider", bits("p", 4)),
+              ("dtc", bits("code", 8)), ("divider", ["div_rst"])]
+    outputs = [net for _, nets in groups for net in nets]
+    bridged = [net + "_l" if blocks[block] == "transistor" else net
+               for block, nets in groups for net in nets]
+    arguments = " ".join('"+%s=%d"' % item for item in registers.items())
+    lines = [
+        "Vreset rst_n vss PWL(0 0 %g 0 %g {vdd})" % (RESET_RELEASE, RESET_RELEASE + EDGE),
+        "Ainputs [%s] [%s] logic_in" % (" ".join(inputs), " ".join(n + "_d" for n in inputs)),
+        ".model logic_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p",
+        "Alogic [%s] [%s] pll_logic" % (" ".join(n + "_d" for n in inputs),
+                                        " ".join(n + "_d" for n in outputs + ["gear1", "gear0"])),
+        '.model pll_logic d_cosim simulation="ivlng" sim_args=["%s" %s]' % (vvp, arguments),
+        "Aoutputs [%s] [%s] logic_out" % (" ".join(n + "_d" for n in outputs), " ".join(bridged)),
+        "Agear [gear1_d gear0_d] [gear1 gear0] logic_out",
+        ".model logic_out dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=20p t_fall=20p",
+    ]
+    for block, nets in groups:
+        if blocks[block] == "transistor":
+            lines.append(driven(nets, [n + "_l" for n in nets]))
+    lines.append("\n".join("C%s_pin %s vss {1f*cap_scale}" % (n, n)
+                           for n in ["q", "q_b", "ref_rt"] + bits("count", 6)))
+    return "\n".join(lines)
+
+
+def loop(name, blocks, osdi, vvp, registers, dco_parameters, dtc_parameters, stop, step):
+    saved = ["tap", "div_out", "dtc_out", "q", "ref", "div_rst", "gear1", "gear0"] + bits("p", 4) + bits("fine", 8)
+    return "\n".join([
+        "mayvane loop closed through the logic",
+        header(blocks),
+        supplies(),
+        bias(blocks),
+        logic(vvp, registers, blocks),
+        instance("dco", blocks, dco_parameters),
+        kick(blocks),
+        output_load(blocks),
+        instance("divider", blocks),
+        instance("dtc", blocks, dtc_parameters),
+        instance("saff", blocks),
+        instance("dco_counter", blocks),
+        ".save %s" % " ".join("v(%s)" % n for n in saved),
+        options(),
+        ".tran 1p %g 0 %g uic" % (stop, step),
+        control(blocks, osdi, name),
+        ".end",
+    ]) + "\n"
+
+
+def dtc_sweep(name, blocks, osdi, codes, dtc_parameters, step):
+    """DTC alone stepping its code each reference cycle, loaded by a detector clock input."""
+    nets = bits("code", 8)
+    stop = REFERENCE_DELAY + (len(codes) + 1.5) * REFERENCE_PERIOD
+    dwell_codes = [codes[0]] + list(codes)
+    return "\n".join([
+        "mayvane loop DTC gain",
+        header(blocks),
+        supplies(),
+        bias(blocks),
+        stepped_bits(nets, dwell_codes, REFERENCE_PERIOD, blocks["dtc"] == "transistor"),
+        instance("dtc", blocks, dtc_parameters),
+        "Xload_saff dtc_out div_out div_out_b q q_b vdd vss %s" % (
+            "saff" if blocks["saff"] == "transistor" else "saff_model"),
+        static_bits(["div_out", "div_out_b"], 1, blocks["saff"] == "transistor"),
+        ".save v(ref) v(dtc_out)",
+        options(),
+        ".tran 1p %g 0 %g uic" % (stop, step),
+        control(blocks, osdi, name),
+        ".end",
+    ]) + "\n"
+
+
+def dco_sweep(name, blocks, osdi, codes, dwell, dco_parameters, step):
+    """DCO alone stepping (band, fine) pairs, with its real loads on tap."""
+    stop = len(codes) * dwell
+    return "\n".join([
+        "mayvane loop DCO table",
+        header(blocks),
+        supplies(),
+        bias(blocks),
+        stepped_bits(bits("band", 6), [band for band, _ in codes], dwell, blocks["dco"] == "transistor"),
+        stepped_bits(bits("fine", 8), [fine for _, fine in codes], dwell, blocks["dco"] == "transistor"),
+        instance("dco", blocks, dco_parameters),
+        kick(blocks),
+        output_load(blocks),
+        static_bits(bits("p", 4) + ["div_rst", "dtc_out"], 2 << 2, blocks["divider"] == "transistor"),
+        instance("divider", blocks),
+        instance("dco_counter", blocks),
+        ".save v(tap)",
+        options(),
+        ".tran 1p %g 0 %g uic" % (stop, step),
+        control(blocks, osdi, name),
+        ".end",
+    ]) + "\n"

@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan was reviewed before any design work, by reading and arithmetic against its own numbers, and fixed where a failing case could be shown. A second reading of the plan and the specification added six cases. Each row names the test or run that covers it. Where that bench is not built yet, the row says so, and the case stands in signoff/pending until it is.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Cold start at 18.37, typical. With the integrator frozen whenever the loop was unlocked, gears 0 to 2 ran on Kp alone, a preset 5 LSB off slipped about 7 ps a cycle, lock was never declared and the integrator never thawed.
+     - high
+     - The integrator runs in every gear of both starts. It is frozen only from a loss-of-lock event until the warm restart's band test passes.
+     - The sequencer never freezes the integrator (rtl/sequencer.sv, tests/test_rtl_loop_filter.py). Model cold_lock and the logic bench cases with presets off by -8, 0 and +8 LSB are not built yet.
+   * - 2
+     - Word 16.25. The divider edge is early by r T_v and the DTC can only delay, but the code was round(G r), which adds the residue. The LMS drove G to a rail and the spur was near -24 dBc.
+     - high
+     - Code = round(G (1 - r)), the LMS correlates with (1/2 - r), and G is held when the word has no fraction.
+     - tests/test_rtl_modulator.py runs the modulator at 16.25 with G = 164 in Icarus and expects codes 123, 82, 41, 164 against ratios 16, 16, 16, 17. The model spur row is not built yet.
+   * - 3
+     - Gear handover. With D = 2.5 the integrator swings about 2.5 Ki off centre, so gear 0 handed gear 1 15 LSB against a hold of 6. Cold lock took near 10 us and relock near 1.45 us.
+     - high
+     - Ki = Kp/32 in every gear, Kp steps of at most 8 (48, 6, 1, then tracking), and the integrator is loaded with its 16-cycle mean at each change.
+     - The gear table and mean load are in rtl/loop_filter.sv with an Icarus test. The logic bench at both extremes of the swing and model cold_lock and relock are not built yet.
+   * - 4
+     - Bandwidth. A +/-1 detector linearises to sqrt(2/pi)/sigma_t, and sigma_t at the detector is the budget's total, not the DCO line. With Kp = 1/4 the loop sat near 7 or 12 MHz.
+     - high
+     - Tracking Kp K_DCO/f held at 5e-5 by gain normalisation, Kp = 1/8 LSB with six dithered fraction bits, and bandwidth taken from L(z) at the measured sigma_t.
+     - Model bandwidth and phase_margin at every corner and at 4.0, 4.5 and 5.0 GHz, not built yet.
+   * - 5
+     - Relock after an MSB flip. The warm restart had no divider release, so gear 1 started from an error anywhere in +/-2 ns and took 4 to 16 us.
+     - high
+     - The warm restart ends with the divider release on the DTC edge, as the cold start does.
+     - Model relock at every corner, with flips at several reference phases in the logic bench, not built yet. The release itself is in the divider (spice/div_release.sp) and is exercised by the blocks bench.
+   * - 6
+     - Fine-cell share at ss, 0.665 V, 125 C with passives at -20%. A resistor-referenced I0 sped the fine cell while the band stages slowed, so the share fell to 30 to 34%.
+     - high
+     - I0 and the DAC unit are mirrored from a replica of a band-stage inverter, so the share tracks at every corner and crossing.
+     - The dco bench prints fine_share_pct over every band at fine codes 0 and 255, code 255 first, at every corner. The crossings are a make target (make crossings), not run in CI.
+   * - 7
+     - Range ends. At slow, 5.0 GHz was reached only at band 0 near code 252, f_low and f_high had 0.3% and 0.1% margin, and the DTC range at fast had 2.5%.
+     - high
+     - Typical range 2.4 to 8.4 GHz, divider and counter to 10 GHz at fast, DTC LSB 1.65 ps.
+     - The dco bench prints the band and fine code of 4.0 and 5.0 GHz at each corner. The dtc bench prints range_ps and max_step_ps.
+   * - 8
+     - Spur. At 19 + 63/64 an INL fundamental of 1.27 ps and a 1% gain residual gave about -33 dBc.
+     - high
+     - Residue fundamental under 0.9 ps at the words nearest 20.0, DTC INL under 0.5 ps after a gain and r-squared fit.
+     - Model spur row with 19 + 1/64 and 19 + 63/64 at every corner, not built yet. The dtc bench writes the per-code delay table that the model will read.
+   * - 9
+     - DTC code timing. A code taken on the falling reference edge changed the bank while that edge was in the DTC, and at word 1/4 a runt edge clocked the SAFF.
+     - medium
+     - The DTC's code register is clocked by its own rising output edge, and the modulator issues each code one cycle ahead.
+     - The dtc bench steps its codes as they are used, with both edges, and counts runts. Loop sign_errors.
+   * - 10
+     - Model comparison. The noiseless transistor loop sees about 1.2 ps at the detector and the model about 2.2 ps, so small-step responses miss by 20%.
+     - medium
+     - Both comparison runs share one seeded sequence of reference time errors, and the phase step stays under 2 sigma_t.
+     - Loop model_phase_step and model_freq_step, not built yet.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Drift after lock drives the integrator to a rail. Loss of lock follows, and the warm restart tests the last band, whose 16-cycle count resolves only about 1%, so the same exhausted band passes and the loop saturates again.
+     - high
+     - A loss of lock caused by a rail skips the warm test and reruns the full band search, fine preset and gears 0 to 3.
+     - A drift case in the logic bench, not built yet (band search, lock detection and the warm restart come with the logic bench).
+   * - 2
+     - An upset of band bit 0 or 1, or a write of N.f from 16.0 to 16.25, moves the DCO by 0.01% to 4%. The 8-cycle count changes by less than its loss threshold, tracking Kp cannot pull it back, and lock stays asserted while the divider slips.
+     - high
+     - In tracking, loss of lock is also declared when a 64-cycle count is off by more than 2 counts or the detector holds one sign for 32 cycles, and a write to N.f restarts the sequence.
+     - Logic bench cases for band bits 0 and 1 and an N.f write, not built yet.
+   * - 3
+     - The DTC code register races the logic. A code that changes on the reference's rising edge reaches the DTC while its own output edge is capturing, so a short delay takes the old code, a long one the new, and mixed bits in between.
+     - high
+     - The logic changes the DTC code on the reference's falling edge, one cycle ahead, as it does p. The flow must still constrain that output's delay against the earliest and latest DTC edges.
+     - rtl/modulator.sv drives the code from the falling edge. The dtc bench changes codes at that time and checks each captured code. The flow constraint is not built yet.
+   * - 4
+     - Gears hand on a frequency error larger than the next gear can hold. After a relock release 200 ps off, gear 1 gathers about 3 LSB in the integrator, more than gear 2's Kp of 1 LSB, and tracking starts 1.7 LSB off.
+     - high
+     - After release the integrator is held until the detector first changes sign, the cold-start gears last 64 cycles, and relock and cold_lock are reported as the worst over release and count phases.
+     - Model relock and cold_lock over release phases, not built yet.
+   * - 5
+     - DAC mismatch takes the bandwidth out of range at mid code. In lock the loop gain is one DAC step, and a one-sigma DNL of -0.5 LSB at the MSB halves it, so the bandwidth falls to about 2.7 MHz.
+     - medium
+     - Drive the dither and the proportional term through separate unit cells with enough range that the binary code stays still in lock, and check bandwidth with the local gain of the mismatch seeds.
+     - The dco_mismatch bench and the model bandwidth row, not built yet.
+   * - 6
+     - The fine-gain measurement is too coarse. Two 32-cycle counts 64 codes apart differ by about 6.5 counts, each with up to one count of error, so the tracking Kp can be 31% high or 18% low.
+     - medium
+     - Take the two counts 192 codes apart (codes 32 and 224), which cuts the error to about 10% in the same time, and evaluate bandwidth at the worst count error.
+     - Gain normalisation and the model bandwidth row, not built yet.

@@ -1,0 +1,90 @@
+module loop_filter (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       preset,
+  input  logic [7:0] preset_fine,
+  input  logic       run,
+  input  logic       bbpd,
+  input  logic [1:0] gear,
+  input  logic [7:0] track_gain,
+  input  logic       window,
+  input  logic       handover,
+  output logic [7:0] fine
+);
+
+  localparam int FRACTION = 16;
+  localparam int WIDTH = 8 + FRACTION;
+  localparam logic [WIDTH-1:0] TOP = {WIDTH{1'b1}};
+
+  logic [WIDTH-1:0] integral;
+  logic [WIDTH+3:0] window_sum;
+  logic [5:0]       dither;
+
+  // gains in units of 2^-16 fine LSB
+  logic [WIDTH-1:0] kp, ki;
+
+  always_comb begin
+    case (gear)
+      2'd0: begin kp = WIDTH'(48) << FRACTION; ki = WIDTH'(3) << (FRACTION - 1);  end
+      2'd1: begin kp = WIDTH'(6) << FRACTION;  ki = WIDTH'(3) << (FRACTION - 4);  end
+      2'd2: begin kp = WIDTH'(1) << FRACTION;  ki = WIDTH'(1) << (FRACTION - 5);  end
+      default: begin
+        kp = WIDTH'(track_gain) << (FRACTION - 6);
+        ki = WIDTH'(track_gain) << (FRACTION - 11);
+      end
+    endcase
+  end
+
+  function automatic logic [WIDTH-1:0] clamp(input logic signed [WIDTH+2:0] value);
+    if (value < 0)
+      return '0;
+    else if (value > $signed({3'b000, TOP}))
+      return TOP;
+    else
+      return value[WIDTH-1:0];
+  endfunction
+
+  // bbpd = 1: divider edge first, DCO fast, so the error is negative
+  logic signed [WIDTH+2:0] ki_step, kp_step;
+  logic [WIDTH-1:0] integral_next, output_value;
+
+  assign ki_step = bbpd ? -$signed({3'b000, ki}) : $signed({3'b000, ki});
+  assign kp_step = bbpd ? -$signed({3'b000, kp}) : $signed({3'b000, kp});
+  assign integral_next = clamp($signed({3'b000, integral}) + ki_step);
+  assign output_value = clamp($signed({3'b000, integral_next}) + kp_step);
+
+  // first-order dither of the six bits below the code
+  logic [6:0] dither_sum;
+  logic [8:0] fine_sum;
+  logic [WIDTH+3:0] mean_sum;
+
+  assign dither_sum = {1'b0, dither} + {1'b0, output_value[FRACTION-1 -: 6]};
+  assign fine_sum = {1'b0, output_value[WIDTH-1:FRACTION]} + {8'd0, dither_sum[6]};
+  assign mean_sum = window_sum + {4'd0, integral_next};
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      integral <= '0;
+      window_sum <= '0;
+      dither <= '0;
+      fine <= '0;
+    end else if (preset) begin
+      integral <= {preset_fine, {FRACTION{1'b0}}};
+      window_sum <= '0;
+      dither <= '0;
+      fine <= preset_fine;
+    end else if (run) begin
+      dither <= dither_sum[5:0];
+      fine <= fine_sum[8] ? 8'hff : fine_sum[7:0];
+      if (handover) begin
+        integral <= mean_sum[WIDTH+3:4];
+        window_sum <= '0;
+      end else begin
+        integral <= integral_next;
+        if (window)
+          window_sum <= mean_sum;
+      end
+    end
+  end
+
+endmodule

@@ -1,0 +1,44 @@
+`timescale 1ps/1ps
+
+module pll_cosim (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       bbpd,
+  input  logic [5:0] count,
+  output logic [5:0] band,
+  output logic [7:0] fine,
+  output logic [3:0] p,
+  output logic [7:0] dtc_code,
+  output logic       div_rst,
+  output logic [1:0] gear
+);
+
+  logic [4:0]  n_int = 5'd18;
+  logic [15:0] n_frac = 16'd0;
+  logic [7:0]  dtc_gain = 8'd128;
+  logic [5:0]  preset_band = 6'd32;
+  logic [7:0]  preset_fine = 8'd128;
+  logic [7:0]  track_gain = 8'd8;
+  logic [1:0]  first_gear = 2'd1;
+  logic [7:0]  gear_length = 8'd32;
+
+  // registers from plusargs, so one compiled image serves every bench
+  initial begin
+    integer value;
+    if ($value$plusargs("nint=%d", value)) n_int = value[4:0];
+    if ($value$plusargs("nfrac=%d", value)) n_frac = value[15:0];
+    if ($value$plusargs("gain=%d", value)) dtc_gain = value[7:0];
+    if ($value$plusargs("band=%d", value)) preset_band = value[5:0];
+    if ($value$plusargs("fine=%d", value)) preset_fine = value[7:0];
+    if ($value$plusargs("kp=%d", value)) track_gain = value[7:0];
+    if ($value$plusargs("gear=%d", value)) first_gear = value[1:0];
+    if ($value$plusargs("length=%d", value)) gear_length = value[7:0];
+  end
+
+  pll_logic logic_core (
+    .clk, .rst_n, .bbpd, .count, .n_int, .n_frac, .dtc_gain, .preset_band,
+    .preset_fine, .track_gain, .first_gear, .gear_length,
+    .band, .fine, .p, .dtc_code, .div_rst, .gear
+  );
+
+endmodule

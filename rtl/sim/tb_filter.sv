@@ -1,0 +1,49 @@
+`timescale 1ps/1ps
+
+module tb_filter;
+
+  logic        clk = 1'b0;
+  logic        rst_n = 1'b1;
+  logic        bbpd = 1'b0;
+  logic [5:0]  band;
+  logic [7:0]  fine, dtc_code;
+  logic [3:0]  p;
+  logic        div_rst;
+  logic [1:0]  gear;
+  logic [7:0]  preset_fine = 8'd128;
+  logic [7:0]  track_gain = 8'd8;
+  logic [7:0]  gear_length = 8'd32;
+  logic [1:0]  first_gear = 2'd0;
+  integer      cycles = 300;
+  integer      pattern = 0;
+  integer      seed = 11;
+  integer      value, k;
+
+  pll_logic dut (
+    .clk, .rst_n, .bbpd, .count(6'd0), .n_int(5'd18), .n_frac(16'd0), .dtc_gain(8'd0),
+    .preset_band(6'd20), .preset_fine, .track_gain, .first_gear, .gear_length,
+    .band, .fine, .p, .dtc_code, .div_rst, .gear
+  );
+
+  // pattern 0: seeded random decisions; 1: always slow (bbpd = 0); 2: always fast
+  initial begin
+    if ($value$plusargs("fine=%d", value)) preset_fine = value[7:0];
+    if ($value$plusargs("kp=%d", value)) track_gain = value[7:0];
+    if ($value$plusargs("length=%d", value)) gear_length = value[7:0];
+    if ($value$plusargs("gear=%d", value)) first_gear = value[1:0];
+    if ($value$plusargs("cycles=%d", value)) cycles = value;
+    if ($value$plusargs("pattern=%d", value)) pattern = value;
+    if ($value$plusargs("seed=%d", value)) seed = value;
+
+    #100 rst_n = 1'b0;
+    #2900 rst_n = 1'b1;
+    for (k = 0; k < cycles; k = k + 1) begin
+      #1000 bbpd = (pattern == 0) ? $random(seed) : (pattern == 2);
+      #1000 clk = 1'b1;
+      #1 $display("edge %0d bbpd %0d gear %0d fine %0d div_rst %0d", k, bbpd, gear, fine, div_rst);
+      #1999 clk = 1'b0;
+    end
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,103 @@
+`timescale 1ps/1ps
+
+module tb_modulator;
+
+  logic        clk = 1'b0;
+  logic        rst_n = 1'b0;
+  logic [4:0]  n_int;
+  logic [15:0] n_frac;
+  logic [7:0]  dtc_gain;
+  logic [5:0]  band;
+  logic [7:0]  fine, dtc_code;
+  logic [3:0]  p;
+  logic        div_rst;
+  logic [1:0]  gear;
+  integer      checks = 0;
+  integer      failures = 0;
+
+  always #2000 clk = ~clk;
+
+  pll_logic dut (
+    .clk, .rst_n, .bbpd(1'b0), .count(6'd0), .n_int, .n_frac, .dtc_gain,
+    .preset_band(6'd20), .preset_fine(8'd128), .track_gain(8'd8),
+    .first_gear(2'd1), .gear_length(8'd32),
+    .band, .fine, .p, .dtc_code, .div_rst, .gear
+  );
+
+  task automatic expect_pair(input integer step, input integer code, input integer ratio);
+    checks = checks + 2;
+    if (dtc_code !== code[7:0] || p !== ratio[3:0]) begin
+      failures = failures + 1;
+      $display("step %0d: code %0d ratio %0d, expected code %0d ratio %0d",
+               step, dtc_code, 16 + p, code, 16 + ratio);
+    end
+  endtask
+
+  // restart at a word, run to the release and stop just after its falling edge
+  task automatic start(input integer integer_part, input integer fraction, input integer gain);
+    rst_n = 1'b0;
+    n_int = integer_part[4:0];
+    n_frac = fraction[15:0];
+    dtc_gain = gain[7:0];
+    repeat (2) @(posedge clk);
+    #500 rst_n = 1'b1;
+    while (div_rst !== 1'b0) begin
+      @(negedge clk);
+      #10;
+      if (div_rst === 1'b1) begin
+        checks = checks + 1;
+        if (dtc_code !== ((fraction != 0) ? gain[7:0] : 8'd0)) begin
+          failures = failures + 1;
+          $display("code before release %0d", dtc_code);
+        end
+      end
+    end
+  endtask
+
+  // design-review case: 16.25 with G = 164
+  integer expected_code [0:3] = '{123, 82, 41, 164};
+  integer expected_p [0:3] = '{0, 0, 0, 1};
+
+  integer step, residue, code, carry, fraction, gain;
+  real    exact;
+
+  initial begin
+    start(16, 16384, 164);
+    for (step = 0; step < 12; step = step + 1) begin
+      expect_pair(step, expected_code[step % 4], expected_p[step % 4]);
+      @(negedge clk);
+      #10;
+    end
+
+    // integer word: ratio 18 every cycle, code held
+    start(18, 0, 133);
+    for (step = 0; step < 8; step = step + 1) begin
+      expect_pair(step, 0, 2);
+      @(negedge clk);
+      #10;
+    end
+
+    // other words against round(G (1 - r))
+    foreach (expected_code[k]) begin
+      fraction = (k == 0) ? 49152 : (k == 1) ? 1024 : (k == 2) ? 64511 : 21845;
+      gain = (k == 0) ? 133 : (k == 1) ? 255 : (k == 2) ? 201 : 150;
+      start(18 + k % 2, fraction, gain);
+      residue = 0;
+      for (step = 0; step < 200; step = step + 1) begin
+        residue = residue + fraction;
+        carry = residue >= 65536;
+        residue = residue % 65536;
+        exact = gain * (1.0 - residue / 65536.0);
+        code = $rtoi(exact + 0.5);
+        expect_pair(step, code, 2 + k % 2 + carry);
+        @(negedge clk);
+        #10;
+      end
+    end
+
+    $display("checks %0d failures %0d", checks, failures);
+    if (failures == 0) $display("PASS"); else $display("FAIL");
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,63 @@
+`timescale 1ps/1ps
+
+module tb_reset;
+
+  logic        clk = 1'b0;
+  logic        rst_n = 1'b1;
+  logic        bbpd = 1'b0;
+  logic [5:0]  count = 6'd0;
+  logic [5:0]  band;
+  logic [7:0]  fine, dtc_code;
+  logic [3:0]  p;
+  logic        div_rst;
+  logic [1:0]  gear;
+  integer      checks = 0;
+  integer      unknowns = 0;
+  integer      seed = 7;
+  integer      cycle;
+
+  pll_logic dut (
+    .clk, .rst_n, .bbpd, .count, .n_int(5'd18), .n_frac(16'd16384), .dtc_gain(8'd133),
+    .preset_band(6'd20), .preset_fine(8'd128), .track_gain(8'd8),
+    .first_gear(2'd0), .gear_length(8'd32),
+    .band, .fine, .p, .dtc_code, .div_rst, .gear
+  );
+
+  task automatic check(input string where);
+    checks = checks + 1;
+    if ($isunknown({band, fine, p, dtc_code, div_rst, gear})) begin
+      unknowns = unknowns + 1;
+      $display("unknown output %s at %0t: band %b fine %b p %b code %b div_rst %b gear %b",
+               where, $time, band, fine, p, dtc_code, div_rst, gear);
+    end
+  endtask
+
+  // asynchronous reset before any clock edge, then clocked operation
+  initial begin
+    #100 rst_n = 1'b0;
+    #100 check("in reset before the clock");
+    repeat (3) begin
+      #2000 clk = 1'b1;
+      #2000 clk = 1'b0;
+      check("in reset");
+    end
+    rst_n = 1'b1;
+    for (cycle = 0; cycle < 400; cycle = cycle + 1) begin
+      bbpd = $random(seed);
+      count = $random(seed);
+      #1000 clk = 1'b1;
+      #1000 check("after the rising edge");
+      #1000 clk = 1'b0;
+      #1000 check("after the falling edge");
+      if (cycle == 250) begin
+        rst_n = 1'b0;
+        #10 check("on a second reset");
+        #10 rst_n = 1'b1;
+      end
+    end
+    $display("checks %0d unknowns %0d", checks, unknowns);
+    if (unknowns == 0) $display("PASS"); else $display("FAIL");
+    $finish;
+  end
+
+endmodule

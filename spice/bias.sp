@@ -1,0 +1,49 @@
+.subckt bias en i_fine i_unit i_dtc vdd vss
+
+* enable
+Menp en_b en vdd vdd pmos_lvt l=20n nfin=2
+Menn en_b en vss vss nmos_lvt l=20n nfin=2
+
+* pull-up replica of a band stage, switched on by en, into the reference diode
+Mreplica ref en_b vdd vdd pmos_lvt l=20n nfin=4 $ a band-stage PMOS at 1/80, about 125 uA at tt
+Mrefdiode ref ref vss vss nmos_lvt l=20n nfin=32 $ holds ref near 0.33 V, mid-swing of a band stage
+Mrefoff ref en_b vss vss nmos_lvt l=20n nfin=2
+
+* i_fine source
+Mfinen pfine ref vss vss nmos_lvt l=20n nfin=32
+Mfinep pfine pfine vdd vdd pmos_lvt l=20n nfin=20
+Mfineoff pfine en vdd vdd pmos_lvt l=20n nfin=2
+Mfineout i_fine pfine vdd vdd pmos_lvt l=20n nfin=286 $ 14.3 replica currents, 1.74 mA at tt
+
+* i_unit sink
+Munit i_unit ref vss vss nmos_lvt l=20n nfin=20 $ 76 uA at tt, 40 dac units of 1.9 uA
+
+* resistor reference for i_dtc
+Mref1 nref nref vss vss nmos_lvt l=40n nfin=8
+Mref2 pref nref sref vss nmos_lvt l=40n nfin=64 $ 8 times Mref1
+Rref sref vss {4250*res_scale} $ 20 uA at tt
+Mref3 pref pref vdd vdd pmos_lvt l=40n nfin=8
+Mref4 nref pref vdd vdd pmos_lvt l=40n nfin=8
+Mdtcout i_dtc pref vdd vdd pmos_lvt l=40n nfin=8 $ 1:1 into the dtc's diode
+Mrefoffp pref en vdd vdd pmos_lvt l=20n nfin=2
+Mrefoffn nref en_b vss vss nmos_lvt l=20n nfin=2
+
+* start-up, pulls pref low until nref rises
+Mstartp kick vss vdd vdd pmos_lvt l=400n nfin=1 $ about 1 uA, loses to Mstartn once nref is up
+Mstartn kick nref vss vss nmos_lvt l=20n nfin=8
+Mstart pref kick startgate vss nmos_lvt l=20n nfin=2
+Mstarten startgate en vss vss nmos_lvt l=20n nfin=2
+
+* wire load
+Cwire_en_b en_b vss {0.15f*cap_scale*wire_scale}
+Cwire_ref ref vss {0.15f*cap_scale*wire_scale}
+Cwire_pfine pfine vss {0.15f*cap_scale*wire_scale}
+Cwire_nref nref vss {0.15f*cap_scale*wire_scale}
+Cwire_pref pref vss {0.15f*cap_scale*wire_scale}
+Cwire_sref sref vss {0.15f*cap_scale*wire_scale}
+Cwire_kick kick vss {0.15f*cap_scale*wire_scale}
+Cwire_startgate startgate vss {0.15f*cap_scale*wire_scale}
+Cwire_i_fine i_fine vss {0.15f*cap_scale*wire_scale}
+Cwire_i_unit i_unit vss {0.15f*cap_scale*wire_scale}
+Cwire_i_dtc i_dtc vss {0.15f*cap_scale*wire_scale}
+.ends

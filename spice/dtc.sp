@@ -1,0 +1,182 @@
+.subckt dtc in code7 code6 code5 code4 code3 code2 code1 code0 i_dtc out vdd vss
+
+* bias mirror
+Mmirror i_dtc i_dtc vss vss nmos_lvt l=20n nfin=2
+Mstarve tail i_dtc vss vss nmos_lvt l=20n nfin=51 $ 25.5x the bias current, 1.65 ps lsb at tt
+
+* input buffer
+Min1p in1 in vdd vdd pmos_lvt l=20n nfin=2
+Min1n in1 in vss vss nmos_lvt l=20n nfin=2
+Min2p in2 in1 vdd vdd pmos_lvt l=20n nfin=8
+Min2n in2 in1 vss vss nmos_lvt l=20n nfin=8
+
+* starved driver
+Mpull ramp in2 vdd vdd pmos_lvt l=20n nfin=40 $ settles the full bank well inside half a cycle
+Mdrive ramp in2 tail vss nmos_lvt l=20n nfin=24
+Cbase ramp vss {40f*cap_scale} $ keeps the code 0 ramp longer than the driver edge
+
+* restoring buffer
+Mrest1p rest1 ramp vdd vdd pmos_lvt l=20n nfin=2
+Mrest1n rest1 ramp vss vss nmos_lvt l=20n nfin=2
+Mrest2p rest2 rest1 vdd vdd pmos_lvt l=20n nfin=4
+Mrest2n rest2 rest1 vss vss nmos_lvt l=20n nfin=4
+Moutp out rest2 vdd vdd pmos_lvt l=20n nfin=8
+Moutn out rest2 vss vss nmos_lvt l=20n nfin=8
+
+* capture pulse
+Mdelay1p delay1 out vdd vdd pmos_lvt l=60n nfin=1
+Mdelay1n delay1 out vss vss nmos_lvt l=60n nfin=1
+Mdelay2p delay2 delay1 vdd vdd pmos_lvt l=60n nfin=1
+Mdelay2n delay2 delay1 vss vss nmos_lvt l=60n nfin=1
+Mdelay3p delay3 delay2 vdd vdd pmos_lvt l=60n nfin=1
+Mdelay3n delay3 delay2 vss vss nmos_lvt l=60n nfin=1
+Mnandp1 pulse_b out vdd vdd pmos_lvt l=20n nfin=2
+Mnandp2 pulse_b delay3 vdd vdd pmos_lvt l=20n nfin=2
+Mnandn1 pulse_b out stack vss nmos_lvt l=20n nfin=4
+Mnandn2 stack delay3 vss vss nmos_lvt l=20n nfin=4
+Mpulsep pulse pulse_b vdd vdd pmos_lvt l=20n nfin=4
+Mpulsen pulse pulse_b vss vss nmos_lvt l=20n nfin=4
+
+* bit 7
+Mpass7n hold7 pulse code7 vss nmos_lvt l=20n nfin=1
+Mpass7p hold7 pulse_b code7 vdd pmos_lvt l=20n nfin=1
+Mhold7p hold7_b hold7 vdd vdd pmos_lvt l=20n nfin=3
+Mhold7n hold7_b hold7 vss vss nmos_lvt l=20n nfin=3
+Mkeep7p hold7 hold7_b vdd vdd pmos_lvt l=40n nfin=1 $ weak, loses to the pass gate
+Mkeep7n hold7 hold7_b vss vss nmos_lvt l=40n nfin=1
+Mgate7p gate7 hold7_b vdd vdd pmos_lvt l=20n nfin=10
+Mgate7n gate7 hold7_b vss vss nmos_lvt l=20n nfin=10
+Mswitch7 plate7 gate7 vss vss nmos_lvt l=20n nfin=256 $ fins track the capacitor, same 5.5 ps time constant in every bit
+Cbank7 ramp plate7 {256.15f*cap_scale} $ 0.15 fF over binary offsets the plate's wire load
+
+* bit 6
+Mpass6n hold6 pulse code6 vss nmos_lvt l=20n nfin=1
+Mpass6p hold6 pulse_b code6 vdd pmos_lvt l=20n nfin=1
+Mhold6p hold6_b hold6 vdd vdd pmos_lvt l=20n nfin=2
+Mhold6n hold6_b hold6 vss vss nmos_lvt l=20n nfin=2
+Mkeep6p hold6 hold6_b vdd vdd pmos_lvt l=40n nfin=1
+Mkeep6n hold6 hold6_b vss vss nmos_lvt l=40n nfin=1
+Mgate6p gate6 hold6_b vdd vdd pmos_lvt l=20n nfin=6
+Mgate6n gate6 hold6_b vss vss nmos_lvt l=20n nfin=6
+Mswitch6 plate6 gate6 vss vss nmos_lvt l=20n nfin=128
+Cbank6 ramp plate6 {128.15f*cap_scale}
+
+* bit 5
+Mpass5n hold5 pulse code5 vss nmos_lvt l=20n nfin=1
+Mpass5p hold5 pulse_b code5 vdd pmos_lvt l=20n nfin=1
+Mhold5p hold5_b hold5 vdd vdd pmos_lvt l=20n nfin=1
+Mhold5n hold5_b hold5 vss vss nmos_lvt l=20n nfin=1
+Mkeep5p hold5 hold5_b vdd vdd pmos_lvt l=40n nfin=1
+Mkeep5n hold5 hold5_b vss vss nmos_lvt l=40n nfin=1
+Mgate5p gate5 hold5_b vdd vdd pmos_lvt l=20n nfin=3
+Mgate5n gate5 hold5_b vss vss nmos_lvt l=20n nfin=3
+Mswitch5 plate5 gate5 vss vss nmos_lvt l=20n nfin=64
+Cbank5 ramp plate5 {64.15f*cap_scale}
+
+* bit 4
+Mpass4n hold4 pulse code4 vss nmos_lvt l=20n nfin=1
+Mpass4p hold4 pulse_b code4 vdd pmos_lvt l=20n nfin=1
+Mhold4p hold4_b hold4 vdd vdd pmos_lvt l=20n nfin=1
+Mhold4n hold4_b hold4 vss vss nmos_lvt l=20n nfin=1
+Mkeep4p hold4 hold4_b vdd vdd pmos_lvt l=40n nfin=1
+Mkeep4n hold4 hold4_b vss vss nmos_lvt l=40n nfin=1
+Mgate4p gate4 hold4_b vdd vdd pmos_lvt l=20n nfin=2
+Mgate4n gate4 hold4_b vss vss nmos_lvt l=20n nfin=2
+Mswitch4 plate4 gate4 vss vss nmos_lvt l=20n nfin=32
+Cbank4 ramp plate4 {32.15f*cap_scale}
+
+* bit 3
+Mpass3n hold3 pulse code3 vss nmos_lvt l=20n nfin=1
+Mpass3p hold3 pulse_b code3 vdd pmos_lvt l=20n nfin=1
+Mhold3p hold3_b hold3 vdd vdd pmos_lvt l=20n nfin=1
+Mhold3n hold3_b hold3 vss vss nmos_lvt l=20n nfin=1
+Mkeep3p hold3 hold3_b vdd vdd pmos_lvt l=40n nfin=1
+Mkeep3n hold3 hold3_b vss vss nmos_lvt l=40n nfin=1
+Mgate3p gate3 hold3_b vdd vdd pmos_lvt l=20n nfin=1
+Mgate3n gate3 hold3_b vss vss nmos_lvt l=20n nfin=1
+Mswitch3 plate3 gate3 vss vss nmos_lvt l=20n nfin=16
+Cbank3 ramp plate3 {16.15f*cap_scale}
+
+* bit 2
+Mpass2n hold2 pulse code2 vss nmos_lvt l=20n nfin=1
+Mpass2p hold2 pulse_b code2 vdd pmos_lvt l=20n nfin=1
+Mhold2p hold2_b hold2 vdd vdd pmos_lvt l=20n nfin=1
+Mhold2n hold2_b hold2 vss vss nmos_lvt l=20n nfin=1
+Mkeep2p hold2 hold2_b vdd vdd pmos_lvt l=40n nfin=1
+Mkeep2n hold2 hold2_b vss vss nmos_lvt l=40n nfin=1
+Mgate2p gate2 hold2_b vdd vdd pmos_lvt l=20n nfin=1
+Mgate2n gate2 hold2_b vss vss nmos_lvt l=20n nfin=1
+Mswitch2 plate2 gate2 vss vss nmos_lvt l=20n nfin=8
+Cbank2 ramp plate2 {8.15f*cap_scale}
+
+* bit 1
+Mpass1n hold1 pulse code1 vss nmos_lvt l=20n nfin=1
+Mpass1p hold1 pulse_b code1 vdd pmos_lvt l=20n nfin=1
+Mhold1p hold1_b hold1 vdd vdd pmos_lvt l=20n nfin=1
+Mhold1n hold1_b hold1 vss vss nmos_lvt l=20n nfin=1
+Mkeep1p hold1 hold1_b vdd vdd pmos_lvt l=40n nfin=1
+Mkeep1n hold1 hold1_b vss vss nmos_lvt l=40n nfin=1
+Mgate1p gate1 hold1_b vdd vdd pmos_lvt l=20n nfin=1
+Mgate1n gate1 hold1_b vss vss nmos_lvt l=20n nfin=1
+Mswitch1 plate1 gate1 vss vss nmos_lvt l=20n nfin=4
+Cbank1 ramp plate1 {4.15f*cap_scale}
+
+* bit 0
+Mpass0n hold0 pulse code0 vss nmos_lvt l=20n nfin=1
+Mpass0p hold0 pulse_b code0 vdd pmos_lvt l=20n nfin=1
+Mhold0p hold0_b hold0 vdd vdd pmos_lvt l=20n nfin=1
+Mhold0n hold0_b hold0 vss vss nmos_lvt l=20n nfin=1
+Mkeep0p hold0 hold0_b vdd vdd pmos_lvt l=40n nfin=1
+Mkeep0n hold0 hold0_b vss vss nmos_lvt l=40n nfin=1
+Mgate0p gate0 hold0_b vdd vdd pmos_lvt l=20n nfin=1
+Mgate0n gate0 hold0_b vss vss nmos_lvt l=20n nfin=1
+Mswitch0 plate0 gate0 vss vss nmos_lvt l=20n nfin=2
+Cbank0 ramp plate0 {2.15f*cap_scale}
+
+* wire loads
+Cwire_in1 in1 vss {0.15f*cap_scale*wire_scale}
+Cwire_in2 in2 vss {0.15f*cap_scale*wire_scale}
+Cwire_tail tail vss {0.15f*cap_scale*wire_scale}
+Cwire_ramp ramp vss {0.15f*cap_scale*wire_scale}
+Cwire_rest1 rest1 vss {0.15f*cap_scale*wire_scale}
+Cwire_rest2 rest2 vss {0.15f*cap_scale*wire_scale}
+Cwire_out out vss {0.15f*cap_scale*wire_scale}
+Cwire_delay1 delay1 vss {0.15f*cap_scale*wire_scale}
+Cwire_delay2 delay2 vss {0.15f*cap_scale*wire_scale}
+Cwire_delay3 delay3 vss {0.15f*cap_scale*wire_scale}
+Cwire_pulse_b pulse_b vss {0.15f*cap_scale*wire_scale}
+Cwire_stack stack vss {0.15f*cap_scale*wire_scale}
+Cwire_pulse pulse vss {0.15f*cap_scale*wire_scale}
+Cwire_hold7 hold7 vss {0.15f*cap_scale*wire_scale}
+Cwire_hold7_b hold7_b vss {0.15f*cap_scale*wire_scale}
+Cwire_gate7 gate7 vss {0.15f*cap_scale*wire_scale}
+Cwire_plate7 plate7 vss {0.15f*cap_scale*wire_scale}
+Cwire_hold6 hold6 vss {0.15f*cap_scale*wire_scale}
+Cwire_hold6_b hold6_b vss {0.15f*cap_scale*wire_scale}
+Cwire_gate6 gate6 vss {0.15f*cap_scale*wire_scale}
+Cwire_plate6 plate6 vss {0.15f*cap_scale*wire_scale}
+Cwire_hold5 hold5 vss {0.15f*cap_scale*wire_scale}
+Cwire_hold5_b hold5_b vss {0.15f*cap_scale*wire_scale}
+Cwire_gate5 gate5 vss {0.15f*cap_scale*wire_scale}
+Cwire_plate5 plate5 vss {0.15f*cap_scale*wire_scale}
+Cwire_hold4 hold4 vss {0.15f*cap_scale*wire_scale}
+Cwire_hold4_b hold4_b vss {0.15f*cap_scale*wire_scale}
+Cwire_gate4 gate4 vss {0.15f*cap_scale*wire_scale}
+Cwire_plate4 plate4 vss {0.15f*cap_scale*wire_scale}
+Cwire_hold3 hold3 vss {0.15f*cap_scale*wire_scale}
+Cwire_hold3_b hold3_b vss {0.15f*cap_scale*wire_scale}
+Cwire_gate3 gate3 vss {0.15f*cap_scale*wire_scale}
+Cwire_plate3 plate3 vss {0.15f*cap_scale*wire_scale}
+Cwire_hold2 hold2 vss {0.15f*cap_scale*wire_scale}
+Cwire_hold2_b hold2_b vss {0.15f*cap_scale*wire_scale}
+Cwire_gate2 gate2 vss {0.15f*cap_scale*wire_scale}
+Cwire_plate2 plate2 vss {0.15f*cap_scale*wire_scale}
+Cwire_hold1 hold1 vss {0.15f*cap_scale*wire_scale}
+Cwire_hold1_b hold1_b vss {0.15f*cap_scale*wire_scale}
+Cwire_gate1 gate1 vss {0.15f*cap_scale*wire_scale}
+Cwire_plate1 plate1 vss {0.15f*cap_scale*wire_scale}
+Cwire_hold0 hold0 vss {0.15f*cap_scale*wire_scale}
+Cwire_hold0_b hold0_b vss {0.15f*cap_scale*wire_scale}
+Cwire_gate0 gate0 vss {0.15f*cap_scale*wire_scale}
+Cwire_plate0 plate0 vss {0.15f*cap_scale*wire_scale}
+.ends dtc

@@ -1,0 +1,137 @@
+import numpy as np
+import pytest
+
+from mayvane import loop
+from mayvane.waveform import MeasurementError
+
+PERIOD = 4e-9
+DCO = 1 / 4.5625e9
+
+
+def reference(count):
+    return 1e-9 + PERIOD * np.arange(count)
+
+
+def test_detector_errors_sign_and_size():
+    clock = reference(6)
+    offsets = np.array([-30e-12, -12e-12, 3e-12, 0.0, 7e-12, -1e-12])
+    errors = loop.detector_errors(clock, clock + offsets, PERIOD / 2)
+    assert np.allclose(errors, offsets, atol=1e-16)
+
+
+def test_detector_errors_picks_the_nearer_divider_edge():
+    clock = reference(3)
+    divider = np.sort(np.concatenate([clock + 5e-12, clock + 3e-9]))
+    assert np.allclose(loop.detector_errors(clock, divider, PERIOD / 2), 5e-12)
+
+
+def test_detector_errors_missing_divider_edge_fails():
+    clock = reference(4)
+    divider = np.delete(clock + 2e-12, 2)
+    with pytest.raises(MeasurementError):
+        loop.detector_errors(clock, divider, 1e-9)
+
+
+def test_detector_errors_garbled_input_fails():
+    with pytest.raises(MeasurementError):
+        loop.detector_errors(reference(3), [2e-9, np.nan, 9e-9], 1e-9)
+    with pytest.raises(MeasurementError):
+        loop.detector_errors(reference(3), [], 1e-9)
+    with pytest.raises(MeasurementError):
+        loop.detector_errors(reference(3)[::-1], reference(3), 1e-9)
+
+
+def test_lock_error_is_the_mean_of_the_last_cycles():
+    errors = np.concatenate([np.full(50, 40e-12), np.tile([3e-12, -1e-12], 10)])
+    assert loop.lock_error(errors, 20) == pytest.approx(1e-12)
+    assert loop.lock_error(errors, 21) == pytest.approx((20e-12 + 40e-12) / 21)
+
+
+def test_lock_error_short_or_missing_fails():
+    with pytest.raises(MeasurementError):
+        loop.lock_error(np.zeros(19), 20)
+    with pytest.raises(MeasurementError):
+        loop.lock_error(np.r_[np.zeros(30), np.nan], 20)
+
+
+def dco_and_divider(ratios, delay=0.0):
+    dco = 0.3e-9 + DCO * np.arange(sum(ratios) + 40)
+    starts = np.concatenate([[0], np.cumsum(ratios)]) + 5
+    return dco[starts] + delay, dco
+
+
+@pytest.mark.parametrize("delay", [0.0, 0.4 * DCO, -0.2 * DCO, 1.3 * DCO])
+def test_divider_counts_known_ratios(delay):
+    ratios = [18, 18, 18, 19, 18, 18, 18, 19, 21, 16]
+    divider, dco = dco_and_divider(ratios, delay)
+    assert list(loop.divider_counts(divider, dco, DCO)) == ratios
+
+
+def test_divider_counts_without_cover_fails():
+    divider, dco = dco_and_divider([18, 18])
+    with pytest.raises(MeasurementError):
+        loop.divider_counts(divider, dco[:30], DCO)
+    with pytest.raises(MeasurementError):
+        loop.divider_counts(divider[:1], dco, DCO)
+
+
+def test_count_errors_both_orders():
+    assert loop.count_errors([18, 19, 18], [18, 19, 18]) == 0
+    assert loop.count_errors([18, 19, 18], [18, 18, 18]) == 1
+    assert loop.count_errors([18, 18, 18], [18, 19, 18]) == 1
+    assert loop.count_errors([17, 19, 18, 20], [18, 18, 18, 18]) == 3
+
+
+def test_count_errors_unequal_fails():
+    with pytest.raises(MeasurementError):
+        loop.count_errors([18, 18], [18])
+    with pytest.raises(MeasurementError):
+        loop.count_errors([], [])
+
+
+def test_sign_errors_convention():
+    errors = np.array([-5e-12, 5e-12, -0.5e-12, 0.5e-12, -2e-12, 3e-12])
+    right = np.array([1, 0, 0, 1, 1, 0])
+    assert loop.sign_errors(errors, right) == 0
+    assert loop.sign_errors(errors, 1 - right) == 4
+    assert loop.sign_errors(errors[:2], [0, 1]) == 2
+    assert loop.sign_errors(errors[:2], [1, 1]) == 1
+
+
+def test_sign_errors_garbled_fails():
+    with pytest.raises(MeasurementError):
+        loop.sign_errors([1e-12, 2e-12], [1, 2])
+    with pytest.raises(MeasurementError):
+        loop.sign_errors([1e-12, np.nan], [1, 0])
+    with pytest.raises(MeasurementError):
+        loop.sign_errors([1e-12], [1, 0])
+
+
+def test_bus_reads_msb_first():
+    time = np.linspace(0, 10e-9, 1001)
+    high = np.full(time.size, 0.7)
+    low = np.zeros(time.size)
+    step = np.where(time > 5e-9, 0.7, 0.0)
+    assert list(loop.bus(time, [high, low, step], [2e-9, 8e-9], 0.7)) == [4, 5]
+    assert list(loop.bus(time, [step, high], [2e-9, 8e-9], 0.7)) == [1, 3]
+
+
+def test_bus_between_levels_or_outside_fails():
+    time = np.linspace(0, 10e-9, 1001)
+    ramp = 0.7 * time / time[-1]
+    with pytest.raises(MeasurementError):
+        loop.bus(time, [ramp], [5e-9], 0.7)
+    with pytest.raises(MeasurementError):
+        loop.bus(time, [ramp], [11e-9], 0.7)
+    with pytest.raises(MeasurementError):
+        loop.bus(time, [], [1e-9], 0.7)
+
+
+def test_settle_time():
+    time = reference(100)
+    errors = np.where(np.arange(100) < 40, 30e-12, 1e-12)
+    # windows of 20 with three or more 30 ps errors average over 5 ps; the first clean one ends at cycle 57
+    assert loop.settle_time(time, errors, 5e-12, 20) == pytest.approx(time[57])
+    assert loop.settle_time(time, -errors, 5e-12, 20) == pytest.approx(time[57])
+    with pytest.raises(MeasurementError):
+        loop.settle_time(time, np.r_[np.zeros(99), 1e-9], 5e-12, 20)
