@@ -1,4 +1,5 @@
 .subckt clk_buffer in out vdd vss
+
 mp1 n1 in vdd vdd pmos_lvt l=20n nfin=2
 mn1 n1 in vss vss nmos_lvt l=20n nfin=2
 mp2 n2 n1 vdd vdd pmos_lvt l=20n nfin=6

@@ -1,9 +1,8 @@
-.subckt div_release rel div_rst rst vdd vss
-* input
+.subckt div_release rel div_rst fo rst out out_b vdd vss
+
+* release, z <= div_rst on rising rel, set while div_rst is high
 mp1 rb div_rst vdd vdd pmos_lvt l=20n nfin=2
 mn1 rb div_rst vss vss nmos_lvt l=20n nfin=2
-
-* retiming flop, z <= div_rst on rising rel, set while div_rst is high
 mp2 ru rb vdd vdd pmos_lvt l=20n nfin=2
 mp3 x rel ru vdd pmos_lvt l=20n nfin=2
 mn2 x rb vss vss nmos_lvt l=20n nfin=2
@@ -13,14 +12,22 @@ mn3 y div_rst vss vss nmos_lvt l=20n nfin=1
 mn4 y x re vss nmos_lvt l=20n nfin=2
 mn5 re rel vss vss nmos_lvt l=20n nfin=2
 mp6 z y vdd vdd pmos_lvt l=20n nfin=2
-mn6 z rel rh vss nmos_lvt l=20n nfin=2 $ clock device on top keeps q off this stack node while it holds
+mn6 z rel rh vss nmos_lvt l=20n nfin=2
 mn7 rh y vss vss nmos_lvt l=20n nfin=2
-
-* keeper and driver
 mp7 zb z vdd vdd pmos_lvt l=20n nfin=2
 mn8 zb z vss vss nmos_lvt l=20n nfin=2
-mp8 rst zb vdd vdd pmos_lvt l=20n nfin=4 $ drives the reset gates of eight flops
+mp8 rst zb vdd vdd pmos_lvt l=20n nfin=4 $ reset gates of eight flops
 mn9 rst zb vss vss nmos_lvt l=20n nfin=4
+
+* output pair
+mp9 fb fo vdd vdd pmos_lvt l=20n nfin=2
+mn10 fb fo vss vss nmos_lvt l=20n nfin=2
+mp10 out fb vdd vdd pmos_lvt l=20n nfin=3
+mn11 out fb vss vss nmos_lvt l=20n nfin=3
+mn12 fo vdd ft vss nmos_lvt l=20n nfin=2 $ always-on pass gate stands in for the first inverter of the out path
+mp11 fo vss ft vdd pmos_lvt l=20n nfin=2
+mp12 out_b ft vdd vdd pmos_lvt l=20n nfin=3
+mn13 out_b ft vss vss nmos_lvt l=20n nfin=3
 
 * wire loads
 cw1 rb vss {0.15f*cap_scale*wire_scale}
@@ -33,4 +40,9 @@ cw7 z vss {0.15f*cap_scale*wire_scale}
 cw8 rh vss {0.15f*cap_scale*wire_scale}
 cw9 zb vss {0.15f*cap_scale*wire_scale}
 cw10 rst vss {0.15f*cap_scale*wire_scale}
+cw11 fb vss {0.15f*cap_scale*wire_scale}
+cw12 out vss {0.15f*cap_scale*wire_scale}
+cw13 fo vss {0.15f*cap_scale*wire_scale}
+cw14 ft vss {0.15f*cap_scale*wire_scale}
+cw15 out_b vss {0.15f*cap_scale*wire_scale}
 .ends div_release

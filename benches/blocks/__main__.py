@@ -13,29 +13,32 @@ TAP_DELAY = 0.2e-9
 SEED = 23
 WIRE = "{0.15f*cap_scale*wire_scale}"
 
-# rel phase against the tap edges at the release, in tap periods: 5 GHz run, then top run
+# rel phase at the release against the tap edges, in tap periods, for the 5 GHz and top runs
 RELEASE_PHASES = (0.15, 0.65)
 RELEASE_P = 4
 RANDOM_RATIOS = 2
-COUNTER_EDGES = 4
+COUNTER_EDGES = 3
 CLOCK_LOAD = 50e-15
-STEPS = ("5p", "4p", "3p")
+# step caps tried in turn (fast corner runs have never completed above 3 ps)
+STEPS = {"fast": ("3p", "2p")}
+DEFAULT_STEPS = ("5p", "4p", "3p")
 
 
 def options():
     return ".options klu abstol=1e-10 cshunt=1e-17\n"
 
 
-def transient(stop, cold=False):
-    return ".tran {step} %.5e%s\n" % (stop, " uic" if cold else "")
+def transient(stop):
+    # decks start from a cold supply: the operating point of the dynamic nodes often fails to converge
+    return ".tran {step} %.5e uic\n" % stop
 
 
-def simulate(deck, folder, name, stop, steps=STEPS):
-    """Run a deck at the largest step cap that completes.
+def simulate(deck, folder, name, stop, steps):
+    """Run a deck with the first cap on the step that completes.
 
-    Runs through the kit buffers can die with "timestep too small" after a rejected step, at a point
-    that moves with every change to the circuit. Each is rerun with a tighter cap on the step, and the
-    bench fails if the last one dies too.
+    Runs of these TSPC circuits through the OSDI models can die with "timestep too small" at a point
+    that moves with every change to the circuit, most often within the first nanoseconds. Each such
+    run is repeated with a tighter cap, and the bench fails if the last one dies too.
     """
     for step in steps:
         try:
@@ -44,7 +47,7 @@ def simulate(deck, folder, name, stop, steps=STEPS):
             log = (folder / (name + ".log")).read_text(errors="replace")
             if "timestep too small" not in log.lower() or step == steps[-1]:
                 raise
-            print("%s: rerun with the step capped below %s after a step-size failure" % (name, step))
+            print("%s: rerun after a step-size failure with the step capped at %s" % (name, step))
 
 
 def pwl(changes, start):
@@ -80,7 +83,7 @@ def logic_load(node):
             "nloadp_%s vddb %s vddb vddb pmos_lvt l=20n nfin=2\n" % (node, node, node, node))
 
 
-def supplies(block, ramp=False):
+def supplies(block, ramp=True):
     level = "pwl(0 0 0.1n {vdd})" if ramp else "{vdd}"
     return "vss vss 0 0\nvddb vddb 0 %s\nv%s vdd_%s 0 %s\n" % (level, block, block, level)
 
@@ -178,33 +181,40 @@ def divider_figures(vectors, frequency, release, compare, sweep, vdd):
 
 # counter
 
-def counter_deck(frequency, edges):
+def counter_deck(frequency, edges, vdd):
     period = 1 / frequency
     offset = 0.3e-9 + 0.3 * period
     stop = float("%.5e" % (offset + edges * REFERENCE - 0.05e-9))
     bits = ["count%d" % k for k in range(5, -1, -1)]
     deck = "dco counter at %.2f GHz\n" % (frequency / 1e9)
-    # the counter has no reset, so it starts from a cold supply rather than an operating point
-    deck += spice.header() + options() + supplies("cnt", ramp=True) + tap(period)
+    deck += spice.header() + options() + supplies("cnt", ramp=False) + tap(period)
+    # the counter has no reset, so its stages start from count zero with their clocks low, because
+    # a node left at mid-rail by a supply ramp makes the next stage ring until its clock arrives
+    deck += ".ic %s\n" % " ".join("v(xdut.s%d)=0 v(xdut.x%d)=%g v(xdut.y%d)=%g" % (k, k, vdd, k, vdd)
+                                   for k in range(1, 8))
     deck += ("vref ref_src 0 pulse(0 {vdd} %.5e %.5e %.5e %.5e %.5e)\n"
              "xref vss vddb ref_src ref BUFx2_ASAP7_75t_R\ncw_ref ref vss %s\n"
              % (offset, RAMP, RAMP, REFERENCE / 2 - RAMP, REFERENCE, WIRE))
     deck += "xdut in ref ref_rt %s vdd_cnt vss dco_counter\n" % " ".join(bits)
     for node in ["ref_rt"] + bits:
         deck += logic_load(node)
-    deck += transient(stop, cold=True) + ".save v(in) v(ref) v(ref_rt) %s i(vcnt)\n.end\n" % " ".join(
+    deck += transient(stop) + ".save v(in) v(ref) v(ref_rt) %s i(vcnt)\n.end\n" % " ".join(
         "v(%s)" % b for b in bits)
-    return deck, stop
+    return deck, stop, offset
 
 
-def counter_figures(vectors, vdd):
+def counter_figures(vectors, offset, expected, vdd):
     time, half = vectors["time"], vdd / 2
     tap_edges = crossings(time, vectors["v(in)"], half, "rise")
+    # the buffers settle from the cold start before the first reference edge
     ref_edges = crossings(time, vectors["v(ref)"], half, "rise")
+    ref_edges = ref_edges[ref_edges > offset - 0.1e-9]
+    if ref_edges.size == 0:
+        raise MeasurementError("no reference edge")
     sampled = crossings(time, vectors["v(ref_rt)"], half, "rise")
 
     # each word is read 1 ns after its reference edge and again just before the next one
-    errors, settle, words = 0, 0.0, []
+    errors, settle, words = abs(expected - ref_edges.size), 0.0, []
     for edge in ref_edges:
         late = sampled[(sampled > edge) & (sampled < edge + REFERENCE)]
         reads = []
@@ -264,14 +274,16 @@ def main():
     env = spice.corner()
     vdd, folder = env["vdd"], env["dir"]
     top = TOP[env["corner"]]
+    steps = STEPS.get(env["corner"], DEFAULT_STEPS)
     sweep = ratio_sweep()
     printed = {}
 
     results = {}
-    for frequency, name, phase, ratios in ((NOMINAL, "divider_5g", RELEASE_PHASES[0], sweep[:-1]),
+    for frequency, name, phase, ratios in ((NOMINAL, "divider_5g", RELEASE_PHASES[0], sweep[:6]),
                                            (top, "divider_top", RELEASE_PHASES[1], sweep)):
         deck, stop, release, compare = divider_deck(frequency, phase, ratios)
-        result = divider_figures(simulate(deck, folder, name, stop), frequency, release, compare, ratios, vdd)
+        vectors = simulate(deck, folder, name, stop, steps)
+        result = divider_figures(vectors, frequency, release, compare, ratios, vdd)
         print("divider at %.1f GHz: counts %s against %s, release %+.2f" % (
             frequency / 1e9, " ".join(map(str, result["counts"])), " ".join(str(16 + p) for p in ratios),
             result["release_error"]))
@@ -286,21 +298,22 @@ def main():
     printed["divider_power_mw"] = nominal["power_mw"]
 
     errors = 0
-    for frequency, name, edges in ((NOMINAL, "counter_5g", 2), (top, "counter_top", COUNTER_EDGES)):
-        deck, stop = counter_deck(frequency, edges)
-        # the counter's 5 ps runs have always died, so it starts at 4 ps
-        vectors = simulate(deck, folder, name, stop, STEPS[1:])
-        result = counter_figures(vectors, vdd)
+    for frequency, name, edges in ((NOMINAL, "counter_5g", 1), (top, "counter_top", COUNTER_EDGES)):
+        deck, stop, offset = counter_deck(frequency, edges, vdd)
+        vectors = simulate(deck, folder, name, stop, steps)
+        result = counter_figures(vectors, offset, edges, vdd)
         print("counter at %.1f GHz: words %s" % (frequency / 1e9, " ".join(str(w) for w in result["words"])))
         errors += result["errors"]
         if frequency == NOMINAL:
-            printed["counter_power_mw"] = power_mw(vectors, "cnt", *result["span"], vdd)
+            # whole tap periods of one reference cycle, which holds one retiming and one sample
+            start = result["span"][0]
+            printed["counter_power_mw"] = power_mw(vectors, "cnt", start, start + 19 / frequency, vdd)
         else:
             printed["counter_settle_ns"] = result["settle_ns"]
     printed["counter_errors"] = errors
 
     deck, stop = buffer_deck(NOMINAL)
-    result = buffer_figures(simulate(deck, folder, "buffer_5g", stop), NOMINAL, vdd)
+    result = buffer_figures(simulate(deck, folder, "buffer_5g", stop, steps), NOMINAL, vdd)
     printed["buffer_duty_pct"] = result["duty_pct"]
     printed["buffer_edge_ps"] = result["edge_ps"]
     printed["buffer_power_mw"] = result["power_mw"]

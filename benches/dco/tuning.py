@@ -18,9 +18,10 @@ SLOW_FASTEST = 150e-12
 FINE_SETTLE = 1.8e-9
 START_SETTLE = 1.0e-9
 
-# The OSDI operating point can fail or land on a spurious solution with no shunt on the
-# nodes; 10 Gohm (70 pA at 0.7 V) fixes every deck tried, and the others are fallbacks.
-SHUNTS = ("rshunt=1e10", "rshunt=1e9", "rshunt=1e12 noopiter")
+# The OSDI operating point fails now and then ("Transient solution failed"); noopiter passed
+# every deck tried, the default is the first fallback. A node shunt also fixes the operating
+# point, but it makes the transient crawl at 2 fs steps after a major carry, so it comes last.
+OPTIONS = ("noopiter", "", "rshunt=1e10 noopiter")
 
 
 @dataclass
@@ -95,7 +96,7 @@ def stop_time(windows):
     return math.ceil(windows[-1][2] * 1e12) * 1e-12
 
 
-def deck(settings, windows, from_zero=False, meters=False, saves=(), options=SHUNTS[0]):
+def deck(settings, windows, from_zero=False, meters=False, saves=(), options=OPTIONS[0]):
     """Bias, DCO and the tap's three loads, with band and fine codes stepping through settings."""
     stop = stop_time(windows)
     times = [window[0] for window in windows]
@@ -145,7 +146,7 @@ def deck(settings, windows, from_zero=False, meters=False, saves=(), options=SHU
     probes = ["v(xdco.xring.n4)", "v(xdco.xring.n5)", "i(vsup)"] + list(saves)
     if meters:
         probes += ["i(vfine)", "i(vunit)", "i(vdtc)"]
-    lines += ["", ".option " + options]
+    lines += [""] + ([".option " + options] if options else [])
     if from_zero:
         lines.append(".tran %s %dp uic" % (STEP, round(stop * 1e12)))
     else:
@@ -161,13 +162,13 @@ def measure(settings, folder, name, estimate=UNKNOWN, from_zero=False, meters=Fa
     """Simulate the settings in one transient; returns the vectors and, per setting, (frequency, share, window)."""
     corner = spice.corner()
     windows = schedule(settings, estimate, first_settle)
-    for attempt, options in enumerate(SHUNTS):
+    for attempt, options in enumerate(OPTIONS):
         try:
             vectors = spice.run(deck(settings, windows, from_zero, meters, saves, options), folder, name,
                                 stop=stop_time(windows))
             break
         except spice.SimulationError:
-            if attempt == len(SHUNTS) - 1:
+            if attempt == len(OPTIONS) - 1:
                 raise
     results = []
     for (band, fine), (start, settled, stop) in zip(settings, windows):
@@ -224,9 +225,12 @@ def find_codes(target_hz, folder, table=None, estimate=None, power=False):
     if table is None:
         near = _search_band(target_hz, folder, estimate)
         candidates = [band for band in (near - 1, near, near + 1) if 0 <= band < BANDS]
-        settings = [(band, top) for band in candidates] + [(band, 0) for band in reversed(candidates)]
-        _, results = measure(settings, folder, "candidates_%.0fmhz" % (target_hz / 1e6), estimate)
-        table = {setting: result[:2] for setting, result in zip(settings, results)}
+        table = {}
+        # one run per code, since a fine step inside a transient can stall the time step
+        for fine in (top, 0):
+            settings = [(band, fine) for band in candidates]
+            _, results = measure(settings, folder, "candidates_%.0fmhz_%d" % (target_hz / 1e6, fine), estimate)
+            table.update({setting: result[:2] for setting, result in zip(settings, results)})
     bands = sorted({band for band, _ in table})
     low = [table[(band, 0)][0] for band in bands]
     high = [table[(band, top)][0] for band in bands]

@@ -15,14 +15,14 @@ BITS = 8
 SWEEP = list(range(256))
 JUMPS = [123, 82, 41, 164] * 3 + [0, 255] * 4 + [127, 128] * 2
 
-# The kit cells and BSIM-CMG lose Newton convergence on fast edges taken with
+# The kit cells and BSIM-CMG lose Newton convergence on fast edges taken in
 # large steps, and the wire loads are too small for the default charge
-# tolerance to limit the step. A tight charge tolerance lets the truncation
-# error set the step at every edge, and abstol keeps stacked off devices from
-# stalling the iteration.
-import os
-OPTIONS = os.environ.get("DTC_OPTIONS", "abstol=1e-10 chgtol=2e-17 trtol=1")
-MAX_STEP = float(os.environ.get("DTC_TMAX", "20e-12"))
+# tolerance to shorten the step there. A tight charge tolerance lets the
+# truncation error set the step at every edge, and abstol keeps stacked off
+# devices from stalling the iteration. A run that still stops short is
+# repeated once with a tenfold tighter charge tolerance.
+OPTIONS = ("abstol=1e-10 chgtol=1e-17 trtol=1", "abstol=1e-10 chgtol=1e-18 trtol=1")
+MAX_STEP = 50e-12
 
 
 def pwl(points):
@@ -39,7 +39,7 @@ def supply():
 
 
 def code_sources(codes):
-    """Bit n of the code list takes effect at reference edge n, so it is set on the falling edge 1.5 cycles before."""
+    """Code n of the list is used at reference edge n, so its bits change on the falling edge 1.5 cycles before."""
     lines = []
     for bit in range(BITS - 1, -1, -1):
         level = "{vdd}" if codes[0] >> bit & 1 else "0"
@@ -54,7 +54,7 @@ def code_sources(codes):
     return lines
 
 
-def deck(codes, stop):
+def deck(codes, stop, options):
     cycles = range(len(codes))
     reference = [(0, "0")]
     for n in cycles:
@@ -90,7 +90,7 @@ def deck(codes, stop):
     ]
 
     lines += [
-        ".options %s" % OPTIONS,
+        ".options %s" % options,
         ".save v(ref) v(out) v(q) i(vdtc)",
         ".tran 1p %g 0 %g uic" % (stop, MAX_STEP),
         ".end",
@@ -98,12 +98,23 @@ def deck(codes, stop):
     return "\n".join(lines) + "\n"
 
 
+def simulate(codes, stop, folder):
+    for attempt, options in enumerate(OPTIONS):
+        try:
+            return spice.run(deck(codes, stop, options), folder, "dtc" if attempt == 0 else "dtc_tight", stop=stop)
+        except spice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or attempt == len(OPTIONS) - 1:
+                raise
+            print("dtc: the transient stopped short (see dtc.log), repeating it with %s" % OPTIONS[attempt + 1],
+                  file=sys.stderr)
+
+
 def main():
     env = spice.corner()
     vdd = env["vdd"]
     codes = [0] + SWEEP + JUMPS
     stop = START + len(codes) * PERIOD
-    vectors = spice.run(deck(codes, stop), env["dir"], "dtc", stop=stop)
+    vectors = simulate(codes, stop, env["dir"])
     time = vectors["time"]
 
     # the first cycle runs on the power-up bank and is left out
@@ -116,6 +127,10 @@ def main():
     rises, falls, runts = transitions(time[used], vectors["v(out)"][used], 0.1 * vdd, 0.9 * vdd)
     delays = pair_delays(t_in, rises, PERIOD / 2)
     runts += extra_edges(rises, starts[1:], PERIOD) + extra_edges(falls, starts[1:], PERIOD)
+
+    # the detector's data leads every clock edge, so q must read high at the end of each cycle
+    q = np.interp(starts[1:] + 0.875 * PERIOD, time, vectors["v(q)"])
+    detector_errors = np.count_nonzero(q < vdd / 2)
 
     sweep = delays[:len(SWEEP)]
     table = linearity(sweep)
@@ -141,6 +156,7 @@ def main():
     print("inl_ps = %.3f" % (table["max_inl"] * 1e12))
     print("jump_error_ps = %.3f" % (jump_error * 1e12))
     print("power_uw = %.2f" % (current * vdd * 1e6))
+    print("detector_errors = %d" % detector_errors)
     return 0
 
 

@@ -36,10 +36,11 @@ def header(blocks):
 
 
 def options():
-    # The kit's BUFx2 with its input low needs a looser current tolerance: at
-    # the default 1 pA its operating point fails and each transient step
-    # takes many iterations.
-    return ".options abstol=1e-10"
+    # The kit's BUFx2 with its input low needs a looser current tolerance and
+    # damped trapezoidal steps: at the default 1 pA each step takes many
+    # iterations, and at a co-simulation event the step collapsed at the
+    # buffer's input until xmu was lowered from 0.5.
+    return ".options abstol=1e-10 xmu=0.3"
 
 
 def control(blocks, osdi, name):
@@ -89,9 +90,17 @@ def output_load(blocks):
 
 
 def driven(nets, source_nets):
-    """Kit buffers from source nets onto the inputs of a transistor block."""
-    return "\n".join("Xbuffer_%s vss vdd %s %s %s" % (net, source, net, BUFFER)
-                     for net, source in zip(nets, source_nets))
+    """Kit buffers from source nets onto the inputs of a transistor block.
+
+    Each buffer is fed through 100 ohm: a bridge output straight on the
+    buffer's gate stopped the transient at the bridge's first edge (time
+    step too small at the buffer input).
+    """
+    lines = []
+    for net, source in zip(nets, source_nets):
+        lines.append("Rsource_%s %s %s_in {100*res_scale}" % (net, source, net))
+        lines.append("Xbuffer_%s vss vdd %s_in %s %s" % (net, net, net, BUFFER))
+    return "\n".join(lines)
 
 
 def static_bits(nets, value, buffered):
@@ -202,6 +211,17 @@ def dtc_sweep(name, blocks, osdi, codes, dtc_parameters, step):
     ]) + "\n"
 
 
+def tap_loads(blocks):
+    """Divider and counter on a transistor DCO's tap; the stand-in drives its tap ideally."""
+    if blocks["dco"] != "transistor":
+        return ""
+    return "\n".join([
+        static_bits(bits("p", 4) + ["div_rst", "dtc_out"], 2 << 2, blocks["divider"] == "transistor"),
+        instance("divider", blocks),
+        instance("dco_counter", blocks),
+    ])
+
+
 def dco_sweep(name, blocks, osdi, codes, dwell, dco_parameters, step):
     """DCO alone stepping (band, fine) pairs, with its real loads on tap."""
     stop = len(codes) * dwell
@@ -215,9 +235,7 @@ def dco_sweep(name, blocks, osdi, codes, dwell, dco_parameters, step):
         instance("dco", blocks, dco_parameters),
         kick(blocks),
         output_load(blocks),
-        static_bits(bits("p", 4) + ["div_rst", "dtc_out"], 2 << 2, blocks["divider"] == "transistor"),
-        instance("divider", blocks),
-        instance("dco_counter", blocks),
+        tap_loads(blocks),
         ".save v(tap)",
         options(),
         ".tran 1p %g 0 %g uic" % (stop, step),

@@ -35,10 +35,27 @@ module pll_cosim (
     if ($value$plusargs("length=%d", value)) gear_length = value[7:0];
   end
 
+  logic [5:0] band_core;
+  logic [7:0] fine_core, code_core;
+  logic [3:0] p_core;
+  logic       div_rst_core;
+  logic [1:0] gear_core;
+
   pll_logic logic_core (
     .clk, .rst_n, .bbpd, .count, .n_int, .n_frac, .dtc_gain, .preset_band,
     .preset_fine, .track_gain, .first_gear, .gear_length,
-    .band, .fine, .p, .dtc_code, .div_rst, .gear
+    .band(band_core), .fine(fine_core), .p(p_core), .dtc_code(code_core),
+    .div_rst(div_rst_core), .gear(gear_core)
   );
+
+  // Outputs follow the clock by 40 ps, about a flip-flop's clock to output.
+  // With none, each output event fell on the input event that caused it and
+  // the analog step collapsed at a kit buffer fed from the bridge.
+  assign #40 band = band_core;
+  assign #40 fine = fine_core;
+  assign #40 p = p_core;
+  assign #40 dtc_code = code_core;
+  assign #40 div_rst = div_rst_core;
+  assign #40 gear = gear_core;
 
 endmodule
