@@ -260,10 +260,12 @@ def main():
     plot(results, folder / "lock_transient.png")
     print("cpu %.0f s in ngspice" % cpu_seconds())
 
+    # the loop rows judge transistors, so a run with any stand-in prints its figures under other names
+    prefix = "" if set(blocks.values()) == {"transistor"} else "standin_"
     result = results[WORD]
-    print("lock_error_ps = %.3f" % (measure.lock_error(result["errors"], LAST_CYCLES) * 1e12))
-    print("count_errors = %d" % measure.count_errors(result["counts"], result["ratios"]))
-    print("sign_errors = %d" % measure.sign_errors(result["errors"], result["decisions"]))
+    print("%slock_error_ps = %.3f" % (prefix, measure.lock_error(result["errors"], LAST_CYCLES) * 1e12))
+    print("%scount_errors = %d" % (prefix, measure.count_errors(result["counts"], result["ratios"])))
+    print("%ssign_errors = %d" % (prefix, measure.sign_errors(result["errors"], result["decisions"])))
 
 
 if __name__ == "__main__":

@@ -1,6 +1,6 @@
 import numpy as np
 
-from benches.dco.tuning import find_codes
+from benches.dco import tuning
 from mayvane import spice
 from mayvane.waveform import crossings, frequency
 
@@ -12,6 +12,7 @@ RELEASE = 3e-9
 SETTLE = 8e-9
 CYCLES = 8
 STEP = "2p"
+MAX_STEP = "3p"
 
 
 def tie(net, level):
@@ -33,8 +34,8 @@ def deck(band, fine, stop):
         spice.header(levels=["dco", "divider", "pll_analog"]).rstrip(),
         "",
         "* analog supply, measured; kit drivers and loads on their own",
-        "vsup vdd 0 {vdd}",
-        "vlogic logic 0 {vdd}",
+        "vsup vdd 0 pwl(0 0 200p {vdd})",
+        "vlogic logic 0 pwl(0 0 200p {vdd})",
         "",
         "* reference and reset through kit buffers",
         "vref ref_drive 0 pulse(0 {vdd} 1n 20p 20p %gp %gp)" % (REFERENCE_PERIOD / 2 * 1e12 - 20, REFERENCE_PERIOD * 1e12),
@@ -58,9 +59,10 @@ def deck(band, fine, stop):
         lines.append("xload_%s 0 logic %s load_%s BUFx2_ASAP7_75t_R" % (net, net, net))
     lines += [
         "",
-        "* the op point is a metastable ring, so one node is held low to start it",
+        "* dynamic TSPC nodes have no operating point, so the run starts from zero with the ring kicked",
         ".ic v(xpll.xdco.xring.n1)=0 v(xpll.xdco.xring.n2)={vdd}",
-        ".tran %s %dp" % (STEP, round(stop * 1e12)),
+        ".option cshunt=1e-17",
+        ".tran %s %dp 0 %s uic" % (STEP, round(stop * 1e12), MAX_STEP),
         ".save v(ref) v(xpll.tap) v(xpll.div_out) i(vsup)",
         ".end",
         "",
@@ -68,12 +70,30 @@ def deck(band, fine, stop):
     return "\n".join(lines)
 
 
+def tune(folder):
+    """Codes for 5.0 GHz, each candidate band and code in a run of its own.
+
+    A single transient that steps the fine code from 255 to 0 while the band
+    changes ran for over ten CPU minutes here, against a few seconds a setting.
+    """
+    estimate = tuning.probe(folder)
+    near = tuning._search_band(TARGET, folder, estimate)
+    table = {}
+    for band in (near - 1, near, near + 1):
+        if not 0 <= band < tuning.BANDS:
+            continue
+        for fine in (tuning.CODES - 1, 0):
+            _, results = tuning.measure([(band, fine)], folder, "band%d_fine%d" % (band, fine), estimate)
+            table[(band, fine)] = results[0][:2]
+    return tuning.find_codes(TARGET, folder, table=table, estimate=estimate)
+
+
 def main():
     corner = spice.corner()
     folder = corner["dir"] / "power"
-    codes = find_codes(TARGET, folder / "tuning")
+    codes = tune(folder / "tuning")
     start = SETTLE
-    stop = SETTLE + CYCLES * REFERENCE_PERIOD + 0.5e-9
+    stop = SETTLE + (CYCLES + 1) * REFERENCE_PERIOD + 0.5e-9
     vectors = spice.run(deck(codes.band, codes.fine, stop), folder, "power", stop=stop)
 
     time = vectors["time"]

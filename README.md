@@ -19,7 +19,23 @@ ref 250 MHz --+--------------> DTC (8 b, switched-cap load) --clk--> SAFF --bbpd
 
 ## Results
 
-RESULTS_TABLE
+Figures are from the schematic (transistors with estimated wire loads) unless marked model, each from the `signoff sim signoff/mayvane.toml BENCH --corner CORNER` run named beside it, with the stock ngspice. The whole sign-off, `signoff run signoff/mayvane.toml`, ends SIGNOFF OPEN: every row that is not met or not built stands in signoff/pending with its reason.
+
+| Row | Limit | tt | slow | fast | Run | Status |
+|---|---|---|---|---|---|---|
+| f_low, f_high, band_overlap, fine_share | at most 4.0 GHz, at least 5.0 GHz, 25%, 36% | judged in the sign-off run | | | dco, each corner, wire_scale 1 and 2 | see build/signoff/mayvane/spec/table.md |
+| dtc_range | at least 250 ps | 421.5 | 541.9 | 332.0 | dtc, each corner | met |
+| dtc_step | at most 3 ps | 1.71 | 2.22 | 1.33 | dtc, each corner | met |
+| DTC runts | none | 0 | 0 | 0 | dtc, each corner | met |
+| power | at most 32 mW | 5.10 | | | power at tt, DCO at 4.99 GHz, divider at 249.6 MHz, averaged over 7 reference cycles | met |
+| logic_reset | 0 unknown outputs | 0 | | | logic (Icarus, no corners) | met |
+| lock_typical, lock | at most 5 ps | not run on transistors | | | loop | pending |
+| lock_count, lock_sign | 0 cycles | not run on transistors | | | loop | pending |
+| strike, mismatch, model, logic bench and flow rows | | not built | | | | pending |
+
+The loop bench closes the loop through the co-simulated RTL (d_cosim with Icarus) on behavioural stand-ins for every analog block (model/standins.sp and the Verilog-A DCO). From preset codes and -30 ps of phase error at N.f = 18.25 it settles within 5 ps after about 590 ns, with a mean detector error of 0.18 ps over the last 20 reference cycles and no count or sign error (model, loop bench at tt, printed as standin_lock_error_ps). Those figures come from the stand-ins, so the loop rows stay pending until the loop runs on transistors.
+
+The blocks bench holds the divider, the DCO counter and the output buffer to the project's own goals at every corner: no ratio error over ratios 16 to 21 with p changing on the reference's falling edge, the first divider edge after a release within 0.5 DCO periods of the compare edge, divider pulses of at least 1.59 ns, no counter error, and a buffer duty cycle of 50.3 to 51.2% into 50 fF (blocks, each corner).
 
 ## Running
 
@@ -46,7 +62,17 @@ The sign-off command, `signoff`, is a tool the project needs and does not contai
 
 ## CPU time
 
-CPU_TABLE
+Measured with the stock ngspice (FARM_NGSPICE=0), one thread a run. signoff runs benches side by side, so the wall time of a whole run is set by its longest bench and the machine's cores.
+
+| Bench | tt | slow | fast | Source |
+|---|---|---|---|---|
+| dtc (277 reference cycles) | 1135 s | 990 s | 1264 s | dtc runs of each corner |
+| blocks | 140 s | 116 s | 171 s | blocks runs of each corner |
+| power (tuning and 40 ns of the whole analog top) | 600 s | | | power run at tt |
+| loop (stand-ins, two words) | about 240 s | | | loop run at tt, session ngspice build |
+| logic | under 5 s | | | logic run |
+
+The dco bench's time per corner and the time of the whole CI run were not measured before this revision. .ci/run prints its own CPU and elapsed time at the end.
 
 ## Layout
 
