@@ -85,4 +85,4 @@ The dco bench's time per corner and the time of the whole CI run were not measur
 | mayvane/ | measurement code used by the benches |
 | signoff/ | mayvane.toml, the locked limits copy, pending |
 | tests/ | pytest; cases/ holds test inputs written for the project |
-| doc/ | datasheet, design review table, design notes, plots |
+| doc/ | design review table, the rules for logic not built yet, design notes, plots |
