@@ -35,11 +35,14 @@ def header(blocks):
     return spice.header(levels(blocks)) + ".include %s\n" % (spice.ROOT / "model" / "standins.sp")
 
 
-def options():
+def options(blocks):
     # The kit's BUFx2 with its input low needs a looser current tolerance and
-    # damped trapezoidal steps: at the default 1 pA each step takes many
-    # iterations, and at a co-simulation event the step collapsed at the
-    # buffer's input until xmu was lowered from 0.5.
+    # damped steps: at the default 1 pA each step takes many iterations, and
+    # at a co-simulation event the step collapsed at the buffer's input.
+    # xmu=0.3 is enough while only stand-ins are fed, second-order gear is
+    # needed once a transistor block is.
+    if "transistor" in blocks.values():
+        return ".options abstol=1e-10 method=gear maxord=2 reltol=1e-4 chgtol=1e-19 trtol=1"
     return ".options abstol=1e-10 xmu=0.3"
 
 
@@ -181,7 +184,7 @@ def loop(name, blocks, osdi, vvp, registers, dco_parameters, dtc_parameters, sto
         instance("saff", blocks),
         instance("dco_counter", blocks),
         ".save %s" % " ".join("v(%s)" % n for n in saved),
-        options(),
+        options(blocks),
         ".tran 1p %g 0 %g uic" % (stop, step),
         control(blocks, osdi, name),
         ".end",
@@ -204,7 +207,7 @@ def dtc_sweep(name, blocks, osdi, codes, dtc_parameters, step):
             "saff" if blocks["saff"] == "transistor" else "saff_model"),
         static_bits(["div_out", "div_out_b"], 1, blocks["saff"] == "transistor"),
         ".save v(ref) v(dtc_out)",
-        options(),
+        options(blocks),
         ".tran 1p %g 0 %g uic" % (stop, step),
         control(blocks, osdi, name),
         ".end",
@@ -237,7 +240,7 @@ def dco_sweep(name, blocks, osdi, codes, dwell, dco_parameters, step):
         output_load(blocks),
         tap_loads(blocks),
         ".save v(tap)",
-        options(),
+        options(blocks),
         ".tran 1p %g 0 %g uic" % (stop, step),
         control(blocks, osdi, name),
         ".end",

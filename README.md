@@ -23,7 +23,13 @@ Figures are from the schematic (transistors with estimated wire loads) unless ma
 
 | Row | Limit | tt | slow | fast | Run | Status |
 |---|---|---|---|---|---|---|
-| f_low, f_high, band_overlap, fine_share | at most 4.0 GHz, at least 5.0 GHz, 25%, 36% | judged in the sign-off run | | | dco, each corner, wire_scale 1 and 2 | see build/signoff/mayvane/spec/table.md |
+| f_low | at most 4.0 GHz | 2.230 | 1.352 | 3.870 | dco, each corner (sign-off run of commit 7a5d21e) | met |
+| f_high | at least 5.0 GHz | 9.638 | 6.511 | 14.20 | dco, each corner (same run) | met |
+| band_overlap | at least 25% | 72.7 | 50.0 | 84.7 | dco, each corner (same run) | met |
+| fine_share | at least 36% | 42.2 | 41.7 | 42.6 | dco, each corner (same run) | met |
+| band and fine code of 4.0 GHz | | 29, 143 | 11, 114 | 63, 83 | dco, each corner (same run) | |
+| band and fine code of 5.0 GHz | | 19, 134 | 5, 114 | 47, 140 | dco, each corner (same run) | |
+| fine step at 5.0 GHz | | 0.035%/LSB | 0.033%/LSB | 0.036%/LSB | dco, each corner (same run) | |
 | dtc_range | at least 250 ps | 421.5 | 541.9 | 332.0 | dtc, each corner | met |
 | dtc_step | at most 3 ps | 1.71 | 2.22 | 1.33 | dtc, each corner | met |
 | DTC runts | none | 0 | 0 | 0 | dtc, each corner | met |
@@ -35,7 +41,7 @@ Figures are from the schematic (transistors with estimated wire loads) unless ma
 
 The loop bench closes the loop through the co-simulated RTL (d_cosim with Icarus) on behavioural stand-ins for every analog block (model/standins.sp and the Verilog-A DCO). From preset codes and -30 ps of phase error at N.f = 18.25 it settles within 5 ps after about 590 ns, with a mean detector error of 0.18 ps over the last 20 reference cycles and no count or sign error (model, loop bench at tt, printed as standin_lock_error_ps). Those figures come from the stand-ins, so the loop rows stay pending until the loop runs on transistors.
 
-The blocks bench holds the divider, the DCO counter and the output buffer to the project's own goals at every corner: no ratio error over ratios 16 to 21 with p changing on the reference's falling edge, the first divider edge after a release within 0.5 DCO periods of the compare edge, divider pulses of at least 1.59 ns, no counter error, and a buffer duty cycle of 50.3 to 51.2% into 50 fF (blocks, each corner).
+The blocks bench (`make bench-blocks`, outside the sign-off run because no specification row reads its figures) checks the divider, the DCO counter and the output buffer, and gave at every corner: no ratio error over ratios 16 to 21 with p changing on the reference's falling edge, the first divider edge after a release within 0.5 DCO periods of the compare edge, divider pulses of at least 1.59 ns, no counter error, and a buffer duty cycle of 50.3 to 51.2% into 50 fF (blocks, each corner).
 
 ## Running
 
@@ -72,7 +78,7 @@ Measured with the stock ngspice (FARM_NGSPICE=0), one thread a run. signoff runs
 | loop (stand-ins, two words) | about 240 s | | | loop run at tt, session ngspice build |
 | logic | under 5 s | | | logic run |
 
-The dco bench's time per corner and the time of the whole CI run were not measured before this revision. .ci/run prints its own CPU and elapsed time at the end.
+The whole of .ci/run on a clean clone of the previous revision took 28.0 minutes elapsed and 145 CPU minutes on eight cores, most of it in the three dtc runs and the six dco runs, which were not timed one by one. .ci/run prints its own CPU and elapsed time at the end.
 
 ## Layout
 

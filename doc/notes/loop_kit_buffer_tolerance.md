@@ -4,4 +4,4 @@ The first DTC table deck of the loop bench drove the eight code bits through BUF
 
 Every loop bench deck now sets `.options abstol=1e-10`. With it the single buffer runs 5 ns with no rejected step in 0.39 s, and the DTC table deck (eight buffers, two tie cells, the stand-in DTC and detector) runs 26 ns in 7 s with a clean operating point. `xmu=0.3` also helped (20 rejected steps), while `method=gear`, `reltol=1e-4` and `vntol=1e-5` did not. Scratch runs in the loop run folder, stock models at tt.
 
-The same buffer later stopped loop decks at co-simulation events, which `abstol` alone did not cure; the decks also set `xmu=0.3` (see Starting the loop deck with a transistor divider).
+The same buffer later stopped loop decks at co-simulation events, which `abstol` alone did not cure; see Starting the loop deck with a transistor divider for the options the decks set now.
