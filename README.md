@@ -75,7 +75,7 @@ Measured with the stock ngspice (FARM_NGSPICE=0), one thread a run. signoff runs
 | dtc (277 reference cycles) | 1135 s | 990 s | 1264 s | dtc runs of each corner |
 | blocks | 140 s | 116 s | 171 s | blocks runs of each corner |
 | power (tuning and 40 ns of the whole analog top) | 600 s | | | power run at tt |
-| loop (stand-ins, two words) | about 240 s | | | loop run at tt, session ngspice build |
+| loop (stand-ins, two words) | about 240 s | | | loop run at tt, faster ngspice build |
 | logic | under 5 s | | | logic run |
 
 The whole of .ci/run on a clean clone of the previous revision took 28.0 minutes elapsed and 145 CPU minutes on eight cores, most of it in the three dtc runs and the six dco runs, which were not timed one by one. .ci/run prints its own CPU and elapsed time at the end.
