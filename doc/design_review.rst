@@ -108,3 +108,38 @@ Second review
      - medium
      - Take the two counts 192 codes apart (codes 32 and 224), which cuts the error to about 10% in the same time, and evaluate bandwidth at the worst count error.
      - Gain normalisation and the model bandwidth row, not built yet.
+
+Review of the first loop
+------------------------
+
+The first transistor blocks, the stand-in loop and their benches were read against the plan, with short runs at tt. The first four findings kept the transistor loop from locking at a fractional word.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Word 18.25 on the transistor divider. The modulator wrote p and the DTC code on the same falling edge, the divider applies p in the interval in which it is written and the DTC uses a code one compare after it takes it, so the code corrected the compare before its own and about 219 ps was left on every fourth compare. The stand-in divider read p one interval later and hid it.
+     - high
+     - The modulator holds each ratio one cycle in p_next, so a step's code and ratio act on the same compare. The stand-in divider reads p late in the interval that it sets, as the transistor divider does.
+     - tests/test_rtl_modulator.py expects p to show the ratio of the step whose code came one falling edge earlier (the previous modulator fails it). The loop bench's transistor run counts every interval against the ratio computed from the word.
+   * - 2
+     - d_cosim's output delay was left at its 1 ns default, so the logic's outputs moved 1.0 to 1.3 ns after the edge meant, inside the divider's read window, and the bench sampled the fine bus while it moved.
+     - high
+     - delay=20p on the d_cosim model, with the 40 ps clock to output of the wrapper.
+     - The loop decks (benches/loop/deck.py) and both loop runs.
+   * - 3
+     - Loop figures that pass a wrong loop. count_errors compared each count with p sampled where the stand-in reads it, lock_error_ps is a mean of 20 compares that can hide one large error in 64, and sign_errors looked at the detector alone.
+     - high
+     - Counts are compared with the ratio sequence computed from the word, and the largest error over 64 settled cycles is printed as max_error_ps. Judging the sign of the correction through the fine code and the DCO period, and failing a run with fewer than six judged compares or decisions of one sign, is not built yet.
+     - mayvane/loop.py ratio_sequence and max_error with their tests, and the loop bench. The remaining sign checks stand in signoff/pending.
+   * - 4
+     - A transistor settling run is far over 30 minutes a corner (the whole analog top costs 6 to 9 CPU-s a simulated ns at tt).
+     - high
+     - Two runs: a settling run with the DCO, divider and counter fitted at the corner and the DTC, detector and bias as transistors, then ten reference cycles with every analog block as transistors, started in lock from the settling run's codes.
+     - The loop bench at every corner. Each figure names its run.

@@ -55,6 +55,19 @@ def lock_error(errors, cycles=20):
     return float(np.mean(tail))
 
 
+def max_error(errors, cycles=64):
+    """Largest detector error magnitude over the last cycles."""
+    errors = np.asarray(errors, dtype=float)
+    if cycles < 1:
+        raise MeasurementError("cycles must be one or more")
+    if errors.size < cycles:
+        raise MeasurementError("%d compares, %d needed" % (errors.size, cycles))
+    tail = errors[-cycles:]
+    if not np.all(np.isfinite(tail)):
+        raise MeasurementError("detector error missing in the last cycles")
+    return float(np.max(np.abs(tail)))
+
+
 def divider_counts(divider_edges, dco_edges, dco_period):
     """DCO edges between consecutive divider edges.
 
@@ -69,6 +82,25 @@ def divider_counts(divider_edges, dco_edges, dco_period):
         raise MeasurementError("DCO edges do not cover the divider edges")
     index = np.searchsorted(dco_edges, divider_edges + dco_period / 4) - 1
     return np.diff(index)
+
+
+def ratio_sequence(word, steps):
+    """Divider ratios a first-order accumulator gives for word N.f, steps 1 to steps."""
+    try:
+        word = float(word)
+    except (TypeError, ValueError):
+        raise MeasurementError("word %r is not a number" % (word,)) from None
+    if not 16.0 <= word <= 20.0:
+        raise MeasurementError("word %r is not within 16 to 20" % word)
+    if not isinstance(steps, (int, np.integer)) or steps < 1:
+        raise MeasurementError("steps must be a whole number of one or more")
+
+    # 16 fraction bits, as in the modulator
+    whole = int(word)
+    fraction = round((word - whole) * 65536)
+
+    carries = np.diff(np.arange(steps + 1, dtype=np.int64) * fraction // 65536)
+    return whole + carries
 
 
 def count_errors(counts, ratios):
@@ -96,6 +128,18 @@ def sign_errors(errors, decisions, threshold=1e-12):
         raise MeasurementError("detector error missing")
     wrong = ((errors < -threshold) & (decisions == 0)) | ((errors > threshold) & (decisions == 1))
     return int(np.count_nonzero(wrong))
+
+
+def judged_compares(errors, threshold=1e-12):
+    """Compares whose error magnitude exceeds threshold."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size == 0:
+        raise MeasurementError("no compares")
+    if not np.all(np.isfinite(errors)):
+        raise MeasurementError("detector error missing")
+    if not threshold >= 0:
+        raise MeasurementError("threshold must be zero or more")
+    return int(np.count_nonzero(np.abs(errors) > threshold))
 
 
 def settle_time(time, errors, limit, cycles=20):

@@ -21,7 +21,7 @@ Nring band5 band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fi
 
 * divider by 16 + p: a staircase down-counter clocked by in; while the
 * output is armed it follows in itself, so its rising edge is an edge of in
-.subckt divider_model in p3 p2 p1 p0 rel div_rst out out_b vdd vss unit=0.02 tau=3p
+.subckt divider_model in p3 p2 p1 p0 rel div_rst out out_b vdd vss unit=0.01 tau=3p read=2
 .param gain={1f/tau}
 
 * non-overlapping phases of in and rel
@@ -30,8 +30,8 @@ Bhigh high vss V=logic(V(in,vss) - 0.7*V(vdd,vss), 5m)
 Brel_low rel_low vss V=logic(0.3*V(vdd,vss) - V(rel,vss), 5m)
 Brel_high rel_high vss V=logic(V(rel,vss) - 0.7*V(vdd,vss), 5m)
 
-* ratio, read in the half period before the output edge
-Bratio ratio vss V=16 + 8*logic(V(p3,vss) - 0.5*V(vdd,vss), 5m)
+* p, read late in the interval that it sets
+Bextra extra vss V=8*logic(V(p3,vss) - 0.5*V(vdd,vss), 5m)
 + + 4*logic(V(p2,vss) - 0.5*V(vdd,vss), 5m) + 2*logic(V(p1,vss) - 0.5*V(vdd,vss), 5m)
 + + logic(V(p0,vss) - 0.5*V(vdd,vss), 5m)
 
@@ -44,10 +44,13 @@ Creset_slave reset_slave vss 1f
 Rreset_slave reset_slave vss 1e12
 Breset reset vss V=logic(V(reset_slave,vss) - 0.5, 20m)
 
-* count: next is computed while in is low and taken while it is high; held
-* at ratio - 1 in reset, so the first output edge is the ratio-th edge of
-* in after the release
-Bnext next vss V={unit}*((V(reset,vss) > 0.5) ? V(ratio,vss) - 1 : ((V(state,vss) > 0.5*{unit}) ? V(state,vss)/{unit} - 1 : V(ratio,vss) - 1))
+* count: next is computed while in is low and taken while it is high. Each
+* interval counts down from 47 to 32 + read, where the p then present is
+* taken and the count goes on from read - 1 + p to 0. p is so read read + p
+* + 1/2 periods of in before the output edge, late in the interval that it
+* sets, as in the TSPC chain. Held at 47 in reset, so the first output edge
+* is the (16 + p)-th edge of in after the release.
+Bnext next vss V={unit}*((V(reset,vss) > 0.5) ? 47 : ((V(state,vss) < 0.5*{unit}) ? 47 : ((abs(V(state,vss)/{unit} - 32 - {read}) < 0.5) ? {read} - 1 + V(extra,vss) : V(state,vss)/{unit} - 1)))
 Bcount_master vss count_master I={gain}*V(low,vss)*(V(next,vss) - V(count_master,vss))
 Ccount_master count_master vss 1f
 Rcount_master count_master vss 1e12
@@ -55,8 +58,8 @@ Bstate vss state I={gain}*V(high,vss)*(V(count_master,vss) - V(state,vss))
 Cstate state vss 1f
 Rstate state vss 1e12
 
-* armed at count 0, held down to count 8
-Bdecide decide vss V=(1 - V(reset,vss))*((V(state,vss) < 0.5*{unit}) ? 1 : ((V(state,vss) > 8.5*{unit}) ? V(out_state,vss) : 0))
+* armed at count 0, low from count 40 of the upper run to the end
+Bdecide decide vss V=(1 - V(reset,vss))*((V(state,vss) < 0.5*{unit}) ? 1 : ((V(state,vss) > 40.5*{unit}) ? V(out_state,vss) : 0))
 Barmed vss armed I={gain}*V(low,vss)*(V(decide,vss) - V(armed,vss))
 Carmed armed vss 1f
 Rarmed armed vss 1e12

@@ -3,6 +3,7 @@ module loop_filter (
   input  logic       rst_n,
   input  logic       preset,
   input  logic [7:0] preset_fine,
+  input  logic [5:0] preset_fraction,
   input  logic       run,
   input  logic       bbpd,
   input  logic [1:0] gear,
@@ -69,7 +70,7 @@ module loop_filter (
       dither <= '0;
       fine <= '0;
     end else if (preset) begin
-      integral <= {preset_fine, {FRACTION{1'b0}}};
+      integral <= {preset_fine, preset_fraction, {(FRACTION - 6){1'b0}}};
       window_sum <= '0;
       dither <= '0;
       fine <= preset_fine;

@@ -8,6 +8,8 @@ module pll_logic (
   input  logic [7:0]  dtc_gain,
   input  logic [5:0]  preset_band,
   input  logic [7:0]  preset_fine,
+  input  logic [5:0]  preset_fraction,
+  input  logic [7:0]  preset_length,
   input  logic [7:0]  track_gain,
   input  logic [1:0]  first_gear,
   input  logic [7:0]  gear_length,
@@ -22,12 +24,12 @@ module pll_logic (
   logic preset, released, run, window, handover;
 
   sequencer sequencer (
-    .clk, .rst_n, .first_gear, .gear_length,
+    .clk, .rst_n, .first_gear, .gear_length, .preset_length,
     .preset, .released, .run, .window, .handover, .gear
   );
 
   loop_filter loop_filter (
-    .clk, .rst_n, .preset, .preset_fine, .run, .bbpd, .gear, .track_gain,
+    .clk, .rst_n, .preset, .preset_fine, .preset_fraction, .run, .bbpd, .gear, .track_gain,
     .window, .handover, .fine
   );
 

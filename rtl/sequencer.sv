@@ -3,6 +3,7 @@ module sequencer (
   input  logic       rst_n,
   input  logic [1:0] first_gear,
   input  logic [7:0] gear_length,
+  input  logic [7:0] preset_length,
   output logic       preset,
   output logic       released,
   output logic       run,
@@ -11,7 +12,6 @@ module sequencer (
   output logic [1:0] gear
 );
 
-  localparam logic [7:0] PRESET_CYCLES = 8'd16;
   localparam logic [7:0] MEAN_CYCLES = 8'd16;
 
   // the first two decisions after the release come from a divider still in reset
@@ -21,9 +21,10 @@ module sequencer (
 
   state_t     state;
   logic [7:0] cycle;
-  logic [7:0] length;
+  logic [7:0] length, preset_cycles;
 
   assign length = (gear_length < MEAN_CYCLES) ? MEAN_CYCLES : gear_length;
+  assign preset_cycles = (preset_length == 8'd0) ? 8'd1 : preset_length;
 
   assign preset = (state == PRESETTING);
   assign released = (state != PRESETTING);
@@ -40,7 +41,7 @@ module sequencer (
       case (state)
         PRESETTING: begin
           gear <= first_gear;
-          if (cycle == PRESET_CYCLES - 8'd1) begin
+          if (cycle == preset_cycles - 8'd1) begin
             state <= SETTLING;
             cycle <= '0;
           end else begin

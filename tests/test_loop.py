@@ -54,6 +54,27 @@ def test_lock_error_short_or_missing_fails():
         loop.lock_error(np.r_[np.zeros(30), np.nan], 20)
 
 
+def test_max_error_picks_the_worst_magnitude_in_the_tail():
+    early = np.full(10, 90e-12)
+    for tail in ([-7e-12, 2e-12, 3e-12, -1e-12], [2e-12, 3e-12, -1e-12, -7e-12]):
+        assert loop.max_error(np.r_[early, tail], 4) == pytest.approx(7e-12)
+    for tail in ([7e-12, -2e-12, -3e-12, 1e-12], [-2e-12, -3e-12, 1e-12, 7e-12]):
+        assert loop.max_error(np.r_[early, tail], 4) == pytest.approx(7e-12)
+    assert loop.max_error(np.r_[early, np.zeros(63), -5e-12]) == pytest.approx(5e-12)
+
+
+def test_max_error_short_or_missing_fails():
+    with pytest.raises(MeasurementError):
+        loop.max_error(np.zeros(63))
+    with pytest.raises(MeasurementError):
+        loop.max_error(np.zeros(3), 4)
+    with pytest.raises(MeasurementError):
+        loop.max_error(np.r_[np.zeros(10), np.nan, 1e-12], 4)
+    with pytest.raises(MeasurementError):
+        loop.max_error(np.zeros(10), 0)
+    assert loop.max_error(np.r_[np.nan, np.full(4, -2e-12)], 4) == pytest.approx(2e-12)
+
+
 def dco_and_divider(ratios, delay=0.0):
     dco = 0.3e-9 + DCO * np.arange(sum(ratios) + 40)
     starts = np.concatenate([[0], np.cumsum(ratios)]) + 5
@@ -73,6 +94,31 @@ def test_divider_counts_without_cover_fails():
         loop.divider_counts(divider, dco[:30], DCO)
     with pytest.raises(MeasurementError):
         loop.divider_counts(divider[:1], dco, DCO)
+
+
+def test_ratio_sequence_known_words():
+    assert list(loop.ratio_sequence(18.25, 12)) == [18, 18, 18, 19] * 3
+    assert list(loop.ratio_sequence(19.75, 4)) == [19, 20, 20, 20]
+    ratios = loop.ratio_sequence(16 + 1 / 64, 64)
+    assert ratios.dtype.kind == "i"
+    assert list(np.flatnonzero(ratios != 16)) == [63]
+    assert ratios[63] == 17
+    assert list(loop.ratio_sequence(18.0, 100)) == [18] * 100
+    assert list(loop.ratio_sequence(16.0, 3)) == [16] * 3
+    assert list(loop.ratio_sequence(20.0, 3)) == [20] * 3
+    assert np.mean(loop.ratio_sequence(19.75, 4096)) == pytest.approx(19.75, abs=1e-3)
+
+
+@pytest.mark.parametrize("word", [np.nan, np.inf, "18.25x", None, 15.99, 20.01])
+def test_ratio_sequence_garbled_word_fails(word):
+    with pytest.raises(MeasurementError):
+        loop.ratio_sequence(word, 8)
+
+
+@pytest.mark.parametrize("steps", [0, -4, 4.5])
+def test_ratio_sequence_bad_steps_fails(steps):
+    with pytest.raises(MeasurementError):
+        loop.ratio_sequence(18.25, steps)
 
 
 def test_count_errors_both_orders():
@@ -105,6 +151,24 @@ def test_sign_errors_garbled_fails():
         loop.sign_errors([1e-12, np.nan], [1, 0])
     with pytest.raises(MeasurementError):
         loop.sign_errors([1e-12], [1, 0])
+
+
+def test_judged_compares_counts_beyond_threshold():
+    errors = [0.0, 1e-12, -1e-12, 1.001e-12, -1.001e-12, 5e-12, -0.5e-12, -2.5e-12]
+    assert loop.judged_compares(errors) == 4
+    assert loop.judged_compares(errors, 2e-12) == 2
+    assert loop.judged_compares(errors, 0.0) == 7
+
+
+def test_judged_compares_garbled_fails():
+    with pytest.raises(MeasurementError):
+        loop.judged_compares([])
+    with pytest.raises(MeasurementError):
+        loop.judged_compares([1e-12, np.nan])
+    with pytest.raises(MeasurementError):
+        loop.judged_compares([np.inf, 2e-12])
+    with pytest.raises(MeasurementError):
+        loop.judged_compares([2e-12], np.nan)
 
 
 def test_bus_reads_msb_first():

@@ -96,7 +96,7 @@ def stop_time(windows):
     return math.ceil(windows[-1][2] * 1e12) * 1e-12
 
 
-def deck(settings, windows, from_zero=False, meters=False, saves=(), options=OPTIONS[0]):
+def deck(settings, windows, from_zero=False, meters=False, saves=(), options=OPTIONS[0], step=STEP):
     """Bias, DCO and the tap's three loads, with band and fine codes stepping through settings."""
     stop = stop_time(windows)
     times = [window[0] for window in windows]
@@ -148,27 +148,29 @@ def deck(settings, windows, from_zero=False, meters=False, saves=(), options=OPT
         probes += ["i(vfine)", "i(vunit)", "i(vdtc)"]
     lines += [""] + ([".option " + options] if options else [])
     if from_zero:
-        lines.append(".tran %s %dp uic" % (STEP, round(stop * 1e12)))
+        lines.append(".tran %s %dp uic" % (step, round(stop * 1e12)))
     else:
         # the op point is a metastable ring, so one node is held low to start it
         lines.append(".ic v(xdco.xring.n1)=0 v(xdco.xring.n2)={vdd}")
-        lines.append(".tran %s %dp" % (STEP, round(stop * 1e12)))
+        lines.append(".tran %s %dp" % (step, round(stop * 1e12)))
     lines += [".save " + " ".join(probes), ".end", ""]
     return "\n".join(lines)
 
 
 def measure(settings, folder, name, estimate=UNKNOWN, from_zero=False, meters=False, saves=(),
-            first_settle=START_SETTLE):
+            first_settle=START_SETTLE, step=STEP):
     """Simulate the settings in one transient; returns the vectors and, per setting, (frequency, share, window)."""
     corner = spice.corner()
     windows = schedule(settings, estimate, first_settle)
-    for attempt, options in enumerate(OPTIONS):
+    # a longer time step is tried once, then the standard one with each option set
+    attempts = ([(OPTIONS[0], step)] if step != STEP else []) + [(options, STEP) for options in OPTIONS]
+    for attempt, (options, step) in enumerate(attempts):
         try:
-            vectors = spice.run(deck(settings, windows, from_zero, meters, saves, options), folder, name,
+            vectors = spice.run(deck(settings, windows, from_zero, meters, saves, options, step), folder, name,
                                 stop=stop_time(windows))
             break
         except spice.SimulationError:
-            if attempt == len(OPTIONS) - 1:
+            if attempt == len(attempts) - 1:
                 raise
     results = []
     for (band, fine), (start, settled, stop) in zip(settings, windows):
@@ -188,13 +190,19 @@ def probe(folder, fine=CODES - 1):
 
 
 def band_table(folder, estimate, fine_codes=(CODES - 1, 0)):
-    """Frequency and share of every band at each fine code, bands in Gray order, one run per code."""
+    """Frequency and share of every band at each fine code, bands in Gray order, two runs per code."""
     order = [index ^ (index >> 1) for index in range(BANDS)]
     table = {}
     for fine in fine_codes:
-        _, results = measure([(band, fine) for band in order], folder, "bands_fine%d" % fine, estimate)
-        for band, (frequency, share, _) in zip(order, results):
-            table[(band, fine)] = (frequency, share)
+        # the slow half of the bands runs with a longer time step, about 55 steps a period; it is
+        # capped at 3 ps because 4 ps and longer steps have failed with "timestep too small"
+        for half in (order[:BANDS // 2], order[BANDS // 2:]):
+            shortest = min(estimate.period(band, fine) for band in half)
+            step = "%.1fp" % min(3.0, max(2.0, shortest / 55 * 1e12))
+            _, results = measure([(band, fine) for band in half], folder,
+                                 "bands_fine%d_from%d" % (fine, half[0]), estimate, step=step)
+            for band, (frequency, share, _) in zip(half, results):
+                table[(band, fine)] = (frequency, share)
         if fine == CODES - 1:
             # later codes are timed from the periods just measured
             estimate = Estimate(estimate.fastest, estimate.slowest, spread=0.13,

@@ -1,4 +1,3 @@
-import os
 import resource
 import sys
 
@@ -8,44 +7,40 @@ from benches.loop import deck
 from mayvane import loop as measure
 from mayvane import spice, waveform
 
-# Each block is a behavioural stand-in from model/standins.sp or its
-# transistor cell; a transistor block's leaves must be in the bench's cell
-# list. MAYVANE_LOOP_BLOCKS="dco=transistor,dtc=transistor" overrides this.
-BLOCKS = {
-    "dco": "standin",
-    "divider": "standin",
-    "dtc": "standin",
-    "saff": "standin",
-    "dco_counter": "standin",
-}
+# The loop is shown in two runs. The settling run has the DCO, divider and
+# counter as stand-ins fitted to this corner's transistors, and the DTC,
+# detector and bias as transistors. The transistor run has every analog
+# block as transistors for ten reference cycles, started in lock from the
+# settling run's codes.
+SETTLING = {"dco": "standin", "divider": "standin", "dtc": "transistor", "saff": "transistor",
+            "dco_counter": "standin"}
+TRANSISTOR = {block: "transistor" for block in SETTLING}
 
-STANDIN_DCO = {"f0": 7.7e9, "band_step": 0.0417, "fine_step": 4e-4}
-STANDIN_DTC = {"d0": 20e-12, "lsb": 1.65e-12}
-
-# the figures come from WORD; MAYVANE_LOOP_CHECK="18" adds check runs at other words
 WORD = 18.25
 PHASE_ERROR = -30e-12
+LOCK_PHASE_ERROR = -3e-12
 TRACK_GAIN = 8
-FIRST_GEAR = 1
+SETTLING_GEAR = 1
+TRACKING_GEAR = 3
 GEAR_LENGTH = 32
-STOP = 1000e-9
-STEP = 4e-12
+PRESET_CYCLES = 2
 LAST_CYCLES = 20
+SETTLED_CYCLES = 64
+TRANSISTOR_CYCLES = 10
 
-# sequencer timing, in reference edges after reset release
-PRESET_CYCLES = 16
+# the DCO is fitted FIT_SPAN either side of mid code; the band is chosen to
+# put the lock code inside FINE_WINDOW and clear of the major carry, where a
+# fine step can stall a transient
+FIT_SPAN = 16
+FINE_WINDOW = (40, 216)
+CARRY_CLEARANCE = 16
+DCO_STOP = 6e-9
+DCO_SETTLED = 4e-9
+
+# reference edges after the release: the first compare follows the DTC edge
+# that releases the divider
 RELEASE_EDGE = PRESET_CYCLES
 FIRST_COMPARE = PRESET_CYCLES + 1
-
-
-def selection():
-    blocks = dict(BLOCKS)
-    for item in filter(None, os.environ.get("MAYVANE_LOOP_BLOCKS", "").split(",")):
-        name, _, choice = item.partition("=")
-        if name not in blocks or choice not in ("standin", "transistor"):
-            raise spice.SimulationError("MAYVANE_LOOP_BLOCKS: cannot read %r" % item)
-        blocks[name] = choice
-    return blocks
 
 
 def built(product, sources):
@@ -64,11 +59,30 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def dtc_table(blocks, osdi, folder, vdd):
-    """Delay at code 0 and the LSB, from the DTC as chosen."""
+def simulate(make, folder, name, stop):
+    """Run the deck that make(attempt) writes, again with the next solver set after a step failure."""
+    for attempt in range(deck.FIRST_SOLVER.get(spice.corner()["corner"], 0), len(deck.SOLVER)):
+        try:
+            return spice.run(make(attempt), folder, name, stop=stop)
+        except spice.SimulationError:
+            log = (folder / (name + ".log")).read_text(errors="replace").lower()
+            if "timestep too small" not in log or attempt == len(deck.SOLVER) - 1:
+                raise
+            print("%s: step failure, repeated with %s and a %s step cap" % (name, *deck.SOLVER[attempt + 1]))
+
+
+def reference_edge(index):
+    """Reference crossing at vdd/2 of the given rising edge after reset release."""
+    edges = [edge for edge in deck.reference_edges(1e-6) if edge > deck.RESET_RELEASE]
+    return edges[index]
+
+
+def dtc_table(folder, vdd):
+    """Transistor DTC's delay at code 0 and its mean LSB."""
+    blocks = dict(SETTLING)
     codes = [0, 255, 0, 255, 128]
-    vectors = spice.run(deck.dtc_sweep("dtc_table", blocks, osdi, codes, dtc_parameters(), STEP),
-                        folder, "dtc_table", stop=deck.REFERENCE_DELAY + 6 * deck.REFERENCE_PERIOD)
+    vectors = simulate(lambda attempt: deck.dtc_sweep("dtc_table", blocks, None, codes, "", attempt),
+                       folder, "dtc_table", deck.REFERENCE_DELAY + 6 * deck.REFERENCE_PERIOD)
     time = vectors["time"]
     reference = waveform.crossings(time, vectors["v(ref)"], vdd / 2, "rise")
     output = waveform.crossings(time, vectors["v(dtc_out)"], vdd / 2, "rise")
@@ -86,90 +100,154 @@ def dtc_table(blocks, osdi, folder, vdd):
     return low, lsb
 
 
-def dco_table(blocks, osdi, folder, vdd, target):
-    """Frequency of the DCO as chosen at fine 64 and 192 in every band."""
-    dwell = 3e-9
-    codes = [(band, fine) for band in range(64) for fine in (64, 192)]
-    vectors = spice.run(deck.dco_sweep("dco_table", blocks, osdi, codes, dwell, dco_parameters(0.0, target), STEP),
-                        folder, "dco_table", stop=len(codes) * dwell)
-    time = vectors["time"]
-    return np.array([
-        waveform.frequency(time, vectors["v(tap)"], vdd / 2, start=(k + 1 / 3) * dwell,
-                           stop=(k + 1) * dwell) for k in range(len(codes))]).reshape(64, 2)
+def dco_frequency(folder, vdd, band, fine):
+    """Transistor DCO frequency at one setting, with its real tap loads, once settled."""
+    name = "dco_band%d_fine%d" % (band, fine)
+    vectors = simulate(lambda attempt: deck.dco_code(name, band, fine, DCO_STOP, attempt), folder, name, DCO_STOP)
+    frequency = waveform.frequency(vectors["time"], vectors["v(tap)"], vdd / 2, start=DCO_SETTLED)
+    print("dco band %d fine %d: %.4f GHz" % (band, fine, frequency / 1e9))
+    return frequency
 
 
-def dco_preset(table, target):
-    """Band whose fine code for the target is nearest mid-range, and that code."""
-    slope = (table[:, 1] - table[:, 0]) / 128
-    fine = 64 + (target - table[:, 0]) / slope
-    band = int(np.argmin(np.abs(fine - 128)))
-    if not 0 <= fine[band] <= 255:
-        raise spice.SimulationError("DCO table: %.4g Hz is out of range" % target)
-    print("dco preset band %d fine %.1f, %.4f to %.4f GHz over fine 64 to 192"
-          % (band, fine[band], table[band, 0] / 1e9, table[band, 1] / 1e9))
-    return band, int(round(fine[band]))
+def fine_line(folder, vdd, band, low, high):
+    """Transistor DCO's frequency at fine code low and its step a code, at one band."""
+    frequencies = [dco_frequency(folder, vdd, band, fine) for fine in (low, high)]
+    step = (frequencies[1] - frequencies[0]) / (high - low)
+    if step <= 0:
+        raise spice.SimulationError("DCO fit: frequency does not rise with the fine code at band %d" % band)
+    return frequencies[0], step
 
 
-def dco_parameters(phase, target):
-    values = dict(STANDIN_DCO, fc=target, phase0=phase)
+def dco_fit(folder, vdd, target):
+    """Band for the target, its fine code and the fine line there.
+
+    The period is close to linear in the band, so two bands at mid code
+    place the target. A band step is 60 to 125 codes, so of the band found
+    and its neighbour the one whose code lies in FINE_WINDOW farther from
+    the major carry at 127/128 is kept. The line's offset in the whole
+    transistor deck is measured again by the transistor run's start run.
+    """
+    middle = 128
+    first, second = 16, 40
+    periods = [1 / dco_frequency(folder, vdd, band, middle) for band in (first, second)]
+    slope = (periods[1] - periods[0]) / (second - first)
+    band = min(63, max(0, int(round(first + (1 / target - periods[0]) / slope))))
+
+    codes, lines = {}, {}
+    while band not in codes:
+        lines[band] = fine_line(folder, vdd, band, middle - FIT_SPAN, middle + FIT_SPAN)
+        low, step = lines[band]
+        codes[band] = middle - FIT_SPAN + (target - low) / step
+        inside = [b for b, c in codes.items() if FINE_WINDOW[0] <= c < FINE_WINDOW[1]]
+        if inside and any(abs(codes[b] - middle) >= CARRY_CLEARANCE for b in inside):
+            break
+        # a lower band is faster
+        band += -1 if codes[band] >= middle else 1
+        if not 0 <= band < 64:
+            break
+    inside = [b for b, c in codes.items() if FINE_WINDOW[0] <= c < FINE_WINDOW[1]]
+    if not inside:
+        raise spice.SimulationError("DCO fit: no band puts %.4g Hz between fine codes %d and %d"
+                                    % (target, *FINE_WINDOW))
+    band = max(inside, key=lambda b: abs(codes[b] - middle))
+    low, step = lines[band]
+    code = middle - FIT_SPAN + (target - low) / step
+    f0 = low - step * (middle - FIT_SPAN)
+    print("dco fit: band %d, fine %.2f for %.4f GHz, step %.3g of f a code"
+          % (band, code, target / 1e9, step / target))
+    return band, code, f0, step / f0
+
+
+def dco_parameters(f0, fine_step, phase, target):
+    values = {"f0": f0, "band_step": 0.0, "fine_step": fine_step, "fc": target, "phase0": phase}
     return " ".join("%s=%.10g" % item for item in values.items())
 
 
-def dtc_parameters():
-    return " ".join("%s=%.10g" % item for item in STANDIN_DTC.items())
+def registers(word, band, fine, fraction, gain, gear):
+    return {
+        "nint": int(word), "nfrac": int(round((word - int(word)) * 65536)), "gain": gain,
+        "band": band, "fine": fine, "fraction": fraction, "kp": TRACK_GAIN, "gear": gear,
+        "length": GEAR_LENGTH, "preset": PRESET_CYCLES,
+    }
 
 
-def reference_edge(index):
-    """Reference crossing at vdd/2 of the given edge after reset release."""
-    release = deck.RESET_RELEASE + deck.EDGE / 2
-    first = int(np.ceil((release - deck.REFERENCE_DELAY) / deck.REFERENCE_PERIOD))
-    return deck.REFERENCE_DELAY + deck.EDGE / 2 + (first + index) * deck.REFERENCE_PERIOD
+def run_loop(folder, name, blocks, osdi, vvp, settings, dco, stop, shift_from=None, shift=0.0):
+    return simulate(lambda attempt: deck.loop(name, blocks, osdi, vvp, settings, dco, "", stop, shift_from, shift,
+                                              attempt), folder, name, stop)
 
 
-def initial_phase(blocks, osdi, vvp, folder, vdd, word, preset, gain, dtc_low, dtc_lsb):
-    """Phase of the stand-in DCO at time 0 that puts the first divider edge PHASE_ERROR off.
+def first_compare(vectors, vdd):
+    """Divider edge minus DTC edge at the first compare after the release."""
+    time = vectors["time"]
+    compare = reference_edge(FIRST_COMPARE)
+    clock = waveform.crossings(time, vectors["v(dtc_out)"], vdd / 2, "rise")
+    divider = waveform.crossings(time, vectors["v(div_out)"], vdd / 2, "rise")
+    clock = clock[(clock > compare) & (clock < compare + deck.REFERENCE_PERIOD / 2)]
+    divider = divider[(divider > compare - deck.REFERENCE_PERIOD / 4)
+                      & (divider < compare + deck.REFERENCE_PERIOD / 2)]
+    if clock.size != 1 or divider.size != 1:
+        raise spice.SimulationError("start run: %d DTC and %d divider edges at the first compare"
+                                    % (clock.size, divider.size))
+    return divider[0] - clock[0], clock[0], vectors
 
-    A start run up to the first compare, with the phase at zero, gives the
-    DCO's edges at the preset; the codes do not depend on its phase until
-    the loop closes, so the whole start shifts with it.
+
+def settling_phase(folder, osdi, vvp, vdd, settings, f0, fine_step, target):
+    """Stand-in DCO phase that puts the first compare PHASE_ERROR off.
+
+    A start run with the phase at zero gives the DCO's edges, the release
+    edge and the divider edge of the first compare. Advancing the DCO by s
+    moves every edge s earlier, and the divider edge stays the same count
+    after the first DCO edge past the release, so the reachable divider
+    edges span one DCO period.
     """
-    fraction = word - int(word)
-    first_code = int(np.floor(gain * (1 - fraction) + 0.5)) if fraction else 0
-    target = reference_edge(FIRST_COMPARE) + dtc_low + first_code * dtc_lsb + PHASE_ERROR
-    stop = reference_edge(FIRST_COMPARE) - deck.REFERENCE_PERIOD / 4
-    vectors = run_logic(blocks, osdi, vvp, folder, word, preset, gain, 0.0, stop, "loop_start")
+    stop = reference_edge(FIRST_COMPARE) + deck.REFERENCE_PERIOD / 4
+    dco = dco_parameters(f0, fine_step, 0.0, target)
+    vectors = run_loop(folder, "settling_start", SETTLING, osdi, vvp, settings, dco, stop)
+    error, clock, _ = first_compare(vectors, vdd)
     time = vectors["time"]
     edges = waveform.crossings(time, vectors["v(tap)"], vdd / 2, "rise")
-    edges = edges[edges > reference_edge(RELEASE_EDGE - 8)]
-    if edges.size < 100:
-        raise spice.SimulationError("start run: too few DCO edges after the preset")
-    period, start = np.polyfit(np.arange(edges.size), edges, 1)
-    phase = (target - start) / period
-    release = reference_edge(RELEASE_EDGE) + dtc_low + (gain if fraction else 0) * dtc_lsb
-    lead = (target - (int(word) - 1) * period) - release
-    if not 0 < lead < period:
-        raise spice.SimulationError("start run: the first DCO edge after the release is not the one counted")
-    print("start run: DCO period %.3f ps at the preset, first edge %.1f ps after the release"
-          % (period * 1e12, lead * 1e12))
-    return -(phase % 1.0)
+    release = waveform.crossings(time, vectors["v(dtc_out)"], vdd / 2, "rise")
+    release = release[(release > reference_edge(RELEASE_EDGE)) & (release < clock - deck.REFERENCE_PERIOD / 2)]
+    if release.size != 1:
+        raise spice.SimulationError("start run: %d release edges" % release.size)
+    period = np.median(np.diff(edges[edges > reference_edge(0)]))
+    after = edges[edges > release[0]]
+    divider = clock + error
+    count = int(np.argmin(np.abs(after - divider)))
+    if abs(after[count] - divider) > 0.1 * period:
+        raise spice.SimulationError("start run: the divider edge is not a DCO edge")
+    target_edge = clock + PHASE_ERROR
+    lead = after[0] - release[0]
+    shift = after[count] - target_edge
+    if lead - period < shift < 0:
+        shift += period
+    if not 0 <= shift < period:
+        raise spice.SimulationError("start run: %.1f ps of error cannot be reached from the release"
+                                    % (PHASE_ERROR * 1e12))
+    print("settling start: first compare %.1f ps at phase 0, DCO advanced %.1f ps"
+          % (error * 1e12, shift * 1e12))
+    return shift / period
 
 
-def run_logic(blocks, osdi, vvp, folder, word, preset, gain, phase, stop, name):
-    registers = {
-        "nint": int(word), "nfrac": int(round((word - int(word)) * 65536)), "gain": gain,
-        "band": preset[0], "fine": preset[1], "kp": TRACK_GAIN, "gear": FIRST_GEAR,
-        "length": GEAR_LENGTH,
-    }
-    target = word / deck.REFERENCE_PERIOD
-    text = deck.loop(name, blocks, osdi, vvp, registers, dco_parameters(phase, target),
-                     dtc_parameters(), stop, STEP)
-    return spice.run(text, folder, name, stop=stop)
+def split_code(code):
+    """Preset fine code and its six fraction bits."""
+    whole = int(np.floor(code))
+    fraction = int(round((code - whole) * 64))
+    return (whole + 1, 0) if fraction == 64 else (whole, fraction)
 
 
-def closed_loop(blocks, osdi, vvp, folder, vdd, word, preset, gain, phase):
-    name = "loop_%s" % ("%.4f" % word).replace(".", "_")
-    vectors = run_logic(blocks, osdi, vvp, folder, word, preset, gain, phase, STOP, name)
-    return analyse(vectors, vdd, word / deck.REFERENCE_PERIOD)
+def transistor_start(folder, osdi, vvp, band, preset, gain):
+    """Every block as transistors, from power-up to just after the first compare."""
+    settings = registers(WORD, band, preset[0], preset[1], gain, TRACKING_GEAR)
+    stop = reference_edge(FIRST_COMPARE) + deck.REFERENCE_PERIOD / 4
+    name = "transistor_start_fine%d" % preset[0]
+    return run_loop(folder, name, TRANSISTOR, osdi, vvp, settings, "", stop)
+
+
+def preset_frequency(vectors, vdd):
+    """DCO frequency in a start run while the fine code holds its preset (no dither before the first decision)."""
+    return waveform.frequency(vectors["time"], vectors["v(tap)"], vdd / 2,
+                              start=reference_edge(1) + 1e-9, stop=reference_edge(FIRST_COMPARE))
 
 
 def analyse(vectors, vdd, target):
@@ -190,30 +268,46 @@ def analyse(vectors, vdd, target):
     fine = measure.bus(time, [vectors["v(fine%d)" % k] for k in range(7, -1, -1)], clock + 1e-9, vdd)
     gear = measure.bus(time, [vectors["v(gear1)"], vectors["v(gear0)"]], clock + 1e-9, vdd)
     starts = divider[divider < time[-1] - 1e-9]
-    ratios = 16 + measure.bus(time, [vectors["v(p%d)" % k] for k in range(3, -1, -1)], starts[:-1], vdd)
     counts = measure.divider_counts(starts, dco, 1 / target)
+
+    # the first divider edge closes the interval of modulator step 1, so
+    # counts[k] is the ratio of step k + 2
+    ratios = measure.ratio_sequence(WORD, counts.size + 1)[1:]
     return {
         "time": clock, "errors": errors, "decisions": decisions, "fine": fine, "gear": gear,
         "counts": counts, "ratios": ratios,
     }
 
 
-def plot(results, path):
+def report(run, result):
+    errors = result["errors"]
+    print("%s run: %d compares, first %.2f ps, last %.2f ps, mean of the last %d %.3f ps, "
+          "count errors %d, sign errors %d, judged compares %d"
+          % (run, errors.size, errors[0] * 1e12, errors[-1] * 1e12, min(LAST_CYCLES, errors.size),
+             np.mean(errors[-LAST_CYCLES:]) * 1e12,
+             measure.count_errors(result["counts"], result["ratios"]),
+             measure.sign_errors(errors, result["decisions"]), measure.judged_compares(errors)))
+
+
+def plot(settling, transistor, path):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    figure, (top, bottom) = pyplot.subplots(2, 1, sharex=True, figsize=(8, 5), dpi=100)
-    for word, result in results.items():
-        style = {"linewidth": 1.0} if word == WORD else {"linewidth": 0.8, "alpha": 0.6}
-        label = "N.f = %g" % word
-        top.plot(result["time"] * 1e9, result["errors"] * 1e12, label=label, **style)
-        bottom.step(result["time"] * 1e9, result["fine"], where="post", label=label, **style)
-    top.set_ylabel("detector error (ps)")
+    figure, (top, middle, bottom) = pyplot.subplots(3, 1, figsize=(8, 7), dpi=100)
+    top.plot(settling["time"] * 1e9, settling["errors"] * 1e12, linewidth=1.0)
     top.axhline(0, color="grey", linewidth=0.5)
-    top.legend(loc="upper right")
-    bottom.set_ylabel("fine code")
+    top.set_ylabel("detector error (ps)")
+    top.set_title("settling run: DCO, divider and counter fitted stand-ins", fontsize=9)
+    middle.step(settling["time"] * 1e9, settling["fine"], where="post", linewidth=1.0)
+    middle.set_ylabel("fine code")
+    middle.set_xlabel("time (ns)")
+    bottom.plot(transistor["time"] * 1e9, transistor["errors"] * 1e12, "o-", linewidth=1.0)
+    bottom.axhline(0, color="grey", linewidth=0.5)
+    bottom.set_ylabel("detector error (ps)")
     bottom.set_xlabel("time (ns)")
+    bottom.set_title("transistor run: every analog block as transistors", fontsize=9)
+    figure.suptitle("N.f = %g" % WORD, fontsize=10)
     figure.tight_layout()
     figure.savefig(path)
     pyplot.close(figure)
@@ -223,49 +317,70 @@ def main():
     env = spice.corner()
     folder = env["dir"]
     vdd = env["vdd"]
-    blocks = selection()
-    print("blocks: " + ", ".join("%s %s" % item for item in blocks.items()))
     vvp = built("build/rtl/pll_cosim.vvp",
                 list((spice.ROOT / "rtl").glob("*.sv")) + [spice.ROOT / "rtl" / "sim" / "pll_cosim.sv"])
     osdi = built("build/model/dco.osdi", [spice.ROOT / "model" / "dco.va"])
+    target = WORD / deck.REFERENCE_PERIOD
 
-    dtc_low, dtc_lsb = dtc_table(blocks, osdi, folder, vdd)
-    words = [WORD] + [float(w) for w in filter(None, os.environ.get("MAYVANE_LOOP_CHECK", "").split(","))]
-    table = dco_table(blocks, osdi, folder, vdd, WORD / deck.REFERENCE_PERIOD)
-    results = {}
-    for word in words:
-        target = word / deck.REFERENCE_PERIOD
-        gain = int(round(1 / (target * dtc_lsb)))
-        if gain > 255:
-            raise spice.SimulationError("DTC gain %d does not fit 8 bits" % gain)
-        preset = dco_preset(table, target)
-        phase = 0.0
-        if blocks["dco"] == "standin":
-            phase = initial_phase(blocks, osdi, vvp, folder, vdd, word, preset, gain, dtc_low, dtc_lsb)
-        result = closed_loop(blocks, osdi, vvp, folder, vdd, word, preset, gain, phase)
-        results[word] = result
-        errors = result["errors"]
-        try:
-            settled = "%.0f ns" % (measure.settle_time(result["time"], errors, 5e-12) * 1e9)
-        except waveform.MeasurementError as error:
-            settled = "never (%s)" % error
-        print("word %g: gain %d, first detector error %.2f ps, settled within 5 ps from %s, "
-              "last gear %d" % (word, gain, errors[0] * 1e12, settled, result["gear"][-1]))
-        print("word %g: lock error %.3f ps, count errors %d, sign errors %d over %d cycles" % (
-            word, measure.lock_error(errors, LAST_CYCLES) * 1e12,
-            measure.count_errors(result["counts"], result["ratios"]),
-            measure.sign_errors(errors, result["decisions"]), errors.size))
-    np.savez(folder / "loop.npz", **{"%s_%g" % (key, word): value
-                                     for word, result in results.items() for key, value in result.items()})
-    plot(results, folder / "lock_transient.png")
+    # block fits on transistors at this corner
+    dtc_low, dtc_lsb = dtc_table(folder, vdd)
+    gain = int(round(1 / (target * dtc_lsb)))
+    if gain > 255:
+        raise spice.SimulationError("DTC gain %d does not fit 8 bits" % gain)
+    band, code, f0, fine_step = dco_fit(folder / "dco", vdd, target)
+
+    # settling run
+    settings = registers(WORD, band, int(round(code)), 0, gain, SETTLING_GEAR)
+    phase = settling_phase(folder, osdi, vvp, vdd, settings, f0, fine_step, target)
+    stop = reference_edge(FIRST_COMPARE) + (2 * GEAR_LENGTH + SETTLED_CYCLES + 8) * deck.REFERENCE_PERIOD
+    vectors = run_loop(folder, "settling", SETTLING, osdi, vvp, settings,
+                       dco_parameters(f0, fine_step, phase, target), stop)
+    settling = analyse(vectors, vdd, target)
+    report("settling", settling)
+    if settling["gear"][-1] != TRACKING_GEAR:
+        raise spice.SimulationError("settling run ended in gear %d" % settling["gear"][-1])
+    lock_code = float(np.mean(settling["fine"][-SETTLED_CYCLES:]))
+    print("settling run: mean fine code over the last %d cycles %.3f" % (SETTLED_CYCLES, lock_code))
+
+    # transistor run, from the settling run's codes and a start run to the first compare
+    preset = split_code(lock_code)
+    start = transistor_start(folder, osdi, vvp, band, preset, gain)
+    code = preset[0] + (target - preset_frequency(start, vdd)) / (fine_step * f0)
+    print("transistor start: the DCO runs %.3f%% off its fit at fine %d, so fine %.3f is preset in place of %.3f"
+          % ((preset_frequency(start, vdd) / (f0 * (1 + fine_step * preset[0])) - 1) * 100, preset[0],
+             code, lock_code))
+    if split_code(code)[0] != preset[0]:
+        start = transistor_start(folder, osdi, vvp, band, split_code(code), gain)
+    preset = split_code(code)
+    settings = registers(WORD, band, preset[0], preset[1], gain, TRACKING_GEAR)
+    start_error, _, _ = first_compare(start, vdd)
+    shift = start_error - LOCK_PHASE_ERROR
+    shift_from = reference_edge(RELEASE_EDGE) + deck.REFERENCE_PERIOD / 4
+    print("transistor start: first compare %.1f ps, reference moved %.1f ps after the release"
+          % (start_error * 1e12, shift * 1e12))
+    stop = reference_edge(FIRST_COMPARE) + (TRANSISTOR_CYCLES + 0.5) * deck.REFERENCE_PERIOD + 1.5e-9
+    vectors = run_loop(folder, "transistor", TRANSISTOR, osdi, vvp, settings, "", stop, shift_from, shift)
+    transistor = analyse(vectors, vdd, target)
+    report("transistor", transistor)
+    if transistor["errors"].size < TRANSISTOR_CYCLES:
+        raise spice.SimulationError("transistor run: %d compares, %d needed"
+                                    % (transistor["errors"].size, TRANSISTOR_CYCLES))
+
+    np.savez(folder / "loop.npz", **{"%s_%s" % (run, key): value
+                                     for run, result in (("settling", settling), ("transistor", transistor))
+                                     for key, value in result.items()})
+    plot(settling, transistor, folder / "lock_transient.png")
     print("cpu %.0f s in ngspice" % cpu_seconds())
 
-    # the loop rows judge transistors, so a run with any stand-in prints its figures under other names
-    prefix = "" if set(blocks.values()) == {"transistor"} else "standin_"
-    result = results[WORD]
-    print("%slock_error_ps = %.3f" % (prefix, measure.lock_error(result["errors"], LAST_CYCLES) * 1e12))
-    print("%scount_errors = %d" % (prefix, measure.count_errors(result["counts"], result["ratios"])))
-    print("%ssign_errors = %d" % (prefix, measure.sign_errors(result["errors"], result["decisions"])))
+    # lock error from the settling run, count and sign from the transistor run
+    print("lock_error_ps = %.3f" % (measure.lock_error(settling["errors"], LAST_CYCLES) * 1e12))
+    print("max_error_ps = %.3f" % (measure.max_error(settling["errors"], SETTLED_CYCLES) * 1e12))
+    print("count_errors = %d" % measure.count_errors(transistor["counts"], transistor["ratios"]))
+    print("sign_errors = %d" % measure.sign_errors(transistor["errors"], transistor["decisions"]))
+    print("judged_compares = %d" % measure.judged_compares(transistor["errors"]))
+    print("transistor_mean_error_ps = %.3f" % (np.mean(transistor["errors"]) * 1e12))
+    print("settling_count_errors = %d" % measure.count_errors(settling["counts"], settling["ratios"]))
+    print("settling_sign_errors = %d" % measure.sign_errors(settling["errors"], settling["decisions"]))
 
 
 if __name__ == "__main__":

@@ -3,7 +3,11 @@ from mayvane import spice
 REFERENCE_PERIOD = 4e-9
 REFERENCE_DELAY = 1e-9
 EDGE = 20e-12
-RESET_RELEASE = 10e-9
+
+# d_cosim passes its inputs to Icarus only from the first input event on, so
+# a reset released before the first reference edge is never seen and the
+# logic stays unknown
+RESET_RELEASE = 2e-9
 
 # Every run starts from zero with the supply ramped over RAMP, since the
 # dynamic nodes of the TSPC divider give no operating point.
@@ -35,21 +39,38 @@ def header(blocks):
     return spice.header(levels(blocks)) + ".include %s\n" % (spice.ROOT / "model" / "standins.sp")
 
 
-def options(blocks):
-    # The kit's BUFx2 with its input low needs a looser current tolerance and
-    # damped steps: at the default 1 pA each step takes many iterations, and
-    # at a co-simulation event the step collapsed at the buffer's input.
-    # xmu=0.3 is enough while only stand-ins are fed, second-order gear is
-    # needed once a transistor block is.
+# Transistor decks die now and then with "timestep too small" at a point
+# that moves with any change to the deck (see the note on step failures in
+# the TSPC block decks). Such a run is repeated with the next set. The fast
+# corner starts at the 2 ps cap, which its decks need as the blocks bench's do.
+SOLVER = (
+    (".options abstol=1e-10 cshunt=1e-17", "3p"),
+    (".options abstol=1e-10 cshunt=1e-17", "2p"),
+    (".options abstol=1e-10 cshunt=1e-17 chgtol=1e-17 trtol=1", "3p"),
+)
+FIRST_SOLVER = {"fast": 1}
+
+
+def options(blocks, attempt=0):
+    # The kit's BUFx2 with its input low needs a looser current tolerance
+    # (see the note on kit buffer convergence). xmu=0.3 damps the steps while
+    # only stand-ins are fed; once a transistor block is, the TSPC and OSDI
+    # step failures need the 0.01 fF shunt and a 3 ps cap on the step.
     if "transistor" in blocks.values():
-        return ".options abstol=1e-10 method=gear maxord=2 reltol=1e-4 chgtol=1e-19 trtol=1"
+        return SOLVER[attempt][0]
     return ".options abstol=1e-10 xmu=0.3"
+
+
+def transient(blocks, stop, attempt=0):
+    if "transistor" in blocks.values():
+        return ".tran 2p %g 0 %s uic" % (stop, SOLVER[attempt][1])
+    return ".tran 1p %g 0 4p uic" % stop
 
 
 def control(blocks, osdi, name):
     """Batch control: the DCO model is loaded before the netlist is read, then run and write."""
     lines = [".control"]
-    if blocks["dco"] == "standin":
+    if blocks["dco"] == "standin" and osdi is not None:
         lines.append("pre_osdi %s" % osdi)
     lines += ["run", "write %s.raw" % name, ".endc"]
     return "\n".join(lines)
@@ -61,12 +82,25 @@ def instance(block, blocks, parameters=""):
     return line + (" " + parameters if parameters and blocks[block] == "standin" else "")
 
 
-def supplies():
+def reference_edges(stop):
+    """Rising crossings of the reference at vdd/2 up to stop."""
+    count = int((stop - REFERENCE_DELAY) / REFERENCE_PERIOD) + 2
+    return [REFERENCE_DELAY + EDGE / 2 + k * REFERENCE_PERIOD for k in range(count)]
+
+
+def supplies(stop, shift_from=None, shift=0.0):
+    """Supplies and the reference, behind 100 ohm; from shift_from on every reference edge is moved by shift."""
+    points = ["0 0"]
+    for edge in reference_edges(stop + REFERENCE_PERIOD):
+        moved = shift if shift_from is not None and edge > shift_from else 0.0
+        rise = edge - EDGE / 2 + moved
+        fall = rise + REFERENCE_PERIOD / 2
+        points += ["%.6e 0" % rise, "%.6e {vdd}" % (rise + EDGE),
+                   "%.6e {vdd}" % fall, "%.6e 0" % (fall + EDGE)]
     return "\n".join([
         "Vss vss 0 0",
         "Vdd vdd vss PWL(0 0 %g {vdd})" % RAMP,
-        "Vref ref_source vss PULSE(0 {vdd} %g %g %g %g %g)" % (
-            REFERENCE_DELAY, EDGE, EDGE, REFERENCE_PERIOD / 2 - EDGE, REFERENCE_PERIOD),
+        "Vref ref_source vss PWL(%s)" % " ".join(points),
         "Rref ref_source ref {100*res_scale}",
     ])
 
@@ -107,15 +141,23 @@ def driven(nets, source_nets):
 
 
 def static_bits(nets, value, buffered):
-    """Bits that stay put during a run: tie cells for a transistor block."""
+    """Bits that stay put during a run: for a transistor block, one tie cell of each level.
+
+    Each kit cell brings its extracted network, so the bits of one level
+    share a cell through 1 ohm rather than take a cell each.
+    """
     lines = []
-    for k, net in enumerate(nets):
-        high = (value >> (len(nets) - 1 - k)) & 1
-        if buffered:
-            cell = "TIEHIx1_ASAP7_75t_R" if high else "TIELOx1_ASAP7_75t_R"
-            lines.append("Xtie_%s vss vdd %s %s" % (net, net, cell))
-        else:
-            lines.append("V%s %s vss %s" % (net, net, "{vdd}" if high else "0"))
+    levels = [(value >> (len(nets) - 1 - k)) & 1 for k in range(len(nets))]
+    if buffered:
+        group = nets[0]
+        for level, cell in ((1, "TIEHIx1_ASAP7_75t_R"), (0, "TIELOx1_ASAP7_75t_R")):
+            if level in levels:
+                lines.append("Xtie_%s_%d vss vdd tie_%s_%d %s" % (group, level, group, level, cell))
+        for net, level in zip(nets, levels):
+            lines.append("Rtie_%s %s tie_%s_%d 1" % (net, net, group, level))
+    else:
+        for net, level in zip(nets, levels):
+            lines.append("V%s %s vss %s" % (net, net, "{vdd}" if level else "0"))
     return "\n".join(lines)
 
 
@@ -155,7 +197,9 @@ def logic(vvp, registers, blocks):
         ".model logic_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p",
         "Alogic [%s] [%s] pll_logic" % (" ".join(n + "_d" for n in inputs),
                                         " ".join(n + "_d" for n in outputs + ["gear1", "gear0"])),
-        '.model pll_logic d_cosim simulation="ivlng" sim_args=["%s" %s]' % (vvp, arguments),
+        # d_cosim delays its outputs by 1 ns unless told; 20 ps keeps them clear
+        # of the divider's read window (1 ps stopped Icarus with a time reversal)
+        '.model pll_logic d_cosim simulation="ivlng" delay=20p sim_args=["%s" %s]' % (vvp, arguments),
         "Aoutputs [%s] [%s] logic_out" % (" ".join(n + "_d" for n in outputs), " ".join(bridged)),
         "Agear [gear1_d gear0_d] [gear1 gear0] logic_out",
         ".model logic_out dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=20p t_fall=20p",
@@ -168,12 +212,13 @@ def logic(vvp, registers, blocks):
     return "\n".join(lines)
 
 
-def loop(name, blocks, osdi, vvp, registers, dco_parameters, dtc_parameters, stop, step):
+def loop(name, blocks, osdi, vvp, registers, dco_parameters, dtc_parameters, stop, shift_from=None, shift=0.0,
+         attempt=0):
     saved = ["tap", "div_out", "dtc_out", "q", "ref", "div_rst", "gear1", "gear0"] + bits("p", 4) + bits("fine", 8)
     return "\n".join([
         "mayvane loop closed through the logic",
         header(blocks),
-        supplies(),
+        supplies(stop, shift_from, shift),
         bias(blocks),
         logic(vvp, registers, blocks),
         instance("dco", blocks, dco_parameters),
@@ -184,14 +229,14 @@ def loop(name, blocks, osdi, vvp, registers, dco_parameters, dtc_parameters, sto
         instance("saff", blocks),
         instance("dco_counter", blocks),
         ".save %s" % " ".join("v(%s)" % n for n in saved),
-        options(blocks),
-        ".tran 1p %g 0 %g uic" % (stop, step),
+        options(blocks, attempt),
+        transient(blocks, stop, attempt),
         control(blocks, osdi, name),
         ".end",
     ]) + "\n"
 
 
-def dtc_sweep(name, blocks, osdi, codes, dtc_parameters, step):
+def dtc_sweep(name, blocks, osdi, codes, dtc_parameters, attempt=0):
     """DTC alone stepping its code each reference cycle, loaded by a detector clock input."""
     nets = bits("code", 8)
     stop = REFERENCE_DELAY + (len(codes) + 1.5) * REFERENCE_PERIOD
@@ -199,7 +244,7 @@ def dtc_sweep(name, blocks, osdi, codes, dtc_parameters, step):
     return "\n".join([
         "mayvane loop DTC gain",
         header(blocks),
-        supplies(),
+        supplies(stop),
         bias(blocks),
         stepped_bits(nets, dwell_codes, REFERENCE_PERIOD, blocks["dtc"] == "transistor"),
         instance("dtc", blocks, dtc_parameters),
@@ -207,41 +252,33 @@ def dtc_sweep(name, blocks, osdi, codes, dtc_parameters, step):
             "saff" if blocks["saff"] == "transistor" else "saff_model"),
         static_bits(["div_out", "div_out_b"], 1, blocks["saff"] == "transistor"),
         ".save v(ref) v(dtc_out)",
-        options(blocks),
-        ".tran 1p %g 0 %g uic" % (stop, step),
+        options(blocks, attempt),
+        transient(blocks, stop, attempt),
         control(blocks, osdi, name),
         ".end",
     ]) + "\n"
 
 
-def tap_loads(blocks):
-    """Divider and counter on a transistor DCO's tap; the stand-in drives its tap ideally."""
-    if blocks["dco"] != "transistor":
-        return ""
+def dco_code(name, band, fine, stop, attempt=0):
+    """Transistor DCO at one band and fine code, with the divider, counter and clock buffer on its tap."""
+    blocks = {"dco": "transistor", "divider": "transistor", "dtc": "standin", "saff": "standin",
+              "dco_counter": "transistor"}
     return "\n".join([
-        static_bits(bits("p", 4) + ["div_rst", "dtc_out"], 2 << 2, blocks["divider"] == "transistor"),
-        instance("divider", blocks),
-        instance("dco_counter", blocks),
-    ])
-
-
-def dco_sweep(name, blocks, osdi, codes, dwell, dco_parameters, step):
-    """DCO alone stepping (band, fine) pairs, with its real loads on tap."""
-    stop = len(codes) * dwell
-    return "\n".join([
-        "mayvane loop DCO table",
+        "mayvane loop DCO at one setting",
         header(blocks),
-        supplies(),
+        supplies(stop),
         bias(blocks),
-        stepped_bits(bits("band", 6), [band for band, _ in codes], dwell, blocks["dco"] == "transistor"),
-        stepped_bits(bits("fine", 8), [fine for _, fine in codes], dwell, blocks["dco"] == "transistor"),
-        instance("dco", blocks, dco_parameters),
+        static_bits(bits("band", 6), band, True),
+        static_bits(bits("fine", 8), fine, True),
+        instance("dco", blocks),
         kick(blocks),
         output_load(blocks),
-        tap_loads(blocks),
+        static_bits(bits("p", 4) + ["div_rst", "dtc_out"], 2 << 2, True),
+        instance("divider", blocks),
+        instance("dco_counter", blocks),
         ".save v(tap)",
-        options(blocks),
-        ".tran 1p %g 0 %g uic" % (stop, step),
-        control(blocks, osdi, name),
+        options(blocks, attempt),
+        transient(blocks, stop, attempt),
+        control(blocks, None, name),
         ".end",
     ]) + "\n"

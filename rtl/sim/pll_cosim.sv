@@ -18,6 +18,8 @@ module pll_cosim (
   logic [7:0]  dtc_gain = 8'd128;
   logic [5:0]  preset_band = 6'd32;
   logic [7:0]  preset_fine = 8'd128;
+  logic [5:0]  preset_fraction = 6'd0;
+  logic [7:0]  preset_length = 8'd16;
   logic [7:0]  track_gain = 8'd8;
   logic [1:0]  first_gear = 2'd1;
   logic [7:0]  gear_length = 8'd32;
@@ -30,6 +32,8 @@ module pll_cosim (
     if ($value$plusargs("gain=%d", value)) dtc_gain = value[7:0];
     if ($value$plusargs("band=%d", value)) preset_band = value[5:0];
     if ($value$plusargs("fine=%d", value)) preset_fine = value[7:0];
+    if ($value$plusargs("fraction=%d", value)) preset_fraction = value[5:0];
+    if ($value$plusargs("preset=%d", value)) preset_length = value[7:0];
     if ($value$plusargs("kp=%d", value)) track_gain = value[7:0];
     if ($value$plusargs("gear=%d", value)) first_gear = value[1:0];
     if ($value$plusargs("length=%d", value)) gear_length = value[7:0];
@@ -43,7 +47,7 @@ module pll_cosim (
 
   pll_logic logic_core (
     .clk, .rst_n, .bbpd, .count, .n_int, .n_frac, .dtc_gain, .preset_band,
-    .preset_fine, .track_gain, .first_gear, .gear_length,
+    .preset_fine, .preset_fraction, .preset_length, .track_gain, .first_gear, .gear_length,
     .band(band_core), .fine(fine_core), .p(p_core), .dtc_code(code_core),
     .div_rst(div_rst_core), .gear(gear_core)
   );

@@ -19,18 +19,31 @@ module tb_modulator;
 
   pll_logic dut (
     .clk, .rst_n, .bbpd(1'b0), .count(6'd0), .n_int, .n_frac, .dtc_gain,
-    .preset_band(6'd20), .preset_fine(8'd128), .track_gain(8'd8),
+    .preset_band(6'd20), .preset_fine(8'd128), .preset_fraction(6'd0), .preset_length(8'd16),
+    .track_gain(8'd8),
     .first_gear(2'd1), .gear_length(8'd32),
     .band, .fine, .p, .dtc_code, .div_rst, .gear
   );
 
+  // A step's code must be in the DTC register one compare before the divider
+  // reads its ratio, so p shows the ratio of the step whose code came one
+  // falling edge earlier. previous_code is the code sampled at the last edge.
+  integer previous_code;
+
   task automatic expect_pair(input integer step, input integer code, input integer ratio);
     checks = checks + 2;
-    if (dtc_code !== code[7:0] || p !== ratio[3:0]) begin
+    if (previous_code !== code || p !== ratio[3:0]) begin
       failures = failures + 1;
-      $display("step %0d: code %0d ratio %0d, expected code %0d ratio %0d",
-               step, dtc_code, 16 + p, code, 16 + ratio);
+      $display("step %0d: code %0d then ratio %0d, expected code %0d then ratio %0d",
+               step, previous_code, 16 + p, code, 16 + ratio);
     end
+  endtask
+
+  // one falling edge on, keeping the code just issued
+  task automatic next_edge;
+    previous_code = dtc_code;
+    @(negedge clk);
+    #10;
   endtask
 
   // restart at a word, run to the release and stop just after its falling edge
@@ -64,17 +77,15 @@ module tb_modulator;
   initial begin
     start(16, 16384, 164);
     for (step = 0; step < 12; step = step + 1) begin
+      next_edge();
       expect_pair(step, expected_code[step % 4], expected_p[step % 4]);
-      @(negedge clk);
-      #10;
     end
 
     // integer word: ratio 18 every cycle, code held
     start(18, 0, 133);
     for (step = 0; step < 8; step = step + 1) begin
+      next_edge();
       expect_pair(step, 0, 2);
-      @(negedge clk);
-      #10;
     end
 
     // other words against round(G (1 - r))
@@ -89,9 +100,8 @@ module tb_modulator;
         residue = residue % 65536;
         exact = gain * (1.0 - residue / 65536.0);
         code = $rtoi(exact + 0.5);
+        next_edge();
         expect_pair(step, code, 2 + k % 2 + carry);
-        @(negedge clk);
-        #10;
       end
     end
 

@@ -18,7 +18,8 @@ module tb_reset;
 
   pll_logic dut (
     .clk, .rst_n, .bbpd, .count, .n_int(5'd18), .n_frac(16'd16384), .dtc_gain(8'd133),
-    .preset_band(6'd20), .preset_fine(8'd128), .track_gain(8'd8),
+    .preset_band(6'd20), .preset_fine(8'd128), .preset_fraction(6'd0), .preset_length(8'd16),
+    .track_gain(8'd8),
     .first_gear(2'd0), .gear_length(8'd32),
     .band, .fine, .p, .dtc_code, .div_rst, .gear
   );

@@ -35,11 +35,16 @@ Figures are from the schematic (transistors with estimated wire loads) unless ma
 | DTC runts | none | 0 | 0 | 0 | dtc, each corner | met |
 | power | at most 32 mW | 5.10 | | | power at tt, DCO at 4.99 GHz, divider at 249.6 MHz, averaged over 7 reference cycles | met |
 | logic_reset | 0 unknown outputs | 0 | | | logic (Icarus, no corners) | met |
-| lock_typical, lock | at most 5 ps | not run on transistors | | | loop | pending |
-| lock_count, lock_sign | 0 cycles | not run on transistors | | | loop | pending |
-| strike, mismatch, model, logic bench and flow rows | | not built | | | | pending |
+| lock_typical, lock | at most 5 ps | -0.53 | not run | not run | loop, settling run of each corner (this revision) | met at tt, pending at slow and fast |
+| max_error_ps (largest error over 64 settled cycles) | | 4.35 | not run | not run | loop, settling run of each corner | |
+| lock_count | 0 cycles | 0 | not run | not run | loop, transistor run of each corner | met at tt, pending at slow and fast |
+| lock_sign | 0 cycles | 0 | not run | not run | loop, transistor run of each corner | met at tt, pending at slow and fast |
+| detector error in the transistor run | | -2.96 to +7.26 ps | not run | not run | loop, transistor run of each corner | |
+| model_phase_step, model_freq_step, strike, mismatch, model, logic bench and flow rows | | not built | | | | pending |
 
-The loop bench closes the loop through the co-simulated RTL (d_cosim with Icarus) on behavioural stand-ins for every analog block (model/standins.sp and the Verilog-A DCO). From preset codes and -30 ps of phase error at N.f = 18.25 it settles within 5 ps after about 590 ns, with a mean detector error of 0.18 ps over the last 20 reference cycles and no count or sign error (model, loop bench at tt, printed as standin_lock_error_ps). Those figures come from the stand-ins, so the loop rows stay pending until the loop runs on transistors.
+The closed loop runs in the two-run form that the specification allows, because the whole analog top costs 7 to 13 CPU-s a simulated nanosecond at tt and a settling run from -30 ps would take hours a corner. The loop bench first fits its stand-ins on transistors at the corner: the DTC's delay and LSB (which set the register gain G), and the DCO's frequency at fine codes 112 and 144 with the divider, counter and clock buffer on its tap, at the band that puts 4.5625 GHz farthest from the fine code's major carry. The settling run then has the DCO (Verilog-A, fitted), the divider and the counter as stand-ins and the DTC, detector and bias as transistors, with the RTL acting through d_cosim. It starts from the preset band and fine code with -30 ps at the first compare at N.f = 18.25, runs gears 1 and 2 for 32 cycles each, and ends with 64 settled cycles in tracking. Its last 20 compares give loop.lock_error_ps. The transistor run has every analog block as transistors and the same RTL, started in tracking from the settling run's mean fine code over its last 64 cycles (with its six fraction bits), for ten reference cycles after the first compare. A start run of that deck measures the DCO during the preset and moves the preset by the codes that it differs from the fit, and a one-time step of the reference after the release puts the first compare at -3 ps. Its counts (loop.count_errors, against the ratios computed from the word, with two carries in the ten cycles) and its decisions (loop.sign_errors, against errors over 1 ps) give the other two figures.
+
+At tt (loop bench, this revision, schematic) the fit chose band 22, where 4.5625 GHz falls at fine code 87.3, with a fine step of 0.036% a code, and the DTC gave 75.5 ps at code 0 and 1.652 ps a code (G = 133). The settling run reached -30.1 ps at its first compare, and its mean fine code over the last 64 cycles was 87.31. In the whole transistor deck the ring ran 0.118% faster than its fit, so the transistor run was preset to fine 83.97. Its ten cycles counted 18, 18, 19, 18, 18, 18, 19, 18, 18, 18 as the word asks, with decisions of both signs and none against an error over 1 ps, while the error drifted from -3.0 to +7.3 ps, about 1 ps a cycle. That drift is a residual DCO frequency error of about 0.7 code, left by the fitted slope, taken at codes 112 and 144, being used down to code 84. The settling run's own detector, with the stand-in divider's edges, decided against errors over 1 ps in 7 of 94 judged compares (settling_sign_errors), which no row reads.
 
 The blocks bench (`make bench-blocks`, outside the sign-off run because no specification row reads its figures) checks the divider, the DCO counter and the output buffer, and gave at every corner: no ratio error over ratios 16 to 21 with p changing on the reference's falling edge, the first divider edge after a release within 0.5 DCO periods of the compare edge, divider pulses of at least 1.59 ns, no counter error, and a buffer duty cycle of 50.3 to 51.2% into 50 fF (blocks, each corner).
 
@@ -47,7 +52,7 @@ The blocks bench (`make bench-blocks`, outside the sign-off run because no speci
 
 | Command | What it does |
 |---|---|
-| `make` | builds the RTL for co-simulation (Icarus) and the Verilog-A model (OpenVAF), then runs the loop bench at the typical corner and prints its figures |
+| `make` | builds the RTL for co-simulation (Icarus) and the Verilog-A model (OpenVAF), then runs the loop bench at the typical corner, which prints its figures and writes lock_transient.png into its run folder; it exits non-zero while any row of the loop bench is unmet, and the model comparison rows are not built yet |
 | `make test` | pytest for the measurement code and the RTL tests, then `signoff run signoff/mayvane.toml`, whole |
 | `make bench-NAME` | one bench (dco, dtc, blocks, power, loop) at the typical corner |
 | `make crossings` | each block's bench at the crossings of the specification's ranges, outside CI |
@@ -75,7 +80,7 @@ Measured with the stock ngspice (FARM_NGSPICE=0), one thread a run. signoff runs
 | dtc (277 reference cycles) | 1135 s | 990 s | 1264 s | dtc runs of each corner |
 | blocks | 140 s | 116 s | 171 s | blocks runs of each corner |
 | power (tuning and 40 ns of the whole analog top) | 600 s | | | power run at tt |
-| loop (stand-ins, two words) | about 240 s | | | loop run at tt, faster ngspice build |
+| loop (fits, settling run of 565 ns, start runs and ten transistor cycles) | 2009 s | not run | not run | loop runs of this revision at each corner |
 | logic | under 5 s | | | logic run |
 
 The whole of .ci/run on a clean clone of the previous revision took 28.0 minutes elapsed and 145 CPU minutes on eight cores, most of it in the three dtc runs and the six dco runs, which were not timed one by one. .ci/run prints its own CPU and elapsed time at the end.
