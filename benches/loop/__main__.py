@@ -27,6 +27,7 @@ PRESET_CYCLES = 2
 LAST_CYCLES = 20
 SETTLED_CYCLES = 64
 TRANSISTOR_CYCLES = 10
+START_RUNS = 4
 
 # the DCO is fitted FIT_SPAN either side of mid code; the band is chosen to
 # put the lock code inside FINE_WINDOW and clear of the major carry, where a
@@ -220,8 +221,9 @@ def settling_phase(folder, osdi, vvp, vdd, settings, f0, fine_step, target):
     lead = after[0] - release[0]
     shift = after[count] - target_edge
     if lead - period < shift < 0:
+        # one DCO edge more falls between the release and the target
         shift += period
-    if not 0 <= shift < period:
+    elif not 0 <= shift <= lead:
         raise spice.SimulationError("start run: %.1f ps of error cannot be reached from the release"
                                     % (PHASE_ERROR * 1e12))
     print("settling start: first compare %.1f ps at phase 0, DCO advanced %.1f ps"
@@ -342,16 +344,31 @@ def main():
     lock_code = float(np.mean(settling["fine"][-SETTLED_CYCLES:]))
     print("settling run: mean fine code over the last %d cycles %.3f" % (SETTLED_CYCLES, lock_code))
 
-    # transistor run, from the settling run's codes and a start run to the first compare
-    preset = split_code(lock_code)
-    start = transistor_start(folder, osdi, vvp, band, preset, gain)
-    code = preset[0] + (target - preset_frequency(start, vdd)) / (fine_step * f0)
-    print("transistor start: the DCO runs %.3f%% off its fit at fine %d, so fine %.3f is preset in place of %.3f"
-          % ((preset_frequency(start, vdd) / (f0 * (1 + fine_step * preset[0])) - 1) * 100, preset[0],
-             code, lock_code))
-    if split_code(code)[0] != preset[0]:
-        start = transistor_start(folder, osdi, vvp, band, split_code(code), gain)
+    # Transistor run. Start runs of its deck hold the preset code until the
+    # first compare, and their DCO frequencies move the preset, by the fitted
+    # step and then by the secant of the last two, until a start run holds
+    # the whole code that the preset needs.
+    starts, frequencies = {}, {}
+    code = lock_code
+    while split_code(code)[0] not in starts:
+        if len(starts) == START_RUNS:
+            raise spice.SimulationError("transistor start: no fine code found in %d start runs" % START_RUNS)
+        whole = split_code(code)[0]
+        starts[whole] = transistor_start(folder, osdi, vvp, band, split_code(code), gain)
+        frequencies[whole] = preset_frequency(starts[whole], vdd)
+        step = fine_step * f0
+        if len(frequencies) > 1:
+            (low, f_low), (high, f_high) = sorted(list(frequencies.items())[-2:])
+            step = (f_high - f_low) / (high - low)
+        if step <= 0:
+            raise spice.SimulationError("transistor start: DCO frequency does not rise with the fine code")
+        code = whole + (target - frequencies[whole]) / step
+        if not 0 <= code < 255:
+            raise spice.SimulationError("transistor start: fine %.2f is out of range" % code)
+        print("transistor start at fine %d: DCO %.3f%% off its fit, fine %.3f needed"
+              % (whole, (frequencies[whole] / (f0 * (1 + fine_step * whole)) - 1) * 100, code))
     preset = split_code(code)
+    start = starts[preset[0]]
     settings = registers(WORD, band, preset[0], preset[1], gain, TRACKING_GEAR)
     start_error, _, _ = first_compare(start, vdd)
     shift = start_error - LOCK_PHASE_ERROR

@@ -42,10 +42,13 @@ def header(blocks):
 # Transistor decks die now and then with "timestep too small" at a point
 # that moves with any change to the deck (see the note on step failures in
 # the TSPC block decks). Such a run is repeated with the next set. The fast
-# corner starts at the 2 ps cap, which its decks need as the blocks bench's do.
+# corner starts at the 2 ps cap, which its decks need as the blocks bench's
+# do, and the added charge tolerance comes last because it costs about four
+# times as much.
 SOLVER = (
     (".options abstol=1e-10 cshunt=1e-17", "3p"),
     (".options abstol=1e-10 cshunt=1e-17", "2p"),
+    (".options abstol=1e-10 cshunt=1e-17", "1.5p"),
     (".options abstol=1e-10 cshunt=1e-17 chgtol=1e-17 trtol=1", "3p"),
 )
 FIRST_SOLVER = {"fast": 1}
