@@ -221,9 +221,8 @@ def settling_phase(folder, osdi, vvp, vdd, settings, f0, fine_step, target):
     lead = after[0] - release[0]
     shift = after[count] - target_edge
     if lead - period < shift < 0:
-        # one DCO edge more falls between the release and the target
         shift += period
-    elif not 0 <= shift <= lead:
+    if not 0 <= shift < period:
         raise spice.SimulationError("start run: %.1f ps of error cannot be reached from the release"
                                     % (PHASE_ERROR * 1e12))
     print("settling start: first compare %.1f ps at phase 0, DCO advanced %.1f ps"
