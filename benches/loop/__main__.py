@@ -38,6 +38,11 @@ CARRY_CLEARANCE = 16
 DCO_STOP = 6e-9
 DCO_SETTLED = 4e-9
 
+# The fast corner's settling run has stopped under the 2 and 1.5 ps caps and
+# its transistor run under the 2 ps cap, about 20 CPU minutes lost, so those
+# two start at the solver set that ran them through
+RUN_SOLVER = {("fast", "settling"): 3, ("fast", "transistor"): 2}
+
 # reference edges after the release: the first compare follows the DTC edge
 # that releases the divider
 RELEASE_EDGE = PRESET_CYCLES
@@ -62,7 +67,9 @@ def cpu_seconds():
 
 def simulate(make, folder, name, stop):
     """Run the deck that make(attempt) writes, again with the next solver set after a step failure."""
-    for attempt in range(deck.FIRST_SOLVER.get(spice.corner()["corner"], 0), len(deck.SOLVER)):
+    corner = spice.corner()["corner"]
+    first = RUN_SOLVER.get((corner, name), deck.FIRST_SOLVER.get(corner, 0))
+    for attempt in range(first, len(deck.SOLVER)):
         try:
             return spice.run(make(attempt), folder, name, stop=stop)
         except spice.SimulationError:

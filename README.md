@@ -44,7 +44,7 @@ Figures are from the schematic (transistors with estimated wire loads) unless ma
 
 The closed loop runs in the two-run form that the specification allows, because the whole analog top costs 7 to 13 CPU-s a simulated nanosecond at tt and a settling run from -30 ps would take hours a corner. The loop bench first fits its stand-ins on transistors at the corner: the DTC's delay and LSB (which set the register gain G), and the DCO's frequency at fine codes 112 and 144 with the divider, counter and clock buffer on its tap, at the band that puts 4.5625 GHz farthest from the fine code's major carry. The settling run then has the DCO (Verilog-A, fitted), the divider and the counter as stand-ins and the DTC, detector and bias as transistors, with the RTL acting through d_cosim. It starts from the preset band and fine code with -30 ps at the first compare at N.f = 18.25, runs gears 1 and 2 for 32 cycles each, and ends with 64 settled cycles in tracking. Its last 20 compares give loop.lock_error_ps. The transistor run has every analog block as transistors and the same RTL, started in tracking from the settling run's mean fine code over its last 64 cycles (with its six fraction bits), for ten reference cycles after the first compare. Start runs of that deck hold the preset code until the first compare. Each measures the DCO there and moves the preset, by the fitted step and then by the secant of the last two start runs, until a start run holds the whole code that the preset needs. A one-time step of the reference after the release, set from that start run, puts the first compare at -3 ps. Its counts (loop.count_errors, against the ratios computed from the word, with two carries in the ten cycles) and its decisions (loop.sign_errors, against errors over 1 ps) give the other two figures.
 
-At tt (loop bench, this revision, schematic) the fit chose band 22, where 4.5625 GHz falls at fine code 87.3, with a fine step of 0.036% a code, and the DTC gave 75.5 ps at code 0 and 1.652 ps a code (G = 133). The settling run reached -30.1 ps at its first compare, and its mean fine code over the last 64 cycles was 87.31. In the whole transistor deck the ring ran 0.11% faster than its fit, and three start runs (codes 87, 83 and 84) moved the preset to fine 84.22. The ten transistor cycles counted 18, 18, 19, 18, 18, 18, 19, 18, 18, 18 as the word asks, with decisions of both signs and none against an error over 1 ps, and the error stayed between -2.95 and +4.66 ps. At slow the fit chose band 8 (code 212.8) and the start runs moved the preset to 197.40, because the ring ran 0.47% faster in the whole deck than the fit extrapolated from codes 112 and 144. There the ten cycles counted as the word asks and no decision opposed its error, but the error climbed about 2 ps a cycle, from -2.8 to +17.5 ps: with the fine code dithering between 197 and 198 the ring ran about 0.05% slower than the start run measured with 197 held, which tracking's gains cannot take up in ten cycles. The cause was not isolated, and the fine bias filter's settling after each code change is a candidate. The settling runs' detectors, fed by the stand-in divider's edges, decided against errors over 1 ps in 7 of 94 judged compares at tt and 29 of 98 at slow (settling_sign_errors), which no row reads. At fast the fit chose band 54 (code 145.5), the settling run gave -0.82 ps, and start runs at codes 145 and 146 found the ring within 0.031% of its fit (preset 146.32). That corner's settling run stopped with the time step too small under the 2 ps cap and ran with `chgtol=1e-17 trtol=1` added, and its transistor run stopped the same way and was run with a 1.5 ps cap, which the bench now tries before the added options (see the note on loop bench transistor decks stopping at fast). The start run had set the first compare at -3 ps under the 2 ps cap, but the 1.5 ps run gave -8.7 ps there, and the error then fell by about 1.2 ps a cycle to -20.2 ps. Every decision was 1, as each error asks, and every count was right. The fast figures come from these scratch runs of the bench's decks. In the clean-clone sign-off run of this revision the fast settling run stopped under the 1.5 ps cap as well (at 175 ns, in the stand-in divider's output source) and fell back to the added options, as the scratch run had, so the bench reaches the same decks.
+At tt (loop bench, this revision, schematic) the fit chose band 22, where 4.5625 GHz falls at fine code 87.3, with a fine step of 0.036% a code, and the DTC gave 75.5 ps at code 0 and 1.652 ps a code (G = 133). The settling run reached -30.1 ps at its first compare, and its mean fine code over the last 64 cycles was 87.31. In the whole transistor deck the ring ran 0.11% faster than its fit, and three start runs (codes 87, 83 and 84) moved the preset to fine 84.22. The ten transistor cycles counted 18, 18, 19, 18, 18, 18, 19, 18, 18, 18 as the word asks, with decisions of both signs and none against an error over 1 ps, and the error stayed between -2.95 and +4.66 ps. At slow the fit chose band 8 (code 212.8) and the start runs moved the preset to 197.40, because the ring ran 0.47% faster in the whole deck than the fit extrapolated from codes 112 and 144. There the ten cycles counted as the word asks and no decision opposed its error, but the error climbed about 2 ps a cycle, from -2.8 to +17.5 ps: with the fine code dithering between 197 and 198 the ring ran about 0.05% slower than the start run measured with 197 held, which tracking's gains cannot take up in ten cycles. The cause was not isolated, and the fine bias filter's settling after each code change is a candidate. The settling runs' detectors, fed by the stand-in divider's edges, decided against errors over 1 ps in 7 of 94 judged compares at tt and 29 of 98 at slow (settling_sign_errors), which no row reads. At fast the fit chose band 54 (code 145.5), the settling run gave -0.82 ps, and start runs at codes 145 and 146 found the ring within 0.031% of its fit (preset 146.32). That corner's settling run stopped with the time step too small under the 2 ps and 1.5 ps caps and ran with `chgtol=1e-17 trtol=1` added, and its transistor run stopped under the 2 ps cap and ran with a 1.5 ps cap, so at fast the bench now starts those two runs with the set that ran them (see the note on loop bench transistor decks stopping at fast). The start run had set the first compare at -3 ps under the 2 ps cap, but the 1.5 ps run gave -8.7 ps there, and the error then fell by about 1.2 ps a cycle to -20.2 ps. Every decision was 1, as each error asks, and every count was right. The fast figures come from these scratch runs. The bench as committed writes exactly those decks at fast, which a run of the bench that took each deck's results from them showed, figure for figure.
 
 The blocks bench (`make bench-blocks`, outside the sign-off run because no specification row reads its figures) checks the divider, the DCO counter and the output buffer, and gave at every corner: no ratio error over ratios 16 to 21 with p changing on the reference's falling edge, the first divider edge after a release within 0.5 DCO periods of the compare edge, divider pulses of at least 1.59 ns, no counter error, and a buffer duty cycle of 50.3 to 51.2% into 50 fF (blocks, each corner).
 
@@ -80,10 +80,10 @@ Measured with the stock ngspice (FARM_NGSPICE=0), one thread a run. signoff runs
 | dtc (277 reference cycles) | 1135 s | 990 s | 1264 s | dtc runs of each corner |
 | blocks | 140 s | 116 s | 171 s | blocks runs of each corner |
 | power (tuning and 40 ns of the whole analog top) | 600 s | | | power run at tt |
-| loop (fits, settling run of 565 ns, start runs and ten transistor cycles) | about 2300 s | about 2030 s | about 5300 s, the sum of its parts | loop runs of this revision at each corner |
+| loop (fits, settling run of 565 ns, start runs and ten transistor cycles) | about 2300 s | about 2030 s | about 4100 s, the sum of its parts | loop runs of this revision at each corner |
 | logic | under 5 s | | | logic run |
 
-The whole of .ci/run on a clean clone of the previous revision took 28.0 minutes elapsed and 145 CPU minutes on eight cores, most of it in the three dtc runs and the six dco runs, which were not timed one by one. The loop bench now adds about 38, 34 and 88 CPU minutes at tt, slow and fast, and runs its decks one after another, so the fast loop bench sets the wall time of a whole run. The fast figure is the sum of its parts as timed in scratch runs and the clean-clone sign-off run (fits and start runs at a 2 ps cap, the settling run stopping at 2 and 1.5 ps and then running with the added options, and the transistor run at 1.5 ps after a stop at 2 ps). .ci/run prints its own CPU and elapsed time at the end.
+The whole of .ci/run on a clean clone of the previous revision took 28.0 minutes elapsed and 145 CPU minutes on eight cores, most of it in the three dtc runs and the six dco runs, which were not timed one by one. The loop bench now adds about 38, 34 and 68 CPU minutes at tt, slow and fast in scratch runs (51 and 45 at tt and slow in a clean-clone sign-off run, where every core was busy), and runs its decks one after another, so the fast loop bench sets the wall time of a whole run. The fast figure is the sum of its parts as timed in scratch runs (fits and start runs at a 2 ps cap, the settling run with the added options, and the transistor run at 1.5 ps). .ci/run prints its own CPU and elapsed time at the end.
 
 ## Layout
 
