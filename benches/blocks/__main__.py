@@ -298,10 +298,10 @@ def main():
     printed["divider_power_mw"] = nominal["power_mw"]
 
     errors = 0
-    for frequency, name, edges in ((NOMINAL, "counter_5g", 1), (top, "counter_top", COUNTER_EDGES)):
-        deck, stop, offset = counter_deck(frequency, edges, vdd)
+    for frequency, name in ((NOMINAL, "counter_5g"), (top, "counter_top")):
+        deck, stop, offset = counter_deck(frequency, COUNTER_EDGES, vdd)
         vectors = simulate(deck, folder, name, stop, steps)
-        result = counter_figures(vectors, offset, edges, vdd)
+        result = counter_figures(vectors, offset, COUNTER_EDGES, vdd)
         print("counter at %.1f GHz: words %s" % (frequency / 1e9, " ".join(str(w) for w in result["words"])))
         errors += result["errors"]
         if frequency == NOMINAL:
