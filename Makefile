@@ -11,6 +11,8 @@ export PYTHONPYCACHEPREFIX := $(CURDIR)/build/pycache
 .PHONY: all build rtl model test clean crossings
 .DEFAULT_GOAL := all
 
+# signoff sim judges every row of the bench and reads no pending list, so this exits non-zero
+# until the loop bench prints the model comparison figures (phase_step_diff_pct, freq_step_diff_pct)
 all: build
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 

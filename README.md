@@ -52,7 +52,7 @@ The blocks bench (`make bench-blocks`, outside the sign-off run because no speci
 
 | Command | What it does |
 |---|---|
-| `make` | builds the RTL for co-simulation (Icarus) and the Verilog-A model (OpenVAF), then runs the loop bench at the typical corner, which prints its figures and writes lock_transient.png into its run folder; it exits non-zero while any row of the loop bench is unmet, and the model comparison rows are not built yet |
+| `make` | builds the RTL for co-simulation (Icarus) and the Verilog-A model (OpenVAF), then runs the loop bench at the typical corner, which prints its figures and writes lock_transient.png into its run folder. It exits non-zero until the loop bench's model comparison rows (model_phase_step, model_freq_step) are built: `signoff sim` judges every row of the bench, reads no pending list, and the bench does not print those two figures yet (it also exits non-zero when another loop row at tt is unmet or a run fails). Until then read its `row ...` lines for the other loop rows |
 | `make test` | pytest for the measurement code and the RTL tests, then `signoff run signoff/mayvane.toml`, whole |
 | `make bench-NAME` | one bench (dco, dtc, blocks, power, loop) at the typical corner |
 | `make crossings` | each block's bench at the crossings of the specification's ranges, outside CI |
@@ -67,9 +67,18 @@ The sign-off command, `signoff`, is a tool the project needs and does not contai
 | ngspice 45 with OSDI | every bench; ASAP7's BSIM-CMG is loaded as bsimcmg.osdi |
 | OpenVAF | compiles model/*.va |
 | Icarus Verilog 13 | the RTL in co-simulation (d_cosim, simulation="ivlng") and its tests |
-| Yosys with read_slang | synthesis check of the RTL |
 | signoff | the project's sign-off |
 | Python 3.11 | numpy, scipy, matplotlib and pytest; .ci/run installs the last three |
+
+The ASAP7 kit is read from `$PDK_ROOT/asap7`, so PDK_ROOT must be set. signoff takes from it:
+
+| Path under $PDK_ROOT/asap7 | Use |
+|---|---|
+| models/ngspice/7nm_TT.pm, 7nm_SS.pm, 7nm_FF.pm | the FinFET models of the corner's process (7nm_TT.pm at tt, 7nm_SS.pm at slow, 7nm_FF.pm at fast), included by each bench's header ($SIGNOFF_HEADER) |
+| models/osdi/bsimcmg.osdi | BSIM-CMG, loaded by the ngspice start-up file that signoff writes |
+| netlist/*.sp | the standard-cell netlists; the benches use BUFx2_ASAP7_75t_R, TIEHIx1_ASAP7_75t_R and TIELOx1_ASAP7_75t_R (asap7sc7p5t_28_R.sp), which signoff puts into $SIGNOFF_NETLIST |
+
+The benches read the kit only through $SIGNOFF_HEADER and $SIGNOFF_NETLIST. .ci/run checks that $PDK_ROOT/asap7 exists and simulates one FinFET through bsimcmg.osdi with 7nm_TT.pm before `make test`.
 
 ## CPU time
 
@@ -84,6 +93,50 @@ Measured with the stock ngspice (FARM_NGSPICE=0), one thread a run. signoff runs
 | logic | under 5 s | | | logic run |
 
 The whole of .ci/run on a clean clone of the previous revision took 28.0 minutes elapsed and 145 CPU minutes on eight cores, most of it in the three dtc runs and the six dco runs, which were not timed one by one. The loop bench now adds about 38, 34 and 68 CPU minutes at tt, slow and fast in scratch runs (51 and 45 at tt and slow in a clean-clone sign-off run, where every core was busy), and runs its decks one after another, so the fast loop bench sets the wall time of a whole run. The fast figure is the sum of its parts as timed in scratch runs (fits and start runs at a 2 ps cap, the settling run with the added options, and the transistor run at 1.5 ps). .ci/run prints its own CPU and elapsed time at the end.
+
+## Ports
+
+pll_analog (spice/pll_analog.sp), the analog top. Buses are listed MSB first in the subcircuit's port list.
+
+| Port | Direction | Width | Meaning |
+|---|---|---|---|
+| ref | input | 1 | 250 MHz reference, into the DTC and the DCO counter's retiming |
+| en | input | 1 | bias enable, high on (the benches tie it high) |
+| band5..band0 | input | 6 | DCO band, the capacitor banks of the ring: band 0 is the fastest, band 63 the slowest |
+| fine7..fine0 | input | 8 | DCO fine code, through the fine DAC into the current-starved fine cell: a higher code runs faster |
+| p3..p0 | input | 4 | divider ratio minus 16 |
+| div_rst | input | 1 | high holds the divider in reset; it is released on the first rising DTC output edge after div_rst falls |
+| code7..code0 | input | 8 | DTC code; the delay grows with it, about 1.65 ps a code at tt |
+| clk_out | output | 1 | the DCO tap through the output buffer, into the converter's 50 fF clock load |
+| bbpd, bbpd_b | output | 1 each | the SAFF's decision and its complement, taken on the DTC output edge: 1 when the divider edge came first (DCO fast) |
+| count5..count0 | output | 6 | DCO counter: half the DCO cycles modulo 64, binary, sampled on the rising edge of ref_rt |
+| ref_rt | output | 1 | the reference retimed to the counter's first stage, on which count is sampled |
+| vdd, vss | supply | 1 each | supply (0.7 V at tt) and ground |
+
+pll_logic (rtl/pll_logic.sv), the logic top. It takes its settings as ports, since the register block is not built yet.
+
+| Port | Direction | Width | Meaning |
+|---|---|---|---|
+| clk | input | 1 | the 250 MHz reference; the sequencer, loop filter and band register move on its rising edge, the modulator on its falling edge |
+| rst_n | input | 1 | asynchronous reset, active low |
+| bbpd | input | 1 | detector decision from pll_analog, 1 when the divider edge came first (DCO fast) |
+| count | input | 6 | DCO counter word from pll_analog; not read yet (the band search and lock detection that use it are not built) |
+| n_int | input | 5 | integer part of N.f; the ratio is 16 + n_int[3:0] when n_int[4] is set, and words below 16 are taken as 16 |
+| n_frac | input | 16 | fractional part of N.f, in units of 2^-16 |
+| dtc_gain | input | 8 | G, the DCO period in DTC codes, which scales the DTC code round(G (1 - r)) |
+| preset_band | input | 6 | band loaded while presetting |
+| preset_fine | input | 8 | fine code loaded while presetting, and the integrator's whole part |
+| preset_fraction | input | 6 | the integrator's six bits below the fine code at the preset |
+| preset_length | input | 8 | reference cycles of presetting before the divider's release (0 counts as 1) |
+| track_gain | input | 8 | gains of gear 3 (tracking): Kp of track_gain x 2^-6 and Ki of track_gain x 2^-11 fine codes a decision |
+| first_gear | input | 2 | gear at the release: 0 to 2 are the cold-start gears, 3 is tracking |
+| gear_length | input | 8 | reference cycles in each gear below 3, at least 16 |
+| band | output | 6 | DCO band: 63 (slowest) from reset, preset_band from the preset on |
+| fine | output | 8 | DCO fine code: the filter's output, with first-order dither of the six bits below it |
+| p | output | 4 | divider ratio minus 16, from the first-order modulator |
+| dtc_code | output | 8 | DTC code round(G (1 - r)), r the modulator's residue; with n_frac = 0 it keeps its value (0 from reset) |
+| div_rst | output | 1 | divider reset: high from reset through presetting, low from the release |
+| gear | output | 2 | the loop filter's gear, 3 in tracking |
 
 ## Layout
 
