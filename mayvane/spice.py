@@ -1,9 +1,12 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
+
+from mayvane.waveform import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -26,6 +29,20 @@ def corner():
     return env
 
 
+def bench_main(name, main):
+    """Run a bench's main and exit with its status.
+
+    A failed simulation or measurement ends the bench with one line on
+    stderr and exit status 1, which signoff reads as a failed run.
+    """
+    try:
+        status = main()
+    except (SimulationError, MeasurementError) as error:
+        print("%s bench failed: %s" % (name, error), file=sys.stderr)
+        sys.exit(1)
+    sys.exit(status)
+
+
 def header(levels=()):
     """Models, corner parameters and leaf cells from signoff, then the project's own levels."""
     env = corner()
@@ -34,13 +51,13 @@ def header(levels=()):
     return "\n".join(lines) + "\n"
 
 
-def read_raw(path):
-    """Vectors of an ngspice binary raw file, by lower-case name."""
-    data = Path(path).read_bytes()
-    marker = data.find(b"Binary:\n")
+def _plot(data, start, path):
+    """The plot whose header begins at byte start: its name, variable names, point count,
+    value type and the byte at which its values begin."""
+    marker = data.find(b"Binary:\n", start)
     if marker < 0:
         raise SimulationError("%s: no binary section" % path)
-    text = data[:marker].decode("latin-1")
+    text = data[start:marker].decode("latin-1")
     fields = {}
     for key in ("No. Variables", "No. Points", "Flags"):
         found = re.search(r"(?m)^%s:[ \t]*(.*)$" % re.escape(key), text)
@@ -52,7 +69,6 @@ def read_raw(path):
         points = int(fields["No. Points"])
     except ValueError:
         raise SimulationError("%s: unreadable variable or point count" % path) from None
-    complex_data = "complex" in fields["Flags"]
     block = re.split(r"(?m)^Variables:", text)
     if len(block) != 2 or count < 1:
         raise SimulationError("%s: no variable list" % path)
@@ -64,14 +80,49 @@ def read_raw(path):
         names.append(columns[1].lower())
     if len(names) != count:
         raise SimulationError("%s: %d of %d variable names present" % (path, len(names), count))
+    plotname = re.search(r"(?m)^Plotname:[ \t]*(.*)$", text)
+    dtype = np.dtype(np.complex128 if "complex" in fields["Flags"] else np.float64)
+    return plotname.group(1).strip() if plotname else "unnamed", names, points, dtype, marker + 8
+
+
+def read_raw(path):
+    """Vectors of an ngspice binary raw file of one plot, by lower-case name.
+
+    ngspice writes a plot for each analysis into one raw file (an operating
+    point before a transient, or two transients), and a file of more than one
+    plot raises SimulationError rather than being read as its first plot.
+    """
+    data = Path(path).read_bytes()
+    plotname, names, points, dtype, begin = _plot(data, 0, path)
+    count = len(names)
 
     # a file cut mid-value would make frombuffer fail, so drop the partial value first
-    dtype = np.dtype(np.complex128 if complex_data else np.float64)
-    body = data[marker + 8:]
+    end = begin + count * points * dtype.itemsize
+    body = data[begin:end]
     body = np.frombuffer(body[:len(body) - len(body) % dtype.itemsize], dtype=dtype)
     if body.size < count * points:
         raise SimulationError("%s: %d of %d values present" % (path, body.size, count * points))
-    table = body[:count * points].reshape(points, count)
+
+    plots = [plotname]
+    while end < len(data):
+        if not data.startswith(b"Title:", end):
+            if len(plots) > 1:
+                break
+            # ngspice stopped before it wrote the point count leaves its values behind a count of 0
+            raise SimulationError("%s: %d bytes follow the %d points that plot %r counts, and start no plot"
+                                  % (path, len(data) - end, points, plotname))
+        try:
+            later_name, later, later_points, later_type, later_begin = _plot(data, end, path)
+        except SimulationError:
+            plots.append("unreadable")
+            break
+        plots.append(later_name)
+        end = later_begin + len(later) * later_points * later_type.itemsize
+    if len(plots) > 1:
+        raise SimulationError("%s: %d plots in one raw file (%s), one expected; write one analysis a file"
+                              % (path, len(plots), ", ".join(plots)))
+
+    table = body.reshape(points, count)
     return {name: table[:, k].copy() for k, name in enumerate(names)}
 
 

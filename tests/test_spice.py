@@ -6,6 +6,7 @@ import pytest
 
 from mayvane import spice
 from mayvane.spice import SimulationError
+from mayvane.waveform import MeasurementError
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -47,10 +48,26 @@ def test_read_raw_complex(tmp_path):
     assert vectors["v(out)"].tolist() == [1 - 1j, 0.5 + 2j]
 
 
-def test_read_raw_ignores_trailing_plot(tmp_path):
+def test_read_raw_two_plots_from_ngspice(tmp_path):
+    # run with -r, the deck's .op and .tran land in one raw file as two plots
+    with pytest.raises(SimulationError, match=r"two_plots\.raw: 2 plots in one raw file "
+                                              r"\(Operating Point, Transient Analysis\)"):
+        spice.run(deck("rc_two_plots"), tmp_path, "two_plots", stop=2e-9)
+    assert (tmp_path / "two_plots.raw").exists()
+
+
+def test_read_raw_second_plot_unreadable(tmp_path):
     path = write_raw(tmp_path / "two.raw", ["time", "v(a)"], [[0.0, 1.0], [1.0, 2.0]])
     path.write_bytes(path.read_bytes() + b"Title: second\nBinary:\n" + np.zeros(4).tobytes())
-    assert spice.read_raw(path)["v(a)"].tolist() == [1.0, 2.0]
+    with pytest.raises(SimulationError, match=r"two\.raw: 2 plots in one raw file \(Transient Analysis, unreadable\)"):
+        spice.read_raw(path)
+
+
+def test_read_raw_bytes_after_the_plot(tmp_path):
+    path = write_raw(tmp_path / "tail.raw", ["time", "v(a)"], [[0.0, 1.0], [1.0, 2.0]])
+    path.write_bytes(path.read_bytes() + np.zeros(2).tobytes())
+    with pytest.raises(SimulationError, match="16 bytes follow the 2 points"):
+        spice.read_raw(path)
 
 
 def test_read_raw_truncated_body(divider_raw):
@@ -175,6 +192,36 @@ def test_run_timeout(tmp_path):
     slow = deck("rc_divider").replace(".tran 1p 5n 0 5p", ".tran 1f 1u 0 1f")
     with pytest.raises(SimulationError, match="timed out"):
         spice.run(slow, tmp_path, "slow", stop=1e-6, timeout=0.5)
+
+
+# bench_main
+
+@pytest.mark.parametrize("failure", [SimulationError("deck.sp: ngspice exit 1, see deck.log"),
+                                     MeasurementError("fewer than two rising edges")])
+def test_bench_main_failure_is_one_line(failure, capsys):
+    def main():
+        print("band = 3")
+        raise failure
+    with pytest.raises(SystemExit) as stopped:
+        spice.bench_main("dtc", main)
+    assert stopped.value.code == 1
+    assert capsys.readouterr().err == "dtc bench failed: %s\n" % failure
+
+
+def test_bench_main_success_and_status():
+    with pytest.raises(SystemExit) as stopped:
+        spice.bench_main("power", lambda: None)
+    assert stopped.value.code is None
+    with pytest.raises(SystemExit) as stopped:
+        spice.bench_main("dtc", lambda: 0)
+    assert stopped.value.code == 0
+
+
+def test_bench_main_other_errors_propagate():
+    def main():
+        raise KeyError("v(out)")
+    with pytest.raises(KeyError):
+        spice.bench_main("blocks", main)
 
 
 # measures

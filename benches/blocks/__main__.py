@@ -323,4 +323,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    spice.bench_main("blocks", main)

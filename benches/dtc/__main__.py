@@ -161,4 +161,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    spice.bench_main("dtc", main)
