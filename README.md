@@ -46,7 +46,7 @@ The closed loop runs in the two-run form that the specification allows, because 
 
 At tt (loop bench, this revision, schematic) the fit chose band 22, where 4.5625 GHz falls at fine code 87.3, with a fine step of 0.036% a code, and the DTC gave 75.5 ps at code 0 and 1.652 ps a code (G = 133). The settling run reached -30.1 ps at its first compare, and its mean fine code over the last 64 cycles was 87.31. In the whole transistor deck the ring ran 0.11% faster than its fit, and three start runs (codes 87, 83 and 84) moved the preset to fine 84.22. The ten transistor cycles counted 18, 18, 19, 18, 18, 18, 19, 18, 18, 18 as the word asks, with decisions of both signs and none against an error over 1 ps, and the error stayed between -2.95 and +4.66 ps. At slow the fit chose band 8 (code 212.8) and the start runs moved the preset to 197.40, because the ring ran 0.47% faster in the whole deck than the fit extrapolated from codes 112 and 144. There the ten cycles counted as the word asks and no decision opposed its error, but the error climbed about 2 ps a cycle, from -2.8 to +17.5 ps: with the fine code dithering between 197 and 198 the ring ran about 0.05% slower than the start run measured with 197 held, which tracking's gains cannot take up in ten cycles. The cause was not isolated, and the fine bias filter's settling after each code change is a candidate. The settling runs' detectors, fed by the stand-in divider's edges, decided against errors over 1 ps in 7 of 94 judged compares at tt and 29 of 98 at slow (settling_sign_errors), which no row reads. At fast the fit chose band 54 (code 145.5), the settling run gave -0.82 ps, and start runs at codes 145 and 146 found the ring within 0.031% of its fit (preset 146.32). That corner's settling run stopped with the time step too small under the 2 ps and 1.5 ps caps and ran with `chgtol=1e-17 trtol=1` added, and its transistor run stopped under the 2 ps cap and ran with a 1.5 ps cap, so at fast the bench now starts those two runs with the set that ran them (see the note on loop bench transistor decks stopping at fast). The start run had set the first compare at -3 ps under the 2 ps cap, but the 1.5 ps run gave -8.7 ps there, and the error then fell by about 1.2 ps a cycle to -20.2 ps. Every decision was 1, as each error asks, and every count was right. The fast figures come from these scratch runs. The bench as committed writes exactly those decks at fast, which a run of the bench that took each deck's results from them showed, figure for figure.
 
-The blocks bench (`make bench-blocks`, outside the sign-off run because no specification row reads its figures) checks the divider, the DCO counter and the output buffer, and gave at every corner: no ratio error over ratios 16 to 21 with p changing on the reference's falling edge, the first divider edge after a release within 0.5 DCO periods of the compare edge, divider pulses of at least 1.59 ns, no counter error over three reference edges at 5 GHz and at the top frequency (blocks runs of this revision at each corner), and a buffer duty cycle of 50.3 to 51.2% into 50 fF (blocks, each corner).
+The blocks bench (`make bench-blocks`) checks the divider, the DCO counter and the output buffer, and gave at every corner: no ratio error over ratios 16 to 21 with p changing on the reference's falling edge, the first divider edge after a release within 0.5 DCO periods of the compare edge, divider pulses of at least 1.59 ns, no counter error over three reference edges at 5 GHz and at the top frequency (blocks runs of this revision at each corner), and a buffer duty cycle of 50.3 to 51.2% into 50 fF (blocks, each corner).
 
 ## Running
 
