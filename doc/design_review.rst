@@ -136,8 +136,8 @@ The first transistor blocks, the stand-in loop and their benches were read again
    * - 3
      - Loop figures that pass a wrong loop. count_errors compared each count with p sampled where the stand-in reads it, lock_error_ps is a mean of 20 compares that can hide one large error in 64, and sign_errors looked at the detector alone.
      - high
-     - Counts are compared with the ratio sequence computed from the word, and the largest error over 64 settled cycles is printed as max_error_ps. Judging the sign of the correction through the fine code and the DCO period, and failing a run with fewer than six judged compares or decisions of one sign, is not built yet.
-     - mayvane/loop.py ratio_sequence and max_error with their tests, and the loop bench. The remaining sign checks stand in signoff/pending.
+     - Counts are compared with the ratio sequence computed from the word, and the largest error over 64 settled cycles is printed as max_error_ps and bounded at 10 ps by the project's row lock_max_error. sign_errors also counts each correction against its decision (the loop filter's word, read out of the logic, must move the way the decision asks, and where the fine code moves the DCO period must move the other way), one for each judged compare short of six, and one for a run whose decisions all have one sign.
+     - mayvane/loop.py ratio_sequence, max_error, correction_errors and sign_failures with their tests, and the loop bench's transistor run at each corner.
    * - 4
      - A transistor settling run is far over 30 minutes a corner (the whole analog top costs 6 to 9 CPU-s a simulated ns at tt).
      - high

@@ -142,6 +142,66 @@ def judged_compares(errors, threshold=1e-12):
     return int(np.count_nonzero(np.abs(errors) > threshold))
 
 
+def interval_periods(dco_edges, starts, stops):
+    """Mean DCO period between each start and stop, from the edges inside."""
+    dco_edges = _edges(dco_edges, "DCO")
+    starts = np.asarray(starts, dtype=float)
+    stops = np.asarray(stops, dtype=float)
+    if starts.shape != stops.shape or starts.size == 0 or np.any(stops <= starts):
+        raise MeasurementError("intervals must be equal in number, not empty and forward")
+    periods = []
+    for start, stop in zip(starts, stops):
+        inside = dco_edges[(dco_edges >= start) & (dco_edges <= stop)]
+        if inside.size < 3:
+            raise MeasurementError("fewer than three DCO edges in an interval")
+        periods.append((inside[-1] - inside[0]) / (inside.size - 1))
+    return np.array(periods)
+
+
+def correction_errors(decisions, words, codes, periods):
+    """Compares whose correction goes the wrong way along the chain.
+
+    For compare k (from the second on), words[k] is the loop filter's word
+    after it and codes[k] the fine code, and periods[k] the DCO period over
+    the interval that follows. A decision of 1 (DCO fast) must lower the word
+    and 0 raise it, and a change of decision must move it. Where the code
+    changes, the period must move the other way.
+    """
+    decisions = np.asarray(decisions)
+    words = np.asarray(words)
+    codes = np.asarray(codes)
+    periods = np.asarray(periods, dtype=float)
+    if not decisions.shape == words.shape == codes.shape == periods.shape or decisions.size < 2:
+        raise MeasurementError("decisions, words, codes and periods must be equal, two or more")
+    if not np.all(np.isin(decisions, (0, 1))):
+        raise MeasurementError("decisions must be 0 or 1")
+    if not np.all(np.isfinite(periods)):
+        raise MeasurementError("DCO period missing")
+
+    direction = np.where(decisions[1:] == 1, -1, 1)
+    word_step = np.sign(np.diff(words))
+    flipped = decisions[1:] != decisions[:-1]
+    word_wrong = (word_step == -direction) | ((word_step == 0) & flipped)
+    code_step = np.sign(np.diff(codes))
+    period_step = np.sign(np.diff(periods))
+    period_wrong = (code_step != 0) & (period_step != -code_step)
+    return int(np.count_nonzero(word_wrong | period_wrong))
+
+
+def sign_failures(opposed, wrong_corrections, decisions, judged, least=6):
+    """The sign figure: decisions against their error, wrong corrections,
+    one for each judged compare short of least, and one when every decision
+    has the same sign."""
+    decisions = np.asarray(decisions)
+    if decisions.size == 0 or not np.all(np.isin(decisions, (0, 1))):
+        raise MeasurementError("decisions must be 0 or 1 and not empty")
+    for value in (opposed, wrong_corrections, judged):
+        if not isinstance(value, (int, np.integer)) or value < 0:
+            raise MeasurementError("counts must be whole numbers of zero or more")
+    one_sign = int(np.all(decisions == decisions[0]))
+    return int(opposed + wrong_corrections + max(0, least - judged) + one_sign)
+
+
 def settle_time(time, errors, limit, cycles=20):
     """First time after which every later window of cycles has a mean error within limit."""
     time = np.asarray(time, dtype=float)

@@ -199,3 +199,75 @@ def test_settle_time():
     assert loop.settle_time(time, -errors, 5e-12, 20) == pytest.approx(time[57])
     with pytest.raises(MeasurementError):
         loop.settle_time(time, np.r_[np.zeros(99), 1e-9], 5e-12, 20)
+
+
+def test_interval_periods_known_periods():
+    first = 1e-9 + 200e-12 * np.arange(10)
+    second = first[-1] + 210e-12 * np.arange(1, 10)
+    edges = np.concatenate([first, second])
+    periods = loop.interval_periods(edges, [1e-9, first[-1]], [first[-1], second[-1]])
+    assert np.allclose(periods, [200e-12, 210e-12], rtol=1e-9)
+
+
+def test_interval_periods_short_or_garbled_fails():
+    edges = 1e-9 + 200e-12 * np.arange(10)
+    with pytest.raises(MeasurementError):
+        loop.interval_periods(edges, [1e-9], [1.3e-9])
+    with pytest.raises(MeasurementError):
+        loop.interval_periods(edges, [2e-9], [1e-9])
+    with pytest.raises(MeasurementError):
+        loop.interval_periods(edges, [1e-9, 2e-9], [2e-9])
+
+
+def test_correction_errors_right_chain_is_clean():
+    decisions = [1, 1, 0, 0, 1]
+    words = [6400, 6399, 6415, 6416, 6400]
+    codes = [100, 100, 101, 101, 100]
+    periods = [219.0, 219.0, 218.9, 218.9, 219.0]
+    assert loop.correction_errors(decisions, words, codes, periods) == 0
+
+
+def test_correction_errors_catches_each_wrong_link():
+    decisions = [1, 1, 0, 0, 1]
+    codes = [100, 100, 101, 101, 100]
+    periods = [219.0, 219.0, 218.9, 218.9, 219.0]
+    # word moved against the decision at compare 2
+    assert loop.correction_errors(decisions, [6400, 6399, 6383, 6384, 6368], codes, periods) == 1
+    # decision flipped with no word change at compare 4
+    assert loop.correction_errors(decisions, [6400, 6399, 6415, 6416, 6416], codes, periods) == 1
+    # period rising with the code at compare 2, and falling as it falls at 4
+    swapped = [219.0, 219.0, 219.1, 219.1, 219.0]
+    assert loop.correction_errors(decisions, [6400, 6399, 6415, 6416, 6400], codes, swapped) == 2
+    # every decision inverted against the same chain
+    assert loop.correction_errors([0, 0, 1, 1, 0], [6400, 6399, 6415, 6416, 6400], codes, periods) == 4
+
+
+def test_correction_errors_garbled_fails():
+    with pytest.raises(MeasurementError):
+        loop.correction_errors([1, 0], [1, 2, 3], [1, 2], [1.0, 2.0])
+    with pytest.raises(MeasurementError):
+        loop.correction_errors([1, 2], [1, 2], [1, 2], [1.0, 2.0])
+    with pytest.raises(MeasurementError):
+        loop.correction_errors([1, 0], [1, 2], [1, 2], [1.0, np.nan])
+    with pytest.raises(MeasurementError):
+        loop.correction_errors([1], [1], [1], [1.0])
+
+
+def test_sign_failures_counts_each_part():
+    assert loop.sign_failures(0, 0, [1, 0, 1, 1, 0, 0, 1], 7) == 0
+    assert loop.sign_failures(2, 1, [1, 0, 1, 1, 0, 0, 1], 7) == 3
+    assert loop.sign_failures(0, 0, [1, 0, 1], 4) == 2
+    assert loop.sign_failures(0, 0, [1, 1, 1, 1, 1, 1, 1], 7) == 1
+    assert loop.sign_failures(0, 0, [0, 0, 0, 0, 0, 0, 0], 7) == 1
+    assert loop.sign_failures(0, 0, [0, 0, 0, 0], 2) == 5
+
+
+def test_sign_failures_garbled_fails():
+    with pytest.raises(MeasurementError):
+        loop.sign_failures(0, 0, [], 7)
+    with pytest.raises(MeasurementError):
+        loop.sign_failures(0, 0, [1, 2], 7)
+    with pytest.raises(MeasurementError):
+        loop.sign_failures(-1, 0, [1, 0], 7)
+    with pytest.raises(MeasurementError):
+        loop.sign_failures(0, 0.5, [1, 0], 7)

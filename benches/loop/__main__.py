@@ -25,6 +25,7 @@ TRACKING_GEAR = 3
 GEAR_LENGTH = 32
 PRESET_CYCLES = 2
 LAST_CYCLES = 20
+LEAST_JUDGED = 6
 SETTLED_CYCLES = 64
 TRANSISTOR_CYCLES = 10
 START_RUNS = 4
@@ -38,10 +39,12 @@ CARRY_CLEARANCE = 16
 DCO_STOP = 6e-9
 DCO_SETTLED = 4e-9
 
-# The fast corner's settling run has stopped under the 2 and 1.5 ps caps and
-# its transistor run under the 2 ps cap, about 20 CPU minutes lost, so those
-# two start at the solver set that ran them through
-RUN_SOLVER = {("fast", "settling"): 3, ("fast", "transistor"): 2}
+# The settling runs at tt and fast have stopped under the 3, 2 and 1.5 ps
+# caps and the fast transistor run under the 2 ps cap, 20 CPU minutes or more
+# lost each, so those start at the solver set that ran them through. The
+# ring's frequency moves with the step cap, so the start runs take the
+# transistor run's set.
+RUN_SOLVER = {("tt", "settling"): 3, ("fast", "settling"): 3, ("fast", "transistor"): 2}
 
 # reference edges after the release: the first compare follows the DTC edge
 # that releases the divider
@@ -65,10 +68,10 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def simulate(make, folder, name, stop):
+def simulate(make, folder, name, stop, solver=None):
     """Run the deck that make(attempt) writes, again with the next solver set after a step failure."""
     corner = spice.corner()["corner"]
-    first = RUN_SOLVER.get((corner, name), deck.FIRST_SOLVER.get(corner, 0))
+    first = RUN_SOLVER.get((corner, solver or name), deck.FIRST_SOLVER.get(corner, 0))
     for attempt in range(first, len(deck.SOLVER)):
         try:
             return spice.run(make(attempt), folder, name, stop=stop)
@@ -179,9 +182,9 @@ def registers(word, band, fine, fraction, gain, gear):
     }
 
 
-def run_loop(folder, name, blocks, osdi, vvp, settings, dco, stop, shift_from=None, shift=0.0):
+def run_loop(folder, name, blocks, osdi, vvp, settings, dco, stop, shift_from=None, shift=0.0, solver=None):
     return simulate(lambda attempt: deck.loop(name, blocks, osdi, vvp, settings, dco, "", stop, shift_from, shift,
-                                              attempt), folder, name, stop)
+                                              attempt), folder, name, stop, solver)
 
 
 def first_compare(vectors, vdd):
@@ -249,7 +252,7 @@ def transistor_start(folder, osdi, vvp, band, preset, gain):
     settings = registers(WORD, band, preset[0], preset[1], gain, TRACKING_GEAR)
     stop = reference_edge(FIRST_COMPARE) + deck.REFERENCE_PERIOD / 4
     name = "transistor_start_fine%d" % preset[0]
-    return run_loop(folder, name, TRANSISTOR, osdi, vvp, settings, "", stop)
+    return run_loop(folder, name, TRANSISTOR, osdi, vvp, settings, "", stop, solver="transistor")
 
 
 def preset_frequency(vectors, vdd):
@@ -275,6 +278,11 @@ def analyse(vectors, vdd, target):
     decisions = measure.bus(time, [vectors["v(q)"]], clock + 1e-9, vdd)
     fine = measure.bus(time, [vectors["v(fine%d)" % k] for k in range(7, -1, -1)], clock + 1e-9, vdd)
     gear = measure.bus(time, [vectors["v(gear1)"], vectors["v(gear0)"]], clock + 1e-9, vdd)
+    word = measure.bus(time, [vectors["v(word%d)" % k] for k in range(13, -1, -1)], clock + 1e-9, vdd)
+
+    # DCO period after each compare, once the new code has settled
+    whole = clock[clock + deck.REFERENCE_PERIOD - 0.1e-9 <= time[-1]]
+    periods = measure.interval_periods(dco, whole + 1e-9, whole + deck.REFERENCE_PERIOD - 0.1e-9)
     starts = divider[divider < time[-1] - 1e-9]
     counts = measure.divider_counts(starts, dco, 1 / target)
 
@@ -283,18 +291,31 @@ def analyse(vectors, vdd, target):
     ratios = measure.ratio_sequence(WORD, counts.size + 1)[1:]
     return {
         "time": clock, "errors": errors, "decisions": decisions, "fine": fine, "gear": gear,
-        "counts": counts, "ratios": ratios,
+        "word": word, "periods": periods, "counts": counts, "ratios": ratios,
     }
+
+
+def corrections(result):
+    whole = result["periods"].size
+    return measure.correction_errors(result["decisions"][:whole], result["word"][:whole],
+                                     result["fine"][:whole], result["periods"])
+
+
+def sign_figure(result):
+    errors, decisions = result["errors"], result["decisions"]
+    return measure.sign_failures(measure.sign_errors(errors, decisions), corrections(result), decisions,
+                                 measure.judged_compares(errors), LEAST_JUDGED)
 
 
 def report(run, result):
     errors = result["errors"]
     print("%s run: %d compares, first %.2f ps, last %.2f ps, mean of the last %d %.3f ps, "
-          "count errors %d, sign errors %d, judged compares %d"
+          "count errors %d, sign errors %d, correction errors %d, judged compares %d"
           % (run, errors.size, errors[0] * 1e12, errors[-1] * 1e12, min(LAST_CYCLES, errors.size),
              np.mean(errors[-LAST_CYCLES:]) * 1e12,
              measure.count_errors(result["counts"], result["ratios"]),
-             measure.sign_errors(errors, result["decisions"]), measure.judged_compares(errors)))
+             measure.sign_errors(errors, result["decisions"]), corrections(result),
+             measure.judged_compares(errors)))
 
 
 def plot(settling, transistor, path):
@@ -399,11 +420,14 @@ def main():
     print("lock_error_ps = %.3f" % (measure.lock_error(settling["errors"], LAST_CYCLES) * 1e12))
     print("max_error_ps = %.3f" % (measure.max_error(settling["errors"], SETTLED_CYCLES) * 1e12))
     print("count_errors = %d" % measure.count_errors(transistor["counts"], transistor["ratios"]))
-    print("sign_errors = %d" % measure.sign_errors(transistor["errors"], transistor["decisions"]))
+    print("sign_errors = %d" % sign_figure(transistor))
+    print("detector_sign_errors = %d" % measure.sign_errors(transistor["errors"], transistor["decisions"]))
+    print("correction_errors = %d" % corrections(transistor))
     print("judged_compares = %d" % measure.judged_compares(transistor["errors"]))
     print("transistor_mean_error_ps = %.3f" % (np.mean(transistor["errors"]) * 1e12))
     print("settling_count_errors = %d" % measure.count_errors(settling["counts"], settling["ratios"]))
     print("settling_sign_errors = %d" % measure.sign_errors(settling["errors"], settling["decisions"]))
+    print("settling_correction_errors = %d" % corrections(settling))
 
 
 if __name__ == "__main__":

@@ -19,6 +19,10 @@ def bits(name, width):
     return ["%s%d" % (name, k) for k in range(width - 1, -1, -1)]
 
 
+# logic outputs that only the bench reads: the gear and the loop filter's undithered word
+OBSERVED = bits("gear", 2) + bits("word", 14)
+
+
 def ports(block):
     """Port list of each block, as the transistor cells have them."""
     return {
@@ -199,12 +203,12 @@ def logic(vvp, registers, blocks):
         "Ainputs [%s] [%s] logic_in" % (" ".join(inputs), " ".join(n + "_d" for n in inputs)),
         ".model logic_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p",
         "Alogic [%s] [%s] pll_logic" % (" ".join(n + "_d" for n in inputs),
-                                        " ".join(n + "_d" for n in outputs + ["gear1", "gear0"])),
+                                        " ".join(n + "_d" for n in outputs + OBSERVED)),
         # d_cosim delays its outputs by 1 ns unless told; 20 ps keeps them clear
         # of the divider's read window (1 ps stopped Icarus with a time reversal)
         '.model pll_logic d_cosim simulation="ivlng" delay=20p sim_args=["%s" %s]' % (vvp, arguments),
         "Aoutputs [%s] [%s] logic_out" % (" ".join(n + "_d" for n in outputs), " ".join(bridged)),
-        "Agear [gear1_d gear0_d] [gear1 gear0] logic_out",
+        "Aobserved [%s] [%s] logic_out" % (" ".join(n + "_d" for n in OBSERVED), " ".join(OBSERVED)),
         ".model logic_out dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=20p t_fall=20p",
     ]
     for block, nets in groups:
@@ -217,7 +221,7 @@ def logic(vvp, registers, blocks):
 
 def loop(name, blocks, osdi, vvp, registers, dco_parameters, dtc_parameters, stop, shift_from=None, shift=0.0,
          attempt=0):
-    saved = ["tap", "div_out", "dtc_out", "q", "ref", "div_rst", "gear1", "gear0"] + bits("p", 4) + bits("fine", 8)
+    saved = ["tap", "div_out", "dtc_out", "q", "ref", "div_rst"] + OBSERVED + bits("p", 4) + bits("fine", 8)
     return "\n".join([
         "mayvane loop closed through the logic",
         header(blocks),

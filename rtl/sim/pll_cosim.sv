@@ -5,12 +5,13 @@ module pll_cosim (
   input  logic       rst_n,
   input  logic       bbpd,
   input  logic [5:0] count,
-  output logic [5:0] band,
-  output logic [7:0] fine,
-  output logic [3:0] p,
-  output logic [7:0] dtc_code,
-  output logic       div_rst,
-  output logic [1:0] gear
+  output logic [5:0]  band,
+  output logic [7:0]  fine,
+  output logic [3:0]  p,
+  output logic [7:0]  dtc_code,
+  output logic        div_rst,
+  output logic [1:0]  gear,
+  output logic [13:0] word
 );
 
   logic [4:0]  n_int = 5'd18;
@@ -61,5 +62,9 @@ module pll_cosim (
   assign #40 dtc_code = code_core;
   assign #40 div_rst = div_rst_core;
   assign #40 gear = gear_core;
+
+  // the loop filter's word before its dither, code and six fraction bits, so
+  // a bench can see the direction of each correction
+  assign #40 word = logic_core.loop_filter.output_value[23:10];
 
 endmodule
