@@ -2,7 +2,7 @@
 
 * enable
 Menp en_b en vdd vdd pmos_lvt l=20n nfin=2
-Menn en_b en vss vss nmos_lvt l=20n nfin=2
+Menn en_b en vss vss nmos_lvt l=20n nfin=16 $ low on-resistance, its thermal noise reaches i_fine through the gate
 
 * pull-up replica of a band stage, switched on by en, into the reference diode
 Mreplica ref en_b vdd vdd pmos_lvt l=20n nfin=4 $ a band-stage PMOS at 1/80, about 125 uA at tt
@@ -10,10 +10,10 @@ Mrefdiode ref ref vss vss nmos_lvt l=20n nfin=32 $ holds ref near 0.33 V, mid-sw
 Mrefoff ref en_b vss vss nmos_lvt l=20n nfin=2
 
 * i_fine source
-Mfinen pfine ref vss vss nmos_lvt l=20n nfin=32
-Mfinep pfine pfine vdd vdd pmos_lvt l=20n nfin=20
-Mfineoff pfine en vdd vdd pmos_lvt l=20n nfin=2
-Mfineout i_fine pfine vdd vdd pmos_lvt l=20n nfin=286 $ 14.3 replica currents, 1.74 mA at tt
+* the band-stage pull-up replica drives the ring's diode itself, with no mirror between, and is
+* stacked two high to double its gate area against flicker
+Mfinetop finestack en_b vdd vdd pmos_lvt l=20n nfin=107 $ 1.75 mA at tt, tracks the band stages as Mreplica does
+Mfinebottom i_fine en_b finestack vdd pmos_lvt l=20n nfin=107
 
 * i_unit sink
 Munit i_unit ref vss vss nmos_lvt l=20n nfin=20 $ 76 uA at tt, 40 dac units of 1.9 uA
@@ -37,7 +37,7 @@ Mstarten startgate en vss vss nmos_lvt l=20n nfin=2
 * wire load
 Cwire_en_b en_b vss {0.15f*cap_scale*wire_scale}
 Cwire_ref ref vss {0.15f*cap_scale*wire_scale}
-Cwire_pfine pfine vss {0.15f*cap_scale*wire_scale}
+Cwire_finestack finestack vss {0.15f*cap_scale*wire_scale}
 Cwire_nref nref vss {0.15f*cap_scale*wire_scale}
 Cwire_pref pref vss {0.15f*cap_scale*wire_scale}
 Cwire_sref sref vss {0.15f*cap_scale*wire_scale}

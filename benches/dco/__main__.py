@@ -1,11 +1,10 @@
 import csv
 import resource
-import sys
 
 import numpy as np
 
-from benches.dco import tuning
-from mayvane import spice
+from benches.dco import carries
+from mayvane import spice, tuning
 from mayvane.oscillator import overlap_pct
 
 TOP = tuning.CODES - 1
@@ -69,6 +68,7 @@ def main():
     folder = corner["dir"]
 
     estimate, currents = startup(folder)
+    dnl, (worst_carry, worst_dnl), _ = carries.measure(folder, currents)
     table = tuning.band_table(folder, estimate)
 
     # the op start of the sweeps must agree with the run from zero supply
@@ -102,11 +102,16 @@ def main():
         print("fine_%s = %d" % (tag, codes.fine))
         print("kdco_%s_pct = %.4f" % (tag, codes.step * 100))
     print("dco_power_mw = %.3f" % (found[TARGETS[-1]].power * 1e3))
+    for carry in sorted(dnl):
+        print("carry_dnl_%d_lsb = %.4f" % (carry - 1, dnl[carry]))
+    print("carry_dnl_worst_lsb = %.4f" % worst_dnl)
 
     for target in TARGETS:
         codes = found[target]
         print("codes for %.1f GHz: band %d, fine %d, measured %.4f GHz, step %.4f %% per LSB"
               % (target / 1e9, codes.band, codes.fine, codes.frequency / 1e9, codes.step * 100))
+    print("worst carry %d to %d, the LSB taken from codes 0 to 255 of the dac current into i_fine"
+          % (worst_carry - 1, worst_carry))
     print("bias after start-up from zero: i_fine %.4f mA, i_unit %.2f uA, i_dtc %.2f uA"
           % (currents["fine"] * 1e3, currents["unit"] * 1e6, currents["dtc"] * 1e6))
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -114,8 +119,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except spice.SimulationError as error:
-        print("dco bench failed: %s" % error, file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main("dco", main)

@@ -1,5 +1,4 @@
 import resource
-import sys
 
 import numpy as np
 
@@ -431,8 +430,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, waveform.MeasurementError) as error:
-        print("loop bench failed: %s" % error, file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main("loop", main)

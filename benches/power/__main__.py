@@ -1,7 +1,6 @@
 import numpy as np
 
-from benches.dco import tuning
-from mayvane import spice
+from mayvane import spice, tuning
 from mayvane.waveform import crossings, frequency
 
 TARGET = 5.0e9
@@ -77,7 +76,7 @@ def tune(folder):
     changes ran for over ten CPU minutes here, against a few seconds a setting.
     """
     estimate = tuning.probe(folder)
-    near = tuning._search_band(TARGET, folder, estimate)
+    near = tuning.search_band(TARGET, folder, estimate)
     table = {}
     for band in (near - 1, near, near + 1):
         if not 0 <= band < tuning.BANDS:

@@ -58,11 +58,11 @@ class Estimate:
 UNKNOWN = Estimate(fastest=0.2e-9, slowest=1.0e-9, spread=0.0)
 
 
-def _bits(code, width):
+def bits(code, width):
     return [(code >> bit) & 1 for bit in range(width)]
 
 
-def _pwl(times, levels, edge=20e-12):
+def pwl(times, levels, edge=20e-12):
     points = ["0 {vdd*%d}" % levels[0]]
     for time, (before, after) in zip(times[1:], zip(levels, levels[1:])):
         if before != after:
@@ -113,14 +113,14 @@ def deck(settings, windows, from_zero=False, meters=False, saves=(), options=OPT
 
     ports = {}
     for name, width, index in (("band", 6, 0), ("fine", 8, 1)):
-        levels = [_bits(setting[index], width) for setting in settings]
+        levels = [bits(setting[index], width) for setting in settings]
         for bit in range(width):
             column = [level[bit] for level in levels]
             net = "%s%d" % (name, bit)
             if len(set(column)) == 1:
                 ports[net] = "high" if column[0] else "low"
             else:
-                lines.append("v%s drive_%s 0 pwl(%s)" % (net, net, _pwl(times, column)))
+                lines.append("v%s drive_%s 0 pwl(%s)" % (net, net, pwl(times, column)))
                 lines.append("x%s 0 logic drive_%s %s BUFx2_ASAP7_75t_R" % (net, net, net))
                 ports[net] = net
 
@@ -210,7 +210,7 @@ def band_table(folder, estimate, fine_codes=(CODES - 1, 0)):
     return table
 
 
-def _search_band(target, folder, estimate):
+def search_band(target, folder, estimate):
     """Slowest band whose mid-code frequency is still at or above target, by successive approximation."""
     band = 0
     for bit in range(5, -1, -1):
@@ -231,7 +231,7 @@ def find_codes(target_hz, folder, table=None, estimate=None, power=False):
     estimate = estimate or probe(folder)
     top = CODES - 1
     if table is None:
-        near = _search_band(target_hz, folder, estimate)
+        near = search_band(target_hz, folder, estimate)
         candidates = [band for band in (near - 1, near, near + 1) if 0 <= band < BANDS]
         table = {}
         # one run per code, since a fine step inside a transient can stall the time step
