@@ -45,6 +45,11 @@ First review
      - high
      - I0 and the DAC unit are mirrored from a replica of a band-stage inverter, so the share tracks at every corner and crossing.
      - The dco bench prints fine_share_pct over every band at fine codes 0 and 255, code 255 first, at every corner. The crossings are a make target (make crossings), not run in CI.
+   * - 6
+     - DTC noise, linearity and crossings. At slow and -40 C the ratioed capture latch lost bits 4 to 7 (code 16 gave code 0's delay, range and largest step both 43 ps). The INL after the gain and square-term fit was 0.73 to 0.88 ps against the 0.5 ps that the spur budget needs. The tail current follows the resistor reference, so the LSB follows R times C and spread 3.3 times over the crossings where 3.07 is allowed, and at fast, 125 C and 0.665 V the range fell under 250 ps. The tail's mirror (gain 25.5 from a 2-fin diode) gave 2.8 ps rms at code 255.
+     - high
+     - Each bit's keeper is cut while the capture pulse is high and drives only its keeper, with a tapered driver to the bank switch, so every bit captures at slow and -40 C. The base capacitor at the ramp went from 40 to 80 fF, which removed the short steps of the first codes (fitted INL 0.17 to 0.31 ps in every run made). A tail current that tracks the bank capacitor and a quieter i_dtc are not built: a switched-capacitor reference clocked by the reference spread more than the resistor and settled too slowly for the loop's cold start.
+     - The dtc bench at tt, slow, fast and the crossings, with the project's rows dtc_range and dtc_step at slow and -40 C, at fast, 125 C and 0.665 V, and at fast with both passives 20% high. The dtc_noise deck gives the tail's jitter at tt. The range at the hot, low-supply crossing, the LSB tracking and the tail noise stand in signoff/pending.
    * - 7
      - Range ends. At slow, 5.0 GHz was reached only at band 0 near code 252, f_low and f_high had 0.3% and 0.1% margin, and the DTC range at fast had 2.5%.
      - high
@@ -143,3 +148,23 @@ The first transistor blocks, the stand-in loop and their benches were read again
      - high
      - Two runs: a settling run with the DCO, divider and counter fitted at the corner and the DTC, detector and bias as transistors, then ten reference cycles with every analog block as transistors, started in lock from the settling run's codes.
      - The loop bench at every corner. Each figure names its run.
+   * - 5
+     - Fine-bias noise. i_fine came from a 4-fin replica through minimum-length mirrors with a gain of 14.3, and gave 4.64 nA/rtHz at 1 kHz and 101 pA/rtHz white at tt, about 3.8 ps rms over 10 kHz to 100 MHz after the loop from this chain alone.
+     - high
+     - i_fine comes straight from a replica of the band-stage pull-up into the ring's fine diode, two stacks of 107 fins with no mirror and no slow filter node, so it still tracks the band stages. At tt it gives 0.57 nA/rtHz at 1 kHz, 13.4 pA/rtHz white and 0.49 ps (0.63 ps at slow), and settles within 0.5 ns of en at every corner.
+     - The bias bench at tt, slow and fast (noise, jitter after the loop and start-up settling), and the dco bench's fine share at each corner and crossing.
+   * - 6
+     - DTC noise, linearity and crossings. At slow and -40 C the ratioed capture latch lost bits 4 to 7 (code 16 gave code 0's delay, range and largest step both 43 ps). The INL after the gain and square-term fit was 0.73 to 0.88 ps against the 0.5 ps that the spur budget needs. The tail current follows the resistor reference, so the LSB follows R times C and spread 3.3 times over the crossings where 3.07 is allowed, and at fast, 125 C and 0.665 V the range fell under 250 ps. The tail's mirror (gain 25.5 from a 2-fin diode) gave 2.8 ps rms at code 255.
+     - high
+     - Each bit's keeper is cut while the capture pulse is high and drives only its keeper, with a tapered driver to the bank switch, so every bit captures at slow and -40 C. The base capacitor at the ramp went from 40 to 80 fF, which removed the short steps of the first codes (fitted INL 0.17 to 0.31 ps in every run made). A tail current that tracks the bank capacitor and a quieter i_dtc are not built: a switched-capacitor reference clocked by the reference spread more than the resistor and settled too slowly for the loop's cold start.
+     - The dtc bench at tt, slow, fast and the crossings, with the project's rows dtc_range and dtc_step at slow and -40 C, at fast, 125 C and 0.665 V, and at fast with both passives 20% high. The dtc_noise deck gives the tail's jitter at tt. The range at the hot, low-supply crossing, the LSB tracking and the tail noise stand in signoff/pending.
+   * - 7
+     - Fine DAC carries. The steering switches ran at about 8 uA a fin in bit 7 and 1 uA a fin in bit 0, so the low bits' units saw more drain voltage and every major carry was short, by -0.31 to -0.33 LSB at slow, -0.21 to -0.22 at tt and -0.16 to -0.17 at fast, on top of the random 0.35 LSB.
+     - medium
+     - One switch fin per unit in every bit, the inverters of bits 5 to 7 widened for the larger gates, and the reference mirror at 124 fins to hold the full scale. The worst carry is within 0.005 LSB at each corner. Separate unit cells for the dither and the proportional term, with the matching loop filter, are not built yet.
+     - The dco bench's carry_dnl figures at each corner, bounded at 0.1 LSB by the project's row fine_dac_carry, and tests/test_dac.py. The separate cells stand in signoff/pending.
+   * - 8
+     - Benches that miss their block's real conditions. The blocks bench counted at 5 GHz over one reference edge, the dtc bench's output drives no divider input and its detector never decides near balance, and the dco bench loads the tap with three BUFx2.
+     - medium
+     - The blocks bench counts over three reference edges at 5 GHz and at the top frequency, and its divider, release and counter figures are rows of the project's own. The dtc bench hangs div_release on the DTC output and sweeps the data lag at code 0 through the detector's balance, printing its offset, its metastability window and its resolution time. With the divider, counter and clock buffer on the tap, the dco bench's operating point failed at tt under every option set, so its tap load is still three BUFx2.
+     - The blocks bench at each corner (rows divider_ratio, divider_release, counter_increments), the dtc bench's detector figures at each corner with tests/test_detector.py. The dco bench's tap load stands in signoff/pending.

@@ -79,6 +79,12 @@ def linearity(delays):
     steps = np.diff(delays)
     line = delays[0] + span * codes / (delays.size - 1)
     inl = delays - line
+
+    # the loop calibrates gain and a square term of the code, so what it leaves is the
+    # residue of a least-squares fit of offset, gain and square
+    if delays.size < 4:
+        raise MeasurementError("a fitted INL needs four or more codes")
+    fitted = delays - np.polyval(np.polyfit(codes, delays, 2), codes)
     return {
         "range": span,
         "lsb": span / (delays.size - 1),
@@ -86,4 +92,24 @@ def linearity(delays):
         "max_step": np.max(np.abs(steps)),
         "inl": inl,
         "max_inl": np.max(np.abs(inl)),
+        "fit_inl": fitted,
+        "max_fit_inl": np.max(np.abs(fitted)),
     }
+
+
+def edge_jitter(frequency, density, current, ramp):
+    """Rms time error of one ramp of length ramp discharged by current with noise density (A/rtHz).
+
+    The error is the integral of the noise current over the ramp divided by the
+    current, so the density is weighted by |sin(pi f T) / (pi f)|^2.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != density.shape or frequency.size < 2:
+        raise MeasurementError("frequency and density must be equal 1-D arrays")
+    if not np.all(np.isfinite(density)) or np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("noise spectrum is garbled")
+    if not current > 0 or not ramp > 0:
+        raise MeasurementError("current and ramp time must be positive")
+    weight = (np.sin(np.pi * frequency * ramp) / (np.pi * frequency)) ** 2
+    return np.sqrt(np.trapezoid(density ** 2 * weight, frequency)) / current

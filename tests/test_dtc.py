@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from mayvane.dtc import extra_edges, linearity, pair_delays, transitions
+from mayvane.dtc import edge_jitter, extra_edges, linearity, pair_delays, transitions
 from mayvane.waveform import MeasurementError
 
 
@@ -147,6 +147,24 @@ def test_linearity_inl_sign_and_size():
     assert result["inl"][128] < 0
 
 
+def test_linearity_fit_removes_square_term():
+    codes = np.arange(256)
+    square = 1.65 * codes + 4e-5 * (codes - 100.0) ** 2
+    result = linearity(square)
+    assert result["max_inl"] > 0.5
+    assert result["max_fit_inl"] == pytest.approx(0, abs=1e-9)
+
+
+def test_linearity_fit_keeps_a_step():
+    # a 1 ps jump at the major carry is not a square term, so about half of it stays
+    codes = np.arange(256)
+    delays = 1.65 * codes
+    delays[128:] += 1.0
+    result = linearity(delays)
+    assert 0.4 < result["max_fit_inl"] < 0.6
+    assert result["fit_inl"][127] < 0 < result["fit_inl"][128]
+
+
 def test_linearity_rejects_bad_table():
     with pytest.raises(MeasurementError):
         linearity([1.0])
@@ -154,3 +172,38 @@ def test_linearity_rejects_bad_table():
         linearity([1.0, np.nan, 3.0])
     with pytest.raises(MeasurementError):
         linearity(np.ones((2, 2)))
+
+
+# edge_jitter
+
+def test_edge_jitter_white():
+    # white noise integrated over a ramp of length T gives sqrt(S T / 2) / I
+    frequency = np.geomspace(1e3, 1e14, 20001)
+    density = np.full_like(frequency, 1e-10)
+    ramp, current = 400e-12, 400e-6
+    expected = np.sqrt(1e-20 * ramp / 2) / current
+    assert edge_jitter(frequency, density, current, ramp) == pytest.approx(expected, rel=0.01)
+
+
+def test_edge_jitter_slow_noise_scales_with_ramp():
+    # noise far below 1/T acts as a fixed current error, so the jitter doubles with the ramp
+    frequency = np.geomspace(1e3, 1e6, 2001)
+    density = np.full_like(frequency, 1e-9)
+    short = edge_jitter(frequency, density, 1e-4, 100e-12)
+    long = edge_jitter(frequency, density, 1e-4, 200e-12)
+    assert long / short == pytest.approx(2, rel=1e-3)
+
+
+def test_edge_jitter_garbled():
+    frequency = np.geomspace(1e3, 1e9, 100)
+    density = np.full_like(frequency, 1e-10)
+    with pytest.raises(MeasurementError):
+        edge_jitter(frequency[::-1], density, 1e-4, 1e-10)
+    with pytest.raises(MeasurementError):
+        edge_jitter(frequency, density[:-1], 1e-4, 1e-10)
+    broken = density.copy()
+    broken[4] = np.nan
+    with pytest.raises(MeasurementError):
+        edge_jitter(frequency, broken, 1e-4, 1e-10)
+    with pytest.raises(MeasurementError):
+        edge_jitter(frequency, density, 0.0, 1e-10)

@@ -4,6 +4,7 @@ import sys
 import numpy as np
 
 from mayvane import spice
+from mayvane.detector import balance, decisions, mixed_span
 from mayvane.dtc import extra_edges, linearity, pair_delays, transitions
 from mayvane.waveform import crossings
 
@@ -15,6 +16,9 @@ BITS = 8
 SWEEP = list(range(256))
 JUMPS = [123, 82, 41, 164] * 3 + [0, 255] * 4 + [127, 128] * 2
 
+# cycles at code 0 that run on the power-up bank and are left out
+WARMUP = 1
+
 # The kit cells and BSIM-CMG lose Newton convergence on fast edges taken in
 # large steps, and the wire loads are too small for the default charge
 # tolerance to shorten the step there. A tight charge tolerance lets the
@@ -23,6 +27,12 @@ JUMPS = [123, 82, 41, 164] * 3 + [0, 255] * 4 + [127, 128] * 2
 # repeated once with a tenfold tighter charge tolerance.
 OPTIONS = ("abstol=1e-10 chgtol=1e-17 trtol=1", "abstol=1e-10 chgtol=1e-18 trtol=1")
 MAX_STEP = 50e-12
+
+# detector sweep: a coarse pass, then a fine one across the balance point
+COARSE_LAGS = np.linspace(-30e-12, 30e-12, 25)
+FINE_POINTS = 21
+FAR_LAG = 10e-12
+SLOW_MARGIN = 10e-12
 
 
 def pwl(points):
@@ -54,12 +64,11 @@ def code_sources(codes):
     return lines
 
 
-def deck(codes, stop, options):
+def common(codes):
     cycles = range(len(codes))
     reference = [(0, "0")]
     for n in cycles:
         reference += edge(START + n * PERIOD, "0", "{vdd}") + edge(START + (n + 0.5) * PERIOD, "{vdd}", "0")
-    inverse = [(t, "{vdd}" if v == "0" else "0") for t, v in reference]
 
     lines = ["* dtc bench", spice.header()]
     lines += [
@@ -80,56 +89,135 @@ def deck(codes, stop, options):
 
     lines += ["xdtc ref code7 code6 code5 code4 code3 code2 code1 code0 i_dtc out vdd_dtc 0 dtc"]
 
-    # detector as the load; its data moves with the reference so that every decision is made
+    # the divider's release stage hangs on the output as in the loop, held idle
     lines += [
-        "vdata d_in 0 %s" % pwl(reference),
+        "xlow 0 vdd low TIELOx1_ASAP7_75t_R",
+        "xrelease out low low release_rst release_out release_out_b vdd 0 div_release",
+    ]
+    return lines, reference
+
+
+def deck(codes, stop, options):
+    lines, reference = common(codes)
+    inverse = [(t, "{vdd}" if v == "0" else "0") for t, v in reference]
+
+    # detector as the load; its data moves with the reference so that every decision is made
+    lines += detector_lines(reference, inverse)
+
+    lines += transient(options, "v(ref) v(out) v(q) i(vdtc)", stop)
+    return "\n".join(lines) + "\n"
+
+
+def detector_lines(data, inverse):
+    """The detector with its data and complement, buffered from their pwl sources."""
+    return [
+        "vdata d_in 0 %s" % pwl(data),
         "vdata_b d_b_in 0 %s" % pwl(inverse),
         "xdata 0 vdd d_in d BUFx2_ASAP7_75t_R",
         "xdata_b 0 vdd d_b_in d_b BUFx2_ASAP7_75t_R",
         "xsaff out d d_b q q_b vdd 0 saff",
     ]
 
-    lines += [
+
+def transient(options, saved, stop):
+    return [
         ".options %s" % options,
-        ".save v(ref) v(out) v(q) i(vdtc)",
+        ".save %s" % saved,
         ".tran 1p %g 0 %g uic" % (stop, MAX_STEP),
         ".end",
     ]
+
+
+def detector_deck(lags, clock_delay, stop, options):
+    """Code 0 throughout, with the data edge of cycle n placed lags[n] after the expected clock edge."""
+    codes = [0] * (len(lags) + WARMUP)
+    lines, _ = common(codes)
+    data, inverse = [(0, "0")], [(0, "{vdd}")]
+    for n, lag in enumerate(lags, start=WARMUP):
+        rise = START + n * PERIOD + clock_delay + lag
+        data += edge(rise, "0", "{vdd}") + edge(rise + PERIOD / 2, "{vdd}", "0")
+        inverse += edge(rise, "{vdd}", "0") + edge(rise + PERIOD / 2, "0", "{vdd}")
+    lines += detector_lines(data, inverse) + transient(options, "v(out) v(d) v(xsaff.set_b) v(xsaff.reset_b)", stop)
     return "\n".join(lines) + "\n"
 
 
-def simulate(codes, stop, folder):
+def simulate(make, folder, name, stop):
     for attempt, options in enumerate(OPTIONS):
         try:
-            return spice.run(deck(codes, stop, options), folder, "dtc" if attempt == 0 else "dtc_tight", stop=stop)
+            return spice.run(make(options), folder, name if attempt == 0 else name + "_tight", stop=stop)
         except spice.SimulationError as error:
             if "timestep too small" not in str(error).lower() or attempt == len(OPTIONS) - 1:
                 raise
-            print("dtc: the transient stopped short (see dtc.log), repeating it with %s" % OPTIONS[attempt + 1],
+            print("dtc: the transient stopped short (see %s.log), repeating it with %s" % (name, OPTIONS[attempt + 1]),
                   file=sys.stderr)
+
+
+def detector_pass(requested, clock_delay, folder, name, vdd):
+    """Measured lags, decisions and resolution times of one detector transient."""
+    stop = START + (len(requested) + WARMUP) * PERIOD
+    vectors = simulate(lambda options: detector_deck(requested, clock_delay, stop, options), folder, name, stop)
+    time = vectors["time"]
+    starts = START + np.arange(WARMUP, len(requested) + WARMUP) * PERIOD
+    clocks = crossings(time, vectors["v(out)"], vdd / 2, "rise")
+    data = crossings(time, vectors["v(d)"], vdd / 2, "rise")
+    clocks = pair_delays(starts, clocks, PERIOD / 2) + starts
+    data = pair_delays(starts - PERIOD / 4, data, PERIOD / 2) + starts - PERIOD / 4
+    verdicts, resolution = decisions(time, vectors["v(xsaff.set_b)"], vectors["v(xsaff.reset_b)"], clocks, vdd,
+                                     PERIOD / 4)
+    return data - clocks, verdicts, resolution
+
+
+def detector(clock_delay, folder, vdd):
+    """Offset, metastable window and far resolution time of the detector clocked by the DTC at code 0."""
+    lags, verdicts, resolution = detector_pass(COARSE_LAGS, clock_delay, folder, "detector_coarse", vdd)
+    shift = np.mean(lags - COARSE_LAGS)
+
+    # the fine pass spans the coarse bracket; targets closer than about 0.1 ps are not
+    # worth asking for, since the measured lag wanders that much from the requested one
+    low = np.max(lags[verdicts == 1], initial=-np.inf)
+    high = np.min(lags[verdicts == -1], initial=np.inf)
+    if not np.isfinite(low) or not np.isfinite(high):
+        raise spice.SimulationError("the coarse detector sweep never crosses balance")
+    low, high = min(low, high), max(low, high)
+    found = detector_pass(np.linspace(low, high, FINE_POINTS) - shift, clock_delay, folder, "detector_fine", vdd)
+    lags, verdicts, resolution = (np.concatenate(pair) for pair in zip((lags, verdicts, resolution), found))
+
+    with open(folder / "detector_sweep.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["lag_ps", "decision", "resolution_ps"])
+        for index in np.argsort(lags):
+            writer.writerow(["%.6f" % (lags[index] * 1e12), verdicts[index], "%.4f" % (resolution[index] * 1e12)])
+
+    offset, _ = balance(lags, verdicts, resolution, np.max(resolution[np.isfinite(resolution)]) / 2)
+    far = np.abs(lags - offset) >= FAR_LAG
+    if np.count_nonzero(far) < 4:
+        raise spice.SimulationError("detector sweep has too few points %.0f ps from balance" % (FAR_LAG * 1e12))
+    typical = np.median(resolution[far])
+    offset, window = balance(lags, verdicts, resolution, typical + SLOW_MARGIN)
+    return offset, window, typical, mixed_span(lags, verdicts)
 
 
 def main():
     env = spice.corner()
     vdd = env["vdd"]
-    codes = [0] + SWEEP + JUMPS
+    codes = [0] * WARMUP + SWEEP + JUMPS
     stop = START + len(codes) * PERIOD
-    vectors = simulate(codes, stop, env["dir"])
+    vectors = simulate(lambda options: deck(codes, stop, options), env["dir"], "dtc", stop)
     time = vectors["time"]
 
-    # the first cycle runs on the power-up bank and is left out
     starts = START + np.arange(len(codes)) * PERIOD
-    used = time >= starts[1] - PERIOD / 4
+    first = starts[WARMUP]
+    used = time >= first - PERIOD / 4
     t_in = crossings(time, vectors["v(ref)"], vdd / 2, "rise")
-    t_in = t_in[t_in >= starts[1] - PERIOD / 4]
-    if t_in.size != len(codes) - 1:
-        raise SystemExit("dtc: %d reference edges for %d cycles" % (t_in.size, len(codes) - 1))
+    t_in = t_in[t_in >= first - PERIOD / 4]
+    if t_in.size != len(codes) - WARMUP:
+        raise SystemExit("dtc: %d reference edges for %d cycles" % (t_in.size, len(codes) - WARMUP))
     rises, falls, runts = transitions(time[used], vectors["v(out)"][used], 0.1 * vdd, 0.9 * vdd)
     delays = pair_delays(t_in, rises, PERIOD / 2)
-    runts += extra_edges(rises, starts[1:], PERIOD) + extra_edges(falls, starts[1:], PERIOD)
+    runts += extra_edges(rises, starts[WARMUP:], PERIOD) + extra_edges(falls, starts[WARMUP:], PERIOD)
 
     # the detector's data leads every clock edge, so q must read high at the end of each cycle
-    q = np.interp(starts[1:] + 0.875 * PERIOD, time, vectors["v(q)"])
+    q = np.interp(starts[WARMUP:] + 0.875 * PERIOD, time, vectors["v(q)"])
     detector_errors = np.count_nonzero(q < vdd / 2)
 
     sweep = delays[:len(SWEEP)]
@@ -137,16 +225,16 @@ def main():
     jumps = delays[len(SWEEP):]
     jump_error = np.max(np.abs(jumps - sweep[JUMPS]))
 
-    window = (time >= starts[1]) & (time <= starts[1 + len(SWEEP)])
+    window = (time >= first) & (time <= starts[WARMUP + len(SWEEP)])
     current = -np.trapezoid(vectors["i(vdtc)"][window], time[window]) / (time[window][-1] - time[window][0])
 
     with open(env["dir"] / "dtc_delay.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["code", "delay_ps", "step_ps", "inl_ps"])
+        writer.writerow(["code", "delay_ps", "step_ps", "inl_ps", "fit_inl_ps"])
         steps = np.concatenate([[np.nan], table["steps"]])
         for code in SWEEP:
             writer.writerow([code, "%.4f" % (sweep[code] * 1e12), "%.4f" % (steps[code] * 1e12),
-                             "%.4f" % (table["inl"][code] * 1e12)])
+                             "%.4f" % (table["inl"][code] * 1e12), "%.4f" % (table["fit_inl"][code] * 1e12)])
 
     print("range_ps = %.3f" % (table["range"] * 1e12))
     print("max_step_ps = %.4f" % (table["max_step"] * 1e12))
@@ -154,9 +242,16 @@ def main():
     print("lsb_ps = %.4f" % (table["lsb"] * 1e12))
     print("delay0_ps = %.3f" % (sweep[0] * 1e12))
     print("inl_ps = %.3f" % (table["max_inl"] * 1e12))
+    print("fit_inl_ps = %.3f" % (table["max_fit_inl"] * 1e12))
     print("jump_error_ps = %.3f" % (jump_error * 1e12))
     print("power_uw = %.2f" % (current * vdd * 1e6))
     print("detector_errors = %d" % detector_errors)
+
+    offset, window, typical, mixed = detector(sweep[0], env["dir"], vdd)
+    print("detector_offset_ps = %.4f" % (offset * 1e12))
+    print("metastable_window_ps = %.5f" % (window * 1e12))
+    print("detector_resolution_ps = %.3f" % (typical * 1e12))
+    print("detector_mixed_ps = %.4f" % (mixed * 1e12))
     return 0
 
 

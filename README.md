@@ -2,7 +2,7 @@
 
 Mayvane is a 4.0 to 5.0 GHz fractional-N sampling-clock synthesizer for a radiation-tolerant data converter, designed at transistor level on ASAP7 (0.7 V FinFETs, predictive models). A 250 MHz reference is multiplied by N.f = 16.0 to 20.0. A bang-bang sense-amplifier flip-flop compares the divider output with the reference delayed by an 8-bit DTC, a proportional-integral filter in SystemVerilog drives a five-stage ring DCO, and a first-order modulator sets the divider ratio and the DTC code round(G (1 - r)) that cancels the fractional error.
 
-The ring follows the harmonic-window rule for single-event transients. Its current-starved fine cell carries more than 36% of the loop delay at every band, fine code and corner, so a disturbance short enough to circulate as a third harmonic is swallowed by that stage. The fine cell's current is mirrored from a replica of a band-stage inverter, so its share tracks the band stages over process, supply, temperature and the passives' spread.
+The ring follows the harmonic-window rule for single-event transients. Its current-starved fine cell carries more than 36% of the loop delay at every band, fine code and corner, so a disturbance short enough to circulate as a third harmonic is swallowed by that stage. The fine cell's current comes straight from a replica of a band-stage pull-up, with no mirror between, so its share tracks the band stages over process, supply, temperature and the passives' spread.
 
 ```
 ref 250 MHz --+--------------> DTC (8 b, switched-cap load) --clk--> SAFF --bbpd--+
@@ -23,30 +23,61 @@ Figures are from the schematic (transistors with estimated wire loads) unless ma
 
 | Row | Limit | tt | slow | fast | Run | Status |
 |---|---|---|---|---|---|---|
-| f_low | at most 4.0 GHz | 2.230 | 1.352 | 3.870 | dco, each corner (sign-off run of commit 7a5d21e) | met |
-| f_high | at least 5.0 GHz | 9.638 | 6.511 | 14.20 | dco, each corner (same run) | met |
-| band_overlap | at least 25% | 72.7 | 50.0 | 84.7 | dco, each corner (same run) | met |
-| fine_share | at least 36% | 42.2 | 41.7 | 42.6 | dco, each corner (same run) | met |
-| band and fine code of 4.0 GHz | | 29, 143 | 11, 114 | 63, 83 | dco, each corner (same run) | |
-| band and fine code of 5.0 GHz | | 19, 134 | 5, 114 | 47, 140 | dco, each corner (same run) | |
-| fine step at 5.0 GHz | | 0.035%/LSB | 0.033%/LSB | 0.036%/LSB | dco, each corner (same run) | |
-| dtc_range | at least 250 ps | 421.5 | 541.9 | 332.0 | dtc, each corner | met |
-| dtc_step | at most 3 ps | 1.71 | 2.22 | 1.33 | dtc, each corner | met |
-| DTC runts | none | 0 | 0 | 0 | dtc, each corner | met |
-| power | at most 32 mW | 5.10 | | | power at tt, DCO at 4.99 GHz, divider at 249.6 MHz, averaged over 7 reference cycles | met |
+| f_low | at most 4.0 GHz | 2.236 | 1.328 | 3.903 | dco, each corner (runs of this revision, wire scale 1) | met |
+| f_high | at least 5.0 GHz | 9.636 | 6.397 | 14.25 | dco, each corner (same runs) | met |
+| band_overlap | at least 25% | 71.8 | 52.1 | 83.7 | dco, each corner (same runs) | met |
+| fine_share | at least 36% | 42.3 | 42.2 | 42.6 | dco, each corner (same runs) | met |
+| fine_dac_carry (own row) | within 0.1 LSB | -0.0031 | +0.0048 | -0.0025 | dco, each corner (same runs) | met |
+| band and fine code of 4.0 GHz | | 29, 140 | 11, 164 | 63, 65 | dco, each corner (same runs) | |
+| band and fine code of 5.0 GHz | | 19, 131 | 5, 164 | 47, 124 | dco, each corner (same runs) | |
+| fine step at 5.0 GHz | | 0.034%/LSB | 0.033%/LSB | 0.035%/LSB | dco, each corner (same runs) | |
+| dtc_range | at least 250 ps | 419.5 | 538.6 | 331.2 | dtc, each corner (runs of this revision) | met |
+| dtc_step | at most 3 ps | 1.68 | 2.17 | 1.32 | dtc, each corner (same runs) | met |
+| DTC runts | none | 0 | 0 | 0 | dtc, each corner (same runs) | met |
+| DTC INL after the gain and square-term fit | 0.5 ps (spur budget) | 0.26 | 0.49 | 0.17 | dtc, each corner (same runs) | |
+| detector offset (data lag at balance) | | +0.03 ps | -0.74 ps | +0.50 ps | dtc, each corner (same runs) | |
+| detector metastability window | | 3.6 ps | 10.0 ps | 0.5 ps | dtc, each corner (same runs) | |
+| dtc_range_slow_cold, dtc_step_slow_cold (own rows) | 250 ps, 3 ps | | 725.3, 2.90 | | dtc at slow and -40 C (run of this revision) | met |
+| dtc_range_fast_hot_low, dtc_step_fast_hot_low (own rows) | 250 ps, 3 ps | | | 236.7, 0.96 | dtc at fast, 125 C and 0.665 V (run of this revision) | range pending |
+| dtc_range_fast_passives, dtc_step_fast_passives (own rows) | 250 ps, 3 ps | | | 789.7, 3.15 | dtc at fast with cap_scale and res_scale 1.2 (run of this revision) | step pending |
+| power | at most 32 mW | 5.05 | | | power at tt (run of this revision), DCO near 5 GHz, divider near 250 MHz, averaged over 7 reference cycles | met |
 | logic_reset | 0 unknown outputs | 0 | | | logic (Icarus, no corners) | met |
-| lock_typical, lock | at most 5 ps | -0.53 | -1.38 | -0.82 | loop, settling run of each corner (this revision; at fast the settling run took its fallback options, see below) | met |
-| max_error_ps (largest error over 64 settled cycles) | 10 (own goal) | 4.35 | 2.55 | 2.27 | loop, settling run of each corner | |
-| lock_count | 0 cycles | 0 | 0 | 0 | loop, transistor run of each corner | met |
-| lock_sign | 0 cycles | 0 | 0 | 0 | loop, transistor run of each corner | met |
-| detector error in the transistor run | | -2.95 to +4.66 ps | -2.83 to +17.50 ps | -8.69 to -20.22 ps | loop, transistor run of each corner | |
+| lock_typical, lock | at most 5 ps | -1.31 | -1.42 | -0.01 | loop, settling run of each corner (runs of this revision, wire scale 1) | met |
+| lock_max_error (own row, largest error over 64 settled cycles) | at most 10 ps | 2.53 | 3.55 | 3.33 | loop, settling run of each corner (same runs) | met |
+| lock_count | 0 cycles | 0 | 0 | 0 | loop, transistor run of each corner (same runs) | met |
+| lock_sign | 0 cycles | 0 (7 judged) | 0 (10 judged) | 0 (6 judged) | loop, transistor run of each corner (same runs) | met |
+| detector error in the transistor run | | -3.06 to +4.03 ps | -3.19 to +21.81 ps | -2.98 to +2.91 ps | loop, transistor run of each corner (same runs) | |
+| divider_ratio, divider_release, counter_increments (own rows) | 0, 0.5 DCO periods, 0 | 0, 0.29, 0 | 0, 0.48, 0 | 0, 0.17, 0 | blocks, each corner (runs of this revision) | met |
 | model_phase_step, model_freq_step, strike, mismatch, model, logic bench and flow rows | | not built | | | | pending |
 
-The closed loop runs in the two-run form that the specification allows, because the whole analog top costs 7 to 13 CPU-s a simulated nanosecond at tt and a settling run from -30 ps would take hours a corner. The loop bench first fits its stand-ins on transistors at the corner: the DTC's delay and LSB (which set the register gain G), and the DCO's frequency at fine codes 112 and 144 with the divider, counter and clock buffer on its tap, at the band that puts 4.5625 GHz farthest from the fine code's major carry. The settling run then has the DCO (Verilog-A, fitted), the divider and the counter as stand-ins and the DTC, detector and bias as transistors, with the RTL acting through d_cosim. It starts from the preset band and fine code with -30 ps at the first compare at N.f = 18.25, runs gears 1 and 2 for 32 cycles each, and ends with 64 settled cycles in tracking. Its last 20 compares give loop.lock_error_ps. The transistor run has every analog block as transistors and the same RTL, started in tracking from the settling run's mean fine code over its last 64 cycles (with its six fraction bits), for ten reference cycles after the first compare. Start runs of that deck hold the preset code until the first compare. Each measures the DCO there and moves the preset, by the fitted step and then by the secant of the last two start runs, until a start run holds the whole code that the preset needs. A one-time step of the reference after the release, set from that start run, puts the first compare at -3 ps. Its counts (loop.count_errors, against the ratios computed from the word, with two carries in the ten cycles) and its decisions (loop.sign_errors, against errors over 1 ps) give the other two figures.
+The closed loop runs in the two-run form that the specification allows, because the whole analog top costs 7 to 13 CPU-s a simulated nanosecond at tt and a settling run from -30 ps would take hours a corner. The loop bench first fits its stand-ins on transistors at the corner: the DTC's delay and LSB (which set the register gain G), and the DCO's frequency at fine codes 112 and 144 with the divider, counter and clock buffer on its tap, at the band that puts 4.5625 GHz farthest from the fine code's major carry. The settling run then has the DCO (Verilog-A, fitted), the divider and the counter as stand-ins and the DTC, detector and bias as transistors, with the RTL acting through d_cosim. It starts from the preset band and fine code with -30 ps at the first compare at N.f = 18.25, runs gears 1 and 2 for 32 cycles each, and ends with 64 settled cycles in tracking. Its last 20 compares give loop.lock_error_ps. The transistor run has every analog block as transistors and the same RTL, started in tracking from the settling run's mean fine code over its last 64 cycles (with its six fraction bits), for ten reference cycles after the first compare. Start runs of that deck hold the preset code until the first compare. Each measures the DCO there and moves the preset, by the fitted step and then by the secant of the last two start runs, until a start run holds the whole code that the preset needs. A one-time step of the reference after the release, set from that start run, puts the first compare at -3 ps. Its counts give loop.count_errors, against the ratios computed from the word, with two carries in the ten cycles. loop.sign_errors counts the decisions against an error over 1 ps, the corrections against their decision (the loop filter's word, read out of the logic, must move as the decision asks, and where the fine code moves the DCO period must move the other way), one for each judged compare short of six, and one for a run whose decisions all have one sign. The start runs and the transistor run use the same step cap, because the ring's frequency moves with it by about 0.03% between 2 and 1.5 ps.
 
-At tt (loop bench, this revision, schematic) the fit chose band 22, where 4.5625 GHz falls at fine code 87.3, with a fine step of 0.036% a code, and the DTC gave 75.5 ps at code 0 and 1.652 ps a code (G = 133). The settling run reached -30.1 ps at its first compare, and its mean fine code over the last 64 cycles was 87.31. In the whole transistor deck the ring ran 0.11% faster than its fit, and three start runs (codes 87, 83 and 84) moved the preset to fine 84.22. The ten transistor cycles counted 18, 18, 19, 18, 18, 18, 19, 18, 18, 18 as the word asks, with decisions of both signs and none against an error over 1 ps, and the error stayed between -2.95 and +4.66 ps. At slow the fit chose band 8 (code 212.8) and the start runs moved the preset to 197.40, because the ring ran 0.47% faster in the whole deck than the fit extrapolated from codes 112 and 144. There the ten cycles counted as the word asks and no decision opposed its error, but the error climbed about 2 ps a cycle, from -2.8 to +17.5 ps: with the fine code dithering between 197 and 198 the ring ran about 0.05% slower than the start run measured with 197 held, which tracking's gains cannot take up in ten cycles. The cause was not isolated, and the fine bias filter's settling after each code change is a candidate. The settling runs' detectors, fed by the stand-in divider's edges, decided against errors over 1 ps in 7 of 94 judged compares at tt and 29 of 98 at slow (settling_sign_errors), which no row reads. At fast the fit chose band 54 (code 145.5), the settling run gave -0.82 ps, and start runs at codes 145 and 146 found the ring within 0.031% of its fit (preset 146.32). That corner's settling run stopped with the time step too small under the 2 ps and 1.5 ps caps and ran with `chgtol=1e-17 trtol=1` added, and its transistor run stopped under the 2 ps cap and ran with a 1.5 ps cap, so at fast the bench now starts those two runs with the set that ran them (see the note on loop bench transistor decks stopping at fast). The start run had set the first compare at -3 ps under the 2 ps cap, but the 1.5 ps run gave -8.7 ps there, and the error then fell by about 1.2 ps a cycle to -20.2 ps. Every decision was 1, as each error asks, and every count was right. The fast figures come from these scratch runs. The bench as committed writes exactly those decks at fast, which a run of the bench that took each deck's results from them showed, figure for figure.
+At tt (loop run of this revision, schematic) the fit chose band 23, where 4.5625 GHz falls at fine code 148.5 with a fine step of 0.034% a code, and the DTC gave 110.8 ps at code 0 and 1.644 ps a code. The settling run gave -1.31 ps over its last 20 compares and at most 2.53 ps over its last 64. In the whole transistor deck the ring ran 0.14% faster than its fit, and start runs at codes 148 and 144 moved the preset to 144.32. The ten transistor cycles counted 18, 18, 19, 18, 18, 18, 19, 18, 18, 18 as the word asks, the error went from -3.06 to +4.03 ps with decisions of both signs, no decision opposed an error over 1 ps, and every correction went the way its decision asked (seven judged compares). At slow the fit chose band 7 (code 139.1), the ring ran 0.51% faster in the whole deck than its fit, and three start runs moved the preset to 123.84. The counts and corrections were right, but the error climbed about 2.5 ps a cycle, from -3.19 to +21.81 ps, so the ring ran about 0.06% slower than the start runs measured with the code held, which tracking's gains cannot take up in ten cycles. At tt the same drift is about 0.7 ps a cycle. The cause is not isolated. Switching glitches of the fine DAC while the code dithers, which a held code does not have, are a candidate. The settling runs' detectors, fed by the stand-in divider's edges, decided against errors over 1 ps in 29 of 94 judged compares at tt and 25 of 78 at slow (settling_sign_errors), which no row reads. At fast the fit chose band 53 (code 93.1), the settling run gave -0.01 ps, start runs at codes 93 and 92 found the ring within 0.016% of its fit (preset 92.70), and the transistor run went from -2.98 to +2.91 ps with decisions of both signs, six judged compares, and every count and correction right. At fast the settling run starts with `chgtol=1e-17 trtol=1` added and the start and transistor runs with a 1.5 ps cap, the sets that ran them through (see the notes on loop bench transistor decks stopping at fast and on the start runs' step cap). The stretch row lock_wire2 (tt, wire scale 2) was not run for this revision; it gave -1.03 ps at tt with the earlier bias, DAC and DTC.
 
 The blocks bench (`make bench-blocks`) checks the divider, the DCO counter and the output buffer, and gave at every corner: no ratio error over ratios 16 to 21 with p changing on the reference's falling edge, the first divider edge after a release within 0.5 DCO periods of the compare edge, divider pulses of at least 1.59 ns, no counter error over three reference edges at 5 GHz and at the top frequency (blocks runs of this revision at each corner), and a buffer duty cycle of 50.3 to 51.2% into 50 fF (blocks, each corner).
+
+The bias bench (`make bench-bias`) checks the noise and start-up of the bias with its real loads: the ring's fine diode, the fine DAC at code 128 and the DTC's diode. Two .noise runs give the density of the current of i_fine and of the DAC's output, and each jitter figure is that noise carried to the DCO with d ln f / d ln i_fine = 0.39 (a fixed input, not measured by the bench), shaped by the error transfer 1 / (1 + L(z)) of the linearised bang-bang loop (sigma_t 2.2 ps, Kp K_DCO / f = 5e-5, Ki = Kp / 32, a delay of 2.5 reference cycles at 250 MHz, crossover near 3 MHz), and integrated from 10 kHz to 100 MHz. A transient from en rising, with the supply already up, gives each current's settling time to within 1%, counted from en's midpoint. No specification row reads these figures. The bench writes its decks (noise_vfine.sp, noise_vdac.sp and startup.sp) into its run folder, where they can be rerun by hand with `ngspice -b` once the run's spice/.spiceinit, which loads bsimcmg.osdi, is copied beside them.
+
+| Figure | tt | slow | fast | Run |
+|---|---|---|---|---|
+| i_fine | 1.754 mA | 1.102 mA | 2.726 mA | bias, each corner (this revision) |
+| i_fine noise at 1 kHz | 0.572 nA/rtHz | 0.380 nA/rtHz | 0.809 nA/rtHz | same runs |
+| i_fine noise, white (100 MHz) | 13.4 pA/rtHz | 11.9 pA/rtHz | 14.6 pA/rtHz | same runs |
+| jitter from i_fine, 10 kHz to 100 MHz after the loop | 0.49 ps | 0.63 ps | 0.38 ps | same runs |
+| DAC output at code 128 | 0.229 mA | 0.146 mA | 0.359 mA | same runs |
+| DAC output noise at 1 kHz, code 128 | 0.562 nA/rtHz | 0.355 nA/rtHz | 0.820 nA/rtHz | same runs |
+| jitter from the DAC output at code 128, weighed against i_fine | 0.53 ps | 0.63 ps | 0.45 ps | same runs |
+| i_fine settling to 1% after en | 0.14 ns | 0.46 ns | 0.06 ns | same runs |
+| i_unit settling to 1% after en | 1.62 ns | 2.35 ns | 1.17 ns | same runs |
+| i_dtc settling to 1% after en | 0.17 ns | 0.12 ns | 0.14 ns | same runs |
+
+The first i_fine chain, run through the same bench at tt, gave 4.64 nA/rtHz at 1 kHz, 101 pA/rtHz white and 3.79 ps. The DAC's noise comes from the i_unit chain (the 4-fin replica, its diode and the minimum-length i_unit mirror), which is unchanged and now sets as much jitter as i_fine at code 128, and about twice the noise current at code 255.
+
+The DTC captures its code on its own output edge through a latch in each bit whose keeper is cut while the capture pulse is high, so every bit takes its code at every corner and crossing run, including slow at -40 C, where the earlier ratioed latch lost bits 4 to 7. An 80 fF base capacitor on the ramp keeps the first codes' steps even, and the INL after the gain and square-term fit is 0.17 to 0.49 ps in every dtc run of this revision. The tail current still follows the resistor reference, so the LSB follows R times C: the range at fast, 125 C and 0.665 V (236.7 ps) and the largest step at fast with both passives 20% high (3.15 ps) miss, and the tail's jitter at code 255 is 2.91 ps rms at tt (dtc_noise deck, an upper bound). These stand in signoff/pending. The dtc bench hangs the divider's release cell on the DTC output and sweeps the data lag at code 0 through the detector's balance, which gives the offset and the metastability window in the table above.
+
+The fine DAC steers each unit through its own switch fin, so every unit source sees the same drain voltage and the major carries' systematic DNL is within 0.005 LSB at each corner, where it was -0.16 to -0.33 LSB with the switches at unequal current densities. The dco bench prints the DNL of each major carry from the DAC's current into the fine cell at codes on both sides of the carry. Its tap load is still three BUFx2: with the divider, counter and clock buffer inputs on the tap the band sweeps' operating point failed (see signoff/pending).
+
+doc/plots holds two plots generated by the benches and copied from runs of this revision at tt: dco_tuning.png, written by the dco bench (benches/dco), and lock_transient.png, written by the loop bench (benches/loop) from its settling and transistor runs.
 
 ## Running
 
@@ -54,7 +85,7 @@ The blocks bench (`make bench-blocks`) checks the divider, the DCO counter and t
 |---|---|
 | `make` | builds the RTL for co-simulation (Icarus) and the Verilog-A model (OpenVAF), then runs the loop bench at the typical corner, which prints its figures and writes lock_transient.png into its run folder. It exits non-zero until the loop bench's model comparison rows (model_phase_step, model_freq_step) are built: `signoff sim` judges every row of the bench, reads no pending list, and the bench does not print those two figures yet (it also exits non-zero when another loop row at tt is unmet or a run fails). Until then read its `row ...` lines for the other loop rows |
 | `make test` | pytest for the measurement code and the RTL tests, then `signoff run signoff/mayvane.toml`, whole |
-| `make bench-NAME` | one bench (dco, dtc, blocks, power, loop) at the typical corner |
+| `make bench-NAME` | one bench (dco, dtc, bias, blocks, power, loop) at the typical corner |
 | `make crossings` | each block's bench at the crossings of the specification's ranges, outside CI |
 | `bash .ci/run` | what CI runs: installs the Python packages, checks the tools, then `make test` |
 
@@ -82,17 +113,19 @@ The benches read the kit only through $SIGNOFF_HEADER and $SIGNOFF_NETLIST. .ci/
 
 ## CPU time
 
-Measured with the stock ngspice (FARM_NGSPICE=0), one thread a run. signoff runs benches side by side, so the wall time of a whole run is set by its longest bench and the machine's cores.
+Measured with the stock ngspice (FARM_NGSPICE=0), one thread a run, on a machine running up to eight such runs at once. The dco and loop benches print their own ngspice CPU time. For the others the figure is the sum of ngspice's analysis times over the run's decks, which leaves out parsing and any attempt that a bench repeated. signoff runs benches side by side, so the wall time of a whole run is set by its longest bench and the machine's cores.
 
-| Bench | tt | slow | fast | Source |
+| Bench | tt | slow | fast | Run |
 |---|---|---|---|---|
-| dtc (277 reference cycles) | 1135 s | 990 s | 1264 s | dtc runs of each corner |
-| blocks | 140 s | 116 s | 171 s | blocks runs of each corner |
-| power (tuning and 40 ns of the whole analog top) | 600 s | | | power run at tt |
-| loop (fits, settling run of 565 ns, start runs and ten transistor cycles) | about 2300 s | about 2030 s | about 4100 s, the sum of its parts | loop runs of this revision at each corner |
+| dco (start-up, carries, 64 bands at two codes, code searches) | 150 s | 185 s | 142 s | dco run of this revision at each corner, wire scale 1 |
+| dtc (277 reference cycles and the detector sweep) | 752 s | 657 s | 854 s | dtc run of this revision at each corner |
+| blocks | 61 s | 62 s | 94 s | blocks run at each corner |
+| bias | 2.2 s | | | bias run at tt |
+| power (tuning and 40 ns of the whole analog top) | 553 s | | | power run of this revision at tt |
+| loop (fits, settling run of 565 ns, start runs and ten transistor cycles) | 1983 s | 1494 s | 2476 s | loop run of this revision at each corner |
 | logic | under 5 s | | | logic run |
 
-The whole of .ci/run on a clean clone of the previous revision took 28.0 minutes elapsed and 145 CPU minutes on eight cores, most of it in the three dtc runs and the six dco runs, which were not timed one by one. The loop bench now adds about 38, 34 and 68 CPU minutes at tt, slow and fast in scratch runs (51 and 45 at tt and slow in a clean-clone sign-off run, where every core was busy), and runs its decks one after another, so the fast loop bench sets the wall time of a whole run. The fast figure is the sum of its parts as timed in scratch runs (fits and start runs at a 2 ps cap, the settling run with the added options, and the transistor run at 1.5 ps). .ci/run prints its own CPU and elapsed time at the end.
+The last CI run on record, of an earlier revision without the three dtc crossing runs, took 34 minutes elapsed and 129 CPU minutes. The fast loop bench, whose settling and transistor runs cost 3 and 20 CPU-s a simulated nanosecond, sets the wall time of a whole run. .ci/run prints its own CPU and elapsed time at the end.
 
 ## Ports
 
