@@ -52,7 +52,7 @@ Figures are from the schematic (transistors with estimated wire loads) unless ma
 
 The closed loop runs in the two-run form that the specification allows, because the whole analog top costs 7 to 13 CPU-s a simulated nanosecond at tt and a settling run from -30 ps would take hours a corner. The loop bench first fits its stand-ins on transistors at the corner: the DTC's delay and LSB (which set the register gain G), and the DCO's frequency at fine codes 112 and 144 with the divider, counter and clock buffer on its tap, at the band that puts 4.5625 GHz farthest from the fine code's major carry. The settling run then has the DCO (Verilog-A, fitted), the divider and the counter as stand-ins and the DTC, detector and bias as transistors, with the RTL acting through d_cosim. It starts from the preset band and fine code with -30 ps at the first compare at N.f = 18.25, runs gears 1 and 2 for 32 cycles each, and ends with 64 settled cycles in tracking. Its last 20 compares give loop.lock_error_ps. The transistor run has every analog block as transistors and the same RTL, started in tracking from the settling run's mean fine code over its last 64 cycles (with its six fraction bits), for ten reference cycles after the first compare. Start runs of that deck hold the preset code until the first compare. Each measures the DCO there and moves the preset, by the fitted step and then by the secant of the last two start runs, until a start run holds the whole code that the preset needs. A one-time step of the reference after the release, set from that start run, puts the first compare at -3 ps. Its counts give loop.count_errors, against the ratios computed from the word, with two carries in the ten cycles. loop.sign_errors counts the decisions against an error over 1 ps, the corrections against their decision (the loop filter's word, read out of the logic, must move as the decision asks, and where the fine code moves the DCO period must move the other way), one for each judged compare short of six, and one for a run whose decisions all have one sign. The start runs and the transistor run use the same step cap, because the ring's frequency moves with it by about 0.03% between 2 and 1.5 ps.
 
-At tt (loop run of this revision, schematic) the fit chose band 23, where 4.5625 GHz falls at fine code 148.5 with a fine step of 0.034% a code, and the DTC gave 110.8 ps at code 0 and 1.644 ps a code. The settling run gave -1.31 ps over its last 20 compares and at most 2.53 ps over its last 64. In the whole transistor deck the ring ran 0.14% faster than its fit, and start runs at codes 148 and 144 moved the preset to 144.32. The ten transistor cycles counted 18, 18, 19, 18, 18, 18, 19, 18, 18, 18 as the word asks, the error went from -3.06 to +4.03 ps with decisions of both signs, no decision opposed an error over 1 ps, and every correction went the way its decision asked (seven judged compares). At slow the fit chose band 7 (code 139.1), the ring ran 0.51% faster in the whole deck than its fit, and three start runs moved the preset to 123.84. The counts and corrections were right, but the error climbed about 2.5 ps a cycle, from -3.19 to +21.81 ps, so the ring ran about 0.06% slower than the start runs measured with the code held, which tracking's gains cannot take up in ten cycles. At tt the same drift is about 0.7 ps a cycle. The cause is not isolated. Switching glitches of the fine DAC while the code dithers, which a held code does not have, are a candidate. The settling runs' detectors, fed by the stand-in divider's edges, decided against errors over 1 ps in 29 of 94 judged compares at tt and 25 of 78 at slow (settling_sign_errors), which no row reads. At fast the fit chose band 53 (code 93.1), the settling run gave -0.01 ps, start runs at codes 93 and 92 found the ring within 0.016% of its fit (preset 92.70), and the transistor run went from -2.98 to +2.91 ps with decisions of both signs, six judged compares, and every count and correction right. At fast the settling run starts with `chgtol=1e-17 trtol=1` added and the start and transistor runs with a 1.5 ps cap, the sets that ran them through (see the notes on loop bench transistor decks stopping at fast and on the start runs' step cap). The stretch row lock_wire2 (tt, wire scale 2) was not run for this revision; it gave -1.03 ps at tt with the earlier bias, DAC and DTC.
+At tt (loop run of this revision, schematic) the fit chose band 23, where 4.5625 GHz falls at fine code 148.5 with a fine step of 0.034% a code, and the DTC gave 110.8 ps at code 0 and 1.644 ps a code. The settling run gave -1.31 ps over its last 20 compares and at most 2.53 ps over its last 64. In the whole transistor deck the ring ran 0.14% faster than its fit, and start runs at codes 148 and 144 moved the preset to 144.32. The ten transistor cycles counted 18, 18, 19, 18, 18, 18, 19, 18, 18, 18 as the word asks, the error went from -3.06 to +4.03 ps with decisions of both signs, no decision opposed an error over 1 ps, and every correction went the way its decision asked (seven judged compares). At slow the fit chose band 7 (code 139.1), the ring ran 0.51% faster in the whole deck than its fit, and three start runs moved the preset to 123.84. The counts and corrections were right, but the error climbed about 2.5 ps a cycle, from -3.19 to +21.81 ps, so the ring ran about 0.06% slower than the start runs measured with the code held, which tracking's gains cannot take up in ten cycles. At tt the same drift is about 0.7 ps a cycle. The cause is not isolated. Switching glitches of the fine DAC while the code dithers, which a held code does not have, are a candidate. The settling runs' detectors, fed by the stand-in divider's edges, decided against errors over 1 ps in 29 of 94 judged compares at tt and 25 of 78 at slow (settling_sign_errors), which no row reads. At fast the fit chose band 53 (code 93.1), the settling run gave -0.01 ps, start runs at codes 93 and 92 found the ring within 0.016% of its fit (preset 92.70), and the transistor run went from -2.98 to +2.91 ps with decisions of both signs, six judged compares, and every count and correction right. At fast the settling run starts with `chgtol=1e-17 trtol=1` added and the start and transistor runs with a 1.5 ps cap, the sets that ran them through (see the notes on loop bench transistor decks stopping at fast and on the start runs' step cap). The stretch row lock_wire2 (tt, wire scale 2) is run only in the whole sign-off, and gave 1.52 ps in the clean-clone sign-off run of commit e8b2319.
 
 The blocks bench (`make bench-blocks`) checks the divider, the DCO counter and the output buffer, and gave at every corner: no ratio error over ratios 16 to 21 with p changing on the reference's falling edge, the first divider edge after a release within 0.5 DCO periods of the compare edge, divider pulses of at least 1.59 ns, no counter error over three reference edges at 5 GHz and at the top frequency (blocks runs of this revision at each corner), and a buffer duty cycle of 50.3 to 51.2% into 50 fF (blocks, each corner).
 
@@ -125,7 +125,7 @@ Measured with the stock ngspice (FARM_NGSPICE=0), one thread a run, on a machine
 | loop (fits, settling run of 565 ns, start runs and ten transistor cycles) | 1983 s | 1494 s | 2476 s | loop run of this revision at each corner |
 | logic | under 5 s | | | logic run |
 
-The last CI run on record, of an earlier revision without the three dtc crossing runs, took 34 minutes elapsed and 129 CPU minutes. The fast loop bench, whose settling and transistor runs cost 3 and 20 CPU-s a simulated nanosecond, sets the wall time of a whole run. .ci/run prints its own CPU and elapsed time at the end.
+The clean-clone run of .ci/run on commit e8b2319, which holds these benches, took 39.4 minutes elapsed and 214 CPU minutes on eight cores, and ended SIGNOFF OPEN. The fast loop bench, whose settling and transistor runs cost 3 and 20 CPU-s a simulated nanosecond, sets the wall time of a whole run. .ci/run prints its own CPU and elapsed time at the end.
 
 ## Ports
 
