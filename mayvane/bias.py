@@ -1,6 +1,6 @@
 import numpy as np
 
-from mayvane.waveform import MeasurementError, _check
+from mayvane.waveform import MeasurementError, _check, spectrum
 
 # linearised loop at the detector's budgeted timing noise
 REFERENCE_PERIOD = 4e-9
@@ -12,18 +12,9 @@ LOOP_DELAY = 2.5
 BAND = (1e4, 1e8)
 
 
-def _spectrum(frequency, density):
-    frequency, density = _check(frequency, density)
-    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
-        raise MeasurementError("frequency must be positive and increasing")
-    if np.any(density < 0):
-        raise MeasurementError("a noise density cannot be negative")
-    return frequency, density
-
-
 def density_at(frequency, density, point):
     """Density at point, interpolated on log scales; point must lie inside the sweep."""
-    frequency, density = _spectrum(frequency, density)
+    frequency, density = spectrum(frequency, density)
     if not frequency[0] <= point <= frequency[-1]:
         raise MeasurementError("%.3g Hz lies outside the sweep (%.3g to %.3g Hz)" % (point, frequency[0], frequency[-1]))
     if np.any(density == 0):
@@ -48,7 +39,7 @@ def jitter(frequency, density, current, sensitivity, shaped=True, band=BAND, poi
     f^2, so the result does not depend on the carrier. With shaped, the loop's error transfer
     is applied first.
     """
-    frequency, density = _spectrum(frequency, density)
+    frequency, density = spectrum(frequency, density)
     if not current > 0 or not np.isfinite(current):
         raise MeasurementError("bias current must be positive")
     if not sensitivity > 0 or not np.isfinite(sensitivity):

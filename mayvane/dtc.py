@@ -1,6 +1,6 @@
 import numpy as np
 
-from mayvane.waveform import MeasurementError, _check
+from mayvane.waveform import MeasurementError, _check, spectrum
 
 
 def transitions(time, value, low, high):
@@ -103,12 +103,7 @@ def edge_jitter(frequency, density, current, ramp):
     The error is the integral of the noise current over the ramp divided by the
     current, so the density is weighted by |sin(pi f T) / (pi f)|^2.
     """
-    frequency = np.asarray(frequency, dtype=float)
-    density = np.asarray(density, dtype=float)
-    if frequency.ndim != 1 or frequency.shape != density.shape or frequency.size < 2:
-        raise MeasurementError("frequency and density must be equal 1-D arrays")
-    if not np.all(np.isfinite(density)) or np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
-        raise MeasurementError("noise spectrum is garbled")
+    frequency, density = spectrum(frequency, density)
     if not current > 0 or not ramp > 0:
         raise MeasurementError("current and ramp time must be positive")
     weight = (np.sin(np.pi * frequency * ramp) / (np.pi * frequency)) ** 2

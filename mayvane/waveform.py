@@ -17,6 +17,16 @@ def _check(time, value):
     return time, value
 
 
+def spectrum(frequency, density):
+    """A noise spectrum as arrays, refused unless its frequencies rise from above zero."""
+    frequency, density = _check(frequency, density)
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise MeasurementError("frequency must be positive and increasing")
+    if np.any(density < 0):
+        raise MeasurementError("a noise density cannot be negative")
+    return frequency, density
+
+
 def crossings(time, value, level, edge="rise"):
     """Times at which value crosses level, linearly interpolated."""
     if edge not in ("rise", "fall", "both"):

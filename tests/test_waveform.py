@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from mayvane.waveform import MeasurementError, crossings, edge_pairs, frequency, periods
+from mayvane.waveform import MeasurementError, crossings, edge_pairs, frequency, periods, spectrum
 
 F = 1e9
 PHASE = math.pi / 3
@@ -178,3 +178,18 @@ def test_edge_pairs_from_waveforms():
 def test_edge_pairs_bad_input(reference, feedback, window):
     with pytest.raises(MeasurementError):
         edge_pairs(reference, feedback, window)
+
+
+def test_spectrum_refuses_garbled_sweeps():
+    frequency = np.array([1e3, 1e4, 1e5])
+    density = np.array([3e-9, 2e-9, 1e-9])
+    checked = spectrum(frequency, density)
+    assert checked[1].tolist() == density.tolist()
+    with pytest.raises(MeasurementError, match="monotonic|increasing"):
+        spectrum(frequency[::-1], density)
+    with pytest.raises(MeasurementError, match="increasing"):
+        spectrum(np.array([0.0, 1e4, 1e5]), density)
+    with pytest.raises(MeasurementError, match="negative"):
+        spectrum(frequency, -density)
+    with pytest.raises(MeasurementError):
+        spectrum(frequency, density[:2])
