@@ -83,7 +83,9 @@ def balance(lags, verdicts, resolution, bound):
         raise MeasurementError("the sweep never crosses balance (decisions of one sign only)")
 
     # wrong decisions for a split before each decided point: +1 below it and -1 from it on
-    wrong = np.concatenate([[0], np.cumsum(signs == 1)])[1:-1] + np.cumsum((signs == -1)[::-1])[::-1][1:]
+    plus_below = np.cumsum(signs == 1)[:-1]
+    minus_above = np.cumsum((signs == -1)[::-1])[::-1][1:]
+    wrong = plus_below + minus_above
     best = np.flatnonzero(wrong == wrong.min()) + 1
     if wrong.min() > signs.size / 4:
         raise MeasurementError("decisions do not follow the lag (%d of %d on the wrong side)"
