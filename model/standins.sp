@@ -21,7 +21,7 @@ Nring band5 band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fi
 
 * divider by 16 + p: a staircase down-counter clocked by in; while the
 * output is armed it follows in itself, so its rising edge is an edge of in
-.subckt divider_model in p3 p2 p1 p0 rel div_rst out out_b vdd vss unit=0.01 tau=3p read=2
+.subckt divider_model in p3 p2 p1 p0 rel div_rst out out_b vdd vss unit=0.01 tau=3p read=2 rout=3k
 .param gain={1f/tau}
 
 * non-overlapping phases of in and rel
@@ -50,7 +50,11 @@ Breset reset vss V=logic(V(reset_slave,vss) - 0.5, 20m)
 * + 1/2 periods of in before the output edge, late in the interval that it
 * sets, as in the TSPC chain. Held at 47 in reset, so the first output edge
 * is the (16 + p)-th edge of in after the release.
-Bnext next vss V={unit}*((V(reset,vss) > 0.5) ? 47 : ((V(state,vss) < 0.5*{unit}) ? 47 : ((abs(V(state,vss)/{unit} - 32 - {read}) < 0.5) ? {read} - 1 + V(extra,vss) : V(state,vss)/{unit} - 1)))
+* the choices are tanh steps a twentieth of a count wide, so the sources
+* have no jump for the solver to stop on
+Bnext next vss V={unit}*(47*logic(V(reset,vss) - 0.5, 20m) + (1 - logic(V(reset,vss) - 0.5, 20m))*(47*logic(0.5*{unit} - V(state,vss), 0.05*{unit})
++ + (1 - logic(0.5*{unit} - V(state,vss), 0.05*{unit}))*(({read} - 1 + V(extra,vss))*logic(0.5 - abs(V(state,vss)/{unit} - 32 - {read}), 0.05)
++ + (V(state,vss)/{unit} - 1)*(1 - logic(0.5 - abs(V(state,vss)/{unit} - 32 - {read}), 0.05)))))
 Bcount_master vss count_master I={gain}*V(low,vss)*(V(next,vss) - V(count_master,vss))
 Ccount_master count_master vss 1f
 Rcount_master count_master vss 1e12
@@ -59,7 +63,7 @@ Cstate state vss 1f
 Rstate state vss 1e12
 
 * armed at count 0, low from count 40 of the upper run to the end
-Bdecide decide vss V=(1 - V(reset,vss))*((V(state,vss) < 0.5*{unit}) ? 1 : ((V(state,vss) > 40.5*{unit}) ? V(out_state,vss) : 0))
+Bdecide decide vss V=(1 - V(reset,vss))*(logic(0.5*{unit} - V(state,vss), 0.05*{unit}) + (1 - logic(0.5*{unit} - V(state,vss), 0.05*{unit}))*logic(V(state,vss) - 40.5*{unit}, 0.05*{unit})*V(out_state,vss))
 Barmed vss armed I={gain}*V(low,vss)*(V(decide,vss) - V(armed,vss))
 Carmed armed vss 1f
 Rarmed armed vss 1e12
@@ -67,8 +71,13 @@ Bout_state vss out_state I={gain}*V(high,vss)*(V(armed,vss) - V(out_state,vss))
 Cout_state out_state vss 1f
 Rout_state out_state vss 1e12
 Blevel level vss V=1 - (1 - logic(V(out_state,vss) - 0.5, 0.1))*(1 - logic(V(armed,vss) - 0.5, 0.1)*V(in,vss)/V(vdd,vss))
-Bout out vss V=V(vdd,vss)*V(level,vss)
-Bout_b out_b vss V=V(vdd,vss)*(1 - V(level,vss))
+Bout out_source vss V=V(vdd,vss)*V(level,vss)
+Bout_b out_b_source vss V=V(vdd,vss)*(1 - V(level,vss))
+
+* outputs through about the resistance of div_release's output inverters:
+* the SAFF's kickback into an ideal source stopped the settling runs
+Rout out_source out {rout}
+Rout_b out_b_source out_b {rout}
 .ends divider_model
 
 * DTC: a linear ramp from the rising edge of in (1 V per ns) against a

@@ -38,12 +38,12 @@ CARRY_CLEARANCE = 16
 DCO_STOP = 6e-9
 DCO_SETTLED = 4e-9
 
-# The settling runs at tt and fast have stopped under the 3, 2 and 1.5 ps
-# caps and the fast transistor run under the 2 ps cap, 20 CPU minutes or more
-# lost each, so those start at the solver set that ran them through. The
-# ring's frequency moves with the step cap, so the start runs take the
-# transistor run's set.
-RUN_SOLVER = {("tt", "settling"): 3, ("fast", "settling"): 3, ("fast", "transistor"): 2}
+# At fast the settling run has stopped near its end on the ground source's
+# branch under the 2 ps cap, and the transistor run under the 2 ps cap, 20
+# CPU minutes or more lost each, so those start at the solver set that ran
+# them through. The ring's frequency moves with the step cap, so the start
+# runs take the transistor run's set.
+RUN_SOLVER = {("fast", "settling"): 3, ("fast", "transistor"): 2}
 
 # reference edges after the release: the first compare follows the DTC edge
 # that releases the divider
