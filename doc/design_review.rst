@@ -19,7 +19,7 @@ First review
      - Cold start at 18.37, typical. With the integrator frozen whenever the loop was unlocked, gears 0 to 2 ran on Kp alone, a preset 5 LSB off slipped about 7 ps a cycle, lock was never declared and the integrator never thawed.
      - high
      - The integrator runs in every gear of both starts. It is frozen only from a loss-of-lock event until the warm restart's band test passes.
-     - The sequencer never freezes the integrator (rtl/sequencer.sv, tests/test_rtl_loop_filter.py). Model cold_lock and the logic bench cases with presets off by -8, 0 and +8 LSB are not built yet.
+     - The integrator runs in every gear and is held only from a cold-start release until the first sign change or the first handover (rtl/sequencer.sv, tests/test_rtl_filter.py and tests/test_rtl_cold.py). Model cold_lock and the logic bench cases with presets off by -8, 0 and +8 LSB are not built yet.
    * - 2
      - Word 16.25. The divider edge is early by r T_v and the DTC can only delay, but the code was round(G r), which adds the residue. The LMS drove G to a rail and the spur was near -24 dBc.
      - high
@@ -102,7 +102,7 @@ Second review
      - Gears hand on a frequency error larger than the next gear can hold. After a relock release 200 ps off, gear 1 gathers about 3 LSB in the integrator, more than gear 2's Kp of 1 LSB, and tracking starts 1.7 LSB off.
      - high
      - After release the integrator is held until the detector first changes sign, the cold-start gears last 64 cycles, and relock and cold_lock are reported as the worst over release and count phases.
-     - Model relock and cold_lock over release phases, not built yet.
+     - The hold and the 64-cycle cold-start gears are in rtl/sequencer.sv, with Icarus cases in tests/test_rtl_cold.py (a release 10 DCO cycles behind, and a dead fine DAC whose detector never changes sign). Model relock and cold_lock over release phases are not built yet.
    * - 5
      - DAC mismatch takes the bandwidth out of range at mid code. In lock the loop gain is one DAC step, and a one-sigma DNL of -0.5 LSB at the MSB halves it, so the bandwidth falls to about 2.7 MHz.
      - medium
@@ -112,7 +112,7 @@ Second review
      - The fine-gain measurement is too coarse. Two 32-cycle counts 64 codes apart differ by about 6.5 counts, each with up to one count of error, so the tracking Kp can be 31% high or 18% low.
      - medium
      - Take the two counts 192 codes apart (codes 32 and 224), which cuts the error to about 10% in the same time, and evaluate bandwidth at the worst count error.
-     - Gain normalisation and the model bandwidth row, not built yet.
+     - rtl/fine_gain.sv takes the counts at codes 32 and 224, and tests/test_rtl_cold.py checks the gain against a behavioural DCO to within one count in each window at tt, slow and fast and at fine steps of 2.5e-4 and 6e-4. The model bandwidth row at the worst count error is not built yet.
 
 Review of the first loop
 ------------------------

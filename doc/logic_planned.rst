@@ -1,14 +1,7 @@
 Logic not built yet
 ===================
 
-The band search, the DTC gain calibration, lock detection, the warm restart and the register block are not built yet. Each must follow the rules below when it is, and each stands in signoff/pending until then.
-
-Band search and fine preset
----------------------------
-
-The search is a SAR over band[5:0] by DCO count, 16 reference cycles a step, with a seventh step that keeps the nearer of the last two bands. The result is kept apart from the DCO's band register.
-
-The fine gain for the tracking Kp normalisation is taken from two 32-cycle counts at fine codes 32 and 224, 192 codes apart. Codes only 64 apart leave up to one count of error in a difference of about 6.5 counts, which moves the tracking Kp by up to 31%, and so the bandwidth out of its window. The model's bandwidth row is evaluated at the worst count error.
+The DTC gain calibration, lock detection, the warm restart and the register block are not built yet. Each must follow the rules below when it is, and each stands in signoff/pending until then.
 
 Lock detection and loss of lock
 -------------------------------
@@ -27,7 +20,7 @@ Warm restart
 
 On loss of lock the integrator is frozen and the last band found is tested first. When the loss was caused by the integrator at a rail, that band is known to be exhausted and its 16-cycle count cannot tell, so the warm test is skipped and the full band search, fine preset and gears 0 to 3 run instead.
 
-After each divider release the integrator is held until the detector first changes sign, so that a gear does not gather a frequency error from the release phase that the next gear's Kp cannot hold. The cold-start gears last 64 cycles. Relock and cold lock are reported as the worst over release and count phases.
+After the warm restart's divider release the integrator is held until the detector first changes sign, as it is in the cold start (Logic, Gears and the integrator hold), so that a gear does not gather a frequency error from the release phase that the next gear's Kp cannot hold. The warm restart's gears last 32 cycles. Relock and cold lock are reported as the worst over release and count phases.
 
 Fine DAC drive in lock
 ----------------------

@@ -6,6 +6,7 @@ module loop_filter (
   input  logic [5:0] preset_fraction,
   input  logic       run,
   input  logic       bbpd,
+  input  logic       hold,
   input  logic [1:0] gear,
   input  logic [7:0] track_gain,
   input  logic       window,
@@ -51,7 +52,7 @@ module loop_filter (
 
   assign ki_step = bbpd ? -$signed({3'b000, ki}) : $signed({3'b000, ki});
   assign kp_step = bbpd ? -$signed({3'b000, kp}) : $signed({3'b000, kp});
-  assign integral_next = clamp($signed({3'b000, integral}) + ki_step);
+  assign integral_next = hold ? integral : clamp($signed({3'b000, integral}) + ki_step);
   assign output_value = clamp($signed({3'b000, integral_next}) + kp_step);
 
   // first-order dither of the six bits below the code

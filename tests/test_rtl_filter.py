@@ -1,11 +1,9 @@
 import re
-import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
+from rtl_bench import compile_bench, run_image
+
 SCALE = 1 << 16
 TOP = (256 << 16) - 1
 PRESET_CYCLES = 16
@@ -14,21 +12,14 @@ SETTLE_CYCLES = 2
 
 @pytest.fixture(scope="module")
 def image(tmp_path_factory):
-    if shutil.which("iverilog") is None:
-        pytest.fail("iverilog is not installed")
-    path = tmp_path_factory.mktemp("rtl") / "tb_filter.vvp"
-    sources = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
-    subprocess.run(["iverilog", "-g2012", "-o", str(path), "-s", "tb_filter", *sources,
-                    str(ROOT / "rtl" / "sim" / "tb_filter.sv")], check=True)
-    return path
+    return compile_bench("tb_filter", tmp_path_factory.mktemp("rtl"))
 
 
 def trace(image, **plusargs):
     arguments = ["+%s=%d" % item for item in plusargs.items()]
-    done = subprocess.run(["vvp", "-n", str(image), *arguments], capture_output=True,
-                          text=True, check=True)
-    rows = re.findall(r"edge (\d+) bbpd (\d) gear (\d) fine (\d+) div_rst (\d)", done.stdout)
-    assert rows, done.stdout
+    log = run_image(image, *arguments)
+    rows = re.findall(r"edge (\d+) bbpd (\d) gear (\d) fine (\d+) div_rst (\d)", log)
+    assert rows, log
     return [tuple(int(v) for v in row) for row in rows]
 
 

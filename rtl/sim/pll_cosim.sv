@@ -24,6 +24,7 @@ module pll_cosim (
   logic [7:0]  track_gain = 8'd8;
   logic [1:0]  first_gear = 2'd1;
   logic [7:0]  gear_length = 8'd32;
+  logic        cold_start = 1'b0;
 
   // registers from plusargs, so one compiled image serves every bench
   initial begin
@@ -38,6 +39,7 @@ module pll_cosim (
     if ($value$plusargs("kp=%d", value)) track_gain = value[7:0];
     if ($value$plusargs("gear=%d", value)) first_gear = value[1:0];
     if ($value$plusargs("length=%d", value)) gear_length = value[7:0];
+    if ($value$plusargs("cold=%d", value)) cold_start = value[0];
   end
 
   logic [5:0] band_core;
@@ -47,10 +49,10 @@ module pll_cosim (
   logic [1:0] gear_core;
 
   pll_logic logic_core (
-    .clk, .rst_n, .bbpd, .count, .n_int, .n_frac, .dtc_gain, .preset_band,
+    .clk, .rst_n, .cold_start, .bbpd, .count, .n_int, .n_frac, .dtc_gain, .preset_band,
     .preset_fine, .preset_fraction, .preset_length, .track_gain, .first_gear, .gear_length,
     .band(band_core), .fine(fine_core), .p(p_core), .dtc_code(code_core),
-    .div_rst(div_rst_core), .gear(gear_core)
+    .div_rst(div_rst_core), .gear(gear_core), .found_band(), .found_gain()
   );
 
   // Outputs follow the clock by 40 ps, about a flip-flop's clock to output.

@@ -18,7 +18,7 @@ module tb_modulator;
   always #2000 clk = ~clk;
 
   pll_logic dut (
-    .clk, .rst_n, .bbpd(1'b0), .count(6'd0), .n_int, .n_frac, .dtc_gain,
+    .clk, .rst_n, .cold_start(1'b0), .bbpd(1'b0), .count(6'd0), .n_int, .n_frac, .dtc_gain,
     .preset_band(6'd20), .preset_fine(8'd128), .preset_fraction(6'd0), .preset_length(8'd16),
     .track_gain(8'd8),
     .first_gear(2'd1), .gear_length(8'd32),

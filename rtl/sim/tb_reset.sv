@@ -5,35 +5,41 @@ module tb_reset;
   logic        clk = 1'b0;
   logic        rst_n = 1'b1;
   logic        bbpd = 1'b0;
+  logic        cold_start = 1'b0;
   logic [5:0]  count = 6'd0;
   logic [5:0]  band;
   logic [7:0]  fine, dtc_code;
   logic [3:0]  p;
   logic        div_rst;
   logic [1:0]  gear;
+  logic [5:0]  found_band;
+  logic [7:0]  found_gain;
   integer      checks = 0;
   integer      unknowns = 0;
   integer      seed = 7;
   integer      cycle;
 
   pll_logic dut (
-    .clk, .rst_n, .bbpd, .count, .n_int(5'd18), .n_frac(16'd16384), .dtc_gain(8'd133),
+    .clk, .rst_n, .cold_start, .bbpd, .count, .n_int(5'd18), .n_frac(16'd16384), .dtc_gain(8'd133),
     .preset_band(6'd20), .preset_fine(8'd128), .preset_fraction(6'd0), .preset_length(8'd16),
     .track_gain(8'd8),
     .first_gear(2'd0), .gear_length(8'd32),
-    .band, .fine, .p, .dtc_code, .div_rst, .gear
+    .band, .fine, .p, .dtc_code, .div_rst, .gear, .found_band, .found_gain
   );
 
+  // Icarus gives $isunknown of a concatenation wider than 32 bits as 1, so
+  // an unknown bit is found by the reduction instead
   task automatic check(input string where);
     checks = checks + 1;
-    if ($isunknown({band, fine, p, dtc_code, div_rst, gear})) begin
+    if ((^{band, fine, p, dtc_code, div_rst, gear, found_band, found_gain}) === 1'bx) begin
       unknowns = unknowns + 1;
-      $display("unknown output %s at %0t: band %b fine %b p %b code %b div_rst %b gear %b",
-               where, $time, band, fine, p, dtc_code, div_rst, gear);
+      $display("unknown output %s at %0t: band %b fine %b p %b code %b div_rst %b gear %b found %b %b",
+               where, $time, band, fine, p, dtc_code, div_rst, gear, found_band, found_gain);
     end
   endtask
 
-  // asynchronous reset before any clock edge, then clocked operation
+  // asynchronous reset before any clock edge, then the preset path; the
+  // second reset starts the cold start, which runs on to tracking
   initial begin
     #100 rst_n = 1'b0;
     #100 check("in reset before the clock");
@@ -43,7 +49,7 @@ module tb_reset;
       check("in reset");
     end
     rst_n = 1'b1;
-    for (cycle = 0; cycle < 400; cycle = cycle + 1) begin
+    for (cycle = 0; cycle < 900; cycle = cycle + 1) begin
       bbpd = $random(seed);
       count = $random(seed);
       #1000 clk = 1'b1;
@@ -52,9 +58,14 @@ module tb_reset;
       #1000 check("after the falling edge");
       if (cycle == 250) begin
         rst_n = 1'b0;
+        cold_start = 1'b1;
         #10 check("on a second reset");
         #10 rst_n = 1'b1;
       end
+    end
+    if (gear !== 2'd3) begin
+      unknowns = unknowns + 1;
+      $display("the cold start did not reach tracking");
     end
     $display("checks %0d unknowns %0d", checks, unknowns);
     if (unknowns == 0) $display("PASS"); else $display("FAIL");

@@ -1,0 +1,267 @@
+import math
+import re
+
+import pytest
+
+from rtl_bench import compile_bench, run_image
+
+REFERENCE = 4e-9
+TARGET_GAIN = 5e-5
+GAIN_SCALE = 1258
+
+# f0, band_step and fine_step of model/dco.va, fitted to the dco bench's ranges
+# (tt about 2.6 to 10.6 GHz, slow 1.3 to 6.4, fast 3.9 to 14.3)
+CORNERS = {
+    "tt": (9.6e9, 0.0417, 4.0e-4),
+    "slow": (5.81e9, 0.0550, 4.0e-4),
+    "fast": (12.98e9, 0.0369, 4.0e-4),
+}
+
+# edges from the release of reset: bias 64, search 7 x 18, counts 2 x 34, divisions 16,
+# integrator load 1, divider release 2, then three gears of 64
+SEARCH_START = 64
+RELEASE_EDGE = 64 + 126 + 68 + 16 + 1 + 1
+GEAR_EDGES = (RELEASE_EDGE + 1 + 64, RELEASE_EDGE + 1 + 128, RELEASE_EDGE + 1 + 192)
+
+
+@pytest.fixture(scope="module")
+def image(tmp_path_factory):
+    return compile_bench("tb_cold", tmp_path_factory.mktemp("rtl"))
+
+
+def frequency(corner, band, fine):
+    f0, band_step, fine_step = corner
+    return f0 * (1 + fine_step * fine) / (1 + band_step * band)
+
+
+def ratio_word(n_int, n_frac):
+    return max(n_int, 16) * 65536 + n_frac
+
+
+def parse(log):
+    steps = [tuple(int(v) for v in row)
+             for row in re.findall(r"^step (\d+) band (\d+) total (\d+)$", log, re.M)]
+    edges = [dict(zip(("edge", "state", "band", "fine", "div_rst", "gear", "hold", "bbpd"),
+                      (int(v) for v in row[:8])), integral=int(row[8]), error=float(row[9]))
+             for row in re.findall(r"^edge (\d+) state (\d+) band (\d+) fine (\d+) div_rst (\d) "
+                                   r"gear (\d) hold (\d) bbpd (\d) integral (\d+) error (\S+)$",
+                                   log, re.M)]
+    found = re.search(r"^found band (\d+) gain (\d+)$", log, re.M)
+    if not edges or found is None or len(steps) not in (0, 7):
+        raise ValueError("cold-start log is incomplete:\n" + log[-2000:])
+    result = {"steps": steps, "edges": edges, "found": int(found.group(1)),
+              "gain": int(found.group(2))}
+    for name in ("low", "high"):
+        match = re.search(r"^%s (\d+)$" % name, log, re.M)
+        result[name] = int(match.group(1)) if match else None
+    preset = re.search(r"^preset fine (\d+) fraction (\d+) gain (\d+)$", log, re.M)
+    result["preset"] = int(preset.group(1)) * 64 + int(preset.group(2)) if preset else None
+    return result
+
+
+def run(image, corner="tt", n_int=18, n_frac=16384, cycles=700, **plusargs):
+    f0, band_step, fine_step = CORNERS[corner] if isinstance(corner, str) else corner
+    arguments = {"f0": f0, "band_step": band_step, "fine_step": fine_step, "nint": n_int,
+                 "nfrac": n_frac, "cycles": cycles, **plusargs}
+    options = ["+%s=%s" % (key, value) for key, value in arguments.items()]
+    return parse(run_image(image, *options))
+
+
+def search_from_totals(steps, word):
+    """The band search as specified, from the window totals the RTL printed."""
+    trial, kept = 32, None
+    for step, (index, band, total) in enumerate(steps):
+        assert (index, band) == (step, trial), "step %d measured band %d, expected %d" % (
+            index, band, trial)
+        error = abs(total * 8192 - word)
+        fast = total * 8192 > word
+        if step < 5:
+            trial = (trial if fast else trial & ~(32 >> step)) | (16 >> step)
+        elif step == 5:
+            kept = (trial, error)
+            trial = (62 if trial == 63 else trial + 1) if fast else trial - 1
+        else:
+            return trial if error < kept[1] else kept[0]
+
+
+def check_search(result, corner, n_int, n_frac):
+    """The search keeps the band whose count at fine code 128 is nearest the target.
+
+    Every window total must be the model's 16-cycle count to within one count, the
+    steps must follow the SAR and nearest pick from those totals, and the band kept
+    must be the nearest of all 64 bands unless its error is within the two counts that
+    two windows can differ by, in which case it is the neighbour of the nearest.
+    """
+    corner = CORNERS[corner] if isinstance(corner, str) else corner
+    word = ratio_word(n_int, n_frac)
+    target = word / 65536 / REFERENCE
+    assert len(result["steps"]) == 7
+    for _, band, total in result["steps"]:
+        exact = 16 * frequency(corner, band, 128) * REFERENCE / 2
+        assert abs(total - exact) < 1, "band %d: total %d against %.2f" % (band, total, exact)
+
+    found = result["found"]
+    assert found == search_from_totals(result["steps"], word)
+
+    def miss(band):
+        return abs(16 * (frequency(corner, band, 128) - target) * REFERENCE / 2)
+
+    best = min(range(64), key=miss)
+    if found != best:
+        assert abs(found - best) == 1 and miss(found) - miss(best) < 2, (
+            "found band %d misses by %.2f counts, band %d by %.2f" % (
+                found, miss(found), best, miss(best)))
+    assert frequency(corner, found, 0) < target < frequency(corner, found, 255)
+    return found
+
+
+def check_gain(result, corner, n_int, n_frac, default_gain=8):
+    corner = CORNERS[corner] if isinstance(corner, str) else corner
+    f0, band_step, fine_step = corner
+    band, low, high = result["found"], result["low"], result["high"]
+    word = ratio_word(n_int, n_frac)
+    exact_low = 32 * frequency(corner, band, 32) * REFERENCE / 2
+    exact_high = 32 * frequency(corner, band, 224) * REFERENCE / 2
+    assert abs(low - exact_low) < 1 and abs(high - exact_high) < 1, (low, exact_low, high,
+                                                                    exact_high)
+
+    # the RTL against the same arithmetic on its own counts
+    span = high - low
+    distance = word - low * 4096
+    offset = min(3 * abs(distance) // span, 16383)
+    preset = min(max(2048 + (offset if distance >= 0 else -offset), 0), 16383)
+    gain = ((low + high) * GAIN_SCALE + span * 2048) // (span * 4096)
+    assert result["preset"] == preset
+    assert result["gain"] == min(max(gain, 1), 255)
+
+    # and against the model, within one count of error in each window
+    target_fine = ((word / 65536 / REFERENCE / f0) * (1 + band_step * band) - 1) / fine_step
+    exact_gain = 64 * TARGET_GAIN * (1 + 128 * fine_step) / fine_step
+    fines, gains = [], []
+    for low_count in (exact_low - 1, exact_low + 1):
+        for high_count in (exact_high - 1, exact_high + 1):
+            fines.append(32 + 192 * (word / 4096 - low_count) / (high_count - low_count))
+            gains.append(0.3072 * (low_count + high_count) / (high_count - low_count))
+    assert min(fines) < target_fine < max(fines)
+    assert min(fines) - 1 / 64 <= result["preset"] / 64 <= max(fines) + 1 / 64
+    assert min(gains) < exact_gain < max(gains)
+    assert min(gains) - 0.51 <= result["gain"] <= max(gains) + 0.51
+    return target_fine, exact_gain
+
+
+def first_edge(edges, **where):
+    return next(e["edge"] for e in edges if all(e[k] == v for k, v in where.items()))
+
+
+@pytest.mark.parametrize("n_int, n_frac", [(16, 0), (18, 16384), (20, 0)])
+def test_search_gain_and_lock_at_tt(image, n_int, n_frac):
+    result = run(image, "tt", n_int, n_frac, phase=0.37)
+    check_search(result, "tt", n_int, n_frac)
+    target_fine, _ = check_gain(result, "tt", n_int, n_frac)
+
+    # the behavioural loop settles on the model's code
+    tracking = [e for e in result["edges"] if e["gear"] == 3][-128:]
+    assert len(tracking) == 128
+    assert max(abs(e["error"]) for e in tracking) < 5
+    assert abs(sum(e["fine"] for e in tracking) / 128 - target_fine) < 1.5
+
+
+@pytest.mark.parametrize("corner", ["slow", "fast"])
+@pytest.mark.parametrize("n_int, n_frac", [(16, 0), (18, 16384), (20, 0)])
+def test_search_and_gain_at_the_extreme_corners(image, corner, n_int, n_frac):
+    result = run(image, corner, n_int, n_frac, phase=1.81)
+    check_search(result, corner, n_int, n_frac)
+    check_gain(result, corner, n_int, n_frac)
+    tracking = [e for e in result["edges"] if e["gear"] == 3][-64:]
+    assert max(abs(e["error"]) for e in tracking) < 5
+
+
+@pytest.mark.parametrize("corner", sorted(CORNERS))
+def test_search_against_every_band_over_the_words(image, corner):
+    kept = set()
+    for step in range(33):
+        n_int, n_frac = 16 + step // 8, (step % 8) * 8192
+        for phase in (0.0, 1.3):
+            result = run(image, corner, n_int, n_frac, cycles=200, phase=phase)
+            check_search(result, corner, n_int, n_frac)
+            sixth, seventh = result["steps"][5][1], result["steps"][6][1]
+            kept.add((result["found"] == seventh, seventh > sixth))
+
+    # the nearer pick keeps either band, with the seventh above and below the sixth
+    assert {found for found, _ in kept} == {False, True}
+    assert {above for _, above in kept} == {False, True}
+
+
+def test_window_drops_the_two_cycles_after_a_change(image):
+    # each code reaches the ring 4.5 ns late, which lands in the dropped cycles
+    result = run(image, "tt", 18, 16384, lag=4500, phase=0.9)
+    check_search(result, "tt", 18, 16384)
+    check_gain(result, "tt", 18, 16384)
+
+
+@pytest.mark.parametrize("fine_step", [2.5e-4, 6.0e-4])
+def test_gain_follows_the_fine_step(image, fine_step):
+    corner = (9.6e9, 0.0417, fine_step)
+    result = run(image, corner, 18, 16384, phase=0.2)
+    check_search(result, corner, 18, 16384)
+    _, exact = check_gain(result, corner, 18, 16384)
+    assert abs(result["gain"] - exact) / exact < 0.2
+
+
+def test_cold_start_reaches_tracking_in_the_budget(image):
+    result = run(image, "tt", 19, 32768, phase=0.5)
+    edges = result["edges"]
+    bands = [e["band"] for e in edges]
+    assert set(bands[:SEARCH_START - 1]) == {63}
+    assert bands[SEARCH_START - 1] == 32
+    assert first_edge(edges, div_rst=0) == RELEASE_EDGE
+    assert all(e["div_rst"] == 1 for e in edges[:RELEASE_EDGE - 1])
+    assert [first_edge(edges, gear=g) for g in (1, 2, 3)] == list(GEAR_EDGES)
+    # cold lock limit 3000 ns with the budget's 240 ns of tracking settle
+    assert GEAR_EDGES[-1] * REFERENCE + 240e-9 <= 3000e-9
+
+
+def test_integrator_held_until_the_first_sign_change(image):
+    # the release leaves the DCO 10 cycles behind, so the first decisions all say slow
+    result = run(image, "tt", 18, 16384, offset=-10.0, phase=0.6)
+    edges = {e["edge"]: e for e in result["edges"]}
+    start = RELEASE_EDGE + 2
+    first = edges[start]["bbpd"]
+    change = next(k for k in range(start, GEAR_EDGES[0]) if edges[k]["bbpd"] != first)
+    assert change - start > 8
+    held = {edges[k]["integral"] for k in range(RELEASE_EDGE - 1, change)}
+    assert held == {result["preset"] << 10}
+    assert edges[change]["integral"] != edges[change - 1]["integral"]
+    assert all(edges[k]["fine"] != result["preset"] >> 6 for k in range(start, change))
+
+
+def test_dead_fine_gain_falls_back_and_the_handover_ends_the_hold(image):
+    corner = (9.6e9, 0.0417, 0.0)
+    result = run(image, corner, 18, 16384, kp=13, phase=0.3)
+    assert result["low"] == result["high"]
+    assert result["gain"] == 13
+    assert result["preset"] == 128 * 64
+    # both divisions saturate at once, so the release comes earlier than usual
+    release = first_edge(result["edges"], div_rst=0)
+    handover = first_edge(result["edges"], gear=1)
+    assert handover == release + 1 + 64
+    edges = {e["edge"]: e for e in result["edges"]}
+    # the ring sits off the target, so the detector never changes sign
+    assert len({edges[k]["bbpd"] for k in range(release + 2, handover + 1)}) == 1
+    assert {edges[k]["integral"] for k in range(release, handover + 1)} == {128 << 16}
+    assert edges[handover + 1]["integral"] != 128 << 16
+
+
+def test_preset_path_is_untouched_when_cold_start_is_clear(image):
+    result = run(image, "tt", 18, 16384, cold=0, cycles=200)
+    edges = result["edges"]
+    assert all(e["band"] == 20 for e in edges)
+    assert first_edge(edges, div_rst=0) == 17
+    assert first_edge(edges, gear=3) - first_edge(edges, gear=2) == 32
+    assert all(e["hold"] == 0 for e in edges)
+    assert result["found"] == 63
+
+
+def test_truncated_log_fails():
+    with pytest.raises(ValueError):
+        parse("step 0 band 32 total 139\n")

@@ -147,14 +147,15 @@ pll_analog (spice/pll_analog.sp), the analog top. Buses are listed MSB first in 
 | ref_rt | output | 1 | the reference retimed to the counter's first stage, on which count is sampled |
 | vdd, vss | supply | 1 each | supply (0.7 V at tt) and ground |
 
-pll_logic (rtl/pll_logic.sv), the logic top. It takes its settings as ports, since the register block is not built yet.
+pll_logic (rtl/pll_logic.sv), the logic top. It takes its settings as ports, since the register block is not built yet. doc/logic.rst describes the cold start.
 
 | Port | Direction | Width | Meaning |
 |---|---|---|---|
 | clk | input | 1 | the 250 MHz reference; the sequencer, loop filter and band register move on its rising edge, the modulator on its falling edge |
 | rst_n | input | 1 | asynchronous reset, active low |
+| cold_start | input | 1 | 1 runs the cold start (bias wait, band search, fine gain, gears of 64 cycles), 0 the preset path from the preset ports; changed only in reset |
 | bbpd | input | 1 | detector decision from pll_analog, 1 when the divider edge came first (DCO fast) |
-| count | input | 6 | DCO counter word from pll_analog; not read yet (the band search and lock detection that use it are not built) |
+| count | input | 6 | DCO counter word from pll_analog, one count every two DCO periods; read by the band search and the fine-gain measurement of the cold start |
 | n_int | input | 5 | integer part of N.f; the ratio is 16 + n_int[3:0] when n_int[4] is set, and words below 16 are taken as 16 |
 | n_frac | input | 16 | fractional part of N.f, in units of 2^-16 |
 | dtc_gain | input | 8 | G, the DCO period in DTC codes, which scales the DTC code round(G (1 - r)) |
@@ -162,15 +163,17 @@ pll_logic (rtl/pll_logic.sv), the logic top. It takes its settings as ports, sin
 | preset_fine | input | 8 | fine code loaded while presetting, and the integrator's whole part |
 | preset_fraction | input | 6 | the integrator's six bits below the fine code at the preset |
 | preset_length | input | 8 | reference cycles of presetting before the divider's release (0 counts as 1) |
-| track_gain | input | 8 | gains of gear 3 (tracking): Kp of track_gain x 2^-6 and Ki of track_gain x 2^-11 fine codes a decision |
+| track_gain | input | 8 | gains of gear 3 (tracking) on the preset path: Kp of track_gain x 2^-6 and Ki of track_gain x 2^-11 fine codes a decision; the cold start uses found_gain |
 | first_gear | input | 2 | gear at the release: 0 to 2 are the cold-start gears, 3 is tracking |
 | gear_length | input | 8 | reference cycles in each gear below 3, at least 16 |
-| band | output | 6 | DCO band: 63 (slowest) from reset, preset_band from the preset on |
+| band | output | 6 | DCO band: 63 (slowest) from reset, then each band the search tries and the one it keeps (cold start) or preset_band (preset path) |
 | fine | output | 8 | DCO fine code: the filter's output, with first-order dither of the six bits below it |
 | p | output | 4 | divider ratio minus 16, from the first-order modulator |
 | dtc_code | output | 8 | DTC code round(G (1 - r)), r the modulator's residue; with n_frac = 0 it keeps its value (0 from reset) |
 | div_rst | output | 1 | divider reset: high from reset through presetting, low from the release |
 | gear | output | 2 | the loop filter's gear, 3 in tracking |
+| found_band | output | 6 | band kept by the last search, held apart from band (63 from reset) |
+| found_gain | output | 8 | tracking gain measured by the cold start, in the units of track_gain (0 from reset) |
 
 ## Layout
 
