@@ -1,13 +1,13 @@
 import numpy as np
 
+from mayvane.model import INTEGRAL_RATIO, LOOP_DELAY, NORMALISED_GAIN, Loop, detector_gain
 from mayvane.waveform import MeasurementError, _check, spectrum
 
-# linearised loop at the detector's budgeted timing noise
+# linearised loop at the detector's budgeted timing noise, Kp K_DCO / f carried whole
 REFERENCE_PERIOD = 4e-9
 DETECTOR_SIGMA = 2.2e-12
-PROPORTIONAL_GAIN = 5e-5
-INTEGRAL_RATIO = 1 / 32
-LOOP_DELAY = 2.5
+LOOP = Loop(detector_gain(DETECTOR_SIGMA), NORMALISED_GAIN, NORMALISED_GAIN * INTEGRAL_RATIO, 1.0,
+            REFERENCE_PERIOD, LOOP_DELAY)
 
 BAND = (1e4, 1e8)
 
@@ -24,12 +24,7 @@ def density_at(frequency, density, point):
 
 def loop_error(frequency):
     """|1 / (1 + L)|^2 of the linearised loop, the high-pass that the loop puts on DCO phase."""
-    z = np.exp(2j * np.pi * np.asarray(frequency, dtype=float) * REFERENCE_PERIOD)
-    accumulate = 1 / (1 - 1 / z)
-    detector = np.sqrt(2 / np.pi) / DETECTOR_SIGMA
-    loop = (detector * PROPORTIONAL_GAIN * (1 + INTEGRAL_RATIO * accumulate) * REFERENCE_PERIOD
-            * z ** -LOOP_DELAY * accumulate)
-    return np.abs(1 / (1 + loop)) ** 2
+    return LOOP.error_transfer(frequency)
 
 
 def jitter(frequency, density, current, sensitivity, shaped=True, band=BAND, points=4001):

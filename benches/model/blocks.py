@@ -1,0 +1,178 @@
+import sys
+
+import numpy as np
+
+from mayvane import spice
+from mayvane.detector import balance, decisions
+from mayvane.dtc import pair_delays
+from mayvane.waveform import crossings
+
+PERIOD = 4e-9
+EDGE = 20e-12
+START = 2e-9
+BITS = 8
+WARMUP = 1
+
+# codes that the words 18.25 and 4.0 to 5.0 GHz ask for lie between G/4 and G, G being 100 to 170
+DTC_CODES = (0, 32, 64, 96, 128, 160)
+
+# detector sweep at code 0: a coarse pass, then a fine one across the balance point
+COARSE_LAGS = np.linspace(-30e-12, 30e-12, 13)
+FINE_POINTS = 11
+FAR_LAG = 10e-12
+SLOW_MARGIN = 10e-12
+
+# the options and step of the dtc bench, whose decks these are cut down from
+OPTIONS = ("abstol=1e-10 chgtol=1e-17 trtol=1", "abstol=1e-10 chgtol=1e-18 trtol=1")
+MAX_STEP = 50e-12
+
+
+def pwl(points):
+    return "pwl(%s)" % " ".join("%.6g %s" % point for point in points)
+
+
+def edge(at, before, after):
+    return [(at - EDGE / 2, before), (at + EDGE / 2, after)]
+
+
+def supply():
+    return pwl([(k * 2e-12, "{vdd*%g}" % min(1.0, k / 100)) for k in range(151)])
+
+
+def code_sources(codes):
+    """Code n is used at reference edge n, so its bits change on the falling edge 1.5 cycles before."""
+    lines = []
+    for bit in range(BITS - 1, -1, -1):
+        level = "{vdd}" if codes[0] >> bit & 1 else "0"
+        points = [(0, level)]
+        for n in range(1, len(codes)):
+            new = "{vdd}" if codes[n] >> bit & 1 else "0"
+            if new != level:
+                points += edge(START + (n - 1.5) * PERIOD, level, new)
+            level = new
+        lines.append("vcode%d code%d_in 0 %s" % (bit, bit, pwl(points)))
+        lines.append("xcode%d 0 vdd code%d_in code%d BUFx2_ASAP7_75t_R" % (bit, bit, bit))
+    return lines
+
+
+def common(codes):
+    """Reference, code bits, bias and DTC with the release cell on its output."""
+    reference = [(0, "0")]
+    for n in range(len(codes)):
+        reference += edge(START + n * PERIOD, "0", "{vdd}") + edge(START + (n + 0.5) * PERIOD, "{vdd}", "0")
+    lines = ["* model bench, dtc and detector", spice.header()]
+    lines += [
+        "vsupply vdd 0 %s" % supply(),
+        "vdtc vdd_dtc 0 %s" % supply(),
+        "vref ref_in 0 %s" % pwl(reference),
+        "xref 0 vdd ref_in ref BUFx2_ASAP7_75t_R",
+    ]
+    lines += code_sources(codes)
+
+    # bias, with diode loads standing in for the ring and the fine dac
+    lines += [
+        "xtie 0 vdd en TIEHIx1_ASAP7_75t_R",
+        "xbias en i_fine i_unit i_dtc vdd 0 bias",
+        "nload_fine i_fine i_fine 0 0 nmos_lvt l=20n nfin=32",
+        "nload_unit i_unit i_unit vdd vdd pmos_lvt l=20n nfin=8",
+        "xdtc ref code7 code6 code5 code4 code3 code2 code1 code0 i_dtc out vdd_dtc 0 dtc",
+        "xlow 0 vdd low TIELOx1_ASAP7_75t_R",
+        "xrelease out low low release_rst release_out release_out_b vdd 0 div_release",
+    ]
+    return lines, reference
+
+
+def detector_lines(data, inverse):
+    return [
+        "vdata d_in 0 %s" % pwl(data),
+        "vdata_b d_b_in 0 %s" % pwl(inverse),
+        "xdata 0 vdd d_in d BUFx2_ASAP7_75t_R",
+        "xdata_b 0 vdd d_b_in d_b BUFx2_ASAP7_75t_R",
+        "xsaff out d d_b q q_b vdd 0 saff",
+    ]
+
+
+def transient(options, saved, stop):
+    return [".options %s" % options, ".save %s" % saved, ".tran 1p %g 0 %g uic" % (stop, MAX_STEP), ".end"]
+
+
+def dtc_deck(codes, stop, options):
+    """DTC stepping through codes with the detector as its load, data leading every clock edge."""
+    lines, reference = common(codes)
+    inverse = [(t, "{vdd}" if v == "0" else "0") for t, v in reference]
+    lines += detector_lines(reference, inverse) + transient(options, "v(ref) v(out)", stop)
+    return "\n".join(lines) + "\n"
+
+
+def detector_deck(lags, clock_delay, stop, options):
+    """Code 0 throughout, with the data edge of cycle n placed lags[n] after the expected clock edge."""
+    lines, _ = common([0] * (len(lags) + WARMUP))
+    data, inverse = [(0, "0")], [(0, "{vdd}")]
+    for n, lag in enumerate(lags, start=WARMUP):
+        rise = START + n * PERIOD + clock_delay + lag
+        data += edge(rise, "0", "{vdd}") + edge(rise + PERIOD / 2, "{vdd}", "0")
+        inverse += edge(rise, "{vdd}", "0") + edge(rise + PERIOD / 2, "0", "{vdd}")
+    lines += detector_lines(data, inverse)
+    lines += transient(options, "v(out) v(d) v(xsaff.set_b) v(xsaff.reset_b)", stop)
+    return "\n".join(lines) + "\n"
+
+
+def simulate(make, folder, name, stop):
+    for attempt, options in enumerate(OPTIONS):
+        try:
+            return spice.run(make(options), folder, name if attempt == 0 else name + "_tight", stop=stop)
+        except spice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or attempt == len(OPTIONS) - 1:
+                raise
+            print("model: %s stopped short, repeated with %s" % (name, OPTIONS[attempt + 1]), file=sys.stderr)
+
+
+def dtc_line(folder, vdd):
+    """Delay at each of DTC_CODES, the delay at code 0 and the LSB of a straight line through them."""
+    codes = [DTC_CODES[0]] * WARMUP + list(DTC_CODES)
+    stop = START + len(codes) * PERIOD
+    vectors = simulate(lambda options: dtc_deck(codes, stop, options), folder, "dtc_codes", stop)
+    time = vectors["time"]
+    starts = START + np.arange(WARMUP, len(codes)) * PERIOD
+    reference = crossings(time, vectors["v(ref)"], vdd / 2, "rise")
+    reference = reference[reference >= starts[0] - PERIOD / 4]
+    if reference.size != len(DTC_CODES):
+        raise spice.SimulationError("dtc run: %d reference edges for %d codes" % (reference.size, len(DTC_CODES)))
+    delays = pair_delays(reference, crossings(time, vectors["v(out)"], vdd / 2, "rise"), PERIOD / 2)
+    lsb, _ = np.polyfit(np.array(DTC_CODES, dtype=float), delays, 1)
+    if not lsb > 0:
+        raise spice.SimulationError("dtc run: delay does not grow with the code")
+    return delays, delays[0], lsb
+
+
+def detector_pass(requested, clock_delay, folder, name, vdd):
+    stop = START + (len(requested) + WARMUP) * PERIOD
+    vectors = simulate(lambda options: detector_deck(requested, clock_delay, stop, options), folder, name, stop)
+    time = vectors["time"]
+    starts = START + np.arange(WARMUP, len(requested) + WARMUP) * PERIOD
+    clocks = pair_delays(starts, crossings(time, vectors["v(out)"], vdd / 2, "rise"), PERIOD / 2) + starts
+    data = pair_delays(starts - PERIOD / 4, crossings(time, vectors["v(d)"], vdd / 2, "rise"), PERIOD / 2)
+    data += starts - PERIOD / 4
+    verdicts, resolution = decisions(time, vectors["v(xsaff.set_b)"], vectors["v(xsaff.reset_b)"], clocks, vdd,
+                                     PERIOD / 4)
+    return data - clocks, verdicts, resolution
+
+
+def detector(clock_delay, folder, vdd):
+    """Offset and metastable window of the detector clocked by the DTC at code 0."""
+    lags, verdicts, resolution = detector_pass(COARSE_LAGS, clock_delay, folder, "detector_coarse", vdd)
+    shift = np.mean(lags - COARSE_LAGS)
+    low = np.max(lags[verdicts == 1], initial=-np.inf)
+    high = np.min(lags[verdicts == -1], initial=np.inf)
+    if not np.isfinite(low) or not np.isfinite(high):
+        raise spice.SimulationError("the coarse detector sweep never crosses balance")
+    low, high = min(low, high), max(low, high)
+    found = detector_pass(np.linspace(low, high, FINE_POINTS) - shift, clock_delay, folder, "detector_fine", vdd)
+    lags, verdicts, resolution = (np.concatenate(pair) for pair in zip((lags, verdicts, resolution), found))
+
+    offset, _ = balance(lags, verdicts, resolution, np.max(resolution[np.isfinite(resolution)]) / 2)
+    far = np.abs(lags - offset) >= FAR_LAG
+    if np.count_nonzero(far) < 4:
+        raise spice.SimulationError("detector sweep has too few points %.0f ps from balance" % (FAR_LAG * 1e12))
+    typical = np.median(resolution[far])
+    return balance(lags, verdicts, resolution, typical + SLOW_MARGIN)
