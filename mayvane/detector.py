@@ -1,6 +1,6 @@
 import numpy as np
 
-from mayvane.waveform import MeasurementError, _check
+from mayvane.waveform import MeasurementError, _check, interpolate
 
 
 def decisions(time, set_b, reset_b, clock_edges, swing, window):
@@ -37,11 +37,8 @@ def decisions(time, set_b, reset_b, clock_edges, swing, window):
         sign = 1 if difference[index] > 0 else -1
 
         # interpolate the crossing of half the swing from the point before
-        level = sign * swing / 2
-        before = difference[index - 1]
-        if index > start and abs(before) < swing / 2:
-            fraction = (level - before) / (difference[index] - before)
-            moment = time[index - 1] + fraction * (time[index] - time[index - 1])
+        if index > start and abs(difference[index - 1]) < swing / 2:
+            moment = interpolate(time, difference, index - 1, sign * swing / 2)
         else:
             moment = time[index]
         verdicts.append(sign)

@@ -1,45 +1,7 @@
 import numpy as np
 
-from mayvane.waveform import MeasurementError, _check, spectrum
-
-
-def transitions(time, value, low, high):
-    """Full logic transitions of a waveform, and its runts.
-
-    A rise is counted when the value leaves the band below `low` and reaches
-    `high`; a fall is the reverse. Each is timed at its last crossing of the
-    midpoint. A runt is an excursion that leaves one band and returns to it
-    without reaching the other. Returns (rises, falls, runts).
-    """
-    time, value = _check(time, value)
-    if not low < high:
-        raise MeasurementError("low threshold must lie below high threshold")
-    middle = (low + high) / 2
-    level = np.where(value <= low, -1, np.where(value >= high, 1, 0))
-    settled = np.flatnonzero(level)
-    if settled.size == 0:
-        raise MeasurementError("waveform never reaches either threshold")
-
-    rises, falls, runts = [], [], 0
-    for previous, current in zip(settled[:-1], settled[1:]):
-        if level[previous] == level[current]:
-            if current - previous > 1:
-                runts += 1
-            continue
-        segment = slice(previous, current + 1)
-        edge = "rise" if level[current] > 0 else "fall"
-        times = _crossings(time[segment], value[segment], middle, edge)
-        (rises if edge == "rise" else falls).append(times[-1])
-    return np.array(rises), np.array(falls), runts
-
-
-def _crossings(time, value, level, edge):
-    above = value >= level
-    change = np.flatnonzero(above[1:] != above[:-1])
-    change = change[above[change + 1]] if edge == "rise" else change[~above[change + 1]]
-    v0, v1 = value[change], value[change + 1]
-    t0, t1 = time[change], time[change + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+# the dtc bench still imports transitions from here
+from mayvane.waveform import MeasurementError, spectrum, transitions  # noqa: F401
 
 
 def extra_edges(edges, starts, period):

@@ -15,6 +15,17 @@ class SimulationError(RuntimeError):
     pass
 
 
+class Vectors(dict):
+    """Vectors of one raw file by name, where a name the file lacks raises SimulationError."""
+
+    def __init__(self, vectors, path):
+        super().__init__(vectors)
+        self.path = path
+
+    def __missing__(self, name):
+        raise SimulationError("%s: no vector %s among %s" % (self.path, name, " ".join(sorted(self))))
+
+
 def corner():
     """Corner settings passed in by signoff; a bench run outside it fails here."""
     names = ("CORNER", "PROCESS", "VDD", "TEMP", "CAP_SCALE", "RES_SCALE", "WIRE_SCALE",
@@ -123,7 +134,7 @@ def read_raw(path):
                               % (path, len(plots), ", ".join(plots)))
 
     table = body.reshape(points, count)
-    return {name: table[:, k].copy() for k, name in enumerate(names)}
+    return Vectors({name: table[:, k].copy() for k, name in enumerate(names)}, path)
 
 
 _FATAL = re.compile(r"(?im)^.*(\berror\b|timestep too small|aborted|singular matrix|"
@@ -177,6 +188,26 @@ def run(deck, folder, name, stop=None, timeout=None):
             reached = float(time[-1]) if time is not None and time.size else 0.0
             raise SimulationError("%s: stopped at %.4g s of %.4g s" % (deck_path, reached, stop))
     return vectors
+
+
+def run_stepped(deck, folder, name, stop, steps):
+    """Run a deck whose {step} is filled with the first cap on the time step that completes.
+
+    Transistor runs through the OSDI models can die with "timestep too small" at a point that moves
+    with any change to the deck, even a reordering of the same elements. Each such run is repeated
+    with the next cap, and any other failure, or one with the last cap, raises.
+    """
+    if not steps:
+        raise SimulationError("%s: no step caps to try" % name)
+    for step in steps:
+        try:
+            return run(deck.replace("{step}", step), folder, name, stop=stop)
+        except SimulationError:
+            log = Path(folder) / (name + ".log")
+            text = log.read_text(errors="replace") if log.exists() else ""
+            if "timestep too small" not in text.lower() or step == steps[-1]:
+                raise
+            print("%s: rerun after a step-size failure with the step capped at %s" % (name, step))
 
 
 def measures(log_text):

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from mayvane.dtc import edge_jitter, extra_edges, linearity, pair_delays, transitions
-from mayvane.waveform import MeasurementError
+from mayvane.dtc import edge_jitter, extra_edges, linearity, pair_delays
+from mayvane.waveform import MeasurementError, transitions
 
 
 def trapezoid(time, edges, high=0.7, slope=20e-12):

@@ -1,8 +1,7 @@
 import numpy as np
 import pytest
 
-from mayvane.edges import clock_positions, cycle_counts, duty_cycle, pulse_widths, transition_times
-from mayvane.waveform import MeasurementError
+from mayvane.waveform import MeasurementError, clock_positions, cycle_counts, duty_cycle, pulse_widths, transition_times
 
 CLOCK = np.arange(200) * 200e-12
 

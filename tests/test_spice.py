@@ -42,6 +42,14 @@ def test_read_raw_known_values(tmp_path):
     assert vectors["i(vdd)"].tolist() == [-2.0, -3.0, -5.0]
 
 
+def test_read_raw_missing_vector_names_the_file(tmp_path):
+    path = write_raw(tmp_path / "known.raw", ["time", "v(out)"], [[0.0, 0.1], [1e-12, 0.2]])
+    vectors = spice.read_raw(path)
+    with pytest.raises(SimulationError, match=r"known\.raw: no vector v\(out_b\) among time v\(out\)"):
+        vectors["v(out_b)"]
+    assert vectors.get("v(out_b)") is None
+
+
 def test_read_raw_complex(tmp_path):
     rows = [[1e6, 1 - 1j], [2e6, 0.5 + 2j]]
     vectors = spice.read_raw(write_raw(tmp_path / "ac.raw", ["frequency", "v(out)"], rows, "complex"))
@@ -294,3 +302,47 @@ def test_header_order(monkeypatch):
     assert lines[:2] == [".include /tmp/header.sp", ".include /tmp/netlist.sp"]
     assert lines[2].endswith("/spice/dco.sp") and lines[3].endswith("/spice/divider.sp")
     assert len(lines) == 4
+
+
+# run_stepped
+
+def stepping(tmp_path, monkeypatch, passes, message="doAnalyses: TRAN:  Timestep too small"):
+    """spice.run stood in by one that passes only with a cap in passes, logging message otherwise."""
+    tried = []
+
+    def run(deck, folder, name, stop=None, timeout=None):
+        step = deck.split()[1]
+        tried.append(step)
+        if step in passes:
+            return {"step": step}
+        (tmp_path / (name + ".log")).write_text(message + "\n")
+        raise SimulationError("%s failed" % name)
+
+    monkeypatch.setattr(spice, "run", run)
+    return tried
+
+
+def test_run_stepped_takes_the_first_cap_that_completes(tmp_path, monkeypatch, capsys):
+    tried = stepping(tmp_path, monkeypatch, {"2p"})
+    assert spice.run_stepped(".tran {step} 1n", tmp_path, "deck", 1e-9, ("3p", "2p", "1p")) == {"step": "2p"}
+    assert tried == ["3p", "2p"]
+    assert "capped at 3p" in capsys.readouterr().out
+
+
+def test_run_stepped_last_cap_failing_raises(tmp_path, monkeypatch):
+    tried = stepping(tmp_path, monkeypatch, set())
+    with pytest.raises(SimulationError):
+        spice.run_stepped(".tran {step} 1n", tmp_path, "deck", 1e-9, ("3p", "2p"))
+    assert tried == ["3p", "2p"]
+
+
+def test_run_stepped_other_failure_is_not_retried(tmp_path, monkeypatch):
+    tried = stepping(tmp_path, monkeypatch, {"2p"}, message="Error: unknown subckt")
+    with pytest.raises(SimulationError):
+        spice.run_stepped(".tran {step} 1n", tmp_path, "deck", 1e-9, ("3p", "2p"))
+    assert tried == ["3p"]
+
+
+def test_run_stepped_without_caps_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        spice.run_stepped(".tran {step} 1n", tmp_path, "deck", 1e-9, ())

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from mayvane.waveform import MeasurementError, crossings, edge_pairs, frequency, periods, spectrum
+from mayvane.waveform import MeasurementError, crossings, edge_pairs, frequency, interpolate, periods, spectrum
 
 F = 1e9
 PHASE = math.pi / 3
@@ -193,3 +193,11 @@ def test_spectrum_refuses_garbled_sweeps():
         spectrum(frequency, -density)
     with pytest.raises(MeasurementError):
         spectrum(frequency, density[:2])
+
+
+def test_interpolate_on_a_rise_and_a_fall():
+    time = np.array([0.0, 1e-12, 2e-12])
+    value = np.array([0.0, 0.8, 0.0])
+    assert interpolate(time, value, 0, 0.2) == pytest.approx(0.25e-12)
+    assert interpolate(time, value, 1, 0.2) == pytest.approx(1.75e-12)
+    assert interpolate(time, value, np.array([0, 1]), 0.6) == pytest.approx([0.75e-12, 1.25e-12])

@@ -1,50 +1,35 @@
 import re
 import resource
+from pathlib import Path
 
-from mayvane import spice
+from mayvane import spice, stimulus
 from mayvane.bias import density_at, jitter, settling_time
 from mayvane.waveform import crossings
 
+HERE = Path(__file__).resolve().parent
+
 # d ln f / d ln i_fine of the DCO, taken as a fixed input here
 SENSITIVITY = 0.39
-FINE_CODE = 128
 EN_RISE = 1e-9
 STOP = 60e-9
 
 # Trapezoidal steps ring point to point in the meter currents, so gear is used, and the default
 # reltol stalls the time step inside the en buffer at its edge. The operating point with en low
-# failed at fast without the node shunt and at tt with it, so the second set is the fallback.
-STARTUP_OPTIONS = ("abstol=1e-10 reltol=1e-4 method=gear", "abstol=1e-10 reltol=1e-4 method=gear cshunt=1e-17")
-
-
-def loads(fine_code):
-    """The DCO's fine diode, the fine DAC at fine_code and the DTC's diode, each behind a meter."""
-    bits = " ".join("vdd" if (fine_code >> bit) & 1 else "0" for bit in range(7, -1, -1))
-    return [
-        "vfine bias_fine i_fine 0",
-        "vunit bias_unit i_unit 0",
-        "vdtc bias_dtc i_dtc 0",
-        "xdac %s i_unit dac_out vdd 0 fine_dac" % bits,
-        "vdac dac_out i_fine 0",
-        "* the ring's fine bias diode",
-        "ndiode i_fine i_fine 0 0 nmos_lvt l=40n nfin=480",
-        "ndtc i_dtc i_dtc 0 0 nmos_lvt l=40n nfin=8",
-    ]
+# fails at fast with the first two sets and at tt with the node shunt, so each set is tried in
+# turn. KLU gave the same settling times as the default solver at tt and slow.
+STARTUP_OPTIONS = ("abstol=1e-10 reltol=1e-4 method=gear", "abstol=1e-10 reltol=1e-4 method=gear cshunt=1e-17",
+                   "abstol=1e-10 reltol=1e-4 method=gear klu")
 
 
 def noise_deck(meter):
-    lines = [
+    return "\n".join([
         "* noise density of the current through %s" % meter,
         spice.header().rstrip(),
-        "",
-        "vsup vdd 0 {vdd} ac 1",
-        "xbias vdd bias_fine bias_unit bias_dtc vdd 0 bias",
-    ] + loads(FINE_CODE) + [
+        ".include %s" % (HERE / "noise.sp"),
         "",
         "* a unit transresistance turns the meter's current into the noise output",
         "hsense sense 0 %s 1" % meter,
         "",
-        ".option noopiter",
         ".control",
         "op",
         "print i(vfine) i(vdac)",
@@ -54,28 +39,21 @@ def noise_deck(meter):
         ".endc",
         ".end",
         "",
-    ]
-    return "\n".join(lines)
+    ])
 
 
 def startup_deck(options):
-    lines = [
-        "* bias start-up from en, supply already up",
+    return "\n".join([
+        "* bias start-up from en",
         spice.header().rstrip(),
-        "",
-        "vsup vdd 0 {vdd}",
-        "ven drive_en 0 pwl(0 0 %dp 0 %dp {vdd})" % (EN_RISE * 1e12, EN_RISE * 1e12 + 20),
-        "xen 0 vdd drive_en en BUFx2_ASAP7_75t_R",
-        "xbias en bias_fine bias_unit bias_dtc vdd 0 bias",
-    ] + loads(FINE_CODE) + [
-        "",
+        "ven drive_en 0 %s" % stimulus.logic([(EN_RISE, 1)], 0),
+        ".include %s" % (HERE / "startup.sp"),
         ".option " + options,
         ".tran 2p %dp 0 20p" % round(STOP * 1e12 + 100),
         ".save v(en) i(vfine) i(vunit) i(vdtc)",
         ".end",
         "",
-    ]
-    return "\n".join(lines)
+    ])
 
 
 def main():

@@ -1,8 +1,11 @@
+from pathlib import Path
+
 import numpy as np
 
-from mayvane import spice
-from mayvane.edges import cycle_counts, duty_cycle, pulse_widths, transition_times
-from mayvane.waveform import MeasurementError, crossings
+from mayvane import spice, stimulus
+from mayvane.waveform import MeasurementError, crossings, cycle_counts, duty_cycle, pulse_widths, transition_times
+
+HERE = Path(__file__).resolve().parent
 
 REFERENCE = 4e-9
 NOMINAL = 5e9
@@ -11,81 +14,35 @@ RAMP = 20e-12
 TAP_EDGE = 15e-12
 TAP_DELAY = 0.2e-9
 SEED = 23
-WIRE = "{0.15f*cap_scale*wire_scale}"
 
 # rel phase at the release against the tap edges, in tap periods, for the 5 GHz and top runs
 RELEASE_PHASES = (0.15, 0.65)
 RELEASE_P = 4
 RANDOM_RATIOS = 2
 COUNTER_EDGES = 3
-CLOCK_LOAD = 50e-15
 # step caps tried in turn (fast corner runs have never completed above 3 ps)
 STEPS = {"fast": ("3p", "2p")}
 DEFAULT_STEPS = ("5p", "4p", "3p")
 
 
-def options():
-    return ".options klu abstol=1e-10 cshunt=1e-17\n"
-
-
-def transient(stop):
+def deck(title, circuit, sources, stop, saved):
+    """The corner's header and the bench's sources, then a circuit deck of this folder ({step} is left open)."""
     # decks start from a cold supply: the operating point of the dynamic nodes often fails to converge
-    return ".tran {step} %.5e uic\n" % stop
-
-
-def simulate(deck, folder, name, stop, steps):
-    """Run a deck with the first cap on the step that completes.
-
-    Runs of these TSPC circuits through the OSDI models can die with "timestep too small" at a point
-    that moves with every change to the circuit, most often within the first nanoseconds. Each such
-    run is repeated with a tighter cap, and the bench fails if the last one dies too.
-    """
-    for step in steps:
-        try:
-            return spice.run(deck.replace("{step}", step), folder, name, stop=stop)
-        except spice.SimulationError:
-            log = (folder / (name + ".log")).read_text(errors="replace")
-            if "timestep too small" not in log.lower() or step == steps[-1]:
-                raise
-            print("%s: rerun after a step-size failure with the step capped at %s" % (name, step))
-
-
-def pwl(changes, start):
-    """A logic level that starts at start (0 or 1) and steps at the given times."""
-    points, level = ["0 %s" % ("{vdd}" if start else "0")], start
-    for time, new in sorted(changes):
-        if new != level:
-            points += ["%.5e %s" % (time, "{vdd}" if level else "0"),
-                       "%.5e %s" % (time + RAMP, "{vdd}" if new else "0")]
-            level = new
-    return "pwl(%s)" % " ".join(points)
-
-
-def driven(name, changes, start):
-    return ("v%s %s_src 0 %s\nx%s vss vddb %s_src %s BUFx2_ASAP7_75t_R\ncw_%s %s vss %s\n"
-            % (name, name, pwl(changes, start), name, name, name, name, name, WIRE))
+    return "\n".join([title, spice.header().rstrip()] + sources + [
+        ".include %s" % (HERE / circuit),
+        ".tran {step} %.5e uic" % stop,
+        ".save " + " ".join(saved),
+        ".end",
+        "",
+    ])
 
 
 def tap(period):
-    high = period / 2 - TAP_EDGE
-    return ("vtap tap_src 0 pulse(0 {vdd} %.5e %.5e %.5e %.5e %.5e)\n"
-            "xtap vss vddb tap_src in BUFx2_ASAP7_75t_R\ncw_in in vss %s\n"
-            % (TAP_DELAY, TAP_EDGE, TAP_EDGE, high, period, WIRE))
+    return "vtap tap_src 0 %s" % stimulus.clock(period, TAP_DELAY, TAP_EDGE)
 
 
-def gate_load(node, fins, count):
-    return "".join("nload_%s%d vss %s vss vss nmos_lvt l=20n nfin=%d\n" % (node, k, node, fins)
-                   for k in range(count))
-
-
-def logic_load(node):
-    return ("nloadn_%s vss %s vss vss nmos_lvt l=20n nfin=2\n"
-            "nloadp_%s vddb %s vddb vddb pmos_lvt l=20n nfin=2\n" % (node, node, node, node))
-
-
-def supplies(block, ramp=True):
-    level = "pwl(0 0 0.1n {vdd})" if ramp else "{vdd}"
-    return "vss vss 0 0\nvddb vddb 0 %s\nv%s vdd_%s 0 %s\n" % (level, block, block, level)
+def driven(name, changes, start):
+    return "v%s %s_src 0 %s" % (name, name, stimulus.logic(changes, start, RAMP))
 
 
 def power_mw(vectors, block, start, stop, vdd):
@@ -96,6 +53,19 @@ def power_mw(vectors, block, start, stop, vdd):
     time, current = time[inside], current[inside]
     charge = np.sum(np.diff(time) * (current[1:] + current[:-1]) / 2)
     return -charge / (time[-1] - time[0]) * vdd * 1e3
+
+
+def nearest(edges, at, name):
+    if edges.size == 0:
+        raise MeasurementError("no %s edge" % name)
+    return edges[np.argmin(np.abs(edges - at))]
+
+
+def last_before(edges, at, name):
+    earlier = edges[edges < at]
+    if earlier.size == 0:
+        raise MeasurementError("no %s edge before %.4g s" % (name, at))
+    return earlier[-1]
 
 
 def ratio_sweep():
@@ -124,17 +94,13 @@ def divider_deck(frequency, phase, sweep):
         rel_rise.append(rel_rise[-1] + REFERENCE)
     rel = [(t, 1) for t in rel_rise] + [(t + min(REFERENCE, compare - release) / 2, 0) for t in rel_rise]
 
-    deck = "divider at %.2f GHz\n" % (frequency / 1e9)
-    deck += spice.header(levels=["divider"]) + options() + supplies("div") + tap(period)
-    deck += "xp3 vss vddb p3 TIELOx1_ASAP7_75t_R\ncw_p3 p3 vss %s\n" % WIRE
+    sources = [tap(period)]
     for bit in (2, 1, 0):
-        deck += driven("p%d" % bit, [(t, (p >> bit) & 1) for t, p in steps], (RELEASE_P >> bit) & 1)
-    deck += driven("rel", rel, 0) + driven("div_rst", [(release - 0.6e-9, 0)], 1)
-    deck += "xdut in p3 p2 p1 p0 rel div_rst out out_b vdd_div vss divider\n"
-    # two input devices of the detector on each output
-    deck += gate_load("out", 4, 2) + gate_load("out_b", 4, 2)
-    deck += transient(stop) + ".save v(in) v(rel) v(out) v(out_b) v(xdut.fo0) i(vdiv)\n.end\n"
-    return deck, stop, release, compare
+        sources.append(driven("p%d" % bit, [(t, (p >> bit) & 1) for t, p in steps], (RELEASE_P >> bit) & 1))
+    sources += [driven("rel", rel, 0), driven("div_rst", [(release - 0.6e-9, 0)], 1)]
+    text = deck("* divider at %.2f GHz" % (frequency / 1e9), "divider.sp", sources, stop,
+                ["v(in)", "v(rel)", "v(out)", "v(out_b)", "v(xdut.fo0)", "i(vdiv)"])
+    return text, stop, release, compare
 
 
 def divider_figures(vectors, frequency, release, compare, sweep, vdd):
@@ -146,8 +112,8 @@ def divider_figures(vectors, frequency, release, compare, sweep, vdd):
     figures = {}
 
     # first out edge after the release, against the following compare edge
-    first = rel_edges[np.argmin(np.abs(rel_edges - release))]
-    following = rel_edges[np.argmin(np.abs(rel_edges - compare))]
+    first = nearest(rel_edges, release, "rel")
+    following = nearest(rel_edges, compare, "rel")
     later = out_rise[out_rise > first]
     if later.size == 0:
         raise MeasurementError("no out edge after the release at %.4g s" % first)
@@ -165,15 +131,15 @@ def divider_figures(vectors, frequency, release, compare, sweep, vdd):
     high, low = pulse_widths(time[window], vectors["v(out)"][window], half)
     figures["min_pulse_ns"] = min(high.min(), low.min()) * 1e9
     out_b_fall = crossings(time, vectors["v(out_b)"], half, "fall")
-    skew = [out_b_fall[np.argmin(np.abs(out_b_fall - t))] - t for t in edges]
+    skew = [nearest(out_b_fall, t, "falling out_b") - t for t in edges]
     figures["skew_ps"] = max(skew, key=abs) * 1e12
 
     # delay from the launching tap edge, since tap to cell 0 and cell 0 to out each take under a tap period
     first_cell = crossings(time, vectors["v(xdut.fo0)"], half, "rise")
     delays = []
     for t in edges:
-        cell = first_cell[first_cell < t][-1]
-        delays.append(t - tap_edges[tap_edges < cell][-1])
+        cell = last_before(first_cell, t, "fo0")
+        delays.append(t - last_before(tap_edges, cell, "tap"))
     figures["delay_ps"] = float(np.mean(delays)) * 1e12
     figures["power_mw"] = power_mw(vectors, "div", edges[0], edges[-1], vdd)
     return figures
@@ -181,26 +147,15 @@ def divider_figures(vectors, frequency, release, compare, sweep, vdd):
 
 # counter
 
-def counter_deck(frequency, edges, vdd):
+def counter_deck(frequency, edges):
     period = 1 / frequency
     offset = 0.3e-9 + 0.3 * period
     stop = float("%.5e" % (offset + edges * REFERENCE - 0.05e-9))
-    bits = ["count%d" % k for k in range(5, -1, -1)]
-    deck = "dco counter at %.2f GHz\n" % (frequency / 1e9)
-    deck += spice.header() + options() + supplies("cnt", ramp=False) + tap(period)
-    # the counter has no reset, so its stages start from count zero with their clocks low, because
-    # a node left at mid-rail by a supply ramp makes the next stage ring until its clock arrives
-    deck += ".ic %s\n" % " ".join("v(xdut.s%d)=0 v(xdut.x%d)=%g v(xdut.y%d)=%g" % (k, k, vdd, k, vdd)
-                                   for k in range(1, 8))
-    deck += ("vref ref_src 0 pulse(0 {vdd} %.5e %.5e %.5e %.5e %.5e)\n"
-             "xref vss vddb ref_src ref BUFx2_ASAP7_75t_R\ncw_ref ref vss %s\n"
-             % (offset, RAMP, RAMP, REFERENCE / 2 - RAMP, REFERENCE, WIRE))
-    deck += "xdut in ref ref_rt %s vdd_cnt vss dco_counter\n" % " ".join(bits)
-    for node in ["ref_rt"] + bits:
-        deck += logic_load(node)
-    deck += transient(stop) + ".save v(in) v(ref) v(ref_rt) %s i(vcnt)\n.end\n" % " ".join(
-        "v(%s)" % b for b in bits)
-    return deck, stop, offset
+    bits = ["v(count%d)" % k for k in range(5, -1, -1)]
+    sources = [tap(period), "vref ref_src 0 %s" % stimulus.clock(REFERENCE, offset, RAMP)]
+    text = deck("* dco counter at %.2f GHz" % (frequency / 1e9), "counter.sp", sources, stop,
+                ["v(in)", "v(ref)", "v(ref_rt)"] + bits + ["i(vcnt)"])
+    return text, stop, offset
 
 
 def counter_figures(vectors, offset, expected, vdd):
@@ -250,12 +205,9 @@ def counter_figures(vectors, offset, expected, vdd):
 def buffer_deck(frequency):
     period = 1 / frequency
     stop = float("%.5e" % (TAP_DELAY + 12 * period))
-    deck = "clock buffer at %.2f GHz\n" % (frequency / 1e9)
-    deck += spice.header() + options() + supplies("buf") + tap(period)
-    deck += "xdut in out vdd_buf vss clk_buffer\n"
-    deck += "cload out vss {%g*cap_scale}\n" % CLOCK_LOAD
-    deck += transient(stop) + ".save v(in) v(out) i(vbuf)\n.end\n"
-    return deck, stop
+    text = deck("* clock buffer at %.2f GHz" % (frequency / 1e9), "buffer.sp", [tap(period)], stop,
+                ["v(in)", "v(out)", "i(vbuf)"])
+    return text, stop
 
 
 def buffer_figures(vectors, frequency, vdd):
@@ -282,7 +234,7 @@ def main():
     for frequency, name, phase, ratios in ((NOMINAL, "divider_5g", RELEASE_PHASES[0], sweep[:6]),
                                            (top, "divider_top", RELEASE_PHASES[1], sweep)):
         deck, stop, release, compare = divider_deck(frequency, phase, ratios)
-        vectors = simulate(deck, folder, name, stop, steps)
+        vectors = spice.run_stepped(deck, folder, name, stop, steps)
         result = divider_figures(vectors, frequency, release, compare, ratios, vdd)
         print("divider at %.1f GHz: counts %s against %s, release %+.2f" % (
             frequency / 1e9, " ".join(map(str, result["counts"])), " ".join(str(16 + p) for p in ratios),
@@ -299,8 +251,8 @@ def main():
 
     errors = 0
     for frequency, name in ((NOMINAL, "counter_5g"), (top, "counter_top")):
-        deck, stop, offset = counter_deck(frequency, COUNTER_EDGES, vdd)
-        vectors = simulate(deck, folder, name, stop, steps)
+        deck, stop, offset = counter_deck(frequency, COUNTER_EDGES)
+        vectors = spice.run_stepped(deck, folder, name, stop, steps)
         result = counter_figures(vectors, offset, COUNTER_EDGES, vdd)
         print("counter at %.1f GHz: words %s" % (frequency / 1e9, " ".join(str(w) for w in result["words"])))
         errors += result["errors"]
@@ -313,7 +265,7 @@ def main():
     printed["counter_errors"] = errors
 
     deck, stop = buffer_deck(NOMINAL)
-    result = buffer_figures(simulate(deck, folder, "buffer_5g", stop, steps), NOMINAL, vdd)
+    result = buffer_figures(spice.run_stepped(deck, folder, "buffer_5g", stop, steps), NOMINAL, vdd)
     printed["buffer_duty_pct"] = result["duty_pct"]
     printed["buffer_edge_ps"] = result["edge_ps"]
     printed["buffer_power_mw"] = result["power_mw"]

@@ -2,16 +2,16 @@ import sys
 
 import numpy as np
 
-from mayvane import spice
+from mayvane import spice, stimulus
 from mayvane.detector import balance, decisions
 from mayvane.dtc import pair_delays
 from mayvane.waveform import crossings
 
 PERIOD = 4e-9
-EDGE = 20e-12
 START = 2e-9
 BITS = 8
 WARMUP = 1
+SUPPLY = stimulus.stepped_ramp(200e-12, 2e-12, 300e-12)
 
 # codes that the words 18.25 and 4.0 to 5.0 GHz ask for lie between G/4 and G, G being 100 to 170
 DTC_CODES = (0, 32, 64, 96, 128, 160)
@@ -27,47 +27,20 @@ OPTIONS = ("abstol=1e-10 chgtol=1e-17 trtol=1", "abstol=1e-10 chgtol=1e-18 trtol
 MAX_STEP = 50e-12
 
 
-def pwl(points):
-    return "pwl(%s)" % " ".join("%.6g %s" % point for point in points)
-
-
-def edge(at, before, after):
-    return [(at - EDGE / 2, before), (at + EDGE / 2, after)]
-
-
-def supply():
-    return pwl([(k * 2e-12, "{vdd*%g}" % min(1.0, k / 100)) for k in range(151)])
-
-
-def code_sources(codes):
-    """Code n is used at reference edge n, so its bits change on the falling edge 1.5 cycles before."""
-    lines = []
-    for bit in range(BITS - 1, -1, -1):
-        level = "{vdd}" if codes[0] >> bit & 1 else "0"
-        points = [(0, level)]
-        for n in range(1, len(codes)):
-            new = "{vdd}" if codes[n] >> bit & 1 else "0"
-            if new != level:
-                points += edge(START + (n - 1.5) * PERIOD, level, new)
-            level = new
-        lines.append("vcode%d code%d_in 0 %s" % (bit, bit, pwl(points)))
-        lines.append("xcode%d 0 vdd code%d_in code%d BUFx2_ASAP7_75t_R" % (bit, bit, bit))
-    return lines
-
-
 def common(codes):
     """Reference, code bits, bias and DTC with the release cell on its output."""
     reference = [(0, "0")]
     for n in range(len(codes)):
-        reference += edge(START + n * PERIOD, "0", "{vdd}") + edge(START + (n + 0.5) * PERIOD, "{vdd}", "0")
+        reference += (stimulus.edge(START + n * PERIOD, "0", "{vdd}")
+                      + stimulus.edge(START + (n + 0.5) * PERIOD, "{vdd}", "0"))
     lines = ["* model bench, dtc and detector", spice.header()]
     lines += [
-        "vsupply vdd 0 %s" % supply(),
-        "vdtc vdd_dtc 0 %s" % supply(),
-        "vref ref_in 0 %s" % pwl(reference),
+        "vsupply vdd 0 %s" % SUPPLY,
+        "vdtc vdd_dtc 0 %s" % SUPPLY,
+        "vref ref_in 0 %s" % stimulus.pwl(reference),
         "xref 0 vdd ref_in ref BUFx2_ASAP7_75t_R",
     ]
-    lines += code_sources(codes)
+    lines += stimulus.code_sources(codes, START, PERIOD, BITS)
 
     # bias, with diode loads standing in for the ring and the fine dac
     lines += [
@@ -84,8 +57,8 @@ def common(codes):
 
 def detector_lines(data, inverse):
     return [
-        "vdata d_in 0 %s" % pwl(data),
-        "vdata_b d_b_in 0 %s" % pwl(inverse),
+        "vdata d_in 0 %s" % stimulus.pwl(data),
+        "vdata_b d_b_in 0 %s" % stimulus.pwl(inverse),
         "xdata 0 vdd d_in d BUFx2_ASAP7_75t_R",
         "xdata_b 0 vdd d_b_in d_b BUFx2_ASAP7_75t_R",
         "xsaff out d d_b q q_b vdd 0 saff",
@@ -110,8 +83,8 @@ def detector_deck(lags, clock_delay, stop, options):
     data, inverse = [(0, "0")], [(0, "{vdd}")]
     for n, lag in enumerate(lags, start=WARMUP):
         rise = START + n * PERIOD + clock_delay + lag
-        data += edge(rise, "0", "{vdd}") + edge(rise + PERIOD / 2, "{vdd}", "0")
-        inverse += edge(rise, "{vdd}", "0") + edge(rise + PERIOD / 2, "0", "{vdd}")
+        data += stimulus.edge(rise, "0", "{vdd}") + stimulus.edge(rise + PERIOD / 2, "{vdd}", "0")
+        inverse += stimulus.edge(rise, "{vdd}", "0") + stimulus.edge(rise + PERIOD / 2, "0", "{vdd}")
     lines += detector_lines(data, inverse)
     lines += transient(options, "v(out) v(d) v(xsaff.set_b) v(xsaff.reset_b)", stop)
     return "\n".join(lines) + "\n"

@@ -1,67 +1,36 @@
+from pathlib import Path
+
 import numpy as np
 
-from mayvane import spice, tuning
+from mayvane import spice, stimulus, tuning
 from mayvane.waveform import crossings, frequency
 
+HERE = Path(__file__).resolve().parent
+
 TARGET = 5.0e9
-RATIO = 20
-DTC_CODE = 128
 REFERENCE_PERIOD = 4e-9
 RELEASE = 3e-9
 SETTLE = 8e-9
 CYCLES = 8
 STEP = "2p"
-MAX_STEP = "3p"
-
-
-def tie(net, level):
-    cell = "TIEHIx1_ASAP7_75t_R" if level else "TIELOx1_ASAP7_75t_R"
-    return "xtie_%s 0 logic %s %s" % (net, net, cell)
+STEP_CAPS = ("3p", "2p", "1.5p")
 
 
 def deck(band, fine, stop):
-    bits = {}
-    for name, width, code in (("band", 6, band), ("fine", 8, fine), ("p", 4, RATIO - 16), ("code", 8, DTC_CODE)):
-        for bit in range(width):
-            bits["%s%d" % (name, bit)] = (code >> bit) & 1
-
-    def bus(name, width):
-        return " ".join("%s%d" % (name, bit) for bit in range(width - 1, -1, -1))
-
+    # The circuit goes ahead of the sources and ties. With the ties first the run stopped at 13.2 ns
+    # under the 3 ps cap and crawled at 4 fs steps under the 2 ps cap.
     lines = [
         "* analog power at 5.0 GHz",
-        spice.header(levels=["dco", "divider", "pll_analog"]).rstrip(),
-        "",
-        "* analog supply, measured; kit drivers and loads on their own",
-        "vsup vdd 0 pwl(0 0 200p {vdd})",
-        "vlogic logic 0 pwl(0 0 200p {vdd})",
-        "",
-        "* reference and reset through kit buffers",
-        "vref ref_drive 0 pulse(0 {vdd} 1n 20p 20p %gp %gp)" % (REFERENCE_PERIOD / 2 * 1e12 - 20, REFERENCE_PERIOD * 1e12),
-        "xref 0 logic ref_drive ref BUFx2_ASAP7_75t_R",
-        "vrst rst_drive 0 pwl(0 {vdd} %gp {vdd} %gp 0)" % (RELEASE * 1e12, RELEASE * 1e12 + 20),
-        "xrst 0 logic rst_drive div_rst BUFx2_ASAP7_75t_R",
-        "",
-        "* static codes",
-        "xen 0 logic en TIEHIx1_ASAP7_75t_R",
+        spice.header().rstrip(),
+        ".include %s" % (HERE / "power.sp"),
+        "vref ref_drive 0 %s" % stimulus.clock(REFERENCE_PERIOD, 1e-9),
+        "vrst rst_drive 0 %s" % stimulus.logic([(RELEASE, 0)], 1),
     ]
-    lines += [tie(net, level) for net, level in sorted(bits.items())]
+    for name, width, code in (("band", 6, band), ("fine", 8, fine)):
+        lines += [stimulus.tie("%s%d" % (name, bit), level, "0", "logic")
+                  for bit, level in enumerate(stimulus.bits(code, width))]
     lines += [
-        "",
-        "xpll ref en %s %s %s div_rst %s clk_out bbpd bbpd_b %s ref_rt vdd 0 pll_analog"
-        % (bus("band", 6), bus("fine", 8), bus("p", 4), bus("code", 8), bus("count", 6)),
-        "",
-        "* converter clock load, logic inputs",
-        "cout clk_out 0 {50f*cap_scale}",
-    ]
-    for net in ["bbpd", "bbpd_b", "ref_rt"] + ["count%d" % bit for bit in range(6)]:
-        lines.append("xload_%s 0 logic %s load_%s BUFx2_ASAP7_75t_R" % (net, net, net))
-    lines += [
-        "",
-        "* dynamic TSPC nodes have no operating point, so the run starts from zero with the ring kicked",
-        ".ic v(xpll.xdco.xring.n1)=0 v(xpll.xdco.xring.n2)={vdd}",
-        ".option cshunt=1e-17",
-        ".tran %s %dp 0 %s uic" % (STEP, round(stop * 1e12), MAX_STEP),
+        ".tran %s %dp 0 {step} uic" % (STEP, round(stop * 1e12)),
         ".save v(ref) v(xpll.tap) v(xpll.div_out) i(vsup)",
         ".end",
         "",
@@ -93,7 +62,7 @@ def main():
     codes = tune(folder / "tuning")
     start = SETTLE
     stop = SETTLE + (CYCLES + 1) * REFERENCE_PERIOD + 0.5e-9
-    vectors = spice.run(deck(codes.band, codes.fine, stop), folder, "power", stop=stop)
+    vectors = spice.run_stepped(deck(codes.band, codes.fine, stop), folder, "power", stop, STEP_CAPS)
 
     time = vectors["time"]
     half = corner["vdd"] / 2

@@ -54,24 +54,26 @@ The closed loop runs in the two-run form that the specification allows, because 
 
 At tt (loop run of this revision, schematic) the fit chose band 23, where 4.5625 GHz falls at fine code 148.5 with a fine step of 0.034% a code, and the DTC gave 110.8 ps at code 0 and 1.644 ps a code. The settling run gave -1.31 ps over its last 20 compares and at most 2.53 ps over its last 64. In the whole transistor deck the ring ran 0.14% faster than its fit, and start runs at codes 148 and 144 moved the preset to 144.32. The ten transistor cycles counted 18, 18, 19, 18, 18, 18, 19, 18, 18, 18 as the word asks, the error went from -3.06 to +4.03 ps with decisions of both signs, no decision opposed an error over 1 ps, and every correction went the way its decision asked (seven judged compares). At slow the fit chose band 7 (code 139.1), the ring ran 0.51% faster in the whole deck than its fit, and three start runs moved the preset to 123.84. The counts and corrections were right, but the error climbed about 2.5 ps a cycle, from -3.19 to +21.81 ps, so the ring ran about 0.06% slower than the start runs measured with the code held, which tracking's gains cannot take up in ten cycles. At tt the same drift is about 0.7 ps a cycle. The cause is not isolated. Switching glitches of the fine DAC while the code dithers, which a held code does not have, are a candidate. The settling runs' detectors, fed by the stand-in divider's edges, decided against errors over 1 ps in 29 of 94 judged compares at tt and 25 of 78 at slow (settling_sign_errors), which no row reads. At fast the fit chose band 53 (code 93.1), the settling run gave -0.01 ps, start runs at codes 93 and 92 found the ring within 0.016% of its fit (preset 92.70), and the transistor run went from -2.98 to +2.91 ps with decisions of both signs, six judged compares, and every count and correction right. At fast the settling run starts with `chgtol=1e-17 trtol=1` added and the start and transistor runs with a 1.5 ps cap, the sets that ran them through (see the notes on loop bench transistor decks stopping at fast and on the start runs' step cap). The stretch row lock_wire2 (tt, wire scale 2) is run only in the whole sign-off, and gave 1.52 ps in the clean-clone sign-off run of commit e8b2319.
 
+The blocks, power and bias benches keep each circuit as a plain ngspice deck in the bench's folder (benches/blocks/divider.sp, counter.sp and buffer.sp, benches/power/power.sp, benches/bias/noise.sp and startup.sp). Such a deck holds the block under test, its loads, supplies, kit drivers and tie cells and the solver options that stay the same between attempts, and includes the project's levels (spice/) and the folder's common parts (tap.sp, loads.sp) by paths relative to itself. The bench's Python writes only what changes between runs (the corner's header, clock and PWL sources, codes and the analysis) into a run deck in the run folder, which includes the circuit deck, and measures the results. A run deck can be rerun by hand with `SPICE_USERINIT_DIR=RUN/spice ngspice -b DECK.sp`, RUN being the folder given to `--out`, whose spice/.spiceinit loads bsimcmg.osdi. The run deck holds absolute paths, so it runs from any folder. Source text that several benches write (PWL levels, clocks, supply ramps, code bits through kit buffers and tie cells) comes from mayvane/stimulus.py, and the edge measurements (crossings, cycle counts, pulse widths, duty cycle, transition times and full logic transitions with runts) are in mayvane/waveform.py.
+
 The blocks bench (`make bench-blocks`) checks the divider, the DCO counter and the output buffer, and gave at every corner: no ratio error over ratios 16 to 21 with p changing on the reference's falling edge, the first divider edge after a release within 0.5 DCO periods of the compare edge, divider pulses of at least 1.59 ns, no counter error over three reference edges at 5 GHz and at the top frequency (blocks runs of this revision at each corner), and a buffer duty cycle of 50.3 to 51.2% into 50 fF (blocks, each corner).
 
-The bias bench (`make bench-bias`) checks the noise and start-up of the bias with its real loads: the ring's fine diode, the fine DAC at code 128 and the DTC's diode. Two .noise runs give the density of the current of i_fine and of the DAC's output, and each jitter figure is that noise carried to the DCO with d ln f / d ln i_fine = 0.39 (a fixed input, not measured by the bench), shaped by the error transfer 1 / (1 + L(z)) of the linearised bang-bang loop (sigma_t 2.2 ps, Kp K_DCO / f = 5e-5, Ki = Kp / 32, a delay of 2.5 reference cycles at 250 MHz, crossover near 3 MHz), and integrated from 10 kHz to 100 MHz. A transient from en rising, with the supply already up, gives each current's settling time to within 1%, counted from en's midpoint. No specification row reads these figures. The bench writes its decks (noise_vfine.sp, noise_vdac.sp and startup.sp) into its run folder, where they can be rerun by hand with `ngspice -b` once the run's spice/.spiceinit, which loads bsimcmg.osdi, is copied beside them.
+The bias bench (`make bench-bias`) checks the noise and start-up of the bias with its real loads: the ring's fine diode, the fine DAC at code 128 and the DTC's diode. Two .noise runs give the density of the current of i_fine and of the DAC's output, and each jitter figure is that noise carried to the DCO with d ln f / d ln i_fine = 0.39 (a fixed input, not measured by the bench), shaped by the error transfer 1 / (1 + L(z)) of the linearised bang-bang loop (sigma_t 2.2 ps, Kp K_DCO / f = 5e-5, Ki = Kp / 32, a delay of 2 reference cycles at 250 MHz, crossover near 3 MHz), and integrated from 10 kHz to 100 MHz. A transient from en rising, with the supply already up, gives each current's settling time to within 1%, counted from en's midpoint. At fast the operating point with en low converges only with the KLU solver, which is tried after the two default-solver sets and gives the same settling times at tt and slow. No specification row reads these figures. Its run decks are noise_vfine.sp, noise_vdac.sp and startup.sp.
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
-| i_fine | 1.754 mA | 1.102 mA | 2.726 mA | bias, each corner (this revision) |
+| i_fine | 1.753 mA | 1.102 mA | 2.726 mA | bias, each corner (this revision, schematic) |
 | i_fine noise at 1 kHz | 0.572 nA/rtHz | 0.380 nA/rtHz | 0.809 nA/rtHz | same runs |
 | i_fine noise, white (100 MHz) | 13.4 pA/rtHz | 11.9 pA/rtHz | 14.6 pA/rtHz | same runs |
-| jitter from i_fine, 10 kHz to 100 MHz after the loop | 0.49 ps | 0.63 ps | 0.38 ps | same runs |
-| DAC output at code 128 | 0.229 mA | 0.146 mA | 0.359 mA | same runs |
-| DAC output noise at 1 kHz, code 128 | 0.562 nA/rtHz | 0.355 nA/rtHz | 0.820 nA/rtHz | same runs |
-| jitter from the DAC output at code 128, weighed against i_fine | 0.53 ps | 0.63 ps | 0.45 ps | same runs |
-| i_fine settling to 1% after en | 0.14 ns | 0.46 ns | 0.06 ns | same runs |
-| i_unit settling to 1% after en | 1.62 ns | 2.35 ns | 1.17 ns | same runs |
-| i_dtc settling to 1% after en | 0.17 ns | 0.12 ns | 0.14 ns | same runs |
+| jitter from i_fine, 10 kHz to 100 MHz after the loop | 0.48 ps | 0.61 ps | 0.37 ps | same runs |
+| DAC output at code 128 | 0.231 mA | 0.150 mA | 0.358 mA | same runs |
+| DAC output noise at 1 kHz, code 128 | 0.612 nA/rtHz | 0.411 nA/rtHz | 0.858 nA/rtHz | same runs |
+| jitter from the DAC output at code 128, weighed against i_fine | 0.56 ps | 0.71 ps | 0.45 ps | same runs |
+| i_fine settling to 1% after en | 0.15 ns | 0.50 ns | 0.05 ns | same runs |
+| i_unit settling to 1% after en | 1.55 ns | 2.22 ns | 1.13 ns | same runs |
+| i_dtc settling to 1% after en | 0.18 ns | 0.17 ns | 0.13 ns | same runs |
 
-The first i_fine chain, run through the same bench at tt, gave 4.64 nA/rtHz at 1 kHz, 101 pA/rtHz white and 3.79 ps. The DAC's noise comes from the i_unit chain (the 4-fin replica, its diode and the minimum-length i_unit mirror), which is unchanged and now sets as much jitter as i_fine at code 128, and about twice the noise current at code 255.
+The first i_fine chain, run through the same bench at tt, gave 4.64 nA/rtHz at 1 kHz, 101 pA/rtHz white and 3.79 ps. The DAC's noise comes from the i_unit chain (the 4-fin replica, its diode and the minimum-length i_unit mirror), which is unchanged and now sets more jitter than i_fine at code 128 (0.56 against 0.48 ps at tt), and about twice the noise current at code 255.
 
 The DTC captures its code on its own output edge through a latch in each bit whose keeper is cut while the capture pulse is high, so every bit takes its code at every corner and crossing run, including slow at -40 C, where the earlier ratioed latch lost bits 4 to 7. An 80 fF base capacitor on the ramp keeps the first codes' steps even, and the INL after the gain and square-term fit is 0.17 to 0.49 ps in every dtc run of this revision. The tail current still follows the resistor reference, so the LSB follows R times C: the range at fast, 125 C and 0.665 V (236.7 ps) and the largest step at fast with both passives 20% high (3.15 ps) miss, and the tail's jitter at code 255 is 2.91 ps rms at tt (dtc_noise deck, an upper bound). These stand in signoff/pending. The dtc bench hangs the divider's release cell on the DTC output and sweeps the data lag at code 0 through the detector's balance, which gives the offset and the metastability window in the table above.
 
