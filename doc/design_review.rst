@@ -161,10 +161,10 @@ The first transistor blocks, the stand-in loop and their benches were read again
    * - 7
      - Fine DAC carries. The steering switches ran at about 8 uA a fin in bit 7 and 1 uA a fin in bit 0, so the low bits' units saw more drain voltage and every major carry was short, by -0.31 to -0.33 LSB at slow, -0.21 to -0.22 at tt and -0.16 to -0.17 at fast, on top of the random 0.35 LSB.
      - medium
-     - One switch fin per unit in every bit, the inverters of bits 5 to 7 widened for the larger gates, and the reference mirror at 124 fins to hold the full scale. The worst carry is within 0.005 LSB at each corner. Separate unit cells for the dither and the proportional term, with the matching loop filter, are not built yet.
-     - The dco bench's carry_dnl figures at each corner, bounded at 0.1 LSB by the project's row fine_dac_carry, and tests/test_dac.py. The separate cells stand in signoff/pending.
+     - One switch fin per unit in every bit, so every switch to the output runs at one current density and every unit steered there sits at one drain voltage. The inverters of bits 5 to 7 were widened for the larger gates, and the reference mirror went to 124 fins to hold the full scale. Separate unit cells for the dither and the proportional term, with the matching loop filter, are not built yet.
+     - The dco bench's carry_dnl figures, bounded at 0.1 LSB by the project's row fine_dac_carry, with tests/test_dac.py. In the dco runs of this revision (schematic, with the real tap loads) the carry from 63 to 64 gave +0.0020, +0.0033 and +0.0015 LSB at tt, slow and fast, 127 to 128 gave -0.0002, +0.0001 and -0.0004, 191 to 192 gave -0.0021, -0.0028 and -0.0017, and the worst carry was -0.0031, +0.0048 and -0.0025. The separate cells stand in signoff/pending (case_dac_dnl_bandwidth).
    * - 8
      - Benches that miss their block's real conditions. The blocks bench counted at 5 GHz over one reference edge, the dtc bench's output drives no divider input and its detector never decides near balance, and the dco bench loads the tap with three BUFx2.
      - medium
-     - The blocks bench counts over three reference edges at 5 GHz and at the top frequency, and its divider, release and counter figures are rows of the project's own. The dtc bench hangs div_release on the DTC output and sweeps the data lag at code 0 through the detector's balance, printing its offset, its metastability window and its resolution time. With the divider, counter and clock buffer on the tap, the dco bench's operating point failed at tt under every option set, so its tap load is still three BUFx2.
-     - The blocks bench at each corner (rows divider_ratio, divider_release, counter_increments), the dtc bench's detector figures at each corner with tests/test_detector.py. The dco bench's tap load stands in signoff/pending.
+     - The blocks bench counts over three reference edges at 5 GHz and at the top frequency, and its divider, release and counter figures are rows of the project's own. The dtc bench hangs div_release on the DTC output and sweeps the data lag at code 0 through the detector's balance, printing its offset, its metastability window and its resolution time. The dco bench loads the tap with the divider, the DCO counter and the clock buffer into 50 fF, as pll_analog wires them. The counter, which has no reset, starts at count zero from an .ic on its dynamic nodes, and the divider is held in reset through the operating point and released 0.2 ns into each run.
+     - The blocks bench at each corner (rows divider_ratio, divider_release, counter_increments), the dtc bench's detector figures at each corner with tests/test_detector.py, and the dco bench at tt, slow and fast with the real tap loads (runs of this revision, schematic, every DCO row met, tests/test_tuning.py for the deck).

@@ -25,7 +25,7 @@ After the warm restart's divider release the integrator is held until the detect
 Fine DAC drive in lock
 ----------------------
 
-In lock the dithered fine code moves between two adjacent DAC codes, so the loop gain is that one step, and a DNL of -0.5 LSB at the MSB halves it. The dither and the proportional term are to be driven through separate unit cells with enough range that the binary code stays still in lock, and the model's bandwidth is to be checked with the local gain of each mismatch seed.
+In lock the dithered fine code moves between two adjacent DAC codes, so the loop gain is that one step, and a DNL of -0.5 LSB at the MSB halves it. The DAC's systematic carry error is under 0.005 LSB at every corner (Fine DAC, section Carries), so what moves the gain is the random DNL, 0.35 LSB (one sigma) at the MSB carry. The dither and the proportional term are to be driven through separate unit cells with enough range that the binary code stays still in lock, and the model's bandwidth is to be checked with the local gain of each mismatch seed.
 
 DTC code timing in the flow
 ---------------------------

@@ -52,7 +52,7 @@ The bench measures each parameter on transistors through the corner's header and
    * - Parameter
      - Measurement
    * - band, fine code and frequency at 4.0, 4.5 and 5.0 GHz
-     - tuning.search_band and tuning.find_codes, DCO with bias and its three tap loads
+     - tuning.search_band and tuning.find_codes, DCO with bias, and the divider, counter and clock buffer on its tap
    * - fine_gain
      - single-code runs 8 codes either side of the lock code
    * - band_gain

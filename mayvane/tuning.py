@@ -96,14 +96,44 @@ def stop_time(windows):
     return math.ceil(windows[-1][2] * 1e12) * 1e-12
 
 
+# The counter has no reset, and its dynamic nodes leave the operating point with no solution
+# (gmin and source stepping both fail). It starts at count zero with its clocks low, which
+# matches the tap held low by the ring's own .ic.
+COUNTER_START = " ".join("v(xcounter.s%d)=0 v(xcounter.x%d)={vdd} v(xcounter.y%d)={vdd}" % (k, k, k)
+                         for k in range(1, 8))
+COUNTER_START += " v(xcounter.yr)={vdd} " + " ".join("v(xcounter.zc%d)=0" % k for k in range(6))
+
+# divider released 0.2 ns into the run, with p at 2 as in the loop bench's DCO runs
+RELEASE = 200e-12
+DIVIDER_P = 2
+
+
+def tap_loads(from_zero=False):
+    """Divider, counter and clock buffer on the tap as pll_analog wires them, all on the logic supply.
+
+    The divider is held in reset through the operating point, then released by one rising edge
+    of rel, so its first cell clocks as it does in lock. The counter's reference is held low.
+    """
+    p_nets = " ".join("high" if DIVIDER_P >> bit & 1 else "low" for bit in range(3, -1, -1))
+    release = RELEASE + (200e-12 if from_zero else 0.0)
+    return [
+        "vdiv_rst div_rst 0 pwl(0 {vdd} %.1fp {vdd} %.1fp 0)" % (release * 1e12, release * 1e12 + 20),
+        "vrel rel 0 pwl(0 0 %.1fp 0 %.1fp {vdd})" % (release * 1e12 + 100, release * 1e12 + 120),
+        "xdivider tap %s rel div_rst div_out div_out_b logic 0 divider" % p_nets,
+        "xcounter tap low ref_rt count5 count4 count3 count2 count1 count0 logic 0 dco_counter",
+        "xbuffer tap clk_out logic 0 clk_buffer",
+        "cclk clk_out 0 {50f*cap_scale}",
+    ]
+
+
 def deck(settings, windows, from_zero=False, meters=False, saves=(), options=OPTIONS[0], step=STEP):
-    """Bias, DCO and the tap's three loads, with band and fine codes stepping through settings."""
+    """Bias, DCO and the tap's loads, with band and fine codes stepping through settings."""
     stop = stop_time(windows)
     times = [window[0] for window in windows]
     supply = "pwl(0 0 200p {vdd})" if from_zero else "{vdd}"
     lines = [
         "* dco tuning run",
-        spice.header(levels=["dco"]).rstrip(),
+        spice.header(levels=["dco", "divider"]).rstrip(),
         "",
         "vsup vdd 0 %s" % supply,
         "vlogic logic 0 %s" % supply,
@@ -139,9 +169,7 @@ def deck(settings, windows, from_zero=False, meters=False, saves=(), options=OPT
     ]
     lines += [line for line in (meter("fine", fine_net, "i_fine"), meter("unit", unit_net, "i_unit"),
                                 meter("dtc", dtc_net, "i_dtc")) if line]
-    for index in range(1, 4):
-        lines.append("xload%d 0 logic tap load%d BUFx2_ASAP7_75t_R" % (index, index))
-        lines.append("cload%d load%d 0 1f" % (index, index))
+    lines += tap_loads(from_zero)
 
     probes = ["v(xdco.xring.n4)", "v(xdco.xring.n5)", "i(vsup)"] + list(saves)
     if meters:
@@ -152,6 +180,7 @@ def deck(settings, windows, from_zero=False, meters=False, saves=(), options=OPT
     else:
         # the op point is a metastable ring, so one node is held low to start it
         lines.append(".ic v(xdco.xring.n1)=0 v(xdco.xring.n2)={vdd}")
+        lines.append(".ic " + COUNTER_START)
         lines.append(".tran %s %dp" % (step, round(stop * 1e12)))
     lines += [".save " + " ".join(probes), ".end", ""]
     return "\n".join(lines)

@@ -1,0 +1,154 @@
+Fine DAC
+========
+
+The fine DAC sets the current of the ring's fine cell. Its output adds to i_fine from the bias in the ring's fine diode, whose voltage starves the fine cell, so a higher code runs the ring faster. It is an 8-bit binary current-steering DAC whose PMOS unit sources are mirrored from i_unit, the bias's replica-referenced unit current, so the LSB tracks the fine cell's base current and the fine step per code holds over the corners.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 66
+
+   * - Port
+     - Direction
+     - Meaning
+   * - fine7..fine0
+     - input
+     - fine code, fine0 the LSB
+   * - i_unit
+     - input
+     - unit reference current from the bias, into the 124-fin reference diode
+   * - i_out
+     - output
+     - DAC current into the ring's fine diode (net i_fine)
+   * - vdd, vss
+     - supply
+     - supply and ground
+
+Units and switches
+------------------
+
+A unit is a PMOS of 3 fins at 480 nm. Bit k has 2^k units on one source node and a steering pair of 2^k fins on each side, one to i_out gated by the bit's complement and one to vss gated by the bit. Every unit stays on and is only steered, so a carry leaves the mirror's gate line still. The inverter of each bit drives its pair at a fan-out near 16 (8 fins in bit 7, 4 in bit 6, 2 in the others).
+
+The switch to i_out works in triode, so a unit's drain sits at the fine diode's voltage plus that switch's drop. With one switch fin a unit in every bit the drop is the same in every bit, so every unit steered to i_out sits at one drain voltage and gives the same current. A unit steered to vss sits lower, which affects the settling of a carry but not its final value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 34 34
+
+   * - Code
+     - i_fine
+     - source node of a unit steered to i_out
+     - source node of a unit steered to vss
+   * - 0
+     - 0.3459 V
+     -
+     - 0.2960 V (every bit)
+   * - 127
+     - 0.3543 V
+     - 0.3870 V (bits 0 to 6)
+     - 0.2960 V (bit 7)
+   * - 128
+     - 0.3543 V
+     - 0.3871 V (bit 7)
+     - 0.2960 V (bits 0 to 6)
+   * - 255
+     - 0.3622 V
+     - 0.3935 V (every bit, within 0.1 mV)
+     -
+
+These are the last 1 ns averages of the dco bench's carries deck from the tt run of this revision, rerun with the unit nodes saved (schematic). The reference diode carries 124 fins (about 41 units), which lets the bias slew the gate line within a few ns at start-up.
+
+The gate area of a unit is that of 72 minimum devices, so sigma(vth) is 2.4 mV. At a gm/id of 9.4 /V (tt) this is 2.2% of a unit, and at the carry from 127 to 128, where the 128 units of bit 7 replace the 127 of bits 0 to 6, the random DNL is 0.35 LSB (one sigma).
+
+Carries
+-------
+
+The dco bench measures the major carries from the DAC's current into the ring's fine diode. The bias is replaced by the i_fine and i_unit that the bench measures after start-up, the ring's supply is held at 0 V so that nothing oscillates, and each code is held for 8 ns, of which the last 1 ns is averaged. The LSB is the mean step from code 0 to code 255, and the DNL of carry c is the step from c - 1 to c in LSB, less one. A code whose last two 1 ns averages differ by more than 0.02 LSB fails the run. The project's row fine_dac_carry holds the worst carry within 0.1 LSB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (dco runs of this revision, schematic)
+     - tt
+     - slow
+     - fast
+   * - DNL of 31 to 32 (LSB)
+     - +0.0031
+     - +0.0048
+     - +0.0024
+   * - DNL of 63 to 64
+     - +0.0020
+     - +0.0033
+     - +0.0015
+   * - DNL of 95 to 96
+     - +0.0010
+     - +0.0018
+     - +0.0008
+   * - DNL of 127 to 128
+     - -0.0002
+     - +0.0001
+     - -0.0004
+   * - DNL of 159 to 160
+     - -0.0010
+     - -0.0013
+     - -0.0008
+   * - DNL of 191 to 192
+     - -0.0021
+     - -0.0028
+     - -0.0017
+   * - DNL of 223 to 224
+     - -0.0031
+     - -0.0043
+     - -0.0025
+   * - worst carry (fine_dac_carry)
+     - -0.0031
+     - +0.0048
+     - -0.0025
+   * - i_unit after start-up
+     - 76.5 uA
+     - 49.6 uA
+     - 118.4 uA
+   * - DAC current at code 255
+     - 458.6 uA
+     - 297.1 uA
+     - 711.8 uA
+
+The carries fall evenly from the lowest to the highest because the fine diode's voltage rises with the code (by 16 mV from code 0 to code 255 at tt, 18 mV at slow) and takes drain-source voltage from every unit. With the switches at unequal current densities the carries were short by 0.16 to 0.33 LSB (note: Major carries short by a fifth to a third of an LSB).
+
+Tuning
+------
+
+The fine span is f(255) / f(0) - 1 of each band, and the fine step is the relative frequency change per code, measured 16 codes apart around the codes that the bench finds for each frequency.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (dco runs of this revision, schematic)
+     - tt
+     - slow
+     - fast
+   * - fine span over the 64 bands
+     - 9.02 to 9.51%
+     - 8.81 to 9.37%
+     - 9.19 to 9.64%
+   * - fine step at 4.0 GHz (per LSB)
+     - 0.0332%
+     - 0.0327%
+     - 0.0361%
+   * - fine step at 4.5 GHz
+     - 0.0348%
+     - 0.0356%
+     - 0.0344%
+   * - fine step at 5.0 GHz
+     - 0.0339%
+     - 0.0321%
+     - 0.0345%
+
+Drive in lock
+-------------
+
+In lock the dithered fine code moves between two adjacent codes, so the loop gain is the local step of the DAC, and a random DNL at a carry moves it. The dither and the proportional term are to be driven through unit cells of their own, so that the binary code stays still in lock (Logic not built yet, section Fine DAC drive in lock). Until they are built, that case stands in signoff/pending.

@@ -23,14 +23,14 @@ Figures are from the schematic (transistors with estimated wire loads) unless ma
 
 | Row | Limit | tt | slow | fast | Run | Status |
 |---|---|---|---|---|---|---|
-| f_low | at most 4.0 GHz | 2.236 | 1.328 | 3.903 | dco, each corner (runs of this revision, wire scale 1) | met |
-| f_high | at least 5.0 GHz | 9.636 | 6.397 | 14.25 | dco, each corner (same runs) | met |
+| f_low | at most 4.0 GHz | 2.236 | 1.328 | 3.903 | dco, each corner (runs of this revision, wire scale 1, divider, counter and clock buffer on the tap) | met |
+| f_high | at least 5.0 GHz | 9.632 | 6.398 | 14.26 | dco, each corner (same runs) | met |
 | band_overlap | at least 25% | 71.8 | 52.1 | 83.7 | dco, each corner (same runs) | met |
-| fine_share | at least 36% | 42.3 | 42.2 | 42.6 | dco, each corner (same runs) | met |
+| fine_share | at least 36% | 42.2 | 42.2 | 42.5 | dco, each corner (same runs) | met |
 | fine_dac_carry (own row) | within 0.1 LSB | -0.0031 | +0.0048 | -0.0025 | dco, each corner (same runs) | met |
-| band and fine code of 4.0 GHz | | 29, 140 | 11, 164 | 63, 65 | dco, each corner (same runs) | |
-| band and fine code of 5.0 GHz | | 19, 131 | 5, 164 | 47, 124 | dco, each corner (same runs) | |
-| fine step at 5.0 GHz | | 0.034%/LSB | 0.033%/LSB | 0.035%/LSB | dco, each corner (same runs) | |
+| band and fine code of 4.0 GHz | | 29, 140 | 11, 164 | 63, 64 | dco, each corner (same runs) | |
+| band and fine code of 5.0 GHz | | 19, 130 | 5, 163 | 47, 124 | dco, each corner (same runs) | |
+| fine step at 5.0 GHz | | 0.034%/LSB | 0.032%/LSB | 0.035%/LSB | dco, each corner (same runs) | |
 | dtc_range | at least 250 ps | 419.5 | 538.6 | 331.2 | dtc, each corner (runs of this revision) | met |
 | dtc_step | at most 3 ps | 1.68 | 2.17 | 1.32 | dtc, each corner (same runs) | met |
 | DTC runts | none | 0 | 0 | 0 | dtc, each corner (same runs) | met |
@@ -48,7 +48,11 @@ Figures are from the schematic (transistors with estimated wire loads) unless ma
 | lock_sign | 0 cycles | 0 (7 judged) | 0 (10 judged) | 0 (6 judged) | loop, transistor run of each corner (same runs) | met |
 | detector error in the transistor run | | -3.06 to +4.03 ps | -3.19 to +21.81 ps | -2.98 to +2.91 ps | loop, transistor run of each corner (same runs) | |
 | divider_ratio, divider_release, counter_increments (own rows) | 0, 0.5 DCO periods, 0 | 0, 0.29, 0 | 0, 0.48, 0 | 0, 0.17, 0 | blocks, each corner (runs of this revision) | met |
-| model_phase_step, model_freq_step, strike, mismatch, model, logic bench and flow rows | | not built | | | | pending |
+| bandwidth | 3.5 to 6.5 MHz | 7.281 | 6.932 | 7.136 | model, each corner (model runs of this revision, L(z) from schematic parameters; the figure is the evaluated case nearest or farthest past a limit) | pending |
+| bandwidth, lowest and highest case | | 3.198 to 7.281 | 3.072 to 6.932 | 3.258 to 7.136 | model, each corner (same runs) | |
+| phase_margin | at least 50 deg | 55.98 | 55.14 | 56.36 | model, each corner (same runs) | met |
+| closed-loop model at 18.25, mean of the last 32 compares | | -0.131 ps | -0.839 ps | +0.455 ps | model, each corner (same runs; the model's deck, not a row) | |
+| model_phase_step, model_freq_step, cold_lock, relock, jitter, spur, strike, mismatch, logic bench and flow rows | | not built | | | | pending |
 
 The closed loop runs in the two-run form that the specification allows, because the whole analog top costs 7 to 13 CPU-s a simulated nanosecond at tt and a settling run from -30 ps would take hours a corner. The loop bench first fits its stand-ins on transistors at the corner: the DTC's delay and LSB (which set the register gain G), and the DCO's frequency at fine codes 112 and 144 with the divider, counter and clock buffer on its tap, at the band that puts 4.5625 GHz farthest from the fine code's major carry. The settling run then has the DCO (Verilog-A, fitted), the divider and the counter as stand-ins and the DTC, detector and bias as transistors, with the RTL acting through d_cosim. It starts from the preset band and fine code with -30 ps at the first compare at N.f = 18.25, runs gears 1 and 2 for 32 cycles each, and ends with 64 settled cycles in tracking. Its last 20 compares give loop.lock_error_ps. The transistor run has every analog block as transistors and the same RTL, started in tracking from the settling run's mean fine code over its last 64 cycles (with its six fraction bits), for ten reference cycles after the first compare. Start runs of that deck hold the preset code until the first compare. Each measures the DCO there and moves the preset, by the fitted step and then by the secant of the last two start runs, until a start run holds the whole code that the preset needs. A one-time step of the reference after the release, set from that start run, puts the first compare at -3 ps. Its counts give loop.count_errors, against the ratios computed from the word, with two carries in the ten cycles. loop.sign_errors counts the decisions against an error over 1 ps, the corrections against their decision (the loop filter's word, read out of the logic, must move as the decision asks, and where the fine code moves the DCO period must move the other way), one for each judged compare short of six, and one for a run whose decisions all have one sign. The start runs and the transistor run use the same step cap, because the ring's frequency moves with it by about 0.03% between 2 and 1.5 ps.
 
@@ -77,7 +81,7 @@ The first i_fine chain, run through the same bench at tt, gave 4.64 nA/rtHz at 1
 
 The DTC captures its code on its own output edge through a latch in each bit whose keeper is cut while the capture pulse is high, so every bit takes its code at every corner and crossing run, including slow at -40 C, where the earlier ratioed latch lost bits 4 to 7. An 80 fF base capacitor on the ramp keeps the first codes' steps even, and the INL after the gain and square-term fit is 0.17 to 0.49 ps in every dtc run of this revision. The tail current still follows the resistor reference, so the LSB follows R times C: the range at fast, 125 C and 0.665 V (236.7 ps) and the largest step at fast with both passives 20% high (3.15 ps) miss, and the tail's jitter at code 255 is 2.91 ps rms at tt (dtc_noise deck, an upper bound). These stand in signoff/pending. The dtc bench hangs the divider's release cell on the DTC output and sweeps the data lag at code 0 through the detector's balance, which gives the offset and the metastability window in the table above.
 
-The fine DAC steers each unit through its own switch fin, so every unit source sees the same drain voltage and the major carries' systematic DNL is within 0.005 LSB at each corner, where it was -0.16 to -0.33 LSB with the switches at unequal current densities. The dco bench prints the DNL of each major carry from the DAC's current into the fine cell at codes on both sides of the carry. Its tap load is still three BUFx2: with the divider, counter and clock buffer inputs on the tap the band sweeps' operating point failed (see signoff/pending).
+The fine DAC steers each unit through its own switch fin, so every switch that feeds the output runs at the same current density and every unit source steered there sits at the same drain voltage. The major carries' systematic DNL is within 0.005 LSB at each corner, where it was -0.16 to -0.33 LSB with the switches at unequal current densities. The dco bench prints the DNL of each major carry from the DAC's current into the fine cell at codes on both sides of the carry, and the Fine DAC document lists them by corner (section Carries). The dco bench loads the tap with the divider, the DCO counter and the clock buffer into 50 fF, as pll_analog wires them. Against the three BUFx2 that it carried before, no band's frequency moved by more than 0.21%, the fine share by more than 0.16 points or the fine step at 5.0 GHz by more than 1.8%, and the bench's CPU time grew 3.9 to 6.9 times (note: Operating point of the DCO bench with the real tap loads).
 
 doc/plots holds two plots generated by the benches and copied from runs of this revision at tt: dco_tuning.png, written by the dco bench (benches/dco), and lock_transient.png, written by the loop bench (benches/loop) from its settling and transistor runs.
 
@@ -87,7 +91,7 @@ doc/plots holds two plots generated by the benches and copied from runs of this 
 |---|---|
 | `make` | builds the RTL for co-simulation (Icarus) and the Verilog-A model (OpenVAF), then runs the loop bench at the typical corner, which prints its figures and writes lock_transient.png into its run folder. It exits non-zero until the loop bench's model comparison rows (model_phase_step, model_freq_step) are built: `signoff sim` judges every row of the bench, reads no pending list, and the bench does not print those two figures yet (it also exits non-zero when another loop row at tt is unmet or a run fails). Until then read its `row ...` lines for the other loop rows |
 | `make test` | pytest for the measurement code, the RTL tests and the latch check through Yosys, then `signoff run signoff/mayvane.toml`, whole |
-| `make bench-NAME` | one bench (dco, dtc, bias, blocks, power, loop) at the typical corner |
+| `make bench-NAME` | one bench (dco, dtc, bias, blocks, power, loop, model) at the typical corner |
 | `make crossings` | each block's bench at the crossings of the specification's ranges, outside CI |
 | `bash .ci/run` | what CI runs: installs the Python packages, checks the tools, then `make test` |
 
@@ -120,12 +124,13 @@ Measured with the stock ngspice (FARM_NGSPICE=0), one thread a run, on a machine
 
 | Bench | tt | slow | fast | Run |
 |---|---|---|---|---|
-| dco (start-up, carries, 64 bands at two codes, code searches) | 150 s | 185 s | 142 s | dco run of this revision at each corner, wire scale 1 |
+| dco (start-up, carries, 64 bands at two codes, code searches, divider, counter and clock buffer on the tap) | 571 s | 849 s | 963 s | dco run of this revision at each corner, wire scale 1 |
 | dtc (277 reference cycles and the detector sweep) | 752 s | 657 s | 854 s | dtc run of this revision at each corner |
 | blocks | 61 s | 62 s | 94 s | blocks run at each corner |
 | bias | 2.2 s | | | bias run at tt |
-| power (tuning and 40 ns of the whole analog top) | 553 s | | | power run of this revision at tt |
+| power (tuning and 40 ns of the whole analog top) | 553 s | | | power run at tt, made while the tuning decks carried three BUFx2 on the DCO tap |
 | loop (fits, settling run of 565 ns, start runs and ten transistor cycles) | 1983 s | 1494 s | 2476 s | loop run of this revision at each corner |
+| model (transistor fits, about 60% of it the DCO, then the phase-domain deck) | 221 s | 196 s | 221 s | model run of this revision at each corner |
 | logic | under 5 s | | | logic run |
 
 The clean-clone run of .ci/run on commit e8b2319, which holds these benches, took 39.4 minutes elapsed and 214 CPU minutes on eight cores, and ended SIGNOFF OPEN. The fast loop bench, whose settling and transistor runs cost 3 and 20 CPU-s a simulated nanosecond, sets the wall time of a whole run. .ci/run prints its own CPU and elapsed time at the end.
@@ -188,4 +193,4 @@ pll_logic (rtl/pll_logic.sv), the logic top. It takes its settings as ports, sin
 | mayvane/ | measurement code used by the benches |
 | signoff/ | mayvane.toml, the locked limits copy, pending |
 | tests/ | pytest; cases/ holds test inputs written for the project |
-| doc/ | design review table, the rules for logic not built yet, design notes, plots |
+| doc/ | design review table, the fine DAC, the rules for logic not built yet, design notes, plots |
