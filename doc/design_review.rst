@@ -19,7 +19,7 @@ First review
      - Cold start at 18.37, typical. With the integrator frozen whenever the loop was unlocked, gears 0 to 2 ran on Kp alone, a preset 5 LSB off slipped about 7 ps a cycle, lock was never declared and the integrator never thawed.
      - high
      - The integrator runs in every gear of both starts. It is frozen only from a loss-of-lock event until the warm restart's band test passes.
-     - The integrator runs in every gear and is held only from a cold-start release until the first sign change or the first handover (rtl/sequencer.sv, tests/test_rtl_filter.py and tests/test_rtl_cold.py). Model cold_lock and the logic bench cases with presets off by -8, 0 and +8 LSB are not built yet.
+     - The integrator runs in every gear. It is frozen only during a warm restart's band test and held only from a release after a cold start or restart until the first sign change or the first handover (rtl/sequencer.sv, tests/test_rtl_filter.py, tests/test_rtl_cold.py and tests/test_rtl_lock.py). Model cold_lock and the logic bench cases with presets off by -8, 0 and +8 LSB are not built yet.
    * - 2
      - Word 16.25. The divider edge is early by r T_v and the DTC can only delay, but the code was round(G r), which adds the residue. The LMS drove G to a rail and the spur was near -24 dBc.
      - high
@@ -39,7 +39,7 @@ First review
      - Relock after an MSB flip. The warm restart had no divider release, so gear 1 started from an error anywhere in +/-2 ns and took 4 to 16 us.
      - high
      - The warm restart ends with the divider release on the DTC edge, as the cold start does.
-     - Model relock at every corner, with flips at several reference phases in the logic bench, not built yet. The release itself is in the divider (spice/div_release.sp) and is exercised by the blocks bench.
+     - The warm restart releases the divider after its band test (rtl/sequencer.sv), and tests/test_rtl_lock.py flips band bits 5, 0 and 1 at two count phases in Icarus against a behavioural DCO. Model relock at every corner and the logic bench's flips are not built yet. The release itself is in the divider (spice/div_release.sp) and is exercised by the blocks bench.
    * - 6
      - Fine-cell share at ss, 0.665 V, 125 C with passives at -20%. A resistor-referenced I0 sped the fine cell while the band stages slowed, so the share fell to 30 to 34%.
      - high
@@ -87,12 +87,12 @@ Second review
      - Drift after lock drives the integrator to a rail. Loss of lock follows, and the warm restart tests the last band, whose 16-cycle count resolves only about 1%, so the same exhausted band passes and the loop saturates again.
      - high
      - A loss of lock caused by a rail skips the warm test and reruns the full band search, fine preset and gears 0 to 3.
-     - A drift case in the logic bench, not built yet (band search, lock detection and the warm restart come with the logic bench).
+     - rtl/lock_detect.sv and rtl/sequencer.sv, with a drift case in tests/test_rtl_lock.py (Icarus, behavioural DCO) that ends in a rail loss, a full search and lock in another band. The rail flag reads the integrator's whole code (see the note on the integrator rail at the tracking Ki). The logic bench's drift case around the model is not built yet.
    * - 2
      - An upset of band bit 0 or 1, or a write of N.f from 16.0 to 16.25, moves the DCO by 0.01% to 4%. The 8-cycle count changes by less than its loss threshold, tracking Kp cannot pull it back, and lock stays asserted while the divider slips.
      - high
      - In tracking, loss of lock is also declared when a 64-cycle count is off by more than 2 counts or the detector holds one sign for 32 cycles, and a write to N.f restarts the sequence.
-     - Logic bench cases for band bits 0 and 1 and an N.f write, not built yet.
+     - tests/test_rtl_lock.py (Icarus, behavioural DCO) flips band bits 0 and 1, steps the ring with the detector made random to test the 64-cycle count, holds the detector for 31 and 32 cycles, and writes N.f. The logic bench's cases around the model are not built yet.
    * - 3
      - The DTC code register races the logic. A code that changes on the reference's rising edge reaches the DTC while its own output edge is capturing, so a short delay takes the old code, a long one the new, and mixed bits in between.
      - high
@@ -102,7 +102,7 @@ Second review
      - Gears hand on a frequency error larger than the next gear can hold. After a relock release 200 ps off, gear 1 gathers about 3 LSB in the integrator, more than gear 2's Kp of 1 LSB, and tracking starts 1.7 LSB off.
      - high
      - After release the integrator is held until the detector first changes sign, the cold-start gears last 64 cycles, and relock and cold_lock are reported as the worst over release and count phases.
-     - The hold and the 64-cycle cold-start gears are in rtl/sequencer.sv, with Icarus cases in tests/test_rtl_cold.py (a release 10 DCO cycles behind, and a dead fine DAC whose detector never changes sign). Model relock and cold_lock over release phases are not built yet.
+     - The hold and the 64-cycle cold-start gears are in rtl/sequencer.sv, with Icarus cases in tests/test_rtl_cold.py (a release 10 DCO cycles behind, and a dead fine DAC whose detector never changes sign). The hold applies after every restart too. A warm restart after a -0.1% step of the ring still hands tracking an error it cannot take up, so a warm restart that does not lock within 255 tracking cycles is followed by a full one (see the note on the warm restart after a small frequency step). Model relock and cold_lock over release phases are not built yet.
    * - 5
      - DAC mismatch takes the bandwidth out of range at mid code. In lock the loop gain is one DAC step, and a one-sigma DNL of -0.5 LSB at the MSB halves it, so the bandwidth falls to about 2.7 MHz.
      - medium

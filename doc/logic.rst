@@ -1,12 +1,12 @@
 Logic
 =====
 
-The logic (rtl/pll_logic.sv) runs on the 250 MHz reference clock. It contains the sequencer, the band search, the fine-gain measurement, the loop filter and the modulator. The sequencer has two starts. The cold start finds the band, measures the fine gain, places the fine code and runs the gears. The preset path takes band and fine from ports, as the loop bench's co-simulation does, and is selected when cold_start is clear. The lock detector, the warm restart, the DTC gain calibration and the register block are not built yet, and Logic not built yet gives their rules.
+The logic (rtl/pll_logic.sv) runs on the 250 MHz reference clock. It contains the sequencer, the band search, the fine-gain measurement, the loop filter, the modulator, the lock detector and the register port. The sequencer has two starts. The cold start finds the band, measures the fine gain, places the fine code and runs the gears. The preset path takes band and fine from ports, as the loop bench's co-simulation does, and is selected when cold_start is clear. Once lock is declared in tracking, a loss of lock starts a warm restart, which tests the band last found, or a full restart from the band search. The DTC gain calibration is not built yet, and Logic not built yet gives its rules.
 
 Ports
 -----
 
-The ports of pll_logic are listed in the README's port table. Every setting is read while the logic runs and must be held steady from reset onwards. cold_start in particular must change only in reset.
+The ports of pll_logic are listed in the README's port table. Every setting on a port is read while the logic runs and must be held steady from reset onwards. cold_start in particular must change only in reset. n_int and n_frac give N.f until it is first written through the register port.
 
 Cold start
 ----------
@@ -91,7 +91,115 @@ The cold start runs gears 0, 1 and 2 for 64 cycles each, with the gains of the l
 Preset path
 -----------
 
-With cold_start clear, the band and fine code are taken from preset_band, preset_fine and preset_fraction for preset_length cycles, the divider is released, and the gears run from first_gear with gear_length cycles each. The integrator is never held on this path, and its timing is the same as before the cold start was added, so that the loop bench's co-simulation (rtl/sim/pll_cosim.sv, with +cold=1 for the cold start) runs unchanged.
+With cold_start clear, the band and fine code are taken from preset_band, preset_fine and preset_fraction for preset_length cycles, the divider is released, and the gears run from first_gear with gear_length cycles each. The integrator is not held on this path's first start, and its timing is the same as before the cold start was added, so that the loop bench's co-simulation (rtl/sim/pll_cosim.sv, with +cold=1 for the cold start) runs unchanged.
+
+Lock detection runs on this path as well. Loss is armed only once lock is declared, and lock is never declared during a pull-in, so a preset start never restarts. The outputs of pll_cosim in four closed loops with a behavioural DCO (a settling run from gear 1, a start in tracking 44 ps off, an integer word, and the counter held at zero as the model deck holds it) are compared cycle by cycle with a trace recorded over the RTL of commit 7d3acbc, which had no lock detection (tests/cases/track_trace.txt). They are identical, and lock is declared and held in the three runs whose counter runs. The model deck never declares lock, because its count is zero.
+
+Lock detection
+--------------
+
+The detector runs in tracking (gear 3) after either start, unless an override is set. It sums the per-cycle DCO counts over 8-cycle and 64-cycle windows from the first tracking cycle, against targets of 4 N.f and 32 N.f counts. Lock is declared at the end of a 64-cycle span that meets all of these:
+
+- every 8-cycle count is within 2 counts of 4 N.f,
+- the detector gave between 16 and 48 ones (a mean within +/-1/2),
+- no 16 successive decisions have the same sign.
+
+The last rule keeps lock from being declared while a pull-in crosses zero (see the note on lock declared during a pull-in). Lock holds until a loss or a restart, and loss is armed only while it holds. Loss is declared on the first of the conditions below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Condition
+     - Case it catches
+   * - an 8-cycle count off by more than 3 counts of 4 N.f
+     - a large step, such as an upset of the band MSB (about 37% at band 30)
+   * - a 64-cycle count off by more than 2 counts of 32 N.f
+     - a step of more than about 0.35%, such as an upset of band bit 0 or 1 (2 to 4%), whose phase slips past half a period before one sign lasts 32 cycles
+   * - one detector sign for 32 cycles
+     - a small frequency error that tracking cannot take up
+   * - the integrator's whole code at 0 or 255 for 16 cycles
+     - drift to the end of the band's fine range
+
+A loss of any kind while the integrator's whole code is 0 or 255 is a rail loss. The rail reads the whole code because at the tracking Ki the last fraction of code 255 takes hundreds of cycles to fill (see the note on the integrator rail).
+
+Restarts
+--------
+
+A loss that is not a rail loss starts a warm restart. The integrator is frozen, fine shows its whole code, the divider is held in reset, and the band is reloaded with the band last found (preset_band on the preset path until a search has run). That band is counted over a 16-cycle window after two dropped cycles, and it passes when the count is within 2 counts of 8 N.f. The divider is then released, gears 1 and 2 run for 32 cycles each with the integrator held until the first sign change, and tracking follows. The release is seen 19 cycles after the edge that registers the loss, and tracking begins 65 cycles after the release.
+
+A full restart reruns the cold start from the band search, without the bias settle. It follows a rail loss, a warm test that fails, a write of N_INT through the register port, and a warm restart that has not declared lock after 255 cycles of tracking (see the note on the warm restart after a small frequency step). Tracking begins 406 cycles after the edge that registers the restart, with found_gain as its gain from then on.
+
+In the testbench with its tt DCO at 18.25 and band 30, 1.5 ps rms of timing error on each compare and flips at ten edges from 400 to 463 with two seeds, the restarts gave the times below. Each is measured from the flip. Settled is the first compare from which every mean of 20 compares stays under 5 ps. These are behavioural Icarus figures (tb_lock, run outside the tests), not the model's relock row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Flip
+     - Loss declared
+     - Settled
+     - Lock declared
+   * - band MSB
+     - by 36 ns
+     - 164 to 192 ns
+     - 600 to 884 ns
+   * - band bit 0
+     - by 296 ns
+     - 224 to 452 ns
+     - 660 to 1112 ns
+   * - band bit 1
+     - by 268 ns
+     - 196 to 424 ns
+     - 744 to 1116 ns
+
+Register port
+-------------
+
+The port is synchronous. A register is written on the rising edge on which reg_write is high, and reg_read_data shows the register addressed on the previous edge. Every register is 16 bits wide, with unused bits read as zero.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 10 66
+
+   * - Address
+     - Name
+     - Access
+     - Contents
+   * - 0
+     - N_FRAC
+     - read, write
+     - a write stages the fraction of N.f, in units of 2^-16, and a read returns the fraction in use
+   * - 1
+     - N_INT
+     - read, write
+     - bits 4 to 0, the integer part of N.f. A write puts it and the staged fraction in use and starts a full restart (except in the bias settle, whose search reads the new word)
+   * - 2
+     - OVERRIDE
+     - read, write
+     - bit 0 band, bit 1 fine, bit 2 DTC code. A set bit replaces that output with the register below, and lock detection is held off while any bit is set (0 from reset)
+   * - 3
+     - BAND
+     - read, write
+     - override band, bits 5 to 0 (63 from reset)
+   * - 4
+     - FINE
+     - read, write
+     - override fine code, bits 7 to 0 (128 from reset)
+   * - 5
+     - CODE
+     - read, write
+     - override DTC code, bits 7 to 0 (0 from reset)
+   * - 6
+     - STATUS
+     - read
+     - bit 0 locked, bit 1 running (released and past the settle), bits 3 and 2 the event behind the last restart (0 none, 1 loss in tracking, 2 rail loss, 3 N_INT write), which a full restart after a warm one that did not lock leaves at 1, bits 15 to 8 the number of losses, held at 255
+   * - 7
+     - FOUND
+     - read
+     - bits 5 to 0 found_band, bits 15 to 8 found_gain
+
+The loop keeps running behind an override. The gains, gear lengths and preset settings are still ports, and the DTC gain calibration's G and cal_fail are not in STATUS because the calibration is not built.
 
 Verification
 ------------
@@ -106,8 +214,10 @@ Verification
      - Cold start against a behavioural DCO and counter (model/dco.va's frequency law with figures for tt, slow and fast) and an ideal divider and detector, in Icarus. Words 16.0, 18.25 and 20.0 at each corner, and 33 words from 16.0 to 20.0 at each corner for the search alone. Each window total within one count of the model, each step as the SAR and nearest pick give from those totals, the band against an exhaustive search of all 64 bands, the preset and gain against the same arithmetic on the RTL's counts and against the model within one count of error, the edges of release and gear changes, the integrator hold, the fallback, and lock of the behavioural loop at tt.
    * - tests/test_rtl_divider.py
      - The serial divider against integer division over 407 cases, 92 of them saturating, and its cycle count.
+   * - tests/test_rtl_lock.py
+     - Lock and restarts against a behavioural DCO and counter and an ideal divider whose detector wraps at half a reference period, in Icarus. No loss in 4000 cycles of a locked loop or through a cold start. Relock after flips of band bits 5, 0 and 1 at two count phases, each by its own loss condition, with a warm restart within 1 us. Drift to the rail, with a full search into a faster band. Known answers at each threshold: periodic decisions of 16 and 12.8 ones in 64, of 48 and 51.2, and runs of 15 and 16 for lock, one sign for 31 and 32 cycles of both signs, 16 cycles in the top code, and a step of 0.2% and steps of +/-0.6% with random decisions for the 64-cycle count. A warm restart that does not lock and its full restart. A write of N.f, a staged fraction alone, and the register port's reads and overrides. pll_cosim's outputs against the recorded trace of the preset path.
    * - tests/test_rtl_reset.py
-     - Every output of pll_logic known from reset, on the preset path and through a cold start to tracking.
+     - Every output of pll_logic known from reset, the register port's read data and locked among them, on the preset path and through a cold start to tracking.
    * - tests/test_rtl_synth.py
      - No latch after Yosys elaboration.
 

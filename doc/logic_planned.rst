@@ -1,26 +1,17 @@
 Logic not built yet
 ===================
 
-The DTC gain calibration, lock detection, the warm restart and the register block are not built yet. Each must follow the rules below when it is, and each stands in signoff/pending until then.
+The DTC gain calibration and parts of the register block are not built yet. Each must follow the rules below when it is, and each stands in signoff/pending until then.
 
-Lock detection and loss of lock
--------------------------------
+Register block
+--------------
 
-Lock is declared after 64 cycles with the 8-cycle DCO count within 2 counts of 4 N.f and the mean detector output within bounds. Loss of lock is declared when any of these holds:
+The register port holds N.f, the overrides and part of the status (Logic, Register port). The gains, gear lengths and preset settings are to move into it from the ports, and STATUS is to carry the calibration's G and cal_fail once the DTC gain calibration is built.
 
-- the 8-cycle count is off by more than 3 counts,
-- the integrator sits at a rail for 16 cycles,
-- in tracking, a 64-cycle count is off by more than 2 counts,
-- in tracking, the detector holds one sign for 32 cycles.
+Relock and cold lock in the model
+---------------------------------
 
-The last two catch frequency errors of 0.01% to 4% (an upset of band bit 0 or 1, for example), which the 8-cycle count cannot see and which the tracking gain cannot pull back. A write to N.f restarts the sequence from the band search.
-
-Warm restart
-------------
-
-On loss of lock the integrator is frozen and the last band found is tested first. When the loss was caused by the integrator at a rail, that band is known to be exhausted and its 16-cycle count cannot tell, so the warm test is skipped and the full band search, fine preset and gears 0 to 3 run instead.
-
-After the warm restart's divider release the integrator is held until the detector first changes sign, as it is in the cold start (Logic, Gears and the integrator hold), so that a gear does not gather a frequency error from the release phase that the next gear's Kp cannot hold. The warm restart's gears last 32 cycles. Relock and cold lock are reported as the worst over release and count phases.
+Relock and cold lock are to be reported by the model bench as the worst over release and count phases, with the logic's own lock detection and restarts acting through the co-simulation.
 
 Fine DAC drive in lock
 ----------------------

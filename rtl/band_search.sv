@@ -2,18 +2,22 @@ module band_search (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        start,
+  input  logic        test,
+  input  logic [5:0]  test_band,
   input  logic [5:0]  count,
   input  logic [20:0] ratio,
   output logic        load,
   output logic [5:0]  band,
   output logic [5:0]  found,
-  output logic        done
+  output logic        done,
+  output logic        tested,
+  output logic        passed
 );
 
   // six SAR steps, then one step on the neighbour of the last band tried
   localparam logic [2:0] LAST_STEP = 3'd6;
 
-  logic        active, last;
+  logic        active, testing, last;
   logic [2:0]  step;
   logic [5:0]  trial, decided, next, neighbour, nearer, kept_band;
   logic [9:0]  total;
@@ -37,11 +41,17 @@ module band_search (
   assign nearer = (error < kept_error) ? trial : kept_band;
 
   assign done = active && last && (step == LAST_STEP);
-  assign load = start || (active && last);
+  assign load = start || test || (active && last);
+
+  // the warm test passes a band whose count is within 2 counts of 8 N.f
+  assign tested = testing && last;
+  assign passed = tested && (error <= 24'(2 << 13));
 
   always_comb begin
     if (start)
       band = 6'd32;
+    else if (test)
+      band = test_band;
     else if (step == LAST_STEP)
       band = nearer;
     else if (step == LAST_STEP - 3'd1)
@@ -53,6 +63,7 @@ module band_search (
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       active <= 1'b0;
+      testing <= 1'b0;
       step <= '0;
       trial <= 6'd32;
       kept_band <= 6'd63;
@@ -60,8 +71,14 @@ module band_search (
       found <= 6'd63;
     end else if (start) begin
       active <= 1'b1;
+      testing <= 1'b0;
       step <= '0;
       trial <= 6'd32;
+    end else if (test) begin
+      active <= 1'b0;
+      testing <= 1'b1;
+    end else if (testing && last) begin
+      testing <= 1'b0;
     end else if (active && last) begin
       trial <= band;
       if (step == LAST_STEP - 3'd1) begin

@@ -1,6 +1,7 @@
 module fine_gain (
   input  logic        clk,
   input  logic        rst_n,
+  input  logic        clear,
   input  logic        start,
   input  logic [5:0]  count,
   input  logic [20:0] ratio,
@@ -87,13 +88,15 @@ module fine_gain (
   always_comb begin
     case (state)
       IDLE:    step_code = start ? LOW_CODE : MID_CODE;
+      DONE:    step_code = MID_CODE;
       LOW:     step_code = last ? HIGH_CODE : LOW_CODE;
       default: step_code = HIGH_CODE;
     endcase
   end
 
-  assign code = (state == DONE) ? preset[13:6] : step_code;
-  assign fraction = (state == DONE) ? preset[5:0] : 6'd0;
+  // a restart's search runs at the mid code again
+  assign code = (state == DONE && !clear) ? preset[13:6] : step_code;
+  assign fraction = (state == DONE && !clear) ? preset[5:0] : 6'd0;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -101,6 +104,8 @@ module fine_gain (
       low_count <= '0;
       high_count <= '0;
       gain <= '0;
+    end else if (clear) begin
+      state <= IDLE;
     end else begin
       case (state)
         IDLE:

@@ -2,6 +2,7 @@ module loop_filter (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       preset,
+  input  logic       freeze,
   input  logic [7:0] preset_fine,
   input  logic [5:0] preset_fraction,
   input  logic       run,
@@ -11,7 +12,8 @@ module loop_filter (
   input  logic [7:0] track_gain,
   input  logic       window,
   input  logic       handover,
-  output logic [7:0] fine
+  output logic [7:0] fine,
+  output logic       rail
 );
 
   localparam int FRACTION = 16;
@@ -52,6 +54,11 @@ module loop_filter (
 
   assign ki_step = bbpd ? -$signed({3'b000, ki}) : $signed({3'b000, ki});
   assign kp_step = bbpd ? -$signed({3'b000, kp}) : $signed({3'b000, kp});
+
+  // the integrator's whole code at either end; the last fraction of a code
+  // would take hundreds of cycles to fill at the tracking Ki
+  assign rail = (integral[WIDTH-1:FRACTION] == '0) || (integral[WIDTH-1:FRACTION] == '1);
+
   assign integral_next = hold ? integral : clamp($signed({3'b000, integral}) + ki_step);
   assign output_value = clamp($signed({3'b000, integral_next}) + kp_step);
 
@@ -70,6 +77,10 @@ module loop_filter (
       window_sum <= '0;
       dither <= '0;
       fine <= '0;
+    end else if (freeze) begin
+      window_sum <= '0;
+      dither <= '0;
+      fine <= integral[WIDTH-1:FRACTION];
     end else if (preset) begin
       integral <= {preset_fine, preset_fraction, {(FRACTION - 6){1'b0}}};
       window_sum <= '0;

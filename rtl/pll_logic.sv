@@ -14,64 +14,107 @@ module pll_logic (
   input  logic [7:0]  track_gain,
   input  logic [1:0]  first_gear,
   input  logic [7:0]  gear_length,
+  input  logic        reg_write,
+  input  logic [2:0]  reg_address,
+  input  logic [15:0] reg_write_data,
+  output logic [15:0] reg_read_data,
   output logic [5:0]  band,
   output logic [7:0]  fine,
   output logic [3:0]  p,
   output logic [7:0]  dtc_code,
   output logic        div_rst,
   output logic [1:0]  gear,
+  output logic        locked,
   output logic [5:0]  found_band,
   output logic [7:0]  found_gain
 );
 
-  logic preset, released, run, window, handover, hold;
-  logic search_start, search_done, search_load, calibration_done;
-  logic [5:0] search_band;
-  logic [7:0] calibration_code, start_fine, start_gain;
-  logic [5:0] calibration_fraction, start_fraction;
+  logic presetting, load, freeze, full, released, run, window, handover, hold;
+  logic search_start, search_done, search_load, calibration_done, calibrated;
+  logic test, tested, passed, loss, rail_loss, rail, detecting;
+  logic word_written, band_override, fine_override, code_override;
+  logic [4:0]  word_int;
+  logic [15:0] word_frac;
+  logic [5:0]  search_band, home_band, band_register, override_band;
+  logic [7:0]  calibration_code, start_fine, start_gain, fine_value, code_value;
+  logic [7:0]  override_fine, override_code;
+  logic [5:0]  calibration_fraction, start_fraction;
   logic [20:0] ratio;
 
+  regs regs (
+    .clk, .rst_n, .write(reg_write), .address(reg_address), .write_data(reg_write_data),
+    .read_data(reg_read_data), .strap_n_int(n_int), .strap_n_frac(n_frac), .locked,
+    .running(run), .loss, .rail_loss, .found_band, .found_gain,
+    .n_int(word_int), .n_frac(word_frac), .word_written, .band_override, .fine_override,
+    .code_override, .override_band, .override_fine, .override_code
+  );
+
   // ratio as the modulator applies it, words below 16 taken as 16
-  assign ratio = {n_int[4] ? n_int : 5'd16, n_frac};
+  assign ratio = {word_int[4] ? word_int : 5'd16, word_frac};
 
   sequencer sequencer (
     .clk, .rst_n, .cold_start, .bbpd, .first_gear, .gear_length, .preset_length,
-    .search_done, .calibration_done,
-    .preset, .released, .run, .window, .handover, .hold, .search_start, .gear
+    .search_done, .calibration_done, .loss, .rail_loss, .locked, .word_written, .tested, .passed,
+    .presetting, .load, .freeze, .full, .test, .released, .run, .window, .handover, .hold,
+    .search_start, .gear
   );
 
+  // a warm restart tests the band last found, or preset_band before any search
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      calibrated <= 1'b0;
+    else if (calibration_done)
+      calibrated <= 1'b1;
+  end
+
+  assign home_band = (cold_start || calibrated) ? found_band : preset_band;
+
   band_search band_search (
-    .clk, .rst_n, .start(search_start), .count, .ratio,
-    .load(search_load), .band(search_band), .found(found_band), .done(search_done)
+    .clk, .rst_n, .start(search_start), .test, .test_band(home_band), .count, .ratio,
+    .load(search_load), .band(search_band), .found(found_band), .done(search_done), .tested,
+    .passed
   );
 
   fine_gain fine_gain (
-    .clk, .rst_n, .start(search_done), .count, .ratio, .default_gain(track_gain),
-    .code(calibration_code), .fraction(calibration_fraction), .gain(found_gain),
-    .done(calibration_done)
+    .clk, .rst_n, .clear(search_start), .start(search_done), .count, .ratio,
+    .default_gain(track_gain), .code(calibration_code), .fraction(calibration_fraction),
+    .gain(found_gain), .done(calibration_done)
   );
 
-  assign start_fine = cold_start ? calibration_code : preset_fine;
-  assign start_fraction = cold_start ? calibration_fraction : preset_fraction;
-  assign start_gain = cold_start ? found_gain : track_gain;
+  assign start_fine = full ? calibration_code : preset_fine;
+  assign start_fraction = full ? calibration_fraction : preset_fraction;
+  assign start_gain = (cold_start || calibrated) ? found_gain : track_gain;
 
   loop_filter loop_filter (
-    .clk, .rst_n, .preset, .preset_fine(start_fine), .preset_fraction(start_fraction), .run, .bbpd,
-    .hold, .gear, .track_gain(start_gain), .window, .handover, .fine
+    .clk, .rst_n, .preset(load), .freeze, .preset_fine(start_fine),
+    .preset_fraction(start_fraction), .run, .bbpd, .hold, .gear, .track_gain(start_gain),
+    .window, .handover, .fine(fine_value), .rail
   );
 
   modulator modulator (
-    .clk, .rst_n, .released, .n_int, .n_frac, .dtc_gain, .p, .dtc_code, .div_rst
+    .clk, .rst_n, .released, .n_int(word_int), .n_frac(word_frac), .dtc_gain, .p,
+    .dtc_code(code_value), .div_rst
+  );
+
+  // lock detection in tracking only, and never behind an override
+  assign detecting = run && (gear == 2'd3) && !(band_override || fine_override || code_override);
+
+  lock_detect lock_detect (
+    .clk, .rst_n, .enable(detecting), .bbpd, .count, .ratio, .rail, .locked, .loss, .rail_loss
   );
 
   // band 63 is the slowest, which keeps the divider and counter in range out of reset
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)
-      band <= 6'd63;
+      band_register <= 6'd63;
     else if (search_load)
-      band <= search_band;
-    else if (preset && !cold_start)
-      band <= preset_band;
+      band_register <= search_band;
+    else if (presetting && !cold_start)
+      band_register <= preset_band;
   end
+
+  assign band = band_override ? override_band : band_register;
+  assign fine = fine_override ? override_fine : fine_value;
+  assign dtc_code = code_override ? override_code : code_value;
 
 endmodule

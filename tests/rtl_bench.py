@@ -7,14 +7,15 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def compile_bench(top, folder, sources=None):
+def compile_bench(top, folder, sources=None, defines=()):
     """Icarus image of the testbench rtl/sim/<top>.sv over the RTL (or the given sources)."""
     if shutil.which("iverilog") is None:
         pytest.fail("iverilog is not installed")
     image = Path(folder) / (top + ".vvp")
     if sources is None:
         sources = sorted((ROOT / "rtl").glob("*.sv"))
-    subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", top, *map(str, sources),
+    subprocess.run(["iverilog", "-g2012", *("-D" + name for name in defines), "-o", str(image),
+                    "-s", top, *map(str, sources),
                     str(ROOT / "rtl" / "sim" / (top + ".sv"))], check=True)
     return image
 

@@ -51,6 +51,7 @@ module pll_cosim (
   pll_logic logic_core (
     .clk, .rst_n, .cold_start, .bbpd, .count, .n_int, .n_frac, .dtc_gain, .preset_band,
     .preset_fine, .preset_fraction, .preset_length, .track_gain, .first_gear, .gear_length,
+    .reg_write(1'b0), .reg_address(3'd0), .reg_write_data(16'd0), .reg_read_data(), .locked(),
     .band(band_core), .fine(fine_core), .p(p_core), .dtc_code(code_core),
     .div_rst(div_rst_core), .gear(gear_core), .found_band(), .found_gain()
   );

@@ -36,6 +36,7 @@ module tb_cold;
     .clk, .rst_n, .cold_start, .bbpd, .count, .n_int, .n_frac, .dtc_gain(8'd128),
     .preset_band(6'd20), .preset_fine(8'd100), .preset_fraction(6'd0), .preset_length(8'd16),
     .track_gain, .first_gear(2'd1), .gear_length(8'd32),
+    .reg_write(1'b0), .reg_address(3'd0), .reg_write_data(16'd0),
     .band, .fine, .p, .dtc_code, .div_rst, .gear, .found_band, .found_gain
   );
 

@@ -14,6 +14,9 @@ module tb_reset;
   logic [1:0]  gear;
   logic [5:0]  found_band;
   logic [7:0]  found_gain;
+  logic [2:0]  reg_address = 3'd0;
+  logic [15:0] reg_read_data;
+  logic        locked;
   integer      checks = 0;
   integer      unknowns = 0;
   integer      seed = 7;
@@ -24,17 +27,20 @@ module tb_reset;
     .preset_band(6'd20), .preset_fine(8'd128), .preset_fraction(6'd0), .preset_length(8'd16),
     .track_gain(8'd8),
     .first_gear(2'd0), .gear_length(8'd32),
-    .band, .fine, .p, .dtc_code, .div_rst, .gear, .found_band, .found_gain
+    .reg_write(1'b0), .reg_address, .reg_write_data(16'd0), .reg_read_data,
+    .band, .fine, .p, .dtc_code, .div_rst, .gear, .locked, .found_band, .found_gain
   );
 
   // Icarus gives $isunknown of a concatenation wider than 32 bits as 1, so
   // an unknown bit is found by the reduction instead
   task automatic check(input string where);
     checks = checks + 1;
-    if ((^{band, fine, p, dtc_code, div_rst, gear, found_band, found_gain}) === 1'bx) begin
+    if ((^{band, fine, p, dtc_code, div_rst, gear, found_band, found_gain}) === 1'bx
+        || (^{reg_read_data, locked}) === 1'bx) begin
       unknowns = unknowns + 1;
-      $display("unknown output %s at %0t: band %b fine %b p %b code %b div_rst %b gear %b found %b %b",
-               where, $time, band, fine, p, dtc_code, div_rst, gear, found_band, found_gain);
+      $display("unknown output %s at %0t: band %b fine %b p %b code %b div_rst %b gear %b found %b %b read %b locked %b",
+               where, $time, band, fine, p, dtc_code, div_rst, gear, found_band, found_gain,
+               reg_read_data, locked);
     end
   endtask
 
@@ -52,6 +58,7 @@ module tb_reset;
     for (cycle = 0; cycle < 900; cycle = cycle + 1) begin
       bbpd = $random(seed);
       count = $random(seed);
+      reg_address = $random(seed);
       #1000 clk = 1'b1;
       #1000 check("after the rising edge");
       #1000 clk = 1'b0;

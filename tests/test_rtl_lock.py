@@ -1,0 +1,328 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from rtl_bench import ROOT, compile_bench, run_image
+
+REFERENCE_NS = 4
+RELOCK_LIMIT_NS = 1000
+RELOCK_ERROR_PS = 5
+RUNNING, RESTARTING, TESTING = 2, 7, 8
+TRACE = ROOT / "tests" / "cases" / "track_trace.txt"
+
+# the band the preset path locks in at 18.25 with the testbench's tt DCO
+LOCK_BAND = 30
+
+FIELDS = ("edge", "state", "band", "fine", "div_rst", "gear", "locked", "loss", "rail", "short",
+          "long", "sign", "found", "bbpd", "whole")
+
+
+@pytest.fixture(scope="module")
+def image(tmp_path_factory):
+    return compile_bench("tb_lock", tmp_path_factory.mktemp("rtl"))
+
+
+def parse(log, cycles):
+    rows = []
+    for match in re.finditer(r"^edge (\d+) " + " ".join("%s (\\d+)" % name for name in FIELDS[1:])
+                             + r" error (\S+)$", log, re.M):
+        row = dict(zip(FIELDS, (int(v) for v in match.groups()[:-1])))
+        row["error"] = float(match.group(len(FIELDS) + 1))
+        rows.append(row)
+    status = re.search(r"^status (\d+)$", log, re.M)
+    found = re.search(r"^found (\d+)$", log, re.M)
+    if len(rows) != cycles or status is None or found is None:
+        raise ValueError("lock testbench log is incomplete:\n" + log[-2000:])
+    value = int(status.group(1))
+    return rows, {"locked": value & 1, "running": value >> 1 & 1, "cause": value >> 2 & 3,
+                  "losses": value >> 8, "found_band": int(found.group(1)) & 63,
+                  "found_gain": int(found.group(1)) >> 8}
+
+
+def run(image, cycles=1000, **plusargs):
+    arguments = {"cycles": cycles, "jitter": 1.5, **plusargs}
+    log = run_image(image, *("+%s=%s" % item for item in arguments.items()))
+    return parse(log, cycles)
+
+
+def first(rows, after=0, **where):
+    return next(r["edge"] for r in rows if r["edge"] > after
+                and all(r[k] == v for k, v in where.items()))
+
+
+def losses(rows):
+    return [r for r in rows if r["loss"]]
+
+
+def relock_edge(rows, event, span=20):
+    """First edge after event from which every mean of span compares stays under the limit.
+
+    Compares count only in RUNNING with the divider released, so a restart in
+    progress never counts as settled.
+    """
+    settled = None
+    for k in range(len(rows)):
+        window = rows[k - span + 1:k + 1] if k + 1 >= span else []
+        edge = rows[k]["edge"]
+        if edge <= event:
+            continue
+        good = (len(window) == span
+                and all(r["state"] == RUNNING and not r["div_rst"] for r in window)
+                and abs(sum(r["error"] for r in window) / span) < RELOCK_ERROR_PS)
+        if not good:
+            settled = None
+        elif settled is None:
+            settled = edge
+    if settled is None or rows[-1]["edge"] - settled < 100:
+        raise AssertionError("no relock after edge %d" % event)
+    return settled
+
+
+def test_lock_is_declared_and_never_lost_in_a_locked_loop(image):
+    rows, status = run(image, cycles=4000, jitter=2.2, seed=21)
+    declared = first(rows, locked=1)
+    assert 150 < declared < 600
+    assert all(r["locked"] for r in rows if r["edge"] >= declared)
+    assert losses(rows) == []
+    assert {r["state"] for r in rows if r["edge"] >= declared} == {RUNNING}
+    assert status == {"locked": 1, "running": 1, "cause": 0, "losses": 0, "found_band": 63,
+                      "found_gain": 0}
+
+
+def test_cold_start_locks_without_a_loss(image):
+    rows, status = run(image, cycles=2500, cold=1, jitter=2.2, seed=4)
+    declared = first(rows, locked=1)
+    assert declared > 469
+    assert all(r["locked"] for r in rows if r["edge"] >= declared)
+    assert losses(rows) == []
+    # band 29 needs fine code 125 at 18.25, nearer 128 than band 30's 174.5
+    assert status["found_band"] == 29 and status["found_gain"] > 0
+
+
+@pytest.mark.parametrize("period, ones, locks", [
+    (4, 1, True), (5, 1, False), (4, 3, True), (5, 4, False), (30, 15, True), (32, 16, False)])
+def test_lock_needs_a_mean_decision_within_half_and_no_run_of_16(image, period, ones, locks):
+    # periodic decisions from before tracking: 16 and 48 ones in 64 lock, 12.8 and 51.2 do not,
+    # and neither does a run of 16 equal decisions
+    rows, _ = run(image, cycles=900, pattern_from=20, pattern_period=period, pattern_ones=ones)
+    assert any(r["locked"] for r in rows) == locks
+    assert losses(rows) == []
+
+
+@pytest.mark.parametrize("mask", [32, 1, 2])
+@pytest.mark.parametrize("flip_at", [400, 437])
+def test_relock_after_a_band_flip(image, mask, flip_at):
+    rows, status = run(image, cycles=1200, flip_at=flip_at, flip_mask=mask)
+    flipped = {r["edge"]: r for r in rows}[flip_at]
+    assert flipped["band"] == LOCK_BAND ^ mask and flipped["locked"]
+
+    # the MSB moves the 8-cycle count by far more than 3; bits 0 and 1 only the 64-cycle count
+    loss = losses(rows)
+    assert len(loss) == 1 and not loss[0]["rail"]
+    if mask == 32:
+        assert loss[0]["short"] and loss[0]["edge"] - flip_at <= 9
+    else:
+        # a window that ends just after the flip sees too little of it, so the next one decides
+        assert loss[0]["long"] and not loss[0]["short"] and loss[0]["edge"] - flip_at <= 76
+
+    # warm restart: the preset band passes its test and no search runs
+    after = [r for r in rows if r["edge"] > loss[0]["edge"]]
+    assert after[0]["state"] == TESTING and after[0]["band"] == LOCK_BAND
+    assert RESTARTING not in {r["state"] for r in after}
+    release = first(rows, after=loss[0]["edge"], div_rst=0)
+    # 18 cycles of test window, then the release on the falling edge after it
+    assert release - loss[0]["edge"] == 19
+    assert all(r["band"] == LOCK_BAND for r in after)
+    assert first(rows, after=release, gear=2) - release == 33
+
+    relock = relock_edge(rows, flip_at)
+    assert (relock - flip_at) * REFERENCE_NS < RELOCK_LIMIT_NS
+    assert first(rows, after=loss[0]["edge"], locked=1) < 1200
+    assert status["cause"] == 1 and status["losses"] == 1 and status["locked"] == 1
+
+
+def test_drift_to_an_integrator_rail_reruns_the_full_search(image):
+    # preset near the top of band 31's fine range, then the ring slows until the integrator is at 255
+    rows, status = run(image, cycles=4000, band=31, fine=247, nfrac=26870, drift_from=300,
+                       drift=-1e-6)
+    assert first(rows, locked=1) < 300
+    loss = losses(rows)
+    assert len(loss) == 1 and loss[0]["rail"] and loss[0]["fine"] == 255
+    edges = {r["edge"]: r for r in rows}
+    assert edges[loss[0]["edge"]]["state"] == RESTARTING
+    assert TESTING not in {r["state"] for r in rows if r["edge"] > loss[0]["edge"]}
+
+    # the search starts again at band 32 and keeps a faster band for the slower ring
+    assert edges[loss[0]["edge"] + 1]["band"] == 32
+    assert status["found_band"] < 31
+    assert first(rows, after=loss[0]["edge"], gear=3) - loss[0]["edge"] == 1 + 126 + 68 + 16 + 1 + 2 + 192
+    relocked = first(rows, after=loss[0]["edge"], locked=1)
+    assert all(r["locked"] for r in rows if r["edge"] >= relocked)
+    assert 20 < rows[-1]["fine"] < 235
+    relock_edge(rows, loss[0]["edge"])
+    assert status["cause"] == 2 and status["losses"] == 1
+
+
+def test_loss_after_16_cycles_at_a_rail(image):
+    # random decisions keep the integrator within a code of where it is set
+    rows, status = run(image, cycles=700, random_from=480, rail_at=500)
+    assert first(rows, locked=1) < 480
+    loss = losses(rows)
+    assert loss[0]["edge"] == 500 + 16 and loss[0]["rail"] and not loss[0]["sign"]
+    edges = {r["edge"]: r for r in rows}
+    assert all(edges[k]["whole"] == 255 for k in range(500, 516))
+    assert edges[516]["state"] == RESTARTING
+
+
+@pytest.mark.parametrize("step, lost", [(0.002, False), (0.006, True), (-0.006, True)])
+def test_loss_on_the_64_cycle_count(image, step, lost):
+    # random decisions stop the loop correcting, so only the counts see the step
+    rows, _ = run(image, cycles=1500, random_from=380, step_at=400, step=step)
+    assert first(rows, locked=1) < 380
+    loss = losses(rows)
+    if not lost:
+        assert loss == []
+        return
+    # the warm restart that follows keeps meeting random decisions, so only the first loss counts
+    assert loss[0]["long"] and not (loss[0]["short"] or loss[0]["sign"])
+    assert loss[0]["edge"] - 400 <= 128
+
+
+@pytest.mark.parametrize("sign", [0, 1])
+@pytest.mark.parametrize("cycles, lost", [(31, False), (32, True)])
+def test_loss_on_one_detector_sign_for_32_cycles(image, sign, cycles, lost):
+    # random decisions around the run, which the loop would otherwise answer with a run of its own
+    rows, _ = run(image, cycles=800, random_from=490, hold_at=500, hold_cycles=cycles,
+                  hold_sign=sign)
+    loss = losses(rows)
+    if not lost:
+        assert loss == []
+        return
+    assert loss[0]["sign"] and not loss[0]["rail"]
+    # the decision before the run has the other sign, and each is sampled an edge after it is made
+    assert loss[0]["edge"] == 500 + 32
+    assert {r["state"] for r in rows if r["edge"] == 532} == {TESTING}
+
+
+def test_warm_restart_without_lock_is_followed_by_a_full_restart(image):
+    # a -0.1% step is lost by the detector's sign, passes the warm test, and the warm gears miss it
+    rows, status = run(image, cycles=1500, step_at=400, step=-0.001)
+    loss = losses(rows)
+    assert len(loss) == 1 and loss[0]["sign"] and not loss[0]["rail"]
+    tracking = first(rows, after=loss[0]["edge"], gear=3)
+    assert first(rows, after=loss[0]["edge"], state=RESTARTING) == tracking + 256
+    assert not any(r["locked"] for r in rows if loss[0]["edge"] <= r["edge"] <= tracking + 256)
+    relocked = first(rows, after=tracking + 256, locked=1)
+    assert all(r["locked"] for r in rows if r["edge"] >= relocked)
+    assert status["cause"] == 1 and status["losses"] == 1
+
+
+def test_write_of_n_f_restarts_from_the_band_search(image):
+    rows, status = run(image, cycles=1500, write_at=400, write_int=16, write_frac=16384)
+    assert first(rows, locked=1) < 400
+    # fraction staged at the falling edge after 400, integer part written a cycle later
+    restart = first(rows, state=RESTARTING)
+    assert restart == 402 and losses(rows) == []
+    assert {r["edge"]: r for r in rows}[403]["band"] == 32
+    relocked = first(rows, after=restart, locked=1)
+    assert all(r["locked"] for r in rows if r["edge"] >= relocked)
+    relock_edge(rows, restart)
+    assert status["cause"] == 3 and status["losses"] == 0 and status["found_band"] > LOCK_BAND
+
+
+def test_staged_fraction_alone_does_not_restart(image):
+    rows, status = run(image, cycles=700, stage_at=400, write_frac=1234)
+    assert RESTARTING not in {r["state"] for r in rows}
+    assert status["locked"] == 1 and status["cause"] == 0
+
+
+def test_register_port_reads_back_and_overrides_the_codes(image):
+    log = run_image(image, "+cycles=40", "+registers=1")
+    values = dict((name, int(value)) for name, value in re.findall(r"^read (\w+) (\d+)$", log, re.M))
+    assert values == {"band": 0x15, "fine": 0x5a, "code": 0xc3, "frac": 16384, "override": 7}
+    overridden = re.search(r"^outputs band (\d+) fine (\d+) code (\d+)$", log, re.M)
+    released = re.search(r"^released band (\d+) fine (\d+) code (\d+)$", log, re.M)
+    assert tuple(int(v) for v in overridden.groups()) == (0x15, 0x5a, 0xc3)
+    assert int(released.group(1)) == LOCK_BAND and int(released.group(3)) != 0xc3
+
+
+def synthetic(errors):
+    return [{"edge": k + 1, "state": RUNNING, "div_rst": 0, "error": e} for k, e in enumerate(errors)]
+
+
+def test_relock_edge_known_answers():
+    # 50 ps to edge 100, then 1 ps: the window ending at 119 holds one 50 and a mean of 3.45 ps
+    assert relock_edge(synthetic([50.0] * 100 + [1.0] * 200), 10) == 119
+    # a mean of 4.9 ps settles and one of -5.1 ps does not, so a sign slip cannot pass
+    assert relock_edge(synthetic([4.9] * 300), 10) == 20
+    with pytest.raises(AssertionError):
+        relock_edge(synthetic([-5.1] * 300), 10)
+    # a later excursion moves the answer past it
+    rows = synthetic([1.0] * 150 + [200.0] + [1.0] * 200)
+    assert relock_edge(rows, 10) == 151 + 20
+
+
+def test_relock_edge_needs_the_loop_running():
+    rows = synthetic([1.0] * 300)
+    for row in rows[:80]:
+        row["state"] = TESTING
+    assert relock_edge(rows, 10) == 100
+    with pytest.raises(AssertionError):
+        relock_edge(synthetic([1.0] * 50), 10)
+
+
+def test_truncated_log_fails():
+    with pytest.raises(ValueError):
+        parse("edge 1 state 0 band 63\nstatus 3\n", 1)
+    with pytest.raises(ValueError):
+        parse("status 3\nfound 2076\n", 1)
+
+
+def read_trace(path):
+    cases, name = {}, None
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("#") or not line.strip():
+            continue
+        if line.startswith("case "):
+            name, arguments = line.split()[1], line.split()[2:]
+            cases[name] = (arguments, [])
+        elif name is None:
+            raise ValueError("trace line before its case: %r" % line)
+        else:
+            cases[name][1].append(line)
+    if not cases or any(not lines for _, lines in cases.values()):
+        raise ValueError("trace %s has no complete case" % path)
+    return cases
+
+
+@pytest.fixture(scope="module")
+def track_image(tmp_path_factory):
+    sources = sorted((ROOT / "rtl").glob("*.sv")) + [ROOT / "rtl" / "sim" / "pll_cosim.sv"]
+    return compile_bench("tb_track", tmp_path_factory.mktemp("track"), sources,
+                         defines=["LOCK_STATUS"])
+
+
+@pytest.mark.parametrize("case", ["settling", "tracking", "integer", "held"])
+def test_preset_path_outputs_match_the_recorded_trace(track_image, case):
+    arguments, expected = read_trace(TRACE)[case]
+    log = run_image(track_image, *arguments)
+    lines = [line for line in log.splitlines() if re.match(r"^\d+ ", line)]
+    status = [line.split() for line in log.splitlines() if line.startswith("status ")]
+    assert len(lines) == len(expected)
+    for line, recorded in zip(lines, expected):
+        assert line == recorded, "cycle %s differs from the trace" % recorded.split()[0]
+
+    # lock is declared and held in every case whose counter runs, so loss detection was armed
+    locked = [int(row[3]) for row in status]
+    if case == "held":
+        assert not any(locked)
+    else:
+        declared = locked.index(1)
+        assert declared < len(locked) - 300 and all(locked[declared:])
+
+
+def test_trace_without_cases_fails(tmp_path):
+    (tmp_path / "trace.txt").write_text("# header only\n1 0 8 30 170 0 0 1 1 11276 2 128 1\n")
+    with pytest.raises(ValueError):
+        read_trace(tmp_path / "trace.txt")

@@ -154,7 +154,7 @@ pll_analog (spice/pll_analog.sp), the analog top. Buses are listed MSB first in 
 | ref_rt | output | 1 | the reference retimed to the counter's first stage, on which count is sampled |
 | vdd, vss | supply | 1 each | supply (0.7 V at tt) and ground |
 
-pll_logic (rtl/pll_logic.sv), the logic top. It takes its settings as ports, since the register block is not built yet. doc/logic.rst describes the cold start.
+pll_logic (rtl/pll_logic.sv), the logic top. It takes most of its settings as ports, and N.f, the code overrides and the status through a small synchronous register port. doc/logic.rst describes the cold start, lock detection, the restarts and the register map.
 
 | Port | Direction | Width | Meaning |
 |---|---|---|---|
@@ -163,8 +163,8 @@ pll_logic (rtl/pll_logic.sv), the logic top. It takes its settings as ports, sin
 | cold_start | input | 1 | 1 runs the cold start (bias wait, band search, fine gain, gears of 64 cycles), 0 the preset path from the preset ports; changed only in reset |
 | bbpd | input | 1 | detector decision from pll_analog, 1 when the divider edge came first (DCO fast) |
 | count | input | 6 | DCO counter word from pll_analog, one count every two DCO periods; read by the band search and the fine-gain measurement of the cold start |
-| n_int | input | 5 | integer part of N.f; the ratio is 16 + n_int[3:0] when n_int[4] is set, and words below 16 are taken as 16 |
-| n_frac | input | 16 | fractional part of N.f, in units of 2^-16 |
+| n_int | input | 5 | integer part of N.f until N_INT is written; the ratio is 16 + n_int[3:0] when n_int[4] is set, and words below 16 are taken as 16 |
+| n_frac | input | 16 | fractional part of N.f, in units of 2^-16, until N_INT is written |
 | dtc_gain | input | 8 | G, the DCO period in DTC codes, which scales the DTC code round(G (1 - r)) |
 | preset_band | input | 6 | band loaded while presetting |
 | preset_fine | input | 8 | fine code loaded while presetting, and the integrator's whole part |
@@ -172,13 +172,18 @@ pll_logic (rtl/pll_logic.sv), the logic top. It takes its settings as ports, sin
 | preset_length | input | 8 | reference cycles of presetting before the divider's release (0 counts as 1) |
 | track_gain | input | 8 | gains of gear 3 (tracking) on the preset path: Kp of track_gain x 2^-6 and Ki of track_gain x 2^-11 fine codes a decision; the cold start uses found_gain |
 | first_gear | input | 2 | gear at the release: 0 to 2 are the cold-start gears, 3 is tracking |
-| gear_length | input | 8 | reference cycles in each gear below 3, at least 16 |
-| band | output | 6 | DCO band: 63 (slowest) from reset, then each band the search tries and the one it keeps (cold start) or preset_band (preset path) |
-| fine | output | 8 | DCO fine code: the filter's output, with first-order dither of the six bits below it |
+| gear_length | input | 8 | reference cycles in each gear below 3 on the preset path's first start, at least 16 |
+| reg_write | input | 1 | register write, taken on the rising edge of clk |
+| reg_address | input | 3 | register address (map in doc/logic.rst) |
+| reg_write_data | input | 16 | data written |
+| reg_read_data | output | 16 | the register addressed on the previous rising edge (0 from reset) |
+| band | output | 6 | DCO band: 63 (slowest) from reset, then each band the search tries and the one it keeps (cold start) or preset_band (preset path), or the override band |
+| fine | output | 8 | DCO fine code: the filter's output, with first-order dither of the six bits below it, or the override code |
 | p | output | 4 | divider ratio minus 16, from the first-order modulator |
-| dtc_code | output | 8 | DTC code round(G (1 - r)), r the modulator's residue; with n_frac = 0 it keeps its value (0 from reset) |
+| dtc_code | output | 8 | DTC code round(G (1 - r)), r the modulator's residue; with n_frac = 0 it keeps its value (0 from reset); or the override code |
 | div_rst | output | 1 | divider reset: high from reset through presetting, low from the release |
 | gear | output | 2 | the loop filter's gear, 3 in tracking |
+| locked | output | 1 | lock declared in tracking, low from reset and from every loss or restart |
 | found_band | output | 6 | band kept by the last search, held apart from band (63 from reset) |
 | found_gain | output | 8 | tracking gain measured by the cold start, in the units of track_gain (0 from reset) |
 
