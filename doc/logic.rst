@@ -221,4 +221,51 @@ Verification
    * - tests/test_rtl_synth.py
      - No latch after Yosys elaboration.
 
+Behavioural plant
+~~~~~~~~~~~~~~~~~
+
+The cold-start, lock and trace testbenches (tb_cold, tb_lock and tb_track) close the loop through one plant, rtl/sim/loop_plant.sv. It contains the DCO as f0 (1 + fine_step fine) / (1 + band_step band), a phase integrated over each interval at constant frequency, the counter read 300 ps after each reference edge at one count per two DCO periods, and an ideal divider and DTC from the falling edge of div_rst. Each compare takes the DCO phase against N.f cycles a reference cycle from the release, adds a seeded Gaussian timing error, and gives the decision 1 ns after the edge. The error is wrapped to half a reference period, as a detector comparing each divider edge with the nearest reference edge sees it. tb_cold sets the WRAP parameter to 0, because a release several DCO cycles off must give decisions of one sign there. A step of the ring itself is applied through the plant's scale task and reaches the DCO at once.
+
+The plant reads the plusargs below, so that one image serves every case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 64
+
+   * - Plusarg
+     - Default
+     - Meaning
+   * - f0, band_step, fine_step
+     - 9.6e9, 0.0417, 4.0e-4
+     - DCO law, tt figures of model/dco.va
+   * - phase
+     - 0
+     - DCO phase at time zero, in cycles
+   * - offset
+     - 0
+     - error added to every compare, in DCO cycles
+   * - jitter
+     - 0
+     - rms timing error on each compare, in ps
+   * - seed
+     - SEED (1, 3 in tb_track)
+     - seed of the timing error and of random decisions
+   * - lag
+     - 0
+     - delay from a code change to the DCO, in ps
+   * - held
+     - 0
+     - a nonzero value holds the count at zero, as the model deck does
+   * - hold_at, hold_cycles, hold_sign
+     - off
+     - decisions of hold_sign for hold_cycles edges from hold_at, with the other sign on the edges before and after
+   * - random_from
+     - off
+     - random decisions from that edge
+   * - pattern_from, pattern_period, pattern_ones
+     - off, 4, 1
+     - from that edge, pattern_ones ones at the start of every pattern_period decisions
+
+A forced decision replaces the compare's 1001 ps after it is made (after the edge when the divider is held), so the logic samples it on the next edge.
+
 Nothing here was run against the transistor blocks or the model deck. The model bench closed around this logic (the logic bench) is not built yet.
