@@ -168,3 +168,8 @@ The first transistor blocks, the stand-in loop and their benches were read again
      - medium
      - The blocks bench counts over three reference edges at 5 GHz and at the top frequency, and its divider, release and counter figures are rows of the project's own. The dtc bench hangs div_release on the DTC output and sweeps the data lag at code 0 through the detector's balance, printing its offset, its metastability window and its resolution time. The dco bench loads the tap with the divider, the DCO counter and the clock buffer into 50 fF, as pll_analog wires them. The counter, which has no reset, starts at count zero from an .ic on its dynamic nodes, and the divider is held in reset through the operating point and released 0.2 ns into each run.
      - The blocks bench at each corner (rows divider_ratio, divider_release, counter_increments), the dtc bench's detector figures at each corner with tests/test_detector.py, and the dco bench at tt, slow and fast with the real tap loads (runs of this revision, schematic, every DCO row met, tests/test_tuning.py for the deck).
+   * - 9
+     - For a user. `make` could not exit 0, the README named no PDK_ROOT and had no port tables, a synthesis check ran nowhere, the CPU times came from several runs, the dtc, power and blocks benches ended in a traceback, read_raw took the first plot of a raw file without saying so, and the benches built their circuits in Python strings, with the PWL, supply-ramp, driver and tie-cell text written again in four benches.
+     - low
+     - The README names PDK_ROOT and the kit files read, and has port tables for pll_analog and pll_logic. The latch check through Yosys runs in pytest. The bias, blocks and power circuits are plain decks in their bench folders, runnable by hand in a run folder, with the varying parts written by Python. Stimulus text is in mayvane/stimulus.py and edge checks in mayvane/waveform.py, and no bench imports another. A bench fails with one line naming the deck and its log, and read_raw fails on a raw file with more than one plot. `make` still exits non-zero, because the loop bench does not print the model comparison figures yet, and the dtc and loop benches still write their circuits in Python.
+     - tests/test_spice.py, tests/test_stimulus.py, tests/test_blocks.py and tests/test_rtl_synth.py, and the bias, blocks and power runs of this revision, whose figures matched those of the decks before the move (blocks and bias exactly, power within 0.02%).
