@@ -19,7 +19,7 @@ First review
      - Cold start at 18.37, typical. With the integrator frozen whenever the loop was unlocked, gears 0 to 2 ran on Kp alone, a preset 5 LSB off slipped about 7 ps a cycle, lock was never declared and the integrator never thawed.
      - high
      - The integrator runs in every gear of both starts. It is frozen only from a loss-of-lock event until the warm restart's band test passes.
-     - The integrator runs in every gear. It is frozen only during a warm restart's band test and held only from a release after a cold start or restart until the first sign change or the first handover (rtl/sequencer.sv, tests/test_rtl_filter.py, tests/test_rtl_cold.py and tests/test_rtl_lock.py). Model cold_lock and the logic bench cases with presets off by -8, 0 and +8 LSB are not built yet.
+     - The integrator runs in every gear. It is frozen only during a warm restart's band test and held only from a release after a cold start or restart until the first sign change or the first handover (rtl/sequencer.sv, tests/test_rtl_filter.py, tests/test_rtl_cold.py and tests/test_rtl_lock.py). The model bench's cold starts lock at 16.0, 18.25 and 20.0 at every corner (model.cold_lock_ns, model bench runs of this revision, model). The logic bench cases with presets off by -8, 0 and +8 LSB are not built yet.
    * - 2
      - Word 16.25. The divider edge is early by r T_v and the DTC can only delay, but the code was round(G r), which adds the residue. The LMS drove G to a rail and the spur was near -24 dBc.
      - high
@@ -29,7 +29,7 @@ First review
      - Gear handover. With D = 2.5 the integrator swings about 2.5 Ki off centre, so gear 0 handed gear 1 15 LSB against a hold of 6. Cold lock took near 10 us and relock near 1.45 us.
      - high
      - Ki = Kp/32 in every gear, Kp steps of at most 8 (48, 6, 1, then tracking), and the integrator is loaded with its 16-cycle mean at each change.
-     - The gear table and mean load are in rtl/loop_filter.sv with an Icarus test. The logic bench at both extremes of the swing and model cold_lock and relock are not built yet.
+     - The gear table and mean load are in rtl/loop_filter.sv with an Icarus test. In the model's cold starts the handover from gear 1 to gear 2 leaves at most 18 ps, which gear 2 removes within 25 compares (model bench runs of this revision, model). The logic bench at both extremes of the swing and model relock are not built yet.
    * - 4
      - Bandwidth. A +/-1 detector linearises to sqrt(2/pi)/sigma_t, and sigma_t at the detector is the budget's total, not the DCO line. With Kp = 1/4 the loop sat near 7 or 12 MHz.
      - high
@@ -102,7 +102,7 @@ Second review
      - Gears hand on a frequency error larger than the next gear can hold. After a relock release 200 ps off, gear 1 gathers about 3 LSB in the integrator, more than gear 2's Kp of 1 LSB, and tracking starts 1.7 LSB off.
      - high
      - After release the integrator is held until the detector first changes sign, the cold-start gears last 64 cycles, and relock and cold_lock are reported as the worst over release and count phases.
-     - The hold and the 64-cycle cold-start gears are in rtl/sequencer.sv, with Icarus cases in tests/test_rtl_cold.py (a release 10 DCO cycles behind, and a dead fine DAC whose detector never changes sign). The hold applies after every restart too. A warm restart after a -0.1% step of the ring still hands tracking an error it cannot take up, so a warm restart that does not lock within 255 tracking cycles is followed by a full one (see the note on the warm restart after a small frequency step). Model relock and cold_lock over release phases are not built yet.
+     - The hold and the 64-cycle cold-start gears are in rtl/sequencer.sv, with Icarus cases in tests/test_rtl_cold.py (a release 10 DCO cycles behind, and a dead fine DAC whose detector never changes sign). The hold applies after every restart too. A warm restart after a -0.1% step of the ring still hands tracking an error it cannot take up, so a warm restart that does not lock within 255 tracking cycles is followed by a full one (see the note on the warm restart after a small frequency step). model.cold_lock_ns is the worst over three release phases and three count phases at each word. Model relock is not built yet.
    * - 5
      - DAC mismatch takes the bandwidth out of range at mid code. In lock the loop gain is one DAC step, and a one-sigma DNL of -0.5 LSB at the MSB halves it, so the bandwidth falls to about 2.7 MHz.
      - medium

@@ -54,7 +54,7 @@ The cold start runs the steps below. Edges are counted from the first rising edg
      - from 469
      - gear 3 with the measured gain
 
-Tracking thus starts 469 cycles (1876 ns) after the release of reset. With the lock-time budget's 240 ns of tracking settle, the cold lock comes to about 2116 ns against the 3000 ns limit. These cycle counts are asserted by tests/test_rtl_cold.py. The budget's lock-time table still lists gears of 32 cycles (384 ns) and neither the division nor the load, so its cold total of about 1660 ns is 452 ns below this one.
+Tracking thus starts 469 cycles (1876 ns) after the release of reset. With the lock-time budget's 240 ns of tracking settle, the cold lock comes to about 2116 ns against the 3000 ns limit. These cycle counts are asserted by tests/test_rtl_cold.py. In the model bench's cold starts the loop locked at the start of gear 2 or within 25 compares of it, 1.61 to 1.72 us after reset at every corner (model runs of this revision, doc/model.rst). The budget's lock-time table still lists gears of 32 cycles (384 ns) and neither the division nor the load, so its cold total of about 1660 ns is 452 ns below this one.
 
 DCO counts
 ~~~~~~~~~~

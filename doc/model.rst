@@ -1,7 +1,7 @@
 Phase-domain model
 ==================
 
-The model closes the loop of the RTL around behavioural parts that carry phase, not waveforms. The DCO integrates its frequency into excess phase, and the divider advances a phase threshold once a reference cycle, so the deck has one divider event a reference cycle where a waveform model has one every DCO cycle. Its parameters are measured on transistors at the same corner by the model bench (benches/model), which then runs the deck and evaluates the linearised loop. The deck is benches/model/loop.sp.
+The model closes the loop of the RTL around behavioural parts that carry phase, not waveforms. The DCO integrates its frequency into excess phase, and the divider advances a phase threshold once a reference cycle, so the deck has one divider event a reference cycle where a waveform model has one every DCO cycle. Its parameters are measured on transistors at the same corner by the model bench (benches/model), which then runs the deck in tracking and from a cold start and evaluates the linearised loop. The deck is benches/model/loop.sp.
 
 Deck
 ----
@@ -17,7 +17,10 @@ Phases are in DCO cycles and times in ps. The excess phase x is taken against fc
      - Equation as in the deck
    * - DCO
      - Verilog-A (model/dco_phase.va, OpenVAF)
-     - f = f_lock + band_gain (band - band_lock) + fine_gain (fine - fine_lock), and dx/dt = f - fc on V(phase)
+     - T = (period_base + sum of band_weight_i b_i + band_bend2 y^2 + band_bend3 y^3 + band_bend4 y^4) (1 + fine_slope u + fine_curve u^2 + fine_cube u^3), with b_i the band bits, y = band / 63 and u = (fine - 128) / 128, and dx/dt = 1 / T - fc on V(phase)
+   * - Counter
+     - behavioural sources, one a bit, XSPICE adc_bridge and d_dff clocked 300 ps after the reference (ref_rt)
+     - count = floor((fc t + x + count_phase) / 2) modulo 64, so count_phase places the DCO's cycles against the counter's sampling
    * - Divider
      - behavioural sources on a master and a slave capacitor
      - Theta <- Theta + 16 + p - N.f once a cycle, 1.5 ns before the reference edge, with the p then present (read late in the interval that it sets, as on transistors)
@@ -32,11 +35,13 @@ Phases are in DCO cycles and times in ps. The excess phase x is taken against fc
      - lag = (Theta - x) / fc - tau, and q = 1 when lag < detector_offset, sampled on the reference edge
    * - Logic
      - RTL in Icarus through d_cosim (build/rtl/pll_cosim.vvp), delay=20p
-     - count is held at zero, since the preset path that the deck runs does not read it (the cold start does)
+     - +cold=1 in sim_args runs the cold start (bias wait, band search, fine gain, gears of 64 cycles), +cold=0 the preset path
 
 The divider edge minus the DTC edge is lag at any instant of the cycle, because both edges move with the time at which it is evaluated and the difference only drifts with the frequency error. The detector can therefore sample it on the reference edge with no edge of its own, and its decisions are exact to the solver's tolerance rather than to a time step.
 
 XSPICE has no code model that holds an analog value on a clock, so the divider's threshold is held by the master and slave sources. The master follows the next value only below 0.2 of the update clock and the slave only above 0.8, so the two never move together on a clock edge (see the note on the model divider's update race).
+
+The counter's sources step every two DCO cycles, so they add events inside each reference cycle, and only their samples 300 ps after each reference edge reach the logic. The count follows the DCO's whole phase, fc t + x, which grows to thousands of cycles over a cold run, while the detector and divider work on differences of x and Theta.
 
 The metastable window is measured and printed but not used in the deck. A decision inside it resolves within tens of ps, and the logic takes it a reference period later.
 
@@ -51,20 +56,26 @@ The bench measures each parameter on transistors through the corner's header and
 
    * - Parameter
      - Measurement
+   * - every band at fine code 128
+     - tuning.band_table, two runs of 32 bands each, DCO with bias and its three tap loads
    * - band, fine code and frequency at 4.0, 4.5 and 5.0 GHz
-     - tuning.search_band and tuning.find_codes, DCO with bias, and the divider, counter and clock buffer on its tap
+     - the slowest band still at or above the target at code 128, then tuning.find_codes among it and its neighbours, with the divider, counter and clock buffer on the DCO's tap
    * - fine_gain
      - single-code runs 8 codes either side of the lock code
    * - band_gain
      - the neighbouring bands at codes 0 and 255, taken linear in period to the lock code
    * - chord of the gain normalisation
      - single-code runs at fine codes 32 and 224 of the lock band
+   * - DCO fit (period_base, band_weight_i, band_bend2 to 4, fine_slope, fine_curve, fine_cube)
+     - least squares over the 64 bands at code 128 for the band terms. For the fine terms, a cubic in u through each lock band's single-code runs (codes 0, 32, 224 and 255, the lock code and 8 codes either side), scaled to 1 at code 128, with the three lock bands' coefficients averaged
    * - dtc_delay, dtc_lsb
      - one DTC run at codes 0, 32, 64, 96, 128 and 160 with the detector and the release cell as load, straight line through the delays
    * - detector_offset, metastable window
      - the detector clocked by the DTC at code 0, data swept 13 points over +/-30 ps and 11 points across the balance, as the dtc bench does with more points
+   * - bias settling
+     - the bias from power-up (benches/model/bias_startup.sp), with the supply ramped from zero in 1 ns and en tied high, into the ring's fine diode, the fine DAC at code 128 and the DTC's diode. The largest of the times that i_fine, i_unit and i_dtc take to settle within 1%, from the supply's midpoint
 
-The closed-loop run is at N.f = 18.25 (4.5625 GHz) on the 4.5 GHz band, started in the tracking gear from the fine code that the model's own line gives for fc, with its six fraction bits, and 10 ps early (start_error = -10 ps) at the release. The DTC gain G is round(1 / (fc dtc_lsb)), and track_gain comes from the local fine gain.
+The bench prints the largest error of the DCO fit against every transistor run that it made (model.dco_fit_error_pct). The tracking run is at N.f = 18.25 (4.5625 GHz) on the 4.5 GHz band, started in the tracking gear from the fine code at which the fit gives fc, with its six fraction bits, and 10 ps early (start_error = -10 ps) at the release. The DTC gain G is round(1 / (fc dtc_lsb)), and track_gain comes from the local fine gain.
 
 Linearised loop
 ---------------
@@ -73,11 +84,20 @@ A detector with output +/-1 and Gaussian timing noise sigma_t linearises to Kbb 
 
     L(z) = Kbb (Kp + Ki / (1 - 1/z)) (K_DCO T_ref / f) z^-D / (1 - 1/z)
 
-with Kp = track_gain / 64 LSB and Ki = Kp / 32 from rtl/loop_filter.sv. The logic takes the decision of a compare on the next reference edge and moves the fine code then, and that code acts over the whole interval up to the compare after, so D = 2 reference cycles. The closed-loop bandwidth is where |L / (1 + L)| falls 3 dB below its low-frequency value, and the phase margin is 180 degrees plus the phase of L where |L| = 1. mayvane/model.py holds this arithmetic, and the bias bench's error transfer uses the same code with its own constants.
+with Kp = track_gain / 64 LSB and Ki = Kp / 32 from rtl/loop_filter.sv. The logic takes the decision of a compare on the next reference edge and moves the fine code then, and that code acts over the whole interval up to the compare after, so D = 2 reference cycles. The closed-loop bandwidth is where ``|L / (1 + L)|`` falls 3 dB below its low-frequency value, and the phase margin is 180 degrees plus the phase of L where |L| = 1. mayvane/model.py holds this arithmetic, and the bias bench's error transfer uses the same code with its own constants.
 
-The gain normalisation is not in the logic yet, so the bench sets track_gain itself as the sequencer is to set it, round(64 x 5e-5 / (K_meas / f)), with K_meas the fine gain that two 32-cycle counts at fine codes 32 and 224 would give (Logic not built yet). The counter reads the DCO in steps of two cycles, so each count is within one step of the truth and their difference within two, which is taken as the worst count error, about 9 to 12% of a difference of about 17 to 21 steps. The loop is evaluated at the local fine gain with track_gain from the chord measured at codes 32 and 224 at both signs of the count error, at sigma_t = 1.6 and 2.9 ps (both ends of the window that the loop is designed for, because the jitter budget that gives sigma_t at each corner is not built yet), and at 4.0, 4.5 and 5.0 GHz.
+The cold start sets the tracking gain from two 32-cycle counts at fine codes 32 and 224 (rtl/fine_gain.sv). For L(z) the bench takes track_gain as round(64 x 5e-5 / (K_meas / f)), with K_meas the fine gain that those counts give at the lock band. The counter reads the DCO in steps of two cycles, so each count is within one step of the truth and their difference within two, which is taken as the worst count error, about 9 to 12% of a difference of about 17 to 21 steps. The loop is evaluated at the local fine gain with track_gain from the chord measured at codes 32 and 224 at both signs of the count error, at sigma_t = 1.6 and 2.9 ps (both ends of the window that the loop is designed for, because the jitter budget that gives sigma_t at each corner is not built yet), and at 4.0, 4.5 and 5.0 GHz.
 
 model.bandwidth_mhz is the evaluated bandwidth nearest a limit of the row (or farthest past one), model.bandwidth_low_mhz and model.bandwidth_high_mhz are the lowest and highest, and model.phase_margin_deg is the lowest margin.
+
+Cold start
+----------
+
+A cold run sets +cold=1, so the logic runs its own sequence from the release of reset, 2.01 ns into the deck. It waits 64 cycles for the bias, searches the bands (six SAR steps and the nearer of the last two bands, 18 cycles a step, counting at fine code 128), counts 32 cycles at each of fine codes 32 and 224 to set the fine preset and found_gain, releases the divider and runs gears 0, 1 and 2 for 64 cycles each before tracking. The deck runs to 3.3 us at N.f = 16.0, 18.25 and 20.0. Each word is run at three release phases (start_error of -0.5, 0 and +0.5 DCO periods, the span that the blocks bench's divider_release row allows) and three count phases (count_phase of 0, 2/3 and 4/3 DCO cycles against the counter's step of two), which makes 27 runs a corner. G is round(1 / (fc dtc_lsb)) at each word, and track_gain, which the logic uses only when the counts do not rise with the code, is the one of the 4.5 GHz line.
+
+Lock is reached at the first compare from which every mean error over 20 compares ending there or later is within 5 ps, the mean phase error that the specification's lock rows hold, and from which no single error exceeds 10 ps, the bound of the project's own lock_max_error row. At least 64 compares must follow it in the run. A run that has not locked 64 compares before its end, or whose logic has not reached tracking, fails the bench.
+
+The cold-lock time of a run is the time of that compare after the release of reset, plus the bias's settling time from power-up. Adding the settling time counts the lock as if reset were released only once the bias had settled, which is the longer of the two readings, since the sequencer's wait of 256 ns covers it otherwise. A settling time beyond that wait fails the bench, because the model's search would then count a DCO whose bias has not settled. model.cold_lock_ns is the largest over the 27 runs, and model.cold_lock_16_ns, cold_lock_1825_ns and cold_lock_20_ns are the largest at each word.
 
 Results
 -------
@@ -112,6 +132,10 @@ Measured parameters are from the schematic, the other figures from the model, ea
      - -2.12, -2.29, -2.62
      - -3.60, -3.82, -4.42
      - -1.13, -1.27, -1.40
+   * - DCO fit, largest error against the bench's transistor runs (%)
+     - +0.123 (band 0, code 128)
+     - -0.366 (band 3, code 255)
+     - +0.165 (band 2, code 128)
    * - DTC delay at code 0, LSB (ps)
      - 108.17, 1.654
      - 145.33, 2.121
@@ -120,6 +144,10 @@ Measured parameters are from the schematic, the other figures from the model, ea
      - -0.118, 4.85
      - -0.833, 10.40
      - 0.451, 0.58
+   * - bias settling from power-up, i_fine, i_unit, i_dtc (ns)
+     - 0.50, 1.78, 0.56
+     - 0.67, 2.38, 0.56
+     - 0.50, 1.40, 0.55
    * - worst count error (%)
      - 9.5 to 12.0
      - 9.5 to 12.1
@@ -140,24 +168,48 @@ Measured parameters are from the schematic, the other figures from the model, ea
      - 55.98 (met)
      - 55.14 (met)
      - 56.36 (met)
-   * - closed-loop run: first compare, mean and largest of the last 32 (ps)
-     - -8.48, -0.131, 1.50
-     - -8.78, -0.839, 2.49
-     - -8.43, 0.455, 1.08
+   * - tracking run: first compare, mean and largest of the last 32 (ps)
+     - -8.57, -0.069, 1.39
+     - -9.08, -0.830, 2.44
+     - -8.64, 0.420, 1.39
    * - compares until the error stays within 2 ps plus one DTC LSB
-     - 13
+     - 14
      - 22
-     - 15
-   * - ngspice CPU (s), transistor runs and whole bench
-     - 199, 201
-     - 207, 209
-     - 223, 225
+     - 19
+   * - cold start: band found at 16.0, 18.25, 20.0
+     - 29, 23, 19
+     - 11, 7, 5
+     - 63, 54, 47
+   * - cold start: fine code at the release at 16.0, 18.25, 20.0
+     - 140 to 144, 143 to 153, 132
+     - 167 to 176, 133 to 143, 169 to 178
+     - 64 to 65, 128 to 137, 123 to 128
+   * - cold start: compares from the release to lock
+     - 125 to 148
+     - 126 to 153
+     - 126 to 150
+   * - cold lock at 16.0, 18.25, 20.0, worst of 9 runs each (ns)
+     - 1680.8, 1624.8, 1700.8
+     - 1717.4, 1721.4, 1633.4
+     - 1640.4, 1708.4, 1636.4
+   * - model.cold_lock_ns (row: at most 3000)
+     - 1700.8 (met)
+     - 1721.4 (met)
+     - 1708.4 (met)
+   * - ngspice CPU (s), transistor runs, the 27 cold runs and whole bench
+     - 207, 299, 510
+     - 217, 344, 565
+     - 215, 298, 516
 
-In the three bench runs the mean error over the last 32 compares sits within 0.02 ps of the detector offset measured at that corner, which is where a bang-bang loop settles. The limit cycle moves that mean by about 0.1 ps with small changes of the parameters (the deck run by hand with the rounded tt values gave 0.00 ps). The four-compare pattern left in lock is the DTC's rounding of G (1 - r) and the difference between G dtc_lsb and 1 / fc.
+In the three bench runs the mean error of the tracking run over its last 32 compares sits within 0.05 ps of the detector offset measured at that corner, which is where a bang-bang loop settles. The limit cycle moves that mean by about 0.1 ps with small changes of the parameters (the deck run by hand with the rounded tt values gave -0.01 ps). The four-compare pattern left in lock is the DTC's rounding of G (1 - r) and the difference between G dtc_lsb and 1 / fc.
 
 The bandwidth row is missed at every corner. The sigma_t window alone spans 1.81 to 1 in loop gain against the 1.86 to 1 that the row allows, so with an exact normalisation (Kp K_DCO / f = 5e-5) the loop would span 3.62 to 6.16 MHz, but the count error and track_gain's step of 1/64 LSB (about 11% at track_gain 9) move the ends by 12 to 18% more. The phase margin is lowest at sigma_t = 2.9 ps with the count error high, where the integral zero sits closest to the crossover.
+
+The cold-lock row is met at every corner with about 1.3 us to spare. At 16.0 and 20.0 the search kept, at every corner, the band that the bench's transistor code search chose for 4.0 and 5.0 GHz. At 18.25 it kept the 4.5 GHz band at tt and slow and the next faster band at fast (54 against 55), since 4.5625 GHz lies 1.4% above 4.5 GHz and a band step there is 1.3%.
+
+The time is set mostly by the sequence. The divider is released about 1.11 us after reset. Gear 0's limit cycle (up to about 140 ps, with the fine code swinging about 50 codes either side of the preset) and gear 1's (up to about 20 ps) keep single errors above 10 ps until gear 2 starts, 128 compares after the release, at about 1.62 us. The slowest runs, 1.70 to 1.72 us, are those in which the handover from gear 1 to gear 2, where the integrator is loaded with its mean over the last 16 cycles, leaves an error of 12 to 18 ps that gear 2 takes 20 to 25 compares to bring within 10 ps. Tracking starts 1.88 us after reset in every run. The bias settles within 2.4 ns, far inside the sequencer's wait of 256 ns.
 
 Running by hand
 ---------------
 
-After `make build`, `ngspice -b benches/model/loop.sp` from the project root runs the deck with the parameters written in it (the tt values of the model bench run of this revision) and writes build/model_loop.raw. The bench's own copy with the corner's parameters is model_loop.sp in its run folder, and runs there the same way.
+After `make build`, `ngspice -b benches/model/loop.sp` from the project root runs the tracking deck with the parameters written in it (the tt values of the model bench run of this revision) and writes build/model_loop.raw. With "+cold=1" added to sim_args and the stop time of the .tran line raised to 3300n, the same deck runs a cold start at N.f = 18.25. The bench's own copies with the corner's parameters are model_loop.sp and one cold_*.sp for each cold run in its run folder, and run there the same way. The bench plots the tracking run into model_lock.png and the slowest cold run into model_cold.png in its run folder.

@@ -192,3 +192,150 @@ def settled_from(errors, limit):
     if outside[-1] == errors.size - 1:
         return None
     return int(outside[-1] + 1)
+
+
+# the code at which the band search counts, and the fine code's span from it
+MID_CODE = 128
+BAND_BITS = 6
+
+
+def _finite_positive(values, what):
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise MeasurementError("%s must be positive and finite" % what)
+    return values
+
+
+@dataclass
+class DcoFit:
+    """DCO period as the Verilog-A model takes it.
+
+    At fine code 128 the period is base, plus the weight of each band bit that
+    is set, plus a bend of bends[0] y^2 + bends[1] y^3 + bends[2] y^4 over
+    y = band / 63. 1 + slope u + curve u^2 + cube u^3, with
+    u = (fine - 128) / 128, scales it at the other codes.
+    """
+    base: float
+    weights: tuple
+    bends: tuple
+    slope: float
+    curve: float
+    cube: float
+
+    def period(self, band, fine):
+        band = int(band)
+        if not 0 <= band < 2 ** BAND_BITS:
+            raise MeasurementError("band %d is out of range" % band)
+        y = band / (2 ** BAND_BITS - 1)
+        at_mid = self.base + sum(weight for bit, weight in enumerate(self.weights) if band >> bit & 1)
+        at_mid += sum(bend * y ** (power + 2) for power, bend in enumerate(self.bends))
+        u = (float(fine) - MID_CODE) / MID_CODE
+        return at_mid * (1 + u * (self.slope + u * (self.curve + u * self.cube)))
+
+    def frequency(self, band, fine):
+        return 1 / self.period(band, fine)
+
+    def fine_for(self, band, frequency, top=255):
+        """Real fine code at which band runs at frequency, by bisection."""
+        low, high = 0.0, float(top)
+        if not self.frequency(band, low) < self.frequency(band, high):
+            raise MeasurementError("band %d: the fit does not rise with the fine code" % band)
+        if not self.frequency(band, low) <= frequency <= self.frequency(band, high):
+            raise MeasurementError("band %d does not reach %.6g Hz between codes 0 and %d" % (band, frequency, top))
+        for _ in range(60):
+            middle = (low + high) / 2
+            if self.frequency(band, middle) < frequency:
+                low = middle
+            else:
+                high = middle
+        return (low + high) / 2
+
+    def parameters(self):
+        """Values for the deck's .param lines."""
+        values = {"period_base": self.base, "fine_slope": self.slope, "fine_curve": self.curve,
+                  "fine_cube": self.cube}
+        values.update({"band_weight%d" % bit: weight for bit, weight in enumerate(self.weights)})
+        values.update({"band_bend%d" % (power + 2): bend for power, bend in enumerate(self.bends)})
+        return values
+
+
+BENDS = 3
+
+
+def fit_dco(band_periods, fine_periods):
+    """DcoFit from periods at code 128 over bands and from runs over fine codes at a few bands.
+
+    band_periods maps band to its period at code 128; a least-squares fit gives the
+    base, one weight for each band bit and the bend. fine_periods maps (band, fine)
+    to a period; a cubic in u is fitted at each band with four or more codes, scaled
+    to 1 at code 128, and the bands' coefficients are averaged.
+    """
+    bands = sorted(band_periods)
+    unknowns = 1 + BAND_BITS + BENDS
+    if len(bands) <= unknowns:
+        raise MeasurementError("%d bands cannot fit %d bit weights, a bend and a base" % (len(bands), BAND_BITS))
+    if any(not isinstance(band, (int, np.integer)) or not 0 <= band < 2 ** BAND_BITS for band in bands):
+        raise MeasurementError("bands must be integers from 0 to %d" % (2 ** BAND_BITS - 1))
+    periods = _finite_positive([band_periods[band] for band in bands], "band periods")
+    design = np.array([[1.0] + [float(band >> bit & 1) for bit in range(BAND_BITS)]
+                       + [(band / (2 ** BAND_BITS - 1)) ** (power + 2) for power in range(BENDS)] for band in bands])
+    if np.linalg.matrix_rank(design) < unknowns:
+        raise MeasurementError("the bands given do not set every bit weight")
+    solution, *_ = np.linalg.lstsq(design, periods, rcond=None)
+
+    shapes = []
+    for band in sorted({band for band, _ in fine_periods}):
+        codes = sorted(fine for key_band, fine in fine_periods if key_band == band)
+        if len(codes) < 4:
+            continue
+        values = _finite_positive([fine_periods[(band, fine)] for fine in codes], "fine periods")
+        u = (np.array(codes, dtype=float) - MID_CODE) / MID_CODE
+        if np.ptp(u) < 0.5:
+            raise MeasurementError("band %d: fine codes %s span too little of the range" % (band, codes))
+        cube, curve, slope, at_mid = np.polyfit(u, values, 3)
+        shapes.append((slope / at_mid, curve / at_mid, cube / at_mid))
+    if not shapes:
+        raise MeasurementError("no band has four or more fine codes to fit the fine shape")
+    slope, curve, cube = np.mean(shapes, axis=0)
+    fit = DcoFit(float(solution[0]), tuple(float(value) for value in solution[1:1 + BAND_BITS]),
+                 tuple(float(value) for value in solution[1 + BAND_BITS:]), float(slope), float(curve), float(cube))
+    top = 2 ** BAND_BITS - 1
+    if not (fit.frequency(0, MID_CODE) > fit.frequency(top, MID_CODE)
+            and all(fit.frequency(band, 0) < fit.frequency(band, 255) for band in (0, top))):
+        raise MeasurementError("fitted DCO does not slow with the band and speed up with the fine code")
+    return fit
+
+
+def fit_error(fit, frequencies):
+    """Largest relative error of the fit over measured {(band, fine): frequency}, and its key."""
+    if not frequencies:
+        raise MeasurementError("no measured frequencies to check the fit against")
+    errors = {}
+    for key, measured in frequencies.items():
+        measured = float(_finite_positive([measured], "measured frequency")[0])
+        errors[key] = fit.frequency(*key) / measured - 1
+    worst = max(errors, key=lambda key: abs(errors[key]))
+    return errors[worst], worst
+
+
+def lock_index(errors, mean_limit=5e-12, peak_limit=10e-12, window=20, confirm=64):
+    """First compare from which every mean over `window` compares ending there or later is within
+    mean_limit and every error is within peak_limit, with at least `confirm` compares after it.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size == 0 or not np.all(np.isfinite(errors)):
+        raise MeasurementError("errors must be a finite 1-D array of one or more compares")
+    for name, value in (("mean_limit", mean_limit), ("peak_limit", peak_limit)):
+        if not math.isfinite(value) or value <= 0:
+            raise MeasurementError("%s must be positive" % name)
+    if window < 1 or confirm < 0 or errors.size < window + confirm:
+        raise MeasurementError("%d compares are too few for a window of %d and %d more"
+                               % (errors.size, window, confirm))
+    means = np.convolve(errors, np.ones(window) / window, mode="valid")
+    good = np.abs(errors[window - 1:]) <= peak_limit
+    good &= np.abs(means) <= mean_limit
+    bad = np.flatnonzero(~good)
+    first = window - 1 if bad.size == 0 else window + int(bad[-1])
+    if errors.size - 1 - first < confirm:
+        raise MeasurementError("not locked %d compares before the end of the run" % confirm)
+    return first

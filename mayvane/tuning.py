@@ -1,4 +1,5 @@
 import math
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 import numpy as np
@@ -225,13 +226,18 @@ def band_table(folder, estimate, fine_codes=(CODES - 1, 0)):
     for fine in fine_codes:
         # the slow half of the bands runs with a longer time step, about 55 steps a period; it is
         # capped at 3 ps because 4 ps and longer steps have failed with "timestep too small"
-        for half in (order[:BANDS // 2], order[BANDS // 2:]):
+        def run_half(half):
             shortest = min(estimate.period(band, fine) for band in half)
             step = "%.1fp" % min(3.0, max(2.0, shortest / 55 * 1e12))
-            _, results = measure([(band, fine) for band in half], folder,
-                                 "bands_fine%d_from%d" % (fine, half[0]), estimate, step=step)
-            for band, (frequency, share, _) in zip(half, results):
-                table[(band, fine)] = (frequency, share)
+            return measure([(band, fine) for band in half], folder,
+                           "bands_fine%d_from%d" % (fine, half[0]), estimate, step=step)[1]
+
+        # both halves run at once, one ngspice process each
+        halves = (order[:BANDS // 2], order[BANDS // 2:])
+        with ThreadPoolExecutor(max_workers=len(halves)) as pool:
+            for half, results in zip(halves, pool.map(run_half, halves)):
+                for band, (frequency, share, _) in zip(half, results):
+                    table[(band, fine)] = (frequency, share)
         if fine == CODES - 1:
             # later codes are timed from the periods just measured
             estimate = Estimate(estimate.fastest, estimate.slowest, spread=0.13,

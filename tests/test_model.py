@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from mayvane.model import (Loop, count_error, detector_gain, lowest, nearest_limit, settled_from,
-                           tracking_gain, tracking_loop)
+from mayvane.model import (DcoFit, Loop, count_error, detector_gain, fit_dco, fit_error, lock_index, lowest,
+                           nearest_limit, settled_from, tracking_gain, tracking_loop)
 from mayvane.waveform import MeasurementError
 
 PERIOD = 4e-9
@@ -176,3 +176,166 @@ def test_model_deck_rejects_an_unknown_parameter():
 
     with pytest.raises(SimulationError):
         model_deck({"f_unknown": 1.0}, {"nint": 16}, "/run/pll.vvp", "/run/dco.osdi", 1e-7)
+
+
+KNOWN = DcoFit(base=100e-12, weights=(5.1e-12, 10.3e-12, 20.2e-12, 41e-12, 82e-12, 165e-12),
+               bends=(-6e-12, 4e-12, -1e-12), slope=-0.046, curve=0.004, cube=-0.001)
+
+
+def known_periods(fit=KNOWN, codes=(0, 32, 120, 136, 224, 255), bands=(19, 23, 29)):
+    at_mid = {band: fit.period(band, 128) for band in range(64)}
+    runs = {(band, fine): fit.period(band, fine) for band in bands for fine in codes}
+    return at_mid, runs
+
+
+def test_dco_fit_recovers_a_known_dco():
+    fit = fit_dco(*known_periods())
+    assert fit.base == pytest.approx(KNOWN.base, rel=1e-9)
+    assert fit.weights == pytest.approx(KNOWN.weights, rel=1e-9)
+    assert fit.bends == pytest.approx(KNOWN.bends, rel=1e-6)
+    assert (fit.slope, fit.curve, fit.cube) == pytest.approx((KNOWN.slope, KNOWN.curve, KNOWN.cube), rel=1e-6)
+
+    # band 23 at 128: 100 + 5.1 + 10.3 + 20.2 + 82 = 217.6 ps and the bend at x = 23/63; code 255
+    # is u = 127/128 faster
+    x = 23 / 63
+    at_mid = 217.6e-12 - 6e-12 * x ** 2 + 4e-12 * x ** 3 - 1e-12 * x ** 4
+    assert KNOWN.period(23, 128) == pytest.approx(at_mid)
+    assert KNOWN.period(63, 128) == pytest.approx(100e-12 + 323.6e-12 - 3e-12)
+    u = 127 / 128
+    assert KNOWN.period(23, 255) == pytest.approx(at_mid * (1 - 0.046 * u + 0.004 * u ** 2 - 0.001 * u ** 3))
+    assert KNOWN.frequency(0, 128) > KNOWN.frequency(63, 128)
+    assert fit_error(fit, {(23, 255): KNOWN.frequency(23, 255)})[0] == pytest.approx(0, abs=1e-9)
+
+
+def test_dco_fit_error_names_the_worst_point_in_both_orders():
+    measured = {(23, 128): KNOWN.frequency(23, 128) * 1.01, (19, 0): KNOWN.frequency(19, 0) * 0.98}
+    error, key = fit_error(KNOWN, measured)
+    assert key == (19, 0) and error == pytest.approx(1 / 0.98 - 1)
+    error, key = fit_error(KNOWN, dict(reversed(list(measured.items()))))
+    assert key == (19, 0)
+
+
+def test_fine_code_for_a_frequency():
+    target = KNOWN.frequency(23, 151.25)
+    assert KNOWN.fine_for(23, target) == pytest.approx(151.25, abs=1e-6)
+    with pytest.raises(MeasurementError):
+        KNOWN.fine_for(23, KNOWN.frequency(23, 255) * 1.01)
+    with pytest.raises(MeasurementError):
+        DcoFit(100e-12, KNOWN.weights, KNOWN.bends, 0.046, 0, 0).fine_for(23, target)
+
+
+def test_dco_fit_parameters_name_every_deck_value():
+    values = KNOWN.parameters()
+    assert values["period_base"] == 100e-12 and values["band_weight5"] == 165e-12
+    assert values["band_weight0"] == 5.1e-12 and values["fine_slope"] == -0.046
+    assert values["band_bend2"] == -6e-12 and values["band_bend4"] == -1e-12
+    assert len(values) == 13
+
+
+def test_garbled_dco_data_fails():
+    at_mid, runs = known_periods()
+    with pytest.raises(MeasurementError):
+        fit_dco({band: at_mid[band] for band in (1, 2, 4, 8, 16, 32, 33, 35, 39, 47)}, runs)
+    with pytest.raises(MeasurementError):
+        # every band even, so bit 0 is never set
+        fit_dco({band: at_mid[band] for band in range(0, 64, 2)}, runs)
+    with pytest.raises(MeasurementError):
+        fit_dco(at_mid, {key: value for key, value in runs.items() if key[1] in (0, 32, 224)})
+    with pytest.raises(MeasurementError):
+        fit_dco({**at_mid, 5: float("nan")}, runs)
+    with pytest.raises(MeasurementError):
+        fit_dco(at_mid, {**runs, (23, 128): -1e-12})
+    with pytest.raises(MeasurementError):
+        # a band table read backwards slows the DCO toward band 0
+        fit_dco({band: at_mid[63 - band] for band in range(64)}, runs)
+    with pytest.raises(MeasurementError):
+        fit_error(KNOWN, {})
+    with pytest.raises(MeasurementError):
+        KNOWN.period(64, 128)
+
+
+def settling_trace(start, decay, compares=300):
+    """Errors that fall from start by decay a compare, with a +/-1 ps limit cycle on top."""
+    index = np.arange(compares)
+    return (start * np.exp(-index / decay) + 1e-12 * (-1) ** index)
+
+
+def test_lock_index_of_a_known_trace():
+    # 60 ps decaying with a time constant of 20 compares: every error is within 10 ps once
+    # 60 exp(-k/20) + 1 <= 10 at even k, from k = 37; the mean of the 20 compares up to k is
+    # 38.9 exp(-(k - 19)/20) ps, within 5 ps from k = 61
+    errors = settling_trace(60e-12, 20)
+    peak = int(np.flatnonzero(np.abs(errors) > 10e-12)[-1]) + 1
+    means = np.convolve(errors, np.ones(20) / 20, mode="valid")
+    mean = int(np.flatnonzero(np.abs(means) > 5e-12)[-1]) + 20
+    assert (peak, mean) == (37, 61)
+    assert lock_index(errors) == 61
+    assert lock_index(-errors) == 61
+    assert lock_index(errors, mean_limit=50e-12) == 37
+
+    # a wide swing with a zero mean is not lock
+    swinging = 40e-12 * (-1) ** np.arange(200)
+    with pytest.raises(MeasurementError):
+        lock_index(swinging)
+
+
+def test_lock_is_taken_after_the_last_excursion():
+    errors = settling_trace(60e-12, 20)
+    errors[150] = 12e-12
+    assert lock_index(errors) == 151
+    errors[150] = -12e-12
+    assert lock_index(errors) == 151
+
+
+def test_lock_needs_the_confirming_compares():
+    errors = settling_trace(60e-12, 20, compares=61 + 65)
+    assert lock_index(errors) == 61
+    with pytest.raises(MeasurementError):
+        lock_index(errors[:-1])
+
+
+def test_garbled_error_traces_fail():
+    for bad in ([], [1e-12, float("nan")] * 60, [[1e-12] * 90]):
+        with pytest.raises(MeasurementError):
+            lock_index(bad)
+    with pytest.raises(MeasurementError):
+        lock_index(np.zeros(100), mean_limit=0)
+
+
+def synthetic_run(release, compares=80, error=-3.0):
+    """Vectors of a model run whose divider is held up to compare `release`, lag in ps."""
+    from benches.model.__main__ import FIRST_EDGE, REFERENCE_PERIOD
+
+    time = np.arange(0, FIRST_EDGE + (compares + 1) * REFERENCE_PERIOD, 50e-12)
+    cycle = np.floor((time - FIRST_EDGE) / REFERENCE_PERIOD)
+    vectors = {"time": time, "v(hold)": (cycle < release).astype(float),
+               "v(lag)": np.where(cycle < release, 500.0, error + 0.1 * (cycle - release)),
+               "v(gear1)": np.ones_like(time), "v(gear0)": (cycle >= release + 10).astype(float)}
+    for bit in range(8):
+        vectors["v(fine%d)" % bit] = np.full_like(time, float(150 >> bit & 1))
+    return vectors, FIRST_EDGE + compares * REFERENCE_PERIOD
+
+
+def test_compares_start_at_the_release():
+    from benches.model.__main__ import REFERENCE_PERIOD, released_compares
+
+    vectors, stop = synthetic_run(release=12)
+    edges, errors, codes, gears = released_compares(vectors, stop, "synthetic")
+    assert edges[0] == pytest.approx(1e-9 + 5e-12 + 12 * REFERENCE_PERIOD)
+    assert errors[0] == pytest.approx(-3e-12) and errors[5] == pytest.approx(-2.5e-12)
+    assert errors.size == 80 - 12
+    assert set(np.round(codes)) == {150}
+    assert gears[0] == pytest.approx(2) and gears[-1] == pytest.approx(3)
+
+
+def test_compares_of_a_run_never_held_or_too_short_fail():
+    from benches.model.__main__ import released_compares
+    from mayvane.spice import SimulationError
+
+    vectors, stop = synthetic_run(release=12)
+    vectors["v(hold)"] = np.zeros_like(vectors["time"])
+    with pytest.raises(SimulationError):
+        released_compares(vectors, stop, "never held")
+    vectors, stop = synthetic_run(release=30, compares=80)
+    with pytest.raises(SimulationError):
+        released_compares(vectors, stop, "short")

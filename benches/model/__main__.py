@@ -5,9 +5,11 @@ import numpy as np
 
 from benches.model import blocks
 from mayvane import model, spice, tuning
-from mayvane.waveform import MeasurementError
+from mayvane.bias import settling_time
+from mayvane.waveform import MeasurementError, crossings
 
-DECK = spice.ROOT / "benches" / "model" / "loop.sp"
+HERE = spice.ROOT / "benches" / "model"
+DECK = HERE / "loop.sp"
 
 REFERENCE_PERIOD = 4e-9
 FIRST_EDGE = 1e-9
@@ -38,6 +40,20 @@ LAST_COMPARES = 32
 # settled once the error stays within the bang-bang limit cycle and a DTC LSB of residue
 SETTLED_ERROR = 2e-12
 
+# cold start at each word, released at both ends and the middle of the DCO period that
+# the blocks bench allows (release_error_cycles), with the DCO's cycles at three places
+# against the counter's sampling (count steps are two cycles)
+COLD_WORDS = (16.0, 18.25, 20.0)
+RELEASE_PHASES = (-0.5, 0.0, 0.5)
+COUNT_PHASES = (0.0, 2 / 3, 4 / 3)
+RESET_RELEASE = 2.01e-9
+COLD_STOP = 3.3e-6
+
+# bias from power-up, settled to 1% within the sequencer's wait of 64 reference cycles
+BIAS_STOP = 100e-9
+BIAS_WAIT = 64 * 4e-9
+BIAS_OPTIONS = ("abstol=1e-10 reltol=1e-4 method=gear", "abstol=1e-10 reltol=1e-4 method=gear cshunt=1e-17")
+
 
 def built(product, sources):
     path = spice.ROOT / product
@@ -58,14 +74,16 @@ def single(folder, estimate, band, fine, label):
     return results[0][0]
 
 
-def dco_line(target, folder, estimate):
-    """Lock codes of target, the frequency there, and the band, local and chord gains in Hz a code.
+def dco_line(target, folder, estimate, middle):
+    """Lock codes of target, the frequency there, the band, local and chord gains in Hz a code,
+    and every single-code run as {(band, fine): frequency}.
 
     The band gain comes from the neighbouring bands' frequencies at codes 0
     and 255, taken linear in period to the lock code. The chord is the
     slope between the codes at which the logic takes its two counts.
     """
-    near = tuning.search_band(target, folder, estimate)
+    fast = [band for band, frequency in middle.items() if frequency >= target]
+    near = max(fast) if fast else 0
     candidates = [band for band in (near - 1, near, near + 1) if 0 <= band < tuning.BANDS]
     table = {}
     for fine in (tuning.CODES - 1, 0):
@@ -75,11 +93,14 @@ def dco_line(target, folder, estimate):
     codes = tuning.find_codes(target, folder, table={key: (value, 0.0) for key, value in table.items()},
                               estimate=estimate)
 
+    runs = dict(table)
+    runs[(codes.band, codes.fine)] = codes.frequency
     low = max(codes.fine - LOCAL_SPAN, 0)
     high = min(codes.fine + LOCAL_SPAN, tuning.CODES - 1)
     label = "local_%.0fmhz" % (target / 1e6)
-    local = (single(folder, estimate, codes.band, high, "%s_%d" % (label, high))
-             - single(folder, estimate, codes.band, low, "%s_%d" % (label, low))) / (high - low)
+    for code in (low, high):
+        runs[(codes.band, code)] = single(folder, estimate, codes.band, code, "%s_%d" % (label, code))
+    local = (runs[(codes.band, high)] - runs[(codes.band, low)]) / (high - low)
     if local <= 0:
         raise spice.SimulationError("%s: frequency does not rise with the fine code" % label)
 
@@ -88,15 +109,60 @@ def dco_line(target, folder, estimate):
                for band in candidates}
     bands = sorted(periods)
     band_gain = np.polyfit(bands, [1 / periods[band] for band in bands], 1)[0]
-    ends = [single(folder, estimate, codes.band, code, "chord_%.0fmhz_%d" % (target / 1e6, code))
-            for code in COUNT_FINE]
-    chord = (ends[1] - ends[0]) / (COUNT_FINE[1] - COUNT_FINE[0])
+    for code in COUNT_FINE:
+        runs[(codes.band, code)] = single(folder, estimate, codes.band, code, "chord_%.0fmhz_%d" % (target / 1e6, code))
+    chord = (runs[(codes.band, COUNT_FINE[1])] - runs[(codes.band, COUNT_FINE[0])]) / (COUNT_FINE[1] - COUNT_FINE[0])
     print("dco %.1f GHz: band %d, fine %d at %.4f GHz, local gain %.4g Hz (%.4f %%) a code, chord %.4g Hz, "
           "band gain %.4g Hz (%.3f %%) a band"
           % (target / 1e9, codes.band, codes.fine, codes.frequency / 1e9, local, local / codes.frequency * 100,
              chord, band_gain, band_gain / codes.frequency * 100))
     return {"band": codes.band, "fine": codes.fine, "frequency": codes.frequency, "local": local,
-            "chord": chord, "band_gain": band_gain}
+            "chord": chord, "band_gain": band_gain, "runs": runs}
+
+
+def dco_fit(middle, lines):
+    """The Verilog-A DCO's fit: bit weights from every band at code 128, the fine shape from the lock bands."""
+    fine_periods = {}
+    measured = {(band, model.MID_CODE): frequency for band, frequency in middle.items()}
+    for line in lines.values():
+        measured.update(line["runs"])
+        fine_periods.update({key: 1 / frequency for key, frequency in line["runs"].items() if key[0] == line["band"]})
+    fit = model.fit_dco({band: 1 / frequency for band, frequency in middle.items()}, fine_periods)
+    error, (band, fine) = model.fit_error(fit, measured)
+    print("dco fit: period at code 128 %.2f ps + bit weights %s ps + bend %s ps, fine shape %.5f u %+.5f u^2 "
+          "%+.5f u^3; largest error against %d transistor runs %+.3f %% at band %d fine %d"
+          % (fit.base * 1e12, ", ".join("%.2f" % (weight * 1e12) for weight in fit.weights),
+             ", ".join("%.2f" % (bend * 1e12) for bend in fit.bends), fit.slope, fit.curve, fit.cube, len(measured),
+             error * 100, band, fine))
+    return fit, error
+
+
+def bias_settling(folder, vdd):
+    """Settling of i_fine, i_unit and i_dtc to 1% from the supply's midpoint at power-up, transistors."""
+    for attempt, options in enumerate(BIAS_OPTIONS):
+        deck = "\n".join(["* model bench, bias from power-up", spice.header().rstrip(),
+                          ".include %s" % (HERE / "bias_startup.sp"), ".option " + options,
+                          ".tran 2p %dp 0 20p" % round(BIAS_STOP * 1e12), ".end", ""])
+        try:
+            run = spice.run(deck, folder, "bias_startup", stop=BIAS_STOP)
+            break
+        except spice.SimulationError:
+            if attempt == len(BIAS_OPTIONS) - 1:
+                raise
+    time = run["time"]
+    supply = crossings(time, run["v(vdd)"], vdd / 2, "rise")
+    if supply.size != 1:
+        raise spice.SimulationError("bias start-up: the supply crossed its midpoint %d times" % supply.size)
+    settle = {name: settling_time(time, sign * run["i(v%s)" % name], supply[0])
+              for name, sign in (("fine", 1), ("unit", -1), ("dtc", 1))}
+    print("bias from power-up: i_fine %.3f ns, i_unit %.3f ns, i_dtc %.3f ns to 1%%"
+          % tuple(settle[name] * 1e9 for name in ("fine", "unit", "dtc")))
+    slowest = max(settle.values())
+    if slowest > BIAS_WAIT:
+        raise spice.SimulationError("the bias settles in %.1f ns, after the sequencer's %.0f ns wait, so the "
+                                    "model's band search would count an unsettled DCO"
+                                    % (slowest * 1e9, BIAS_WAIT * 1e9))
+    return slowest
 
 
 def linearised(lines):
@@ -131,18 +197,18 @@ def describe(key):
     return "%.1f GHz, sigma_t %.1f ps, count error %s" % (target / 1e9, sigma * 1e12, "high" if sign > 0 else "low")
 
 
-def model_deck(parameters, registers, vvp, osdi, stop):
+def model_deck(parameters, registers, vvp, osdi, stop, name="model_loop"):
     """The loop deck with this corner's parameters, registers, paths and stop time."""
     text = DECK.read_text()
-    for name, value in parameters.items():
-        text, count = re.subn(r"(?m)(^\.param .*\b%s=)\S+" % name, r"\g<1>%.10g" % value, text)
+    for parameter, value in parameters.items():
+        text, count = re.subn(r"(?m)(^\.param .*\b%s=)\S+" % parameter, r"\g<1>%.10g" % value, text)
         if count != 1:
-            raise spice.SimulationError("loop deck: parameter %s found %d times" % (name, count))
+            raise spice.SimulationError("loop deck: parameter %s found %d times" % (parameter, count))
     arguments = " ".join('"+%s=%d"' % item for item in registers.items())
     replacements = [
         (r'sim_args=\[.*\]', 'sim_args=["%s" %s]' % (vvp, arguments)),
         (r"(?m)^pre_osdi .*$", "pre_osdi %s" % osdi),
-        (r"(?m)^write .*$", "write model_loop.raw"),
+        (r"(?m)^write .*$", "write %s.raw" % name),
         (r"(?m)^\.tran .*$", ".tran 5p %.6g 0 20p" % stop),
     ]
     for pattern, replacement in replacements:
@@ -158,52 +224,86 @@ def split_code(code):
     return (whole + 1, 0) if fraction == 64 else (whole, fraction)
 
 
-def closed_loop(folder, line, dtc_delay, lsb, offset, vvp, osdi):
-    """Short tracking run of the model at WORD from START_ERROR; returns compare times, errors and fine codes."""
-    fc = WORD / REFERENCE_PERIOD
-    code = line["fine"] + (fc - line["frequency"]) / line["local"]
-    if not 0 <= code < tuning.CODES - 1:
-        raise spice.SimulationError("model run: preset fine %.2f is out of range" % code)
-    fine, fraction = split_code(code)
+def dtc_gain(fc, lsb):
     gain = int(round(1 / (fc * lsb)))
     if not 0 < gain < 256:
         raise spice.SimulationError("DTC gain %d does not fit 8 bits" % gain)
+    return gain
+
+
+def word_registers(word):
+    return {"nint": int(word), "nfrac": int(round((word - int(word)) * 65536))}
+
+
+def released_compares(vectors, stop, label):
+    """Compare times from the divider's release to stop, errors there, fine codes and gears."""
+    time = vectors["time"]
+    edges = FIRST_EDGE + 5e-12 + REFERENCE_PERIOD * np.arange(int((stop - FIRST_EDGE) / REFERENCE_PERIOD))
+    held = np.interp(edges, time, vectors["v(hold)"]) > 0.5
+    if not np.any(held):
+        raise spice.SimulationError("%s: the divider was never held for its release" % label)
+    first = np.flatnonzero(held)[-1] + 1
+    edges = edges[first:]
+    if edges.size < 2 * LAST_COMPARES:
+        raise spice.SimulationError("%s: %d compares after the release" % (label, edges.size))
+    errors = np.interp(edges, time, vectors["v(lag)"]) * 1e-12
+    codes = sum(np.interp(edges + REFERENCE_PERIOD / 4, time, vectors["v(fine%d)" % bit]) * 2 ** bit
+                for bit in range(8))
+    gears = 2 * np.interp(edges, time, vectors["v(gear1)"]) + np.interp(edges, time, vectors["v(gear0)"])
+    return edges, errors, codes, gears
+
+
+def closed_loop(folder, fit, line, dtc_delay, lsb, offset, vvp, osdi):
+    """Short tracking run of the model at WORD from START_ERROR; returns compare times, errors and fine codes."""
+    fc = WORD / REFERENCE_PERIOD
+    code = fit.fine_for(line["band"], fc)
+    if not 0 <= code < tuning.CODES - 1:
+        raise spice.SimulationError("model run: preset fine %.2f is out of range" % code)
+    fine, fraction = split_code(code)
+    gain = dtc_gain(fc, lsb)
     track_gain = model.tracking_gain(line["local"] / line["frequency"])
-    parameters = {
-        "fc": fc, "nword": WORD, "f_lock": line["frequency"], "band_lock": line["band"],
-        "fine_lock": line["fine"], "band_gain": line["band_gain"], "fine_gain": line["local"],
-        "dtc_delay": dtc_delay, "dtc_lsb": lsb, "detector_offset": offset, "start_error": START_ERROR,
-    }
-    registers = {
-        "nint": int(WORD), "nfrac": int(round((WORD - int(WORD)) * 65536)), "gain": gain, "band": line["band"],
-        "fine": fine, "fraction": fraction, "kp": track_gain, "gear": TRACKING_GEAR, "length": 32,
-        "preset": PRESET_CYCLES,
-    }
+    parameters = dict(fit.parameters(), fc=fc, nword=WORD, dtc_delay=dtc_delay, dtc_lsb=lsb,
+                      detector_offset=offset, start_error=START_ERROR, count_phase=0.0)
+    registers = dict(word_registers(WORD), gain=gain, band=line["band"], fine=fine, fraction=fraction,
+                     kp=track_gain, gear=TRACKING_GEAR, length=32, preset=PRESET_CYCLES, cold=0)
     stop = FIRST_EDGE + (COMPARES + 0.5) * REFERENCE_PERIOD
     vectors = spice.run(model_deck(parameters, registers, vvp, osdi, stop), folder, "model_loop", stop=stop)
     print("model run: N.f %g, band %d, preset fine %d + %d/64, DTC gain %d, track_gain %d"
           % (WORD, line["band"], fine, fraction, gain, track_gain))
-
-    # compares start once the divider is released
-    time = vectors["time"]
-    edges = FIRST_EDGE + 5e-12 + REFERENCE_PERIOD * np.arange(COMPARES)
-    held = np.interp(edges, time, vectors["v(hold)"]) > 0.5
-    if not np.any(held):
-        raise spice.SimulationError("model run: the divider was never held for its release")
-    first = np.flatnonzero(held)[-1] + 1
-    edges = edges[first:]
-    errors = np.interp(edges, time, vectors["v(lag)"]) * 1e-12
-    codes = sum(np.interp(edges + REFERENCE_PERIOD / 4, time, vectors["v(fine%d)" % bit]) * 2 ** bit
-                for bit in range(8))
-    gear = 2 * np.interp(edges, time, vectors["v(gear1)"]) + np.interp(edges, time, vectors["v(gear0)"])
-    if np.any(np.abs(gear - TRACKING_GEAR) > 0.1):
+    edges, errors, codes, gears = released_compares(vectors, stop, "model run")
+    if np.any(np.abs(gears - TRACKING_GEAR) > 0.1):
         raise spice.SimulationError("model run: the logic left the tracking gear")
-    if errors.size < 2 * LAST_COMPARES:
-        raise spice.SimulationError("model run: %d compares after the release" % errors.size)
     return edges, errors, codes
 
 
-def plot(edges, errors, codes, path):
+def cold_lock(folder, fit, word, release, count_phase, dtc_delay, lsb, offset, track_gain, vvp, osdi):
+    """Cold start of the model at word; returns the lock time from the release of reset and the run's traces."""
+    fc = word / REFERENCE_PERIOD
+    parameters = dict(fit.parameters(), fc=fc, nword=word, dtc_delay=dtc_delay, dtc_lsb=lsb,
+                      detector_offset=offset, start_error=release / fc, count_phase=count_phase)
+    registers = dict(word_registers(word), gain=dtc_gain(fc, lsb), kp=track_gain, cold=1)
+    phase = ("m%03d" if release < 0 else "%03d") % round(abs(release) * 100)
+    label = "cold_%d_release_%s_count_%03d" % (round(word * 100), phase, round(count_phase * 100))
+    deck = model_deck(parameters, registers, vvp, osdi, COLD_STOP, label)
+    vectors = spice.run(deck, folder, label, stop=COLD_STOP)
+    edges, errors, codes, gears = released_compares(vectors, COLD_STOP, label)
+    if gears[-1] < TRACKING_GEAR - 0.1:
+        raise spice.SimulationError("%s: the logic had not reached tracking by the end of the run" % label)
+    try:
+        index = model.lock_index(errors)
+    except MeasurementError as error:
+        raise spice.SimulationError("%s: %s" % (label, error))
+    band = int(round(sum(np.interp(edges[-1], vectors["time"], vectors["v(band%d)" % bit]) * 2 ** bit
+                         for bit in range(6))))
+    print("cold N.f %g, release %+.2f DCO periods, count phase %.2f cycles: band %d, fine %d at the release, "
+          "first compare %+.1f ps, tracking from %.0f ns, lock at compare %d, %.1f ns after reset"
+          % (word, release, count_phase, band, round(codes[0]), errors[0] * 1e12,
+             (edges[np.argmax(gears > TRACKING_GEAR - 0.1)] - RESET_RELEASE) * 1e9, index,
+             (edges[index] - RESET_RELEASE) * 1e9))
+    return edges[index] - RESET_RELEASE, (edges, errors, codes)
+
+
+def plot(edges, errors, codes, path, title="phase-domain model, N.f = %g, tracking gear" % WORD):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
@@ -215,7 +315,7 @@ def plot(edges, errors, codes, path):
     bottom.step(edges * 1e9, codes, where="post", linewidth=0.8)
     bottom.set_ylabel("fine code")
     bottom.set_xlabel("time (ns)")
-    top.set_title("phase-domain model, N.f = %g, tracking gear" % WORD, fontsize=9)
+    top.set_title(title, fontsize=9)
     figure.tight_layout()
     figure.savefig(path)
     pyplot.close(figure)
@@ -231,7 +331,10 @@ def main():
 
     # blocks on transistors at this corner
     estimate = tuning.probe(folder / "dco")
-    lines = {target: dco_line(target, folder / "dco", estimate) for target in TARGETS}
+    middle = {band: value[0] for (band, _), value in
+              tuning.band_table(folder / "dco", estimate, fine_codes=(model.MID_CODE,)).items()}
+    lines = {target: dco_line(target, folder / "dco", estimate, middle) for target in TARGETS}
+    fit, fit_error = dco_fit(middle, lines)
     dco_cpu = cpu_seconds()
     delays, dtc_delay, lsb = blocks.dtc_line(folder, vdd)
     print("dtc delays %s ps at codes %s: %.2f ps at code 0, lsb %.4f ps"
@@ -239,6 +342,7 @@ def main():
              dtc_delay * 1e12, lsb * 1e12))
     offset, window = blocks.detector(dtc_delay, folder, vdd)
     print("detector offset %.3f ps, metastable window %.3f ps" % (offset * 1e12, window * 1e12))
+    bias_settle = bias_settling(folder, vdd)
     transistor_cpu = cpu_seconds()
     print("cpu %.0f s in transistor runs (%.0f s of them DCO)" % (transistor_cpu, dco_cpu))
 
@@ -254,7 +358,7 @@ def main():
           % (describe(worst), describe(narrowest), describe(widest), describe(least)))
 
     # closed loop
-    edges, errors, codes = closed_loop(folder, lines[4.5e9], dtc_delay, lsb, offset, vvp, osdi)
+    edges, errors, codes = closed_loop(folder, fit, lines[4.5e9], dtc_delay, lsb, offset, vvp, osdi)
     np.savez(folder / "model_loop.npz", time=edges, errors=errors, fine=codes)
     plot(edges, errors, codes, folder / "model_lock.png")
     limit = SETTLED_ERROR + lsb
@@ -263,6 +367,26 @@ def main():
           "within %.2f ps from compare %s on" % (errors[0] * 1e12, LAST_COMPARES, np.mean(errors[-LAST_COMPARES:]) * 1e12,
                                                   LAST_COMPARES, np.max(np.abs(errors[-LAST_COMPARES:])) * 1e12,
                                                   limit * 1e12, settled))
+
+    # cold start, from the release of reset with the bias's own settling added
+    track_gain = model.tracking_gain(lines[4.5e9]["local"] / lines[4.5e9]["frequency"])
+    before = cpu_seconds()
+    locks = {}
+    for word in COLD_WORDS:
+        for count_phase in COUNT_PHASES:
+            for release in RELEASE_PHASES:
+                time, traces = cold_lock(folder, fit, word, release, count_phase, dtc_delay, lsb, offset, track_gain,
+                                         vvp, osdi)
+                locks[(word, release, count_phase)] = (bias_settle + time, traces)
+    latest = max(locks, key=lambda key: locks[key][0])
+    title = "cold start at N.f %g, release %+.2f DCO periods, count phase %.2f cycles" % latest
+    plot(*locks[latest][1], folder / "model_cold.png", title="phase-domain model, " + title)
+    for word in COLD_WORDS:
+        times = [value[0] for key, value in locks.items() if key[0] == word]
+        print("cold N.f %g: lock %.1f to %.1f ns after reset, bias settling %.2f ns included"
+              % (word, min(times) * 1e9, max(times) * 1e9, bias_settle * 1e9))
+    print("cold lock worst at %s: %.1f ns; cpu %.0f s in %d cold runs"
+          % (title, locks[latest][0] * 1e9, cpu_seconds() - before, len(locks)))
     print("cpu %.0f s in ngspice" % cpu_seconds())
 
     for target, line in lines.items():
@@ -281,6 +405,12 @@ def main():
     print("bandwidth_low_mhz = %.3f" % (bandwidths[narrowest] / 1e6))
     print("bandwidth_high_mhz = %.3f" % (bandwidths[widest] / 1e6))
     print("phase_margin_deg = %.2f" % margins[least])
+    print("dco_fit_error_pct = %.4f" % (fit_error * 100))
+    print("bias_settle_ns = %.3f" % (bias_settle * 1e9))
+    for word in COLD_WORDS:
+        print("cold_lock_%s_ns = %.1f" % (("%g" % word).replace(".", ""),
+                                           max(value[0] for key, value in locks.items() if key[0] == word) * 1e9))
+    print("cold_lock_ns = %.1f" % (locks[latest][0] * 1e9))
     return 0
 
 

@@ -3,12 +3,15 @@ mayvane phase-domain loop model
 * Run by hand from the project root after make build: ngspice -b benches/model/loop.sp
 * The values below are the tt ones of a model bench run. The bench writes its own
 * copy at each corner with the parameters it measures, the registers in sim_args,
-* absolute paths and the stop time.
+* absolute paths and the stop time. +cold=1 in sim_args runs the cold start.
 
-* frequency, DCO line at its lock codes, DTC, detector and start
+* frequency, DCO fit, DTC, detector, release and counter phase
 .param fc=4.5625e9 nword=18.25
-.param f_lock=4.5006e9 band_lock=23 fine_lock=104 band_gain=-1.032e8 fine_gain=1.592e6
-.param dtc_delay=108.17p dtc_lsb=1.6537p detector_offset=-0.118p start_error=-10p
+.param period_base=108.083p band_weight5=146.274p band_weight4=73.116p band_weight3=36.481p
+.param band_weight2=18.161p band_weight1=9.031p band_weight0=4.461p
+.param band_bend2=79.570p band_bend3=-74.909p band_bend4=26.817p
+.param fine_slope=-0.043819 fine_curve=0.0038234 fine_cube=-0.00034323
+.param dtc_delay=108.17p dtc_lsb=1.6537p detector_offset=-0.118p start_error=-10p count_phase=0
 
 * reference, the divider's update one and a half nanoseconds before each of its
 * edges, and the reset, released after the first reference edge
@@ -17,12 +20,9 @@ Vupdate update 0 PULSE(0 1 3.5n 10p 10p 990p 4n)
 Vreset rst_n 0 PWL(0 0 2n 0 2.02n 1)
 Ainputs [ref rst_n] [ref_d rst_n_d] bridge_in
 .model bridge_in adc_bridge in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p
-Azero low_d tie_low
-.model tie_low d_pulldown
 
-* logic: the RTL in Icarus, outputs in the port order of pll_cosim; count is
-* not read on the preset path that the deck runs, so it is held at zero
-Alogic [ref_d rst_n_d q_d low_d low_d low_d low_d low_d low_d]
+* logic: the RTL in Icarus, outputs in the port order of pll_cosim
+Alogic [ref_d rst_n_d q_d count5_d count4_d count3_d count2_d count1_d count0_d]
 + [band5_d band4_d band3_d band2_d band1_d band0_d
 + fine7_d fine6_d fine5_d fine4_d fine3_d fine2_d fine1_d fine0_d
 + p3_d p2_d p1_d p0_d
@@ -30,16 +30,36 @@ Alogic [ref_d rst_n_d q_d low_d low_d low_d low_d low_d low_d]
 + gear1_d gear0_d
 + word13_d word12_d word11_d word10_d word9_d word8_d word7_d word6_d word5_d word4_d word3_d word2_d word1_d word0_d] pll_logic
 .model pll_logic d_cosim simulation="ivlng" delay=20p
-+ sim_args=["build/rtl/pll_cosim.vvp" "+nint=18" "+nfrac=16384" "+gain=133" "+band=23" "+fine=142" "+fraction=58" "+kp=9" "+gear=3" "+length=32" "+preset=2"]
++ sim_args=["build/rtl/pll_cosim.vvp" "+nint=18" "+nfrac=16384" "+gain=133" "+band=23" "+fine=142" "+fraction=57" "+kp=9" "+gear=3" "+length=32" "+preset=2" "+cold=0"]
 
-* DCO: frequency from the codes, integrated into excess phase in cycles against fc
+* DCO: period from the codes, its frequency integrated into excess phase in cycles against fc
 Acodes [band5_d band4_d band3_d band2_d band1_d band0_d
 + fine7_d fine6_d fine5_d fine4_d fine3_d fine2_d fine1_d fine0_d] [band5 band4 band3 band2 band1 band0
 + fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high=1 out_undef=0 t_rise=20p t_fall=20p
-Ndco band5 band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 phase 0 dco_line
-.model dco_line dco_phase f_lock={f_lock} band_lock={band_lock} fine_lock={fine_lock}
-+ band_gain={band_gain} fine_gain={fine_gain} fc={fc}
+Ndco band5 band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 phase 0 dco_fit
+.model dco_fit dco_phase period_base={period_base} band_weight5={band_weight5} band_weight4={band_weight4}
++ band_weight3={band_weight3} band_weight2={band_weight2} band_weight1={band_weight1} band_weight0={band_weight0}
++ band_bend2={band_bend2} band_bend3={band_bend3} band_bend4={band_bend4}
++ fine_slope={fine_slope} fine_curve={fine_curve} fine_cube={fine_cube} fc={fc}
+
+* counter: half the DCO's cycles modulo 64, one bit a source, sampled by the
+* reference retimed 300 ps late as on transistors; count_phase sets where the
+* DCO's cycles fall against the reference
+Vretime ref_rt 0 PULSE(0 1 1.3n 10p 10p 1990p 4n)
+Bcount5 count5 0 V=floor((fc*time + V(phase) + count_phase)/64) - 2*floor((fc*time + V(phase) + count_phase)/128)
+Bcount4 count4 0 V=floor((fc*time + V(phase) + count_phase)/32) - 2*floor((fc*time + V(phase) + count_phase)/64)
+Bcount3 count3 0 V=floor((fc*time + V(phase) + count_phase)/16) - 2*floor((fc*time + V(phase) + count_phase)/32)
+Bcount2 count2 0 V=floor((fc*time + V(phase) + count_phase)/8) - 2*floor((fc*time + V(phase) + count_phase)/16)
+Bcount1 count1 0 V=floor((fc*time + V(phase) + count_phase)/4) - 2*floor((fc*time + V(phase) + count_phase)/8)
+Bcount0 count0 0 V=floor((fc*time + V(phase) + count_phase)/2) - 2*floor((fc*time + V(phase) + count_phase)/4)
+Acount_levels [count5 count4 count3 count2 count1 count0 ref_rt] [total5_d total4_d total3_d total2_d total1_d total0_d ref_rt_d] bridge_in
+Acount5 total5_d ref_rt_d null null count5_d null register
+Acount4 total4_d ref_rt_d null null count4_d null register
+Acount3 total3_d ref_rt_d null null count3_d null register
+Acount2 total2_d ref_rt_d null null count2_d null register
+Acount1 total1_d ref_rt_d null null count1_d null register
+Acount0 total0_d ref_rt_d null null count0_d null register
 
 * DTC: its code register takes the code on the reference edge (its own output
 * edge follows by d + code x lsb) and sets the next compare; delay in ps
@@ -84,9 +104,11 @@ Adetector compare_d ref_d null null q_d null detector_latch
 .model detector_latch d_dff clk_delay=1p set_delay=1p reset_delay=1p rise_delay=200p fall_delay=200p
 
 * analog copies of what the bench reads
-Aobserved [q_d gear1_d gear0_d] [q gear1 gear0] bridge_out
+Aobserved [q_d gear1_d gear0_d div_rst_d] [q gear1 gear0 div_rst] bridge_out
 
-.save v(lag) v(phase) v(threshold) v(delay) v(hold) v(q) v(p3) v(p2) v(p1) v(p0) v(master) v(gear1) v(gear0) v(fine7) v(fine6) v(fine5) v(fine4) v(fine3) v(fine2) v(fine1) v(fine0)
+.save v(lag) v(phase) v(threshold) v(delay) v(hold) v(q) v(p3) v(p2) v(p1) v(p0) v(master) v(gear1) v(gear0)
++ v(fine7) v(fine6) v(fine5) v(fine4) v(fine3) v(fine2) v(fine1) v(fine0) v(div_rst)
++ v(band5) v(band4) v(band3) v(band2) v(band1) v(band0)
 .tran 5p 804n 0 20p
 .control
 pre_osdi build/model/dco_phase.osdi

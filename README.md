@@ -52,7 +52,8 @@ Figures are from the schematic (transistors with estimated wire loads) unless ma
 | bandwidth, lowest and highest case | | 3.198 to 7.281 | 3.072 to 6.932 | 3.258 to 7.136 | model, each corner (same runs) | |
 | phase_margin | at least 50 deg | 55.98 | 55.14 | 56.36 | model, each corner (same runs) | met |
 | closed-loop model at 18.25, mean of the last 32 compares | | -0.131 ps | -0.839 ps | +0.455 ps | model, each corner (same runs; the model's deck, not a row) | |
-| model_phase_step, model_freq_step, cold_lock, relock, jitter, spur, strike, mismatch, logic bench and flow rows | | not built | | | | pending |
+| cold_lock | at most 3000 ns | 1700.8 | 1721.4 | 1708.4 | model, each corner (runs of this revision), worst of 27 cold starts at N.f = 16.0, 18.25 and 20.0, with the bias's settling from power-up (schematic) added | met |
+| model_phase_step, model_freq_step, relock, jitter, spur, strike, mismatch, logic bench and flow rows | | not built | | | | pending |
 
 The closed loop runs in the two-run form that the specification allows, because the whole analog top costs 7 to 13 CPU-s a simulated nanosecond at tt and a settling run from -30 ps would take hours a corner. The loop bench first fits its stand-ins on transistors at the corner: the DTC's delay and LSB (which set the register gain G), and the DCO's frequency at fine codes 112 and 144 with the divider, counter and clock buffer on its tap, at the band that puts 4.5625 GHz farthest from the fine code's major carry. The settling run then has the DCO (Verilog-A, fitted), the divider and the counter as stand-ins and the DTC, detector and bias as transistors, with the RTL acting through d_cosim. It starts from the preset band and fine code with -30 ps at the first compare at N.f = 18.25, runs gears 1 and 2 for 32 cycles each, and ends with 64 settled cycles in tracking. Its last 20 compares give loop.lock_error_ps. The transistor run has every analog block as transistors and the same RTL, started in tracking from the settling run's mean fine code over its last 64 cycles (with its six fraction bits), for ten reference cycles after the first compare. Start runs of that deck hold the preset code until the first compare. Each measures the DCO there and moves the preset, by the fitted step and then by the secant of the last two start runs, until a start run holds the whole code that the preset needs. A one-time step of the reference after the release, set from that start run, puts the first compare at -3 ps. Its counts give loop.count_errors, against the ratios computed from the word, with two carries in the ten cycles. loop.sign_errors counts the decisions against an error over 1 ps, the corrections against their decision (the loop filter's word, read out of the logic, must move as the decision asks, and where the fine code moves the DCO period must move the other way), one for each judged compare short of six, and one for a run whose decisions all have one sign. The start runs and the transistor run use the same step cap, because the ring's frequency moves with it by about 0.03% between 2 and 1.5 ps.
 
@@ -120,7 +121,7 @@ The benches read the kit only through $SIGNOFF_HEADER and $SIGNOFF_NETLIST. .ci/
 
 ## CPU time
 
-Measured with the stock ngspice (FARM_NGSPICE=0), one thread a run, on a machine running up to eight such runs at once. The dco and loop benches print their own ngspice CPU time. For the others the figure is the sum of ngspice's analysis times over the run's decks, which leaves out parsing and any attempt that a bench repeated. signoff runs benches side by side, so the wall time of a whole run is set by its longest bench and the machine's cores.
+Measured with the stock ngspice (FARM_NGSPICE=0), one thread a run, on a machine running up to eight such runs at once. The dco, loop and model benches print their own ngspice CPU time. For the others the figure is the sum of ngspice's analysis times over the run's decks, which leaves out parsing and any attempt that a bench repeated. signoff runs benches side by side, so the wall time of a whole run is set by its longest bench and the machine's cores.
 
 | Bench | tt | slow | fast | Run |
 |---|---|---|---|---|
@@ -130,7 +131,7 @@ Measured with the stock ngspice (FARM_NGSPICE=0), one thread a run, on a machine
 | bias | 2.2 s | | | bias run at tt |
 | power (tuning and 40 ns of the whole analog top) | 553 s | | | power run at tt, made while the tuning decks carried three BUFx2 on the DCO tap |
 | loop (fits, settling run of 565 ns, start runs and ten transistor cycles) | 1983 s | 1494 s | 2476 s | loop run of this revision at each corner |
-| model (transistor fits, about 60% of it the DCO, then the phase-domain deck) | 221 s | 196 s | 221 s | model run of this revision at each corner |
+| model (DCO band table and fits, DTC, detector, bias from power-up, tracking run, 27 cold starts of 3.3 us) | 510 s | 565 s | 516 s | model run of this revision at each corner |
 | logic | under 5 s | | | logic run |
 
 The clean-clone run of .ci/run on commit e8b2319, which holds these benches, took 39.4 minutes elapsed and 214 CPU minutes on eight cores, and ended SIGNOFF OPEN. The fast loop bench, whose settling and transistor runs cost 3 and 20 CPU-s a simulated nanosecond, sets the wall time of a whole run. .ci/run prints its own CPU and elapsed time at the end.
