@@ -45,11 +45,6 @@ First review
      - high
      - I0 and the DAC unit are mirrored from a replica of a band-stage inverter, so the share tracks at every corner and crossing.
      - The dco bench prints fine_share_pct over every band at fine codes 0 and 255, code 255 first, at every corner. The crossings are a make target (make crossings), not run in CI.
-   * - 6
-     - DTC noise, linearity and crossings. At slow and -40 C the ratioed capture latch lost bits 4 to 7 (code 16 gave code 0's delay, range and largest step both 43 ps). The INL after the gain and square-term fit was 0.73 to 0.88 ps against the 0.5 ps that the spur budget needs. The tail current follows the resistor reference, so the LSB follows R times C and spread 3.3 times over the crossings where 3.07 is allowed, and at fast, 125 C and 0.665 V the range fell under 250 ps. The tail's mirror (gain 25.5 from a 2-fin diode) gave 2.8 ps rms at code 255.
-     - high
-     - Each bit's keeper is cut while the capture pulse is high and drives only its keeper, with a tapered driver to the bank switch, so every bit captures at slow and -40 C. The base capacitor at the ramp went from 40 to 80 fF, which removed the short steps of the first codes (fitted INL 0.17 to 0.31 ps in every run made). A tail current that tracks the bank capacitor and a quieter i_dtc are not built: a switched-capacitor reference clocked by the reference spread more than the resistor and settled too slowly for the loop's cold start.
-     - The dtc bench at tt, slow, fast and the crossings, with the project's rows dtc_range and dtc_step at slow and -40 C, at fast, 125 C and 0.665 V, and at fast with both passives 20% high. The dtc_noise deck gives the tail's jitter at tt. The range at the hot, low-supply crossing, the LSB tracking and the tail noise stand in signoff/pending.
    * - 7
      - Range ends. At slow, 5.0 GHz was reached only at band 0 near code 252, f_low and f_high had 0.3% and 0.1% margin, and the DTC range at fast had 2.5%.
      - high

@@ -115,27 +115,27 @@ Measured parameters are from the schematic, the other figures from the model, ea
    * - band, fine code at 4.0 GHz
      - 29, 140
      - 11, 164
-     - 63, 65
+     - 63, 64
    * - band, fine code at 4.5 GHz
-     - 23, 104
-     - 7, 86
+     - 23, 103
+     - 7, 85
      - 55, 126
    * - band, fine code at 5.0 GHz
      - 19, 131
      - 5, 164
      - 47, 124
    * - local fine gain at 4.0, 4.5, 5.0 GHz (% a code)
-     - 0.0342, 0.0354, 0.0341
-     - 0.0324, 0.0359, 0.0331
-     - 0.0369, 0.0350, 0.0351
+     - 0.0334, 0.0354, 0.0346
+     - 0.0327, 0.0358, 0.0334
+     - 0.0364, 0.0347, 0.0350
    * - band gain at 4.0, 4.5, 5.0 GHz (% a band)
-     - -2.12, -2.29, -2.62
+     - -2.13, -2.29, -2.62
      - -3.60, -3.82, -4.42
-     - -1.13, -1.27, -1.40
+     - -1.13, -1.27, -1.41
    * - DCO fit, largest error against the bench's transistor runs (%)
-     - +0.123 (band 0, code 128)
-     - -0.366 (band 3, code 255)
-     - +0.165 (band 2, code 128)
+     - +0.104 (band 0, code 128)
+     - -0.371 (band 3, code 255)
+     - +0.132 (band 1, code 128)
    * - DTC delay at code 0, LSB (ps)
      - 108.17, 1.654
      - 145.33, 2.121
@@ -157,49 +157,49 @@ Measured parameters are from the schematic, the other figures from the model, ea
      - 8 to 11
      - 8 to 10
    * - bandwidth, lowest to highest (MHz)
-     - 3.198 to 7.281
-     - 3.072 to 6.932
-     - 3.258 to 7.136
+     - 3.137 to 7.089
+     - 3.093 to 6.953
+     - 3.235 to 7.036
    * - model.bandwidth_mhz (row: 3.5 to 6.5)
-     - 7.281 (missed)
-     - 6.932 (missed)
-     - 7.136 (missed)
+     - 7.089 (missed)
+     - 6.953 (missed)
+     - 7.036 (missed)
    * - model.phase_margin_deg (row: at least 50)
-     - 55.98 (met)
-     - 55.14 (met)
-     - 56.36 (met)
+     - 55.58 (met)
+     - 55.28 (met)
+     - 56.22 (met)
    * - tracking run: first compare, mean and largest of the last 32 (ps)
-     - -8.57, -0.069, 1.39
-     - -9.08, -0.830, 2.44
-     - -8.64, 0.420, 1.39
+     - -8.41, -0.101, 1.45
+     - -9.14, -0.766, 2.29
+     - -8.96, 0.494, 1.30
    * - compares until the error stays within 2 ps plus one DTC LSB
-     - 14
+     - 10
      - 22
-     - 19
+     - 20
    * - cold start: band found at 16.0, 18.25, 20.0
      - 29, 23, 19
      - 11, 7, 5
      - 63, 54, 47
    * - cold start: fine code at the release at 16.0, 18.25, 20.0
-     - 140 to 144, 143 to 153, 132
+     - 144, 143 to 153, 132
      - 167 to 176, 133 to 143, 169 to 178
      - 64 to 65, 128 to 137, 123 to 128
    * - cold start: compares from the release to lock
+     - 127 to 137
      - 125 to 148
-     - 126 to 153
-     - 126 to 150
+     - 125 to 154
    * - cold lock at 16.0, 18.25, 20.0, worst of 9 runs each (ns)
-     - 1680.8, 1624.8, 1700.8
-     - 1717.4, 1721.4, 1633.4
-     - 1640.4, 1708.4, 1636.4
+     - 1628.8, 1624.8, 1656.8
+     - 1633.4, 1673.4, 1701.4
+     - 1724.4, 1708.4, 1708.4
    * - model.cold_lock_ns (row: at most 3000)
-     - 1700.8 (met)
-     - 1721.4 (met)
-     - 1708.4 (met)
+     - 1656.8 (met)
+     - 1701.4 (met)
+     - 1724.4 (met)
    * - ngspice CPU (s), transistor runs, the 27 cold runs and whole bench
-     - 207, 299, 510
-     - 217, 344, 565
-     - 215, 298, 516
+     - 619, 378, 1001
+     - 728, 386, 1117
+     - 1516, 335, 1853
 
 In the three bench runs the mean error of the tracking run over its last 32 compares sits within 0.05 ps of the detector offset measured at that corner, which is where a bang-bang loop settles. The limit cycle moves that mean by about 0.1 ps with small changes of the parameters (the deck run by hand with the rounded tt values gave -0.01 ps). The four-compare pattern left in lock is the DTC's rounding of G (1 - r) and the difference between G dtc_lsb and 1 / fc.
 
@@ -207,7 +207,7 @@ The bandwidth row is missed at every corner. The sigma_t window alone spans 1.81
 
 The cold-lock row is met at every corner with about 1.3 us to spare. At 16.0 and 20.0 the search kept, at every corner, the band that the bench's transistor code search chose for 4.0 and 5.0 GHz. At 18.25 it kept the 4.5 GHz band at tt and slow and the next faster band at fast (54 against 55), since 4.5625 GHz lies 1.4% above 4.5 GHz and a band step there is 1.3%.
 
-The time is set mostly by the sequence. The divider is released about 1.11 us after reset. Gear 0's limit cycle (up to about 140 ps, with the fine code swinging about 50 codes either side of the preset) and gear 1's (up to about 20 ps) keep single errors above 10 ps until gear 2 starts, 128 compares after the release, at about 1.62 us. The slowest runs, 1.70 to 1.72 us, are those in which the handover from gear 1 to gear 2, where the integrator is loaded with its mean over the last 16 cycles, leaves an error of 12 to 18 ps that gear 2 takes 20 to 25 compares to bring within 10 ps. Tracking starts 1.88 us after reset in every run. The bias settles within 2.4 ns, far inside the sequencer's wait of 256 ns.
+The time is set mostly by the sequence. The divider is released about 1.11 us after reset. Gear 0's limit cycle (up to about 140 ps, with the fine code swinging about 50 codes either side of the preset) and gear 1's (up to about 20 ps) keep single errors above 10 ps until gear 2 starts, 128 compares after the release, at about 1.62 us. The slowest runs, 1.66 to 1.72 us, are those in which the handover from gear 1 to gear 2, where the integrator is loaded with its mean over the last 16 cycles, leaves an error of 12 to 18 ps that gear 2 takes 20 to 25 compares to bring within 10 ps. Tracking starts 1.88 us after reset in every run. The bias settles within 2.4 ns, far inside the sequencer's wait of 256 ns.
 
 Running by hand
 ---------------

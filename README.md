@@ -42,22 +42,22 @@ Figures are from the schematic (transistors with estimated wire loads) unless ma
 | dtc_range_fast_passives, dtc_step_fast_passives (own rows) | 250 ps, 3 ps | | | 789.7, 3.15 | dtc at fast with cap_scale and res_scale 1.2 (run of this revision) | step pending |
 | power | at most 32 mW | 5.05 | | | power at tt (run of this revision), DCO near 5 GHz, divider near 250 MHz, averaged over 7 reference cycles | met |
 | logic_reset | 0 unknown outputs | 0 | | | logic (Icarus, no corners) | met |
-| lock_typical, lock | at most 5 ps | -1.31 | -1.42 | -0.01 | loop, settling run of each corner (runs of this revision, wire scale 1) | met |
-| lock_max_error (own row, largest error over 64 settled cycles) | at most 10 ps | 2.53 | 3.55 | 3.33 | loop, settling run of each corner (same runs) | met |
+| lock_typical, lock | at most 5 ps | -1.303 | -1.125 | -0.725 | loop, settling run of each corner (clean-clone sign-off run of commit 4bb0fcd, wire scale 1) | met |
+| lock_max_error (own row, largest error over 64 settled cycles) | at most 10 ps | 2.60 | 3.26 | 2.98 | loop, settling run of each corner (same runs) | met |
 | lock_count | 0 cycles | 0 | 0 | 0 | loop, transistor run of each corner (same runs) | met |
 | lock_sign | 0 cycles | 0 (7 judged) | 0 (10 judged) | 0 (6 judged) | loop, transistor run of each corner (same runs) | met |
 | detector error in the transistor run | | -3.06 to +4.03 ps | -3.19 to +21.81 ps | -2.98 to +2.91 ps | loop, transistor run of each corner (same runs) | |
 | divider_ratio, divider_release, counter_increments (own rows) | 0, 0.5 DCO periods, 0 | 0, 0.29, 0 | 0, 0.48, 0 | 0, 0.17, 0 | blocks, each corner (runs of this revision) | met |
-| bandwidth | 3.5 to 6.5 MHz | 7.281 | 6.932 | 7.136 | model, each corner (model runs of this revision, L(z) from schematic parameters; the figure is the evaluated case nearest or farthest past a limit) | pending |
-| bandwidth, lowest and highest case | | 3.198 to 7.281 | 3.072 to 6.932 | 3.258 to 7.136 | model, each corner (same runs) | |
-| phase_margin | at least 50 deg | 55.98 | 55.14 | 56.36 | model, each corner (same runs) | met |
-| closed-loop model at 18.25, mean of the last 32 compares | | -0.131 ps | -0.839 ps | +0.455 ps | model, each corner (same runs; the model's deck, not a row) | |
-| cold_lock | at most 3000 ns | 1700.8 | 1721.4 | 1708.4 | model, each corner (runs of this revision), worst of 27 cold starts at N.f = 16.0, 18.25 and 20.0, with the bias's settling from power-up (schematic) added | met |
+| bandwidth | 3.5 to 6.5 MHz | 7.089 | 6.953 | 7.036 | model, each corner (model runs of this revision, L(z) from schematic parameters; the figure is the evaluated case nearest or farthest past a limit) | pending |
+| bandwidth, lowest and highest case | | 3.137 to 7.089 | 3.093 to 6.953 | 3.235 to 7.036 | model, each corner (same runs) | |
+| phase_margin | at least 50 deg | 55.58 | 55.28 | 56.22 | model, each corner (same runs) | met |
+| closed-loop model at 18.25, mean of the last 32 compares | | -0.101 ps | -0.766 ps | +0.494 ps | model, each corner (same runs; the model's deck, not a row) | |
+| cold_lock | at most 3000 ns | 1656.8 | 1701.4 | 1724.4 | model, each corner (runs of this revision), worst of 27 cold starts at N.f = 16.0, 18.25 and 20.0, with the bias's settling from power-up (schematic) added | met |
 | model_phase_step, model_freq_step, relock, jitter, spur, strike, mismatch, logic bench and flow rows | | not built | | | | pending |
 
 The closed loop runs in the two-run form that the specification allows, because the whole analog top costs 7 to 13 CPU-s a simulated nanosecond at tt and a settling run from -30 ps would take hours a corner. The loop bench first fits its stand-ins on transistors at the corner: the DTC's delay and LSB (which set the register gain G), and the DCO's frequency at fine codes 112 and 144 with the divider, counter and clock buffer on its tap, at the band that puts 4.5625 GHz farthest from the fine code's major carry. The settling run then has the DCO (Verilog-A, fitted), the divider and the counter as stand-ins and the DTC, detector and bias as transistors, with the RTL acting through d_cosim. It starts from the preset band and fine code with -30 ps at the first compare at N.f = 18.25, runs gears 1 and 2 for 32 cycles each, and ends with 64 settled cycles in tracking. Its last 20 compares give loop.lock_error_ps. The transistor run has every analog block as transistors and the same RTL, started in tracking from the settling run's mean fine code over its last 64 cycles (with its six fraction bits), for ten reference cycles after the first compare. Start runs of that deck hold the preset code until the first compare. Each measures the DCO there and moves the preset, by the fitted step and then by the secant of the last two start runs, until a start run holds the whole code that the preset needs. A one-time step of the reference after the release, set from that start run, puts the first compare at -3 ps. Its counts give loop.count_errors, against the ratios computed from the word, with two carries in the ten cycles. loop.sign_errors counts the decisions against an error over 1 ps, the corrections against their decision (the loop filter's word, read out of the logic, must move as the decision asks, and where the fine code moves the DCO period must move the other way), one for each judged compare short of six, and one for a run whose decisions all have one sign. The start runs and the transistor run use the same step cap, because the ring's frequency moves with it by about 0.03% between 2 and 1.5 ps.
 
-At tt (loop run of this revision, schematic) the fit chose band 23, where 4.5625 GHz falls at fine code 148.5 with a fine step of 0.034% a code, and the DTC gave 110.8 ps at code 0 and 1.644 ps a code. The settling run gave -1.31 ps over its last 20 compares and at most 2.53 ps over its last 64. In the whole transistor deck the ring ran 0.14% faster than its fit, and start runs at codes 148 and 144 moved the preset to 144.32. The ten transistor cycles counted 18, 18, 19, 18, 18, 18, 19, 18, 18, 18 as the word asks, the error went from -3.06 to +4.03 ps with decisions of both signs, no decision opposed an error over 1 ps, and every correction went the way its decision asked (seven judged compares). At slow the fit chose band 7 (code 139.1), the ring ran 0.51% faster in the whole deck than its fit, and three start runs moved the preset to 123.84. The counts and corrections were right, but the error climbed about 2.5 ps a cycle, from -3.19 to +21.81 ps, so the ring ran about 0.06% slower than the start runs measured with the code held, which tracking's gains cannot take up in ten cycles. At tt the same drift is about 0.7 ps a cycle. The cause is not isolated. Switching glitches of the fine DAC while the code dithers, which a held code does not have, are a candidate. The settling runs' detectors, fed by the stand-in divider's edges, decided against errors over 1 ps in 29 of 94 judged compares at tt and 25 of 78 at slow (settling_sign_errors), which no row reads. At fast the fit chose band 53 (code 93.1), the settling run gave -0.01 ps, start runs at codes 93 and 92 found the ring within 0.016% of its fit (preset 92.70), and the transistor run went from -2.98 to +2.91 ps with decisions of both signs, six judged compares, and every count and correction right. At fast the settling run starts with `chgtol=1e-17 trtol=1` added and the start and transistor runs with a 1.5 ps cap, the sets that ran them through (see the notes on loop bench transistor decks stopping at fast and on the start runs' step cap). The stretch row lock_wire2 (tt, wire scale 2) is run only in the whole sign-off, and gave 1.52 ps in the clean-clone sign-off run of commit e8b2319.
+At tt (loop run in the clean-clone sign-off run of commit 4bb0fcd, schematic) the fit chose band 23, where 4.5625 GHz falls at fine code 148.5 with a fine step of 0.034% a code, and the DTC gave 110.8 ps at code 0 and 1.644 ps a code. The settling run gave -1.303 ps over its last 20 compares and at most 2.60 ps over its last 64. In the whole transistor deck the ring ran 0.14% faster than its fit, and start runs at codes 148 and 144 moved the preset to 144.32. The ten transistor cycles counted 18, 18, 19, 18, 18, 18, 19, 18, 18, 18 as the word asks, the error went from -3.06 to +4.03 ps with decisions of both signs, no decision opposed an error over 1 ps, and every correction went the way its decision asked (seven judged compares). At slow (same run) the fit chose band 7 (code 139.1), the settling run gave -1.125 ps and at most 3.26 ps, the ring ran 0.51% faster in the whole deck than its fit, and three start runs moved the preset to 123.84. The counts and corrections were right, but the error climbed about 2.5 ps a cycle, from -3.19 to +21.81 ps, so the ring ran about 0.06% slower than the start runs measured with the code held, which tracking's gains cannot take up in ten cycles. At tt the same drift is about 0.7 ps a cycle. The cause is not isolated. Switching glitches of the fine DAC while the code dithers, which a held code does not have, are a candidate. The settling runs' detectors, fed by the stand-in divider's edges, decided against errors over 1 ps in 31 of 95 judged compares at tt, 11 of 77 at slow and 10 of 86 at fast (settling_sign_errors), and two corrections at slow and two at fast went against their decision (settling_correction_errors); no row reads these. At fast (same run) the fit chose band 53 (code 93.1), the settling run gave -0.725 ps and at most 2.98 ps, start runs at codes 93 and 92 found the ring within 0.016% of its fit (preset 92.70), and the transistor run went from -2.98 to +2.91 ps with decisions of both signs, six judged compares, and every count and correction right. At fast the settling run starts with `chgtol=1e-17 trtol=1` added and the start and transistor runs with a 1.5 ps cap, the sets that ran them through (see the notes on loop bench transistor decks stopping at fast and on the start runs' step cap). The stretch row lock_wire2 (tt, wire scale 2) is run only in the whole sign-off, and gave 1.610 ps, with at most 5.08 ps over the last 64 compares, in the same clean-clone sign-off run (1226 CPU-s).
 
 The blocks, power and bias benches keep each circuit as a plain ngspice deck in the bench's folder (benches/blocks/divider.sp, counter.sp and buffer.sp, benches/power/power.sp, benches/bias/noise.sp and startup.sp). Such a deck holds the block under test, its loads, supplies, kit drivers and tie cells and the solver options that stay the same between attempts, and includes the project's levels (spice/) and the folder's common parts (tap.sp, loads.sp) by paths relative to itself. The bench's Python writes only what changes between runs (the corner's header, clock and PWL sources, codes and the analysis) into a run deck in the run folder, which includes the circuit deck, and measures the results. A run deck can be rerun by hand with `SPICE_USERINIT_DIR=RUN/spice ngspice -b DECK.sp`, RUN being the folder given to `--out`, whose spice/.spiceinit loads bsimcmg.osdi. The run deck holds absolute paths, so it runs from any folder. Source text that several benches write (PWL levels, clocks, supply ramps, code bits through kit buffers and tie cells) comes from mayvane/stimulus.py, and the edge measurements (crossings, cycle counts, pulse widths, duty cycle, transition times and full logic transitions with runts) are in mayvane/waveform.py.
 
@@ -84,7 +84,7 @@ The DTC captures its code on its own output edge through a latch in each bit who
 
 The fine DAC steers each unit through its own switch fin, so every switch that feeds the output runs at the same current density and every unit source steered there sits at the same drain voltage. The major carries' systematic DNL is within 0.005 LSB at each corner, where it was -0.16 to -0.33 LSB with the switches at unequal current densities. The dco bench prints the DNL of each major carry from the DAC's current into the fine cell at codes on both sides of the carry, and the Fine DAC document lists them by corner (section Carries). The dco bench loads the tap with the divider, the DCO counter and the clock buffer into 50 fF, as pll_analog wires them. Against the three BUFx2 that it carried before, no band's frequency moved by more than 0.21%, the fine share by more than 0.16 points or the fine step at 5.0 GHz by more than 1.8%, and the bench's CPU time grew 3.9 to 6.9 times (note: Operating point of the DCO bench with the real tap loads).
 
-doc/plots holds two plots generated by the benches and copied from runs of this revision at tt: dco_tuning.png, written by the dco bench (benches/dco), and lock_transient.png, written by the loop bench (benches/loop) from its settling and transistor runs.
+doc/plots holds three plots generated by the benches and copied from their tt runs in the clean-clone sign-off run of commit 4bb0fcd: dco_tuning.png, written by the dco bench (benches/dco, schematic), lock_transient.png, written by the loop bench (benches/loop, schematic) from its settling and transistor runs, and model_cold_lock.png, the model bench's slowest cold start at tt (benches/model, model).
 
 ## Running
 
@@ -121,20 +121,20 @@ The benches read the kit only through $SIGNOFF_HEADER and $SIGNOFF_NETLIST. .ci/
 
 ## CPU time
 
-Measured with the stock ngspice (FARM_NGSPICE=0), one thread a run, on a machine running up to eight such runs at once. The dco, loop and model benches print their own ngspice CPU time. For the others the figure is the sum of ngspice's analysis times over the run's decks, which leaves out parsing and any attempt that a bench repeated. signoff runs benches side by side, so the wall time of a whole run is set by its longest bench and the machine's cores.
+Every figure below is from one run, the sign-off in the clean-clone CI run of commit 4bb0fcd, with the stock ngspice (FARM_NGSPICE=0), one thread a run, on an eight-core machine that also carried up to four other simulations during that run, so the figures are somewhat higher than on an idle machine. The dco, loop and model benches print their own ngspice CPU time. For the others the figure is the sum of ngspice's analysis times over the run's decks, which leaves out parsing and any attempt that a bench repeated. The bias bench has no row, so the sign-off does not run it, and its figure is from the bias run at tt of this revision. signoff runs benches side by side, so the wall time of a whole run is set by its longest bench and the machine's cores.
 
-| Bench | tt | slow | fast | Run |
-|---|---|---|---|---|
-| dco (start-up, carries, 64 bands at two codes, code searches, divider, counter and clock buffer on the tap) | 571 s | 849 s | 963 s | dco run of this revision at each corner, wire scale 1 |
-| dtc (277 reference cycles and the detector sweep) | 752 s | 657 s | 854 s | dtc run of this revision at each corner |
-| blocks | 61 s | 62 s | 94 s | blocks run at each corner |
-| bias | 2.2 s | | | bias run at tt |
-| power (tuning and 40 ns of the whole analog top) | 553 s | | | power run at tt, made while the tuning decks carried three BUFx2 on the DCO tap |
-| loop (fits, settling run of 565 ns, start runs and ten transistor cycles) | 1983 s | 1494 s | 2476 s | loop run of this revision at each corner |
-| model (DCO band table and fits, DTC, detector, bias from power-up, tracking run, 27 cold starts of 3.3 us) | 510 s | 565 s | 516 s | model run of this revision at each corner |
-| logic | under 5 s | | | logic run |
+| Bench | tt | slow | fast |
+|---|---|---|---|
+| dco (start-up, carries, 64 bands at two codes, code searches, divider, counter and clock buffer on the tap), wire scale 1 | 674 s | 946 s | 1046 s |
+| dtc (277 reference cycles and the detector sweep) | 1256 s | 1062 s | 1436 s |
+| blocks | 71 s | 66 s | 87 s |
+| bias | 2.2 s | | |
+| power (tuning and 40 ns of the whole analog top) | 774 s | | |
+| loop (fits, settling run of 565 ns, start runs and ten transistor cycles) | 1526 s | 1512 s | 2431 s |
+| model (DCO band table and fits, DTC, detector, bias from power-up, tracking run, 27 cold starts of 3.3 us) | 1029 s | 1147 s | 1906 s |
+| logic | under 5 s | | |
 
-The clean-clone run of .ci/run on commit e8b2319, which holds these benches, took 39.4 minutes elapsed and 214 CPU minutes on eight cores, and ended SIGNOFF OPEN. The fast loop bench, whose settling and transistor runs cost 3 and 20 CPU-s a simulated nanosecond, sets the wall time of a whole run. .ci/run prints its own CPU and elapsed time at the end.
+That CI run took 63.4 minutes elapsed and 373 CPU minutes, with the other simulations on the machine, and ended SIGNOFF OPEN with every failing item in signoff/pending. The run is over the 30 minutes that CI aims at, and well inside its 120. The fast loop bench and the loop's wire-scale-2 run at tt, which the sign-off starts after the others, set the wall time of a whole run. .ci/run prints its own CPU and elapsed time at the end.
 
 ## Ports
 
