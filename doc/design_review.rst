@@ -161,10 +161,70 @@ The first transistor blocks, the stand-in loop and their benches were read again
    * - 8
      - Benches that miss their block's real conditions. The blocks bench counted at 5 GHz over one reference edge, the dtc bench's output drives no divider input and its detector never decides near balance, and the dco bench loads the tap with three BUFx2.
      - medium
-     - The blocks bench counts over three reference edges at 5 GHz and at the top frequency, and its divider, release and counter figures are rows of the project's own. The dtc bench hangs div_release on the DTC output and sweeps the data lag at code 0 through the detector's balance, printing its offset, its metastability window and its resolution time. The dco bench loads the tap with the divider, the DCO counter and the clock buffer into 50 fF, as pll_analog wires them. The counter, which has no reset, starts at count zero from an .ic on its dynamic nodes, and the divider is held in reset through the operating point and released 0.2 ns into each run.
+     - The blocks bench counts over three reference edges at 5 GHz and at the top frequency, and its divider, release and counter figures are rows of the project's own. The dtc bench hangs div_release on the DTC output and sweeps the data lag at code 0 through the detector's balance, printing its offset, its metastability window and its resolution time. The dco bench loads the tap with the divider, the DCO counter and the clock buffer into 50 fF, as pll_analog wires them. Every run starts from zero supply at the slowest band, the counter, which has no reset, starting from zero with it, and the divider is held in reset while the supply comes up and released 0.2 ns later.
      - The blocks bench at each corner (rows divider_ratio, divider_release, counter_increments), the dtc bench's detector figures at each corner with tests/test_detector.py, and the dco bench at tt, slow and fast with the real tap loads (runs of this revision, schematic, every DCO row met, tests/test_tuning.py for the deck).
    * - 9
      - For a user. `make` could not exit 0, the README named no PDK_ROOT and had no port tables, a synthesis check ran nowhere, the CPU times came from several runs, the dtc, power and blocks benches ended in a traceback, read_raw took the first plot of a raw file without saying so, and the benches built their circuits in Python strings, with the PWL, supply-ramp, driver and tie-cell text written again in four benches.
      - low
      - The README names PDK_ROOT and the kit files read, and has port tables for pll_analog and pll_logic. The latch check through Yosys runs in pytest. The bias, blocks and power circuits are plain decks in their bench folders, runnable by hand in a run folder, with the varying parts written by Python. Stimulus text is in mayvane/stimulus.py and edge checks in mayvane/waveform.py, and no bench imports another. A bench fails with one line naming the deck and its log, and read_raw fails on a raw file with more than one plot. `make` still exits non-zero, because the loop bench does not print the model comparison figures yet, and the dtc and loop benches still write their circuits in Python.
      - tests/test_spice.py, tests/test_stimulus.py, tests/test_blocks.py and tests/test_rtl_synth.py, and the bias, blocks and power runs of this revision, whose figures matched those of the decks before the move (blocks and bias exactly, power within 0.02%).
+
+Review of the landed loop, model and logic
+------------------------------------------
+
+The two-run transistor loop, the phase-domain model, the cold start, lock detection and the register port were read against the specification and the plan after they landed, with short runs at tt and slow (bias, DCO and clock-buffer decks with single strikes, Icarus runs of the lock testbench, L(z) evaluated in Python). Each finding was shown by a failing case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A band MSB flip in gear 1 of a cold start (lock testbench, Icarus) left the loop on band 61, 37% slow, for 8.4 us and on. Loss of lock is armed only once lock is declared, detection runs only in tracking, and the stall watchdog covers warm starts alone. The same flip just before the first lock on the preset path also strands the loop.
+     - high
+     - Loss of lock armed from the first release after every start by the count check in gears 1 to 3, and a watchdog on every start.
+     - Not built yet. Icarus and logic-bench cases of a band MSB flip in gear 1, in gear 2 and just before the first lock, each relocked within the relock limit, and a start that never locks.
+   * - 2
+     - Bandwidth of 7.09 MHz at tt against 6.5. With an exact gain the sigma_t window alone spans 3.62 to 6.16 MHz, so the other factors may be off by only -4.1% to +5.5%, while the two 32-cycle counts are off by 9 to 12%, the Kp step by 4.5 to 6%, the chord between codes 32 and 224 differs from the local gain by -4% to +7%, and D is taken as 2 where the transistor fine path settles in about 1.5 ns.
+     - high
+     - Kp in steps of 1% or finer, count windows of at least 140 cycles or a counter of every DCO cycle, the chord corrected to the local gain by the fitted fine shape, and D measured on transistors.
+     - Not built yet. The model's bandwidth and phase margin at every corner and at 4.0, 4.5 and 5.0 GHz, with the count error and D printed.
+   * - 3
+     - Relock was measured only from a divider release with zero phase error. With the release 0.45 DCO period off, a bit-0 flip took 1056 ns to a 20-compare mean under 5 ps, over the 1 us row, because the integrator's 16-cycle mean handed tracking a biased value.
+     - high
+     - The handover loads the mean of the whole filter output, and relock and cold lock are run at release phases of -0.5, 0 and +0.5 DCO period.
+     - Not built yet. The model's relock at each release phase after band MSB and bit-0 flips.
+   * - 4
+     - A 1 pC strike on the fine DAC's gate line (i_unit, the drain of its PMOS reference diode) pushed the 0.55 pF line up, and only the bias sink's 76 uA (49.6 uA at slow) pulled it back, so the DCO period was still 4.9 to 5.2% off at slow 10 ns after onset. A 1 pC strike on pgate turned the fine cell's head off for about nine DCO cycles. The kit's cards have no junctions, so a struck node swung to several volts and some strikes stopped the simulator.
+     - high
+     - The bias sinks 0.80 mA into the gate line at tt (0.52 mA at slow, 1.23 mA at fast), near the DAC's full scale, through a 450-unit reference diode of the DAC, so the full scale stays at 0.46 mA (tt). The pgate branch carries a third of i_fine instead of a sixth. Every strike deck places a diode for the struck drain's junction.
+     - The bias strike bench (benches/bias_strike, no row) strikes 1 pC on i_unit, pgate, i_fine, en_b, ref and finestack in each polarity that a drain there collects, with the junction diode. In its runs of this revision every strike left the period within 0.05% of its prior value 10 ns after onset at tt and slow, and single periods came back within 2% after at most 1.88 ns at tt and 3.09 ns at slow. The previous circuits also recovered through the same bench, because the junction takes most of the charge, and the redesign shows in the recovery times (README, section Results). The strike bench over every node at every corner is not built yet.
+   * - 5
+     - Gate lengths of 40 to 480 nm on 26 devices of the ring, the fine DAC, the bias and the DTC, where the kit draws exactly 20 nm and its cards are fitted at 21 nm.
+     - high
+     - Every device of the ring, the fine DAC and the bias's i_fine and i_unit parts is l=20n, a longer device being a series stack of 20 nm gates with its matching and flicker taken from the stack's whole gate area: two gates in the fine cell and its bias, eight gates of 100 fins in the DAC's units and reference. Decks that load the bias without the ring or the DTC use those blocks' own diodes (benches/bias_loads.sp). The DTC and the bias's i_dtc reference take 20 nm gates with the DTC's switched-capacitor reference, not built yet.
+     - tests/test_gate_length.py holds every device of spice/ at l=20n except the DTC's delay line and the bias's i_dtc reference, and holds the stand-in diodes to their blocks' own. Every row met before was met again at every corner it names by the dco, dtc, blocks, power, loop and model runs of this revision (README, section Results), after the loop bench's settling run took the cold start's 64-cycle gears and its transistor run a first compare at -6 ps. The change also made the operating point of the DCO decks fail, so every DCO tuning deck now starts from zero supply (note: Operating point of the DCO under the OSDI model).
+   * - 6
+     - CI cost. The rows built so far cost 428 CPU-minutes and 71 minutes elapsed on eight cores in a clean-clone run, the dco bench at slow with doubled wires did not finish in its 30 minutes, and the strike, mismatch, jitter, spur, logic and flow benches sized as first planned add about 1,100 CPU-minutes. Tap loads of whole next blocks cost 3.9 to 6.9 times a first stage, and the model and power benches redo searches that other runs make.
+     - high
+     - The CI budget table of the plan, met by cheaper decks and never by a dropped row, corner or check.
+     - Not built yet. Each bench's CPU time at each corner from one named run, and the whole run's, in the README.
+   * - 7
+     - The settling runs count detector decisions against errors over 1 ps about zero, while the loop settles about the detector's balance (settling mean -1.30 ps at tt against a balance of +0.03 ps), so 31 of 95 compares at tt counted against. At slow the transistor run's error climbed from -3.2 to +21.8 ps in ten cycles, because its preset came from start runs with the code held while the run dithers.
+     - medium
+     - Decisions judged about the balance measured at the loop's own codes, and the transistor run's preset taken from a start run that dithers as the run does, with the transistor run's largest error bounded too.
+     - Not built yet. The loop bench at every corner.
+   * - 8
+     - The DTC's LSB follows R times C. The four crossings span 3.34 times in mean LSB where 3.0 fits a 250 ps range and a 3 ps step, so two crossing rows cannot both be met with any trim of the present tail.
+     - high
+     - A switched-capacitor reference for the tail current, so that the LSB is a ratio of capacitors times the reference period.
+     - Not built yet. The dtc crossing rows at all four crossings.
+   * - 9
+     - `make`, the main job, runs the loop bench at tt (about 25 CPU-minutes) and exits non-zero while two loop rows are unbuilt. Two pending reasons describe the model as unbuilt and cite a test for relock figures that it does not make.
+     - low
+     - A default target that runs and passes on a fresh machine, and exact pending reasons.
+     - Not built yet. A clean clone, run as a new user would.

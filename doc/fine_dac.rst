@@ -18,7 +18,7 @@ Ports
      - fine code, fine0 the LSB
    * - i_unit
      - input
-     - unit reference current from the bias, into the 124-fin reference diode
+     - unit reference current from the bias, into the 450-unit reference diode
    * - i_out
      - output
      - DAC current into the ring's fine diode (net i_fine)
@@ -29,7 +29,7 @@ Ports
 Units and switches
 ------------------
 
-A unit is a PMOS of 3 fins at 480 nm. Bit k has 2^k units on one source node and a steering pair of 2^k fins on each side, one to i_out gated by the bit's complement and one to vss gated by the bit. Every unit stays on and is only steered, so a carry leaves the mirror's gate line still. The inverter of each bit drives its pair at a fan-out near 16 (8 fins in bit 7, 4 in bit 6, 2 in the others).
+A unit is a stack of eight PMOS gates of 20 nm and 100 fins, the kit's one gate length, in weak inversion at about 1.8 uA (tt). Bit k has 2^k units on one source node and a steering pair of 2^k fins on each side, one to i_out gated by the bit's complement and one to vss gated by the bit. Every unit stays on and is only steered, so a carry leaves the mirror's gate line still. The inverter of each bit drives its pair at a fan-out near 16 (8 fins in bit 7, 4 in bit 6, 2 in the others).
 
 The switch to i_out works in triode, so a unit's drain sits at the fine diode's voltage plus that switch's drop. With one switch fin a unit in every bit the drop is the same in every bit, so every unit steered to i_out sits at one drain voltage and gives the same current. A unit steered to vss sits lower, which affects the settling of a carry but not its final value.
 
@@ -42,25 +42,25 @@ The switch to i_out works in triode, so a unit's drain sits at the fine diode's 
      - source node of a unit steered to i_out
      - source node of a unit steered to vss
    * - 0
-     - 0.3459 V
+     - 0.3451 V
      -
-     - 0.2960 V (every bit)
+     - 0.2954 V (bits 0, 6 and 7)
    * - 127
-     - 0.3543 V
-     - 0.3870 V (bits 0 to 6)
-     - 0.2960 V (bit 7)
+     - 0.3540 V
+     - 0.3869 V (bits 0 to 6)
+     - 0.2954 V (bit 7)
    * - 128
-     - 0.3543 V
-     - 0.3871 V (bit 7)
-     - 0.2960 V (bits 0 to 6)
+     - 0.3541 V
+     - 0.3869 V (bit 7)
+     - 0.2954 V (bits 0 to 6)
    * - 255
-     - 0.3622 V
-     - 0.3935 V (every bit, within 0.1 mV)
+     - 0.3626 V
+     - 0.3938 V (bits 0, 6 and 7, within 0.1 mV)
      -
 
-These are the last 1 ns averages of the dco bench's carries deck from the tt run of this revision, rerun with the unit nodes saved (schematic). The reference diode carries 124 fins (about 41 units), which lets the bias slew the gate line within a few ns at start-up.
+These are the last 1 ns averages of the dco bench's carries deck from the tt run of this revision, rerun with the unit nodes of bits 0, 6 and 7 saved (schematic). The reference diode is 450 units of the same stack. It takes the bias sink's 0.80 mA at tt (0.52 mA at slow, 1.23 mA at fast), near the DAC's full scale, so that a 1 pC strike on the gate line is taken up within about 2 ns, and the count keeps the full scale at 0.46 mA (tt) as before. The line carries the gate area of 705 units and settles within 1.3 ns of en at tt.
 
-The gate area of a unit is that of 72 minimum devices, so sigma(vth) is 2.4 mV. At a gm/id of 9.4 /V (tt) this is 2.2% of a unit, and at the carry from 127 to 128, where the 128 units of bit 7 replace the 127 of bits 0 to 6, the random DNL is 0.35 LSB (one sigma).
+The gate area of a unit is that of 800 minimum devices, so sigma(vth) is 0.71 mV. At a gm/id of 33 /V (tt) this is 2.3% of a unit, and at the carry from 127 to 128, where the 128 units of bit 7 replace the 127 of bits 0 to 6, the random DNL is 0.37 LSB (one sigma). In weak inversion the mismatch falls with the gate area, so a short stack of many fins matches as well as a long narrow one: in strong inversion a stack of 3-fin gates would need 16 to 24 of them for the same DNL, two to three times the instances of the DAC. At fast and -40 C the unit's gm/id rises to about 42 /V and the DNL to about 0.48 LSB.
 
 Carries
 -------
@@ -71,52 +71,52 @@ The dco bench measures the major carries from the DAC's current into the ring's 
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - Figure (dco runs of this revision, schematic)
+   * - Figure (dco runs of this revision at wire scale 1, schematic: tt and slow from the whole sign-off run of this revision, fast from its own run)
      - tt
      - slow
      - fast
    * - DNL of 31 to 32 (LSB)
-     - +0.0031
-     - +0.0048
-     - +0.0024
-   * - DNL of 63 to 64
-     - +0.0020
-     - +0.0033
-     - +0.0015
-   * - DNL of 95 to 96
      - +0.0010
-     - +0.0018
-     - +0.0008
-   * - DNL of 127 to 128
-     - -0.0002
-     - +0.0001
+     - +0.0011
+     - +0.0010
+   * - DNL of 63 to 64
      - -0.0004
-   * - DNL of 159 to 160
-     - -0.0010
+     - +0.0002
      - -0.0013
-     - -0.0008
+   * - DNL of 95 to 96
+     - +0.0001
+     - +0.0004
+     - -0.0000
+   * - DNL of 127 to 128
+     - -0.0053
+     - -0.0026
+     - -0.0098
+   * - DNL of 159 to 160
+     - -0.0007
+     - -0.0004
+     - -0.0010
    * - DNL of 191 to 192
-     - -0.0021
-     - -0.0028
-     - -0.0017
+     - -0.0022
+     - -0.0012
+     - -0.0034
    * - DNL of 223 to 224
-     - -0.0031
-     - -0.0043
-     - -0.0025
+     - -0.0016
+     - -0.0011
+     - -0.0021
    * - worst carry (fine_dac_carry)
-     - -0.0031
-     - +0.0048
-     - -0.0025
+     - -0.0053
+     - -0.0026
+     - -0.0098
    * - i_unit after start-up
-     - 76.5 uA
-     - 49.6 uA
-     - 118.4 uA
+     - 799.6 uA
+     - 523.7 uA
+     - 1225.1 uA
    * - DAC current at code 255
-     - 458.6 uA
-     - 297.1 uA
-     - 711.8 uA
+     - 459.9 uA
+     - 312.4 uA
+     - 702.5 uA
 
-The carries fall evenly from the lowest to the highest because the fine diode's voltage rises with the code (by 16 mV from code 0 to code 255 at tt, 18 mV at slow) and takes drain-source voltage from every unit. With the switches at unequal current densities the carries were short by 0.16 to 0.33 LSB (note: Major carries short by a fifth to a third of an LSB).
+The carries are all within 0.01 LSB. The carry at 127 to 128, where every unit changes its switch, is the largest, because the fine diode's voltage rises with the code (by 17.5 mV from code 0 to code 255 at tt) and takes drain-source voltage from every unit. With the 480 nm units it was within 0.0004 LSB. With the switches at unequal current densities the carries were short by 0.16 to 0.33 LSB (note: Major carries short by a fifth to a third of an LSB).
 
 Tuning
 ------
@@ -127,26 +127,26 @@ The fine span is f(255) / f(0) - 1 of each band, and the fine step is the relati
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - Figure (dco runs of this revision, schematic)
+   * - Figure (dco runs of this revision at wire scale 1, schematic: tt and slow from the whole sign-off run of this revision, fast from its own run)
      - tt
      - slow
      - fast
    * - fine span over the 64 bands
-     - 9.02 to 9.51%
-     - 8.81 to 9.37%
-     - 9.19 to 9.64%
+     - 9.27 to 9.86%
+     - 9.64 to 10.20%
+     - 9.53 to 9.99%
    * - fine step at 4.0 GHz (per LSB)
-     - 0.0332%
-     - 0.0327%
-     - 0.0361%
+     - 0.0347%
+     - 0.0386%
+     - 0.0455%
    * - fine step at 4.5 GHz
-     - 0.0348%
-     - 0.0356%
-     - 0.0344%
+     - 0.0353%
+     - 0.0387%
+     - 0.0371%
    * - fine step at 5.0 GHz
-     - 0.0339%
-     - 0.0321%
-     - 0.0345%
+     - 0.0410%
+     - 0.0380%
+     - 0.0357%
 
 Drive in lock
 -------------

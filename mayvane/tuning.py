@@ -17,12 +17,16 @@ STEP = "2p"
 BAND_SETTLE = (0.08e-9, 0.12e-9, 0.2e-9, 0.3e-9, 0.55e-9, 1.05e-9)
 SLOW_FASTEST = 150e-12
 FINE_SETTLE = 1.8e-9
-START_SETTLE = 1.0e-9
 
-# The OSDI operating point fails now and then ("Transient solution failed"); noopiter passed
-# every deck tried, the default is the first fallback. A node shunt also fixes the operating
-# point, but it makes the transient crawl at 2 fs steps after a major carry, so it comes last.
-OPTIONS = ("noopiter", "", "rshunt=1e10 noopiter")
+# Every run starts from zero supply with uic, because the OSDI operating point of the DCO with its
+# stacked gates fails under every option set tried. From zero the period is within 0.005% of its
+# final value 6 ns into the run at tt, the first window's settling.
+START_SETTLE = 6.0e-9
+SUPPLY_RAMP = 200e-12
+
+# A transient can stop at random with "timestep too small"; gear integration ran through the one
+# that stopped under trapezoidal steps, and cshunt under neither, so both come after the default.
+OPTIONS = ("", "method=gear", "method=gear cshunt=1e-17")
 
 
 @dataclass
@@ -97,26 +101,20 @@ def stop_time(windows):
     return math.ceil(windows[-1][2] * 1e12) * 1e-12
 
 
-# The counter has no reset, and its dynamic nodes leave the operating point with no solution
-# (gmin and source stepping both fail). It starts at count zero with its clocks low, which
-# matches the tap held low by the ring's own .ic.
-COUNTER_START = " ".join("v(xcounter.s%d)=0 v(xcounter.x%d)={vdd} v(xcounter.y%d)={vdd}" % (k, k, k)
-                         for k in range(1, 8))
-COUNTER_START += " v(xcounter.yr)={vdd} " + " ".join("v(xcounter.zc%d)=0" % k for k in range(6))
-
-# divider released 0.2 ns into the run, with p at 2 as in the loop bench's DCO runs
-RELEASE = 200e-12
+# divider released 0.2 ns after the supply has come up, with p at 2 as in the loop bench's DCO runs
+RELEASE = SUPPLY_RAMP + 200e-12
 DIVIDER_P = 2
 
 
-def tap_loads(from_zero=False):
+def tap_loads():
     """Divider, counter and clock buffer on the tap as pll_analog wires them, all on the logic supply.
 
-    The divider is held in reset through the operating point, then released by one rising edge
-    of rel, so its first cell clocks as it does in lock. The counter's reference is held low.
+    The divider is held in reset while the supply comes up, then released by one rising edge of
+    rel, so its first cell clocks as it does in lock. The counter, which has no reset, starts from
+    zero with the rest of the deck, and its reference is held low.
     """
     p_nets = " ".join("high" if DIVIDER_P >> bit & 1 else "low" for bit in range(3, -1, -1))
-    release = RELEASE + (200e-12 if from_zero else 0.0)
+    release = RELEASE
     return [
         "vdiv_rst div_rst 0 pwl(0 {vdd} %.1fp {vdd} %.1fp 0)" % (release * 1e12, release * 1e12 + 20),
         "vrel rel 0 pwl(0 0 %.1fp 0 %.1fp {vdd})" % (release * 1e12 + 100, release * 1e12 + 120),
@@ -127,11 +125,12 @@ def tap_loads(from_zero=False):
     ]
 
 
-def deck(settings, windows, from_zero=False, meters=False, saves=(), options=OPTIONS[0], step=STEP):
-    """Bias, DCO and the tap's loads, with band and fine codes stepping through settings."""
-    stop = stop_time(windows)
+def deck(settings, windows, meters=False, saves=(), options=OPTIONS[0], step=STEP, overrun=0.0):
+    """Bias, DCO and the tap's loads from zero supply, with band and fine codes stepping through settings,
+    run for overrun past the last window."""
+    stop = stop_time(windows) + overrun
     times = [window[0] for window in windows]
-    supply = "pwl(0 0 200p {vdd})" if from_zero else "{vdd}"
+    supply = "pwl(0 0 %.0fp {vdd})" % (SUPPLY_RAMP * 1e12)
     lines = [
         "* dco tuning run",
         spice.header(levels=["dco", "divider"]).rstrip(),
@@ -166,44 +165,47 @@ def deck(settings, windows, from_zero=False, meters=False, saves=(), options=OPT
     lines += [
         "xbias high %s %s %s vdd 0 bias" % (fine_net, unit_net, dtc_net),
         "xdco %s %s i_fine i_unit tap vdd 0 dco" % (band_ports, fine_ports),
-        "ndtc i_dtc i_dtc 0 0 nmos_lvt l=40n nfin=8",
+        ".include %s" % (spice.ROOT / "benches" / "bias_loads.sp"),
+        "xdtc_load i_dtc 0 dtc_diode",
     ]
     lines += [line for line in (meter("fine", fine_net, "i_fine"), meter("unit", unit_net, "i_unit"),
                                 meter("dtc", dtc_net, "i_dtc")) if line]
-    lines += tap_loads(from_zero)
+    lines += tap_loads()
 
     probes = ["v(xdco.xring.n4)", "v(xdco.xring.n5)", "i(vsup)"] + list(saves)
     if meters:
         probes += ["i(vfine)", "i(vunit)", "i(vdtc)"]
     lines += [""] + ([".option " + options] if options else [])
-    if from_zero:
-        lines.append(".tran %s %dp uic" % (step, round(stop * 1e12)))
-    else:
-        # the op point is a metastable ring, so one node is held low to start it
-        lines.append(".ic v(xdco.xring.n1)=0 v(xdco.xring.n2)={vdd}")
-        lines.append(".ic " + COUNTER_START)
-        lines.append(".tran %s %dp" % (step, round(stop * 1e12)))
+    lines.append(".tran %s %dp uic" % (step, round(stop * 1e12)))
     lines += [".save " + " ".join(probes), ".end", ""]
     return "\n".join(lines)
 
 
-def measure(settings, folder, name, estimate=UNKNOWN, from_zero=False, meters=False, saves=(),
-            first_settle=START_SETTLE, step=STEP):
+def measure(settings, folder, name, estimate=UNKNOWN, meters=False, saves=(), first_settle=START_SETTLE,
+            step=STEP):
     """Simulate the settings in one transient; returns the vectors and, per setting, (frequency, share, window)."""
     corner = spice.corner()
-    windows = schedule(settings, estimate, first_settle)
-    # a longer time step is tried once, then the standard one with each option set
+
+    # The bias settles at the slowest band before the first setting, because a ring that starts
+    # from zero at band 0 crawls at femtosecond steps through its first ns (over 600 CPU-s for
+    # 2.5 ns at tt, against 19 s for 5 ns started at band 63).
+    settings = list(settings)
+    run_settings = [(BANDS - 1, settings[0][1])] + settings
+    windows = schedule(run_settings, estimate, first_settle)
+
+    # A longer time step is tried once, then the standard one with each option set. Each attempt
+    # runs 1 ps longer than the one before, because a run has also stopped at its very last point.
     attempts = ([(OPTIONS[0], step)] if step != STEP else []) + [(options, STEP) for options in OPTIONS]
     for attempt, (options, step) in enumerate(attempts):
         try:
-            vectors = spice.run(deck(settings, windows, from_zero, meters, saves, options, step), folder, name,
-                                stop=stop_time(windows))
+            vectors = spice.run(deck(run_settings, windows, meters, saves, options, step, overrun=attempt * 1e-12),
+                                folder, name, stop=stop_time(windows))
             break
         except spice.SimulationError:
             if attempt == len(attempts) - 1:
                 raise
     results = []
-    for (band, fine), (start, settled, stop) in zip(settings, windows):
+    for (band, fine), (start, settled, stop) in zip(settings, windows[1:]):
         try:
             period, share = stage_cycle(vectors["time"], vectors["v(xdco.xring.n4)"], vectors["v(xdco.xring.n5)"],
                                         corner["vdd"] / 2, settled, stop)

@@ -5,8 +5,8 @@ Menp en_b en vdd vdd pmos_lvt l=20n nfin=2
 Menn en_b en vss vss nmos_lvt l=20n nfin=16 $ low on-resistance, its thermal noise reaches i_fine through the gate
 
 * pull-up replica of a band stage, switched on by en, into the reference diode
-Mreplica ref en_b vdd vdd pmos_lvt l=20n nfin=4 $ a band-stage PMOS at 1/80, about 125 uA at tt
-Mrefdiode ref ref vss vss nmos_lvt l=20n nfin=32 $ holds ref near 0.33 V, mid-swing of a band stage
+Mreplica ref en_b vdd vdd pmos_lvt l=20n nfin=16 $ a band-stage PMOS at 1/20, about 0.5 mA at tt
+Mrefdiode ref ref vss vss nmos_lvt l=20n nfin=128 $ holds ref near 0.33 V, mid-swing of a band stage
 Mrefoff ref en_b vss vss nmos_lvt l=20n nfin=2
 
 * i_fine source
@@ -16,7 +16,7 @@ Mfinetop finestack en_b vdd vdd pmos_lvt l=20n nfin=107 $ 1.75 mA at tt, tracks 
 Mfinebottom i_fine en_b finestack vdd pmos_lvt l=20n nfin=107
 
 * i_unit sink
-Munit i_unit ref vss vss nmos_lvt l=20n nfin=20 $ 76 uA at tt, 40 dac units of 1.9 uA
+Munit i_unit ref vss vss nmos_lvt l=20n nfin=192 $ 0.80 mA at tt and 0.52 mA at slow, near the dac's full scale
 
 * resistor reference for i_dtc
 Mref1 nref nref vss vss nmos_lvt l=40n nfin=8

@@ -1,86 +1,213 @@
 .subckt fine_dac fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 i_unit i_out vdd vss
 
-* unit sizing for the major carry: a unit is 3 fins at 480n, the gate area of 72 minimum
-* devices, so sigma(vth) = 20 mV / sqrt(72) = 2.4 mV. At 1.9 uA a unit runs at gm/id = 9.4 /V
-* (tt), giving 2.2% per unit. At 127 to 128 the 128 units of bit 7 replace the 127 of bits
-* 0 to 6, so sigma(dnl) = 2.2% x sqrt(255) = 0.35 LSB.
+* unit sizing for the major carry: a unit is a stack of eight 20 nm gates at 100 fins, the gate
+* area of 800 minimum devices, so sigma(vth) = 20 mV / sqrt(800) = 0.71 mV. At 1.8 uA a unit
+* runs in weak inversion at gm/id = 33 /V (tt), giving 2.3% per unit. At 127 to 128 the 128 units
+* of bit 7 replace the 127 of bits 0 to 6, so sigma(dnl) = 2.3% x sqrt(255) = 0.37 LSB.
 * every unit stays on and is steered to i_out or to vss, so a carry leaves the mirror gates still.
 
-* with one switch fin a unit the switch drop is small and the units run 3.6% higher (tt), so
-* the reference carries 124 fins instead of 120 to keep the full scale
-Mref i_unit i_unit vdd vdd pmos_lvt l=480n nfin=124 $ about 41 units, so the bias slews the gate line in a few ns at start-up
+* reference diode
+* 450 units carry 0.8 mA at tt and 0.52 mA at slow, near the full scale, so the bias's sink takes
+* up a 1 pC strike on the gate line within about 2 ns; the count keeps the full scale at 0.46 mA (tt)
+Mref_1 ref_1 i_unit vdd vdd pmos_lvt l=20n nfin=45000
+Mref_2 ref_2 i_unit ref_1 vdd pmos_lvt l=20n nfin=45000
+Mref_3 ref_3 i_unit ref_2 vdd pmos_lvt l=20n nfin=45000
+Mref_4 ref_4 i_unit ref_3 vdd pmos_lvt l=20n nfin=45000
+Mref_5 ref_5 i_unit ref_4 vdd pmos_lvt l=20n nfin=45000
+Mref_6 ref_6 i_unit ref_5 vdd pmos_lvt l=20n nfin=45000
+Mref_7 ref_7 i_unit ref_6 vdd pmos_lvt l=20n nfin=45000
+Mref_8 i_unit i_unit ref_7 vdd pmos_lvt l=20n nfin=45000
 
 * bit 7
-Munit7 unit7 i_unit vdd vdd pmos_lvt l=480n nfin=384
+Munit7_1 unit7_1 i_unit vdd vdd pmos_lvt l=20n nfin=12800
+Munit7_2 unit7_2 i_unit unit7_1 vdd pmos_lvt l=20n nfin=12800
+Munit7_3 unit7_3 i_unit unit7_2 vdd pmos_lvt l=20n nfin=12800
+Munit7_4 unit7_4 i_unit unit7_3 vdd pmos_lvt l=20n nfin=12800
+Munit7_5 unit7_5 i_unit unit7_4 vdd pmos_lvt l=20n nfin=12800
+Munit7_6 unit7_6 i_unit unit7_5 vdd pmos_lvt l=20n nfin=12800
+Munit7_7 unit7_7 i_unit unit7_6 vdd pmos_lvt l=20n nfin=12800
+Munit7_8 unit7 i_unit unit7_7 vdd pmos_lvt l=20n nfin=12800
 Mout7 i_out fine7_b unit7 vdd pmos_lvt l=20n nfin=128 $ one fin a unit in every bit, so every unit steered to i_out sits at the same drain voltage
 Mdump7 vss fine7 unit7 vdd pmos_lvt l=20n nfin=128
 Minvp7 fine7_b fine7 vdd vdd pmos_lvt l=20n nfin=8 $ a fan-out near 16 into the 128-fin switch
 Minvn7 fine7_b fine7 vss vss nmos_lvt l=20n nfin=8
 
 * bit 6
-Munit6 unit6 i_unit vdd vdd pmos_lvt l=480n nfin=192
+Munit6_1 unit6_1 i_unit vdd vdd pmos_lvt l=20n nfin=6400
+Munit6_2 unit6_2 i_unit unit6_1 vdd pmos_lvt l=20n nfin=6400
+Munit6_3 unit6_3 i_unit unit6_2 vdd pmos_lvt l=20n nfin=6400
+Munit6_4 unit6_4 i_unit unit6_3 vdd pmos_lvt l=20n nfin=6400
+Munit6_5 unit6_5 i_unit unit6_4 vdd pmos_lvt l=20n nfin=6400
+Munit6_6 unit6_6 i_unit unit6_5 vdd pmos_lvt l=20n nfin=6400
+Munit6_7 unit6_7 i_unit unit6_6 vdd pmos_lvt l=20n nfin=6400
+Munit6_8 unit6 i_unit unit6_7 vdd pmos_lvt l=20n nfin=6400
 Mout6 i_out fine6_b unit6 vdd pmos_lvt l=20n nfin=64
 Mdump6 vss fine6 unit6 vdd pmos_lvt l=20n nfin=64
 Minvp6 fine6_b fine6 vdd vdd pmos_lvt l=20n nfin=4
 Minvn6 fine6_b fine6 vss vss nmos_lvt l=20n nfin=4
 
 * bit 5
-Munit5 unit5 i_unit vdd vdd pmos_lvt l=480n nfin=96
+Munit5_1 unit5_1 i_unit vdd vdd pmos_lvt l=20n nfin=3200
+Munit5_2 unit5_2 i_unit unit5_1 vdd pmos_lvt l=20n nfin=3200
+Munit5_3 unit5_3 i_unit unit5_2 vdd pmos_lvt l=20n nfin=3200
+Munit5_4 unit5_4 i_unit unit5_3 vdd pmos_lvt l=20n nfin=3200
+Munit5_5 unit5_5 i_unit unit5_4 vdd pmos_lvt l=20n nfin=3200
+Munit5_6 unit5_6 i_unit unit5_5 vdd pmos_lvt l=20n nfin=3200
+Munit5_7 unit5_7 i_unit unit5_6 vdd pmos_lvt l=20n nfin=3200
+Munit5_8 unit5 i_unit unit5_7 vdd pmos_lvt l=20n nfin=3200
 Mout5 i_out fine5_b unit5 vdd pmos_lvt l=20n nfin=32
 Mdump5 vss fine5 unit5 vdd pmos_lvt l=20n nfin=32
 Minvp5 fine5_b fine5 vdd vdd pmos_lvt l=20n nfin=2
 Minvn5 fine5_b fine5 vss vss nmos_lvt l=20n nfin=2
 
 * bit 4
-Munit4 unit4 i_unit vdd vdd pmos_lvt l=480n nfin=48
+Munit4_1 unit4_1 i_unit vdd vdd pmos_lvt l=20n nfin=1600
+Munit4_2 unit4_2 i_unit unit4_1 vdd pmos_lvt l=20n nfin=1600
+Munit4_3 unit4_3 i_unit unit4_2 vdd pmos_lvt l=20n nfin=1600
+Munit4_4 unit4_4 i_unit unit4_3 vdd pmos_lvt l=20n nfin=1600
+Munit4_5 unit4_5 i_unit unit4_4 vdd pmos_lvt l=20n nfin=1600
+Munit4_6 unit4_6 i_unit unit4_5 vdd pmos_lvt l=20n nfin=1600
+Munit4_7 unit4_7 i_unit unit4_6 vdd pmos_lvt l=20n nfin=1600
+Munit4_8 unit4 i_unit unit4_7 vdd pmos_lvt l=20n nfin=1600
 Mout4 i_out fine4_b unit4 vdd pmos_lvt l=20n nfin=16
 Mdump4 vss fine4 unit4 vdd pmos_lvt l=20n nfin=16
 Minvp4 fine4_b fine4 vdd vdd pmos_lvt l=20n nfin=2
 Minvn4 fine4_b fine4 vss vss nmos_lvt l=20n nfin=2
 
 * bit 3
-Munit3 unit3 i_unit vdd vdd pmos_lvt l=480n nfin=24
+Munit3_1 unit3_1 i_unit vdd vdd pmos_lvt l=20n nfin=800
+Munit3_2 unit3_2 i_unit unit3_1 vdd pmos_lvt l=20n nfin=800
+Munit3_3 unit3_3 i_unit unit3_2 vdd pmos_lvt l=20n nfin=800
+Munit3_4 unit3_4 i_unit unit3_3 vdd pmos_lvt l=20n nfin=800
+Munit3_5 unit3_5 i_unit unit3_4 vdd pmos_lvt l=20n nfin=800
+Munit3_6 unit3_6 i_unit unit3_5 vdd pmos_lvt l=20n nfin=800
+Munit3_7 unit3_7 i_unit unit3_6 vdd pmos_lvt l=20n nfin=800
+Munit3_8 unit3 i_unit unit3_7 vdd pmos_lvt l=20n nfin=800
 Mout3 i_out fine3_b unit3 vdd pmos_lvt l=20n nfin=8
 Mdump3 vss fine3 unit3 vdd pmos_lvt l=20n nfin=8
 Minvp3 fine3_b fine3 vdd vdd pmos_lvt l=20n nfin=2
 Minvn3 fine3_b fine3 vss vss nmos_lvt l=20n nfin=2
 
 * bit 2
-Munit2 unit2 i_unit vdd vdd pmos_lvt l=480n nfin=12
+Munit2_1 unit2_1 i_unit vdd vdd pmos_lvt l=20n nfin=400
+Munit2_2 unit2_2 i_unit unit2_1 vdd pmos_lvt l=20n nfin=400
+Munit2_3 unit2_3 i_unit unit2_2 vdd pmos_lvt l=20n nfin=400
+Munit2_4 unit2_4 i_unit unit2_3 vdd pmos_lvt l=20n nfin=400
+Munit2_5 unit2_5 i_unit unit2_4 vdd pmos_lvt l=20n nfin=400
+Munit2_6 unit2_6 i_unit unit2_5 vdd pmos_lvt l=20n nfin=400
+Munit2_7 unit2_7 i_unit unit2_6 vdd pmos_lvt l=20n nfin=400
+Munit2_8 unit2 i_unit unit2_7 vdd pmos_lvt l=20n nfin=400
 Mout2 i_out fine2_b unit2 vdd pmos_lvt l=20n nfin=4
 Mdump2 vss fine2 unit2 vdd pmos_lvt l=20n nfin=4
 Minvp2 fine2_b fine2 vdd vdd pmos_lvt l=20n nfin=2
 Minvn2 fine2_b fine2 vss vss nmos_lvt l=20n nfin=2
 
 * bit 1
-Munit1 unit1 i_unit vdd vdd pmos_lvt l=480n nfin=6
+Munit1_1 unit1_1 i_unit vdd vdd pmos_lvt l=20n nfin=200
+Munit1_2 unit1_2 i_unit unit1_1 vdd pmos_lvt l=20n nfin=200
+Munit1_3 unit1_3 i_unit unit1_2 vdd pmos_lvt l=20n nfin=200
+Munit1_4 unit1_4 i_unit unit1_3 vdd pmos_lvt l=20n nfin=200
+Munit1_5 unit1_5 i_unit unit1_4 vdd pmos_lvt l=20n nfin=200
+Munit1_6 unit1_6 i_unit unit1_5 vdd pmos_lvt l=20n nfin=200
+Munit1_7 unit1_7 i_unit unit1_6 vdd pmos_lvt l=20n nfin=200
+Munit1_8 unit1 i_unit unit1_7 vdd pmos_lvt l=20n nfin=200
 Mout1 i_out fine1_b unit1 vdd pmos_lvt l=20n nfin=2
 Mdump1 vss fine1 unit1 vdd pmos_lvt l=20n nfin=2
 Minvp1 fine1_b fine1 vdd vdd pmos_lvt l=20n nfin=2
 Minvn1 fine1_b fine1 vss vss nmos_lvt l=20n nfin=2
 
 * bit 0
-Munit0 unit0 i_unit vdd vdd pmos_lvt l=480n nfin=3
+Munit0_1 unit0_1 i_unit vdd vdd pmos_lvt l=20n nfin=100
+Munit0_2 unit0_2 i_unit unit0_1 vdd pmos_lvt l=20n nfin=100
+Munit0_3 unit0_3 i_unit unit0_2 vdd pmos_lvt l=20n nfin=100
+Munit0_4 unit0_4 i_unit unit0_3 vdd pmos_lvt l=20n nfin=100
+Munit0_5 unit0_5 i_unit unit0_4 vdd pmos_lvt l=20n nfin=100
+Munit0_6 unit0_6 i_unit unit0_5 vdd pmos_lvt l=20n nfin=100
+Munit0_7 unit0_7 i_unit unit0_6 vdd pmos_lvt l=20n nfin=100
+Munit0_8 unit0 i_unit unit0_7 vdd pmos_lvt l=20n nfin=100
 Mout0 i_out fine0_b unit0 vdd pmos_lvt l=20n nfin=1
 Mdump0 vss fine0 unit0 vdd pmos_lvt l=20n nfin=1
 Minvp0 fine0_b fine0 vdd vdd pmos_lvt l=20n nfin=2
 Minvn0 fine0_b fine0 vss vss nmos_lvt l=20n nfin=2
 
 * wire load
+Cwire_ref_1 ref_1 vss {0.15f*cap_scale*wire_scale}
+Cwire_ref_2 ref_2 vss {0.15f*cap_scale*wire_scale}
+Cwire_ref_3 ref_3 vss {0.15f*cap_scale*wire_scale}
+Cwire_ref_4 ref_4 vss {0.15f*cap_scale*wire_scale}
+Cwire_ref_5 ref_5 vss {0.15f*cap_scale*wire_scale}
+Cwire_ref_6 ref_6 vss {0.15f*cap_scale*wire_scale}
+Cwire_ref_7 ref_7 vss {0.15f*cap_scale*wire_scale}
+Cwire_unit7_1 unit7_1 vss {0.15f*cap_scale*wire_scale}
+Cwire_unit7_2 unit7_2 vss {0.15f*cap_scale*wire_scale}
+Cwire_unit7_3 unit7_3 vss {0.15f*cap_scale*wire_scale}
+Cwire_unit7_4 unit7_4 vss {0.15f*cap_scale*wire_scale}
+Cwire_unit7_5 unit7_5 vss {0.15f*cap_scale*wire_scale}
+Cwire_unit7_6 unit7_6 vss {0.15f*cap_scale*wire_scale}
+Cwire_unit7_7 unit7_7 vss {0.15f*cap_scale*wire_scale}
 Cwire_unit7 unit7 vss {0.15f*cap_scale*wire_scale}
 Cwire_fine7_b fine7_b vss {0.15f*cap_scale*wire_scale}
+Cwire_unit6_1 unit6_1 vss {0.15f*cap_scale*wire_scale}
+Cwire_unit6_2 unit6_2 vss {0.15f*cap_scale*wire_scale}
+Cwire_unit6_3 unit6_3 vss {0.15f*cap_scale*wire_scale}
+Cwire_unit6_4 unit6_4 vss {0.15f*cap_scale*wire_scale}
+Cwire_unit6_5 unit6_5 vss {0.15f*cap_scale*wire_scale}
+Cwire_unit6_6 unit6_6 vss {0.15f*cap_scale*wire_scale}
+Cwire_unit6_7 unit6_7 vss {0.15f*cap_scale*wire_scale}
 Cwire_unit6 unit6 vss {0.15f*cap_scale*wire_scale}
 Cwire_fine6_b fine6_b vss {0.15f*cap_scale*wire_scale}
+Cwire_unit5_1 unit5_1 vss {0.15f*cap_scale*wire_scale}
+Cwire_unit5_2 unit5_2 vss {0.15f*cap_scale*wire_scale}
+Cwire_unit5_3 unit5_3 vss {0.15f*cap_scale*wire_scale}
+Cwire_unit5_4 unit5_4 vss {0.15f*cap_scale*wire_scale}
+Cwire_unit5_5 unit5_5 vss {0.15f*cap_scale*wire_scale}
+Cwire_unit5_6 unit5_6 vss {0.15f*cap_scale*wire_scale}
+Cwire_unit5_7 unit5_7 vss {0.15f*cap_scale*wire_scale}
 Cwire_unit5 unit5 vss {0.15f*cap_scale*wire_scale}
 Cwire_fine5_b fine5_b vss {0.15f*cap_scale*wire_scale}
+Cwire_unit4_1 unit4_1 vss {0.15f*cap_scale*wire_scale}
+Cwire_unit4_2 unit4_2 vss {0.15f*cap_scale*wire_scale}
+Cwire_unit4_3 unit4_3 vss {0.15f*cap_scale*wire_scale}
+Cwire_unit4_4 unit4_4 vss {0.15f*cap_scale*wire_scale}
+Cwire_unit4_5 unit4_5 vss {0.15f*cap_scale*wire_scale}
+Cwire_unit4_6 unit4_6 vss {0.15f*cap_scale*wire_scale}
+Cwire_unit4_7 unit4_7 vss {0.15f*cap_scale*wire_scale}
 Cwire_unit4 unit4 vss {0.15f*cap_scale*wire_scale}
 Cwire_fine4_b fine4_b vss {0.15f*cap_scale*wire_scale}
+Cwire_unit3_1 unit3_1 vss {0.15f*cap_scale*wire_scale}
+Cwire_unit3_2 unit3_2 vss {0.15f*cap_scale*wire_scale}
+Cwire_unit3_3 unit3_3 vss {0.15f*cap_scale*wire_scale}
+Cwire_unit3_4 unit3_4 vss {0.15f*cap_scale*wire_scale}
+Cwire_unit3_5 unit3_5 vss {0.15f*cap_scale*wire_scale}
+Cwire_unit3_6 unit3_6 vss {0.15f*cap_scale*wire_scale}
+Cwire_unit3_7 unit3_7 vss {0.15f*cap_scale*wire_scale}
 Cwire_unit3 unit3 vss {0.15f*cap_scale*wire_scale}
 Cwire_fine3_b fine3_b vss {0.15f*cap_scale*wire_scale}
+Cwire_unit2_1 unit2_1 vss {0.15f*cap_scale*wire_scale}
+Cwire_unit2_2 unit2_2 vss {0.15f*cap_scale*wire_scale}
+Cwire_unit2_3 unit2_3 vss {0.15f*cap_scale*wire_scale}
+Cwire_unit2_4 unit2_4 vss {0.15f*cap_scale*wire_scale}
+Cwire_unit2_5 unit2_5 vss {0.15f*cap_scale*wire_scale}
+Cwire_unit2_6 unit2_6 vss {0.15f*cap_scale*wire_scale}
+Cwire_unit2_7 unit2_7 vss {0.15f*cap_scale*wire_scale}
 Cwire_unit2 unit2 vss {0.15f*cap_scale*wire_scale}
 Cwire_fine2_b fine2_b vss {0.15f*cap_scale*wire_scale}
+Cwire_unit1_1 unit1_1 vss {0.15f*cap_scale*wire_scale}
+Cwire_unit1_2 unit1_2 vss {0.15f*cap_scale*wire_scale}
+Cwire_unit1_3 unit1_3 vss {0.15f*cap_scale*wire_scale}
+Cwire_unit1_4 unit1_4 vss {0.15f*cap_scale*wire_scale}
+Cwire_unit1_5 unit1_5 vss {0.15f*cap_scale*wire_scale}
+Cwire_unit1_6 unit1_6 vss {0.15f*cap_scale*wire_scale}
+Cwire_unit1_7 unit1_7 vss {0.15f*cap_scale*wire_scale}
 Cwire_unit1 unit1 vss {0.15f*cap_scale*wire_scale}
 Cwire_fine1_b fine1_b vss {0.15f*cap_scale*wire_scale}
+Cwire_unit0_1 unit0_1 vss {0.15f*cap_scale*wire_scale}
+Cwire_unit0_2 unit0_2 vss {0.15f*cap_scale*wire_scale}
+Cwire_unit0_3 unit0_3 vss {0.15f*cap_scale*wire_scale}
+Cwire_unit0_4 unit0_4 vss {0.15f*cap_scale*wire_scale}
+Cwire_unit0_5 unit0_5 vss {0.15f*cap_scale*wire_scale}
+Cwire_unit0_6 unit0_6 vss {0.15f*cap_scale*wire_scale}
+Cwire_unit0_7 unit0_7 vss {0.15f*cap_scale*wire_scale}
 Cwire_unit0 unit0 vss {0.15f*cap_scale*wire_scale}
 Cwire_fine0_b fine0_b vss {0.15f*cap_scale*wire_scale}
 Cwire_i_out i_out vss {0.15f*cap_scale*wire_scale}

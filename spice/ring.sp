@@ -11,17 +11,24 @@ Minv4p n4 n3 vdd vdd pmos_lvt l=20n nfin=320
 Minv4n n4 n3 vss vss nmos_lvt l=20n nfin=320
 
 * fine cell
-Mheadp head vbp vdd vdd pmos_lvt l=40n nfin=640 $ 2.4 times the foot's mirror gain, so n5 swings rail to rail
+* every starving and bias device is a stack of two 20 nm gates, twice the kit's one gate length,
+* to halve its flicker; a mirror ratio is a ratio of fins between stacks of the same height
+Mheadp1 head_mid vbp vdd vdd pmos_lvt l=20n nfin=960 $ four times the pgate diode, 2.4 times the foot's current, so n5 swings rail to rail
+Mheadp2 head vbp head_mid vdd pmos_lvt l=20n nfin=960
 Mfinep n5 n4 head vdd pmos_lvt l=20n nfin=320 $ wide, so the starving devices set the current
 Mfinen n5 n4 foot vss nmos_lvt l=20n nfin=320
-Mfootn foot vbn vss vss nmos_lvt l=40n nfin=270 $ 0.56 of i_fine puts the fine cell near 45% of the loop delay
+Mfootn1 foot vbn foot_mid vss nmos_lvt l=20n nfin=335 $ 0.52 of the diode puts the fine cell near 45% of the loop delay
+Mfootn2 foot_mid vbn vss vss nmos_lvt l=20n nfin=335
 
 * fine cell bias
-Mdiode i_fine i_fine vss vss nmos_lvt l=40n nfin=480 $ 3.6 uA a fin holds i_fine near 0.36 V for the dac
+Mdiode1 i_fine i_fine diode_mid vss nmos_lvt l=20n nfin=640 $ 3.4 uA a fin holds i_fine near 0.36 V for the dac
+Mdiode2 diode_mid i_fine vss vss nmos_lvt l=20n nfin=640
 Rbiasn i_fine vbn {300*res_scale}
 Cbiasn vbn vss {1000f*cap_scale} $ 0.3 ns, well inside a 4 ns update
-Mpbranch pgate vbn vss vss nmos_lvt l=40n nfin=80 $ a sixth of i_fine
-Mpdiode pgate pgate vdd vdd pmos_lvt l=40n nfin=80
+Mpbranch1 pgate vbn pbranch_mid vss nmos_lvt l=20n nfin=213 $ a third of i_fine, so a strike on pgate is taken up within about 2 ns
+Mpbranch2 pbranch_mid vbn vss vss nmos_lvt l=20n nfin=213
+Mpdiode1 pdiode_mid pgate vdd vdd pmos_lvt l=20n nfin=240
+Mpdiode2 pgate pgate pdiode_mid vdd pmos_lvt l=20n nfin=240
 Rbiasp pgate vbp {300*res_scale}
 Cbiasp vbp vdd {500f*cap_scale} $ half of Cbiasn, since the diode is weaker; fine steps settle in 1.5 ns
 
@@ -120,6 +127,11 @@ Cwire_dummy3 dummy3 vss {0.15f*cap_scale*wire_scale}
 Cwire_dummy4 dummy4 vss {0.15f*cap_scale*wire_scale}
 Cwire_dummy5 dummy5 vss {0.15f*cap_scale*wire_scale}
 Cwire_head head vss {0.15f*cap_scale*wire_scale}
+Cwire_head_mid head_mid vss {0.15f*cap_scale*wire_scale}
+Cwire_foot_mid foot_mid vss {0.15f*cap_scale*wire_scale}
+Cwire_diode_mid diode_mid vss {0.15f*cap_scale*wire_scale}
+Cwire_pbranch_mid pbranch_mid vss {0.15f*cap_scale*wire_scale}
+Cwire_pdiode_mid pdiode_mid vss {0.15f*cap_scale*wire_scale}
 Cwire_foot foot vss {0.15f*cap_scale*wire_scale}
 Cwire_vbn vbn vss {0.15f*cap_scale*wire_scale}
 Cwire_vbp vbp vss {0.15f*cap_scale*wire_scale}

@@ -15,29 +15,6 @@ def corner(monkeypatch):
         monkeypatch.setenv("SIGNOFF_" + name, value)
 
 
-def subckt_nodes(name):
-    text = (spice.ROOT / "spice" / (name + ".sp")).read_text()
-    nodes = set()
-    for line in text.splitlines():
-        if line[:1].lower() in "mrc" and not line.startswith("*"):
-            nodes.update(line.split("$")[0].split()[1:4])
-    return nodes
-
-
-def test_counter_start_names_real_nodes():
-    names = re.findall(r"v\(xcounter\.(\w+)\)", tuning.COUNTER_START)
-    assert len(names) == 7 * 3 + 1 + 6
-    missing = set(names) - subckt_nodes("dco_counter")
-    assert not missing
-
-
-def test_counter_start_levels():
-    levels = dict(re.findall(r"v\(xcounter\.(\w+)\)=(\S+)", tuning.COUNTER_START))
-    assert levels["s1"] == levels["s7"] == "0"
-    assert levels["x4"] == levels["y4"] == levels["yr"] == "{vdd}"
-    assert levels["zc5"] == "0"
-
-
 def test_divider_ratio_bits():
     line = next(line for line in tuning.tap_loads() if line.startswith("xdivider"))
     ports = line.split()[1:]
@@ -47,9 +24,9 @@ def test_divider_ratio_bits():
     assert ports[5:7] == ["rel", "div_rst"]
 
 
-@pytest.mark.parametrize("from_zero, release_ps", [(False, 200.0), (True, 400.0)])
-def test_divider_released_after_reset(from_zero, release_ps):
-    lines = {line.split()[0]: line for line in tuning.tap_loads(from_zero)}
+def test_divider_released_after_reset():
+    release_ps = 400.0
+    lines = {line.split()[0]: line for line in tuning.tap_loads()}
     reset_fall = [float(value) for value in re.findall(r"([\d.]+)p", lines["vdiv_rst"])]
     rel_rise = [float(value) for value in re.findall(r"([\d.]+)p", lines["vrel"])]
     assert reset_fall[0] == release_ps
@@ -63,12 +40,11 @@ def test_loads_on_the_logic_supply():
             assert line.split()[-3:-1] == ["logic", "0"]
 
 
-@pytest.mark.parametrize("from_zero", [False, True])
-def test_deck_carries_the_tap_loads(corner, from_zero):
+def test_deck_carries_the_tap_loads(corner):
     windows = tuning.schedule([(0, 255)], tuning.UNKNOWN)
-    text = tuning.deck([(0, 255)], windows, from_zero=from_zero)
+    text = tuning.deck([(0, 255)], windows)
     assert "BUFx2" not in text
     for name in ("xdivider tap", "xcounter tap", "xbuffer tap"):
         assert name in text
-    assert (tuning.COUNTER_START in text) is not from_zero
-    assert ("uic" in text) is from_zero
+    assert "uic" in text
+    assert "pwl(0 0 200p {vdd})" in text

@@ -10,13 +10,12 @@ HERE = Path(__file__).resolve().parent
 
 # d ln f / d ln i_fine of the DCO, taken as a fixed input here
 SENSITIVITY = 0.39
-EN_RISE = 1e-9
-STOP = 60e-9
+EN_RISE = 20e-9
+STOP = 80e-9
 
 # Trapezoidal steps ring point to point in the meter currents, so gear is used, and the default
-# reltol stalls the time step inside the en buffer at its edge. The operating point with en low
-# fails at fast with the first two sets and at tt with the node shunt, so each set is tried in
-# turn. KLU gave the same settling times as the default solver at tt and slow.
+# reltol stalls the time step inside the en buffer at its edge. The start-up runs from zero supply,
+# so it needs no operating point; the node shunt and KLU sets are kept for a transient that stops.
 STARTUP_OPTIONS = ("abstol=1e-10 reltol=1e-4 method=gear", "abstol=1e-10 reltol=1e-4 method=gear cshunt=1e-17",
                    "abstol=1e-10 reltol=1e-4 method=gear klu")
 
@@ -49,7 +48,7 @@ def startup_deck(options):
         "ven drive_en 0 %s" % stimulus.logic([(EN_RISE, 1)], 0),
         ".include %s" % (HERE / "startup.sp"),
         ".option " + options,
-        ".tran 2p %dp 0 20p" % round(STOP * 1e12 + 100),
+        ".tran 2p %dp 0 20p uic" % round(STOP * 1e12 + 100),
         ".save v(en) i(vfine) i(vunit) i(vdtc)",
         ".end",
         "",

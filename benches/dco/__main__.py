@@ -9,14 +9,12 @@ from mayvane.oscillator import overlap_pct
 
 TOP = tuning.CODES - 1
 TARGETS = (4.0e9, 4.5e9, 5.0e9)
-STARTUP = 6e-9
 
 
 def startup(folder):
     """Bias and DCO from zero supply, then the slowest and fastest bands at fine code 255."""
     settings = [(tuning.BANDS - 1, TOP), (0, TOP)]
-    vectors, results = tuning.measure(settings, folder, "startup", from_zero=True, meters=True,
-                                      first_settle=STARTUP)
+    vectors, results = tuning.measure(settings, folder, "startup", meters=True)
     time = vectors["time"]
     currents = {}
     for name, sign in (("fine", 1), ("unit", -1), ("dtc", 1)):
@@ -71,7 +69,7 @@ def main():
     dnl, (worst_carry, worst_dnl), _ = carries.measure(folder, currents)
     table = tuning.band_table(folder, estimate)
 
-    # the op start of the sweeps must agree with the run from zero supply
+    # the band sweep must agree with the start-up run at the same setting
     fastest = table[(0, TOP)][0]
     if abs(fastest * estimate.fastest - 1) > 0.01:
         raise spice.SimulationError("band 0 at fine 255: %.5g Hz in the sweep, %.5g Hz after start-up"

@@ -1,6 +1,6 @@
 import numpy as np
 
-from mayvane.tuning import OPTIONS, bits, pwl
+from mayvane.tuning import bits, pwl
 from mayvane import spice
 from mayvane.dac import MAJOR_CARRIES, carry_dnl, worst_carry
 from mayvane.waveform import MeasurementError
@@ -47,8 +47,8 @@ def deck(codes, currents):
         "vdac dac_out i_fine 0",
         "",
         # trapezoidal steps leave the metered current ringing from point to point, so gear is used
-        ".option %s method=gear" % OPTIONS[0],
-        ".tran 10p %dp" % round(stop * 1e12),
+        ".option noopiter method=gear",
+        ".tran 10p %dp 0 {step}" % round(stop * 1e12),
         ".save i(vdac) v(i_fine)",
         ".end",
         "",
@@ -60,7 +60,8 @@ def measure(folder, currents, carries=MAJOR_CARRIES):
     """DNL of each carry from the DAC current at the codes beside it, and the worst as (carry, dnl)."""
     codes = sweep_codes(carries)
     text, stop = deck(codes, currents)
-    vectors = spice.run(text, folder, "carries", stop=stop)
+    # the first cap is ngspice's own default of one output step; gear under it stopped once at fast
+    vectors = spice.run_stepped(text, folder, "carries", stop, ("10p", "5p"))
     time = vectors["time"]
     current = vectors["i(vdac)"]
 

@@ -1,5 +1,6 @@
 import csv
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -7,6 +8,8 @@ from mayvane import spice
 from mayvane.detector import balance, decisions, mixed_span
 from mayvane.dtc import extra_edges, linearity, pair_delays, transitions
 from mayvane.waveform import crossings
+
+HERE = Path(__file__).resolve().parent
 
 PERIOD = 4e-9
 EDGE = 20e-12
@@ -79,13 +82,7 @@ def common(codes):
     ]
     lines += code_sources(codes)
 
-    # bias, with diode loads standing in for the ring and the fine dac
-    lines += [
-        "xtie 0 vdd en TIEHIx1_ASAP7_75t_R",
-        "xbias en i_fine i_unit i_dtc vdd 0 bias",
-        "nload_fine i_fine i_fine 0 0 nmos_lvt l=20n nfin=32",
-        "nload_unit i_unit i_unit vdd vdd pmos_lvt l=20n nfin=8",
-    ]
+    lines += [".include %s" % (HERE / "bias.sp")]
 
     lines += ["xdtc ref code7 code6 code5 code4 code3 code2 code1 code0 i_dtc out vdd_dtc 0 dtc"]
 

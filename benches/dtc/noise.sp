@@ -3,11 +3,8 @@
 * the ramp node is held at the restoring buffer's threshold with the driver on, so the
 * current in vhold is the tail current that discharges the bank during an edge
 vsupply vdd 0 dc {vdd} ac 1
-xtie 0 vdd en TIEHIx1_ASAP7_75t_R
+.include bias.sp
 xlow 0 vdd low TIELOx1_ASAP7_75t_R
-xbias en i_fine i_unit i_dtc vdd 0 bias
-nload_fine i_fine i_fine 0 0 nmos_lvt l=20n nfin=32
-nload_unit i_unit i_unit vdd vdd pmos_lvt l=20n nfin=8
 xdtc vdd low low low low low low low low i_dtc out vdd 0 dtc
 vhold xdtc.ramp 0 {vdd/2}
 hsense sense 0 vhold 1

@@ -17,11 +17,17 @@ TRANSISTOR = {block: "transistor" for block in SETTLING}
 
 WORD = 18.25
 PHASE_ERROR = -30e-12
-LOCK_PHASE_ERROR = -3e-12
+# The transistor run's first compare, and a phase step after its fifth. From -3 ps alone the fast
+# loop held seven of its ten compares within 1 ps, and from -6 ps alone it had not crossed zero
+# after ten, so it steps the other way halfway and must correct both ways.
+LOCK_PHASE_ERROR = -6e-12
+PHASE_STEP = 10e-12
+PHASE_STEP_AFTER = 5
 TRACK_GAIN = 8
 SETTLING_GEAR = 1
 TRACKING_GEAR = 3
-GEAR_LENGTH = 32
+# the cold start's gear length, so that gear 2 has settled when its mean is handed to tracking
+GEAR_LENGTH = 64
 PRESET_CYCLES = 2
 LAST_CYCLES = 20
 LEAST_JUDGED = 6
@@ -181,9 +187,9 @@ def registers(word, band, fine, fraction, gain, gear):
     }
 
 
-def run_loop(folder, name, blocks, osdi, vvp, settings, dco, stop, shift_from=None, shift=0.0, solver=None):
-    return simulate(lambda attempt: deck.loop(name, blocks, osdi, vvp, settings, dco, "", stop, shift_from, shift,
-                                              attempt), folder, name, stop, solver)
+def run_loop(folder, name, blocks, osdi, vvp, settings, dco, stop, shifts=(), solver=None):
+    return simulate(lambda attempt: deck.loop(name, blocks, osdi, vvp, settings, dco, "", stop, shifts, attempt),
+                    folder, name, stop, solver)
 
 
 def first_compare(vectors, vdd):
@@ -401,8 +407,12 @@ def main():
     shift_from = reference_edge(RELEASE_EDGE) + deck.REFERENCE_PERIOD / 4
     print("transistor start: first compare %.1f ps, reference moved %.1f ps after the release"
           % (start_error * 1e12, shift * 1e12))
+
+    # a later reference edge gives a more negative error, so the step moves the reference earlier
+    step_from = reference_edge(FIRST_COMPARE + PHASE_STEP_AFTER) - deck.REFERENCE_PERIOD / 2
+    shifts = [(shift_from, shift), (step_from, -PHASE_STEP)]
     stop = reference_edge(FIRST_COMPARE) + (TRANSISTOR_CYCLES + 0.5) * deck.REFERENCE_PERIOD + 1.5e-9
-    vectors = run_loop(folder, "transistor", TRANSISTOR, osdi, vvp, settings, "", stop, shift_from, shift)
+    vectors = run_loop(folder, "transistor", TRANSISTOR, osdi, vvp, settings, "", stop, shifts)
     transistor = analyse(vectors, vdd, target)
     report("transistor", transistor)
     if transistor["errors"].size < TRANSISTOR_CYCLES:

@@ -95,11 +95,12 @@ def reference_edges(stop):
     return [REFERENCE_DELAY + EDGE / 2 + k * REFERENCE_PERIOD for k in range(count)]
 
 
-def supplies(stop, shift_from=None, shift=0.0):
-    """Supplies and the reference, behind 100 ohm; from shift_from on every reference edge is moved by shift."""
+def supplies(stop, shifts=()):
+    """Supplies and the reference, behind 100 ohm; each (start, shift) of shifts moves every reference
+    edge after start by shift, and the moves add up."""
     points = ["0 0"]
     for edge in reference_edges(stop + REFERENCE_PERIOD):
-        moved = shift if shift_from is not None and edge > shift_from else 0.0
+        moved = sum(shift for start, shift in shifts if edge > start)
         rise = edge - EDGE / 2 + moved
         fall = rise + REFERENCE_PERIOD / 2
         points += ["%.6e 0" % rise, "%.6e {vdd}" % (rise + EDGE),
@@ -219,13 +220,12 @@ def logic(vvp, registers, blocks):
     return "\n".join(lines)
 
 
-def loop(name, blocks, osdi, vvp, registers, dco_parameters, dtc_parameters, stop, shift_from=None, shift=0.0,
-         attempt=0):
+def loop(name, blocks, osdi, vvp, registers, dco_parameters, dtc_parameters, stop, shifts=(), attempt=0):
     saved = ["tap", "div_out", "dtc_out", "q", "ref", "div_rst"] + OBSERVED + bits("p", 4) + bits("fine", 8)
     return "\n".join([
         "mayvane loop closed through the logic",
         header(blocks),
-        supplies(stop, shift_from, shift),
+        supplies(stop, shifts),
         bias(blocks),
         logic(vvp, registers, blocks),
         instance("dco", blocks, dco_parameters),

@@ -10,7 +10,8 @@ vunit bias_unit i_unit 0
 vdtc bias_dtc i_dtc 0
 xdac vdd 0 0 0 0 0 0 0 i_unit dac_out vdd 0 fine_dac
 vdac dac_out i_fine 0
-ndiode i_fine i_fine 0 0 nmos_lvt l=40n nfin=480
-ndtc i_dtc i_dtc 0 0 nmos_lvt l=40n nfin=8
+.include ../bias_loads.sp
+xfine_load i_fine 0 ring_fine_diode
+xdtc_load i_dtc 0 dtc_diode
 
 .save v(vdd) i(vfine) i(vunit) i(vdtc)

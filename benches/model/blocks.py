@@ -42,12 +42,8 @@ def common(codes):
     ]
     lines += stimulus.code_sources(codes, START, PERIOD, BITS)
 
-    # bias, with diode loads standing in for the ring and the fine dac
     lines += [
-        "xtie 0 vdd en TIEHIx1_ASAP7_75t_R",
-        "xbias en i_fine i_unit i_dtc vdd 0 bias",
-        "nload_fine i_fine i_fine 0 0 nmos_lvt l=20n nfin=32",
-        "nload_unit i_unit i_unit vdd vdd pmos_lvt l=20n nfin=8",
+        ".include %s" % (spice.ROOT / "benches" / "dtc" / "bias.sp"),
         "xdtc ref code7 code6 code5 code4 code3 code2 code1 code0 i_dtc out vdd_dtc 0 dtc",
         "xlow 0 vdd low TIELOx1_ASAP7_75t_R",
         "xrelease out low low release_rst release_out release_out_b vdd 0 div_release",
