@@ -212,12 +212,12 @@ The two-run transistor loop, the phase-domain model, the cold start, lock detect
      - CI cost. The rows built so far cost 428 CPU-minutes and 71 minutes elapsed on eight cores in a clean-clone run, the dco bench at slow with doubled wires did not finish in its 30 minutes, and the strike, mismatch, jitter, spur, logic and flow benches sized as first planned add about 1,100 CPU-minutes. Tap loads of whole next blocks cost 3.9 to 6.9 times a first stage, and the model and power benches redo searches that other runs make.
      - high
      - The CI budget table of the plan, met by cheaper decks and never by a dropped row, corner or check.
-     - Not built yet. Each bench's CPU time at each corner from one named run, and the whole run's, in the README.
+     - Tap loads of first gates (benches/tap_loads.sp) in every DCO tuning deck, against the whole blocks at tt: every band's frequency within 0.096% and its share within 0.071%, the 5.0 GHz fine step 1.7% apart, as far as the time step alone moves it (note: DCO tuning decks with the tap on first gates). The dco bench at wire scale 2 runs only its band table, the loop bench there only its settling run. Code, ratio and reset bits of the loop and dtc decks come from the kit driver (mayvane/driver.py, tests/test_driver.py), whose loop figures at tt stayed within 0.9 ps a compare of the BUFx2 run (note: Kit driver in the loop bench). The power and model benches take their codes from their own few runs. Each bench's CPU time at each corner and setting, and the whole run's, are in the README (section CPU time) from one named clean-clone run. Still over their lines there: see that section.
    * - 7
      - The settling runs count detector decisions against errors over 1 ps about zero, while the loop settles about the detector's balance (settling mean -1.30 ps at tt against a balance of +0.03 ps), so 31 of 95 compares at tt counted against. At slow the transistor run's error climbed from -3.2 to +21.8 ps in ten cycles, because its preset came from start runs with the code held while the run dithers.
      - medium
      - Decisions judged about the balance measured at the loop's own codes, and the transistor run's preset taken from a start run that dithers as the run does, with the transistor run's largest error bounded too.
-     - Not built yet. The loop bench at every corner.
+     - The loop bench at every corner: decisions judged about the detector's balance measured on transistors at the loop's own DTC codes (benches/loop/balance.py, tests/test_loop_fits.py), start runs that dither the preset with the tracking gains at zero (note: Start runs that dither), and loop.transistor_max_error_ps held to 14 ps by the row lock_transistor_max_error. The stand-in divider's read point was measured on transistors at each corner (bench loop_divider_fit, no row) but is not fed to the stand-in, which cannot read that late at p = 0 (pending loop_divider_read_point). The balance's fine pass is bracketed from the coarse pass alone, and the balance is measured at wire scale 1 only (note: Detector balance failing its fine pass at slow). The fast settling run begins with `chgtol=1e-16` (note: A looser charge tolerance for the fast settling run). The transistor run's first compare comes from one start run moved to the preset code wherever no ring edge nears the divider's release (note: One transistor start run moved to the preset code). The fast bench took 1898 CPU-s on a loaded machine, over its 30 CPU-minutes, and about 1650 s is expected on an idle one (note: Loop bench CPU against its budget).
    * - 8
      - The DTC's LSB follows R times C. The four crossings span 3.34 times in mean LSB where 3.0 fits a 250 ps range and a 3 ps step, so two crossing rows cannot both be met with any trim of the present tail.
      - high
@@ -227,4 +227,4 @@ The two-run transistor loop, the phase-domain model, the cold start, lock detect
      - `make`, the main job, runs the loop bench at tt (about 25 CPU-minutes) and exits non-zero while two loop rows are unbuilt. Two pending reasons describe the model as unbuilt and cite a test for relock figures that it does not make.
      - low
      - A default target that runs and passes on a fresh machine, and exact pending reasons.
-     - Not built yet. A clean clone, run as a new user would.
+     - `make` builds the RTL and the model and runs the blocks bench at tt, whose rows are all met (62 CPU-s after `make clean`); the loop is `make bench-loop`. The pending reasons of model_phase_step, model_freq_step and relock name what is missing and the runs behind their figures. The clean-clone .ci/run named in the README ran `make test`, not `make`.

@@ -43,6 +43,8 @@ XSPICE has no code model that holds an analog value on a clock, so the divider's
 
 The counter's sources step every two DCO cycles, so they add events inside each reference cycle, and only their samples 300 ps after each reference edge reach the logic. The count follows the DCO's whole phase, fc t + x, which grows to thousands of cycles over a cold run, while the detector and divider work on differences of x and Theta.
 
+The transient's maximum step is 20 ps. A counter bit reaches the logic at the first time point after it changes, so the step moves the count phase by up to its own length. At 40 ps the three cold starts at N.f = 16.0 and count phase 2/3 preset the fine code at 133, as at count phase 0, against 128 at 20 ps. At 80 ps two cold starts locked about 100 ns earlier with fine codes up to 100 apart (model bench at tt with a 40 ps step, and its decks rerun by hand at 80 ps).
+
 The metastable window is measured and printed but not used in the deck. A decision inside it resolves within tens of ps, and the logic takes it a reference period later.
 
 Parameters
@@ -58,8 +60,10 @@ The bench measures each parameter on transistors through the corner's header and
      - Measurement
    * - every band at fine code 128
      - tuning.band_table, two runs of 32 bands each, DCO with bias and its three tap loads
-   * - band, fine code and frequency at 4.0, 4.5 and 5.0 GHz
-     - the slowest band still at or above the target at code 128, then tuning.find_codes among it and its neighbours, with the divider, counter and clock buffer on the DCO's tap
+   * - band at 4.0, 4.5 and 5.0 GHz
+     - the slowest band still at or above the target at code 128 and its two neighbours, run at codes 0 and 255 (one run a code), and among them the band that holds the target nearest the middle of its range, as the dco bench picks it
+   * - fine code and frequency
+     - the code on the straight line between the lock band's single-code runs at 32 and 224, run on its own with the divider, counter and clock buffer on the DCO's tap, and moved once by the chord's slope when it is more than a step off
    * - fine_gain
      - single-code runs 8 codes either side of the lock code
    * - band_gain

@@ -112,31 +112,43 @@ def count_errors(counts, ratios):
     return int(np.count_nonzero(counts != ratios))
 
 
-def sign_errors(errors, decisions, threshold=1e-12):
-    """Cycles whose decision opposes an error beyond threshold.
+def _balanced(errors, balance):
+    """Errors less the detector's balance, a number or one value for each compare."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size == 0:
+        raise MeasurementError("no compares")
+    if not np.all(np.isfinite(errors)):
+        raise MeasurementError("detector error missing")
+    try:
+        balance = np.asarray(balance, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasurementError("balance %r is not a number" % (balance,)) from None
+    if balance.ndim > 1 or (balance.ndim == 1 and balance.shape != errors.shape):
+        raise MeasurementError("balance must be one number or one for each compare")
+    if not np.all(np.isfinite(balance)):
+        raise MeasurementError("balance missing")
+    return errors - balance
+
+
+def sign_errors(errors, decisions, balance, threshold=1e-12):
+    """Cycles whose decision opposes an error beyond threshold from the detector's balance.
 
     decisions are the detector outputs, 1 when the divider edge came first
-    (negative error).
+    (error below the balance).
     """
-    errors = np.asarray(errors, dtype=float)
+    errors = _balanced(errors, balance)
     decisions = np.asarray(decisions)
-    if errors.shape != decisions.shape or errors.size == 0:
+    if errors.shape != decisions.shape:
         raise MeasurementError("errors and decisions must be equal and not empty")
     if not np.all(np.isin(decisions, (0, 1))):
         raise MeasurementError("decisions must be 0 or 1")
-    if not np.all(np.isfinite(errors)):
-        raise MeasurementError("detector error missing")
     wrong = ((errors < -threshold) & (decisions == 0)) | ((errors > threshold) & (decisions == 1))
     return int(np.count_nonzero(wrong))
 
 
-def judged_compares(errors, threshold=1e-12):
-    """Compares whose error magnitude exceeds threshold."""
-    errors = np.asarray(errors, dtype=float)
-    if errors.size == 0:
-        raise MeasurementError("no compares")
-    if not np.all(np.isfinite(errors)):
-        raise MeasurementError("detector error missing")
+def judged_compares(errors, balance, threshold=1e-12):
+    """Compares whose error lies beyond threshold from the detector's balance."""
+    errors = _balanced(errors, balance)
     if not threshold >= 0:
         raise MeasurementError("threshold must be zero or more")
     return int(np.count_nonzero(np.abs(errors) > threshold))
@@ -215,3 +227,25 @@ def settle_time(time, errors, limit, cycles=20):
     if outside[-1] == means.size - 1:
         raise MeasurementError("not settled at the end of the run")
     return float(time[outside[-1] + cycles])
+
+
+def moved_edges(edges, anchor, ratio):
+    """Ring edges with every period after anchor scaled by ratio."""
+    edges = np.asarray(edges, dtype=float)
+    if not np.all(np.isfinite(edges)) or not np.isfinite(anchor) or not ratio > 0:
+        raise MeasurementError("edges, anchor and ratio must be finite and the ratio positive")
+    return np.where(edges > anchor, anchor + (edges - anchor) * ratio, edges)
+
+
+def count_kept(edges, moved, release, window):
+    """True when no edge enters or crosses the window (low, high) about the release as it moves."""
+    edges = np.asarray(edges, dtype=float) - release
+    moved = np.asarray(moved, dtype=float) - release
+    low, high = window
+    if edges.shape != moved.shape or edges.size == 0 or not low < high:
+        raise MeasurementError("need matching edges and a window with low below high")
+    if not (np.all(np.isfinite(edges)) and np.all(np.isfinite(moved))):
+        raise MeasurementError("edges must be finite")
+    first = np.minimum(edges, moved)
+    last = np.maximum(edges, moved)
+    return not np.any((first < high) & (last > low))

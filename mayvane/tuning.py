@@ -11,10 +11,17 @@ from mayvane.waveform import MeasurementError, crossings
 BANDS = 64
 CODES = 256
 STEP = "2p"
+# 4 ps and longer steps have failed with "timestep too small"
+STEP_CAP = 3e-12
 
 # time for one BUFx2 to swing each band bit's switch gates at the slow corner, bit 0 first,
 # and the band-0 period there; faster corners scale the times by their own band-0 period
 BAND_SETTLE = (0.08e-9, 0.12e-9, 0.2e-9, 0.3e-9, 0.55e-9, 1.05e-9)
+# Band bits 0 to 3 step through the kit driver, which needs these times at the slow corner. Bits 4
+# and 5 keep their BUFx2: held low through the driver's resistance, the bands with them low ran up
+# to 0.1% slower than with the buffer, and they step only three times a table.
+KIT_BAND_SETTLE = (0.15e-9, 0.25e-9, 0.45e-9, 0.75e-9)
+KIT_BITS = range(len(KIT_BAND_SETTLE))
 SLOW_FASTEST = 150e-12
 FINE_SETTLE = 1.8e-9
 
@@ -27,6 +34,12 @@ SUPPLY_RAMP = 200e-12
 # A transient can stop at random with "timestep too small"; gear integration ran through the one
 # that stopped under trapezoidal steps, and cshunt under neither, so both come after the default.
 OPTIONS = ("", "method=gear", "method=gear cshunt=1e-17")
+# the finer step kept as the last fallback: at fast, with the tap on first gates, the start-up deck
+# stopped near 1 ns under all three sets at the standard step and ran through at 1 ps (40 CPU-s)
+FALLBACK_STEP = "1p"
+# corners whose decks stopped under every set at the standard step, within 2 ns of the supply
+# coming up at the tie cell, and ran at the finer one, which they therefore try first
+FINE_FIRST = ("fast",)
 
 
 @dataclass
@@ -75,7 +88,7 @@ def pwl(times, levels, edge=20e-12):
     return " ".join(points)
 
 
-def schedule(settings, estimate, first_settle=START_SETTLE, periods=1.8):
+def schedule(settings, estimate, first_settle=START_SETTLE, periods=1.8, settle_times=BAND_SETTLE):
     """Start and measurement windows (start, settled, stop) of each (band, fine) setting."""
     windows = []
     time = 0.0
@@ -86,7 +99,7 @@ def schedule(settings, estimate, first_settle=START_SETTLE, periods=1.8):
             settle = first_settle + period
         else:
             changed = previous[0] ^ band
-            settle = max([BAND_SETTLE[bit] for bit in range(6) if changed >> bit & 1] + [0.0]) * estimate.speed()
+            settle = max([settle_times[bit] for bit in range(6) if changed >> bit & 1] + [0.0]) * estimate.speed()
             if fine != previous[1]:
                 settle = max(settle, FINE_SETTLE)
             settle += 0.5 * period
@@ -101,39 +114,24 @@ def stop_time(windows):
     return math.ceil(windows[-1][2] * 1e12) * 1e-12
 
 
-# divider released 0.2 ns after the supply has come up, with p at 2 as in the loop bench's DCO runs
-RELEASE = SUPPLY_RAMP + 200e-12
-DIVIDER_P = 2
+TAP_LOADS = spice.ROOT / "benches" / "tap_loads.sp"
 
 
 def tap_loads():
-    """Divider, counter and clock buffer on the tap as pll_analog wires them, all on the logic supply.
-
-    The divider is held in reset while the supply comes up, then released by one rising edge of
-    rel, so its first cell clocks as it does in lock. The counter, which has no reset, starts from
-    zero with the rest of the deck, and its reference is held low.
-    """
-    p_nets = " ".join("high" if DIVIDER_P >> bit & 1 else "low" for bit in range(3, -1, -1))
-    release = RELEASE
-    return [
-        "vdiv_rst div_rst 0 pwl(0 {vdd} %.1fp {vdd} %.1fp 0)" % (release * 1e12, release * 1e12 + 20),
-        "vrel rel 0 pwl(0 0 %.1fp 0 %.1fp {vdd})" % (release * 1e12 + 100, release * 1e12 + 120),
-        "xdivider tap %s rel div_rst div_out div_out_b logic 0 divider" % p_nets,
-        "xcounter tap low ref_rt count5 count4 count3 count2 count1 count0 logic 0 dco_counter",
-        "xbuffer tap clk_out logic 0 clk_buffer",
-        "cclk clk_out 0 {50f*cap_scale}",
-    ]
+    """First gate of the divider, counter and clock buffer on the tap, each with its next stage, on the logic supply."""
+    return [".include %s" % TAP_LOADS, "xtap_loads tap logic 0 tap_loads"]
 
 
-def deck(settings, windows, meters=False, saves=(), options=OPTIONS[0], step=STEP, overrun=0.0):
+def deck(settings, windows, meters=False, saves=(), options=OPTIONS[0], step=STEP, overrun=0.0, kit=None):
     """Bias, DCO and the tap's loads from zero supply, with band and fine codes stepping through settings,
-    run for overrun past the last window."""
+    run for overrun past the last window. A bit that steps is driven by a BUFx2, or by the kit driver
+    when one is given."""
     stop = stop_time(windows) + overrun
     times = [window[0] for window in windows]
     supply = "pwl(0 0 %.0fp {vdd})" % (SUPPLY_RAMP * 1e12)
     lines = [
         "* dco tuning run",
-        spice.header(levels=["dco", "divider"]).rstrip(),
+        spice.header(levels=["dco"]).rstrip(),
         "",
         "vsup vdd 0 %s" % supply,
         "vlogic logic 0 %s" % supply,
@@ -150,8 +148,11 @@ def deck(settings, windows, meters=False, saves=(), options=OPTIONS[0], step=STE
             if len(set(column)) == 1:
                 ports[net] = "high" if column[0] else "low"
             else:
-                lines.append("v%s drive_%s 0 pwl(%s)" % (net, net, pwl(times, column)))
-                lines.append("x%s 0 logic drive_%s %s BUFx2_ASAP7_75t_R" % (net, net, net))
+                if kit is None or name != "band" or bit not in KIT_BITS:
+                    lines.append("v%s drive_%s 0 pwl(%s)" % (net, net, pwl(times, column)))
+                    lines.append("x%s 0 logic drive_%s %s BUFx2_ASAP7_75t_R" % (net, net, net))
+                else:
+                    lines.append(kit.ramp(net, list(zip(times[1:], column[1:])), column[0], ground="0"))
                 ports[net] = net
 
     def meter(name, block_side, load_side):
@@ -181,8 +182,14 @@ def deck(settings, windows, meters=False, saves=(), options=OPTIONS[0], step=STE
     return "\n".join(lines)
 
 
+def settle_times(kit):
+    if kit is None:
+        return BAND_SETTLE
+    return KIT_BAND_SETTLE + BAND_SETTLE[len(KIT_BAND_SETTLE):]
+
+
 def measure(settings, folder, name, estimate=UNKNOWN, meters=False, saves=(), first_settle=START_SETTLE,
-            step=STEP):
+            step=STEP, kit=None):
     """Simulate the settings in one transient; returns the vectors and, per setting, (frequency, share, window)."""
     corner = spice.corner()
 
@@ -191,19 +198,25 @@ def measure(settings, folder, name, estimate=UNKNOWN, meters=False, saves=(), fi
     # 2.5 ns at tt, against 19 s for 5 ns started at band 63).
     settings = list(settings)
     run_settings = [(BANDS - 1, settings[0][1])] + settings
-    windows = schedule(run_settings, estimate, first_settle)
+    windows = schedule(run_settings, estimate, first_settle, settle_times=settle_times(kit))
 
-    # A longer time step is tried once, then the standard one with each option set. Each attempt
-    # runs 1 ps longer than the one before, because a run has also stopped at its very last point.
-    attempts = ([(OPTIONS[0], step)] if step != STEP else []) + [(options, STEP) for options in OPTIONS]
+    # A longer time step is tried once, then the standard one with each option set, then the finer
+    # one, which comes first at a corner in FINE_FIRST. Each attempt runs 1 ps longer than the one
+    # before, because a run has also stopped at its very last point.
+    longer = float(step.rstrip("p")) != float(STEP.rstrip("p"))
+    attempts = ([(OPTIONS[0], step)] if longer else []) + [(options, STEP) for options in OPTIONS]
+    fine = (OPTIONS[0], FALLBACK_STEP)
+    attempts = [fine] + attempts if corner["corner"] in FINE_FIRST else attempts + [fine]
     for attempt, (options, step) in enumerate(attempts):
         try:
-            vectors = spice.run(deck(run_settings, windows, meters, saves, options, step, overrun=attempt * 1e-12),
-                                folder, name, stop=stop_time(windows))
+            text = deck(run_settings, windows, meters, saves, options, step, overrun=attempt * 1e-12, kit=kit)
+            vectors = spice.run(text, folder, name, stop=stop_time(windows))
             break
-        except spice.SimulationError:
+        except spice.SimulationError as error:
             if attempt == len(attempts) - 1:
                 raise
+            print("%s: attempt %d (%s, %s) failed: %s" % (name, attempt + 1, options or "default options", step,
+                                                          str(error).split(": ", 1)[-1]))
     results = []
     for (band, fine), (start, settled, stop) in zip(settings, windows[1:]):
         try:
@@ -215,29 +228,46 @@ def measure(settings, folder, name, estimate=UNKNOWN, meters=False, saves=(), fi
     return vectors, results
 
 
-def probe(folder, fine=CODES - 1):
+def probe(folder, fine=CODES - 1, kit=None):
     """Fastest and slowest band periods at this corner, from one short run."""
-    _, results = measure([(0, fine), (BANDS - 1, fine)], folder, "probe")
+    _, results = measure([(0, fine), (BANDS - 1, fine)], folder, "probe", kit=kit)
     return Estimate(fastest=1 / results[0][0], slowest=1 / results[1][0])
 
 
-def band_table(folder, estimate, fine_codes=(CODES - 1, 0)):
-    """Frequency and share of every band at each fine code, bands in Gray order, two runs per code."""
+def halves():
+    """Bands in Gray order, split into the fast and the slow half that each run at one time step."""
     order = [index ^ (index >> 1) for index in range(BANDS)]
+    return order[:BANDS // 2], order[BANDS // 2:]
+
+
+def band_step(band, estimate):
+    """Time step of a band's runs, shared by the band table and the code searches that use it,
+    since the ring's frequency moves about one fine LSB between a 2 ps and a 1.5 ps step.
+
+    The fast half takes about 50 steps in its shortest period at code 255. The slow half keeps the
+    standard step: its truncation error holds its steps under 2 ps anyway (its frequencies came out
+    the same to 1e-5 GHz at 2 and 3 ps at tt), and 5.6 ps stopped its runs near 2.4 ns at tt with
+    "timestep too small" at a tie cell's gate.
+    """
+    fast, slow = halves()
+    if band in slow:
+        return STEP
+    shortest = min(Estimate(estimate.fastest, estimate.slowest).period(other, CODES - 1) for other in fast)
+    return "%.1fp" % min(STEP_CAP * 1e12, max(2.0, shortest / 50 * 1e12))
+
+
+def band_table(folder, estimate, fine_codes=(CODES - 1, 0), kit=None):
+    """Frequency and share of every band at each fine code, bands in Gray order, two runs per code."""
     table = {}
+    probed = estimate
     for fine in fine_codes:
-        # the slow half of the bands runs with a longer time step, about 55 steps a period; it is
-        # capped at 3 ps because 4 ps and longer steps have failed with "timestep too small"
         def run_half(half):
-            shortest = min(estimate.period(band, fine) for band in half)
-            step = "%.1fp" % min(3.0, max(2.0, shortest / 55 * 1e12))
-            return measure([(band, fine) for band in half], folder,
-                           "bands_fine%d_from%d" % (fine, half[0]), estimate, step=step)[1]
+            return measure([(band, fine) for band in half], folder, "bands_fine%d_from%d" % (fine, half[0]),
+                           estimate, step=band_step(half[0], probed), kit=kit)[1]
 
         # both halves run at once, one ngspice process each
-        halves = (order[:BANDS // 2], order[BANDS // 2:])
-        with ThreadPoolExecutor(max_workers=len(halves)) as pool:
-            for half, results in zip(halves, pool.map(run_half, halves)):
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            for half, results in zip(halves(), pool.map(run_half, halves())):
                 for band, (frequency, share, _) in zip(half, results):
                     table[(band, fine)] = (frequency, share)
         if fine == CODES - 1:
@@ -247,34 +277,35 @@ def band_table(folder, estimate, fine_codes=(CODES - 1, 0)):
     return table
 
 
-def search_band(target, folder, estimate):
+def search_band(target, folder, estimate, kit=None):
     """Slowest band whose mid-code frequency is still at or above target, by successive approximation."""
     band = 0
     for bit in range(5, -1, -1):
         trial = band | (1 << bit)
-        _, results = measure([(trial, CODES // 2)], folder, "search_band%d" % trial, estimate)
+        _, results = measure([(trial, CODES // 2)], folder, "search_band%d" % trial, estimate, kit=kit)
         if results[0][0] >= target:
             band = trial
     return band
 
 
-def find_codes(target_hz, folder, table=None, estimate=None, power=False):
+def find_codes(target_hz, folder, table=None, estimate=None, power=False, kit=None):
     """Band and fine code for target_hz, the band chosen to put it nearest mid fine range.
 
     Returns Codes with the frequency measured at those codes and the fine step
     (fraction of the frequency per LSB) measured 16 codes apart around them;
     with power=True also the supply power of bias and DCO at those codes.
     """
-    estimate = estimate or probe(folder)
+    estimate = estimate or probe(folder, kit=kit)
     top = CODES - 1
     if table is None:
-        near = search_band(target_hz, folder, estimate)
+        near = search_band(target_hz, folder, estimate, kit)
         candidates = [band for band in (near - 1, near, near + 1) if 0 <= band < BANDS]
         table = {}
         # one run per code, since a fine step inside a transient can stall the time step
         for fine in (top, 0):
             settings = [(band, fine) for band in candidates]
-            _, results = measure(settings, folder, "candidates_%.0fmhz_%d" % (target_hz / 1e6, fine), estimate)
+            _, results = measure(settings, folder, "candidates_%.0fmhz_%d" % (target_hz / 1e6, fine), estimate,
+                                 kit=kit)
             table.update({setting: result[:2] for setting, result in zip(settings, results)})
     bands = sorted({band for band, _ in table})
     low = [table[(band, 0)][0] for band in bands]
@@ -291,7 +322,8 @@ def find_codes(target_hz, folder, table=None, estimate=None, power=False):
 
     def run(fine):
         if fine not in runs:
-            runs[fine] = measure([(band, fine)], folder, "%s_%d" % (label, fine), estimate)
+            runs[fine] = measure([(band, fine)], folder, "%s_%d" % (label, fine), estimate,
+                                 step=band_step(band, estimate), kit=kit)
         return runs[fine][1][0][0]
 
     other = guess + 16 if guess + 16 <= top else guess - 16

@@ -138,37 +138,66 @@ def test_count_errors_unequal_fails():
 def test_sign_errors_convention():
     errors = np.array([-5e-12, 5e-12, -0.5e-12, 0.5e-12, -2e-12, 3e-12])
     right = np.array([1, 0, 0, 1, 1, 0])
-    assert loop.sign_errors(errors, right) == 0
-    assert loop.sign_errors(errors, 1 - right) == 4
-    assert loop.sign_errors(errors[:2], [0, 1]) == 2
-    assert loop.sign_errors(errors[:2], [1, 1]) == 1
+    assert loop.sign_errors(errors, right, 0.0) == 0
+    assert loop.sign_errors(errors, 1 - right, 0.0) == 4
+    assert loop.sign_errors(errors[:2], [0, 1], 0.0) == 2
+    assert loop.sign_errors(errors[:2], [1, 1], 0.0) == 1
+
+
+def test_sign_errors_about_the_balance():
+    # a loop settled about -1.3 ps, deciding each way about it
+    errors = np.array([-3.0, -2.6, -1.8, -0.9, 0.0, 0.6, -1.3, -2.5]) * 1e-12
+    decisions = np.array([1, 1, 0, 0, 0, 0, 1, 1])
+    assert loop.sign_errors(errors, decisions, 0.0) == 1
+    assert loop.sign_errors(errors, decisions, -1.3e-12) == 0
+    # a balance of the wrong sign counts more, not fewer
+    assert loop.sign_errors(errors, decisions, 1.3e-12) == 3
+    # a balance for each compare
+    assert loop.sign_errors(errors, decisions, np.full(8, -1.3e-12)) == 0
+    assert loop.sign_errors(errors, decisions, np.r_[np.full(4, -1.3e-12), np.full(4, 1.3e-12)]) == 1
+    assert loop.sign_errors(errors, decisions, np.r_[np.full(4, 1.3e-12), np.full(4, -1.3e-12)]) == 2
 
 
 def test_sign_errors_garbled_fails():
     with pytest.raises(MeasurementError):
-        loop.sign_errors([1e-12, 2e-12], [1, 2])
+        loop.sign_errors([1e-12, 2e-12], [1, 2], 0.0)
     with pytest.raises(MeasurementError):
-        loop.sign_errors([1e-12, np.nan], [1, 0])
+        loop.sign_errors([1e-12, np.nan], [1, 0], 0.0)
     with pytest.raises(MeasurementError):
-        loop.sign_errors([1e-12], [1, 0])
+        loop.sign_errors([1e-12], [1, 0], 0.0)
+    for balance in (np.nan, None, "0.1p", [0.0, 0.0, 0.0], [[0.0, 0.0]], [0.0, np.inf]):
+        with pytest.raises(MeasurementError):
+            loop.sign_errors([1e-12, -1e-12], [0, 1], balance)
 
 
 def test_judged_compares_counts_beyond_threshold():
     errors = [0.0, 1e-12, -1e-12, 1.001e-12, -1.001e-12, 5e-12, -0.5e-12, -2.5e-12]
-    assert loop.judged_compares(errors) == 4
-    assert loop.judged_compares(errors, 2e-12) == 2
-    assert loop.judged_compares(errors, 0.0) == 7
+    assert loop.judged_compares(errors, 0.0) == 4
+    assert loop.judged_compares(errors, 0.0, 2e-12) == 2
+    assert loop.judged_compares(errors, 0.0, 0.0) == 7
+
+
+def test_judged_compares_about_the_balance():
+    errors = np.array([-3.0, -2.6, -1.8, -0.9, 0.0, 0.6, -1.3, -2.5]) * 1e-12
+    assert loop.judged_compares(errors, 0.0) == 5
+    assert loop.judged_compares(errors, -1.3e-12) == 5
+    assert loop.judged_compares(errors, 1.3e-12) == 7
+    assert loop.judged_compares(errors, -2.6e-12) == 4
+    assert loop.judged_compares(errors[::-1], -2.6e-12) == 4
 
 
 def test_judged_compares_garbled_fails():
     with pytest.raises(MeasurementError):
-        loop.judged_compares([])
+        loop.judged_compares([], 0.0)
     with pytest.raises(MeasurementError):
-        loop.judged_compares([1e-12, np.nan])
+        loop.judged_compares([1e-12, np.nan], 0.0)
     with pytest.raises(MeasurementError):
-        loop.judged_compares([np.inf, 2e-12])
+        loop.judged_compares([np.inf, 2e-12], 0.0)
     with pytest.raises(MeasurementError):
-        loop.judged_compares([2e-12], np.nan)
+        loop.judged_compares([2e-12], 0.0, np.nan)
+    for balance in (np.nan, None, [0.0, 0.0]):
+        with pytest.raises(MeasurementError):
+            loop.judged_compares([2e-12], balance)
 
 
 def test_bus_reads_msb_first():
@@ -271,3 +300,35 @@ def test_sign_failures_garbled_fails():
         loop.sign_failures(-1, 0, [1, 0], 7)
     with pytest.raises(MeasurementError):
         loop.sign_failures(0, 0.5, [1, 0], 7)
+
+
+def test_moved_edges_scale_after_the_anchor():
+    edges = np.array([1e-9, 5e-9, 9e-9])
+    moved = loop.moved_edges(edges, 3e-9, 0.5)
+    assert np.allclose(moved, [1e-9, 4e-9, 6e-9])
+
+
+def test_moved_edges_garbled_fails():
+    with pytest.raises(MeasurementError):
+        loop.moved_edges([1e-9, np.nan], 0.0, 1.0)
+    with pytest.raises(MeasurementError):
+        loop.moved_edges([1e-9], 0.0, -1.0)
+
+
+def test_count_kept_only_when_no_edge_meets_the_window():
+    window = (-20e-12, 20e-12)
+    release = 10e-9
+    assert loop.count_kept(release + np.array([-150e-12, 60e-12]), release + np.array([-170e-12, 40e-12]),
+                           release, window)
+    # an edge that lands inside the window, or passes right through it
+    assert not loop.count_kept(release + np.array([60e-12]), release + np.array([10e-12]), release, window)
+    assert not loop.count_kept(release + np.array([-30e-12]), release + np.array([30e-12]), release, window)
+
+
+def test_count_kept_garbled_fails():
+    with pytest.raises(MeasurementError):
+        loop.count_kept([1e-9, 2e-9], [1e-9], 0.0, (-1e-12, 1e-12))
+    with pytest.raises(MeasurementError):
+        loop.count_kept([1e-9], [1e-9], 0.0, (1e-12, -1e-12))
+    with pytest.raises(MeasurementError):
+        loop.count_kept([np.nan], [1e-9], 0.0, (-1e-12, 1e-12))

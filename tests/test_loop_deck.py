@@ -1,6 +1,12 @@
 import re
 
+import numpy as np
+import pytest
+
+import benches.loop.__main__ as bench
 from benches.loop import deck
+from mayvane.driver import Driver
+from mayvane.spice import SimulationError, Vectors
 
 
 def rising_edges(text):
@@ -23,3 +29,156 @@ def test_reference_shifts_add_up_after_their_starts():
 def test_no_shift_leaves_the_reference_on_its_grid():
     edges = rising_edges(deck.supplies(20e-9))
     assert all(abs(later - earlier - deck.REFERENCE_PERIOD) < 1e-15 for earlier, later in zip(edges, edges[1:]))
+
+
+KIT = Driver(edge=25e-12, resistance=1500.0)
+CODES = [("band", 6), ("fine", 8), ("p", 4), ("code", 8)]
+DRIVEN = [net for name, width in CODES for net in deck.bits(name, width)] + ["div_rst"]
+
+
+def transistor_deck(monkeypatch, kit=KIT):
+    monkeypatch.setattr(deck.spice, "header", lambda levels=(): "* header\n")
+    blocks = {block: "transistor" for block in ("dco", "divider", "dtc", "saff", "dco_counter")}
+    settings = bench.registers(18.25, 20, 100, 3, 150, 3, kp=0)
+    return deck.loop("start", blocks, None, "logic.vvp", settings, "", "", 40e-9, kit)
+
+
+def test_logic_bits_into_transistor_blocks_take_the_kit_driver(monkeypatch):
+    text = transistor_deck(monkeypatch)
+    assert "BUFx2" not in text and "TIEHI" not in text and "TIELO" not in text
+    assert len(DRIVEN) == 27
+    for net in DRIVEN:
+        assert "rdrive_%s %s_l %s 1500.0" % (net, net, net) in text.splitlines()
+    bridge = re.search(r"\.model logic_drive dac_bridge .*t_rise=(\S+) t_fall=(\S+)", text)
+    assert float(bridge.group(1)) == float(bridge.group(2)) == 25e-12
+    driven = re.search(r"Adriven \[(.*?)\] \[(.*?)\] logic_drive", text)
+    assert driven.group(1).split() == [net + "_d" for net in DRIVEN]
+    assert driven.group(2).split() == [net + "_l" for net in DRIVEN]
+
+
+def test_stand_in_blocks_keep_plain_bridge_outputs(monkeypatch):
+    monkeypatch.setattr(deck.spice, "header", lambda levels=(): "* header\n")
+    settings = bench.registers(18.25, 20, 100, 0, 150, 1)
+    text = deck.loop("settling", bench.SETTLING, None, "logic.vvp", settings, "", "", 40e-9, KIT)
+    outputs = re.search(r"Aoutputs \[(.*?)\] \[(.*?)\] logic_out", text).group(2).split()
+    assert "fine0" in outputs and "p3" in outputs and "div_rst" in outputs
+    assert "rdrive_code0 code0_l code0 1500.0" in text
+    assert "rdrive_fine0" not in text and "rdrive_p3" not in text
+
+
+def test_static_bits_hold_their_levels_msb_first():
+    lines = deck.static_bits(["b2", "b1", "b0"], 0b101, KIT).splitlines()
+    assert "vdrive_b2 b2_drive vss pwl(0 {vdd})" in lines
+    assert "vdrive_b1 b1_drive vss pwl(0 0)" in lines
+    assert "vdrive_b0 b0_drive vss pwl(0 {vdd})" in lines
+    ideal = deck.static_bits(["b1", "b0"], 0b10, None).splitlines()
+    assert ideal == ["Vb1 b1 vss {vdd}", "Vb0 b0 vss 0"]
+
+
+def test_stepped_bits_ramp_at_each_dwell():
+    lines = deck.stepped_bits(["b1", "b0"], [0, 2, 1, 1], 4e-9, KIT).splitlines()
+    high = [line for line in lines if line.startswith("vdrive_b1")][0]
+    low = [line for line in lines if line.startswith("vdrive_b0")][0]
+    assert high == "vdrive_b1 b1_drive vss pwl(0 0 4e-09 0 4.025e-09 {vdd} 8e-09 {vdd} 8.025e-09 0)"
+    assert low == "vdrive_b0 b0_drive vss pwl(0 0 8e-09 0 8.025e-09 {vdd})"
+
+
+def test_start_runs_dither_with_zero_gains():
+    settings = bench.registers(18.25, 20, 100, 3, 150, bench.TRACKING_GEAR, kp=0)
+    assert settings["kp"] == 0 and settings["gear"] == 3 and settings["fraction"] == 3
+    assert bench.registers(18.25, 20, 100, 3, 150, 3)["kp"] == bench.TRACK_GAIN
+
+
+def dithered_vectors(frequency, codes, vdd=0.7):
+    """A tap at one frequency and fine bits stepping through codes at each reference edge plus 100 ps."""
+    stop = bench.reference_edge(bench.FIRST_COMPARE + len(codes)) + 2e-9
+    time = np.arange(0, stop, 1e-12)
+    vectors = {"time": time, "v(tap)": vdd * (np.sin(2 * np.pi * frequency * time) > 0)}
+    edges = [bench.reference_edge(bench.FIRST_COMPARE + k) + 100e-12 for k in range(len(codes))]
+    applied = np.full(time.size, codes[0])
+    for edge, code in zip(edges, codes):
+        applied[time >= edge] = code
+    for bit in range(8):
+        vectors["v(fine%d)" % bit] = vdd * ((applied >> bit) & 1)
+    return vectors
+
+
+def test_dithered_frequency_and_mean_code():
+    frequency, mean, codes = bench.dithered_frequency(dithered_vectors(4.5e9, [123, 124, 123, 124, 124]), 0.7,
+                                                     cycles=3)
+    assert frequency == pytest.approx(4.5e9, rel=2e-4)
+    assert list(codes) == [123, 124, 123]
+    assert mean == pytest.approx(123 + 1 / 3)
+
+
+def test_dithered_frequency_fails_on_a_missing_bit():
+    vectors = dithered_vectors(4.5e9, [123, 124, 123, 124])
+    del vectors["v(fine3)"]
+    with pytest.raises(SimulationError):
+        bench.dithered_frequency(Vectors(vectors, "start.raw"), 0.7, cycles=3)
+
+
+def test_fast_runs_start_with_their_own_sets():
+    settling = deck.SOLVER[bench.RUN_SOLVER[("fast", "settling")]]
+    assert "chgtol=1e-16" in settling[0] and settling[1] == "3p"
+    # its fallback is the tighter charge tolerance, and the transistor run keeps the 1.5 ps cap
+    assert "chgtol=1e-17" in deck.SOLVER[bench.RUN_SOLVER[("fast", "settling")] + 1][0]
+    transistor = deck.SOLVER[bench.RUN_SOLVER[("fast", "transistor")]]
+    assert "chgtol" not in transistor[0] and transistor[1] == "1.5p"
+
+
+def loop_result(errors, decisions):
+    errors = np.asarray(errors)
+    return {"errors": errors, "decisions": np.asarray(decisions), "counts": np.array([18, 18]),
+            "ratios": np.array([18, 18]), "periods": np.array([219e-12, 219e-12]), "word": np.array([100, 100]),
+            "fine": np.array([100, 100])}
+
+
+def test_report_judges_signs_only_with_a_balance(capsys):
+    result = loop_result([-3e-12, 2e-12], [1, 1])
+    bench.report("settling", result, None)
+    plain = capsys.readouterr().out
+    assert "count errors 0" in plain and "sign errors" not in plain
+    bench.report("settling", result, 0.0)
+    judged = capsys.readouterr().out
+    assert "sign errors 1, judged compares 2" in judged
+
+
+def start_vectors(lead, error=-80e-12, frequency=4.5625e9, vdd=0.7):
+    """A start run's tap, with a tap edge lead after the release, and its DTC and divider edges."""
+    release = bench.reference_edge(bench.RELEASE_EDGE) + 100e-12
+    clock = bench.reference_edge(bench.FIRST_COMPARE) + 100e-12
+    time = np.arange(0, clock + 2e-9, 0.5e-12)
+    phase = frequency * (time - release - lead)
+    vectors = {"time": time, "v(tap)": vdd * ((phase % 1) < 0.5)}
+    pulses = ((time >= release) & (time < release + 1e-9)) | ((time >= clock) & (time < clock + 1e-9))
+    vectors["v(dtc_out)"] = vdd * pulses
+    vectors["v(div_out)"] = vdd * ((time >= clock + error) & (time < clock + error + 1e-9))
+    return vectors, clock
+
+
+def test_moved_compare_scales_the_divider_edge():
+    vectors, _ = start_vectors(60e-12)
+    held = 4.5625e9
+    moved = bench.moved_compare(vectors, 0.7, held, held * 1.003)
+    error, clock, _ = bench.first_compare(vectors, 0.7)
+    anchor = bench.reference_edge(0) + bench.PRESET_SETTLED
+    expected = anchor + (clock + error - anchor) / 1.003 - clock
+    assert error == pytest.approx(-80e-12, abs=1e-12)
+    assert moved == pytest.approx(expected, abs=0.01e-12)
+    # a faster ring brings the divider edge earlier
+    assert moved < -100e-12
+    assert bench.moved_compare(vectors, 0.7, held, held) == pytest.approx(error, abs=1e-16)
+
+
+def test_moved_compare_refuses_an_edge_near_the_release():
+    vectors, _ = start_vectors(30e-12)
+    assert bench.moved_compare(vectors, 0.7, 4.5625e9, 4.5625e9 * 1.003) is None
+
+
+def test_moved_compare_without_a_release_fails():
+    vectors, _ = start_vectors(60e-12)
+    vectors["v(dtc_out)"] = np.where(vectors["time"] < bench.reference_edge(bench.FIRST_COMPARE), 0.0,
+                                     vectors["v(dtc_out)"])
+    with pytest.raises(SimulationError):
+        bench.moved_compare(vectors, 0.7, 4.5625e9, 4.5625e9 * 1.003)

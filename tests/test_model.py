@@ -339,3 +339,24 @@ def test_compares_of_a_run_never_held_or_too_short_fail():
     vectors, stop = synthetic_run(release=30, compares=80)
     with pytest.raises(SimulationError):
         released_compares(vectors, stop, "short")
+
+
+def test_chord_code_on_a_known_line_in_either_order():
+    from benches.model.__main__ import chord_code
+
+    frequencies = {32: 4.00e9, 224: 4.192e9}
+    assert chord_code(frequencies, 4.100e9) == 132
+    assert chord_code(dict(reversed(list(frequencies.items()))), 4.011e9) == 43
+
+
+def test_chord_code_runs_on_past_the_chord_to_the_ends_and_rejects_a_falling_chord():
+    from benches.model.__main__ import chord_code
+    from mayvane.spice import SimulationError
+
+    frequencies = {32: 4.00e9, 224: 4.192e9}
+    assert chord_code(frequencies, 3.99e9) == 22
+    assert chord_code(frequencies, 3.9e9) == 0
+    assert chord_code(frequencies, 4.2e9) == 232
+    assert chord_code(frequencies, 4.5e9) == 255
+    with pytest.raises(SimulationError):
+        chord_code({32: 4.192e9, 224: 4.00e9}, 4.1e9)

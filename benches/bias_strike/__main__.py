@@ -70,7 +70,7 @@ def deck(title, band, fine, stop, lines=(), saves=()):
 def netlist(corner, band, fine):
     """The text the runs simulate, for finding each net's drains."""
     files = [Path(corner["netlist"]), spice.ROOT / "spice" / "dco.sp", spice.ROOT / "benches" / "bias_loads.sp",
-             HERE / "strike.sp", HERE / "tap_loads.sp"]
+             HERE / "strike.sp", spice.ROOT / "benches" / "tap_loads.sp"]
     missing = [str(path) for path in files if not path.is_file()]
     if missing:
         raise spice.SimulationError("missing netlist %s" % ", ".join(missing))

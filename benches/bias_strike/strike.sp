@@ -1,6 +1,7 @@
 * bias, fine DAC and ring for the strike runs, the tap on its next stages' first gates
 
-.include tap_loads.sp
+.include ../tap_loads.sp
+xtap_loads tap vdd 0 tap_loads
 
 vsup vdd 0 {vdd}
 xhigh 0 vdd high TIEHIx1_ASAP7_75t_R

@@ -4,17 +4,17 @@ import resource
 import numpy as np
 
 from benches.dco import carries
-from mayvane import spice, tuning
+from mayvane import driver, spice, tuning
 from mayvane.oscillator import overlap_pct
 
 TOP = tuning.CODES - 1
 TARGETS = (4.0e9, 4.5e9, 5.0e9)
 
 
-def startup(folder):
+def startup(folder, kit):
     """Bias and DCO from zero supply, then the slowest and fastest bands at fine code 255."""
     settings = [(tuning.BANDS - 1, TOP), (0, TOP)]
-    vectors, results = tuning.measure(settings, folder, "startup", meters=True)
+    vectors, results = tuning.measure(settings, folder, "startup", meters=True, kit=kit)
     time = vectors["time"]
     currents = {}
     for name, sign in (("fine", 1), ("unit", -1), ("dtc", 1)):
@@ -65,9 +65,13 @@ def main():
     corner = spice.corner()
     folder = corner["dir"]
 
-    estimate, currents = startup(folder)
-    dnl, (worst_carry, worst_dnl), _ = carries.measure(folder, currents)
-    table = tuning.band_table(folder, estimate)
+    # doubled wires are judged on the band table alone
+    full = corner["wire_scale"] == 1
+    kit = driver.measure(folder)
+    estimate, currents = startup(folder, kit)
+    if full:
+        dnl, (worst_carry, worst_dnl), _ = carries.measure(folder, currents)
+    table = tuning.band_table(folder, estimate, kit=kit)
 
     # the band sweep must agree with the start-up run at the same setting
     fastest = table[(0, TOP)][0]
@@ -85,15 +89,24 @@ def main():
     high = np.array([table[(band, TOP)][0] for band in range(tuning.BANDS)])
     shares = [share for _, share in table.values()]
 
-    found = {}
-    for target in TARGETS:
-        found[target] = tuning.find_codes(target, folder, table=table, estimate=estimate,
-                                          power=target == TARGETS[-1])
-
     print("f_low_ghz = %.4f" % (low.min() / 1e9))
     print("f_high_ghz = %.4f" % (high.max() / 1e9))
     print("overlap_pct = %.2f" % overlap_pct(low, high, 4.0e9, 5.0e9))
     print("fine_share_pct = %.2f" % (min(shares) * 100))
+    if full:
+        print_codes(folder, table, estimate, kit, dnl, worst_carry, worst_dnl)
+    print("bias after start-up from zero: i_fine %.4f mA, i_unit %.2f uA, i_dtc %.2f uA"
+          % (currents["fine"] * 1e3, currents["unit"] * 1e6, currents["dtc"] * 1e6))
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print("ngspice cpu %.1f s" % (used.ru_utime + used.ru_stime))
+
+
+def print_codes(folder, table, estimate, kit, dnl, worst_carry, worst_dnl):
+    """Codes, fine steps and power at the targets, and the carries' DNL."""
+    found = {}
+    for target in TARGETS:
+        found[target] = tuning.find_codes(target, folder, table=table, estimate=estimate,
+                                          power=target == TARGETS[-1], kit=kit)
     for target, tag in ((4.0e9, "4g0"), (5.0e9, "5g0")):
         codes = found[target]
         print("band_%s = %d" % (tag, codes.band))
@@ -110,10 +123,6 @@ def main():
               % (target / 1e9, codes.band, codes.fine, codes.frequency / 1e9, codes.step * 100))
     print("worst carry %d to %d, the LSB taken from codes 0 to 255 of the dac current into i_fine"
           % (worst_carry - 1, worst_carry))
-    print("bias after start-up from zero: i_fine %.4f mA, i_unit %.2f uA, i_dtc %.2f uA"
-          % (currents["fine"] * 1e3, currents["unit"] * 1e6, currents["dtc"] * 1e6))
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print("ngspice cpu %.1f s" % (used.ru_utime + used.ru_stime))
 
 
 if __name__ == "__main__":

@@ -10,6 +10,7 @@ from mayvane.waveform import MeasurementError
 HOLD = 8e-9
 AVERAGE = 1e-9
 SETTLED = 0.02
+STEPS = {None: ("10p", "5p", "4p", "3p"), "fast": ("4p", "3p", "2p")}
 
 
 def sweep_codes(carries=MAJOR_CARRIES):
@@ -60,8 +61,10 @@ def measure(folder, currents, carries=MAJOR_CARRIES):
     """DNL of each carry from the DAC current at the codes beside it, and the worst as (carry, dnl)."""
     codes = sweep_codes(carries)
     text, stop = deck(codes, currents)
-    # the first cap is ngspice's own default of one output step; gear under it stopped once at fast
-    vectors = spice.run_stepped(text, folder, "carries", stop, ("10p", "5p"))
+    # the first cap is ngspice's own default of one output step; at fast both 10 and 5 ps stopped
+    # near 88 ns where 4, 3 and 2 ps ran, so fast starts at 4 ps
+    steps = STEPS.get(spice.corner()["corner"], STEPS[None])
+    vectors = spice.run_stepped(text, folder, "carries", stop, steps)
     time = vectors["time"]
     current = vectors["i(vdac)"]
 

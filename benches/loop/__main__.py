@@ -2,9 +2,9 @@ import resource
 
 import numpy as np
 
-from benches.loop import deck
+from benches.loop import balance, deck
 from mayvane import loop as measure
-from mayvane import spice, waveform
+from mayvane import driver, spice, waveform
 
 # The loop is shown in two runs. The settling run has the DCO, divider and
 # counter as stand-ins fitted to this corner's transistors, and the DTC,
@@ -34,6 +34,16 @@ LEAST_JUDGED = 6
 SETTLED_CYCLES = 64
 TRANSISTOR_CYCLES = 10
 START_RUNS = 4
+# A second start run is replaced by moving the first one's ring edges by
+# the fitted step when the new code lies within MOVED_CODES of its code and
+# no ring edge passes within COUNT_WINDOW periods of the release, where the
+# divider's first counted edge could change. The preset code reaches the
+# ring one nanosecond after reference edge 0.
+MOVED_CODES = 16
+COUNT_WINDOW = (-0.1, 0.1)
+PRESET_SETTLED = 1e-9
+# cycles after the first compare over which a start run measures the ring with the code dithering
+DITHER_CYCLES = 3
 
 # the DCO is fitted FIT_SPAN either side of mid code; the band is chosen to
 # put the lock code inside FINE_WINDOW and clear of the major carry, where a
@@ -44,11 +54,12 @@ CARRY_CLEARANCE = 16
 DCO_STOP = 6e-9
 DCO_SETTLED = 4e-9
 
-# At fast the settling run has stopped near its end on the ground source's
-# branch under the 2 ps cap, and the transistor run under the 2 ps cap, 20
-# CPU minutes or more lost each, so those start at the solver set that ran
-# them through. The ring's frequency moves with the step cap, so the start
-# runs take the transistor run's set.
+# At fast the settling run stops under every cap without an added charge
+# tolerance, at 9 to 250 ns, so it starts with the looser of the two. The transistor run
+# has stopped under the 2 ps cap, and a retry at 1.5 ps leaves it off the
+# ring frequency that its start runs measured, so it and its start runs
+# start at 1.5 ps. The start runs take the transistor run's set because the
+# ring's frequency moves with the step cap.
 RUN_SOLVER = {("fast", "settling"): 3, ("fast", "transistor"): 2}
 
 # reference edges after the release: the first compare follows the DTC edge
@@ -93,11 +104,11 @@ def reference_edge(index):
     return edges[index]
 
 
-def dtc_table(folder, vdd):
+def dtc_table(folder, vdd, kit):
     """Transistor DTC's delay at code 0 and its mean LSB."""
     blocks = dict(SETTLING)
     codes = [0, 255, 0, 255, 128]
-    vectors = simulate(lambda attempt: deck.dtc_sweep("dtc_table", blocks, None, codes, "", attempt),
+    vectors = simulate(lambda attempt: deck.dtc_sweep("dtc_table", blocks, None, codes, "", kit, attempt),
                        folder, "dtc_table", deck.REFERENCE_DELAY + 6 * deck.REFERENCE_PERIOD)
     time = vectors["time"]
     reference = waveform.crossings(time, vectors["v(ref)"], vdd / 2, "rise")
@@ -116,25 +127,26 @@ def dtc_table(folder, vdd):
     return low, lsb
 
 
-def dco_frequency(folder, vdd, band, fine):
+def dco_frequency(folder, vdd, kit, band, fine):
     """Transistor DCO frequency at one setting, with its real tap loads, once settled."""
     name = "dco_band%d_fine%d" % (band, fine)
-    vectors = simulate(lambda attempt: deck.dco_code(name, band, fine, DCO_STOP, attempt), folder, name, DCO_STOP)
+    vectors = simulate(lambda attempt: deck.dco_code(name, band, fine, DCO_STOP, kit, attempt), folder, name,
+                       DCO_STOP)
     frequency = waveform.frequency(vectors["time"], vectors["v(tap)"], vdd / 2, start=DCO_SETTLED)
     print("dco band %d fine %d: %.4f GHz" % (band, fine, frequency / 1e9))
     return frequency
 
 
-def fine_line(folder, vdd, band, low, high):
+def fine_line(folder, vdd, kit, band, low, high):
     """Transistor DCO's frequency at fine code low and its step a code, at one band."""
-    frequencies = [dco_frequency(folder, vdd, band, fine) for fine in (low, high)]
+    frequencies = [dco_frequency(folder, vdd, kit, band, fine) for fine in (low, high)]
     step = (frequencies[1] - frequencies[0]) / (high - low)
     if step <= 0:
         raise spice.SimulationError("DCO fit: frequency does not rise with the fine code at band %d" % band)
     return frequencies[0], step
 
 
-def dco_fit(folder, vdd, target):
+def dco_fit(folder, vdd, kit, target):
     """Band for the target, its fine code and the fine line there.
 
     The period is close to linear in the band, so two bands at mid code
@@ -145,13 +157,13 @@ def dco_fit(folder, vdd, target):
     """
     middle = 128
     first, second = 16, 40
-    periods = [1 / dco_frequency(folder, vdd, band, middle) for band in (first, second)]
+    periods = [1 / dco_frequency(folder, vdd, kit, band, middle) for band in (first, second)]
     slope = (periods[1] - periods[0]) / (second - first)
     band = min(63, max(0, int(round(first + (1 / target - periods[0]) / slope))))
 
     codes, lines = {}, {}
     while band not in codes:
-        lines[band] = fine_line(folder, vdd, band, middle - FIT_SPAN, middle + FIT_SPAN)
+        lines[band] = fine_line(folder, vdd, kit, band, middle - FIT_SPAN, middle + FIT_SPAN)
         low, step = lines[band]
         codes[band] = middle - FIT_SPAN + (target - low) / step
         inside = [b for b, c in codes.items() if FINE_WINDOW[0] <= c < FINE_WINDOW[1]]
@@ -179,16 +191,16 @@ def dco_parameters(f0, fine_step, phase, target):
     return " ".join("%s=%.10g" % item for item in values.items())
 
 
-def registers(word, band, fine, fraction, gain, gear):
+def registers(word, band, fine, fraction, gain, gear, kp=TRACK_GAIN):
     return {
         "nint": int(word), "nfrac": int(round((word - int(word)) * 65536)), "gain": gain,
-        "band": band, "fine": fine, "fraction": fraction, "kp": TRACK_GAIN, "gear": gear,
+        "band": band, "fine": fine, "fraction": fraction, "kp": kp, "gear": gear,
         "length": GEAR_LENGTH, "preset": PRESET_CYCLES,
     }
 
 
-def run_loop(folder, name, blocks, osdi, vvp, settings, dco, stop, shifts=(), solver=None):
-    return simulate(lambda attempt: deck.loop(name, blocks, osdi, vvp, settings, dco, "", stop, shifts, attempt),
+def run_loop(folder, name, blocks, osdi, vvp, settings, dco, stop, kit, shifts=(), solver=None):
+    return simulate(lambda attempt: deck.loop(name, blocks, osdi, vvp, settings, dco, "", stop, kit, shifts, attempt),
                     folder, name, stop, solver)
 
 
@@ -207,7 +219,16 @@ def first_compare(vectors, vdd):
     return divider[0] - clock[0], clock[0], vectors
 
 
-def settling_phase(folder, osdi, vvp, vdd, settings, f0, fine_step, target):
+def release_edge(vectors, vdd, clock):
+    """The DTC edge that releases the divider, before the first compare's clock edge."""
+    release = waveform.crossings(vectors["time"], vectors["v(dtc_out)"], vdd / 2, "rise")
+    release = release[(release > reference_edge(RELEASE_EDGE)) & (release < clock - deck.REFERENCE_PERIOD / 2)]
+    if release.size != 1:
+        raise spice.SimulationError("start run: %d release edges" % release.size)
+    return release[0]
+
+
+def settling_phase(folder, osdi, vvp, kit, vdd, settings, f0, fine_step, target):
     """Stand-in DCO phase that puts the first compare PHASE_ERROR off.
 
     A start run with the phase at zero gives the DCO's edges, the release
@@ -218,22 +239,18 @@ def settling_phase(folder, osdi, vvp, vdd, settings, f0, fine_step, target):
     """
     stop = reference_edge(FIRST_COMPARE) + deck.REFERENCE_PERIOD / 4
     dco = dco_parameters(f0, fine_step, 0.0, target)
-    vectors = run_loop(folder, "settling_start", SETTLING, osdi, vvp, settings, dco, stop)
+    vectors = run_loop(folder, "settling_start", SETTLING, osdi, vvp, settings, dco, stop, kit, solver="settling")
     error, clock, _ = first_compare(vectors, vdd)
-    time = vectors["time"]
-    edges = waveform.crossings(time, vectors["v(tap)"], vdd / 2, "rise")
-    release = waveform.crossings(time, vectors["v(dtc_out)"], vdd / 2, "rise")
-    release = release[(release > reference_edge(RELEASE_EDGE)) & (release < clock - deck.REFERENCE_PERIOD / 2)]
-    if release.size != 1:
-        raise spice.SimulationError("start run: %d release edges" % release.size)
+    edges = waveform.crossings(vectors["time"], vectors["v(tap)"], vdd / 2, "rise")
+    release = release_edge(vectors, vdd, clock)
     period = np.median(np.diff(edges[edges > reference_edge(0)]))
-    after = edges[edges > release[0]]
+    after = edges[edges > release]
     divider = clock + error
     count = int(np.argmin(np.abs(after - divider)))
     if abs(after[count] - divider) > 0.1 * period:
         raise spice.SimulationError("start run: the divider edge is not a DCO edge")
     target_edge = clock + PHASE_ERROR
-    lead = after[0] - release[0]
+    lead = after[0] - release
     shift = after[count] - target_edge
     if lead - period < shift < 0:
         shift += period
@@ -252,18 +269,53 @@ def split_code(code):
     return (whole + 1, 0) if fraction == 64 else (whole, fraction)
 
 
-def transistor_start(folder, osdi, vvp, band, preset, gain):
-    """Every block as transistors, from power-up to just after the first compare."""
-    settings = registers(WORD, band, preset[0], preset[1], gain, TRACKING_GEAR)
-    stop = reference_edge(FIRST_COMPARE) + deck.REFERENCE_PERIOD / 4
-    name = "transistor_start_fine%d" % preset[0]
-    return run_loop(folder, name, TRANSISTOR, osdi, vvp, settings, "", stop, solver="transistor")
+def transistor_start(folder, osdi, vvp, kit, band, preset, gain):
+    """Every block as transistors, from power-up to DITHER_CYCLES after the first compare.
+
+    The tracking gains are zero, so the code dithers about the preset as
+    the transistor run's does, with the DTC and the ratio switching every
+    cycle, but no decision moves it.
+    """
+    settings = registers(WORD, band, preset[0], preset[1], gain, TRACKING_GEAR, kp=0)
+    stop = reference_edge(FIRST_COMPARE + DITHER_CYCLES) + 1.5e-9
+    name = "transistor_start_fine%d_%d" % preset
+    return run_loop(folder, name, TRANSISTOR, osdi, vvp, settings, "", stop, kit, solver="transistor")
 
 
 def preset_frequency(vectors, vdd):
     """DCO frequency in a start run while the fine code holds its preset (no dither before the first decision)."""
     return waveform.frequency(vectors["time"], vectors["v(tap)"], vdd / 2,
                               start=reference_edge(1) + 1e-9, stop=reference_edge(FIRST_COMPARE))
+
+
+def moved_compare(vectors, vdd, held, moved):
+    """First compare of a start run with its held frequency moved, or None when the divider's count may change.
+
+    After the preset has reached the ring every period scales by
+    held / moved, and the divider edge stays the same ring edge.
+    """
+    error, clock, _ = first_compare(vectors, vdd)
+    edges = waveform.crossings(vectors["time"], vectors["v(tap)"], vdd / 2, "rise")
+    anchor = reference_edge(0) + PRESET_SETTLED
+    ratio = held / moved
+    window = tuple(bound / held for bound in COUNT_WINDOW)
+    if not measure.count_kept(edges, measure.moved_edges(edges, anchor, ratio), release_edge(vectors, vdd, clock),
+                              window):
+        return None
+    return measure.moved_edges([clock + error], anchor, ratio)[0] - clock
+
+
+def dithered_frequency(vectors, vdd, cycles=DITHER_CYCLES):
+    """DCO frequency over the cycles after the first compare, and the mean fine code they applied.
+
+    Each cycle is taken from 1 ns after its reference edge, once the code
+    that the edge set has reached the ring.
+    """
+    starts = [reference_edge(FIRST_COMPARE + k) + 1e-9 for k in range(cycles + 1)]
+    time = vectors["time"]
+    codes = measure.bus(time, [vectors["v(fine%d)" % k] for k in range(7, -1, -1)], starts[:-1], vdd)
+    frequency = waveform.frequency(time, vectors["v(tap)"], vdd / 2, start=starts[0], stop=starts[-1])
+    return frequency, float(np.mean(codes)), codes
 
 
 def analyse(vectors, vdd, target):
@@ -306,21 +358,24 @@ def corrections(result):
                                      result["fine"][:whole], result["periods"])
 
 
-def sign_figure(result):
+def sign_figure(result, detector_balance):
     errors, decisions = result["errors"], result["decisions"]
-    return measure.sign_failures(measure.sign_errors(errors, decisions), corrections(result), decisions,
-                                 measure.judged_compares(errors), LEAST_JUDGED)
+    return measure.sign_failures(measure.sign_errors(errors, decisions, detector_balance), corrections(result),
+                                 decisions, measure.judged_compares(errors, detector_balance), LEAST_JUDGED)
 
 
-def report(run, result):
+def report(run, result, detector_balance):
     errors = result["errors"]
-    print("%s run: %d compares, first %.2f ps, last %.2f ps, mean of the last %d %.3f ps, "
-          "count errors %d, sign errors %d, correction errors %d, judged compares %d"
-          % (run, errors.size, errors[0] * 1e12, errors[-1] * 1e12, min(LAST_CYCLES, errors.size),
-             np.mean(errors[-LAST_CYCLES:]) * 1e12,
-             measure.count_errors(result["counts"], result["ratios"]),
-             measure.sign_errors(errors, result["decisions"]), corrections(result),
-             measure.judged_compares(errors)))
+    line = ("%s run: %d compares, first %.2f ps, last %.2f ps, mean of the last %d %.3f ps, "
+            "count errors %d, correction errors %d"
+            % (run, errors.size, errors[0] * 1e12, errors[-1] * 1e12, min(LAST_CYCLES, errors.size),
+               np.mean(errors[-LAST_CYCLES:]) * 1e12,
+               measure.count_errors(result["counts"], result["ratios"]), corrections(result)))
+    if detector_balance is not None:
+        line += ", sign errors %d, judged compares %d" % (
+            measure.sign_errors(errors, result["decisions"], detector_balance),
+            measure.judged_compares(errors, detector_balance))
+    print(line)
 
 
 def plot(settling, transistor, path):
@@ -328,7 +383,9 @@ def plot(settling, transistor, path):
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    figure, (top, middle, bottom) = pyplot.subplots(3, 1, figsize=(8, 7), dpi=100)
+    rows = 3 if transistor is not None else 2
+    figure, axes = pyplot.subplots(rows, 1, figsize=(8, 7 if transistor is not None else 5), dpi=100)
+    top, middle = axes[:2]
     top.plot(settling["time"] * 1e9, settling["errors"] * 1e12, linewidth=1.0)
     top.axhline(0, color="grey", linewidth=0.5)
     top.set_ylabel("detector error (ps)")
@@ -336,11 +393,13 @@ def plot(settling, transistor, path):
     middle.step(settling["time"] * 1e9, settling["fine"], where="post", linewidth=1.0)
     middle.set_ylabel("fine code")
     middle.set_xlabel("time (ns)")
-    bottom.plot(transistor["time"] * 1e9, transistor["errors"] * 1e12, "o-", linewidth=1.0)
-    bottom.axhline(0, color="grey", linewidth=0.5)
-    bottom.set_ylabel("detector error (ps)")
-    bottom.set_xlabel("time (ns)")
-    bottom.set_title("transistor run: every analog block as transistors", fontsize=9)
+    if transistor is not None:
+        bottom = axes[2]
+        bottom.plot(transistor["time"] * 1e9, transistor["errors"] * 1e12, "o-", linewidth=1.0)
+        bottom.axhline(0, color="grey", linewidth=0.5)
+        bottom.set_ylabel("detector error (ps)")
+        bottom.set_xlabel("time (ns)")
+        bottom.set_title("transistor run: every analog block as transistors", fontsize=9)
     figure.suptitle("N.f = %g" % WORD, fontsize=10)
     figure.tight_layout()
     figure.savefig(path)
@@ -357,52 +416,91 @@ def main():
     target = WORD / deck.REFERENCE_PERIOD
 
     # block fits on transistors at this corner
-    dtc_low, dtc_lsb = dtc_table(folder, vdd)
+    kit = driver.measure(folder)
+    dtc_low, dtc_lsb = dtc_table(folder, vdd, kit)
     gain = int(round(1 / (target * dtc_lsb)))
     if gain > 255:
         raise spice.SimulationError("DTC gain %d does not fit 8 bits" % gain)
-    band, code, f0, fine_step = dco_fit(folder / "dco", vdd, target)
+
+    # The balance judges decision signs, which no row reads with the wires
+    # doubled (lock_wire2 is the settling run's mean error), so it is only
+    # measured at wire scale 1.
+    detector_balance = None
+    if env["wire_scale"] == 1:
+        balances, detector_balance, _ = balance.loop_balance(WORD, gain, folder, vdd)
+        print("detector balance: %s ps, mean %.3f ps"
+              % (" ".join("%d:%.2f" % (code, value * 1e12) for code, value in sorted(balances.items())),
+                 detector_balance * 1e12))
+    band, code, f0, fine_step = dco_fit(folder / "dco", vdd, kit, target)
 
     # settling run
     settings = registers(WORD, band, int(round(code)), 0, gain, SETTLING_GEAR)
-    phase = settling_phase(folder, osdi, vvp, vdd, settings, f0, fine_step, target)
+    phase = settling_phase(folder, osdi, vvp, kit, vdd, settings, f0, fine_step, target)
     stop = reference_edge(FIRST_COMPARE) + (2 * GEAR_LENGTH + SETTLED_CYCLES + 8) * deck.REFERENCE_PERIOD
     vectors = run_loop(folder, "settling", SETTLING, osdi, vvp, settings,
-                       dco_parameters(f0, fine_step, phase, target), stop)
+                       dco_parameters(f0, fine_step, phase, target), stop, kit)
     settling = analyse(vectors, vdd, target)
-    report("settling", settling)
+    report("settling", settling, detector_balance)
     if settling["gear"][-1] != TRACKING_GEAR:
         raise spice.SimulationError("settling run ended in gear %d" % settling["gear"][-1])
     lock_code = float(np.mean(settling["fine"][-SETTLED_CYCLES:]))
     print("settling run: mean fine code over the last %d cycles %.3f" % (SETTLED_CYCLES, lock_code))
 
+    # Only the settling run is read with the wires doubled (lock_wire2), so
+    # the start runs and the transistor run are made at wire scale 1 alone.
+    if env["wire_scale"] != 1:
+        finish(folder, settling, None, detector_balance)
+        return 0
+
     # Transistor run. Start runs of its deck hold the preset code until the
-    # first compare, and their DCO frequencies move the preset, by the fitted
+    # first compare and then dither it with the tracking gains at zero. The
+    # ring's frequency over the dithered cycles moves the preset, by the fitted
     # step and then by the secant of the last two, until a start run holds
-    # the whole code that the preset needs.
+    # the whole code that the preset needs or the first one's edges can be
+    # moved to it.
     starts, frequencies = {}, {}
     code = lock_code
-    while split_code(code)[0] not in starts:
+    moved_error = None
+    while split_code(code)[0] not in starts and moved_error is None:
         if len(starts) == START_RUNS:
             raise spice.SimulationError("transistor start: no fine code found in %d start runs" % START_RUNS)
-        whole = split_code(code)[0]
-        starts[whole] = transistor_start(folder, osdi, vvp, band, split_code(code), gain)
-        frequencies[whole] = preset_frequency(starts[whole], vdd)
+        preset = split_code(code)
+        whole = preset[0]
+        starts[whole] = transistor_start(folder, osdi, vvp, kit, band, preset, gain)
+        held = preset_frequency(starts[whole], vdd)
+        frequency, mean_code, codes = dithered_frequency(starts[whole], vdd)
         step = fine_step * f0
+        frequencies[mean_code] = frequency
         if len(frequencies) > 1:
             (low, f_low), (high, f_high) = sorted(list(frequencies.items())[-2:])
-            step = (f_high - f_low) / (high - low)
+            if high > low:
+                step = (f_high - f_low) / (high - low)
         if step <= 0:
             raise spice.SimulationError("transistor start: DCO frequency does not rise with the fine code")
-        code = whole + (target - frequencies[whole]) / step
+        code = mean_code + (target - frequency) / step
         if not 0 <= code < 255:
             raise spice.SimulationError("transistor start: fine %.2f is out of range" % code)
-        print("transistor start at fine %d: DCO %.3f%% off its fit, fine %.3f needed"
-              % (whole, (frequencies[whole] / (f0 * (1 + fine_step * whole)) - 1) * 100, code))
+        print("transistor start at fine %d and %d/64: held %.4f GHz (%.3f%% off its fit), dithering over %s "
+              "%.4f GHz, %.2f codes below the held code's line; fine %.3f needed"
+              % (whole, preset[1], held / 1e9, (held / (f0 * (1 + fine_step * whole)) - 1) * 100,
+                 " ".join(str(c) for c in codes), frequency / 1e9,
+                 (held + step * (mean_code - whole) - frequency) / step, code))
+
+        # one start run, moved to the new code
+        moved_to = split_code(code)[0]
+        if len(starts) == 1 and moved_to != whole and abs(moved_to - whole) <= MOVED_CODES:
+            moved_error = moved_compare(starts[whole], vdd, held, held + fine_step * f0 * (moved_to - whole))
+            if moved_error is None:
+                print("transistor start: a ring edge near the release, fine %d needs its own start run" % moved_to)
+            else:
+                print("transistor start: first compare %.1f ps at fine %d moved to %.1f ps at fine %d"
+                      % (first_compare(starts[whole], vdd)[0] * 1e12, whole, moved_error * 1e12, moved_to))
     preset = split_code(code)
-    start = starts[preset[0]]
     settings = registers(WORD, band, preset[0], preset[1], gain, TRACKING_GEAR)
-    start_error, _, _ = first_compare(start, vdd)
+    if preset[0] in starts:
+        start_error, _, _ = first_compare(starts[preset[0]], vdd)
+    else:
+        start_error = moved_error
     shift = start_error - LOCK_PHASE_ERROR
     shift_from = reference_edge(RELEASE_EDGE) + deck.REFERENCE_PERIOD / 4
     print("transistor start: first compare %.1f ps, reference moved %.1f ps after the release"
@@ -412,31 +510,41 @@ def main():
     step_from = reference_edge(FIRST_COMPARE + PHASE_STEP_AFTER) - deck.REFERENCE_PERIOD / 2
     shifts = [(shift_from, shift), (step_from, -PHASE_STEP)]
     stop = reference_edge(FIRST_COMPARE) + (TRANSISTOR_CYCLES + 0.5) * deck.REFERENCE_PERIOD + 1.5e-9
-    vectors = run_loop(folder, "transistor", TRANSISTOR, osdi, vvp, settings, "", stop, shifts)
+    vectors = run_loop(folder, "transistor", TRANSISTOR, osdi, vvp, settings, "", stop, kit, shifts)
     transistor = analyse(vectors, vdd, target)
-    report("transistor", transistor)
+    report("transistor", transistor, detector_balance)
     if transistor["errors"].size < TRANSISTOR_CYCLES:
         raise spice.SimulationError("transistor run: %d compares, %d needed"
                                     % (transistor["errors"].size, TRANSISTOR_CYCLES))
+    finish(folder, settling, transistor, detector_balance)
+    return 0
 
+
+def finish(folder, settling, transistor, detector_balance):
+    """Results, plot and figures: lock error from the settling run, count and sign from the transistor run."""
+    runs = [("settling", settling)] + ([("transistor", transistor)] if transistor is not None else [])
     np.savez(folder / "loop.npz", **{"%s_%s" % (run, key): value
-                                     for run, result in (("settling", settling), ("transistor", transistor))
-                                     for key, value in result.items()})
+                                     for run, result in runs for key, value in result.items()})
     plot(settling, transistor, folder / "lock_transient.png")
     print("cpu %.0f s in ngspice" % cpu_seconds())
 
-    # lock error from the settling run, count and sign from the transistor run
     print("lock_error_ps = %.3f" % (measure.lock_error(settling["errors"], LAST_CYCLES) * 1e12))
     print("max_error_ps = %.3f" % (measure.max_error(settling["errors"], SETTLED_CYCLES) * 1e12))
-    print("count_errors = %d" % measure.count_errors(transistor["counts"], transistor["ratios"]))
-    print("sign_errors = %d" % sign_figure(transistor))
-    print("detector_sign_errors = %d" % measure.sign_errors(transistor["errors"], transistor["decisions"]))
-    print("correction_errors = %d" % corrections(transistor))
-    print("judged_compares = %d" % measure.judged_compares(transistor["errors"]))
-    print("transistor_mean_error_ps = %.3f" % (np.mean(transistor["errors"]) * 1e12))
+    if transistor is not None:
+        errors = transistor["errors"]
+        print("transistor_max_error_ps = %.3f" % (measure.max_error(errors, errors.size) * 1e12))
+        print("count_errors = %d" % measure.count_errors(transistor["counts"], transistor["ratios"]))
+        print("sign_errors = %d" % sign_figure(transistor, detector_balance))
+        print("detector_sign_errors = %d" % measure.sign_errors(errors, transistor["decisions"], detector_balance))
+        print("correction_errors = %d" % corrections(transistor))
+        print("judged_compares = %d" % measure.judged_compares(errors, detector_balance))
+        print("transistor_mean_error_ps = %.3f" % (np.mean(errors) * 1e12))
     print("settling_count_errors = %d" % measure.count_errors(settling["counts"], settling["ratios"]))
-    print("settling_sign_errors = %d" % measure.sign_errors(settling["errors"], settling["decisions"]))
     print("settling_correction_errors = %d" % corrections(settling))
+    if detector_balance is not None:
+        print("settling_sign_errors = %d"
+              % measure.sign_errors(settling["errors"], settling["decisions"], detector_balance))
+        print("detector_balance_ps = %.3f" % (detector_balance * 1e12))
 
 
 if __name__ == "__main__":

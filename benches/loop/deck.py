@@ -12,7 +12,6 @@ RESET_RELEASE = 2e-9
 # Every run starts from zero with the supply ramped over RAMP, since the
 # dynamic nodes of the TSPC divider give no operating point.
 RAMP = 100e-12
-BUFFER = "BUFx2_ASAP7_75t_R"
 
 
 def bits(name, width):
@@ -47,12 +46,14 @@ def header(blocks):
 # that moves with any change to the deck (see the note on step failures in
 # the TSPC block decks). Such a run is repeated with the next set. The fast
 # corner starts at the 2 ps cap, which its decks need as the blocks bench's
-# do, and the added charge tolerance comes last because it costs about four
-# times as much.
+# do, and the added charge tolerances come last because they cost about
+# twice and four times as much. ngspice sets trtol to 1 itself in any deck
+# with XSPICE devices, so the last set's trtol only matters without them.
 SOLVER = (
     (".options abstol=1e-10 cshunt=1e-17", "3p"),
     (".options abstol=1e-10 cshunt=1e-17", "2p"),
     (".options abstol=1e-10 cshunt=1e-17", "1.5p"),
+    (".options abstol=1e-10 cshunt=1e-17 chgtol=1e-16", "3p"),
     (".options abstol=1e-10 cshunt=1e-17 chgtol=1e-17 trtol=1", "3p"),
 )
 FIRST_SOLVER = {"fast": 1}
@@ -113,11 +114,11 @@ def supplies(stop, shifts=()):
     ])
 
 
-def bias(blocks):
+def bias(blocks, kit):
     """Bias block when a transistor DCO or DTC needs its currents."""
     if blocks["dco"] != "transistor" and blocks["dtc"] != "transistor":
         return ""
-    return static_bits(["bias_en"], 1, True) + "\nXbias bias_en i_fine i_unit i_dtc vdd vss bias"
+    return static_bits(["bias_en"], 1, kit) + "\nXbias bias_en i_fine i_unit i_dtc vdd vss bias"
 
 
 def kick(blocks):
@@ -134,70 +135,53 @@ def output_load(blocks):
     return "Xclk_buffer tap clk_out vdd vss clk_buffer\nCclk_load clk_out vss {50f*cap_scale}"
 
 
-def driven(nets, source_nets):
-    """Kit buffers from source nets onto the inputs of a transistor block.
+def bit_levels(value, width):
+    """Levels of value's bits, MSB first."""
+    return [(value >> (width - 1 - k)) & 1 for k in range(width)]
 
-    Each buffer is fed through 100 ohm: a bridge output straight on the
-    buffer's gate stopped the transient at the bridge's first edge (time
-    step too small at the buffer input).
-    """
+
+def static_bits(nets, value, kit=None):
+    """Bits that stay put during a run: ideal sources for a stand-in, the kit driver for a transistor block."""
     lines = []
-    for net, source in zip(nets, source_nets):
-        lines.append("Rsource_%s %s %s_in {100*res_scale}" % (net, source, net))
-        lines.append("Xbuffer_%s vss vdd %s_in %s %s" % (net, net, net, BUFFER))
-    return "\n".join(lines)
-
-
-def static_bits(nets, value, buffered):
-    """Bits that stay put during a run: for a transistor block, one tie cell of each level.
-
-    Each kit cell brings its extracted network, so the bits of one level
-    share a cell through 1 ohm rather than take a cell each.
-    """
-    lines = []
-    levels = [(value >> (len(nets) - 1 - k)) & 1 for k in range(len(nets))]
-    if buffered:
-        group = nets[0]
-        for level, cell in ((1, "TIEHIx1_ASAP7_75t_R"), (0, "TIELOx1_ASAP7_75t_R")):
-            if level in levels:
-                lines.append("Xtie_%s_%d vss vdd tie_%s_%d %s" % (group, level, group, level, cell))
-        for net, level in zip(nets, levels):
-            lines.append("Rtie_%s %s tie_%s_%d 1" % (net, net, group, level))
-    else:
-        for net, level in zip(nets, levels):
+    for net, level in zip(nets, bit_levels(value, len(nets))):
+        if kit is None:
             lines.append("V%s %s vss %s" % (net, net, "{vdd}" if level else "0"))
+        else:
+            lines.append(kit.ramp(net, [], level))
     return "\n".join(lines)
 
 
-def stepped_bits(nets, steps, dwell, buffered):
-    """PWL sources with 20 ps edges stepping a bus through codes, each for dwell seconds.
+def stepped_bits(nets, steps, dwell, kit=None):
+    """A bus stepped through codes, each for dwell seconds.
 
-    A stand-in takes the sources directly, a transistor block through kit buffers.
+    A stand-in takes PWL sources with 20 ps edges, a transistor block the kit driver's ramps.
     """
     lines = []
     for k, net in enumerate(nets):
+        levels = [bit_levels(code, len(nets))[k] for code in steps]
+        if kit is not None:
+            lines.append(kit.ramp(net, [(index * dwell, level) for index, level in enumerate(levels)][1:],
+                                  levels[0]))
+            continue
         points = []
-        for index, code in enumerate(steps):
-            level = "{vdd}" if (code >> (len(nets) - 1 - k)) & 1 else "0"
+        for index, bit in enumerate(levels):
+            level = "{vdd}" if bit else "0"
             start = index * dwell
             points.append("%g %s %g %s" % (start + (EDGE if index else 0), level,
                                            (index + 1) * dwell, level))
-        source = net + "_source" if buffered else net
-        lines.append("V%s %s vss PWL(%s)" % (source, source, " ".join(points)))
-    if buffered:
-        lines.append(driven(nets, [net + "_source" for net in nets]))
+        lines.append("V%s %s vss PWL(%s)" % (net, net, " ".join(points)))
     return "\n".join(lines)
 
 
-def logic(vvp, registers, blocks):
-    """The RTL in Icarus through d_cosim, with bridges, and kit buffers into transistor blocks."""
+def logic(vvp, registers, blocks, kit):
+    """The RTL in Icarus through d_cosim, with bridges, and the kit driver into transistor blocks."""
     inputs = ["ref", "rst_n", "q"] + bits("count", 6)
     # in the port order of pll_cosim, each with the block it drives
     groups = [("dco", bits("band", 6) + bits("fine", 8)), ("divider", bits("p", 4)),
               ("dtc", bits("code", 8)), ("divider", ["div_rst"])]
     outputs = [net for _, nets in groups for net in nets]
-    bridged = [net + "_l" if blocks[block] == "transistor" else net
-               for block, nets in groups for net in nets]
+    driven = [net for block, nets in groups if blocks[block] == "transistor" for net in nets]
+    plain = [net for net in outputs if net not in driven]
     arguments = " ".join('"+%s=%d"' % item for item in registers.items())
     lines = [
         "Vreset rst_n vss PWL(0 0 %g 0 %g {vdd})" % (RESET_RELEASE, RESET_RELEASE + EDGE),
@@ -208,26 +192,31 @@ def logic(vvp, registers, blocks):
         # d_cosim delays its outputs by 1 ns unless told; 20 ps keeps them clear
         # of the divider's read window (1 ps stopped Icarus with a time reversal)
         '.model pll_logic d_cosim simulation="ivlng" delay=20p sim_args=["%s" %s]' % (vvp, arguments),
-        "Aoutputs [%s] [%s] logic_out" % (" ".join(n + "_d" for n in outputs), " ".join(bridged)),
-        "Aobserved [%s] [%s] logic_out" % (" ".join(n + "_d" for n in OBSERVED), " ".join(OBSERVED)),
+        "Aoutputs [%s] [%s] logic_out" % (" ".join(n + "_d" for n in plain + OBSERVED), " ".join(plain + OBSERVED)),
         ".model logic_out dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=20p t_fall=20p",
     ]
-    for block, nets in groups:
-        if blocks[block] == "transistor":
-            lines.append(driven(nets, [n + "_l" for n in nets]))
+
+    # bits into transistor blocks ramp over the kit buffer's edge behind its output resistance
+    if driven:
+        lines += [
+            "Adriven [%s] [%s] logic_drive" % (" ".join(n + "_d" for n in driven), " ".join(n + "_l" for n in driven)),
+            ".model logic_drive dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=%.4g t_fall=%.4g"
+            % (kit.edge, kit.edge),
+        ]
+        lines += [kit.series(net, net + "_l") for net in driven]
     lines.append("\n".join("C%s_pin %s vss {1f*cap_scale}" % (n, n)
                            for n in ["q", "q_b", "ref_rt"] + bits("count", 6)))
     return "\n".join(lines)
 
 
-def loop(name, blocks, osdi, vvp, registers, dco_parameters, dtc_parameters, stop, shifts=(), attempt=0):
+def loop(name, blocks, osdi, vvp, registers, dco_parameters, dtc_parameters, stop, kit, shifts=(), attempt=0):
     saved = ["tap", "div_out", "dtc_out", "q", "ref", "div_rst"] + OBSERVED + bits("p", 4) + bits("fine", 8)
     return "\n".join([
         "mayvane loop closed through the logic",
         header(blocks),
         supplies(stop, shifts),
-        bias(blocks),
-        logic(vvp, registers, blocks),
+        bias(blocks, kit),
+        logic(vvp, registers, blocks, kit),
         instance("dco", blocks, dco_parameters),
         kick(blocks),
         output_load(blocks),
@@ -243,7 +232,7 @@ def loop(name, blocks, osdi, vvp, registers, dco_parameters, dtc_parameters, sto
     ]) + "\n"
 
 
-def dtc_sweep(name, blocks, osdi, codes, dtc_parameters, attempt=0):
+def dtc_sweep(name, blocks, osdi, codes, dtc_parameters, kit, attempt=0):
     """DTC alone stepping its code each reference cycle, loaded by a detector clock input."""
     nets = bits("code", 8)
     stop = REFERENCE_DELAY + (len(codes) + 1.5) * REFERENCE_PERIOD
@@ -252,12 +241,12 @@ def dtc_sweep(name, blocks, osdi, codes, dtc_parameters, attempt=0):
         "mayvane loop DTC gain",
         header(blocks),
         supplies(stop),
-        bias(blocks),
-        stepped_bits(nets, dwell_codes, REFERENCE_PERIOD, blocks["dtc"] == "transistor"),
+        bias(blocks, kit),
+        stepped_bits(nets, dwell_codes, REFERENCE_PERIOD, kit if blocks["dtc"] == "transistor" else None),
         instance("dtc", blocks, dtc_parameters),
         "Xload_saff dtc_out div_out div_out_b q q_b vdd vss %s" % (
             "saff" if blocks["saff"] == "transistor" else "saff_model"),
-        static_bits(["div_out", "div_out_b"], 1, blocks["saff"] == "transistor"),
+        static_bits(["div_out", "div_out_b"], 1, kit if blocks["saff"] == "transistor" else None),
         ".save v(ref) v(dtc_out)",
         options(blocks, attempt),
         transient(blocks, stop, attempt),
@@ -266,7 +255,7 @@ def dtc_sweep(name, blocks, osdi, codes, dtc_parameters, attempt=0):
     ]) + "\n"
 
 
-def dco_code(name, band, fine, stop, attempt=0):
+def dco_code(name, band, fine, stop, kit, attempt=0):
     """Transistor DCO at one band and fine code, with the divider, counter and clock buffer on its tap."""
     blocks = {"dco": "transistor", "divider": "transistor", "dtc": "standin", "saff": "standin",
               "dco_counter": "transistor"}
@@ -274,13 +263,13 @@ def dco_code(name, band, fine, stop, attempt=0):
         "mayvane loop DCO at one setting",
         header(blocks),
         supplies(stop),
-        bias(blocks),
-        static_bits(bits("band", 6), band, True),
-        static_bits(bits("fine", 8), fine, True),
+        bias(blocks, kit),
+        static_bits(bits("band", 6), band, kit),
+        static_bits(bits("fine", 8), fine, kit),
         instance("dco", blocks),
         kick(blocks),
         output_load(blocks),
-        static_bits(bits("p", 4) + ["div_rst", "dtc_out"], 2 << 2, True),
+        static_bits(bits("p", 4) + ["div_rst", "dtc_out"], 2 << 2, kit),
         instance("divider", blocks),
         instance("dco_counter", blocks),
         ".save v(tap)",

@@ -1,11 +1,13 @@
 import re
 import resource
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from benches.model import blocks
-from mayvane import model, spice, tuning
+from mayvane import driver, model, spice, tuning
 from mayvane.bias import settling_time
+from mayvane.oscillator import pick_band
 from mayvane.waveform import MeasurementError, crossings
 
 HERE = spice.ROOT / "benches" / "model"
@@ -69,55 +71,91 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def single(folder, estimate, band, fine, label):
-    _, results = tuning.measure([(band, fine)], folder, label, estimate)
-    return results[0][0]
+def parallel(jobs):
+    """Results of the zero-argument jobs, two ngspice processes at a time."""
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        return list(pool.map(lambda job: job(), jobs))
 
 
-def dco_line(target, folder, estimate, middle):
-    """Lock codes of target, the frequency there, the band, local and chord gains in Hz a code,
-    and every single-code run as {(band, fine): frequency}.
+def single_runs(labels, folder, estimate, kit):
+    """{(band, fine): frequency} of one transient for each setting in labels {(band, fine): label}."""
+    settings = list(labels)
+    jobs = [lambda setting=setting: tuning.measure([setting], folder, labels[setting], estimate, kit=kit)[1][0][0]
+            for setting in settings]
+    return dict(zip(settings, parallel(jobs)))
 
-    The band gain comes from the neighbouring bands' frequencies at codes 0
-    and 255, taken linear in period to the lock code. The chord is the
-    slope between the codes at which the logic takes its two counts.
+
+def chord_code(frequencies, target, top=tuning.CODES - 1):
+    """Fine code nearest target on the straight line through {fine: frequency} at the chord's two codes,
+    within 0 to top."""
+    (low, f_low), (high, f_high) = sorted(frequencies.items())
+    if not f_low < f_high:
+        raise spice.SimulationError("frequency does not rise from code %d to %d" % (low, high))
+    return int(np.clip(round(low + (target - f_low) / (f_high - f_low) * (high - low)), 0, top))
+
+
+def dco_line(target, folder, estimate, middle, kit):
+    """Lock codes of target, the frequency there, the band, local and chord gains in Hz a code, band gain,
+    and every run as {(band, fine): frequency}.
+
+    The band is picked as the dco bench picks it, from codes 0 and 255 of the slowest band still at
+    or above the target at code 128 and its neighbours. The lock code is read off the chord between
+    codes 32 and 224 of that band, and moved once if its own run is more than a code off. The band
+    gain takes the neighbours linear in period to the lock code.
     """
+    top = tuning.CODES - 1
+    tag = "%.0fmhz" % (target / 1e6)
     fast = [band for band, frequency in middle.items() if frequency >= target]
     near = max(fast) if fast else 0
     candidates = [band for band in (near - 1, near, near + 1) if 0 <= band < tuning.BANDS]
-    table = {}
-    for fine in (tuning.CODES - 1, 0):
+
+    # a transient holds one fine code, because the time step can stall after a fine step
+    def ends(fine):
         settings = [(band, fine) for band in candidates]
-        _, results = tuning.measure(settings, folder, "candidates_%.0fmhz_%d" % (target / 1e6, fine), estimate)
-        table.update({setting: result[0] for setting, result in zip(settings, results)})
-    codes = tuning.find_codes(target, folder, table={key: (value, 0.0) for key, value in table.items()},
-                              estimate=estimate)
+        results = tuning.measure(settings, folder, "candidates_%s_%d" % (tag, fine), estimate, kit=kit)[1]
+        return {setting: result[0] for setting, result in zip(settings, results)}
 
-    runs = dict(table)
-    runs[(codes.band, codes.fine)] = codes.frequency
-    low = max(codes.fine - LOCAL_SPAN, 0)
-    high = min(codes.fine + LOCAL_SPAN, tuning.CODES - 1)
-    label = "local_%.0fmhz" % (target / 1e6)
-    for code in (low, high):
-        runs[(codes.band, code)] = single(folder, estimate, codes.band, code, "%s_%d" % (label, code))
-    local = (runs[(codes.band, high)] - runs[(codes.band, low)]) / (high - low)
+    table = {}
+    for found in parallel([lambda fine=fine: ends(fine) for fine in (top, 0)]):
+        table.update(found)
+    try:
+        band = candidates[pick_band([table[(band, 0)] for band in candidates],
+                                    [table[(band, top)] for band in candidates], target)]
+    except MeasurementError as error:
+        raise spice.SimulationError("dco %.1f GHz: %s" % (target / 1e9, error))
+    table.update(single_runs({(band, code): "chord_%s_%d" % (tag, code) for code in COUNT_FINE}, folder, estimate,
+                             kit))
+
+    chord = (table[(band, COUNT_FINE[1])] - table[(band, COUNT_FINE[0])]) / (COUNT_FINE[1] - COUNT_FINE[0])
+    try:
+        lock = chord_code({code: table[(band, code)] for code in COUNT_FINE}, target)
+    except spice.SimulationError as error:
+        raise spice.SimulationError("dco %.1f GHz, band %d: %s" % (target / 1e9, band, error))
+    table.update(single_runs({(band, lock): "lock_%s_%d" % (tag, lock)}, folder, estimate, kit))
+    if abs(table[(band, lock)] - target) > chord:
+        # the chord's line is a few codes off where the fine gain bends: one move by the chord's slope
+        guess = lock
+        lock = int(np.clip(round(lock + (target - table[(band, lock)]) / chord), 0, top))
+        if (band, lock) not in table:
+            table.update(single_runs({(band, lock): "lock_%s_%d" % (tag, lock)}, folder, estimate, kit))
+        del table[(band, guess)]
+    low, high = max(lock - LOCAL_SPAN, 0), min(lock + LOCAL_SPAN, top)
+    table.update(single_runs({(band, code): "local_%s_%d" % (tag, code) for code in (low, high)
+                              if (band, code) not in table}, folder, estimate, kit))
+    local = (table[(band, high)] - table[(band, low)]) / (high - low)
     if local <= 0:
-        raise spice.SimulationError("%s: frequency does not rise with the fine code" % label)
+        raise spice.SimulationError("dco %.1f GHz: frequency does not rise with the fine code" % (target / 1e9))
 
-    top = tuning.CODES - 1
-    periods = {band: 1 / table[(band, 0)] + (1 / table[(band, top)] - 1 / table[(band, 0)]) * codes.fine / top
-               for band in candidates}
-    bands = sorted(periods)
-    band_gain = np.polyfit(bands, [1 / periods[band] for band in bands], 1)[0]
-    for code in COUNT_FINE:
-        runs[(codes.band, code)] = single(folder, estimate, codes.band, code, "chord_%.0fmhz_%d" % (target / 1e6, code))
-    chord = (runs[(codes.band, COUNT_FINE[1])] - runs[(codes.band, COUNT_FINE[0])]) / (COUNT_FINE[1] - COUNT_FINE[0])
+    periods = {candidate: 1 / table[(candidate, 0)] + (1 / table[(candidate, top)] - 1 / table[(candidate, 0)])
+               * lock / top for candidate in candidates}
+    band_gain = np.polyfit(candidates, [1 / periods[candidate] for candidate in candidates], 1)[0]
+    frequency = table[(band, lock)]
     print("dco %.1f GHz: band %d, fine %d at %.4f GHz, local gain %.4g Hz (%.4f %%) a code, chord %.4g Hz, "
           "band gain %.4g Hz (%.3f %%) a band"
-          % (target / 1e9, codes.band, codes.fine, codes.frequency / 1e9, local, local / codes.frequency * 100,
-             chord, band_gain, band_gain / codes.frequency * 100))
-    return {"band": codes.band, "fine": codes.fine, "frequency": codes.frequency, "local": local,
-            "chord": chord, "band_gain": band_gain, "runs": runs}
+          % (target / 1e9, band, lock, frequency / 1e9, local, local / frequency * 100,
+             chord, band_gain, band_gain / frequency * 100))
+    return {"band": band, "fine": lock, "frequency": frequency, "local": local,
+            "chord": chord, "band_gain": band_gain, "runs": table}
 
 
 def dco_fit(middle, lines):
@@ -330,10 +368,11 @@ def main():
     osdi = built("build/model/dco_phase.osdi", [spice.ROOT / "model" / "dco_phase.va"])
 
     # blocks on transistors at this corner
-    estimate = tuning.probe(folder / "dco")
+    kit = driver.measure(folder / "dco")
+    estimate = tuning.probe(folder / "dco", kit=kit)
     middle = {band: value[0] for (band, _), value in
-              tuning.band_table(folder / "dco", estimate, fine_codes=(model.MID_CODE,)).items()}
-    lines = {target: dco_line(target, folder / "dco", estimate, middle) for target in TARGETS}
+              tuning.band_table(folder / "dco", estimate, fine_codes=(model.MID_CODE,), kit=kit).items()}
+    lines = {target: dco_line(target, folder / "dco", estimate, middle, kit) for target in TARGETS}
     fit, fit_error = dco_fit(middle, lines)
     dco_cpu = cpu_seconds()
     delays, dtc_delay, lsb = blocks.dtc_line(folder, vdd)

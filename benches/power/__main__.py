@@ -2,7 +2,8 @@ from pathlib import Path
 
 import numpy as np
 
-from mayvane import spice, stimulus, tuning
+from mayvane import driver, spice, stimulus, tuning
+from mayvane.oscillator import pick_band
 from mayvane.waveform import crossings, frequency
 
 HERE = Path(__file__).resolve().parent
@@ -13,7 +14,10 @@ RELEASE = 3e-9
 SETTLE = 8e-9
 CYCLES = 8
 STEP = "2p"
-STEP_CAPS = ("3p", "2p", "1.5p")
+# 3 ps stopped the run with "timestep too small" at tt and 2 ps ran, so 2 ps comes first
+STEP_CAPS = ("2p", "1.5p")
+# bands run each side of the probe's estimate, which is linear in band and runs up to four bands fast at tt
+SPREAD = 5
 
 
 def deck(band, fine, stop):
@@ -39,21 +43,34 @@ def deck(band, fine, stop):
 
 
 def tune(folder):
-    """Codes for 5.0 GHz, each candidate band and code in a run of its own.
+    """Codes for 5.0 GHz from the probe and three runs: the bands around the probe's estimate at
+    codes 255 and 0, then the fine code interpolated in period and corrected once at its band."""
+    top = tuning.CODES - 1
+    kit = driver.measure(folder)
+    estimate = tuning.probe(folder, kit=kit)
+    near = min(range(tuning.BANDS), key=lambda band: abs(estimate.period(band, tuning.CODES // 2) - 1 / TARGET))
+    bands = [band for band in range(near - SPREAD, near + SPREAD + 1) if 0 <= band < tuning.BANDS]
+    step = tuning.band_step(near, estimate)
 
-    A single transient that steps the fine code from 255 to 0 while the band
-    changes ran for over ten CPU minutes here, against a few seconds a setting.
-    """
-    estimate = tuning.probe(folder)
-    near = tuning.search_band(TARGET, folder, estimate)
     table = {}
-    for band in (near - 1, near, near + 1):
-        if not 0 <= band < tuning.BANDS:
-            continue
-        for fine in (tuning.CODES - 1, 0):
-            _, results = tuning.measure([(band, fine)], folder, "band%d_fine%d" % (band, fine), estimate)
-            table[(band, fine)] = results[0][:2]
-    return tuning.find_codes(TARGET, folder, table=table, estimate=estimate)
+    for fine in (top, 0):
+        _, results = tuning.measure([(band, fine) for band in bands], folder, "bands_fine%d" % fine, estimate,
+                                    step=step, kit=kit)
+        table.update({(band, fine): result[0] for band, result in zip(bands, results)})
+    index = pick_band([table[(band, 0)] for band in bands], [table[(band, top)] for band in bands], TARGET)
+    band = bands[index]
+    if index in (0, len(bands) - 1) and band not in (0, tuning.BANDS - 1):
+        raise spice.SimulationError("power: band %d for 5.0 GHz is at the edge of the bands run, %d to %d"
+                                    % (band, bands[0], bands[-1]))
+
+    # the period is close to linear in the fine code
+    slow, fast = 1 / table[(band, 0)], 1 / table[(band, top)]
+    per_code = (slow - fast) / top
+    guess = int(np.clip(round((slow - 1 / TARGET) / per_code), 0, top))
+    _, results = tuning.measure([(band, guess)], folder, "band%d_fine%d" % (band, guess), estimate, step=step,
+                                kit=kit)
+    fine = int(np.clip(round(guess + (1 / results[0][0] - 1 / TARGET) / per_code), 0, top))
+    return tuning.Codes(band=band, fine=fine, frequency=results[0][0], step=per_code * results[0][0])
 
 
 def main():

@@ -1,0 +1,161 @@
+from pathlib import Path
+
+import numpy as np
+
+from mayvane import spice, stimulus
+from mayvane.detector import balance, decisions
+from mayvane.dtc import pair_delays
+from mayvane.waveform import MeasurementError, crossings
+
+HERE = Path(__file__).resolve().parent
+
+PERIOD = 4e-9
+START = 2e-9
+WARMUP = 1
+MAX_STEP = 50e-12
+SEED = 7
+
+# data lags asked for about each code's clock edge: a coarse pass, then a fine one across its split
+COARSE_LAGS = np.linspace(-4e-12, 4e-12, 5)
+FINE_POINTS = 7
+CALIBRATION_LAG = 200e-12
+
+
+def loop_codes(word, gain):
+    """DTC codes of one modulator cycle at word N.f, as rtl/modulator.sv forms them."""
+    if not isinstance(word, (int, float, np.floating)) or not np.isfinite(word):
+        raise MeasurementError("word %r is not a number" % (word,))
+    whole = int(word)
+    fraction = int(round((word - whole) * 65536))
+    if not 16 <= whole <= 20 or not 0 < fraction < 65536:
+        raise MeasurementError("word %r has no fraction for the DTC to cancel" % (word,))
+    if not isinstance(gain, (int, np.integer)) or not 0 < gain < 256:
+        raise MeasurementError("gain %r is not an 8-bit code" % (gain,))
+    codes, residue = [], 0
+    while True:
+        residue = (residue + fraction) % 65536
+        codes.append((gain * (65536 - residue) + 32768) >> 16 & 0xFF)
+        if residue == 0 or len(codes) == 65536:
+            return codes
+
+
+def deck(codes, lags, clock_delays, data_delay, stop):
+    """Code n in force at reference edge n, with the data edge lags[n] after that edge's expected clock."""
+    reference, data = [(0, "0")], [(0, "0")]
+    for n, (lag, delay) in enumerate(zip(lags, clock_delays)):
+        rise = START + n * PERIOD
+        reference += stimulus.edge(rise, "0", "{vdd}") + stimulus.edge(rise + PERIOD / 2, "{vdd}", "0")
+        at = rise + delay + lag - data_delay
+        data += stimulus.edge(at, "0", "{vdd}") + stimulus.edge(at + PERIOD / 2, "{vdd}", "0")
+    return "\n".join(
+        ["* loop detector balance", spice.header().rstrip(),
+         "vref ref_src 0 %s" % stimulus.pwl(reference),
+         "vfo fo_src 0 %s" % stimulus.pwl(data)]
+        + stimulus.code_sources(codes, START, PERIOD, 8, ground="vss")
+        + [".include %s" % (HERE / "balance.sp"),
+           ".save v(ref) v(dtc_out) v(div_out) v(xsaff.set_b) v(xsaff.reset_b)",
+           ".tran 1p %g 0 %g uic" % (stop, MAX_STEP), ".end", ""])
+
+
+def sweep(folder, name, vdd, codes, lags, clock_delays, data_delay):
+    """Clock and data edges from their sources' edges, lags (div_out minus dtc_out), decisions and
+    resolution times, one for each code given."""
+    codes = [codes[0]] * WARMUP + list(codes)
+    lags = [CALIBRATION_LAG] * WARMUP + list(lags)
+    clock_delays = [clock_delays[0]] * WARMUP + list(clock_delays)
+    stop = START + len(codes) * PERIOD
+    vectors = spice.run(deck(codes, lags, clock_delays, data_delay, stop), folder, name, stop=stop)
+    time = vectors["time"]
+    starts = START + np.arange(len(codes)) * PERIOD
+    clocks = pair_delays(starts, crossings(time, vectors["v(dtc_out)"], vdd / 2, "rise"), PERIOD / 2) + starts
+    data = pair_delays(starts - PERIOD / 4, crossings(time, vectors["v(div_out)"], vdd / 2, "rise"),
+                       PERIOD / 2) + starts - PERIOD / 4
+    verdicts, resolution = decisions(time, vectors["v(xsaff.set_b)"], vectors["v(xsaff.reset_b)"], clocks, vdd,
+                                     PERIOD / 4)
+    keep = slice(WARMUP, None)
+    return (clocks - starts)[keep], (data - starts)[keep], (data - clocks)[keep], verdicts[keep], resolution[keep]
+
+
+def code_balances(codes, lags, verdicts, resolution):
+    """Balance (error at which the detector decides each way equally) of each code, and their mean over
+    the codes as the loop uses them."""
+    codes = np.asarray(codes)
+    lags = np.asarray(lags, dtype=float)
+    verdicts = np.asarray(verdicts)
+    resolution = np.asarray(resolution, dtype=float)
+    if codes.ndim != 1 or not codes.shape == lags.shape == verdicts.shape == resolution.shape or codes.size == 0:
+        raise MeasurementError("codes, lags, decisions and resolution times must be equal and not empty")
+    found = {}
+    for code in np.unique(codes):
+        mine = codes == code
+        finite = resolution[mine][np.isfinite(resolution[mine])]
+        if finite.size == 0:
+            raise MeasurementError("code %d: no decision resolved" % code)
+        # only the offset is used, so any bound that some points exceed serves
+        found[int(code)], _ = balance(lags[mine], verdicts[mine], resolution[mine], np.median(finite) / 2)
+    return found
+
+
+def fine_brackets(codes, asked, measured, verdicts):
+    """Lags for the fine pass of each code, spanning the split that the coarse pass found.
+
+    The lags are asked for, so the coarse pass's mean difference between
+    measured and asked lags is taken off.
+    """
+    codes = np.asarray(codes)
+    asked = np.asarray(asked, dtype=float)
+    measured = np.asarray(measured, dtype=float)
+    verdicts = np.asarray(verdicts)
+    if codes.ndim != 1 or not codes.shape == asked.shape == measured.shape == verdicts.shape or codes.size == 0:
+        raise MeasurementError("codes, lags and decisions must be equal and not empty")
+    if not np.all(np.isfinite(measured)):
+        raise MeasurementError("a coarse lag is missing")
+    shift = float(np.mean(measured - asked))
+    brackets = {}
+    for code in sorted(set(codes.tolist())):
+        mine = codes == code
+        plus = measured[mine][verdicts[mine] == 1]
+        minus = measured[mine][verdicts[mine] == -1]
+        if plus.size == 0 or minus.size == 0:
+            raise MeasurementError("code %d: the coarse sweep never crosses balance" % code)
+        low, high = sorted((plus.max(), minus.min()))
+        brackets[int(code)] = np.linspace(low, high, FINE_POINTS) - shift
+    return brackets
+
+
+def loop_balance(word, gain, folder, vdd):
+    """Detector balance at each DTC code that the loop uses at word, and their mean over a modulator cycle."""
+    codes = loop_codes(word, gain)
+    used = sorted(set(codes))
+
+    # the clock edge of each code, and the data path's delay
+    delays, data, _, _, _ = sweep(folder, "balance_calibration", vdd, used, [CALIBRATION_LAG] * len(used),
+                                     [0.0] * len(used), 0.0)
+    clock = dict(zip(used, delays))
+    data_delay = float(np.mean(data - CALIBRATION_LAG))
+
+    rng = np.random.default_rng(SEED)
+    record = {"codes": [], "lags": [], "verdicts": [], "resolution": []}
+    bracket = {code: COARSE_LAGS for code in used}
+    for name in ("balance_coarse", "balance_fine"):
+        # codes in the loop's order, the lags of each shuffled so that the latch's last decision varies
+        order = {code: list(rng.permutation(bracket[code])) for code in used}
+        asked_codes, asked_lags = [], []
+        while any(order.values()):
+            for code in codes:
+                if order.get(code):
+                    asked_codes.append(code)
+                    asked_lags.append(order[code].pop())
+            order = {code: order[code] for code in used}
+        _, _, measured, verdicts, resolution = sweep(folder, name, vdd, asked_codes, asked_lags,
+                                                     [clock[c] for c in asked_codes], data_delay)
+        record["codes"] += asked_codes
+        record["lags"] += list(measured)
+        record["verdicts"] += list(verdicts)
+        record["resolution"] += list(resolution)
+        if name == "balance_coarse":
+            bracket = fine_brackets(asked_codes, asked_lags, measured, verdicts)
+
+    found = code_balances(record["codes"], record["lags"], record["verdicts"], record["resolution"])
+    mean = float(np.mean([found[code] for code in codes]))
+    return found, mean, record

@@ -1,0 +1,156 @@
+import numpy as np
+import pytest
+
+from benches.loop.balance import FINE_POINTS, code_balances, fine_brackets, loop_codes
+from benches.loop.divider_fit import edge_delay, read_window
+from mayvane.waveform import MeasurementError
+
+PERIOD = 1 / 4.5625e9
+
+
+def test_loop_codes_follow_the_modulator():
+    assert loop_codes(18.25, 133) == [100, 67, 33, 133]
+    assert loop_codes(18.25, 140) == [105, 70, 35, 140]
+    assert loop_codes(18.5, 100) == [50, 100]
+    assert len(loop_codes(16 + 1 / 64, 128)) == 64
+
+
+@pytest.mark.parametrize("word, gain", [(18.0, 133), (15.5, 133), (18.25, 0), (18.25, 256), (18.25, 13.3),
+                                        ("18.25", 133)])
+def test_loop_codes_refuse_bad_settings(word, gain):
+    with pytest.raises((MeasurementError, TypeError)):
+        loop_codes(word, gain)
+
+
+def record(balances, lags, flipped=()):
+    """A decision record with a known balance for each code: +1 below it, -1 above."""
+    codes, all_lags, verdicts, resolution = [], [], [], []
+    for code, balance in balances.items():
+        for index, lag in enumerate(lags):
+            verdict = 1 if lag < balance else -1
+            if (code, index) in flipped:
+                verdict = -verdict
+            codes.append(code)
+            all_lags.append(lag)
+            verdicts.append(verdict)
+            resolution.append(10e-12 + 1e-24 / (abs(lag - balance) + 1e-13))
+    return codes, all_lags, verdicts, resolution
+
+
+def test_code_balances_known_record():
+    lags = np.linspace(-6e-12, 6e-12, 25)
+    found = code_balances(*record({100: -1.25e-12, 67: 0.25e-12, 133: 2.75e-12}, lags))
+    assert found[100] == pytest.approx(-1.25e-12, abs=0.26e-12)
+    assert found[67] == pytest.approx(0.25e-12, abs=0.26e-12)
+    assert found[133] == pytest.approx(2.75e-12, abs=0.26e-12)
+    # swapped balances swap the answers
+    found = code_balances(*record({100: 2.75e-12, 133: -1.25e-12}, lags))
+    assert found[100] > 2e-12 and found[133] < -1e-12
+
+
+def test_code_balances_one_sign_fails():
+    lags = np.linspace(-6e-12, 6e-12, 13)
+    codes, lags, verdicts, resolution = record({100: 0.0, 33: 0.0}, lags)
+    verdicts = [1 if code == 33 else verdict for code, verdict in zip(codes, verdicts)]
+    with pytest.raises(MeasurementError):
+        code_balances(codes, lags, verdicts, resolution)
+
+
+def test_code_balances_garbled_fails():
+    codes, lags, verdicts, resolution = record({100: 0.0}, np.linspace(-6e-12, 6e-12, 13))
+    with pytest.raises(MeasurementError):
+        code_balances(codes[:-1], lags, verdicts, resolution)
+    with pytest.raises(MeasurementError):
+        code_balances([], [], [], [])
+    with pytest.raises(MeasurementError):
+        code_balances(codes, lags[:-1] + [np.nan], verdicts, resolution)
+    with pytest.raises(MeasurementError):
+        code_balances(codes, lags, verdicts[:-1] + [2], resolution)
+    # decisions that do not follow the lag
+    scrambled = [verdict * (-1) ** k for k, verdict in enumerate(verdicts)]
+    with pytest.raises(MeasurementError):
+        code_balances(codes, lags, scrambled, resolution)
+
+
+def divider(read_after, ratios_before, changes, olds, news, delay=0.0):
+    """Edges of an ideal divider that takes p if it changes within read_after of the interval's start."""
+    tap = 0.1e-9 + PERIOD * np.arange(2000)
+    index, out = 10, []
+    while index < tap.size - 40:
+        out.append(tap[index] + delay)
+        before = [new for time, new in zip(changes, news) if time <= tap[index] + delay + read_after]
+        index += 16 + (before[-1] if before else ratios_before - 16)
+    return np.array(out), tap
+
+
+def schedule(first, count, step):
+    changes = first + np.arange(count) * (18.5 * PERIOD * (1 + step))
+    olds = [2 if k % 2 == 0 else 3 for k in range(count)]
+    news = [3 if k % 2 == 0 else 2 for k in range(count)]
+    return changes, olds, news
+
+
+@pytest.mark.parametrize("read_after", [2.9e-9, 3.3e-9])
+def test_read_window_known_point(read_after):
+    changes, olds, news = schedule(3e-9, 40, 1 / 30)
+    out, tap = divider(read_after, 18, changes, olds, news)
+    window = read_window(out, tap, changes, olds, news, PERIOD)
+    for taken, late in window.values():
+        assert taken <= read_after < late
+        assert late - taken < 0.55e-9
+
+
+def test_read_window_without_a_crossing_fails():
+    changes, olds, news = schedule(3e-9, 12, 0.0)
+    out, tap = divider(10e-9, 18, changes, olds, news)
+    with pytest.raises(MeasurementError):
+        read_window(out, tap, changes, olds, news, PERIOD)
+
+
+def test_read_window_garbled_fails():
+    changes, olds, news = schedule(3e-9, 40, 1 / 30)
+    out, tap = divider(3e-9, 18, changes, olds, news)
+    with pytest.raises(MeasurementError):
+        read_window(out, tap, changes[:-1], olds, news, PERIOD)
+    with pytest.raises(MeasurementError):
+        read_window(out, tap, [], [], [], PERIOD)
+    with pytest.raises(MeasurementError):
+        read_window(out[::-1], tap, changes, olds, news, PERIOD)
+    # counts that neither value gives
+    with pytest.raises(MeasurementError):
+        read_window(out, tap, changes, [5] * len(olds), [7] * len(news), PERIOD)
+
+
+def test_edge_delay_known_and_ordered():
+    tap = 0.1e-9 + PERIOD * np.arange(100)
+    assert edge_delay(tap[[20, 38, 56]] + 91e-12, tap) == pytest.approx(91e-12)
+    assert edge_delay(tap[[20, 38]] + 30e-12, tap) < edge_delay(tap[[20, 38]] + 60e-12, tap)
+    # through the first cell, a delay beyond a tap period
+    cell = tap[[20, 38]] + 40e-12
+    assert edge_delay(cell + 250e-12, tap, cell) == pytest.approx(290e-12)
+    with pytest.raises(MeasurementError):
+        edge_delay([0.05e-9], tap)
+
+
+def test_fine_brackets_span_each_codes_split():
+    lags = [-4e-12, -2e-12, 0.0, 2e-12, 4e-12]
+    codes, measured, verdicts, _ = record({100: -1.25e-12, 67: 0.25e-12}, lags)
+    # measured lags 0.1 ps later than asked: the fine lags are asked 0.1 ps earlier
+    asked = [lag - 0.1e-12 for lag in measured]
+    brackets = fine_brackets(codes, asked, measured, verdicts)
+    assert sorted(brackets) == [67, 100]
+    assert len(brackets[100]) == FINE_POINTS
+    assert brackets[100][0] == pytest.approx(-2.1e-12) and brackets[100][-1] == pytest.approx(-0.1e-12)
+    assert brackets[67][0] == pytest.approx(-0.1e-12) and brackets[67][-1] == pytest.approx(1.9e-12)
+
+
+def test_fine_brackets_fail_without_a_crossing():
+    lags = [-4e-12, -2e-12, 0.0, 2e-12, 4e-12]
+    codes, measured, verdicts, _ = record({100: 5e-12, 67: 0.25e-12}, lags)
+    with pytest.raises(MeasurementError, match="code 100"):
+        fine_brackets(codes, measured, measured, verdicts)
+    codes, measured, verdicts, _ = record({67: 0.25e-12}, lags)
+    with pytest.raises(MeasurementError):
+        fine_brackets(codes[:-1], measured, measured, verdicts)
+    with pytest.raises(MeasurementError):
+        fine_brackets(codes, measured, measured[:-1] + [np.nan], verdicts)

@@ -1,0 +1,22 @@
+# A looser charge tolerance for the fast settling run
+
+The fast settling run stops with the time step too small under the loop decks' plain set (`abstol=1e-10 cshunt=1e-17`) at 9.3 ns, on the DTC edge that releases the divider, and it had run under `chgtol=1e-17 trtol=1` at the 3 ps cap, about 1000 CPU-s of the fast bench. The trtol in that set does nothing in these decks, because ngspice sets trtol to 1 itself in any deck with XSPICE devices ("Reducing trtol to 1 for xspice 'A' devices" in every loop log). The charge tolerance alone sets the cost, so it was tried at looser values.
+
+| Fast settling deck, 3 ps cap | Options beyond `abstol=1e-10 cshunt=1e-17` | First 30 ns |
+| --- | --- | --- |
+| set 0 | none | step too small at 9.32 ns (6 s) |
+| set 0 | `klu` | step too small at 9.32 ns (6 s) |
+| set 0 | `xmu=0.3` | step too small at 1.09 ns |
+| set 0 | `method=gear` | step too small at 5.09 ns |
+| | `chgtol=1e-15` | step too small at 9.31 ns (7 s) |
+| | `chgtol=3e-16` | ran through, 21.5 s |
+| | `chgtol=1e-16` | ran through, 25.4 s |
+| | `chgtol=1e-16 klu` | ran through, 25.2 s |
+| | `chgtol=1e-17 trtol=1` | ran through, 37.2 s |
+| | `chgtol=1e-17 trtol=1 klu` | ran through, 36.3 s |
+
+The whole fast settling run (817 ns) under `chgtol=1e-16` at 3 ps ran through in 788 CPU-s and gave a lock error of -1.224 ps and a largest error of 2.558 ps over 64 settled cycles, with no count error and gear 3 at the end. The set was put in the loop decks' list of sets ahead of `chgtol=1e-17 trtol=1`, which stays as its fallback, and the fast settling run and its start run begin with it, so that the phase that the start run sets is found under the settling run's own set. `chgtol=3e-16` cost 15 % less over the first 30 ns, but the whole run under it stopped with the time step too small at 61.3 ns after 48 CPU-s, so the fast settling run keeps `chgtol=1e-16`.
+
+KLU does not speed these decks. On the first 10 ns of the fast transistor start deck it took 85 CPU-s against 84 s for Sparse at the 1.5 ps cap. The same deck took 73 s at the 2 ps cap and 207 s under `chgtol=1e-16` at 3 ps, so the charge tolerance is no help to the transistor runs, which keep the 1.5 ps cap with their start runs.
+
+Runs: the fast loop bench's own settling deck of the previous revision with only the charge tolerance changed to 3e-16 (scratch, schematic), and scratch copies of the fast settling deck and the fast transistor start deck (preset 145 and 0/64, band 53, G = 169), written by the loop bench's own deck code with the fits of a fast run of this revision, only the options, cap and stop changed (schematic).
