@@ -12,7 +12,9 @@ TARGET = 5.0e9
 REFERENCE_PERIOD = 4e-9
 RELEASE = 3e-9
 SETTLE = 8e-9
-CYCLES = 8
+# At ratio 20 each reference cycle repeats: over eight cycles at tt the single cycles stayed within
+# 0.1% of their mean and the first four within 0.03%, so four are averaged, the deck a third shorter
+CYCLES = 4
 STEP = "2p"
 # 3 ps stopped the run with "timestep too small" at tt and 2 ps ran, so 2 ps comes first
 STEP_CAPS = ("2p", "1.5p")

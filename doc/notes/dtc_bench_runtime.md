@@ -16,7 +16,7 @@ At 466b3cd the bench took 505, 447 and 572 CPU-s at tt, slow and fast and 472, 4
 
 The whole bench at tt then took 499 CPU-s against about 728 s for the 466b3cd bench run on the same machine under the same load (0.69 times), in line with the short deck (0.70). Scaled by 0.70, the 466b3cd total of 2939 s becomes about 2060 s in the clean-clone run. Its figures moved by at most 0.001 ps in range and step, 0.004 ps in detector offset and 0.04 ps in metastable window at tt. No run at any corner or crossing needed the repeat with the tighter charge tolerance, so the first option set stays as it is.
 
-| Run (schematic, commit 78cbc1a) | range_ps | max_step_ps | fit_inl_ps | detector_offset_ps | metastable_window_ps | CPU-s on a loaded machine |
+| Run (schematic, an earlier working state of this revision) | range_ps | max_step_ps | fit_inl_ps | detector_offset_ps | metastable_window_ps | CPU-s on a loaded machine |
 |---|---|---|---|---|---|---|
 | tt | 419.54 | 1.6794 | 0.260 | 0.0338 | 3.590 | 499 |
 | slow | 538.55 | 2.1675 | 0.492 | -0.7313 | 10.017 | 467 |

@@ -10,7 +10,7 @@ loop.sign_errors and loop.judged_compares now take the detector's balance, one n
 | slow | 78, 52, 26, 104 (104) | +0.36, -0.11, +0.29, -0.07 | +0.12 | 154 s |
 | fast | 127, 85, 42, 169 (169) | +0.75, +0.91, +0.62, +0.91 | +0.80 | 203 s |
 
-The table's figures were made with a coarse pass of 9 lags from -6 to +6 ps. Every balance lies within 1 ps of zero, so the coarse pass now takes 5 lags from -4 to +4 ps, which leaves the fine pass a bracket of 2 ps and a spacing of 0.33 ps. At tt this gives +0.48, +0.21, +0.46 and +0.44 ps at codes 33, 67, 100 and 133, a mean of +0.40 ps, in 133 CPU-s (13 s calibration, 51 s coarse, 68 s fine). Code 67 moved by 0.48 ps with the other lags and their order, and the mean by 0.07 ps. At fast (loop bench, commit fbc9f9d) it gives +0.47, +0.87, +0.26 and +0.52 ps at codes 42, 85, 127 and 169, a mean of +0.53 ps against +0.80 ps, in 152 s against 203 s, so the trim moves the fast mean by 0.27 ps, more than the fine spacing.
+The table's figures were made with a coarse pass of 9 lags from -6 to +6 ps. Every balance lies within 1 ps of zero, so the coarse pass now takes 5 lags from -4 to +4 ps, which leaves the fine pass a bracket of 2 ps and a spacing of 0.33 ps. At tt this gives +0.48, +0.21, +0.46 and +0.44 ps at codes 33, 67, 100 and 133, a mean of +0.40 ps, in 133 CPU-s (13 s calibration, 51 s coarse, 68 s fine). Code 67 moved by 0.48 ps with the other lags and their order, and the mean by 0.07 ps. At fast (loop bench, an earlier working state of this revision) it gives +0.47, +0.87, +0.26 and +0.52 ps at codes 42, 85, 127 and 169, a mean of +0.53 ps against +0.80 ps, in 152 s against 203 s, so the trim moves the fast mean by 0.27 ps, more than the fine spacing.
 
 The balance with the transistor divider's output stage lies within 1 ps of zero at every code and corner, so the -1.30 ps at which the settling run settles is not the detector's balance with that data drive. The settling run's data comes from the stand-in divider through 3 kOhm, whose edge differs from the output inverters' edge, and that part of the offset is not measured here.
 

@@ -19,6 +19,6 @@ At tt the kit buffer measured an edge of 8.17 ps and 4266 ohm, and at slow 12.63
 
 The ring ran 0.05 % slower with the driver at the same code, about 1.1 fine codes, which the start runs take up in the preset. The step cap alone moves the ring's frequency by about 0.03 % between 2 and 1.5 ps (see Transistor start runs at a different step cap from the transistor run), so the two drivers differ by about as much as the solver does. Every compare of the two runs lies within 0.9 ps of the other, less than one DTC step. The settling runs gave -1.671 and -1.704 ps over their last 20 compares. Most of the time saved is in the settling run (12.0 against 8.3 minutes) and the start runs (3.3 against 1.9 minutes each).
 
-Runs: loop bench at tt with each driver, commit 6e9f438 and the same tree with the former BUFx2 and tie cells put back in a scratch copy (schematic).
+Runs: loop bench at tt with each driver, an earlier working state of this revision (not kept as a commit) and the same tree with the former BUFx2 and tie cells put back in a scratch copy (schematic).
 
 With the kit driver, dithered start runs and the settling run alone at wire scale 2, the bench cost 1069 s at tt, 963 s at slow, 1963 s at fast and 615 s at tt with wire scale 2 (4610 s in all, against 953, 911, 1840 and 1048 s before), with no step failure at any of them. The fast corner is still over 30 CPU-minutes. Its settling run, which starts with `chgtol=1e-17 trtol=1` added, took about 1045 s of it, its two start runs about 200 s each and its transistor run about 400 s at the 1.5 ps cap. The fast settling run still needs the added charge tolerance with the driver in place (see Solver sets for the loop bench at fast with the kit driver).

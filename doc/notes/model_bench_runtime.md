@@ -17,9 +17,9 @@ A single-code DCO run costs about 28 s, and about 70% of it is the first 6 ns, i
 
 The code search is now made from the runs that the bench needs anyway. The fine code is read off the straight line between the chord's two single-code runs, run once, and moved once by the chord's slope when it is more than a step off. Each target then takes eight DCO runs instead of nine or ten, and at tt it gave the dco bench's codes at 4.0 and 4.5 GHz and 89 in place of 90 at 5.0 GHz. A 40 ps maximum step took the cold starts from 300 s to 202 s, but it moved the count phase far enough to change the fine preset of the three starts at N.f = 16.0 and count phase 2/3, so the deck stays at 20 ps (see the model document's deck section).
 
-Merging the runs of one fine code over the three targets' bands into one transient would have saved far more, but it does not measure the same thing. In such a run each band is read after a step from the band before, and the chord's codes read that way gave chords 8% higher at 4.0 GHz, 2% at 4.5 GHz and 3% lower at 5.0 GHz than the single-code runs, which moved model.bandwidth_mhz from 6.999 to 7.130 MHz (run new_tt of 926956a, model with schematic parameters). A cubic through codes 0, 32, 224 and 255 from those runs placed the 4.5 GHz code at 128 against 142. The ring's period was still moving within the measurement window after each band step in both kinds of run, so the reading depends on the step that preceded it, and a merged run would need a longer hold per band and a check against single-code runs.
+Merging the runs of one fine code over the three targets' bands into one transient would have saved far more, but it does not measure the same thing. In such a run each band is read after a step from the band before, and the chord's codes read that way gave chords 8% higher at 4.0 GHz, 2% at 4.5 GHz and 3% lower at 5.0 GHz than the single-code runs, which moved model.bandwidth_mhz from 6.999 to 7.130 MHz (run new_tt, model with schematic parameters). A cubic through codes 0, 32, 224 and 255 from those runs placed the 4.5 GHz code at 128 against 142. The ring's period was still moving within the measurement window after each band step in both kinds of run, so the reading depends on the step that preceded it, and a merged run would need a longer hold per band and a check against single-code runs.
 
-Runs: model bench at tt as base_tt (25680b1), new_tt (926956a, merged runs, not kept), final_tt (3626ca7, 40 ps model step) and last_tt (74ab6c7), with signoff sim (transistor runs schematic, loop figures model).
+Runs: model bench at tt as base_tt (25680b1), new_tt (merged runs, not kept), final_tt (40 ps model step) and last_tt, each an earlier working state of this revision that was not kept as a commit, with signoff sim (transistor runs schematic, loop figures model).
 
 ## Kit driver on band bits 0 to 3
 
