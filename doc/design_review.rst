@@ -202,7 +202,7 @@ The two-run transistor loop, the phase-domain model, the cold start, lock detect
      - A 1 pC strike on the fine DAC's gate line (i_unit, the drain of its PMOS reference diode) pushed the 0.55 pF line up, and only the bias sink's 76 uA (49.6 uA at slow) pulled it back, so the DCO period was still 4.9 to 5.2% off at slow 10 ns after onset. A 1 pC strike on pgate turned the fine cell's head off for about nine DCO cycles. The kit's cards have no junctions, so a struck node swung to several volts and some strikes stopped the simulator.
      - high
      - The bias sinks 0.80 mA into the gate line at tt (0.52 mA at slow, 1.23 mA at fast), near the DAC's full scale, through a 450-unit reference diode of the DAC, so the full scale stays at 0.46 mA (tt). The pgate branch carries a third of i_fine instead of a sixth. Every strike deck places a diode for the struck drain's junction.
-     - The bias strike bench (benches/bias_strike, no row) strikes 1 pC on i_unit, pgate, i_fine, en_b, ref and finestack in each polarity that a drain there collects, with the junction diode. In its runs of this revision every strike left the period within 0.05% of its prior value 10 ns after onset at tt and slow, and single periods came back within 2% after at most 1.88 ns at tt and 3.09 ns at slow. The previous circuits also recovered through the same bench, because the junction takes most of the charge, and the redesign shows in the recovery times (README, section Results). The strike bench over every node at every corner is not built yet.
+     - The bias strike bench (benches/bias_strike, no row) strikes 1 pC on i_unit, pgate, i_fine, en_b, ref and finestack in each polarity that a drain there collects, with the junction diode. In its runs of commit 466b3cd every strike left the period within 0.05% of its prior value 10 ns after onset at tt and slow, and single periods came back within 2% after at most 1.88 ns at tt and 3.09 ns at slow. The previous circuits also recovered through the same bench, because the junction takes most of the charge, and the redesign shows in the recovery times (README, section Results). The strike bench over every node at every corner is not built yet.
    * - 5
      - Gate lengths of 40 to 480 nm on 26 devices of the ring, the fine DAC, the bias and the DTC, where the kit draws exactly 20 nm and its cards are fitted at 21 nm.
      - high
@@ -212,12 +212,12 @@ The two-run transistor loop, the phase-domain model, the cold start, lock detect
      - CI cost. The rows built so far cost 428 CPU-minutes and 71 minutes elapsed on eight cores in a clean-clone run, the dco bench at slow with doubled wires did not finish in its 30 minutes, and the strike, mismatch, jitter, spur, logic and flow benches sized as first planned add about 1,100 CPU-minutes. Tap loads of whole next blocks cost 3.9 to 6.9 times a first stage, and the model and power benches redo searches that other runs make.
      - high
      - The CI budget table of the plan, met by cheaper decks and never by a dropped row, corner or check.
-     - Tap loads of first gates (benches/tap_loads.sp) in every DCO tuning deck, against the whole blocks at tt: every band's frequency within 0.096% and its share within 0.071%, the 5.0 GHz fine step 1.7% apart, as far as the time step alone moves it (note: DCO tuning decks with the tap on first gates). The dco bench at wire scale 2 runs only its band table, the loop bench there only its settling run. Code, ratio and reset bits of the loop and dtc decks come from the kit driver (mayvane/driver.py, tests/test_driver.py), whose loop figures at tt stayed within 0.9 ps a compare of the BUFx2 run (note: Kit driver in the loop bench). The power and model benches take their codes from their own few runs. Each bench's CPU time at each corner and setting, and the whole run's, are in the README (section CPU time) from one named clean-clone run. Still over their lines there: see that section.
+     - Tap loads of first gates (benches/tap_loads.sp) in every DCO tuning deck, against the whole blocks at tt: every band's frequency within 0.096% and its share within 0.071%, the 5.0 GHz fine step 1.7% apart, as far as the time step alone moves it (note: DCO tuning decks with the tap on first gates). The dco bench at wire scale 2 runs only its band table, the loop bench there only its settling run. Code, ratio and reset bits of the loop and dtc decks come from the kit driver (mayvane/driver.py, tests/test_driver.py), whose loop figures at tt stayed within 0.9 ps a compare of the BUFx2 run (note: Kit driver in the loop bench). The power and model benches take their codes from their own few runs. Band bits 0 to 3 of the DCO tuning decks come from the kit driver, every fast tuning deck starts at the 1 ps step that runs it through (note: Tuning decks within the CI budget), and the power deck averages four reference cycles, whose mean lies within 0.03% of eight (note: Power bench CPU time). Each bench's CPU time at each corner and setting, and the whole run's, are in the README (section CPU time) from one named clean-clone run. Still over their lines there: see that section.
    * - 7
      - The settling runs count detector decisions against errors over 1 ps about zero, while the loop settles about the detector's balance (settling mean -1.30 ps at tt against a balance of +0.03 ps), so 31 of 95 compares at tt counted against. At slow the transistor run's error climbed from -3.2 to +21.8 ps in ten cycles, because its preset came from start runs with the code held while the run dithers.
      - medium
      - Decisions judged about the balance measured at the loop's own codes, and the transistor run's preset taken from a start run that dithers as the run does, with the transistor run's largest error bounded too.
-     - The loop bench at every corner: decisions judged about the detector's balance measured on transistors at the loop's own DTC codes (benches/loop/balance.py, tests/test_loop_fits.py), start runs that dither the preset with the tracking gains at zero (note: Start runs that dither), and loop.transistor_max_error_ps held to 14 ps by the row lock_transistor_max_error. The stand-in divider's read point was measured on transistors at each corner (bench loop_divider_fit, no row) but is not fed to the stand-in, which cannot read that late at p = 0 (pending loop_divider_read_point). The balance's fine pass is bracketed from the coarse pass alone, and the balance is measured at wire scale 1 only (note: Detector balance failing its fine pass at slow). The fast settling run begins with `chgtol=1e-16` (note: A looser charge tolerance for the fast settling run). The transistor run's first compare comes from one start run moved to the preset code wherever no ring edge nears the divider's release (note: One transistor start run moved to the preset code). The fast bench took 1898 CPU-s on a loaded machine, over its 30 CPU-minutes, and about 1650 s is expected on an idle one (note: Loop bench CPU against its budget).
+     - The loop bench at every corner: decisions judged about the detector's balance measured on transistors at the loop's own DTC codes (benches/loop/balance.py, tests/test_loop_fits.py), start runs that dither the preset with the tracking gains at zero (note: Start runs that dither), and loop.transistor_max_error_ps held to 14 ps by the row lock_transistor_max_error. The stand-in divider's read point was measured on transistors at each corner (bench loop_divider_fit, no row) but is not fed to the stand-in, which cannot read that late at p = 0 (pending loop_divider_read_point). The balance's fine pass is bracketed from the coarse pass alone, and the balance is measured at wire scale 1 only (note: Detector balance failing its fine pass at slow). The fast settling run begins with `chgtol=1e-16` (note: A looser charge tolerance for the fast settling run). The transistor run's first compare comes from one start run moved to the preset code wherever no ring edge nears the divider's release (note: One transistor start run moved to the preset code). In the clean-clone run that the README's CPU table names, the fast bench took 1972 CPU-s, against the 1800 s that a bench may take at one corner (note: Loop bench CPU against its budget).
    * - 8
      - The DTC's LSB follows R times C. The four crossings span 3.34 times in mean LSB where 3.0 fits a 250 ps range and a 3 ps step, so two crossing rows cannot both be met with any trim of the present tail.
      - high
@@ -227,4 +227,4 @@ The two-run transistor loop, the phase-domain model, the cold start, lock detect
      - `make`, the main job, runs the loop bench at tt (about 25 CPU-minutes) and exits non-zero while two loop rows are unbuilt. Two pending reasons describe the model as unbuilt and cite a test for relock figures that it does not make.
      - low
      - A default target that runs and passes on a fresh machine, and exact pending reasons.
-     - `make` builds the RTL and the model and runs the blocks bench at tt, whose rows are all met (62 CPU-s after `make clean`); the loop is `make bench-loop`. The pending reasons of model_phase_step, model_freq_step and relock name what is missing and the runs behind their figures. The clean-clone .ci/run named in the README ran `make test`, not `make`.
+     - `make` builds the RTL and the model and runs the blocks bench at tt, whose rows are all met (65 CPU-s and about a minute in a fresh clone of commit 21bba97); the loop is `make bench-loop`. The pending reasons of model_phase_step, model_freq_step and relock name what is missing and the runs behind their figures. The clean-clone .ci/run named in the README ran `make test`, not `make`.
