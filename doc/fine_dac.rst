@@ -58,7 +58,7 @@ The switch to i_out works in triode, so a unit's drain sits at the fine diode's 
      - 0.3938 V (bits 0, 6 and 7, within 0.1 mV)
      -
 
-These are the last 1 ns averages of the dco bench's carries deck from the tt run of this revision, rerun with the unit nodes of bits 0, 6 and 7 saved (schematic). The reference diode is 450 units of the same stack. It takes the bias sink's 0.80 mA at tt (0.52 mA at slow, 1.23 mA at fast), near the DAC's full scale, so that a 1 pC strike on the gate line is taken up within about 2 ns, and the count keeps the full scale at 0.46 mA (tt) as before. The line carries the gate area of 705 units and settles within 1.3 ns of en at tt.
+These are the last 1 ns averages of the dco bench's carries deck from the tt run of commit 466b3cd, rerun with the unit nodes of bits 0, 6 and 7 saved (schematic). The reference diode is 450 units of the same stack. It takes the bias sink's 0.80 mA at tt (0.52 mA at slow, 1.23 mA at fast), near the DAC's full scale, so that a 1 pC strike on the gate line is taken up within about 2 ns, and the count keeps the full scale at 0.46 mA (tt) as before. The line carries the gate area of 705 units and settles within 1.3 ns of en at tt.
 
 The gate area of a unit is that of 800 minimum devices, so sigma(vth) is 0.71 mV. At a gm/id of 33 /V (tt) this is 2.3% of a unit, and at the carry from 127 to 128, where the 128 units of bit 7 replace the 127 of bits 0 to 6, the random DNL is 0.37 LSB (one sigma). In weak inversion the mismatch falls with the gate area, so a short stack of many fins matches as well as a long narrow one: in strong inversion a stack of 3-fin gates would need 16 to 24 of them for the same DNL, two to three times the instances of the DAC. At fast and -40 C the unit's gm/id rises to about 42 /V and the DNL to about 0.48 LSB.
 
@@ -71,7 +71,7 @@ The dco bench measures the major carries from the DAC's current into the ring's 
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - Figure (dco runs of this revision at wire scale 1, schematic: tt and slow from the whole sign-off run of this revision, fast from its own run)
+   * - Figure (dco in the clean-clone .ci/run of commit 21bba97, wire scale 1, schematic)
      - tt
      - slow
      - fast
@@ -127,7 +127,7 @@ The fine span is f(255) / f(0) - 1 of each band, and the fine step is the relati
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - Figure (dco runs of this revision at wire scale 1, schematic: tt and slow from the whole sign-off run of this revision, fast from its own run)
+   * - Figure (dco runs of commit 466b3cd at wire scale 1, schematic: tt and slow from its whole sign-off run, fast from its own run; the tuning decks have changed since and these were not rerun)
      - tt
      - slow
      - fast

@@ -34,8 +34,9 @@ SUPPLY_RAMP = 200e-12
 # A transient can stop at random with "timestep too small"; gear integration ran through the one
 # that stopped under trapezoidal steps, and cshunt under neither, so both come after the default.
 OPTIONS = ("", "method=gear", "method=gear cshunt=1e-17")
-# the finer step kept as the last fallback: at fast, with the tap on first gates, the start-up deck
-# stopped near 1 ns under all three sets at the standard step and ran through at 1 ps (40 CPU-s)
+# the finer step, last in the attempts but first at a corner in FINE_FIRST: at fast, with the tap on
+# first gates, the start-up deck stopped near 1 ns under all three sets at the standard step and ran
+# through at 1 ps (40 CPU-s)
 FALLBACK_STEP = "1p"
 # corners whose decks stopped under every set at the standard step, within 2 ns of the supply
 # coming up at the tie cell, and ran at the finer one, which they therefore try first
