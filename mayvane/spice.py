@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -40,8 +41,14 @@ def corner():
     return env
 
 
+def cpu_seconds():
+    """User and system time of the bench's finished child processes, ngspice and the tools it starts."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def bench_main(name, main):
-    """Run a bench's main and exit with its status.
+    """Run a bench's main, print its ngspice CPU time and exit with its status.
 
     A failed simulation or measurement ends the bench with one line on
     stderr and exit status 1, which signoff reads as a failed run.
@@ -50,7 +57,9 @@ def bench_main(name, main):
         status = main()
     except (SimulationError, MeasurementError) as error:
         print("%s bench failed: %s" % (name, error), file=sys.stderr)
+        print("cpu %.1f s in ngspice" % cpu_seconds())
         sys.exit(1)
+    print("cpu %.1f s in ngspice" % cpu_seconds())
     sys.exit(status)
 
 

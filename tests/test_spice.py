@@ -1,4 +1,6 @@
 import math
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -346,3 +348,18 @@ def test_run_stepped_other_failure_is_not_retried(tmp_path, monkeypatch):
 def test_run_stepped_without_caps_fails(tmp_path):
     with pytest.raises(SimulationError):
         spice.run_stepped(".tran {step} 1n", tmp_path, "deck", 1e-9, ())
+
+
+def test_bench_main_prints_child_cpu(capsys):
+    def main():
+        # a child that spins for about 0.3 s of CPU
+        subprocess.run([sys.executable, "-c", "import time\nend = time.process_time() + 0.3\n"
+                        "while time.process_time() < end: pass"], check=True)
+        return 0
+    before = spice.cpu_seconds()
+    with pytest.raises(SystemExit):
+        spice.bench_main("dtc", main)
+    line = capsys.readouterr().out.strip().splitlines()[-1]
+    seconds = float(line.split()[1])
+    assert line == "cpu %.1f s in ngspice" % seconds
+    assert 0.25 <= seconds - before <= 0.6

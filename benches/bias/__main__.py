@@ -1,5 +1,4 @@
 import re
-import resource
 from pathlib import Path
 
 from mayvane import spice, stimulus
@@ -101,8 +100,6 @@ def main():
     print("i_fine_settle_ns = %.3f" % (settle["fine"] * 1e9))
     print("i_unit_settle_ns = %.3f" % (settle["unit"] * 1e9))
     print("i_dtc_settle_ns = %.3f" % (settle["dtc"] * 1e9))
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print("ngspice cpu %.1f s" % (used.ru_utime + used.ru_stime))
 
 
 if __name__ == "__main__":

@@ -1,4 +1,3 @@
-import resource
 from pathlib import Path
 
 from mayvane import spice, strike, stimulus
@@ -97,11 +96,6 @@ def simulate(text, folder, name, stop):
     raise spice.SimulationError("%s: no operating point with any option set" % name)
 
 
-def cpu():
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return used.ru_utime + used.ru_stime
-
-
 def main():
     corner = spice.corner()
     folder = corner["dir"]
@@ -124,14 +118,14 @@ def main():
                 strikes.append((name, net, polarity, sum(fins for _, fins in found[polarity]), phases))
 
     # reference run, unstruck, as long as a strike run
-    started = cpu()
+    started = spice.cpu_seconds()
     reference_stop = SETTLE + strike.DELAY + (CYCLES + 3) * SLOWEST_PERIOD
     run = simulate(deck("bias strike reference", band, fine, reference_stop), folder, "reference", reference_stop)
     edges = crossings(run["time"], run["v(tap)"], level, "rise")
     onset = strike.onset_at(edges, SETTLE, RING_PHASES[0])
     unstruck = strike.period_change(run["time"], run["v(tap)"], level, onset, cycles=CYCLES)
     period = unstruck.prior
-    rate = (cpu() - started) / (reference_stop * 1e9)
+    rate = (spice.cpu_seconds() - started) / (reference_stop * 1e9)
     print("band %d, fine %d: %.4f GHz unstruck, %.2f CPU-s a simulated ns" % (band, fine, 1e-9 / period, rate))
     print("unstruck: period %.2f ps at %.2f ns, %.2f ps 10 ns later" % (unstruck.prior * 1e12, onset * 1e9,
                                                                        unstruck.period * 1e12))
@@ -190,7 +184,6 @@ def main():
         print("recovery_%s_worst_ns = %.2f" % (bound, value * 1e9))
         print("slowest recovery to %g %%: %s %s" % (pct, name, polarity))
     print("single_period_spread_unstruck_pct = %.3f" % unstruck_spread)
-    print("ngspice cpu %.1f s" % cpu())
 
 
 if __name__ == "__main__":

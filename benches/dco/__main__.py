@@ -1,5 +1,4 @@
 import csv
-import resource
 
 import numpy as np
 
@@ -97,8 +96,6 @@ def main():
         print_codes(folder, table, estimate, kit, dnl, worst_carry, worst_dnl)
     print("bias after start-up from zero: i_fine %.4f mA, i_unit %.2f uA, i_dtc %.2f uA"
           % (currents["fine"] * 1e3, currents["unit"] * 1e6, currents["dtc"] * 1e6))
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print("ngspice cpu %.1f s" % (used.ru_utime + used.ru_stime))
 
 
 def print_codes(folder, table, estimate, kit, dnl, worst_carry, worst_dnl):

@@ -1,4 +1,3 @@
-import resource
 
 import numpy as np
 
@@ -77,11 +76,6 @@ def built(product, sources):
     if path.stat().st_mtime < newest:
         raise spice.SimulationError("%s is older than its sources: run make rtl model" % product)
     return path
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def simulate(make, folder, name, stop, solver=None):
@@ -526,7 +520,6 @@ def finish(folder, settling, transistor, detector_balance):
     np.savez(folder / "loop.npz", **{"%s_%s" % (run, key): value
                                      for run, result in runs for key, value in result.items()})
     plot(settling, transistor, folder / "lock_transient.png")
-    print("cpu %.0f s in ngspice" % cpu_seconds())
 
     print("lock_error_ps = %.3f" % (measure.lock_error(settling["errors"], LAST_CYCLES) * 1e12))
     print("max_error_ps = %.3f" % (measure.max_error(settling["errors"], SETTLED_CYCLES) * 1e12))

@@ -1,5 +1,4 @@
 import re
-import resource
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -64,11 +63,6 @@ def built(product, sources):
     if path.stat().st_mtime < max(source.stat().st_mtime for source in sources):
         raise spice.SimulationError("%s is older than its sources: run make rtl model" % product)
     return path
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def parallel(jobs):
@@ -374,7 +368,7 @@ def main():
               tuning.band_table(folder / "dco", estimate, fine_codes=(model.MID_CODE,), kit=kit).items()}
     lines = {target: dco_line(target, folder / "dco", estimate, middle, kit) for target in TARGETS}
     fit, fit_error = dco_fit(middle, lines)
-    dco_cpu = cpu_seconds()
+    dco_cpu = spice.cpu_seconds()
     delays, dtc_delay, lsb = blocks.dtc_line(folder, vdd)
     print("dtc delays %s ps at codes %s: %.2f ps at code 0, lsb %.4f ps"
           % (", ".join("%.2f" % (delay * 1e12) for delay in delays), ", ".join(map(str, blocks.DTC_CODES)),
@@ -382,7 +376,7 @@ def main():
     offset, window = blocks.detector(dtc_delay, folder, vdd)
     print("detector offset %.3f ps, metastable window %.3f ps" % (offset * 1e12, window * 1e12))
     bias_settle = bias_settling(folder, vdd)
-    transistor_cpu = cpu_seconds()
+    transistor_cpu = spice.cpu_seconds()
     print("cpu %.0f s in transistor runs (%.0f s of them DCO)" % (transistor_cpu, dco_cpu))
 
     # linearised loop
@@ -409,7 +403,7 @@ def main():
 
     # cold start, from the release of reset with the bias's own settling added
     track_gain = model.tracking_gain(lines[4.5e9]["local"] / lines[4.5e9]["frequency"])
-    before = cpu_seconds()
+    before = spice.cpu_seconds()
     locks = {}
     for word in COLD_WORDS:
         for count_phase in COUNT_PHASES:
@@ -425,8 +419,7 @@ def main():
         print("cold N.f %g: lock %.1f to %.1f ns after reset, bias settling %.2f ns included"
               % (word, min(times) * 1e9, max(times) * 1e9, bias_settle * 1e9))
     print("cold lock worst at %s: %.1f ns; cpu %.0f s in %d cold runs"
-          % (title, locks[latest][0] * 1e9, cpu_seconds() - before, len(locks)))
-    print("cpu %.0f s in ngspice" % cpu_seconds())
+          % (title, locks[latest][0] * 1e9, spice.cpu_seconds() - before, len(locks)))
 
     for target, line in lines.items():
         tag = "%.0f" % (target / 1e8)
