@@ -30,4 +30,12 @@ cw_cnt_first cnt_first vss {0.15f*cap_scale*wire_scale}
 cw_cnt_next cnt_next vss {0.15f*cap_scale*wire_scale}
 cw_buf_first buf_first vss {0.15f*cap_scale*wire_scale}
 cw_buf_next buf_next vss {0.15f*cap_scale*wire_scale}
+
+* the gates after each next stage, at 0.058 fF a fin (an lvt inverter's input charge over a swing at tt)
+* fo1: cell 2's clock gates and cell 1's own mp1 mp8 mn1 mn9, 27 fins
+cg_div_next div_next vss 1.57f
+* s2: stage 3's clock gates, stage 2's own mp5 mn6 and the count0 sampler's mp37 mn45, 17 fins
+cg_cnt_next cnt_next vss 0.99f
+* the buffer's third inverter, 36 fins
+cg_buf_next buf_next vss 2.09f
 .ends tap_loads

@@ -65,13 +65,13 @@ The gate area of a unit is that of 800 minimum devices, so sigma(vth) is 0.71 mV
 Carries
 -------
 
-The dco bench measures the major carries from the DAC's current into the ring's fine diode. The bias is replaced by the i_fine and i_unit that the bench measures after start-up, the ring's supply is held at 0 V so that nothing oscillates, and each code is held for 8 ns, of which the last 1 ns is averaged. The LSB is the mean step from code 0 to code 255, and the DNL of carry c is the step from c - 1 to c in LSB, less one. A code whose last two 1 ns averages differ by more than 0.02 LSB fails the run. The project's row fine_dac_carry holds the worst carry within 0.1 LSB.
+The dco bench measures the major carries from the DAC's current into the ring's fine diode. The bias is replaced by the i_fine and i_unit that the bench measures after start-up, the ring's supply is held at 0 V so that nothing oscillates, and each code is held for 8 ns, of which the last 1 ns is averaged over time. Gear integration keeps the metered current from ringing, and the step follows the truncation error up to 100 ps, since no edge is timed. The LSB is the mean step from code 0 to code 255, and the DNL of carry c is the step from c - 1 to c in LSB, less one. A code whose last two 1 ns averages differ by more than 0.02 LSB fails the run. The project's row fine_dac_carry holds the worst carry within 0.1 LSB.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - Figure (dco in the clean-clone .ci/run of commit 21bba97, wire scale 1, schematic)
+   * - Figure (dco runs s4_dco_tt_1, s4_dco_slow_1 and s4_dco_fast_1 of the working tree, wire scale 1, schematic)
      - tt
      - slow
      - fast
@@ -110,43 +110,43 @@ The dco bench measures the major carries from the DAC's current into the ring's 
    * - i_unit after start-up
      - 799.6 uA
      - 523.7 uA
-     - 1225.1 uA
+     - 1225.2 uA
    * - DAC current at code 255
      - 459.9 uA
      - 312.4 uA
-     - 702.5 uA
+     - 702.6 uA
 
 The carries are all within 0.01 LSB. The carry at 127 to 128, where every unit changes its switch, is the largest, because the fine diode's voltage rises with the code (by 17.5 mV from code 0 to code 255 at tt) and takes drain-source voltage from every unit. With the 480 nm units it was within 0.0004 LSB. With the switches at unequal current densities the carries were short by 0.16 to 0.33 LSB (note: Major carries short by a fifth to a third of an LSB).
 
 Tuning
 ------
 
-The fine span is f(255) / f(0) - 1 of each band, and the fine step is the relative frequency change per code, measured 16 codes apart around the codes that the bench finds for each frequency.
+The fine span is f(255) / f(0) - 1 of each band. The fine step is the band's mean step, (f(255) - f(0)) / 255, as a fraction of the frequency that the bench finds for each target. The local step near those codes was within 5% of it at eight of nine targets and 12% above it at tt, 5.0 GHz (note: Codes of 4.0, 4.5 and 5.0 GHz from the band table).
 
 .. list-table::
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - Figure (dco runs of commit 466b3cd at wire scale 1, schematic: tt and slow from its whole sign-off run, fast from its own run; the tuning decks have changed since and these were not rerun)
+   * - Figure (dco runs s4_dco_tt_1, s4_dco_slow_1 and s4_dco_fast_1 of the working tree, wire scale 1, schematic)
      - tt
      - slow
      - fast
    * - fine span over the 64 bands
-     - 9.27 to 9.86%
-     - 9.64 to 10.20%
-     - 9.53 to 9.99%
+     - 9.31 to 9.70%
+     - 9.74 to 10.00%
+     - 9.60 to 9.87%
    * - fine step at 4.0 GHz (per LSB)
-     - 0.0347%
-     - 0.0386%
-     - 0.0455%
+     - 0.0361%
+     - 0.0375%
+     - 0.0360%
    * - fine step at 4.5 GHz
-     - 0.0353%
-     - 0.0387%
-     - 0.0371%
+     - 0.0358%
+     - 0.0373%
+     - 0.0362%
    * - fine step at 5.0 GHz
-     - 0.0410%
-     - 0.0380%
-     - 0.0357%
+     - 0.0362%
+     - 0.0381%
+     - 0.0359%
 
 Drive in lock
 -------------

@@ -1,7 +1,40 @@
+import math
+import tomllib
+
 import numpy as np
 
 # the dtc bench still imports transitions from here
 from mayvane.waveform import MeasurementError, spectrum, transitions  # noqa: F401
+
+SETTINGS = ("temp", "vdd", "cap_scale", "res_scale", "wire_scale")
+
+
+def own_corner(name, table):
+    """Temperature, supply and parameters of a corner in the specification table (a TOML file)."""
+    try:
+        with open(table, "rb") as handle:
+            corners = tomllib.load(handle).get("corner", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise MeasurementError("corner table %s unreadable (%s)" % (table, error)) from None
+    for corner in corners:
+        if corner.get("name") == name:
+            values = dict(corner.get("params", {}), vdd=corner.get("vdd"), temp=corner.get("temp"))
+            missing = [key for key in SETTINGS if not isinstance(values.get(key), (int, float))]
+            if missing:
+                raise MeasurementError("corner %s in %s has no %s" % (name, table, ", ".join(missing)))
+            return {key: float(values[key]) for key in SETTINGS}
+    raise MeasurementError("corner %s is not in %s" % (name, table))
+
+
+def moved_settings(run, corner):
+    """Settings in which a run differs from its corner's own, as (name, run value, corner value)."""
+    moved = []
+    for key in SETTINGS:
+        if key not in run or key not in corner:
+            raise MeasurementError("setting %s missing" % key)
+        if not math.isclose(float(run[key]), float(corner[key]), rel_tol=1e-9, abs_tol=1e-9):
+            moved.append((key, float(run[key]), float(corner[key])))
+    return moved
 
 
 def extra_edges(edges, starts, period):

@@ -237,11 +237,19 @@ def moved_edges(edges, anchor, ratio):
     return np.where(edges > anchor, anchor + (edges - anchor) * ratio, edges)
 
 
-def count_kept(edges, moved, release, window):
-    """True when no edge enters or crosses the window (low, high) about the release as it moves."""
+def count_kept(edges, moved, release, window, moved_release=None):
+    """True when no edge enters or crosses the window (low, high) about the release as it moves.
+
+    The moved edges are taken against moved_release when the release moves
+    too, and against the same release otherwise.
+    """
+    if moved_release is None:
+        moved_release = release
     edges = np.asarray(edges, dtype=float) - release
-    moved = np.asarray(moved, dtype=float) - release
+    moved = np.asarray(moved, dtype=float) - moved_release
     low, high = window
+    if not (np.isfinite(release) and np.isfinite(moved_release)):
+        raise MeasurementError("release must be finite")
     if edges.shape != moved.shape or edges.size == 0 or not low < high:
         raise MeasurementError("need matching edges and a window with low below high")
     if not (np.all(np.isfinite(edges)) and np.all(np.isfinite(moved))):

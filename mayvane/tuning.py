@@ -11,8 +11,10 @@ from mayvane.waveform import MeasurementError, crossings
 BANDS = 64
 CODES = 256
 STEP = "2p"
-# 4 ps and longer steps have failed with "timestep too small"
+# 4 ps and longer steps have failed with "timestep too small", and at fast 3 ps stopped a table half
+# 2 ns into its start from zero supply, where 2 ps ran
 STEP_CAP = 3e-12
+CORNER_STEP_CAPS = {"fast": 2e-12}
 
 # time for one BUFx2 to swing each band bit's switch gates at the slow corner, bit 0 first,
 # and the band-0 period there; faster corners scale the times by their own band-0 period
@@ -34,13 +36,14 @@ SUPPLY_RAMP = 200e-12
 # A transient can stop at random with "timestep too small"; gear integration ran through the one
 # that stopped under trapezoidal steps, and cshunt under neither, so both come after the default.
 OPTIONS = ("", "method=gear", "method=gear cshunt=1e-17")
-# the finer step, last in the attempts but first at a corner in FINE_FIRST: at fast, with the tap on
-# first gates, the start-up deck stopped near 1 ns under all three sets at the standard step and ran
-# through at 1 ps (40 CPU-s)
+# the last attempt: at fast, before the tap loads' next stages carried their gates, the start-up deck
+# stopped near 1 ns under all three sets at the standard step and ran through at 1 ps
 FALLBACK_STEP = "1p"
-# corners whose decks stopped under every set at the standard step, within 2 ns of the supply
-# coming up at the tie cell, and ran at the finer one, which they therefore try first
-FINE_FIRST = ("fast",)
+
+# Through its middle codes the fine curve lies above the straight line in frequency from code 0 to
+# code 255, by 0.02 (fast) to 0.09 (slow) of that span, so a code is first predicted this far below
+# the line.
+BEND = 0.04
 
 
 @dataclass
@@ -50,6 +53,7 @@ class Codes:
     frequency: float
     step: float
     power: float = float("nan")
+    bend: float = float("nan")
 
 
 @dataclass
@@ -201,13 +205,12 @@ def measure(settings, folder, name, estimate=UNKNOWN, meters=False, saves=(), fi
     run_settings = [(BANDS - 1, settings[0][1])] + settings
     windows = schedule(run_settings, estimate, first_settle, settle_times=settle_times(kit))
 
-    # A longer time step is tried once, then the standard one with each option set, then the finer
-    # one, which comes first at a corner in FINE_FIRST. Each attempt runs 1 ps longer than the one
-    # before, because a run has also stopped at its very last point.
-    longer = float(step.rstrip("p")) != float(STEP.rstrip("p"))
-    attempts = ([(OPTIONS[0], step)] if longer else []) + [(options, STEP) for options in OPTIONS]
-    fine = (OPTIONS[0], FALLBACK_STEP)
-    attempts = [fine] + attempts if corner["corner"] in FINE_FIRST else attempts + [fine]
+    # A step longer than the standard one is tried once and then the standard step takes each option
+    # set, a shorter step takes them itself, and the finer step comes last. Each attempt runs 1 ps
+    # longer than the one before, because a run has also stopped at its very last point.
+    standard = step if picoseconds(step) < picoseconds(STEP) else STEP
+    attempts = [(OPTIONS[0], step)] + [(options, standard) for options in OPTIONS] + [(OPTIONS[0], FALLBACK_STEP)]
+    attempts = [attempt for index, attempt in enumerate(attempts) if attempt not in attempts[:index]]
     for attempt, (options, step) in enumerate(attempts):
         try:
             text = deck(run_settings, windows, meters, saves, options, step, overrun=attempt * 1e-12, kit=kit)
@@ -241,20 +244,21 @@ def halves():
     return order[:BANDS // 2], order[BANDS // 2:]
 
 
-def band_step(band, estimate):
-    """Time step of a band's runs, shared by the band table and the code searches that use it,
-    since the ring's frequency moves about one fine LSB between a 2 ps and a 1.5 ps step.
+def picoseconds(step):
+    return float(step.rstrip("p"))
 
-    The fast half takes about 50 steps in its shortest period at code 255. The slow half keeps the
-    standard step: its truncation error holds its steps under 2 ps anyway (its frequencies came out
-    the same to 1e-5 GHz at 2 and 3 ps at tt), and 5.6 ps stopped its runs near 2.4 ns at tt with
-    "timestep too small" at a tie cell's gate.
+
+def band_step(band, estimate, corner=None):
+    """Time step of a band's runs, shared by the band table and the code runs that use it, since the
+    ring's frequency moves about one fine LSB between a 2 ps and a 1.5 ps step.
+
+    Each half takes 50 steps in its shortest period at code 255, or the corner's cap where that is
+    shorter. Nearly every step of a tuning run is at its cap, so the cap sets the run's cost.
     """
-    fast, slow = halves()
-    if band in slow:
-        return STEP
-    shortest = min(Estimate(estimate.fastest, estimate.slowest).period(other, CODES - 1) for other in fast)
-    return "%.1fp" % min(STEP_CAP * 1e12, max(2.0, shortest / 50 * 1e12))
+    half = next(half for half in halves() if band in half)
+    shortest = min(Estimate(estimate.fastest, estimate.slowest).period(other, CODES - 1) for other in half)
+    cap = CORNER_STEP_CAPS.get(corner or spice.corner()["corner"], STEP_CAP)
+    return "%.1fp" % (min(cap, shortest / 50) * 1e12)
 
 
 def band_table(folder, estimate, fine_codes=(CODES - 1, 0), kit=None):
@@ -289,12 +293,14 @@ def search_band(target, folder, estimate, kit=None):
     return band
 
 
-def find_codes(target_hz, folder, table=None, estimate=None, power=False, kit=None):
+def find_codes(target_hz, folder, table=None, estimate=None, power=False, kit=None, bend=BEND):
     """Band and fine code for target_hz, the band chosen to put it nearest mid fine range.
 
-    Returns Codes with the frequency measured at those codes and the fine step
-    (fraction of the frequency per LSB) measured 16 codes apart around them;
-    with power=True also the supply power of bias and DCO at those codes.
+    The code is predicted `bend` of the band's span below the straight line in frequency between its
+    codes 0 and 255, and moved once by the band's mean step when its run misses the target by more than
+    that step. Returns Codes with the frequency of the run nearer the target, the mean step (fraction
+    of that frequency per LSB) and the bend measured there; with power=True also the supply power of
+    bias and DCO at those codes. A code still more than a step off after its two runs raises.
     """
     estimate = estimate or probe(folder, kit=kit)
     top = CODES - 1
@@ -313,31 +319,34 @@ def find_codes(target_hz, folder, table=None, estimate=None, power=False, kit=No
     high = [table[(band, top)][0] for band in bands]
     band = bands[pick_band(low, high, target_hz)]
 
-    # first guess from the period, which is close to linear in the fine current
     f_low, f_high = table[(band, 0)][0], table[(band, top)][0]
-    guess = int(np.clip(round(top * (1 / f_low - 1 / target_hz) / (1 / f_low - 1 / f_high)), 0, top))
+    mean_step = (f_high - f_low) / top
     label = "fine_%.0fmhz" % (target_hz / 1e6)
 
     # each code starts from its own operating point, so no fine step has to settle
     runs = {}
 
     def run(fine):
-        if fine not in runs:
-            runs[fine] = measure([(band, fine)], folder, "%s_%d" % (label, fine), estimate,
-                                 step=band_step(band, estimate), kit=kit)
+        runs[fine] = measure([(band, fine)], folder, "%s_%d" % (label, fine), estimate,
+                             step=band_step(band, estimate), kit=kit)
         return runs[fine][1][0][0]
 
-    other = guess + 16 if guess + 16 <= top else guess - 16
-    slope = (run(other) - run(guess)) / (other - guess)
-    if slope <= 0:
-        raise spice.SimulationError("%s: frequency does not rise with the fine code at band %d" % (label, band))
-    fine = int(np.clip(round(guess + (target_hz - run(guess)) / slope), 0, top))
-    if abs(run(fine) - target_hz) > slope:
-        fine = int(np.clip(round(fine + (target_hz - run(fine)) / slope), 0, top))
+    fine = int(np.clip(round(top * ((target_hz - f_low) / (f_high - f_low) - bend)), 0, top))
     frequency = run(fine)
-    vectors, results = runs[fine]
-    codes = Codes(band=band, fine=fine, frequency=frequency, step=slope / frequency)
+    if abs(frequency - target_hz) > mean_step:
+        moved = int(np.clip(round(fine + (target_hz - frequency) / mean_step), 0, top))
+        if moved != fine:
+            run(moved)
+    fine = min(runs, key=lambda code: abs(runs[code][1][0][0] - target_hz))
+    frequency = runs[fine][1][0][0]
+    if abs(frequency - target_hz) > mean_step:
+        raise spice.SimulationError("%s: %.5g Hz at band %d, code %d is more than the band's mean step of %.4g Hz "
+                                    "from the target after %d runs" % (label, frequency, band, fine, mean_step,
+                                                                       len(runs)))
+    codes = Codes(band=band, fine=fine, frequency=frequency, step=mean_step / frequency,
+                  bend=(frequency - f_low) / (f_high - f_low) - fine / top)
     if power:
+        vectors, results = runs[fine]
         _, settled, stop = results[0][2]
         codes.power = supply_power(vectors, settled, stop)
     return codes

@@ -325,6 +325,17 @@ def test_count_kept_only_when_no_edge_meets_the_window():
     assert not loop.count_kept(release + np.array([-30e-12]), release + np.array([30e-12]), release, window)
 
 
+def test_count_kept_against_a_moved_release():
+    window = (-20e-12, 20e-12)
+    release = 10e-9
+    edges = release + np.array([-150e-12, 30e-12])
+    moved = release + np.array([-170e-12, 10e-12])
+    assert not loop.count_kept(edges, moved, release, window)
+    assert loop.count_kept(edges, moved, release, window, release - 100e-12)
+    # the release moved past the edge before it
+    assert not loop.count_kept(edges, moved, release, window, release - 180e-12)
+
+
 def test_count_kept_garbled_fails():
     with pytest.raises(MeasurementError):
         loop.count_kept([1e-9, 2e-9], [1e-9], 0.0, (-1e-12, 1e-12))
@@ -332,3 +343,5 @@ def test_count_kept_garbled_fails():
         loop.count_kept([1e-9], [1e-9], 0.0, (1e-12, -1e-12))
     with pytest.raises(MeasurementError):
         loop.count_kept([np.nan], [1e-9], 0.0, (-1e-12, 1e-12))
+    with pytest.raises(MeasurementError):
+        loop.count_kept([1e-9], [1e-9], 0.0, (-1e-12, 1e-12), np.nan)

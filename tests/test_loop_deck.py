@@ -119,12 +119,38 @@ def test_dithered_frequency_fails_on_a_missing_bit():
 
 
 def test_fast_runs_start_with_their_own_sets():
-    settling = deck.SOLVER[bench.RUN_SOLVER[("fast", "settling")]]
-    assert "chgtol=1e-16" in settling[0] and settling[1] == "3p"
-    # its fallback is the tighter charge tolerance, and the transistor run keeps the 1.5 ps cap
-    assert "chgtol=1e-17" in deck.SOLVER[bench.RUN_SOLVER[("fast", "settling")] + 1][0]
-    transistor = deck.SOLVER[bench.RUN_SOLVER[("fast", "transistor")]]
+    settling = [deck.SOLVER[attempt] for attempt in bench.RUN_SOLVER[("fast", "settling")]]
+    assert "chgtol=1e-16" in settling[0][0] and settling[0][1] == "5p"
+    # its fallbacks are the same tolerance at 3 ps, then the tighter one
+    assert "chgtol=1e-16" in settling[1][0] and settling[1][1] == "3p"
+    assert "chgtol=1e-17" in settling[2][0]
+    transistor = deck.SOLVER[bench.RUN_SOLVER[("fast", "transistor")][0]]
     assert "chgtol" not in transistor[0] and transistor[1] == "1.5p"
+
+
+def test_the_five_picosecond_set_is_never_a_fallback():
+    assert deck.FALLBACK == len(deck.SOLVER) - 1 and deck.SOLVER[-1][1] == "5p"
+    for order in bench.RUN_SOLVER.values():
+        assert deck.FALLBACK not in order[1:]
+
+
+def test_a_step_failure_repeats_with_the_next_set(tmp_path, monkeypatch):
+    tried = []
+
+    def run(text, folder, name, stop=None):
+        tried.append(text)
+        (folder / (name + ".log")).write_text("doAnalyses: TRAN:  Timestep too small")
+        if len(tried) < 3:
+            raise SimulationError("stopped")
+        return {"time": [0.0, stop]}
+
+    monkeypatch.setattr(bench.spice, "run", run)
+    monkeypatch.setattr(bench.spice, "corner", lambda: {"corner": "fast"})
+    bench.simulate(lambda attempt: str(attempt), tmp_path, "settling", 1e-9)
+    assert tried == ["5", "3", "4"]
+    tried.clear()
+    bench.simulate(lambda attempt: str(attempt), tmp_path, "dco_band16_fine128", 1e-9)
+    assert tried == ["1", "2", "3"]
 
 
 def loop_result(errors, decisions):
@@ -160,19 +186,29 @@ def start_vectors(lead, error=-80e-12, frequency=4.5625e9, vdd=0.7):
 def test_moved_compare_scales_the_divider_edge():
     vectors, _ = start_vectors(60e-12)
     held = 4.5625e9
-    moved = bench.moved_compare(vectors, 0.7, held, held * 1.003)
+    moved, release_moves = bench.moved_compare(vectors, 0.7, held, held * 1.003)
     error, clock, _ = bench.first_compare(vectors, 0.7)
     anchor = bench.reference_edge(0) + bench.PRESET_SETTLED
     expected = anchor + (clock + error - anchor) / 1.003 - clock
     assert error == pytest.approx(-80e-12, abs=1e-12)
     assert moved == pytest.approx(expected, abs=0.01e-12)
+    assert not release_moves
     # a faster ring brings the divider edge earlier
     assert moved < -100e-12
-    assert bench.moved_compare(vectors, 0.7, held, held) == pytest.approx(error, abs=1e-16)
+    assert bench.moved_compare(vectors, 0.7, held, held) == (pytest.approx(error, abs=1e-16), False)
+
+
+def test_moved_compare_moves_the_release_past_a_near_edge():
+    # the tap edge 30 ps after the release comes 9 ps after it, and 116 ps after the release moved by -107 ps
+    vectors, _ = start_vectors(30e-12)
+    moved, release_moves = bench.moved_compare(vectors, 0.7, 4.5625e9, 4.5625e9 * 1.003)
+    assert release_moves
+    assert moved == pytest.approx(-113e-12, abs=1.5e-12)
 
 
 def test_moved_compare_refuses_an_edge_near_the_release():
-    vectors, _ = start_vectors(30e-12)
+    # a moved compare near LOCK_PHASE_ERROR leaves the release where the edge meets it
+    vectors, _ = start_vectors(30e-12, error=27e-12)
     assert bench.moved_compare(vectors, 0.7, 4.5625e9, 4.5625e9 * 1.003) is None
 
 

@@ -154,3 +154,29 @@ def test_fine_brackets_fail_without_a_crossing():
         fine_brackets(codes[:-1], measured, measured, verdicts)
     with pytest.raises(MeasurementError):
         fine_brackets(codes, measured, measured[:-1] + [np.nan], verdicts)
+
+
+def test_code_drive_changes_bits_on_the_fall_before_each_code():
+    from benches.loop import balance
+    from mayvane.driver import Driver
+
+    lines = "\n".join(balance.code_drive([5, 4, 4, 132], Driver(edge=8e-12, resistance=4000.0))).splitlines()
+    sources = {line.split()[1]: line for line in lines if line.startswith("vdrive_")}
+    assert len(sources) == 8
+    # bit 0 falls for code 4 (n = 1), bit 7 rises for code 132 (n = 3), bit 2 never changes
+    fall = balance.START - 0.5 * balance.PERIOD
+    rise = balance.START + 1.5 * balance.PERIOD
+    assert "%.12g {vdd} %.12g 0" % (fall, fall + 8e-12) in sources["code0_drive"]
+    assert "%.12g 0 %.12g {vdd}" % (rise, rise + 8e-12) in sources["code7_drive"]
+    assert sources["code2_drive"].endswith("pwl(0 {vdd})")
+    assert "rdrive_code3 code3_drive code3 4000.0" in lines
+
+
+def test_code_drive_without_codes_fails():
+    from benches.loop.balance import code_drive
+    from mayvane.driver import Driver
+
+    with pytest.raises(MeasurementError):
+        code_drive([], Driver(edge=8e-12, resistance=4000.0))
+    with pytest.raises(MeasurementError):
+        code_drive([300], Driver(edge=8e-12, resistance=4000.0))

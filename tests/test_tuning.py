@@ -1,17 +1,7 @@
+import numpy as np
 import pytest
 
 from mayvane import driver, spice, tuning
-
-CORNER = {"CORNER": "tt", "PROCESS": "tt", "VDD": "0.7", "TEMP": "25", "CAP_SCALE": "1",
-          "RES_SCALE": "1", "WIRE_SCALE": "1", "HEADER": "header.spice", "NETLIST": "cells.spice",
-          "DIR": "."}
-
-
-@pytest.fixture
-def corner(monkeypatch):
-    for name, value in CORNER.items():
-        monkeypatch.setenv("SIGNOFF_" + name, value)
-
 
 def test_tap_loads_on_the_logic_supply():
     include, instance = tuning.tap_loads()
@@ -36,10 +26,31 @@ def test_band_step_shared_by_a_half():
     fast, slow = tuning.halves()
     assert sorted(fast + slow) == list(range(tuning.BANDS))
     assert max(fast) == 31
-    for fastest, step in ((70e-12, "2.0p"), (104e-12, "2.1p"), (156e-12, "3.0p")):
-        estimate = tuning.Estimate(fastest=fastest, slowest=450e-12)
-        assert {tuning.band_step(band, estimate) for band in fast} == {step}
-        assert {tuning.band_step(band, estimate) for band in slow} == {tuning.STEP}
+    # band-0 and band-63 periods at code 255 of each corner, and each half's step
+    for corner, fastest, slowest, fast_step, slow_step in (("fast", 70e-12, 238e-12, "1.4p", "2.0p"),
+                                                            ("tt", 104e-12, 416e-12, "2.1p", "3.0p"),
+                                                            ("slow", 156e-12, 699e-12, "3.0p", "3.0p")):
+        estimate = tuning.Estimate(fastest=fastest, slowest=slowest)
+        assert {tuning.band_step(band, estimate, corner) for band in fast} == {fast_step}
+        assert {tuning.band_step(band, estimate, corner) for band in slow} == {slow_step}
+
+
+def test_band_step_reads_the_corner(corner, monkeypatch):
+    estimate = tuning.Estimate(fastest=150e-12, slowest=600e-12)
+    assert tuning.band_step(40, estimate) == "3.0p"
+    monkeypatch.setenv("SIGNOFF_CORNER", "fast")
+    assert tuning.band_step(40, estimate) == "2.0p"
+
+
+def test_tap_loads_next_stage_gates():
+    loads = {}
+    for line in tuning.TAP_LOADS.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("cg_"):
+            loads[fields[1]] = float(fields[3].rstrip("f"))
+    # fins of the gates after each next stage, at 0.058 fF a fin
+    for net, fins in (("div_next", 27), ("cnt_next", 17), ("buf_next", 36)):
+        assert loads[net] == pytest.approx(fins * 0.058, abs=0.005)
 
 
 def test_deck_carries_the_tap_loads(corner):
@@ -100,26 +111,148 @@ def test_kit_schedule_waits_longer_on_bit_3(corner):
                                                         + tuning.KIT_BAND_SETTLE[3] - tuning.BAND_SETTLE[3])
 
 
-def test_carries_start_at_fast_from_the_cap_that_ran():
-    from benches.dco import carries
-
-    assert carries.STEPS["fast"][0] == "4p"
-    assert carries.STEPS[None][0] == "10p"
-    assert all(float(cap[:-1]) <= 4 for cap in carries.STEPS["fast"])
-
-
-def test_fast_tries_the_finer_step_first(corner, monkeypatch, tmp_path):
+@pytest.mark.parametrize("name", ["tt", "fast"])
+def test_attempts_never_coarser_than_asked_below_the_standard_step(corner, monkeypatch, tmp_path, name):
     tried = []
 
     def run(text, folder, name, stop=None):
-        tried.append(text.split(".tran ")[1].split()[0])
+        options = text.split(".option ")[1].split("\n")[0] if ".option " in text else ""
+        tried.append((options, text.split(".tran ")[1].split()[0]))
         raise spice.SimulationError("timestep too small")
 
     monkeypatch.setattr(spice, "run", run)
-    for name, first, last in (("fast", tuning.FALLBACK_STEP, tuning.STEP), ("tt", tuning.STEP, tuning.FALLBACK_STEP)):
-        monkeypatch.setenv("SIGNOFF_CORNER", name)
+    monkeypatch.setenv("SIGNOFF_CORNER", name)
+    sets = list(tuning.OPTIONS)
+    for step, expected in ((tuning.STEP, [(options, tuning.STEP) for options in sets]),
+                           ("1.4p", [(options, "1.4p") for options in sets]),
+                           ("3.0p", [("", "3.0p")] + [(options, tuning.STEP) for options in sets])):
         tried.clear()
         with pytest.raises(spice.SimulationError):
-            tuning.measure([(0, 255)], tmp_path, "probe")
-        assert (tried[0], tried[-1]) == (first, last)
-        assert len(tried) == len(tuning.OPTIONS) + 1
+            tuning.measure([(0, 255)], tmp_path, "probe", step=step)
+        assert tried == expected + [("", tuning.FALLBACK_STEP)]
+
+
+def fine_curve(f_low, f_high, bend):
+    """A band whose frequency lies `bend` of its span above the straight line through the middle codes."""
+    def frequency(fine):
+        x = fine / 255
+        return f_low + (f_high - f_low) * (x + bend * min(1.0, 8 * x, 8 * (1 - x)))
+    return frequency
+
+
+def stub_runs(monkeypatch, curves):
+    runs = []
+
+    def measure(settings, folder, name, estimate=tuning.UNKNOWN, step=tuning.STEP, kit=None, **ignored):
+        (band, fine), = settings
+        runs.append((band, fine, step))
+        return {}, [(curves[band](fine), 0.42, (0.0, 1e-9, 2e-9))]
+
+    monkeypatch.setattr(tuning, "measure", measure)
+    return runs
+
+
+def table_of(curves):
+    return {(band, fine): (curve(fine), 0.42) for band, curve in curves.items() for fine in (0, 255)}
+
+
+ESTIMATE = tuning.Estimate(fastest=104e-12, slowest=416e-12)
+
+
+def test_codes_on_the_predicted_bend_take_one_run(corner, monkeypatch):
+    curves = {17: fine_curve(4.95e9, 5.45e9, 0.04), 18: fine_curve(4.80e9, 5.28e9, 0.04),
+              19: fine_curve(4.66e9, 5.12e9, 0.04)}
+    runs = stub_runs(monkeypatch, curves)
+    codes = tuning.find_codes(5.0e9, ".", table=table_of(curves), estimate=ESTIMATE, bend=0.04)
+    # 5.0 GHz is 0.417 of band 18's span, so 0.377 on the line: code 96
+    assert runs == [(18, 96, tuning.band_step(18, ESTIMATE))]
+    assert (codes.band, codes.fine) == (18, 96)
+    assert codes.frequency == pytest.approx(5.0e9, rel=2e-4)
+    assert codes.step == pytest.approx(0.48e9 / 255 / codes.frequency)
+    assert codes.bend == pytest.approx(0.04, abs=0.002)
+
+
+def test_codes_off_the_bend_are_moved_once(corner, monkeypatch):
+    curves = {band: fine_curve(4.80e9 - 0.14e9 * (band - 18), 5.28e9 - 0.16e9 * (band - 18), 0.075)
+              for band in (17, 18, 19)}
+    runs = stub_runs(monkeypatch, curves)
+    codes = tuning.find_codes(5.0e9, ".", table=table_of(curves), estimate=ESTIMATE, bend=0.04)
+    # the first run, 0.035 of the span high, lies about nine steps over the target
+    assert [fine for _, fine, _ in runs] == [96, 87]
+    assert codes.fine == 87
+    assert abs(codes.frequency - 5.0e9) < 0.48e9 / 255
+    assert codes.bend == pytest.approx(0.075, abs=0.003)
+
+
+def test_codes_still_off_after_two_runs_fail(corner, monkeypatch):
+    # a band whose frequency rises at twice its mean step near the target
+    def steep(fine):
+        return 5.0e9 + 2 * 0.48e9 / 255 * (fine - 100)
+
+    curves = {18: steep, 17: fine_curve(4.95e9, 5.45e9, 0.04), 19: fine_curve(4.66e9, 5.12e9, 0.04)}
+    table = table_of(curves)
+    table[(18, 0)], table[(18, 255)] = (4.80e9, 0.42), (5.28e9, 0.42)
+    runs = stub_runs(monkeypatch, curves)
+    with pytest.raises(spice.SimulationError, match="after 2 runs"):
+        tuning.find_codes(5.0e9 + 7 * 0.48e9 / 255, ".", table=table, estimate=ESTIMATE, bend=0.5)
+    assert len(runs) == 2
+
+
+def test_codes_need_a_band_that_holds_the_target(corner, monkeypatch):
+    curves = {18: fine_curve(4.80e9, 5.28e9, 0.04)}
+    stub_runs(monkeypatch, curves)
+    with pytest.raises(Exception, match="no band holds"):
+        tuning.find_codes(6.0e9, ".", table=table_of(curves), estimate=ESTIMATE)
+
+
+def carries_vectors(values, settle=0.3e-9, hold=8e-9):
+    """DAC current holding each value for `hold`, settling with `settle` after each step, on a grid
+    that is dense for the first ns of each code and sparse after."""
+    from benches.dco import carries
+
+    times, current = [], []
+    for index, value in enumerate(values):
+        start = index * hold
+        before = values[index - 1] if index else value
+        for offset in np.concatenate((np.linspace(0, 1e-9, 200, endpoint=False), np.arange(1e-9, hold, 0.37e-9))):
+            times.append(start + offset)
+            current.append(value + (before - value) * np.exp(-offset / settle))
+    times.append(len(values) * hold)
+    current.append(values[-1])
+    assert carries.HOLD == hold
+    return {"time": np.array(times), "i(vdac)": np.array(current)}
+
+
+def test_carries_known_dnl_on_uneven_steps(corner, monkeypatch, tmp_path):
+    from benches.dco import carries
+
+    lsb = 1.8e-6
+    codes = carries.sweep_codes()
+    # codes from 128 up run 0.05 LSB short, so 127 to 128 carries -0.05 LSB
+    values = [lsb * (code - 0.05 * (code >= 128)) for code in codes]
+    monkeypatch.setattr(spice, "run_stepped", lambda text, folder, name, stop, steps: carries_vectors(values))
+    dnl, (worst, value), _ = carries.measure(tmp_path, {"fine": 1.7e-3, "unit": 0.8e-3})
+    assert worst == 128
+    assert value == pytest.approx(-0.05, abs=2e-3)
+    assert all(abs(dnl[carry]) < 2e-3 for carry in dnl if carry != 128)
+
+
+def test_carries_unsettled_code_fails(corner, monkeypatch, tmp_path):
+    from benches.dco import carries
+
+    codes = carries.sweep_codes()
+    values = [1.8e-6 * code for code in codes]
+    monkeypatch.setattr(spice, "run_stepped",
+                        lambda text, folder, name, stop, steps: carries_vectors(values, settle=2e-9))
+    with pytest.raises(spice.SimulationError, match="still moves"):
+        carries.measure(tmp_path, {"fine": 1.7e-3, "unit": 0.8e-3})
+
+
+def test_carries_deck_caps_the_step_loosely(corner):
+    from benches.dco import carries
+
+    text, stop = carries.deck(carries.sweep_codes(), {"fine": 1.7e-3, "unit": 0.8e-3})
+    assert ".tran 10p %dp 0 {step}" % round(stop * 1e12) in text
+    assert "method=gear" in text
+    assert carries.STEPS[0] == "100p"
+    assert [float(cap[:-1]) for cap in carries.STEPS] == sorted((float(cap[:-1]) for cap in carries.STEPS), reverse=True)

@@ -100,10 +100,13 @@ def main():
 
 def print_codes(folder, table, estimate, kit, dnl, worst_carry, worst_dnl):
     """Codes, fine steps and power at the targets, and the carries' DNL."""
+    # each target's code is predicted with the bend that the earlier targets' runs measured
     found = {}
     for target in TARGETS:
+        bends = [codes.bend for codes in found.values()]
         found[target] = tuning.find_codes(target, folder, table=table, estimate=estimate,
-                                          power=target == TARGETS[-1], kit=kit)
+                                          power=target == TARGETS[-1], kit=kit,
+                                          bend=np.mean(bends) if bends else tuning.BEND)
     for target, tag in ((4.0e9, "4g0"), (5.0e9, "5g0")):
         codes = found[target]
         print("band_%s = %d" % (tag, codes.band))
@@ -116,8 +119,8 @@ def print_codes(folder, table, estimate, kit, dnl, worst_carry, worst_dnl):
 
     for target in TARGETS:
         codes = found[target]
-        print("codes for %.1f GHz: band %d, fine %d, measured %.4f GHz, step %.4f %% per LSB"
-              % (target / 1e9, codes.band, codes.fine, codes.frequency / 1e9, codes.step * 100))
+        print("codes for %.1f GHz: band %d, fine %d, measured %.4f GHz, band's mean step %.4f %% per LSB, bend %.4f"
+              % (target / 1e9, codes.band, codes.fine, codes.frequency / 1e9, codes.step * 100, codes.bend))
     print("worst carry %d to %d, the LSB taken from codes 0 to 255 of the dac current into i_fine"
           % (worst_carry - 1, worst_carry))
 

@@ -10,7 +10,10 @@ from mayvane.waveform import MeasurementError
 HOLD = 8e-9
 AVERAGE = 1e-9
 SETTLED = 0.02
-STEPS = {None: ("10p", "5p", "4p", "3p"), "fast": ("4p", "3p", "2p")}
+# No edge is timed here, so the time step follows the truncation error, capped at 100 ps to keep ten
+# points in each average. Caps of 10 ps and 4 ps gave the same DNL to 1e-4 LSB at seven to seventeen
+# times the CPU time.
+STEPS = ("100p", "10p", "4p")
 
 
 def sweep_codes(carries=MAJOR_CARRIES):
@@ -61,18 +64,17 @@ def measure(folder, currents, carries=MAJOR_CARRIES):
     """DNL of each carry from the DAC current at the codes beside it, and the worst as (carry, dnl)."""
     codes = sweep_codes(carries)
     text, stop = deck(codes, currents)
-    # the first cap is ngspice's own default of one output step; at fast both 10 and 5 ps stopped
-    # near 88 ns where 4, 3 and 2 ps ran, so fast starts at 4 ps
-    steps = STEPS.get(spice.corner()["corner"], STEPS[None])
-    vectors = spice.run_stepped(text, folder, "carries", stop, steps)
+    vectors = spice.run_stepped(text, folder, "carries", stop, STEPS)
     time = vectors["time"]
     current = vectors["i(vdac)"]
 
+    # time-weighted, since the steps are uneven
     def mean(start, stop):
-        inside = (time >= start) & (time <= stop)
+        inside = (time > start) & (time < stop)
         if np.count_nonzero(inside) < 2:
             raise spice.SimulationError("carries: fewer than two points from %.4g s to %.4g s" % (start, stop))
-        return np.mean(current[inside])
+        points = np.concatenate(([start], time[inside], [stop]))
+        return np.trapezoid(np.interp(points, time, current), points) / (stop - start)
 
     values, earlier = [], []
     for index in range(len(codes)):

@@ -6,7 +6,7 @@ import numpy as np
 
 from mayvane import driver, spice
 from mayvane.detector import balance, decisions, mixed_span
-from mayvane.dtc import extra_edges, linearity, pair_delays, transitions
+from mayvane.dtc import extra_edges, linearity, moved_settings, own_corner, pair_delays, transitions
 from mayvane.waveform import crossings
 
 HERE = Path(__file__).resolve().parent
@@ -29,8 +29,10 @@ WARMUP = 1
 # devices from stalling the iteration. A run that still stops short is
 # repeated once with a tenfold tighter charge tolerance. KLU gives the same
 # delays as Sparse within 0.01 ps in about 10% less time.
-OPTIONS = ("klu abstol=1e-10 chgtol=1e-17 trtol=1", "klu abstol=1e-10 chgtol=1e-18 trtol=1")
-MAX_STEP = 50e-12
+SOLVERS = [
+    ("klu abstol=1e-10 chgtol=1e-17 trtol=1", 50e-12),
+    ("klu abstol=1e-10 chgtol=1e-18 trtol=1", 50e-12),
+]
 
 # detector sweep: a coarse pass, then a fine one across the balance point
 COARSE_LAGS = np.linspace(-30e-12, 30e-12, 25)
@@ -92,15 +94,29 @@ def common(codes, kit):
     return lines, reference
 
 
-def deck(codes, stop, options, kit):
-    lines, reference = common(codes, kit)
-    inverse = [(t, "{vdd}" if v == "0" else "0") for t, v in reference]
+def deck(codes, stop, solver, kit):
+    lines, _ = common(codes, kit)
 
     # detector as the load; its data moves with the reference so that every decision is made
-    lines += detector_lines(reference, inverse)
+    lines += data_sources(len(codes), kit)
+    lines += ["xsaff out d d_b q q_b vdd 0 saff"]
 
-    lines += transient(options, "v(ref) v(out) v(q) i(vdtc)", stop)
+    lines += transient(solver, "v(ref) v(out) v(q) i(vdtc)", stop)
     return "\n".join(lines) + "\n"
+
+
+def data_sources(cycles, kit):
+    """Data and complement behind the kit buffer's resistance in place of kit cells, since no edge of
+    theirs is timed in this deck.
+
+    They ramp over the reference's own edge rather than the kit buffer's, so that their corners are
+    the reference's breakpoints. Ramps of the kit edge added about 4% to the time points.
+    """
+    drive = driver.Driver(edge=EDGE, resistance=kit.resistance)
+    rises = [START + n * PERIOD - EDGE / 2 for n in range(cycles)]
+    data = [(t, 1) for t in rises] + [(t + PERIOD / 2, 0) for t in rises]
+    inverse = [(t, 1 - bit) for t, bit in data]
+    return [drive.ramp("d", data, 0, ground="0"), drive.ramp("d_b", inverse, 1, ground="0")]
 
 
 def detector_lines(data, inverse):
@@ -114,16 +130,17 @@ def detector_lines(data, inverse):
     ]
 
 
-def transient(options, saved, stop):
+def transient(solver, saved, stop):
+    options, step = solver
     return [
         ".options %s" % options,
         ".save %s" % saved,
-        ".tran 1p %g 0 %g uic" % (stop, MAX_STEP),
+        ".tran 1p %g 0 %g uic" % (stop, step),
         ".end",
     ]
 
 
-def detector_deck(lags, clock_delay, stop, options, kit):
+def detector_deck(lags, clock_delay, stop, solver, kit):
     """Code 0 throughout, with the data edge of cycle n placed lags[n] after the expected clock edge."""
     codes = [0] * (len(lags) + WARMUP)
     lines, _ = common(codes, kit)
@@ -132,25 +149,29 @@ def detector_deck(lags, clock_delay, stop, options, kit):
         rise = START + n * PERIOD + clock_delay + lag
         data += edge(rise, "0", "{vdd}") + edge(rise + PERIOD / 2, "{vdd}", "0")
         inverse += edge(rise, "{vdd}", "0") + edge(rise + PERIOD / 2, "0", "{vdd}")
-    lines += detector_lines(data, inverse) + transient(options, "v(out) v(d) v(xsaff.set_b) v(xsaff.reset_b)", stop)
+    lines += detector_lines(data, inverse) + transient(solver, "v(out) v(d) v(xsaff.set_b) v(xsaff.reset_b)", stop)
     return "\n".join(lines) + "\n"
 
 
 def simulate(make, folder, name, stop):
-    for attempt, options in enumerate(OPTIONS):
+    for attempt, solver in enumerate(SOLVERS):
+        run_name = name if attempt == 0 else "%s_tight%d" % (name, attempt)
         try:
-            return spice.run(make(options), folder, name if attempt == 0 else name + "_tight", stop=stop)
+            return spice.run(make(solver), folder, run_name, stop=stop)
         except spice.SimulationError as error:
-            if "timestep too small" not in str(error).lower() or attempt == len(OPTIONS) - 1:
+            # ngspice exits 1 on a step failure, so the reason is read from the log
+            log = Path(folder) / (run_name + ".log")
+            text = str(error) + (log.read_text(errors="replace") if log.exists() else "")
+            if "timestep too small" not in text.lower() or attempt == len(SOLVERS) - 1:
                 raise
-            print("dtc: the transient stopped short (see %s.log), repeating it with %s" % (name, OPTIONS[attempt + 1]),
-                  file=sys.stderr)
+            print("dtc: the transient stopped short (see %s.log), repeating it with %s and a %g s cap"
+                  % (run_name, *SOLVERS[attempt + 1]), file=sys.stderr)
 
 
 def detector_pass(requested, clock_delay, folder, name, vdd, kit):
     """Measured lags, decisions and resolution times of one detector transient."""
     stop = START + (len(requested) + WARMUP) * PERIOD
-    vectors = simulate(lambda options: detector_deck(requested, clock_delay, stop, options, kit), folder, name, stop)
+    vectors = simulate(lambda solver: detector_deck(requested, clock_delay, stop, solver, kit), folder, name, stop)
     time = vectors["time"]
     starts = START + np.arange(WARMUP, len(requested) + WARMUP) * PERIOD
     clocks = crossings(time, vectors["v(out)"], vdd / 2, "rise")
@@ -195,10 +216,18 @@ def detector(clock_delay, folder, vdd, kit):
 def main():
     env = spice.corner()
     vdd = env["vdd"]
+
+    # signoff passes a crossing as moved settings under the corner's own name. Its rows read the
+    # code sweep alone, so the jumps and the detector sweep are left to the corner's own run.
+    moved = moved_settings(env, own_corner(env["corner"], spice.ROOT / "signoff" / "mayvane.limits.toml"))
+    if moved:
+        print("crossing of %s: %s; code sweep only" % (env["corner"], ", ".join(
+            "%s %g (corner %g)" % setting for setting in moved)))
+
     kit = driver.measure(env["dir"])
-    codes = [0] * WARMUP + SWEEP + JUMPS
+    codes = [0] * WARMUP + SWEEP + ([] if moved else JUMPS)
     stop = START + len(codes) * PERIOD
-    vectors = simulate(lambda options: deck(codes, stop, options, kit), env["dir"], "dtc", stop)
+    vectors = simulate(lambda solver: deck(codes, stop, solver, kit), env["dir"], "dtc", stop)
     time = vectors["time"]
 
     starts = START + np.arange(len(codes)) * PERIOD
@@ -218,10 +247,8 @@ def main():
 
     sweep = delays[:len(SWEEP)]
     table = linearity(sweep)
-    jumps = delays[len(SWEEP):]
-    jump_error = np.max(np.abs(jumps - sweep[JUMPS]))
 
-    window = (time >= first) & (time <= starts[WARMUP + len(SWEEP)])
+    window = (time >= first) & (time <= first + len(SWEEP) * PERIOD)
     current = -np.trapezoid(vectors["i(vdtc)"][window], time[window]) / (time[window][-1] - time[window][0])
 
     with open(env["dir"] / "dtc_delay.csv", "w", newline="") as handle:
@@ -239,10 +266,13 @@ def main():
     print("delay0_ps = %.3f" % (sweep[0] * 1e12))
     print("inl_ps = %.3f" % (table["max_inl"] * 1e12))
     print("fit_inl_ps = %.3f" % (table["max_fit_inl"] * 1e12))
-    print("jump_error_ps = %.3f" % (jump_error * 1e12))
     print("power_uw = %.2f" % (current * vdd * 1e6))
     print("detector_errors = %d" % detector_errors)
+    if moved:
+        return 0
 
+    jumps = delays[len(SWEEP):]
+    print("jump_error_ps = %.3f" % (np.max(np.abs(jumps - sweep[JUMPS])) * 1e12))
     offset, window, typical, mixed = detector(sweep[0], env["dir"], vdd, kit)
     print("detector_offset_ps = %.4f" % (offset * 1e12))
     print("metastable_window_ps = %.5f" % (window * 1e12))

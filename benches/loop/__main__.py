@@ -35,9 +35,10 @@ TRANSISTOR_CYCLES = 10
 START_RUNS = 4
 # A second start run is replaced by moving the first one's ring edges by
 # the fitted step when the new code lies within MOVED_CODES of its code and
-# no ring edge passes within COUNT_WINDOW periods of the release, where the
-# divider's first counted edge could change. The preset code reaches the
-# ring one nanosecond after reference edge 0.
+# no ring edge passes within COUNT_WINDOW periods of the release, in place or
+# moved with the reference, where the divider's first counted edge could
+# change. The preset code reaches the ring one nanosecond after reference
+# edge 0.
 MOVED_CODES = 16
 COUNT_WINDOW = (-0.1, 0.1)
 PRESET_SETTLED = 1e-9
@@ -54,12 +55,13 @@ DCO_STOP = 6e-9
 DCO_SETTLED = 4e-9
 
 # At fast the settling run stops under every cap without an added charge
-# tolerance, at 9 to 250 ns, so it starts with the looser of the two. The transistor run
-# has stopped under the 2 ps cap, and a retry at 1.5 ps leaves it off the
-# ring frequency that its start runs measured, so it and its start runs
-# start at 1.5 ps. The start runs take the transistor run's set because the
-# ring's frequency moves with the step cap.
-RUN_SOLVER = {("fast", "settling"): 3, ("fast", "transistor"): 2}
+# tolerance, at 9 to 250 ns, so it starts with the looser one at the 5 ps
+# cap and falls back to it at 3 ps. The transistor run has stopped under the
+# 2 ps cap, and a retry at 1.5 ps leaves it off the ring frequency that its
+# start runs measured, so it and its start runs start at 1.5 ps. The start
+# runs take the transistor run's set because the ring's frequency moves
+# with the step cap. Each entry lists the sets in the order tried.
+RUN_SOLVER = {("fast", "settling"): (5, 3, 4), ("fast", "transistor"): (2, 3, 4)}
 
 # reference edges after the release: the first compare follows the DTC edge
 # that releases the divider
@@ -81,15 +83,20 @@ def built(product, sources):
 def simulate(make, folder, name, stop, solver=None):
     """Run the deck that make(attempt) writes, again with the next solver set after a step failure."""
     corner = spice.corner()["corner"]
-    first = RUN_SOLVER.get((corner, solver or name), deck.FIRST_SOLVER.get(corner, 0))
-    for attempt in range(first, len(deck.SOLVER)):
+    order = list(RUN_SOLVER.get((corner, solver or name), range(deck.FIRST_SOLVER.get(corner, 0), deck.FALLBACK)))
+    for attempt, later in zip(order, order[1:] + [None]):
+        spent = spice.cpu_seconds()
         try:
-            return spice.run(make(attempt), folder, name, stop=stop)
+            vectors = spice.run(make(attempt), folder, name, stop=stop)
         except spice.SimulationError:
             log = (folder / (name + ".log")).read_text(errors="replace").lower()
-            if "timestep too small" not in log or attempt == len(deck.SOLVER) - 1:
+            print("%s: %.1f CPU-s, failed" % (name, spice.cpu_seconds() - spent))
+            if "timestep too small" not in log or later is None:
                 raise
-            print("%s: step failure, repeated with %s and a %s step cap" % (name, *deck.SOLVER[attempt + 1]))
+            print("%s: step failure, repeated with %s and a %s step cap" % (name, *deck.SOLVER[later]))
+            continue
+        print("%s: %.1f CPU-s" % (name, spice.cpu_seconds() - spent))
+        return vectors
 
 
 def reference_edge(index):
@@ -283,20 +290,28 @@ def preset_frequency(vectors, vdd):
 
 
 def moved_compare(vectors, vdd, held, moved):
-    """First compare of a start run with its held frequency moved, or None when the divider's count may change.
+    """First compare of a start run with its held frequency moved, and whether the release must move with
+    the reference to keep the divider's count, or None when neither keeps it.
 
     After the preset has reached the ring every period scales by
-    held / moved, and the divider edge stays the same ring edge.
+    held / moved, and the divider edge stays the same ring edge. The
+    transistor run moves the reference by the moved compare's distance from
+    LOCK_PHASE_ERROR, from the first compare on or from the release on, and
+    the release is left in place where that keeps the count.
     """
     error, clock, _ = first_compare(vectors, vdd)
     edges = waveform.crossings(vectors["time"], vectors["v(tap)"], vdd / 2, "rise")
     anchor = reference_edge(0) + PRESET_SETTLED
     ratio = held / moved
     window = tuple(bound / held for bound in COUNT_WINDOW)
-    if not measure.count_kept(edges, measure.moved_edges(edges, anchor, ratio), release_edge(vectors, vdd, clock),
-                              window):
-        return None
-    return measure.moved_edges([clock + error], anchor, ratio)[0] - clock
+    moved_error = measure.moved_edges([clock + error], anchor, ratio)[0] - clock
+    moved_edges = measure.moved_edges(edges, anchor, ratio)
+    release = release_edge(vectors, vdd, clock)
+    if measure.count_kept(edges, moved_edges, release, window):
+        return moved_error, False
+    if measure.count_kept(edges, moved_edges, release, window, release + moved_error - LOCK_PHASE_ERROR):
+        return moved_error, True
+    return None
 
 
 def dithered_frequency(vectors, vdd, cycles=DITHER_CYCLES):
@@ -410,7 +425,9 @@ def main():
     target = WORD / deck.REFERENCE_PERIOD
 
     # block fits on transistors at this corner
+    spent = spice.cpu_seconds()
     kit = driver.measure(folder)
+    print("kit_driver: %.1f CPU-s" % (spice.cpu_seconds() - spent))
     dtc_low, dtc_lsb = dtc_table(folder, vdd, kit)
     gain = int(round(1 / (target * dtc_lsb)))
     if gain > 255:
@@ -421,7 +438,7 @@ def main():
     # measured at wire scale 1.
     detector_balance = None
     if env["wire_scale"] == 1:
-        balances, detector_balance, _ = balance.loop_balance(WORD, gain, folder, vdd)
+        balances, detector_balance, _ = balance.loop_balance(WORD, gain, folder, vdd, kit)
         print("detector balance: %s ps, mean %.3f ps"
               % (" ".join("%d:%.2f" % (code, value * 1e12) for code, value in sorted(balances.items())),
                  detector_balance * 1e12))
@@ -454,8 +471,8 @@ def main():
     # moved to it.
     starts, frequencies = {}, {}
     code = lock_code
-    moved_error = None
-    while split_code(code)[0] not in starts and moved_error is None:
+    moved = None
+    while split_code(code)[0] not in starts and moved is None:
         if len(starts) == START_RUNS:
             raise spice.SimulationError("transistor start: no fine code found in %d start runs" % START_RUNS)
         preset = split_code(code)
@@ -483,22 +500,27 @@ def main():
         # one start run, moved to the new code
         moved_to = split_code(code)[0]
         if len(starts) == 1 and moved_to != whole and abs(moved_to - whole) <= MOVED_CODES:
-            moved_error = moved_compare(starts[whole], vdd, held, held + fine_step * f0 * (moved_to - whole))
-            if moved_error is None:
+            moved = moved_compare(starts[whole], vdd, held, held + fine_step * f0 * (moved_to - whole))
+            if moved is None:
                 print("transistor start: a ring edge near the release, fine %d needs its own start run" % moved_to)
             else:
-                print("transistor start: first compare %.1f ps at fine %d moved to %.1f ps at fine %d"
-                      % (first_compare(starts[whole], vdd)[0] * 1e12, whole, moved_error * 1e12, moved_to))
+                print("transistor start: first compare %.1f ps at fine %d moved to %.1f ps at fine %d%s"
+                      % (first_compare(starts[whole], vdd)[0] * 1e12, whole, moved[0] * 1e12, moved_to,
+                         ", the release moved with the reference" if moved[1] else ""))
     preset = split_code(code)
     settings = registers(WORD, band, preset[0], preset[1], gain, TRACKING_GEAR)
     if preset[0] in starts:
         start_error, _, _ = first_compare(starts[preset[0]], vdd)
+        release_moves = False
     else:
-        start_error = moved_error
+        start_error, release_moves = moved
     shift = start_error - LOCK_PHASE_ERROR
-    shift_from = reference_edge(RELEASE_EDGE) + deck.REFERENCE_PERIOD / 4
-    print("transistor start: first compare %.1f ps, reference moved %.1f ps after the release"
-          % (start_error * 1e12, shift * 1e12))
+
+    # A quarter period after the release edge moves the first compare alone,
+    # and a quarter period before it moves the release too.
+    shift_from = reference_edge(RELEASE_EDGE) + (-1 if release_moves else 1) * deck.REFERENCE_PERIOD / 4
+    print("transistor start: first compare %.1f ps, reference moved %.1f ps %s the release"
+          % (start_error * 1e12, shift * 1e12, "from" if release_moves else "after"))
 
     # a later reference edge gives a more negative error, so the step moves the reference earlier
     step_from = reference_edge(FIRST_COMPARE + PHASE_STEP_AFTER) - deck.REFERENCE_PERIOD / 2

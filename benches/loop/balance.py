@@ -39,7 +39,19 @@ def loop_codes(word, gain):
             return codes
 
 
-def deck(codes, lags, clock_delays, data_delay, stop):
+def code_drive(codes, kit):
+    """Code bits behind the kit driver, code n's bits changing on the reference's fall 1.5 periods before edge n."""
+    if not codes:
+        raise MeasurementError("no codes to drive")
+    words = [stimulus.bits(code, 8) for code in codes]
+    lines = []
+    for bit in range(7, -1, -1):
+        changes = [(START + (n - 1.5) * PERIOD, word[bit]) for n, word in enumerate(words[1:], start=1)]
+        lines.append(kit.ramp("code%d" % bit, changes, words[0][bit]))
+    return lines
+
+
+def deck(codes, lags, clock_delays, data_delay, stop, kit):
     """Code n in force at reference edge n, with the data edge lags[n] after that edge's expected clock."""
     reference, data = [(0, "0")], [(0, "0")]
     for n, (lag, delay) in enumerate(zip(lags, clock_delays)):
@@ -51,20 +63,22 @@ def deck(codes, lags, clock_delays, data_delay, stop):
         ["* loop detector balance", spice.header().rstrip(),
          "vref ref_src 0 %s" % stimulus.pwl(reference),
          "vfo fo_src 0 %s" % stimulus.pwl(data)]
-        + stimulus.code_sources(codes, START, PERIOD, 8, ground="vss")
+        + code_drive(codes, kit)
         + [".include %s" % (HERE / "balance.sp"),
            ".save v(ref) v(dtc_out) v(div_out) v(xsaff.set_b) v(xsaff.reset_b)",
            ".tran 1p %g 0 %g uic" % (stop, MAX_STEP), ".end", ""])
 
 
-def sweep(folder, name, vdd, codes, lags, clock_delays, data_delay):
+def sweep(folder, name, vdd, kit, codes, lags, clock_delays, data_delay):
     """Clock and data edges from their sources' edges, lags (div_out minus dtc_out), decisions and
     resolution times, one for each code given."""
     codes = [codes[0]] * WARMUP + list(codes)
     lags = [CALIBRATION_LAG] * WARMUP + list(lags)
     clock_delays = [clock_delays[0]] * WARMUP + list(clock_delays)
     stop = START + len(codes) * PERIOD
-    vectors = spice.run(deck(codes, lags, clock_delays, data_delay, stop), folder, name, stop=stop)
+    spent = spice.cpu_seconds()
+    vectors = spice.run(deck(codes, lags, clock_delays, data_delay, stop, kit), folder, name, stop=stop)
+    print("%s: %.1f CPU-s" % (name, spice.cpu_seconds() - spent))
     time = vectors["time"]
     starts = START + np.arange(len(codes)) * PERIOD
     clocks = pair_delays(starts, crossings(time, vectors["v(dtc_out)"], vdd / 2, "rise"), PERIOD / 2) + starts
@@ -123,13 +137,13 @@ def fine_brackets(codes, asked, measured, verdicts):
     return brackets
 
 
-def loop_balance(word, gain, folder, vdd):
+def loop_balance(word, gain, folder, vdd, kit):
     """Detector balance at each DTC code that the loop uses at word, and their mean over a modulator cycle."""
     codes = loop_codes(word, gain)
     used = sorted(set(codes))
 
     # the clock edge of each code, and the data path's delay
-    delays, data, _, _, _ = sweep(folder, "balance_calibration", vdd, used, [CALIBRATION_LAG] * len(used),
+    delays, data, _, _, _ = sweep(folder, "balance_calibration", vdd, kit, used, [CALIBRATION_LAG] * len(used),
                                      [0.0] * len(used), 0.0)
     clock = dict(zip(used, delays))
     data_delay = float(np.mean(data - CALIBRATION_LAG))
@@ -147,7 +161,7 @@ def loop_balance(word, gain, folder, vdd):
                     asked_codes.append(code)
                     asked_lags.append(order[code].pop())
             order = {code: order[code] for code in used}
-        _, _, measured, verdicts, resolution = sweep(folder, name, vdd, asked_codes, asked_lags,
+        _, _, measured, verdicts, resolution = sweep(folder, name, vdd, kit, asked_codes, asked_lags,
                                                      [clock[c] for c in asked_codes], data_delay)
         record["codes"] += asked_codes
         record["lags"] += list(measured)

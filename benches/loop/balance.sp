@@ -1,5 +1,5 @@
 * detector at the loop's dtc codes: dtc, detector and bias as transistors, the data pair from the
-* transistor divider's output stage (sources ref_src, code<k>_in and fo_src)
+* transistor divider's output stage (sources ref_src and fo_src, code bits behind the kit driver)
 
 .include ../bias_loads.sp
 

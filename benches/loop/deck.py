@@ -44,18 +44,22 @@ def header(blocks):
 
 # Transistor decks die now and then with "timestep too small" at a point
 # that moves with any change to the deck (see the note on step failures in
-# the TSPC block decks). Such a run is repeated with the next set. The fast
-# corner starts at the 2 ps cap, which its decks need as the blocks bench's
-# do, and the added charge tolerances come last because they cost about
-# twice and four times as much. ngspice sets trtol to 1 itself in any deck
-# with XSPICE devices, so the last set's trtol only matters without them.
+# the TSPC block decks). Such a run is repeated with the next set of the
+# first FALLBACK sets. The fast corner starts at the 2 ps cap, which its
+# decks need as the blocks bench's do, and the added charge tolerances come
+# last because they cost about twice and four times as much. ngspice sets
+# trtol to 1 itself in any deck with XSPICE devices, so the fifth set's
+# trtol only matters without them. The last set is tried only by a run that
+# starts with it, and falls back to the charge tolerances at 3 ps.
 SOLVER = (
     (".options abstol=1e-10 cshunt=1e-17", "3p"),
     (".options abstol=1e-10 cshunt=1e-17", "2p"),
     (".options abstol=1e-10 cshunt=1e-17", "1.5p"),
     (".options abstol=1e-10 cshunt=1e-17 chgtol=1e-16", "3p"),
     (".options abstol=1e-10 cshunt=1e-17 chgtol=1e-17 trtol=1", "3p"),
+    (".options abstol=1e-10 cshunt=1e-17 chgtol=1e-16", "5p"),
 )
+FALLBACK = 5
 FIRST_SOLVER = {"fast": 1}
 
 

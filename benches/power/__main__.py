@@ -4,37 +4,60 @@ import numpy as np
 
 from mayvane import driver, spice, stimulus, tuning
 from mayvane.oscillator import pick_band
-from mayvane.waveform import crossings, frequency
+from mayvane.waveform import MeasurementError, crossings, frequency
 
 HERE = Path(__file__).resolve().parent
 
 TARGET = 5.0e9
 REFERENCE_PERIOD = 4e-9
+REFERENCE_DELAY = 1e-9
 RELEASE = 3e-9
-SETTLE = 8e-9
-# At ratio 20 each reference cycle repeats: over eight cycles at tt the single cycles stayed within
-# 0.1% of their mean and the first four within 0.03%, so four are averaged, the deck a third shorter
-CYCLES = 4
+# The window opens on the second reference edge, 5 ns from the uic start, and averages two cycles.
+# The DCO runs some 0.3% below 5.0 GHz, so the divider slides 12 to 17 ps a cycle against the reference
+# and the cycles do not repeat exactly. At tt single cycles were up to 0.45% apart, and two came within
+# 0.2% of five.
+SETTLE_CYCLES = 1
+CYCLES = 2
 STEP = "2p"
 # 3 ps stopped the run with "timestep too small" at tt and 2 ps ran, so 2 ps comes first
 STEP_CAPS = ("2p", "1.5p")
 # bands run each side of the probe's estimate, which is linear in band and runs up to four bands fast at tt
 SPREAD = 5
 
+# enable, ratio 20 (16 + p) and DTC code 128
+ENABLE = 1
+RATIO = 20
+DTC_CODE = 128
 
-def deck(band, fine, stop):
-    # The circuit goes ahead of the sources and ties. With the ties first the run stopped at 13.2 ns
-    # under the 3 ps cap and crawled at 4 fs steps under the 2 ps cap.
+# kit input deck: edges at 1 and 2 ns, each window closing before the next edge
+INPUT_EDGES = ((0.9e-9, 1.9e-9), (1.9e-9, 2.9e-9))
+INPUT_STOP = 3e-9
+
+
+def static_bits(band, fine):
+    """(net, level) of every bit that holds still through the run."""
+    words = [("band", stimulus.bits(band, 6)), ("fine", stimulus.bits(fine, 8)), ("en", [ENABLE]),
+             ("p", stimulus.bits(RATIO - 16, 4)), ("code", stimulus.bits(DTC_CODE, 8))]
+    return [(name if name == "en" else "%s%d" % (name, bit), level)
+            for name, levels in words for bit, level in enumerate(levels)]
+
+
+def stop_time():
+    return REFERENCE_DELAY + (SETTLE_CYCLES + CYCLES) * REFERENCE_PERIOD + 0.2e-9
+
+
+def deck(band, fine, stop, kit, input_load):
+    # The circuit goes ahead of the sources and static bits. With the tie cells first the run stopped
+    # at 13.2 ns under the 3 ps cap and crawled at 4 fs steps under the 2 ps cap.
     lines = [
         "* analog power at 5.0 GHz",
         spice.header().rstrip(),
+        ".param input_load=%.4g" % input_load,
         ".include %s" % (HERE / "power.sp"),
-        "vref ref_drive 0 %s" % stimulus.clock(REFERENCE_PERIOD, 1e-9),
+        "vref ref_drive 0 %s" % stimulus.clock(REFERENCE_PERIOD, REFERENCE_DELAY),
         "vrst rst_drive 0 %s" % stimulus.logic([(RELEASE, 0)], 1),
     ]
-    for name, width, code in (("band", 6, band), ("fine", 8, fine)):
-        lines += [stimulus.tie("%s%d" % (name, bit), level, "0", "logic")
-                  for bit, level in enumerate(stimulus.bits(code, width))]
+    lines += [kit.series(net, "logic" if level else "0") for net, level in static_bits(band, fine)]
     lines += [
         ".tran %s %dp 0 {step} uic" % (STEP, round(stop * 1e12)),
         ".save v(ref) v(xpll.tap) v(xpll.div_out) i(vsup)",
@@ -44,11 +67,67 @@ def deck(band, fine, stop):
     return "\n".join(lines)
 
 
-def tune(folder):
+def charge(time, current, start, stop):
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasurementError("the run from %.3g s to %.3g s does not cover %.3g s to %.3g s"
+                               % (time[0], time[-1], start, stop))
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(points, time, current)
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError("the current is not finite between %.3g s and %.3g s" % (start, stop))
+    return float(np.trapezoid(values, points))
+
+
+def input_capacitance(time, current, vdd, windows=INPUT_EDGES):
+    """Capacitance of an input from the charge into it over a rising and then a falling edge."""
+    rise, fall = (charge(time, current, start, stop) for start, stop in windows)
+    if not (rise > 0 and fall < 0):
+        raise MeasurementError("the input took %.3g C on the rise and %.3g C on the fall" % (rise, fall))
+    if abs(rise + fall) > 0.1 * rise:
+        raise MeasurementError("the input gave back %.3g C of the %.3g C it took" % (-fall, rise))
+    return (rise - fall) / 2 / vdd
+
+
+def input_load(folder):
+    """The corner's kit buffer input as a capacitance, from one short run."""
+    corner = spice.corner()
+    text = "\n".join([
+        "* kit input load",
+        spice.header().rstrip(),
+        ".include %s" % (HERE / "kit_input.sp"),
+        ".tran 0.2p %g 0 0.5p uic" % INPUT_STOP,
+        ".save i(vmeter)",
+        ".end",
+        "",
+    ])
+    vectors = spice.run(text, folder, "kit_input", stop=INPUT_STOP)
+    load = input_capacitance(vectors["time"], vectors["i(vmeter)"], corner["vdd"])
+    print("kit input at %s: %.3f fF" % (corner["corner"], load * 1e15))
+    return load
+
+
+def edge_rate(time, value, level, start, edge):
+    """Mean rate of one kind of edge after start, from at least two edges."""
+    edges = crossings(time, value, level, edge)
+    edges = edges[edges >= start]
+    if edges.size < 2:
+        raise MeasurementError("%d %s edges after %.3g s, two needed" % (edges.size, edge, start))
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def supply_power(time, current, vdd, start, stop):
+    """Mean power drawn from a supply of vdd between start and stop."""
+    power = -charge(time, current, start, stop) / (stop - start) * vdd
+    if not power > 0:
+        raise MeasurementError("the supply delivers %.3g W" % power)
+    return power
+
+
+def tune(folder, kit):
     """Codes for 5.0 GHz from the probe and three runs: the bands around the probe's estimate at
     codes 255 and 0, then the fine code interpolated in period and corrected once at its band."""
     top = tuning.CODES - 1
-    kit = driver.measure(folder)
     estimate = tuning.probe(folder, kit=kit)
     near = min(range(tuning.BANDS), key=lambda band: abs(estimate.period(band, tuning.CODES // 2) - 1 / TARGET))
     bands = [band for band in range(near - SPREAD, near + SPREAD + 1) if 0 <= band < tuning.BANDS]
@@ -78,26 +157,28 @@ def tune(folder):
 def main():
     corner = spice.corner()
     folder = corner["dir"] / "power"
-    codes = tune(folder / "tuning")
-    start = SETTLE
-    stop = SETTLE + (CYCLES + 1) * REFERENCE_PERIOD + 0.5e-9
-    vectors = spice.run_stepped(deck(codes.band, codes.fine, stop), folder, "power", stop, STEP_CAPS)
+    kit = driver.measure(folder / "tuning")
+    load = input_load(folder)
+    codes = tune(folder / "tuning", kit)
+    stop = stop_time()
+    vectors = spice.run_stepped(deck(codes.band, codes.fine, stop, kit, load), folder, "power", stop, STEP_CAPS)
 
     time = vectors["time"]
     half = corner["vdd"] / 2
     reference = crossings(time, vectors["v(ref)"], half, "rise")
-    reference = reference[reference >= start][:CYCLES + 1]
-    if reference.size != CYCLES + 1:
-        raise spice.SimulationError("power: %d reference edges in the window, %d expected" % (reference.size, CYCLES + 1))
-    tap = frequency(time, vectors["v(xpll.tap)"], half, reference[0], reference[-1])
-    divided = frequency(time, vectors["v(xpll.div_out)"], half, reference[0], reference[-1])
+    if reference.size != SETTLE_CYCLES + CYCLES + 1 or abs(reference[0] - REFERENCE_DELAY) > REFERENCE_PERIOD / 4:
+        raise spice.SimulationError("power: reference edges at %s ns, %d expected from %.0f ns"
+                                    % (" ".join("%.3f" % (edge * 1e9) for edge in reference),
+                                       SETTLE_CYCLES + CYCLES + 1, REFERENCE_DELAY * 1e9))
+    window = reference[SETTLE_CYCLES:]
+    tap = frequency(time, vectors["v(xpll.tap)"], half, window[0], window[-1])
+    # the divider's first rising edge after the release comes only at 9.4 ns, so its falling edges are timed
+    divided = edge_rate(time, vectors["v(xpll.div_out)"], half, window[0], "fall")
     if abs(tap / TARGET - 1) > 0.01:
         raise spice.SimulationError("power: the DCO runs at %.4g GHz, not 5.0" % (tap / 1e9))
-
-    inside = (time > reference[0]) & (time < reference[-1])
-    points = np.concatenate(([reference[0]], time[inside], [reference[-1]]))
-    current = np.interp(points, time, vectors["i(vsup)"])
-    power = -np.trapezoid(current, points) / (reference[-1] - reference[0]) * corner["vdd"]
+    if abs(divided * RATIO / tap - 1) > 0.01:
+        raise spice.SimulationError("power: the divider runs at %.2f MHz, not a twentieth of the DCO" % (divided / 1e6))
+    power = supply_power(time, vectors["i(vsup)"], corner["vdd"], window[0], window[-1])
 
     print("band = %d" % codes.band)
     print("fine = %d" % codes.fine)

@@ -59,21 +59,32 @@ A band read soon after its switches open depends on the ring's phase at that mom
 
 The bias from zero supply is limited by the fine DAC's reference line, 564000 gate fins on i_unit set by a 0.8 mA sink, which settles with a time constant near 0.6 ns at tt and 1 ns at slow. The ring starts at 2.1 ns (tt) or 2.6 ns (slow), and band 63's period was 3.9e-4 from its final value at 6 ns and 9e-6 at 8 ns at tt, 1.0e-3 and 1.6e-4 at slow. With the 6 ns reduced to 3 ns, band 63 read 1.0% slow at tt. An initial condition on i_unit at its settled 0.5007 V (tt) put the ring 3% off, since the line then starts against a supply at zero. START_SETTLE therefore stays at 6 ns.
 
-## Fast corner and carries
+## Carries deck
 
-At fast every tuning deck stopped under all three option sets at 2 ps within 2 ns of the supply coming up, at the TIEHI cell, and ran at the 1 ps fallback, so fast now tries 1 ps first (see the note on the start-up deck at fast). The carries deck at fast stopped at 88 ns with the time step too small at i_fine under the 10 and 5 ps caps and ran at 4, 3 and 2 ps (42, 58 and 86 CPU-s), so fast starts it at 4 ps.
+The carries deck times no edge, yet ran at caps of 10 ps (tt, slow) and 4 ps (fast), at which every step sat, for 12898 and 32097 points. With the cap at 100 ps the step follows the truncation error, and the deck takes about 1450 points. Every carry's DNL came out the same to 1e-4 LSB, in 3.6, 2.8 and 3.5 CPU-s at tt, slow and fast against 29.8, 20.0 and 57.4 s (the carries decks of t_dco_C_1 rerun, scratch, schematic). A 1 ns cap moved the DNL by up to 0.001 LSB, and trapezoidal integration at that cap put 0.19 LSB of ringing into it, so the deck keeps gear. Its averages are now taken over time, since the steps are uneven, and 10 ps and 4 ps stay as the caps after a failed run.
+
+## Time steps, tap loads and codes
+
+With the gates after the tap loads' next stages (note: DCO start-up deck stopping at fast with the tap on first gates), the fast corner no longer starts its decks at 1 ps. Each half of the band table takes 50 steps in its shortest period, capped at 3 ps and at 2 ps at fast (note: Time steps of the band table). The codes of 4.0, 4.5 and 5.0 GHz take at most two runs each, predicted from the band table (note: Codes of 4.0, 4.5 and 5.0 GHz from the band table).
 
 ## CPU
 
-Runs: dco bench at every corner and wire scale, run t_dco_C_W (fast at wire scale 1 is t_dco_fast_1b, after fast was put in FINE_FIRST), schematic, with the machine shared by other benches. The band table's two halves run at once and both count.
+Runs: dco bench at every corner and wire scale, s4_dco_C_W, working tree, schematic, one run at a time on a machine shared with other benches (load near 6 of 8 cores). No run needed a second attempt.
 
 | Run | ngspice CPU | f_low | f_high | overlap | fine_share | carry_dnl_worst |
 |---|---|---|---|---|---|---|
-| tt, wire scale 1 | 430 s | 2.1951 GHz | 9.6029 GHz | 72.50% | 42.10% | -0.0053 LSB |
-| tt, wire scale 2 | 283 s | 2.1948 GHz | 9.5259 GHz | 72.63% | 42.07% | |
-| slow, wire scale 1 | 506 s | 1.3030 GHz | 6.4232 GHz | 52.73% | 41.69% | -0.0026 LSB |
-| slow, wire scale 2 | 285 s | 1.3028 GHz | 6.3635 GHz | 51.69% | 41.70% | |
-| fast, wire scale 1 | 532 s | 3.8287 GHz | 14.270 GHz | 84.29% | 42.52% | -0.0098 LSB |
-| fast, wire scale 2 | 324 s | 3.8281 GHz | 14.179 GHz | 83.60% | 42.53% | |
+| tt, wire scale 1 | 253 s | 2.1945 GHz | 9.6029 GHz | 72.50% | 42.10% | -0.0053 LSB |
+| tt, wire scale 2 | 184 s | 2.1941 GHz | 9.5259 GHz | 72.61% | 42.07% | |
+| slow, wire scale 1 | 307 s | 1.3029 GHz | 6.4233 GHz | 52.78% | 41.69% | -0.0026 LSB |
+| slow, wire scale 2 | 247 s | 1.3027 GHz | 6.3635 GHz | 51.67% | 41.70% | |
+| fast, wire scale 1 | 255 s | 3.8266 GHz | 14.237 GHz | 84.40% | 42.52% | -0.0098 LSB |
+| fast, wire scale 2 | 215 s | 3.8258 GHz | 14.138 GHz | 83.56% | 42.47% | |
 
-The six runs took 2360 CPU-s against 1800, and slow and fast at wire scale 1 are just over 500 s each. At fast every deck runs at 1 ps, which doubles its points, so f_high there reads 14.27 GHz against 14.19 GHz at the 2 ps step. The run at fast, wire scale 1, before fast tried 1 ps first (t_dco_fast_1) took 814 s, 160 s of it in attempts that stopped. A 1 fF load on the tap loads' `*_next` nets let the start-up deck at fast run under the default set, so it is the next trial for bringing fast back to the 2 ps step.
+The six runs took 1462 CPU-s, against 2386 s in the clean-clone run of 21bba97. At tt and slow every figure is within 0.05% or 0.1 point of that run. At fast f_high reads 0.24% (wire scale 1) and 0.29% (wire scale 2) lower, since the fast half of the table now runs at 1.4 ps instead of 1 ps, and f_low 0.06% lower at 2 ps. The codes take four runs at tt and fast and six at slow.
+
+| Deck (wire scale 1, analysis time) | tt | slow | fast |
+|---|---|---|---|
+| start-up | 19 s | 17 s | 23 s |
+| carries | 3 s | 3 s | 4 s |
+| band table, four halves | 186 s | 223 s | 187 s |
+| codes | 44 s (4 runs) | 63 s (6 runs) | 40 s (4 runs) |

@@ -6,6 +6,16 @@ The tie cell is not the cause. Trials on the same deck at fast, wire scale 1 (sc
 
 ## Fix
 
-The tuning decks keep a 1 ps maximum step as their last fallback (`tuning.FALLBACK_STEP`), after the three option sets at the standard step. At fast, wire scale 1, the start-up deck ran through at 1 ps in 40 CPU-s.
+The real next stages drive gates of their own, which the stand-in left off. Each `*_next` net of benches/tap_loads.sp now carries the gates after it, at 0.058 fF a fin (the input charge of an lvt inverter over a full swing at tt, 0.052 fF at slow and 0.068 fF at fast):
 
-Once the band bits 0 to 3 were moved to the kit driver (see the note on the dco bench's CPU budget), every tuning deck at fast stopped under all three sets at 2 ps, each within 2 ns of the supply coming up, at xhigh.n_m0_s or xhigh.n_m0_g, and ran at 1 ps (run t_dco_fast_1, schematic). The fast corner is therefore listed in `tuning.FINE_FIRST` and tries the 1 ps step first, so it pays for no attempt known to fail. The other corners keep the standard step first, which ran every deck at tt and slow.
+| Net | Stands for | Gates after it | Load |
+|---|---|---|---|
+| div_next | fo1 of the divider | cell 2's clock gates and cell 1's own mp1, mp8, mn1, mn9 (14 p, 13 n fins) | 1.57 fF |
+| cnt_next | s2 of the DCO counter | stage 3's clock gates, stage 2's own mp5 and mn6, the count0 sampler's mp37 and mn45 (8 p, 9 n) | 0.99 fF |
+| buf_next | n2 of the clock buffer | the third inverter (18 p, 18 n) | 2.09 fF |
+
+With them the start-up deck at fast, wire scale 1, ran through at the standard 2 ps step under the default set in 27.7 CPU-s, where the same deck without them stopped at 1.04 ns. The fast corner therefore starts every deck with the default set at the step of `tuning.band_step` or the standard step, as the other corners do, and the 1 ps step stays as the last attempt (`tuning.FALLBACK_STEP`).
+
+The tap reaches the ring only through the tap inverter's gate on n2, so the loads hardly move it. At tt the start-up deck read band 63 unchanged to six digits and band 0 at 9.61792 against 9.61794 GHz, and the fast half of the band table, run at the same 2.1 ps step, moved by a median of 0.000% and at most 0.04% (band 1, code 0) between t_dco_tt_1 and s4x_dco_tt_1. At fast, both at 1 ps, band 0 read 14.24913 against 14.24909 GHz.
+
+Runs: start-up decks of t_dco_tt_1 and t_dco_fast_1b rerun with and without the next gates (scratch, schematic); dco bench runs t_dco_tt_1 and s4x_dco_tt_1 (schematic).

@@ -12,7 +12,7 @@ Runs: the bench deck on codes 0, 1, 2, 3, 127, 128, 255 at tt under 25 sets of o
 
 ## Kit cells on the code bits
 
-At 466b3cd the bench took 505, 447 and 572 CPU-s at tt, slow and fast and 472, 421 and 522 s at its three crossings, 2939 s in all against 2700 s in the plan's budget. About 85% of that goes to the 277-cycle transient and the rest to the two detector transients, and every cycle costs about the same, so the saving had to come from the cost of a cycle. The eight code bits came through BUFx2 kit cells, each with its extracted network of 84 resistors and 58 capacitors. The bits now come from the kit buffer's edge and output resistance, both measured at the corner by the kit driver deck, and every transient uses KLU. On a 15-cycle deck at tt the buffers' removal cut the CPU time from 34.6 to 26.2 s and KLU cut it further to 24.2 s, while every delay stayed within 0.007 ps. Replacing the two tie cells as well saved nothing, because their nodes never move, so they stay. The reference and the detector's data keep their kit cells, since the DTC times the one and the detector sweep times the other.
+At 466b3cd the bench took 505, 447 and 572 CPU-s at tt, slow and fast and 472, 421 and 522 s at its three crossings, 2939 s in all against 2700 s in the plan's budget. About 85% of that goes to the 277-cycle transient and the rest to the two detector transients, and every cycle costs about the same, so the saving had to come from the cost of a cycle. The eight code bits came through BUFx2 kit cells, each with its extracted network of 84 resistors and 58 capacitors. The bits now come from the kit buffer's edge and output resistance, both measured at the corner by the kit driver deck, and every transient uses KLU. On a 15-cycle deck at tt the buffers' removal cut the CPU time from 34.6 to 26.2 s and KLU cut it further to 24.2 s, while every delay stayed within 0.007 ps. Replacing the two tie cells as well saved nothing, because their nodes never move, so they stay. The reference and the detector's data keep their kit cells, since the DTC times the one and the detector sweep times the other. The code sweep's own data later moved off its kit cells as well (see the note on the DTC bench cost at the corners and crossings).
 
 The whole bench at tt then took 499 CPU-s against about 728 s for the 466b3cd bench run on the same machine under the same load (0.69 times), in line with the short deck (0.70). Scaled by 0.70, the 466b3cd total of 2939 s becomes about 2060 s in the clean-clone run. Its figures moved by at most 0.001 ps in range and step, 0.004 ps in detector offset and 0.04 ps in metastable window at tt. No run at any corner or crossing needed the repeat with the tighter charge tolerance, so the first option set stays as it is.
 

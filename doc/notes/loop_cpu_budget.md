@@ -1,17 +1,26 @@
 # Loop bench CPU against its budget
 
-The loop bench is held to 75 CPU-minutes over tt, slow and fast at wire scale 1 and tt at wire scale 2, and to 30 CPU-minutes at any one corner. The fast settling run and its start run begin with `chgtol=1e-16` in place of `chgtol=1e-17 trtol=1` (see A looser charge tolerance for the fast settling run), and at wire scale 2 the detector balance is no longer measured, because only the settling run's mean error is judged there and the balance only judges decision signs. The transistor run and its start runs keep the 1.5 ps cap together at fast. The transistor run takes its first compare from one start run moved to the preset code, where no ring edge comes near the divider's release (see One transistor start run moved to the preset code).
+The loop bench is held to 75 CPU-minutes over tt, slow and fast at wire scale 1 and tt at wire scale 2, and to 30 CPU-minutes at any one corner, and it aims at 70 CPU-minutes and 1500 s a corner. Every ngspice run of the bench now prints its own CPU time (children's user and system time around the run), and a run that stops with a step failure prints the time it spent before the retry.
 
-| Run (schematic, this revision) | CPU (bench) | lock_error_ps | max_error_ps | transistor_max_error_ps | count, sign errors | start runs |
-| --- | --- | --- | --- | --- | --- | --- |
-| tt, wire scale 1 | 1290 s | -1.704 | 3.448 | 7.378 | 0, 0 | 1 |
-| slow, wire scale 1 | 1571 s | -2.225 | 3.839 | 11.262 | 0, 0 | 2 |
-| fast, wire scale 1 | 1898 s | -1.214 | 2.736 | 9.381 | 0, 0 | 1 |
+| Run (schematic) | tt, wire scale 1 | slow, wire scale 1 | fast, wire scale 1 | tt, wire scale 2 |
+| --- | --- | --- | --- | --- |
+| kit driver and DTC table | 15 s | 26 s | 32 s | 15 s |
+| detector balance | 115 s | 118 s | 147 s | |
+| DCO fit | 106 s (6 runs) | 71 s (4 runs) | 107 s (4 runs) | 94 s (6 runs) |
+| settling start and settling run | 571 s | 647 s | 667 s | 554 s |
+| transistor start runs | 130 s (1) | 141 s (1) | 268 s (1) | |
+| transistor run | 254 s | 293 s | 520 s | |
+| bench total | 1191 s | 1295 s | 1740 s | 663 s |
+| lock_error_ps | -1.704 | -2.225 | -1.202 | -0.849 |
+| max_error_ps | 3.448 | 3.839 | 2.882 | 2.545 |
+| transistor_max_error_ps | 7.378 | 11.876 | 9.381 | |
+| count and sign errors | 0, 0 | 0, 0 | 0, 0 | |
+| detector_balance_ps | 0.394 | 0.143 | 0.522 | |
 
-The first compares of the transistor runs were -5.97 ps at tt and -5.66 ps at fast against the -6 ps aimed at, from start runs at codes 189 and 144 moved to 183 and 142. Stage by stage the fast bench spent 24 s on the kit driver and DTC table, 184 s on the balance, 99 s on the DCO fit, 17 s on the settling start, 812 s on the settling run, 208 s on its one start run and 566 s on the transistor run (times from the run's file times, one thread). The tt bench spent 18, 168, 95, 12, 573, 139 and 294 s on the same stages. The machine carried a load average of 2.5 to 4.7 on its 8 cores from other runs throughout, and the same fast decks had taken 788 s (settling), about 160 s (start run) and about 400 s (transistor) run alone, which puts the fast bench near 1650 CPU-s on an idle machine. At slow a ring edge came within the release window, so the bench made its second start run as before (codes 159 and 148, first compare -6.05 ps), and its figures are those of the previous revision. That is under the 1800 s of a corner and over the 1500 s aimed at.
+The four runs took 4889 CPU-s (81.5 minutes) against 5510 s in the clean-clone run of the previous revision (1396, 1434, 1972 and 708 s). Three changes made the difference. The detector balance drives its code bits through the kit driver in place of BUFx2 cells (see Detector balance with its code bits on the kit driver), about 30 % of the balance at each corner. The fast settling run and its start run begin at the 5 ps cap under `chgtol=1e-16` (see A looser charge tolerance for the fast settling run), 650 s against 812 s in the previous revision's fast run. Slow makes one transistor start run, because the reference move of the transistor run now takes the release with it where a ring edge would meet the release (see One transistor start run moved to the preset code), which saved a start run of about 165 s. At tt and fast the start and transistor decks are those of the previous revision, and their figures are unchanged. At slow the transistor run's first compare was -5.39 ps against the -6 ps aimed at, and its largest error 11.876 ps against 11.262 ps.
 
-Two other savings were tried and not kept. The whole fast settling run under `chgtol=3e-16` stopped at 61 ns (see A looser charge tolerance for the fast settling run), and leaving fine lags out of the detector balance would save about 35 s at fast while moving its figure by up to 0.075 ps (see Detector balance with fewer fine lags). What remains at fast is the settling run under its charge tolerance (about half the bench) and the transistor run at the 1.5 ps cap.
+The machine carried a load average of 4 to 6 on its 8 cores from other runs during these runs, and the same decks cost much less alone. The fast start deck took 268 s here and about 160 s alone in the previous revision. The fast bench run again at a load average of 2 to 3 (s4_loop_fast_1b) took 1535 s with the same figures: 23 s for the kit driver and DTC table, 124 s for the balance, 97 s for the DCO fit, 581 s for the settling start and run, 213 s for the start run and 497 s for the transistor run. The fast bench is therefore over the 1500 s aimed at by 35 to 240 s, with the load of the machine. What remains at fast is the settling run (about 40 % of the bench) and the transistor run with its start run at the 1.5 ps cap (about 45 %).
 
-The bench at wire scale 2 makes no start run, so it was not run again, and its 807 s and lock_wire2 of -0.849 ps are the previous revision's. The previous revision, with two start runs at every corner, took 1298 s at tt, 1582 s at slow, 2454 s at fast and 807 s at tt with the wires doubled, on a machine loaded as heavily (transistor_max_error_ps 9.631, 11.262 and 9.066).
+Levers that were measured and not kept are recorded with their runs: larger caps and looser charge tolerances for the settling runs at tt (A looser charge tolerance for the fast settling run), cheaper option sets for the balance (Detector balance with its code bits on the kit driver), fewer fine lags in the balance (Detector balance with fewer fine lags) and the 2 ps cap for the fast transistor run (Solver sets for the loop bench at fast with the kit driver). The DCO fit's band search costs two extra runs at tt at both wire scales, where the first band's code lies within 16 codes of the major carry. The period interpolated between bands 16 and 40, with a fine step of 0.035 % a code, put that code 6 to 30 codes off at the four runs, which is too far to choose the band before its own fit.
 
-Runs: loop bench at tt, slow and fast (wire scale 1), this revision and the previous one, each by `signoff sim` into its own folder (schematic).
+Runs: s4_loop_tt_1, s4_loop_slow_1, s4_loop_fast_1, s4_loop_tt_2 and s4_loop_fast_1b, the loop bench by `signoff sim` at each corner and wire scale (schematic).
