@@ -120,18 +120,40 @@ def test_dithered_frequency_fails_on_a_missing_bit():
 
 def test_fast_runs_start_with_their_own_sets():
     settling = [deck.SOLVER[attempt] for attempt in bench.RUN_SOLVER[("fast", "settling")]]
-    assert "chgtol=1e-16" in settling[0][0] and settling[0][1] == "5p"
-    # its fallbacks are the same tolerance at 3 ps, then the tighter one
-    assert "chgtol=1e-16" in settling[1][0] and settling[1][1] == "3p"
-    assert "chgtol=1e-17" in settling[2][0]
+    assert "chgtol=1e-16" in settling[0][0] and settling[0][1] == "7p"
+    # its fallbacks are the same tolerance at 5 and 3 ps, then the tighter one
+    assert "chgtol=1e-16" in settling[1][0] and settling[1][1] == "5p"
+    assert "chgtol=1e-16" in settling[2][0] and settling[2][1] == "3p"
+    assert "chgtol=1e-17" in settling[3][0]
     transistor = deck.SOLVER[bench.RUN_SOLVER[("fast", "transistor")][0]]
-    assert "chgtol" not in transistor[0] and transistor[1] == "1.5p"
+    assert "chgtol" not in transistor[0] and transistor[1] == "1.75p"
 
 
-def test_the_five_picosecond_set_is_never_a_fallback():
-    assert deck.FALLBACK == len(deck.SOLVER) - 1 and deck.SOLVER[-1][1] == "5p"
+def test_the_fast_first_sets_are_never_a_fallback():
+    assert deck.FALLBACK == len(deck.SOLVER) - 3
+    assert [cap for _, cap in deck.SOLVER[deck.FALLBACK:]] == ["5p", "7p", "1.75p"]
     for order in bench.RUN_SOLVER.values():
-        assert deck.FALLBACK not in order[1:]
+        assert not set(order[1:]) & {deck.FALLBACK + 1, deck.FALLBACK + 2}
+    assert bench.RUN_SOLVER[("fast", "settling")][:2] == (deck.FALLBACK + 1, deck.FALLBACK)
+    assert bench.RUN_SOLVER[("fast", "transistor")][:2] == (deck.FALLBACK + 2, 2)
+
+
+def settling_deck(monkeypatch, attempt):
+    monkeypatch.setattr(deck.spice, "header", lambda levels=(): "* header\n")
+    settings = bench.registers(18.25, 20, 100, 3, 150, 1)
+    return deck.loop("settling", bench.SETTLING, "dco.osdi", "logic.vvp", settings, "", "", 40e-9, KIT,
+                     attempt=attempt)
+
+
+def test_only_the_first_fast_settling_set_raises_the_truncation_tolerance(monkeypatch):
+    text = settling_deck(monkeypatch, 6)
+    control = text[text.index(".control"):].splitlines()
+    assert control.index("set xtrtol=2") < control.index("run")
+    assert ".tran 2p 4e-08 0 7p uic" in text
+    for attempt in range(6):
+        assert "xtrtol" not in settling_deck(monkeypatch, attempt)
+    blocks = {block: "standin" for block in bench.SETTLING}
+    assert "xtrtol" not in deck.control(blocks, "dco.osdi", "fit", 6)
 
 
 def test_a_step_failure_repeats_with_the_next_set(tmp_path, monkeypatch):
@@ -147,7 +169,7 @@ def test_a_step_failure_repeats_with_the_next_set(tmp_path, monkeypatch):
     monkeypatch.setattr(bench.spice, "run", run)
     monkeypatch.setattr(bench.spice, "corner", lambda: {"corner": "fast"})
     bench.simulate(lambda attempt: str(attempt), tmp_path, "settling", 1e-9)
-    assert tried == ["5", "3", "4"]
+    assert tried == ["6", "5", "3"]
     tried.clear()
     bench.simulate(lambda attempt: str(attempt), tmp_path, "dco_band16_fine128", 1e-9)
     assert tried == ["1", "2", "3"]

@@ -55,13 +55,15 @@ DCO_STOP = 6e-9
 DCO_SETTLED = 4e-9
 
 # At fast the settling run stops under every cap without an added charge
-# tolerance, at 9 to 250 ns, so it starts with the looser one at the 5 ps
-# cap and falls back to it at 3 ps. The transistor run has stopped under the
-# 2 ps cap, and a retry at 1.5 ps leaves it off the ring frequency that its
-# start runs measured, so it and its start runs start at 1.5 ps. The start
-# runs take the transistor run's set because the ring's frequency moves
-# with the step cap. Each entry lists the sets in the order tried.
-RUN_SOLVER = {("fast", "settling"): (5, 3, 4), ("fast", "transistor"): (2, 3, 4)}
+# tolerance, at 9 to 250 ns, so it starts with the looser one at the 7 ps
+# cap and a truncation tolerance of 2, and falls back to the plain
+# truncation tolerance at 5 ps and then to 3 ps. The transistor run has
+# stopped under the 2 ps cap and ran through at 1.75 ps, where it and its
+# start runs start. A retry at 1.5 ps leaves it off the ring frequency that
+# its start runs measured, because the ring's frequency moves with the step
+# cap, so the start runs always take the transistor run's set. Each entry
+# lists the sets in the order tried.
+RUN_SOLVER = {("fast", "settling"): (6, 5, 3, 4), ("fast", "transistor"): (7, 2, 3, 4)}
 
 # reference edges after the release: the first compare follows the DTC edge
 # that releases the divider

@@ -49,8 +49,9 @@ def header(blocks):
 # decks need as the blocks bench's do, and the added charge tolerances come
 # last because they cost about twice and four times as much. ngspice sets
 # trtol to 1 itself in any deck with XSPICE devices, so the fifth set's
-# trtol only matters without them. The last set is tried only by a run that
-# starts with it, and falls back to the charge tolerances at 3 ps.
+# trtol only matters without them. The sets after those belong to the fast
+# settling runs (5 and 7 ps) and the fast transistor runs (1.75 ps), and no
+# other run falls back to them.
 SOLVER = (
     (".options abstol=1e-10 cshunt=1e-17", "3p"),
     (".options abstol=1e-10 cshunt=1e-17", "2p"),
@@ -58,9 +59,16 @@ SOLVER = (
     (".options abstol=1e-10 cshunt=1e-17 chgtol=1e-16", "3p"),
     (".options abstol=1e-10 cshunt=1e-17 chgtol=1e-17 trtol=1", "3p"),
     (".options abstol=1e-10 cshunt=1e-17 chgtol=1e-16", "5p"),
+    (".options abstol=1e-10 cshunt=1e-17 chgtol=1e-16", "7p"),
+    (".options abstol=1e-10 cshunt=1e-17", "1.75p"),
 )
 FALLBACK = 5
 FIRST_SOLVER = {"fast": 1}
+
+# ngspice lowers trtol to 1 in any deck with XSPICE devices, and only the
+# control variable xtrtol raises it again. The fast settling deck stopped
+# under 3 and 7 within 10 ns, so its first set takes 2.
+TRUNCATION = {6: 2}
 
 
 def options(blocks, attempt=0):
@@ -79,11 +87,13 @@ def transient(blocks, stop, attempt=0):
     return ".tran 1p %g 0 4p uic" % stop
 
 
-def control(blocks, osdi, name):
+def control(blocks, osdi, name, attempt=0):
     """Batch control: the DCO model is loaded before the netlist is read, then run and write."""
     lines = [".control"]
     if blocks["dco"] == "standin" and osdi is not None:
         lines.append("pre_osdi %s" % osdi)
+    if "transistor" in blocks.values() and attempt in TRUNCATION:
+        lines.append("set xtrtol=%g" % TRUNCATION[attempt])
     lines += ["run", "write %s.raw" % name, ".endc"]
     return "\n".join(lines)
 
@@ -231,7 +241,7 @@ def loop(name, blocks, osdi, vvp, registers, dco_parameters, dtc_parameters, sto
         ".save %s" % " ".join("v(%s)" % n for n in saved),
         options(blocks, attempt),
         transient(blocks, stop, attempt),
-        control(blocks, osdi, name),
+        control(blocks, osdi, name, attempt),
         ".end",
     ]) + "\n"
 

@@ -30,9 +30,44 @@ Both runs are the dco bench at tt, wire scale 1, schematic, with the band and fi
 | codes of 5.0 GHz | 18, 90 | 18, 89 | |
 | ngspice CPU | 881 s | 487 s | |
 
-Every band's frequency and share moves by less than 0.1%. The fine step at 5.0 GHz moves by 1.7%, which is beyond the 0.2% aimed at. That step is the difference of two runs 16 codes apart (0.65% of the frequency), so a 0.01% shift of either frequency moves it by about 1.5%. The time step alone does as much: the same first-gate deck with the code search at 2.1 ps instead of 2.0 ps gave 0.0409% (dco bench at tt, BUFx2 drivers, schematic), and moving the fast half of the band table from 2.0 to 2.1 ps moved band frequencies at code 255 by up to 0.086%. The 5.0 GHz fine step therefore cannot tell the loads apart at 0.2%, and a step taken over a wider code span would be needed to do so. This was not run.
+Every band's frequency and share moves by less than 0.1%. The fine step at 5.0 GHz moves by 1.7%, which is beyond the 0.2% aimed at. That step is the difference of two runs 16 codes apart (0.65% of the frequency), so a 0.01% shift of either frequency moves it by about 1.5%. The time step alone does as much: the same first-gate deck with the code search at 2.1 ps instead of 2.0 ps gave 0.0409% (dco bench at tt, BUFx2 drivers, schematic), and moving the fast half of the band table from 2.0 to 2.1 ps moved band frequencies at code 255 by up to 0.086%. The 5.0 GHz fine step therefore cannot tell the loads apart at 0.2%, and a step taken over a wider code span would be needed to do so. The next section makes that comparison with the present decks.
 
 Runs: dco bench at tt, both wire scales, at commit 25680b1 (whole loads, CPU 881 s at wire scale 1 and 871 s at wire scale 2 on a shared machine, where the clean-clone run of 466b3cd took 538 and 528 s) and the working tree with benches/tap_loads.sp (wire scale 1), schematic.
+
+## Whole loads against first gates in the present decks
+
+The comparison was repeated with the tuning decks of commit f67c475 at tt, wire scale 1, schematic. The band table (every band at codes 0 and 255, fast half at 2.1 ps, slow half at 3.0 ps, kit driver on band bits 0 to 3, BUFx2 on bits 4 and 5, default options) was run once with benches/tap_loads.sp and once with those lines replaced by the whole divider, DCO counter and clock buffer with 50 fF on the buffer's output, as at commit 25680b1. Both tables were timed from one start-up run with the first gates, and no run needed a second attempt. A band's mean fine step is (f255 - f0) / 255 over the mean of f0 and f255.
+
+| Figure | Whole loads | First gates | Change |
+|---|---|---|---|
+| largest change of a band's frequency at code 0 | | | 0.023% (band 10) |
+| largest change of a band's frequency at code 255 | | | 0.063% (band 1) |
+| largest change of a band's fine share (relative) | | | 0.099% (band 3, code 255) |
+| largest change of a band's mean fine step | | | 0.69% (band 1) |
+| the same over bands 19 to 28 (4.0 to 5.0 GHz at mid code) | | | 0.21% (band 19) |
+| f_low | 2.1945 GHz | 2.1945 GHz | 0.0004% |
+| f_high | 9.6007 GHz | 9.6029 GHz | 0.023% |
+| fine_share | 42.11% | 42.10% | 0.03% |
+| ngspice CPU of the band table | 438 s | 159 s | |
+
+Every band's frequency and share moves by less than 0.1%, and f_low, f_high and fine_share by less than 0.03%. The table's fine step moves by more than 0.2% in a few bands, with no common sign (its mean change over bands 19 to 28 is 0.026%). The table reads each frequency from the last whole period of its window, and that reading alone moves the step as much. The first-gate code-0 decks run again with the windows of the whole-load table, whose edges differ by less than 1 ps, moved band 10 by 0.025% at code 0 and its fine step by 0.27%.
+
+Bands 0, 1, 2, 3, 10, 19 and 28 were therefore also run with both loads at codes 0 and 255 in windows of 40 periods, each frequency taken as the mean over the window's whole periods, the decks otherwise those of the table. There no frequency moves by more than 0.0016%, and the fine step moves by at most 0.024% (band 0) and 0.006% in bands 10 to 28. The whole loads and the first gates give the same fine step to well within 0.2%.
+
+Note that the 40-period runs also exposed a start-up effect that the table carries for both loads. With band 63 held for 24 ns instead of 6 ns before the first band step, band 0 read 8.7453 GHz instead of 8.7850 GHz at code 0 (0.45% lower) and 9.6300 GHz instead of 9.6029 GHz at code 255 (0.28% higher), and bands 1 to 7 moved by 0.03% to 0.22%. Band 63's own period is settled by 6 ns, so some slower state that only the fast bands see is still settling at the table's first band step. Band 0's mean fine step reads 0.0349% in the table and 0.0378% after the longer hold. Bands 19 and 28 in the 40-period runs were within 0.03% of the table at both codes. This was not corrected (note: Fast bands of the band table read before the ring has settled).
+
+| Run (in /work/runs/s4_tapcheck) | Loads | ngspice CPU |
+|---|---|---|
+| timing, first 3 ns of the fast half's code-255 deck | whole, first gates | 10.6 s, 3.5 s |
+| prepare, kit driver and start-up | first gates | 17.7 s |
+| bands_whole, band table | whole | 437.8 s (106.5 to 114.6 s a run) |
+| bands_first, band table | first gates | 159.1 s (37.3 to 41.3 s a run) |
+| bands_first_timed_whole, code-0 halves with the whole-load windows | first gates | 79.7 s |
+| long_whole, 40-period windows at codes 0 and 255 | whole | 601.7 s |
+| long_first, 40-period windows at codes 0 and 255 | first gates | 227.9 s |
+| settle_probe, fast bands 0 to 7 after a 24 ns and a 6 ns start | first gates | 43.2 s (code 255), 47.8 s and 21.6 s (code 0) |
+
+All runs are schematic. Their CPU is each ngspice process's own user and system time, and the 6 ns start-up run reproduced the first-gate table's code-0 figures exactly.
 
 ## Kit driver on the band and fine bits
 

@@ -81,4 +81,4 @@ The final runs were made with `signoff sim signoff/mayvane.toml dtc --corner C` 
 | fast at 125 C and 0.665 V (s4_dtc_fast_hot_low) | 236.722 | 0.9488 | 0.177 | 236.72, 0.9501, 0.176 | 398.3 |
 | fast with both passives 1.2 (s4_dtc_fast_passives) | 789.689 | 3.1462 | 0.225 | 789.69, 3.1469, 0.225 | 447.0 |
 
-The detector figures at the corners are an offset of 0.0305, -0.7313 and 0.4986 ps and a metastable window of 3.572, 10.017 and 0.476 ps (tt, slow and fast), and the jump errors are 0.012, 0.045 and 0.008 ps. No run needed the fallback set. The six runs took 2878 CPU-s, and the slowest took 595 s. The bench before this revision took 654 CPU-s at tt on the same machine within the same hour, against 517 s now, and each crossing run now leaves out the 24 jump cycles and both detector sweeps, about a quarter of a corner run. The 2400 CPU-s aimed at for the six runs is not reached, because every cycle still takes about 430 time points under the tolerances that the reference's kit cell needs. CPU time on the shared machine also varies by about 10% between identical runs (462.9 and 422.5 s for one crossing deck in s4_dtc_new50_slow_cold and s4_dtc_centered_slow_cold).
+The detector figures at the corners are an offset of 0.0305, -0.7313 and 0.4986 ps and a metastable window of 3.572, 10.017 and 0.476 ps (tt, slow and fast), and the jump errors are 0.012, 0.045 and 0.008 ps. No run needed the fallback set. The six runs took 2878 CPU-s, and the slowest took 595 s. The bench before this revision took 654 CPU-s at tt on the same machine within the same hour, against 517 s now, and each crossing run now leaves out the 24 jump cycles and both detector sweeps, about a quarter of a corner run. That is 48 CPU-minutes against the 45 that the plan's CI budget gives the dtc bench, because every cycle still takes about 430 time points under the tolerances that the reference's kit cell needs. CPU time on the shared machine also varies by about 10% between identical runs (462.9 and 422.5 s for one crossing deck in s4_dtc_new50_slow_cold and s4_dtc_centered_slow_cold).

@@ -4,23 +4,25 @@ The loop bench is held to 75 CPU-minutes over tt, slow and fast at wire scale 1 
 
 | Run (schematic) | tt, wire scale 1 | slow, wire scale 1 | fast, wire scale 1 | tt, wire scale 2 |
 | --- | --- | --- | --- | --- |
-| kit driver and DTC table | 15 s | 26 s | 32 s | 15 s |
-| detector balance | 115 s | 118 s | 147 s | |
-| DCO fit | 106 s (6 runs) | 71 s (4 runs) | 107 s (4 runs) | 94 s (6 runs) |
-| settling start and settling run | 571 s | 647 s | 667 s | 554 s |
-| transistor start runs | 130 s (1) | 141 s (1) | 268 s (1) | |
-| transistor run | 254 s | 293 s | 520 s | |
-| bench total | 1191 s | 1295 s | 1740 s | 663 s |
-| lock_error_ps | -1.704 | -2.225 | -1.202 | -0.849 |
-| max_error_ps | 3.448 | 3.839 | 2.882 | 2.545 |
-| transistor_max_error_ps | 7.378 | 11.876 | 9.381 | |
+| kit driver and DTC table | 15 s | 26 s | 22 s | 15 s |
+| detector balance | 115 s | 118 s | 128 s | |
+| DCO fit | 106 s (6 runs) | 71 s (4 runs) | 100 s (4 runs) | 94 s (6 runs) |
+| settling start and settling run | 571 s | 647 s | 410 s | 554 s |
+| transistor start runs | 130 s (1) | 141 s (1) | 206 s (1) | |
+| transistor run | 254 s | 293 s | 454 s | |
+| bench total | 1191 s | 1295 s | 1320 s | 663 s |
+| lock_error_ps | -1.704 | -2.225 | -1.269 | -0.849 |
+| max_error_ps | 3.448 | 3.839 | 2.998 | 2.545 |
+| transistor_max_error_ps | 7.378 | 11.876 | 9.220 | |
 | count and sign errors | 0, 0 | 0, 0 | 0, 0 | |
 | detector_balance_ps | 0.394 | 0.143 | 0.522 | |
 
-The four runs took 4889 CPU-s (81.5 minutes) against 5510 s in the clean-clone run of the previous revision (1396, 1434, 1972 and 708 s). Three changes made the difference. The detector balance drives its code bits through the kit driver in place of BUFx2 cells (see Detector balance with its code bits on the kit driver), about 30 % of the balance at each corner. The fast settling run and its start run begin at the 5 ps cap under `chgtol=1e-16` (see A looser charge tolerance for the fast settling run), 650 s against 812 s in the previous revision's fast run. Slow makes one transistor start run, because the reference move of the transistor run now takes the release with it where a ring edge would meet the release (see One transistor start run moved to the preset code), which saved a start run of about 165 s. At tt and fast the start and transistor decks are those of the previous revision, and their figures are unchanged. At slow the transistor run's first compare was -5.39 ps against the -6 ps aimed at, and its largest error 11.876 ps against 11.262 ps.
+The fast column is s5_loop_fast, with the fast settling run at the 7 ps cap and a truncation tolerance of 2, and the fast start and transistor runs at the 1.75 ps cap (see Truncation tolerance and step caps for the fast loop runs). The settling run fell from 569 to 401 CPU-s against s4_loop_fast_1b, and the start and transistor runs from 711 to 659 s. The machine carried a load average of 2 to 3 during s5_loop_fast, as during s4_loop_fast_1b. The other columns are the runs named below.
 
-The machine carried a load average of 4 to 6 on its 8 cores from other runs during these runs, and the same decks cost much less alone. The fast start deck took 268 s here and about 160 s alone in the previous revision. The fast bench run again at a load average of 2 to 3 (s4_loop_fast_1b) took 1535 s with the same figures: 23 s for the kit driver and DTC table, 124 s for the balance, 97 s for the DCO fit, 581 s for the settling start and run, 213 s for the start run and 497 s for the transistor run. The fast bench is therefore over the 1500 s aimed at by 35 to 240 s, with the load of the machine. What remains at fast is the settling run (about 40 % of the bench) and the transistor run with its start run at the 1.5 ps cap (about 45 %).
+The four runs take 4469 CPU-s (74.5 minutes) with s5_loop_fast, and took 4889 s with s4_loop_fast_1, against 5510 s in the clean-clone run of the previous revision (1396, 1434, 1972 and 708 s). Three changes made the difference to s4_loop_fast_1. The detector balance drives its code bits through the kit driver in place of BUFx2 cells (see Detector balance with its code bits on the kit driver), about 30 % of the balance at each corner. The fast settling run and its start run begin at the 5 ps cap under `chgtol=1e-16` (see A looser charge tolerance for the fast settling run), 650 s against 812 s in the previous revision's fast run. Slow makes one transistor start run, because the reference move of the transistor run now takes the release with it where a ring edge would meet the release (see One transistor start run moved to the preset code), which saved a start run of about 165 s. At tt the start and transistor decks are those of the previous revision, and the figures are unchanged. At slow the transistor run's first compare was -5.39 ps against the -6 ps aimed at, and its largest error 11.876 ps against 11.262 ps.
+
+The machine carried a load average of 4 to 6 on its 8 cores from other runs during these runs, and the same decks cost much less alone. The fast start deck took 268 s here and about 160 s alone in the previous revision. The fast bench run again at a load average of 2 to 3 (s4_loop_fast_1b) took 1535 s with the same figures: 23 s for the kit driver and DTC table, 124 s for the balance, 97 s for the DCO fit, 581 s for the settling start and run, 213 s for the start run and 497 s for the transistor run. Those two runs were over the 1500 s aimed at by 35 to 240 s, with the load of the machine, and s5_loop_fast took 1320 s at a load average of 2 to 3.
 
 Levers that were measured and not kept are recorded with their runs: larger caps and looser charge tolerances for the settling runs at tt (A looser charge tolerance for the fast settling run), cheaper option sets for the balance (Detector balance with its code bits on the kit driver), fewer fine lags in the balance (Detector balance with fewer fine lags) and the 2 ps cap for the fast transistor run (Solver sets for the loop bench at fast with the kit driver). The DCO fit's band search costs two extra runs at tt at both wire scales, where the first band's code lies within 16 codes of the major carry. The period interpolated between bands 16 and 40, with a fine step of 0.035 % a code, put that code 6 to 30 codes off at the four runs, which is too far to choose the band before its own fit.
 
-Runs: s4_loop_tt_1, s4_loop_slow_1, s4_loop_fast_1, s4_loop_tt_2 and s4_loop_fast_1b, the loop bench by `signoff sim` at each corner and wire scale (schematic).
+Runs: s4_loop_tt_1, s4_loop_slow_1, s4_loop_fast_1, s4_loop_tt_2, s4_loop_fast_1b and s5_loop_fast, the loop bench by `signoff sim` at each corner and wire scale (schematic).
