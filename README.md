@@ -19,19 +19,19 @@ ref 250 MHz --+--------------> DTC (8 b, switched-cap load) --clk--> SAFF --bbpd
 
 ## Results
 
-Figures are from the schematic (transistors with estimated wire loads) unless marked model, each from the run named beside it, with the stock ngspice. Most come from the sign-off in the clean-clone .ci/run of commit 21bba97; the same benches run alone with `signoff sim signoff/mayvane.toml BENCH --corner CORNER` give the same figures, since every run is deterministic. The whole sign-off, `signoff run signoff/mayvane.toml`, ends SIGNOFF OPEN: every row that is not met or not built stands in signoff/pending with its reason.
+Figures are from the schematic (transistors with estimated wire loads) unless marked model, each from the run named beside it, with the stock ngspice. Most come from the sign-off in the clean-clone .ci/run of commit 009cef2; the same benches run alone with `signoff sim signoff/mayvane.toml BENCH --corner CORNER` give the same figures, since every run is deterministic. The whole sign-off, `signoff run signoff/mayvane.toml`, ends SIGNOFF OPEN: every row that is not met or not built stands in signoff/pending with its reason.
 
 | Row | Limit | tt | slow | fast | Run | Status |
 |---|---|---|---|---|---|---|
-| f_low | at most 4.0 GHz | 2.195 | 1.303 | 3.829 | dco, each corner (clean-clone .ci/run of commit 21bba97, wire scale 1, the tap on the first gates of the divider, counter and clock buffer) | met |
-| f_high | at least 5.0 GHz | 9.603 | 6.423 | 14.27 | dco, each corner (same runs) | met |
-| band_overlap | at least 25% | 72.5 | 52.7 | 84.3 | dco, each corner (same runs) | met |
+| f_low | at most 4.0 GHz | 2.195 | 1.303 | 3.827 | dco, each corner (clean-clone .ci/run of commit 009cef2, wire scale 1, the tap on the first gates of the divider, counter and clock buffer) | met |
+| f_high | at least 5.0 GHz | 9.603 | 6.423 | 14.24 | dco, each corner (same runs) | met |
+| band_overlap | at least 25% | 72.5 | 52.8 | 84.4 | dco, each corner (same runs) | met |
 | fine_share | at least 36% | 42.1 | 41.7 | 42.5 | dco, each corner (same runs) | met |
 | fine_dac_carry (own row) | within 0.1 LSB | -0.0053 | -0.0026 | -0.0098 | dco, each corner (same runs) | met |
-| band and fine code of 4.0 GHz | | 28, 116 | 10, 86 | 63, 114 | dco, each corner (same runs) | |
-| band and fine code of 5.0 GHz | | 18, 92 | 4, 57 | 46, 132 | dco, each corner (same runs) | |
-| fine step at 5.0 GHz | | 0.041%/LSB | 0.037%/LSB | 0.037%/LSB | dco, each corner (same runs) | |
-| the doubled-wire rows f_low_wire2, f_high_wire2, band_overlap_wire2, fine_share_wire2 (stretch) | as above | 2.195, 9.526, 72.6, 42.1 | 1.303, 6.364, 51.7, 41.7 | 3.828, 14.18, 83.6, 42.5 | dco at wire scale 2, each corner (same runs) | met |
+| band and fine code of 4.0 GHz | | 28, 117 | 10, 86 | 63, 115 | dco, each corner (same runs) | |
+| band and fine code of 5.0 GHz | | 18, 92 | 4, 58 | 46, 134 | dco, each corner (same runs) | |
+| fine step at 5.0 GHz (the band's mean over codes 0 to 255) | | 0.036%/LSB | 0.038%/LSB | 0.036%/LSB | dco, each corner (same runs) | |
+| the doubled-wire rows f_low_wire2, f_high_wire2, band_overlap_wire2, fine_share_wire2 (stretch) | as above | 2.194, 9.526, 72.6, 42.1 | 1.303, 6.364, 51.7, 41.7 | 3.826, 14.14, 83.6, 42.5 | dco at wire scale 2, each corner (same runs) | met |
 | dtc_range | at least 250 ps | 419.5 | 538.5 | 331.2 | dtc, each corner (same run) | met |
 | dtc_step | at most 3 ps | 1.68 | 2.17 | 1.32 | dtc, each corner (same runs) | met |
 | DTC runts | none | 0 | 0 | 0 | dtc, each corner (same runs) | met |
@@ -39,27 +39,27 @@ Figures are from the schematic (transistors with estimated wire loads) unless ma
 | detector offset (data lag at balance) | | +0.03 ps | -0.74 ps | +0.50 ps | dtc, each corner (same runs) | |
 | detector metastability window | | 3.6 ps | 10.0 ps | 0.5 ps | dtc, each corner (same runs) | |
 | dtc_range_slow_cold, dtc_step_slow_cold (own rows) | 250 ps, 3 ps | | 725.3, 2.90 | | dtc at slow and -40 C (same run) | met |
-| dtc_range_fast_hot_low, dtc_step_fast_hot_low (own rows) | 250 ps, 3 ps | | | 236.7, 0.96 | dtc at fast, 125 C and 0.665 V (same run) | range pending |
+| dtc_range_fast_hot_low, dtc_step_fast_hot_low (own rows) | 250 ps, 3 ps | | | 236.7, 0.95 | dtc at fast, 125 C and 0.665 V (same run) | range pending |
 | dtc_range_fast_passives, dtc_step_fast_passives (own rows) | 250 ps, 3 ps | | | 789.7, 3.15 | dtc at fast with cap_scale and res_scale 1.2 (same run) | step pending |
-| power | at most 32 mW | 5.96 | | | power at tt (same run), DCO at 4.985 GHz, divider at 249.3 MHz, averaged over 4 reference cycles | met |
+| power | at most 32 mW | 5.97 | | | power at tt (same run), DCO at 4.984 GHz, divider at 249.3 MHz, averaged over 2 reference cycles | met |
 | logic_reset | 0 unknown outputs | 0 | | | logic (Icarus, no corners) | met |
-| lock_typical, lock | at most 5 ps | -1.704 | -2.225 | -1.214 | loop, settling run of each corner (same run, wire scale 1) | met |
-| lock_max_error (own row, largest error over 64 settled cycles) | at most 10 ps | 3.45 | 3.84 | 2.74 | loop, settling run of each corner (same runs) | met |
+| lock_typical, lock | at most 5 ps | -1.704 | -2.225 | -1.269 | loop, settling run of each corner (same run, wire scale 1) | met |
+| lock_max_error (own row, largest error over 64 settled cycles) | at most 10 ps | 3.45 | 3.84 | 3.00 | loop, settling run of each corner (same runs) | met |
 | lock_count | 0 cycles | 0 | 0 | 0 | loop, transistor run of each corner (same runs) | met |
-| lock_transistor_max_error (own row, largest error over the transistor run's compares) | at most 14 ps | 7.38 | 11.26 | 9.38 | loop, transistor run of each corner (same runs) | met |
+| lock_transistor_max_error (own row, largest error over the transistor run's compares) | at most 14 ps | 7.38 | 11.88 | 9.22 | loop, transistor run of each corner (same runs) | met |
 | lock_sign | 0 cycles | 0 (11 judged) | 0 (11 judged) | 0 (11 judged) | loop, transistor run of each corner (same runs) | met |
-| detector error in the transistor run, before and after the +10 ps step | | -5.97 to -3.37, +6.25 to +7.23 ps | -6.05 to -2.69, +8.23 to +11.26 ps | -5.66 to -3.34, +6.46 to +9.38 ps | loop, transistor run of each corner (same runs) | |
+| detector error in the transistor run, before and after the +10 ps step | | -5.97 to -3.37, +6.25 to +7.23 ps | -5.39 to -2.11, +8.77 to +11.88 ps | -5.82 to -3.37, +5.97 to +9.22 ps | loop, transistor run of each corner (same runs) | |
 | divider_ratio, divider_release, counter_increments (own rows) | 0, 0.5 DCO periods, 0 | 0, 0.29, 0 | 0, 0.48, 0 | 0, 0.17, 0 | blocks, each corner (same run) | met |
-| bandwidth | 3.5 to 6.5 MHz | 6.955 | 6.947 | 7.020 | model, each corner (same run, L(z) from schematic parameters; the figure is the evaluated case nearest or farthest past a limit) | pending |
-| bandwidth, lowest and highest case | | 3.258 to 6.955 | 3.261 to 6.947 | 3.286 to 7.020 | model, each corner (same runs) | |
-| phase_margin | at least 50 deg | 56.36 | 56.38 | 56.54 | model, each corner (same runs) | met |
-| closed-loop model at 18.25, mean of the last 32 compares | | +0.172 ps | -0.791 ps | +0.423 ps | model, each corner (same runs; the model's deck, not a row) | |
-| cold_lock | at most 3000 ns | 1729.3 | 1752.3 | 1721.4 | model, each corner (same runs), worst of 27 cold starts at N.f = 16.0, 18.25 and 20.0, with the bias's settling from power-up (schematic, 2.35, 1.32 and 2.39 ns) added | met |
+| bandwidth | 3.5 to 6.5 MHz | 6.953 | 6.952 | 7.015 | model, each corner (same run, L(z) from schematic parameters; the figure is the evaluated case nearest or farthest past a limit) | pending |
+| bandwidth, lowest and highest case | | 3.258 to 6.953 | 3.268 to 6.952 | 3.308 to 7.015 | model, each corner (same runs) | |
+| phase_margin | at least 50 deg | 56.36 | 56.42 | 56.67 | model, each corner (same runs) | met |
+| closed-loop model at 18.25, mean of the last 32 compares | | -0.142 ps | -0.695 ps | +0.648 ps | model, each corner (same runs; the model's deck, not a row) | |
+| cold_lock | at most 3000 ns | 1713.3 | 1768.3 | 1709.4 | model, each corner (same runs), worst of 27 cold starts at N.f = 16.0, 18.25 and 20.0, with the bias's settling from power-up (schematic, 2.35, 1.32 and 2.39 ns) added | met |
 | model_phase_step, model_freq_step, relock, jitter, spur, strike, mismatch, logic bench and flow rows | | not built | | | | pending |
 
-The closed loop runs in the two-run form that the specification allows, because the whole analog top costs 7 to 13 CPU-s a simulated nanosecond at tt and a settling run from -30 ps would take hours a corner. The loop bench first fits its stand-ins on transistors at the corner: the DTC's delay and LSB (which set the register gain G), and the DCO's frequency at fine codes 112 and 144 with the divider, counter and clock buffer on its tap, at the band that puts 4.5625 GHz farthest from the fine code's major carry. The settling run then has the DCO (Verilog-A, fitted), the divider and the counter as stand-ins and the DTC, detector and bias as transistors, with the RTL acting through d_cosim. It starts from the preset band and fine code with -30 ps at the first compare at N.f = 18.25, runs gears 1 and 2 for 64 cycles each, as the cold start does, and ends with 64 settled cycles in tracking. Its last 20 compares give loop.lock_error_ps. The transistor run has every analog block as transistors and the same RTL, started in tracking from the settling run's mean fine code over its last 64 cycles (with its six fraction bits), for ten reference cycles after the first compare. Start runs of that deck run from power-up to three cycles past the first compare, with the tracking gains at zero, so the code dithers about the preset as it does in the transistor run but no decision moves it. The ring's frequency over the dithered cycles moves the preset, by the fitted step and then by the secant of the last two start runs. Where no ring edge lies within a tenth of a period of the divider's release, the first start run's edges are moved to the new code's predicted frequency instead of making a second start run. A step of the reference after the release, set from that start run, puts the first compare at -6 ps, and a second step after the fifth compare moves the phase by +10 ps, so that the detector must decide and the loop must correct in both directions within the ten cycles. Its counts give loop.count_errors, against the ratios computed from the word, with two carries in the ten cycles. loop.sign_errors counts the decisions against an error over 1 ps about the detector's balance, which the bench measures on transistors at the loop's own DTC codes (benches/loop/balance.py), the corrections against their decision (the loop filter's word, read out of the logic, must move as the decision asks, and where the fine code moves the DCO period must move the other way), one for each judged compare short of six, and one for a run whose decisions all have one sign. loop.transistor_max_error_ps, the largest error over the transistor run's compares, is held to 14 ps by the project's row lock_transistor_max_error, which allows the 10 ps step, one fine code held for a cycle, one DTC step and the tracking limit cycle. The start runs and the transistor run use the same step cap, because the ring's frequency moves with it by about 0.03% between 2 and 1.5 ps.
+The closed loop runs in the two-run form that the specification allows, because the whole analog top costs 7 to 13 CPU-s a simulated nanosecond at tt and a settling run from -30 ps would take hours a corner. The loop bench first fits its stand-ins on transistors at the corner: the DTC's delay and LSB (which set the register gain G), and the DCO's frequency at fine codes 112 and 144 with the divider, counter and clock buffer on its tap, at the band that puts 4.5625 GHz farthest from the fine code's major carry. The settling run then has the DCO (Verilog-A, fitted), the divider and the counter as stand-ins and the DTC, detector and bias as transistors, with the RTL acting through d_cosim. It starts from the preset band and fine code with -30 ps at the first compare at N.f = 18.25, runs gears 1 and 2 for 64 cycles each, as the cold start does, and ends with 64 settled cycles in tracking. Its last 20 compares give loop.lock_error_ps. The transistor run has every analog block as transistors and the same RTL, started in tracking from the settling run's mean fine code over its last 64 cycles (with its six fraction bits), for ten reference cycles after the first compare. Start runs of that deck run from power-up to three cycles past the first compare, with the tracking gains at zero, so the code dithers about the preset as it does in the transistor run but no decision moves it. The ring's frequency over the dithered cycles moves the preset, by the fitted step and then by the secant of the last two start runs. The first start run's edges are then moved to the new code's predicted frequency instead of making a second start run. Where a moved ring edge would meet the divider's release, the reference move of the transistor run starts a quarter period before the release, so that the release moves with the first compare, and a second start run is made only where a ring edge meets the release both in place and moved. A step of the reference after the release, set from that start run, puts the first compare at -6 ps, and a second step after the fifth compare moves the phase by +10 ps, so that the detector must decide and the loop must correct in both directions within the ten cycles. Its counts give loop.count_errors, against the ratios computed from the word, with two carries in the ten cycles. loop.sign_errors counts the decisions against an error over 1 ps about the detector's balance, which the bench measures on transistors at the loop's own DTC codes (benches/loop/balance.py), the corrections against their decision (the loop filter's word, read out of the logic, must move as the decision asks, and where the fine code moves the DCO period must move the other way), one for each judged compare short of six, and one for a run whose decisions all have one sign. loop.transistor_max_error_ps, the largest error over the transistor run's compares, is held to 14 ps by the project's row lock_transistor_max_error, which allows the 10 ps step, one fine code held for a cycle, one DTC step and the tracking limit cycle. The start runs and the transistor run use the same step cap, because the ring's frequency moves with it by about 0.03% between 2 and 1.5 ps.
 
-At tt (loop run in the clean-clone .ci/run of commit 21bba97, schematic) the fit chose band 23, where 4.5625 GHz falls at fine code 189.6 with a fine step of 0.034% a code, the DTC gave 110.8 ps at code 0 and 1.644 ps a code, and the detector's balance was +0.40 ps (+0.48, +0.21, +0.46 and +0.44 ps at DTC codes 33, 67, 100 and 133). The settling run gave -1.704 ps over its last 20 compares and at most 3.45 ps over its last 64. In the whole transistor deck the ring ran 0.20% faster than its fit, and one start run at code 189 moved the preset to 183.76. The ten transistor cycles counted as the word asks, the error went from -5.97 to -3.37 ps over the first five compares and, after the +10 ps step, from +6.25 to +7.23 ps, with decisions of both signs, no decision opposed an error over 1 ps about the balance, and every correction went the way its decision asked (eleven judged compares). At slow (same run) the fit chose band 7 (code 159.9), the balance was +0.12 ps, the ring ran 0.43% faster in the whole deck than its fit, and a ring edge near the release took a second start run, at code 148, which set the preset at 148.80. The settling run gave -2.225 ps and at most 3.84 ps, and the transistor run went from -6.05 to -2.69 ps and, after the step, from +8.23 to +11.26 ps. With start runs that held the code, the slow transistor run had climbed to +31.47 ps (clean-clone run of commit 466b3cd), because a dithering code runs the ring slower than the held code that those start runs measured (note: Start runs that dither the preset as the transistor run does). At fast (same run) the fit chose band 53 (code 144.6), the balance was +0.53 ps, one start run at code 144 found the ring within 0.061% of its fit and moved the preset to 142.90, the settling run gave -1.214 ps and at most 2.74 ps, and the transistor run went from -5.66 to -3.34 ps before the step and from +6.46 to +9.38 ps after it. Every count and correction was right at each corner. The settling runs' detectors, fed by the stand-in divider's edges, decided against errors over 1 ps about the balance in 38 of 166 judged compares at tt, 41 of 176 at slow and 40 of 167 at fast (settling_sign_errors), with a settling mean of -1.2 to -2.2 ps that the balance does not explain; no row reads these. At fast the settling run starts with `chgtol=1e-16` added and the start and transistor runs with a 1.5 ps cap, the sets that ran them through (notes: A looser charge tolerance for the fast settling run, Transistor start runs at a different step cap from the transistor run). The stretch row lock_wire2 (wire scale 2) reads the settling run alone, so at wire scale 2 the bench makes no balance, start or transistor run. It gave -0.849 ps at tt (at most 2.55 ps over the last 64 compares, same run).
+At tt (loop run in the clean-clone .ci/run of commit 009cef2, schematic) the fit chose band 23, where 4.5625 GHz falls at fine code 189.6 with a fine step of 0.034% a code, the DTC gave 110.8 ps at code 0 and 1.644 ps a code, and the detector's balance was +0.39 ps (+0.43, +0.26, +0.46 and +0.43 ps at DTC codes 33, 67, 100 and 133). The settling run gave -1.704 ps over its last 20 compares and at most 3.45 ps over its last 64. In the whole transistor deck the ring ran 0.20% faster than its fit, and one start run at code 189 moved the preset to 183.76. The ten transistor cycles counted as the word asks, the error went from -5.97 to -3.37 ps over the first five compares and, after the +10 ps step, from +6.25 to +7.23 ps, with decisions of both signs, no decision opposed an error over 1 ps about the balance, and every correction went the way its decision asked (eleven judged compares). At slow (same run) the fit chose band 7 (code 159.85), the balance was +0.14 ps, and the ring ran 0.43% faster in the whole deck than its fit, so one start run at code 159 set the preset at 148.79. A ring edge moved to that code would have met the release, so the reference move started before the release and took it along. The settling run gave -2.225 ps and at most 3.84 ps, and the transistor run went from -5.39 to -2.11 ps and, after the step, from +8.77 to +11.88 ps. With start runs that held the code, the slow transistor run had climbed to +31.47 ps (clean-clone run of commit 466b3cd), because a dithering code runs the ring slower than the held code that those start runs measured (note: Start runs that dither the preset as the transistor run does). At fast (same run) the fit chose band 53 (code 144.59), the balance was +0.52 ps, one start run at code 144 found the ring within 0.043% of its fit and moved the preset to 143.41, the settling run gave -1.269 ps and at most 3.00 ps, and the transistor run went from -5.82 to -3.37 ps before the step and from +5.97 to +9.22 ps after it. Every count and correction was right at each corner. The settling runs' detectors, fed by the stand-in divider's edges, decided against errors over 1 ps about the balance in 38 of 166 judged compares at tt, 43 of 178 at slow and 43 of 168 at fast (settling_sign_errors), with a settling mean of -1.3 to -2.2 ps that the balance does not explain; no row reads these. At fast the settling run starts at a 7 ps cap with `chgtol=1e-16` added and the truncation tolerance that ngspice lowers to 1 for XSPICE decks raised to 2 (`set xtrtol=2`), and the start and transistor runs both at a 1.75 ps cap, the sets that ran them through (notes: Truncation tolerance and step caps for the fast loop runs, Transistor start runs at a different step cap from the transistor run). The stretch row lock_wire2 (wire scale 2) reads the settling run alone, so at wire scale 2 the bench makes no balance, start or transistor run. It gave -0.849 ps at tt (at most 2.55 ps over the last 64 compares, same run).
 
 The blocks, power and bias benches keep each circuit as a plain ngspice deck in the bench's folder (benches/blocks/divider.sp, counter.sp and buffer.sp, benches/power/power.sp, benches/bias/noise.sp and startup.sp). Such a deck holds the block under test, its loads, supplies, kit drivers and tie cells and the solver options that stay the same between attempts, and includes the project's levels (spice/) and the folder's common parts (tap.sp, loads.sp) by paths relative to itself. The bench's Python writes only what changes between runs (the corner's header, clock and PWL sources, codes and the analysis) into a run deck in the run folder, which includes the circuit deck, and measures the results. A run deck can be rerun by hand with `SPICE_USERINIT_DIR=RUN/spice ngspice -b DECK.sp`, RUN being the folder given to `--out`, whose spice/.spiceinit loads bsimcmg.osdi. The run deck holds absolute paths, so it runs from any folder. Source text that several benches write (PWL levels, clocks, supply ramps, code bits through kit buffers and tie cells) comes from mayvane/stimulus.py, and the edge measurements (crossings, cycle counts, pulse widths, duty cycle, transition times and full logic transitions with runts) are in mayvane/waveform.py.
 
@@ -101,11 +101,11 @@ The bias strike bench (`make bench-bias_strike`, and `signoff sim signoff/mayvan
 
 These are from the bias_strike runs of commit 466b3cd at tt (262 CPU-s) and slow (254 CPU-s), schematic, whose tap loads had three-fin next stages. The deck now includes the tuning decks' benches/tap_loads.sp, with the next stages at their blocks' own fins, and has not been run again since. Every struck line is back within 2% well before 10 ns, and 10 ns after onset the period differs from the unstruck run's own drift by at most 0.009 points. The previous circuits (a 76 uA sink on i_unit, pgate on a sixth of i_fine), run through the same bench, also recovered within 2% by 10 ns (worst 0.009% at tt and 0.032% at slow), because the junction diodes dump most of the charge into the rail. The 4.9 to 5.2% at slow that the design review found came from strike decks with no junction, in which the struck line swings to several volts and keeps the charge. With the junctions the redesign shows in the recovery: after an i_unit strike pulling the line down, the period is back within 0.1% after 2.56 ns at tt and 4.11 ns at slow, against 4.37 and 5.74 ns before, and after a pgate strike pushing it up within 2% after 1.37 and 1.65 ns, against 1.98 and 2.63 ns. An i_unit strike pushing the line up now takes 6.53 ns to come within 0.1% at slow, against 5.89 ns before, and is the slowest case. Right after onset single periods move much more than 2%: a pgate strike pushing it up stretches one period by 230 to 330%, a phase step of several hundred picoseconds that a strike row on the loop's phase must cover.
 
-The DTC captures its code on its own output edge through a latch in each bit whose keeper is cut while the capture pulse is high, so every bit takes its code at every corner and crossing run, including slow at -40 C, where the earlier ratioed latch lost bits 4 to 7. An 80 fF base capacitor on the ramp keeps the first codes' steps even, and the INL after the gain and square-term fit is 0.17 to 0.49 ps in every dtc run of this revision. The tail current still follows the resistor reference, so the LSB follows R times C: the range at fast, 125 C and 0.665 V (236.7 ps) and the largest step at fast with both passives 20% high (3.15 ps) miss, and the tail's jitter at code 255 is 2.91 ps rms at tt (dtc_noise deck, an upper bound). These stand in signoff/pending. The dtc bench hangs the divider's release cell on the DTC output and sweeps the data lag at code 0 through the detector's balance, which gives the offset and the metastability window in the table above.
+The DTC captures its code on its own output edge through a latch in each bit whose keeper is cut while the capture pulse is high, so every bit takes its code at every corner and crossing run, including slow at -40 C, where the earlier ratioed latch lost bits 4 to 7. An 80 fF base capacitor on the ramp keeps the first codes' steps even, and the INL after the gain and square-term fit is 0.17 to 0.49 ps in every dtc run of this revision. The tail current still follows the resistor reference, so the LSB follows R times C: the range at fast, 125 C and 0.665 V (236.7 ps) and the largest step at fast with both passives 20% high (3.15 ps) miss, and the tail's jitter at code 255 is 2.91 ps rms at tt (dtc_noise deck, an upper bound). These stand in signoff/pending. The dtc bench hangs the divider's release cell on the DTC output and sweeps the data lag at code 0 through the detector's balance, which gives the offset and the metastability window in the table above. In the code sweep the detector's data comes from ramps behind the kit buffer's measured output resistance, since none of its edges is timed there, while the reference and the detector sweep's data keep their kit cells. At a crossing of the specification's ranges, where only the range and the largest step are judged, the bench runs the warm-up and the 256-code sweep alone, without the jump cycles and the detector sweeps (note: DTC bench cost at the corners and crossings).
 
-The fine DAC steers each unit through its own switch fin, so every switch that feeds the output runs at the same current density and every unit source steered there sits at the same drain voltage. The major carries' systematic DNL is within 0.01 LSB at each corner, where it was -0.16 to -0.33 LSB with the switches at unequal current densities. The dco bench prints the DNL of each major carry from the DAC's current into the fine cell at codes on both sides of the carry, and the Fine DAC document lists them by corner (section Carries). The DCO tuning decks of the dco, power and model benches load the tap with the first gate of the divider, the DCO counter and the clock buffer, each driving its own next stage (benches/tap_loads.sp). Against the whole blocks, which cost the dco bench 3.9 to 6.9 times its CPU time, every band's frequency at tt moved by less than 0.1% and its fine share by less than 0.08%, and the fine step at 5.0 GHz by 1.7%, which the time step alone moves as much (note: DCO tuning decks with the tap on first gates). Band bits 0 to 3, which step most often in the band table, are driven by the kit driver, a ramp with the kit buffer's measured edge through its measured output resistance (mayvane/driver.py), and bits 4 and 5 keep their BUFx2 (note: Tuning decks within the CI budget). At fast every tuning deck starts at a 1 ps step, the one that ran the start-up deck through (note: DCO start-up deck stopping at fast with the tap on first gates).
+The fine DAC steers each unit through its own switch fin, so every switch that feeds the output runs at the same current density and every unit source steered there sits at the same drain voltage. The major carries' systematic DNL is within 0.01 LSB at each corner, where it was -0.16 to -0.33 LSB with the switches at unequal current densities. The dco bench prints the DNL of each major carry from the DAC's current into the fine cell at codes on both sides of the carry, and the Fine DAC document lists them by corner (section Carries). The DCO tuning decks of the dco, power and model benches load the tap with the first gate of the divider, the DCO counter and the clock buffer, each driving its own next stage, whose output carries the gates that the real next stage drives as a capacitance (benches/tap_loads.sp). Against the whole blocks in the same decks at tt (band table at codes 0 and 255, schematic), every band's frequency moved by less than 0.07% and its fine share by less than 0.1%, f_low, f_high and fine_share by less than 0.03%, and each band's mean fine step, taken over 40 periods at codes 0 and 255, by at most 0.024%, while the whole blocks cost the band table 2.75 times its CPU time (note: DCO tuning decks with the tap on first gates). Band bits 0 to 3, which step most often in the band table, are driven by the kit driver, a ramp with the kit buffer's measured edge through its measured output resistance (mayvane/driver.py), and bits 4 and 5 keep their BUFx2 (note: Tuning decks within the CI budget). Each half of the band table runs at 50 steps a period of its fastest band, capped at 3 ps (2 ps at fast, where larger caps stop at the tie cell), and each code run at its band's step, so that a prediction and the run that checks it share one step (note: Time steps of the band table). The codes for 4.0, 4.5 and 5.0 GHz come from the band table's two codes and at most two runs each (note: Codes of 4.0, 4.5 and 5.0 GHz from the band table). The band table's fast bands read before some slow state of the ring has settled, by up to 0.45% at band 0, which no row comes near (note: Fast bands of the band table read before the ring has settled).
 
-doc/plots holds three plots generated by the benches and copied from their tt runs in the clean-clone .ci/run of commit 21bba97: dco_tuning.png, written by the dco bench (benches/dco, schematic), lock_transient.png, written by the loop bench (benches/loop, schematic) from its settling and transistor runs, and model_cold_lock.png, the model bench's slowest cold start at tt (benches/model, model).
+doc/plots holds three plots generated by the benches and copied from their tt runs in the clean-clone .ci/run of commit 009cef2: dco_tuning.png, written by the dco bench (benches/dco, schematic), lock_transient.png, written by the loop bench (benches/loop, schematic) from its settling and transistor runs, and model_cold_lock.png, the model bench's slowest cold start at tt (benches/model, model).
 
 ## Running
 
@@ -143,24 +143,24 @@ The benches read the kit only through $SIGNOFF_HEADER and $SIGNOFF_NETLIST. .ci/
 
 ## CPU time
 
-Every figure below is from one run, the sign-off in the clean-clone .ci/run of commit 21bba97, with the stock ngspice, one thread a run, on an eight-core machine that ran nothing else. The dco, loop and model benches print their own ngspice CPU time (user and system time of their ngspice processes). For the dtc, blocks and power benches the figure is the sum of ngspice's analysis times over the run's decks. That time is elapsed time, not CPU time (two copies of one deck on one core each reported twice their CPU time), so it also counts any wait for a core while the sign-off runs more processes than there are cores. The bias and bias_strike benches have no row, so the sign-off does not run them. signoff runs benches side by side, so the wall time of a whole run is set by its longest bench and the machine's cores.
+Every figure below is from one run, the sign-off in the clean-clone .ci/run of commit 009cef2, with the stock ngspice, one thread a run, on an eight-core machine that ran nothing else. Each bench prints the user and system time of its finished child processes (ngspice, and Icarus inside it) on its last line. signoff runs the benches side by side, so for most of the run more ngspice processes than cores were running, and a bench's CPU time is higher than the same bench run alone (the fast loop bench took 1320 CPU-s alone and 1289 s here, the dtc bench at tt 517 s alone and 633 s here). The bias and bias_strike benches have no row, so the sign-off does not run them. The wall time of a whole run is set by its longest bench and the machine's cores.
 
-| Bench | tt | slow | fast | Budget line (all its runs) |
+| Bench | tt | slow | fast | All its runs, against its line of the plan's CI budget |
 |---|---|---|---|---|
-| dco (start-up, carries, 64 bands at two codes, codes at 4.0, 4.5 and 5.0 GHz), wire scale 1 | 401 s | 463 s | 578 s | |
-| dco, wire scale 2 (start-up and band table) | 254 s | 332 s | 358 s | 39.8 min against 30 |
-| dtc (277 reference cycles and the detector sweep) | 729 s | 613 s | 843 s | |
-| dtc at the crossings of its own rows | | 625 s (-40 C) | 560 s (125 C, 0.665 V), 690 s (passives 20% high) | 67.7 min against 45 |
-| loop (kit driver, fits, balance, settling run of 817 ns, start runs, ten transistor cycles), wire scale 1 | 1396 s | 1434 s | 1972 s | |
-| loop, wire scale 2 (fits and settling run) | 708 s | | | 91.8 min against 75 |
-| model (DCO probe, band table and chord runs, DTC, detector, bias from power-up, tracking run, 27 cold starts of 3.3 us) | 980 s | 1042 s | 1152 s | 52.9 min against 55 |
-| blocks | 67 s | 72 s | 92 s | |
-| power (probe, three tuning runs and 28.5 ns of the whole analog top) | 1032 s | | | 21.0 min with blocks, against 10 |
+| dco (start-up, carries, 64 bands at two codes, codes at 4.0, 4.5 and 5.0 GHz), wire scale 1 | 314 s | 377 s | 320 s | |
+| dco, wire scale 2 (start-up and band table) | 213 s | 234 s | 187 s | 27.5 min against 30 |
+| dtc (281 reference cycles and the detector sweep) | 633 s | 568 s | 705 s | |
+| dtc at the crossings of its own rows (257 cycles) | | 397 s (-40 C) | 356 s (125 C, 0.665 V), 434 s (passives 20% high) | 51.5 min against 45 |
+| loop (kit driver, fits, balance, settling run of 817 ns, start run, ten transistor cycles), wire scale 1 | 1270 s | 1123 s | 1289 s | |
+| loop, wire scale 2 (fits and settling run) | 628 s | | | 71.8 min against 75 |
+| model (DCO probe, band table and chord runs, DTC, detector, bias from power-up, tracking run, 27 cold starts of 3.3 us) | 874 s | 921 s | 787 s | 43.0 min against 55 |
+| blocks | 72 s | 64 s | 94 s | |
+| power (probe, three tuning runs, kit input, 13.2 ns of the whole analog top) | 214 s | | | 7.4 min with blocks, against 10 |
 | logic | under 5 s | | | |
 
-That run took 42.7 minutes elapsed and 270 CPU-minutes (.ci/run's own count, with pytest, the builds and the benches' Python) and ended SIGNOFF OPEN with every failing item in signoff/pending. The benches above add up to 273 CPU-minutes, against the 215 that the plan's CI budget gives what is built, so the budget is not met yet. Over their lines are the dco bench (39.8 against 30), the dtc bench (67.7 against 45), the loop bench (91.8 against 75) and power with blocks (21.0 against 10), and the loop bench at fast took 32.9 CPU-minutes, over the 30 that a bench may take at one corner. The model bench is inside its line. The whole run is over the 30 minutes that CI aims at and inside its 120.
+The benches add up to 201.3 CPU-minutes, against the 215 that the plan's CI budget gives what is built, and no bench took more than 1289 CPU-s (21.5 minutes) at one corner, against 30 minutes. The dtc bench is over its own line by 6.5 minutes and the others are within theirs. The whole run took 28.0 minutes elapsed and 202.7 CPU-minutes (.ci/run's own count, with pytest, the builds and the benches' Python), and ended SIGNOFF OPEN with every failing item in signoff/pending.
 
-Against the clean-clone run of commit 466b3cd, the dco bench's six runs fell from 3649 to 2385 s, the model's three from 2993 to 3174 s, and the slowest dco run from 825 to 578 s, while the loop bench took on its detector balance (about 170 s a corner) and start runs that dither. The savings came from the tap on first gates, the kit driver on band bits 0 to 3, the 1 ps step that runs every fast tuning deck first, the model's codes from its own chord runs, one transistor start run where its edges allow, a looser charge tolerance in the fast settling run, and four reference cycles in the power deck (notes: Tuning decks within the CI budget, Model bench CPU time, Loop bench CPU against its budget, Power bench CPU time).
+Against the clean-clone run of commit 21bba97 (273 CPU-minutes, 42.7 minutes elapsed), the dco bench fell from 39.8 to 27.5 CPU-minutes, the dtc bench from 67.7 to 51.5 (whose earlier figures were ngspice's analysis times, elapsed rather than CPU), the loop bench from 91.8 to 71.8, the model bench from 52.9 to 43.0, and power with blocks from 21.0 to 7.4. The savings came from the power deck's static bits on the kit driver and its logic loads as measured input capacitance at a current tolerance of 100 pA (note: Power bench CPU time), tuning decks at 50 steps a period with the next stages' gates on the tap loads, so that fast no longer starts at 1 ps (notes: Time steps of the band table, DCO start-up deck stopping at fast with the tap on first gates), codes from the band table with at most two runs (note: Codes of 4.0, 4.5 and 5.0 GHz from the band table), a carries deck at a 100 ps cap (note: Tuning decks within the CI budget), the code sweep alone at the dtc crossings (note: DTC bench cost at the corners and crossings), the loop balance's code bits on the kit driver (note: Detector balance with its code bits on the kit driver), one start run at slow (note: One transistor start run moved to the preset code), and the fast loop's settling run at a 7 ps cap with the truncation tolerance raised and its transistor runs at 1.75 ps (note: Truncation tolerance and step caps for the fast loop runs). The loop bench's own table by run and corner is in the note Loop bench CPU against its budget.
 
 ## Ports
 
