@@ -56,7 +56,7 @@ Bands 0, 1, 2, 3, 10, 19 and 28 were therefore also run with both loads at codes
 
 Note that the 40-period runs also exposed a start-up effect that the table carries for both loads. With band 63 held for 24 ns instead of 6 ns before the first band step, band 0 read 8.7453 GHz instead of 8.7850 GHz at code 0 (0.45% lower) and 9.6300 GHz instead of 9.6029 GHz at code 255 (0.28% higher), and bands 1 to 7 moved by 0.03% to 0.22%. Band 63's own period is settled by 6 ns, so some slower state that only the fast bands see is still settling at the table's first band step. Band 0's mean fine step reads 0.0349% in the table and 0.0378% after the longer hold. Bands 19 and 28 in the 40-period runs were within 0.03% of the table at both codes. This was not corrected (note: Fast bands of the band table read before the ring has settled).
 
-| Run (in /work/runs/s4_tapcheck) | Loads | ngspice CPU |
+| Run (scratch runs of the tap-load comparison) | Loads | ngspice CPU |
 |---|---|---|
 | timing, first 3 ns of the fast half's code-255 deck | whole, first gates | 10.6 s, 3.5 s |
 | prepare, kit driver and start-up | first gates | 17.7 s |
