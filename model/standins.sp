@@ -21,12 +21,19 @@ Nring band5 band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fi
 
 * divider by 16 + p: a staircase down-counter clocked by in; while the
 * output is armed it follows in itself, so its rising edge is an edge of in
-.subckt divider_model in p3 p2 p1 p0 rel div_rst out out_b vdd vss unit=0.01 tau=3p read=2 rout=3k
+* edge_delay late
+.subckt divider_model in p3 p2 p1 p0 rel div_rst out out_b vdd vss unit=0.01 tau=3p read=2 rout=3k edge_delay=0.1p
 .param gain={1f/tau}
 
+* in delayed by the transistor divider's edge delay through a matched
+* lossless line, so the count and the output edge both follow it
+Bin_line in_line vss V=V(in,vss)
+Tin in_line vss in_late vss z0=50 td={edge_delay}
+Rin_late in_late vss 50
+
 * non-overlapping phases of in and rel
-Blow low vss V=logic(0.3*V(vdd,vss) - V(in,vss), 5m)
-Bhigh high vss V=logic(V(in,vss) - 0.7*V(vdd,vss), 5m)
+Blow low vss V=logic(0.3*V(vdd,vss) - V(in_late,vss), 5m)
+Bhigh high vss V=logic(V(in_late,vss) - 0.7*V(vdd,vss), 5m)
 Brel_low rel_low vss V=logic(0.3*V(vdd,vss) - V(rel,vss), 5m)
 Brel_high rel_high vss V=logic(V(rel,vss) - 0.7*V(vdd,vss), 5m)
 
@@ -70,7 +77,7 @@ Rarmed armed vss 1e12
 Bout_state vss out_state I={gain}*V(high,vss)*(V(armed,vss) - V(out_state,vss))
 Cout_state out_state vss 1f
 Rout_state out_state vss 1e12
-Blevel level vss V=1 - (1 - logic(V(out_state,vss) - 0.5, 0.1))*(1 - logic(V(armed,vss) - 0.5, 0.1)*V(in,vss)/V(vdd,vss))
+Blevel level vss V=1 - (1 - logic(V(out_state,vss) - 0.5, 0.1))*(1 - logic(V(armed,vss) - 0.5, 0.1)*V(in_late,vss)/V(vdd,vss))
 Bout out_source vss V=V(vdd,vss)*V(level,vss)
 Bout_b out_b_source vss V=V(vdd,vss)*(1 - V(level,vss))
 

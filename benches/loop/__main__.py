@@ -1,7 +1,7 @@
 
 import numpy as np
 
-from benches.loop import balance, deck
+from benches.loop import balance, deck, divider_fit
 from mayvane import loop as measure
 from mayvane import driver, spice, waveform
 
@@ -202,9 +202,14 @@ def registers(word, band, fine, fraction, gain, gear, kp=TRACK_GAIN):
     }
 
 
-def run_loop(folder, name, blocks, osdi, vvp, settings, dco, stop, kit, shifts=(), solver=None):
-    return simulate(lambda attempt: deck.loop(name, blocks, osdi, vvp, settings, dco, "", stop, kit, shifts, attempt),
+def run_loop(folder, name, blocks, osdi, vvp, settings, dco, stop, kit, shifts=(), solver=None, divider=""):
+    return simulate(lambda attempt: deck.loop(name, blocks, osdi, vvp, settings, dco, "", stop, kit, shifts, attempt,
+                                              divider),
                     folder, name, stop, solver)
+
+
+def divider_parameters(edge_delay):
+    return "edge_delay=%.4g" % edge_delay
 
 
 def first_compare(vectors, vdd):
@@ -231,27 +236,30 @@ def release_edge(vectors, vdd, clock):
     return release[0]
 
 
-def settling_phase(folder, osdi, vvp, kit, vdd, settings, f0, fine_step, target):
+def settling_phase(folder, osdi, vvp, kit, vdd, settings, f0, fine_step, target, edge_delay):
     """Stand-in DCO phase that puts the first compare PHASE_ERROR off.
 
     A start run with the phase at zero gives the DCO's edges, the release
-    edge and the divider edge of the first compare. Advancing the DCO by s
-    moves every edge s earlier, and the divider edge stays the same count
-    after the first DCO edge past the release, so the reachable divider
-    edges span one DCO period.
+    edge and the divider edge of the first compare. The stand-in divider
+    counts the DCO edges edge_delay late, and its output edge is one of
+    those late edges. Advancing the DCO by s moves every edge s earlier,
+    and the divider edge stays the same count after the first late edge
+    past the release, so the reachable divider edges span one DCO period.
     """
     stop = reference_edge(FIRST_COMPARE) + deck.REFERENCE_PERIOD / 4
     dco = dco_parameters(f0, fine_step, 0.0, target)
-    vectors = run_loop(folder, "settling_start", SETTLING, osdi, vvp, settings, dco, stop, kit, solver="settling")
+    vectors = run_loop(folder, "settling_start", SETTLING, osdi, vvp, settings, dco, stop, kit, solver="settling",
+                       divider=divider_parameters(edge_delay))
     error, clock, _ = first_compare(vectors, vdd)
     edges = waveform.crossings(vectors["time"], vectors["v(tap)"], vdd / 2, "rise")
     release = release_edge(vectors, vdd, clock)
     period = np.median(np.diff(edges[edges > reference_edge(0)]))
-    after = edges[edges > release]
+    late = edges + edge_delay
+    after = late[late > release]
     divider = clock + error
     count = int(np.argmin(np.abs(after - divider)))
     if abs(after[count] - divider) > 0.1 * period:
-        raise spice.SimulationError("start run: the divider edge is not a DCO edge")
+        raise spice.SimulationError("start run: the divider edge is not a DCO edge %.1f ps late" % (edge_delay * 1e12))
     target_edge = clock + PHASE_ERROR
     lead = after[0] - release
     shift = after[count] - target_edge
@@ -445,13 +453,17 @@ def main():
               % (" ".join("%d:%.2f" % (code, value * 1e12) for code, value in sorted(balances.items())),
                  detector_balance * 1e12))
     band, code, f0, fine_step = dco_fit(folder / "dco", vdd, kit, target)
+    spent = spice.cpu_seconds()
+    edge_delay = divider_fit.loop_edge_delay(folder, vdd, target)
+    print("divider edge delay %.2f ps: %.1f CPU-s" % (edge_delay * 1e12, spice.cpu_seconds() - spent))
 
     # settling run
     settings = registers(WORD, band, int(round(code)), 0, gain, SETTLING_GEAR)
-    phase = settling_phase(folder, osdi, vvp, kit, vdd, settings, f0, fine_step, target)
+    phase = settling_phase(folder, osdi, vvp, kit, vdd, settings, f0, fine_step, target, edge_delay)
     stop = reference_edge(FIRST_COMPARE) + (2 * GEAR_LENGTH + SETTLED_CYCLES + 8) * deck.REFERENCE_PERIOD
     vectors = run_loop(folder, "settling", SETTLING, osdi, vvp, settings,
-                       dco_parameters(f0, fine_step, phase, target), stop, kit)
+                       dco_parameters(f0, fine_step, phase, target), stop, kit,
+                       divider=divider_parameters(edge_delay))
     settling = analyse(vectors, vdd, target)
     report("settling", settling, detector_balance)
     if settling["gear"][-1] != TRACKING_GEAR:

@@ -223,7 +223,8 @@ def logic(vvp, registers, blocks, kit):
     return "\n".join(lines)
 
 
-def loop(name, blocks, osdi, vvp, registers, dco_parameters, dtc_parameters, stop, kit, shifts=(), attempt=0):
+def loop(name, blocks, osdi, vvp, registers, dco_parameters, dtc_parameters, stop, kit, shifts=(), attempt=0,
+         divider_parameters=""):
     saved = ["tap", "div_out", "dtc_out", "q", "ref", "div_rst"] + OBSERVED + bits("p", 4) + bits("fine", 8)
     return "\n".join([
         "mayvane loop closed through the logic",
@@ -234,7 +235,7 @@ def loop(name, blocks, osdi, vvp, registers, dco_parameters, dtc_parameters, sto
         instance("dco", blocks, dco_parameters),
         kick(blocks),
         output_load(blocks),
-        instance("divider", blocks),
+        instance("divider", blocks, divider_parameters),
         instance("dtc", blocks, dtc_parameters),
         instance("saff", blocks),
         instance("dco_counter", blocks),

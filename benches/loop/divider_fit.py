@@ -17,6 +17,8 @@ TRIALS = 32
 # step caps tried in turn after a step failure, as the blocks bench does
 STEPS = ("3p", "2p", "1.5p")
 STANDIN_READ = 2
+# output edges after the release that the loop bench's edge run spans
+EDGE_INTERVALS = 3
 
 
 def schedule(period, trials):
@@ -30,8 +32,10 @@ def schedule(period, trials):
     return [first + k * mean * (1 + 1 / 30) for k in range(trials)]
 
 
-def deck(standin, period, changes, read=STANDIN_READ):
-    stop = float("%.5e" % (changes[-1] + 2 * (16 + HIGH_P) * period))
+def deck(standin, period, changes, read=STANDIN_READ, stop=None):
+    if stop is None:
+        stop = changes[-1] + 2 * (16 + HIGH_P) * period
+    stop = float("%.5e" % stop)
     values = [(t, HIGH_P if k % 2 == 0 else LOW_P) for k, t in enumerate(changes)]
     sources = ["vtap tap_src 0 %s" % stimulus.clock(period, TAP_DELAY, 15e-12),
                "vrel rel_src 0 %s" % stimulus.clock(REFERENCE, 1e-9),
@@ -105,6 +109,22 @@ def edge_delay(out_edges, tap_edges, first_cell=None):
             raise MeasurementError("no tap edge before an output edge")
         delays.append(edge - launch[-1])
     return float(np.mean(delays))
+
+
+def loop_edge_delay(folder, vdd, frequency):
+    """Transistor divider's output edge delay with p held at LOW_P, over EDGE_INTERVALS intervals."""
+    period = 1 / frequency
+    stop = RELEASE + 1.5 * REFERENCE + EDGE_INTERVALS * (16 + LOW_P) * period
+    text, stop = deck(False, period, [], stop=stop)
+    vectors = spice.run_stepped(text, folder, "divider_edge", stop, STEPS)
+    time = vectors["time"]
+    tap = crossings(time, vectors["v(tap)"], vdd / 2, "rise")
+    out = crossings(time, vectors["v(out)"], vdd / 2, "rise")
+    out = out[out > RELEASE]
+    if out.size < EDGE_INTERVALS:
+        raise MeasurementError("%d divider output edges after the release, %d needed" % (out.size, EDGE_INTERVALS))
+    first = crossings(time, vectors["v(xdut.fo0)"], vdd / 2, "rise")
+    return edge_delay(out[1:], tap, first)
 
 
 def measure(folder, vdd, frequency, standin):
