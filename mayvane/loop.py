@@ -257,3 +257,31 @@ def count_kept(edges, moved, release, window, moved_release=None):
     first = np.minimum(edges, moved)
     last = np.maximum(edges, moved)
     return not np.any((first < high) & (last > low))
+
+
+def start_shift(edges, release, divider, target, edge_delay, period):
+    """DCO advance that moves a stand-in divider edge onto target.
+
+    The divider counts the DCO edges edge_delay late, and its edge must be
+    one of those late edges after the release. Advancing the DCO moves every
+    edge earlier and keeps the count after the first late edge past the
+    release, so the reachable divider edges span one period.
+    """
+    edges = np.asarray(edges, dtype=float)
+    values = [release, divider, target, edge_delay, period]
+    if edges.size == 0 or not np.all(np.isfinite(edges)) or not np.all(np.isfinite(values)) or not period > 0:
+        raise MeasurementError("edges, release, divider, target, delay and period must be finite")
+    late = edges + edge_delay
+    after = late[late > release]
+    if after.size == 0:
+        raise MeasurementError("no DCO edge after the release")
+    count = int(np.argmin(np.abs(after - divider)))
+    if abs(after[count] - divider) > 0.1 * period:
+        raise MeasurementError("the divider edge is not a DCO edge %.1f ps late" % (edge_delay * 1e12))
+    lead = after[0] - release
+    shift = after[count] - target
+    if lead - period < shift < 0:
+        shift += period
+    if not 0 <= shift < period:
+        raise MeasurementError("%.1f ps of DCO advance cannot be reached from the release" % (shift * 1e12))
+    return shift

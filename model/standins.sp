@@ -20,20 +20,14 @@ Nring band5 band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fi
 .ends dco_model
 
 * divider by 16 + p: a staircase down-counter clocked by in; while the
-* output is armed it follows in itself, so its rising edge is an edge of in
+* output is armed it follows in itself, so its rising edge is an edge of in,
 * edge_delay late
-.subckt divider_model in p3 p2 p1 p0 rel div_rst out out_b vdd vss unit=0.01 tau=3p read=2 rout=3k edge_delay=0.1p
+.subckt divider_model in p3 p2 p1 p0 rel div_rst out out_b vdd vss unit=0.01 tau=3p read=2 rout=3k edge_delay=0
 .param gain={1f/tau}
 
-* in delayed by the transistor divider's edge delay through a matched
-* lossless line, so the count and the output edge both follow it
-Bin_line in_line vss V=V(in,vss)
-Tin in_line vss in_late vss z0=50 td={edge_delay}
-Rin_late in_late vss 50
-
 * non-overlapping phases of in and rel
-Blow low vss V=logic(0.3*V(vdd,vss) - V(in_late,vss), 5m)
-Bhigh high vss V=logic(V(in_late,vss) - 0.7*V(vdd,vss), 5m)
+Blow low vss V=logic(0.3*V(vdd,vss) - V(in,vss), 5m)
+Bhigh high vss V=logic(V(in,vss) - 0.7*V(vdd,vss), 5m)
 Brel_low rel_low vss V=logic(0.3*V(vdd,vss) - V(rel,vss), 5m)
 Brel_high rel_high vss V=logic(V(rel,vss) - 0.7*V(vdd,vss), 5m)
 
@@ -77,9 +71,18 @@ Rarmed armed vss 1e12
 Bout_state vss out_state I={gain}*V(high,vss)*(V(armed,vss) - V(out_state,vss))
 Cout_state out_state vss 1f
 Rout_state out_state vss 1e12
-Blevel level vss V=1 - (1 - logic(V(out_state,vss) - 0.5, 0.1))*(1 - logic(V(armed,vss) - 0.5, 0.1)*V(in_late,vss)/V(vdd,vss))
-Bout out_source vss V=V(vdd,vss)*V(level,vss)
-Bout_b out_b_source vss V=V(vdd,vss)*(1 - V(level,vss))
+Blevel level vss V=1 - (1 - logic(V(out_state,vss) - 0.5, 0.1))*(1 - logic(V(armed,vss) - 0.5, 0.1)*V(in,vss)/V(vdd,vss))
+
+* output edge delayed by edge_delay: a 1 V/ns ramp from the level's rising
+* edge against edge_delay, as the DTC stand-in times its edge. A lossless
+* line costs the settling start run 2.5 to 4 times its steps.
+Bedge_high edge_high vss V=logic(V(level,vss) - 0.5, 5m)
+Bedge_ramp vss edge_ramp I=1f*1e9*V(edge_high,vss) - {gain}*(1 - V(edge_high,vss))*V(edge_ramp,vss)
+Cedge_ramp edge_ramp vss 1f
+Redge_ramp edge_ramp vss 1e12
+Blevel_late level_late vss V=V(edge_high,vss)*logic(V(edge_ramp,vss) - {edge_delay*1e9}, 5m)
+Bout out_source vss V=V(vdd,vss)*V(level_late,vss)
+Bout_b out_b_source vss V=V(vdd,vss)*(1 - V(level_late,vss))
 
 * outputs through about the resistance of div_release's output inverters:
 * the SAFF's kickback into an ideal source stopped the settling runs

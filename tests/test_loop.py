@@ -345,3 +345,39 @@ def test_count_kept_garbled_fails():
         loop.count_kept([np.nan], [1e-9], 0.0, (-1e-12, 1e-12))
     with pytest.raises(MeasurementError):
         loop.count_kept([1e-9], [1e-9], 0.0, (-1e-12, 1e-12), np.nan)
+
+
+START_EDGES = np.arange(100) * DCO
+START_DELAY = 89e-12
+
+
+def test_start_shift_counts_late_edges():
+    divider = 20 * DCO + START_DELAY
+    release = 10.3 * DCO
+    shift = loop.start_shift(START_EDGES, release, divider, divider - 50e-12, START_DELAY, DCO)
+    assert shift == pytest.approx(50e-12, abs=1e-15)
+
+    # a target past the divider edge is reached one period on, since the first late edge leads the release
+    shift = loop.start_shift(START_EDGES, release, divider, divider + 40e-12, START_DELAY, DCO)
+    assert shift == pytest.approx(DCO - 40e-12, abs=1e-15)
+
+
+@pytest.mark.parametrize("delay", [0.0, START_DELAY / 2, 2 * START_DELAY, -START_DELAY])
+def test_start_shift_wrong_delay_fails(delay):
+    divider = 20 * DCO + START_DELAY
+    with pytest.raises(MeasurementError):
+        loop.start_shift(START_EDGES, 10.3 * DCO, divider, divider - 50e-12, delay, DCO)
+
+
+def test_start_shift_unreachable_fails():
+    divider = 20 * DCO + START_DELAY
+    # the first late edge trails the release by 0.9 periods, so a target after the divider edge is out of reach
+    release = 9.1 * DCO + START_DELAY
+    with pytest.raises(MeasurementError):
+        loop.start_shift(START_EDGES, release, divider, divider + 40e-12, START_DELAY, DCO)
+
+
+@pytest.mark.parametrize("edges", [[], [0.0, np.nan, 1e-9]])
+def test_start_shift_garbled_fails(edges):
+    with pytest.raises(MeasurementError):
+        loop.start_shift(edges, 0.1e-9, 0.5e-9, 0.4e-9, START_DELAY, DCO)

@@ -1,6 +1,9 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
+from benches.loop import divider_fit
 from benches.loop.balance import FINE_POINTS, code_balances, fine_brackets, loop_codes
 from benches.loop.divider_fit import edge_delay, read_window
 from mayvane.waveform import MeasurementError
@@ -130,6 +133,35 @@ def test_edge_delay_known_and_ordered():
     assert edge_delay(cell + 250e-12, tap, cell) == pytest.approx(290e-12)
     with pytest.raises(MeasurementError):
         edge_delay([0.05e-9], tap)
+
+
+def pulses(time, rises, width=50e-12, vdd=0.7):
+    high = np.zeros_like(time)
+    for rise in rises:
+        high[(time >= rise) & (time < rise + width)] = vdd
+    return high
+
+
+def edge_run(monkeypatch, delay, intervals):
+    """Loop edge run on made-up waveforms: out follows the first cell delay after every 18th tap edge."""
+    time = np.arange(0, 30e-9, 1e-12)
+    tap = divider_fit.TAP_DELAY + np.arange(200) * PERIOD
+    launches = tap[(tap > divider_fit.RELEASE + 2.5e-9)][::18][:intervals]
+    vectors = {"time": time, "v(tap)": pulses(time, tap, PERIOD / 2), "v(out)": pulses(time, launches + delay),
+               "v(xdut.fo0)": pulses(time, tap[::2] + 20e-12)}
+    monkeypatch.setattr(divider_fit, "deck", lambda *args, **keywords: ("", time[-1]))
+    monkeypatch.setattr(divider_fit.spice, "run_stepped", lambda *args: vectors)
+    return divider_fit.loop_edge_delay(Path("."), 0.7, 1 / PERIOD)
+
+
+def test_loop_edge_delay_known(monkeypatch):
+    assert edge_run(monkeypatch, 89e-12, 4) == pytest.approx(89e-12, abs=1e-12)
+    assert edge_run(monkeypatch, 125e-12, 4) == pytest.approx(125e-12, abs=1e-12)
+
+
+def test_loop_edge_delay_too_few_edges_fails(monkeypatch):
+    with pytest.raises(MeasurementError):
+        edge_run(monkeypatch, 89e-12, divider_fit.EDGE_INTERVALS - 1)
 
 
 def test_fine_brackets_span_each_codes_split():

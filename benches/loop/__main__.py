@@ -254,20 +254,10 @@ def settling_phase(folder, osdi, vvp, kit, vdd, settings, f0, fine_step, target,
     edges = waveform.crossings(vectors["time"], vectors["v(tap)"], vdd / 2, "rise")
     release = release_edge(vectors, vdd, clock)
     period = np.median(np.diff(edges[edges > reference_edge(0)]))
-    late = edges + edge_delay
-    after = late[late > release]
-    divider = clock + error
-    count = int(np.argmin(np.abs(after - divider)))
-    if abs(after[count] - divider) > 0.1 * period:
-        raise spice.SimulationError("start run: the divider edge is not a DCO edge %.1f ps late" % (edge_delay * 1e12))
-    target_edge = clock + PHASE_ERROR
-    lead = after[0] - release
-    shift = after[count] - target_edge
-    if lead - period < shift < 0:
-        shift += period
-    if not 0 <= shift < period:
-        raise spice.SimulationError("start run: %.1f ps of error cannot be reached from the release"
-                                    % (PHASE_ERROR * 1e12))
+    try:
+        shift = measure.start_shift(edges, release, clock + error, clock + PHASE_ERROR, edge_delay, period)
+    except waveform.MeasurementError as failure:
+        raise spice.SimulationError("start run: %s" % failure) from None
     print("settling start: first compare %.1f ps at phase 0, DCO advanced %.1f ps"
           % (error * 1e12, shift * 1e12))
     return shift / period
