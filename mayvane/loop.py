@@ -262,24 +262,24 @@ def count_kept(edges, moved, release, window, moved_release=None):
 def start_shift(edges, release, divider, target, edge_delay, period):
     """DCO advance that moves a stand-in divider edge onto target.
 
-    The divider counts the DCO edges edge_delay late, and its edge must be
-    one of those late edges after the release. Advancing the DCO moves every
-    edge earlier and keeps the count after the first late edge past the
-    release, so the reachable divider edges span one period.
+    The divider counts the DCO edges after the release, and its edge must
+    follow one of them by edge_delay. Advancing the DCO moves every edge
+    earlier and keeps the count after the first edge past the release, so
+    the reachable divider edges span one period.
     """
     edges = np.asarray(edges, dtype=float)
     values = [release, divider, target, edge_delay, period]
     if edges.size == 0 or not np.all(np.isfinite(edges)) or not np.all(np.isfinite(values)) or not period > 0:
         raise MeasurementError("edges, release, divider, target, delay and period must be finite")
-    late = edges + edge_delay
-    after = late[late > release]
+    after = edges[edges > release]
     if after.size == 0:
         raise MeasurementError("no DCO edge after the release")
-    count = int(np.argmin(np.abs(after - divider)))
-    if abs(after[count] - divider) > 0.1 * period:
+    late = after + edge_delay
+    count = int(np.argmin(np.abs(late - divider)))
+    if abs(late[count] - divider) > 0.1 * period:
         raise MeasurementError("the divider edge is not a DCO edge %.1f ps late" % (edge_delay * 1e12))
     lead = after[0] - release
-    shift = after[count] - target
+    shift = late[count] - target
     if lead - period < shift < 0:
         shift += period
     if not 0 <= shift < period:

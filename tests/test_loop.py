@@ -357,7 +357,7 @@ def test_start_shift_counts_late_edges():
     shift = loop.start_shift(START_EDGES, release, divider, divider - 50e-12, START_DELAY, DCO)
     assert shift == pytest.approx(50e-12, abs=1e-15)
 
-    # a target past the divider edge is reached one period on, since the first late edge leads the release
+    # a target past the divider edge is reached one period on, since the first counted edge leads the release
     shift = loop.start_shift(START_EDGES, release, divider, divider + 40e-12, START_DELAY, DCO)
     assert shift == pytest.approx(DCO - 40e-12, abs=1e-15)
 
@@ -371,8 +371,16 @@ def test_start_shift_wrong_delay_fails(delay):
 
 def test_start_shift_unreachable_fails():
     divider = 20 * DCO + START_DELAY
-    # the first late edge trails the release by 0.9 periods, so a target after the divider edge is out of reach
-    release = 9.1 * DCO + START_DELAY
+    # the first counted edge trails the release by 0.95 periods, so a target after the divider edge is out of reach
+    release = 9.05 * DCO
+    with pytest.raises(MeasurementError):
+        loop.start_shift(START_EDGES, release, divider, divider + 40e-12, START_DELAY, DCO)
+
+
+def test_start_shift_counts_from_the_undelayed_edge():
+    divider = 20 * DCO + START_DELAY
+    # an edge 10 ps before the release is not counted, though its delayed copy follows the release
+    release = 11 * DCO + 10e-12
     with pytest.raises(MeasurementError):
         loop.start_shift(START_EDGES, release, divider, divider + 40e-12, START_DELAY, DCO)
 

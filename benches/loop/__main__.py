@@ -240,11 +240,11 @@ def settling_phase(folder, osdi, vvp, kit, vdd, settings, f0, fine_step, target,
     """Stand-in DCO phase that puts the first compare PHASE_ERROR off.
 
     A start run with the phase at zero gives the DCO's edges, the release
-    edge and the divider edge of the first compare. The stand-in divider
-    counts the DCO edges edge_delay late, and its output edge is one of
-    those late edges. Advancing the DCO by s moves every edge s earlier,
-    and the divider edge stays the same count after the first late edge
-    past the release, so the reachable divider edges span one DCO period.
+    edge and the divider edge of the first compare. The stand-in divider's
+    output edge follows a DCO edge by edge_delay. Advancing the DCO by s
+    moves every edge s earlier, and the divider edge stays the same count
+    after the first DCO edge past the release, so the reachable divider
+    edges span one DCO period.
     """
     stop = reference_edge(FIRST_COMPARE) + deck.REFERENCE_PERIOD / 4
     dco = dco_parameters(f0, fine_step, 0.0, target)
