@@ -76,7 +76,9 @@ Blevel level vss V=1 - (1 - logic(V(out_state,vss) - 0.5, 0.1))*(1 - logic(V(arm
 * output edge delayed by edge_delay: a 1 V/ns ramp from the level's rising
 * edge against edge_delay, as the DTC stand-in times its edge. A lossless
 * line costs the settling start run 2.5 to 4 times its steps.
-Bedge_high edge_high vss V=logic(V(level,vss) - 0.5, 5m)
+* The level's step is 50 mV wide because at 5 mV the settling run stopped
+* on the time step where the level hovers at half during reset.
+Bedge_high edge_high vss V=logic(V(level,vss) - 0.5, 0.05)
 Bedge_ramp vss edge_ramp I=1f*1e9*V(edge_high,vss) - {gain}*(1 - V(edge_high,vss))*V(edge_ramp,vss)
 Cedge_ramp edge_ramp vss 1f
 Redge_ramp edge_ramp vss 1e12
