@@ -10,7 +10,7 @@ After the release, p0 moves 32 times between 2 and 3 (the loop's two ratios at 1
 | slow | 3.30 to 3.57 | 3.33 to 3.82 | 2.84 to 3.11, 2.87 to 3.36 | 0 | -25 | 125.5 | 237 s |
 | fast | 3.31 to 3.58 | 3.34 to 3.83 | 2.84 to 3.11, 2.86 to 3.35 | 0 | -35 | 65.7 | 309 s |
 
-The transistor divider takes p about two input periods later than the stand-in at read = 2, so the fitted read is 0. At read 0 the stand-in reads p at the end of its upper run of 16 counts and then counts p - 1 more, which cannot give p = 0 (ratio 16): the stand-in needs its count rearranged before it can read that late at words below 17. At 18.25 p arrives from the logic about 2 ns before the interval ends, well before either read point, so the settling run's counts do not depend on the difference. The stand-in's output edge follows its tap edge within 0.3 ps, where the transistor divider's follows 66 to 126 ps later. A constant delay only moves the DCO phase at which the loop settles, but the settling run's start, which requires the divider edge to be a DCO edge, would have to allow for it before a delay is added to the stand-in.
+The transistor divider takes p about two input periods later than the stand-in at read = 2, so the fitted read is 0. At read 0 the stand-in reads p at the end of its upper run of 16 counts and then counts p - 1 more, which cannot give p = 0 (ratio 16): the stand-in needs its count rearranged before it can read that late at words below 17. At 18.25 p arrives from the logic about 2 ns before the interval ends, well before either read point, so the settling run's counts do not depend on the difference. The stand-in's output edge follows its tap edge within 0.3 ps, where the transistor divider's follows 66 to 126 ps later. A constant delay only moves the DCO phase at which the loop settles. The loop bench now measures the edge delay at the corner and delays the stand-in's output edge by it, and the settling start allows for it (see the note on the stand-in divider edge delay).
 
 The fit is a bench of its own, loop_divider_fit, which no row reads and the loop bench does not call, so the sign-off does not run it. Through `signoff sim` at tt it gave the table's tt row again (read 0, residual -62.5 ps, edge delay 89.2 ps, stand-in edge 0.3 ps) in about 226 s.
 
