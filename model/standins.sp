@@ -22,7 +22,7 @@ Nring band5 band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fi
 * divider by 16 + p: a staircase down-counter clocked by in; while the
 * output is armed it follows in itself, so its rising edge is an edge of in,
 * edge_delay late
-.subckt divider_model in p3 p2 p1 p0 rel div_rst out out_b vdd vss unit=0.01 tau=3p read=2 rout=3k edge_delay=0
+.subckt divider_model in p3 p2 p1 p0 rel div_rst out out_b vdd vss unit=0.01 tau=3p read=0 rout=3k edge_delay=0
 .param gain={1f/tau}
 
 * non-overlapping phases of in and rel
@@ -31,7 +31,8 @@ Bhigh high vss V=logic(V(in,vss) - 0.7*V(vdd,vss), 5m)
 Brel_low rel_low vss V=logic(0.3*V(vdd,vss) - V(rel,vss), 5m)
 Brel_high rel_high vss V=logic(V(rel,vss) - 0.7*V(vdd,vss), 5m)
 
-* p, read late in the interval that it sets
+* p, read late in the interval that it sets; read and edge_delay are fitted
+* to the transistor divider at the corner by the loop bench
 Bextra extra vss V=8*logic(V(p3,vss) - 0.5*V(vdd,vss), 5m)
 + + 4*logic(V(p2,vss) - 0.5*V(vdd,vss), 5m) + 2*logic(V(p1,vss) - 0.5*V(vdd,vss), 5m)
 + + logic(V(p0,vss) - 0.5*V(vdd,vss), 5m)
@@ -47,15 +48,20 @@ Breset reset vss V=logic(V(reset_slave,vss) - 0.5, 20m)
 
 * count: next is computed while in is low and taken while it is high. Each
 * interval counts down from 47 to 32 + read, where the p then present is
-* taken and the count goes on from read - 1 + p to 0. p is so read read + p
-* + 1/2 periods of in before the output edge, late in the interval that it
-* sets, as in the TSPC chain. Held at 47 in reset, so the first output edge
-* is the (16 + p)-th edge of in after the release.
+* taken and the count goes on from read - 1 + p to 0; where that is -1 (read
+* 0 and p 0) the interval ends on that edge and the count goes back to 47.
+* p is so taken before the (16 - read)-th edge of in after the interval's
+* first, and the output edge is the (16 + p)-th. Held at 47 in reset, so the
+* first output edge is the (16 + p)-th edge of in after the release. read = 0
+* takes p before the 16th edge, where the transistor divider takes it.
 * the choices are tanh steps a twentieth of a count wide, so the sources
 * have no jump for the solver to stop on
+Bload load vss V={read} - 1 + V(extra,vss)
+Bread_state read_state vss V=logic(0.5 - abs(V(state,vss)/{unit} - 32 - {read}), 0.05)
+Bends ends vss V=logic(-0.5 - V(load,vss), 0.05)
 Bnext next vss V={unit}*(47*logic(V(reset,vss) - 0.5, 20m) + (1 - logic(V(reset,vss) - 0.5, 20m))*(47*logic(0.5*{unit} - V(state,vss), 0.05*{unit})
-+ + (1 - logic(0.5*{unit} - V(state,vss), 0.05*{unit}))*(({read} - 1 + V(extra,vss))*logic(0.5 - abs(V(state,vss)/{unit} - 32 - {read}), 0.05)
-+ + (V(state,vss)/{unit} - 1)*(1 - logic(0.5 - abs(V(state,vss)/{unit} - 32 - {read}), 0.05)))))
++ + (1 - logic(0.5*{unit} - V(state,vss), 0.05*{unit}))*((47*V(ends,vss) + (1 - V(ends,vss))*V(load,vss))*V(read_state,vss)
++ + (V(state,vss)/{unit} - 1)*(1 - V(read_state,vss)))))
 Bcount_master vss count_master I={gain}*V(low,vss)*(V(next,vss) - V(count_master,vss))
 Ccount_master count_master vss 1f
 Rcount_master count_master vss 1e12
@@ -63,8 +69,10 @@ Bstate vss state I={gain}*V(high,vss)*(V(count_master,vss) - V(state,vss))
 Cstate state vss 1f
 Rstate state vss 1e12
 
-* armed at count 0, low from count 40 of the upper run to the end
-Bdecide decide vss V=(1 - V(reset,vss))*(logic(0.5*{unit} - V(state,vss), 0.05*{unit}) + (1 - logic(0.5*{unit} - V(state,vss), 0.05*{unit}))*logic(V(state,vss) - 40.5*{unit}, 0.05*{unit})*V(out_state,vss))
+* armed at count 0, or at the read count where the interval ends there; low
+* from count 40 of the upper run to the end
+Bdecide decide vss V=(1 - V(reset,vss))*(logic(0.5*{unit} - V(state,vss), 0.05*{unit}) + (1 - logic(0.5*{unit} - V(state,vss), 0.05*{unit}))*(V(read_state,vss)*V(ends,vss)
++ + (1 - V(read_state,vss))*logic(V(state,vss) - 40.5*{unit}, 0.05*{unit})*V(out_state,vss)))
 Barmed vss armed I={gain}*V(low,vss)*(V(decide,vss) - V(armed,vss))
 Carmed armed vss 1f
 Rarmed armed vss 1e12

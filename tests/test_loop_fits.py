@@ -6,6 +6,7 @@ import pytest
 from benches.loop import divider_fit
 from benches.loop.balance import FINE_POINTS, code_balances, fine_brackets, loop_codes
 from benches.loop.divider_fit import edge_delay, read_window
+from mayvane.waveform import crossings
 from mayvane.waveform import MeasurementError
 
 PERIOD = 1 / 4.5625e9
@@ -142,26 +143,130 @@ def pulses(time, rises, width=50e-12, vdd=0.7):
     return high
 
 
-def edge_run(monkeypatch, delay, intervals):
-    """Loop edge run on made-up waveforms: out follows the first cell delay after every 18th tap edge."""
-    time = np.arange(0, 30e-9, 1e-12)
-    tap = divider_fit.TAP_DELAY + np.arange(200) * PERIOD
-    launches = tap[(tap > divider_fit.RELEASE + 2.5e-9)][::18][:intervals]
-    vectors = {"time": time, "v(tap)": pulses(time, tap, PERIOD / 2), "v(out)": pulses(time, launches + delay),
-               "v(xdut.fo0)": pulses(time, tap[::2] + 20e-12)}
-    monkeypatch.setattr(divider_fit, "deck", lambda *args, **keywords: ("", time[-1]))
-    monkeypatch.setattr(divider_fit.spice, "run_stepped", lambda *args: vectors)
-    return divider_fit.loop_edge_delay(Path("."), 0.7, 1 / PERIOD)
+def levels(time, changes, values, start, bit=0, vdd=0.7):
+    """Bit `bit` of a value that starts at start and steps to each value at its change."""
+    level = np.full_like(time, vdd * ((start >> bit) & 1))
+    for change, value in zip(changes, values):
+        level[time >= change] = vdd * ((value >> bit) & 1)
+    return level
 
 
-def test_loop_edge_delay_known(monkeypatch):
-    assert edge_run(monkeypatch, 89e-12, 4) == pytest.approx(89e-12, abs=1e-12)
-    assert edge_run(monkeypatch, 125e-12, 4) == pytest.approx(125e-12, abs=1e-12)
+def fit_run(monkeypatch, delay, read_point, first_index=40, drop_change=False):
+    """Loop fit on made-up waveforms: an ideal divider released at tap edge first_index whose output
+    edge follows its launching tap edge by delay (its first cell 20 ps after each tap edge), and
+    that takes p changed up to read_point after its output edge."""
+    time = np.arange(0, 60e-9, 1e-12)
+    tap = divider_fit.TAP_DELAY + np.arange(300) * PERIOD
+    asked = []
+
+    def deck(standin, period, changes, stop=None, values=None, **keywords):
+        asked.append((list(changes), list(values or [])))
+        return "", min(stop, time[-1])
+
+    def run(text, folder, name, stop, steps):
+        changes, values = asked[-1]
+        index, out = first_index, []
+        while index < tap.size - 30:
+            out.append(tap[index] + delay)
+            before = [value for change, value in zip(changes, values) if change <= out[-1] + read_point]
+            index += 16 + (before[-1] if before else divider_fit.LOW_P)
+        seen = changes[:-1] if drop_change else changes
+        keep = time <= stop
+        return {"time": time[keep], "v(tap)": pulses(time, tap, PERIOD / 2)[keep],
+                "v(out)": pulses(time, np.array(out))[keep], "v(xdut.fo0)": pulses(time, tap + 20e-12)[keep],
+                "v(p0)": levels(time, seen, values[:len(seen)], divider_fit.LOW_P)[keep]}
+
+    monkeypatch.setattr(divider_fit, "deck", deck)
+    monkeypatch.setattr(divider_fit.spice, "run_stepped", run)
+    return divider_fit.loop_fit(Path("."), 0.7, 1 / PERIOD)
 
 
-def test_loop_edge_delay_too_few_edges_fails(monkeypatch):
+@pytest.mark.parametrize("delay", [89e-12, 125e-12])
+@pytest.mark.parametrize("read, past", [(0, 0.25), (0, -0.3), (1, 0.1)])
+def test_loop_fit_known_read_and_delay(monkeypatch, delay, read, past):
+    # a divider that takes p up to `past` periods after the stand-in's read at `read`
+    found = fit_run(monkeypatch, delay, divider_fit.standin_read_offset(read, PERIOD, delay) + past * PERIOD)
+    assert found["delay"] == pytest.approx(delay, abs=1e-12)
+    assert found["read"] == read
+    assert abs(found["residual"] + past * PERIOD) <= 0.3 * PERIOD
+
+
+def test_loop_fit_later_than_the_standin_fails(monkeypatch):
     with pytest.raises(MeasurementError):
-        edge_run(monkeypatch, 89e-12, divider_fit.EDGE_INTERVALS - 1)
+        fit_run(monkeypatch, 89e-12, divider_fit.standin_read_offset(0, PERIOD, 89e-12) + 0.9 * PERIOD)
+
+
+def test_loop_fit_missing_change_or_edge_fails(monkeypatch):
+    with pytest.raises(MeasurementError):
+        fit_run(monkeypatch, 89e-12, 3.5e-9, drop_change=True)
+    # no output edge before the release run stops
+    with pytest.raises(MeasurementError):
+        fit_run(monkeypatch, 89e-12, 3.5e-9, first_index=200)
+
+
+def test_read_plan_offsets_about_the_read_at_zero():
+    changes, olds, news = divider_fit.read_plan(9e-9, PERIOD, 89e-12)
+    assert len(changes) == divider_fit.READ_TRIALS
+    assert olds[0] == divider_fit.LOW_P and news[0] == divider_fit.HIGH_P and olds[1] == divider_fit.HIGH_P
+    first = changes[0] - 9e-9 - divider_fit.standin_read_offset(0, PERIOD, 89e-12)
+    assert first == pytest.approx(divider_fit.READ_FIRST * PERIOD)
+    # the second interval starts 16 + HIGH_P periods later (an early change is planned as taken)
+    second = changes[1] - 9e-9 - (16 + divider_fit.HIGH_P) * PERIOD - divider_fit.standin_read_offset(0, PERIOD, 89e-12)
+    assert second == pytest.approx((divider_fit.READ_FIRST + divider_fit.READ_STEP) * PERIOD)
+
+
+def test_fitted_read_known_both_orders_and_garbled():
+    point = divider_fit.standin_read_offset(0, PERIOD, 89e-12) + 0.2 * PERIOD
+    windows = [(2, 3), (point - 0.3 * PERIOD, point + 0.3 * PERIOD)], [(3, 2), (point - 0.1 * PERIOD, point + 0.5 * PERIOD)]
+    for order in (windows, windows[::-1]):
+        read, residual = divider_fit.fitted_read(dict(order), PERIOD, 89e-12)
+        assert read == 0
+        # the common span is point - 0.1 to point + 0.3 periods: its middle is 0.1 period past point
+        assert residual == pytest.approx(-0.3 * PERIOD)
+    with pytest.raises(MeasurementError):
+        divider_fit.fitted_read({}, PERIOD, 89e-12)
+    # directions that leave no common point
+    with pytest.raises(MeasurementError):
+        divider_fit.fitted_read({(2, 3): (1e-9, 2e-9), (3, 2): (2.5e-9, 3e-9)}, PERIOD, 89e-12)
+
+
+WIRING = Path(__file__).resolve().parent / "cases" / "divider_standin_ideal.sp"
+
+
+def standin_run(tmp_path, name, changes, values, read, delay, stop):
+    text, stop = divider_fit.deck(True, PERIOD, changes, read=read, delay=delay, wiring=WIRING, values=values,
+                                  stop=stop)
+    return divider_fit.spice.run_stepped(text, tmp_path, name, stop, divider_fit.STEPS)
+
+
+@pytest.mark.parametrize("read, delay", [(0, 89e-12), (2, 0.0)])
+def test_standin_takes_p_before_its_read_edge(tmp_path, read, delay):
+    """The stand-in at each read count, measured as the loop bench measures the transistor divider,
+    fits that read count."""
+    vectors = standin_run(tmp_path, "held", [], [], read, delay, 13.5e-9)
+    time = vectors["time"]
+    out = crossings(time, vectors["v(out)"], 0.35, "rise")
+    out = out[out > divider_fit.RELEASE]
+    changes, olds, news = divider_fit.read_plan(out[0], PERIOD, delay)
+    vectors = standin_run(tmp_path, "read", changes, news, read, delay, changes[-1] + 24 * PERIOD)
+    time = vectors["time"]
+    out = crossings(time, vectors["v(out)"], 0.35, "rise")
+    out = out[out > divider_fit.RELEASE]
+    tap = crossings(time, vectors["v(tap)"], 0.35, "rise")
+    measured = crossings(time, vectors["v(p0)"], 0.35, "both")
+    window = read_window(out, tap, measured[measured > divider_fit.RELEASE], olds, news, PERIOD)
+    assert edge_delay(out[1:], tap) == pytest.approx(delay, abs=5e-12)
+    assert divider_fit.fitted_read(window, PERIOD, delay)[0] == read
+
+
+def test_standin_counts_sixteen_at_p_zero(tmp_path):
+    """At read 0 and p = 0 the stand-in ends its interval on the read edge: every interval counts 16."""
+    vectors = standin_run(tmp_path, "zero", [3e-9], [0], 0, 89e-12, 20e-9)
+    time = vectors["time"]
+    out = crossings(time, vectors["v(out)"], 0.35, "rise")
+    out = out[out > divider_fit.RELEASE]
+    assert out.size >= 3
+    assert np.round(np.diff(out) / PERIOD, 3) == pytest.approx(16.0)
 
 
 def test_fine_brackets_span_each_codes_split():

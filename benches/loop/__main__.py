@@ -208,8 +208,9 @@ def run_loop(folder, name, blocks, osdi, vvp, settings, dco, stop, kit, shifts=(
                     folder, name, stop, solver)
 
 
-def divider_parameters(edge_delay):
-    return "edge_delay=%.4g" % edge_delay
+def divider_parameters(fit):
+    """The stand-in divider's edge delay and read count from the transistor divider's fit."""
+    return "edge_delay=%.4g read=%d" % (fit["delay"], fit["read"])
 
 
 def first_compare(vectors, vdd):
@@ -236,7 +237,7 @@ def release_edge(vectors, vdd, clock):
     return release[0]
 
 
-def settling_phase(folder, osdi, vvp, kit, vdd, settings, f0, fine_step, target, edge_delay):
+def settling_phase(folder, osdi, vvp, kit, vdd, settings, f0, fine_step, target, divider):
     """Stand-in DCO phase that puts the first compare PHASE_ERROR off.
 
     A start run with the phase at zero gives the DCO's edges, the release
@@ -249,13 +250,13 @@ def settling_phase(folder, osdi, vvp, kit, vdd, settings, f0, fine_step, target,
     stop = reference_edge(FIRST_COMPARE) + deck.REFERENCE_PERIOD / 4
     dco = dco_parameters(f0, fine_step, 0.0, target)
     vectors = run_loop(folder, "settling_start", SETTLING, osdi, vvp, settings, dco, stop, kit, solver="settling",
-                       divider=divider_parameters(edge_delay))
+                       divider=divider_parameters(divider))
     error, clock, _ = first_compare(vectors, vdd)
     edges = waveform.crossings(vectors["time"], vectors["v(tap)"], vdd / 2, "rise")
     release = release_edge(vectors, vdd, clock)
     period = np.median(np.diff(edges[edges > reference_edge(0)]))
     try:
-        shift = measure.start_shift(edges, release, clock + error, clock + PHASE_ERROR, edge_delay, period)
+        shift = measure.start_shift(edges, release, clock + error, clock + PHASE_ERROR, divider["delay"], period)
     except waveform.MeasurementError as failure:
         raise spice.SimulationError("start run: %s" % failure) from None
     print("settling start: first compare %.1f ps at phase 0, DCO advanced %.1f ps"
@@ -444,16 +445,20 @@ def main():
                  detector_balance * 1e12))
     band, code, f0, fine_step = dco_fit(folder / "dco", vdd, kit, target)
     spent = spice.cpu_seconds()
-    edge_delay = divider_fit.loop_edge_delay(folder, vdd, target)
-    print("divider edge delay %.2f ps: %.1f CPU-s" % (edge_delay * 1e12, spice.cpu_seconds() - spent))
+    divider = divider_fit.loop_fit(folder, vdd, target)
+    for (old, new), (taken, late) in sorted(divider["window"].items()):
+        print("divider read: p from %d to %d taken %.1f ps after the output edge, late from %.1f ps"
+              % (old, new, taken * 1e12, late * 1e12))
+    print("divider fit: edge delay %.2f ps, stand-in read %d, %.1f ps from the divider's read point: %.1f CPU-s"
+          % (divider["delay"] * 1e12, divider["read"], divider["residual"] * 1e12, spice.cpu_seconds() - spent))
 
     # settling run
     settings = registers(WORD, band, int(round(code)), 0, gain, SETTLING_GEAR)
-    phase = settling_phase(folder, osdi, vvp, kit, vdd, settings, f0, fine_step, target, edge_delay)
+    phase = settling_phase(folder, osdi, vvp, kit, vdd, settings, f0, fine_step, target, divider)
     stop = reference_edge(FIRST_COMPARE) + (2 * GEAR_LENGTH + SETTLED_CYCLES + 8) * deck.REFERENCE_PERIOD
     vectors = run_loop(folder, "settling", SETTLING, osdi, vvp, settings,
                        dco_parameters(f0, fine_step, phase, target), stop, kit,
-                       divider=divider_parameters(edge_delay))
+                       divider=divider_parameters(divider))
     settling = analyse(vectors, vdd, target)
     report("settling", settling, detector_balance)
     if settling["gear"][-1] != TRACKING_GEAR:
