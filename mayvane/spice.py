@@ -208,15 +208,15 @@ def run_stepped(deck, folder, name, stop, steps):
     """
     if not steps:
         raise SimulationError("%s: no step caps to try" % name)
-    for step in steps:
+    for step, following in zip(steps, list(steps[1:]) + [None]):
         try:
             return run(deck.replace("{step}", step), folder, name, stop=stop)
         except SimulationError:
             log = Path(folder) / (name + ".log")
             text = log.read_text(errors="replace") if log.exists() else ""
-            if "timestep too small" not in text.lower() or step == steps[-1]:
+            if "timestep too small" not in text.lower() or following is None:
                 raise
-            print("%s: rerun after a step-size failure with the step capped at %s" % (name, step))
+            print("%s: time step too small under the %s cap, rerun under %s" % (name, step, following))
 
 
 def measures(log_text):

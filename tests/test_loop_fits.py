@@ -151,7 +151,7 @@ def levels(time, changes, values, start, bit=0, vdd=0.7):
     return level
 
 
-def fit_run(monkeypatch, delay, read_point, first_index=40, drop_change=False):
+def fit_run(monkeypatch, delay, read_point, first_index=40, drop_change=False, corner="tt", caps=None):
     """Loop fit on made-up waveforms: an ideal divider released at tap edge first_index whose output
     edge follows its launching tap edge by delay (its first cell 20 ps after each tap edge), and
     that takes p changed up to read_point after its output edge."""
@@ -164,6 +164,8 @@ def fit_run(monkeypatch, delay, read_point, first_index=40, drop_change=False):
         return "", min(stop, time[-1])
 
     def run(text, folder, name, stop, steps):
+        if caps is not None:
+            caps.append(steps)
         changes, values = asked[-1]
         index, out = first_index, []
         while index < tap.size - 30:
@@ -178,7 +180,7 @@ def fit_run(monkeypatch, delay, read_point, first_index=40, drop_change=False):
 
     monkeypatch.setattr(divider_fit, "deck", deck)
     monkeypatch.setattr(divider_fit.spice, "run_stepped", run)
-    return divider_fit.loop_fit(Path("."), 0.7, 1 / PERIOD)
+    return divider_fit.loop_fit(Path("."), 0.7, 1 / PERIOD, corner)
 
 
 @pytest.mark.parametrize("delay", [89e-12, 125e-12])
@@ -189,6 +191,13 @@ def test_loop_fit_known_read_and_delay(monkeypatch, delay, read, past):
     assert found["delay"] == pytest.approx(delay, abs=1e-12)
     assert found["read"] == read
     assert abs(found["residual"] + past * PERIOD) <= 0.3 * PERIOD
+
+
+def test_loop_fit_step_caps_by_corner(monkeypatch):
+    for corner, expected in (("fast", ("2p", "1.5p")), ("slow", divider_fit.STEPS)):
+        caps = []
+        fit_run(monkeypatch, 89e-12, divider_fit.standin_read_offset(0, PERIOD, 89e-12), corner=corner, caps=caps)
+        assert caps == [expected, expected]
 
 
 def test_loop_fit_later_than_the_standin_fails(monkeypatch):

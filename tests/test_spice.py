@@ -328,7 +328,7 @@ def test_run_stepped_takes_the_first_cap_that_completes(tmp_path, monkeypatch, c
     tried = stepping(tmp_path, monkeypatch, {"2p"})
     assert spice.run_stepped(".tran {step} 1n", tmp_path, "deck", 1e-9, ("3p", "2p", "1p")) == {"step": "2p"}
     assert tried == ["3p", "2p"]
-    assert "capped at 3p" in capsys.readouterr().out
+    assert "under the 3p cap, rerun under 2p" in capsys.readouterr().out
 
 
 def test_run_stepped_last_cap_failing_raises(tmp_path, monkeypatch):

@@ -61,9 +61,13 @@ DCO_SETTLED = 4e-9
 # stopped under the 2 ps cap and ran through at 1.75 ps, where it and its
 # start runs start. A retry at 1.5 ps leaves it off the ring frequency that
 # its start runs measured, because the ring's frequency moves with the step
-# cap, so the start runs always take the transistor run's set. Each entry
-# lists the sets in the order tried.
-RUN_SOLVER = {("fast", "settling"): (6, 5, 3, 4), ("fast", "transistor"): (7, 2, 3, 4)}
+# cap, so the start runs always take the transistor run's set. The slow
+# settling run with the fitted stand-in divider stopped under the first set
+# at 413 ns and ran through under the tighter charge tolerance at 3 ps with
+# 16% more points, where the 2 ps cap took 50% more. Each entry lists the
+# sets in the order tried.
+RUN_SOLVER = {("fast", "settling"): (6, 5, 3, 4), ("fast", "transistor"): (7, 2, 3, 4),
+              ("slow", "settling"): (3, 0, 1, 2, 4)}
 
 # reference edges after the release: the first compare follows the DTC edge
 # that releases the divider
@@ -445,7 +449,7 @@ def main():
                  detector_balance * 1e12))
     band, code, f0, fine_step = dco_fit(folder / "dco", vdd, kit, target)
     spent = spice.cpu_seconds()
-    divider = divider_fit.loop_fit(folder, vdd, target)
+    divider = divider_fit.loop_fit(folder, vdd, target, env["corner"])
     for (old, new), (taken, late) in sorted(divider["window"].items()):
         print("divider read: p from %d to %d taken %.1f ps after the output edge, late from %.1f ps"
               % (old, new, taken * 1e12, late * 1e12))

@@ -16,6 +16,9 @@ LOW_P, HIGH_P = 2, 3
 TRIALS = 32
 # step caps tried in turn after a step failure, as the blocks bench does
 STEPS = ("3p", "2p", "1.5p")
+# at fast both runs of the loop bench's fit stopped under 3 ps and ran under 2 ps
+# (readfit2_fast and readfit_loop_fast), so there they start at 2 ps
+CORNER_STEPS = {"fast": ("2p", "1.5p")}
 STANDIN_READ = 2
 # The loop bench's read run moves p once in each of READ_TRIALS intervals,
 # at offsets READ_STEP periods apart from READ_FIRST periods about the
@@ -190,7 +193,7 @@ def output_edges(vectors, vdd):
     return out[out > RELEASE], tap, first
 
 
-def loop_fit(folder, vdd, frequency):
+def loop_fit(folder, vdd, frequency, corner=None):
     """Transistor divider's output edge delay and the stand-in read count that fits its read point.
 
     A release run with p held at LOW_P finds the first output edge after the
@@ -198,9 +201,10 @@ def loop_fit(folder, vdd, frequency):
     The delay is the mean over the read run's output edges after the first.
     """
     period = 1 / frequency
+    steps = CORNER_STEPS.get(corner, STEPS)
     stop = RELEASE + 1.5 * REFERENCE + 1.25 * (16 + LOW_P) * period
     text, stop = deck(False, period, [], stop=stop)
-    out, tap, first = output_edges(spice.run_stepped(text, folder, "divider_release", stop, STEPS), vdd)
+    out, tap, first = output_edges(spice.run_stepped(text, folder, "divider_release", stop, steps), vdd)
     if out.size == 0:
         raise MeasurementError("no divider output edge after the release by %.3g s" % stop)
     guess = edge_delay(out[:1], tap, first)
@@ -208,7 +212,7 @@ def loop_fit(folder, vdd, frequency):
     changes, olds, news = read_plan(out[0], period, guess)
     text, stop = deck(False, period, changes, values=news,
                       stop=changes[-1] + (16 + HIGH_P + 4) * period)
-    vectors = spice.run_stepped(text, folder, "divider_read", stop, STEPS)
+    vectors = spice.run_stepped(text, folder, "divider_read", stop, steps)
     out, tap, first = output_edges(vectors, vdd)
     measured = crossings(vectors["time"], vectors["v(p0)"], vdd / 2, "both")
     measured = measured[measured > RELEASE]
@@ -263,7 +267,7 @@ def main():
     """The loop bench's short fit, then the whole-interval fit of both dividers to compare with it."""
     env = spice.corner()
     spent = spice.cpu_seconds()
-    short = loop_fit(env["dir"], env["vdd"], WORD / REFERENCE)
+    short = loop_fit(env["dir"], env["vdd"], WORD / REFERENCE, env["corner"])
     for (old, new), (taken, late) in sorted(short["window"].items()):
         print("loop fit: p from %d to %d taken %.1f ps after the start, late from %.1f ps"
               % (old, new, taken * 1e12, late * 1e12))

@@ -57,7 +57,7 @@ Figures are from the schematic (transistors with estimated wire loads) unless ma
 | cold_lock | at most 3000 ns | 1713.3 | 1768.3 | 1709.4 | model, each corner (same runs), worst of 27 cold starts at N.f = 16.0, 18.25 and 20.0, with the bias's settling from power-up (schematic, 2.35, 1.32 and 2.39 ns) added | met |
 | model_phase_step, model_freq_step, relock, jitter, spur, strike, mismatch, logic bench and flow rows | | not built | | | | pending |
 
-The closed loop runs in the two-run form that the specification allows, because the whole analog top costs 7 to 13 CPU-s a simulated nanosecond at tt and a settling run from -30 ps would take hours a corner. The loop bench first fits its stand-ins on transistors at the corner: the DTC's delay and LSB (which set the register gain G), and the DCO's frequency at fine codes 112 and 144 with the divider, counter and clock buffer on its tap, at the band that puts 4.5625 GHz farthest from the fine code's major carry. The settling run then has the DCO (Verilog-A, fitted), the divider and the counter as stand-ins and the DTC, detector and bias as transistors, with the RTL acting through d_cosim. It starts from the preset band and fine code with -30 ps at the first compare at N.f = 18.25, runs gears 1 and 2 for 64 cycles each, as the cold start does, and ends with 64 settled cycles in tracking. Its last 20 compares give loop.lock_error_ps. The transistor run has every analog block as transistors and the same RTL, started in tracking from the settling run's mean fine code over its last 64 cycles (with its six fraction bits), for ten reference cycles after the first compare. Start runs of that deck run from power-up to three cycles past the first compare, with the tracking gains at zero, so the code dithers about the preset as it does in the transistor run but no decision moves it. The ring's frequency over the dithered cycles moves the preset, by the fitted step and then by the secant of the last two start runs. The first start run's edges are then moved to the new code's predicted frequency instead of making a second start run. Where a moved ring edge would meet the divider's release, the reference move of the transistor run starts a quarter period before the release, so that the release moves with the first compare, and a second start run is made only where a ring edge meets the release both in place and moved. A step of the reference after the release, set from that start run, puts the first compare at -6 ps, and a second step after the fifth compare moves the phase by +10 ps, so that the detector must decide and the loop must correct in both directions within the ten cycles. Its counts give loop.count_errors, against the ratios computed from the word, with two carries in the ten cycles. loop.sign_errors counts the decisions against an error over 1 ps about the detector's balance, which the bench measures on transistors at the loop's own DTC codes (benches/loop/balance.py), the corrections against their decision (the loop filter's word, read out of the logic, must move as the decision asks, and where the fine code moves the DCO period must move the other way), one for each judged compare short of six, and one for a run whose decisions all have one sign. loop.transistor_max_error_ps, the largest error over the transistor run's compares, is held to 14 ps by the project's row lock_transistor_max_error, which allows the 10 ps step, one fine code held for a cycle, one DTC step and the tracking limit cycle. The start runs and the transistor run use the same step cap, because the ring's frequency moves with it by about 0.03% between 2 and 1.5 ps.
+The closed loop runs in the two-run form that the specification allows, because the whole analog top costs 7 to 13 CPU-s a simulated nanosecond at tt and a settling run from -30 ps would take hours a corner. The loop bench first fits its stand-ins on transistors at the corner: the DTC's delay and LSB (which set the register gain G), and the DCO's frequency at fine codes 112 and 144 with the divider, counter and clock buffer on its tap, at the band that puts 4.5625 GHz farthest from the fine code's major carry; and the divider's output edge delay and the count at which it takes p, from a release run and a read run of the transistor divider that move p in ten intervals about the stand-in's read point (benches/loop/divider_fit.py), which the stand-in divider then takes (note: Stand-in divider read point against the transistor divider). The settling run then has the DCO (Verilog-A, fitted), the divider and the counter as stand-ins and the DTC, detector and bias as transistors, with the RTL acting through d_cosim. It starts from the preset band and fine code with -30 ps at the first compare at N.f = 18.25, runs gears 1 and 2 for 64 cycles each, as the cold start does, and ends with 64 settled cycles in tracking. Its last 20 compares give loop.lock_error_ps. The transistor run has every analog block as transistors and the same RTL, started in tracking from the settling run's mean fine code over its last 64 cycles (with its six fraction bits), for ten reference cycles after the first compare. Start runs of that deck run from power-up to three cycles past the first compare, with the tracking gains at zero, so the code dithers about the preset as it does in the transistor run but no decision moves it. The ring's frequency over the dithered cycles moves the preset, by the fitted step and then by the secant of the last two start runs. The first start run's edges are then moved to the new code's predicted frequency instead of making a second start run. Where a moved ring edge would meet the divider's release, the reference move of the transistor run starts a quarter period before the release, so that the release moves with the first compare, and a second start run is made only where a ring edge meets the release both in place and moved. A step of the reference after the release, set from that start run, puts the first compare at -6 ps, and a second step after the fifth compare moves the phase by +10 ps, so that the detector must decide and the loop must correct in both directions within the ten cycles. Its counts give loop.count_errors, against the ratios computed from the word, with two carries in the ten cycles. loop.sign_errors counts the decisions against an error over 1 ps about the detector's balance, which the bench measures on transistors at the loop's own DTC codes (benches/loop/balance.py), the corrections against their decision (the loop filter's word, read out of the logic, must move as the decision asks, and where the fine code moves the DCO period must move the other way), one for each judged compare short of six, and one for a run whose decisions all have one sign. loop.transistor_max_error_ps, the largest error over the transistor run's compares, is held to 14 ps by the project's row lock_transistor_max_error, which allows the 10 ps step, one fine code held for a cycle, one DTC step and the tracking limit cycle. The start runs and the transistor run use the same step cap, because the ring's frequency moves with it by about 0.03% between 2 and 1.5 ps.
 
 At tt (loop run in the clean-clone .ci/run of commit 009cef2, schematic) the fit chose band 23, where 4.5625 GHz falls at fine code 189.6 with a fine step of 0.034% a code, the DTC gave 110.8 ps at code 0 and 1.644 ps a code, and the detector's balance was +0.39 ps (+0.43, +0.26, +0.46 and +0.43 ps at DTC codes 33, 67, 100 and 133). The settling run gave -1.704 ps over its last 20 compares and at most 3.45 ps over its last 64. In the whole transistor deck the ring ran 0.20% faster than its fit, and one start run at code 189 moved the preset to 183.76. The ten transistor cycles counted as the word asks, the error went from -5.97 to -3.37 ps over the first five compares and, after the +10 ps step, from +6.25 to +7.23 ps, with decisions of both signs, no decision opposed an error over 1 ps about the balance, and every correction went the way its decision asked (eleven judged compares). At slow (same run) the fit chose band 7 (code 159.85), the balance was +0.14 ps, and the ring ran 0.43% faster in the whole deck than its fit, so one start run at code 159 set the preset at 148.79. A ring edge moved to that code would have met the release, so the reference move started before the release and took it along. The settling run gave -2.225 ps and at most 3.84 ps, and the transistor run went from -5.39 to -2.11 ps and, after the step, from +8.77 to +11.88 ps. With start runs that held the code, the slow transistor run had climbed to +31.47 ps (clean-clone run of commit 466b3cd), because a dithering code runs the ring slower than the held code that those start runs measured (note: Start runs that dither the preset as the transistor run does). At fast (same run) the fit chose band 53 (code 144.59), the balance was +0.52 ps, one start run at code 144 found the ring within 0.043% of its fit and moved the preset to 143.41, the settling run gave -1.269 ps and at most 3.00 ps, and the transistor run went from -5.82 to -3.37 ps before the step and from +5.97 to +9.22 ps after it. Every count and correction was right at each corner. The settling runs' detectors, fed by the stand-in divider's edges, decided against errors over 1 ps about the balance in 38 of 166 judged compares at tt, 43 of 178 at slow and 43 of 168 at fast (settling_sign_errors), with a settling mean of -1.3 to -2.2 ps that the balance does not explain; no row reads these. At fast the settling run starts at a 7 ps cap with `chgtol=1e-16` added and the truncation tolerance that ngspice lowers to 1 for XSPICE decks raised to 2 (`set xtrtol=2`), and the start and transistor runs both at a 1.75 ps cap, the sets that ran them through (notes: Truncation tolerance and step caps for the fast loop runs, Transistor start runs at a different step cap from the transistor run). The stretch row lock_wire2 (wire scale 2) reads the settling run alone, so at wire scale 2 the bench makes no balance, start or transistor run. It gave -0.849 ps at tt (at most 2.55 ps over the last 64 compares, same run).
 

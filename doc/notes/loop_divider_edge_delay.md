@@ -4,14 +4,14 @@ The loop bench measures the transistor divider's output edge delay at the corner
 
 ## Measurement
 
-The edge run (`divider_fit.loop_edge_delay`) is the transistor deck of the read-point fit with p held at 2 and no p changes. It stops after three output edges past the release and takes the mean delay of the last two from the tap edge that launched the first cell's edge. It runs after the DCO fit.
+The edge run (`divider_fit.loop_edge_delay`) was first the transistor deck of the read-point fit with p held at 2 and no p changes. It stopped after three output edges past the release and took the mean delay of the last two from the tap edge that launched the first cell's edge.
 
 | Run | Corner | Edge delay (ps) | CPU |
 |---|---|---|---|
 | divfit_edge_tt (four edges, hand run, schematic) | tt | 89.18 | 32.9 s |
 | divfit_loop_tt2 (loop bench, stopped in its settling run, schematic) | tt | 89.17 | 23.1 s |
 
-The read-point fit's deck gave 89.2 ps at tt, 125.5 ps at slow and 65.7 ps at fast over 32 intervals. Slow costs about 1.9 times tt, so the edge run is expected near 45 s there.
+The edge delay now comes from the read run of the loop bench's divider fit, as the mean over its output edges after the first (see the note on the stand-in divider read point): 89.18, 125.54 and 65.72 ps at tt, slow and fast (readfit2 runs), against 89.2, 125.5 and 65.7 ps from the whole-interval fit.
 
 ## Stand-in delay
 
@@ -39,4 +39,4 @@ The settling start run finds the DCO edge that the divider edge follows by edge_
 
 ## Read point
 
-Delaying the p bits as the count sees them moves the stand-in's read point earlier, by the delay. The transistor divider reads p 0.46 to 0.50 ns later than the stand-in at read = 2, so no delay of p can fit it, and the output edge delay adds its own 66 to 126 ps to the gap when read from the output edge. The stand-in needs its count rearranged to read p near the 16th input edge of the interval, as the transistor divider does, which also serves p = 0. At 18.25 the logic sets p about 2 ns before the interval ends, so the settling run's counts do not depend on the read point.
+Delaying the p bits as the count sees them moves the stand-in's read point earlier, by the delay. The transistor divider reads p 0.46 to 0.50 ns later than the stand-in at read = 2, so no delay of p can fit it, and the output edge delay adds its own 66 to 126 ps to the gap when read from the output edge. The stand-in's count is rearranged instead, to read p before the 16th input edge of the interval at read 0 and to count 16 at p = 0 (note: Stand-in divider read point against the transistor divider).
