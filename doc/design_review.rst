@@ -217,7 +217,7 @@ The two-run transistor loop, the phase-domain model, the cold start, lock detect
      - The settling runs count detector decisions against errors over 1 ps about zero, while the loop settles about the detector's balance (settling mean -1.30 ps at tt against a balance of +0.03 ps), so 31 of 95 compares at tt counted against. At slow the transistor run's error climbed from -3.2 to +21.8 ps in ten cycles, because its preset came from start runs with the code held while the run dithers.
      - medium
      - Decisions judged about the balance measured at the loop's own codes, and the transistor run's preset taken from a start run that dithers as the run does, with the transistor run's largest error bounded too.
-     - The loop bench at every corner: decisions judged about the detector's balance measured on transistors at the loop's own DTC codes (benches/loop/balance.py, tests/test_loop_fits.py), start runs that dither the preset with the tracking gains at zero (note: Start runs that dither the preset as the transistor run does), and loop.transistor_max_error_ps held to 14 ps by the row lock_transistor_max_error. Before its settling run the loop bench fits the stand-in divider's read count and output edge delay to the transistor divider at the corner, from a release run and a read run that moves p in ten intervals about the stand-in's read (benches/loop/divider_fit.py, tests/test_loop_fits.py): read 0 and edge delays of 89.2, 125.5 and 65.7 ps at tt, slow and fast. The stand-in's count was rearranged so that read 0 also counts p = 0 (note: Stand-in divider read point against the transistor divider), and the settling start allows for the edge delay (note: Stand-in divider edge delay). The balance's fine pass is bracketed from the coarse pass alone, and the balance is measured at wire scale 1 only (note: Detector balance failing its fine pass at slow). The transistor run's first compare comes from one start run moved to the preset code wherever no ring edge nears the divider's release (note: One transistor start run moved to the preset code). The fast settling run starts at a 7 ps cap with the XSPICE truncation tolerance raised to 2, and the fast start and transistor runs at a shared 1.75 ps cap (note: Truncation tolerance and step caps for the fast loop runs). In the clean-clone run that the README's CPU table names, the transistor run's largest error was 7.38, 11.88 and 9.22 ps at tt, slow and fast, and the loop bench took at most 1289 CPU-s at a corner (note: Loop bench CPU against its budget).
+     - The loop bench at every corner: decisions judged about the detector's balance measured on transistors at the loop's own DTC codes (benches/loop/balance.py, tests/test_loop_fits.py), start runs that dither the preset with the tracking gains at zero (note: Start runs that dither the preset as the transistor run does), and loop.transistor_max_error_ps held to 14 ps by the row lock_transistor_max_error. Before its settling run the loop bench fits the stand-in divider's read count and output edge delay to the transistor divider at the corner, from a release run and a read run that moves p in ten intervals about the stand-in's read (benches/loop/divider_fit.py, tests/test_loop_fits.py): read 0 and edge delays of 89.2, 125.5 and 65.7 ps at tt, slow and fast. The stand-in's count was rearranged so that read 0 also counts p = 0 (note: Stand-in divider read point against the transistor divider), and the settling start allows for the edge delay (note: Stand-in divider edge delay). The balance's fine pass is bracketed from the coarse pass alone, and the balance is measured at wire scale 1 only (note: Detector balance failing its fine pass at slow). The transistor run's first compare comes from one start run moved to the preset code wherever no ring edge nears the divider's release (note: One transistor start run moved to the preset code). The fast settling run starts at a 7 ps cap with the XSPICE truncation tolerance raised to 2, and the fast start and transistor runs at a shared 1.75 ps cap (note: Truncation tolerance and step caps for the fast loop runs). At slow the fitted settling run stops now and then just after a compare resolved near the detector's balance, so its start run takes the fourth solver set and the run itself the first set with the charge tolerance at a tenth of its default, the pair that ran through (note: Slow settling run stopping under the first solver set). In the clean-clone run that the README's CPU table names, the transistor run's largest error was 7.38, 11.88 and 9.22 ps at tt, slow and fast, and the loop bench took at most 1289 CPU-s at a corner (note: Loop bench CPU against its budget).
    * - 8
      - The DTC's LSB follows R times C. The four crossings span 3.34 times in mean LSB where 3.0 fits a 250 ps range and a 3 ps step, so two crossing rows cannot both be met with any trim of the present tail.
      - high

@@ -129,11 +129,18 @@ def test_fast_runs_start_with_their_own_sets():
     assert "chgtol" not in transistor[0] and transistor[1] == "1.75p"
 
 
-def test_the_fast_first_sets_are_never_a_fallback():
-    assert deck.FALLBACK == len(deck.SOLVER) - 3
-    assert [cap for _, cap in deck.SOLVER[deck.FALLBACK:]] == ["5p", "7p", "1.75p"]
+def test_the_corners_first_sets_are_never_a_fallback():
+    assert deck.FALLBACK == len(deck.SOLVER) - 4
+    assert [cap for _, cap in deck.SOLVER[deck.FALLBACK:]] == ["5p", "7p", "1.75p", "3p"]
     for order in bench.RUN_SOLVER.values():
-        assert not set(order[1:]) & {deck.FALLBACK + 1, deck.FALLBACK + 2}
+        assert not set(order[1:]) & {deck.FALLBACK + 1, deck.FALLBACK + 2, deck.FALLBACK + 3}
+    slow = bench.RUN_SOLVER[("slow", "settling")]
+    assert slow[0] == deck.FALLBACK + 3 and "chgtol=1e-15" in deck.SOLVER[slow[0]][0]
+    assert list(slow[1:]) == list(range(deck.FALLBACK))
+    # the slow start run under the fourth set, the fast one under the settling run's own
+    assert "chgtol=1e-16" in deck.SOLVER[bench.RUN_SOLVER[("slow", "settling_start")][0]][0]
+    assert bench.RUN_SOLVER[("fast", "settling_start")] == bench.RUN_SOLVER[("fast", "settling")]
+    assert ("tt", "settling_start") not in bench.RUN_SOLVER
     assert bench.RUN_SOLVER[("fast", "settling")][:2] == (deck.FALLBACK + 1, deck.FALLBACK)
     assert bench.RUN_SOLVER[("fast", "transistor")][:2] == (deck.FALLBACK + 2, 2)
 

@@ -61,13 +61,19 @@ DCO_SETTLED = 4e-9
 # stopped under the 2 ps cap and ran through at 1.75 ps, where it and its
 # start runs start. A retry at 1.5 ps leaves it off the ring frequency that
 # its start runs measured, because the ring's frequency moves with the step
-# cap, so the start runs always take the transistor run's set. The slow
-# settling run with the fitted stand-in divider stopped under the first set
-# at 413 ns and ran through under the tighter charge tolerance at 3 ps with
-# 16% more points, where the 2 ps cap took 50% more. Each entry lists the
-# sets in the order tried.
-RUN_SOLVER = {("fast", "settling"): (6, 5, 3, 4), ("fast", "transistor"): (7, 2, 3, 4),
-              ("slow", "settling"): (3, 0, 1, 2, 4)}
+# cap, so the start runs always take the transistor run's set. The settling
+# start run only places the first compare, and takes the settling run's set
+# except at slow. There the settling run with the fitted stand-in divider
+# stops now and then just after a compare that the detector resolves near its
+# balance, at a point that moves with the start run's phase: from the phase
+# of a start run under the fourth set it ran through with the charge
+# tolerance at a tenth of its default (1e-15 C) in 1.6% more points than the
+# first set takes, and stopped under the first set (note: Slow settling run
+# stopping under the first solver set). Each entry lists the sets in the
+# order tried.
+RUN_SOLVER = {("fast", "settling"): (6, 5, 3, 4), ("fast", "settling_start"): (6, 5, 3, 4),
+              ("fast", "transistor"): (7, 2, 3, 4),
+              ("slow", "settling"): (8, 0, 1, 2, 3, 4), ("slow", "settling_start"): (3, 0, 1, 2, 4)}
 
 # reference edges after the release: the first compare follows the DTC edge
 # that releases the divider
@@ -253,7 +259,7 @@ def settling_phase(folder, osdi, vvp, kit, vdd, settings, f0, fine_step, target,
     """
     stop = reference_edge(FIRST_COMPARE) + deck.REFERENCE_PERIOD / 4
     dco = dco_parameters(f0, fine_step, 0.0, target)
-    vectors = run_loop(folder, "settling_start", SETTLING, osdi, vvp, settings, dco, stop, kit, solver="settling",
+    vectors = run_loop(folder, "settling_start", SETTLING, osdi, vvp, settings, dco, stop, kit,
                        divider=divider_parameters(divider))
     error, clock, _ = first_compare(vectors, vdd)
     edges = waveform.crossings(vectors["time"], vectors["v(tap)"], vdd / 2, "rise")

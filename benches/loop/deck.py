@@ -50,7 +50,8 @@ def header(blocks):
 # last because they cost about twice and four times as much. ngspice sets
 # trtol to 1 itself in any deck with XSPICE devices, so the fifth set's
 # trtol only matters without them. The sets after those belong to the fast
-# settling runs (5 and 7 ps) and the fast transistor runs (1.75 ps), and no
+# settling runs (5 and 7 ps), the fast transistor runs (1.75 ps) and the
+# slow settling runs (a tenth of the default charge tolerance at 3 ps), and no
 # other run falls back to them.
 SOLVER = (
     (".options abstol=1e-10 cshunt=1e-17", "3p"),
@@ -61,6 +62,7 @@ SOLVER = (
     (".options abstol=1e-10 cshunt=1e-17 chgtol=1e-16", "5p"),
     (".options abstol=1e-10 cshunt=1e-17 chgtol=1e-16", "7p"),
     (".options abstol=1e-10 cshunt=1e-17", "1.75p"),
+    (".options abstol=1e-10 cshunt=1e-17 chgtol=1e-15", "3p"),
 )
 FALLBACK = 5
 FIRST_SOLVER = {"fast": 1}
