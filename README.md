@@ -19,11 +19,11 @@ ref 250 MHz --+--------------> DTC (8 b, switched-cap load) --clk--> SAFF --bbpd
 
 ## Results
 
-Figures are from the schematic (transistors with estimated wire loads) unless marked model, each from the run named beside it, with the stock ngspice. Most come from the sign-off in the clean-clone .ci/run of commit 009cef2; the same benches run alone with `signoff sim signoff/mayvane.toml BENCH --corner CORNER` give the same figures, since every run is deterministic. The whole sign-off, `signoff run signoff/mayvane.toml`, ends SIGNOFF OPEN: every row that is not met or not built stands in signoff/pending with its reason.
+Figures are from the schematic (transistors with estimated wire loads) unless marked model, each from the run named beside it, with the stock ngspice. Most come from the sign-off in the clean-clone .ci/run of commit a7f99b6; the same benches run alone with `signoff sim signoff/mayvane.toml BENCH --corner CORNER` give the same figures, since every run is deterministic. The whole sign-off, `signoff run signoff/mayvane.toml`, ends SIGNOFF OPEN: every row that is not met or not built stands in signoff/pending with its reason.
 
 | Row | Limit | tt | slow | fast | Run | Status |
 |---|---|---|---|---|---|---|
-| f_low | at most 4.0 GHz | 2.195 | 1.303 | 3.827 | dco, each corner (clean-clone .ci/run of commit 009cef2, wire scale 1, the tap on the first gates of the divider, counter and clock buffer) | met |
+| f_low | at most 4.0 GHz | 2.195 | 1.303 | 3.827 | dco, each corner (clean-clone .ci/run of commit a7f99b6, wire scale 1, the tap on the first gates of the divider, counter and clock buffer) | met |
 | f_high | at least 5.0 GHz | 9.603 | 6.423 | 14.24 | dco, each corner (same runs) | met |
 | band_overlap | at least 25% | 72.5 | 52.8 | 84.4 | dco, each corner (same runs) | met |
 | fine_share | at least 36% | 42.1 | 41.7 | 42.5 | dco, each corner (same runs) | met |
@@ -43,8 +43,8 @@ Figures are from the schematic (transistors with estimated wire loads) unless ma
 | dtc_range_fast_passives, dtc_step_fast_passives (own rows) | 250 ps, 3 ps | | | 789.7, 3.15 | dtc at fast with cap_scale and res_scale 1.2 (same run) | step pending |
 | power | at most 32 mW | 5.97 | | | power at tt (same run), DCO at 4.984 GHz, divider at 249.3 MHz, averaged over 2 reference cycles | met |
 | logic_reset | 0 unknown outputs | 0 | | | logic (Icarus, no corners) | met |
-| lock_typical, lock | at most 5 ps | -1.704 | -2.225 | -1.269 | loop, settling run of each corner (same run, wire scale 1) | met |
-| lock_max_error (own row, largest error over 64 settled cycles) | at most 10 ps | 3.45 | 3.84 | 3.00 | loop, settling run of each corner (same runs) | met |
+| lock_typical, lock | at most 5 ps | -0.570 | -1.067 | -0.753 | loop, settling run of each corner (same run, wire scale 1) | met |
+| lock_max_error (own row, largest error over 64 settled cycles) | at most 10 ps | 1.94 | 3.24 | 3.21 | loop, settling run of each corner (same runs) | met |
 | lock_count | 0 cycles | 0 | 0 | 0 | loop, transistor run of each corner (same runs) | met |
 | lock_transistor_max_error (own row, largest error over the transistor run's compares) | at most 14 ps | 7.38 | 11.88 | 9.22 | loop, transistor run of each corner (same runs) | met |
 | lock_sign | 0 cycles | 0 (11 judged) | 0 (11 judged) | 0 (11 judged) | loop, transistor run of each corner (same runs) | met |
@@ -59,7 +59,7 @@ Figures are from the schematic (transistors with estimated wire loads) unless ma
 
 The closed loop runs in the two-run form that the specification allows, because the whole analog top costs 7 to 13 CPU-s a simulated nanosecond at tt and a settling run from -30 ps would take hours a corner. The loop bench first fits its stand-ins on transistors at the corner: the DTC's delay and LSB (which set the register gain G), and the DCO's frequency at fine codes 112 and 144 with the divider, counter and clock buffer on its tap, at the band that puts 4.5625 GHz farthest from the fine code's major carry; and the divider's output edge delay and the count at which it takes p, from a release run and a read run of the transistor divider that move p in ten intervals about the stand-in's read point (benches/loop/divider_fit.py), which the stand-in divider then takes (note: Stand-in divider read point against the transistor divider). The settling run then has the DCO (Verilog-A, fitted), the divider and the counter as stand-ins and the DTC, detector and bias as transistors, with the RTL acting through d_cosim. It starts from the preset band and fine code with -30 ps at the first compare at N.f = 18.25, runs gears 1 and 2 for 64 cycles each, as the cold start does, and ends with 64 settled cycles in tracking. Its last 20 compares give loop.lock_error_ps. The transistor run has every analog block as transistors and the same RTL, started in tracking from the settling run's mean fine code over its last 64 cycles (with its six fraction bits), for ten reference cycles after the first compare. Start runs of that deck run from power-up to three cycles past the first compare, with the tracking gains at zero, so the code dithers about the preset as it does in the transistor run but no decision moves it. The ring's frequency over the dithered cycles moves the preset, by the fitted step and then by the secant of the last two start runs. The first start run's edges are then moved to the new code's predicted frequency instead of making a second start run. Where a moved ring edge would meet the divider's release, the reference move of the transistor run starts a quarter period before the release, so that the release moves with the first compare, and a second start run is made only where a ring edge meets the release both in place and moved. A step of the reference after the release, set from that start run, puts the first compare at -6 ps, and a second step after the fifth compare moves the phase by +10 ps, so that the detector must decide and the loop must correct in both directions within the ten cycles. Its counts give loop.count_errors, against the ratios computed from the word, with two carries in the ten cycles. loop.sign_errors counts the decisions against an error over 1 ps about the detector's balance, which the bench measures on transistors at the loop's own DTC codes (benches/loop/balance.py), the corrections against their decision (the loop filter's word, read out of the logic, must move as the decision asks, and where the fine code moves the DCO period must move the other way), one for each judged compare short of six, and one for a run whose decisions all have one sign. loop.transistor_max_error_ps, the largest error over the transistor run's compares, is held to 14 ps by the project's row lock_transistor_max_error, which allows the 10 ps step, one fine code held for a cycle, one DTC step and the tracking limit cycle. The start runs and the transistor run use the same step cap, because the ring's frequency moves with it by about 0.03% between 2 and 1.5 ps.
 
-At tt (loop run in the clean-clone .ci/run of commit 009cef2, schematic) the fit chose band 23, where 4.5625 GHz falls at fine code 189.6 with a fine step of 0.034% a code, the DTC gave 110.8 ps at code 0 and 1.644 ps a code, and the detector's balance was +0.39 ps (+0.43, +0.26, +0.46 and +0.43 ps at DTC codes 33, 67, 100 and 133). The settling run gave -1.704 ps over its last 20 compares and at most 3.45 ps over its last 64. In the whole transistor deck the ring ran 0.20% faster than its fit, and one start run at code 189 moved the preset to 183.76. The ten transistor cycles counted as the word asks, the error went from -5.97 to -3.37 ps over the first five compares and, after the +10 ps step, from +6.25 to +7.23 ps, with decisions of both signs, no decision opposed an error over 1 ps about the balance, and every correction went the way its decision asked (eleven judged compares). At slow (same run) the fit chose band 7 (code 159.85), the balance was +0.14 ps, and the ring ran 0.43% faster in the whole deck than its fit, so one start run at code 159 set the preset at 148.79. A ring edge moved to that code would have met the release, so the reference move started before the release and took it along. The settling run gave -2.225 ps and at most 3.84 ps, and the transistor run went from -5.39 to -2.11 ps and, after the step, from +8.77 to +11.88 ps. With start runs that held the code, the slow transistor run had climbed to +31.47 ps (clean-clone run of commit 466b3cd), because a dithering code runs the ring slower than the held code that those start runs measured (note: Start runs that dither the preset as the transistor run does). At fast (same run) the fit chose band 53 (code 144.59), the balance was +0.52 ps, one start run at code 144 found the ring within 0.043% of its fit and moved the preset to 143.41, the settling run gave -1.269 ps and at most 3.00 ps, and the transistor run went from -5.82 to -3.37 ps before the step and from +5.97 to +9.22 ps after it. Every count and correction was right at each corner. The settling runs' detectors, fed by the stand-in divider's edges, decided against errors over 1 ps about the balance in 38 of 166 judged compares at tt, 43 of 178 at slow and 43 of 168 at fast (settling_sign_errors), with a settling mean of -1.3 to -2.2 ps that the balance does not explain; no row reads these. At fast the settling run starts at a 7 ps cap with `chgtol=1e-16` added and the truncation tolerance that ngspice lowers to 1 for XSPICE decks raised to 2 (`set xtrtol=2`), and the start and transistor runs both at a 1.75 ps cap, the sets that ran them through (notes: Truncation tolerance and step caps for the fast loop runs, Transistor start runs at a different step cap from the transistor run). The stretch row lock_wire2 (wire scale 2) reads the settling run alone, so at wire scale 2 the bench makes no balance, start or transistor run. It gave -0.849 ps at tt (at most 2.55 ps over the last 64 compares, same run).
+At tt (loop run in the clean-clone .ci/run of commit a7f99b6, schematic) the fit chose band 23, where 4.5625 GHz falls at fine code 189.6 with a fine step of 0.034% a code, the DTC gave 110.8 ps at code 0 and 1.644 ps a code, the detector's balance was +0.39 ps (+0.43, +0.26, +0.46 and +0.43 ps at DTC codes 33, 67, 100 and 133), and the transistor divider's output edge followed its DCO edge by 89.18 ps and took p where the stand-in at read count 0 does, 22.4 ps from it. The settling run gave -0.570 ps over its last 20 compares and at most 1.94 ps over its last 64. In the whole transistor deck the ring ran 0.20% faster than its fit, and one start run at code 189 moved the preset to 183.76. The ten transistor cycles counted as the word asks, the error went from -5.97 to -3.37 ps over the first five compares and, after the +10 ps step, from +6.25 to +7.23 ps, with decisions of both signs, no decision opposed an error over 1 ps about the balance, and every correction went the way its decision asked (eleven judged compares). At slow (same run) the fit chose band 7 (code 159.85), the balance was +0.14 ps, the divider's edge delay 125.54 ps (read count 0), and the ring ran 0.43% faster in the whole deck than its fit, so one start run at code 159 set the preset at 148.79. A ring edge moved to that code would have met the release, so the reference move started before the release and took it along. The settling run gave -1.067 ps and at most 3.24 ps, and the transistor run went from -5.39 to -2.11 ps and, after the step, from +8.77 to +11.88 ps. With start runs that held the code, the slow transistor run had climbed to +31.47 ps (clean-clone run of commit 466b3cd), because a dithering code runs the ring slower than the held code that those start runs measured (note: Start runs that dither the preset as the transistor run does). At fast (same run) the fit chose band 53 (code 144.59), the balance was +0.52 ps, the divider's edge delay 65.72 ps (read count 0), one start run at code 144 found the ring within 0.043% of its fit and moved the preset to 143.41, the settling run gave -0.753 ps and at most 3.21 ps, and the transistor run went from -5.82 to -3.37 ps before the step and from +5.97 to +9.22 ps after it. Every count and correction was right at each corner. The settling runs' detectors, fed by the stand-in divider's edges, decided against errors over 1 ps about the balance in 4 of 130 judged compares at tt, 15 of 155 at slow and 5 of 157 at fast (settling_sign_errors; no row reads these). Before the stand-in divider was fitted they did so in 38 of 166, 43 of 178 and 43 of 168, with settling means of -1.70, -2.23 and -1.27 ps (clean-clone run of commit 009cef2; note: Stand-in divider read point against the transistor divider). At fast the settling run starts at a 7 ps cap with `chgtol=1e-16` added and the truncation tolerance that ngspice lowers to 1 for XSPICE decks raised to 2 (`set xtrtol=2`), and the start and transistor runs both at a 1.75 ps cap, the sets that ran them through (notes: Truncation tolerance and step caps for the fast loop runs, Transistor start runs at a different step cap from the transistor run). At slow the settling run stopped with the time step too small just after compares resolved near the detector's balance, at points that move with the start run's phase, so its start run takes `chgtol=1e-16` and the run itself `chgtol=1e-15`, the pair that ran through (note: Slow settling run stopping under the first solver set). The stretch row lock_wire2 (wire scale 2) reads the settling run alone, so at wire scale 2 the bench makes no balance, start or transistor run. It gave -0.044 ps at tt (at most 2.02 ps over the last 64 compares, same run), with the divider's edge delay at 112.67 ps.
 
 The blocks, power and bias benches keep each circuit as a plain ngspice deck in the bench's folder (benches/blocks/divider.sp, counter.sp and buffer.sp, benches/power/power.sp, benches/bias/noise.sp and startup.sp). Such a deck holds the block under test, its loads, supplies, kit drivers and tie cells and the solver options that stay the same between attempts, and includes the project's levels (spice/) and the folder's common parts (tap.sp, loads.sp) by paths relative to itself. The bench's Python writes only what changes between runs (the corner's header, clock and PWL sources, codes and the analysis) into a run deck in the run folder, which includes the circuit deck, and measures the results. A run deck can be rerun by hand with `SPICE_USERINIT_DIR=RUN/spice ngspice -b DECK.sp`, RUN being the folder given to `--out`, whose spice/.spiceinit loads bsimcmg.osdi. The run deck holds absolute paths, so it runs from any folder. Source text that several benches write (PWL levels, clocks, supply ramps, code bits through kit buffers and tie cells) comes from mayvane/stimulus.py, and the edge measurements (crossings, cycle counts, pulse widths, duty cycle, transition times and full logic transitions with runts) are in mayvane/waveform.py.
 
@@ -105,7 +105,7 @@ The DTC captures its code on its own output edge through a latch in each bit who
 
 The fine DAC steers each unit through its own switch fin, so every switch that feeds the output runs at the same current density and every unit source steered there sits at the same drain voltage. The major carries' systematic DNL is within 0.01 LSB at each corner, where it was -0.16 to -0.33 LSB with the switches at unequal current densities. The dco bench prints the DNL of each major carry from the DAC's current into the fine cell at codes on both sides of the carry, and the Fine DAC document lists them by corner (section Carries). The DCO tuning decks of the dco, power and model benches load the tap with the first gate of the divider, the DCO counter and the clock buffer, each driving its own next stage, whose output carries the gates that the real next stage drives as a capacitance (benches/tap_loads.sp). Against the whole blocks in the same decks at tt (band table at codes 0 and 255, schematic), every band's frequency moved by less than 0.07% and its fine share by less than 0.1%, f_low, f_high and fine_share by less than 0.03%, and each band's mean fine step, taken over 40 periods at codes 0 and 255, by at most 0.024%, while the whole blocks cost the band table 2.75 times its CPU time (note: DCO tuning decks with the tap on first gates). Band bits 0 to 3, which step most often in the band table, are driven by the kit driver, a ramp with the kit buffer's measured edge through its measured output resistance (mayvane/driver.py), and bits 4 and 5 keep their BUFx2 (note: Tuning decks within the CI budget). Each half of the band table runs at 50 steps a period of its fastest band, capped at 3 ps (2 ps at fast, where larger caps stop at the tie cell), and each code run at its band's step, so that a prediction and the run that checks it share one step (note: Time steps of the band table). The codes for 4.0, 4.5 and 5.0 GHz come from the band table's two codes and at most two runs each (note: Codes of 4.0, 4.5 and 5.0 GHz from the band table). The band table's fast bands read before some slow state of the ring has settled, by up to 0.45% at band 0, which no row comes near (note: Fast bands of the band table read before the ring has settled).
 
-doc/plots holds three plots generated by the benches and copied from their tt runs in the clean-clone .ci/run of commit 009cef2: dco_tuning.png, written by the dco bench (benches/dco, schematic), lock_transient.png, written by the loop bench (benches/loop, schematic) from its settling and transistor runs, and model_cold_lock.png, the model bench's slowest cold start at tt (benches/model, model).
+doc/plots holds three plots generated by the benches and copied from their tt runs in the clean-clone .ci/run of commit a7f99b6: dco_tuning.png, written by the dco bench (benches/dco, schematic), lock_transient.png, written by the loop bench (benches/loop, schematic) from its settling and transistor runs, and model_cold_lock.png, the model bench's slowest cold start at tt (benches/model, model).
 
 ## Running
 
@@ -143,24 +143,29 @@ The benches read the kit only through $SIGNOFF_HEADER and $SIGNOFF_NETLIST. .ci/
 
 ## CPU time
 
-Every figure below is from one run, the sign-off in the clean-clone .ci/run of commit 009cef2, with the stock ngspice, one thread a run, on an eight-core machine that ran nothing else. Each bench prints the user and system time of its finished child processes (ngspice, and Icarus inside it) on its last line. signoff runs the benches side by side, so for most of the run more ngspice processes than cores were running, and a bench's CPU time is higher than the same bench run alone (the fast loop bench took 1320 CPU-s alone and 1289 s here, the dtc bench at tt 517 s alone and 633 s here). The bias and bias_strike benches have no row, so the sign-off does not run them. The wall time of a whole run is set by its longest bench and the machine's cores.
+Every figure below is from one run, the sign-off in the clean-clone .ci/run of commit a7f99b6, with the stock ngspice, one thread a run, on an eight-core machine that ran nothing else of this project. Each bench prints the user and system time of its finished child processes (ngspice, and Icarus inside it) on its last line. signoff runs the benches side by side, so for most of the run more ngspice processes than cores were running, and a bench's CPU time is higher than the same bench run alone. The bias and bias_strike benches have no row, so the sign-off does not run them. The wall time of a whole run is set by its longest bench and the machine's cores.
 
 | Bench | tt | slow | fast | All its runs, against its line of the plan's CI budget |
 |---|---|---|---|---|
-| dco (start-up, carries, 64 bands at two codes, codes at 4.0, 4.5 and 5.0 GHz), wire scale 1 | 314 s | 377 s | 320 s | |
-| dco, wire scale 2 (start-up and band table) | 213 s | 234 s | 187 s | 27.5 min against 30 |
-| dtc (281 reference cycles and the detector sweep) | 633 s | 568 s | 705 s | |
-| dtc at the crossings of its own rows (257 cycles) | | 397 s (-40 C) | 356 s (125 C, 0.665 V), 434 s (passives 20% high) | 51.5 min against 45 |
-| loop (kit driver, fits, balance, settling run of 817 ns, start run, ten transistor cycles), wire scale 1 | 1270 s | 1123 s | 1289 s | |
-| loop, wire scale 2 (fits and settling run) | 628 s | | | 71.8 min against 75 |
-| model (DCO probe, band table and chord runs, DTC, detector, bias from power-up, tracking run, 27 cold starts of 3.3 us) | 874 s | 921 s | 787 s | 43.0 min against 55 |
-| blocks | 72 s | 64 s | 94 s | |
-| power (probe, three tuning runs, kit input, 13.2 ns of the whole analog top) | 214 s | | | 7.4 min with blocks, against 10 |
+| dco (start-up, carries, 64 bands at two codes, codes at 4.0, 4.5 and 5.0 GHz), wire scale 1 | 274 s | 342 s | 275 s | |
+| dco, wire scale 2 (start-up and band table) | 223 s | 270 s | 212 s | 26.6 min against 30 |
+| dtc (281 reference cycles and the detector sweep) | 635 s | 572 s | 734 s | |
+| dtc at the crossings of its own rows (257 cycles) | | 469 s (-40 C) | 422 s (125 C, 0.665 V), 528 s (passives 20% high) | 56.0 min against 45 |
+| loop (kit driver, fits of the DTC, DCO and divider, balance, settling run of 817 ns, start run, ten transistor cycles), wire scale 1 | 1563 s | 1475 s | 1672 s | |
+| loop, wire scale 2 (fits and settling run) | 907 s | | | 93.6 min against 75 |
+| model (DCO probe, band table and chord runs, DTC, detector, bias from power-up, tracking run, 27 cold starts of 3.3 us) | 945 s | 1020 s | 872 s | 47.3 min against 55 |
+| blocks | 84 s | 76 s | 108 s | |
+| power (probe, three tuning runs, kit input, 13.2 ns of the whole analog top) | 181 s | | | 7.5 min with blocks, against 10 |
 | logic | under 5 s | | | |
 
-The benches add up to 201.3 CPU-minutes, against the 215 that the plan's CI budget gives what is built, and no bench took more than 1289 CPU-s (21.5 minutes) at one corner, against 30 minutes. The dtc bench is over its own line by 6.5 minutes and the others are within theirs. The whole run took 28.0 minutes elapsed and 202.7 CPU-minutes (.ci/run's own count, with pytest, the builds and the benches' Python), and ended SIGNOFF OPEN with every failing item in signoff/pending.
+The benches add up to 231.0 CPU-minutes, against the 215 that the plan's CI budget gives what is built, and no bench took more than 1672 CPU-s (27.9 minutes) at one corner, against 30 minutes. The whole run took 33.8 minutes elapsed and 232.6 CPU-minutes (.ci/run's own count, with pytest, the builds and the benches' Python), and ended SIGNOFF OPEN with every failing item in signoff/pending. The total is over the budget, and the dtc and loop benches are over their lines.
 
-Against the clean-clone run of commit 21bba97 (273 CPU-minutes, 42.7 minutes elapsed), the dco bench fell from 39.8 to 27.5 CPU-minutes, the dtc bench from 67.7 to 51.5 (whose earlier figures were ngspice's analysis times, elapsed rather than CPU), the loop bench from 91.8 to 71.8, the model bench from 52.9 to 43.0, and power with blocks from 21.0 to 7.4. The savings came from the power deck's static bits on the kit driver and its logic loads as measured input capacitance at a current tolerance of 100 pA (note: Power bench CPU time), tuning decks at 50 steps a period with the next stages' gates on the tap loads, so that fast no longer starts at 1 ps (notes: Time steps of the band table, DCO start-up deck stopping at fast with the tap on first gates), codes from the band table with at most two runs (note: Codes of 4.0, 4.5 and 5.0 GHz from the band table), a carries deck at a 100 ps cap (note: Tuning decks within the CI budget), the code sweep alone at the dtc crossings (note: DTC bench cost at the corners and crossings), the loop balance's code bits on the kit driver (note: Detector balance with its code bits on the kit driver), one start run at slow (note: One transistor start run moved to the preset code), and the fast loop's settling run at a 7 ps cap with the truncation tolerance raised and its transistor runs at 1.75 ps (note: Truncation tolerance and step caps for the fast loop runs). The loop bench's own table by run and corner is in the note Loop bench CPU against its budget.
+Against the clean-clone run of commit 009cef2 (201.3 CPU-minutes for the benches, 28.0 minutes elapsed), two things moved:
+
+- The loop bench fits the stand-in divider to the transistor divider at each corner and wire scale, from a release run and a read run that took 108.5, 103.0, 127.7 and 100.2 CPU-s at tt, slow, fast and tt with doubled wires, 7.3 minutes in all (note: Stand-in divider read point against the transistor divider). The slow settling run takes 1.6% more time points at a tenth of the default charge tolerance (note: Slow settling run stopping under the first solver set).
+- The machine was slower. Benches whose decks did not change took more: dtc 56.0 against 51.5 minutes and model 47.3 against 43.0 (9 to 10%), and the loop's transistor runs, the same decks with the same time points, 371, 336 and 520 s against 262, 232 and 376 s (38 to 45%), while dco took 26.6 against 27.5. The loop's settling runs at tt and fast, within 1% of the same number of time points, took 14% and 12% more, and 30% more at tt with doubled wires.
+
+Adding the fit's 7.3 minutes to the run of 009cef2 gives about 79 minutes for the loop, still over its line, and about 209 for the total; that is an estimate from the two runs, not a run. The loop bench's own table by run and corner is in the note Loop bench CPU against its budget.
 
 ## Ports
 

@@ -26,3 +26,20 @@ The machine carried a load average of 4 to 6 on its 8 cores from other runs duri
 Levers that were measured and not kept are recorded with their runs: larger caps and looser charge tolerances for the settling runs at tt (A looser charge tolerance for the fast settling run), cheaper option sets for the balance (Detector balance with its code bits on the kit driver), fewer fine lags in the balance (Detector balance with fewer fine lags) and the 2 ps cap for the fast transistor run (Solver sets for the loop bench at fast with the kit driver). The DCO fit's band search costs two extra runs at tt at both wire scales, where the first band's code lies within 16 codes of the major carry. The period interpolated between bands 16 and 40, with a fine step of 0.035 % a code, put that code 6 to 30 codes off at the four runs, which is too far to choose the band before its own fit.
 
 Runs: s4_loop_tt_1, s4_loop_slow_1, s4_loop_fast_1, s4_loop_tt_2, s4_loop_fast_1b and s5_loop_fast, the loop bench by `signoff sim` at each corner and wire scale (schematic).
+
+## With the divider fit
+
+The clean-clone .ci/run of commit a7f99b6 added the fit of the stand-in divider (note: Stand-in divider read point against the transistor divider) and the slow settling run's own solver sets (note: Slow settling run stopping under the first solver set):
+
+| Run (schematic) | tt, wire scale 1 | slow, wire scale 1 | fast, wire scale 1 | tt, wire scale 2 |
+| --- | --- | --- | --- | --- |
+| kit driver and DTC table | 19 s | 18 s | 28 s | 18 s |
+| detector balance | 134 s | 113 s | 158 s | |
+| DCO fit | 112 s (6 runs) | 82 s (4 runs) | 124 s (4 runs) | 121 s (6 runs) |
+| divider fit (release and read runs) | 109 s | 103 s | 128 s | 100 s |
+| settling start and settling run | 669 s | 665 s | 492 s | 667 s |
+| transistor start runs | 150 s (1) | 158 s (1) | 222 s (1) | |
+| transistor run | 371 s | 336 s | 520 s | |
+| bench total | 1563 s | 1475 s | 1672 s | 907 s |
+
+The four runs took 5617 CPU-s (93.6 minutes), against 4310 s (71.8 minutes) in the clean-clone run of 009cef2. The divider fit is 440 s of the difference. The same transistor decks, with the same time points, took 38 to 45% more than in that run, and the dtc and model benches, unchanged, 9 to 10% more (README, section CPU time), so most of the rest is the machine's load. The loop is over its line of 75 minutes in this run, and would be by about 4 minutes in the earlier run's conditions.

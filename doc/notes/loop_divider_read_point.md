@@ -37,13 +37,17 @@ The settling runs pass the fitted read and edge delay to the stand-in. At 18.25 
 
 ## Effect on the settling run
 
-With the fitted read and edge delay, the settling runs moved as below against the clean-clone run of 009cef2 (runs readfit_loop_tt, readfit_loop_slow and readfit_loop_fast, the loop bench through `signoff sim` at commit 10e2bfc, schematic for the DTC and detector). The fit changed the output edge's timing (66 to 126 ps later against the DCO edge) and its shape (it now rises on the ramp's step, where it followed the DCO's own edge), and the read count; at 18.25 the counts do not depend on the read. A constant delay alone only moves the DCO phase at which the loop settles, so the edge's shape at the detector is the likelier cause of the change, but these runs do not separate the two.
+With the fitted read and edge delay, the settling runs moved as below against the clean-clone run of 009cef2 (clean-clone .ci/run of commit a7f99b6, schematic for the DTC and detector).
 
 | Corner | Mean of the last 20 (ps) | Largest over the last 64 (ps) | Decisions against the error, of those judged |
 |---|---|---|---|
 | tt | -0.570 (was -1.704) | 1.939 (3.45) | 4 of 130 (38 of 166) |
-| slow | -0.862 (-2.225) | 2.263 (3.84) | 20 of 153 (43 of 178) |
+| slow | -1.067 (-2.225) | 3.239 (3.84) | 15 of 155 (43 of 178) |
 | fast | -0.753 (-1.269) | 3.212 (3.00) | 5 of 157 (43 of 168) |
 | tt, wire scale 2 | -0.044 (-0.849) | 2.021 (2.55) | not judged |
+
+At slow the same deck under the 2 ps cap gave -0.862 ps, at most 2.263 ps and 20 of 153 (readfit_loop_slow, commit 10e2bfc), so the solver alone moves the slow figures by about 0.2 ps in the mean and 1 ps in the largest error (note: Slow settling run stopping under the first solver set). At tt and fast the hand runs readfit_loop_tt and readfit_loop_fast gave the figures of the table.
+
+The fit changed the output edge's timing (66 to 126 ps later against the DCO edge) and its shape (it now rises on the ramp's step, where it followed the DCO's own edge), and the read count; at 18.25 the counts do not depend on the read. A constant delay alone only moves the DCO phase at which the loop settles, so the edge's shape at the detector is the likelier cause of the change, but these runs do not separate the two.
 
 The transistor runs, which have the transistor divider, started from the settling runs' mean codes (189.594, 159.844 and 144.594 against 189.6, 159.85 and 144.59) and gave the same largest errors as before: 7.378, 11.876 and 9.220 ps.
