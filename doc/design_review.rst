@@ -212,12 +212,12 @@ The two-run transistor loop, the phase-domain model, the cold start, lock detect
      - CI cost. The rows built so far cost 428 CPU-minutes and 71 minutes elapsed on eight cores in a clean-clone run, the dco bench at slow with doubled wires did not finish in its 30 minutes, and the strike, mismatch, jitter, spur, logic and flow benches sized as first planned add about 1,100 CPU-minutes. Tap loads of whole next blocks cost 3.9 to 6.9 times a first stage, and the model and power benches redo searches that other runs make.
      - high
      - The CI budget table of the plan, met by cheaper decks and never by a dropped row, corner or check.
-     - Tap loads of first gates (benches/tap_loads.sp) in every DCO tuning deck, each next stage loaded by the gates that the real one drives. Against the whole blocks in the same band table at tt, every band's frequency moved by less than 0.07%, its share by less than 0.1%, f_low, f_high and fine_share by less than 0.03%, and each band's mean fine step over 40 periods by at most 0.024% (note: DCO tuning decks with the tap on first gates). Band bits 0 to 3 of the tuning decks, the loop's code, ratio and reset bits, the balance's code bits, the dtc sweep's detector data and the power deck's static bits come from the kit driver (mayvane/driver.py, tests/test_driver.py), each compared once at tt with the kit cells it replaced (notes: Logic bits into the loop's transistor blocks by the kit driver, Tuning decks within the CI budget, Detector balance with its code bits on the kit driver, DTC bench cost at the corners and crossings, Power bench CPU time), and the power deck's logic inputs are loaded by the kit input's capacitance, which the bench measures (tests/test_power.py). Each corner starts with the solver set that runs it, tuning decks take 50 steps a period of their fastest band, and a code run shares its band's step (note: Time steps of the band table). The dco, power and model benches take their codes from a probe and their own few runs (note: Codes of 4.0, 4.5 and 5.0 GHz from the band table). Runs that no row judges are not made: the dco bench at wire scale 2 runs only its band table, the loop bench there only its settling run, and the dtc bench at the crossings only its code sweep. In the clean-clone run of commit 009cef2 the benches took 201.3 CPU-minutes and the whole run 28.0 minutes elapsed, no bench more than 1289 CPU-s at a corner, with every row met before met again; the dtc bench was 6.5 minutes over its own line of 45. In the clean-clone run of commit a7f99b6, which adds the loop's divider fit (7.3 CPU-minutes), the benches took 231.0 CPU-minutes and the whole run 33.8 minutes, no bench more than 1672 CPU-s at a corner: over the budget of 215, with the dtc bench at 56.0 against 45 and the loop at 93.6 against 75, on a machine that ran the unchanged dtc and model benches 9 to 10% slower than in the earlier run (README, section CPU time).
+     - Tap loads of first gates (benches/tap_loads.sp) in every DCO tuning deck, each next stage loaded by the gates that the real one drives. Against the whole blocks in the same band table at tt, every band's frequency moved by less than 0.07%, its share by less than 0.1%, f_low, f_high and fine_share by less than 0.03%, and each band's mean fine step over 40 periods by at most 0.024% (note: DCO tuning decks with the tap on first gates). Band bits 0 to 3 of the tuning decks, the loop's code, ratio and reset bits, the balance's code bits, the dtc sweep's detector data and the power deck's static bits come from the kit driver (mayvane/driver.py, tests/test_driver.py), each compared once at tt with the kit cells it replaced (notes: Logic bits into the loop's transistor blocks by the kit driver, Tuning decks within the CI budget, Detector balance with its code bits on the kit driver, DTC bench cost at the corners and crossings, Power bench CPU time), and the power deck's logic inputs are loaded by the kit input's capacitance, which the bench measures (tests/test_power.py). Each corner starts with the solver set that runs it, tuning decks take 50 steps a period of their fastest band, and a code run shares its band's step (note: Time steps of the band table). The dco, power and model benches take their codes from a probe and their own few runs (note: Codes of 4.0, 4.5 and 5.0 GHz from the band table). Runs that no row judges are not made: the dco bench at wire scale 2 runs only its band table, the loop bench there only its settling run, and the dtc bench at the crossings only its code sweep. In the clean-clone run of commit 009cef2 the benches took 201.3 CPU-minutes and the whole run 28.0 minutes elapsed, no bench more than 1289 CPU-s at a corner, with every row met before met again; the dtc bench was 6.5 minutes over its own line of 45. In the clean-clone run of commit bee7c1f, with the loop's divider fit (6.4 CPU-minutes), the benches took 204.8 CPU-minutes and the whole run 29.0 minutes, no bench more than 1389 CPU-s at a corner, with the dtc bench 4.8 minutes over its line of 45 and the loop 4.4 over its line of 75; the same benches took 231.0 CPU-minutes in the run of a7f99b6 just before, on a more loaded machine (README, section CPU time).
    * - 7
      - The settling runs count detector decisions against errors over 1 ps about zero, while the loop settles about the detector's balance (settling mean -1.30 ps at tt against a balance of +0.03 ps), so 31 of 95 compares at tt counted against. At slow the transistor run's error climbed from -3.2 to +21.8 ps in ten cycles, because its preset came from start runs with the code held while the run dithers.
      - medium
      - Decisions judged about the balance measured at the loop's own codes, and the transistor run's preset taken from a start run that dithers as the run does, with the transistor run's largest error bounded too.
-     - The loop bench at every corner: decisions judged about the detector's balance measured on transistors at the loop's own DTC codes (benches/loop/balance.py, tests/test_loop_fits.py), start runs that dither the preset with the tracking gains at zero (note: Start runs that dither the preset as the transistor run does), and loop.transistor_max_error_ps held to 14 ps by the row lock_transistor_max_error. Before its settling run the loop bench fits the stand-in divider's read count and output edge delay to the transistor divider at the corner, from a release run and a read run that moves p in ten intervals about the stand-in's read (benches/loop/divider_fit.py, tests/test_loop_fits.py): read 0 and edge delays of 89.2, 125.5 and 65.7 ps at tt, slow and fast. The stand-in's count was rearranged so that read 0 also counts p = 0 (note: Stand-in divider read point against the transistor divider), and the settling start allows for the edge delay (note: Stand-in divider edge delay). The balance's fine pass is bracketed from the coarse pass alone, and the balance is measured at wire scale 1 only (note: Detector balance failing its fine pass at slow). The transistor run's first compare comes from one start run moved to the preset code wherever no ring edge nears the divider's release (note: One transistor start run moved to the preset code). The fast settling run starts at a 7 ps cap with the XSPICE truncation tolerance raised to 2, and the fast start and transistor runs at a shared 1.75 ps cap (note: Truncation tolerance and step caps for the fast loop runs). At slow the fitted settling run stops now and then just after a compare resolved near the detector's balance, so its start run takes the fourth solver set and the run itself the first set with the charge tolerance at a tenth of its default, the pair that ran through (note: Slow settling run stopping under the first solver set). In the clean-clone run that the README's CPU table names, the transistor run's largest error was 7.38, 11.88 and 9.22 ps at tt, slow and fast, and the loop bench took at most 1672 CPU-s at a corner (note: Loop bench CPU against its budget).
+     - The loop bench at every corner: decisions judged about the detector's balance measured on transistors at the loop's own DTC codes (benches/loop/balance.py, tests/test_loop_fits.py), start runs that dither the preset with the tracking gains at zero (note: Start runs that dither the preset as the transistor run does), and loop.transistor_max_error_ps held to 14 ps by the row lock_transistor_max_error. Before its settling run the loop bench fits the stand-in divider's read count and output edge delay to the transistor divider at the corner, from a release run and a read run that moves p in ten intervals about the stand-in's read (benches/loop/divider_fit.py, tests/test_loop_fits.py): read 0 and edge delays of 89.2, 125.5 and 65.7 ps at tt, slow and fast. The stand-in's count was rearranged so that read 0 also counts p = 0 (note: Stand-in divider read point against the transistor divider), and the settling start allows for the edge delay (note: Stand-in divider edge delay). The balance's fine pass is bracketed from the coarse pass alone, and the balance is measured at wire scale 1 only (note: Detector balance failing its fine pass at slow). The transistor run's first compare comes from one start run moved to the preset code wherever no ring edge nears the divider's release (note: One transistor start run moved to the preset code). The fast settling run starts at a 7 ps cap with the XSPICE truncation tolerance raised to 2, and the fast start and transistor runs at a shared 1.75 ps cap (note: Truncation tolerance and step caps for the fast loop runs). At slow the fitted settling run stops now and then just after a compare resolved near the detector's balance, so its start run takes the fourth solver set and the run itself the first set with the charge tolerance at a tenth of its default, the pair that ran through (note: Slow settling run stopping under the first solver set). In the clean-clone run that the README's CPU table names, the transistor run's largest error was 7.38, 11.88 and 9.22 ps at tt, slow and fast, and the loop bench took at most 1389 CPU-s at a corner (note: Loop bench CPU against its budget).
    * - 8
      - The DTC's LSB follows R times C. The four crossings span 3.34 times in mean LSB where 3.0 fits a 250 ps range and a 3 ps step, so two crossing rows cannot both be met with any trim of the present tail.
      - high

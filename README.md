@@ -143,29 +143,26 @@ The benches read the kit only through $SIGNOFF_HEADER and $SIGNOFF_NETLIST. .ci/
 
 ## CPU time
 
-Every figure below is from one run, the sign-off in the clean-clone .ci/run of commit a7f99b6, with the stock ngspice, one thread a run, on an eight-core machine that ran nothing else of this project. Each bench prints the user and system time of its finished child processes (ngspice, and Icarus inside it) on its last line. signoff runs the benches side by side, so for most of the run more ngspice processes than cores were running, and a bench's CPU time is higher than the same bench run alone. The bias and bias_strike benches have no row, so the sign-off does not run them. The wall time of a whole run is set by its longest bench and the machine's cores.
+Every figure below is from one run, the sign-off in the clean-clone .ci/run of commit bee7c1f, with the stock ngspice, one thread a run, on an eight-core machine that ran nothing else of this project. That commit changes only documents and a plot against a7f99b6, whose run gave every figure of the Results section again. Each bench prints the user and system time of its finished child processes (ngspice, and Icarus inside it) on its last line. signoff runs the benches side by side, so for most of the run more ngspice processes than cores were running, and a bench's CPU time is higher than the same bench run alone. The bias and bias_strike benches have no row, so the sign-off does not run them. The wall time of a whole run is set by its longest bench and the machine's cores.
 
 | Bench | tt | slow | fast | All its runs, against its line of the plan's CI budget |
 |---|---|---|---|---|
-| dco (start-up, carries, 64 bands at two codes, codes at 4.0, 4.5 and 5.0 GHz), wire scale 1 | 274 s | 342 s | 275 s | |
-| dco, wire scale 2 (start-up and band table) | 223 s | 270 s | 212 s | 26.6 min against 30 |
-| dtc (281 reference cycles and the detector sweep) | 635 s | 572 s | 734 s | |
-| dtc at the crossings of its own rows (257 cycles) | | 469 s (-40 C) | 422 s (125 C, 0.665 V), 528 s (passives 20% high) | 56.0 min against 45 |
-| loop (kit driver, fits of the DTC, DCO and divider, balance, settling run of 817 ns, start run, ten transistor cycles), wire scale 1 | 1563 s | 1475 s | 1672 s | |
-| loop, wire scale 2 (fits and settling run) | 907 s | | | 93.6 min against 75 |
-| model (DCO probe, band table and chord runs, DTC, detector, bias from power-up, tracking run, 27 cold starts of 3.3 us) | 945 s | 1020 s | 872 s | 47.3 min against 55 |
-| blocks | 84 s | 76 s | 108 s | |
-| power (probe, three tuning runs, kit input, 13.2 ns of the whole analog top) | 181 s | | | 7.5 min with blocks, against 10 |
+| dco (start-up, carries, 64 bands at two codes, codes at 4.0, 4.5 and 5.0 GHz), wire scale 1 | 282 s | 355 s | 280 s | |
+| dco, wire scale 2 (start-up and band table) | 192 s | 236 s | 199 s | 25.7 min against 30 |
+| dtc (281 reference cycles and the detector sweep) | 587 s | 521 s | 654 s | |
+| dtc at the crossings of its own rows (257 cycles) | | 416 s (-40 C) | 368 s (125 C, 0.665 V), 446 s (passives 20% high) | 49.8 min against 45 |
+| loop (kit driver, fits of the DTC, DCO and divider, balance, settling run of 817 ns, start run, ten transistor cycles), wire scale 1 | 1358 s | 1253 s | 1389 s | |
+| loop, wire scale 2 (fits and settling run) | 764 s | | | 79.4 min against 75 |
+| model (DCO probe, band table and chord runs, DTC, detector, bias from power-up, tracking run, 27 cold starts of 3.3 us) | 852 s | 914 s | 799 s | 42.8 min against 55 |
+| blocks | 79 s | 65 s | 96 s | |
+| power (probe, three tuning runs, kit input, 13.2 ns of the whole analog top) | 185 s | | | 7.1 min with blocks, against 10 |
 | logic | under 5 s | | | |
 
-The benches add up to 231.0 CPU-minutes, against the 215 that the plan's CI budget gives what is built, and no bench took more than 1672 CPU-s (27.9 minutes) at one corner, against 30 minutes. The whole run took 33.8 minutes elapsed and 232.6 CPU-minutes (.ci/run's own count, with pytest, the builds and the benches' Python), and ended SIGNOFF OPEN with every failing item in signoff/pending. The total is over the budget, and the dtc and loop benches are over their lines.
+The benches add up to 204.8 CPU-minutes, against the 215 that the plan's CI budget gives what is built, and no bench took more than 1389 CPU-s (23.2 minutes) at one corner, against 30 minutes. The dtc bench is over its own line by 4.8 minutes and the loop bench by 4.4; the others are within theirs. The whole run took 29.0 minutes elapsed and 206.4 CPU-minutes (.ci/run's own count, with pytest, the builds and the benches' Python), and ended SIGNOFF OPEN with every failing item in signoff/pending.
 
-Against the clean-clone run of commit 009cef2 (201.3 CPU-minutes for the benches, 28.0 minutes elapsed), two things moved:
+The same benches in the clean-clone run of a7f99b6, just before, took 231.0 CPU-minutes and 33.8 minutes elapsed (loop 93.6, dtc 56.0, model 47.3, dco 26.6, power and blocks 7.5), with no bench over 1672 CPU-s at a corner: the machine's load alone moved the total by 13%, and the loop's transistor runs, the same decks with the same time points, by 38 to 45%. A total near the budget can so land on either side of it.
 
-- The loop bench fits the stand-in divider to the transistor divider at each corner and wire scale, from a release run and a read run that took 108.5, 103.0, 127.7 and 100.2 CPU-s at tt, slow, fast and tt with doubled wires, 7.3 minutes in all (note: Stand-in divider read point against the transistor divider). The slow settling run takes 1.6% more time points at a tenth of the default charge tolerance (note: Slow settling run stopping under the first solver set).
-- The machine was slower. Benches whose decks did not change took more: dtc 56.0 against 51.5 minutes and model 47.3 against 43.0 (9 to 10%), and the loop's transistor runs, the same decks with the same time points, 371, 336 and 520 s against 262, 232 and 376 s (38 to 45%), while dco took 26.6 against 27.5. The loop's settling runs at tt and fast, within 1% of the same number of time points, took 14% and 12% more, and 30% more at tt with doubled wires.
-
-Adding the fit's 7.3 minutes to the run of 009cef2 gives about 79 minutes for the loop, still over its line, and about 209 for the total; that is an estimate from the two runs, not a run. The loop bench's own table by run and corner is in the note Loop bench CPU against its budget.
+Against the clean-clone run of commit 009cef2 (201.3 CPU-minutes for the benches, 28.0 minutes elapsed), the loop bench now fits the stand-in divider to the transistor divider at each corner and wire scale, from a release run and a read run that took 87.8, 81.3, 124.1 and 89.8 CPU-s at tt, slow, fast and tt with doubled wires, 6.4 minutes in all (note: Stand-in divider read point against the transistor divider), and the slow settling run takes 1.6% more time points at a tenth of the default charge tolerance (note: Slow settling run stopping under the first solver set). The loop bench's own table by run and corner is in the note Loop bench CPU against its budget.
 
 ## Ports
 

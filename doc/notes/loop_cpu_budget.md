@@ -29,17 +29,17 @@ Runs: s4_loop_tt_1, s4_loop_slow_1, s4_loop_fast_1, s4_loop_tt_2, s4_loop_fast_1
 
 ## With the divider fit
 
-The clean-clone .ci/run of commit a7f99b6 added the fit of the stand-in divider (note: Stand-in divider read point against the transistor divider) and the slow settling run's own solver sets (note: Slow settling run stopping under the first solver set):
+The clean-clone .ci/run of commit bee7c1f ran the fit of the stand-in divider (note: Stand-in divider read point against the transistor divider) and the slow settling run's own solver sets (note: Slow settling run stopping under the first solver set):
 
 | Run (schematic) | tt, wire scale 1 | slow, wire scale 1 | fast, wire scale 1 | tt, wire scale 2 |
 | --- | --- | --- | --- | --- |
-| kit driver and DTC table | 19 s | 18 s | 28 s | 18 s |
-| detector balance | 134 s | 113 s | 158 s | |
-| DCO fit | 112 s (6 runs) | 82 s (4 runs) | 124 s (4 runs) | 121 s (6 runs) |
-| divider fit (release and read runs) | 109 s | 103 s | 128 s | 100 s |
-| settling start and settling run | 669 s | 665 s | 492 s | 667 s |
-| transistor start runs | 150 s (1) | 158 s (1) | 222 s (1) | |
-| transistor run | 371 s | 336 s | 520 s | |
-| bench total | 1563 s | 1475 s | 1672 s | 907 s |
+| kit driver and DTC table | 19 s | 18 s | 24 s | 19 s |
+| detector balance | 135 s | 112 s | 136 s | |
+| DCO fit | 120 s (6 runs) | 62 s (4 runs) | 101 s (4 runs) | 117 s (6 runs) |
+| divider fit (release and read runs) | 88 s | 81 s | 124 s | 90 s |
+| settling start and settling run | 590 s | 622 s | 439 s | 537 s |
+| transistor start runs | 141 s (1) | 130 s (1) | 206 s (1) | |
+| transistor run | 265 s | 229 s | 360 s | |
+| bench total | 1358 s | 1253 s | 1389 s | 764 s |
 
-The four runs took 5617 CPU-s (93.6 minutes), against 4310 s (71.8 minutes) in the clean-clone run of 009cef2. The divider fit is 440 s of the difference. The same transistor decks, with the same time points, took 38 to 45% more than in that run, and the dtc and model benches, unchanged, 9 to 10% more (README, section CPU time), so most of the rest is the machine's load. The loop is over its line of 75 minutes in this run, and would be by about 4 minutes in the earlier run's conditions.
+The four runs took 4764 CPU-s (79.4 minutes), against 4310 s (71.8 minutes) in the clean-clone run of 009cef2; the divider fit is 383 s of the difference. The loop is over its line of 75 minutes by 4.4 minutes. In the clean-clone run of a7f99b6, with the same decks, the four runs took 5617 s (1563, 1475, 1672 and 907 s) on a more loaded machine.
