@@ -278,9 +278,9 @@ def start_shift(edges, release, divider, target, edge_delay, period):
     count = int(np.argmin(np.abs(late - divider)))
     if abs(late[count] - divider) > 0.1 * period:
         raise MeasurementError("the divider edge is not a DCO edge %.1f ps late" % (edge_delay * 1e12))
-    lead = after[0] - release
+    first_gap = after[0] - release
     shift = late[count] - target
-    if lead - period < shift < 0:
+    if first_gap - period < shift < 0:
         shift += period
     if not 0 <= shift < period:
         raise MeasurementError("%.1f ps of DCO advance cannot be reached from the release" % (shift * 1e12))

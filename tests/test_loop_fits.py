@@ -6,7 +6,6 @@ import pytest
 from benches.loop import divider_fit
 from benches.loop.balance import FINE_POINTS, code_balances, fine_brackets, loop_codes
 from benches.loop.divider_fit import edge_delay, read_window
-from mayvane.waveform import crossings
 from mayvane.waveform import MeasurementError
 
 PERIOD = 1 / 4.5625e9
@@ -252,28 +251,19 @@ def standin_run(tmp_path, name, changes, values, read, delay, stop):
 def test_standin_takes_p_before_its_read_edge(tmp_path, read, delay):
     """The stand-in at each read count, measured as the loop bench measures the transistor divider,
     fits that read count."""
-    vectors = standin_run(tmp_path, "held", [], [], read, delay, 13.5e-9)
-    time = vectors["time"]
-    out = crossings(time, vectors["v(out)"], 0.35, "rise")
-    out = out[out > divider_fit.RELEASE]
+    out, _, _ = divider_fit.output_edges(standin_run(tmp_path, "held", [], [], read, delay, 13.5e-9), 0.7)
     changes, olds, news = divider_fit.read_plan(out[0], PERIOD, delay)
     vectors = standin_run(tmp_path, "read", changes, news, read, delay, changes[-1] + 24 * PERIOD)
-    time = vectors["time"]
-    out = crossings(time, vectors["v(out)"], 0.35, "rise")
-    out = out[out > divider_fit.RELEASE]
-    tap = crossings(time, vectors["v(tap)"], 0.35, "rise")
-    measured = crossings(time, vectors["v(p0)"], 0.35, "both")
-    window = read_window(out, tap, measured[measured > divider_fit.RELEASE], olds, news, PERIOD)
+    out, tap, first = divider_fit.output_edges(vectors, 0.7)
+    assert first is None
+    window = read_window(out, tap, divider_fit.p_changes(vectors, 0.7, len(changes)), olds, news, PERIOD)
     assert edge_delay(out[1:], tap) == pytest.approx(delay, abs=5e-12)
     assert divider_fit.fitted_read(window, PERIOD, delay)[0] == read
 
 
 def test_standin_counts_sixteen_at_p_zero(tmp_path):
     """At read 0 and p = 0 the stand-in ends its interval on the read edge: every interval counts 16."""
-    vectors = standin_run(tmp_path, "zero", [3e-9], [0], 0, 89e-12, 20e-9)
-    time = vectors["time"]
-    out = crossings(time, vectors["v(out)"], 0.35, "rise")
-    out = out[out > divider_fit.RELEASE]
+    out, _, _ = divider_fit.output_edges(standin_run(tmp_path, "zero", [3e-9], [0], 0, 89e-12, 20e-9), 0.7)
     assert out.size >= 3
     assert np.round(np.diff(out) / PERIOD, 3) == pytest.approx(16.0)
 

@@ -155,11 +155,11 @@ def read_plan(first_edge, period, delay, trials=READ_TRIALS):
     start = first_edge
     for trial in range(trials):
         old, new = (LOW_P, HIGH_P) if trial % 2 == 0 else (HIGH_P, LOW_P)
-        lead = READ_FIRST + trial * READ_STEP
-        changes.append(start + standin_read_offset(0, period, delay) + lead * period)
+        offset = READ_FIRST + trial * READ_STEP
+        changes.append(start + standin_read_offset(0, period, delay) + offset * period)
         olds.append(old)
         news.append(new)
-        start += (16 + (new if lead < READ_PLANNED else old)) * period
+        start += (16 + (new if offset < READ_PLANNED else old)) * period
     return changes, olds, news
 
 
@@ -186,11 +186,21 @@ def fitted_read(window, period, delay):
 
 
 def output_edges(vectors, vdd):
+    """Output edges after the release, tap edges, and the first cell's edges (None for the stand-in)."""
     time = vectors["time"]
     tap = crossings(time, vectors["v(tap)"], vdd / 2, "rise")
     out = crossings(time, vectors["v(out)"], vdd / 2, "rise")
-    first = crossings(time, vectors["v(xdut.fo0)"], vdd / 2, "rise")
+    first = crossings(time, vectors["v(xdut.fo0)"], vdd / 2, "rise") if "v(xdut.fo0)" in vectors else None
     return out[out > RELEASE], tap, first
+
+
+def p_changes(vectors, vdd, count):
+    """Times at which p0 crossed half the supply after the release; there must be count of them."""
+    measured = crossings(vectors["time"], vectors["v(p0)"], vdd / 2, "both")
+    measured = measured[measured > RELEASE]
+    if measured.size != count:
+        raise MeasurementError("%d p0 changes seen for %d made" % (measured.size, count))
+    return measured
 
 
 def loop_fit(folder, vdd, frequency, corner=None):
@@ -214,10 +224,7 @@ def loop_fit(folder, vdd, frequency, corner=None):
                       stop=changes[-1] + (16 + HIGH_P + 4) * period)
     vectors = spice.run_stepped(text, folder, "divider_read", stop, steps)
     out, tap, first = output_edges(vectors, vdd)
-    measured = crossings(vectors["time"], vectors["v(p0)"], vdd / 2, "both")
-    measured = measured[measured > RELEASE]
-    if measured.size != len(changes):
-        raise MeasurementError("%d p0 changes seen for %d made" % (measured.size, len(changes)))
+    measured = p_changes(vectors, vdd, len(changes))
     if out.size < 2:
         raise MeasurementError("%d divider output edges in the read run" % out.size)
     delay = edge_delay(out[1:], tap, first)
@@ -232,18 +239,11 @@ def measure(folder, vdd, frequency, standin):
     text, stop = deck(standin, period, changes)
     name = "divider_standin" if standin else "divider_transistor"
     vectors = spice.run_stepped(text, folder, name, stop, STEPS)
-    time = vectors["time"]
-    tap = crossings(time, vectors["v(tap)"], vdd / 2, "rise")
-    out = crossings(time, vectors["v(out)"], vdd / 2, "rise")
-    out = out[out > RELEASE]
-    measured = crossings(time, vectors["v(p0)"], vdd / 2, "both")
-    measured = measured[measured > RELEASE]
-    if measured.size != len(changes):
-        raise MeasurementError("%d p0 changes seen for %d made" % (measured.size, len(changes)))
+    out, tap, first = output_edges(vectors, vdd)
+    measured = p_changes(vectors, vdd, len(changes))
     olds = [LOW_P if k % 2 == 0 else HIGH_P for k in range(len(changes))]
     news = [HIGH_P if k % 2 == 0 else LOW_P for k in range(len(changes))]
     window = read_window(out, tap, measured, olds, news, period)
-    first = None if standin else crossings(time, vectors["v(xdut.fo0)"], vdd / 2, "rise")
     return window, edge_delay(out[1:], tap, first)
 
 

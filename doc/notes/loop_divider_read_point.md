@@ -31,7 +31,7 @@ The loop bench fits read and the output edge delay at the corner before its sett
 | slow | 3.309 to 3.528 | 3.204 to 3.423 | 0 | 15.4 | 125.54 | 81.4 s |
 | fast | 3.359 to 3.577 | 3.250 to 3.469 | 0 | 27.4 | 65.72 | 122.8 s |
 
-Runs: readfit2_tt, readfit2_slow and readfit2_fast, the loop_divider_fit bench through `signoff sim` at commit 10e2bfc (schematic for the divider, the detector and the kit drivers). The bench now runs the loop bench's fit first and then the whole-interval fit above for comparison, which gave read 0 again at tt and slow (residuals -63.7 and -27.0 ps, edge delays 89.17 and 125.53 ps, in the same runs). At fast both of the fit's runs stopped with the time step too small under the 3 ps cap and were run again under 2 ps, which is most of its extra CPU, so at fast the fit now starts at 2 ps.
+Runs: readfit2_tt, readfit2_slow and readfit2_fast, the loop_divider_fit bench through `signoff sim` at commit 10e2bfc (schematic for the divider, the detector and the kit drivers). The bench now runs the loop bench's fit first and then the whole-interval fit above for comparison, which gave read 0 again at tt and slow (residuals -63.7 and -27.0 ps, edge delays 89.17 and 125.53 ps, in the same runs). At fast both of the fit's runs stopped with the time step too small under the 3 ps cap and were run again under 2 ps, which is most of its extra CPU, so at fast the fit now starts at 2 ps. The bench's message for such a rerun named the cap that had failed as the one rerun under; it now names both (mayvane/spice.py, run_stepped).
 
 The settling runs pass the fitted read and edge delay to the stand-in. At 18.25 the logic sets p about 2 ns before the interval ends, so the settling run's counts do not depend on the read point; at words whose ratios include 16 they do.
 
