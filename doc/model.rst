@@ -88,7 +88,7 @@ A detector with output +/-1 and Gaussian timing noise sigma_t linearises to Kbb 
 
     L(z) = Kbb (Kp + Ki / (1 - 1/z)) (K_DCO T_ref / f) z^-D / (1 - 1/z)
 
-with Kp = track_gain / 64 LSB and Ki = Kp / 32 from rtl/loop_filter.sv. The logic takes the decision of a compare on the next reference edge and moves the fine code then, and that code acts over the whole interval up to the compare after, so D = 2 reference cycles. The closed-loop bandwidth is where ``|L / (1 + L)|`` falls 3 dB below its low-frequency value, and the phase margin is 180 degrees plus the phase of L where |L| = 1. mayvane/model.py holds this arithmetic, and the bias bench's error transfer uses the same code with its own constants.
+with Kp = track_gain / 4096 LSB and Ki = Kp / 32 from rtl/loop_filter.sv. The logic takes the decision of a compare on the next reference edge and moves the fine code then, and that code acts over the whole interval up to the compare after, so D = 2 reference cycles. The closed-loop bandwidth is where ``|L / (1 + L)|`` falls 3 dB below its low-frequency value, and the phase margin is 180 degrees plus the phase of L where |L| = 1. mayvane/model.py holds this arithmetic, and the bias bench's error transfer uses the same code with its own constants.
 
 The cold start sets the tracking gain from two 32-cycle counts at fine codes 32 and 224 (rtl/fine_gain.sv). For L(z) the bench takes track_gain as round(64 x 5e-5 / (K_meas / f)), with K_meas the fine gain that those counts give at the lock band. The counter reads the DCO in steps of two cycles, so each count is within one step of the truth and their difference within two, which is taken as the worst count error, about 9 to 12% of a difference of about 17 to 21 steps. The loop is evaluated at the local fine gain with track_gain from the chord measured at codes 32 and 224 at both signs of the count error, at sigma_t = 1.6 and 2.9 ps (both ends of the window that the loop is designed for, because the jitter budget that gives sigma_t at each corner is not built yet), and at 4.0, 4.5 and 5.0 GHz.
 

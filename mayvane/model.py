@@ -8,8 +8,9 @@ from mayvane.waveform import MeasurementError
 # gain normalisation target for the tracking gear, Kp K_DCO / f
 NORMALISED_GAIN = 5e-5
 
-# tracking gains of rtl/loop_filter.sv in fine LSB: Kp = track_gain / 64, Ki = Kp / 32
-TRACK_GAIN_UNIT = 1 / 64
+# tracking gains of rtl/loop_filter.sv in fine LSB: Kp = track_gain / 4096, Ki = Kp / 32
+TRACK_GAIN_UNIT = 1 / 4096
+TRACK_GAIN_TOP = 4095
 INTEGRAL_RATIO = 1 / 32
 
 # the logic takes each decision on the reference edge after its compare, and the new
@@ -126,15 +127,16 @@ def tracking_gain(dco_gain, normalised=NORMALISED_GAIN):
     if not math.isfinite(dco_gain) or dco_gain <= 0:
         raise MeasurementError("fine gain must be positive")
     value = int(round(normalised / (dco_gain * TRACK_GAIN_UNIT)))
-    if not 1 <= value <= 255:
-        raise MeasurementError("track_gain %d does not fit 1 to 255" % value)
+    if not 1 <= value <= TRACK_GAIN_TOP:
+        raise MeasurementError("track_gain %d does not fit 1 to %d" % (value, TRACK_GAIN_TOP))
     return value
 
 
 def tracking_loop(sigma, track_gain, dco_gain, period, delay=LOOP_DELAY):
     """Linearised tracking loop of the logic at one track_gain setting."""
-    if isinstance(track_gain, bool) or not isinstance(track_gain, (int, np.integer)) or not 1 <= track_gain <= 255:
-        raise MeasurementError("track_gain must be an integer from 1 to 255, got %r" % (track_gain,))
+    if (isinstance(track_gain, bool) or not isinstance(track_gain, (int, np.integer))
+            or not 1 <= track_gain <= TRACK_GAIN_TOP):
+        raise MeasurementError("track_gain must be an integer from 1 to %d, got %r" % (TRACK_GAIN_TOP, track_gain))
     proportional = int(track_gain) * TRACK_GAIN_UNIT
     return Loop(detector_gain(sigma), proportional, proportional * INTEGRAL_RATIO, float(dco_gain), period, delay)
 

@@ -5,10 +5,10 @@ module fine_gain (
   input  logic        start,
   input  logic [5:0]  count,
   input  logic [20:0] ratio,
-  input  logic [7:0]  default_gain,
+  input  logic [11:0] default_gain,
   output logic [7:0]  code,
   output logic [5:0]  fraction,
-  output logic [7:0]  gain,
+  output logic [11:0] gain,
   output logic        done
 );
 
@@ -16,59 +16,62 @@ module fine_gain (
   localparam logic [7:0] HIGH_CODE = 8'd224;
   localparam logic [7:0] MID_CODE = 8'd128;
 
-  // Kp K_DCO / f = 5e-5, with K_DCO / f = (high - low) / (192 mid) and mid = (high + low) / 2,
-  // gives track_gain = 64 Kp = 0.3072 (high + low) / (high - low), taken as 1258 / 4096
-  localparam int GAIN_SCALE = 1258;
+  // Each window holds WINDOW N.f / 2 counts, and either end of one can be a
+  // count off, so the span between the codes is within two counts.
+  localparam int WINDOW = 144;
 
-  typedef enum logic [2:0] {IDLE, LOW, HIGH, LAUNCH, DIVIDE, DONE} state_t;
+  // Local gain at code c over the chord from 32 to 224 is 1 + SHAPE (c - 128) / 128
+  // for the current-starved fine cell, in units of 2^-16 (-0.14).
+  localparam int SHAPE = -9175;
+
+  // Kp K_DCO / f = 5e-5 at the preset code, with the chord's K_DCO / f of
+  // span / (192 WINDOW N.f / 2), gives track_gain (2^-12 LSB) of
+  // 4096 x 5e-5 x 96 WINDOW N.f / (span shape), taken as GAIN_SCALE / 16
+  // against the ratio word and the shape in 2^-16.
+  localparam longint GAIN_SCALE = 45298;
+
+  typedef enum logic [2:0] {IDLE, LOW, HIGH, LAUNCH, PLACE, SCALE, DONE} state_t;
 
   state_t      state;
   logic        last;
-  logic [10:0] total, low_count, high_count;
-  logic [7:0]  measured_gain;
+  logic [13:0] total, low_count, high_count;
+  logic [11:0] measured_gain;
   logic [13:0] offset;
   logic        dividing_gain, dividing_offset;
   logic [15:0] preset;
 
-  count_window #(.CYCLES(32), .WIDTH(11)) window (
+  count_window #(.CYCLES(WINDOW), .WIDTH(14)) window (
     .clk, .rst_n, .restart(start || (state == LOW && last)), .count, .total, .last
   );
 
   // operands, from the two counts
-  logic signed [11:0] span;
-  logic signed [24:0] distance;
-  logic [24:0]        distance_size;
+  logic signed [14:0] span;
+  logic signed [31:0] distance;
+  logic [31:0]        distance_size;
   logic               valid;
 
   assign span = $signed({1'b0, high_count}) - $signed({1'b0, low_count});
-  assign valid = !span[11] && (span != 0);
+  assign valid = !span[14] && (span > 15'sd2);
 
-  // a 32-cycle window holds 16 N.f counts, so the target x 2^12 is N.f x 2^16
-  assign distance = $signed({4'd0, ratio}) - $signed({2'b00, low_count, 12'd0});
-  assign distance_size = distance[24] ? 25'(-distance) : distance;
+  // the target WINDOW N.f / 2 counts less the low count, in 2^-16 counts
+  assign distance = $signed({11'd0, ratio} * 32'(WINDOW / 2)) - $signed({2'b00, low_count, 16'd0});
+  assign distance_size = distance[31] ? 32'(-distance) : distance;
 
-  // fine offset from code 32 in 1/64 LSB: 192 x 64 x distance / (4096 span) = 3 distance / span
-  serial_divider #(.NUMERATOR(27), .DENOMINATOR(11), .QUOTIENT(14)) offset_divider (
+  // fine offset from code 32 in 1/64 LSB: 192 x 64 x distance / (2^16 span) = 3 distance / (16 span)
+  serial_divider #(.NUMERATOR(34), .DENOMINATOR(18), .QUOTIENT(14)) offset_divider (
     .clk, .rst_n, .start(state == LAUNCH),
-    .numerator(27'(distance_size) * 27'd3), .denominator(span[10:0]),
+    .numerator(34'(distance_size) * 34'd3), .denominator({span[13:0], 4'd0}),
     .quotient(offset), .busy(dividing_offset)
-  );
-
-  // rounded to the nearest gain step
-  serial_divider #(.NUMERATOR(25), .DENOMINATOR(23), .QUOTIENT(8)) gain_divider (
-    .clk, .rst_n, .start(state == LAUNCH),
-    .numerator(25'({1'b0, low_count} + {1'b0, high_count}) * 25'(GAIN_SCALE) + 25'({span[10:0], 11'd0})),
-    .denominator({span[10:0], 12'd0}),
-    .quotient(measured_gain), .busy(dividing_gain)
   );
 
   logic signed [16:0] placed;
 
-  assign placed = distance[24] ? 17'sd2048 - $signed({3'b000, offset})
+  assign placed = distance[31] ? 17'sd2048 - $signed({3'b000, offset})
                                : 17'sd2048 + $signed({3'b000, offset});
 
-  // A count that does not rise with the code gives no gain, so the mid code
-  // and the programmed track_gain are used instead.
+  // A count that does not rise with the code by more than the two counts
+  // that the windows can err by gives no gain, so the mid code and the
+  // programmed track_gain are used instead.
   always_comb begin
     if (!valid)
       preset = {2'b00, MID_CODE, 6'd0};
@@ -80,7 +83,22 @@ module fine_gain (
       preset = 16'(placed);
   end
 
-  assign done = (state == DIVIDE) && !dividing_gain && !dividing_offset;
+  // shape at the preset code in 2^-16, then the gain rounded to the nearest step
+  logic signed [31:0] bend;
+  logic [16:0]        shape;
+  logic [35:0]        scaled_span;
+
+  assign bend = 32'(SHAPE) * ($signed({16'd0, preset}) - 32'sd8192);
+  assign shape = 17'(32'sd65536 + (bend >>> 13));
+  assign scaled_span = {18'd0, span[13:0], 4'd0} * 36'(shape);
+
+  serial_divider #(.NUMERATOR(38), .DENOMINATOR(36), .QUOTIENT(12)) gain_divider (
+    .clk, .rst_n, .start(state == PLACE && !dividing_offset),
+    .numerator(38'(ratio) * 38'(GAIN_SCALE) + 38'(scaled_span >> 1)), .denominator(scaled_span),
+    .quotient(measured_gain), .busy(dividing_gain)
+  );
+
+  assign done = (state == SCALE) && !dividing_gain;
 
   // the DCO takes code on the next edge, so it leads the state by one edge
   logic [7:0] step_code;
@@ -121,13 +139,15 @@ module fine_gain (
             state <= LAUNCH;
           end
         LAUNCH:
-          state <= DIVIDE;
-        DIVIDE:
+          state <= PLACE;
+        PLACE:
+          if (!dividing_offset) state <= SCALE;
+        SCALE:
           if (done) begin
             if (!valid)
               gain <= default_gain;
             else
-              gain <= (measured_gain == 8'd0) ? 8'd1 : measured_gain;
+              gain <= (measured_gain == 12'd0) ? 12'd1 : measured_gain;
             state <= DONE;
           end
         default:

@@ -2,16 +2,17 @@ module lock_detect (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        enable,
+  input  logic        tracking,
+  input  logic        handover,
   input  logic        bbpd,
   input  logic [5:0]  count,
   input  logic [20:0] ratio,
   input  logic        rail,
   output logic        locked,
+  output logic        passed,
   output logic        loss,
   output logic        rail_loss
 );
-
-  localparam int SIGN_CYCLES = 32;
 
   // A run of 16 equal decisions in the span withholds lock. Without it, lock
   // could be declared while a pull-in crosses zero, and the far side's run
@@ -23,13 +24,14 @@ module lock_detect (
   localparam logic [6:0] ONES_LOW = 7'd16;
   localparam logic [6:0] ONES_HIGH = 7'd48;
 
-  logic [5:0]  previous, delta, cycle, same_sign;
+  logic [5:0]  previous, delta, cycle;
+  logic [4:0]  same_sign;
   logic [8:0]  short_sum, short_total;
   logic [11:0] long_sum, long_total;
   logic [6:0]  ones, ones_total;
   logic [4:0]  rail_cycles;
   logic        sign, qualified, short_end, long_end;
-  logic        short_near, short_lost, long_lost, sign_lost, rail_lost, unsettled;
+  logic        short_near, short_lost, long_lost, rail_lost, unsettled;
 
   assign delta = count - previous;
   assign short_total = short_sum + 9'(delta);
@@ -51,14 +53,17 @@ module lock_detect (
   assign short_near = short_size <= 23'(2 << 14);
   assign short_lost = short_end && (short_size > 23'(3 << 14));
   assign long_lost = long_end && (long_size > 23'(2 << 11));
-  assign unsettled = (same_sign >= 6'(SETTLED_RUN - 1)) && (bbpd == sign);
-  assign sign_lost = (same_sign == 6'(SIGN_CYCLES - 1)) && (bbpd == sign);
+  assign unsettled = (same_sign == 5'(SETTLED_RUN - 1)) && (bbpd == sign);
   assign rail_lost = rail && (rail_cycles == 5'(RAIL_CYCLES - 1));
 
-  // Any loss with the integrator pinned is taken as a rail loss, because the
-  // band is then exhausted and a warm test of it would pass again.
-  assign loss = enable && locked && (short_lost || long_lost || sign_lost || rail_lost);
+  // The counts are checked from the first gear after the release, so an
+  // upset before the first lock is caught too. A run of one sign is left to
+  // the phase-hit ladder. Any loss with the integrator pinned is taken as a
+  // rail loss, because the band is then exhausted and a warm test of it
+  // would pass again.
+  assign loss = enable && (short_lost || long_lost || (locked && rail_lost));
   assign rail_loss = loss && (rail_lost || rail);
+  assign passed = enable && long_end && !loss;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -93,21 +98,21 @@ module lock_detect (
 
         // lock needs all eight 8-cycle windows of a 64-cycle span near the target
         if (long_end) begin
-          if (qualified && short_near && !unsettled && ones_total >= ONES_LOW
+          if (tracking && qualified && short_near && !unsettled && ones_total >= ONES_LOW
               && ones_total <= ONES_HIGH)
             locked <= 1'b1;
           qualified <= !unsettled;
-        end else if ((short_end && !short_near) || unsettled) begin
+        end else if ((short_end && !short_near) || unsettled || handover) begin
           qualified <= 1'b0;
         end
 
         // same_sign counts the earlier decisions equal to sign
         if (bbpd == sign) begin
-          if (same_sign != 6'(SIGN_CYCLES - 1))
-            same_sign <= same_sign + 6'd1;
+          if (same_sign != 5'(SETTLED_RUN - 1))
+            same_sign <= same_sign + 5'd1;
         end else begin
           sign <= bbpd;
-          same_sign <= 6'd1;
+          same_sign <= 5'd1;
         end
 
         if (!rail)

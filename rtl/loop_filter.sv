@@ -1,42 +1,49 @@
 module loop_filter (
-  input  logic       clk,
-  input  logic       rst_n,
-  input  logic       preset,
-  input  logic       freeze,
-  input  logic [7:0] preset_fine,
-  input  logic [5:0] preset_fraction,
-  input  logic       run,
-  input  logic       bbpd,
-  input  logic       hold,
-  input  logic [1:0] gear,
-  input  logic [7:0] track_gain,
-  input  logic       window,
-  input  logic       handover,
-  output logic [7:0] fine,
-  output logic       rail
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        preset,
+  input  logic        freeze,
+  input  logic        save,
+  input  logic        restore,
+  input  logic [7:0]  preset_fine,
+  input  logic [5:0]  preset_fraction,
+  input  logic        run,
+  input  logic        bbpd,
+  input  logic        hold,
+  input  logic [1:0]  gear,
+  input  logic        tracking_integral,
+  input  logic [11:0] track_gain,
+  input  logic        window,
+  input  logic        long_mean,
+  input  logic        handover,
+  output logic [7:0]  fine,
+  output logic        rail
 );
 
-  localparam int FRACTION = 16;
+  // track_gain is in 2^-12 LSB and Ki = Kp / 32, so 17 fraction bits hold both exactly
+  localparam int FRACTION = 17;
   localparam int WIDTH = 8 + FRACTION;
   localparam logic [WIDTH-1:0] TOP = {WIDTH{1'b1}};
 
-  logic [WIDTH-1:0] integral;
-  logic [WIDTH+3:0] window_sum;
+  logic [WIDTH-1:0] integral, saved, older;
+  logic [WIDTH+4:0] window_sum;
   logic [5:0]       dither;
 
-  // gains in units of 2^-16 fine LSB
-  logic [WIDTH-1:0] kp, ki;
+  // gains in units of 2^-17 fine LSB
+  logic [WIDTH-1:0] kp, ki, track_kp, track_ki;
+
+  assign track_kp = WIDTH'(track_gain) << (FRACTION - 12);
+  assign track_ki = WIDTH'(track_gain);
 
   always_comb begin
     case (gear)
       2'd0: begin kp = WIDTH'(48) << FRACTION; ki = WIDTH'(3) << (FRACTION - 1);  end
       2'd1: begin kp = WIDTH'(6) << FRACTION;  ki = WIDTH'(3) << (FRACTION - 4);  end
       2'd2: begin kp = WIDTH'(1) << FRACTION;  ki = WIDTH'(1) << (FRACTION - 5);  end
-      default: begin
-        kp = WIDTH'(track_gain) << (FRACTION - 6);
-        ki = WIDTH'(track_gain) << (FRACTION - 11);
-      end
+      default: begin kp = track_kp; ki = track_ki; end
     endcase
+    if (tracking_integral)
+      ki = track_ki;
   end
 
   function automatic logic [WIDTH-1:0] clamp(input logic signed [WIDTH+2:0] value);
@@ -65,11 +72,32 @@ module loop_filter (
   // first-order dither of the six bits below the code
   logic [6:0] dither_sum;
   logic [8:0] fine_sum;
-  logic [WIDTH+3:0] mean_sum;
+  logic [WIDTH+4:0] mean_sum;
 
   assign dither_sum = {1'b0, dither} + {1'b0, output_value[FRACTION-1 -: 6]};
   assign fine_sum = {1'b0, output_value[WIDTH-1:FRACTION]} + {8'd0, dither_sum[6]};
-  assign mean_sum = window_sum + {4'd0, integral_next};
+
+  // A handover loads the mean of the whole output, proportional term
+  // included, because the integrator's own mean sits off centre by the
+  // limit cycle's swing.
+  assign mean_sum = window_sum + {5'd0, output_value};
+
+  // The integrator is saved at the end of each 64-cycle count that passes.
+  // A warm restart takes it back to the older of the last two, because the
+  // count that failed may have run the integrator far after an upset, and
+  // the one before it may hold the upset's first cycles.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      saved <= '0;
+      older <= '0;
+    end else if (preset && !freeze) begin
+      saved <= {preset_fine, preset_fraction, {(FRACTION - 6){1'b0}}};
+      older <= {preset_fine, preset_fraction, {(FRACTION - 6){1'b0}}};
+    end else if (save) begin
+      saved <= integral;
+      older <= saved;
+    end
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -77,6 +105,8 @@ module loop_filter (
       window_sum <= '0;
       dither <= '0;
       fine <= '0;
+    end else if (restore) begin
+      integral <= older;
     end else if (freeze) begin
       window_sum <= '0;
       dither <= '0;
@@ -90,7 +120,7 @@ module loop_filter (
       dither <= dither_sum[5:0];
       fine <= fine_sum[8] ? 8'hff : fine_sum[7:0];
       if (handover) begin
-        integral <= mean_sum[WIDTH+3:4];
+        integral <= long_mean ? mean_sum[WIDTH+4:5] : mean_sum[WIDTH+3:4];
         window_sum <= '0;
       end else begin
         integral <= integral_next;

@@ -11,11 +11,11 @@ module pll_logic (
   input  logic [7:0]  preset_fine,
   input  logic [5:0]  preset_fraction,
   input  logic [7:0]  preset_length,
-  input  logic [7:0]  track_gain,
+  input  logic [11:0] track_gain,
   input  logic [1:0]  first_gear,
   input  logic [7:0]  gear_length,
   input  logic        reg_write,
-  input  logic [2:0]  reg_address,
+  input  logic [3:0]  reg_address,
   input  logic [15:0] reg_write_data,
   output logic [15:0] reg_read_data,
   output logic [5:0]  band,
@@ -26,17 +26,20 @@ module pll_logic (
   output logic [1:0]  gear,
   output logic        locked,
   output logic [5:0]  found_band,
-  output logic [7:0]  found_gain
+  output logic [11:0] found_gain
 );
 
   logic presetting, load, freeze, full, released, run, window, handover, hold;
   logic search_start, search_done, search_load, calibration_done, calibrated;
-  logic test, tested, passed, loss, rail_loss, rail, detecting;
+  logic test, tested, passed, loss, rail_loss, rail, checking, overridden, timeout;
+  logic climbing, tracking_integral, long_mean, counted;
+  logic [1:0]  filter_gear, ladder_gear;
   logic word_written, band_override, fine_override, code_override;
   logic [4:0]  word_int;
   logic [15:0] word_frac;
   logic [5:0]  search_band, home_band, band_register, override_band;
-  logic [7:0]  calibration_code, start_fine, start_gain, fine_value, code_value;
+  logic [7:0]  calibration_code, start_fine, fine_value, code_value;
+  logic [11:0] start_gain;
   logic [7:0]  override_fine, override_code;
   logic [5:0]  calibration_fraction, start_fraction;
   logic [20:0] ratio;
@@ -44,7 +47,7 @@ module pll_logic (
   regs regs (
     .clk, .rst_n, .write(reg_write), .address(reg_address), .write_data(reg_write_data),
     .read_data(reg_read_data), .strap_n_int(n_int), .strap_n_frac(n_frac), .locked,
-    .running(run), .loss, .rail_loss, .found_band, .found_gain,
+    .running(run), .loss, .rail_loss, .timeout, .found_band, .found_gain,
     .n_int(word_int), .n_frac(word_frac), .word_written, .band_override, .fine_override,
     .code_override, .override_band, .override_fine, .override_code
   );
@@ -54,9 +57,9 @@ module pll_logic (
 
   sequencer sequencer (
     .clk, .rst_n, .cold_start, .bbpd, .first_gear, .gear_length, .preset_length,
-    .search_done, .calibration_done, .loss, .rail_loss, .locked, .word_written, .tested, .passed,
-    .presetting, .load, .freeze, .full, .test, .released, .run, .window, .handover, .hold,
-    .search_start, .gear
+    .search_done, .calibration_done, .loss, .rail_loss, .locked, .word_written, .overridden,
+    .tested, .passed, .presetting, .load, .freeze, .full, .test, .released, .run, .window, .long_mean,
+    .handover, .hold, .search_start, .timeout, .gear
   );
 
   // a warm restart tests the band last found, or preset_band before any search
@@ -85,10 +88,19 @@ module pll_logic (
   assign start_fraction = full ? calibration_fraction : preset_fraction;
   assign start_gain = (cold_start || calibrated) ? found_gain : track_gain;
 
+  // A run of one sign in tracking is taken as a phase hit, and the gain
+  // climbs by run length; track_gain 0 keeps the loop open.
+  phase_ladder phase_ladder (
+    .clk, .rst_n, .enable(run && gear == 2'd3 && start_gain != '0), .bbpd, .active(climbing),
+    .gear(ladder_gear), .tracking_integral
+  );
+
+  assign filter_gear = climbing ? ladder_gear : gear;
+
   loop_filter loop_filter (
-    .clk, .rst_n, .preset(load), .freeze, .preset_fine(start_fine),
-    .preset_fraction(start_fraction), .run, .bbpd, .hold, .gear, .track_gain(start_gain),
-    .window, .handover, .fine(fine_value), .rail
+    .clk, .rst_n, .preset(load), .freeze, .save(counted), .restore(test), .preset_fine(start_fine),
+    .preset_fraction(start_fraction), .run, .bbpd, .hold, .gear(filter_gear),
+    .tracking_integral, .track_gain(start_gain), .window, .long_mean, .handover, .fine(fine_value), .rail
   );
 
   modulator modulator (
@@ -96,11 +108,13 @@ module pll_logic (
     .dtc_code(code_value), .div_rst
   );
 
-  // lock detection in tracking only, and never behind an override
-  assign detecting = run && (gear == 2'd3) && !(band_override || fine_override || code_override);
+  // counts checked from gear 1 on, lock declared in tracking, and neither behind an override
+  assign overridden = band_override || fine_override || code_override;
+  assign checking = run && (gear != 2'd0) && !overridden;
 
   lock_detect lock_detect (
-    .clk, .rst_n, .enable(detecting), .bbpd, .count, .ratio, .rail, .locked, .loss, .rail_loss
+    .clk, .rst_n, .enable(checking), .tracking(gear == 2'd3), .handover, .bbpd, .count,
+    .ratio, .rail, .locked, .passed(counted), .loss, .rail_loss
   );
 
   // band 63 is the slowest, which keeps the divider and counter in range out of reset

@@ -2,7 +2,7 @@ module regs (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        write,
-  input  logic [2:0]  address,
+  input  logic [3:0]  address,
   input  logic [15:0] write_data,
   output logic [15:0] read_data,
   input  logic [4:0]  strap_n_int,
@@ -11,8 +11,9 @@ module regs (
   input  logic        running,
   input  logic        loss,
   input  logic        rail_loss,
+  input  logic        timeout,
   input  logic [5:0]  found_band,
-  input  logic [7:0]  found_gain,
+  input  logic [11:0] found_gain,
   output logic [4:0]  n_int,
   output logic [15:0] n_frac,
   output logic        word_written,
@@ -24,24 +25,27 @@ module regs (
   output logic [7:0]  override_code
 );
 
-  localparam logic [2:0] N_FRAC = 3'd0;
-  localparam logic [2:0] N_INT = 3'd1;
-  localparam logic [2:0] OVERRIDE = 3'd2;
-  localparam logic [2:0] BAND = 3'd3;
-  localparam logic [2:0] FINE = 3'd4;
-  localparam logic [2:0] CODE = 3'd5;
-  localparam logic [2:0] STATUS = 3'd6;
-  localparam logic [2:0] FOUND = 3'd7;
+  localparam logic [3:0] N_FRAC = 4'd0;
+  localparam logic [3:0] N_INT = 4'd1;
+  localparam logic [3:0] OVERRIDE = 4'd2;
+  localparam logic [3:0] BAND = 4'd3;
+  localparam logic [3:0] FINE = 4'd4;
+  localparam logic [3:0] CODE = 4'd5;
+  localparam logic [3:0] STATUS = 4'd6;
+  localparam logic [3:0] FOUND = 4'd7;
+  localparam logic [3:0] GAIN = 4'd8;
 
-  localparam logic [1:0] CAUSE_NONE = 2'd0;
-  localparam logic [1:0] CAUSE_TRACKING = 2'd1;
-  localparam logic [1:0] CAUSE_RAIL = 2'd2;
-  localparam logic [1:0] CAUSE_WORD = 2'd3;
+  localparam logic [2:0] CAUSE_NONE = 3'd0;
+  localparam logic [2:0] CAUSE_COUNT = 3'd1;
+  localparam logic [2:0] CAUSE_RAIL = 3'd2;
+  localparam logic [2:0] CAUSE_WORD = 3'd3;
+  localparam logic [2:0] CAUSE_WATCHDOG = 3'd4;
 
   logic        written;
   logic [4:0]  written_int;
   logic [15:0] written_frac, staged_frac;
-  logic [1:0]  cause;
+  logic [2:0]  cause;
+  logic [2:0]  timeouts;
   logic [7:0]  losses;
 
   // the strap ports hold N.f until the first write of N_INT
@@ -78,18 +82,23 @@ module regs (
     end
   end
 
-  // status: cause of the last restart and a saturating count of losses
+  // status: cause of the last restart and saturating counts of losses and time-outs
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       cause <= CAUSE_NONE;
+      timeouts <= '0;
       losses <= '0;
     end else begin
       if (word_written)
         cause <= CAUSE_WORD;
+      else if (timeout)
+        cause <= CAUSE_WATCHDOG;
       else if (rail_loss)
         cause <= CAUSE_RAIL;
       else if (loss)
-        cause <= CAUSE_TRACKING;
+        cause <= CAUSE_COUNT;
+      if (timeout && timeouts != 3'd7)
+        timeouts <= timeouts + 3'd1;
       if (loss && losses != 8'hff)
         losses <= losses + 8'd1;
     end
@@ -106,8 +115,9 @@ module regs (
         BAND:     read_data <= {10'd0, override_band};
         FINE:     read_data <= {8'd0, override_fine};
         CODE:     read_data <= {8'd0, override_code};
-        STATUS:   read_data <= {losses, 4'd0, cause, running, locked};
-        FOUND:    read_data <= {found_gain, 2'd0, found_band};
+        STATUS:   read_data <= {losses, timeouts, cause, running, locked};
+        FOUND:    read_data <= {10'd0, found_band};
+        GAIN:     read_data <= {4'd0, found_gain};
         default:  read_data <= '0;
       endcase
     end

@@ -12,6 +12,7 @@ module sequencer (
   input  logic       rail_loss,
   input  logic       locked,
   input  logic       word_written,
+  input  logic       overridden,
   input  logic       tested,
   input  logic       passed,
   output logic       presetting,
@@ -22,9 +23,11 @@ module sequencer (
   output logic       released,
   output logic       run,
   output logic       window,
+  output logic       long_mean,
   output logic       handover,
   output logic       hold,
   output logic       search_start,
+  output logic       timeout,
   output logic [1:0] gear
 );
 
@@ -34,11 +37,14 @@ module sequencer (
   localparam logic [7:0] SETTLE_CYCLES = 8'd2;
 
   localparam logic [7:0] BIAS_CYCLES = 8'd64;
-  localparam logic [7:0] COLD_GEAR_CYCLES = 8'd64;
-  localparam logic [7:0] WARM_GEAR_CYCLES = 8'd32;
+  localparam logic [7:0] GEAR_CYCLES = 8'd48;
 
-  // tracking cycles a warm restart has to lock before a full restart follows
-  localparam logic [7:0] WARM_TRACK_CYCLES = 8'd255;
+  // Cycles from the start of a start to a declared lock, past which the
+  // watchdog restarts from the band search. A cold start reaches tracking
+  // after WATCHDOG_TRACKING cycles and declares lock a 64-cycle span later
+  // at the soonest; a warm restart reaches tracking 84 cycles after its loss.
+  localparam logic [10:0] START_CYCLES = 11'd1024;
+  localparam logic [10:0] WARM_CYCLES = 11'd384;
 
   typedef enum logic [3:0] {
     PRESETTING, SETTLING, RUNNING, BIASING, SEARCHING, CALIBRATING, LOADING, RESTARTING, TESTING
@@ -52,13 +58,12 @@ module sequencer (
   start_t     start_kind;
   logic [7:0] cycle;
   logic [7:0] length, preset_cycles;
-  logic       holding, sign_known, sign, restart, stalled;
+  logic        holding, sign_known, sign, restart, escalate;
+  logic [10:0] waited, limit;
 
   always_comb begin
-    if (cold_start || start_kind == FULL_START)
-      length = COLD_GEAR_CYCLES;
-    else if (start_kind == WARM_START)
-      length = WARM_GEAR_CYCLES;
+    if (cold_start || start_kind != PRESET_START)
+      length = GEAR_CYCLES;
     else
       length = (gear_length < MEAN_CYCLES) ? MEAN_CYCLES : gear_length;
   end
@@ -70,9 +75,14 @@ module sequencer (
   assign load = !released && (state != TESTING);
   assign freeze = (state == TESTING);
   assign full = cold_start || (start_kind == FULL_START);
-  assign test = run && loss && !rail_loss && !restart;
+  assign test = run && loss && !rail_loss && !restart && !timeout && !escalate;
   assign run = (state == RUNNING);
-  assign window = run && (gear != 2'd3) && (cycle >= length - MEAN_CYCLES);
+  // The handover's mean spans the gear's last 32 cycles, or 16 in a shorter
+  // gear, because the limit cycle's phase at either end of the span sets its
+  // error: 16 cycles of gear 0 handed gear 1 up to 7 codes.
+  assign long_mean = (length >= 8'd32);
+
+  assign window = run && (gear != 2'd3) && (cycle >= length - (long_mean ? 8'd32 : MEAN_CYCLES));
   assign handover = run && (gear != 2'd3) && (cycle == length - 8'd1);
   assign search_start = ((state == BIASING) && (cycle == BIAS_CYCLES - 8'd1))
                      || (state == RESTARTING);
@@ -82,9 +92,11 @@ module sequencer (
   assign restart = word_written && (state != BIASING) && !(presetting && cold_start);
 
   // A warm test passes an exhausted band when the loss was not seen at the
-  // rail, so a warm restart that does not lock is followed by a full one.
-  assign stalled = run && (gear == 2'd3) && (start_kind == WARM_START)
-                && (cycle == WARM_TRACK_CYCLES) && !locked;
+  // rail, so a loss or a time-out before a warm restart has locked is
+  // followed by a full restart.
+  assign escalate = run && loss && (start_kind == WARM_START) && !locked;
+  assign limit = (start_kind == WARM_START) ? WARM_CYCLES : START_CYCLES;
+  assign timeout = !locked && !overridden && (waited == limit - 11'd1);
 
   // After a cold start or a restart the integrator is held from the release
   // until the detector first changes sign. The first gear's handover ends the hold as well,
@@ -98,7 +110,7 @@ module sequencer (
       start_kind <= PRESET_START;
       cycle <= '0;
       gear <= '0;
-    end else if (restart || stalled || (run && rail_loss)) begin
+    end else if (restart || timeout || escalate || (run && rail_loss)) begin
       state <= RESTARTING;
       start_kind <= FULL_START;
       cycle <= '0;
@@ -170,8 +182,7 @@ module sequencer (
           if (handover) begin
             gear <= gear + 2'd1;
             cycle <= '0;
-          end else if (gear != 2'd3
-                       || (start_kind == WARM_START && cycle != WARM_TRACK_CYCLES)) begin
+          end else if (gear != 2'd3) begin
             cycle <= cycle + 8'd1;
           end
         end
@@ -193,6 +204,16 @@ module sequencer (
       if ((sign_known && bbpd != sign) || handover)
         holding <= 1'b0;
     end
+  end
+
+  // start watchdog, restarted by every start and held while locked or overridden
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      waited <= '0;
+    else if (locked || overridden || restart || timeout || escalate || (run && rail_loss) || test)
+      waited <= '0;
+    else
+      waited <= waited + 11'd1;
   end
 
 endmodule

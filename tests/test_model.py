@@ -45,7 +45,7 @@ def test_detector_gain_of_a_bang_bang_detector():
 
 def test_tracking_loop_near_the_plan():
     # Kp K_DCO / f = 5e-5 at 2.2 ps: crossover near 3 MHz, closed loop about 1.5 times that
-    loop = tracking_loop(2.2e-12, 8, 5e-5 / (8 / 64), PERIOD)
+    loop = tracking_loop(2.2e-12, 512, 5e-5 / (512 / 4096), PERIOD)
     assert loop.proportional == pytest.approx(0.125)
     assert loop.integral == pytest.approx(0.125 / 32)
     assert 2.9e6 < loop.crossover() < 3.4e6
@@ -53,26 +53,27 @@ def test_tracking_loop_near_the_plan():
     assert 55 < loop.phase_margin() < 65
 
     # a wider detector jitter lowers the gain and the bandwidth with it
-    assert tracking_loop(2.9e-12, 8, 5e-5 / (8 / 64), PERIOD).bandwidth() < loop.bandwidth()
+    assert tracking_loop(2.9e-12, 512, 5e-5 / (512 / 4096), PERIOD).bandwidth() < loop.bandwidth()
 
 
 def test_error_transfer_is_a_high_pass():
-    loop = tracking_loop(2.2e-12, 8, 5e-5 / (8 / 64), PERIOD)
+    loop = tracking_loop(2.2e-12, 512, 5e-5 / (512 / 4096), PERIOD)
     assert loop.error_transfer(1e4) < 1e-4
     assert loop.error_transfer(1e8) == pytest.approx(1, abs=0.2)
 
 
 def test_tracking_gain_rounds_to_the_register():
-    assert tracking_gain(5e-5 / (9 / 64)) == 9
-    assert tracking_gain(3.4e-4) == 9
-    assert tracking_gain(5e-4) == 6
+    assert tracking_gain(5e-5 / (576 / 4096)) == 576
+    # steps of 2^-12 code: 602.4 and 409.6 round to 602 and 410
+    assert tracking_gain(3.4e-4) == 602
+    assert tracking_gain(5e-4) == 410
     for bad in (0, -1e-4, float("nan"), 1e-9, 1.0):
         with pytest.raises(MeasurementError):
             tracking_gain(bad)
 
 
 def test_tracking_loop_rejects_a_register_out_of_range():
-    for bad in (0, 256, 8.5, True, "8"):
+    for bad in (0, 4096, 8.5, True, "8"):
         with pytest.raises(MeasurementError):
             tracking_loop(2.2e-12, bad, 3e-4, PERIOD)
 

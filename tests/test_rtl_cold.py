@@ -7,7 +7,12 @@ from rtl_bench import compile_bench, run_image
 
 REFERENCE = 4e-9
 TARGET_GAIN = 5e-5
-GAIN_SCALE = 1258
+
+# fine_gain.sv: count windows, local over chord gain as 1 + SHAPE (c - 128) / 128 in 2^-16,
+# and 4096 x 5e-5 x 96 WINDOW in 2^-4
+WINDOW = 144
+SHAPE = -9175
+GAIN_SCALE = 45298
 
 # f0, band_step and fine_step of model/dco.va, fitted to the dco bench's ranges
 # (tt about 2.6 to 10.6 GHz, slow 1.3 to 6.4, fast 3.9 to 14.3)
@@ -17,11 +22,13 @@ CORNERS = {
     "fast": (12.98e9, 0.0369, 4.0e-4),
 }
 
-# edges from the release of reset: bias 64, search 7 x 18, counts 2 x 34, divisions 16,
-# integrator load 1, divider release 2, then three gears of 64
+# edges from the release of reset: bias 64, search 7 x 18, counts 2 x 146, divisions 29,
+# integrator load 1, divider release 2, then three gears of 48
 SEARCH_START = 64
-RELEASE_EDGE = 64 + 126 + 68 + 16 + 1 + 1
-GEAR_EDGES = (RELEASE_EDGE + 1 + 64, RELEASE_EDGE + 1 + 128, RELEASE_EDGE + 1 + 192)
+GEAR_CYCLES = 48
+DIVISION_CYCLES = 29
+RELEASE_EDGE = 64 + 126 + 2 * (WINDOW + 2) + DIVISION_CYCLES + 1 + 1
+GEAR_EDGES = tuple(RELEASE_EDGE + 1 + GEAR_CYCLES * k for k in (1, 2, 3))
 
 
 @pytest.fixture(scope="module")
@@ -41,11 +48,11 @@ def ratio_word(n_int, n_frac):
 def parse(log):
     steps = [tuple(int(v) for v in row)
              for row in re.findall(r"^step (\d+) band (\d+) total (\d+)$", log, re.M)]
-    edges = [dict(zip(("edge", "state", "band", "fine", "div_rst", "gear", "hold", "bbpd"),
-                      (int(v) for v in row[:8])), integral=int(row[8]), error=float(row[9]))
+    edges = [dict(zip(("edge", "state", "band", "fine", "div_rst", "gear", "hold", "bbpd", "loss"),
+                      (int(v) for v in row[:9])), integral=int(row[9]), error=float(row[10]))
              for row in re.findall(r"^edge (\d+) state (\d+) band (\d+) fine (\d+) div_rst (\d) "
-                                   r"gear (\d) hold (\d) bbpd (\d) integral (\d+) error (\S+)$",
-                                   log, re.M)]
+                                   r"gear (\d) hold (\d) bbpd (\d) loss (\d) integral (\d+) "
+                                   r"error (\S+)$", log, re.M)]
     found = re.search(r"^found band (\d+) gain (\d+)$", log, re.M)
     if not edges or found is None or len(steps) not in (0, 7):
         raise ValueError("cold-start log is incomplete:\n" + log[-2000:])
@@ -59,7 +66,7 @@ def parse(log):
     return result
 
 
-def run(image, corner="tt", n_int=18, n_frac=16384, cycles=700, **plusargs):
+def run(image, corner="tt", n_int=18, n_frac=16384, cycles=900, **plusargs):
     f0, band_step, fine_step = CORNERS[corner] if isinstance(corner, str) else corner
     arguments = {"f0": f0, "band_step": band_step, "fine_step": fine_step, "nint": n_int,
                  "nfrac": n_frac, "cycles": cycles, **plusargs}
@@ -115,38 +122,58 @@ def check_search(result, corner, n_int, n_frac):
     return found
 
 
-def check_gain(result, corner, n_int, n_frac, default_gain=8):
+def shape(preset):
+    """Local over chord gain at a preset in 1/64 LSB, in 2^-16, as fine_gain.sv takes it."""
+    return 65536 + ((SHAPE * (preset - 8192)) >> 13)
+
+
+def rtl_gain(word, low, high):
+    """Fine preset (1/64 LSB) and found_gain (2^-12 LSB) as fine_gain.sv computes them."""
+    span = high - low
+    distance = word * (WINDOW // 2) - low * 65536
+    offset = min(3 * abs(distance) // (span * 16), 16383)
+    preset = min(max(2048 + (offset if distance >= 0 else -offset), 0), 16383)
+    scaled = span * 16 * shape(preset)
+    gain = min((word * GAIN_SCALE + scaled // 2) // scaled, 4095)
+    return preset, max(gain, 1)
+
+
+def window_count(corner, band, fine):
+    return WINDOW * frequency(corner, band, fine) * REFERENCE / 2
+
+
+def count_bound(corner, band):
+    """Worst relative error of the span between the two windows, each a count off."""
+    return 2 / (window_count(corner, band, 224) - window_count(corner, band, 32))
+
+
+def check_gain(result, corner, n_int, n_frac):
+    """Preset and gain against the RTL's arithmetic and against the plant within the count bound.
+
+    The plant's fine law is linear in frequency, so its local gain is the chord, and the
+    logic's gain is the plant's exact one divided by the shape term at the preset.
+    """
     corner = CORNERS[corner] if isinstance(corner, str) else corner
     f0, band_step, fine_step = corner
     band, low, high = result["found"], result["low"], result["high"]
     word = ratio_word(n_int, n_frac)
-    exact_low = 32 * frequency(corner, band, 32) * REFERENCE / 2
-    exact_high = 32 * frequency(corner, band, 224) * REFERENCE / 2
+    exact_low, exact_high = window_count(corner, band, 32), window_count(corner, band, 224)
     assert abs(low - exact_low) < 1 and abs(high - exact_high) < 1, (low, exact_low, high,
                                                                     exact_high)
+    assert (result["preset"], result["gain"]) == rtl_gain(word, low, high)
 
-    # the RTL against the same arithmetic on its own counts
-    span = high - low
-    distance = word - low * 4096
-    offset = min(3 * abs(distance) // span, 16383)
-    preset = min(max(2048 + (offset if distance >= 0 else -offset), 0), 16383)
-    gain = ((low + high) * GAIN_SCALE + span * 2048) // (span * 4096)
-    assert result["preset"] == preset
-    assert result["gain"] == min(max(gain, 1), 255)
-
-    # and against the model, within one count of error in each window
     target_fine = ((word / 65536 / REFERENCE / f0) * (1 + band_step * band) - 1) / fine_step
-    exact_gain = 64 * TARGET_GAIN * (1 + 128 * fine_step) / fine_step
-    fines, gains = [], []
-    for low_count in (exact_low - 1, exact_low + 1):
-        for high_count in (exact_high - 1, exact_high + 1):
-            fines.append(32 + 192 * (word / 4096 - low_count) / (high_count - low_count))
-            gains.append(0.3072 * (low_count + high_count) / (high_count - low_count))
+    exact_gain = 4096 * TARGET_GAIN * (1 + target_fine * fine_step) / fine_step
+    fines = [32 + 192 * (word / 65536 * WINDOW / 2 - low_count) / (high_count - low_count)
+             for low_count in (exact_low - 1, exact_low + 1)
+             for high_count in (exact_high - 1, exact_high + 1)]
     assert min(fines) < target_fine < max(fines)
     assert min(fines) - 1 / 64 <= result["preset"] / 64 <= max(fines) + 1 / 64
-    assert min(gains) < exact_gain < max(gains)
-    assert min(gains) - 0.51 <= result["gain"] <= max(gains) + 0.51
-    return target_fine, exact_gain
+
+    error = result["gain"] * shape(result["preset"]) / 65536 / exact_gain - 1
+    bound = count_bound(corner, band)
+    assert abs(error) <= bound + 0.5 / result["gain"] + 0.002, (error, bound)
+    return target_fine, exact_gain, error, bound
 
 
 def first_edge(edges, **where):
@@ -157,7 +184,7 @@ def first_edge(edges, **where):
 def test_search_gain_and_lock_at_tt(image, n_int, n_frac):
     result = run(image, "tt", n_int, n_frac, phase=0.37)
     check_search(result, "tt", n_int, n_frac)
-    target_fine, _ = check_gain(result, "tt", n_int, n_frac)
+    target_fine, _, _, _ = check_gain(result, "tt", n_int, n_frac)
 
     # the behavioural loop settles on the model's code
     tracking = [e for e in result["edges"] if e["gear"] == 3][-128:]
@@ -204,8 +231,8 @@ def test_gain_follows_the_fine_step(image, fine_step):
     corner = (9.6e9, 0.0417, fine_step)
     result = run(image, corner, 18, 16384, phase=0.2)
     check_search(result, corner, 18, 16384)
-    _, exact = check_gain(result, corner, 18, 16384)
-    assert abs(result["gain"] - exact) / exact < 0.2
+    _, _, error, bound = check_gain(result, corner, 18, 16384)
+    assert abs(error) < bound + 0.01
 
 
 def test_cold_start_reaches_tracking_in_the_budget(image):
@@ -230,38 +257,86 @@ def test_integrator_held_until_the_first_sign_change(image):
     change = next(k for k in range(start, GEAR_EDGES[0]) if edges[k]["bbpd"] != first)
     assert change - start > 8
     held = {edges[k]["integral"] for k in range(RELEASE_EDGE - 1, change)}
-    assert held == {result["preset"] << 10}
+    assert held == {result["preset"] << 11}
     assert edges[change]["integral"] != edges[change - 1]["integral"]
     assert all(edges[k]["fine"] != result["preset"] >> 6 for k in range(start, change))
 
 
 def test_dead_fine_gain_falls_back_and_the_handover_ends_the_hold(image):
     corner = (9.6e9, 0.0417, 0.0)
-    result = run(image, corner, 18, 16384, kp=13, phase=0.3)
-    assert result["low"] == result["high"]
+    # stopped before the first count of gear 1, whose DCO cannot follow the code
+    result = run(image, corner, 18, 16384, kp=13, phase=0.3, cycles=550)
+    assert abs(result["low"] - result["high"]) <= 2
     assert result["gain"] == 13
     assert result["preset"] == 128 * 64
     # both divisions saturate at once, so the release comes earlier than usual
     release = first_edge(result["edges"], div_rst=0)
     handover = first_edge(result["edges"], gear=1)
-    assert handover == release + 1 + 64
+    assert handover == release + 1 + GEAR_CYCLES
     edges = {e["edge"]: e for e in result["edges"]}
     # the ring sits off the target, so the detector never changes sign
     assert len({edges[k]["bbpd"] for k in range(release + 2, handover + 1)}) == 1
-    assert {edges[k]["integral"] for k in range(release, handover + 1)} == {128 << 16}
-    assert edges[handover + 1]["integral"] != 128 << 16
+    assert {edges[k]["integral"] for k in range(release, handover)} == {128 << 17}
+    # the handover loads the mean of the whole output, gear 0's Kp of 48 included
+    sign = -1 if edges[handover]["bbpd"] else 1
+    assert edges[handover]["integral"] == (128 + sign * 48) << 17
 
 
-def test_preset_path_is_untouched_when_cold_start_is_clear(image):
+def test_preset_path_runs_from_its_ports_until_a_count_fails(image):
+    # band 20 is about 10 % off at 18.25, so the first 8-cycle count of gear 1 fails
     result = run(image, "tt", 18, 16384, cold=0, cycles=200)
     edges = result["edges"]
-    assert all(e["band"] == 20 for e in edges)
     assert first_edge(edges, div_rst=0) == 17
-    assert first_edge(edges, gear=3) - first_edge(edges, gear=2) == 32
-    assert all(e["hold"] == 0 for e in edges)
-    assert result["found"] == 63
+    loss = first_edge(edges, loss=1)
+    assert loss == 17 + 1 + 8
+    assert all(e["band"] == 20 and e["hold"] == 0 for e in edges if e["edge"] <= loss)
+
+    # the warm test of preset_band fails and the search runs
+    assert first_edge(edges, state=8) == loss
+    assert first_edge(edges, state=7) == loss + 18
+    assert result["found"] != 20
 
 
 def test_truncated_log_fails():
     with pytest.raises(ValueError):
         parse("step 0 band 32 total 139\n")
+
+
+@pytest.mark.parametrize("corner", sorted(CORNERS))
+@pytest.mark.parametrize("n_int, n_frac", [(16, 0), (18, 16384), (20, 0)])
+def test_gain_within_the_count_bound(image, corner, n_int, n_frac, capsys):
+    result = run(image, corner, n_int, n_frac, cycles=520, phase=0.8)
+    check_search(result, corner, n_int, n_frac)
+    _, exact, error, bound = check_gain(result, corner, n_int, n_frac)
+    assert bound < 0.026
+    with capsys.disabled():
+        print("\n%s N.f %g: found_gain %d against %.1f with the shape, error %+.2f %%, count bound %.2f %%"
+              % (corner, n_int + n_frac / 65536, result["gain"], exact * 65536 / shape(result["preset"]),
+                 error * 100, bound * 100))
+
+
+@pytest.mark.parametrize("corner", sorted(CORNERS))
+@pytest.mark.parametrize("n_int, n_frac", [(16, 0), (18, 16384), (20, 0)])
+def test_pull_in_never_trips_the_count_check(image, corner, n_int, n_frac):
+    # releases at both ends and the middle of a DCO period, with detector jitter
+    for offset, seed in ((-0.5, 1), (0.0, 2), (0.5, 3)):
+        result = run(image, corner, n_int, n_frac, cycles=900, phase=0.37, offset=offset,
+                     jitter=2.0, seed=seed)
+        edges = result["edges"]
+        assert [first_edge(edges, gear=g) for g in (1, 2, 3)] == list(GEAR_EDGES)
+        assert not any(e["loss"] for e in edges), "loss at %s" % [e["edge"] for e in edges if e["loss"]]
+        tracking = [e for e in edges if e["edge"] >= GEAR_EDGES[-1] + 64]
+        assert max(abs(e["error"]) for e in tracking) < 10
+
+
+def test_shape_term_known_answers():
+    # the chord over the local gain at codes 64, 128 and 192: 1.07, 1 and 0.93
+    assert shape(64 * 64) == 65536 + 4587
+    assert shape(128 * 64) == 65536
+    assert shape(192 * 64) == 65536 - 4588
+    # 5e-5 at code 128 with a chord of 0.04 % a code is track_gain 512
+    word = 18 * 65536
+    low = round(WINDOW * 9 * (1 - 96 * 4e-4))
+    high = round(WINDOW * 9 * (1 + 96 * 4e-4))
+    preset, gain = rtl_gain(word, low, high)
+    assert abs(preset - 8192) < 64 and abs(gain - 512) <= 2

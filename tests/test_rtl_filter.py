@@ -4,8 +4,9 @@ import pytest
 
 from rtl_bench import compile_bench, run_image
 
-SCALE = 1 << 16
-TOP = (256 << 16) - 1
+FRACTION = 17
+SCALE = 1 << FRACTION
+TOP = (256 << FRACTION) - 1
 PRESET_CYCLES = 16
 SETTLE_CYCLES = 2
 
@@ -26,12 +27,17 @@ def trace(image, **plusargs):
 def gains(gear, track_gain):
     table = {0: (48 * SCALE, 3 * SCALE // 2), 1: (6 * SCALE, 3 * SCALE // 16),
              2: (SCALE, SCALE // 32)}
-    return table.get(gear, (track_gain * SCALE // 64, track_gain * SCALE // 2048))
+    return table.get(gear, (track_gain * SCALE // 4096, track_gain * SCALE // 131072))
 
 
-def reference(decisions, fine=128, kp=8, length=32, gear=0):
-    """The filter as specified, in integers of 2^-16 LSB."""
+def reference(decisions, fine=128, kp=512, length=32, gear=0):
+    """The filter as specified, in integers of 2^-17 LSB.
+
+    Each handover loads the mean of the filter's whole output over the gear's
+    last 32 cycles, or 16 in a gear shorter than 32.
+    """
     length = max(length, 16)
+    span = 32 if length >= 32 else 16
     integral = fine * SCALE
     dither = 0
     cycle = 0
@@ -43,14 +49,14 @@ def reference(decisions, fine=128, kp=8, length=32, gear=0):
             proportional, integral_gain = gains(gear, kp)
             integral = min(max(integral + error * integral_gain, 0), TOP)
             value = min(max(integral + error * proportional, 0), TOP)
-            dither += (value >> 10) & 63
-            fine = min((value >> 16) + (dither >> 6), 255)
+            dither += (value >> (FRACTION - 6)) & 63
+            fine = min((value >> FRACTION) + (dither >> 6), 255)
             dither &= 63
             if gear < 3:
-                if cycle >= length - 16:
-                    window.append(integral)
+                if cycle >= length - span:
+                    window.append(value)
                 if cycle == length - 1:
-                    integral = sum(window) // 16
+                    integral = sum(window) // span
                     window = []
                     gear += 1
                     cycle = 0
@@ -72,13 +78,17 @@ def compare(image, **plusargs):
 
 
 def test_random_decisions_through_every_gear(image):
-    rows = compare(image, pattern=0, seed=11, fine=128, kp=8, length=32, gear=0, cycles=300)
+    rows = compare(image, pattern=0, seed=11, fine=128, kp=512, length=32, gear=0, cycles=300)
     assert [row[2] for row in rows][-1] == 3
     assert len({row[3] for row in rows}) > 10
 
 
 def test_short_gears_and_other_tracking_gain(image):
-    compare(image, pattern=0, seed=5, fine=90, kp=13, length=20, gear=1, cycles=200)
+    compare(image, pattern=0, seed=5, fine=90, kp=832, length=20, gear=1, cycles=200)
+
+
+def test_gear_of_48_cycles_takes_the_mean_of_its_last_32(image):
+    compare(image, pattern=0, seed=7, fine=140, kp=539, length=48, gear=0, cycles=250)
 
 
 def test_gear_length_below_the_mean_window_is_sixteen(image):

@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from rtl_bench import ROOT, compile_bench, run_image
+from test_rtl_cold import GEAR_EDGES, SEARCH_START
 
 REFERENCE_NS = 4
 RELOCK_LIMIT_NS = 1000
@@ -14,8 +15,18 @@ TRACE = ROOT / "tests" / "cases" / "track_trace.txt"
 # the band the preset path locks in at 18.25 with the testbench's tt DCO
 LOCK_BAND = 30
 
+# one DCO period at 18.25, and the cold start's gear edges
+DCO_PERIOD_PS = 1e12 * 4e-9 / 18.25
+COLD_TRACKING = GEAR_EDGES[-1]
+
+# cycles from a full restart's edge to tracking: the cold start less its bias wait, plus one
+FULL_TO_TRACKING = COLD_TRACKING - SEARCH_START + 1
+GEAR_CYCLES = 48
+START_CYCLES = 1024
+WARM_CYCLES = 384
+
 FIELDS = ("edge", "state", "band", "fine", "div_rst", "gear", "locked", "loss", "rail", "short",
-          "long", "sign", "found", "bbpd", "whole")
+          "long", "timeout", "found", "bbpd", "whole", "climb", "integral")
 
 
 @pytest.fixture(scope="module")
@@ -32,12 +43,13 @@ def parse(log, cycles):
         rows.append(row)
     status = re.search(r"^status (\d+)$", log, re.M)
     found = re.search(r"^found (\d+)$", log, re.M)
-    if len(rows) != cycles or status is None or found is None:
+    gain = re.search(r"^gain (\d+)$", log, re.M)
+    if len(rows) != cycles or status is None or found is None or gain is None:
         raise ValueError("lock testbench log is incomplete:\n" + log[-2000:])
     value = int(status.group(1))
-    return rows, {"locked": value & 1, "running": value >> 1 & 1, "cause": value >> 2 & 3,
-                  "losses": value >> 8, "found_band": int(found.group(1)) & 63,
-                  "found_gain": int(found.group(1)) >> 8}
+    return rows, {"locked": value & 1, "running": value >> 1 & 1, "cause": value >> 2 & 7,
+                  "timeouts": value >> 5 & 7, "losses": value >> 8,
+                  "found_band": int(found.group(1)), "found_gain": int(gain.group(1))}
 
 
 def run(image, cycles=1000, **plusargs):
@@ -79,25 +91,36 @@ def relock_edge(rows, event, span=20):
     return settled
 
 
+def climbs(rows, after=0):
+    """Edges at which the phase-hit ladder leaves tracking."""
+    return [b["edge"] for a, b in zip(rows, rows[1:]) if b["edge"] > after and a["climb"] == 3
+            and b["climb"] != 3]
+
+
+def report(capsys, text):
+    with capsys.disabled():
+        print("\n" + text, end="")
+
+
 def test_lock_is_declared_and_never_lost_in_a_locked_loop(image):
     rows, status = run(image, cycles=4000, jitter=2.2, seed=21)
     declared = first(rows, locked=1)
     assert 150 < declared < 600
     assert all(r["locked"] for r in rows if r["edge"] >= declared)
-    assert losses(rows) == []
+    assert losses(rows) == [] and climbs(rows, after=declared) == []
     assert {r["state"] for r in rows if r["edge"] >= declared} == {RUNNING}
-    assert status == {"locked": 1, "running": 1, "cause": 0, "losses": 0, "found_band": 63,
-                      "found_gain": 0}
+    assert status == {"locked": 1, "running": 1, "cause": 0, "timeouts": 0, "losses": 0,
+                      "found_band": 63, "found_gain": 0}
 
 
 def test_cold_start_locks_without_a_loss(image):
     rows, status = run(image, cycles=2500, cold=1, jitter=2.2, seed=4)
     declared = first(rows, locked=1)
-    assert declared > 469
+    assert COLD_TRACKING + 64 <= declared < START_CYCLES
     assert all(r["locked"] for r in rows if r["edge"] >= declared)
-    assert losses(rows) == []
+    assert losses(rows) == [] and not any(r["timeout"] for r in rows)
     # band 29 needs fine code 125 at 18.25, nearer 128 than band 30's 174.5
-    assert status["found_band"] == 29 and status["found_gain"] > 0
+    assert status["found_band"] == 29 and 500 < status["found_gain"] < 580
 
 
 @pytest.mark.parametrize("period, ones, locks", [
@@ -110,18 +133,24 @@ def test_lock_needs_a_mean_decision_within_half_and_no_run_of_16(image, period, 
     assert losses(rows) == []
 
 
+RELOCK_FIGURES = {}
+
+
+@pytest.mark.parametrize("offset", [-0.5, 0.0, 0.5])
 @pytest.mark.parametrize("mask", [32, 1, 2])
 @pytest.mark.parametrize("flip_at", [400, 437])
-def test_relock_after_a_band_flip(image, mask, flip_at):
-    rows, status = run(image, cycles=1200, flip_at=flip_at, flip_mask=mask)
+def test_relock_after_a_band_flip(image, mask, flip_at, offset, capsys):
+    # every release, the warm restart's included, lands offset DCO periods from the compare
+    rows, status = run(image, cycles=1200, flip_at=flip_at, flip_mask=mask, offset=offset)
     flipped = {r["edge"]: r for r in rows}[flip_at]
     assert flipped["band"] == LOCK_BAND ^ mask and flipped["locked"]
 
-    # the MSB moves the 8-cycle count by far more than 3; bits 0 and 1 only the 64-cycle count
+    # The MSB moves the 8-cycle count by far more than 3, and a 64-cycle count that ends
+    # first sees it too; bits 0 and 1 move only the 64-cycle count.
     loss = losses(rows)
     assert len(loss) == 1 and not loss[0]["rail"]
     if mask == 32:
-        assert loss[0]["short"] and loss[0]["edge"] - flip_at <= 9
+        assert (loss[0]["short"] or loss[0]["long"]) and loss[0]["edge"] - flip_at <= 9
     else:
         # a window that ends just after the flip sees too little of it, so the next one decides
         assert loss[0]["long"] and not loss[0]["short"] and loss[0]["edge"] - flip_at <= 76
@@ -134,12 +163,105 @@ def test_relock_after_a_band_flip(image, mask, flip_at):
     # 18 cycles of test window, then the release on the falling edge after it
     assert release - loss[0]["edge"] == 19
     assert all(r["band"] == LOCK_BAND for r in after)
-    assert first(rows, after=release, gear=2) - release == 33
+    assert first(rows, after=release, gear=2) - release == 1 + GEAR_CYCLES
 
     relock = relock_edge(rows, flip_at)
     assert (relock - flip_at) * REFERENCE_NS < RELOCK_LIMIT_NS
     assert first(rows, after=loss[0]["edge"], locked=1) < 1200
     assert status["cause"] == 1 and status["losses"] == 1 and status["locked"] == 1
+    report(capsys, "relock after a flip of band bit %d at edge %d, release %+.1f DCO periods: %d ns"
+           % (mask.bit_length() - 1, flip_at, offset, (relock - flip_at) * REFERENCE_NS))
+
+
+@pytest.mark.parametrize("cold, flip_at, stage", [
+    (1, COLD_TRACKING - 90, "gear 1"), (1, COLD_TRACKING - 30, "gear 2"),
+    (1, COLD_TRACKING + 40, "tracking before the first lock"),
+    (0, 120, "tracking before the first lock")])
+@pytest.mark.parametrize("mask", [32, 1])
+@pytest.mark.parametrize("offset", [-0.5, 0.0, 0.5])
+def test_relock_after_a_band_flip_before_the_first_lock(image, cold, flip_at, stage, mask, offset,
+                                                         capsys):
+    rows, status = run(image, cycles=1500, cold=cold, flip_at=flip_at, flip_mask=mask,
+                       offset=offset, seed=4)
+    flipped = {r["edge"]: r for r in rows}[flip_at]
+    assert not flipped["locked"] and flipped["gear"] == {"gear 1": 1, "gear 2": 2}.get(stage, 3)
+
+    # the count check is armed from gear 1, so the flip is caught and a warm restart relocks
+    loss = losses(rows)
+    assert len(loss) == 1 and not loss[0]["rail"] and loss[0]["edge"] - flip_at <= 76
+    assert first(rows, after=loss[0]["edge"], div_rst=0) - loss[0]["edge"] == 19
+    assert not any(r["timeout"] for r in rows)
+    relock = relock_edge(rows, flip_at)
+    assert (relock - flip_at) * REFERENCE_NS < RELOCK_LIMIT_NS
+    declared = first(rows, after=loss[0]["edge"], locked=1)
+    assert all(r["locked"] for r in rows if r["edge"] >= declared)
+    assert status["cause"] == 1 and status["losses"] == 1
+    report(capsys, "relock after a flip of band bit %d in %s of the %s start, release %+.1f DCO "
+           "periods: %d ns" % (mask.bit_length() - 1, stage, "cold" if cold else "preset", offset,
+                               (relock - flip_at) * REFERENCE_NS))
+
+
+@pytest.mark.parametrize("seed", [3, 5])
+@pytest.mark.parametrize("hit", [10, -10, 50, -50, 200, -200, DCO_PERIOD_PS])
+def test_phase_hit_in_lock_is_not_a_loss(image, hit, seed, capsys):
+    rows, status = run(image, cycles=1100, hit_at=500, hit=hit, seed=seed)
+    assert first(rows, locked=1) < 500
+    assert losses(rows) == [] and not any(r["timeout"] for r in rows)
+    assert all(r["locked"] and r["state"] == RUNNING and not r["div_rst"] for r in rows
+               if r["edge"] >= 500)
+    assert status["losses"] == 0 and status["cause"] == 0
+    back = relock_edge(rows, 500)
+    assert (back - 500) * REFERENCE_NS < RELOCK_LIMIT_NS
+
+    # every hit is beyond tracking's reach of about 3 ps in 16 cycles, so it climbs and returns
+    ladder = climbs(rows, after=500)
+    assert ladder and ladder[0] - 500 <= 18
+    assert rows[-1]["climb"] == 3
+    report(capsys, "phase hit %+.1f ps, seed %d: back under 5 ps in %d ns, %d climbs, no loss"
+           % (hit, seed, (back - 500) * REFERENCE_NS, len(ladder)))
+
+
+@pytest.mark.parametrize("sign", [0, 1])
+@pytest.mark.parametrize("cycles, gear", [(16, 3), (17, 2), (48, 2), (49, 1)])
+def test_ladder_climbs_by_run_length(image, sign, cycles, gear):
+    # random decisions around the run, which the loop would otherwise answer with a run of its own
+    rows, _ = run(image, cycles=700, random_from=490, hold_at=500, hold_cycles=cycles,
+                  hold_sign=sign)
+    edges = {r["edge"]: r for r in rows}
+    # each decision is sampled an edge after it is made
+    assert edges[500 + cycles]["climb"] == gear
+    assert all(edges[k]["climb"] == 3 for k in range(490, 517))
+    assert all(edges[k]["climb"] == 2 for k in range(517, min(500 + cycles, 548) + 1))
+    # back to tracking with the first decision of the other sign, and no loss
+    assert edges[501 + cycles]["climb"] == 3
+    assert losses(rows) == [] and all(edges[k]["locked"] for k in range(480, 700))
+
+
+def test_phase_hit_leaves_the_integrator_where_it_was(image):
+    # a 200 ps hit climbs to gear 1 and back on the tracking Ki alone, about 65 cycles of
+    # 1/256 code, which tracking then takes back out
+    rows, _ = run(image, cycles=1100, hit_at=500, hit=200, seed=3)
+    edges = {r["edge"]: r for r in rows}
+    before = edges[499]["integral"]
+    moved = max(abs(r["integral"] - before) for r in rows if r["edge"] > 500) / 2 ** 17
+    assert 0.15 < moved < 0.35
+    assert abs(edges[1099]["integral"] - before) / 2 ** 17 < 0.08
+
+
+@pytest.mark.parametrize("step", [-0.001, 0.001])
+def test_small_frequency_step_is_taken_up_without_a_loss(image, step, capsys):
+    # 0.1 % is 0.6 counts in 64 cycles, and tracking's Kp moves it by 0.005 %
+    rows, status = run(image, cycles=1500, step_at=400, step=step, seed=3)
+    assert losses(rows) == [] and status["losses"] == 0
+    assert all(r["locked"] for r in rows if r["edge"] >= 400)
+    back = relock_edge(rows, 400)
+    edges = {r["edge"]: r for r in rows}
+    taken = (edges[1499]["integral"] - edges[399]["integral"]) / 2 ** 17
+    # the ring moved by 0.1 %, about 2.6 codes of its gain near code 175
+    assert abs(abs(taken) - 0.001 / 4e-4 * (1 + 175 * 4e-4)) < 0.3 and (taken > 0) == (step < 0)
+    assert (back - 400) * REFERENCE_NS < 1200
+    report(capsys, "frequency step %+.1f %%: taken up in %d ns, %d climbs, no loss"
+           % (step * 100, (back - 400) * REFERENCE_NS, len(climbs(rows, after=400))))
 
 
 def test_drift_to_an_integrator_rail_reruns_the_full_search(image):
@@ -156,7 +278,7 @@ def test_drift_to_an_integrator_rail_reruns_the_full_search(image):
     # the search starts again at band 32 and keeps a faster band for the slower ring
     assert edges[loss[0]["edge"] + 1]["band"] == 32
     assert status["found_band"] < 31
-    assert first(rows, after=loss[0]["edge"], gear=3) - loss[0]["edge"] == 1 + 126 + 68 + 16 + 1 + 2 + 192
+    assert first(rows, after=loss[0]["edge"], gear=3) - loss[0]["edge"] == FULL_TO_TRACKING
     relocked = first(rows, after=loss[0]["edge"], locked=1)
     assert all(r["locked"] for r in rows if r["edge"] >= relocked)
     assert 20 < rows[-1]["fine"] < 235
@@ -169,7 +291,7 @@ def test_loss_after_16_cycles_at_a_rail(image):
     rows, status = run(image, cycles=700, random_from=480, rail_at=500)
     assert first(rows, locked=1) < 480
     loss = losses(rows)
-    assert loss[0]["edge"] == 500 + 16 and loss[0]["rail"] and not loss[0]["sign"]
+    assert loss[0]["edge"] == 500 + 16 and loss[0]["rail"]
     edges = {r["edge"]: r for r in rows}
     assert all(edges[k]["whole"] == 255 for k in range(500, 516))
     assert edges[516]["state"] == RESTARTING
@@ -185,37 +307,46 @@ def test_loss_on_the_64_cycle_count(image, step, lost):
         assert loss == []
         return
     # the warm restart that follows keeps meeting random decisions, so only the first loss counts
-    assert loss[0]["long"] and not (loss[0]["short"] or loss[0]["sign"])
+    assert loss[0]["long"] and not loss[0]["short"]
     assert loss[0]["edge"] - 400 <= 128
 
 
-@pytest.mark.parametrize("sign", [0, 1])
-@pytest.mark.parametrize("cycles, lost", [(31, False), (32, True)])
-def test_loss_on_one_detector_sign_for_32_cycles(image, sign, cycles, lost):
-    # random decisions around the run, which the loop would otherwise answer with a run of its own
-    rows, _ = run(image, cycles=800, random_from=490, hold_at=500, hold_cycles=cycles,
-                  hold_sign=sign)
-    loss = losses(rows)
-    if not lost:
-        assert loss == []
-        return
-    assert loss[0]["sign"] and not loss[0]["rail"]
-    # the decision before the run has the other sign, and each is sampled an edge after it is made
-    assert loss[0]["edge"] == 500 + 32
-    assert {r["state"] for r in rows if r["edge"] == 532} == {TESTING}
+def test_start_that_never_locks_is_restarted_by_the_watchdog(image):
+    # decisions of 12.8 ones in 64 withhold lock while the counts stay right
+    rows, status = run(image, cycles=1100, pattern_from=20, pattern_period=5, pattern_ones=1)
+    assert not any(r["locked"] for r in rows) and losses(rows) == []
+    assert [r["edge"] for r in rows if r["timeout"]] == [START_CYCLES]
+    assert first(rows, after=START_CYCLES - 1, state=RESTARTING) == START_CYCLES
+    assert status["cause"] == 4 and status["timeouts"] == 1 and status["losses"] == 0
 
 
-def test_warm_restart_without_lock_is_followed_by_a_full_restart(image):
-    # a -0.1% step is lost by the detector's sign, passes the warm test, and the warm gears miss it
-    rows, status = run(image, cycles=1500, step_at=400, step=-0.001)
+def test_dco_held_off_its_band_restarts_and_reports_it(image):
+    # the ring stays in band 32, whose top code is 0.2 % short of 18.25, whatever band it is given
+    rows, status = run(image, cycles=3000, cold=1, stuck_band=32, f0=9.646e9)
+    assert not any(r["locked"] for r in rows)
     loss = losses(rows)
-    assert len(loss) == 1 and loss[0]["sign"] and not loss[0]["rail"]
-    tracking = first(rows, after=loss[0]["edge"], gear=3)
-    assert first(rows, after=loss[0]["edge"], state=RESTARTING) == tracking + 256
-    assert not any(r["locked"] for r in rows if loss[0]["edge"] <= r["edge"] <= tracking + 256)
-    relocked = first(rows, after=tracking + 256, locked=1)
-    assert all(r["locked"] for r in rows if r["edge"] >= relocked)
-    assert status["cause"] == 1 and status["losses"] == 1
+    timeouts = [r["edge"] for r in rows if r["timeout"]]
+
+    # the count check catches it in tracking, the warm restart that follows never locks, and
+    # its watchdog reruns the search
+    assert loss and timeouts and timeouts[0] - loss[0]["edge"] == WARM_CYCLES
+    assert first(rows, after=timeouts[0] - 1, state=RESTARTING) == timeouts[0]
+    assert status["cause"] == 4 and status["timeouts"] == len(timeouts)
+    assert status["losses"] == len(loss)
+
+
+def test_warm_restart_loss_before_lock_is_followed_by_a_full_restart(image):
+    # a band MSB flip, then a 30 % slip of the ring in the warm restart's gears
+    rows, status = run(image, cycles=1500, flip_at=400, flip_mask=32)
+    loss = losses(rows)
+    tested = first(rows, after=loss[0]["edge"], state=RUNNING)
+    rows, status = run(image, cycles=1500, flip_at=400, flip_mask=32, step_at=tested + 30,
+                       step=-0.3)
+    loss = losses(rows)
+    assert len(loss) == 2 and loss[1]["edge"] - (tested + 30) <= 16
+    edges = {r["edge"]: r for r in rows}
+    assert edges[loss[1]["edge"]]["state"] == RESTARTING
+    assert status["cause"] == 1 and status["losses"] == 2
 
 
 def test_write_of_n_f_restarts_from_the_band_search(image):

@@ -22,7 +22,7 @@ PHASE_ERROR = -30e-12
 LOCK_PHASE_ERROR = -6e-12
 PHASE_STEP = 10e-12
 PHASE_STEP_AFTER = 5
-TRACK_GAIN = 8
+TRACK_GAIN = 512
 SETTLING_GEAR = 1
 TRACKING_GEAR = 3
 # the cold start's gear length, so that gear 2 has settled when its mean is handed to tracking

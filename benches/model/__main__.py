@@ -19,11 +19,11 @@ TARGETS = (4.0e9, 4.5e9, 5.0e9)
 # fine codes each side of the lock code for the local gain
 LOCAL_SPAN = 8
 
-# gain normalisation in the logic: two 32-cycle counts at fine codes 32 and 224,
+# gain normalisation in the logic: two 144-cycle counts at fine codes 32 and 224,
 # read by the counter in steps of two DCO cycles
 COUNT_FINE = (32, 224)
 COUNT_CODES = COUNT_FINE[1] - COUNT_FINE[0]
-COUNT_CYCLES = 32
+COUNT_CYCLES = 144
 COUNT_STEP = 2
 
 # detector timing noise at both ends of the window the loop is designed for

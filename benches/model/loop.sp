@@ -30,7 +30,7 @@ Alogic [ref_d rst_n_d q_d count5_d count4_d count3_d count2_d count1_d count0_d]
 + gear1_d gear0_d
 + word13_d word12_d word11_d word10_d word9_d word8_d word7_d word6_d word5_d word4_d word3_d word2_d word1_d word0_d] pll_logic
 .model pll_logic d_cosim simulation="ivlng" delay=20p
-+ sim_args=["build/rtl/pll_cosim.vvp" "+nint=18" "+nfrac=16384" "+gain=133" "+band=23" "+fine=142" "+fraction=57" "+kp=9" "+gear=3" "+length=32" "+preset=2" "+cold=0"]
++ sim_args=["build/rtl/pll_cosim.vvp" "+nint=18" "+nfrac=16384" "+gain=133" "+band=23" "+fine=142" "+fraction=57" "+kp=576" "+gear=3" "+length=32" "+preset=2" "+cold=0"]
 
 * DCO: period from the codes, its frequency integrated into excess phase in cycles against fc
 Acodes [band5_d band4_d band3_d band2_d band1_d band0_d

@@ -34,10 +34,14 @@ module loop_plant #(
   integer pattern_from = -1;
   integer pattern_period = 4;
   integer pattern_ones = 1;
+  integer stuck_band = -1;
   realtime last_time = 0;
 
+  // a stuck band holds the ring off the band code it is given
   function automatic real dco(input integer band_code, input integer fine_code);
-    return f0 * (1.0 + fine_step * fine_code) / (1.0 + band_step * band_code);
+    integer used;
+    used = (stuck_band >= 0) ? stuck_band : band_code;
+    return f0 * (1.0 + fine_step * fine_code) / (1.0 + band_step * used);
   endfunction
 
   task automatic advance;
@@ -49,6 +53,12 @@ module loop_plant #(
   task automatic scale(input real factor);
     f0 = f0 * factor;
     target = dco(band, fine);
+  endtask
+
+  // a step of the ring's phase, in ps
+  task automatic kick(input real shift);
+    advance();
+    phase = phase + shift * 1e-12 * frequency;
   endtask
 
   // last compare in ps, zero while the divider is held
@@ -122,6 +132,7 @@ module loop_plant #(
     if ($value$plusargs("pattern_from=%d", value)) pattern_from = value;
     if ($value$plusargs("pattern_period=%d", value)) pattern_period = value;
     if ($value$plusargs("pattern_ones=%d", value)) pattern_ones = value;
+    if ($value$plusargs("stuck_band=%d", value)) stuck_band = value;
     frequency = dco(63, 0);
     target = frequency;
   end

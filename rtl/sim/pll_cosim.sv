@@ -21,7 +21,7 @@ module pll_cosim (
   logic [7:0]  preset_fine = 8'd128;
   logic [5:0]  preset_fraction = 6'd0;
   logic [7:0]  preset_length = 8'd16;
-  logic [7:0]  track_gain = 8'd8;
+  logic [11:0] track_gain = 12'd512;
   logic [1:0]  first_gear = 2'd1;
   logic [7:0]  gear_length = 8'd32;
   logic        cold_start = 1'b0;
@@ -36,7 +36,7 @@ module pll_cosim (
     if ($value$plusargs("fine=%d", value)) preset_fine = value[7:0];
     if ($value$plusargs("fraction=%d", value)) preset_fraction = value[5:0];
     if ($value$plusargs("preset=%d", value)) preset_length = value[7:0];
-    if ($value$plusargs("kp=%d", value)) track_gain = value[7:0];
+    if ($value$plusargs("kp=%d", value)) track_gain = value[11:0];
     if ($value$plusargs("gear=%d", value)) first_gear = value[1:0];
     if ($value$plusargs("length=%d", value)) gear_length = value[7:0];
     if ($value$plusargs("cold=%d", value)) cold_start = value[0];
@@ -51,7 +51,7 @@ module pll_cosim (
   pll_logic logic_core (
     .clk, .rst_n, .cold_start, .bbpd, .count, .n_int, .n_frac, .dtc_gain, .preset_band,
     .preset_fine, .preset_fraction, .preset_length, .track_gain, .first_gear, .gear_length,
-    .reg_write(1'b0), .reg_address(3'd0), .reg_write_data(16'd0), .reg_read_data(), .locked(),
+    .reg_write(1'b0), .reg_address(4'd0), .reg_write_data(16'd0), .reg_read_data(), .locked(),
     .band(band_core), .fine(fine_core), .p(p_core), .dtc_code(code_core),
     .div_rst(div_rst_core), .gear(gear_core), .found_band(), .found_gain()
   );

@@ -11,14 +11,16 @@ module tb_cold;
   logic [5:0]  count;
   logic [4:0]  n_int = 5'd18;
   logic [15:0] n_frac = 16'd16384;
-  logic [7:0]  track_gain = 8'd8;
+  logic [11:0] track_gain = 12'd512;
   logic [5:0]  band, found_band;
-  logic [7:0]  fine, dtc_code, found_gain;
+  logic [7:0]  fine, dtc_code;
+  logic [11:0] found_gain;
   logic [3:0]  p;
   logic        div_rst;
   logic [1:0]  gear;
 
   integer      cycles = 700;
+  logic        loss = 1'b0;
   integer      edge_count;
   integer      value;
 
@@ -26,7 +28,7 @@ module tb_cold;
     .clk, .rst_n, .cold_start, .bbpd, .count, .n_int, .n_frac, .dtc_gain(8'd128),
     .preset_band(6'd20), .preset_fine(8'd100), .preset_fraction(6'd0), .preset_length(8'd16),
     .track_gain, .first_gear(2'd1), .gear_length(8'd32),
-    .reg_write(1'b0), .reg_address(3'd0), .reg_write_data(16'd0),
+    .reg_write(1'b0), .reg_address(4'd0), .reg_write_data(16'd0),
     .band, .fine, .p, .dtc_code, .div_rst, .gear, .found_band, .found_gain
   );
 
@@ -52,16 +54,17 @@ module tb_cold;
     if ($value$plusargs("cycles=%d", value)) cycles = value;
     if ($value$plusargs("nint=%d", value)) n_int = value[4:0];
     if ($value$plusargs("nfrac=%d", value)) n_frac = value[15:0];
-    if ($value$plusargs("kp=%d", value)) track_gain = value[7:0];
+    if ($value$plusargs("kp=%d", value)) track_gain = value[11:0];
     if ($value$plusargs("cold=%d", value)) cold_start = value[0];
 
     #100 rst_n = 1'b0;
     #(PERIOD - 100) rst_n = 1'b1;
     repeat (cycles) begin
-      #(PERIOD / 2) clk = 1'b1;
-      #2 $display("edge %0d state %0d band %0d fine %0d div_rst %0d gear %0d hold %0d bbpd %0d integral %0d error %0.4f",
+      #(PERIOD / 2 - 1) loss = dut.lock_detect.loss;
+      #1 clk = 1'b1;
+      #2 $display("edge %0d state %0d band %0d fine %0d div_rst %0d gear %0d hold %0d bbpd %0d loss %0d integral %0d error %0.4f",
                   edge_count, dut.sequencer.state, band, fine, div_rst, gear, dut.hold, bbpd,
-                  dut.loop_filter.integral, plant.error_ps());
+                  loss, dut.loop_filter.integral, plant.error_ps());
       #(PERIOD / 2 - 2) clk = 1'b0;
     end
     $display("found band %0d gain %0d", found_band, found_gain);

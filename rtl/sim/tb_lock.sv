@@ -13,13 +13,14 @@ module tb_lock;
   logic [15:0] n_frac = 16'd16384;
   logic [5:0]  preset_band = 6'd30;
   logic [7:0]  preset_fine = 8'd174;
-  logic [7:0]  track_gain = 8'd8;
+  logic [11:0] track_gain = 12'd512;
   logic        reg_write = 1'b0;
-  logic [2:0]  reg_address = 3'd0;
+  logic [3:0]  reg_address = 4'd0;
   logic [15:0] reg_write_data = 16'd0;
   logic [15:0] reg_read_data;
   logic [5:0]  band, found_band;
-  logic [7:0]  fine, dtc_code, found_gain;
+  logic [7:0]  fine, dtc_code;
+  logic [11:0] found_gain;
   logic [3:0]  p;
   logic        div_rst, locked;
   logic [1:0]  gear;
@@ -40,6 +41,8 @@ module tb_lock;
   integer registers = 0;
   integer stage_at = -1;
   integer rail_at = -1;
+  integer hit_at = -1;
+  real    hit = 0.0;
   integer value;
 
   pll_logic dut (
@@ -53,21 +56,21 @@ module tb_lock;
   loop_plant plant (.clk, .band, .fine, .div_rst, .n_int(divider_int), .n_frac(divider_frac), .bbpd,
                     .count, .edge_count);
 
-  task automatic write_register(input logic [2:0] address, input logic [15:0] data);
+  task automatic write_register(input logic [3:0] address, input logic [15:0] data);
     reg_write = 1'b1;
     reg_address = address;
     reg_write_data = data;
     @(posedge clk) #1 reg_write = 1'b0;
   endtask
 
-  task automatic read_register(input logic [2:0] address, output logic [15:0] data);
+  task automatic read_register(input logic [3:0] address, output logic [15:0] data);
     reg_address = address;
     @(posedge clk) #1 data = reg_read_data;
   endtask
 
   // the testbench drives the clock, so register accesses wait on it from here
   logic [15:0] data;
-  logic [4:0]  flags = 5'd0;
+  logic [6:0]  flags = 7'd0;
 
   initial begin
     @(negedge rst_n);
@@ -112,7 +115,7 @@ module tb_lock;
     if ($value$plusargs("nfrac=%d", value)) n_frac = value[15:0];
     if ($value$plusargs("band=%d", value)) preset_band = value[5:0];
     if ($value$plusargs("fine=%d", value)) preset_fine = value[7:0];
-    if ($value$plusargs("kp=%d", value)) track_gain = value[7:0];
+    if ($value$plusargs("kp=%d", value)) track_gain = value[11:0];
     if ($value$plusargs("flip_at=%d", value)) flip_at = value;
     if ($value$plusargs("flip_mask=%d", value)) flip_mask = value;
     if ($value$plusargs("drift_from=%d", value)) drift_from = value;
@@ -123,6 +126,8 @@ module tb_lock;
     if ($value$plusargs("registers=%d", value)) registers = value;
     if ($value$plusargs("stage_at=%d", value)) stage_at = value;
     if ($value$plusargs("rail_at=%d", value)) rail_at = value;
+    if ($value$plusargs("hit_at=%d", value)) hit_at = value;
+    if ($value$plusargs("hit=%f", hit)) ;
     divider_int = n_int;
     divider_frac = n_frac;
 
@@ -137,37 +142,45 @@ module tb_lock;
       #5 if (edge_count == flip_at)
         force dut.band_register = dut.band_register ^ flip_mask[5:0];
       if (edge_count == rail_at)
-        force dut.loop_filter.integral = 24'hff8000;
+        force dut.loop_filter.integral = 25'h1ff0000;
       #1 release dut.band_register;
       release dut.loop_filter.integral;
 
-      // a step or slow drift of the ring
+      // a step, phase hit or slow drift of the ring
+      if (edge_count == hit_at)
+        plant.kick(hit);
       if (edge_count == step_at)
         plant.scale(1.0 + step);
       if (drift_from >= 0 && edge_count >= drift_from)
         plant.scale(1.0 + drift);
 
-      // the loss flags were sampled before this edge, so they show what it registered
-      #4 $display("edge %0d state %0d band %0d fine %0d div_rst %0d gear %0d locked %0d loss %0d rail %0d short %0d long %0d sign %0d found %0d bbpd %0d whole %0d error %0.3f",
+      // the loss flags and the filter's gear were sampled before this edge, so
+      // they show what it registered
+      #4 $display("edge %0d state %0d band %0d fine %0d div_rst %0d gear %0d locked %0d loss %0d rail %0d short %0d long %0d timeout %0d found %0d bbpd %0d whole %0d climb %0d integral %0d error %0.3f",
                   edge_count, dut.sequencer.state, band, fine, div_rst, gear, locked, flags[4],
                   flags[3], flags[2], flags[1], flags[0], found_band, bbpd,
-                  dut.loop_filter.integral[23:16], plant.error_ps());
+                  dut.loop_filter.integral[24:17], flags[6:5], dut.loop_filter.integral,
+                  plant.error_ps());
       #(PERIOD / 2 - 10) clk = 1'b0;
-      #(PERIOD / 2 - 10) flags = {dut.lock_detect.loss, dut.lock_detect.rail_loss,
+      #(PERIOD / 2 - 10) flags = {dut.filter_gear, dut.lock_detect.loss, dut.lock_detect.rail_loss,
                                   dut.lock_detect.loss && dut.lock_detect.short_lost,
                                   dut.lock_detect.loss && dut.lock_detect.long_lost,
-                                  dut.lock_detect.loss && dut.lock_detect.sign_lost};
+                                  dut.timeout};
       #10;
     end
 
-    // status and found registers through the port
-    reg_address = 3'd6;
+    // status, found and gain registers through the port
+    reg_address = 4'd6;
     clk = 1'b1;
     #(PERIOD / 2) clk = 1'b0;
-    reg_address = 3'd7;
+    reg_address = 4'd7;
     $display("status %0d", reg_read_data);
     #(PERIOD / 2) clk = 1'b1;
-    #1 $display("found %0d", reg_read_data);
+    #(PERIOD / 2) clk = 1'b0;
+    reg_address = 4'd8;
+    $display("found %0d", reg_read_data);
+    #(PERIOD / 2) clk = 1'b1;
+    #1 $display("gain %0d", reg_read_data);
     $finish;
   end
 

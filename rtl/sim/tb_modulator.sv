@@ -17,12 +17,21 @@ module tb_modulator;
 
   always #2000 clk = ~clk;
 
+  // a counter on target at every word, so the count checks never restart the loop
+  logic [5:0]  count = 6'd0;
+  real         cycles_counted = 0.0;
+
+  always @(posedge clk) begin
+    #300 cycles_counted = cycles_counted + (n_int < 16 ? 16 : n_int) + n_frac / 65536.0;
+    count = 6'($rtoi($floor(cycles_counted / 2.0)) % 64);
+  end
+
   pll_logic dut (
-    .clk, .rst_n, .cold_start(1'b0), .bbpd(1'b0), .count(6'd0), .n_int, .n_frac, .dtc_gain,
+    .clk, .rst_n, .cold_start(1'b0), .bbpd(1'b0), .count, .n_int, .n_frac, .dtc_gain,
     .preset_band(6'd20), .preset_fine(8'd128), .preset_fraction(6'd0), .preset_length(8'd16),
-    .track_gain(8'd8),
+    .track_gain(12'd512),
     .first_gear(2'd1), .gear_length(8'd32),
-    .reg_write(1'b0), .reg_address(3'd0), .reg_write_data(16'd0),
+    .reg_write(1'b0), .reg_address(4'd0), .reg_write_data(16'd0),
     .band, .fine, .p, .dtc_code, .div_rst, .gear
   );
 

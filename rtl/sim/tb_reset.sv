@@ -13,8 +13,8 @@ module tb_reset;
   logic        div_rst;
   logic [1:0]  gear;
   logic [5:0]  found_band;
-  logic [7:0]  found_gain;
-  logic [2:0]  reg_address = 3'd0;
+  logic [11:0] found_gain;
+  logic [3:0]  reg_address = 4'd0;
   logic [15:0] reg_read_data;
   logic        locked;
   integer      checks = 0;
@@ -25,7 +25,7 @@ module tb_reset;
   pll_logic dut (
     .clk, .rst_n, .cold_start, .bbpd, .count, .n_int(5'd18), .n_frac(16'd16384), .dtc_gain(8'd133),
     .preset_band(6'd20), .preset_fine(8'd128), .preset_fraction(6'd0), .preset_length(8'd16),
-    .track_gain(8'd8),
+    .track_gain(12'd512),
     .first_gear(2'd0), .gear_length(8'd32),
     .reg_write(1'b0), .reg_address, .reg_write_data(16'd0), .reg_read_data,
     .band, .fine, .p, .dtc_code, .div_rst, .gear, .locked, .found_band, .found_gain
@@ -55,9 +55,11 @@ module tb_reset;
       check("in reset");
     end
     rst_n = 1'b1;
-    for (cycle = 0; cycle < 900; cycle = cycle + 1) begin
+    for (cycle = 0; cycle < 1100; cycle = cycle + 1) begin
       bbpd = $random(seed);
-      count = $random(seed);
+      // a counter near target at N.f = 18.25, one count of noise on each sample,
+      // so that the cold start runs through to tracking
+      count = 6'(((cycle + 1) * 73) / 8) + 6'($random(seed) & 1);
       reg_address = $random(seed);
       #1000 clk = 1'b1;
       #1000 check("after the rising edge");
