@@ -1,7 +1,7 @@
 Logic
 =====
 
-The logic (rtl/pll_logic.sv) runs on the 250 MHz reference clock. It contains the sequencer, the band search, the fine-gain measurement, the loop filter, the modulator, the lock detector and the register port. The sequencer has two starts. The cold start finds the band, measures the fine gain, places the fine code and runs the gears. The preset path takes band and fine from ports, as the loop bench's co-simulation does, and is selected when cold_start is clear. Once lock is declared in tracking, a loss of lock starts a warm restart, which tests the band last found, or a full restart from the band search. The DTC gain calibration is not built yet, and Logic not built yet gives its rules.
+The logic (rtl/pll_logic.sv) runs on the 250 MHz reference clock. It contains the sequencer, the band search, the fine-gain measurement, the loop filter, the modulator, the lock detector and the register port. The sequencer has two starts. The cold start finds the band, measures the fine gain, places the fine code and runs the gears. The preset path takes band and fine from ports, as the loop bench's co-simulation does, and is selected when cold_start is clear. From the first gear after every release the DCO counts are checked, and a loss starts a warm restart, which tests the band last found, or a full restart from the band search. A start that has not declared lock in time is restarted by a watchdog. In tracking, a run of decisions of one sign is taken as a phase hit and raises the loop's gain by run length. The DTC gain calibration is not built yet, and Logic not built yet gives its rules.
 
 Ports
 -----
@@ -30,36 +30,36 @@ The cold start runs the steps below. Edges are counted from the first rising edg
      - 190
      - fine 128, one band a step
    * - fine-gain counts
-     - 2 x 34
-     - 258
+     - 2 x 146
+     - 482
      - found band, fine 32 and then 224
    * - division
-     - 16
-     - 274
+     - 29
+     - 511
      - fine 224
    * - integrator load
      - 1
-     - 275
+     - 512
      - fine preset loaded
    * - divider release
      - 2
-     - 277
-     - divider released on the falling edge after edge 275
+     - 514
+     - divider released on the falling edge after edge 512
    * - gears 0, 1 and 2
-     - 3 x 64
-     - 469
+     - 3 x 48
+     - 658
      - integrator held from the release until the first sign change
    * - tracking
      -
-     - from 469
+     - from 658
      - gear 3 with the measured gain
 
-Tracking thus starts 469 cycles (1876 ns) after the release of reset. With the lock-time budget's 240 ns of tracking settle, the cold lock comes to about 2116 ns against the 3000 ns limit. These cycle counts are asserted by tests/test_rtl_cold.py. In the model bench's cold starts the loop locked at the start of gear 2 or within 25 compares of it, 1.61 to 1.72 us after reset at every corner (model runs of this revision, doc/model.rst). The budget's lock-time table still lists gears of 32 cycles (384 ns) and neither the division nor the load, so its cold total of about 1660 ns is 452 ns below this one.
+Tracking thus starts 658 cycles (2632 ns) after the release of reset, and lock is declared 96 cycles later at the soonest, because the 64-cycle spans run from gear 1 and the first span wholly in tracking ends at edge 753. These cycle counts are asserted by tests/test_rtl_cold.py. In the testbench's plant (tb_cold, three corners, N.f of 16.0, 18.25 and 20.0, releases at -0.5, 0 and +0.5 DCO period, two seeds and count phases, 2 ps rms compare jitter), every mean of 20 compares stayed under 5 ps and no single error exceeded 10 ps from 32 to 38 compares after the start of gear 2, 2568 to 2592 ns after reset. Gears of 64 cycles locked 84 ns later at worst, and a gear 1 of 32 cycles left the handover too far off for gear 2 and tracking, up to 3.44 us. The model bench was not run with this logic, so the model's cold lock is not known. The budget's lock-time table lists the earlier cold start of 32-cycle counts and gears.
 
 DCO counts
 ~~~~~~~~~~
 
-The counter's word is stages 2 to 7 of a ripple counter, so one count is two DCO periods, and the difference of successive words modulo 64 is the count over one reference cycle. A window starts on the edge that changes a code. The next two samples are dropped, because the first still spans the old code and the second holds the ring's settling, and the following 16 or 32 per-cycle counts are summed. A 16-cycle window holds 8 N.f counts, so one count of error is under 0.8% for N.f of 16 and above. The window is 18 cycles long with its dropped samples (34 for 32 cycles).
+The counter's word is stages 2 to 7 of a ripple counter, so one count is two DCO periods, and the difference of successive words modulo 64 is the count over one reference cycle. A window starts on the edge that changes a code. The next two samples are dropped, because the first still spans the old code and the second holds the ring's settling, and the following 16 or 144 per-cycle counts are summed. A 16-cycle window holds 8 N.f counts, so one count of error is under 0.8% for N.f of 16 and above. The window is 18 cycles long with its dropped samples (146 for 144 cycles).
 
 Band search
 ~~~~~~~~~~~
@@ -71,40 +71,61 @@ The search thus keeps the band whose count at fine code 128 is nearest the targe
 Fine preset and tracking gain
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Two 32-cycle windows count the found band at fine codes 32 and 224 (c32 and c224). The fine preset interpolates the target count 16 N.f between them.
+Two windows of W = 144 cycles count the found band at fine codes 32 and 224 (c32 and c224). The fine preset interpolates the target count W N.f / 2 between them.
 
-    fine = 32 + 192 (16 N.f - c32) / (c224 - c32)
+    c = 32 + 192 (W N.f / 2 - c32) / (c224 - c32)
 
-It is computed in 1/64 LSB, loaded with its six fraction bits and held in the range 0 to 255. The fine gain K_DCO / f per LSB is (c224 - c32) / (192 c128), with c128 taken as (c32 + c224) / 2, and the tracking gain that holds Kp x K_DCO / f at 5e-5 follows.
+It is computed in 1/64 LSB, loaded with its six fraction bits and held in the range 0 to 255. The chord's fine gain K_DCO / f per LSB at the target is (c224 - c32) / (192 W N.f / 2). The local gain at the preset differs from the chord by the shape of the current-starved fine cell, which the logic takes as
 
-    found_gain = round(0.3072 (c32 + c224) / (c224 - c32))
+    local / chord = s(c) = 1 + S (c - 128) / 128
 
-found_gain is in the units of track_gain (Kp = found_gain / 64 LSB, Ki = Kp / 32) and is held between 1 and 255. Both quotients come from serial dividers that run side by side, and the division step takes 16 cycles. When c224 is not above c32 no gain can be measured, and the fine preset falls back to code 128 and the gain to track_gain.
+with S the localparam SHAPE of rtl/fine_gain.sv (-0.14, held in units of 2^-16). The tracking gain that holds Kp x K_DCO / f at 5e-5 at the preset code follows, in the units of track_gain.
 
-With one count of error in each window, and counts that differ by 18 to 24 at tt, the gain can be off by up to about 11% and the fine preset by up to about 11 LSB, well inside gear 0's pull-in. The rounding of found_gain adds up to half a step, 6% at the typical value of 8.4. In a sweep of the testbench over 17 words from 16.0 to 20.0 with three start phases at each corner (tb_cold with its behavioural DCO, run outside the tests) the gain came within 7% of the model's and the preset within 8.3 LSB of the model's code.
+    found_gain = round(19.6608 W N.f / ((c224 - c32) s(c)))
+
+found_gain is held between 1 and 4095 (Kp = found_gain / 4096 LSB, a step of 0.2% at the typical 512, Ki = Kp / 32). The preset's division runs first and the gain's division after it, because the shape term needs the preset, and the division step takes 29 cycles. When c224 exceeds c32 by no more than 2 counts no gain can be measured, and the fine preset falls back to code 128 and the gain to track_gain.
+
+The error of found_gain is the sum of the terms below. The model bench measures S at each corner on transistors, and the value in the RTL is set from those figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Term
+     - Bound
+   * - count of the span
+     - each window within one count, so 2 / (c224 - c32): 1.90 to 2.40% in the testbench's plant (0.038% a code), about 2.2 to 2.8% at a transistor fine gain of 0.033 to 0.036% a code
+   * - rounding of found_gain
+     - half a step, 0.1% at 512
+   * - shape term
+     - the fine cell's local gain against the straight line in c at the preset code
+   * - target count
+     - none, because the target W N.f / 2 is exact where the earlier chord took the mean of the two counts
+
+In the plant, whose fine law is linear so that its local gain is the chord, found_gain times s(c) came within -0.64 to +1.00% of the exact gain at the three corners and 16.0, 18.25 and 20.0 (tests/test_rtl_cold.py, the count-bound cases).
 
 Gears and the integrator hold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The cold start runs gears 0, 1 and 2 for 64 cycles each, with the gains of the loop filter's table and the 16-cycle mean loaded at each handover. From the release the integrator is held, while the proportional term acts, until the first decision that differs from the first one after the release, which is integrated. The first handover ends the hold as well, because an error beyond gear 0's pull-in never changes the detector's sign. The integrator runs in every gear otherwise.
+The cold start runs gears 0, 1 and 2 for 48 cycles each, with the gains of the loop filter's table. At each handover the integrator is loaded with the mean of the whole filter output, integral and proportional term, over the gear's last 32 cycles (16 in a gear shorter than 32 on the preset path). The integrator's own mean sits off centre by the limit cycle's swing, and a mean over 16 cycles of gear 0 handed gear 1 up to 7 codes, so the span is as long as the gear allows once the pull-in from the release has passed. From the release the integrator is held, while the proportional term acts, until the first decision that differs from the first one after the release, which is integrated. The first handover ends the hold as well, because an error beyond gear 0's pull-in never changes the detector's sign. The integrator runs in every gear otherwise.
 
 Preset path
 -----------
 
 With cold_start clear, the band and fine code are taken from preset_band, preset_fine and preset_fraction for preset_length cycles, the divider is released, and the gears run from first_gear with gear_length cycles each. The integrator is not held on this path's first start, and its timing is the same as before the cold start was added, so that the loop bench's co-simulation (rtl/sim/pll_cosim.sv, with +cold=1 for the cold start) runs unchanged.
 
-Lock detection runs on this path as well. Loss is armed only once lock is declared, and lock is never declared during a pull-in, so a preset start never restarts. The outputs of pll_cosim in four closed loops with a behavioural DCO (a settling run from gear 1, a start in tracking 44 ps off, an integer word, and the counter held at zero as the model deck holds it) are compared cycle by cycle with a trace recorded over the RTL of commit 7d3acbc, which had no lock detection (tests/cases/track_trace.txt). They are identical, and lock is declared and held in the three runs whose counter runs. The model deck never declares lock, because its count is zero.
+The count checks and the watchdog run on this path as well, so a preset start whose band or fine code is far off restarts from its first count in gear 1, and one with a counter held at zero restarts over and over. The outputs of pll_cosim in four closed loops with a behavioural DCO (a settling run from gear 1, a start in tracking 44 ps off, an integer word, and the counter held at zero) are compared cycle by cycle with a trace generated by tests/make_track_trace.py (tests/cases/track_trace.txt). The trace was generated again when the handover took the mean of the whole output, the ladder was added and track_gain moved to units of 2^-12, all of which change these outputs. Lock is declared and held in the three runs whose counter runs.
 
 Lock detection
 --------------
 
-The detector runs in tracking (gear 3) after either start, unless an override is set. It sums the per-cycle DCO counts over 8-cycle and 64-cycle windows from the first tracking cycle, against targets of 4 N.f and 32 N.f counts. Lock is declared at the end of a 64-cycle span that meets all of these:
+The detector sums the per-cycle DCO counts over 8-cycle and 64-cycle windows against targets of 4 N.f and 32 N.f counts. The windows run from the first cycle of gear 1 after every release, unless an override is set, and do not restart at a handover. Lock is declared in tracking at the end of a 64-cycle span that holds no handover and meets all of these:
 
 - every 8-cycle count is within 2 counts of 4 N.f,
 - the detector gave between 16 and 48 ones (a mean within +/-1/2),
 - no 16 successive decisions have the same sign.
 
-The last rule keeps lock from being declared while a pull-in crosses zero (see the note on lock declared during a pull-in). Lock holds until a loss or a restart, and loss is armed only while it holds. Loss is declared on the first of the conditions below.
+The last rule keeps lock from being declared while a pull-in crosses zero (see the note on lock declared during a pull-in). Lock holds until a loss or a restart. Loss is declared on the first of the conditions below, the counts from gear 1 on and the rail once lock is declared. Gear 0 is left out because its Kp moves an 8-cycle count by about 1.2 counts. In the plant no count in gears 1 and 2 or in tracking tripped either threshold in a normal pull-in at the three corners, 16.0, 18.25 and 20.0, and releases of -0.5, 0 and +0.5 DCO period.
 
 .. list-table::
    :header-rows: 1
@@ -115,48 +136,98 @@ The last rule keeps lock from being declared while a pull-in crosses zero (see t
    * - an 8-cycle count off by more than 3 counts of 4 N.f
      - a large step, such as an upset of the band MSB (about 37% at band 30)
    * - a 64-cycle count off by more than 2 counts of 32 N.f
-     - a step of more than about 0.35%, such as an upset of band bit 0 or 1 (2 to 4%), whose phase slips past half a period before one sign lasts 32 cycles
-   * - one detector sign for 32 cycles
-     - a small frequency error that tracking cannot take up
-   * - the integrator's whole code at 0 or 255 for 16 cycles
+     - a step of more than about 0.35%, such as an upset of band bit 0 or 1 (2 to 4%)
+   * - the integrator's whole code at 0 or 255 for 16 cycles, in lock
      - drift to the end of the band's fine range
 
 A loss of any kind while the integrator's whole code is 0 or 255 is a rail loss. The rail reads the whole code because at the tracking Ki the last fraction of code 255 takes hundreds of cycles to fill (see the note on the integrator rail).
 
-Restarts
---------
+Phase hits
+~~~~~~~~~~
 
-A loss that is not a rail loss starts a warm restart. The integrator is frozen, fine shows its whole code, the divider is held in reset, and the band is reloaded with the band last found (preset_band on the preset path until a search has run). That band is counted over a 16-cycle window after two dropped cycles, and it passes when the count is within 2 counts of 8 N.f. The divider is then released, gears 1 and 2 run for 32 cycles each with the integrator held until the first sign change, and tracking follows. The release is seen 19 cycles after the edge that registers the loss, and tracking begins 65 cycles after the release.
-
-A full restart reruns the cold start from the band search, without the bias settle. It follows a rail loss, a warm test that fails, a write of N_INT through the register port, and a warm restart that has not declared lock after 255 cycles of tracking (see the note on the warm restart after a small frequency step). Tracking begins 406 cycles after the edge that registers the restart, with found_gain as its gain from then on.
-
-In the testbench with its tt DCO at 18.25 and band 30, 1.5 ps rms of timing error on each compare and flips at ten edges from 400 to 463 with two seeds, the restarts gave the times below. Each is measured from the flip. Settled is the first compare from which every mean of 20 compares stays under 5 ps. These are behavioural Icarus figures (tb_lock, run outside the tests), not the model's relock row.
+A strike on the ring moves its phase while its period and count stay right. In tracking such a hit shows as a run of decisions of one sign, which the ladder answers by raising the filter's gains, with no loss, no divider release and no change of the gear output.
 
 .. list-table::
    :header-rows: 1
-   :widths: 25 25 25 25
+   :widths: 40 20 40
+
+   * - Run of equal decisions
+     - Gains of
+     - Integrator
+   * - 1 to 16
+     - tracking
+     - tracking Ki
+   * - 17 to 48
+     - gear 2
+     - tracking Ki
+   * - 49 on
+     - gear 1
+     - tracking Ki, and gear 1's own Ki from the 81st
+   * - a climb that repeats the sign of the last within 256 cycles of its return
+     - as above
+     - the gear's own Ki throughout
+
+The first decision of the other sign returns the filter to tracking. A climb keeps the tracking Ki, so that a pure phase hit leaves the integrator within a fraction of a code of where it was (0.25 code at most after 200 ps, taken back out by tracking). A frequency error that tracking cannot take up climbs again with the same sign soon after it returns, or outlasts any phase hit that gear 1 pulls in, and then integrates at its gear's Ki. An error of more than about 0.35% is caught by the 64-cycle count. The ladder is held off when the tracking gain is 0 and has no setting.
+
+In the testbench's plant (tb_lock, N.f 18.25, preset path, tracking gain 512, 1.5 ps rms compare jitter, seeds 3 and 5) the hits below were ridden out with no loss and lock held throughout. Back is the time from the hit to the first compare from which every mean of 20 compares stays under 5 ps (run: python3 -m pytest -s tests/test_rtl_lock.py, Icarus, behavioural DCO, at the commit that added this table).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Hit
+     - Back, seed 3 (ns)
+     - Back, seed 5 (ns)
+   * - +10 ps, -10 ps
+     - 96, 108
+     - 116, 84
+   * - +50 ps, -50 ps
+     - 208, 216
+     - 220, 200
+   * - +200 ps, -200 ps
+     - 408, 420
+     - 412, 404
+   * - one DCO period (219.2 ps)
+     - 412
+     - 416
+   * - ring step of +0.1%, -0.1% (taken up)
+     - 1028, 1000
+     -
+
+A step of the ring between about 0.15% and 0.35% is neither a loss nor taken up quickly: -0.3% took 2.7 us with the phase up to 640 ps off (see the note on the ladder's frequency errors).
+
+Restarts
+--------
+
+A loss that is not a rail loss starts a warm restart. The integrator is loaded with the older of the last two values saved at the end of a 64-cycle count that passed, since the count that failed may have run it far after an upset, and held there. fine shows its whole code, the divider is held in reset, and the band is reloaded with the band last found (preset_band on the preset path until a search has run). That band is counted over a 16-cycle window after two dropped cycles, and it passes when the count is within 2 counts of 8 N.f. The divider is then released, gears 1 and 2 run for 48 cycles each with the integrator held until the first sign change, and tracking follows. The release is seen 19 cycles after the edge that registers the loss, and tracking begins 97 cycles after the release.
+
+A full restart reruns the cold start from the band search, without the bias settle. It follows a rail loss, a warm test that fails, a loss or a time-out before a warm restart has declared lock, a start watchdog time-out, and a write of N_INT through the register port. Tracking begins 595 cycles after the edge that registers the restart, with found_gain as its gain from then on.
+
+The start watchdog counts from the start of every start (reset, a full restart, a warm restart) while lock is not declared and no override is set. A cold, full or preset start that has not declared lock after 1024 cycles (4096 ns, against tracking from edge 658 and lock declared from edge 754), and a warm restart after 384 cycles from its loss (1536 ns, against tracking 116 cycles after the loss), is followed by a full restart, which STATUS reports.
+
+In the testbench with its tt DCO at 18.25 and band 30, 1.5 ps rms of timing error on each compare, and every release placed -0.5, 0 or +0.5 DCO period off, the restarts gave the times below from the flip to a settled phase (Icarus, run as above, not the model's relock row). Flips before the first lock use the cold start (seed 4) in gear 1 (edge 568), gear 2 (edge 628) and tracking (edge 698), and the preset path in tracking (edge 120).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
 
    * - Flip
-     - Loss declared
-     - Settled
-     - Lock declared
+     - In lock, edges 400 and 437 (ns)
+     - Before the first lock (ns)
    * - band MSB
-     - by 36 ns
-     - 164 to 192 ns
-     - 600 to 884 ns
+     - 164 to 372
+     - 164 to 400
    * - band bit 0
-     - by 296 ns
-     - 224 to 452 ns
-     - 660 to 1112 ns
+     - 272 to 460
+     - 260 to 592
    * - band bit 1
-     - by 268 ns
-     - 196 to 424 ns
-     - 744 to 1116 ns
+     - 272 to 460
+     -
 
 Register port
 -------------
 
-The port is synchronous. A register is written on the rising edge on which reg_write is high, and reg_read_data shows the register addressed on the previous edge. Every register is 16 bits wide, with unused bits read as zero.
+The port is synchronous. A register is written on the rising edge on which reg_write is high, and reg_read_data shows the register addressed on the previous edge. reg_address is 4 bits wide and every register 16 bits wide, with unused bits and addresses read as zero.
 
 .. list-table::
    :header-rows: 1
@@ -177,7 +248,7 @@ The port is synchronous. A register is written on the rising edge on which reg_w
    * - 2
      - OVERRIDE
      - read, write
-     - bit 0 band, bit 1 fine, bit 2 DTC code. A set bit replaces that output with the register below, and lock detection is held off while any bit is set (0 from reset)
+     - bit 0 band, bit 1 fine, bit 2 DTC code. A set bit replaces that output with the register below, and lock detection and the start watchdog are held off while any bit is set (0 from reset)
    * - 3
      - BAND
      - read, write
@@ -193,11 +264,15 @@ The port is synchronous. A register is written on the rising edge on which reg_w
    * - 6
      - STATUS
      - read
-     - bit 0 locked, bit 1 running (released and past the settle), bits 3 and 2 the event behind the last restart (0 none, 1 loss in tracking, 2 rail loss, 3 N_INT write), which a full restart after a warm one that did not lock leaves at 1, bits 15 to 8 the number of losses, held at 255
+     - bit 0 locked, bit 1 running (released and past the settle), bits 4 to 2 the event behind the last restart (0 none, 1 count loss, 2 rail loss, 3 N_INT write, 4 start watchdog, after 1024 cycles of a cold, full or preset start or 384 cycles of a warm restart without lock), bits 7 to 5 the number of watchdog restarts, held at 7, bits 15 to 8 the number of losses, held at 255
    * - 7
      - FOUND
      - read
-     - bits 5 to 0 found_band, bits 15 to 8 found_gain
+     - bits 5 to 0 found_band
+   * - 8
+     - GAIN
+     - read
+     - bits 11 to 0 found_gain
 
 The loop keeps running behind an override. The gains, gear lengths and preset settings are still ports, and the DTC gain calibration's G and cal_fail are not in STATUS because the calibration is not built.
 
@@ -211,11 +286,13 @@ Verification
    * - Test
      - Checks
    * - tests/test_rtl_cold.py
-     - Cold start against a behavioural DCO and counter (model/dco.va's frequency law with figures for tt, slow and fast) and an ideal divider and detector, in Icarus. Words 16.0, 18.25 and 20.0 at each corner, and 33 words from 16.0 to 20.0 at each corner for the search alone. Each window total within one count of the model, each step as the SAR and nearest pick give from those totals, the band against an exhaustive search of all 64 bands, the preset and gain against the same arithmetic on the RTL's counts and against the model within one count of error, the edges of release and gear changes, the integrator hold, the fallback, and lock of the behavioural loop at tt.
+     - Cold start against a behavioural DCO and counter (model/dco.va's frequency law with figures for tt, slow and fast) and an ideal divider and detector, in Icarus. Words 16.0, 18.25 and 20.0 at each corner, and 33 words from 16.0 to 20.0 at each corner for the search alone. Each window total within one count of the model, each step as the SAR and nearest pick give from those totals, the band against an exhaustive search of all 64 bands, the preset and gain against the same arithmetic on the RTL's counts and the gain against the plant within the count bound at each corner, known answers of the shape term, no count loss in a pull-in at each corner and word with releases of -0.5, 0 and +0.5 DCO period, the edges of release and gear changes, the integrator hold, the fallback, and lock of the behavioural loop at tt.
    * - tests/test_rtl_divider.py
      - The serial divider against integer division over 407 cases, 92 of them saturating, and its cycle count.
+   * - tests/test_rtl_filter.py
+     - The loop filter against a reference in Python through random decisions and every gear, with handovers of the whole output's mean over 16 and 32 cycles.
    * - tests/test_rtl_lock.py
-     - Lock and restarts against a behavioural DCO and counter and an ideal divider whose detector wraps at half a reference period, in Icarus. No loss in 4000 cycles of a locked loop or through a cold start. Relock after flips of band bits 5, 0 and 1 at two count phases, each by its own loss condition, with a warm restart within 1 us. Drift to the rail, with a full search into a faster band. Known answers at each threshold: periodic decisions of 16 and 12.8 ones in 64, of 48 and 51.2, and runs of 15 and 16 for lock, one sign for 31 and 32 cycles of both signs, 16 cycles in the top code, and a step of 0.2% and steps of +/-0.6% with random decisions for the 64-cycle count. A warm restart that does not lock and its full restart. A write of N.f, a staged fraction alone, and the register port's reads and overrides. pll_cosim's outputs against the recorded trace of the preset path.
+     - Lock, restarts and the ladder against a behavioural DCO and counter and an ideal divider whose detector wraps at half a reference period, in Icarus. No loss in 4000 cycles of a locked loop or through a cold start. Relock after flips of band bits 5, 0 and 1 at two count phases and three release phases, and after MSB and bit-0 flips in gear 1, gear 2 and tracking before the first lock, each within 1 us. Phase hits of +/-10, +/-50 and +/-200 ps and one DCO period at two seeds with no loss and a settled phase within 1 us, the ladder's steps at runs of 16, 17, 48 and 49 of both signs, the integrator after a hit, and steps of +/-0.1% taken up without a loss. Drift to the rail with a full search into a faster band, 16 cycles in the top code, and steps of 0.2% and +/-0.6% with random decisions for the 64-cycle count. The watchdog after 1024 cycles without lock, a DCO held off its band, a loss in a warm restart's gears, a write of N.f, a staged fraction alone, and the register port's reads and overrides. pll_cosim's outputs against the generated trace of the preset path.
    * - tests/test_rtl_reset.py
      - Every output of pll_logic known from reset, the register port's read data and locked among them, on the preset path and through a cold start to tracking.
    * - tests/test_rtl_synth.py
@@ -224,7 +301,7 @@ Verification
 Behavioural plant
 ~~~~~~~~~~~~~~~~~
 
-The cold-start, lock and trace testbenches (tb_cold, tb_lock and tb_track) close the loop through one plant, rtl/sim/loop_plant.sv. It contains the DCO as f0 (1 + fine_step fine) / (1 + band_step band), a phase integrated over each interval at constant frequency, the counter read 300 ps after each reference edge at one count per two DCO periods, and an ideal divider and DTC from the falling edge of div_rst. Each compare takes the DCO phase against N.f cycles a reference cycle from the release, adds a seeded Gaussian timing error, and gives the decision 1 ns after the edge. The error is wrapped to half a reference period, as a detector comparing each divider edge with the nearest reference edge sees it. tb_cold sets the WRAP parameter to 0, because a release several DCO cycles off must give decisions of one sign there. A step of the ring itself is applied through the plant's scale task and reaches the DCO at once.
+The cold-start, lock and trace testbenches (tb_cold, tb_lock and tb_track) close the loop through one plant, rtl/sim/loop_plant.sv. It contains the DCO as f0 (1 + fine_step fine) / (1 + band_step band), a phase integrated over each interval at constant frequency, the counter read 300 ps after each reference edge at one count per two DCO periods, and an ideal divider and DTC from the falling edge of div_rst. Each compare takes the DCO phase against N.f cycles a reference cycle from the release, adds a seeded Gaussian timing error, and gives the decision 1 ns after the edge. The error is wrapped to half a reference period, as a detector comparing each divider edge with the nearest reference edge sees it. tb_cold sets the WRAP parameter to 0, because a release several DCO cycles off must give decisions of one sign there. A step of the ring itself is applied through the plant's scale task and reaches the DCO at once, and a phase hit through its kick task. The offset plusarg places every release, a warm restart's included, that many DCO periods off the compare.
 
 The plant reads the plusargs below, so that one image serves every case.
 
@@ -265,6 +342,9 @@ The plant reads the plusargs below, so that one image serves every case.
    * - pattern_from, pattern_period, pattern_ones
      - off, 4, 1
      - from that edge, pattern_ones ones at the start of every pattern_period decisions
+   * - stuck_band
+     - off
+     - the DCO stays in this band whatever band it is given
 
 A forced decision replaces the compare's 1001 ps after it is made (after the edge when the divider is held), so the logic samples it on the next edge.
 

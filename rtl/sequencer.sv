@@ -40,9 +40,8 @@ module sequencer (
   localparam logic [7:0] GEAR_CYCLES = 8'd48;
 
   // Cycles from the start of a start to a declared lock, past which the
-  // watchdog restarts from the band search. A cold start reaches tracking
-  // after WATCHDOG_TRACKING cycles and declares lock a 64-cycle span later
-  // at the soonest; a warm restart reaches tracking 84 cycles after its loss.
+  // watchdog restarts from the band search. A cold start declares lock from
+  // edge 754, and a warm restart reaches tracking 116 cycles after its loss.
   localparam logic [10:0] START_CYCLES = 11'd1024;
   localparam logic [10:0] WARM_CYCLES = 11'd384;
 
