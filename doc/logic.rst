@@ -169,7 +169,7 @@ A strike on the ring moves its phase while its period and count stay right. In t
 
 The first decision of the other sign returns the filter to tracking. A climb keeps the tracking Ki, so that a pure phase hit leaves the integrator within a fraction of a code of where it was (0.25 code at most after 200 ps, taken back out by tracking). A frequency error that tracking cannot take up climbs again with the same sign soon after it returns, or outlasts any phase hit that gear 1 pulls in, and then integrates at its gear's Ki. An error of more than about 0.35% is caught by the 64-cycle count. The ladder is held off when the tracking gain is 0 and has no setting.
 
-In the testbench's plant (tb_lock, N.f 18.25, preset path, tracking gain 512, 1.5 ps rms compare jitter, seeds 3 and 5) the hits below were ridden out with no loss and lock held throughout. Back is the time from the hit to the first compare from which every mean of 20 compares stays under 5 ps (run: python3 -m pytest -s tests/test_rtl_lock.py, Icarus, behavioural DCO, at the commit that added this table).
+In the testbench's plant (tb_lock, N.f 18.25, preset path, tracking gain 512, 1.5 ps rms compare jitter, seeds 3 and 5) the hits below were ridden out with no loss and lock held throughout. Back is the time from the hit to the first compare from which every mean of 20 compares stays under 5 ps (run of commit 790cd64: python3 -m pytest -s tests/test_rtl_lock.py, Icarus, behavioural DCO).
 
 .. list-table::
    :header-rows: 1
@@ -205,7 +205,7 @@ A full restart reruns the cold start from the band search, without the bias sett
 
 The start watchdog counts from the start of every start (reset, a full restart, a warm restart) while lock is not declared and no override is set. A cold, full or preset start that has not declared lock after 1024 cycles (4096 ns, against tracking from edge 658 and lock declared from edge 754), and a warm restart after 384 cycles from its loss (1536 ns, against tracking 116 cycles after the loss), is followed by a full restart, which STATUS reports.
 
-In the testbench with its tt DCO at 18.25 and band 30, 1.5 ps rms of timing error on each compare, and every release placed -0.5, 0 or +0.5 DCO period off, the restarts gave the times below from the flip to a settled phase (Icarus, run as above, not the model's relock row). Flips before the first lock use the cold start (seed 4) in gear 1 (edge 568), gear 2 (edge 628) and tracking (edge 698), and the preset path in tracking (edge 120).
+In the testbench with its tt DCO at 18.25 and band 30, 1.5 ps rms of timing error on each compare, and every release placed -0.5, 0 or +0.5 DCO period off, the restarts gave the times below from the flip to a settled phase (Icarus run of commit 790cd64, not the model's relock row). Flips before the first lock use the cold start (seed 4) in gear 1 (edge 568), gear 2 (edge 628) and tracking (edge 698), and the preset path in tracking (edge 120).
 
 .. list-table::
    :header-rows: 1
