@@ -5,6 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from mayvane import spice
+from mayvane.dac import MID_COUNT, thermometer
 from mayvane.oscillator import pick_band, stage_cycle
 from mayvane.waveform import MeasurementError, crossings
 
@@ -168,9 +169,10 @@ def deck(settings, windows, meters=False, saves=(), options=OPTIONS[0], step=STE
     fine_net, unit_net, dtc_net = ("bias_fine", "bias_unit", "bias_dtc") if meters else ("i_fine", "i_unit", "i_dtc")
     band_ports = " ".join(ports["band%d" % bit] for bit in range(5, -1, -1))
     fine_ports = " ".join(ports["fine%d" % bit] for bit in range(7, -1, -1))
+    unary_ports = " ".join("high" if level else "low" for level in reversed(thermometer(MID_COUNT)))
     lines += [
         "xbias high %s %s %s vdd 0 bias" % (fine_net, unit_net, dtc_net),
-        "xdco %s %s i_fine i_unit tap vdd 0 dco" % (band_ports, fine_ports),
+        "xdco %s %s %s i_fine i_unit tap vdd 0 dco" % (band_ports, fine_ports, unary_ports),
         ".include %s" % (spice.ROOT / "benches" / "bias_loads.sp"),
         "xdtc_load i_dtc 0 dtc_diode",
     ]

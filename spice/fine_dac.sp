@@ -1,4 +1,5 @@
-.subckt fine_dac fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 i_unit i_out vdd vss
+.subckt fine_dac fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
++ unary7 unary6 unary5 unary4 unary3 unary2 unary1 unary0 i_unit i_out vdd vss
 
 * unit sizing for the major carry: a unit is a stack of eight 20 nm gates at 100 fins, the gate
 * area of 800 minimum devices, so sigma(vth) = 20 mV / sqrt(800) = 0.71 mV. At 1.8 uA a unit
@@ -130,6 +131,112 @@ Mdump0 vss fine0 unit0 vdd pmos_lvt l=20n nfin=1
 Minvp0 fine0_b fine0 vdd vdd pmos_lvt l=20n nfin=2
 Minvn0 fine0_b fine0 vss vss nmos_lvt l=20n nfin=2
 
+* unary cells
+* eight cells, thermometer coded, carry the loop's proportional term and dither, so that
+* the binary code holds still in lock
+Mcell0_1 cell0_1 i_unit vdd vdd pmos_lvt l=20n nfin=100 $ bit 0's unit, so a cell steps one LSB
+Mcell0_2 cell0_2 i_unit cell0_1 vdd pmos_lvt l=20n nfin=100
+Mcell0_3 cell0_3 i_unit cell0_2 vdd pmos_lvt l=20n nfin=100
+Mcell0_4 cell0_4 i_unit cell0_3 vdd pmos_lvt l=20n nfin=100
+Mcell0_5 cell0_5 i_unit cell0_4 vdd pmos_lvt l=20n nfin=100
+Mcell0_6 cell0_6 i_unit cell0_5 vdd pmos_lvt l=20n nfin=100
+Mcell0_7 cell0_7 i_unit cell0_6 vdd pmos_lvt l=20n nfin=100
+Mcell0_8 cell0 i_unit cell0_7 vdd pmos_lvt l=20n nfin=100
+Mcellout0 i_out unary0_b cell0 vdd pmos_lvt l=20n nfin=1 $ one fin a unit, so the cell sits at the binary units' drain voltage
+Mcelldump0 vss unary0 cell0 vdd pmos_lvt l=20n nfin=1
+Mcellinvp0 unary0_b unary0 vdd vdd pmos_lvt l=20n nfin=2 $ bit 0's inverter, the same edge into the same switch
+Mcellinvn0 unary0_b unary0 vss vss nmos_lvt l=20n nfin=2
+
+Mcell1_1 cell1_1 i_unit vdd vdd pmos_lvt l=20n nfin=100
+Mcell1_2 cell1_2 i_unit cell1_1 vdd pmos_lvt l=20n nfin=100
+Mcell1_3 cell1_3 i_unit cell1_2 vdd pmos_lvt l=20n nfin=100
+Mcell1_4 cell1_4 i_unit cell1_3 vdd pmos_lvt l=20n nfin=100
+Mcell1_5 cell1_5 i_unit cell1_4 vdd pmos_lvt l=20n nfin=100
+Mcell1_6 cell1_6 i_unit cell1_5 vdd pmos_lvt l=20n nfin=100
+Mcell1_7 cell1_7 i_unit cell1_6 vdd pmos_lvt l=20n nfin=100
+Mcell1_8 cell1 i_unit cell1_7 vdd pmos_lvt l=20n nfin=100
+Mcellout1 i_out unary1_b cell1 vdd pmos_lvt l=20n nfin=1
+Mcelldump1 vss unary1 cell1 vdd pmos_lvt l=20n nfin=1
+Mcellinvp1 unary1_b unary1 vdd vdd pmos_lvt l=20n nfin=2
+Mcellinvn1 unary1_b unary1 vss vss nmos_lvt l=20n nfin=2
+
+Mcell2_1 cell2_1 i_unit vdd vdd pmos_lvt l=20n nfin=100
+Mcell2_2 cell2_2 i_unit cell2_1 vdd pmos_lvt l=20n nfin=100
+Mcell2_3 cell2_3 i_unit cell2_2 vdd pmos_lvt l=20n nfin=100
+Mcell2_4 cell2_4 i_unit cell2_3 vdd pmos_lvt l=20n nfin=100
+Mcell2_5 cell2_5 i_unit cell2_4 vdd pmos_lvt l=20n nfin=100
+Mcell2_6 cell2_6 i_unit cell2_5 vdd pmos_lvt l=20n nfin=100
+Mcell2_7 cell2_7 i_unit cell2_6 vdd pmos_lvt l=20n nfin=100
+Mcell2_8 cell2 i_unit cell2_7 vdd pmos_lvt l=20n nfin=100
+Mcellout2 i_out unary2_b cell2 vdd pmos_lvt l=20n nfin=1
+Mcelldump2 vss unary2 cell2 vdd pmos_lvt l=20n nfin=1
+Mcellinvp2 unary2_b unary2 vdd vdd pmos_lvt l=20n nfin=2
+Mcellinvn2 unary2_b unary2 vss vss nmos_lvt l=20n nfin=2
+
+Mcell3_1 cell3_1 i_unit vdd vdd pmos_lvt l=20n nfin=100
+Mcell3_2 cell3_2 i_unit cell3_1 vdd pmos_lvt l=20n nfin=100
+Mcell3_3 cell3_3 i_unit cell3_2 vdd pmos_lvt l=20n nfin=100
+Mcell3_4 cell3_4 i_unit cell3_3 vdd pmos_lvt l=20n nfin=100
+Mcell3_5 cell3_5 i_unit cell3_4 vdd pmos_lvt l=20n nfin=100
+Mcell3_6 cell3_6 i_unit cell3_5 vdd pmos_lvt l=20n nfin=100
+Mcell3_7 cell3_7 i_unit cell3_6 vdd pmos_lvt l=20n nfin=100
+Mcell3_8 cell3 i_unit cell3_7 vdd pmos_lvt l=20n nfin=100
+Mcellout3 i_out unary3_b cell3 vdd pmos_lvt l=20n nfin=1
+Mcelldump3 vss unary3 cell3 vdd pmos_lvt l=20n nfin=1
+Mcellinvp3 unary3_b unary3 vdd vdd pmos_lvt l=20n nfin=2
+Mcellinvn3 unary3_b unary3 vss vss nmos_lvt l=20n nfin=2
+
+Mcell4_1 cell4_1 i_unit vdd vdd pmos_lvt l=20n nfin=100
+Mcell4_2 cell4_2 i_unit cell4_1 vdd pmos_lvt l=20n nfin=100
+Mcell4_3 cell4_3 i_unit cell4_2 vdd pmos_lvt l=20n nfin=100
+Mcell4_4 cell4_4 i_unit cell4_3 vdd pmos_lvt l=20n nfin=100
+Mcell4_5 cell4_5 i_unit cell4_4 vdd pmos_lvt l=20n nfin=100
+Mcell4_6 cell4_6 i_unit cell4_5 vdd pmos_lvt l=20n nfin=100
+Mcell4_7 cell4_7 i_unit cell4_6 vdd pmos_lvt l=20n nfin=100
+Mcell4_8 cell4 i_unit cell4_7 vdd pmos_lvt l=20n nfin=100
+Mcellout4 i_out unary4_b cell4 vdd pmos_lvt l=20n nfin=1
+Mcelldump4 vss unary4 cell4 vdd pmos_lvt l=20n nfin=1
+Mcellinvp4 unary4_b unary4 vdd vdd pmos_lvt l=20n nfin=2
+Mcellinvn4 unary4_b unary4 vss vss nmos_lvt l=20n nfin=2
+
+Mcell5_1 cell5_1 i_unit vdd vdd pmos_lvt l=20n nfin=100
+Mcell5_2 cell5_2 i_unit cell5_1 vdd pmos_lvt l=20n nfin=100
+Mcell5_3 cell5_3 i_unit cell5_2 vdd pmos_lvt l=20n nfin=100
+Mcell5_4 cell5_4 i_unit cell5_3 vdd pmos_lvt l=20n nfin=100
+Mcell5_5 cell5_5 i_unit cell5_4 vdd pmos_lvt l=20n nfin=100
+Mcell5_6 cell5_6 i_unit cell5_5 vdd pmos_lvt l=20n nfin=100
+Mcell5_7 cell5_7 i_unit cell5_6 vdd pmos_lvt l=20n nfin=100
+Mcell5_8 cell5 i_unit cell5_7 vdd pmos_lvt l=20n nfin=100
+Mcellout5 i_out unary5_b cell5 vdd pmos_lvt l=20n nfin=1
+Mcelldump5 vss unary5 cell5 vdd pmos_lvt l=20n nfin=1
+Mcellinvp5 unary5_b unary5 vdd vdd pmos_lvt l=20n nfin=2
+Mcellinvn5 unary5_b unary5 vss vss nmos_lvt l=20n nfin=2
+
+Mcell6_1 cell6_1 i_unit vdd vdd pmos_lvt l=20n nfin=100
+Mcell6_2 cell6_2 i_unit cell6_1 vdd pmos_lvt l=20n nfin=100
+Mcell6_3 cell6_3 i_unit cell6_2 vdd pmos_lvt l=20n nfin=100
+Mcell6_4 cell6_4 i_unit cell6_3 vdd pmos_lvt l=20n nfin=100
+Mcell6_5 cell6_5 i_unit cell6_4 vdd pmos_lvt l=20n nfin=100
+Mcell6_6 cell6_6 i_unit cell6_5 vdd pmos_lvt l=20n nfin=100
+Mcell6_7 cell6_7 i_unit cell6_6 vdd pmos_lvt l=20n nfin=100
+Mcell6_8 cell6 i_unit cell6_7 vdd pmos_lvt l=20n nfin=100
+Mcellout6 i_out unary6_b cell6 vdd pmos_lvt l=20n nfin=1
+Mcelldump6 vss unary6 cell6 vdd pmos_lvt l=20n nfin=1
+Mcellinvp6 unary6_b unary6 vdd vdd pmos_lvt l=20n nfin=2
+Mcellinvn6 unary6_b unary6 vss vss nmos_lvt l=20n nfin=2
+
+Mcell7_1 cell7_1 i_unit vdd vdd pmos_lvt l=20n nfin=100
+Mcell7_2 cell7_2 i_unit cell7_1 vdd pmos_lvt l=20n nfin=100
+Mcell7_3 cell7_3 i_unit cell7_2 vdd pmos_lvt l=20n nfin=100
+Mcell7_4 cell7_4 i_unit cell7_3 vdd pmos_lvt l=20n nfin=100
+Mcell7_5 cell7_5 i_unit cell7_4 vdd pmos_lvt l=20n nfin=100
+Mcell7_6 cell7_6 i_unit cell7_5 vdd pmos_lvt l=20n nfin=100
+Mcell7_7 cell7_7 i_unit cell7_6 vdd pmos_lvt l=20n nfin=100
+Mcell7_8 cell7 i_unit cell7_7 vdd pmos_lvt l=20n nfin=100
+Mcellout7 i_out unary7_b cell7 vdd pmos_lvt l=20n nfin=1
+Mcelldump7 vss unary7 cell7 vdd pmos_lvt l=20n nfin=1
+Mcellinvp7 unary7_b unary7 vdd vdd pmos_lvt l=20n nfin=2
+Mcellinvn7 unary7_b unary7 vss vss nmos_lvt l=20n nfin=2
 * wire load
 Cwire_ref_1 ref_1 vss {0.15f*cap_scale*wire_scale}
 Cwire_ref_2 ref_2 vss {0.15f*cap_scale*wire_scale}
@@ -210,5 +317,77 @@ Cwire_unit0_6 unit0_6 vss {0.15f*cap_scale*wire_scale}
 Cwire_unit0_7 unit0_7 vss {0.15f*cap_scale*wire_scale}
 Cwire_unit0 unit0 vss {0.15f*cap_scale*wire_scale}
 Cwire_fine0_b fine0_b vss {0.15f*cap_scale*wire_scale}
+Cwire_cell0_1 cell0_1 vss {0.15f*cap_scale*wire_scale}
+Cwire_cell0_2 cell0_2 vss {0.15f*cap_scale*wire_scale}
+Cwire_cell0_3 cell0_3 vss {0.15f*cap_scale*wire_scale}
+Cwire_cell0_4 cell0_4 vss {0.15f*cap_scale*wire_scale}
+Cwire_cell0_5 cell0_5 vss {0.15f*cap_scale*wire_scale}
+Cwire_cell0_6 cell0_6 vss {0.15f*cap_scale*wire_scale}
+Cwire_cell0_7 cell0_7 vss {0.15f*cap_scale*wire_scale}
+Cwire_cell0 cell0 vss {0.15f*cap_scale*wire_scale}
+Cwire_unary0_b unary0_b vss {0.15f*cap_scale*wire_scale}
+Cwire_cell1_1 cell1_1 vss {0.15f*cap_scale*wire_scale}
+Cwire_cell1_2 cell1_2 vss {0.15f*cap_scale*wire_scale}
+Cwire_cell1_3 cell1_3 vss {0.15f*cap_scale*wire_scale}
+Cwire_cell1_4 cell1_4 vss {0.15f*cap_scale*wire_scale}
+Cwire_cell1_5 cell1_5 vss {0.15f*cap_scale*wire_scale}
+Cwire_cell1_6 cell1_6 vss {0.15f*cap_scale*wire_scale}
+Cwire_cell1_7 cell1_7 vss {0.15f*cap_scale*wire_scale}
+Cwire_cell1 cell1 vss {0.15f*cap_scale*wire_scale}
+Cwire_unary1_b unary1_b vss {0.15f*cap_scale*wire_scale}
+Cwire_cell2_1 cell2_1 vss {0.15f*cap_scale*wire_scale}
+Cwire_cell2_2 cell2_2 vss {0.15f*cap_scale*wire_scale}
+Cwire_cell2_3 cell2_3 vss {0.15f*cap_scale*wire_scale}
+Cwire_cell2_4 cell2_4 vss {0.15f*cap_scale*wire_scale}
+Cwire_cell2_5 cell2_5 vss {0.15f*cap_scale*wire_scale}
+Cwire_cell2_6 cell2_6 vss {0.15f*cap_scale*wire_scale}
+Cwire_cell2_7 cell2_7 vss {0.15f*cap_scale*wire_scale}
+Cwire_cell2 cell2 vss {0.15f*cap_scale*wire_scale}
+Cwire_unary2_b unary2_b vss {0.15f*cap_scale*wire_scale}
+Cwire_cell3_1 cell3_1 vss {0.15f*cap_scale*wire_scale}
+Cwire_cell3_2 cell3_2 vss {0.15f*cap_scale*wire_scale}
+Cwire_cell3_3 cell3_3 vss {0.15f*cap_scale*wire_scale}
+Cwire_cell3_4 cell3_4 vss {0.15f*cap_scale*wire_scale}
+Cwire_cell3_5 cell3_5 vss {0.15f*cap_scale*wire_scale}
+Cwire_cell3_6 cell3_6 vss {0.15f*cap_scale*wire_scale}
+Cwire_cell3_7 cell3_7 vss {0.15f*cap_scale*wire_scale}
+Cwire_cell3 cell3 vss {0.15f*cap_scale*wire_scale}
+Cwire_unary3_b unary3_b vss {0.15f*cap_scale*wire_scale}
+Cwire_cell4_1 cell4_1 vss {0.15f*cap_scale*wire_scale}
+Cwire_cell4_2 cell4_2 vss {0.15f*cap_scale*wire_scale}
+Cwire_cell4_3 cell4_3 vss {0.15f*cap_scale*wire_scale}
+Cwire_cell4_4 cell4_4 vss {0.15f*cap_scale*wire_scale}
+Cwire_cell4_5 cell4_5 vss {0.15f*cap_scale*wire_scale}
+Cwire_cell4_6 cell4_6 vss {0.15f*cap_scale*wire_scale}
+Cwire_cell4_7 cell4_7 vss {0.15f*cap_scale*wire_scale}
+Cwire_cell4 cell4 vss {0.15f*cap_scale*wire_scale}
+Cwire_unary4_b unary4_b vss {0.15f*cap_scale*wire_scale}
+Cwire_cell5_1 cell5_1 vss {0.15f*cap_scale*wire_scale}
+Cwire_cell5_2 cell5_2 vss {0.15f*cap_scale*wire_scale}
+Cwire_cell5_3 cell5_3 vss {0.15f*cap_scale*wire_scale}
+Cwire_cell5_4 cell5_4 vss {0.15f*cap_scale*wire_scale}
+Cwire_cell5_5 cell5_5 vss {0.15f*cap_scale*wire_scale}
+Cwire_cell5_6 cell5_6 vss {0.15f*cap_scale*wire_scale}
+Cwire_cell5_7 cell5_7 vss {0.15f*cap_scale*wire_scale}
+Cwire_cell5 cell5 vss {0.15f*cap_scale*wire_scale}
+Cwire_unary5_b unary5_b vss {0.15f*cap_scale*wire_scale}
+Cwire_cell6_1 cell6_1 vss {0.15f*cap_scale*wire_scale}
+Cwire_cell6_2 cell6_2 vss {0.15f*cap_scale*wire_scale}
+Cwire_cell6_3 cell6_3 vss {0.15f*cap_scale*wire_scale}
+Cwire_cell6_4 cell6_4 vss {0.15f*cap_scale*wire_scale}
+Cwire_cell6_5 cell6_5 vss {0.15f*cap_scale*wire_scale}
+Cwire_cell6_6 cell6_6 vss {0.15f*cap_scale*wire_scale}
+Cwire_cell6_7 cell6_7 vss {0.15f*cap_scale*wire_scale}
+Cwire_cell6 cell6 vss {0.15f*cap_scale*wire_scale}
+Cwire_unary6_b unary6_b vss {0.15f*cap_scale*wire_scale}
+Cwire_cell7_1 cell7_1 vss {0.15f*cap_scale*wire_scale}
+Cwire_cell7_2 cell7_2 vss {0.15f*cap_scale*wire_scale}
+Cwire_cell7_3 cell7_3 vss {0.15f*cap_scale*wire_scale}
+Cwire_cell7_4 cell7_4 vss {0.15f*cap_scale*wire_scale}
+Cwire_cell7_5 cell7_5 vss {0.15f*cap_scale*wire_scale}
+Cwire_cell7_6 cell7_6 vss {0.15f*cap_scale*wire_scale}
+Cwire_cell7_7 cell7_7 vss {0.15f*cap_scale*wire_scale}
+Cwire_cell7 cell7 vss {0.15f*cap_scale*wire_scale}
+Cwire_unary7_b unary7_b vss {0.15f*cap_scale*wire_scale}
 Cwire_i_out i_out vss {0.15f*cap_scale*wire_scale}
 .ends

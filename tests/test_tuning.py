@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from mayvane import driver, spice, tuning
+from mayvane import dac, driver, spice, tuning
 
 def test_tap_loads_on_the_logic_supply():
     include, instance = tuning.tap_loads()
@@ -223,25 +223,75 @@ def carries_vectors(values, settle=0.3e-9, hold=8e-9):
     return {"time": np.array(times), "i(vdac)": np.array(current)}
 
 
+def dac_current(codes, lsb=1.8e-6, short=0.0, cells=None):
+    """DAC current at each (binary, unary count) pair: codes from 128 up `short` LSB short, and
+    each cell one LSB unless cells gives its step."""
+    cells = cells or {}
+    steps = [cells.get(count, 1.0) for count in range(1, dac.UNARY_CELLS + 1)]
+    return [lsb * (code - short * (code >= 128) + sum(steps[:count]) - sum(steps[:dac.MID_COUNT]))
+            for code, count in codes]
+
+
+def test_carries_sweep_steps_every_cell_at_one_binary_code():
+    from benches.dco import carries
+
+    codes = carries.sweep_codes()
+    assert len(codes) == len(set(codes)) == 16 + dac.UNARY_CELLS
+    assert [code for code, count in codes if count == dac.MID_COUNT] == [
+        0, 31, 32, 63, 64, 95, 96, 127, 128, 159, 160, 191, 192, 223, 224, 255]
+    assert sorted(count for code, count in codes if code == carries.UNARY_BINARY) == list(range(dac.UNARY_CELLS + 1))
+
+
 def test_carries_known_dnl_on_uneven_steps(corner, monkeypatch, tmp_path):
     from benches.dco import carries
 
-    lsb = 1.8e-6
     codes = carries.sweep_codes()
     # codes from 128 up run 0.05 LSB short, so 127 to 128 carries -0.05 LSB
-    values = [lsb * (code - 0.05 * (code >= 128)) for code in codes]
+    values = dac_current(codes, short=0.05)
     monkeypatch.setattr(spice, "run_stepped", lambda text, folder, name, stop, steps: carries_vectors(values))
-    dnl, (worst, value), _ = carries.measure(tmp_path, {"fine": 1.7e-3, "unit": 0.8e-3})
+    steps = carries.measure(tmp_path, {"fine": 1.7e-3, "unit": 0.8e-3})
+    worst, value = steps.worst
     assert worst == 128
     assert value == pytest.approx(-0.05, abs=2e-3)
-    assert all(abs(dnl[carry]) < 2e-3 for carry in dnl if carry != 128)
+    assert all(abs(steps.dnl[carry]) < 2e-3 for carry in steps.dnl if carry != 128)
+    # the LSB from codes 0 to 255 is 254.95 / 255 of a cell
+    assert steps.ratio == pytest.approx(255 / 254.95, abs=2e-4)
+
+
+@pytest.mark.parametrize("cells, farthest, largest", [({6: 1.05, 2: 0.98}, 6, 6), ({2: 0.95, 6: 1.02}, 2, 2)])
+def test_carries_known_unary_steps(corner, monkeypatch, tmp_path, cells, farthest, largest):
+    from benches.dco import carries
+
+    codes = carries.sweep_codes()
+    values = dac_current(codes, cells=cells)
+    monkeypatch.setattr(spice, "run_stepped", lambda text, folder, name, stop, steps: carries_vectors(values))
+    steps = carries.measure(tmp_path, {"fine": 1.7e-3, "unit": 0.8e-3})
+    mean = (dac.UNARY_CELLS + sum(step - 1 for step in cells.values())) / dac.UNARY_CELLS
+    assert steps.ratio == pytest.approx(mean, abs=2e-4)
+    assert steps.unary_worst[0] == farthest
+    assert steps.unary_worst[1] == pytest.approx(cells[farthest], abs=2e-4)
+    assert steps.unary_dnl[0] == largest
+    assert steps.unary_dnl[1] == pytest.approx(cells[largest] / mean - 1, abs=2e-4)
+    assert steps.unary[1] == pytest.approx(1.0, abs=2e-4)
+
+
+def test_carries_garbled_current_fails(corner, monkeypatch, tmp_path):
+    from benches.dco import carries
+
+    codes = carries.sweep_codes()
+    values = dac_current(codes)
+    vectors = carries_vectors(values)
+    hold = codes.index((carries.UNARY_BINARY, 7))
+    vectors["i(vdac)"][(vectors["time"] > (hold + 0.5) * carries.HOLD) & (vectors["time"] < (hold + 1) * carries.HOLD)] = np.nan
+    monkeypatch.setattr(spice, "run_stepped", lambda text, folder, name, stop, steps: vectors)
+    with pytest.raises(spice.SimulationError, match="not finite"):
+        carries.measure(tmp_path, {"fine": 1.7e-3, "unit": 0.8e-3})
 
 
 def test_carries_unsettled_code_fails(corner, monkeypatch, tmp_path):
     from benches.dco import carries
 
-    codes = carries.sweep_codes()
-    values = [1.8e-6 * code for code in codes]
+    values = dac_current(carries.sweep_codes())
     monkeypatch.setattr(spice, "run_stepped",
                         lambda text, folder, name, stop, steps: carries_vectors(values, settle=2e-9))
     with pytest.raises(spice.SimulationError, match="still moves"):
@@ -253,6 +303,25 @@ def test_carries_deck_caps_the_step_loosely(corner):
 
     text, stop = carries.deck(carries.sweep_codes(), {"fine": 1.7e-3, "unit": 0.8e-3})
     assert ".tran 10p %dp 0 {step}" % round(stop * 1e12) in text
-    assert "method=gear" in text
+    assert "method=gear" in (carries.HERE / "carries.sp").read_text()
+    assert ".include %s" % (carries.HERE / "carries.sp") in text
     assert carries.STEPS[0] == "100p"
     assert [float(cap[:-1]) for cap in carries.STEPS] == sorted((float(cap[:-1]) for cap in carries.STEPS), reverse=True)
+
+
+def test_carries_deck_drives_the_unary_cells_as_a_thermometer(corner):
+    from benches.dco import carries
+
+    text, _ = carries.deck([(0, 4), (128, 0), (128, 8)], {"fine": 1.7e-3, "unit": 0.8e-3})
+    assert "vunary3 unary3 0 pwl(0 {vdd*1} 8000.0p {vdd*1} 8020.0p {vdd*0} 16000.0p {vdd*0} 16020.0p {vdd*1})" in text
+    assert "vunary4 unary4 0 pwl(0 {vdd*0} 16000.0p {vdd*0} 16020.0p {vdd*1})" in text
+    assert "vfine7 fine7 0 pwl(0 {vdd*0} 8000.0p {vdd*0} 8020.0p {vdd*1})" in text
+
+
+def test_deck_holds_the_unary_cells_at_mid_count(corner):
+    windows = tuning.schedule([(0, 255)], tuning.UNKNOWN)
+    instance = next(line for line in tuning.deck([(0, 255)], windows).splitlines() if line.startswith("xdco "))
+    fields = instance.split()
+    # band5..band0, fine7..fine0, then unary7..unary0
+    assert fields[15:23] == ["low"] * 4 + ["high"] * 4
+    assert fields[23:] == ["i_fine", "i_unit", "tap", "vdd", "0", "dco"]

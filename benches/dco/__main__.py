@@ -4,6 +4,7 @@ import numpy as np
 
 from benches.dco import carries
 from mayvane import driver, spice, tuning
+from mayvane.dac import MID_COUNT, UNARY_CELLS
 from mayvane.oscillator import overlap_pct
 
 TOP = tuning.CODES - 1
@@ -69,7 +70,7 @@ def main():
     kit = driver.measure(folder)
     estimate, currents = startup(folder, kit)
     if full:
-        dnl, (worst_carry, worst_dnl), _ = carries.measure(folder, currents)
+        steps = carries.measure(folder, currents)
     table = tuning.band_table(folder, estimate, kit=kit)
 
     # the band sweep must agree with the start-up run at the same setting
@@ -93,13 +94,13 @@ def main():
     print("overlap_pct = %.2f" % overlap_pct(low, high, 4.0e9, 5.0e9))
     print("fine_share_pct = %.2f" % (min(shares) * 100))
     if full:
-        print_codes(folder, table, estimate, kit, dnl, worst_carry, worst_dnl)
+        print_codes(folder, table, estimate, kit, steps)
     print("bias after start-up from zero: i_fine %.4f mA, i_unit %.2f uA, i_dtc %.2f uA"
           % (currents["fine"] * 1e3, currents["unit"] * 1e6, currents["dtc"] * 1e6))
 
 
-def print_codes(folder, table, estimate, kit, dnl, worst_carry, worst_dnl):
-    """Codes, fine steps and power at the targets, and the carries' DNL."""
+def print_codes(folder, table, estimate, kit, steps):
+    """Codes, fine steps and power at the targets, the carries' DNL and the unary cells' steps."""
     # each target's code is predicted with the bend that the earlier targets' runs measured
     found = {}
     for target in TARGETS:
@@ -113,16 +114,23 @@ def print_codes(folder, table, estimate, kit, dnl, worst_carry, worst_dnl):
         print("fine_%s = %d" % (tag, codes.fine))
         print("kdco_%s_pct = %.4f" % (tag, codes.step * 100))
     print("dco_power_mw = %.3f" % (found[TARGETS[-1]].power * 1e3))
-    for carry in sorted(dnl):
-        print("carry_dnl_%d_lsb = %.4f" % (carry - 1, dnl[carry]))
-    print("carry_dnl_worst_lsb = %.4f" % worst_dnl)
+    for carry in sorted(steps.dnl):
+        print("carry_dnl_%d_lsb = %.4f" % (carry - 1, steps.dnl[carry]))
+    print("carry_dnl_worst_lsb = %.4f" % steps.worst[1])
+    print("unary_step_lsb = %.4f" % steps.unary_worst[1])
+    print("unary_ratio = %.5f" % steps.ratio)
+    print("unary_dnl_worst = %.5f" % steps.unary_dnl[1])
 
     for target in TARGETS:
         codes = found[target]
         print("codes for %.1f GHz: band %d, fine %d, measured %.4f GHz, band's mean step %.4f %% per LSB, bend %.4f"
               % (target / 1e9, codes.band, codes.fine, codes.frequency / 1e9, codes.step * 100, codes.bend))
-    print("worst carry %d to %d, the LSB taken from codes 0 to 255 of the dac current into i_fine"
-          % (worst_carry - 1, worst_carry))
+    print("worst carry %d to %d, the LSB taken from codes 0 to 255 of the dac current into i_fine, with %d unary cells on"
+          % (steps.worst[0] - 1, steps.worst[0], MID_COUNT))
+    print("unary cell steps at binary code %d, counts 0 to %d: %s LSB; farthest from one LSB the step to %d, "
+          "largest own dnl the step to %d" % (carries.UNARY_BINARY, UNARY_CELLS,
+                                              " ".join("%.5f" % steps.unary[count] for count in sorted(steps.unary)),
+                                              steps.unary_worst[0], steps.unary_dnl[0]))
 
 
 if __name__ == "__main__":

@@ -1,9 +1,14 @@
+from dataclasses import dataclass
+from pathlib import Path
+
 import numpy as np
 
 from mayvane.tuning import bits, pwl
 from mayvane import spice
-from mayvane.dac import MAJOR_CARRIES, carry_dnl, worst_carry
+from mayvane.dac import MAJOR_CARRIES, MID_COUNT, UNARY_CELLS, carry_dnl, thermometer, unary_figures, unary_steps, worst_carry
 from mayvane.waveform import MeasurementError
+
+HERE = Path(__file__).resolve().parent
 
 # a carry settles over a few ns, so each code is held for 8 ns, and a code whose last two
 # averages differ by more than SETTLED LSB fails the run
@@ -15,43 +20,45 @@ SETTLED = 0.02
 # times the CPU time.
 STEPS = ("100p", "10p", "4p")
 
+# binary code held while the unary cells step, where the loop's codes sit on average
+UNARY_BINARY = 128
+
+
+@dataclass
+class Steps:
+    dnl: dict
+    worst: tuple
+    unary: dict
+    ratio: float
+    unary_worst: tuple
+    unary_dnl: tuple
+    values: dict
+
 
 def sweep_codes(carries=MAJOR_CARRIES):
-    return [0] + [code for carry in carries for code in (carry - 1, carry)] + [255]
+    """(binary, unary count) pairs: the binary codes beside each carry with the cells at mid count,
+    then every count at UNARY_BINARY."""
+    binary = [0] + [code for carry in carries for code in (carry - 1, carry)] + [255]
+    codes = [(code, MID_COUNT) for code in binary]
+    return codes + [(UNARY_BINARY, count) for count in range(UNARY_CELLS + 1) if (UNARY_BINARY, count) not in codes]
 
 
 def deck(codes, currents):
-    """Ring and fine DAC stepping through codes, the DAC's output current metered into i_fine.
-
-    A DC sweep of this deck fails to converge at some codes, with or without the bias cell,
-    so the codes are held in turn in a transient. The bias is replaced by its measured i_fine
-    and i_unit as ideal sources, and the ring's supply is held at 0 V so that nothing
-    oscillates. The diode that loads i_fine sits on vss and keeps its own characteristic.
-    """
+    """Run deck of the carries circuit stepping through codes, each held for HOLD ({step} left open)."""
     times = [index * HOLD for index in range(len(codes))]
     stop = len(codes) * HOLD
     lines = [
-        "* fine dac carries into the ring's fine bias",
+        "* fine dac carries and unary cells",
         spice.header().rstrip(),
-        "",
-        "vsup vdd 0 {vdd}",
-        "vlow low 0 0",
+        ".param fine_bias=%.6g unit_bias=%.6g" % (currents["fine"], currents["unit"]),
     ]
-
-    levels = [bits(code, 8) for code in codes]
-    for bit in range(8):
-        lines.append("vfine%d fine%d 0 pwl(%s)" % (bit, bit, pwl(times, [level[bit] for level in levels])))
-
-    fine_ports = " ".join("fine%d" % bit for bit in range(7, -1, -1))
+    binary = [bits(code, 8) for code, _ in codes]
+    unary = [thermometer(count) for _, count in codes]
+    for name, levels in (("fine", binary), ("unary", unary)):
+        for bit in range(len(levels[0])):
+            lines.append("v%s%d %s%d 0 pwl(%s)" % (name, bit, name, bit, pwl(times, [level[bit] for level in levels])))
     lines += [
-        "ibias_fine vdd i_fine %.6g" % currents["fine"],
-        "ibias_unit i_unit 0 %.6g" % currents["unit"],
-        "xring low low low low low low i_fine tap low 0 ring",
-        "xdac %s i_unit dac_out vdd 0 fine_dac" % fine_ports,
-        "vdac dac_out i_fine 0",
-        "",
-        # trapezoidal steps leave the metered current ringing from point to point, so gear is used
-        ".option noopiter method=gear",
+        ".include %s" % (HERE / "carries.sp"),
         ".tran 10p %dp 0 {step}" % round(stop * 1e12),
         ".save i(vdac) v(i_fine)",
         ".end",
@@ -61,7 +68,7 @@ def deck(codes, currents):
 
 
 def measure(folder, currents, carries=MAJOR_CARRIES):
-    """DNL of each carry from the DAC current at the codes beside it, and the worst as (carry, dnl)."""
+    """DNL of each carry and step of each unary cell, from the DAC current at the codes beside them."""
     codes = sweep_codes(carries)
     text, stop = deck(codes, currents)
     vectors = spice.run_stepped(text, folder, "carries", stop, STEPS)
@@ -81,15 +88,20 @@ def measure(folder, currents, carries=MAJOR_CARRIES):
         end = (index + 1) * HOLD
         values.append(mean(end - AVERAGE, end))
         earlier.append(mean(end - 2 * AVERAGE, end - AVERAGE))
+    value = dict(zip(codes, values))
+    binary = [code for code, count in codes if count == MID_COUNT]
+    counts = [count for code, count in codes if code == UNARY_BINARY]
     try:
-        dnl = carry_dnl(codes, values, carries)
+        dnl = carry_dnl(binary, [value[(code, MID_COUNT)] for code in binary], carries)
         worst = worst_carry(dnl)
+        lsb = (value[(binary[-1], MID_COUNT)] - value[(binary[0], MID_COUNT)]) / (binary[-1] - binary[0])
+        unary = unary_steps(counts, [value[(UNARY_BINARY, count)] for count in counts], lsb)
+        ratio, unary_worst, unary_dnl = unary_figures(unary)
     except MeasurementError as error:
         raise spice.SimulationError("carries: %s" % error)
 
-    lsb = (values[-1] - values[0]) / (codes[-1] - codes[0])
     for code, late, early in zip(codes, values, earlier):
         if abs(late - early) > SETTLED * lsb:
-            raise spice.SimulationError("carries: code %d still moves %.3g LSB in its last %.3g s"
-                                        % (code, (late - early) / lsb, AVERAGE))
-    return dnl, worst, dict(zip(codes, values))
+            raise spice.SimulationError("carries: code %d with %d cells still moves %.3g LSB in its last %.3g s"
+                                        % (code[0], code[1], (late - early) / lsb, AVERAGE))
+    return Steps(dnl, worst, unary, ratio, unary_worst, unary_dnl, value)
