@@ -17,6 +17,7 @@ module loop_filter (
   input  logic        long_mean,
   input  logic        handover,
   output logic [7:0]  fine,
+  output logic [7:0]  unary,
   output logic        rail
 );
 
@@ -24,6 +25,15 @@ module loop_filter (
   localparam int FRACTION = 17;
   localparam int WIDTH = 8 + FRACTION;
   localparam logic [WIDTH-1:0] TOP = {WIDTH{1'b1}};
+
+  // Eight unit cells of one code each, thermometer coded, beside the binary code, and MID of
+  // them on wherever the binary code alone gives the code. The binary code moves only when the
+  // integrator leaves it by more than WINDOW codes, and then to the integrator's nearest code,
+  // so a limit cycle about a boundary needs 1.5 codes of integrator swing to move it back.
+  localparam int CELLS = 8;
+  localparam int MID = 4;
+  localparam int WINDOW = 2;
+  localparam logic [7:0] MID_CELLS = 8'h0f;
 
   logic [WIDTH-1:0] integral, saved, older;
   logic [WIDTH+4:0] window_sum;
@@ -77,6 +87,30 @@ module loop_filter (
   assign dither_sum = {1'b0, dither} + {1'b0, output_value[FRACTION-1 -: 6]};
   assign fine_sum = {1'b0, output_value[WIDTH-1:FRACTION]} + {8'd0, dither_sum[6]};
 
+  // split of the dithered code between the held binary code and the cells; where the
+  // cells run out (gears 0 and 1) the binary code takes the rest
+  logic [7:0]               code, coarse, coarse_next, binary;
+  logic [8:0]               nearest;
+  logic signed [WIDTH+2:0]  residue;
+  logic signed [9:0]        offset;
+  logic [3:0]               count;
+  logic [7:0]               cells;
+
+  assign code = fine_sum[8] ? 8'hff : fine_sum[7:0];
+  assign residue = $signed({3'b000, integral_next}) - $signed({3'b000, coarse, {FRACTION{1'b0}}});
+  assign nearest = {1'b0, integral_next[WIDTH-1:FRACTION]} + {8'd0, integral_next[FRACTION-1]};
+  assign coarse_next = (residue > (WINDOW <<< FRACTION) || residue < -(WINDOW <<< FRACTION))
+                     ? (nearest[8] ? 8'hff : nearest[7:0]) : coarse;
+
+  assign offset = $signed({2'b00, code}) - $signed({2'b00, coarse_next}) + 10'(MID);
+  assign count = (offset < 0) ? 4'd0 : (offset > CELLS) ? 4'(CELLS) : offset[3:0];
+  assign binary = 8'(code + 8'(MID) - 8'(count));
+
+  logic [CELLS:0] thermometer;
+
+  assign thermometer = (CELLS + 1)'(1) << count;
+  assign cells = CELLS'(thermometer - 1'b1);
+
   // A handover loads the mean of the whole output, proportional term
   // included, because the integrator's own mean sits off centre by the
   // limit cycle's swing.
@@ -104,21 +138,29 @@ module loop_filter (
       integral <= '0;
       window_sum <= '0;
       dither <= '0;
+      coarse <= '0;
       fine <= '0;
+      unary <= MID_CELLS;
     end else if (restore) begin
       integral <= older;
     end else if (freeze) begin
       window_sum <= '0;
       dither <= '0;
+      coarse <= integral[WIDTH-1:FRACTION];
       fine <= integral[WIDTH-1:FRACTION];
+      unary <= MID_CELLS;
     end else if (preset) begin
       integral <= {preset_fine, preset_fraction, {(FRACTION - 6){1'b0}}};
       window_sum <= '0;
       dither <= '0;
+      coarse <= preset_fine;
       fine <= preset_fine;
+      unary <= MID_CELLS;
     end else if (run) begin
       dither <= dither_sum[5:0];
-      fine <= fine_sum[8] ? 8'hff : fine_sum[7:0];
+      coarse <= coarse_next;
+      fine <= binary;
+      unary <= cells;
       if (handover) begin
         integral <= long_mean ? mean_sum[WIDTH+4:5] : mean_sum[WIDTH+3:4];
         window_sum <= '0;

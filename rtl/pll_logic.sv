@@ -20,6 +20,7 @@ module pll_logic (
   output logic [15:0] reg_read_data,
   output logic [5:0]  band,
   output logic [7:0]  fine,
+  output logic [7:0]  unary,
   output logic [3:0]  p,
   output logic [7:0]  dtc_code,
   output logic        div_rst,
@@ -38,7 +39,7 @@ module pll_logic (
   logic [4:0]  word_int;
   logic [15:0] word_frac;
   logic [5:0]  search_band, home_band, band_register, override_band;
-  logic [7:0]  calibration_code, start_fine, fine_value, code_value;
+  logic [7:0]  calibration_code, start_fine, fine_value, unary_value, code_value;
   logic [11:0] start_gain;
   logic [7:0]  override_fine, override_code;
   logic [5:0]  calibration_fraction, start_fraction;
@@ -100,7 +101,8 @@ module pll_logic (
   loop_filter loop_filter (
     .clk, .rst_n, .preset(load), .freeze, .save(counted), .restore(test), .preset_fine(start_fine),
     .preset_fraction(start_fraction), .run, .bbpd, .hold, .gear(filter_gear),
-    .tracking_integral, .track_gain(start_gain), .window, .long_mean, .handover, .fine(fine_value), .rail
+    .tracking_integral, .track_gain(start_gain), .window, .long_mean, .handover, .fine(fine_value),
+    .unary(unary_value), .rail
   );
 
   modulator modulator (
@@ -128,7 +130,9 @@ module pll_logic (
   end
 
   assign band = band_override ? override_band : band_register;
+  // an override code is the binary code with the cells at their mid count
   assign fine = fine_override ? override_fine : fine_value;
+  assign unary = fine_override ? 8'h0f : unary_value;
   assign dtc_code = code_override ? override_code : code_value;
 
 endmodule

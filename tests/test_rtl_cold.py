@@ -48,10 +48,10 @@ def ratio_word(n_int, n_frac):
 def parse(log):
     steps = [tuple(int(v) for v in row)
              for row in re.findall(r"^step (\d+) band (\d+) total (\d+)$", log, re.M)]
-    edges = [dict(zip(("edge", "state", "band", "fine", "div_rst", "gear", "hold", "bbpd", "loss"),
-                      (int(v) for v in row[:9])), integral=int(row[9]), error=float(row[10]))
-             for row in re.findall(r"^edge (\d+) state (\d+) band (\d+) fine (\d+) div_rst (\d) "
-                                   r"gear (\d) hold (\d) bbpd (\d) loss (\d) integral (\d+) "
+    edges = [dict(zip(("edge", "state", "band", "fine", "binary", "cells", "div_rst", "gear", "hold", "bbpd",
+                       "loss"), (int(v) for v in row[:11])), integral=int(row[11]), error=float(row[12]))
+             for row in re.findall(r"^edge (\d+) state (\d+) band (\d+) fine (\d+) binary (\d+) cells (\d) "
+                                   r"div_rst (\d) gear (\d) hold (\d) bbpd (\d) loss (\d) integral (\d+) "
                                    r"error (\S+)$", log, re.M)]
     found = re.search(r"^found band (\d+) gain (\d+)$", log, re.M)
     if not edges or found is None or len(steps) not in (0, 7):

@@ -9,6 +9,9 @@ SCALE = 1 << FRACTION
 TOP = (256 << FRACTION) - 1
 PRESET_CYCLES = 16
 SETTLE_CYCLES = 2
+CELLS = 8
+MID = 4
+WINDOW = 2 * SCALE
 
 
 @pytest.fixture(scope="module")
@@ -19,9 +22,29 @@ def image(tmp_path_factory):
 def trace(image, **plusargs):
     arguments = ["+%s=%d" % item for item in plusargs.items()]
     log = run_image(image, *arguments)
-    rows = re.findall(r"edge (\d+) bbpd (\d) gear (\d) fine (\d+) div_rst (\d)", log)
+    rows = re.findall(r"edge (\d+) bbpd (\d) gear (\d) fine (\d+) unary ([01]{8}) div_rst (\d)", log)
     assert rows, log
-    return [tuple(int(v) for v in row) for row in rows]
+    return [row_of(*row) for row in rows]
+
+
+def row_of(edge, bbpd, gear, fine, unary, div_rst):
+    """A testbench line as (edge, bbpd, gear, code, div_rst, binary, cells), the code being the
+    binary code plus the cells on past MID; the cells must be a thermometer."""
+    cells = unary.count("1")
+    if unary != "0" * (CELLS - cells) + "1" * cells:
+        raise AssertionError("edge %s: unary cells %s are not a thermometer code" % (edge, unary))
+    return (int(edge), int(bbpd), int(gear), int(fine) + cells - MID, int(div_rst), int(fine), cells)
+
+
+def split(code, coarse, integral):
+    """Binary code and cells for a dithered code: the binary code held at coarse until the
+    integrator leaves it by more than WINDOW, then moved to the integrator's nearest code, and
+    the cells taking the code's offset from it within 0 to CELLS."""
+    residue = integral - coarse * SCALE
+    if residue > WINDOW or residue < -WINDOW:
+        coarse = min((integral >> FRACTION) + (integral >> (FRACTION - 1) & 1), 255)
+    cells = min(max(code - coarse + MID, 0), CELLS)
+    return coarse, code + MID - cells, cells
 
 
 def gains(gear, track_gain):
@@ -39,6 +62,8 @@ def reference(decisions, fine=128, kp=512, length=32, gear=0):
     length = max(length, 16)
     span = 32 if length >= 32 else 16
     integral = fine * SCALE
+    coarse = binary = fine
+    cells = MID
     dither = 0
     cycle = 0
     window = []
@@ -52,6 +77,7 @@ def reference(decisions, fine=128, kp=512, length=32, gear=0):
             dither += (value >> (FRACTION - 6)) & 63
             fine = min((value >> FRACTION) + (dither >> 6), 255)
             dither &= 63
+            coarse, binary, cells = split(fine, coarse, integral)
             if gear < 3:
                 if cycle >= length - span:
                     window.append(value)
@@ -62,7 +88,7 @@ def reference(decisions, fine=128, kp=512, length=32, gear=0):
                     cycle = 0
                 else:
                     cycle += 1
-        outputs.append((gear, fine))
+        outputs.append((gear, fine, binary, cells))
     return outputs
 
 
@@ -71,9 +97,11 @@ def compare(image, **plusargs):
     decisions = [row[1] for row in rows]
     options = {key: plusargs[key] for key in ("fine", "kp", "length", "gear") if key in plusargs}
     expected = reference(decisions, **options)
-    for row, (gear, fine) in zip(rows, expected):
-        assert (row[2], row[3]) == (gear, fine), "edge %d: rtl gear %d fine %d, model %d %d" % (
-            row[0], row[2], row[3], gear, fine)
+    assert len(rows) == len(expected)
+    for row, (gear, fine, binary, cells) in zip(rows, expected):
+        assert (row[2], row[5], row[6]) == (gear, binary, cells), \
+            "edge %d: rtl gear %d binary %d cells %d, model %d %d %d" % (row[0], row[2], row[5], row[6], gear, binary, cells)
+        assert row[3] == fine
     return rows
 
 
@@ -116,3 +144,30 @@ def test_divider_held_through_the_preset(image):
     assert all(row[4] == 1 for row in rows[:PRESET_CYCLES])
     assert all(row[4] == 0 for row in rows[PRESET_CYCLES:])
     assert all(row[3] == 128 for row in rows[:PRESET_CYCLES + SETTLE_CYCLES])
+
+
+def test_cells_take_what_they_can_of_gear_0_and_the_binary_code_the_rest(image):
+    rows = compare(image, pattern=0, seed=11, fine=128, kp=512, length=32, gear=0, cycles=300)
+    early = [row for row in rows if row[2] == 0 and row[0] >= PRESET_CYCLES + SETTLE_CYCLES]
+    assert {row[6] for row in early} <= {0, CELLS}
+    assert len({row[5] for row in early}) > 5
+
+
+def test_tracking_holds_the_binary_code_still(image):
+    # random decisions walk the integrator by about a sixth of a code in 1500 cycles
+    rows = compare(image, pattern=0, seed=19, fine=150, kp=512, gear=3, cycles=1500)
+    tracking = rows[PRESET_CYCLES:]
+    assert {row[5] for row in tracking} == {150}
+    assert {row[6] for row in tracking} <= set(range(2, 7))
+    assert len({row[3] for row in tracking}) >= 3
+
+
+def test_drift_moves_the_binary_code_past_the_window(image):
+    # three slow decisions in four raise the integrator by 1/128 code a cycle at this gain
+    rows = compare(image, pattern=3, fine=100, kp=2048, gear=3, cycles=900)
+    binary = [row[5] for row in rows[PRESET_CYCLES + SETTLE_CYCLES:]]
+    moves = [(before, after) for before, after in zip(binary, binary[1:]) if after != before]
+    assert moves and all(after - before == WINDOW // SCALE for before, after in moves)
+    assert len(moves) >= 2
+    # the cells take the step back, so they never run out
+    assert {row[6] for row in rows[PRESET_CYCLES:]} <= set(range(1, CELLS))

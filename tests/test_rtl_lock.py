@@ -25,7 +25,7 @@ GEAR_CYCLES = 48
 START_CYCLES = 1024
 WARM_CYCLES = 384
 
-FIELDS = ("edge", "state", "band", "fine", "div_rst", "gear", "locked", "loss", "rail", "short",
+FIELDS = ("edge", "state", "band", "fine", "binary", "cells", "div_rst", "gear", "locked", "loss", "rail", "short",
           "long", "timeout", "found", "bbpd", "whole", "climb", "integral")
 
 
@@ -131,6 +131,75 @@ def test_lock_needs_a_mean_decision_within_half_and_no_run_of_16(image, period, 
     rows, _ = run(image, cycles=900, pattern_from=20, pattern_period=period, pattern_ones=ones)
     assert any(r["locked"] for r in rows) == locks
     assert losses(rows) == []
+
+
+
+@pytest.mark.parametrize("cold, seed", [(0, 21), (0, 8), (1, 4)])
+def test_binary_code_holds_still_through_a_long_lock(image, cold, seed, capsys):
+    rows, _ = run(image, cycles=4000, cold=cold, jitter=2.2, seed=seed)
+    declared = first(rows, locked=1)
+    locked = [r for r in rows if r["edge"] >= declared]
+    assert len(locked) > 3000 and losses(rows) == []
+    assert len({r["binary"] for r in locked}) == 1
+    assert {r["cells"] for r in locked} <= set(range(1, 8))
+    report(capsys, "%s start, seed %d: binary code %d from lock at edge %d to edge 4000, cells %s"
+           % ("cold" if cold else "preset", seed, locked[0]["binary"], declared,
+              sorted({r["cells"] for r in locked})))
+
+
+def drift_run(image, **plusargs):
+    """A locked loop whose ring slows by 4e-7 a cycle from edge 300, with no timing error, and
+    the edges at which the binary code steps."""
+    rows, status = run(image, cycles=2400, jitter=0.0, drift_from=300, drift=-4e-7, **plusargs)
+    steps = [b["edge"] for a, b in zip(rows, rows[1:]) if b["edge"] > 300 and b["binary"] != a["binary"]]
+    return rows, status, steps
+
+
+def step_errors(rows, steps, span=128):
+    """Largest error magnitude within span edges of a step of the binary code, and elsewhere from
+    edge 300 (the limit cycle under the drift)."""
+    near = [abs(r["error"]) for r in rows if any(abs(r["edge"] - s) < span for s in steps)]
+    elsewhere = [abs(r["error"]) for r in rows if r["edge"] > 300
+                 and not any(abs(r["edge"] - s) < span for s in steps)]
+    return max(near), max(elsewhere)
+
+
+# the limit cycle's largest error moves by about 0.15 ps from one stretch of the drift to the next
+LIMIT_CYCLE_SPREAD_PS = 0.25
+
+
+@pytest.mark.parametrize("cells", [1.0, 1.02, 0.98])
+def test_drift_steps_the_binary_code_without_a_phase_hit(image, cells, capsys):
+    # the integrator rises by about 2 codes in 1400 cycles, so the binary code steps once
+    rows, status, steps = drift_run(image, unary_step=cells)
+    assert len(steps) == 1 and status["losses"] == 0 and losses(rows) == []
+    edges = {r["edge"]: r for r in rows}
+    before, after = edges[steps[0] - 1], edges[steps[0]]
+    assert after["binary"] - before["binary"] == 2 and after["cells"] < before["cells"]
+    near, elsewhere = step_errors(rows, steps)
+    assert near < elsewhere + LIMIT_CYCLE_SPREAD_PS
+    assert climbs(rows, after=300) == []
+    report(capsys, "drift with cells of %.2f codes: binary code %d to %d at edge %d, largest error %.2f ps "
+           "about the step, %.2f ps elsewhere" % (cells, before["binary"], after["binary"], steps[0], near,
+                                                   elsewhere))
+
+
+@pytest.mark.parametrize("dnl", [-0.37, 0.37])
+def test_binary_step_across_a_carry_error_is_a_phase_hit(image, dnl, capsys):
+    # a one-sigma random DNL at the code the binary step crosses shows as a hit that the
+    # ladder rides out, where the same drift with exact codes shows none
+    rows, status, steps = drift_run(image, carry_code=176, carry_dnl=dnl)
+    edges = {r["edge"]: r for r in rows}
+    assert len(steps) == 1 and edges[steps[0] - 1]["binary"] < 176 <= edges[steps[0]]["binary"]
+    near, elsewhere = step_errors(rows, steps)
+    assert near > elsewhere + 2
+    assert losses(rows) == [] and status["losses"] == 0
+    errors = [r["error"] for r in rows if r["edge"] > 300]
+    mean = max(abs(sum(errors[k:k + 20]) / 20) for k in range(len(errors) - 20))
+    assert mean < RELOCK_ERROR_PS
+    report(capsys, "binary step across a DNL of %+.2f code: largest error %.2f ps, %.2f ps elsewhere, "
+           "%d climbs, largest mean of 20 compares %.2f ps" % (dnl, near, elsewhere, len(climbs(rows, after=300)),
+                                                               mean))
 
 
 RELOCK_FIGURES = {}

@@ -7,6 +7,7 @@ module loop_plant #(
   input  logic        clk,
   input  logic [5:0]  band,
   input  logic [7:0]  fine,
+  input  logic [7:0]  unary,
   input  logic        div_rst,
   input  logic [4:0]  n_int,
   input  logic [15:0] n_frac,
@@ -19,6 +20,9 @@ module loop_plant #(
   real    f0 = 9.6e9;
   real    band_step = 0.0417;
   real    fine_step = 4.0e-4;
+  real    unary_step = 1.0;
+  real    carry_dnl = 0.0;
+  integer carry_code = 256;
   real    phase = 0.0;
   real    frequency, target, ratio, error, wrapped, release_phase;
   real    offset = 0.0;
@@ -37,11 +41,16 @@ module loop_plant #(
   integer stuck_band = -1;
   realtime last_time = 0;
 
-  // a stuck band holds the ring off the band code it is given
-  function automatic real dco(input integer band_code, input integer fine_code);
+  // Four unit cells on give the binary code's own frequency, each cell steps unary_step
+  // codes, and the binary codes from carry_code up sit carry_dnl codes off. A stuck band
+  // holds the ring off the band code it is given.
+  function automatic real dco(input integer band_code, input integer fine_code,
+                              input logic [7:0] cells);
     integer used;
+    real    code;
     used = (stuck_band >= 0) ? stuck_band : band_code;
-    return f0 * (1.0 + fine_step * fine_code) / (1.0 + band_step * used);
+    code = fine_code + ((fine_code >= carry_code) ? carry_dnl : 0.0) + unary_step * ($countones(cells) - 4);
+    return f0 * (1.0 + fine_step * code) / (1.0 + band_step * used);
   endfunction
 
   task automatic advance;
@@ -52,7 +61,7 @@ module loop_plant #(
   // a step of the ring itself, which reaches it at once
   task automatic scale(input real factor);
     f0 = f0 * factor;
-    target = dco(band, fine);
+    target = dco(band, fine, unary);
   endtask
 
   // a step of the ring's phase, in ps
@@ -67,7 +76,7 @@ module loop_plant #(
   endfunction
 
   // a code reaches the ring lag ps after it leaves the logic
-  always @(band or fine) target <= #(lag) dco(band, fine);
+  always @(band or fine or unary) target <= #(lag) dco(band, fine, unary);
 
   always @(target) begin
     advance();
@@ -119,6 +128,9 @@ module loop_plant #(
     if ($value$plusargs("f0=%f", f0)) ;
     if ($value$plusargs("band_step=%f", band_step)) ;
     if ($value$plusargs("fine_step=%f", fine_step)) ;
+    if ($value$plusargs("unary_step=%f", unary_step)) ;
+    if ($value$plusargs("carry_dnl=%f", carry_dnl)) ;
+    if ($value$plusargs("carry_code=%d", value)) carry_code = value;
     if ($value$plusargs("phase=%f", phase)) ;
     if ($value$plusargs("offset=%f", offset)) ;
     if ($value$plusargs("jitter=%f", jitter)) ;
@@ -133,7 +145,7 @@ module loop_plant #(
     if ($value$plusargs("pattern_period=%d", value)) pattern_period = value;
     if ($value$plusargs("pattern_ones=%d", value)) pattern_ones = value;
     if ($value$plusargs("stuck_band=%d", value)) stuck_band = value;
-    frequency = dco(63, 0);
+    frequency = dco(63, 0, 8'h0f);
     target = frequency;
   end
 

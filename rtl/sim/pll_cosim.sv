@@ -7,6 +7,7 @@ module pll_cosim (
   input  logic [5:0] count,
   output logic [5:0]  band,
   output logic [7:0]  fine,
+  output logic [7:0]  unary,
   output logic [3:0]  p,
   output logic [7:0]  dtc_code,
   output logic        div_rst,
@@ -43,7 +44,7 @@ module pll_cosim (
   end
 
   logic [5:0] band_core;
-  logic [7:0] fine_core, code_core;
+  logic [7:0] fine_core, unary_core, code_core;
   logic [3:0] p_core;
   logic       div_rst_core;
   logic [1:0] gear_core;
@@ -52,7 +53,7 @@ module pll_cosim (
     .clk, .rst_n, .cold_start, .bbpd, .count, .n_int, .n_frac, .dtc_gain, .preset_band,
     .preset_fine, .preset_fraction, .preset_length, .track_gain, .first_gear, .gear_length,
     .reg_write(1'b0), .reg_address(4'd0), .reg_write_data(16'd0), .reg_read_data(), .locked(),
-    .band(band_core), .fine(fine_core), .p(p_core), .dtc_code(code_core),
+    .band(band_core), .fine(fine_core), .unary(unary_core), .p(p_core), .dtc_code(code_core),
     .div_rst(div_rst_core), .gear(gear_core), .found_band(), .found_gain()
   );
 
@@ -61,6 +62,7 @@ module pll_cosim (
   // the analog step collapsed at a kit buffer fed from the bridge.
   assign #40 band = band_core;
   assign #40 fine = fine_core;
+  assign #40 unary = unary_core;
   assign #40 p = p_core;
   assign #40 dtc_code = code_core;
   assign #40 div_rst = div_rst_core;
@@ -68,6 +70,6 @@ module pll_cosim (
 
   // the loop filter's word before its dither, code and six fraction bits, so
   // a bench can see the direction of each correction
-  assign #40 word = logic_core.loop_filter.output_value[23:10];
+  assign #40 word = logic_core.loop_filter.output_value[24:11];
 
 endmodule

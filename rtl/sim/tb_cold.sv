@@ -13,7 +13,7 @@ module tb_cold;
   logic [15:0] n_frac = 16'd16384;
   logic [11:0] track_gain = 12'd512;
   logic [5:0]  band, found_band;
-  logic [7:0]  fine, dtc_code;
+  logic [7:0]  fine, unary, dtc_code;
   logic [11:0] found_gain;
   logic [3:0]  p;
   logic        div_rst;
@@ -29,11 +29,11 @@ module tb_cold;
     .preset_band(6'd20), .preset_fine(8'd100), .preset_fraction(6'd0), .preset_length(8'd16),
     .track_gain, .first_gear(2'd1), .gear_length(8'd32),
     .reg_write(1'b0), .reg_address(4'd0), .reg_write_data(16'd0),
-    .band, .fine, .p, .dtc_code, .div_rst, .gear, .found_band, .found_gain
+    .band, .fine, .unary, .p, .dtc_code, .div_rst, .gear, .found_band, .found_gain
   );
 
   // errors stay unwrapped, so a release several DCO cycles off gives decisions of one sign
-  loop_plant #(.WRAP(1'b0)) plant (.clk, .band, .fine, .div_rst, .n_int, .n_frac, .bbpd, .count,
+  loop_plant #(.WRAP(1'b0)) plant (.clk, .band, .fine, .unary, .div_rst, .n_int, .n_frac, .bbpd, .count,
                                    .edge_count);
 
   // window totals are read half a cycle before the edge that uses them
@@ -62,8 +62,9 @@ module tb_cold;
     repeat (cycles) begin
       #(PERIOD / 2 - 1) loss = dut.lock_detect.loss;
       #1 clk = 1'b1;
-      #2 $display("edge %0d state %0d band %0d fine %0d div_rst %0d gear %0d hold %0d bbpd %0d loss %0d integral %0d error %0.4f",
-                  edge_count, dut.sequencer.state, band, fine, div_rst, gear, dut.hold, bbpd,
+      #2 $display("edge %0d state %0d band %0d fine %0d binary %0d cells %0d div_rst %0d gear %0d hold %0d bbpd %0d loss %0d integral %0d error %0.4f",
+                  edge_count, dut.sequencer.state, band, fine + $countones(unary) - 4, fine,
+                  $countones(unary), div_rst, gear, dut.hold, bbpd,
                   loss, dut.loop_filter.integral, plant.error_ps());
       #(PERIOD / 2 - 2) clk = 1'b0;
     end

@@ -19,7 +19,7 @@ module tb_lock;
   logic [15:0] reg_write_data = 16'd0;
   logic [15:0] reg_read_data;
   logic [5:0]  band, found_band;
-  logic [7:0]  fine, dtc_code;
+  logic [7:0]  fine, unary, dtc_code;
   logic [11:0] found_gain;
   logic [3:0]  p;
   logic        div_rst, locked;
@@ -49,11 +49,11 @@ module tb_lock;
     .clk, .rst_n, .cold_start, .bbpd, .count, .n_int, .n_frac, .dtc_gain(8'd133),
     .preset_band, .preset_fine, .preset_fraction(6'd0), .preset_length(8'd16), .track_gain,
     .first_gear(2'd1), .gear_length(8'd32), .reg_write, .reg_address, .reg_write_data,
-    .reg_read_data, .band, .fine, .p, .dtc_code, .div_rst, .gear, .locked, .found_band,
+    .reg_read_data, .band, .fine, .unary, .p, .dtc_code, .div_rst, .gear, .locked, .found_band,
     .found_gain
   );
 
-  loop_plant plant (.clk, .band, .fine, .div_rst, .n_int(divider_int), .n_frac(divider_frac), .bbpd,
+  loop_plant plant (.clk, .band, .fine, .unary, .div_rst, .n_int(divider_int), .n_frac(divider_frac), .bbpd,
                     .count, .edge_count);
 
   task automatic write_register(input logic [3:0] address, input logic [15:0] data);
@@ -156,8 +156,9 @@ module tb_lock;
 
       // the loss flags and the filter's gear were sampled before this edge, so
       // they show what it registered
-      #4 $display("edge %0d state %0d band %0d fine %0d div_rst %0d gear %0d locked %0d loss %0d rail %0d short %0d long %0d timeout %0d found %0d bbpd %0d whole %0d climb %0d integral %0d error %0.3f",
-                  edge_count, dut.sequencer.state, band, fine, div_rst, gear, locked, flags[4],
+      #4 $display("edge %0d state %0d band %0d fine %0d binary %0d cells %0d div_rst %0d gear %0d locked %0d loss %0d rail %0d short %0d long %0d timeout %0d found %0d bbpd %0d whole %0d climb %0d integral %0d error %0.3f",
+                  edge_count, dut.sequencer.state, band, fine + $countones(unary) - 4, fine,
+                  $countones(unary), div_rst, gear, locked, flags[4],
                   flags[3], flags[2], flags[1], flags[0], found_band, bbpd,
                   dut.loop_filter.integral[24:17], flags[6:5], dut.loop_filter.integral,
                   plant.error_ps());

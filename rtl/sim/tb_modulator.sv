@@ -8,7 +8,7 @@ module tb_modulator;
   logic [15:0] n_frac;
   logic [7:0]  dtc_gain;
   logic [5:0]  band;
-  logic [7:0]  fine, dtc_code;
+  logic [7:0]  fine, unary, dtc_code;
   logic [3:0]  p;
   logic        div_rst;
   logic [1:0]  gear;
@@ -32,7 +32,7 @@ module tb_modulator;
     .track_gain(12'd512),
     .first_gear(2'd1), .gear_length(8'd32),
     .reg_write(1'b0), .reg_address(4'd0), .reg_write_data(16'd0),
-    .band, .fine, .p, .dtc_code, .div_rst, .gear
+    .band, .fine, .unary, .p, .dtc_code, .div_rst, .gear
   );
 
   // A step's code must be in the DTC register one compare before the divider

@@ -8,7 +8,7 @@ module tb_reset;
   logic        cold_start = 1'b0;
   logic [5:0]  count = 6'd0;
   logic [5:0]  band;
-  logic [7:0]  fine, dtc_code;
+  logic [7:0]  fine, unary, dtc_code;
   logic [3:0]  p;
   logic        div_rst;
   logic [1:0]  gear;
@@ -28,18 +28,18 @@ module tb_reset;
     .track_gain(12'd512),
     .first_gear(2'd0), .gear_length(8'd32),
     .reg_write(1'b0), .reg_address, .reg_write_data(16'd0), .reg_read_data,
-    .band, .fine, .p, .dtc_code, .div_rst, .gear, .locked, .found_band, .found_gain
+    .band, .fine, .unary, .p, .dtc_code, .div_rst, .gear, .locked, .found_band, .found_gain
   );
 
   // Icarus gives $isunknown of a concatenation wider than 32 bits as 1, so
   // an unknown bit is found by the reduction instead
   task automatic check(input string where);
     checks = checks + 1;
-    if ((^{band, fine, p, dtc_code, div_rst, gear, found_band, found_gain}) === 1'bx
+    if ((^{band, fine, unary, p, dtc_code, div_rst, gear, found_band, found_gain}) === 1'bx
         || (^{reg_read_data, locked}) === 1'bx) begin
       unknowns = unknowns + 1;
-      $display("unknown output %s at %0t: band %b fine %b p %b code %b div_rst %b gear %b found %b %b read %b locked %b",
-               where, $time, band, fine, p, dtc_code, div_rst, gear, found_band, found_gain,
+      $display("unknown output %s at %0t: band %b fine %b unary %b p %b code %b div_rst %b gear %b found %b %b read %b locked %b",
+               where, $time, band, fine, unary, p, dtc_code, div_rst, gear, found_band, found_gain,
                reg_read_data, locked);
     end
   endtask

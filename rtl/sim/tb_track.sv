@@ -9,7 +9,7 @@ module tb_track;
   logic        bbpd;
   logic [5:0]  count;
   logic [5:0]  band;
-  logic [7:0]  fine, dtc_code;
+  logic [7:0]  fine, unary, dtc_code;
   logic [3:0]  p;
   logic        div_rst;
   logic [1:0]  gear;
@@ -22,9 +22,9 @@ module tb_track;
   integer      value;
   string       rising;
 
-  pll_cosim dut (.clk, .rst_n, .bbpd, .count, .band, .fine, .p, .dtc_code, .div_rst, .gear, .word);
+  pll_cosim dut (.clk, .rst_n, .bbpd, .count, .band, .fine, .unary, .p, .dtc_code, .div_rst, .gear, .word);
 
-  loop_plant #(.SEED(3)) plant (.clk, .band, .fine, .div_rst, .n_int, .n_frac, .bbpd, .count,
+  loop_plant #(.SEED(3)) plant (.clk, .band, .fine, .unary, .div_rst, .n_int, .n_frac, .bbpd, .count,
                                 .edge_count);
 
   initial begin
@@ -37,8 +37,8 @@ module tb_track;
     #(PERIOD / 2);
     repeat (cycles) begin
       clk = 1'b1;
-      #1000 rising = $sformatf("%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", edge_count, bbpd, count,
-                               band, fine, p, dtc_code, div_rst, gear, word);
+      #1000 rising = $sformatf("%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", edge_count, bbpd, count,
+                               band, fine, $countones(unary), p, dtc_code, div_rst, gear, word);
 `ifdef LOCK_STATUS
       $display("status %0d locked %0d error %0.3f", edge_count, dut.logic_core.locked,
                plant.error_ps());
