@@ -13,10 +13,10 @@ Relock and cold lock in the model
 
 Relock and cold lock are to be reported by the model bench as the worst over release and count phases, with the logic's own lock detection and restarts acting through the co-simulation.
 
-Fine DAC drive in lock
-----------------------
+Bandwidth at the cells' step
+----------------------------
 
-In lock the dithered fine code moves between two adjacent DAC codes, so the loop gain is that one step, and a DNL of -0.5 LSB at the MSB halves it. The DAC's systematic carry error is under 0.005 LSB at every corner (Fine DAC, section Carries), so what moves the gain is the random DNL, 0.35 LSB (one sigma) at the MSB carry. The dither and the proportional term are to be driven through separate unit cells with enough range that the binary code stays still in lock, and the model's bandwidth is to be checked with the local gain of each mismatch seed.
+In lock the loop gain is the step of the unit cells that switch (Logic, section Fine code and unit cells), so the model's bandwidth is to be checked with the cells' step of each mismatch seed once the dco_mismatch bench exists.
 
 DTC code timing in the flow
 ---------------------------

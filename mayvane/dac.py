@@ -63,6 +63,17 @@ UNARY_CELLS = 8
 MID_COUNT = 4
 
 
+def dco_code(binary, cells):
+    """Fine code that the DCO sees: the binary code plus the cells on beyond MID_COUNT."""
+    binary = np.asarray(binary)
+    cells = np.asarray(cells)
+    if binary.shape != cells.shape:
+        raise MeasurementError("binary codes and cell counts must be arrays of one shape")
+    if np.any((binary < 0) | (binary > 255)) or np.any((cells < 0) | (cells > UNARY_CELLS)):
+        raise MeasurementError("a binary code outside 0 to 255 or a cell count outside 0 to %d" % UNARY_CELLS)
+    return binary + cells - MID_COUNT
+
+
 def thermometer(count, cells=UNARY_CELLS):
     """Levels of the unary cells' inputs, cell 0 first, for count cells on."""
     if not 0 <= count <= cells or count != int(count):

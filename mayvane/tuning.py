@@ -355,13 +355,20 @@ def find_codes(target_hz, folder, table=None, estimate=None, power=False, kit=No
 
 
 def supply_power(vectors, start, stop):
-    """Mean power of the vsup supply over the whole periods between start and stop."""
+    """Mean power of the vsup supply over the whole periods between start and stop.
+
+    A window of 1.8 periods holds two rising edges or, failing that, two falling edges, so the
+    periods run between rising edges where there are two and between falling edges otherwise.
+    """
     corner = spice.corner()
     time = vectors["time"]
-    edges = crossings(time, vectors["v(xdco.xring.n4)"], corner["vdd"] / 2, "rise")
-    edges = edges[(edges >= start) & (edges <= stop)]
-    if edges.size < 2:
-        raise spice.SimulationError("fewer than two rising edges for the supply power")
+    for direction in ("rise", "fall"):
+        edges = crossings(time, vectors["v(xdco.xring.n4)"], corner["vdd"] / 2, direction)
+        edges = edges[(edges >= start) & (edges <= stop)]
+        if edges.size >= 2:
+            break
+    else:
+        raise spice.SimulationError("fewer than two rising or two falling edges for the supply power")
     inside = (time > edges[0]) & (time < edges[-1])
     points = np.concatenate(([edges[0]], time[inside], [edges[-1]]))
     current = np.interp(points, time, vectors["i(vsup)"])

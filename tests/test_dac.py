@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from mayvane.dac import carry_dnl, thermometer, unary_figures, unary_steps, worst_carry
+from mayvane.dac import carry_dnl, dco_code, thermometer, unary_figures, unary_steps, worst_carry
 from mayvane.waveform import MeasurementError
 
 
@@ -193,3 +193,14 @@ def test_thermometer_levels(count, levels):
 def test_thermometer_out_of_range_fails(count):
     with pytest.raises(MeasurementError):
         thermometer(count)
+
+
+def test_dco_code_adds_the_cells_past_mid():
+    assert dco_code(100, 4) == 100
+    assert list(dco_code(np.array([100, 100, 255, 0]), np.array([6, 0, 8, 0]))) == [102, 96, 259, -4]
+
+
+@pytest.mark.parametrize("binary, cells", [(256, 4), (-1, 4), (100, 9), (100, -1), ([1, 2], [4])])
+def test_dco_code_out_of_range_fails(binary, cells):
+    with pytest.raises(MeasurementError):
+        dco_code(binary, cells)

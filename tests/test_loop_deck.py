@@ -32,7 +32,7 @@ def test_no_shift_leaves_the_reference_on_its_grid():
 
 
 KIT = Driver(edge=25e-12, resistance=1500.0)
-CODES = [("band", 6), ("fine", 8), ("p", 4), ("code", 8)]
+CODES = [("band", 6), ("fine", 8), ("unary", 8), ("p", 4), ("code", 8)]
 DRIVEN = [net for name, width in CODES for net in deck.bits(name, width)] + ["div_rst"]
 
 
@@ -46,7 +46,7 @@ def transistor_deck(monkeypatch, kit=KIT):
 def test_logic_bits_into_transistor_blocks_take_the_kit_driver(monkeypatch):
     text = transistor_deck(monkeypatch)
     assert "BUFx2" not in text and "TIEHI" not in text and "TIELO" not in text
-    assert len(DRIVEN) == 27
+    assert len(DRIVEN) == 35
     for net in DRIVEN:
         assert "rdrive_%s %s_l %s 1500.0" % (net, net, net) in text.splitlines()
     bridge = re.search(r"\.model logic_drive dac_bridge .*t_rise=(\S+) t_fall=(\S+)", text)
@@ -89,8 +89,9 @@ def test_start_runs_dither_with_zero_gains():
     assert bench.registers(18.25, 20, 100, 3, 150, 3)["kp"] == bench.TRACK_GAIN
 
 
-def dithered_vectors(frequency, codes, vdd=0.7):
-    """A tap at one frequency and fine bits stepping through codes at each reference edge plus 100 ps."""
+def dithered_vectors(frequency, codes, vdd=0.7, binary=122):
+    """A tap at one frequency and the fine DAC's bits stepping through codes at each reference edge plus
+    100 ps, the binary code held and the unit cells taking each code's offset from it."""
     stop = bench.reference_edge(bench.FIRST_COMPARE + len(codes)) + 2e-9
     time = np.arange(0, stop, 1e-12)
     vectors = {"time": time, "v(tap)": vdd * (np.sin(2 * np.pi * frequency * time) > 0)}
@@ -99,7 +100,9 @@ def dithered_vectors(frequency, codes, vdd=0.7):
     for edge, code in zip(edges, codes):
         applied[time >= edge] = code
     for bit in range(8):
-        vectors["v(fine%d)" % bit] = vdd * ((applied >> bit) & 1)
+        vectors["v(fine%d)" % bit] = vdd * ((binary >> bit) & 1) * np.ones(time.size)
+    for cell in range(8):
+        vectors["v(unary%d)" % cell] = vdd * (applied - binary + 4 > cell)
     return vectors
 
 
@@ -111,9 +114,10 @@ def test_dithered_frequency_and_mean_code():
     assert mean == pytest.approx(123 + 1 / 3)
 
 
-def test_dithered_frequency_fails_on_a_missing_bit():
+@pytest.mark.parametrize("missing", ["v(fine3)", "v(unary5)"])
+def test_dithered_frequency_fails_on_a_missing_bit(missing):
     vectors = dithered_vectors(4.5e9, [123, 124, 123, 124])
-    del vectors["v(fine3)"]
+    del vectors[missing]
     with pytest.raises(SimulationError):
         bench.dithered_frequency(Vectors(vectors, "start.raw"), 0.7, cycles=3)
 
@@ -247,3 +251,13 @@ def test_moved_compare_without_a_release_fails():
                                      vectors["v(dtc_out)"])
     with pytest.raises(SimulationError):
         bench.moved_compare(vectors, 0.7, 4.5625e9, 4.5625e9 * 1.003)
+
+
+def test_dco_fit_deck_holds_four_unit_cells_on(monkeypatch):
+    monkeypatch.setattr(deck.spice, "header", lambda levels=(): "* header\n")
+    lines = deck.dco_code("dco", 20, 100, 40e-9, KIT).splitlines()
+    levels = {line.split()[0][len("vdrive_"):]: line.split("pwl(0 ")[1].rstrip(")") for line in lines
+              if line.startswith("vdrive_unary")}
+    assert levels == {"unary%d" % cell: "{vdd}" if cell < 4 else "0" for cell in range(8)}
+    instance = next(line for line in lines if line.startswith("Xdco "))
+    assert instance.split()[15:23] == deck.bits("unary", 8)

@@ -314,6 +314,9 @@ def synthetic_run(release, compares=80, error=-3.0):
                "v(gear1)": np.ones_like(time), "v(gear0)": (cycle >= release + 10).astype(float)}
     for bit in range(8):
         vectors["v(fine%d)" % bit] = np.full_like(time, float(150 >> bit & 1))
+    # six unit cells on, two past their mid count
+    for cell in range(8):
+        vectors["v(unary%d)" % cell] = np.full_like(time, float(cell < 6))
     return vectors, FIRST_EDGE + compares * REFERENCE_PERIOD
 
 
@@ -325,7 +328,7 @@ def test_compares_start_at_the_release():
     assert edges[0] == pytest.approx(1e-9 + 5e-12 + 12 * REFERENCE_PERIOD)
     assert errors[0] == pytest.approx(-3e-12) and errors[5] == pytest.approx(-2.5e-12)
     assert errors.size == 80 - 12
-    assert set(np.round(codes)) == {150}
+    assert set(np.round(codes)) == {152}
     assert gears[0] == pytest.approx(2) and gears[-1] == pytest.approx(3)
 
 

@@ -325,3 +325,31 @@ def test_deck_holds_the_unary_cells_at_mid_count(corner):
     # band5..band0, fine7..fine0, then unary7..unary0
     assert fields[15:23] == ["low"] * 4 + ["high"] * 4
     assert fields[23:] == ["i_fine", "i_unit", "tap", "vdd", "0", "dco"]
+
+
+def ring_vectors(period=200e-12, stop=2e-9):
+    """n4 as a square wave of the period, and a supply current of -1 mA with a 0.5 mA swing at twice
+    its frequency, so a mean over whole periods is exactly 1 mA."""
+    time = np.linspace(0, stop, 200001)
+    cycle = (time / period) % 1.0
+    return {"time": time, "v(xdco.xring.n4)": 0.7 * (cycle < 0.5),
+            "i(vsup)": -1e-3 - 0.5e-3 * np.sin(4 * np.pi * time / period)}
+
+
+@pytest.mark.parametrize("start, rising", [(0.61e-9, 1), (0.59e-9, 2)])
+def test_supply_power_over_whole_periods(corner, start, rising):
+    from mayvane.waveform import crossings
+
+    vectors = ring_vectors()
+    edges = crossings(vectors["time"], vectors["v(xdco.xring.n4)"], 0.35, "rise")
+    assert np.count_nonzero((edges >= start) & (edges <= start + 1.8 * 200e-12)) == rising
+    power = tuning.supply_power(vectors, start, start + 1.8 * 200e-12)
+    assert power == pytest.approx(0.7e-3, rel=2e-3)
+    # a supply at twice the current reads twice the power
+    vectors["i(vsup)"] = 2 * vectors["i(vsup)"]
+    assert tuning.supply_power(vectors, start, start + 1.8 * 200e-12) == pytest.approx(1.4e-3, rel=2e-3)
+
+
+def test_supply_power_fails_without_a_whole_period(corner):
+    with pytest.raises(spice.SimulationError, match="fewer than two"):
+        tuning.supply_power(ring_vectors(), 0.55e-9, 0.55e-9 + 0.9 * 200e-12)

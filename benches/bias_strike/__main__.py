@@ -1,6 +1,7 @@
 from pathlib import Path
 
 from mayvane import spice, strike, stimulus
+from mayvane.dac import MID_COUNT, thermometer
 from mayvane.waveform import MeasurementError, crossings
 
 HERE = Path(__file__).resolve().parent
@@ -48,12 +49,13 @@ PHASE_TOLERANCE = 0.02
 def deck(title, band, fine, stop, lines=(), saves=()):
     band_ports = " ".join("high" if bit else "low" for bit in reversed(stimulus.bits(band, 6)))
     fine_ports = " ".join("high" if bit else "low" for bit in reversed(stimulus.bits(fine, 8)))
+    unary_ports = " ".join("high" if bit else "low" for bit in reversed(thermometer(MID_COUNT)))
     return "\n".join([
         "* %s" % title,
         spice.header(levels=["dco"]).rstrip(),
         ".include %s" % (HERE / "strike.sp"),
         ".include %s" % (HERE / "junction.sp"),
-        "xdco %s %s i_fine i_unit tap vdd 0 dco" % (band_ports, fine_ports),
+        "xdco %s %s %s i_fine i_unit tap vdd 0 dco" % (band_ports, fine_ports, unary_ports),
         *lines,
         "",
         "* the operating point is a metastable ring, so one node is held low to start it",

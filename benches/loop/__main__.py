@@ -4,6 +4,7 @@ import numpy as np
 from benches.loop import balance, deck, divider_fit
 from mayvane import loop as measure
 from mayvane import driver, spice, waveform
+from mayvane.dac import UNARY_CELLS, dco_code
 
 # The loop is shown in two runs. The settling run has the DCO, divider and
 # counter as stand-ins fitted to this corner's transistors, and the DTC,
@@ -138,6 +139,13 @@ def dtc_table(folder, vdd, kit):
     print("dtc delay %.2f ps at code 0, lsb %.4f ps, code 128 off the line by %.2f lsb"
           % (low * 1e12, lsb * 1e12, middle))
     return low, lsb
+
+
+def fine_codes(time, vectors, at, vdd):
+    """Fine code that the DCO sees at the given times, the binary bus with its unit cells."""
+    binary = measure.bus(time, [vectors["v(fine%d)" % k] for k in range(7, -1, -1)], at, vdd)
+    cells = sum(measure.bus(time, [vectors["v(unary%d)" % k]], at, vdd) for k in range(UNARY_CELLS))
+    return dco_code(binary, cells)
 
 
 def dco_frequency(folder, vdd, kit, band, fine):
@@ -333,7 +341,7 @@ def dithered_frequency(vectors, vdd, cycles=DITHER_CYCLES):
     """
     starts = [reference_edge(FIRST_COMPARE + k) + 1e-9 for k in range(cycles + 1)]
     time = vectors["time"]
-    codes = measure.bus(time, [vectors["v(fine%d)" % k] for k in range(7, -1, -1)], starts[:-1], vdd)
+    codes = fine_codes(time, vectors, starts[:-1], vdd)
     frequency = waveform.frequency(time, vectors["v(tap)"], vdd / 2, start=starts[0], stop=starts[-1])
     return frequency, float(np.mean(codes)), codes
 
@@ -353,7 +361,7 @@ def analyse(vectors, vdd, target):
     clock = clock[(clock > divider[0] - deck.REFERENCE_PERIOD / 2) & (clock < time[-1] - 1.5e-9)]
     errors = measure.detector_errors(clock, divider, deck.REFERENCE_PERIOD / 2)
     decisions = measure.bus(time, [vectors["v(q)"]], clock + 1e-9, vdd)
-    fine = measure.bus(time, [vectors["v(fine%d)" % k] for k in range(7, -1, -1)], clock + 1e-9, vdd)
+    fine = fine_codes(time, vectors, clock + 1e-9, vdd)
     gear = measure.bus(time, [vectors["v(gear1)"], vectors["v(gear0)"]], clock + 1e-9, vdd)
     word = measure.bus(time, [vectors["v(word%d)" % k] for k in range(13, -1, -1)], clock + 1e-9, vdd)
 

@@ -6,6 +6,7 @@ import numpy as np
 from benches.model import blocks
 from mayvane import driver, model, spice, tuning
 from mayvane.bias import settling_time
+from mayvane.dac import MID_COUNT, UNARY_CELLS
 from mayvane.oscillator import pick_band
 from mayvane.waveform import MeasurementError, crossings
 
@@ -281,6 +282,8 @@ def released_compares(vectors, stop, label):
     errors = np.interp(edges, time, vectors["v(lag)"]) * 1e-12
     codes = sum(np.interp(edges + REFERENCE_PERIOD / 4, time, vectors["v(fine%d)" % bit]) * 2 ** bit
                 for bit in range(8))
+    codes += sum(np.interp(edges + REFERENCE_PERIOD / 4, time, vectors["v(unary%d)" % cell])
+                 for cell in range(UNARY_CELLS)) - MID_COUNT
     gears = 2 * np.interp(edges, time, vectors["v(gear1)"]) + np.interp(edges, time, vectors["v(gear0)"])
     return edges, errors, codes, gears
 

@@ -3,6 +3,7 @@ from pathlib import Path
 import numpy as np
 
 from mayvane import driver, spice, stimulus, tuning
+from mayvane.dac import MID_COUNT, thermometer
 from mayvane.oscillator import pick_band
 from mayvane.waveform import MeasurementError, crossings, frequency
 
@@ -36,7 +37,8 @@ INPUT_STOP = 3e-9
 
 def static_bits(band, fine):
     """(net, level) of every bit that holds still through the run."""
-    words = [("band", stimulus.bits(band, 6)), ("fine", stimulus.bits(fine, 8)), ("en", [ENABLE]),
+    words = [("band", stimulus.bits(band, 6)), ("fine", stimulus.bits(fine, 8)), ("unary", thermometer(MID_COUNT)),
+             ("en", [ENABLE]),
              ("p", stimulus.bits(RATIO - 16, 4)), ("code", stimulus.bits(DTC_CODE, 8))]
     return [(name if name == "en" else "%s%d" % (name, bit), level)
             for name, levels in words for bit, level in enumerate(levels)]
