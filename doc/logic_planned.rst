@@ -1,12 +1,12 @@
 Logic not built yet
 ===================
 
-The DTC gain calibration and parts of the register block are not built yet. Each must follow the rules below when it is, and each stands in signoff/pending until then.
+Parts of the register block, the model's runs, the fine DAC drive and the flow's constraints are not built yet. Each must follow the rules below when it is, and each stands in signoff/pending until then.
 
 Register block
 --------------
 
-The register port holds N.f, the overrides and part of the status (Logic, Register port). The gains, gear lengths and preset settings are to move into it from the ports, and STATUS is to carry the calibration's G and cal_fail once the DTC gain calibration is built.
+The register port holds N.f, the overrides, the status and the DTC calibration's coefficients (Logic, Register port). The gains, gear lengths, preset settings and the calibration's enable are to move into it from the ports.
 
 Relock and cold lock in the model
 ---------------------------------

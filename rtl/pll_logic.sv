@@ -7,6 +7,7 @@ module pll_logic (
   input  logic [4:0]  n_int,
   input  logic [15:0] n_frac,
   input  logic [7:0]  dtc_gain,
+  input  logic        calibrate,
   input  logic [5:0]  preset_band,
   input  logic [7:0]  preset_fine,
   input  logic [5:0]  preset_fraction,
@@ -43,11 +44,17 @@ module pll_logic (
   logic [7:0]  override_fine, override_code;
   logic [5:0]  calibration_fraction, start_fraction;
   logic [20:0] ratio;
+  logic [15:0] residue, calibrated_gain;
+  logic [14:0] square;
+  logic signed [13:0] square_gain;
+  logic calibrating, settled, saturated, unexcited, cal_fail, loop_locked, gain_trusted;
+  logic tracking;
 
   regs regs (
     .clk, .rst_n, .write(reg_write), .address(reg_address), .write_data(reg_write_data),
     .read_data(reg_read_data), .strap_n_int(n_int), .strap_n_frac(n_frac), .locked,
-    .running(run), .loss, .rail_loss, .timeout, .found_band, .found_gain,
+    .running(run), .loss, .rail_loss, .timeout, .found_band, .found_gain, .calibrate,
+    .cal_fail, .settled, .saturated, .unexcited, .calibrated_gain, .square_gain,
     .n_int(word_int), .n_frac(word_frac), .word_written, .band_override, .fine_override,
     .code_override, .override_band, .override_fine, .override_code
   );
@@ -57,8 +64,8 @@ module pll_logic (
 
   sequencer sequencer (
     .clk, .rst_n, .cold_start, .bbpd, .first_gear, .gear_length, .preset_length,
-    .search_done, .calibration_done, .loss, .rail_loss, .locked, .word_written, .overridden,
-    .tested, .passed, .presetting, .load, .freeze, .full, .test, .released, .run, .window, .long_mean,
+    .search_done, .calibration_done, .loss, .rail_loss, .locked(loop_locked), .word_written, .overridden,
+    .tested, .passed, .waiting(calibrating && tracking), .presetting, .load, .freeze, .full, .test, .released, .run, .window, .long_mean,
     .handover, .hold, .search_start, .timeout, .gear
   );
 
@@ -104,8 +111,18 @@ module pll_logic (
   );
 
   modulator modulator (
-    .clk, .rst_n, .released, .n_int(word_int), .n_frac(word_frac), .dtc_gain, .p,
-    .dtc_code(code_value), .div_rst
+    .clk, .rst_n, .released, .n_int(word_int), .n_frac(word_frac), .gain(calibrated_gain),
+    .square_gain, .p, .dtc_code(code_value), .div_rst, .residue, .square
+  );
+
+  // A full start reloads G from dtc_gain. The calibration runs in tracking,
+  // ladder climbs included, and keeps its coefficients through a warm restart.
+  assign tracking = run && gear == 2'd3 && !overridden;
+
+  dtc_lms dtc_lms (
+    .clk, .rst_n, .enable(calibrate), .start(load), .tracking, .n_frac(word_frac), .bbpd,
+    .residue, .square, .port_gain(dtc_gain), .gain(calibrated_gain), .square_gain,
+    .calibrating, .settled, .saturated, .unexcited, .failed(cal_fail)
   );
 
   // counts checked from gear 1 on, lock declared in tracking, and neither behind an override
@@ -114,8 +131,15 @@ module pll_logic (
 
   lock_detect lock_detect (
     .clk, .rst_n, .enable(checking), .tracking(gear == 2'd3), .handover, .bbpd, .count,
-    .ratio, .rail, .locked, .passed(counted), .loss, .rail_loss
+    .ratio, .rail, .locked(loop_locked), .passed(counted), .loss, .rail_loss
   );
+
+  // Lock is reported only with a gain that the calibration has settled
+  // and never saturated, or where the gain is not in use. The loop itself
+  // runs on, and its own lock still holds off the watchdog, because a
+  // restart cannot mend a DTC that is out of range.
+  assign gain_trusted = !calibrate || (word_frac == 16'd0) || (settled && !saturated);
+  assign locked = loop_locked && gain_trusted;
 
   // band 63 is the slowest, which keeps the divider and counter in range out of reset
   always_ff @(posedge clk or negedge rst_n) begin

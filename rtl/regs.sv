@@ -14,6 +14,13 @@ module regs (
   input  logic        timeout,
   input  logic [5:0]  found_band,
   input  logic [11:0] found_gain,
+  input  logic        calibrate,
+  input  logic        cal_fail,
+  input  logic        settled,
+  input  logic        saturated,
+  input  logic        unexcited,
+  input  logic [15:0] calibrated_gain,
+  input  logic signed [13:0] square_gain,
   output logic [4:0]  n_int,
   output logic [15:0] n_frac,
   output logic        word_written,
@@ -34,6 +41,9 @@ module regs (
   localparam logic [3:0] STATUS = 4'd6;
   localparam logic [3:0] FOUND = 4'd7;
   localparam logic [3:0] GAIN = 4'd8;
+  localparam logic [3:0] CALIBRATION = 4'd9;
+  localparam logic [3:0] DTC_GAIN = 4'd10;
+  localparam logic [3:0] DTC_SQUARE = 4'd11;
 
   localparam logic [2:0] CAUSE_NONE = 3'd0;
   localparam logic [2:0] CAUSE_COUNT = 3'd1;
@@ -109,16 +119,19 @@ module regs (
       read_data <= '0;
     end else begin
       case (address)
-        N_FRAC:   read_data <= n_frac;
-        N_INT:    read_data <= {11'd0, n_int};
-        OVERRIDE: read_data <= {13'd0, code_override, fine_override, band_override};
-        BAND:     read_data <= {10'd0, override_band};
-        FINE:     read_data <= {8'd0, override_fine};
-        CODE:     read_data <= {8'd0, override_code};
-        STATUS:   read_data <= {losses, timeouts, cause, running, locked};
-        FOUND:    read_data <= {10'd0, found_band};
-        GAIN:     read_data <= {4'd0, found_gain};
-        default:  read_data <= '0;
+        N_FRAC:      read_data <= n_frac;
+        N_INT:       read_data <= {11'd0, n_int};
+        OVERRIDE:    read_data <= {13'd0, code_override, fine_override, band_override};
+        BAND:        read_data <= {10'd0, override_band};
+        FINE:        read_data <= {8'd0, override_fine};
+        CODE:        read_data <= {8'd0, override_code};
+        STATUS:      read_data <= {losses, timeouts, cause, running, locked};
+        FOUND:       read_data <= {10'd0, found_band};
+        GAIN:        read_data <= {4'd0, found_gain};
+        CALIBRATION: read_data <= {11'd0, calibrate, unexcited, saturated, settled, cal_fail};
+        DTC_GAIN:    read_data <= calibrated_gain;
+        DTC_SQUARE:  read_data <= 16'(square_gain);
+        default:     read_data <= '0;
       endcase
     end
   end

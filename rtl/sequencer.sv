@@ -15,6 +15,7 @@ module sequencer (
   input  logic       overridden,
   input  logic       tested,
   input  logic       passed,
+  input  logic       waiting,
   output logic       presetting,
   output logic       load,
   output logic       freeze,
@@ -205,13 +206,15 @@ module sequencer (
     end
   end
 
-  // start watchdog, restarted by every start and held while locked or overridden
+  // Start watchdog, restarted by every start and held while locked or
+  // overridden. It stands still while the DTC calibration runs unsettled in
+  // tracking, because lock waits for it and its own window is bounded.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)
       waited <= '0;
     else if (locked || overridden || restart || timeout || escalate || (run && rail_loss) || test)
       waited <= '0;
-    else
+    else if (!waiting)
       waited <= waited + 11'd1;
   end
 

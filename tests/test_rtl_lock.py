@@ -26,7 +26,9 @@ START_CYCLES = 1024
 WARM_CYCLES = 384
 
 FIELDS = ("edge", "state", "band", "fine", "div_rst", "gear", "locked", "loss", "rail", "short",
-          "long", "timeout", "found", "bbpd", "whole", "climb", "integral")
+          "long", "timeout", "found", "bbpd", "whole", "climb", "integral", "loop", "code",
+          "dtc_gain", "square", "cal")
+REGISTERS = ("status", "found", "gain", "calibration", "dtc_gain", "dtc_square")
 
 
 @pytest.fixture(scope="module")
@@ -36,20 +38,27 @@ def image(tmp_path_factory):
 
 def parse(log, cycles):
     rows = []
-    for match in re.finditer(r"^edge (\d+) " + " ".join("%s (\\d+)" % name for name in FIELDS[1:])
+    for match in re.finditer(r"^edge (\d+) " + " ".join("%s (-?\\d+)" % name for name in FIELDS[1:])
                              + r" error (\S+)$", log, re.M):
         row = dict(zip(FIELDS, (int(v) for v in match.groups()[:-1])))
         row["error"] = float(match.group(len(FIELDS) + 1))
         rows.append(row)
-    status = re.search(r"^status (\d+)$", log, re.M)
-    found = re.search(r"^found (\d+)$", log, re.M)
-    gain = re.search(r"^gain (\d+)$", log, re.M)
-    if len(rows) != cycles or status is None or found is None or gain is None:
+    registers = {}
+    for name in REGISTERS:
+        match = re.search(r"^%s (\d+)$" % name, log, re.M)
+        if match:
+            registers[name] = int(match.group(1))
+    if len(rows) != cycles or len(registers) != len(REGISTERS):
         raise ValueError("lock testbench log is incomplete:\n" + log[-2000:])
-    value = int(status.group(1))
-    return rows, {"locked": value & 1, "running": value >> 1 & 1, "cause": value >> 2 & 7,
-                  "timeouts": value >> 5 & 7, "losses": value >> 8,
-                  "found_band": int(found.group(1)), "found_gain": int(gain.group(1))}
+    status, calibration = registers["status"], registers["calibration"]
+    square = registers["dtc_square"]
+    return rows, {"locked": status & 1, "running": status >> 1 & 1, "cause": status >> 2 & 7,
+                  "timeouts": status >> 5 & 7, "losses": status >> 8,
+                  "found_band": registers["found"], "found_gain": registers["gain"],
+                  "cal_fail": calibration & 1, "settled": calibration >> 1 & 1,
+                  "saturated": calibration >> 2 & 1, "unexcited": calibration >> 3 & 1,
+                  "calibrate": calibration >> 4 & 1, "dtc_gain": registers["dtc_gain"] / 256,
+                  "dtc_square": (square - (square >> 15 << 16)) / 256}
 
 
 def run(image, cycles=1000, **plusargs):
@@ -110,7 +119,9 @@ def test_lock_is_declared_and_never_lost_in_a_locked_loop(image):
     assert losses(rows) == [] and climbs(rows, after=declared) == []
     assert {r["state"] for r in rows if r["edge"] >= declared} == {RUNNING}
     assert status == {"locked": 1, "running": 1, "cause": 0, "timeouts": 0, "losses": 0,
-                      "found_band": 63, "found_gain": 0}
+                      "found_band": 63, "found_gain": 0, "cal_fail": 0, "settled": 0,
+                      "saturated": 0, "unexcited": 0, "calibrate": 0, "dtc_gain": 133,
+                      "dtc_square": 0}
 
 
 def test_cold_start_locks_without_a_loss(image):
@@ -408,6 +419,8 @@ def test_truncated_log_fails():
         parse("edge 1 state 0 band 63\nstatus 3\n", 1)
     with pytest.raises(ValueError):
         parse("status 3\nfound 2076\n", 1)
+    with pytest.raises(ValueError):
+        parse("status 3\nfound 2076\ngain 512\ncalibration 0\ndtc_gain 34048\n", 0)
 
 
 def read_trace(path):

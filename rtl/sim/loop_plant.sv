@@ -8,6 +8,8 @@ module loop_plant #(
   input  logic [5:0]  band,
   input  logic [7:0]  fine,
   input  logic        div_rst,
+  input  logic [3:0]  p,
+  input  logic [7:0]  dtc_code,
   input  logic [4:0]  n_int,
   input  logic [15:0] n_frac,
   output logic        bbpd = 1'b0,
@@ -36,6 +38,16 @@ module loop_plant #(
   integer pattern_ones = 1;
   integer stuck_band = -1;
   realtime last_time = 0;
+
+  // DTC: lsb in ps (0 keeps the ideal divider and DTC), its relative error
+  // and the square-law bow at mid code in ps
+  real    dtc_lsb = 0.0;
+  real    dtc_error = 0.0;
+  real    dtc_bow = 0.0;
+  real    divider_residue;
+  integer captured_code = 0;
+  integer used_code = 0;
+  integer release_code = 0;
 
   // a stuck band holds the ring off the band code it is given
   function automatic real dco(input integer band_code, input integer fine_code);
@@ -66,6 +78,12 @@ module loop_plant #(
     return (released_at >= 0 && !div_rst) ? wrapped / frequency * 1e12 : 0.0;
   endfunction
 
+  function automatic real dtc_delay(input integer code);
+    real x;
+    x = code / 255.0;
+    return dtc_lsb * (1.0 + dtc_error) * code + 4.0 * dtc_bow * x * (1.0 - x);
+  endfunction
+
   // a code reaches the ring lag ps after it leaves the logic
   always @(band or fine) target <= #(lag) dco(band, fine);
 
@@ -86,18 +104,33 @@ module loop_plant #(
     advance();
     release_phase = phase;
     released_at = edge_count;
+    release_code = captured_code;
+    divider_residue = 0.0;
   end
 
   // Ideal divider and DTC from the release, with a seeded timing error on each
   // compare. The error is wrapped to half a reference period, as a detector
   // comparing each divider edge with the nearest reference edge sees it.
+  //
+  // With a DTC, the divider counts the ratios that p gives from the second
+  // compare on, each read at the compare that ends its interval, and the DTC
+  // delays each compare by the code it took on the edge before. The delay is
+  // taken against that of the code before the release, so an exact gain
+  // leaves the ideal compare.
   always @(posedge clk) begin
     edge_count = edge_count + 1;
+    used_code = captured_code;
+    captured_code = dtc_code;
     if (!div_rst && released_at >= 0) begin
       advance();
       ratio = (n_int < 16 ? 16 : n_int) + n_frac / 65536.0;
       error = phase - release_phase - ratio * (edge_count - released_at - 0.5) + offset
             + frequency * jitter * 1e-12 * $dist_normal(seed, 0, 1000) / 1000.0;
+      if (dtc_lsb > 0.0 && edge_count - released_at >= 2) begin
+        divider_residue = divider_residue + ratio - (16 + p);
+        error = error + divider_residue
+              + (dtc_delay(used_code) - dtc_delay(release_code)) * frequency * 1e-12;
+      end
       wrapped = WRAP ? error - ratio * $floor(error / ratio + 0.5) : error;
       #1000 bbpd = (wrapped > 0.0);
     end
@@ -133,6 +166,9 @@ module loop_plant #(
     if ($value$plusargs("pattern_period=%d", value)) pattern_period = value;
     if ($value$plusargs("pattern_ones=%d", value)) pattern_ones = value;
     if ($value$plusargs("stuck_band=%d", value)) stuck_band = value;
+    if ($value$plusargs("dtc_lsb=%f", dtc_lsb)) ;
+    if ($value$plusargs("dtc_error=%f", dtc_error)) ;
+    if ($value$plusargs("dtc_bow=%f", dtc_bow)) ;
     frequency = dco(63, 0);
     target = frequency;
   end

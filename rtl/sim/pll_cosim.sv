@@ -25,6 +25,7 @@ module pll_cosim (
   logic [1:0]  first_gear = 2'd1;
   logic [7:0]  gear_length = 8'd32;
   logic        cold_start = 1'b0;
+  logic        calibrate = 1'b0;
 
   // registers from plusargs, so one compiled image serves every bench
   initial begin
@@ -40,6 +41,7 @@ module pll_cosim (
     if ($value$plusargs("gear=%d", value)) first_gear = value[1:0];
     if ($value$plusargs("length=%d", value)) gear_length = value[7:0];
     if ($value$plusargs("cold=%d", value)) cold_start = value[0];
+    if ($value$plusargs("lms=%d", value)) calibrate = value[0];
   end
 
   logic [5:0] band_core;
@@ -49,8 +51,9 @@ module pll_cosim (
   logic [1:0] gear_core;
 
   pll_logic logic_core (
-    .clk, .rst_n, .cold_start, .bbpd, .count, .n_int, .n_frac, .dtc_gain, .preset_band,
-    .preset_fine, .preset_fraction, .preset_length, .track_gain, .first_gear, .gear_length,
+    .clk, .rst_n, .cold_start, .bbpd, .count, .n_int, .n_frac, .dtc_gain, .calibrate,
+    .preset_band, .preset_fine, .preset_fraction, .preset_length, .track_gain, .first_gear,
+    .gear_length,
     .reg_write(1'b0), .reg_address(4'd0), .reg_write_data(16'd0), .reg_read_data(), .locked(),
     .band(band_core), .fine(fine_core), .p(p_core), .dtc_code(code_core),
     .div_rst(div_rst_core), .gear(gear_core), .found_band(), .found_gain()

@@ -26,15 +26,15 @@ module tb_cold;
 
   pll_logic dut (
     .clk, .rst_n, .cold_start, .bbpd, .count, .n_int, .n_frac, .dtc_gain(8'd128),
-    .preset_band(6'd20), .preset_fine(8'd100), .preset_fraction(6'd0), .preset_length(8'd16),
+    .calibrate(1'b0), .preset_band(6'd20), .preset_fine(8'd100), .preset_fraction(6'd0), .preset_length(8'd16),
     .track_gain, .first_gear(2'd1), .gear_length(8'd32),
     .reg_write(1'b0), .reg_address(4'd0), .reg_write_data(16'd0),
     .band, .fine, .p, .dtc_code, .div_rst, .gear, .found_band, .found_gain
   );
 
   // errors stay unwrapped, so a release several DCO cycles off gives decisions of one sign
-  loop_plant #(.WRAP(1'b0)) plant (.clk, .band, .fine, .div_rst, .n_int, .n_frac, .bbpd, .count,
-                                   .edge_count);
+  loop_plant #(.WRAP(1'b0)) plant (.clk, .band, .fine, .div_rst, .p, .dtc_code, .n_int, .n_frac,
+                                   .bbpd, .count, .edge_count);
 
   // window totals are read half a cycle before the edge that uses them
   always @(negedge clk) begin

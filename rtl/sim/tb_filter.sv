@@ -25,7 +25,7 @@ module tb_filter;
   pll_logic dut (
     .clk, .rst_n, .cold_start(1'b0), .bbpd, .count, .n_int(5'd18), .n_frac(16'd0), .dtc_gain(8'd0),
     .preset_band(6'd20), .preset_fine, .preset_fraction(6'd0), .preset_length(8'd16), .track_gain, .first_gear, .gear_length,
-    .reg_write(1'b0), .reg_address(4'd0), .reg_write_data(16'd0),
+    .calibrate(1'b0), .reg_write(1'b0), .reg_address(4'd0), .reg_write_data(16'd0),
     .band, .fine, .p, .dtc_code, .div_rst, .gear
   );
 

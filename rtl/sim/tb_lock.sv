@@ -14,6 +14,8 @@ module tb_lock;
   logic [5:0]  preset_band = 6'd30;
   logic [7:0]  preset_fine = 8'd174;
   logic [11:0] track_gain = 12'd512;
+  logic [7:0]  dtc_gain = 8'd133;
+  logic        calibrate = 1'b0;
   logic        reg_write = 1'b0;
   logic [3:0]  reg_address = 4'd0;
   logic [15:0] reg_write_data = 16'd0;
@@ -46,15 +48,15 @@ module tb_lock;
   integer value;
 
   pll_logic dut (
-    .clk, .rst_n, .cold_start, .bbpd, .count, .n_int, .n_frac, .dtc_gain(8'd133),
+    .clk, .rst_n, .cold_start, .bbpd, .count, .n_int, .n_frac, .dtc_gain, .calibrate,
     .preset_band, .preset_fine, .preset_fraction(6'd0), .preset_length(8'd16), .track_gain,
     .first_gear(2'd1), .gear_length(8'd32), .reg_write, .reg_address, .reg_write_data,
     .reg_read_data, .band, .fine, .p, .dtc_code, .div_rst, .gear, .locked, .found_band,
     .found_gain
   );
 
-  loop_plant plant (.clk, .band, .fine, .div_rst, .n_int(divider_int), .n_frac(divider_frac), .bbpd,
-                    .count, .edge_count);
+  loop_plant plant (.clk, .band, .fine, .div_rst, .p, .dtc_code, .n_int(divider_int),
+                    .n_frac(divider_frac), .bbpd, .count, .edge_count);
 
   task automatic write_register(input logic [3:0] address, input logic [15:0] data);
     reg_write = 1'b1;
@@ -71,6 +73,7 @@ module tb_lock;
   // the testbench drives the clock, so register accesses wait on it from here
   logic [15:0] data;
   logic [6:0]  flags = 7'd0;
+  string       names [0:5] = '{"status", "found", "gain", "calibration", "dtc_gain", "dtc_square"};
 
   initial begin
     @(negedge rst_n);
@@ -116,6 +119,8 @@ module tb_lock;
     if ($value$plusargs("band=%d", value)) preset_band = value[5:0];
     if ($value$plusargs("fine=%d", value)) preset_fine = value[7:0];
     if ($value$plusargs("kp=%d", value)) track_gain = value[11:0];
+    if ($value$plusargs("gain=%d", value)) dtc_gain = value[7:0];
+    if ($value$plusargs("lms=%d", value)) calibrate = value[0];
     if ($value$plusargs("flip_at=%d", value)) flip_at = value;
     if ($value$plusargs("flip_mask=%d", value)) flip_mask = value;
     if ($value$plusargs("drift_from=%d", value)) drift_from = value;
@@ -156,11 +161,12 @@ module tb_lock;
 
       // the loss flags and the filter's gear were sampled before this edge, so
       // they show what it registered
-      #4 $display("edge %0d state %0d band %0d fine %0d div_rst %0d gear %0d locked %0d loss %0d rail %0d short %0d long %0d timeout %0d found %0d bbpd %0d whole %0d climb %0d integral %0d error %0.3f",
+      #4 $display("edge %0d state %0d band %0d fine %0d div_rst %0d gear %0d locked %0d loss %0d rail %0d short %0d long %0d timeout %0d found %0d bbpd %0d whole %0d climb %0d integral %0d loop %0d code %0d dtc_gain %0d square %0d cal %0d error %0.3f",
                   edge_count, dut.sequencer.state, band, fine, div_rst, gear, locked, flags[4],
                   flags[3], flags[2], flags[1], flags[0], found_band, bbpd,
                   dut.loop_filter.integral[24:17], flags[6:5], dut.loop_filter.integral,
-                  plant.error_ps());
+                  dut.loop_locked, dtc_code, dut.calibrated_gain, dut.square_gain,
+                  {dut.unexcited, dut.saturated, dut.settled, dut.cal_fail}, plant.error_ps());
       #(PERIOD / 2 - 10) clk = 1'b0;
       #(PERIOD / 2 - 10) flags = {dut.filter_gear, dut.lock_detect.loss, dut.lock_detect.rail_loss,
                                   dut.lock_detect.loss && dut.lock_detect.short_lost,
@@ -169,18 +175,14 @@ module tb_lock;
       #10;
     end
 
-    // status, found and gain registers through the port
-    reg_address = 4'd6;
-    clk = 1'b1;
-    #(PERIOD / 2) clk = 1'b0;
-    reg_address = 4'd7;
-    $display("status %0d", reg_read_data);
-    #(PERIOD / 2) clk = 1'b1;
-    #(PERIOD / 2) clk = 1'b0;
-    reg_address = 4'd8;
-    $display("found %0d", reg_read_data);
-    #(PERIOD / 2) clk = 1'b1;
-    #1 $display("gain %0d", reg_read_data);
+    // the read-only registers through the port, each read an edge after its address
+    foreach (names[k]) begin
+      reg_address = 4'(6 + k);
+      clk = 1'b1;
+      #(PERIOD / 2) clk = 1'b0;
+      $display("%s %0d", names[k], reg_read_data);
+      #(PERIOD / 2);
+    end
     $finish;
   end
 

@@ -27,13 +27,41 @@ module tb_modulator;
   end
 
   pll_logic dut (
-    .clk, .rst_n, .cold_start(1'b0), .bbpd(1'b0), .count, .n_int, .n_frac, .dtc_gain,
+    .clk, .rst_n, .cold_start(1'b0), .bbpd(1'b0), .count, .n_int, .n_frac, .dtc_gain, .calibrate(1'b0),
     .preset_band(6'd20), .preset_fine(8'd128), .preset_fraction(6'd0), .preset_length(8'd16),
     .track_gain(12'd512),
     .first_gear(2'd1), .gear_length(8'd32),
     .reg_write(1'b0), .reg_address(4'd0), .reg_write_data(16'd0),
     .band, .fine, .p, .dtc_code, .div_rst, .gear
   );
+
+  // the modulator alone, with a calibrated G in 8.8 and a square term H
+  logic               direct_released = 1'b0;
+  logic [15:0]        direct_gain;
+  logic signed [13:0] direct_square;
+  logic [7:0]         direct_code;
+  logic [15:0]        direct_residue;
+
+  modulator direct (
+    .clk, .rst_n, .released(direct_released), .n_int(5'd19), .n_frac, .gain(direct_gain),
+    .square_gain(direct_square), .p(), .dtc_code(direct_code), .div_rst(), .residue(direct_residue),
+    .square()
+  );
+
+  // code round(G (1 - r) + H r (1 - r)) for the residue just registered, skipping near-ties
+  task automatic expect_square_code(input real gain, input real square);
+    real r, exact;
+    r = direct_residue / 65536.0;
+    exact = gain * (1.0 - r) + square * r * (1.0 - r) + 0.5;
+    if (exact - $floor(exact) > 0.01 && exact - $floor(exact) < 0.99) begin
+      checks = checks + 1;
+      if (direct_code !== 8'($rtoi($floor(exact)))) begin
+        failures = failures + 1;
+        $display("G %0.4f H %0.4f r %0.5f: code %0d, expected %0d", gain, square, r, direct_code,
+                 $rtoi($floor(exact)));
+      end
+    end
+  endtask
 
   // A step's code must be in the DTC register one compare before the divider
   // reads its ratio, so p shows the ratio of the step whose code came one
@@ -82,6 +110,7 @@ module tb_modulator;
   integer expected_p [0:3] = '{0, 0, 0, 1};
 
   integer step, residue, code, carry, fraction, gain;
+  logic signed [13:0] square_gains [0:2] = '{14'sd1344, -14'sd1920, -14'sd4096};
   real    exact;
 
   initial begin
@@ -112,6 +141,28 @@ module tb_modulator;
         code = $rtoi(exact + 0.5);
         next_edge();
         expect_pair(step, code, 2 + k % 2 + carry);
+      end
+    end
+
+    // calibrated G with a fraction, and H of both signs, at three words
+    foreach (square_gains[k]) begin
+      rst_n = 1'b0;
+      direct_released = 1'b0;
+      n_frac = (k == 0) ? 16'd1024 : (k == 1) ? 16'd64512 : 16'd21845;
+      direct_gain = (k == 2) ? 16'd65280 : 16'd38528;
+      direct_square = square_gains[k];
+      repeat (2) @(posedge clk);
+      #500 rst_n = 1'b1;
+      @(negedge clk);
+      #10 checks = checks + 1;
+      if (direct_code !== 8'(((direct_gain >> 7) + 1) >> 1)) begin
+        failures = failures + 1;
+        $display("code before release %0d", direct_code);
+      end
+      direct_released = 1'b1;
+      for (step = 0; step < 200; step = step + 1) begin
+        @(negedge clk);
+        #10 expect_square_code(direct_gain / 256.0, direct_square / 256.0);
       end
     end
 

@@ -6,6 +6,7 @@ module tb_reset;
   logic        rst_n = 1'b1;
   logic        bbpd = 1'b0;
   logic        cold_start = 1'b0;
+  logic        calibrate = 1'b1;
   logic [5:0]  count = 6'd0;
   logic [5:0]  band;
   logic [7:0]  fine, dtc_code;
@@ -24,7 +25,7 @@ module tb_reset;
 
   pll_logic dut (
     .clk, .rst_n, .cold_start, .bbpd, .count, .n_int(5'd18), .n_frac(16'd16384), .dtc_gain(8'd133),
-    .preset_band(6'd20), .preset_fine(8'd128), .preset_fraction(6'd0), .preset_length(8'd16),
+    .calibrate, .preset_band(6'd20), .preset_fine(8'd128), .preset_fraction(6'd0), .preset_length(8'd16),
     .track_gain(12'd512),
     .first_gear(2'd0), .gear_length(8'd32),
     .reg_write(1'b0), .reg_address, .reg_write_data(16'd0), .reg_read_data,

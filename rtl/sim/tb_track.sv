@@ -24,8 +24,8 @@ module tb_track;
 
   pll_cosim dut (.clk, .rst_n, .bbpd, .count, .band, .fine, .p, .dtc_code, .div_rst, .gear, .word);
 
-  loop_plant #(.SEED(3)) plant (.clk, .band, .fine, .div_rst, .n_int, .n_frac, .bbpd, .count,
-                                .edge_count);
+  loop_plant #(.SEED(3)) plant (.clk, .band, .fine, .div_rst, .p, .dtc_code, .n_int, .n_frac,
+                                .bbpd, .count, .edge_count);
 
   initial begin
     if ($value$plusargs("nint=%d", value)) n_int = value[4:0];
