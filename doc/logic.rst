@@ -1,12 +1,12 @@
 Logic
 =====
 
-The logic (rtl/pll_logic.sv) runs on the 250 MHz reference clock. It contains the sequencer, the band search, the fine-gain measurement, the loop filter, the modulator, the lock detector and the register port. The sequencer has two starts. The cold start finds the band, measures the fine gain, places the fine code and runs the gears. The preset path takes band and fine from ports, as the loop bench's co-simulation does, and is selected when cold_start is clear. From the first gear after every release the DCO counts are checked, and a loss starts a warm restart, which tests the band last found, or a full restart from the band search. A start that has not declared lock in time is restarted by a watchdog. In tracking, a run of decisions of one sign is taken as a phase hit and raises the loop's gain by run length. The DTC gain calibration is not built yet, and Logic not built yet gives its rules.
+The logic (rtl/pll_logic.sv) runs on the 250 MHz reference clock. It contains the sequencer, the band search, the fine-gain measurement, the loop filter, the modulator, the lock detector and the register port. The sequencer has two starts. The cold start finds the band, measures the fine gain, places the fine code and runs the gears. The preset path takes band and fine from ports, as the loop bench's co-simulation does, and is selected when cold_start is clear. From the first gear after every release the DCO counts are checked, and a loss starts a warm restart, which tests the band last found, or a full restart from the band search. A start that has not declared lock in time is restarted by a watchdog. In tracking, a run of decisions of one sign is taken as a phase hit and raises the loop's gain by run length. With the calibrate port set, a sign LMS calibrates the DTC's gain and a square term in tracking, and lock is reported only once they have settled.
 
 Ports
 -----
 
-The ports of pll_logic are listed in the README's port table. Every setting on a port is read while the logic runs and must be held steady from reset onwards. cold_start in particular must change only in reset. n_int and n_frac give N.f until it is first written through the register port.
+The ports of pll_logic are listed in the README's port table. Every setting on a port is read while the logic runs and must be held steady from reset onwards. cold_start in particular must change only in reset. calibrate turns the DTC gain calibration on, and with it clear the DTC code is round(G (1 - r)) with G from dtc_gain, as the loop and model benches use it. n_int and n_frac give N.f until it is first written through the register port.
 
 Cold start
 ----------
@@ -54,7 +54,7 @@ The cold start runs the steps below. Edges are counted from the first rising edg
      - from 658
      - gear 3 with the measured gain
 
-Tracking thus starts 658 cycles (2632 ns) after the release of reset, and lock is declared 96 cycles later at the soonest, because the 64-cycle spans run from gear 1 and the first span wholly in tracking ends at edge 753. These cycle counts are asserted by tests/test_rtl_cold.py. In the testbench's plant (tb_cold, three corners, N.f of 16.0, 18.25 and 20.0, releases at -0.5, 0 and +0.5 DCO period, two seeds and count phases, 2 ps rms compare jitter), every mean of 20 compares stayed under 5 ps and no single error exceeded 10 ps from 32 to 38 compares after the start of gear 2, 2568 to 2592 ns after reset. Gears of 64 cycles locked 84 ns later at worst, and a gear 1 of 32 cycles left the handover too far off for gear 2 and tracking, up to 3.44 us. The model bench was not run with this logic, so the model's cold lock is not known. The budget's lock-time table lists the earlier cold start of 32-cycle counts and gears.
+Tracking thus starts 658 cycles (2632 ns) after the release of reset, and lock is declared 96 cycles later at the soonest, because the 64-cycle spans run from gear 1 and the first span wholly in tracking ends at edge 753. With the DTC gain calibration on and a fractional word, lock is reported 512 cycles after tracking begins at the soonest (DTC gain calibration). These cycle counts are asserted by tests/test_rtl_cold.py. In the testbench's plant (tb_cold, three corners, N.f of 16.0, 18.25 and 20.0, releases at -0.5, 0 and +0.5 DCO period, two seeds and count phases, 2 ps rms compare jitter), every mean of 20 compares stayed under 5 ps and no single error exceeded 10 ps from 32 to 38 compares after the start of gear 2, 2568 to 2592 ns after reset. Gears of 64 cycles locked 84 ns later at worst, and a gear 1 of 32 cycles left the handover too far off for gear 2 and tracking, up to 3.44 us. The model bench was not run with this logic, so the model's cold lock is not known. The budget's lock-time table lists the earlier cold start of 32-cycle counts and gears.
 
 DCO counts
 ~~~~~~~~~~
@@ -142,6 +142,8 @@ The last rule keeps lock from being declared while a pull-in crosses zero (see t
 
 A loss of any kind while the integrator's whole code is 0 or 255 is a rail loss. The rail reads the whole code because at the tracking Ki the last fraction of code 255 takes hundreds of cycles to fill (see the note on the integrator rail).
 
+With the calibration on and a word that has a fraction, the locked port and STATUS bit 0 show the detector's lock only while the calibration has settled and not saturated (DTC gain calibration). The detector's own lock still arms the rail loss, holds off the start watchdog and ends a warm restart's escalation.
+
 Phase hits
 ~~~~~~~~~~
 
@@ -203,7 +205,7 @@ A loss that is not a rail loss starts a warm restart. The integrator is loaded w
 
 A full restart reruns the cold start from the band search, without the bias settle. It follows a rail loss, a warm test that fails, a loss or a time-out before a warm restart has declared lock, a start watchdog time-out, and a write of N_INT through the register port. Tracking begins 595 cycles after the edge that registers the restart, with found_gain as its gain from then on.
 
-The start watchdog counts from the start of every start (reset, a full restart, a warm restart) while lock is not declared and no override is set. A cold, full or preset start that has not declared lock after 1024 cycles (4096 ns, against tracking from edge 658 and lock declared from edge 754), and a warm restart after 384 cycles from its loss (1536 ns, against tracking 116 cycles after the loss), is followed by a full restart, which STATUS reports.
+The start watchdog counts from the start of every start (reset, a full restart, a warm restart) while lock is not declared and no override is set. A cold, full or preset start that has not declared lock after 1024 cycles (4096 ns, against tracking from edge 658 and lock declared from edge 754), and a warm restart after 384 cycles from its loss (1536 ns, against tracking 116 cycles after the loss), is followed by a full restart, which STATUS reports. The watchdog stands still in the tracking cycles in which the DTC calibration runs unsettled within its window, so that a start gets that window on top of its own limit.
 
 In the testbench with its tt DCO at 18.25 and band 30, 1.5 ps rms of timing error on each compare, and every release placed -0.5, 0 or +0.5 DCO period off, the restarts gave the times below from the flip to a settled phase (Icarus run of commit 790cd64, not the model's relock row). Flips before the first lock use the cold start (seed 4) in gear 1 (edge 568), gear 2 (edge 628) and tracking (edge 698), and the preset path in tracking (edge 120).
 
@@ -223,6 +225,104 @@ In the testbench with its tt DCO at 18.25 and band 30, 1.5 ps rms of timing erro
    * - band bit 1
      - 272 to 460
      -
+
+DTC gain calibration
+--------------------
+
+The divider edge arrives early by r T_v, r being the modulator's residue after the cycle, and the DTC delays the reference by its code. The modulator issues the code
+
+    code = round(G (1 - r) + H r (1 - r))
+
+G being the DCO period in DTC codes and H a square term that takes up a square-law bow of the DTC (rtl/modulator.sv). G is held in 8.16 bits and H in signed 5.16 bits, and the modulator uses both to 8 fraction bits. With calibrate clear, G is dtc_gain and H is 0, which gives exactly the earlier round(G (1 - r)).
+
+With calibrate set, rtl/dtc_lms.sv adapts both by sign LMS. Each decision e (+1 for bbpd = 1, the divider edge first) is paired with the residue of the code that was in force at its compare, two rising edges after the modulator registered that residue, and
+
+    G -= mu_G e (1/2 - r)
+    H -= mu_H e (r (1 - r) - 1/6)
+
+A code too long for its residue makes the divider edge come first where the code is long, so G and H fall. The second regressor has the mean of r (1 - r) over a uniform residue taken out, so that it does not correlate with the first.
+
+Updates run in tracking only (gear 3, ladder climbs included), with no override set and a word that has a fraction. G and H are loaded from dtc_gain and 0 at every cold, full or preset start, and kept through a warm restart, because an upset that the warm restart answers does not move the DTC. G is held between 32 and 255 and H between -16 and +16, so the code stays within 0 to 255 for every residue.
+
+Steps
+~~~~~
+
+The calibration runs in stages, each judged at the end of a span of 128 tracking cycles. A span counts only when the residue's top bit toggled at least twice in it, which takes a word at least 1/128 off an integer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 56
+
+   * - Stage
+     - mu_G
+     - mu_H
+     - Ends on a span in which
+   * - coarse
+     - 1/2
+     - held
+     - G moved by at most G/64
+   * - gain
+     - 1/8
+     - held
+     - G moved by at most G/128
+   * - both
+     - 1/8
+     - 1
+     - G moved by at most G/128 and H by at most one code, twice in succession, which settles the calibration
+   * - fine
+     - 1/32
+     - 1/4
+     - (it runs on while the loop tracks)
+
+H is held until G is near, because a large gain error, seen through the loop's own response at the words 1/64 off an integer, pushed H to its rail before G had come in (see the note on the square term during the gain's pull-in). The steps were sized for an rms of about 0.3 code of G (0.25% at G = 120) in the both stage and 0.15 code in the fine stage, against the spur budget's gain residual of 0.7%, estimated for a decision with about 2.5 ps of effective timing noise. A word of one half visits only two residues, which cannot tell H from G, so H is held at 0 there.
+
+Failure and lock
+~~~~~~~~~~~~~~~~
+
+cal_fail is set when G or H reaches its limit (saturated), or when 16 spans have passed without the calibration settling. A window in which no span had the toggles sets unexcited as well, as an integer word and a word within about 1/128 of an integer do. A failed calibration holds its coefficients. Saturation and the failure flags hold until the next cold, full or preset start.
+
+Lock is reported on the locked port and in STATUS only while the calibration has settled and has not saturated. With an integer word the code does not move, so lock is reported with cal_fail and unexcited set. A DTC whose 255 codes cannot span a DCO period drives G to 255 and fails, and the loop then tracks on with G at 255 and its own lock, while lock is never reported. No restart follows from a failed calibration, since the band search cannot mend the DTC, and the watchdog counts again once the calibration has settled or failed.
+
+Results
+~~~~~~~
+
+The cases below close the loop through the testbench's plant with a divider that counts p and a DTC whose LSB is off by the error given (cold start, tt DCO, 1.5 ps rms of compare jitter, seeds 3 and 5; run of commit bc7327c, python3 -m pytest -s tests/test_rtl_lms.py, Icarus, behavioural DCO). G's error is taken against the least-squares G and H of the plant's DTC over the word's residues, and the cycles are counted from the start of tracking at edge 658.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 22 18 24
+
+   * - Word
+     - G at start
+     - Final G error (%)
+     - Final H (codes)
+     - Tracking cycles to G within 0.7% and to lock
+   * - 18 + 1/64
+     - +10%, -10%
+     - +0.08, +0.10, -0.10, +0.19
+     - -0.23 to +1.31
+     - 303 to 383, 768
+   * - 18 + 1/4
+     - +10%, -10%
+     - -0.33, -0.36, -0.15, -0.18
+     - -0.61 to +0.82
+     - 188 to 255, 640 to 768
+   * - 19 + 63/64
+     - +10%, -10%
+     - +0.00, -0.12, +0.01, -0.37
+     - -0.83 to +0.45
+     - 378 to 562, 768 to 896
+   * - 19 + 3/4
+     - +10%, -10%
+     - -0.26, -0.11, -0.15, -0.08
+     - -0.11 to +0.86
+     - 247 to 892, 640 to 1024
+
+At the words 1/4 off an integer only four codes are issued, and their rounding leaves G anywhere within about 0.4% without changing a code, so G's error there says less than at 1/64. From a port gain that is exact, lock followed 512 to 896 tracking cycles after tracking began (same run, the four words at seeds 3 and 5), and 512 is the least that the four spans allow. With the calibration on, a cold start therefore reports lock from about edge 1170 (4.7 us) at best, and from a port gain 10% off, G is within 0.7% 0.75 to 3.6 us after tracking begins, after the cold lock limit of 3 us. The model's cold lock takes its port gain from the DTC bench's fit, and the calibration only has to hold it there.
+
+With a bow of +/-6 ps at mid code (seed 3, G 5% off, 5000 cycles) H came to within 1 code of the least-squares H at 18 + 1/64 and 19 + 63/64, the final G error was -0.22 to +0.48%, and the residue's fundamental, with the codes rounded as the RTL issues them, was 0.09 to 0.25 ps rms over the last 2000 cycles against 0.51 to 0.63 ps with H at 0. The rounding of the codes alone moves that fundamental by tenths of a picosecond as G steps.
+
+A DTC of 0.8 ps a code (204 ps over 255 codes against a DCO period of 219 ps at 18.25) saturated G from the port's 255 at the first tracking update, and from a port gain of 200 about 460 cycles later. The loop declared its own lock at edge 754 (210 on the preset path), lock was never reported, and no watchdog restart followed.
 
 Register port
 -------------
@@ -264,7 +364,7 @@ The port is synchronous. A register is written on the rising edge on which reg_w
    * - 6
      - STATUS
      - read
-     - bit 0 locked, bit 1 running (released and past the settle), bits 4 to 2 the event behind the last restart (0 none, 1 count loss, 2 rail loss, 3 N_INT write, 4 start watchdog, after 1024 cycles of a cold, full or preset start or 384 cycles of a warm restart without lock), bits 7 to 5 the number of watchdog restarts, held at 7, bits 15 to 8 the number of losses, held at 255
+     - bit 0 locked (as the locked port, which waits for the DTC calibration), bit 1 running (released and past the settle), bits 4 to 2 the event behind the last restart (0 none, 1 count loss, 2 rail loss, 3 N_INT write, 4 start watchdog, after 1024 cycles of a cold, full or preset start or 384 cycles of a warm restart without lock), bits 7 to 5 the number of watchdog restarts, held at 7, bits 15 to 8 the number of losses, held at 255
    * - 7
      - FOUND
      - read
@@ -273,8 +373,20 @@ The port is synchronous. A register is written on the rising edge on which reg_w
      - GAIN
      - read
      - bits 11 to 0 found_gain
+   * - 9
+     - CALIBRATION
+     - read
+     - bit 0 cal_fail, bit 1 settled, bit 2 saturated, bit 3 unexcited, bit 4 the calibrate port. Bits 3 to 0 are cleared by every cold, full or preset start
+   * - 10
+     - DTC_GAIN
+     - read
+     - G in units of 2^-8 code (dtc_gain x 256 with calibrate clear)
+   * - 11
+     - DTC_SQUARE
+     - read
+     - H in units of 2^-8 code, two's complement (0 with calibrate clear)
 
-The loop keeps running behind an override. The gains, gear lengths and preset settings are still ports, and the DTC gain calibration's G and cal_fail are not in STATUS because the calibration is not built.
+The loop keeps running behind an override, and the DTC calibration holds its coefficients while one is set. The gains, gear lengths, preset settings and the calibration's enable are still ports.
 
 Verification
 ------------
@@ -293,8 +405,12 @@ Verification
      - The loop filter against a reference in Python through random decisions and every gear, with handovers of the whole output's mean over 16 and 32 cycles.
    * - tests/test_rtl_lock.py
      - Lock, restarts and the ladder against a behavioural DCO and counter and an ideal divider whose detector wraps at half a reference period, in Icarus. No loss in 4000 cycles of a locked loop or through a cold start. Relock after flips of band bits 5, 0 and 1 at two count phases and three release phases, and after MSB and bit-0 flips in gear 1, gear 2 and tracking before the first lock, each within 1 us. Phase hits of +/-10, +/-50 and +/-200 ps and one DCO period at two seeds with no loss and a settled phase within 1 us, the ladder's steps at runs of 16, 17, 48 and 49 of both signs, the integrator after a hit, and steps of +/-0.1% taken up without a loss. Drift to the rail with a full search into a faster band, 16 cycles in the top code, and steps of 0.2% and +/-0.6% with random decisions for the 64-cycle count. The watchdog after 1024 cycles without lock, a DCO held off its band, a loss in a warm restart's gears, a write of N.f, a staged fraction alone, and the register port's reads and overrides. pll_cosim's outputs against the generated trace of the preset path.
+   * - tests/test_rtl_lms.py
+     - The DTC gain calibration through the lock testbench, whose plant divider counts p and whose DTC has a gain error and a bow. Convergence from G 10% high and 10% low at 18 + 1/64, 18.25, 19 + 63/64 and 19.75 at two seeds (final G error and G at lock within 0.7%, lock only once settled, the registers), an exact port gain, bows of +/-6 ps at the words 1/64 off an integer (H against the least-squares H, the residue's fundamental), G and H held at an integer word with lock reported and unexcited set, H held at 18.5, a word 1/4096 off an integer that fails unexcited and never reports lock, and a DTC too short for a DCO period on both starts, which saturates, fails and never reports lock with no watchdog restart. Code and ratio paired for the plant's divider (only the rounding left with an exact gain, the residue's pattern with a gain 5% off). Known answers of the least-squares fit and the residue's fundamental, and a word without a fraction, which fails.
+   * - tests/test_rtl_modulator.py
+     - The modulator's codes and ratios, as the design review's case at 16.25 with G = 164 and at four other words, and its code with a G that has a fraction and a square term of both signs at three words.
    * - tests/test_rtl_reset.py
-     - Every output of pll_logic known from reset, the register port's read data and locked among them, on the preset path and through a cold start to tracking.
+     - Every output of pll_logic known from reset, the register port's read data and locked among them, on the preset path and through a cold start to tracking, with the DTC calibration on.
    * - tests/test_rtl_synth.py
      - No latch after Yosys elaboration.
 
@@ -302,6 +418,8 @@ Behavioural plant
 ~~~~~~~~~~~~~~~~~
 
 The cold-start, lock and trace testbenches (tb_cold, tb_lock and tb_track) close the loop through one plant, rtl/sim/loop_plant.sv. It contains the DCO as f0 (1 + fine_step fine) / (1 + band_step band), a phase integrated over each interval at constant frequency, the counter read 300 ps after each reference edge at one count per two DCO periods, and an ideal divider and DTC from the falling edge of div_rst. Each compare takes the DCO phase against N.f cycles a reference cycle from the release, adds a seeded Gaussian timing error, and gives the decision 1 ns after the edge. The error is wrapped to half a reference period, as a detector comparing each divider edge with the nearest reference edge sees it. tb_cold sets the WRAP parameter to 0, because a release several DCO cycles off must give decisions of one sign there. A step of the ring itself is applied through the plant's scale task and reaches the DCO at once, and a phase hit through its kick task. The offset plusarg places every release, a warm restart's included, that many DCO periods off the compare.
+
+With dtc_lsb set, the divider counts 16 + p from the second compare after a release, each p read at the compare that ends its interval, and the DTC delays each compare by the code it took on the rising edge before, as the transistor divider and DTC do. The compare then moves by the divider's residue against N.f and by the DTC's delay less that of the code before the release, so that an exact gain leaves the ideal compare and a gain error leaves the residue's pattern.
 
 The plant reads the plusargs below, so that one image serves every case.
 
@@ -345,6 +463,15 @@ The plant reads the plusargs below, so that one image serves every case.
    * - stuck_band
      - off
      - the DCO stays in this band whatever band it is given
+   * - dtc_lsb
+     - 0
+     - DTC LSB in ps. A nonzero value replaces the ideal divider and DTC with a divider that counts the ratios on p and a DTC that delays each compare by its code
+   * - dtc_error
+     - 0
+     - relative error of the DTC's LSB, so that G from the port is off by this fraction
+   * - dtc_bow
+     - 0
+     - square-law bow of the DTC at mid code against the line through codes 0 and 255, in ps
 
 A forced decision replaces the compare's 1001 ps after it is made (after the edge when the divider is held), so the logic samples it on the next edge.
 

@@ -118,6 +118,18 @@ def test_gain_converges_from_ten_percent_off(image, word, error, seed, capsys):
                GAIN_LIMIT_PCT, within, lock - TRACKING))
 
 
+@pytest.mark.parametrize("seed", [3, 5])
+@pytest.mark.parametrize("word", [18 + 1 / 64, 18.25, 19 + 63 / 64, 19.75])
+def test_exact_port_gain_settles_in_four_spans_or_more(image, word, seed, capsys):
+    rows, status, _, _ = calibrate(image, word, 0.0, seed)
+    lock = declared(rows)
+    report(capsys, "word %.6f, exact G from the port, seed %d: lock after %s tracking cycles, final G "
+           "error %+.2f%%" % (word, seed, lock - TRACKING if lock else "no", rows[-1]["gain_error"]))
+    # two spans to pass the coarse and gain stages and two more to settle, of 128 cycles each
+    assert lock is not None and 512 <= lock - TRACKING <= 1024
+    assert abs(rows[-1]["gain_error"]) < GAIN_LIMIT_PCT and not any(r["timeout"] for r in rows)
+
+
 @pytest.mark.parametrize("bow", [6.0, -6.0])
 @pytest.mark.parametrize("word", [18 + 1 / 64, 19 + 63 / 64])
 def test_square_term_follows_the_bow(image, word, bow, capsys):
