@@ -286,7 +286,7 @@ Lock is reported on the locked port and in STATUS only while the calibration has
 Results
 ~~~~~~~
 
-The cases below close the loop through the testbench's plant with a divider that counts p and a DTC whose LSB is off by the error given (cold start, tt DCO, 1.5 ps rms of compare jitter, seeds 3 and 5; run of commit bc7327c, python3 -m pytest -s tests/test_rtl_lms.py, Icarus, behavioural DCO). G's error is taken against the least-squares G and H of the plant's DTC over the word's residues, and the cycles are counted from the start of tracking at edge 658.
+The cases below close the loop through the testbench's plant with a divider that counts p and a DTC whose LSB is off by the error given (cold start, tt DCO, 1.5 ps rms of compare jitter, seeds 3 and 5; run of commit f3200d5, python3 -m pytest -s tests/test_rtl_lms.py, Icarus, behavioural DCO). G's error is taken against the least-squares G and H of the plant's DTC over the word's residues, and the cycles are counted from the start of tracking at edge 658.
 
 .. list-table::
    :header-rows: 1

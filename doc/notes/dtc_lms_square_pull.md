@@ -6,4 +6,4 @@ The residue's fundamental at the words 1/64 off an integer is 3.9 MHz, inside th
 
 H is now held until G has passed two span checks (a span of 128 tracking cycles in which G moved by at most G/64, then one with at most G/128), and adapts with a step of 1 and, once settled, 1/4. Over the 16 convergence cases of tests/test_rtl_lms.py no coefficient saturated, and H at the end was within 1.3 codes of its least-squares value with no bow and within 1 code with bows of +/-6 ps.
 
-Runs: sweeps of tb_lock over the four words, G 10% high and low, bows of 0 and +/-6 ps and seeds 3 and 5 with the stage lengths, steps and H's first stage varied (Icarus, behavioural DCO, scratch scripts not kept), then tests/test_rtl_lms.py at commit bc7327c.
+Runs: sweeps of tb_lock over the four words, G 10% high and low, bows of 0 and +/-6 ps and seeds 3 and 5 with the stage lengths, steps and H's first stage varied (Icarus, behavioural DCO, scratch scripts not kept), then tests/test_rtl_lms.py at commit f3200d5.
