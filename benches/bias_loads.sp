@@ -1,4 +1,4 @@
-* the ring's fine diode and the dtc's mirror diode as drawn in their blocks, and a stand-in for the
+* the ring's fine diode and the dtc's reference diode as drawn in their blocks, and a stand-in for the
 * fine dac's reference diode, for decks that load the bias without those blocks
 
 .subckt ring_fine_diode i_fine vss
@@ -14,5 +14,7 @@ nmref i_unit i_unit vdd vdd pmos_lvt l=20n nfin=5600
 .ends
 
 .subckt dtc_diode i_dtc vss
-nmmirror i_dtc i_dtc vss vss nmos_lvt l=20n nfin=2
+nmdiode1 i_dtc i_dtc diode1 vss nmos_lvt l=20n nfin=64
+nmdiode2 diode1 i_dtc vss vss nmos_lvt l=20n nfin=64
+cwire_diode1 diode1 vss {0.15f*cap_scale*wire_scale}
 .ends

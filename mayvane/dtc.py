@@ -62,6 +62,20 @@ def pair_delays(starts, ends, window):
     return np.array(delays)
 
 
+def settling(delays, starts, tolerance):
+    """Start time of the first cycle from which every delay stays within tolerance of the last one."""
+    delays = np.asarray(delays, dtype=float)
+    starts = np.asarray(starts, dtype=float)
+    if delays.ndim != 1 or delays.size < 2 or delays.shape != starts.shape:
+        raise MeasurementError("settling needs two or more delays, one for each start")
+    if not np.all(np.isfinite(delays)) or not np.all(np.isfinite(starts)):
+        raise MeasurementError("settling delays or starts hold NaN or infinity")
+    if not tolerance > 0:
+        raise MeasurementError("the settling tolerance must be positive")
+    away = np.nonzero(np.abs(delays - delays[-1]) > tolerance)[0]
+    return float(starts[away[-1] + 1] if away.size else starts[0])
+
+
 def linearity(delays):
     """Range, steps and end-point INL of a delay table indexed by code."""
     delays = np.asarray(delays, dtype=float)

@@ -18,31 +18,16 @@ Mfinebottom i_fine en_b finestack vdd pmos_lvt l=20n nfin=107
 * i_unit sink
 Munit i_unit ref vss vss nmos_lvt l=20n nfin=192 $ 0.80 mA at tt and 0.52 mA at slow, near the dac's full scale
 
-* resistor reference for i_dtc
-Mref1 nref nref vss vss nmos_lvt l=40n nfin=8
-Mref2 pref nref sref vss nmos_lvt l=40n nfin=64 $ 8 times Mref1
-Rref sref vss {4250*res_scale} $ 20 uA at tt
-Mref3 pref pref vdd vdd pmos_lvt l=40n nfin=8
-Mref4 nref pref vdd vdd pmos_lvt l=40n nfin=8
-Mdtcout i_dtc pref vdd vdd pmos_lvt l=40n nfin=8 $ 1:1 into the dtc's diode
-Mrefoffp pref en vdd vdd pmos_lvt l=20n nfin=2
-Mrefoffn nref en_b vss vss nmos_lvt l=20n nfin=2
-
-* start-up, pulls pref low until nref rises
-Mstartp kick vss vdd vdd pmos_lvt l=400n nfin=1 $ about 1 uA, loses to Mstartn once nref is up
-Mstartn kick nref vss vss nmos_lvt l=20n nfin=8
-Mstart pref kick startgate vss nmos_lvt l=20n nfin=2
-Mstarten startgate en vss vss nmos_lvt l=20n nfin=2
+* i_dtc source
+Mdtcsink dtcgate ref vss vss nmos_lvt l=20n nfin=4
+Mdtcdiode dtcgate dtcgate vdd vdd pmos_lvt l=20n nfin=4
+Mdtcout i_dtc dtcgate vdd vdd pmos_lvt l=20n nfin=4
 
 * wire load
 Cwire_en_b en_b vss {0.15f*cap_scale*wire_scale}
 Cwire_ref ref vss {0.15f*cap_scale*wire_scale}
+Cwire_dtcgate dtcgate vss {0.15f*cap_scale*wire_scale}
 Cwire_finestack finestack vss {0.15f*cap_scale*wire_scale}
-Cwire_nref nref vss {0.15f*cap_scale*wire_scale}
-Cwire_pref pref vss {0.15f*cap_scale*wire_scale}
-Cwire_sref sref vss {0.15f*cap_scale*wire_scale}
-Cwire_kick kick vss {0.15f*cap_scale*wire_scale}
-Cwire_startgate startgate vss {0.15f*cap_scale*wire_scale}
 Cwire_i_fine i_fine vss {0.15f*cap_scale*wire_scale}
 Cwire_i_unit i_unit vss {0.15f*cap_scale*wire_scale}
 Cwire_i_dtc i_dtc vss {0.15f*cap_scale*wire_scale}

@@ -1,8 +1,43 @@
 .subckt dtc in code7 code6 code5 code4 code3 code2 code1 code0 i_dtc out vdd vss
 
-* bias mirror
-Mmirror i_dtc i_dtc vss vss nmos_lvt l=20n nfin=2
-Mstarve tail i_dtc vss vss nmos_lvt l=20n nfin=51 $ 25.5x the bias current, 1.65 ps lsb at tt
+* reference phases, phase high while ref is low
+Mphasep phase in vdd vdd pmos_lvt l=20n nfin=4
+Mphasen phase in vss vss nmos_lvt l=20n nfin=4
+Mphasebp phase_b phase vdd vdd pmos_lvt l=20n nfin=2
+Mphasebn phase_b phase vss vss nmos_lvt l=20n nfin=2
+
+* switched capacitor
+* Cshare charges to vdd while ref is high and is shared into sense while it is low, when the sink
+* drains sense, so the sink carries 2 Cshare (vdd - trip) f_ref while it is on
+Mcharge share phase vdd vdd pmos_lvt l=20n nfin=24 $ 0.1 ns with Cshare
+Mdump share phase sense vss nmos_slvt l=20n nfin=32 $ slvt, since its source sits near mid-supply
+Cshare share vdd {600f*cap_scale} $ the bank's type, so the lsb is a capacitor ratio
+Csensel sense vss {30f*cap_scale} $ a tenth of the shared charge stays on sense from cycle to cycle
+Csenseh sense vdd {25f*cap_scale} $ split so that sense comes up near the trip point with the supply
+
+* integrator
+* a replica of rest1 drives amp only while ref is high, when sense holds, so the loop settles
+* sense at the trip point at the end of each share
+Mampp ampout sense vdd vdd pmos_lvt l=20n nfin=2
+Mampn ampout sense vss vss nmos_lvt l=20n nfin=2
+Mholdn ampout phase_b amp vss nmos_lvt l=20n nfin=2
+Mholdp ampout phase amp vdd pmos_lvt l=20n nfin=2
+Cinth amp vdd {0.7p*cap_scale} $ split so that amp comes up at 0.45 vdd, near its settled value
+Cintl amp vss {0.85p*cap_scale}
+
+* feed, diode and sink
+Mfeed i_dtc amp vdd vdd pmos_lvt l=20n nfin=16 $ adds to i_dtc from the bias
+Mdiode1 i_dtc i_dtc diode1 vss nmos_lvt l=20n nfin=64
+Mdiode2 diode1 i_dtc vss vss nmos_lvt l=20n nfin=64
+Cdiodeh i_dtc vdd {0.65p*cap_scale} $ with the diode, filters the feed's noise above about 150 MHz
+Cdiodel i_dtc vss {0.85p*cap_scale}
+Msink1 sense i_dtc sink1 vss nmos_lvt l=20n nfin=64 $ the diode's size
+Msink2 sink1 i_dtc sink2 vss nmos_lvt l=20n nfin=64
+Msinkon sink2 phase vss vss nmos_lvt l=20n nfin=64 $ off while ref is high, so that sense holds
+
+* tail
+Mstarve1 tail i_dtc starve vss nmos_lvt l=20n nfin=320 $ 5 times the diode, 1.65 ps lsb at tt
+Mstarve2 starve i_dtc vss vss nmos_lvt l=20n nfin=320
 
 * input buffer
 Min1p in1 in vdd vdd pmos_lvt l=20n nfin=2
@@ -13,7 +48,7 @@ Min2n in2 in1 vss vss nmos_lvt l=20n nfin=8
 * starved driver
 Mpull ramp in2 vdd vdd pmos_lvt l=20n nfin=40 $ settles the full bank well inside half a cycle
 Mdrive ramp in2 tail vss nmos_lvt l=20n nfin=24
-Cbase ramp vss {80f*cap_scale} $ keeps the code 0 ramp clear of the driver and restoring edges
+Cbase ramp vss {120f*cap_scale} $ keeps the code 0 ramp clear of the driver and restoring edges
 
 * restoring buffer
 Mrest1p rest1 ramp vdd vdd pmos_lvt l=20n nfin=2
@@ -24,12 +59,15 @@ Moutp out rest2 vdd vdd pmos_lvt l=20n nfin=8
 Moutn out rest2 vss vss nmos_lvt l=20n nfin=8
 
 * capture pulse
-Mdelay1p delay1 out vdd vdd pmos_lvt l=60n nfin=1
-Mdelay1n delay1 out vss vss nmos_lvt l=60n nfin=1
-Mdelay2p delay2 delay1 vdd vdd pmos_lvt l=60n nfin=1
-Mdelay2n delay2 delay1 vss vss nmos_lvt l=60n nfin=1
-Mdelay3p delay3 delay2 vdd vdd pmos_lvt l=60n nfin=1
-Mdelay3n delay3 delay2 vss vss nmos_lvt l=60n nfin=1
+Mdelay1p delay1 out vdd vdd pmos_lvt l=20n nfin=1
+Mdelay1n delay1 out vss vss nmos_lvt l=20n nfin=1
+Mdelay2p delay2 delay1 vdd vdd pmos_lvt l=20n nfin=1
+Mdelay2n delay2 delay1 vss vss nmos_lvt l=20n nfin=1
+Mdelay3p delay3 delay2 vdd vdd pmos_lvt l=20n nfin=1
+Mdelay3n delay3 delay2 vss vss nmos_lvt l=20n nfin=1
+Cdelay1 delay1 vss {0.5f*cap_scale} $ about 45 ps of capture pulse at tt
+Cdelay2 delay2 vss {0.5f*cap_scale}
+Cdelay3 delay3 vss {0.5f*cap_scale}
 Mnandp1 pulse_b out vdd vdd pmos_lvt l=20n nfin=2
 Mnandp2 pulse_b delay3 vdd vdd pmos_lvt l=20n nfin=2
 Mnandn1 pulse_b out stack vss nmos_lvt l=20n nfin=4
@@ -166,6 +204,17 @@ Mswitch0 plate0 gate0 vss vss nmos_lvt l=20n nfin=2
 Cbank0 ramp plate0 {2.15f*cap_scale}
 
 * wire loads
+Cwire_phase phase vss {0.15f*cap_scale*wire_scale}
+Cwire_phase_b phase_b vss {0.15f*cap_scale*wire_scale}
+Cwire_share share vss {0.15f*cap_scale*wire_scale}
+Cwire_sense sense vss {0.15f*cap_scale*wire_scale}
+Cwire_ampout ampout vss {0.15f*cap_scale*wire_scale}
+Cwire_amp amp vss {0.15f*cap_scale*wire_scale}
+Cwire_i_dtc i_dtc vss {0.15f*cap_scale*wire_scale}
+Cwire_diode1 diode1 vss {0.15f*cap_scale*wire_scale}
+Cwire_sink1 sink1 vss {0.15f*cap_scale*wire_scale}
+Cwire_sink2 sink2 vss {0.15f*cap_scale*wire_scale}
+Cwire_starve starve vss {0.15f*cap_scale*wire_scale}
 Cwire_in1 in1 vss {0.15f*cap_scale*wire_scale}
 Cwire_in2 in2 vss {0.15f*cap_scale*wire_scale}
 Cwire_tail tail vss {0.15f*cap_scale*wire_scale}

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from mayvane.dtc import edge_jitter, extra_edges, linearity, pair_delays
+from mayvane.dtc import edge_jitter, extra_edges, linearity, pair_delays, settling
 from mayvane.waveform import MeasurementError, transitions
 
 
@@ -104,6 +104,33 @@ def test_pair_delays_missing_edge_fails():
         pair_delays([0.0], [2.0], 1.0)
     with pytest.raises(MeasurementError):
         pair_delays([], [2.0], 1.0)
+
+
+# settling
+
+def test_settling_known_decay():
+    starts = 4e-9 * np.arange(12)
+    delays = 500e-12 + 100e-12 * 0.5 ** np.arange(12)
+    # 100 ps halves each cycle, so cycle 7 (0.78 ps off) is the first within 1 ps
+    assert settling(delays, starts, 1e-12) == pytest.approx(starts[7])
+
+
+def test_settling_counts_a_late_excursion_either_way():
+    starts = np.arange(6.0)
+    assert settling([5.0, 3.0, 3.0, 3.5, 3.0, 3.0], starts, 0.2) == pytest.approx(4.0)
+    assert settling([5.0, 3.0, 3.0, 2.5, 3.0, 3.0], starts, 0.2) == pytest.approx(4.0)
+    assert settling([3.0, 3.0, 3.0, 3.0], starts[:4], 0.2) == pytest.approx(0.0)
+
+
+def test_settling_rejects_bad_input():
+    with pytest.raises(MeasurementError):
+        settling([1.0], [0.0], 0.1)
+    with pytest.raises(MeasurementError):
+        settling([1.0, 2.0], [0.0], 0.1)
+    with pytest.raises(MeasurementError):
+        settling([1.0, np.nan], [0.0, 1.0], 0.1)
+    with pytest.raises(MeasurementError):
+        settling([1.0, 2.0], [0.0, 1.0], 0.0)
 
 
 # linearity

@@ -5,12 +5,6 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# the dtc's delay line and the bias's i_dtc reference with its start-up keep longer gates until
-# the dtc's switched-capacitor reference replaces them
-LONGER = {
-    "dtc.sp": {"Mdelay1p", "Mdelay1n", "Mdelay2p", "Mdelay2n", "Mdelay3p", "Mdelay3n"},
-    "bias.sp": {"Mref1", "Mref2", "Mref3", "Mref4", "Mdtcout", "Mstartp"},
-}
 
 
 def devices(path, text=None):
@@ -38,9 +32,7 @@ def subcircuit(path, name):
 
 @pytest.mark.parametrize("cell", sorted(p.name for p in (ROOT / "spice").glob("*.sp")))
 def test_every_gate_is_20nm(cell):
-    allowed = LONGER.get(cell, set())
-    longer = [name for name, _, _, parameters in devices(ROOT / "spice" / cell)
-              if parameters.get("l") != "20n" and name not in allowed]
+    longer = [name for name, _, _, parameters in devices(ROOT / "spice" / cell) if parameters.get("l") != "20n"]
     assert longer == []
 
 
@@ -65,7 +57,7 @@ def drawn(cell, names):
 
 @pytest.mark.parametrize("standin, cell, names", [
     ("ring_fine_diode", "ring.sp", ("Mdiode1", "Mdiode2")),
-    ("dtc_diode", "dtc.sp", ("Mmirror",)),
+    ("dtc_diode", "dtc.sp", ("Mdiode1", "Mdiode2")),
 ])
 def test_bias_standins_are_drawn_as_their_blocks(standin, cell, names):
     loads = subcircuit(ROOT / "benches" / "bias_loads.sp", standin)

@@ -10,6 +10,6 @@ xlow 0 vdd low TIELOx1_ASAP7_75t_R
 * the bench places xdco with the corner's band and fine code
 xbias high i_fine i_unit i_dtc vdd 0 bias
 
-* the dtc's mirror diode on i_dtc
+* the dtc's reference diode on i_dtc
 .include ../bias_loads.sp
 xdtc_load i_dtc 0 dtc_diode

@@ -6,7 +6,7 @@ import numpy as np
 
 from mayvane import driver, spice
 from mayvane.detector import balance, decisions, mixed_span
-from mayvane.dtc import extra_edges, linearity, moved_settings, own_corner, pair_delays, transitions
+from mayvane.dtc import extra_edges, linearity, moved_settings, own_corner, pair_delays, settling, transitions
 from mayvane.waveform import crossings
 
 HERE = Path(__file__).resolve().parent
@@ -19,8 +19,17 @@ BITS = 8
 SWEEP = list(range(256))
 JUMPS = [123, 82, 41, 164] * 3 + [0, 255] * 4 + [127, 128] * 2
 
-# cycles at code 0 that run on the power-up bank and are left out
-WARMUP = 1
+# Cycles at code 255 from power-up that are left out while the reference settles. The
+# switched-capacitor reference needs about 18 cycles at slow and -40 C to come within 0.2 ps,
+# and the sweep must not start before the last of them agree within SETTLED_SPREAD.
+WARMUP = 28
+WARMUP_CODE = 255
+SETTLED = 1e-12
+SETTLED_SPREAD = 0.1e-12
+SETTLED_CYCLES = 4
+
+# the detector sweeps run at code 0, whose delay settles within 0.3 ps in about 10 cycles
+DETECTOR_WARMUP = 12
 
 # The kit cells and BSIM-CMG lose Newton convergence on fast edges taken in
 # large steps, and the wire loads are too small for the default charge
@@ -49,11 +58,6 @@ def edge(at, before, after):
     return [(at - EDGE / 2, before), (at + EDGE / 2, after)]
 
 
-def supply():
-    # ramp in 2 ps segments, since each corner is a breakpoint that keeps the start-up steps short
-    return pwl([(k * 2e-12, "{vdd*%g}" % min(1.0, k / 100)) for k in range(151)])
-
-
 def code_sources(codes, kit):
     """Code n of the list is used at reference edge n, so its bits change on the falling edge 1.5 cycles before.
 
@@ -68,38 +72,21 @@ def code_sources(codes, kit):
 
 
 def common(codes, kit):
-    cycles = range(len(codes))
+    """Header, the bench deck, the reference and the code bits, for one code a cycle."""
     reference = [(0, "0")]
-    for n in cycles:
+    for n in range(len(codes)):
         reference += edge(START + n * PERIOD, "0", "{vdd}") + edge(START + (n + 0.5) * PERIOD, "{vdd}", "0")
-
-    lines = ["* dtc bench", spice.header()]
-    lines += [
-        "vsupply vdd 0 %s" % supply(),
-        "vdtc vdd_dtc 0 %s" % supply(),
-        "vref ref_in 0 %s" % pwl(reference),
-        "xref 0 vdd ref_in ref BUFx2_ASAP7_75t_R",
-    ]
+    lines = ["* dtc bench", spice.header(), ".include %s" % (HERE / "bench.sp"),
+             "vref ref_in 0 %s" % pwl(reference)]
     lines += code_sources(codes, kit)
-
-    lines += [".include %s" % (HERE / "bias.sp")]
-
-    lines += ["xdtc ref code7 code6 code5 code4 code3 code2 code1 code0 i_dtc out vdd_dtc 0 dtc"]
-
-    # the divider's release stage hangs on the output as in the loop, held idle
-    lines += [
-        "xlow 0 vdd low TIELOx1_ASAP7_75t_R",
-        "xrelease out low low release_rst release_out release_out_b vdd 0 div_release",
-    ]
     return lines, reference
 
 
 def deck(codes, stop, solver, kit):
     lines, _ = common(codes, kit)
 
-    # detector as the load; its data moves with the reference so that every decision is made
+    # the detector's data moves with the reference so that every decision is made
     lines += data_sources(len(codes), kit)
-    lines += ["xsaff out d d_b q q_b vdd 0 saff"]
 
     lines += transient(solver, "v(ref) v(out) v(q) i(vdtc)", stop)
     return "\n".join(lines) + "\n"
@@ -120,13 +107,12 @@ def data_sources(cycles, kit):
 
 
 def detector_lines(data, inverse):
-    """The detector with its data and complement, buffered from their pwl sources."""
+    """The detector's data and complement, buffered from their pwl sources."""
     return [
         "vdata d_in 0 %s" % pwl(data),
         "vdata_b d_b_in 0 %s" % pwl(inverse),
         "xdata 0 vdd d_in d BUFx2_ASAP7_75t_R",
         "xdata_b 0 vdd d_b_in d_b BUFx2_ASAP7_75t_R",
-        "xsaff out d d_b q q_b vdd 0 saff",
     ]
 
 
@@ -142,10 +128,10 @@ def transient(solver, saved, stop):
 
 def detector_deck(lags, clock_delay, stop, solver, kit):
     """Code 0 throughout, with the data edge of cycle n placed lags[n] after the expected clock edge."""
-    codes = [0] * (len(lags) + WARMUP)
+    codes = [0] * (len(lags) + DETECTOR_WARMUP)
     lines, _ = common(codes, kit)
     data, inverse = [(0, "0")], [(0, "{vdd}")]
-    for n, lag in enumerate(lags, start=WARMUP):
+    for n, lag in enumerate(lags, start=DETECTOR_WARMUP):
         rise = START + n * PERIOD + clock_delay + lag
         data += edge(rise, "0", "{vdd}") + edge(rise + PERIOD / 2, "{vdd}", "0")
         inverse += edge(rise, "{vdd}", "0") + edge(rise + PERIOD / 2, "0", "{vdd}")
@@ -170,10 +156,10 @@ def simulate(make, folder, name, stop):
 
 def detector_pass(requested, clock_delay, folder, name, vdd, kit):
     """Measured lags, decisions and resolution times of one detector transient."""
-    stop = START + (len(requested) + WARMUP) * PERIOD
+    stop = START + (len(requested) + DETECTOR_WARMUP) * PERIOD
     vectors = simulate(lambda solver: detector_deck(requested, clock_delay, stop, solver, kit), folder, name, stop)
     time = vectors["time"]
-    starts = START + np.arange(WARMUP, len(requested) + WARMUP) * PERIOD
+    starts = START + np.arange(DETECTOR_WARMUP, len(requested) + DETECTOR_WARMUP) * PERIOD
     clocks = crossings(time, vectors["v(out)"], vdd / 2, "rise")
     data = crossings(time, vectors["v(d)"], vdd / 2, "rise")
     clocks = pair_delays(starts, clocks, PERIOD / 2) + starts
@@ -225,7 +211,7 @@ def main():
             "%s %g (corner %g)" % setting for setting in moved)))
 
     kit = driver.measure(env["dir"])
-    codes = [0] * WARMUP + SWEEP + ([] if moved else JUMPS)
+    codes = [WARMUP_CODE] * WARMUP + SWEEP + ([] if moved else JUMPS)
     stop = START + len(codes) * PERIOD
     vectors = simulate(lambda solver: deck(codes, stop, solver, kit), env["dir"], "dtc", stop)
     time = vectors["time"]
@@ -239,6 +225,15 @@ def main():
         raise SystemExit("dtc: %d reference edges for %d cycles" % (t_in.size, len(codes) - WARMUP))
     rises, falls, runts = transitions(time[used], vectors["v(out)"][used], 0.1 * vdd, 0.9 * vdd)
     delays = pair_delays(t_in, rises, PERIOD / 2)
+
+    # the warm-up's delays give the reference's settling from power-up
+    warm = crossings(time, vectors["v(ref)"], vdd / 2, "rise")[:WARMUP]
+    warm_delays = pair_delays(warm, crossings(time, vectors["v(out)"], vdd / 2, "rise"), PERIOD / 2)
+    spread = np.ptp(warm_delays[-SETTLED_CYCLES:])
+    if spread > SETTLED_SPREAD:
+        raise spice.SimulationError("the reference is still settling after %d cycles: the last %d delays at code %d "
+                                    "spread %.3f ps" % (WARMUP, SETTLED_CYCLES, WARMUP_CODE, spread * 1e12))
+    settled = settling(warm_delays, warm, SETTLED)
     runts += extra_edges(rises, starts[WARMUP:], PERIOD) + extra_edges(falls, starts[WARMUP:], PERIOD)
 
     # the detector's data leads every clock edge, so q must read high at the end of each cycle
@@ -268,6 +263,7 @@ def main():
     print("fit_inl_ps = %.3f" % (table["max_fit_inl"] * 1e12))
     print("power_uw = %.2f" % (current * vdd * 1e6))
     print("detector_errors = %d" % detector_errors)
+    print("settle_ns = %.2f" % (settled * 1e9))
     if moved:
         return 0
 

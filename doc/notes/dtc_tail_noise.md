@@ -7,3 +7,9 @@ The figure is not under 1 ps yet, and the DTC netlist is unchanged in this respe
 The jitter is computed as the rms of the noise current integrated over one ramp and divided by the tail current, that is the density weighted by |sin(pi f T) / (pi f)|^2 from 10 kHz to 100 GHz. The ramp length T is taken as the whole delay at the code, so both figures are upper bounds.
 
 Runs: `signoff sim signoff/mayvane.toml dtc_noise --corner tt` with the 40 fF and the 80 fF ramp capacitor (build/h/noise_tt, build/h/noise_tt_base80), and the same deck at 27 C with the DTC as it was before the register change, alone and with a noiseless reference in place of i_dtc (scratch, schematic). The register does not bear on this deck.
+
+## Switched-capacitor reference
+
+The tail is now mirrored five times from a stacked diode (two gates of 64 fins) whose current the switched-capacitor reference sets, with 1.5 pF on the diode node, and i_dtc is a small part of that current (note: DTC tail current from a switched-capacitor reference). The noise deck holds the reference at its settled point with ref low, where the share and the sink are on, with a resistor of 1/(2 Cshare f_ref) from vdd for the capacitor's mean current and its sampled noise, and a 0 V source across the integrator's hold gate. The tail node is held at 0.14 V, where it sits as the ramp crosses the trip point at tt. The deck gives a tail current of 536 uA and 0.19 ps rms at code 0 and 0.66 ps at code 255 (ramps of 108.3 and 507.8 ps, the tt delays with the 80 fF ramp capacitor, so both figures are upper bounds as before). The resistor and the bridged hold gate make this a continuous-time model of a sampled loop, so the figure is an estimate.
+
+Runs: `signoff sim signoff/mayvane.toml dtc_noise --corner tt` (noise_a2_tt, schematic).
