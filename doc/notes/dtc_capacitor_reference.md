@@ -37,7 +37,7 @@ A cold deck that compares its first DTC edge in the third reference cycle theref
 
 ## Runs
 
-`signoff sim signoff/mayvane.toml dtc` with temp, vdd, cap_scale and res_scale all given with `--at`, one setting a run, two runs at a time (schematic).
+`signoff sim signoff/mayvane.toml dtc` with temp, vdd, cap_scale and res_scale all given with `--at`, one setting a run, two runs at a time (schematic), all with the 80 fF ramp capacitor of the note on the fitted INL. The netlist now has 120 fF (see Ramp capacitor), with which only slow and tt were run again.
 
 | Run | range_ps | max_step_ps | lsb_ps | fit_inl_ps | runts | jump_error_ps | offset, window (ps) | CPU-s |
 |---|---|---|---|---|---|---|---|---|
@@ -49,3 +49,14 @@ A cold deck that compares its first DTC edge in the third reference cycle theref
 | fast with both passives 1.2 (a2_fast_passives) | 374.356 | 1.4966 | 1.4681 | 0.264 | 0 | | | 688.0 |
 
 The LSB spreads 1.30 times over these runs, where 3.07 is allowed. The jump error, the largest difference between a code reached by a jump and the same code in the sweep, grew from 0.01 to 0.36 ps. The tail's drain kicks the diode node at the end of each ramp, at a time set by the code, and the sink reads the diode node in the next half cycle, so a little of each code reaches the next cycles. No row reads it.
+
+## Ramp capacitor
+
+At slow the fitted INL was 0.566 ps, largest at code 0 and falling over the first ten codes, because the first steps were 4% short (1.829 ps against a mean of 1.906 ps), as in the note on the DTC steps compressed at low codes. Four cycles at code 0 between the warm-up and the sweep gave the same steps, so the code history is not the cause. The reference's tail runs about 10% harder at slow than the resistor reference did, so the code 0 ramp is shorter. Cbase is now 120 fF. On a short deck at slow the first twelve steps became 1.874 to 1.903 ps against 1.898 ps, and the whole bench gave the figures below, with code 0 about 40 ps later.
+
+| Run (120 fF) | range_ps | max_step_ps | lsb_ps | fit_inl_ps | runts | jump_error_ps | offset, window (ps) | settle_ns | CPU-s |
+|---|---|---|---|---|---|---|---|---|---|
+| tt (a3_tt) | 397.819 | 1.5921 | 1.5601 | 0.125 | 0 | 0.148 | +0.065, 2.984 | 26.02 | 849.1 |
+| slow (a3_slow) | 483.791 | 1.9326 | 1.8972 | 0.425 | 0 | 0.083 | -0.537, 9.854 | 38.02 | 740.0 |
+
+Fast and the three crossings have not been run with 120 fF. Their range and largest step move with the LSB alone, which the capacitor does not set, so the rows keep their margins, and their fitted INL was 0.08 to 0.26 ps with 80 fF.

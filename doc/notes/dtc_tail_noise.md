@@ -10,6 +10,6 @@ Runs: `signoff sim signoff/mayvane.toml dtc_noise --corner tt` with the 40 fF an
 
 ## Switched-capacitor reference
 
-The tail is now mirrored five times from a stacked diode (two gates of 64 fins) whose current the switched-capacitor reference sets, with 1.5 pF on the diode node, and i_dtc is a small part of that current (note: DTC tail current from a switched-capacitor reference). The noise deck holds the reference at its settled point with ref low, where the share and the sink are on, with a resistor of 1/(2 Cshare f_ref) from vdd for the capacitor's mean current and its sampled noise, and a 0 V source across the integrator's hold gate. The tail node is held at 0.14 V, where it sits as the ramp crosses the trip point at tt. The deck gives a tail current of 536 uA and 0.19 ps rms at code 0 and 0.66 ps at code 255 (ramps of 108.3 and 507.8 ps, the tt delays with the 80 fF ramp capacitor, so both figures are upper bounds as before). The resistor and the bridged hold gate make this a continuous-time model of a sampled loop, so the figure is an estimate.
+The tail is now mirrored five times from a stacked diode (two gates of 64 fins) whose current the switched-capacitor reference sets, with 1.5 pF on the diode node, and i_dtc is a small part of that current (note: DTC tail current from a switched-capacitor reference). The noise deck holds the reference at its settled point with ref low, where the share and the sink are on, with a resistor of 1/(2 Cshare f_ref) from vdd for the capacitor's mean current and its sampled noise, and a 0 V source across the integrator's hold gate. The tail node is held at 0.14 V, where it sits as the ramp crosses the trip point at tt. The deck gives a tail current of 536 uA and 0.24 ps rms at code 0 and 0.70 ps at code 255 (ramps of 141.7 and 539.5 ps, the tt delays with the 120 fF ramp capacitor, so both figures are upper bounds as before). With the 80 fF delays (108.3 and 507.8 ps) it gave 0.19 and 0.66 ps. The resistor and the bridged hold gate make this a continuous-time model of a sampled loop, so the figure is an estimate.
 
-Runs: `signoff sim signoff/mayvane.toml dtc_noise --corner tt` (noise_a2_tt, schematic).
+Runs: `signoff sim signoff/mayvane.toml dtc_noise --corner tt` (noise_a3_tt and noise_a2_tt, schematic).
