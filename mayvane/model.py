@@ -12,8 +12,8 @@ NORMALISED_GAIN = 5e-5
 TRACK_GAIN_UNIT = 1 / 64
 INTEGRAL_RATIO = 1 / 32
 
-# the logic takes each decision on the reference edge after its compare, and the new
-# fine code acts over the whole interval before the next compare
+# a decision moves the fine code on the next reference edge, which then acts over the whole interval
+# up to the compare after; the model bench replaces it with the delay that it measures on transistors
 LOOP_DELAY = 2
 
 GRID_POINTS = 4001
@@ -318,24 +318,114 @@ def fit_error(fit, frequencies):
     return errors[worst], worst
 
 
-def lock_index(errors, mean_limit=5e-12, peak_limit=10e-12, window=20, confirm=64):
+def lock_index(errors, mean_limit=5e-12, peak_limit=10e-12, window=20, confirm=64, held=None):
     """First compare from which every mean over `window` compares ending there or later is within
-    mean_limit and every error is within peak_limit, with at least `confirm` compares after it.
+    mean_limit and every error is within peak_limit (None for no such bound), with at least `confirm`
+    compares after it. A compare taken while held[k] is set, with the divider in reset, spoils every
+    window that holds it.
     """
     errors = np.asarray(errors, dtype=float)
     if errors.ndim != 1 or errors.size == 0 or not np.all(np.isfinite(errors)):
         raise MeasurementError("errors must be a finite 1-D array of one or more compares")
-    for name, value in (("mean_limit", mean_limit), ("peak_limit", peak_limit)):
+    limits = (("mean_limit", mean_limit),) + ((("peak_limit", peak_limit),) if peak_limit is not None else ())
+    for name, value in limits:
         if not math.isfinite(value) or value <= 0:
             raise MeasurementError("%s must be positive" % name)
     if window < 1 or confirm < 0 or errors.size < window + confirm:
         raise MeasurementError("%d compares are too few for a window of %d and %d more"
                                % (errors.size, window, confirm))
     means = np.convolve(errors, np.ones(window) / window, mode="valid")
-    good = np.abs(errors[window - 1:]) <= peak_limit
-    good &= np.abs(means) <= mean_limit
+    good = np.abs(means) <= mean_limit
+    if peak_limit is not None:
+        good &= np.abs(errors[window - 1:]) <= peak_limit
+    if held is not None:
+        held = np.asarray(held, dtype=bool)
+        if held.shape != errors.shape:
+            raise MeasurementError("held must mark each of the %d compares" % errors.size)
+        good &= np.convolve(held, np.ones(window), mode="valid") == 0
     bad = np.flatnonzero(~good)
     first = window - 1 if bad.size == 0 else window + int(bad[-1])
     if errors.size - 1 - first < confirm:
         raise MeasurementError("not locked %d compares before the end of the run" % confirm)
     return first
+
+
+# a window of edge shifts needs enough edges for its line, and each step a slope of its own
+WINDOW_EDGES = 8
+SLOPE_CHANGE = 1e-5
+
+
+def edge_shifts(base, stepped, first_step, agree=1e-12):
+    """Times of the stepped run's rising edges and their shifts against the run without the steps.
+
+    Edges are paired by their count from the start, so both runs must hold the same edges up to the
+    first step, within agree.
+    """
+    base = np.asarray(base, dtype=float)
+    stepped = np.asarray(stepped, dtype=float)
+    for edges in (base, stepped):
+        if edges.ndim != 1 or edges.size < 2 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+            raise MeasurementError("edge times must be a rising, finite 1-D array")
+    count = min(base.size, stepped.size)
+    if abs(base.size - stepped.size) > max(2, count // 20):
+        raise MeasurementError("the runs hold %d and %d edges, too many apart to pair" % (base.size, stepped.size))
+    base, stepped = base[:count], stepped[:count]
+    before = base < first_step
+    if np.count_nonzero(before) < WINDOW_EDGES:
+        raise MeasurementError("fewer than %d edges before the first step" % WINDOW_EDGES)
+    if np.max(np.abs(stepped[before] - base[before])) > agree:
+        raise MeasurementError("the runs part before the first step, so their edges cannot be paired")
+    return stepped, stepped - base
+
+
+def step_times(times, shifts, windows):
+    """Times of ideal frequency steps that leave a run's edges where its steps left them.
+
+    shifts are the edges' shifts against the same run without the steps, at times. Each window
+    (start, stop) follows one step, once its shifts lie on a line again, and the line before the first
+    window is zero. A window's step time is where its line meets the line before it. Returns the step
+    times and the relative frequency change of each step.
+    """
+    times = np.asarray(times, dtype=float)
+    shifts = np.asarray(shifts, dtype=float)
+    if times.ndim != 1 or times.shape != shifts.shape or not np.all(np.isfinite(times)) \
+            or not np.all(np.isfinite(shifts)):
+        raise MeasurementError("edge times and shifts must be finite 1-D arrays of one length")
+    if not windows:
+        raise MeasurementError("no windows to fit")
+    lines = [(0.0, 0.0)]
+    found, changes = [], []
+    for start, stop in windows:
+        inside = (times >= start) & (times <= stop)
+        if np.count_nonzero(inside) < WINDOW_EDGES:
+            raise MeasurementError("window %.4g to %.4g s holds fewer than %d edges" % (start, stop, WINDOW_EDGES))
+        slope, offset = np.polyfit(times[inside], shifts[inside], 1)
+        previous_slope, previous_offset = lines[-1]
+        if abs(slope - previous_slope) < SLOPE_CHANGE:
+            raise MeasurementError("no frequency step before the window from %.4g s" % start)
+        when = (previous_offset - offset) / (slope - previous_slope)
+        if found and when <= found[-1] or when > start:
+            raise MeasurementError("a step time of %.4g s falls outside its own interval" % when)
+        found.append(when)
+
+        # a shift that grows by s a second is a period longer by a factor 1 + s
+        changes.append((1 + previous_slope) / (1 + slope) - 1)
+        lines.append((slope, offset))
+    return found, changes
+
+
+def loop_delay(step_time, edge, compare_delay, period):
+    """D of L(z), in reference periods, from an ideal step time.
+
+    A decision moves the code on the reference edge `edge`, a period after the reference edge of its
+    own compare, which lies compare_delay after that edge. D is one plus the periods from that compare
+    to the step time, because a step at a compare first moves the phase at the next one.
+    """
+    values = (step_time, edge, compare_delay, period)
+    if any(not math.isfinite(float(value)) for value in values) or not period > 0:
+        raise MeasurementError("loop delay needs finite times and a positive period")
+    compare = edge - period + compare_delay
+    if step_time < compare:
+        raise MeasurementError("the step at %.4g s comes before the compare at %.4g s that decided it"
+                               % (step_time, compare))
+    return 1 + (step_time - compare) / period

@@ -360,3 +360,139 @@ def test_chord_code_runs_on_past_the_chord_to_the_ends_and_rejects_a_falling_cho
     assert chord_code(frequencies, 4.5e9) == 255
     with pytest.raises(SimulationError):
         chord_code({32: 4.192e9, 224: 4.00e9}, 4.1e9)
+
+
+def settling_edges(frequency, steps, stop, grid=0.05e-12):
+    """Rising edges of a clock at frequency whose frequency steps by (time, change, settling) each, the
+    change settling exponentially with that time constant."""
+    time = np.arange(0, stop, grid)
+    phase = frequency * time
+    for start, change, settling in steps:
+        late = np.clip(time - start, 0, None)
+        phase += change * frequency * (late - settling * (1 - np.exp(-late / settling)))
+    return np.interp(np.arange(1, int(phase[-1])), phase, time)
+
+
+def test_step_times_of_known_settling_in_both_directions():
+    from mayvane.model import edge_shifts, step_times
+
+    # 0.3 % up at 9.06 ns settling in 400 ps and back at 17.06 ns settling in 250 ps: the ideal
+    # steps fall one time constant after each start
+    steps = [(9.06e-9, 3e-3, 400e-12), (17.06e-9, -3e-3 / 1.003, 250e-12)]
+    base = settling_edges(4.4e9, [], 25e-9)
+    stepped = settling_edges(4.4e9, steps, 25e-9)
+    times, shifts = edge_shifts(base, stepped, first_step=9e-9)
+    found, changes = step_times(times, shifts, [(11.5e-9, 17e-9), (19.5e-9, 25e-9)])
+    assert found[0] == pytest.approx(9.46e-9, abs=3e-12)
+    assert found[1] == pytest.approx(17.31e-9, abs=3e-12)
+    assert changes[0] == pytest.approx(3e-3, rel=0.01)
+    assert changes[1] == pytest.approx(-3e-3, rel=0.01)
+
+    # the same steps downward first give the same times with the signs swapped
+    steps = [(9.06e-9, -3e-3, 400e-12), (17.06e-9, 3e-3 / 0.997, 250e-12)]
+    stepped = settling_edges(4.4e9, steps, 25e-9)
+    times, shifts = edge_shifts(base, stepped, first_step=9e-9)
+    found, changes = step_times(times, shifts, [(11.5e-9, 17e-9), (19.5e-9, 25e-9)])
+    assert found == pytest.approx([9.46e-9, 17.31e-9], abs=3e-12)
+    assert changes[0] < 0 < changes[1]
+
+
+def test_step_times_reject_garbled_runs():
+    from mayvane.model import edge_shifts, step_times
+
+    base = settling_edges(4.4e9, [], 25e-9)
+    stepped = settling_edges(4.4e9, [(9.06e-9, 3e-3, 400e-12)], 25e-9)
+
+    # runs that part before the step, runs far apart in length, edges out of order
+    with pytest.raises(MeasurementError):
+        edge_shifts(base, stepped + 2e-12, first_step=9e-9)
+    with pytest.raises(MeasurementError):
+        edge_shifts(base, stepped[:len(stepped) // 2], first_step=9e-9)
+    with pytest.raises(MeasurementError):
+        edge_shifts(base[::-1], stepped, first_step=9e-9)
+    with pytest.raises(MeasurementError):
+        edge_shifts(base, stepped, first_step=1e-9)
+
+    # no step inside a window, and a window with too few edges
+    times, shifts = edge_shifts(base, base, first_step=9e-9)
+    with pytest.raises(MeasurementError):
+        step_times(times, shifts, [(11.5e-9, 17e-9)])
+    times, shifts = edge_shifts(base, stepped, first_step=9e-9)
+    with pytest.raises(MeasurementError):
+        step_times(times, shifts, [(11.5e-9, 11.6e-9)])
+    with pytest.raises(MeasurementError):
+        step_times(times, shifts[:-1], [(11.5e-9, 17e-9)])
+    with pytest.raises(MeasurementError):
+        step_times(times, shifts, [])
+
+
+def test_loop_delay_counts_from_the_deciding_compare():
+    from mayvane.model import loop_delay
+
+    # the code moves on the edge at 9 ns; its compare was 100 ps after the edge at 5 ns, so an ideal
+    # step at 9.5 ns lies 4.4 ns after the compare: D = 1 + 4.4 / 4
+    assert loop_delay(9.5e-9, 9e-9, 100e-12, 4e-9) == pytest.approx(2.1)
+
+    # a step at the next compare is the plain two-cycle delay, and a later one adds its lateness
+    assert loop_delay(9.1e-9, 9e-9, 100e-12, 4e-9) == pytest.approx(2.0)
+    assert loop_delay(11.1e-9, 9e-9, 100e-12, 4e-9) == pytest.approx(2.5)
+    for bad in ((5.0e-9, 9e-9, 100e-12, 4e-9), (9.5e-9, 9e-9, 100e-12, 0), (float("nan"), 9e-9, 100e-12, 4e-9)):
+        with pytest.raises(MeasurementError):
+            loop_delay(*bad)
+
+
+def test_held_compares_spoil_their_windows():
+    errors = settling_trace(60e-12, 20)
+    held = np.zeros(errors.size, dtype=bool)
+    assert lock_index(errors, held=held) == 61
+
+    # compares 100 to 104 taken with the divider held and a zero error: no window holding them counts
+    errors[100:105] = 0
+    held[100:105] = True
+    assert lock_index(errors, held=held) == 124
+    with pytest.raises(MeasurementError):
+        lock_index(errors, held=held[:-1])
+
+
+def test_a_lone_excursion_needs_no_peak_bound():
+    errors = settling_trace(60e-12, 20)
+    errors[150] = 40e-12
+    assert lock_index(errors) == 151
+    assert lock_index(errors, peak_limit=None) == 61
+
+
+def test_recovery_from_an_upset_counts_from_the_upset():
+    from benches.model.__main__ import recovery
+
+    # compares every 4 ns; the upset at 402 ns throws the error to 60 ps, decaying over 20
+    # compares, and the mean is within 5 ps from the 61st compare after it
+    edges = 1e-9 + 4e-9 * np.arange(400)
+    errors = np.zeros(400) + 1e-12 * (-1) ** np.arange(400)
+    errors[101:] += 60e-12 * np.exp(-np.arange(299) / 20)
+    held = np.zeros(400, dtype=bool)
+    assert recovery(edges, errors, held, 402e-9) == pytest.approx(edges[101 + 61] - 402e-9)
+
+    # the divider held for compares 170 to 174, with a zero error there: settled 20 compares later
+    errors[170:175] = 0
+    held[170:175] = True
+    assert recovery(edges, errors, held, 402e-9) == pytest.approx(edges[174 + 20] - 402e-9)
+
+    # never back within 5 ps
+    errors[300:] = 8e-12
+    with pytest.raises(MeasurementError):
+        recovery(edges, errors, held, 402e-9)
+
+
+def test_events_of_the_logic_from_a_run_log(tmp_path):
+    from benches.model.__main__ import events
+    from mayvane.spice import SimulationError
+
+    # ngspice's progress lines run on into the logic's
+    (tmp_path / "run.log").write_text(" Reference value :  5.2e-07pll_cosim: edge 133   lock\n"
+                                      "pll_cosim: edge 156 loss\npll_cosim: edge 157 unlock\n")
+    assert events(tmp_path, "run") == [(133, "lock"), (156, "loss"), (157, "unlock")]
+    with pytest.raises(SimulationError):
+        events(tmp_path, "missing")
+    (tmp_path / "garbled.log").write_text("pll_cosim: edge 133 lock\npll_cosim: edge 15x loss\n")
+    with pytest.raises(SimulationError):
+        events(tmp_path, "garbled")

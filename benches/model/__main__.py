@@ -3,7 +3,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from benches.model import blocks
+from benches.model import blocks, fine_step
 from mayvane import driver, model, spice, tuning
 from mayvane.bias import settling_time
 from mayvane.oscillator import pick_band
@@ -40,6 +40,19 @@ LAST_COMPARES = 32
 
 # settled once the error stays within the bang-bang limit cycle and a DTC LSB of residue
 SETTLED_ERROR = 2e-12
+
+# Upsets in lock on the tracking run's deck, on the reference edge UPSET_EDGE after the release of reset,
+# where lock has been declared (near edge 133 at tt): band flips with the divider released again at
+# each of RELEASE_PHASES, and phase hits of the DCO either way. Each run follows the upset for
+# UPSET_SPAN and the compares that confirm the settled mean.
+UPSET_EDGE = 200
+UPSET_SPAN = 1500e-9
+FLIPS = (("msb", 32), ("bit0", 1))
+PHASE_HIT = 200e-12
+HIT_RELEASE = 0.0
+RECOVERY_WINDOW = 20
+RECOVERY_CONFIRM = 64
+EVENT = re.compile(r"pll_cosim: edge (\d+) +(lock|unlock|loss)\b")
 
 # cold start at each word, released at both ends and the middle of the DCO period that
 # the blocks bench allows (release_error_cycles), with the DCO's cycles at three places
@@ -197,11 +210,11 @@ def bias_settling(folder, vdd):
     return slowest
 
 
-def linearised(lines):
+def linearised(lines, delay):
     """Bandwidth and margin of the tracking loop at each frequency, sigma_t and count error sign."""
     for sigma in SIGMAS:
         exact = model.Loop(model.detector_gain(sigma), model.NORMALISED_GAIN,
-                           model.NORMALISED_GAIN * model.INTEGRAL_RATIO, 1.0, REFERENCE_PERIOD)
+                           model.NORMALISED_GAIN * model.INTEGRAL_RATIO, 1.0, REFERENCE_PERIOD, delay)
         print("L(z) at sigma_t %.1f ps with Kp K_DCO / f exactly %.3g: bandwidth %.3f MHz, margin %.2f deg"
               % (sigma * 1e12, model.NORMALISED_GAIN, exact.bandwidth() / 1e6, exact.phase_margin()))
 
@@ -213,7 +226,7 @@ def linearised(lines):
         for sign in (-1, 1):
             gain = model.tracking_gain(line["chord"] / frequency * (1 + sign * error))
             for sigma in SIGMAS:
-                loop = model.tracking_loop(sigma, gain, line["local"] / frequency, REFERENCE_PERIOD)
+                loop = model.tracking_loop(sigma, gain, line["local"] / frequency, REFERENCE_PERIOD, delay)
                 key = (target, sigma, sign)
                 results[key] = (loop.bandwidth(), loop.phase_margin(), loop.crossover(), gain)
                 print("L(z) at %.1f GHz, sigma_t %.1f ps, count error %+.2f %%: track_gain %d, "
@@ -285,27 +298,94 @@ def released_compares(vectors, stop, label):
     return edges, errors, codes, gears
 
 
-def closed_loop(folder, fit, line, dtc_delay, lsb, offset, vvp, osdi):
-    """Short tracking run of the model at WORD from START_ERROR; returns compare times, errors and fine codes."""
+def tracking_setup(fit, line, dtc_delay, lsb, offset):
+    """Parameters and registers of the deck started in tracking at WORD from its preset code."""
     fc = WORD / REFERENCE_PERIOD
     code = fit.fine_for(line["band"], fc)
     if not 0 <= code < tuning.CODES - 1:
         raise spice.SimulationError("model run: preset fine %.2f is out of range" % code)
     fine, fraction = split_code(code)
-    gain = dtc_gain(fc, lsb)
     track_gain = model.tracking_gain(line["local"] / line["frequency"])
     parameters = dict(fit.parameters(), fc=fc, nword=WORD, dtc_delay=dtc_delay, dtc_lsb=lsb,
                       detector_offset=offset, start_error=START_ERROR, count_phase=0.0)
-    registers = dict(word_registers(WORD), gain=gain, band=line["band"], fine=fine, fraction=fraction,
+    registers = dict(word_registers(WORD), gain=dtc_gain(fc, lsb), band=line["band"], fine=fine, fraction=fraction,
                      kp=track_gain, gear=TRACKING_GEAR, length=32, preset=PRESET_CYCLES, cold=0)
+    return parameters, registers
+
+
+def closed_loop(folder, fit, line, dtc_delay, lsb, offset, vvp, osdi):
+    """Short tracking run of the model at WORD from START_ERROR; returns compare times, errors and fine codes."""
+    parameters, registers = tracking_setup(fit, line, dtc_delay, lsb, offset)
     stop = FIRST_EDGE + (COMPARES + 0.5) * REFERENCE_PERIOD
     vectors = spice.run(model_deck(parameters, registers, vvp, osdi, stop), folder, "model_loop", stop=stop)
     print("model run: N.f %g, band %d, preset fine %d + %d/64, DTC gain %d, track_gain %d"
-          % (WORD, line["band"], fine, fraction, gain, track_gain))
+          % (WORD, line["band"], registers["fine"], registers["fraction"], registers["gain"], registers["kp"]))
     edges, errors, codes, gears = released_compares(vectors, stop, "model run")
     if np.any(np.abs(gears - TRACKING_GEAR) > 0.1):
         raise spice.SimulationError("model run: the logic left the tracking gear")
     return edges, errors, codes
+
+
+def events(folder, label):
+    """(edge, event) of each lock, unlock and loss that the co-simulated logic logged in a run."""
+    log = folder / (label + ".log")
+    if not log.exists():
+        raise spice.SimulationError("%s: no log" % label)
+    text = log.read_text(errors="replace")
+    found = [(int(edge), event) for edge, event in EVENT.findall(text)]
+    if len(found) != text.count("pll_cosim:"):
+        raise spice.SimulationError("%s: %d of the logic's %d event lines read" % (label, len(found),
+                                                                                  text.count("pll_cosim:")))
+    return found
+
+
+def recovery(edges, errors, held, upset):
+    """Time from upset to the first compare after it from which every mean of RECOVERY_WINDOW compares
+    stays within 5 ps, with no compare in a window taken while the divider was held."""
+    after = edges > upset
+    index = model.lock_index(errors[after], peak_limit=None, window=RECOVERY_WINDOW, confirm=RECOVERY_CONFIRM,
+                             held=held[after])
+    return edges[after][index] - upset
+
+
+def upset_run(folder, setup, label, vvp, osdi, release=0.0, flip_mask=0, hit=0.0):
+    """Time back to a settled mean after an upset in lock, and the losses declared from the upset on.
+
+    A band flip XORs flip_mask into the logic's band register just after reference edge UPSET_EDGE, and a
+    hit steps the DCO's phase by hit seconds (positive is early) 100 ps after that edge. The divider's
+    releases after the upset are release DCO periods off. None stands for a run that does not settle.
+    """
+    parameters, registers = setup
+    fc = parameters["fc"]
+    upset = FIRST_EDGE + UPSET_EDGE * REFERENCE_PERIOD + 100e-12
+    parameters = dict(parameters, upset_time=upset, restart_error=release / fc, hit_cycles=hit * fc)
+    registers = dict(registers, events=1)
+    if flip_mask:
+        registers.update(flip_at=UPSET_EDGE, flip_mask=flip_mask)
+    stop = upset + UPSET_SPAN + (RECOVERY_WINDOW + RECOVERY_CONFIRM) * REFERENCE_PERIOD
+    vectors = spice.run(model_deck(parameters, registers, vvp, osdi, stop, label), folder, label, stop=stop)
+
+    logged = events(folder, label)
+    if not any(event == "lock" and edge < UPSET_EDGE for edge, event in logged):
+        raise spice.SimulationError("%s: lock was not declared before the upset at edge %d" % (label, UPSET_EDGE))
+    losses = sum(1 for edge, event in logged if event == "loss" and edge >= UPSET_EDGE)
+
+    time = vectors["time"]
+    compares = FIRST_EDGE + 5e-12 + REFERENCE_PERIOD * np.arange(1, int((stop - FIRST_EDGE) / REFERENCE_PERIOD))
+    held = np.interp(compares, time, vectors["v(hold)"]) > 0.5
+    errors = np.interp(compares, time, vectors["v(lag)"]) * 1e-12
+    try:
+        settled = recovery(compares, errors, held, upset)
+    except MeasurementError as error:
+        print("%s: not settled within %.0f ns of the upset (%s), %d losses" % (label, UPSET_SPAN * 1e9, error, losses))
+        return None, losses
+    print("%s: mean within 5 ps %.1f ns after the upset, %d losses, events %s"
+          % (label, settled * 1e9, losses, ", ".join("%s at edge %d" % (event, edge) for edge, event in logged)))
+    return settled, losses
+
+
+def phase_tag(release):
+    return ("m%03d" if release < 0 else "%03d") % round(abs(release) * 100)
 
 
 def cold_lock(folder, fit, word, release, count_phase, dtc_delay, lsb, offset, track_gain, vvp, osdi):
@@ -314,8 +394,7 @@ def cold_lock(folder, fit, word, release, count_phase, dtc_delay, lsb, offset, t
     parameters = dict(fit.parameters(), fc=fc, nword=word, dtc_delay=dtc_delay, dtc_lsb=lsb,
                       detector_offset=offset, start_error=release / fc, count_phase=count_phase)
     registers = dict(word_registers(word), gain=dtc_gain(fc, lsb), kp=track_gain, cold=1)
-    phase = ("m%03d" if release < 0 else "%03d") % round(abs(release) * 100)
-    label = "cold_%d_release_%s_count_%03d" % (round(word * 100), phase, round(count_phase * 100))
+    label = "cold_%d_release_%s_count_%03d" % (round(word * 100), phase_tag(release), round(count_phase * 100))
     deck = model_deck(parameters, registers, vvp, osdi, COLD_STOP, label)
     vectors = spice.run(deck, folder, label, stop=COLD_STOP)
     edges, errors, codes, gears = released_compares(vectors, COLD_STOP, label)
@@ -376,11 +455,16 @@ def main():
     offset, window = blocks.detector(dtc_delay, folder, vdd)
     print("detector offset %.3f ps, metastable window %.3f ps" % (offset * 1e12, window * 1e12))
     bias_settle = bias_settling(folder, vdd)
+    before = spice.cpu_seconds()
+    delay, delays = fine_step.loop_delay(folder / "fine_step", lines[4.5e9]["band"], lines[4.5e9]["fine"], kit,
+                                         dtc_delay, vdd)
+    delay_cpu = spice.cpu_seconds() - before
     transistor_cpu = spice.cpu_seconds()
-    print("cpu %.0f s in transistor runs (%.0f s of them DCO)" % (transistor_cpu, dco_cpu))
+    print("cpu %.0f s in transistor runs (%.0f s of them DCO, %.0f s the fine step)"
+          % (transistor_cpu, dco_cpu, delay_cpu))
 
     # linearised loop
-    results = linearised(lines)
+    results = linearised(lines, delay)
     bandwidths = {key: value[0] for key, value in results.items()}
     margins = {key: value[1] for key, value in results.items()}
     worst = model.nearest_limit(bandwidths, *BANDWIDTH_LIMITS)
@@ -400,6 +484,21 @@ def main():
           "within %.2f ps from compare %s on" % (errors[0] * 1e12, LAST_COMPARES, np.mean(errors[-LAST_COMPARES:]) * 1e12,
                                                   LAST_COMPARES, np.max(np.abs(errors[-LAST_COMPARES:])) * 1e12,
                                                   limit * 1e12, settled))
+
+    # upsets in lock
+    setup = tracking_setup(fit, lines[4.5e9], dtc_delay, lsb, offset)
+    before = spice.cpu_seconds()
+    cases = [(name, release) for name, _ in FLIPS for release in RELEASE_PHASES]
+    relocks = dict(zip(cases, parallel([
+        lambda name=name, release=release: upset_run(folder, setup, "relock_%s_release_%s" % (name, phase_tag(release)),
+                                                     vvp, osdi, release=release, flip_mask=dict(FLIPS)[name])
+        for name, release in cases])))
+    tags = (("early", 1), ("late", -1))
+    hits = dict(zip([tag for tag, _ in tags], parallel([
+        lambda tag=tag, sign=sign: upset_run(folder, setup, "phase_hit_%s" % tag, vvp, osdi, release=HIT_RELEASE,
+                                             hit=sign * PHASE_HIT)
+        for tag, sign in tags])))
+    print("cpu %.0f s in %d upset runs" % (spice.cpu_seconds() - before, len(relocks) + len(hits)))
 
     # cold start, from the release of reset with the bias's own settling added
     track_gain = model.tracking_gain(lines[4.5e9]["local"] / lines[4.5e9]["frequency"])
@@ -427,6 +526,9 @@ def main():
         print("fine_%s = %d" % (tag, line["fine"]))
         print("fine_gain_%s_pct = %.5f" % (tag, line["local"] / line["frequency"] * 100))
         print("band_gain_%s_pct = %.4f" % (tag, line["band_gain"] / line["frequency"] * 100))
+    print("loop_delay_cycles = %.3f" % delay)
+    print("loop_delay_up_cycles = %.3f" % delays[0])
+    print("loop_delay_down_cycles = %.3f" % delays[1])
     print("dtc_lsb_ps = %.4f" % (lsb * 1e12))
     print("detector_offset_ps = %.4f" % (offset * 1e12))
     print("metastable_window_ps = %.4f" % (window * 1e12))
@@ -443,6 +545,20 @@ def main():
         print("cold_lock_%s_ns = %.1f" % (("%g" % word).replace(".", ""),
                                            max(value[0] for key, value in locks.items() if key[0] == word) * 1e9))
     print("cold_lock_ns = %.1f" % (locks[latest][0] * 1e9))
+
+    # a case that never settles prints no time, so its worst figure is missing and its row fails
+    for (name, release), (settled, losses) in relocks.items():
+        if settled is not None:
+            print("relock_%s_release_%s_ns = %.1f" % (name, phase_tag(release), settled * 1e9))
+    if all(settled is not None for settled, _ in relocks.values()):
+        print("relock_ns = %.1f" % (max(settled for settled, _ in relocks.values()) * 1e9))
+    for tag, (settled, losses) in hits.items():
+        if settled is not None:
+            print("phase_hit_%s_ns = %.1f" % (tag, settled * 1e9))
+        print("phase_hit_%s_losses = %d" % (tag, losses))
+    if all(settled is not None for settled, _ in hits.values()):
+        print("phase_hit_ns = %.1f" % (max(settled for settled, _ in hits.values()) * 1e9))
+    print("phase_hit_losses = %d" % sum(losses for _, losses in hits.values()))
     return 0
 
 

@@ -5,13 +5,14 @@ mayvane phase-domain loop model
 * copy at each corner with the parameters it measures, the registers in sim_args,
 * absolute paths and the stop time. +cold=1 in sim_args runs the cold start.
 
-* frequency, DCO fit, DTC, detector, release and counter phase
+* frequency, DCO fit, DTC, detector, release and counter phase, and an upset at upset_time
 .param fc=4.5625e9 nword=18.25
 .param period_base=108.083p band_weight5=146.274p band_weight4=73.116p band_weight3=36.481p
 .param band_weight2=18.161p band_weight1=9.031p band_weight0=4.461p
 .param band_bend2=79.570p band_bend3=-74.909p band_bend4=26.817p
 .param fine_slope=-0.043819 fine_curve=0.0038234 fine_cube=-0.00034323
 .param dtc_delay=108.17p dtc_lsb=1.6537p detector_offset=-0.118p start_error=-10p count_phase=0
+.param upset_time=1u restart_error=0 hit_cycles=0
 
 * reference, the divider's update one and a half nanoseconds before each of its
 * edges, and the reset, released after the first reference edge
@@ -32,12 +33,14 @@ Alogic [ref_d rst_n_d q_d count5_d count4_d count3_d count2_d count1_d count0_d]
 .model pll_logic d_cosim simulation="ivlng" delay=20p
 + sim_args=["build/rtl/pll_cosim.vvp" "+nint=18" "+nfrac=16384" "+gain=133" "+band=23" "+fine=142" "+fraction=57" "+kp=9" "+gear=3" "+length=32" "+preset=2" "+cold=0"]
 
-* DCO: period from the codes, its frequency integrated into excess phase in cycles against fc
+* DCO: period from the codes, its frequency integrated into excess phase in cycles against fc,
+* and a phase hit of hit_cycles at upset_time in series with it
 Acodes [band5_d band4_d band3_d band2_d band1_d band0_d
 + fine7_d fine6_d fine5_d fine4_d fine3_d fine2_d fine1_d fine0_d] [band5 band4 band3 band2 band1 band0
 + fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high=1 out_undef=0 t_rise=20p t_fall=20p
-Ndco band5 band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 phase 0 dco_fit
+Ndco band5 band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 integrated 0 dco_fit
+Vhit phase integrated PWL(0 0 {upset_time} 0 {upset_time + 10p} {hit_cycles})
 .model dco_fit dco_phase period_base={period_base} band_weight5={band_weight5} band_weight4={band_weight4}
 + band_weight3={band_weight3} band_weight2={band_weight2} band_weight1={band_weight1} band_weight0={band_weight0}
 + band_bend2={band_bend2} band_bend3={band_bend3} band_bend4={band_bend4}
@@ -80,12 +83,14 @@ Bdelay delay 0 V=1e12*dtc_delay + 1e12*dtc_lsb*(128*V(dtc7) + 64*V(dtc6) + 32*V(
 * is kept in cycles against fc times the reference edge, so it moves by
 * 16 + p - N.f at each update. p is read late in the interval it sets, as on
 * transistors. While the release is pending after div_rst falls, the threshold
-* is placed so that the compare is start_error off. The master follows next
+* is placed so that the compare is start_error off, or restart_error off after
+* the upset. The master follows next
 * only below 0.2 of the update clock and the threshold follows the master only
 * above 0.8, so the two never move together on a clock edge.
 Ahold div_rst_d ref_d null null hold_d null register
 Adivider_levels [hold_d p3_d p2_d p1_d p0_d] [hold p3 p2 p1 p0] bridge_out
-Bnext next 0 V=V(hold)*(V(phase) + fc*(1e-12*V(delay) + start_error))
+Bnext next 0 V=V(hold)*(V(phase) + fc*(1e-12*V(delay) + start_error
++ + (restart_error - start_error)*u(time - upset_time)))
 + + (1 - V(hold))*(V(threshold) + 16 + 8*V(p3) + 4*V(p2) + 2*V(p1) + V(p0) - nword)
 Bmaster 0 master I=1e-15/3e-12*0.5*(1 + tanh((0.2 - V(update))/0.02))*(V(next) - V(master))
 Cmaster master 0 1f

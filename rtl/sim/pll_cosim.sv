@@ -26,6 +26,14 @@ module pll_cosim (
   logic [7:0]  gear_length = 8'd32;
   logic        cold_start = 1'b0;
 
+  // test only: an upset of the band register by flip_mask just after reference edge flip_at,
+  // counted from the release of reset, and a log line at each lock, loss and restart
+  integer      flip_at = -1;
+  integer      flip_mask = 0;
+  integer      events = 0;
+  integer      edge_count = 0;
+  logic        locked_before = 1'b0;
+
   // registers from plusargs, so one compiled image serves every bench
   initial begin
     integer value;
@@ -40,6 +48,9 @@ module pll_cosim (
     if ($value$plusargs("gear=%d", value)) first_gear = value[1:0];
     if ($value$plusargs("length=%d", value)) gear_length = value[7:0];
     if ($value$plusargs("cold=%d", value)) cold_start = value[0];
+    if ($value$plusargs("flip_at=%d", value)) flip_at = value;
+    if ($value$plusargs("flip_mask=%d", value)) flip_mask = value;
+    if ($value$plusargs("events=%d", value)) events = value;
   end
 
   logic [5:0] band_core;
@@ -55,6 +66,27 @@ module pll_cosim (
     .band(band_core), .fine(fine_core), .p(p_core), .dtc_code(code_core),
     .div_rst(div_rst_core), .gear(gear_core), .found_band(), .found_gain()
   );
+
+  // The flipped value is taken before the force, because a forced expression of the register
+  // itself would follow its own result. After the release the register keeps it until the logic
+  // writes the band again.
+  logic [5:0] flipped;
+
+  always @(posedge clk) begin
+    if (rst_n) begin
+      edge_count = edge_count + 1;
+      if (events != 0 && logic_core.locked !== locked_before)
+        $display("pll_cosim: edge %0d %s", edge_count, logic_core.locked ? "lock" : "unlock");
+      if (events != 0 && logic_core.loss)
+        $display("pll_cosim: edge %0d loss", edge_count);
+      locked_before = logic_core.locked;
+      if (edge_count == flip_at) begin
+        #5 flipped = logic_core.band_register ^ flip_mask[5:0];
+        force logic_core.band_register = flipped;
+        #1 release logic_core.band_register;
+      end
+    end
+  end
 
   // Outputs follow the clock by 40 ps, about a flip-flop's clock to output.
   // With none, each output event fell on the input event that caused it and
