@@ -141,19 +141,56 @@ def tracking_loop(sigma, track_gain, dco_gain, period, delay=LOOP_DELAY):
     return Loop(detector_gain(sigma), proportional, proportional * INTEGRAL_RATIO, float(dco_gain), period, delay)
 
 
-def count_error(dco_gain, frequency, codes, cycles, period, resolution=2, worst_counts=2):
-    """Worst relative error of a fine gain taken from two counts.
+# rtl/fine_gain.sv: counts over FINE_GAIN_WINDOW reference cycles, the local gain over the chord
+# as 1 + SHAPE (c - 128) / 128 in 2^-16, and 4096 x 5e-5 x 96 FINE_GAIN_WINDOW in 2^-4
+FINE_GAIN_WINDOW = 144
+SHAPE = -9175
+GAIN_SCALE = 45298
 
-    Each count is the DCO's cycles over `cycles` reference periods, read in
-    steps of `resolution` DCO cycles, at two fine codes `codes` apart. A
-    count read as the difference of two samples is within one step of the
-    truth, so the difference of two counts is within worst_counts steps.
-    """
-    values = (dco_gain, frequency, codes, cycles, period, resolution, worst_counts)
-    if any(not math.isfinite(float(value)) or value <= 0 for value in values):
-        raise MeasurementError("count error needs positive, finite arguments")
-    steps = dco_gain * frequency * codes * cycles * period / resolution
-    return worst_counts / steps
+
+def shape_term(preset):
+    """Local over chord gain at a preset in 1/64 LSB, in 2^-16, as rtl/fine_gain.sv takes it."""
+    return 65536 + ((SHAPE * (preset - 8192)) >> 13)
+
+
+def logic_gain(word, low, high):
+    """Fine preset (1/64 LSB) and found_gain (2^-12 LSB) as rtl/fine_gain.sv computes them from its two
+    window counts and the ratio word (N.f in 2^-16)."""
+    values = (word, low, high)
+    if any(isinstance(value, bool) or not isinstance(value, (int, np.integer)) or value < 0 for value in values):
+        raise MeasurementError("the ratio word and the counts are whole numbers, not %r" % (values,))
+    span = high - low
+    if span <= 2:
+        raise MeasurementError("counts %d and %d leave the logic no gain, so it falls back to track_gain"
+                               % (low, high))
+    distance = word * (FINE_GAIN_WINDOW // 2) - low * 65536
+    offset = min(3 * abs(distance) // (span * 16), 16383)
+    preset = min(max(2048 + (offset if distance >= 0 else -offset), 0), 16383)
+    scaled = span * 16 * shape_term(preset)
+    gain = min((word * GAIN_SCALE + scaled // 2) // scaled, TRACK_GAIN_TOP)
+    return preset, max(gain, 1)
+
+
+def window_count(frequency, period, cycles=FINE_GAIN_WINDOW, step=2):
+    """Counts of a window of `cycles` reference periods, the DCO read in steps of `step` cycles; the logic
+    reads the whole count below or above it, as the window falls against the DCO's cycles."""
+    count = frequency * cycles * period / step
+    if not math.isfinite(count) or count <= 0:
+        raise MeasurementError("a window count needs a positive frequency and period")
+    return count
+
+
+def fit_shape(codes, ratios):
+    """s of local / chord = 1 + s (c - 128) / 128 by least squares over lock codes and their gain ratios."""
+    codes = np.asarray(codes, dtype=float)
+    ratios = np.asarray(ratios, dtype=float)
+    if codes.ndim != 1 or codes.shape != ratios.shape or not np.all(np.isfinite(codes)) \
+            or not np.all(np.isfinite(ratios)) or np.any(ratios <= 0):
+        raise MeasurementError("codes and positive gain ratios must be finite 1-D arrays of one length")
+    u = (codes - MID_CODE) / MID_CODE
+    if np.sum(u * u) < 1e-4:
+        raise MeasurementError("lock codes %s lie too near code 128 to fit a shape" % codes)
+    return float(np.sum(u * (ratios - 1)) / np.sum(u * u))
 
 
 def nearest_limit(values, low, high):

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from mayvane.model import (DcoFit, Loop, count_error, detector_gain, fit_dco, fit_error, lock_index, lowest,
+from mayvane.model import (DcoFit, Loop, detector_gain, fit_dco, fit_error, lock_index, lowest,
                            nearest_limit, settled_from, tracking_gain, tracking_loop)
 from mayvane.waveform import MeasurementError
 
@@ -76,17 +76,6 @@ def test_tracking_loop_rejects_a_register_out_of_range():
     for bad in (0, 4096, 8.5, True, "8"):
         with pytest.raises(MeasurementError):
             tracking_loop(2.2e-12, bad, 3e-4, PERIOD)
-
-
-def test_count_error_from_the_counter_step():
-    # 0.034 % a code at 4.5 GHz, 192 codes, 32 cycles of 4 ns: 37.6 DCO cycles or 18.8 steps of 2
-    error = count_error(3.4e-4, 4.5e9, 192, 32, PERIOD)
-    assert error == pytest.approx(2 / 18.80, rel=1e-3)
-    assert count_error(3.4e-4, 4.5e9, 192, 32, PERIOD, resolution=1) == pytest.approx(error / 2)
-    with pytest.raises(MeasurementError):
-        count_error(3.4e-4, 4.5e9, 0, 32, PERIOD)
-    with pytest.raises(MeasurementError):
-        count_error(float("nan"), 4.5e9, 192, 32, PERIOD)
 
 
 def test_nearest_limit_in_both_orders():
@@ -497,3 +486,95 @@ def test_events_of_the_logic_from_a_run_log(tmp_path):
     (tmp_path / "garbled.log").write_text("pll_cosim: edge 133 lock\npll_cosim: edge 15x loss\n")
     with pytest.raises(SimulationError):
         events(tmp_path, "garbled")
+
+
+def test_logic_gain_rejects_counts_that_give_no_gain():
+    from mayvane.model import logic_gain
+
+    for low, high in ((1290, 1292), (1290, 1200), (1290.5, 1390), (-1, 1390), (True, 1390)):
+        with pytest.raises(MeasurementError):
+            logic_gain(18 * 65536, low, high)
+
+
+def test_window_count_of_a_known_dco():
+    from mayvane.model import window_count
+
+    # 4.5 GHz over 144 periods of 4 ns is 2592 cycles, 1296 steps of two
+    assert window_count(4.5e9, 4e-9) == pytest.approx(1296)
+    assert window_count(4.5e9, 4e-9, cycles=32, step=1) == pytest.approx(576)
+    for bad in ((0, 4e-9), (4.5e9, -4e-9), (float("nan"), 4e-9)):
+        with pytest.raises(MeasurementError):
+            window_count(*bad)
+
+
+def test_fit_shape_recovers_a_known_slope_in_any_order():
+    from mayvane.model import fit_shape
+
+    # local over chord of 1 - 0.14 u at codes 64, 140 and 200
+    codes = [64, 140, 200]
+    ratios = [1 - 0.14 * (code - 128) / 128 for code in codes]
+    assert fit_shape(codes, ratios) == pytest.approx(-0.14)
+    assert fit_shape(codes[::-1], ratios[::-1]) == pytest.approx(-0.14)
+    assert fit_shape([64, 192], [1.07, 0.93]) == pytest.approx(-0.14)
+    assert fit_shape([64, 192], [0.93, 1.07]) == pytest.approx(0.14)
+    for bad in (([128, 128], [1.0, 1.01]), ([64, 140], [1.07]), ([64, 140], [1.07, float("nan")]),
+                ([64, 140], [1.07, -1.0])):
+        with pytest.raises(MeasurementError):
+            fit_shape(*bad)
+
+
+def known_line(target, band, fine, local, chord, f32):
+    """A dco_line result for fine_gains with the chord's two runs."""
+    return {"band": band, "fine": fine, "frequency": target, "local": local, "chord": chord,
+            "runs": {(band, 32): f32, (band, 224): f32 + 192 * chord}}
+
+
+def test_fine_gains_of_known_lines():
+    from benches.model.__main__ import fine_gains
+    from mayvane.model import TRACK_GAIN_UNIT
+
+    # chords of 0.035 % of the target a code, local gains 1 - 0.14 u times them, each target at its
+    # line's code: the logic's s fits exactly, and its gain holds Kp K_DCO / f within the count bound
+    lines = {}
+    for target, fine in ((4.0e9, 80), (4.5e9, 140), (5.0e9, 200)):
+        chord = 3.5e-4 * target
+        local = chord * (1 - 0.14 * (fine - 128) / 128)
+        lines[target] = known_line(target, 20, fine, local, chord, target - (fine - 32) * chord)
+    cases, shape = fine_gains(lines)
+    assert shape == pytest.approx(-0.14)
+    for target, line in lines.items():
+        assert line["preset"] == pytest.approx(line["fine"])
+        assert line["fit_error"] == pytest.approx(0, abs=1e-12)
+        assert line["shape_error"] == pytest.approx(0, abs=2e-4)
+        # 144 cycles of 4 ns over 192 codes of 0.035 %, in steps of two DCO cycles
+        assert line["span"] == pytest.approx(144 * 4e-9 * target * 192 * 3.5e-4 / 2)
+        (_, low_gain, low_error), (_, high_gain, high_error) = cases[(target, -1)], cases[(target, 1)]
+        assert low_error < 0 < high_error
+        assert low_gain > high_gain
+        for gain, error in ((low_gain, low_error), (high_gain, high_error)):
+            normalised = gain * TRACK_GAIN_UNIT * line["local"] / target
+            assert normalised * (1 + error) == pytest.approx(5e-5, rel=2e-3)
+
+
+def test_local_gain_from_a_step_up_and_back():
+    from benches.model.fine_step import local_gain
+
+    # 4.5 GHz, up 16 codes of 1.6 MHz and back to 4.5 GHz
+    up = 16 * 1.6e6 / 4.5e9
+    down = 4.5e9 / (4.5e9 + 16 * 1.6e6) - 1
+    assert local_gain(4.5e9, (up, down), 16) == pytest.approx(1.6e6)
+
+    # a step back short of where it started counts half its own size
+    assert local_gain(4.5e9, (up, down / 2), 16) == pytest.approx(1.2e6, rel=1e-3)
+    for bad in (((-up, down), 16), ((up, -down), 16), ((up, down), 0)):
+        with pytest.raises(MeasurementError):
+            local_gain(4.5e9, *bad)
+
+
+def test_loop_delays_of_both_steps():
+    from benches.model.fine_step import edges, loop_delays
+
+    # ideal steps 500 ps and 900 ps after the code's edges at 9 and 15 ns, compares 100 ps after theirs:
+    # D = 2 + 0.4 / 4 and 2 + 0.8 / 4
+    assert edges() == pytest.approx([9e-9, 15e-9])
+    assert loop_delays([500e-12, 900e-12], 100e-12) == pytest.approx([2.1, 2.2])

@@ -3,16 +3,13 @@ import re
 
 import pytest
 
+from mayvane.model import FINE_GAIN_WINDOW as WINDOW
+from mayvane.model import logic_gain as rtl_gain
+from mayvane.model import shape_term as shape
 from rtl_bench import compile_bench, run_image
 
 REFERENCE = 4e-9
 TARGET_GAIN = 5e-5
-
-# fine_gain.sv: count windows, local over chord gain as 1 + SHAPE (c - 128) / 128 in 2^-16,
-# and 4096 x 5e-5 x 96 WINDOW in 2^-4
-WINDOW = 144
-SHAPE = -9175
-GAIN_SCALE = 45298
 
 # f0, band_step and fine_step of model/dco.va, fitted to the dco bench's ranges
 # (tt about 2.6 to 10.6 GHz, slow 1.3 to 6.4, fast 3.9 to 14.3)
@@ -120,22 +117,6 @@ def check_search(result, corner, n_int, n_frac):
                 found, miss(found), best, miss(best)))
     assert frequency(corner, found, 0) < target < frequency(corner, found, 255)
     return found
-
-
-def shape(preset):
-    """Local over chord gain at a preset in 1/64 LSB, in 2^-16, as fine_gain.sv takes it."""
-    return 65536 + ((SHAPE * (preset - 8192)) >> 13)
-
-
-def rtl_gain(word, low, high):
-    """Fine preset (1/64 LSB) and found_gain (2^-12 LSB) as fine_gain.sv computes them."""
-    span = high - low
-    distance = word * (WINDOW // 2) - low * 65536
-    offset = min(3 * abs(distance) // (span * 16), 16383)
-    preset = min(max(2048 + (offset if distance >= 0 else -offset), 0), 16383)
-    scaled = span * 16 * shape(preset)
-    gain = min((word * GAIN_SCALE + scaled // 2) // scaled, 4095)
-    return preset, max(gain, 1)
 
 
 def window_count(corner, band, fine):

@@ -1,3 +1,4 @@
+import math
 import re
 from concurrent.futures import ThreadPoolExecutor
 
@@ -19,12 +20,9 @@ TARGETS = (4.0e9, 4.5e9, 5.0e9)
 # fine codes each side of the lock code for the local gain
 LOCAL_SPAN = 8
 
-# gain normalisation in the logic: two 144-cycle counts at fine codes 32 and 224,
-# read by the counter in steps of two DCO cycles
+# gain normalisation in the logic: two counts at fine codes 32 and 224, read by the counter in
+# steps of two DCO cycles
 COUNT_FINE = (32, 224)
-COUNT_CODES = COUNT_FINE[1] - COUNT_FINE[0]
-COUNT_CYCLES = 144
-COUNT_STEP = 2
 
 # detector timing noise at both ends of the window the loop is designed for
 SIGMAS = (1.6e-12, 2.9e-12)
@@ -41,12 +39,16 @@ LAST_COMPARES = 32
 # settled once the error stays within the bang-bang limit cycle and a DTC LSB of residue
 SETTLED_ERROR = 2e-12
 
-# Upsets in lock on the tracking run's deck, on the reference edge UPSET_EDGE after the release of reset,
-# where lock has been declared (near edge 133 at tt): band flips with the divider released again at
-# each of RELEASE_PHASES, and phase hits of the DCO either way. Each run follows the upset for
-# UPSET_SPAN and the compares that confirm the settled mean.
+# Upsets in lock on the tracking run's deck, on a reference edge counted from the release of reset:
+# band flips on UPSET_EDGE, where lock has been declared (near edge 133 at tt), with the divider
+# released again at each of RELEASE_PHASES, and phase hits of the DCO either way on that edge and on
+# SETTLED_EDGE. A phase ladder climb within 256 cycles of the last one's return, with its sign, is
+# taken as a frequency error, and the start's own climbs end near edge 40, so only the later hits
+# meet a ladder with no recent climb. Each run follows the upset for UPSET_SPAN and the compares that
+# confirm the settled mean.
 UPSET_EDGE = 200
-UPSET_SPAN = 1500e-9
+SETTLED_EDGE = 400
+UPSET_SPAN = 1200e-9
 FLIPS = (("msb", 32), ("bit0", 1))
 PHASE_HIT = 200e-12
 HIT_RELEASE = 0.0
@@ -61,7 +63,9 @@ COLD_WORDS = (16.0, 18.25, 20.0)
 RELEASE_PHASES = (-0.5, 0.0, 0.5)
 COUNT_PHASES = (0.0, 2 / 3, 4 / 3)
 RESET_RELEASE = 2.01e-9
-COLD_STOP = 3.3e-6
+
+# a lock up to about 240 ns past the row's 3 us still has its 64 confirming compares in the run
+COLD_STOP = 3.5e-6
 
 # bias from power-up, settled to 1% within the sequencer's wait of 64 reference cycles
 BIAS_STOP = 100e-9
@@ -103,12 +107,13 @@ def chord_code(frequencies, target, top=tuning.CODES - 1):
 
 def dco_line(target, folder, estimate, middle, kit):
     """Lock codes of target, the frequency there, the band, local and chord gains in Hz a code, band gain,
-    and every run as {(band, fine): frequency}.
+    every single-code run as {(band, fine): frequency} and the ideal step times of the fine step.
 
     The band is picked as the dco bench picks it, from codes 0 and 255 of the slowest band still at
     or above the target at code 128 and its neighbours. The lock code is read off the chord between
-    codes 32 and 224 of that band, and moved once if its own run is more than a code off. The band
-    gain takes the neighbours linear in period to the lock code.
+    codes 32 and 224 of that band, and moved once if its own run is more than a code off. The local
+    gain comes from a step of the code from 8 below the lock code to 8 above and back, against the
+    code held, and the band gain takes the neighbours linear in period to the lock code.
     """
     top = tuning.CODES - 1
     tag = "%.0fmhz" % (target / 1e6)
@@ -147,11 +152,11 @@ def dco_line(target, folder, estimate, middle, kit):
             table.update(single_runs({(band, lock): "lock_%s_%d" % (tag, lock)}, folder, estimate, kit))
         del table[(band, guess)]
     low, high = max(lock - LOCAL_SPAN, 0), min(lock + LOCAL_SPAN, top)
-    table.update(single_runs({(band, code): "local_%s_%d" % (tag, code) for code in (low, high)
-                              if (band, code) not in table}, folder, estimate, kit))
-    local = (table[(band, high)] - table[(band, low)]) / (high - low)
-    if local <= 0:
-        raise spice.SimulationError("dco %.1f GHz: frequency does not rise with the fine code" % (target / 1e9))
+    held, changes, offsets = fine_step.measure(folder, tag, band, low, high, kit, spice.corner()["vdd"])
+    try:
+        local = fine_step.local_gain(held, changes, high - low)
+    except MeasurementError as error:
+        raise spice.SimulationError("dco %.1f GHz: %s" % (target / 1e9, error))
 
     periods = {candidate: 1 / table[(candidate, 0)] + (1 / table[(candidate, top)] - 1 / table[(candidate, 0)])
                * lock / top for candidate in candidates}
@@ -162,7 +167,7 @@ def dco_line(target, folder, estimate, middle, kit):
           % (target / 1e9, band, lock, frequency / 1e9, local, local / frequency * 100,
              chord, band_gain, band_gain / frequency * 100))
     return {"band": band, "fine": lock, "frequency": frequency, "local": local,
-            "chord": chord, "band_gain": band_gain, "runs": table}
+            "chord": chord, "band_gain": band_gain, "runs": table, "step_offsets": offsets}
 
 
 def dco_fit(middle, lines):
@@ -210,36 +215,68 @@ def bias_settling(folder, vdd):
     return slowest
 
 
-def linearised(lines, delay):
-    """Bandwidth and margin of the tracking loop at each frequency, sigma_t and count error sign."""
+def fine_gains(lines):
+    """The logic's found_gain at each line with its counts read low and high, and the fine shape.
+
+    Each window count is the DCO's count over the window, taken as the whole count below or above it,
+    so the span between the codes is read lowest with the low count above and the high count below.
+    """
+    cases = {}
+    for target, line in lines.items():
+        word = int(round(target * REFERENCE_PERIOD * 65536))
+        exact = [model.window_count(line["runs"][(line["band"], code)], REFERENCE_PERIOD) for code in COUNT_FINE]
+        span = exact[1] - exact[0]
+        preset = COUNT_FINE[0] + (COUNT_FINE[1] - COUNT_FINE[0]) * (word / 65536 * model.FINE_GAIN_WINDOW / 2
+                                                                    - exact[0]) / span
+        line.update(span=span, preset=preset)
+        for sign in (-1, 1):
+            low, high = (math.ceil(exact[0]), math.floor(exact[1])) if sign < 0 else \
+                (math.floor(exact[0]), math.ceil(exact[1]))
+            cases[(target, sign)] = model.logic_gain(word, low, high) + ((high - low) / span - 1,)
+
+    codes = [line["fine"] for line in lines.values()]
+    ratios = [line["local"] / line["chord"] for line in lines.values()]
+    shape = model.fit_shape(codes, ratios)
+    for line, ratio in zip(lines.values(), ratios):
+        line["fit_error"] = (1 + shape * (line["fine"] - model.MID_CODE) / model.MID_CODE) / ratio - 1
+        line["shape_error"] = (1 + model.SHAPE / 65536 * (line["preset"] - model.MID_CODE) / model.MID_CODE) / ratio - 1
+    for target, line in lines.items():
+        print("fine shape at %.1f GHz: lock code %d, local over chord %.4f, corrected by the fitted s %+.2f %%, "
+              "by the logic's s at its preset %.1f %+.2f %%; span %.2f counts"
+              % (target / 1e9, line["fine"], line["local"] / line["chord"], line["fit_error"] * 100, line["preset"],
+                 line["shape_error"] * 100, line["span"]))
+    print("fine shape: s %.4f fitted, %.4f in the logic" % (shape, model.SHAPE / 65536))
+    return cases, shape
+
+
+def linearised(lines, cases):
+    """Bandwidth and margin of the tracking loop at each frequency, sigma_t and count error sign, each
+    frequency at its own loop delay."""
+    delay = max(line["delay"] for line in lines.values())
     for sigma in SIGMAS:
         exact = model.Loop(model.detector_gain(sigma), model.NORMALISED_GAIN,
                            model.NORMALISED_GAIN * model.INTEGRAL_RATIO, 1.0, REFERENCE_PERIOD, delay)
-        print("L(z) at sigma_t %.1f ps with Kp K_DCO / f exactly %.3g: bandwidth %.3f MHz, margin %.2f deg"
-              % (sigma * 1e12, model.NORMALISED_GAIN, exact.bandwidth() / 1e6, exact.phase_margin()))
+        print("L(z) at sigma_t %.1f ps, D %.3f, with Kp K_DCO / f exactly %.3g: bandwidth %.3f MHz, margin %.2f deg"
+              % (sigma * 1e12, delay, model.NORMALISED_GAIN, exact.bandwidth() / 1e6, exact.phase_margin()))
 
     results = {}
-    for target, line in lines.items():
-        frequency = line["frequency"]
-        error = model.count_error(line["chord"] / frequency, frequency, COUNT_CODES, COUNT_CYCLES,
-                                  REFERENCE_PERIOD, COUNT_STEP)
-        for sign in (-1, 1):
-            gain = model.tracking_gain(line["chord"] / frequency * (1 + sign * error))
-            for sigma in SIGMAS:
-                loop = model.tracking_loop(sigma, gain, line["local"] / frequency, REFERENCE_PERIOD, delay)
-                key = (target, sigma, sign)
-                results[key] = (loop.bandwidth(), loop.phase_margin(), loop.crossover(), gain)
-                print("L(z) at %.1f GHz, sigma_t %.1f ps, count error %+.2f %%: track_gain %d, "
-                      "Kp K_DCO / f %.3g, crossover %.3f MHz, bandwidth %.3f MHz, margin %.2f deg"
-                      % (target / 1e9, sigma * 1e12, sign * error * 100, gain,
-                         gain * model.TRACK_GAIN_UNIT * line["local"] / frequency,
-                         results[key][2] / 1e6, results[key][0] / 1e6, results[key][1]))
+    for (target, sign), (preset, gain, error) in cases.items():
+        dco_gain = lines[target]["local"] / lines[target]["frequency"]
+        for sigma in SIGMAS:
+            loop = model.tracking_loop(sigma, gain, dco_gain, REFERENCE_PERIOD, lines[target]["delay"])
+            key = (target, sigma, sign)
+            results[key] = (loop.bandwidth(), loop.phase_margin(), loop.crossover(), gain)
+            print("L(z) at %.1f GHz, sigma_t %.1f ps, span counted %+.2f %%: preset %.2f, found_gain %d, "
+                  "Kp K_DCO / f %.4g, crossover %.3f MHz, bandwidth %.3f MHz, margin %.2f deg"
+                  % (target / 1e9, sigma * 1e12, error * 100, preset / 64, gain,
+                     gain * model.TRACK_GAIN_UNIT * dco_gain, results[key][2] / 1e6, results[key][0] / 1e6,
+                     results[key][1]))
     return results
 
 
 def describe(key):
     target, sigma, sign = key
-    return "%.1f GHz, sigma_t %.1f ps, count error %s" % (target / 1e9, sigma * 1e12, "high" if sign > 0 else "low")
+    return "%.1f GHz, sigma_t %.1f ps, span counted %s" % (target / 1e9, sigma * 1e12, "high" if sign > 0 else "low")
 
 
 def model_deck(parameters, registers, vvp, osdi, stop, name="model_loop"):
@@ -348,27 +385,27 @@ def recovery(edges, errors, held, upset):
     return edges[after][index] - upset
 
 
-def upset_run(folder, setup, label, vvp, osdi, release=0.0, flip_mask=0, hit=0.0):
+def upset_run(folder, setup, label, vvp, osdi, release=0.0, flip_mask=0, hit=0.0, edge=UPSET_EDGE):
     """Time back to a settled mean after an upset in lock, and the losses declared from the upset on.
 
-    A band flip XORs flip_mask into the logic's band register just after reference edge UPSET_EDGE, and a
+    A band flip XORs flip_mask into the logic's band register just after reference edge `edge`, and a
     hit steps the DCO's phase by hit seconds (positive is early) 100 ps after that edge. The divider's
     releases after the upset are release DCO periods off. None stands for a run that does not settle.
     """
     parameters, registers = setup
     fc = parameters["fc"]
-    upset = FIRST_EDGE + UPSET_EDGE * REFERENCE_PERIOD + 100e-12
+    upset = FIRST_EDGE + edge * REFERENCE_PERIOD + 100e-12
     parameters = dict(parameters, upset_time=upset, restart_error=release / fc, hit_cycles=hit * fc)
     registers = dict(registers, events=1)
     if flip_mask:
-        registers.update(flip_at=UPSET_EDGE, flip_mask=flip_mask)
+        registers.update(flip_at=edge, flip_mask=flip_mask)
     stop = upset + UPSET_SPAN + (RECOVERY_WINDOW + RECOVERY_CONFIRM) * REFERENCE_PERIOD
     vectors = spice.run(model_deck(parameters, registers, vvp, osdi, stop, label), folder, label, stop=stop)
 
     logged = events(folder, label)
-    if not any(event == "lock" and edge < UPSET_EDGE for edge, event in logged):
-        raise spice.SimulationError("%s: lock was not declared before the upset at edge %d" % (label, UPSET_EDGE))
-    losses = sum(1 for edge, event in logged if event == "loss" and edge >= UPSET_EDGE)
+    if not any(event == "lock" and when < edge for when, event in logged):
+        raise spice.SimulationError("%s: lock was not declared before the upset at edge %d" % (label, edge))
+    losses = sum(1 for when, event in logged if event == "loss" and when >= edge)
 
     time = vectors["time"]
     compares = FIRST_EDGE + 5e-12 + REFERENCE_PERIOD * np.arange(1, int((stop - FIRST_EDGE) / REFERENCE_PERIOD))
@@ -380,7 +417,7 @@ def upset_run(folder, setup, label, vvp, osdi, release=0.0, flip_mask=0, hit=0.0
         print("%s: not settled within %.0f ns of the upset (%s), %d losses" % (label, UPSET_SPAN * 1e9, error, losses))
         return None, losses
     print("%s: mean within 5 ps %.1f ns after the upset, %d losses, events %s"
-          % (label, settled * 1e9, losses, ", ".join("%s at edge %d" % (event, edge) for edge, event in logged)))
+          % (label, settled * 1e9, losses, ", ".join("%s at edge %d" % (event, when) for when, event in logged)))
     return settled, losses
 
 
@@ -389,7 +426,8 @@ def phase_tag(release):
 
 
 def cold_lock(folder, fit, word, release, count_phase, dtc_delay, lsb, offset, track_gain, vvp, osdi):
-    """Cold start of the model at word; returns the lock time from the release of reset and the run's traces."""
+    """Cold start of the model at word; returns the lock time from the release of reset, or None for a run
+    that has not locked before its end, and the run's traces."""
     fc = word / REFERENCE_PERIOD
     parameters = dict(fit.parameters(), fc=fc, nword=word, dtc_delay=dtc_delay, dtc_lsb=lsb,
                       detector_offset=offset, start_error=release / fc, count_phase=count_phase)
@@ -399,11 +437,13 @@ def cold_lock(folder, fit, word, release, count_phase, dtc_delay, lsb, offset, t
     vectors = spice.run(deck, folder, label, stop=COLD_STOP)
     edges, errors, codes, gears = released_compares(vectors, COLD_STOP, label)
     if gears[-1] < TRACKING_GEAR - 0.1:
-        raise spice.SimulationError("%s: the logic had not reached tracking by the end of the run" % label)
+        print("%s: the logic had not reached tracking by the end of the run" % label)
+        return None, (edges, errors, codes)
     try:
         index = model.lock_index(errors)
     except MeasurementError as error:
-        raise spice.SimulationError("%s: %s" % (label, error))
+        print("%s: %s" % (label, error))
+        return None, (edges, errors, codes)
     band = int(round(sum(np.interp(edges[-1], vectors["time"], vectors["v(band%d)" % bit]) * 2 ** bit
                          for bit in range(6))))
     print("cold N.f %g, release %+.2f DCO periods, count phase %.2f cycles: band %d, fine %d at the release, "
@@ -455,16 +495,21 @@ def main():
     offset, window = blocks.detector(dtc_delay, folder, vdd)
     print("detector offset %.3f ps, metastable window %.3f ps" % (offset * 1e12, window * 1e12))
     bias_settle = bias_settling(folder, vdd)
-    before = spice.cpu_seconds()
-    delay, delays = fine_step.loop_delay(folder / "fine_step", lines[4.5e9]["band"], lines[4.5e9]["fine"], kit,
-                                         dtc_delay, vdd)
-    delay_cpu = spice.cpu_seconds() - before
     transistor_cpu = spice.cpu_seconds()
-    print("cpu %.0f s in transistor runs (%.0f s of them DCO, %.0f s the fine step)"
-          % (transistor_cpu, dco_cpu, delay_cpu))
+    print("cpu %.0f s in transistor runs (%.0f s of them DCO)" % (transistor_cpu, dco_cpu))
+    for target, line in lines.items():
+        try:
+            line["delays"] = fine_step.loop_delays(line["step_offsets"], dtc_delay)
+        except MeasurementError as error:
+            raise spice.SimulationError("dco %.1f GHz: %s" % (target / 1e9, error))
+        line["delay"] = float(np.mean(line["delays"]))
+        print("loop delay at %.1f GHz: D %.3f up, %.3f down, with the compare %.1f ps after its edge"
+              % ((target / 1e9,) + tuple(line["delays"]) + (dtc_delay * 1e12,)))
+    delay = max(line["delay"] for line in lines.values())
 
-    # linearised loop
-    results = linearised(lines, delay)
+    # linearised loop, with the gain that the logic finds
+    cases, shape = fine_gains(lines)
+    results = linearised(lines, cases)
     bandwidths = {key: value[0] for key, value in results.items()}
     margins = {key: value[1] for key, value in results.items()}
     worst = model.nearest_limit(bandwidths, *BANDWIDTH_LIMITS)
@@ -493,32 +538,33 @@ def main():
         lambda name=name, release=release: upset_run(folder, setup, "relock_%s_release_%s" % (name, phase_tag(release)),
                                                      vvp, osdi, release=release, flip_mask=dict(FLIPS)[name])
         for name, release in cases])))
-    tags = (("early", 1), ("late", -1))
-    hits = dict(zip([tag for tag, _ in tags], parallel([
-        lambda tag=tag, sign=sign: upset_run(folder, setup, "phase_hit_%s" % tag, vvp, osdi, release=HIT_RELEASE,
-                                             hit=sign * PHASE_HIT)
-        for tag, sign in tags])))
+    tags = [(direction + when, sign, edge) for when, edge in (("", SETTLED_EDGE), ("_soon", UPSET_EDGE))
+            for direction, sign in (("early", 1), ("late", -1))]
+    hits = dict(zip([tag for tag, _, _ in tags], parallel([
+        lambda tag=tag, sign=sign, edge=edge: upset_run(folder, setup, "phase_hit_%s" % tag, vvp, osdi,
+                                                        release=HIT_RELEASE, hit=sign * PHASE_HIT, edge=edge)
+        for tag, sign, edge in tags])))
     print("cpu %.0f s in %d upset runs" % (spice.cpu_seconds() - before, len(relocks) + len(hits)))
 
     # cold start, from the release of reset with the bias's own settling added
     track_gain = model.tracking_gain(lines[4.5e9]["local"] / lines[4.5e9]["frequency"])
     before = spice.cpu_seconds()
-    locks = {}
-    for word in COLD_WORDS:
-        for count_phase in COUNT_PHASES:
-            for release in RELEASE_PHASES:
-                time, traces = cold_lock(folder, fit, word, release, count_phase, dtc_delay, lsb, offset, track_gain,
-                                         vvp, osdi)
-                locks[(word, release, count_phase)] = (bias_settle + time, traces)
-    latest = max(locks, key=lambda key: locks[key][0])
+    cases = [(word, release, count_phase) for word in COLD_WORDS for count_phase in COUNT_PHASES
+             for release in RELEASE_PHASES]
+    runs = parallel([lambda case=case: cold_lock(folder, fit, *case, dtc_delay, lsb, offset, track_gain, vvp, osdi)
+                     for case in cases])
+    locks = {case: (None if time is None else bias_settle + time, traces) for case, (time, traces) in zip(cases, runs)}
+    missed = [case for case, (time, _) in locks.items() if time is None]
+    latest = missed[0] if missed else max(locks, key=lambda key: locks[key][0])
     title = "cold start at N.f %g, release %+.2f DCO periods, count phase %.2f cycles" % latest
     plot(*locks[latest][1], folder / "model_cold.png", title="phase-domain model, " + title)
     for word in COLD_WORDS:
-        times = [value[0] for key, value in locks.items() if key[0] == word]
-        print("cold N.f %g: lock %.1f to %.1f ns after reset, bias settling %.2f ns included"
-              % (word, min(times) * 1e9, max(times) * 1e9, bias_settle * 1e9))
-    print("cold lock worst at %s: %.1f ns; cpu %.0f s in %d cold runs"
-          % (title, locks[latest][0] * 1e9, spice.cpu_seconds() - before, len(locks)))
+        times = [value[0] for key, value in locks.items() if key[0] == word and value[0] is not None]
+        if times:
+            print("cold N.f %g: lock %.1f to %.1f ns after reset in %d runs, bias settling %.2f ns included"
+                  % (word, min(times) * 1e9, max(times) * 1e9, len(times), bias_settle * 1e9))
+    print("cold starts: %d of %d not locked before the end of their runs; cpu %.0f s in the cold runs"
+          % (len(missed), len(locks), spice.cpu_seconds() - before))
 
     for target, line in lines.items():
         tag = "%.0f" % (target / 1e8)
@@ -526,9 +572,12 @@ def main():
         print("fine_%s = %d" % (tag, line["fine"]))
         print("fine_gain_%s_pct = %.5f" % (tag, line["local"] / line["frequency"] * 100))
         print("band_gain_%s_pct = %.4f" % (tag, line["band_gain"] / line["frequency"] * 100))
+        print("shape_fit_error_%s_pct = %.3f" % (tag, line["fit_error"] * 100))
+        print("shape_error_%s_pct = %.3f" % (tag, line["shape_error"] * 100))
+        print("count_error_%s_pct = %.3f" % (tag, 2 / line["span"] * 100))
+        print("loop_delay_%s_cycles = %.3f" % (tag, line["delay"]))
+    print("fine_shape = %.4f" % shape)
     print("loop_delay_cycles = %.3f" % delay)
-    print("loop_delay_up_cycles = %.3f" % delays[0])
-    print("loop_delay_down_cycles = %.3f" % delays[1])
     print("dtc_lsb_ps = %.4f" % (lsb * 1e12))
     print("detector_offset_ps = %.4f" % (offset * 1e12))
     print("metastable_window_ps = %.4f" % (window * 1e12))
@@ -541,10 +590,13 @@ def main():
     print("phase_margin_deg = %.2f" % margins[least])
     print("dco_fit_error_pct = %.4f" % (fit_error * 100))
     print("bias_settle_ns = %.3f" % (bias_settle * 1e9))
+    # a word with a cold start that never locked prints no time, nor does the worst, so the row fails
     for word in COLD_WORDS:
-        print("cold_lock_%s_ns = %.1f" % (("%g" % word).replace(".", ""),
-                                           max(value[0] for key, value in locks.items() if key[0] == word) * 1e9))
-    print("cold_lock_ns = %.1f" % (locks[latest][0] * 1e9))
+        if not any(key[0] == word for key in missed):
+            print("cold_lock_%s_ns = %.1f" % (("%g" % word).replace(".", ""),
+                                               max(value[0] for key, value in locks.items() if key[0] == word) * 1e9))
+    if not missed:
+        print("cold_lock_ns = %.1f" % (locks[latest][0] * 1e9))
 
     # a case that never settles prints no time, so its worst figure is missing and its row fails
     for (name, release), (settled, losses) in relocks.items():

@@ -14,12 +14,11 @@ FIRST_EDGE = 1e-9
 # the input bridge, 20 ps of d_cosim delay and 40 ps in pll_cosim's outputs.
 LOGIC_DELAY = 61e-12
 
-# bit 3 steps up on the third reference edge and down on the fifth, 8 codes each way; the bias and
-# the ring settle from zero supply for 8 ns, and the shift of every edge against the same run without
-# the steps cancels what is still settling at slow
-STEP_BIT = 3
-STEP_EDGES = (2, 4)
-STOP = FIRST_EDGE + 6 * REFERENCE_PERIOD
+# The code steps up on the third reference edge and back 6 ns later. The bias and the ring settle
+# from zero supply for 8 ns, and the shift of every edge against the same run with the code held
+# cancels what is still settling at slow.
+STEP_TIMES = (9e-9, 15e-9)
+STOP = 21e-9
 
 # the shifts lie on a line again about 1 ns after a step, and the window opens well after that
 WINDOW_OPENS = 2.5e-9
@@ -30,17 +29,19 @@ FIRST_ATTEMPT = {"fast": 2}
 
 
 def edges():
-    return [FIRST_EDGE + index * REFERENCE_PERIOD for index in STEP_EDGES]
+    return list(STEP_TIMES)
 
 
-def run_deck(band, fine, stepped, kit, options, step):
-    """The step run, or with stepped False the same run with the code held."""
-    lines = ["* model bench, fine step for the loop delay", spice.header().rstrip(), ".include %s" % DECK]
+def run_deck(band, low, high, kit, options, step):
+    """The code stepping from low to high and back, or held at low when high is None."""
+    lines = ["* model bench, fine step for the loop delay and the local gain", spice.header().rstrip(),
+             ".include %s" % DECK]
     lines += [kit.series("band%d" % bit, "logic" if level else "0")
               for bit, level in enumerate(stimulus.bits(band, 6))]
-    for bit, level in enumerate(stimulus.bits(fine, 8)):
-        if bit == STEP_BIT and stepped:
-            changes = [(edge + LOGIC_DELAY, 1 - index % 2) for index, edge in enumerate(edges())]
+    stepped = stimulus.bits(low if high is None else high, 8)
+    for bit, (level, moved) in enumerate(zip(stimulus.bits(low, 8), stepped)):
+        if level != moved:
+            changes = [(edge + LOGIC_DELAY, moved if index % 2 == 0 else level) for index, edge in enumerate(edges())]
             lines.append(kit.ramp("fine%d" % bit, changes, level, ground="0"))
         else:
             lines.append(kit.series("fine%d" % bit, "logic" if level else "0"))
@@ -49,14 +50,20 @@ def run_deck(band, fine, stepped, kit, options, step):
     return "\n".join(lines)
 
 
-def loop_delay(folder, band, fine, kit, compare_delay, vdd):
-    """D from a fine step of 8 codes up and back at band and the code below fine with bit 3 clear."""
-    low = fine & ~(1 << STEP_BIT)
+def measure(folder, label, band, low, high, kit, vdd):
+    """The step from low to high and back at band against the code held at low.
+
+    Returns the held run's frequency over its last window, the relative frequency change of each step
+    and the time of each ideal step after the reference edge on which the code moved.
+    """
+    if not 0 <= low < high <= 255:
+        raise spice.SimulationError("fine step: codes %d to %d" % (low, high))
     corner = spice.corner()["corner"]
-    for attempt, (options, step) in enumerate(ATTEMPTS[FIRST_ATTEMPT.get(corner, 0):]):
-        def run(stepped):
-            name = "fine_step" if stepped else "fine_held"
-            return spice.run(run_deck(band, low, stepped, kit, options, step), folder, name, stop=STOP)
+    for options, step in ATTEMPTS[FIRST_ATTEMPT.get(corner, 0):]:
+        def run(moved):
+            name = "%s_%s" % ("step" if moved else "held", label)
+            return spice.run(run_deck(band, low, high if moved else None, kit, options, step), folder, name,
+                             stop=STOP)
 
         try:
             with ThreadPoolExecutor(max_workers=2) as pool:
@@ -65,7 +72,7 @@ def loop_delay(folder, band, fine, kit, compare_delay, vdd):
         except spice.SimulationError as error:
             if "timestep too small" not in str(error).lower() or (options, step) == ATTEMPTS[-1]:
                 raise
-            print("fine step: %s, rerun under the next option set" % str(error).split(": ", 1)[-1])
+            print("fine step %s: %s, rerun under the next option set" % (label, str(error).split(": ", 1)[-1]))
 
     try:
         found = [crossings(run["time"], run["v(tap)"], vdd / 2, "rise") for run in (held, stepped)]
@@ -73,14 +80,29 @@ def loop_delay(folder, band, fine, kit, compare_delay, vdd):
         bounds = edges()[1:] + [STOP]
         windows = [(edge + WINDOW_OPENS, bound) for edge, bound in zip(edges(), bounds)]
         step_times, changes = model.step_times(times, shifts, windows)
-        delays = [model.loop_delay(when, edge, compare_delay, REFERENCE_PERIOD)
-                  for when, edge in zip(step_times, edges())]
+        last = found[0][found[0] >= windows[-1][0]]
+        if last.size < model.WINDOW_EDGES:
+            raise MeasurementError("the held run has %d edges in its last window" % last.size)
+        frequency = (last.size - 1) / (last[-1] - last[0])
     except MeasurementError as error:
-        raise spice.SimulationError("fine step: %s" % error)
-    codes = (low, low | 1 << STEP_BIT, low)
-    for index, (when, edge, change, delay) in enumerate(zip(step_times, edges(), changes, delays)):
-        print("fine step at band %d, code %d to %d: frequency %+.3f %%, ideal step %.1f ps after the "
-              "reference edge, D %.3f with the compare %.1f ps after its edge"
-              % (band, codes[index], codes[index + 1], change * 100, (when - edge) * 1e12, delay,
-                 compare_delay * 1e12))
-    return sum(delays) / len(delays), delays
+        raise spice.SimulationError("fine step %s: %s" % (label, error))
+    offsets = [when - edge for when, edge in zip(step_times, edges())]
+    codes = (low, high, low)
+    for index, (offset, change) in enumerate(zip(offsets, changes)):
+        print("fine step %s at band %d, code %d to %d: frequency %+.4f %%, ideal step %.1f ps after the "
+              "reference edge" % (label, band, codes[index], codes[index + 1], change * 100, offset * 1e12))
+    return frequency, changes, offsets
+
+
+def local_gain(frequency, changes, codes):
+    """Hz a code from a step up by `codes` codes and back, the code held at `frequency` before them."""
+    up, down = changes
+    if not up > 0 > down or codes <= 0:
+        raise MeasurementError("the frequency does not rise with the code and fall back (%+.4g, %+.4g)" % (up, down))
+    return frequency * (up - (1 + up) * down) / (2 * codes)
+
+
+def loop_delays(offsets, compare_delay):
+    """D of each step, its code moved on edges() and its compare compare_delay after its own edge."""
+    return [model.loop_delay(edge + offset, edge, compare_delay, REFERENCE_PERIOD)
+            for edge, offset in zip(edges(), offsets)]
