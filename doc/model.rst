@@ -1,7 +1,7 @@
 Phase-domain model
 ==================
 
-The model closes the loop of the RTL around behavioural parts that carry phase, not waveforms. The DCO integrates its frequency into excess phase, and the divider advances a phase threshold once a reference cycle, so the deck has one divider event a reference cycle where a waveform model has one every DCO cycle. Its parameters are measured on transistors at the same corner by the model bench (benches/model), which then runs the deck in tracking and from a cold start and evaluates the linearised loop. The deck is benches/model/loop.sp.
+The model closes the loop of the RTL around behavioural parts that carry phase, not waveforms. The DCO integrates its frequency into excess phase, and the divider advances a phase threshold once a reference cycle, so the deck has one divider event a reference cycle where a waveform model has one every DCO cycle. Its parameters are measured on transistors at the same corner by the model bench (benches/model), which then runs the deck in tracking, through upsets in lock and from a cold start, and evaluates the linearised loop with the loop delay that it measures on transistors. The deck is benches/model/loop.sp.
 
 Deck
 ----
@@ -17,7 +17,7 @@ Phases are in DCO cycles and times in ps. The excess phase x is taken against fc
      - Equation as in the deck
    * - DCO
      - Verilog-A (model/dco_phase.va, OpenVAF)
-     - T = (period_base + sum of band_weight_i b_i + band_bend2 y^2 + band_bend3 y^3 + band_bend4 y^4) (1 + fine_slope u + fine_curve u^2 + fine_cube u^3), with b_i the band bits, y = band / 63 and u = (fine - 128) / 128, and dx/dt = 1 / T - fc on V(phase)
+     - T = (period_base + sum of band_weight_i b_i + band_bend2 y^2 + band_bend3 y^3 + band_bend4 y^4) (1 + fine_slope u + fine_curve u^2 + fine_cube u^3), with b_i the band bits, y = band / 63 and u = (fine - 128) / 128, and dx/dt = 1 / T - fc. A PWL source in series with its output (Vhit) adds hit_cycles to x at upset_time, a phase hit
    * - Counter
      - behavioural sources, one a bit, XSPICE adc_bridge and d_dff clocked 300 ps after the reference (ref_rt)
      - count = floor((fc t + x + count_phase) / 2) modulo 64, so count_phase places the DCO's cycles against the counter's sampling
@@ -26,7 +26,7 @@ Phases are in DCO cycles and times in ps. The excess phase x is taken against fc
      - Theta <- Theta + 16 + p - N.f once a cycle, 1.5 ns before the reference edge, with the p then present (read late in the interval that it sets, as on transistors)
    * - Release
      - XSPICE d_dff on div_rst, clocked by the reference
-     - while it holds, Theta <- x + fc (tau + start_error), so the first free compare is start_error off
+     - while it holds, Theta <- x + fc (tau + start_error), so the first free compare is start_error off, or restart_error off for a release after upset_time
    * - DTC
      - XSPICE d_dff code register (100 ps clock to output) and a behavioural source
      - tau = dtc_delay + dtc_lsb x code, the code taken on the reference edge and used at the next compare
@@ -35,7 +35,7 @@ Phases are in DCO cycles and times in ps. The excess phase x is taken against fc
      - lag = (Theta - x) / fc - tau, and q = 1 when lag < detector_offset, sampled on the reference edge
    * - Logic
      - RTL in Icarus through d_cosim (build/rtl/pll_cosim.vvp), delay=20p
-     - +cold=1 in sim_args runs the cold start (bias wait, band search, fine gain, gears of 64 cycles), +cold=0 the preset path
+     - +cold=1 in sim_args runs the cold start (bias wait, band search, fine gain, gears of 48 cycles), +cold=0 the preset path. The test-only plusargs +flip_at and +flip_mask flip bits of the band register just after a reference edge, counted from the release of reset, and +events=1 logs each lock, unlock and loss
 
 The divider edge minus the DTC edge is lag at any instant of the cycle, because both edges move with the time at which it is evaluated and the difference only drifts with the frequency error. The detector can therefore sample it on the reference edge with no edge of its own, and its decisions are exact to the solver's tolerance rather than to a time step.
 
@@ -64,20 +64,22 @@ The bench measures each parameter on transistors through the corner's header and
      - the slowest band still at or above the target at code 128 and its two neighbours, run at codes 0 and 255 (one run a code), and among them the band that holds the target nearest the middle of its range, as the dco bench picks it
    * - fine code and frequency
      - the code on the straight line between the lock band's single-code runs at 32 and 224, run on its own with the divider, counter and clock buffer on the DCO's tap, and moved once by the chord's slope when it is more than a step off
-   * - fine_gain
-     - single-code runs 8 codes either side of the lock code
+   * - fine_gain (local)
+     - a step of the lock band's code from 8 below the lock code to 8 above it and back, against a run with the code held (benches/model/loop_delay.sp, see Loop delay), from the mean of the two steps' frequency changes
    * - band_gain
      - the neighbouring bands at codes 0 and 255, taken linear in period to the lock code
    * - chord of the gain normalisation
      - single-code runs at fine codes 32 and 224 of the lock band
    * - DCO fit (period_base, band_weight_i, band_bend2 to 4, fine_slope, fine_curve, fine_cube)
-     - least squares over the 64 bands at code 128 for the band terms. For the fine terms, a cubic in u through each lock band's single-code runs (codes 0, 32, 224 and 255, the lock code and 8 codes either side), scaled to 1 at code 128, with the three lock bands' coefficients averaged
+     - least squares over the 64 bands at code 128 for the band terms. For the fine terms, a cubic in u through each lock band's single-code runs (codes 0, 32, 224 and 255 and the lock code), scaled to 1 at code 128, with the three lock bands' coefficients averaged
    * - dtc_delay, dtc_lsb
      - one DTC run at codes 0, 32, 64, 96, 128 and 160 with the detector and the release cell as load, straight line through the delays
    * - detector_offset, metastable window
      - the detector clocked by the DTC at code 0, data swept 13 points over +/-30 ps and 11 points across the balance, as the dtc bench does with more points
    * - bias settling
      - the bias from power-up (benches/model/bias_startup.sp), with the supply ramped from zero in 1 ns and en tied high, into the ring's fine diode, the fine DAC at code 128 and the DTC's diode. The largest of the times that i_fine, i_unit and i_dtc take to settle within 1%, from the supply's midpoint
+   * - loop delay D (used in L(z), not in the deck)
+     - the same two runs at each lock line (see Loop delay)
 
 The bench prints the largest error of the DCO fit against every transistor run that it made (model.dco_fit_error_pct). The tracking run is at N.f = 18.25 (4.5625 GHz) on the 4.5 GHz band, started in the tracking gear from the fine code at which the fit gives fc, with its six fraction bits, and 10 ps early (start_error = -10 ps) at the release. The DTC gain G is round(1 / (fc dtc_lsb)), and track_gain comes from the local fine gain.
 
@@ -88,16 +90,61 @@ A detector with output +/-1 and Gaussian timing noise sigma_t linearises to Kbb 
 
     L(z) = Kbb (Kp + Ki / (1 - 1/z)) (K_DCO T_ref / f) z^-D / (1 - 1/z)
 
-with Kp = track_gain / 4096 LSB and Ki = Kp / 32 from rtl/loop_filter.sv. The logic takes the decision of a compare on the next reference edge and moves the fine code then, and that code acts over the whole interval up to the compare after, so D = 2 reference cycles. The closed-loop bandwidth is where ``|L / (1 + L)|`` falls 3 dB below its low-frequency value, and the phase margin is 180 degrees plus the phase of L where |L| = 1. mayvane/model.py holds this arithmetic, and the bias bench's error transfer uses the same code with its own constants.
+with Kp = found_gain / 4096 LSB and Ki = Kp / 32 from rtl/loop_filter.sv, K_DCO / f the local fine gain at the lock code and D the loop delay measured on transistors. The closed-loop bandwidth is where ``|L / (1 + L)|`` falls 3 dB below its low-frequency value, and the phase margin is 180 degrees plus the phase of L where |L| = 1. mayvane/model.py holds this arithmetic, and the bias bench's error transfer uses the same code with its own constants.
 
-The cold start sets the tracking gain from two 32-cycle counts at fine codes 32 and 224 (rtl/fine_gain.sv). For L(z) the bench takes track_gain as round(64 x 5e-5 / (K_meas / f)), with K_meas the fine gain that those counts give at the lock band. The counter reads the DCO in steps of two cycles, so each count is within one step of the truth and their difference within two, which is taken as the worst count error, about 9 to 12% of a difference of about 17 to 21 steps. The loop is evaluated at the local fine gain with track_gain from the chord measured at codes 32 and 224 at both signs of the count error, at sigma_t = 1.6 and 2.9 ps (both ends of the window that the loop is designed for, because the jitter budget that gives sigma_t at each corner is not built yet), and at 4.0, 4.5 and 5.0 GHz.
+The loop is evaluated at 4.0, 4.5 and 5.0 GHz, at sigma_t = 1.6 and 2.9 ps (both ends of the window that the loop is designed for, because the jitter budget that gives sigma_t at each corner is not built yet), and with the span between the logic's two counts read at its lowest and at its highest. model.bandwidth_mhz is the evaluated bandwidth nearest a limit of the row (or farthest past one), model.bandwidth_low_mhz and model.bandwidth_high_mhz are the lowest and highest, and model.phase_margin_deg is the lowest margin.
 
-model.bandwidth_mhz is the evaluated bandwidth nearest a limit of the row (or farthest past one), model.bandwidth_low_mhz and model.bandwidth_high_mhz are the lowest and highest, and model.phase_margin_deg is the lowest margin.
+Loop delay
+~~~~~~~~~~
+
+A decision moves the fine code on the reference edge after its compare, and the new code first acts on the compare after that. D is the delay from the compare whose decision it is to the compares whose phase the new code moves, in reference periods, with the code's effect taken as an ideal step of the DCO's frequency:
+
+    D = 1 + (t_s - t_c) / T_ref
+
+t_c is the deciding compare, the DTC's output edge one reference period before the edge on which the code moves. t_s is the time at which an ideal step of the frequency, of the size that the new code finally gives, would leave the ring's later edges where the code leaves them. The 1 is the interval that follows the step, since a step at a compare first moves the phase at the next one. A code that took effect the instant the logic issued it would give D = 2 less the DTC's delay over T_ref.
+
+The bench measures t_s on transistors at each corner and lock line. The ring runs with its bias, fine DAC and first-gate tap loads from zero supply at the line's band, 8 codes below its lock code. The code steps to 8 codes above the lock code at 9 ns and back at 15 ns, each time as the logic moves its bits on a reference edge: 61 ps after the reference's mid-swing crossing (1 ps in the input bridge, d_cosim's 20 ps and pll_cosim's 40 ps) and then over the kit buffer's measured edge behind its measured output resistance. A second run holds the code, and every tap edge of the step run is taken against the same edge of the held run, which cancels what the bias and ring are still settling at slow. From 2.5 ns after each step the shifts lie on a line again, and the crossing of that line with the one before it is t_s. The lines' slopes give the two steps' frequency changes, and with the held run's frequency over its last window they give the local fine gain. Two single-code runs started from zero supply cannot give it as closely, because a held ring's period still drifts by about 1e-4 between 8 and 25 ns at slow (held runs of the deck at slow), some 2% of a 16-code step, and their local gains were 1 to 7% off the steps' at tt and slow (runs tt_2 and slow_2 against tt_3 and slow_3). t_c takes the DTC's delay at code 0, which the integer words of 4.0, 4.5 and 5.0 GHz hold. The ring edge that ends the divider's count leads the compare by the divider's edge delay (65 to 126 ps in the loop bench), which would add 0.016 to 0.031 to D and is left out. Each line's L(z) takes the mean D of its two steps (model.loop_delay_40_cycles, 45 and 50), and model.loop_delay_cycles is the largest of the three.
+
+Gain that the logic finds
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The cold start counts the found band over 144 reference cycles at fine codes 32 and 224, places the fine preset between them and sets found_gain from the chord, corrected to the local gain at the preset by the shape term (rtl/fine_gain.sv, described in the logic document, section Fine preset and tracking gain). mayvane.model.logic_gain does the same integer arithmetic, and tests/test_rtl_cold.py holds it equal to the RTL's preset and found_gain over the Icarus cold starts. For L(z) the bench takes each window's count from the transistor frequencies of the lock band at codes 32 and 224 (144 T_ref f / 2 steps of two DCO cycles), read as the whole count below or above it as the window falls against the DCO's cycles. The span between the two is lowest with the low count read above and the high one below, and highest the other way round, and each gives the logic's preset and found_gain. model.count_error_40_pct, count_error_45_pct and count_error_50_pct are the span's bound of two counts, in percent of the span.
+
+Fine shape
+~~~~~~~~~~
+
+The logic corrects the chord between codes 32 and 224 to the local gain at its preset code c by local / chord = 1 + s (c - 128) / 128, with one constant s for every corner and frequency (SHAPE in rtl/fine_gain.sv, -0.14). The bench fits s at its corner by least squares through the local over chord gains of its three lock lines (model.fine_shape), the local gain from the line's fine step and the chord from single-code runs of the same band at codes 32 and 224. model.shape_fit_error_XX_pct is the error of the chord corrected by the fitted s at the lock code, and model.shape_error_XX_pct that of the chord corrected by the logic's s at the logic's preset code with exact counts, which is what the loop gets. XX is 40, 45 or 50 for 4.0, 4.5 and 5.0 GHz.
+
+Upsets in lock
+--------------
+
+The upset runs use the tracking run's deck and registers with +events=1, so the log gives every lock, unlock and loss that the logic declares. Lock is declared near edge 133 after the release of reset, and a run whose logic has not declared lock before its upset fails the bench.
+
+A band flip sets +flip_at=200 and +flip_mask, which XORs the mask into the logic's band register 5 ps after reference edge 200. The register keeps the flipped value until the logic writes the band again, as an upset of its flip-flops would. The band MSB (mask 32) and bit 0 (mask 1) are each flipped with the divider's releases after the upset at -0.5, 0 and +0.5 DCO period (restart_error), which makes six runs. A phase hit steps the DCO's excess phase by 200 ps either way (hit_cycles = +/-200 ps x fc, positive early) 100 ps after reference edge 400, and again after edge 200. A climb of the logic's phase ladder that repeats the sign of the last climb within 256 cycles of its return integrates at its gear's own Ki (logic document, section Phase hits), and the start's own pull-in from 10 ps ends with climbs near edge 40, so the hits at edge 400 meet a ladder with no recent climb and those at edge 200 one whose last climb had one of their signs.
+
+Each run follows the upset for 1.2 us and 84 compares more. Its time back is from the upset to the first compare after it from which every mean of 20 compares, ending there or later, stays within 5 ps, with 64 compares after it and no compare in any of those windows taken while the divider is held (the deck's lag there is only the restart error). A run that does not settle in its span prints no time, so the worst figure of its row is missing and the row fails.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Figure
+     - Cases
+   * - model.relock_msb_release_m050_ns, 000, 050 and model.relock_bit0_release_m050_ns, 000, 050
+     - band MSB and bit-0 flips at release phases of -0.5, 0 and +0.5 DCO period
+   * - model.relock_ns (row relock, at most 1000 ns)
+     - the worst of the six flips
+   * - model.phase_hit_early_ns, phase_hit_late_ns, phase_hit_early_soon_ns, phase_hit_late_soon_ns
+     - 200 ps hits early and late at edge 400, and at edge 200
+   * - model.phase_hit_ns (the project's row phase_hit, at most 1000 ns)
+     - the worst of the four hits
+   * - model.phase_hit_losses and one for each hit, phase_hit_early_losses and so on
+     - losses that the logic declared from the hit to the end of the run
 
 Cold start
 ----------
 
-A cold run sets +cold=1, so the logic runs its own sequence from the release of reset, 2.01 ns into the deck. It waits 64 cycles for the bias, searches the bands (six SAR steps and the nearer of the last two bands, 18 cycles a step, counting at fine code 128), counts 32 cycles at each of fine codes 32 and 224 to set the fine preset and found_gain, releases the divider and runs gears 0, 1 and 2 for 64 cycles each before tracking. The deck runs to 3.3 us at N.f = 16.0, 18.25 and 20.0. Each word is run at three release phases (start_error of -0.5, 0 and +0.5 DCO periods, the span that the blocks bench's divider_release row allows) and three count phases (count_phase of 0, 2/3 and 4/3 DCO cycles against the counter's step of two), which makes 27 runs a corner. G is round(1 / (fc dtc_lsb)) at each word, and track_gain, which the logic uses only when the counts do not rise with the code, is the one of the 4.5 GHz line.
+A cold run sets +cold=1, so the logic runs its own sequence from the release of reset, 2.01 ns into the deck. It waits 64 cycles for the bias, searches the bands (six SAR steps and the nearer of the last two bands, 18 cycles a step, counting at fine code 128), counts 144 cycles at each of fine codes 32 and 224 to set the fine preset and found_gain, releases the divider and runs gears 0, 1 and 2 for 48 cycles each before tracking. The deck runs to 3.5 us at N.f = 16.0, 18.25 and 20.0. Each word is run at three release phases (start_error of -0.5, 0 and +0.5 DCO periods, the span that the blocks bench's divider_release row allows) and three count phases (count_phase of 0, 2/3 and 4/3 DCO cycles against the counter's step of two), which makes 27 runs a corner. G is round(1 / (fc dtc_lsb)) at each word, and track_gain, which the logic uses only when the counts do not rise with the code, is the one of the 4.5 GHz line.
 
 Lock is reached at the first compare from which every mean error over 20 compares ending there or later is within 5 ps, the mean phase error that the specification's lock rows hold, and from which no single error exceeds 10 ps, the bound of the project's own lock_max_error row. At least 64 compares must follow it in the run. A run that has not locked 64 compares before its end, or whose logic has not reached tracking, fails the bench.
 
@@ -106,7 +153,7 @@ The cold-lock time of a run is the time of that compare after the release of res
 Results
 -------
 
-Measured parameters are from the schematic, the other figures from the model, each from the model bench run of this revision at that corner (`signoff sim signoff/mayvane.toml model --corner CORNER`).
+Measured parameters are from the schematic, the other figures from the model, each from the model bench runs tt_4, slow_4 and fast_4 of this revision (`signoff sim signoff/mayvane.toml model --corner CORNER`), made on a machine shared with other benches.
 
 .. list-table::
    :header-rows: 1
@@ -117,103 +164,129 @@ Measured parameters are from the schematic, the other figures from the model, ea
      - slow
      - fast
    * - band, fine code at 4.0 GHz
-     - 29, 140
-     - 11, 164
-     - 63, 64
+     - 28, 116
+     - 10, 83
+     - 63, 115
    * - band, fine code at 4.5 GHz
-     - 23, 103
-     - 7, 85
-     - 55, 126
+     - 23, 140
+     - 7, 93
+     - 53, 105
    * - band, fine code at 5.0 GHz
-     - 19, 131
-     - 5, 164
-     - 47, 124
-   * - local fine gain at 4.0, 4.5, 5.0 GHz (% a code)
-     - 0.0334, 0.0354, 0.0346
-     - 0.0327, 0.0358, 0.0334
-     - 0.0364, 0.0347, 0.0350
-   * - band gain at 4.0, 4.5, 5.0 GHz (% a band)
-     - -2.13, -2.29, -2.62
-     - -3.60, -3.82, -4.42
-     - -1.13, -1.27, -1.41
-   * - DCO fit, largest error against the bench's transistor runs (%)
-     - +0.104 (band 0, code 128)
-     - -0.371 (band 3, code 255)
-     - +0.132 (band 1, code 128)
+     - 18, 91
+     - 5, 162
+     - 46, 134
+   * - local fine gain at 4.0, 4.5, 5.0 GHz from the fine step (% a code)
+     - 0.0364, 0.0354, 0.0375
+     - 0.0388, 0.0384, 0.0356
+     - 0.0365, 0.0369, 0.0359
+   * - local over chord gain at 4.0, 4.5, 5.0 GHz
+     - 1.045, 0.985, 0.989
+     - 1.020, 1.011, 0.999
+     - 1.013, 1.020, 0.972
+   * - fine shape s, fitted (model.fine_shape; the logic holds -0.14)
+     - -0.024
+     - -0.038
+     - -0.140
+   * - corrected gain with the fitted s at 4.0, 4.5, 5.0 GHz (%)
+     - -4.10, +1.27, +1.81
+     - -0.61, -0.06, -0.88
+     - +0.15, +0.47, +2.21
+   * - corrected gain with the logic's s at its preset (%)
+     - -3.31, -0.18, +4.90
+     - +2.70, +2.25, -4.23
+     - -0.17, +0.15, +2.22
+   * - span's count bound at 4.0, 4.5, 5.0 GHz (%)
+     - 2.60, 2.24, 1.91
+     - 2.37, 2.12, 2.03
+     - 2.51, 2.22, 1.96
+   * - found_gain over the cases (2^-12 code)
+     - 515 to 590
+     - 503 to 611
+     - 548 to 567
+   * - loop delay D at 4.0, 4.5, 5.0 GHz, mean of up and down
+     - 2.094, 2.097, 2.093
+     - 2.139, 2.142, 2.145
+     - 2.058, 2.060, 2.066
+   * - D of the up and down steps at 4.5 GHz
+     - 2.104, 2.089
+     - 2.175, 2.109
+     - 2.064, 2.056
+   * - bandwidth, lowest to highest (MHz)
+     - 3.472 to 6.543
+     - 3.513 to 6.682
+     - 3.549 to 6.274
+   * - model.bandwidth_mhz (row: 3.5 to 6.5)
+     - 6.543 (missed)
+     - 6.682 (missed)
+     - 3.549 (met)
+   * - model.phase_margin_deg (row: at least 50)
+     - 57.20 (met)
+     - 57.20 (met)
+     - 57.72 (met)
+   * - DCO fit, largest error against the bench's single-code runs (%)
+     - -0.440 (band 28, code 32)
+     - -1.064 (band 6, code 0)
+     - -0.166 (band 46, code 224)
    * - DTC delay at code 0, LSB (ps)
      - 108.17, 1.654
      - 145.33, 2.121
      - 81.69, 1.306
    * - detector offset, metastable window (ps)
      - -0.118, 4.85
-     - -0.833, 10.40
-     - 0.451, 0.58
-   * - bias settling from power-up, i_fine, i_unit, i_dtc (ns)
-     - 0.50, 1.78, 0.56
-     - 0.67, 2.38, 0.56
-     - 0.50, 1.40, 0.55
-   * - worst count error (%)
-     - 9.5 to 12.0
-     - 9.5 to 12.1
-     - 9.4 to 11.5
-   * - track_gain over the cases
-     - 8 to 11
-     - 8 to 11
-     - 8 to 10
-   * - bandwidth, lowest to highest (MHz)
-     - 3.137 to 7.089
-     - 3.093 to 6.953
-     - 3.235 to 7.036
-   * - model.bandwidth_mhz (row: 3.5 to 6.5)
-     - 7.089 (missed)
-     - 6.953 (missed)
-     - 7.036 (missed)
-   * - model.phase_margin_deg (row: at least 50)
-     - 55.58 (met)
-     - 55.28 (met)
-     - 56.22 (met)
+     - -0.833, 10.39
+     - 0.447, 0.57
+   * - bias settling from power-up, slowest of i_fine, i_unit, i_dtc (ns)
+     - 2.35
+     - 1.32
+     - 2.39
    * - tracking run: first compare, mean and largest of the last 32 (ps)
-     - -8.41, -0.101, 1.45
-     - -9.14, -0.766, 2.29
-     - -8.96, 0.494, 1.30
-   * - compares until the error stays within 2 ps plus one DTC LSB
-     - 10
-     - 22
-     - 20
-   * - cold start: band found at 16.0, 18.25, 20.0
-     - 29, 23, 19
-     - 11, 7, 5
-     - 63, 54, 47
-   * - cold start: fine code at the release at 16.0, 18.25, 20.0
-     - 144, 143 to 153, 132
-     - 167 to 176, 133 to 143, 169 to 178
-     - 64 to 65, 128 to 137, 123 to 128
-   * - cold start: compares from the release to lock
-     - 127 to 137
-     - 125 to 148
-     - 125 to 154
+     - -9.79, -0.333, 1.40
+     - -9.31, -0.756, 2.16
+     - -8.98, 0.477, 1.70
+   * - relock after a band MSB flip, release -0.5, 0, +0.5 DCO period (ns)
+     - 215.9, 171.9, 215.9
+     - 215.9, 171.9, 211.9
+     - 207.9, 171.9, 347.9
+   * - relock after a bit-0 flip, release -0.5, 0, +0.5 DCO period (ns)
+     - 439.9, 395.9, 439.9
+     - 439.9, 395.9, 435.9
+     - 431.9, 395.9, 571.9
+   * - model.relock_ns (row: at most 1000)
+     - 439.9 (met)
+     - 439.9 (met)
+     - 571.9 (met)
+   * - phase hit of 200 ps early, late at edge 400 (ns)
+     - 403.9, 423.9
+     - 415.9, 407.9
+     - 431.9, 415.9
+   * - phase hit of 200 ps early, late at edge 200 (ns)
+     - 407.9, 799.9
+     - 843.9, 403.9
+     - 439.9, 835.9
+   * - model.phase_hit_ns (own row: at most 1000), losses
+     - 799.9 (met), 0
+     - 843.9 (met), 0
+     - 835.9 (met), 0
    * - cold lock at 16.0, 18.25, 20.0, worst of 9 runs each (ns)
-     - 1628.8, 1624.8, 1656.8
-     - 1633.4, 1673.4, 1701.4
-     - 1724.4, 1708.4, 1708.4
+     - 2457.3, 2461.3, 2449.3
+     - 2480.3, 2480.3, 2496.3
+     - 2529.4, 2525.4, 2445.4
    * - model.cold_lock_ns (row: at most 3000)
-     - 1656.8 (met)
-     - 1701.4 (met)
-     - 1724.4 (met)
-   * - ngspice CPU (s), transistor runs, the 27 cold runs and whole bench
-     - 619, 378, 1001
-     - 728, 386, 1117
-     - 1516, 335, 1853
+     - 2461.3 (met)
+     - 2496.3 (met)
+     - 2529.4 (met)
+   * - ngspice CPU (s): transistor runs, 10 upset runs, 27 cold runs, whole bench
+     - 749, 122, 450, 1325
+     - 782, 116, 437, 1339
+     - 673, 115, 439, 1231
 
-In the three bench runs the mean error of the tracking run over its last 32 compares sits within 0.05 ps of the detector offset measured at that corner, which is where a bang-bang loop settles. The limit cycle moves that mean by about 0.1 ps with small changes of the parameters (the deck run by hand with the rounded tt values gave -0.01 ps). The four-compare pattern left in lock is the DTC's rounding of G (1 - r) and the difference between G dtc_lsb and 1 / fc.
+The bandwidth row is missed at tt and slow. With the counts of 144 cycles the span is read within 1.9 to 2.6%, and the found_gain steps are 0.2%, but the logic's one shape constant leaves the corrected gain up to 4.9% off at tt and 4.2% at slow, where the sigma_t window leaves about -4% to +3.5% (see the note on the bandwidth out of its window with one fine-shape constant). The phase margin is lowest at sigma_t = 2.9 ps with the span counted high, where the integral zero sits closest to the crossover. D lies 0.06 to 0.15 above 2. The ideal steps fall 0.13 to 0.85 ns after the reference edge on which the logic moves the bits, and the falling step is 0.01 to 0.11 of a period faster than the rising one, most across a major carry (the 5.0 GHz step at fast crosses 127 to 128).
 
-The bandwidth row is missed at every corner. The sigma_t window alone spans 1.81 to 1 in loop gain against the 1.86 to 1 that the row allows, so with an exact normalisation (Kp K_DCO / f = 5e-5) the loop would span 3.62 to 6.16 MHz, but the count error and track_gain's step of 1/64 LSB (about 11% at track_gain 9) move the ends by 12 to 18% more. The phase margin is lowest at sigma_t = 2.9 ps with the count error high, where the integral zero sits closest to the crossover.
+Every flip relocked after one loss, and no phase hit declared a loss. A hit at edge 200 with the sign of the start's last ladder climb integrates at the gear's own Ki and overshoots the other way (to -184 ps at tt) before a second climb brings it back, which takes 800 to 844 ns, against 404 to 432 ns for the hits at edge 400. The cold starts lock 2436 to 2530 ns after reset, in gear 2 and before tracking starts at 2632 ns, so the time is set by the sequence. In an earlier run at slow one cold start was not locked by 3.3 us (see the note on the cold start at slow past its lock time).
 
-The cold-lock row is met at every corner with about 1.3 us to spare. At 16.0 and 20.0 the search kept, at every corner, the band that the bench's transistor code search chose for 4.0 and 5.0 GHz. At 18.25 it kept the 4.5 GHz band at tt and slow and the next faster band at fast (54 against 55), since 4.5625 GHz lies 1.4% above 4.5 GHz and a band step there is 1.3%.
-
-The time is set mostly by the sequence. The divider is released about 1.11 us after reset. Gear 0's limit cycle (up to about 140 ps, with the fine code swinging about 50 codes either side of the preset) and gear 1's (up to about 20 ps) keep single errors above 10 ps until gear 2 starts, 128 compares after the release, at about 1.62 us. The slowest runs, 1.66 to 1.72 us, are those in which the handover from gear 1 to gear 2, where the integrator is loaded with its mean over the last 16 cycles, leaves an error of 12 to 18 ps that gear 2 takes 20 to 25 compares to bring within 10 ps. Tracking starts 1.88 us after reset in every run. The bias settles within 2.4 ns, far inside the sequencer's wait of 256 ns.
+In the three bench runs the mean error of the tracking run over its last 32 compares sits within 0.4 ps of the detector offset measured at that corner, which is where a bang-bang loop settles, with the DTC's rounding of G (1 - r) on top.
 
 Running by hand
 ---------------
 
-After `make build`, `ngspice -b benches/model/loop.sp` from the project root runs the tracking deck with the parameters written in it (the tt values of the model bench run of this revision) and writes build/model_loop.raw. With "+cold=1" added to sim_args and the stop time of the .tran line raised to 3300n, the same deck runs a cold start at N.f = 18.25. The bench's own copies with the corner's parameters are model_loop.sp and one cold_*.sp for each cold run in its run folder, and run there the same way. The bench plots the tracking run into model_lock.png and the slowest cold run into model_cold.png in its run folder.
+After `make build`, `ngspice -b benches/model/loop.sp` from the project root runs the tracking deck with the parameters written in it (the tt values of the model bench run of this revision) and writes build/model_loop.raw. With "+cold=1" added to sim_args and the stop time of the .tran line raised to 3500n, the same deck runs a cold start at N.f = 18.25. The bench's own copies with the corner's parameters are model_loop.sp, one relock_*.sp or phase_hit_*.sp for each upset and one cold_*.sp for each cold run in its run folder, and run there the same way. The fine-step decks are step_*.sp and held_*.sp in its dco folder. The bench plots the tracking run into model_lock.png and the slowest cold run into model_cold.png in its run folder.
