@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from mayvane.model import (DcoFit, Loop, count_error, detector_gain, fit_dco, fit_error, lock_index, lowest,
+from mayvane.model import (DcoFit, Loop, detector_gain, fit_dco, fit_error, lock_index, lowest,
                            nearest_limit, settled_from, tracking_gain, tracking_loop)
 from mayvane.waveform import MeasurementError
 
@@ -76,17 +76,6 @@ def test_tracking_loop_rejects_a_register_out_of_range():
     for bad in (0, 4096, 8.5, True, "8"):
         with pytest.raises(MeasurementError):
             tracking_loop(2.2e-12, bad, 3e-4, PERIOD)
-
-
-def test_count_error_from_the_counter_step():
-    # 0.034 % a code at 4.5 GHz, 192 codes, 32 cycles of 4 ns: 37.6 DCO cycles or 18.8 steps of 2
-    error = count_error(3.4e-4, 4.5e9, 192, 32, PERIOD)
-    assert error == pytest.approx(2 / 18.80, rel=1e-3)
-    assert count_error(3.4e-4, 4.5e9, 192, 32, PERIOD, resolution=1) == pytest.approx(error / 2)
-    with pytest.raises(MeasurementError):
-        count_error(3.4e-4, 4.5e9, 0, 32, PERIOD)
-    with pytest.raises(MeasurementError):
-        count_error(float("nan"), 4.5e9, 192, 32, PERIOD)
 
 
 def test_nearest_limit_in_both_orders():
@@ -364,3 +353,231 @@ def test_chord_code_runs_on_past_the_chord_to_the_ends_and_rejects_a_falling_cho
     assert chord_code(frequencies, 4.5e9) == 255
     with pytest.raises(SimulationError):
         chord_code({32: 4.192e9, 224: 4.00e9}, 4.1e9)
+
+
+def settling_edges(frequency, steps, stop, grid=0.05e-12):
+    """Rising edges of a clock at frequency whose frequency steps by (time, change, settling) each, the
+    change settling exponentially with that time constant."""
+    time = np.arange(0, stop, grid)
+    phase = frequency * time
+    for start, change, settling in steps:
+        late = np.clip(time - start, 0, None)
+        phase += change * frequency * (late - settling * (1 - np.exp(-late / settling)))
+    return np.interp(np.arange(1, int(phase[-1])), phase, time)
+
+
+def test_step_times_of_known_settling_in_both_directions():
+    from mayvane.model import edge_shifts, step_times
+
+    # 0.3 % up at 9.06 ns settling in 400 ps and back at 17.06 ns settling in 250 ps: the ideal
+    # steps fall one time constant after each start
+    steps = [(9.06e-9, 3e-3, 400e-12), (17.06e-9, -3e-3 / 1.003, 250e-12)]
+    base = settling_edges(4.4e9, [], 25e-9)
+    stepped = settling_edges(4.4e9, steps, 25e-9)
+    times, shifts = edge_shifts(base, stepped, first_step=9e-9)
+    found, changes = step_times(times, shifts, [(11.5e-9, 17e-9), (19.5e-9, 25e-9)])
+    assert found[0] == pytest.approx(9.46e-9, abs=3e-12)
+    assert found[1] == pytest.approx(17.31e-9, abs=3e-12)
+    assert changes[0] == pytest.approx(3e-3, rel=0.01)
+    assert changes[1] == pytest.approx(-3e-3, rel=0.01)
+
+    # the same steps downward first give the same times with the signs swapped
+    steps = [(9.06e-9, -3e-3, 400e-12), (17.06e-9, 3e-3 / 0.997, 250e-12)]
+    stepped = settling_edges(4.4e9, steps, 25e-9)
+    times, shifts = edge_shifts(base, stepped, first_step=9e-9)
+    found, changes = step_times(times, shifts, [(11.5e-9, 17e-9), (19.5e-9, 25e-9)])
+    assert found == pytest.approx([9.46e-9, 17.31e-9], abs=3e-12)
+    assert changes[0] < 0 < changes[1]
+
+
+def test_step_times_reject_garbled_runs():
+    from mayvane.model import edge_shifts, step_times
+
+    base = settling_edges(4.4e9, [], 25e-9)
+    stepped = settling_edges(4.4e9, [(9.06e-9, 3e-3, 400e-12)], 25e-9)
+
+    # runs that part before the step, runs far apart in length, edges out of order
+    with pytest.raises(MeasurementError):
+        edge_shifts(base, stepped + 2e-12, first_step=9e-9)
+    with pytest.raises(MeasurementError):
+        edge_shifts(base, stepped[:len(stepped) // 2], first_step=9e-9)
+    with pytest.raises(MeasurementError):
+        edge_shifts(base[::-1], stepped, first_step=9e-9)
+    with pytest.raises(MeasurementError):
+        edge_shifts(base, stepped, first_step=1e-9)
+
+    # no step inside a window, and a window with too few edges
+    times, shifts = edge_shifts(base, base, first_step=9e-9)
+    with pytest.raises(MeasurementError):
+        step_times(times, shifts, [(11.5e-9, 17e-9)])
+    times, shifts = edge_shifts(base, stepped, first_step=9e-9)
+    with pytest.raises(MeasurementError):
+        step_times(times, shifts, [(11.5e-9, 11.6e-9)])
+    with pytest.raises(MeasurementError):
+        step_times(times, shifts[:-1], [(11.5e-9, 17e-9)])
+    with pytest.raises(MeasurementError):
+        step_times(times, shifts, [])
+
+
+def test_loop_delay_counts_from_the_deciding_compare():
+    from mayvane.model import loop_delay
+
+    # the code moves on the edge at 9 ns; its compare was 100 ps after the edge at 5 ns, so an ideal
+    # step at 9.5 ns lies 4.4 ns after the compare: D = 1 + 4.4 / 4
+    assert loop_delay(9.5e-9, 9e-9, 100e-12, 4e-9) == pytest.approx(2.1)
+
+    # a step at the next compare is the plain two-cycle delay, and a later one adds its lateness
+    assert loop_delay(9.1e-9, 9e-9, 100e-12, 4e-9) == pytest.approx(2.0)
+    assert loop_delay(11.1e-9, 9e-9, 100e-12, 4e-9) == pytest.approx(2.5)
+    for bad in ((5.0e-9, 9e-9, 100e-12, 4e-9), (9.5e-9, 9e-9, 100e-12, 0), (float("nan"), 9e-9, 100e-12, 4e-9)):
+        with pytest.raises(MeasurementError):
+            loop_delay(*bad)
+
+
+def test_held_compares_spoil_their_windows():
+    errors = settling_trace(60e-12, 20)
+    held = np.zeros(errors.size, dtype=bool)
+    assert lock_index(errors, held=held) == 61
+
+    # compares 100 to 104 taken with the divider held and a zero error: no window holding them counts
+    errors[100:105] = 0
+    held[100:105] = True
+    assert lock_index(errors, held=held) == 124
+    with pytest.raises(MeasurementError):
+        lock_index(errors, held=held[:-1])
+
+
+def test_a_lone_excursion_needs_no_peak_bound():
+    errors = settling_trace(60e-12, 20)
+    errors[150] = 40e-12
+    assert lock_index(errors) == 151
+    assert lock_index(errors, peak_limit=None) == 61
+
+
+def test_recovery_from_an_upset_counts_from_the_upset():
+    from benches.model.__main__ import recovery
+
+    # compares every 4 ns; the upset at 402 ns throws the error to 60 ps, decaying over 20
+    # compares, and the mean is within 5 ps from the 61st compare after it
+    edges = 1e-9 + 4e-9 * np.arange(400)
+    errors = np.zeros(400) + 1e-12 * (-1) ** np.arange(400)
+    errors[101:] += 60e-12 * np.exp(-np.arange(299) / 20)
+    held = np.zeros(400, dtype=bool)
+    assert recovery(edges, errors, held, 402e-9) == pytest.approx(edges[101 + 61] - 402e-9)
+
+    # the divider held for compares 170 to 174, with a zero error there: settled 20 compares later
+    errors[170:175] = 0
+    held[170:175] = True
+    assert recovery(edges, errors, held, 402e-9) == pytest.approx(edges[174 + 20] - 402e-9)
+
+    # never back within 5 ps
+    errors[300:] = 8e-12
+    with pytest.raises(MeasurementError):
+        recovery(edges, errors, held, 402e-9)
+
+
+def test_events_of_the_logic_from_a_run_log(tmp_path):
+    from benches.model.__main__ import events
+    from mayvane.spice import SimulationError
+
+    # ngspice's progress lines run on into the logic's
+    (tmp_path / "run.log").write_text(" Reference value :  5.2e-07pll_cosim: edge 133   lock\n"
+                                      "pll_cosim: edge 156 loss\npll_cosim: edge 157 unlock\n")
+    assert events(tmp_path, "run") == [(133, "lock"), (156, "loss"), (157, "unlock")]
+    with pytest.raises(SimulationError):
+        events(tmp_path, "missing")
+    (tmp_path / "garbled.log").write_text("pll_cosim: edge 133 lock\npll_cosim: edge 15x loss\n")
+    with pytest.raises(SimulationError):
+        events(tmp_path, "garbled")
+
+
+def test_logic_gain_rejects_counts_that_give_no_gain():
+    from mayvane.model import logic_gain
+
+    for low, high in ((1290, 1292), (1290, 1200), (1290.5, 1390), (-1, 1390), (True, 1390)):
+        with pytest.raises(MeasurementError):
+            logic_gain(18 * 65536, low, high)
+
+
+def test_window_count_of_a_known_dco():
+    from mayvane.model import window_count
+
+    # 4.5 GHz over 144 periods of 4 ns is 2592 cycles, 1296 steps of two
+    assert window_count(4.5e9, 4e-9) == pytest.approx(1296)
+    assert window_count(4.5e9, 4e-9, cycles=32, step=1) == pytest.approx(576)
+    for bad in ((0, 4e-9), (4.5e9, -4e-9), (float("nan"), 4e-9)):
+        with pytest.raises(MeasurementError):
+            window_count(*bad)
+
+
+def test_fit_shape_recovers_a_known_slope_in_any_order():
+    from mayvane.model import fit_shape
+
+    # local over chord of 1 - 0.14 u at codes 64, 140 and 200
+    codes = [64, 140, 200]
+    ratios = [1 - 0.14 * (code - 128) / 128 for code in codes]
+    assert fit_shape(codes, ratios) == pytest.approx(-0.14)
+    assert fit_shape(codes[::-1], ratios[::-1]) == pytest.approx(-0.14)
+    assert fit_shape([64, 192], [1.07, 0.93]) == pytest.approx(-0.14)
+    assert fit_shape([64, 192], [0.93, 1.07]) == pytest.approx(0.14)
+    for bad in (([128, 128], [1.0, 1.01]), ([64, 140], [1.07]), ([64, 140], [1.07, float("nan")]),
+                ([64, 140], [1.07, -1.0])):
+        with pytest.raises(MeasurementError):
+            fit_shape(*bad)
+
+
+def known_line(target, band, fine, local, chord, f32):
+    """A dco_line result for fine_gains with the chord's two runs."""
+    return {"band": band, "fine": fine, "frequency": target, "local": local, "chord": chord,
+            "runs": {(band, 32): f32, (band, 224): f32 + 192 * chord}}
+
+
+def test_fine_gains_of_known_lines():
+    from benches.model.__main__ import fine_gains
+    from mayvane.model import TRACK_GAIN_UNIT
+
+    # chords of 0.035 % of the target a code, local gains 1 - 0.14 u times them, each target at its
+    # line's code: the logic's s fits exactly, and its gain holds Kp K_DCO / f within the count bound
+    lines = {}
+    for target, fine in ((4.0e9, 80), (4.5e9, 140), (5.0e9, 200)):
+        chord = 3.5e-4 * target
+        local = chord * (1 - 0.14 * (fine - 128) / 128)
+        lines[target] = known_line(target, 20, fine, local, chord, target - (fine - 32) * chord)
+    cases, shape = fine_gains(lines)
+    assert shape == pytest.approx(-0.14)
+    for target, line in lines.items():
+        assert line["preset"] == pytest.approx(line["fine"])
+        assert line["fit_error"] == pytest.approx(0, abs=1e-12)
+        assert line["shape_error"] == pytest.approx(0, abs=2e-4)
+        # 144 cycles of 4 ns over 192 codes of 0.035 %, in steps of two DCO cycles
+        assert line["span"] == pytest.approx(144 * 4e-9 * target * 192 * 3.5e-4 / 2)
+        (_, low_gain, low_error), (_, high_gain, high_error) = cases[(target, -1)], cases[(target, 1)]
+        assert low_error < 0 < high_error
+        assert low_gain > high_gain
+        for gain, error in ((low_gain, low_error), (high_gain, high_error)):
+            normalised = gain * TRACK_GAIN_UNIT * line["local"] / target
+            assert normalised * (1 + error) == pytest.approx(5e-5, rel=2e-3)
+
+
+def test_local_gain_from_a_step_up_and_back():
+    from benches.model.fine_step import local_gain
+
+    # 4.5 GHz, up 16 codes of 1.6 MHz and back to 4.5 GHz
+    up = 16 * 1.6e6 / 4.5e9
+    down = 4.5e9 / (4.5e9 + 16 * 1.6e6) - 1
+    assert local_gain(4.5e9, (up, down), 16) == pytest.approx(1.6e6)
+
+    # a step back short of where it started counts half its own size
+    assert local_gain(4.5e9, (up, down / 2), 16) == pytest.approx(1.2e6, rel=1e-3)
+    for bad in (((-up, down), 16), ((up, -down), 16), ((up, down), 0)):
+        with pytest.raises(MeasurementError):
+            local_gain(4.5e9, *bad)
+
+
+def test_loop_delays_of_both_steps():
+    from benches.model.fine_step import edges, loop_delays
+
+    # ideal steps 500 ps and 900 ps after the code's edges at 9 and 15 ns, compares 100 ps after theirs:
+    # D = 2 + 0.4 / 4 and 2 + 0.8 / 4
+    assert edges() == pytest.approx([9e-9, 15e-9])
+    assert loop_delays([500e-12, 900e-12], 100e-12) == pytest.approx([2.1, 2.2])
