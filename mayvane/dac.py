@@ -59,8 +59,8 @@ def worst_carry(dnl):
 
 # thermometer-coded unit cells beside the binary code, held at MID_COUNT wherever only the
 # binary code is set, so that a fine code means the binary code with MID_COUNT cells on
-UNARY_CELLS = 8
-MID_COUNT = 4
+UNARY_CELLS = 4
+MID_COUNT = 2
 
 
 def dco_code(binary, cells):

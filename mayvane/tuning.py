@@ -27,6 +27,8 @@ KIT_BAND_SETTLE = (0.15e-9, 0.25e-9, 0.45e-9, 0.75e-9)
 KIT_BITS = range(len(KIT_BAND_SETTLE))
 SLOW_FASTEST = 150e-12
 FINE_SETTLE = 1.8e-9
+# periods of a new setting before its window, on top of its bits' settling
+LEAD = 0.5
 
 # Every run starts from zero supply with uic, because the OSDI operating point of the DCO with its
 # stacked gates fails under every option set tried. From zero the period is within 0.005% of its
@@ -94,7 +96,7 @@ def pwl(times, levels, edge=20e-12):
     return " ".join(points)
 
 
-def schedule(settings, estimate, first_settle=START_SETTLE, periods=1.8, settle_times=BAND_SETTLE):
+def schedule(settings, estimate, first_settle=START_SETTLE, periods=1.8, settle_times=BAND_SETTLE, lead=LEAD):
     """Start and measurement windows (start, settled, stop) of each (band, fine) setting."""
     windows = []
     time = 0.0
@@ -108,7 +110,7 @@ def schedule(settings, estimate, first_settle=START_SETTLE, periods=1.8, settle_
             settle = max([settle_times[bit] for bit in range(6) if changed >> bit & 1] + [0.0]) * estimate.speed()
             if fine != previous[1]:
                 settle = max(settle, FINE_SETTLE)
-            settle += 0.5 * period
+            settle += lead * period
         windows.append((time, time + settle, time + settle + periods * period))
         time = windows[-1][2]
         previous = (band, fine)
@@ -196,7 +198,7 @@ def settle_times(kit):
 
 
 def measure(settings, folder, name, estimate=UNKNOWN, meters=False, saves=(), first_settle=START_SETTLE,
-            step=STEP, kit=None):
+            step=STEP, kit=None, lead=LEAD):
     """Simulate the settings in one transient; returns the vectors and, per setting, (frequency, share, window)."""
     corner = spice.corner()
 
@@ -205,7 +207,7 @@ def measure(settings, folder, name, estimate=UNKNOWN, meters=False, saves=(), fi
     # 2.5 ns at tt, against 19 s for 5 ns started at band 63).
     settings = list(settings)
     run_settings = [(BANDS - 1, settings[0][1])] + settings
-    windows = schedule(run_settings, estimate, first_settle, settle_times=settle_times(kit))
+    windows = schedule(run_settings, estimate, first_settle, settle_times=settle_times(kit), lead=lead)
 
     # A step longer than the standard one is tried once and then the standard step takes each option
     # set, a shorter step takes them itself, and the finer step comes last. Each attempt runs 1 ps
@@ -263,14 +265,14 @@ def band_step(band, estimate, corner=None):
     return "%.1fp" % (min(cap, shortest / 50) * 1e12)
 
 
-def band_table(folder, estimate, fine_codes=(CODES - 1, 0), kit=None):
+def band_table(folder, estimate, fine_codes=(CODES - 1, 0), kit=None, lead=LEAD):
     """Frequency and share of every band at each fine code, bands in Gray order, two runs per code."""
     table = {}
     probed = estimate
     for fine in fine_codes:
         def run_half(half):
             return measure([(band, fine) for band in half], folder, "bands_fine%d_from%d" % (fine, half[0]),
-                           estimate, step=band_step(half[0], probed), kit=kit)[1]
+                           estimate, step=band_step(half[0], probed), kit=kit, lead=lead)[1]
 
         # both halves run at once, one ngspice process each
         with ThreadPoolExecutor(max_workers=2) as pool:

@@ -5,16 +5,16 @@
 
 module dco_va(band5, band4, band3, band2, band1, band0,
               fine7, fine6, fine5, fine4, fine3, fine2, fine1, fine0,
-              unary7, unary6, unary5, unary4, unary3, unary2, unary1, unary0,
+              unary3, unary2, unary1, unary0,
               i_fine, i_unit, tap, vdd, vss);
 
   inout band5, band4, band3, band2, band1, band0;
   inout fine7, fine6, fine5, fine4, fine3, fine2, fine1, fine0;
-  inout unary7, unary6, unary5, unary4, unary3, unary2, unary1, unary0;
+  inout unary3, unary2, unary1, unary0;
   inout i_fine, i_unit, tap, vdd, vss;
   electrical band5, band4, band3, band2, band1, band0;
   electrical fine7, fine6, fine5, fine4, fine3, fine2, fine1, fine0;
-  electrical unary7, unary6, unary5, unary4, unary3, unary2, unary1, unary0;
+  electrical unary3, unary2, unary1, unary0;
   electrical i_fine, i_unit, tap, vdd, vss;
   electrical excess;
 
@@ -40,12 +40,11 @@ module dco_va(band5, band4, band3, band2, band1, band0,
   analog begin
     band = 32 * `LEVEL(band5) + 16 * `LEVEL(band4) + 8 * `LEVEL(band3)
          + 4 * `LEVEL(band2) + 2 * `LEVEL(band1) + `LEVEL(band0);
-    // a fine code is the binary code with four unit cells on
+    // a fine code is the binary code with two unit cells on
     fine = 128 * `LEVEL(fine7) + 64 * `LEVEL(fine6) + 32 * `LEVEL(fine5)
          + 16 * `LEVEL(fine4) + 8 * `LEVEL(fine3) + 4 * `LEVEL(fine2)
          + 2 * `LEVEL(fine1) + `LEVEL(fine0)
-         + `LEVEL(unary7) + `LEVEL(unary6) + `LEVEL(unary5) + `LEVEL(unary4)
-         + `LEVEL(unary3) + `LEVEL(unary2) + `LEVEL(unary1) + `LEVEL(unary0) - 4.0;
+         + `LEVEL(unary3) + `LEVEL(unary2) + `LEVEL(unary1) + `LEVEL(unary0) - 2.0;
     frequency = f0 * (1.0 + fine_step * fine) / (1.0 + band_step * band);
 
     // The operating point holds the excess phase at zero through a

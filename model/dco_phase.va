@@ -5,16 +5,16 @@
 
 module dco_phase(band5, band4, band3, band2, band1, band0,
                  fine7, fine6, fine5, fine4, fine3, fine2, fine1, fine0,
-                 unary7, unary6, unary5, unary4, unary3, unary2, unary1, unary0,
+                 unary3, unary2, unary1, unary0,
                  phase, vss);
 
   inout band5, band4, band3, band2, band1, band0;
   inout fine7, fine6, fine5, fine4, fine3, fine2, fine1, fine0;
-  inout unary7, unary6, unary5, unary4, unary3, unary2, unary1, unary0;
+  inout unary3, unary2, unary1, unary0;
   inout phase, vss;
   electrical band5, band4, band3, band2, band1, band0;
   electrical fine7, fine6, fine5, fine4, fine3, fine2, fine1, fine0;
-  electrical unary7, unary6, unary5, unary4, unary3, unary2, unary1, unary0;
+  electrical unary3, unary2, unary1, unary0;
   electrical phase, vss;
   electrical excess;
 
@@ -52,12 +52,11 @@ module dco_phase(band5, band4, band3, band2, band1, band0,
            + band_weight3 * `LEVEL(band3) + band_weight2 * `LEVEL(band2)
            + band_weight1 * `LEVEL(band1) + band_weight0 * `LEVEL(band0)
            + y * y * (band_bend2 + y * (band_bend3 + y * band_bend4));
-    // a fine code is the binary code with four unit cells on
+    // a fine code is the binary code with two unit cells on
     fine = 128 * `LEVEL(fine7) + 64 * `LEVEL(fine6) + 32 * `LEVEL(fine5)
          + 16 * `LEVEL(fine4) + 8 * `LEVEL(fine3) + 4 * `LEVEL(fine2)
          + 2 * `LEVEL(fine1) + `LEVEL(fine0)
-         + `LEVEL(unary7) + `LEVEL(unary6) + `LEVEL(unary5) + `LEVEL(unary4)
-         + `LEVEL(unary3) + `LEVEL(unary2) + `LEVEL(unary1) + `LEVEL(unary0) - 4.0;
+         + `LEVEL(unary3) + `LEVEL(unary2) + `LEVEL(unary1) + `LEVEL(unary0) - 2.0;
     u = (fine - 128.0) / 128.0;
     frequency = 1.0 / (period * (1.0 + u * (fine_slope + u * (fine_curve + u * fine_cube))));
 

@@ -11,10 +11,10 @@
 
 * ring DCO from model/dco.va (build/model/dco.osdi)
 .subckt dco_model band5 band4 band3 band2 band1 band0
-+ fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 unary7 unary6 unary5 unary4 unary3 unary2 unary1 unary0
++ fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 unary3 unary2 unary1 unary0
 + i_fine i_unit tap vdd vss f0=7.7e9 band_step=0.0417 fine_step=4e-4 fc=4.5e9 phase0=0
 Nring band5 band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
-+ unary7 unary6 unary5 unary4 unary3 unary2 unary1 unary0 i_fine i_unit tap vdd vss dco_phase
++ unary3 unary2 unary1 unary0 i_fine i_unit tap vdd vss dco_phase
 .model dco_phase dco_va f0={f0} band_step={band_step} fine_step={fine_step} fc={fc}
 + phase0={phase0}
 .ends dco_model

@@ -17,7 +17,7 @@ module loop_filter (
   input  logic        long_mean,
   input  logic        handover,
   output logic [7:0]  fine,
-  output logic [7:0]  unary,
+  output logic [3:0]  unary,
   output logic        rail
 );
 
@@ -26,14 +26,15 @@ module loop_filter (
   localparam int WIDTH = 8 + FRACTION;
   localparam logic [WIDTH-1:0] TOP = {WIDTH{1'b1}};
 
-  // Eight unit cells of one code each, thermometer coded, beside the binary code, and MID of
+  // Four unit cells of one code each, thermometer coded, beside the binary code, and MID of
   // them on wherever the binary code alone gives the code. The binary code moves only when the
   // integrator leaves it by more than WINDOW codes, and then to the integrator's nearest code,
-  // so a limit cycle about a boundary needs 1.5 codes of integrator swing to move it back.
-  localparam int CELLS = 8;
-  localparam int MID = 4;
-  localparam int WINDOW = 2;
-  localparam logic [7:0] MID_CELLS = 8'h0f;
+  // so a limit cycle about a boundary must swing a whole code to move it back. With Kp under
+  // one code, gear 2's included, the dithered code then stays within MID codes of it.
+  localparam int CELLS = 4;
+  localparam int MID = 2;
+  localparam int WINDOW = 1;
+  localparam logic [CELLS-1:0] MID_CELLS = CELLS'((1 << MID) - 1);
 
   logic [WIDTH-1:0] integral, saved, older;
   logic [WIDTH+4:0] window_sum;
@@ -93,8 +94,8 @@ module loop_filter (
   logic [8:0]               nearest;
   logic signed [WIDTH+2:0]  residue;
   logic signed [9:0]        offset;
-  logic [3:0]               count;
-  logic [7:0]               cells;
+  logic [2:0]               count;
+  logic [CELLS-1:0]         cells;
 
   assign code = fine_sum[8] ? 8'hff : fine_sum[7:0];
   assign residue = $signed({3'b000, integral_next}) - $signed({3'b000, coarse, {FRACTION{1'b0}}});
@@ -103,7 +104,7 @@ module loop_filter (
                      ? (nearest[8] ? 8'hff : nearest[7:0]) : coarse;
 
   assign offset = $signed({2'b00, code}) - $signed({2'b00, coarse_next}) + 10'(MID);
-  assign count = (offset < 0) ? 4'd0 : (offset > CELLS) ? 4'(CELLS) : offset[3:0];
+  assign count = (offset < 0) ? 3'd0 : (offset > CELLS) ? 3'(CELLS) : offset[2:0];
   assign binary = 8'(code + 8'(MID) - 8'(count));
 
   logic [CELLS:0] thermometer;

@@ -21,7 +21,7 @@ module pll_logic (
   output logic [15:0] reg_read_data,
   output logic [5:0]  band,
   output logic [7:0]  fine,
-  output logic [7:0]  unary,
+  output logic [3:0]  unary,
   output logic [3:0]  p,
   output logic [7:0]  dtc_code,
   output logic        div_rst,
@@ -40,7 +40,8 @@ module pll_logic (
   logic [4:0]  word_int;
   logic [15:0] word_frac;
   logic [5:0]  search_band, home_band, band_register, override_band;
-  logic [7:0]  calibration_code, start_fine, fine_value, unary_value, code_value;
+  logic [7:0]  calibration_code, start_fine, fine_value, code_value;
+  logic [3:0]  unary_value;
   logic [11:0] start_gain;
   logic [7:0]  override_fine, override_code;
   logic [5:0]  calibration_fraction, start_fraction;
@@ -156,7 +157,7 @@ module pll_logic (
   assign band = band_override ? override_band : band_register;
   // an override code is the binary code with the cells at their mid count
   assign fine = fine_override ? override_fine : fine_value;
-  assign unary = fine_override ? 8'h0f : unary_value;
+  assign unary = fine_override ? 4'b0011 : unary_value;
   assign dtc_code = code_override ? override_code : code_value;
 
 endmodule

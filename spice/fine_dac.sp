@@ -1,5 +1,5 @@
 .subckt fine_dac fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
-+ unary7 unary6 unary5 unary4 unary3 unary2 unary1 unary0 i_unit i_out vdd vss
++ unary3 unary2 unary1 unary0 i_unit i_out vdd vss
 
 * unit sizing for the major carry: a unit is a stack of eight 20 nm gates at 100 fins, the gate
 * area of 800 minimum devices, so sigma(vth) = 20 mV / sqrt(800) = 0.71 mV. At 1.8 uA a unit
@@ -132,7 +132,7 @@ Minvp0 fine0_b fine0 vdd vdd pmos_lvt l=20n nfin=2
 Minvn0 fine0_b fine0 vss vss nmos_lvt l=20n nfin=2
 
 * unary cells
-* eight cells, thermometer coded, carry the loop's proportional term and dither, so that
+* four cells, thermometer coded, carry the loop's proportional term and dither, so that
 * the binary code holds still in lock
 Mcell0_1 cell0_1 i_unit vdd vdd pmos_lvt l=20n nfin=100 $ bit 0's unit, so a cell steps one LSB
 Mcell0_2 cell0_2 i_unit cell0_1 vdd pmos_lvt l=20n nfin=100
@@ -186,57 +186,6 @@ Mcelldump3 vss unary3 cell3 vdd pmos_lvt l=20n nfin=1
 Mcellinvp3 unary3_b unary3 vdd vdd pmos_lvt l=20n nfin=2
 Mcellinvn3 unary3_b unary3 vss vss nmos_lvt l=20n nfin=2
 
-Mcell4_1 cell4_1 i_unit vdd vdd pmos_lvt l=20n nfin=100
-Mcell4_2 cell4_2 i_unit cell4_1 vdd pmos_lvt l=20n nfin=100
-Mcell4_3 cell4_3 i_unit cell4_2 vdd pmos_lvt l=20n nfin=100
-Mcell4_4 cell4_4 i_unit cell4_3 vdd pmos_lvt l=20n nfin=100
-Mcell4_5 cell4_5 i_unit cell4_4 vdd pmos_lvt l=20n nfin=100
-Mcell4_6 cell4_6 i_unit cell4_5 vdd pmos_lvt l=20n nfin=100
-Mcell4_7 cell4_7 i_unit cell4_6 vdd pmos_lvt l=20n nfin=100
-Mcell4_8 cell4 i_unit cell4_7 vdd pmos_lvt l=20n nfin=100
-Mcellout4 i_out unary4_b cell4 vdd pmos_lvt l=20n nfin=1
-Mcelldump4 vss unary4 cell4 vdd pmos_lvt l=20n nfin=1
-Mcellinvp4 unary4_b unary4 vdd vdd pmos_lvt l=20n nfin=2
-Mcellinvn4 unary4_b unary4 vss vss nmos_lvt l=20n nfin=2
-
-Mcell5_1 cell5_1 i_unit vdd vdd pmos_lvt l=20n nfin=100
-Mcell5_2 cell5_2 i_unit cell5_1 vdd pmos_lvt l=20n nfin=100
-Mcell5_3 cell5_3 i_unit cell5_2 vdd pmos_lvt l=20n nfin=100
-Mcell5_4 cell5_4 i_unit cell5_3 vdd pmos_lvt l=20n nfin=100
-Mcell5_5 cell5_5 i_unit cell5_4 vdd pmos_lvt l=20n nfin=100
-Mcell5_6 cell5_6 i_unit cell5_5 vdd pmos_lvt l=20n nfin=100
-Mcell5_7 cell5_7 i_unit cell5_6 vdd pmos_lvt l=20n nfin=100
-Mcell5_8 cell5 i_unit cell5_7 vdd pmos_lvt l=20n nfin=100
-Mcellout5 i_out unary5_b cell5 vdd pmos_lvt l=20n nfin=1
-Mcelldump5 vss unary5 cell5 vdd pmos_lvt l=20n nfin=1
-Mcellinvp5 unary5_b unary5 vdd vdd pmos_lvt l=20n nfin=2
-Mcellinvn5 unary5_b unary5 vss vss nmos_lvt l=20n nfin=2
-
-Mcell6_1 cell6_1 i_unit vdd vdd pmos_lvt l=20n nfin=100
-Mcell6_2 cell6_2 i_unit cell6_1 vdd pmos_lvt l=20n nfin=100
-Mcell6_3 cell6_3 i_unit cell6_2 vdd pmos_lvt l=20n nfin=100
-Mcell6_4 cell6_4 i_unit cell6_3 vdd pmos_lvt l=20n nfin=100
-Mcell6_5 cell6_5 i_unit cell6_4 vdd pmos_lvt l=20n nfin=100
-Mcell6_6 cell6_6 i_unit cell6_5 vdd pmos_lvt l=20n nfin=100
-Mcell6_7 cell6_7 i_unit cell6_6 vdd pmos_lvt l=20n nfin=100
-Mcell6_8 cell6 i_unit cell6_7 vdd pmos_lvt l=20n nfin=100
-Mcellout6 i_out unary6_b cell6 vdd pmos_lvt l=20n nfin=1
-Mcelldump6 vss unary6 cell6 vdd pmos_lvt l=20n nfin=1
-Mcellinvp6 unary6_b unary6 vdd vdd pmos_lvt l=20n nfin=2
-Mcellinvn6 unary6_b unary6 vss vss nmos_lvt l=20n nfin=2
-
-Mcell7_1 cell7_1 i_unit vdd vdd pmos_lvt l=20n nfin=100
-Mcell7_2 cell7_2 i_unit cell7_1 vdd pmos_lvt l=20n nfin=100
-Mcell7_3 cell7_3 i_unit cell7_2 vdd pmos_lvt l=20n nfin=100
-Mcell7_4 cell7_4 i_unit cell7_3 vdd pmos_lvt l=20n nfin=100
-Mcell7_5 cell7_5 i_unit cell7_4 vdd pmos_lvt l=20n nfin=100
-Mcell7_6 cell7_6 i_unit cell7_5 vdd pmos_lvt l=20n nfin=100
-Mcell7_7 cell7_7 i_unit cell7_6 vdd pmos_lvt l=20n nfin=100
-Mcell7_8 cell7 i_unit cell7_7 vdd pmos_lvt l=20n nfin=100
-Mcellout7 i_out unary7_b cell7 vdd pmos_lvt l=20n nfin=1
-Mcelldump7 vss unary7 cell7 vdd pmos_lvt l=20n nfin=1
-Mcellinvp7 unary7_b unary7 vdd vdd pmos_lvt l=20n nfin=2
-Mcellinvn7 unary7_b unary7 vss vss nmos_lvt l=20n nfin=2
 * wire load
 Cwire_ref_1 ref_1 vss {0.15f*cap_scale*wire_scale}
 Cwire_ref_2 ref_2 vss {0.15f*cap_scale*wire_scale}
@@ -353,41 +302,5 @@ Cwire_cell3_6 cell3_6 vss {0.15f*cap_scale*wire_scale}
 Cwire_cell3_7 cell3_7 vss {0.15f*cap_scale*wire_scale}
 Cwire_cell3 cell3 vss {0.15f*cap_scale*wire_scale}
 Cwire_unary3_b unary3_b vss {0.15f*cap_scale*wire_scale}
-Cwire_cell4_1 cell4_1 vss {0.15f*cap_scale*wire_scale}
-Cwire_cell4_2 cell4_2 vss {0.15f*cap_scale*wire_scale}
-Cwire_cell4_3 cell4_3 vss {0.15f*cap_scale*wire_scale}
-Cwire_cell4_4 cell4_4 vss {0.15f*cap_scale*wire_scale}
-Cwire_cell4_5 cell4_5 vss {0.15f*cap_scale*wire_scale}
-Cwire_cell4_6 cell4_6 vss {0.15f*cap_scale*wire_scale}
-Cwire_cell4_7 cell4_7 vss {0.15f*cap_scale*wire_scale}
-Cwire_cell4 cell4 vss {0.15f*cap_scale*wire_scale}
-Cwire_unary4_b unary4_b vss {0.15f*cap_scale*wire_scale}
-Cwire_cell5_1 cell5_1 vss {0.15f*cap_scale*wire_scale}
-Cwire_cell5_2 cell5_2 vss {0.15f*cap_scale*wire_scale}
-Cwire_cell5_3 cell5_3 vss {0.15f*cap_scale*wire_scale}
-Cwire_cell5_4 cell5_4 vss {0.15f*cap_scale*wire_scale}
-Cwire_cell5_5 cell5_5 vss {0.15f*cap_scale*wire_scale}
-Cwire_cell5_6 cell5_6 vss {0.15f*cap_scale*wire_scale}
-Cwire_cell5_7 cell5_7 vss {0.15f*cap_scale*wire_scale}
-Cwire_cell5 cell5 vss {0.15f*cap_scale*wire_scale}
-Cwire_unary5_b unary5_b vss {0.15f*cap_scale*wire_scale}
-Cwire_cell6_1 cell6_1 vss {0.15f*cap_scale*wire_scale}
-Cwire_cell6_2 cell6_2 vss {0.15f*cap_scale*wire_scale}
-Cwire_cell6_3 cell6_3 vss {0.15f*cap_scale*wire_scale}
-Cwire_cell6_4 cell6_4 vss {0.15f*cap_scale*wire_scale}
-Cwire_cell6_5 cell6_5 vss {0.15f*cap_scale*wire_scale}
-Cwire_cell6_6 cell6_6 vss {0.15f*cap_scale*wire_scale}
-Cwire_cell6_7 cell6_7 vss {0.15f*cap_scale*wire_scale}
-Cwire_cell6 cell6 vss {0.15f*cap_scale*wire_scale}
-Cwire_unary6_b unary6_b vss {0.15f*cap_scale*wire_scale}
-Cwire_cell7_1 cell7_1 vss {0.15f*cap_scale*wire_scale}
-Cwire_cell7_2 cell7_2 vss {0.15f*cap_scale*wire_scale}
-Cwire_cell7_3 cell7_3 vss {0.15f*cap_scale*wire_scale}
-Cwire_cell7_4 cell7_4 vss {0.15f*cap_scale*wire_scale}
-Cwire_cell7_5 cell7_5 vss {0.15f*cap_scale*wire_scale}
-Cwire_cell7_6 cell7_6 vss {0.15f*cap_scale*wire_scale}
-Cwire_cell7_7 cell7_7 vss {0.15f*cap_scale*wire_scale}
-Cwire_cell7 cell7 vss {0.15f*cap_scale*wire_scale}
-Cwire_unary7_b unary7_b vss {0.15f*cap_scale*wire_scale}
 Cwire_i_out i_out vss {0.15f*cap_scale*wire_scale}
 .ends

@@ -184,23 +184,23 @@ def test_unary_figures_of_garbled_fail(steps):
         unary_figures(steps)
 
 
-@pytest.mark.parametrize("count, levels", [(0, [0] * 8), (4, [1, 1, 1, 1, 0, 0, 0, 0]), (8, [1] * 8)])
+@pytest.mark.parametrize("count, levels", [(0, [0] * 4), (1, [1, 0, 0, 0]), (2, [1, 1, 0, 0]), (4, [1] * 4)])
 def test_thermometer_levels(count, levels):
     assert thermometer(count) == levels
 
 
-@pytest.mark.parametrize("count", [-1, 9, 2.5])
+@pytest.mark.parametrize("count", [-1, 5, 2.5])
 def test_thermometer_out_of_range_fails(count):
     with pytest.raises(MeasurementError):
         thermometer(count)
 
 
 def test_dco_code_adds_the_cells_past_mid():
-    assert dco_code(100, 4) == 100
-    assert list(dco_code(np.array([100, 100, 255, 0]), np.array([6, 0, 8, 0]))) == [102, 96, 259, -4]
+    assert dco_code(100, 2) == 100
+    assert list(dco_code(np.array([100, 100, 255, 0]), np.array([3, 0, 4, 0]))) == [101, 98, 257, -2]
 
 
-@pytest.mark.parametrize("binary, cells", [(256, 4), (-1, 4), (100, 9), (100, -1), ([1, 2], [4])])
+@pytest.mark.parametrize("binary, cells", [(256, 2), (-1, 2), (100, 5), (100, -1), ([1, 2], [2])])
 def test_dco_code_out_of_range_fails(binary, cells):
     with pytest.raises(MeasurementError):
         dco_code(binary, cells)

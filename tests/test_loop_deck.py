@@ -32,7 +32,7 @@ def test_no_shift_leaves_the_reference_on_its_grid():
 
 
 KIT = Driver(edge=25e-12, resistance=1500.0)
-CODES = [("band", 6), ("fine", 8), ("unary", 8), ("p", 4), ("code", 8)]
+CODES = [("band", 6), ("fine", 8), ("unary", 4), ("p", 4), ("code", 8)]
 DRIVEN = [net for name, width in CODES for net in deck.bits(name, width)] + ["div_rst"]
 
 
@@ -46,7 +46,7 @@ def transistor_deck(monkeypatch, kit=KIT):
 def test_logic_bits_into_transistor_blocks_take_the_kit_driver(monkeypatch):
     text = transistor_deck(monkeypatch)
     assert "BUFx2" not in text and "TIEHI" not in text and "TIELO" not in text
-    assert len(DRIVEN) == 35
+    assert len(DRIVEN) == 31
     for net in DRIVEN:
         assert "rdrive_%s %s_l %s 1500.0" % (net, net, net) in text.splitlines()
     bridge = re.search(r"\.model logic_drive dac_bridge .*t_rise=(\S+) t_fall=(\S+)", text)
@@ -101,8 +101,8 @@ def dithered_vectors(frequency, codes, vdd=0.7, binary=122):
         applied[time >= edge] = code
     for bit in range(8):
         vectors["v(fine%d)" % bit] = vdd * ((binary >> bit) & 1) * np.ones(time.size)
-    for cell in range(8):
-        vectors["v(unary%d)" % cell] = vdd * (applied - binary + 4 > cell)
+    for cell in range(4):
+        vectors["v(unary%d)" % cell] = vdd * (applied - binary + 2 > cell)
     return vectors
 
 
@@ -114,7 +114,7 @@ def test_dithered_frequency_and_mean_code():
     assert mean == pytest.approx(123 + 1 / 3)
 
 
-@pytest.mark.parametrize("missing", ["v(fine3)", "v(unary5)"])
+@pytest.mark.parametrize("missing", ["v(fine3)", "v(unary3)"])
 def test_dithered_frequency_fails_on_a_missing_bit(missing):
     vectors = dithered_vectors(4.5e9, [123, 124, 123, 124])
     del vectors[missing]
@@ -253,11 +253,11 @@ def test_moved_compare_without_a_release_fails():
         bench.moved_compare(vectors, 0.7, 4.5625e9, 4.5625e9 * 1.003)
 
 
-def test_dco_fit_deck_holds_four_unit_cells_on(monkeypatch):
+def test_dco_fit_deck_holds_two_unit_cells_on(monkeypatch):
     monkeypatch.setattr(deck.spice, "header", lambda levels=(): "* header\n")
     lines = deck.dco_code("dco", 20, 100, 40e-9, KIT).splitlines()
     levels = {line.split()[0][len("vdrive_"):]: line.split("pwl(0 ")[1].rstrip(")") for line in lines
               if line.startswith("vdrive_unary")}
-    assert levels == {"unary%d" % cell: "{vdd}" if cell < 4 else "0" for cell in range(8)}
+    assert levels == {"unary%d" % cell: "{vdd}" if cell < 2 else "0" for cell in range(4)}
     instance = next(line for line in lines if line.startswith("Xdco "))
-    assert instance.split()[15:23] == deck.bits("unary", 8)
+    assert instance.split()[15:19] == deck.bits("unary", 4)

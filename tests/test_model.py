@@ -314,9 +314,9 @@ def synthetic_run(release, compares=80, error=-3.0):
                "v(gear1)": np.ones_like(time), "v(gear0)": (cycle >= release + 10).astype(float)}
     for bit in range(8):
         vectors["v(fine%d)" % bit] = np.full_like(time, float(150 >> bit & 1))
-    # six unit cells on, two past their mid count
-    for cell in range(8):
-        vectors["v(unary%d)" % cell] = np.full_like(time, float(cell < 6))
+    # every unit cell on, two past their mid count
+    for cell in range(4):
+        vectors["v(unary%d)" % cell] = np.full_like(time, 1.0)
     return vectors, FIRST_EDGE + compares * REFERENCE_PERIOD
 
 

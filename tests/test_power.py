@@ -22,10 +22,9 @@ TIME = np.linspace(0, 3e-9, 30001)
 
 def test_static_bits_of_the_codes():
     levels = dict(bench.static_bits(18, 90))
-    assert len(levels) == 35
+    assert len(levels) == 31
     assert [net for net, level in levels.items() if level] == [
-        "band1", "band4", "fine1", "fine3", "fine4", "fine6", "unary0", "unary1", "unary2", "unary3", "en", "p2",
-        "code7"]
+        "band1", "band4", "fine1", "fine3", "fine4", "fine6", "unary0", "unary1", "en", "p2", "code7"]
 
 
 def test_deck_drives_static_bits_through_the_kit_resistance(corner):
@@ -33,8 +32,9 @@ def test_deck_drives_static_bits_through_the_kit_resistance(corner):
     text = bench.deck(18, 90, bench.stop_time(), kit, 0.53e-15)
     lines = text.splitlines()
     assert "TIE" not in text and "BUFx2" not in text
-    assert sum(line.startswith("rdrive_") for line in lines) == 35
-    assert "rdrive_unary3 logic unary3 4000.0" in lines and "rdrive_unary4 0 unary4 4000.0" in lines
+    assert sum(line.startswith("rdrive_") for line in lines) == 31
+    assert "rdrive_unary1 logic unary1 4000.0" in lines and "rdrive_unary2 0 unary2 4000.0" in lines
+    assert not any(line.startswith("rdrive_unary4") for line in lines)
     assert "rdrive_band1 logic band1 4000.0" in lines
     assert "rdrive_band0 0 band0 4000.0" in lines
     assert "rdrive_en logic en 4000.0" in lines

@@ -12,6 +12,9 @@ RELOCK_ERROR_PS = 5
 RUNNING, RESTARTING, TESTING = 2, 7, 8
 TRACE = ROOT / "tests" / "cases" / "track_trace.txt"
 
+# unit cells of the fine DAC beside its binary code
+CELLS = 4
+
 # the band the preset path locks in at 18.25 with the testbench's tt DCO
 LOCK_BAND = 30
 
@@ -152,7 +155,7 @@ def test_binary_code_holds_still_through_a_long_lock(image, cold, seed, capsys):
     locked = [r for r in rows if r["edge"] >= declared]
     assert len(locked) > 3000 and losses(rows) == []
     assert len({r["binary"] for r in locked}) == 1
-    assert {r["cells"] for r in locked} <= set(range(1, 8))
+    assert {r["cells"] for r in locked} <= set(range(1, CELLS))
     report(capsys, "%s start, seed %d: binary code %d from lock at edge %d to edge 4000, cells %s"
            % ("cold" if cold else "preset", seed, locked[0]["binary"], declared,
               sorted({r["cells"] for r in locked})))
@@ -179,38 +182,50 @@ def step_errors(rows, steps, span=128):
 LIMIT_CYCLE_SPREAD_PS = 0.25
 
 
+@pytest.fixture(scope="module")
+def exact_drift(image):
+    return drift_run(image)
+
+
 @pytest.mark.parametrize("cells", [1.0, 1.02, 0.98])
-def test_drift_steps_the_binary_code_without_a_phase_hit(image, cells, capsys):
-    # the integrator rises by about 2 codes in 1400 cycles, so the binary code steps once
-    rows, status, steps = drift_run(image, unary_step=cells)
-    assert len(steps) == 1 and status["losses"] == 0 and losses(rows) == []
+def test_drift_steps_the_binary_code_without_a_phase_hit(image, exact_drift, cells, capsys):
+    # The integrator rises by about 2 codes in 1400 cycles, so the binary code steps twice. Each step
+    # falls where the integrator crosses a whole code, where the dither's limit cycle is at its
+    # widest, so the errors about the steps are held against the same drift with exact cells, whose
+    # DCO sees the same codes as a DAC without cells would.
+    rows, status, steps = drift_run(image, unary_step=cells) if cells != 1.0 else exact_drift
+    assert len(steps) == 2 and status["losses"] == 0 and losses(rows) == []
     edges = {r["edge"]: r for r in rows}
-    before, after = edges[steps[0] - 1], edges[steps[0]]
-    assert after["binary"] - before["binary"] == 2 and after["cells"] < before["cells"]
+    for step in steps:
+        before, after = edges[step - 1], edges[step]
+        assert after["binary"] - before["binary"] == 1 and after["cells"] < before["cells"]
     near, elsewhere = step_errors(rows, steps)
-    assert near < elsewhere + LIMIT_CYCLE_SPREAD_PS
+    exact = step_errors(exact_drift[0], exact_drift[2])[0]
+    assert near < exact + LIMIT_CYCLE_SPREAD_PS
     assert climbs(rows, after=300) == []
-    report(capsys, "drift with cells of %.2f codes: binary code %d to %d at edge %d, largest error %.2f ps "
-           "about the step, %.2f ps elsewhere" % (cells, before["binary"], after["binary"], steps[0], near,
-                                                   elsewhere))
+    report(capsys, "drift with cells of %.2f codes: binary code %d to %d at edges %s, largest error %.2f ps "
+           "about the steps (%.2f ps with exact cells), %.2f ps elsewhere"
+           % (cells, edges[steps[0] - 1]["binary"], edges[steps[-1]]["binary"],
+              " and ".join(str(step) for step in steps), near, exact, elsewhere))
 
 
 @pytest.mark.parametrize("dnl", [-0.37, 0.37])
 def test_binary_step_across_a_carry_error_is_a_phase_hit(image, dnl, capsys):
-    # a one-sigma random DNL at the code the binary step crosses shows as a hit that the
+    # a one-sigma random DNL at the code that one binary step crosses shows as a hit that the
     # ladder rides out, where the same drift with exact codes shows none
     rows, status, steps = drift_run(image, carry_code=176, carry_dnl=dnl)
     edges = {r["edge"]: r for r in rows}
-    assert len(steps) == 1 and edges[steps[0] - 1]["binary"] < 176 <= edges[steps[0]]["binary"]
-    near, elsewhere = step_errors(rows, steps)
+    crossing = [step for step in steps if edges[step - 1]["binary"] < 176 <= edges[step]["binary"]]
+    assert len(steps) == 2 and len(crossing) == 1
+    near, elsewhere = step_errors(rows, crossing)
     assert near > elsewhere + 2
     assert losses(rows) == [] and status["losses"] == 0
     errors = [r["error"] for r in rows if r["edge"] > 300]
     mean = max(abs(sum(errors[k:k + 20]) / 20) for k in range(len(errors) - 20))
     assert mean < RELOCK_ERROR_PS
-    report(capsys, "binary step across a DNL of %+.2f code: largest error %.2f ps, %.2f ps elsewhere, "
-           "%d climbs, largest mean of 20 compares %.2f ps" % (dnl, near, elsewhere, len(climbs(rows, after=300)),
-                                                               mean))
+    report(capsys, "binary step across a DNL of %+.2f code at edge %d: largest error %.2f ps, %.2f ps elsewhere, "
+           "%d climbs, largest mean of 20 compares %.2f ps" % (dnl, crossing[0], near, elsewhere,
+                                                               len(climbs(rows, after=300)), mean))
 
 
 RELOCK_FIGURES = {}
@@ -297,8 +312,14 @@ def test_phase_hit_in_lock_is_not_a_loss(image, hit, seed, capsys):
     ladder = climbs(rows, after=500)
     assert ladder and ladder[0] - 500 <= 18
     assert rows[-1]["climb"] == 3
-    report(capsys, "phase hit %+.1f ps, seed %d: back under 5 ps in %d ns, %d climbs, no loss"
-           % (hit, seed, (back - 500) * REFERENCE_NS, len(ladder)))
+
+    # a hit that gear 2 pulls in stays on the cells, and only gear 1 runs them out
+    binary = [r["binary"] for r in rows if r["edge"] >= 500]
+    moves = sum(after != before for before, after in zip(binary, binary[1:]))
+    if abs(hit) <= 50:
+        assert moves == 0
+    report(capsys, "phase hit %+.1f ps, seed %d: back under 5 ps in %d ns, %d climbs, no loss, %d moves of the "
+           "binary code" % (hit, seed, (back - 500) * REFERENCE_NS, len(ladder), moves))
 
 
 @pytest.mark.parametrize("sign", [0, 1])

@@ -111,6 +111,21 @@ def test_kit_schedule_waits_longer_on_bit_3(corner):
                                                         + tuning.KIT_BAND_SETTLE[3] - tuning.BAND_SETTLE[3])
 
 
+def test_schedule_lead_known_answer():
+    # band 8 at 150 ps + 550 ps x 8 / 63 = 219.8 ps, after bit 3's 0.3 ns at the slow corner's speed
+    estimate = tuning.Estimate(fastest=150e-12, slowest=700e-12, spread=0.0)
+    settings = [(0, 255), (8, 255), (8, 0)]
+    for lead in (0.0, 0.5, 1.0):
+        windows = tuning.schedule(settings, estimate, lead=lead)
+        period = 150e-12 + 550e-12 * 8 / 63
+        assert windows[1][1] - windows[1][0] == pytest.approx(0.3e-9 + lead * period)
+        assert windows[1][2] - windows[1][1] == pytest.approx(1.8 * period)
+        # a fine step waits FINE_SETTLE, whatever the lead
+        assert windows[2][1] - windows[2][0] == pytest.approx(tuning.FINE_SETTLE + lead * period)
+        assert windows[0][1] == pytest.approx(tuning.START_SETTLE + 150e-12)
+    assert tuning.schedule(settings, estimate) == tuning.schedule(settings, estimate, lead=tuning.LEAD)
+
+
 @pytest.mark.parametrize("name", ["tt", "fast"])
 def test_attempts_never_coarser_than_asked_below_the_standard_step(corner, monkeypatch, tmp_path, name):
     tried = []
@@ -258,7 +273,7 @@ def test_carries_known_dnl_on_uneven_steps(corner, monkeypatch, tmp_path):
     assert steps.ratio == pytest.approx(255 / 254.95, abs=2e-4)
 
 
-@pytest.mark.parametrize("cells, farthest, largest", [({6: 1.05, 2: 0.98}, 6, 6), ({2: 0.95, 6: 1.02}, 2, 2)])
+@pytest.mark.parametrize("cells, farthest, largest", [({3: 1.05, 2: 0.98}, 3, 3), ({2: 0.95, 4: 1.02}, 2, 2)])
 def test_carries_known_unary_steps(corner, monkeypatch, tmp_path, cells, farthest, largest):
     from benches.dco import carries
 
@@ -281,7 +296,7 @@ def test_carries_garbled_current_fails(corner, monkeypatch, tmp_path):
     codes = carries.sweep_codes()
     values = dac_current(codes)
     vectors = carries_vectors(values)
-    hold = codes.index((carries.UNARY_BINARY, 7))
+    hold = codes.index((carries.UNARY_BINARY, 3))
     vectors["i(vdac)"][(vectors["time"] > (hold + 0.5) * carries.HOLD) & (vectors["time"] < (hold + 1) * carries.HOLD)] = np.nan
     monkeypatch.setattr(spice, "run_stepped", lambda text, folder, name, stop, steps: vectors)
     with pytest.raises(spice.SimulationError, match="not finite"):
@@ -312,9 +327,10 @@ def test_carries_deck_caps_the_step_loosely(corner):
 def test_carries_deck_drives_the_unary_cells_as_a_thermometer(corner):
     from benches.dco import carries
 
-    text, _ = carries.deck([(0, 4), (128, 0), (128, 8)], {"fine": 1.7e-3, "unit": 0.8e-3})
-    assert "vunary3 unary3 0 pwl(0 {vdd*1} 8000.0p {vdd*1} 8020.0p {vdd*0} 16000.0p {vdd*0} 16020.0p {vdd*1})" in text
-    assert "vunary4 unary4 0 pwl(0 {vdd*0} 16000.0p {vdd*0} 16020.0p {vdd*1})" in text
+    text, _ = carries.deck([(0, 2), (128, 0), (128, 4)], {"fine": 1.7e-3, "unit": 0.8e-3})
+    assert "vunary1 unary1 0 pwl(0 {vdd*1} 8000.0p {vdd*1} 8020.0p {vdd*0} 16000.0p {vdd*0} 16020.0p {vdd*1})" in text
+    assert "vunary2 unary2 0 pwl(0 {vdd*0} 16000.0p {vdd*0} 16020.0p {vdd*1})" in text
+    assert "vunary4" not in text
     assert "vfine7 fine7 0 pwl(0 {vdd*0} 8000.0p {vdd*0} 8020.0p {vdd*1})" in text
 
 
@@ -322,9 +338,9 @@ def test_deck_holds_the_unary_cells_at_mid_count(corner):
     windows = tuning.schedule([(0, 255)], tuning.UNKNOWN)
     instance = next(line for line in tuning.deck([(0, 255)], windows).splitlines() if line.startswith("xdco "))
     fields = instance.split()
-    # band5..band0, fine7..fine0, then unary7..unary0
-    assert fields[15:23] == ["low"] * 4 + ["high"] * 4
-    assert fields[23:] == ["i_fine", "i_unit", "tap", "vdd", "0", "dco"]
+    # band5..band0, fine7..fine0, then unary3..unary0
+    assert fields[15:19] == ["low"] * 2 + ["high"] * 2
+    assert fields[19:] == ["i_fine", "i_unit", "tap", "vdd", "0", "dco"]
 
 
 def ring_vectors(period=200e-12, stop=2e-9):

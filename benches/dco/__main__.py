@@ -9,6 +9,10 @@ from mayvane.oscillator import overlap_pct
 
 TOP = tuning.CODES - 1
 TARGETS = (4.0e9, 4.5e9, 5.0e9)
+# Each band's period is the last whole one in its window of 1.8 periods, which already follows
+# its bits' settling by most of a period, so the table adds no lead. Against the lead of half a
+# period the bands moved by 6e-5 (median) and at most 0.1%, for 8 to 16% less time in a half.
+TABLE_LEAD = 0.0
 
 
 def startup(folder, kit):
@@ -71,7 +75,7 @@ def main():
     estimate, currents = startup(folder, kit)
     if full:
         steps = carries.measure(folder, currents)
-    table = tuning.band_table(folder, estimate, kit=kit)
+    table = tuning.band_table(folder, estimate, kit=kit, lead=TABLE_LEAD)
 
     # the band sweep must agree with the start-up run at the same setting
     fastest = table[(0, TOP)][0]

@@ -1,5 +1,5 @@
 from mayvane import spice
-from mayvane.dac import MID_COUNT
+from mayvane.dac import MID_COUNT, UNARY_CELLS
 
 REFERENCE_PERIOD = 4e-9
 REFERENCE_DELAY = 1e-9
@@ -30,7 +30,7 @@ OBSERVED = bits("gear", 2) + bits("word", 14)
 def ports(block):
     """Port list of each block, as the transistor cells have them."""
     return {
-        "dco": bits("band", 6) + bits("fine", 8) + bits("unary", 8) + ["i_fine", "i_unit", "tap", "vdd", "vss"],
+        "dco": bits("band", 6) + bits("fine", 8) + bits("unary", UNARY_CELLS) + ["i_fine", "i_unit", "tap", "vdd", "vss"],
         "divider": ["tap"] + bits("p", 4) + ["dtc_out", "div_rst", "div_out", "div_out_b", "vdd", "vss"],
         "dtc": ["ref"] + bits("code", 8) + ["i_dtc", "dtc_out", "vdd", "vss"],
         "saff": ["dtc_out", "div_out", "div_out_b", "q", "q_b", "vdd", "vss"],
@@ -198,7 +198,7 @@ def logic(vvp, registers, blocks, kit):
     """The RTL in Icarus through d_cosim, with bridges, and the kit driver into transistor blocks."""
     inputs = ["ref", "rst_n", "q"] + bits("count", 6)
     # in the port order of pll_cosim, each with the block it drives
-    groups = [("dco", bits("band", 6) + bits("fine", 8) + bits("unary", 8)), ("divider", bits("p", 4)),
+    groups = [("dco", bits("band", 6) + bits("fine", 8) + bits("unary", UNARY_CELLS)), ("divider", bits("p", 4)),
               ("dtc", bits("code", 8)), ("divider", ["div_rst"])]
     outputs = [net for _, nets in groups for net in nets]
     driven = [net for block, nets in groups if blocks[block] == "transistor" for net in nets]
@@ -233,7 +233,7 @@ def logic(vvp, registers, blocks, kit):
 def loop(name, blocks, osdi, vvp, registers, dco_parameters, dtc_parameters, stop, kit, shifts=(), attempt=0,
          divider_parameters=""):
     saved = (["tap", "div_out", "dtc_out", "q", "ref", "div_rst"] + OBSERVED + bits("p", 4) + bits("fine", 8)
-             + bits("unary", 8))
+             + bits("unary", UNARY_CELLS))
     return "\n".join([
         "mayvane loop closed through the logic",
         header(blocks),
@@ -289,7 +289,7 @@ def dco_code(name, band, fine, stop, kit, attempt=0):
         bias(blocks, kit),
         static_bits(bits("band", 6), band, kit),
         static_bits(bits("fine", 8), fine, kit),
-        static_bits(bits("unary", 8), MID_CELLS, kit),
+        static_bits(bits("unary", UNARY_CELLS), MID_CELLS, kit),
         instance("dco", blocks),
         kick(blocks),
         output_load(blocks),

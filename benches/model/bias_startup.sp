@@ -1,5 +1,5 @@
 * bias from power-up: the supply ramps from zero with en tied high, into the ring's
-* fine diode, the fine DAC at code 128 with four unit cells on and the DTC's diode, each behind a meter
+* fine diode, the fine DAC at code 128 with two unit cells on and the DTC's diode, each behind a meter
 
 vsup vdd 0 pwl(0 0 1n {vdd})
 xtie 0 vdd en TIEHIx1_ASAP7_75t_R
@@ -8,7 +8,7 @@ xbias en bias_fine bias_unit bias_dtc vdd 0 bias
 vfine bias_fine i_fine 0
 vunit bias_unit i_unit 0
 vdtc bias_dtc i_dtc 0
-xdac vdd 0 0 0 0 0 0 0 0 0 0 0 vdd vdd vdd vdd i_unit dac_out vdd 0 fine_dac
+xdac vdd 0 0 0 0 0 0 0 0 0 vdd vdd i_unit dac_out vdd 0 fine_dac
 vdac dac_out i_fine 0
 .include ../bias_loads.sp
 xfine_load i_fine 0 ring_fine_diode

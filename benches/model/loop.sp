@@ -25,7 +25,7 @@ Ainputs [ref rst_n] [ref_d rst_n_d] bridge_in
 Alogic [ref_d rst_n_d q_d count5_d count4_d count3_d count2_d count1_d count0_d]
 + [band5_d band4_d band3_d band2_d band1_d band0_d
 + fine7_d fine6_d fine5_d fine4_d fine3_d fine2_d fine1_d fine0_d
-+ unary7_d unary6_d unary5_d unary4_d unary3_d unary2_d unary1_d unary0_d
++ unary3_d unary2_d unary1_d unary0_d
 + p3_d p2_d p1_d p0_d
 + code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d div_rst_d
 + gear1_d gear0_d
@@ -36,11 +36,11 @@ Alogic [ref_d rst_n_d q_d count5_d count4_d count3_d count2_d count1_d count0_d]
 * DCO: period from the codes, its frequency integrated into excess phase in cycles against fc
 Acodes [band5_d band4_d band3_d band2_d band1_d band0_d
 + fine7_d fine6_d fine5_d fine4_d fine3_d fine2_d fine1_d fine0_d
-+ unary7_d unary6_d unary5_d unary4_d unary3_d unary2_d unary1_d unary0_d] [band5 band4 band3 band2 band1 band0
-+ fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 unary7 unary6 unary5 unary4 unary3 unary2 unary1 unary0] bridge_out
++ unary3_d unary2_d unary1_d unary0_d] [band5 band4 band3 band2 band1 band0
++ fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 unary3 unary2 unary1 unary0] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high=1 out_undef=0 t_rise=20p t_fall=20p
 Ndco band5 band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
-+ unary7 unary6 unary5 unary4 unary3 unary2 unary1 unary0 phase 0 dco_fit
++ unary3 unary2 unary1 unary0 phase 0 dco_fit
 .model dco_fit dco_phase period_base={period_base} band_weight5={band_weight5} band_weight4={band_weight4}
 + band_weight3={band_weight3} band_weight2={band_weight2} band_weight1={band_weight1} band_weight0={band_weight0}
 + band_bend2={band_bend2} band_bend3={band_bend3} band_bend4={band_bend4}
@@ -111,7 +111,7 @@ Aobserved [q_d gear1_d gear0_d div_rst_d] [q gear1 gear0 div_rst] bridge_out
 
 .save v(lag) v(phase) v(threshold) v(delay) v(hold) v(q) v(p3) v(p2) v(p1) v(p0) v(master) v(gear1) v(gear0)
 + v(fine7) v(fine6) v(fine5) v(fine4) v(fine3) v(fine2) v(fine1) v(fine0) v(div_rst)
-+ v(unary7) v(unary6) v(unary5) v(unary4) v(unary3) v(unary2) v(unary1) v(unary0)
++ v(unary3) v(unary2) v(unary1) v(unary0)
 + v(band5) v(band4) v(band3) v(band2) v(band1) v(band0)
 .tran 5p 804n 0 20p
 .control

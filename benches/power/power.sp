@@ -13,7 +13,7 @@ xref 0 logic ref_drive ref BUFx2_ASAP7_75t_R
 xrst 0 logic rst_drive div_rst BUFx2_ASAP7_75t_R
 
 xpll ref en band5 band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
-+ unary7 unary6 unary5 unary4 unary3 unary2 unary1 unary0
++ unary3 unary2 unary1 unary0
 + p3 p2 p1 p0 div_rst code7 code6 code5 code4 code3 code2 code1 code0
 + clk_out bbpd bbpd_b count5 count4 count3 count2 count1 count0 ref_rt vdd 0 pll_analog
 

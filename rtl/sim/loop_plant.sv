@@ -7,7 +7,7 @@ module loop_plant #(
   input  logic        clk,
   input  logic [5:0]  band,
   input  logic [7:0]  fine,
-  input  logic [7:0]  unary,
+  input  logic [3:0]  unary,
   input  logic        div_rst,
   input  logic [3:0]  p,
   input  logic [7:0]  dtc_code,
@@ -53,15 +53,15 @@ module loop_plant #(
   integer used_code = 0;
   integer release_code = 0;
 
-  // Four unit cells on give the binary code's own frequency, each cell steps unary_step
+  // Two unit cells on give the binary code's own frequency, each cell steps unary_step
   // codes, and the binary codes from carry_code up sit carry_dnl codes off. A stuck band
   // holds the ring off the band code it is given.
   function automatic real dco(input integer band_code, input integer fine_code,
-                              input logic [7:0] cells);
+                              input logic [3:0] cells);
     integer used;
     real    code;
     used = (stuck_band >= 0) ? stuck_band : band_code;
-    code = fine_code + ((fine_code >= carry_code) ? carry_dnl : 0.0) + unary_step * ($countones(cells) - 4);
+    code = fine_code + ((fine_code >= carry_code) ? carry_dnl : 0.0) + unary_step * ($countones(cells) - 2);
     return f0 * (1.0 + fine_step * code) / (1.0 + band_step * used);
   endfunction
 

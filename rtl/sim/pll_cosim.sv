@@ -7,7 +7,7 @@ module pll_cosim (
   input  logic [5:0] count,
   output logic [5:0]  band,
   output logic [7:0]  fine,
-  output logic [7:0]  unary,
+  output logic [3:0]  unary,
   output logic [3:0]  p,
   output logic [7:0]  dtc_code,
   output logic        div_rst,
@@ -46,7 +46,8 @@ module pll_cosim (
   end
 
   logic [5:0] band_core;
-  logic [7:0] fine_core, unary_core, code_core;
+  logic [7:0] fine_core, code_core;
+  logic [3:0] unary_core;
   logic [3:0] p_core;
   logic       div_rst_core;
   logic [1:0] gear_core;

@@ -13,7 +13,8 @@ module tb_cold;
   logic [15:0] n_frac = 16'd16384;
   logic [11:0] track_gain = 12'd512;
   logic [5:0]  band, found_band;
-  logic [7:0]  fine, unary, dtc_code;
+  logic [7:0]  fine, dtc_code;
+  logic [3:0]  unary;
   logic [11:0] found_gain;
   logic [3:0]  p;
   logic        div_rst;
@@ -63,7 +64,7 @@ module tb_cold;
       #(PERIOD / 2 - 1) loss = dut.lock_detect.loss;
       #1 clk = 1'b1;
       #2 $display("edge %0d state %0d band %0d fine %0d binary %0d cells %0d div_rst %0d gear %0d hold %0d bbpd %0d loss %0d integral %0d error %0.4f",
-                  edge_count, dut.sequencer.state, band, fine + $countones(unary) - 4, fine,
+                  edge_count, dut.sequencer.state, band, fine + $countones(unary) - 2, fine,
                   $countones(unary), div_rst, gear, dut.hold, bbpd,
                   loss, dut.loop_filter.integral, plant.error_ps());
       #(PERIOD / 2 - 2) clk = 1'b0;

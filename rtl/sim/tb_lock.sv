@@ -21,7 +21,8 @@ module tb_lock;
   logic [15:0] reg_write_data = 16'd0;
   logic [15:0] reg_read_data;
   logic [5:0]  band, found_band;
-  logic [7:0]  fine, unary, dtc_code;
+  logic [7:0]  fine, dtc_code;
+  logic [3:0]  unary;
   logic [11:0] found_gain;
   logic [3:0]  p;
   logic        div_rst, locked;
@@ -162,7 +163,7 @@ module tb_lock;
       // the loss flags and the filter's gear were sampled before this edge, so
       // they show what it registered
       #4 $display("edge %0d state %0d band %0d fine %0d binary %0d cells %0d div_rst %0d gear %0d locked %0d loss %0d rail %0d short %0d long %0d timeout %0d found %0d bbpd %0d whole %0d climb %0d integral %0d loop %0d code %0d dtc_gain %0d square %0d cal %0d error %0.3f",
-                  edge_count, dut.sequencer.state, band, fine + $countones(unary) - 4, fine,
+                  edge_count, dut.sequencer.state, band, fine + $countones(unary) - 2, fine,
                   $countones(unary), div_rst, gear, locked, flags[4],
                   flags[3], flags[2], flags[1], flags[0], found_band, bbpd,
                   dut.loop_filter.integral[24:17], flags[6:5], dut.loop_filter.integral,

@@ -15,3 +15,5 @@ Sharing the upper gates of the cells' stacks cuts the devices but couples the ce
 Four shared gates took 61.8 CPU-s where separate stacks took 66.3 in the same pair, 7% less, for a bow of 1% at the ends, so the cells keep separate stacks. The weights of the eight gates in a unit's current are 3.6 to 4.5 /V at tt (a 1 mV delvtrand on one gate of a DC unit stack), near equal, so a cell's own drain-side gate alone would set 0.77% of mismatch against the other cells where separate stacks give 2.3%.
 
 Runs: the band-table deck by hand with and without the cells and with four shared gates (scratch, tt, schematic), the carries deck with 0, 4, 5, 6 and 7 shared gates (scratch, tt, schematic), and the DC stack deck (scratch, tt).
+
+The cells were later cut to four, with the binary code held within one code of the integrator (notes: Four unit cells in place of eight, and two that toggle the binary code; DCO bench CPU with four unit cells).
