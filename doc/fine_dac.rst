@@ -98,7 +98,7 @@ The dco bench measures the major carries from the DAC's current into the ring's 
      - -0.0098
    * - DNL of 159 to 160
      - -0.0007
-     - -0.0003
+     - -0.0004
      - -0.0010
    * - DNL of 191 to 192
      - -0.0022
@@ -117,9 +117,9 @@ The dco bench measures the major carries from the DAC's current into the ring's 
      - 523.7 uA
      - 1225.2 uA
    * - DAC current at code 255, two unit cells on
-     - 467.1 uA
-     - 317.3 uA
-     - 713.6 uA
+     - 463.5 uA
+     - 314.9 uA
+     - 708.1 uA
 
 The carries are all within 0.01 LSB. The carry at 127 to 128, where every unit changes its switch, is the largest, because the fine diode's voltage rises with the code (by 17.5 mV from code 0 to code 255 at tt) and takes drain-source voltage from every unit. With the 480 nm units it was within 0.0004 LSB. With the switches at unequal current densities the carries were short by 0.16 to 0.33 LSB (note: Major carries short by a fifth to a third of an LSB).
 
@@ -137,21 +137,21 @@ The fine span is f(255) / f(0) - 1 of each band. The fine step is the band's mea
      - slow
      - fast
    * - fine span over the 64 bands
-     - 9.26 to 9.65%
-     - 9.58 to 9.95%
-     - 9.57 to 9.90%
+     - 9.18 to 9.89%
+     - 9.64 to 9.97%
+     - 9.56 to 9.86%
    * - fine step at 4.0 GHz (per LSB)
      - 0.0360%
-     - 0.0375%
+     - 0.0372%
      - 0.0360%
    * - fine step at 4.5 GHz
-     - 0.0357%
+     - 0.0358%
      - 0.0372%
      - 0.0357%
    * - fine step at 5.0 GHz
+     - 0.0365%
      - 0.0361%
-     - 0.0362%
-     - 0.0358%
+     - 0.0359%
 
 Unit cells
 ----------
@@ -171,17 +171,17 @@ The carries deck of the dco bench also steps the cells. After the binary codes, 
      - slow
      - fast
    * - cell step farthest from one LSB (unary_step_lsb)
-     - 1.0001 (step to 1)
+     - 1.0000 (step to 1)
      - 0.9993 (step to 1)
      - 1.0001 (step to 1)
    * - mean cell step over the LSB (unary_ratio)
      - 1.00002
-     - 0.99990
+     - 0.99982
      - 1.00006
    * - largest own DNL of the cells (unary_dnl_worst)
-     - -0.00005
-     - -0.00065
-     - -0.00006
+     - -0.00002
+     - -0.00053
+     - 0.00002
 
 The random error of a cell is its unit's, 2.3% of a step (one sigma) at tt from the unit's gate area, against 0.37 LSB at the binary MSB carry. In lock one to three cells are on, so the loop gain is the mean step of the one or two cells that switch.
 

@@ -13,4 +13,18 @@ A shorter start from zero supply was not tried. At tt the ring's period at band 
 
 A band's period is the last whole one in its window of 1.8 periods, and the window begins once its bits have settled, so most of a period already lies between the settling and the period that is measured. The band table therefore runs with no lead (`TABLE_LEAD` in the bench), while the start-up and code runs and the other benches' tuning decks keep the lead of half a period. Against the bench run before both changes (eight cells, the lead, same machine), the band table of the tt run at wire scale 1 moved by -8.4e-4 at code 0 and -6.0e-4 at code 255 (median), the two LSB of the cells, and by at most -3.2e-3 at band 40, code 0, the band that follows bit 4's opening through its BUFx2 and that earlier runs showed 0.26% apart (note: Tuning decks within the CI budget).
 
+The bench with both kept levers, each setting run alone with `-j 1` (two ngspice processes at most) on the shared eight-core machine with a load of about 4 to 7 from other work:
+
+| Run (schematic) | ngspice CPU | Against eight cells | f_low | f_high | overlap | fine_share |
+|---|---|---|---|---|---|---|
+| tt, wire scale 1 | 324.1 s | 349.7 s | 2.1962 GHz | 9.6103 GHz | 72.08% | 42.07% |
+| tt, wire scale 2 | 305.7 s | 287.6 s | 2.1959 GHz | 9.5340 GHz | 72.03% | 42.05% |
+| slow, wire scale 1 | 429.7 s | 511.5 s | 1.3040 GHz | 6.4358 GHz | 52.81% | 41.61% |
+| slow, wire scale 2 | 297.2 s | 402.0 s | 1.3038 GHz | 6.3743 GHz | 51.62% | 41.63% |
+| fast, wire scale 1 | 341.1 s | 410.9 s | 3.8295 GHz | 14.254 GHz | 84.36% | 42.46% |
+| fast, wire scale 2 | 252.5 s | 318.1 s | 3.8291 GHz | 14.160 GHz | 83.44% | 42.46% |
+| all six | 1950.3 s (32.5 min) | 2279.8 s (38.0 min) | | | | |
+
+The six runs took 14% less than with eight cells, and are still 2.5 minutes over the line of 30 in this run. The paired decks above, which saw equal load, put the kept levers at 19% (fast half) to 26% (slow half) of a band-table half and 12% of every other deck that holds the DAC, about 1840 s over the figures with eight cells, so the bench stays near its line rather than inside it. Per-point CPU moved from 4.1 to 6.2 ms between decks of the same corner in these runs as the machine's load changed, which alone is as large as the excess. The codes of 4.0, 4.5 and 5.0 GHz took 4 to 6 single-code runs a corner (86 s of analysis at tt), about a quarter of each run at wire scale 1, and each spends 6 of its 8.5 ns settling the bias from zero supply.
+
 Runs: the pairs above by hand from the run decks of a bench run of the parent revision at tt (scratch, schematic), and the dco bench at tt, slow and fast at wire scales 1 and 2 on this revision (schematic).
