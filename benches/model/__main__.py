@@ -1,4 +1,3 @@
-import re
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -6,14 +5,13 @@ import numpy as np
 from benches.model import blocks, fine_step
 from mayvane import driver, model, spice, tuning
 from mayvane.bias import settling_time
+from mayvane.model_deck import (FIRST_EDGE, RECOVERY_CONFIRM, RECOVERY_WINDOW, REFERENCE_PERIOD, built, dtc_gain,
+                                events, model_deck, recovery, released_compares, split_code, word_registers)
 from mayvane.oscillator import pick_band
 from mayvane.waveform import MeasurementError, crossings
 
 HERE = spice.ROOT / "benches" / "model"
-DECK = HERE / "loop.sp"
 
-REFERENCE_PERIOD = 4e-9
-FIRST_EDGE = 1e-9
 TARGETS = (4.0e9, 4.5e9, 5.0e9)
 
 # fine codes each side of the lock code for the local gain
@@ -50,9 +48,6 @@ UPSET_SPAN = 1500e-9
 FLIPS = (("msb", 32), ("bit0", 1))
 PHASE_HIT = 200e-12
 HIT_RELEASE = 0.0
-RECOVERY_WINDOW = 20
-RECOVERY_CONFIRM = 64
-EVENT = re.compile(r"pll_cosim: edge (\d+) +(lock|unlock|loss)\b")
 
 # cold start at each word, released at both ends and the middle of the DCO period that
 # the blocks bench allows (release_error_cycles), with the DCO's cycles at three places
@@ -67,15 +62,6 @@ COLD_STOP = 3.3e-6
 BIAS_STOP = 100e-9
 BIAS_WAIT = 64 * 4e-9
 BIAS_OPTIONS = ("abstol=1e-10 reltol=1e-4 method=gear", "abstol=1e-10 reltol=1e-4 method=gear cshunt=1e-17")
-
-
-def built(product, sources):
-    path = spice.ROOT / product
-    if not path.exists():
-        raise spice.SimulationError("%s is missing: run make rtl model" % product)
-    if path.stat().st_mtime < max(source.stat().st_mtime for source in sources):
-        raise spice.SimulationError("%s is older than its sources: run make rtl model" % product)
-    return path
 
 
 def parallel(jobs):
@@ -242,62 +228,6 @@ def describe(key):
     return "%.1f GHz, sigma_t %.1f ps, count error %s" % (target / 1e9, sigma * 1e12, "high" if sign > 0 else "low")
 
 
-def model_deck(parameters, registers, vvp, osdi, stop, name="model_loop"):
-    """The loop deck with this corner's parameters, registers, paths and stop time."""
-    text = DECK.read_text()
-    for parameter, value in parameters.items():
-        text, count = re.subn(r"(?m)(^\.param .*\b%s=)\S+" % parameter, r"\g<1>%.10g" % value, text)
-        if count != 1:
-            raise spice.SimulationError("loop deck: parameter %s found %d times" % (parameter, count))
-    arguments = " ".join('"+%s=%d"' % item for item in registers.items())
-    replacements = [
-        (r'sim_args=\[.*\]', 'sim_args=["%s" %s]' % (vvp, arguments)),
-        (r"(?m)^pre_osdi .*$", "pre_osdi %s" % osdi),
-        (r"(?m)^write .*$", "write %s.raw" % name),
-        (r"(?m)^\.tran .*$", ".tran 5p %.6g 0 20p" % stop),
-    ]
-    for pattern, replacement in replacements:
-        text, count = re.subn(pattern, lambda match: replacement, text)
-        if count != 1:
-            raise spice.SimulationError("loop deck: %r found %d times" % (pattern, count))
-    return text
-
-
-def split_code(code):
-    whole = int(np.floor(code))
-    fraction = int(round((code - whole) * 64))
-    return (whole + 1, 0) if fraction == 64 else (whole, fraction)
-
-
-def dtc_gain(fc, lsb):
-    gain = int(round(1 / (fc * lsb)))
-    if not 0 < gain < 256:
-        raise spice.SimulationError("DTC gain %d does not fit 8 bits" % gain)
-    return gain
-
-
-def word_registers(word):
-    return {"nint": int(word), "nfrac": int(round((word - int(word)) * 65536))}
-
-
-def released_compares(vectors, stop, label):
-    """Compare times from the divider's release to stop, errors there, fine codes and gears."""
-    time = vectors["time"]
-    edges = FIRST_EDGE + 5e-12 + REFERENCE_PERIOD * np.arange(int((stop - FIRST_EDGE) / REFERENCE_PERIOD))
-    held = np.interp(edges, time, vectors["v(hold)"]) > 0.5
-    if not np.any(held):
-        raise spice.SimulationError("%s: the divider was never held for its release" % label)
-    first = np.flatnonzero(held)[-1] + 1
-    edges = edges[first:]
-    if edges.size < 2 * LAST_COMPARES:
-        raise spice.SimulationError("%s: %d compares after the release" % (label, edges.size))
-    errors = np.interp(edges, time, vectors["v(lag)"]) * 1e-12
-    codes = sum(np.interp(edges + REFERENCE_PERIOD / 4, time, vectors["v(fine%d)" % bit]) * 2 ** bit
-                for bit in range(8))
-    gears = 2 * np.interp(edges, time, vectors["v(gear1)"]) + np.interp(edges, time, vectors["v(gear0)"])
-    return edges, errors, codes, gears
-
-
 def tracking_setup(fit, line, dtc_delay, lsb, offset):
     """Parameters and registers of the deck started in tracking at WORD from its preset code."""
     fc = WORD / REFERENCE_PERIOD
@@ -324,28 +254,6 @@ def closed_loop(folder, fit, line, dtc_delay, lsb, offset, vvp, osdi):
     if np.any(np.abs(gears - TRACKING_GEAR) > 0.1):
         raise spice.SimulationError("model run: the logic left the tracking gear")
     return edges, errors, codes
-
-
-def events(folder, label):
-    """(edge, event) of each lock, unlock and loss that the co-simulated logic logged in a run."""
-    log = folder / (label + ".log")
-    if not log.exists():
-        raise spice.SimulationError("%s: no log" % label)
-    text = log.read_text(errors="replace")
-    found = [(int(edge), event) for edge, event in EVENT.findall(text)]
-    if len(found) != text.count("pll_cosim:"):
-        raise spice.SimulationError("%s: %d of the logic's %d event lines read" % (label, len(found),
-                                                                                  text.count("pll_cosim:")))
-    return found
-
-
-def recovery(edges, errors, held, upset):
-    """Time from upset to the first compare after it from which every mean of RECOVERY_WINDOW compares
-    stays within 5 ps, with no compare in a window taken while the divider was held."""
-    after = edges > upset
-    index = model.lock_index(errors[after], peak_limit=None, window=RECOVERY_WINDOW, confirm=RECOVERY_CONFIRM,
-                             held=held[after])
-    return edges[after][index] - upset
 
 
 def upset_run(folder, setup, label, vvp, osdi, release=0.0, flip_mask=0, hit=0.0):

@@ -13,6 +13,7 @@ mayvane phase-domain loop model
 .param fine_slope=-0.043819 fine_curve=0.0038234 fine_cube=-0.00034323
 .param dtc_delay=108.17p dtc_lsb=1.6537p detector_offset=-0.118p start_error=-10p count_phase=0
 .param upset_time=1u restart_error=0 hit_cycles=0
+.param drift=0 drift_start=0 drift_span=1n
 
 * reference, the divider's update one and a half nanoseconds before each of its
 * edges, and the reset, released after the first reference edge
@@ -34,13 +35,16 @@ Alogic [ref_d rst_n_d q_d count5_d count4_d count3_d count2_d count1_d count0_d]
 + sim_args=["build/rtl/pll_cosim.vvp" "+nint=18" "+nfrac=16384" "+gain=133" "+band=23" "+fine=142" "+fraction=57" "+kp=576" "+gear=3" "+length=32" "+preset=2" "+cold=0"]
 
 * DCO: period from the codes, its frequency integrated into excess phase in cycles against fc,
+* a drift of its frequency by the fraction drift, ramped in over drift_span from drift_start,
 * and a phase hit of hit_cycles at upset_time in series with it
 Acodes [band5_d band4_d band3_d band2_d band1_d band0_d
 + fine7_d fine6_d fine5_d fine4_d fine3_d fine2_d fine1_d fine0_d] [band5 band4 band3 band2 band1 band0
 + fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high=1 out_undef=0 t_rise=20p t_fall=20p
 Ndco band5 band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 integrated 0 dco_fit
-Vhit phase integrated PWL(0 0 {upset_time} 0 {upset_time + 10p} {hit_cycles})
+Bdrift drifted integrated V=fc*drift*(min(max(time - drift_start, 0), drift_span)^2/(2*drift_span)
++ + max(time - drift_start - drift_span, 0))
+Vhit phase drifted PWL(0 0 {upset_time} 0 {upset_time + 10p} {hit_cycles})
 .model dco_fit dco_phase period_base={period_base} band_weight5={band_weight5} band_weight4={band_weight4}
 + band_weight3={band_weight3} band_weight2={band_weight2} band_weight1={band_weight1} band_weight0={band_weight0}
 + band_bend2={band_bend2} band_bend3={band_bend3} band_bend4={band_bend4}

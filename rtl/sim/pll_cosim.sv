@@ -35,6 +35,18 @@ module pll_cosim (
   integer      edge_count = 0;
   logic        locked_before = 1'b0;
 
+  // test only: N.f written through the register port (N_FRAC after edge write_at, N_INT after
+  // the next), and registers 6 to 11 read through it after every report-th edge, each read logged
+  integer      write_at = -1;
+  integer      write_int = 0;
+  integer      write_frac = 0;
+  integer      report = 0;
+  integer      reading = 0;
+  logic        reg_write = 1'b0;
+  logic [3:0]  reg_address = 4'd0;
+  logic [15:0] reg_write_data = 16'd0;
+  logic [15:0] reg_read_data;
+
   // registers from plusargs, so one compiled image serves every bench
   initial begin
     integer value;
@@ -53,6 +65,10 @@ module pll_cosim (
     if ($value$plusargs("flip_at=%d", value)) flip_at = value;
     if ($value$plusargs("flip_mask=%d", value)) flip_mask = value;
     if ($value$plusargs("events=%d", value)) events = value;
+    if ($value$plusargs("write_at=%d", value)) write_at = value;
+    if ($value$plusargs("write_int=%d", value)) write_int = value;
+    if ($value$plusargs("write_frac=%d", value)) write_frac = value;
+    if ($value$plusargs("report=%d", value)) report = value;
   end
 
   logic [5:0] band_core;
@@ -65,7 +81,7 @@ module pll_cosim (
     .clk, .rst_n, .cold_start, .bbpd, .count, .n_int, .n_frac, .dtc_gain, .calibrate,
     .preset_band, .preset_fine, .preset_fraction, .preset_length, .track_gain, .first_gear,
     .gear_length,
-    .reg_write(1'b0), .reg_address(4'd0), .reg_write_data(16'd0), .reg_read_data(), .locked(),
+    .reg_write, .reg_address, .reg_write_data, .reg_read_data, .locked(),
     .band(band_core), .fine(fine_core), .p(p_core), .dtc_code(code_core),
     .div_rst(div_rst_core), .gear(gear_core), .found_band(), .found_gain()
   );
@@ -82,12 +98,35 @@ module pll_cosim (
         $display("pll_cosim: edge %0d %s", edge_count, logic_core.locked ? "lock" : "unlock");
       if (events != 0 && logic_core.loss)
         $display("pll_cosim: edge %0d loss", edge_count);
+      if (events != 0 && logic_core.timeout)
+        $display("pll_cosim: edge %0d timeout", edge_count);
       locked_before = logic_core.locked;
       if (edge_count == flip_at) begin
         #5 flipped = logic_core.band_register ^ flip_mask[5:0];
         force logic_core.band_register = flipped;
         #1 release logic_core.band_register;
       end
+    end
+  end
+
+  // The port is driven 5 ps after each edge, so the edge after takes it. read_data then holds the
+  // register addressed before that edge.
+  always @(posedge clk) begin
+    #5;
+    if (rst_n && write_at >= 0 && (edge_count == write_at || edge_count == write_at + 1)) begin
+      reg_write = 1'b1;
+      reg_address = (edge_count == write_at) ? 4'd0 : 4'd1;
+      reg_write_data = (edge_count == write_at) ? write_frac[15:0] : write_int[15:0];
+      reading = 0;
+    end else if (rst_n) begin
+      reg_write = 1'b0;
+      if (reading != 0) begin
+        $display("pll_cosim: edge %0d read %0d %0d", edge_count, reading, reg_read_data);
+        reading = (reading == 11) ? 0 : reading + 1;
+      end else if (report > 0 && edge_count % report == 0) begin
+        reading = 6;
+      end
+      reg_address = reading[3:0];
     end
   end
 
