@@ -3,6 +3,7 @@ import re
 import numpy as np
 
 from mayvane import model, spice
+from mayvane.dac import MID_COUNT, UNARY_CELLS
 
 DECK = spice.ROOT / "benches" / "model" / "loop.sp"
 
@@ -79,6 +80,8 @@ def released_compares(vectors, stop, label, least=64):
     errors = np.interp(edges, time, vectors["v(lag)"]) * 1e-12
     codes = sum(np.interp(edges + REFERENCE_PERIOD / 4, time, vectors["v(fine%d)" % bit]) * 2 ** bit
                 for bit in range(8))
+    codes += sum(np.interp(edges + REFERENCE_PERIOD / 4, time, vectors["v(unary%d)" % cell])
+                 for cell in range(UNARY_CELLS)) - MID_COUNT
     gears = 2 * np.interp(edges, time, vectors["v(gear1)"]) + np.interp(edges, time, vectors["v(gear0)"])
     return edges, errors, codes, gears
 

@@ -5,6 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from mayvane import spice
+from mayvane.dac import MID_COUNT, thermometer
 from mayvane.oscillator import pick_band, stage_cycle
 from mayvane.waveform import MeasurementError, crossings
 
@@ -168,9 +169,10 @@ def deck(settings, windows, meters=False, saves=(), options=OPTIONS[0], step=STE
     fine_net, unit_net, dtc_net = ("bias_fine", "bias_unit", "bias_dtc") if meters else ("i_fine", "i_unit", "i_dtc")
     band_ports = " ".join(ports["band%d" % bit] for bit in range(5, -1, -1))
     fine_ports = " ".join(ports["fine%d" % bit] for bit in range(7, -1, -1))
+    unary_ports = " ".join("high" if level else "low" for level in reversed(thermometer(MID_COUNT)))
     lines += [
         "xbias high %s %s %s vdd 0 bias" % (fine_net, unit_net, dtc_net),
-        "xdco %s %s i_fine i_unit tap vdd 0 dco" % (band_ports, fine_ports),
+        "xdco %s %s %s i_fine i_unit tap vdd 0 dco" % (band_ports, fine_ports, unary_ports),
         ".include %s" % (spice.ROOT / "benches" / "bias_loads.sp"),
         "xdtc_load i_dtc 0 dtc_diode",
     ]
@@ -353,13 +355,20 @@ def find_codes(target_hz, folder, table=None, estimate=None, power=False, kit=No
 
 
 def supply_power(vectors, start, stop):
-    """Mean power of the vsup supply over the whole periods between start and stop."""
+    """Mean power of the vsup supply over the whole periods between start and stop.
+
+    A window of 1.8 periods holds two rising edges or, failing that, two falling edges, so the
+    periods run between rising edges where there are two and between falling edges otherwise.
+    """
     corner = spice.corner()
     time = vectors["time"]
-    edges = crossings(time, vectors["v(xdco.xring.n4)"], corner["vdd"] / 2, "rise")
-    edges = edges[(edges >= start) & (edges <= stop)]
-    if edges.size < 2:
-        raise spice.SimulationError("fewer than two rising edges for the supply power")
+    for direction in ("rise", "fall"):
+        edges = crossings(time, vectors["v(xdco.xring.n4)"], corner["vdd"] / 2, direction)
+        edges = edges[(edges >= start) & (edges <= stop)]
+        if edges.size >= 2:
+            break
+    else:
+        raise spice.SimulationError("fewer than two rising or two falling edges for the supply power")
     inside = (time > edges[0]) & (time < edges[-1])
     points = np.concatenate(([edges[0]], time[inside], [edges[-1]]))
     current = np.interp(points, time, vectors["i(vsup)"])

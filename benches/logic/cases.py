@@ -5,6 +5,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from mayvane import model, registers, spice
+from mayvane.dac import UNARY_CELLS, dco_code
 from mayvane.model_deck import (FIRST_EDGE, RECOVERY_CONFIRM, RECOVERY_WINDOW, REFERENCE_PERIOD, dtc_gain,
                                 every_compare, recovery, released_compares, split_code, word_registers)
 from mayvane.waveform import MeasurementError
@@ -139,6 +140,13 @@ class Run:
         when = edge_time(edge) + REFERENCE_PERIOD / 4
         return int(round(sum(np.interp(when, self.vectors["time"], self.vectors["v(%s%d)" % (prefix, bit)]) * 2 ** bit
                              for bit in range(bits))))
+
+    def fine(self, edge):
+        """Fine code that the DCO sees a quarter period after reference edge `edge`."""
+        when = edge_time(edge) + REFERENCE_PERIOD / 4
+        cells = int(round(sum(np.interp(when, self.vectors["time"], self.vectors["v(unary%d)" % cell])
+                              for cell in range(UNARY_CELLS))))
+        return int(dco_code(self.codes("fine", 8, edge), cells))
 
     def gear(self, edge):
         when = edge_time(edge) + REFERENCE_PERIOD / 4
@@ -382,7 +390,7 @@ class Cases:
         if not losses:
             return {case.notes["figure"]: None}
         loss = losses[0]
-        fine = run.codes("fine", 8, loss - 1)
+        fine = run.fine(loss - 1)
         fields = registers.status(registers.last(run.reads, registers.STATUS, after=loss))
         check("rail", fine == 255 and fields["cause"] == 2,
               "fine %d before the loss, STATUS cause %s" % (fine, registers.CAUSES[fields["cause"]]))
