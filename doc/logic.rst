@@ -54,7 +54,7 @@ The cold start runs the steps below. Edges are counted from the first rising edg
      - from 658
      - gear 3 with the measured gain
 
-Tracking thus starts 658 cycles (2632 ns) after the release of reset, and lock is declared 96 cycles later at the soonest, because the 64-cycle spans run from gear 1 and the first span wholly in tracking ends at edge 753. With the DTC gain calibration on and a fractional word, lock is reported 512 cycles after tracking begins at the soonest (DTC gain calibration). These cycle counts are asserted by tests/test_rtl_cold.py. In the testbench's plant (tb_cold, three corners, N.f of 16.0, 18.25 and 20.0, releases at -0.5, 0 and +0.5 DCO period, two seeds and count phases, 2 ps rms compare jitter), every mean of 20 compares stayed under 5 ps and no single error exceeded 10 ps from 32 to 38 compares after the start of gear 2, 2568 to 2592 ns after reset. Gears of 64 cycles locked 84 ns later at worst, and a gear 1 of 32 cycles left the handover too far off for gear 2 and tracking, up to 3.44 us. The model bench was not run with this logic, so the model's cold lock is not known. The budget's lock-time table lists the earlier cold start of 32-cycle counts and gears.
+Tracking thus starts 658 cycles (2632 ns) after the release of reset, and lock is declared 96 cycles later at the soonest, because the 64-cycle spans run from gear 1 and the first span wholly in tracking ends at edge 753. With the DTC gain calibration on and a fractional word, lock is reported 512 cycles after tracking begins at the soonest (DTC gain calibration). These cycle counts are asserted by tests/test_rtl_cold.py. In the testbench's plant (tb_cold, three corners, N.f of 16.0, 18.25 and 20.0, releases at -0.5, 0 and +0.5 DCO period, two seeds and count phases, 2 ps rms compare jitter), every mean of 20 compares stayed under 5 ps and no single error exceeded 10 ps from 32 to 38 compares after the start of gear 2, 2568 to 2592 ns after reset. Gears of 64 cycles locked 84 ns later at worst, and a gear 1 of 32 cycles left the handover too far off for gear 2 and tracking, up to 3.44 us. Closed around the phase-domain model with its tt parameters, cold starts at the same words locked 2441 to 2445 ns after reset (section Logic bench). The budget's lock-time table lists the earlier cold start of 32-cycle counts and gears.
 
 DCO counts
 ~~~~~~~~~~
@@ -430,6 +430,10 @@ Verification
      - Every output of pll_logic known from reset, the register port's read data and locked among them, on the preset path and through a cold start to tracking, with the DTC calibration on.
    * - tests/test_rtl_synth.py
      - No latch after Yosys elaboration.
+   * - benches/logic
+     - The reset test (rtl/sim/tb_reset.sv), then the cases of section Logic bench, closed around the phase-domain model.
+   * - tests/test_logic_bench.py
+     - The logic bench's measurements: register fields, the reads and events in a run's log, compares, settling and buses of a run, the case file and the tally of checks, with known answers and garbled or missing inputs.
 
 Behavioural plant
 ~~~~~~~~~~~~~~~~~
@@ -498,4 +502,117 @@ The plant reads the plusargs below, so that one image serves every case.
 
 A forced decision replaces the compare's 1001 ps after it is made (after the edge when the divider is held), so the logic samples it on the next edge.
 
-Nothing here was run against the transistor blocks or the model deck. The model bench closed around this logic (the logic bench) is not built yet.
+Logic bench
+-----------
+
+The logic bench (benches/logic, the bench named logic in signoff/mayvane.toml) runs the reset test and then closes the RTL around the phase-domain model in the cases below. Each case is one run of the model deck (benches/model/loop.sp, written by mayvane/model_deck.py as the model bench writes it) with its own checks. The bench compiles pll_cosim and rtl/ into its run folder, so it runs the RTL as it stands. It prints every check with its verdict and what it measured, one figure a case, and logic.failures, the number of failed checks, which the row logic_bench holds at 0. A run that stops early or leaves a log line the bench cannot read fails that case.
+
+The model's parameters are the tt ones of one model bench run, kept with the name of that run in tests/cases/model_tt.toml: the DCO fit, the DTC's delay and LSB and the detector's offset, all measured on transistors, the band of the 4.5 GHz line, its tracking gain and the bias's settling from power-up. The file is written by tests/make_model_parameters.py from that run's tracking deck and log, and is written again when the blocks change. No transistor corner bears on the RTL, so the bench runs at no corner. The present file comes from the model bench run at tt of commit 002c48f.
+
+Upsets and register accesses reach the run through test-only plusargs of pll_cosim and parameters of the deck, all off by default.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 68
+
+   * - Plusarg or deck parameter
+     - Use
+   * - events
+     - logs each lock, unlock, loss and start watchdog time-out of the locked port with its edge
+   * - flip_at, flip_mask
+     - XORs flip_mask into the band register just after edge flip_at
+   * - write_at, write_int, write_frac
+     - writes N_FRAC on the edge after write_at and N_INT on the edge after that
+   * - report
+     - reads registers 6 to 11 through the register port after every report-th edge and logs them
+   * - hit_cycles, upset_time, restart_error (deck)
+     - steps the DCO's phase at upset_time, and places every release after it restart_error off
+   * - drift, drift_start, drift_span (deck)
+     - changes the DCO's frequency by the fraction drift, ramped in over drift_span from drift_start
+
+Edges are counted from the first rising edge after reset. Lock is the first compare from which every mean of 20 compares is within 5 ps and every single error within 10 ps, with 64 compares after it, as the model bench reads cold lock. Relock is the same mean without the bound on single errors, counted from the upset, with no compare of a mean taken while the divider is held, as the model bench reads relock. The tracking start is the preset path at 18.25 with band 23, the fit's code for the word (176.88) and gear 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 17 33 32 18
+
+   * - Case
+     - Start and upset
+     - Expected
+     - Figure
+   * - cold_16, cold_1825, cold_20
+     - cold start at 16.0, 18.25 and 20.0
+     - lock within 3000 ns of reset with the bias's settling added, lock declared, no loss, tracking at the end
+     - 2445.4, 2441.4, 2441.4 ns
+   * - preset_minus8, preset_0, preset_plus8
+     - preset path at 18.25 from 8 codes under, at and 8 codes over the fit's code, gears 0, 1 and 2 of 48 cycles as in a cold start
+     - lock within 949 ns of the release (what a cold start's release after edge 512 leaves of 3 us), lock declared before edge 300, no loss
+     - 380.0, 416.0, 388.0 ns
+   * - relock_msb, relock_bit1, relock_bit0
+     - the same runs, band bit 5, 1 or 0 flipped after edge 300, the release after it -0.5, 0 and +0.5 DCO period off
+     - a loss, relock within 1000 ns
+     - 223.9, 387.9, 483.9 ns
+   * - phase_hit
+     - tracking start, DCO phase 200 ps early after edge 400
+     - lock declared before it and held, no loss, relock within 1000 ns
+     - 411.9 ns
+   * - relock_first_lock
+     - tracking start, band MSB flipped 8 edges before the first lock that phase_hit declared (edge 133, so after edge 125)
+     - no lock before the flip, a loss, relock within 1000 ns
+     - 383.9 ns
+   * - relock_gear1, relock_gear2
+     - cold start at 18.25, band MSB flipped after edge 580 (gear 1, release -0.5 DCO period off) or 630 (gear 2, +0.5 off)
+     - the flip in that gear before any lock, a loss, relock within 1000 ns
+     - 559.9, 331.9 ns
+   * - watchdog
+     - preset path in tracking at band 23 from code 255, at N.f 18.721970, 0.1% above that band's top code
+     - no lock and no loss, the start watchdog within 1024 cycles of the start, the search from band 32 after it, STATUS cause 4 with one time-out
+     - time-out at edge 1024
+   * - rail
+     - preset path in tracking at band 23 from code 249 (N.f 18.670486), the DCO slowing by 0.6% over 1 us from edge 200
+     - lock before the drift, one loss by edge 400 with the code at 255 and STATUS cause 2, the search from band 32 into a faster band, relock within 3000 ns of the loss
+     - loss at edge 330, band 21 found, 2132.0 ns
+   * - write
+     - tracking start, N.f 16.0 written after edge 150
+     - lock before it, no loss, STATUS cause 3, the search from band 32 into a slower band, relock at 16.0 within 3000 ns and lock declared
+     - band 28 found, 2500.0 ns
+   * - calibration_64, calibration_4
+     - tracking start at 18 + 1/64 and 18.25 with the calibration on, the deck's DTC LSB 10% short and 10% long against the G on the port (134 and 133)
+     - lock reported within 1024 cycles and held, CALIBRATION settled with no failure, G within 0.7% of the DTC's own 1 / (fc LSB), no loss or time-out
+     - G -0.078% and +0.010% off, lock reported at edges 901 and 773
+   * - calibration_short
+     - tracking start at 18.25 with the calibration on, a DTC LSB of 0.8 ps (204 ps at code 255 against a DCO period of 219 ps), G 255 on the port, 640 cycles
+     - cal_fail and saturated set in CALIBRATION and not settled, lock never reported (no lock event and STATUS bit 0 clear at every read), no loss or time-out
+     - cal_fail 1, G 255
+
+Every check passed, so logic.failures was 0 and no case is a known miss (logic bench run of commit b376d6e, model with the parameters above). A failing case of the clean logic would stay in, listed with its reason in KNOWN_MISSES of benches/logic/__main__.py, printed and not counted. The reset test made 2205 checks with no unknown output.
+
+The planted fault dtc_code_late (tests/faults/dtc_code_late.patch, a [[fault]] of the row logic_bench) registers each DTC code once more in rtl/modulator.sv, so the code acts one compare after its ratio. Applied to a copy of the same commit, it failed 17 checks of the bench. Every case at a word with a fraction that must lock or relock missed its time, and calibration_4 saturated G at 139.9 against 120.5. At 18.25 the cold start's last 64 compares had a mean of 54.7 ps and single errors up to 220.8 ps, against -0.06 ps and 1.80 ps clean, while the logic still declared lock at edge 755, since its lock detector sees the counts and the balance of the decisions and not the size of the error. The integer words (16.0, 20.0 and the write's 16.0), where the code stands still, and calibration_64, where successive residues differ by 1/64, passed.
+
+The cases take most of their time in the simulated span that their limits set, because a relock must be followed to its limit and 84 compares beyond it. The ngspice CPU of each case in the run of commit b376d6e, made while the load average of the eight-core machine stood near 6, is below. The whole bench took 329 CPU-s (245 and 266 CPU-s in two earlier runs of these cases with the parameters of the model bench run of commit f3a49c6, on a less loaded machine), about 4.5 to 6.5 CPU-s a simulated microsecond. A first pass that ran each case's first 400 ns, before the unit cells joined, measured 3.8 to 6.7 CPU-s a microsecond and predicted 283 CPU-s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Case
+     - Simulated (ns)
+     - CPU (s)
+   * - cold_16, cold_1825, cold_20
+     - 3300 each
+     - 19.2, 15.3, 15.2
+   * - preset runs with their flips
+     - 2537 each
+     - 12.4, 16.2, 16.3
+   * - phase_hit, relock_first_lock
+     - 2937, 1837
+     - 21.1, 12.3
+   * - relock_gear1, relock_gear2
+     - 3657, 3857
+     - 22.3, 25.0
+   * - watchdog, rail, write
+     - 4257, 4937, 3937
+     - 29.8, 32.6, 23.5
+   * - calibration_64, calibration_4, calibration_short
+     - 4161, 4161, 2561
+     - 26.7, 24.8, 15.5
