@@ -585,7 +585,7 @@ Edges are counted from the first rising edge after reset. Lock is the first comp
      - cal_fail and saturated set in CALIBRATION and not settled, lock never reported (no lock event and STATUS bit 0 clear at every read), no loss or time-out
      - cal_fail 1, G 255
 
-Every check passed, so logic.failures was 0 and no case is a known miss (logic bench run of commit b376d6e, model with the parameters above). A failing case of the clean logic would stay in, listed with its reason in KNOWN_MISSES of benches/logic/__main__.py, printed and not counted. The reset test made 2205 checks with no unknown output.
+Every check passed, so logic.failures was 0 and no case is a known miss (logic bench run of commit b376d6e, model with the parameters above). The run of commit 4ba8ab7, with the model bench's later changes merged, gave every figure again in 296 CPU-s. A failing case of the clean logic would stay in, listed with its reason in KNOWN_MISSES of benches/logic/__main__.py, printed and not counted. The reset test made 2205 checks with no unknown output.
 
 The planted fault dtc_code_late (tests/faults/dtc_code_late.patch, a [[fault]] of the row logic_bench) registers each DTC code once more in rtl/modulator.sv, so the code acts one compare after its ratio. Applied to a copy of the same commit, it failed 17 checks of the bench. Every case at a word with a fraction that must lock or relock missed its time, and calibration_4 saturated G at 139.9 against 120.5. At 18.25 the cold start's last 64 compares had a mean of 54.7 ps and single errors up to 220.8 ps, against -0.06 ps and 1.80 ps clean, while the logic still declared lock at edge 755, since its lock detector sees the counts and the balance of the decisions and not the size of the error. The integer words (16.0, 20.0 and the write's 16.0), where the code stands still, and calibration_64, where successive residues differ by 1/64, passed.
 
