@@ -107,16 +107,16 @@ def test_bus_and_gear_of_a_run():
     extra = {"v(band%d)" % bit: (band >> bit) & 1 for bit in range(6)}
     extra.update({"v(gear1)": np.ones(51), "v(gear0)": (np.arange(51) >= 30).astype(float)})
     fine = np.full(51, 250)
-    cells = np.full(51, 4)
-    cells[35:] = 7
+    cells = np.full(51, 2)
+    cells[35:] = 4
     extra.update({"v(fine%d)" % bit: (fine >> bit) & 1 for bit in range(8)})
-    extra.update({"v(unary%d)" % cell: (cells > cell).astype(float) for cell in range(8)})
+    extra.update({"v(unary%d)" % cell: (cells > cell).astype(float) for cell in range(4)})
     run = cases.Run(vectors_of(50, np.zeros(51), np.zeros(51), extra), FIRST_EDGE + 50 * REFERENCE_PERIOD,
                     [(12, "lock"), (25, "loss"), (26, "unlock"), (40, "lock")], [])
     assert run.codes("band", 6, 19) == 23 and run.codes("band", 6, 20) == 32
     assert run.gear(29) == 2 and run.gear(30) == 3
-    # four cells on is the binary code itself, seven on is three codes up
-    assert run.fine(34) == 250 and run.fine(35) == 253
+    # two cells on is the binary code itself, four on is two codes up
+    assert run.fine(34) == 250 and run.fine(35) == 252
     assert run.edges_of("lock") == [12, 40] and run.edges_of("lock", after=13) == [40]
     assert run.edges_of("lock", before=12) == []
 
