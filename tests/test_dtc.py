@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from mayvane.dtc import edge_jitter, extra_edges, linearity, pair_delays, settling
+from mayvane.dtc import (edge_jitter, extra_edges, fixed_point, linearity, pair_delays, preset_lines, settle_reference,
+                         slow_states, solve_preset, start_error)
 from mayvane.waveform import MeasurementError, transitions
 
 
@@ -106,31 +107,146 @@ def test_pair_delays_missing_edge_fails():
         pair_delays([], [2.0], 1.0)
 
 
-# settling
+# settled start
 
-def test_settling_known_decay():
-    starts = 4e-9 * np.arange(12)
-    delays = 500e-12 + 100e-12 * 0.5 ** np.arange(12)
-    # 100 ps halves each cycle, so cycle 7 (0.78 ps off) is the first within 1 ps
-    assert settling(delays, starts, 1e-12) == pytest.approx(starts[7])
+class Reference:
+    """A linear stand-in for the reference: a cycle map toward SETTLED with the given eigenvalues, and a
+    start map from a preset through a supply ramp, with offsets and cross terms as the real one has."""
+
+    SETTLED = np.array([0.3375, 0.3097, 0.3886])
+    RAMP = np.array([[1.0, 0.0, 0.0], [-0.47, 0.136, 0.0], [1.02, -1.10, 0.61]])
+    OFFSET = np.array([0.316, 0.318, 0.388])
+
+    def __init__(self, poles=(0.7, -0.3, 0.1), curve=0.0):
+        basis = np.array([[1.0, 0.3, 0.1], [-0.4, 1.0, 0.2], [0.5, -0.2, 1.0]])
+        self.cycle = basis @ np.diag(poles) @ np.linalg.inv(basis)
+        self.curve = curve
+        self.runs = []
+
+    def first(self, preset):
+        return self.OFFSET + self.RAMP @ np.asarray(preset)
+
+    def run(self, preset, cycles):
+        self.runs.append(cycles)
+        states = [self.first(preset)]
+        for _ in range(cycles):
+            error = states[-1] - self.SETTLED
+            states.append(self.SETTLED + self.cycle @ error + self.curve * error ** 2)
+        return np.array(states)
 
 
-def test_settling_counts_a_late_excursion_either_way():
-    starts = np.arange(6.0)
-    assert settling([5.0, 3.0, 3.0, 3.5, 3.0, 3.0], starts, 0.2) == pytest.approx(4.0)
-    assert settling([5.0, 3.0, 3.0, 2.5, 3.0, 3.0], starts, 0.2) == pytest.approx(4.0)
-    assert settling([3.0, 3.0, 3.0, 3.0], starts[:4], 0.2) == pytest.approx(0.0)
+@pytest.mark.parametrize("poles", [(0.7, -0.3, 0.0), (0.8, 0.05, 0.0), (-0.5, 0.45, 0.0)])
+def test_fixed_point_of_two_mode_maps(poles):
+    # the third mode, at zero, is gone after the first state
+    states = Reference(poles).run(np.zeros(3), 6)
+    assert fixed_point(states[1:]) == pytest.approx(Reference.SETTLED, abs=1e-9)
 
 
-def test_settling_rejects_bad_input():
+def test_fixed_point_of_a_third_fast_mode_after_two_cycles():
+    # the first states are 20 to 70 mV off; a third mode at 0.1 leaves well under 0.1 mV
+    states = Reference((0.7, -0.3, 0.1)).run(np.zeros(3), 8)
+    assert fixed_point(states[2:]) == pytest.approx(Reference.SETTLED, abs=2e-5)
+    assert np.max(np.abs(states[-1] - Reference.SETTLED)) > 1e-4
+
+
+def test_fixed_point_of_a_ringing_pair():
+    # a complex pair, as the reference has at the fast corner
+    reference = Reference()
+    rotation = 0.6 * np.array([[np.cos(2.0), -np.sin(2.0), 0.0], [np.sin(2.0), np.cos(2.0), 0.0], [0.0, 0.0, 0.0]])
+    reference.cycle = rotation
+    states = reference.run(np.zeros(3), 8)
+    assert fixed_point(states[1:]) == pytest.approx(Reference.SETTLED, abs=1e-9)
+
+
+def test_fixed_point_of_settled_states_is_the_last():
+    states = np.tile(Reference.SETTLED, (5, 1))
+    assert fixed_point(states) == pytest.approx(Reference.SETTLED)
+
+
+def test_fixed_point_rejects_bad_input():
     with pytest.raises(MeasurementError):
-        settling([1.0], [0.0], 0.1)
+        fixed_point(np.zeros((2, 3)))
     with pytest.raises(MeasurementError):
-        settling([1.0, 2.0], [0.0], 0.1)
+        fixed_point([[0.1, 0.2, np.nan]] * 4)
     with pytest.raises(MeasurementError):
-        settling([1.0, np.nan], [0.0, 1.0], 0.1)
+        # a growing sequence has no fixed point near it
+        fixed_point(np.outer(1.5 ** np.arange(6), [1e-3, 2e-3, -1e-3]))
+
+
+def test_solve_preset_lands_on_target_through_the_ramp():
+    reference = Reference()
+    target = Reference.SETTLED
+    preset, _ = solve_preset(lambda trial: reference.first(trial), target, target - reference.first(np.zeros(3)))
+    assert reference.first(preset) == pytest.approx(target, abs=1e-7)
+    assert preset == pytest.approx(np.linalg.solve(Reference.RAMP, target - Reference.OFFSET), abs=1e-6)
+
+
+def test_solve_preset_that_cannot_converge_fails():
     with pytest.raises(MeasurementError):
-        settling([1.0, 2.0], [0.0, 1.0], 0.0)
+        solve_preset(lambda trial: np.full(3, 0.3) + 1e-3 * np.sin(trial * 1e4), np.full(3, 0.5), np.zeros(3))
+
+
+def test_settle_reference_starts_settled():
+    reference = Reference(curve=0.5)
+    preset, target = settle_reference(reference.run)
+    assert target == pytest.approx(Reference.SETTLED, abs=2e-6)
+    assert reference.first(preset) == pytest.approx(Reference.SETTLED, abs=5e-6)
+
+    # a deck from that preset stays settled from its first cycle
+    states = reference.run(preset, 4)
+    assert np.all(start_error(states, Reference.SETTLED) < 1e-5)
+
+
+def test_start_error_takes_the_worst_of_each_node_either_sign():
+    states = np.array([[1.0, 2.0, 3.0], [1.2, 1.7, 3.0], [0.9, 2.1, 3.05]])
+    assert start_error(states, [1.0, 2.0, 3.0]) == pytest.approx([0.2, 0.3, 0.05])
+    assert start_error(states[::-1], [1.0, 2.0, 3.0]) == pytest.approx([0.2, 0.3, 0.05])
+
+
+def test_start_error_rejects_bad_input():
+    with pytest.raises(MeasurementError):
+        start_error(np.zeros((2, 3)), [0.0, 0.0])
+    with pytest.raises(MeasurementError):
+        start_error(np.zeros((0, 3)), [0.0, 0.0, 0.0])
+    with pytest.raises(MeasurementError):
+        start_error([[0.0, np.nan, 0.0]], [0.0, 0.0, 0.0])
+
+
+def test_slow_states_known_ramps():
+    time = np.linspace(0.0, 10.0, 101)
+    waves = [time * 0.1, 1.0 - time * 0.05, np.full_like(time, 0.4)]
+    rows = slow_states(time, waves, [2.0, 8.0])
+    assert rows == pytest.approx(np.array([[0.2, 0.9, 0.4], [0.8, 0.6, 0.4]]))
+
+
+def test_slow_states_rejects_bad_input():
+    time = np.linspace(0.0, 1.0, 11)
+    with pytest.raises(MeasurementError):
+        slow_states(time, [time, time], [0.5])
+    with pytest.raises(MeasurementError):
+        slow_states(time, [time, time, time], [1.5])
+    with pytest.raises(MeasurementError):
+        slow_states(time, [time, time, time * np.nan], [0.5])
+
+
+def test_preset_lines_names_nodes_and_latches():
+    line = preset_lines("xpll.xdtc", "xpll.i_dtc", [0.0213, 0.0105, -0.0157], code=0b10000001)
+    assert line.startswith(".ic ")
+    assert "v(xpll.xdtc.amp)=0.0213" in line
+    assert "v(xpll.i_dtc)=0.0105" in line
+    assert "v(xpll.xdtc.sense)=-0.0157" in line and "v(xpll.xdtc.share)=-0.1157" in line
+    assert "v(xpll.xdtc.hold7)={vdd}" in line and "v(xpll.xdtc.hold0)={vdd}" in line
+    assert "v(xpll.xdtc.hold1)=0 " in line + " "
+    assert "hold" not in preset_lines("xdtc", "i_dtc", [0.0, 0.0, 0.0])
+
+
+def test_preset_lines_rejects_bad_input():
+    with pytest.raises(MeasurementError):
+        preset_lines("xdtc", "i_dtc", [0.0, 0.0])
+    with pytest.raises(MeasurementError):
+        preset_lines("xdtc", "i_dtc", [0.0, np.inf, 0.0])
+    with pytest.raises(MeasurementError):
+        preset_lines("xdtc", "i_dtc", [0.0, 0.0, 0.0], code=256)
 
 
 # linearity

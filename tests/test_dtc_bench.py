@@ -1,9 +1,11 @@
+import numpy as np
 import pytest
 
-from benches.dtc.__main__ import EDGE, PERIOD, SOLVERS, START, common, data_sources, simulate
+from benches.dtc.__main__ import (EDGE, FIRST_CHANGE, PERIOD, SLOW_WAVES, SOLVERS, START, code_sources, common,
+                                  data_sources, simulate)
 from mayvane import spice
 from mayvane.driver import Driver
-from mayvane.dtc import moved_settings, own_corner
+from mayvane.dtc import START_SAMPLE, START_TOLERANCE, check_start, moved_settings, own_corner
 from mayvane.spice import ROOT, SimulationError
 from mayvane.waveform import MeasurementError
 
@@ -137,3 +139,52 @@ def test_other_failure_is_not_repeated(tmp_path, monkeypatch):
     with pytest.raises(SimulationError):
         simulate(lambda solver: "deck", tmp_path, "dtc", 1e-6)
     assert len(logs) == 1
+
+
+# code bits and the settled start
+
+def test_first_code_change_waits_for_the_supply():
+    kit = Driver(edge=8e-12, resistance=4000.0)
+    lines = code_sources([0, 1, 0, 1], kit)
+    bit0 = levels(next(line for line in lines if line.startswith("vdrive_code0 ")))
+    times = [time for time, _ in bit0]
+    assert times == sorted(times)
+    assert times[1] == pytest.approx(FIRST_CHANGE)
+
+    # later codes keep their falling reference edge, 1.5 cycles ahead
+    assert times[3] == pytest.approx(START + 0.5 * PERIOD - kit.edge / 2)
+
+
+def slow_vectors(offsets):
+    """Vectors whose slow nodes step to offsets (one row a cycle) from 0.3 V just before each edge."""
+    time = np.linspace(0.0, START + len(offsets) * PERIOD, 20001)
+    vectors = {"time": time}
+    for node, wave in enumerate(SLOW_WAVES):
+        value = np.full_like(time, 0.3)
+        for cycle, row in enumerate(offsets):
+            value[time >= START + (cycle - 0.5) * PERIOD] = 0.3 + row[node]
+        vectors[wave] = value
+    return spice.Vectors(vectors, "slow.raw")
+
+
+def test_settled_start_passes():
+    vectors = slow_vectors([[0.0, 0.0, 0.0], [2e-6, -3e-6, 10e-6], [1e-6, 0.0, -5e-6], [0.0, 1e-6, 0.0]])
+    assert check_start(vectors, SLOW_WAVES, np.full(3, 0.3), START, PERIOD, "dtc") == pytest.approx(
+        [2e-6, 3e-6, 10e-6], abs=1e-9)
+    assert START_SAMPLE < PERIOD / 2
+
+
+@pytest.mark.parametrize("node", range(3))
+@pytest.mark.parametrize("sign", (1, -1))
+def test_unsettled_start_fails_on_any_node_either_way(node, sign):
+    offsets = np.zeros((4, 3))
+    offsets[2, node] = sign * 2 * START_TOLERANCE[node]
+    with pytest.raises(MeasurementError):
+        check_start(slow_vectors(offsets), SLOW_WAVES, np.full(3, 0.3), START, PERIOD, "dtc")
+
+
+def test_start_check_without_its_waves_fails():
+    vectors = slow_vectors(np.zeros((4, 3)))
+    del vectors[SLOW_WAVES[1]]
+    with pytest.raises(SimulationError):
+        check_start(vectors, SLOW_WAVES, np.full(3, 0.3), START, PERIOD, "dtc")

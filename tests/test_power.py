@@ -30,7 +30,7 @@ def test_static_bits_of_the_codes():
 
 def test_deck_drives_static_bits_through_the_kit_resistance(corner):
     kit = Driver(edge=8e-12, resistance=4000.0)
-    text = bench.deck(18, 90, bench.stop_time(), kit, 0.53e-15)
+    text = bench.deck(18, 90, bench.stop_time(), kit, 0.53e-15, [0.02, 0.01, 0.07])
     lines = text.splitlines()
     assert "TIE" not in text and "BUFx2" not in text
     assert sum(line.startswith("rdrive_") for line in lines) == 35
@@ -113,3 +113,16 @@ def test_edge_rate_of_falling_edges():
     assert bench.edge_rate(time, wave, VDD / 2, 5e-9, "fall") == pytest.approx(250e6, rel=1e-3)
     with pytest.raises(MeasurementError):
         bench.edge_rate(time, wave, VDD / 2, 5e-9, "rise")
+
+
+def test_deck_starts_the_dtc_settled_at_its_code(corner):
+    kit = Driver(edge=8e-12, resistance=4000.0)
+    lines = bench.deck(18, 90, bench.stop_time(), kit, 0.53e-15, [0.02, 0.01, 0.07]).splitlines()
+    preset = next(line for line in lines if line.startswith(".ic "))
+    assert "v(xpll.xdtc.amp)=0.02 " in preset and "v(xpll.i_dtc)=0.01 " in preset
+    assert "v(xpll.xdtc.hold7)={vdd}" in preset and "v(xpll.xdtc.hold6)=0" in preset
+    assert all(wave in next(line for line in lines if line.startswith(".save")) for wave in bench.DTC_WAVES)
+
+
+def test_settle_deck_bits_are_the_enable_and_the_code():
+    assert dict(bench.dtc_bits()) == dict([("en", 1), ("code7", 1)] + [("code%d" % bit, 0) for bit in range(7)])

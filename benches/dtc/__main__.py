@@ -6,7 +6,8 @@ import numpy as np
 
 from mayvane import driver, spice
 from mayvane.detector import balance, decisions, mixed_span
-from mayvane.dtc import extra_edges, linearity, moved_settings, own_corner, pair_delays, settling, transitions
+from mayvane.dtc import (check_start, extra_edges, linearity, moved_settings, own_corner, pair_delays, preset_lines,
+                         settled_start, slow_waves, transitions)
 from mayvane.waveform import crossings
 
 HERE = Path(__file__).resolve().parent
@@ -19,17 +20,11 @@ BITS = 8
 SWEEP = list(range(256))
 JUMPS = [123, 82, 41, 164] * 3 + [0, 255] * 4 + [127, 128] * 2
 
-# Cycles at code 255 from power-up that are left out while the reference settles. The
-# switched-capacitor reference needs about 18 cycles at slow and -40 C to come within 0.2 ps,
-# and the sweep must not start before the last of them agree within SETTLED_SPREAD.
-WARMUP = 28
-WARMUP_CODE = 255
-SETTLED = 1e-12
-SETTLED_SPREAD = 0.1e-12
-SETTLED_CYCLES = 4
+# the reference starts settled at code 0, the first code of every deck
+SLOW_WAVES = slow_waves("xdtc", "i_dtc")
 
-# the detector sweeps run at code 0, whose delay settles within 0.3 ps in about 10 cycles
-DETECTOR_WARMUP = 12
+# code bits move only once the supply is up, so the first change is held until then
+FIRST_CHANGE = 0.5e-9
 
 # The kit cells and BSIM-CMG lose Newton convergence on fast edges taken in
 # large steps, and the wire loads are too small for the default charge
@@ -66,7 +61,8 @@ def code_sources(codes, kit):
     """
     lines = []
     for bit in range(BITS - 1, -1, -1):
-        changes = [(START + (n - 1.5) * PERIOD - kit.edge / 2, codes[n] >> bit & 1) for n in range(1, len(codes))]
+        changes = [(max(START + (n - 1.5) * PERIOD - kit.edge / 2, FIRST_CHANGE), codes[n] >> bit & 1)
+                   for n in range(1, len(codes))]
         lines.append(kit.ramp("code%d" % bit, changes, codes[0] >> bit & 1, ground="0"))
     return lines
 
@@ -82,13 +78,14 @@ def common(codes, kit):
     return lines, reference
 
 
-def deck(codes, stop, solver, kit):
+def deck(codes, stop, solver, kit, preset, saved="v(ref) v(out) v(q) i(vdtc)"):
     lines, _ = common(codes, kit)
 
     # the detector's data moves with the reference so that every decision is made
     lines += data_sources(len(codes), kit)
 
-    lines += transient(solver, "v(ref) v(out) v(q) i(vdtc)", stop)
+    lines += [preset_lines("xdtc", "i_dtc", preset, codes[0])]
+    lines += transient(solver, " ".join([saved] + SLOW_WAVES), stop)
     return "\n".join(lines) + "\n"
 
 
@@ -126,16 +123,17 @@ def transient(solver, saved, stop):
     ]
 
 
-def detector_deck(lags, clock_delay, stop, solver, kit):
+def detector_deck(lags, clock_delay, stop, solver, kit, preset):
     """Code 0 throughout, with the data edge of cycle n placed lags[n] after the expected clock edge."""
-    codes = [0] * (len(lags) + DETECTOR_WARMUP)
+    codes = [0] * len(lags)
     lines, _ = common(codes, kit)
     data, inverse = [(0, "0")], [(0, "{vdd}")]
-    for n, lag in enumerate(lags, start=DETECTOR_WARMUP):
+    for n, lag in enumerate(lags):
         rise = START + n * PERIOD + clock_delay + lag
         data += edge(rise, "0", "{vdd}") + edge(rise + PERIOD / 2, "{vdd}", "0")
         inverse += edge(rise, "{vdd}", "0") + edge(rise + PERIOD / 2, "0", "{vdd}")
-    lines += detector_lines(data, inverse) + transient(solver, "v(out) v(d) v(xsaff.set_b) v(xsaff.reset_b)", stop)
+    lines += detector_lines(data, inverse) + [preset_lines("xdtc", "i_dtc", preset, 0)]
+    lines += transient(solver, " ".join(["v(out) v(d) v(xsaff.set_b) v(xsaff.reset_b)"] + SLOW_WAVES), stop)
     return "\n".join(lines) + "\n"
 
 
@@ -154,12 +152,27 @@ def simulate(make, folder, name, stop):
                   % (run_name, *SOLVERS[attempt + 1]), file=sys.stderr)
 
 
-def detector_pass(requested, clock_delay, folder, name, vdd, kit):
+def reference_start(folder, kit):
+    """Preset and settled state of the reference at code 0, from settle runs of the bench deck."""
+    def run(preset, stop, name):
+        codes = [0] * (round((stop - START) / PERIOD) + 1)
+        return simulate(lambda solver: deck(codes, stop, solver, kit, preset, "v(ref)"), folder, name, stop)
+
+    preset, target, runs = settled_start(run, SLOW_WAVES, START, PERIOD)
+    print("settled start: preset %s V, settled %s V before the first edge, %d settle runs"
+          % (" ".join("%.6f" % value for value in preset), " ".join("%.6f" % value for value in target), runs))
+    return preset, target
+
+
+def detector_pass(requested, clock_delay, folder, name, vdd, kit, start):
     """Measured lags, decisions and resolution times of one detector transient."""
-    stop = START + (len(requested) + DETECTOR_WARMUP) * PERIOD
-    vectors = simulate(lambda solver: detector_deck(requested, clock_delay, stop, solver, kit), folder, name, stop)
+    preset, target = start
+    stop = START + len(requested) * PERIOD
+    vectors = simulate(lambda solver: detector_deck(requested, clock_delay, stop, solver, kit, preset), folder, name,
+                       stop)
+    check_start(vectors, SLOW_WAVES, target, START, PERIOD, name)
     time = vectors["time"]
-    starts = START + np.arange(DETECTOR_WARMUP, len(requested) + DETECTOR_WARMUP) * PERIOD
+    starts = START + np.arange(len(requested)) * PERIOD
     clocks = crossings(time, vectors["v(out)"], vdd / 2, "rise")
     data = crossings(time, vectors["v(d)"], vdd / 2, "rise")
     clocks = pair_delays(starts, clocks, PERIOD / 2) + starts
@@ -169,9 +182,9 @@ def detector_pass(requested, clock_delay, folder, name, vdd, kit):
     return data - clocks, verdicts, resolution
 
 
-def detector(clock_delay, folder, vdd, kit):
+def detector(clock_delay, folder, vdd, kit, start):
     """Offset, metastable window and far resolution time of the detector clocked by the DTC at code 0."""
-    lags, verdicts, resolution = detector_pass(COARSE_LAGS, clock_delay, folder, "detector_coarse", vdd, kit)
+    lags, verdicts, resolution = detector_pass(COARSE_LAGS, clock_delay, folder, "detector_coarse", vdd, kit, start)
     shift = np.mean(lags - COARSE_LAGS)
 
     # the fine pass spans the coarse bracket; targets closer than about 0.1 ps are not
@@ -181,7 +194,8 @@ def detector(clock_delay, folder, vdd, kit):
     if not np.isfinite(low) or not np.isfinite(high):
         raise spice.SimulationError("the coarse detector sweep never crosses balance")
     low, high = min(low, high), max(low, high)
-    found = detector_pass(np.linspace(low, high, FINE_POINTS) - shift, clock_delay, folder, "detector_fine", vdd, kit)
+    found = detector_pass(np.linspace(low, high, FINE_POINTS) - shift, clock_delay, folder, "detector_fine", vdd, kit,
+                          start)
     lags, verdicts, resolution = (np.concatenate(pair) for pair in zip((lags, verdicts, resolution), found))
 
     with open(folder / "detector_sweep.csv", "w", newline="") as handle:
@@ -211,33 +225,25 @@ def main():
             "%s %g (corner %g)" % setting for setting in moved)))
 
     kit = driver.measure(env["dir"])
-    codes = [WARMUP_CODE] * WARMUP + SWEEP + ([] if moved else JUMPS)
+    start = reference_start(env["dir"], kit)
+    codes = SWEEP + ([] if moved else JUMPS)
     stop = START + len(codes) * PERIOD
-    vectors = simulate(lambda solver: deck(codes, stop, solver, kit), env["dir"], "dtc", stop)
+    vectors = simulate(lambda solver: deck(codes, stop, solver, kit, start[0]), env["dir"], "dtc", stop)
+    start_errors = check_start(vectors, SLOW_WAVES, start[1], START, PERIOD, "dtc")
     time = vectors["time"]
 
     starts = START + np.arange(len(codes)) * PERIOD
-    first = starts[WARMUP]
+    first = starts[0]
     used = time >= first - PERIOD / 4
     t_in = crossings(time, vectors["v(ref)"], vdd / 2, "rise")
-    t_in = t_in[t_in >= first - PERIOD / 4]
-    if t_in.size != len(codes) - WARMUP:
-        raise SystemExit("dtc: %d reference edges for %d cycles" % (t_in.size, len(codes) - WARMUP))
+    if t_in.size != len(codes):
+        raise spice.SimulationError("dtc: %d reference edges for %d cycles" % (t_in.size, len(codes)))
     rises, falls, runts = transitions(time[used], vectors["v(out)"][used], 0.1 * vdd, 0.9 * vdd)
     delays = pair_delays(t_in, rises, PERIOD / 2)
-
-    # the warm-up's delays give the reference's settling from power-up
-    warm = crossings(time, vectors["v(ref)"], vdd / 2, "rise")[:WARMUP]
-    warm_delays = pair_delays(warm, crossings(time, vectors["v(out)"], vdd / 2, "rise"), PERIOD / 2)
-    spread = np.ptp(warm_delays[-SETTLED_CYCLES:])
-    if spread > SETTLED_SPREAD:
-        raise spice.SimulationError("the reference is still settling after %d cycles: the last %d delays at code %d "
-                                    "spread %.3f ps" % (WARMUP, SETTLED_CYCLES, WARMUP_CODE, spread * 1e12))
-    settled = settling(warm_delays, warm, SETTLED)
-    runts += extra_edges(rises, starts[WARMUP:], PERIOD) + extra_edges(falls, starts[WARMUP:], PERIOD)
+    runts += extra_edges(rises, starts, PERIOD) + extra_edges(falls, starts, PERIOD)
 
     # the detector's data leads every clock edge, so q must read high at the end of each cycle
-    q = np.interp(starts[WARMUP:] + 0.875 * PERIOD, time, vectors["v(q)"])
+    q = np.interp(starts + 0.875 * PERIOD, time, vectors["v(q)"])
     detector_errors = np.count_nonzero(q < vdd / 2)
 
     sweep = delays[:len(SWEEP)]
@@ -263,13 +269,14 @@ def main():
     print("fit_inl_ps = %.3f" % (table["max_fit_inl"] * 1e12))
     print("power_uw = %.2f" % (current * vdd * 1e6))
     print("detector_errors = %d" % detector_errors)
-    print("settle_ns = %.2f" % (settled * 1e9))
+    for node, error in zip(("amp", "diode", "sense"), start_errors):
+        print("start_%s_uv = %.2f" % (node, error * 1e6))
     if moved:
         return 0
 
     jumps = delays[len(SWEEP):]
     print("jump_error_ps = %.3f" % (np.max(np.abs(jumps - sweep[JUMPS])) * 1e12))
-    offset, window, typical, mixed = detector(sweep[0], env["dir"], vdd, kit)
+    offset, window, typical, mixed = detector(sweep[0], env["dir"], vdd, kit, start)
     print("detector_offset_ps = %.4f" % (offset * 1e12))
     print("metastable_window_ps = %.5f" % (window * 1e12))
     print("detector_resolution_ps = %.3f" % (typical * 1e12))

@@ -4,6 +4,7 @@ import numpy as np
 
 from mayvane import driver, spice, stimulus, tuning
 from mayvane.dac import MID_COUNT, thermometer
+from mayvane.dtc import check_start, preset_lines, settled_start, slow_waves
 from mayvane.oscillator import pick_band
 from mayvane.waveform import MeasurementError, crossings, frequency
 
@@ -30,6 +31,8 @@ ENABLE = 1
 RATIO = 20
 DTC_CODE = 128
 
+DTC_WAVES = slow_waves("xpll.xdtc", "xpll.i_dtc")
+
 # kit input deck: edges at 1 and 2 ns, each window closing before the next edge
 INPUT_EDGES = ((0.9e-9, 1.9e-9), (1.9e-9, 2.9e-9))
 INPUT_STOP = 3e-9
@@ -44,11 +47,38 @@ def static_bits(band, fine):
             for name, levels in words for bit, level in enumerate(levels)]
 
 
+def dtc_bits():
+    return [(net, level) for net, level in static_bits(0, 0) if net == "en" or net.startswith("code")]
+
+
+def dtc_start(folder, kit):
+    """Preset and settled state of the DTC's reference at the run's code, from settle runs of its own deck."""
+    def run(preset, stop, name):
+        text = "\n".join([
+            "* dtc settle run",
+            spice.header().rstrip(),
+            ".include %s" % (HERE / "dtc_settle.sp"),
+            "vref ref_drive 0 %s" % stimulus.clock(REFERENCE_PERIOD, REFERENCE_DELAY),
+        ] + [kit.series(net, "logic" if level else "0") for net, level in dtc_bits()] + [
+            preset_lines("xdtc", "i_dtc", preset, DTC_CODE),
+            ".save %s" % " ".join(slow_waves("xdtc", "i_dtc")),
+            ".tran 1p %.6g 0 50p uic" % stop,
+            ".end",
+            "",
+        ])
+        return spice.run(text, folder, name, stop=stop)
+
+    preset, target, runs = settled_start(run, slow_waves("xdtc", "i_dtc"), REFERENCE_DELAY, REFERENCE_PERIOD)
+    print("DTC settled start: preset %s V, settled %s V, %d settle runs"
+          % (" ".join("%.6f" % value for value in preset), " ".join("%.6f" % value for value in target), runs))
+    return preset, target
+
+
 def stop_time():
     return REFERENCE_DELAY + (SETTLE_CYCLES + CYCLES) * REFERENCE_PERIOD + 0.2e-9
 
 
-def deck(band, fine, stop, kit, input_load):
+def deck(band, fine, stop, kit, input_load, preset):
     # The circuit goes ahead of the sources and static bits. With the tie cells first the run stopped
     # at 13.2 ns under the 3 ps cap and crawled at 4 fs steps under the 2 ps cap.
     lines = [
@@ -61,8 +91,9 @@ def deck(band, fine, stop, kit, input_load):
     ]
     lines += [kit.series(net, "logic" if level else "0") for net, level in static_bits(band, fine)]
     lines += [
+        preset_lines("xpll.xdtc", "xpll.i_dtc", preset, DTC_CODE),
         ".tran %s %dp 0 {step} uic" % (STEP, round(stop * 1e12)),
-        ".save v(ref) v(xpll.tap) v(xpll.div_out) i(vsup)",
+        ".save v(ref) v(xpll.tap) v(xpll.div_out) i(vsup) %s" % " ".join(DTC_WAVES),
         ".end",
         "",
     ]
@@ -162,8 +193,12 @@ def main():
     kit = driver.measure(folder / "tuning")
     load = input_load(folder)
     codes = tune(folder / "tuning", kit)
+    start = dtc_start(folder / "dtc_settle", kit)
     stop = stop_time()
-    vectors = spice.run_stepped(deck(codes.band, codes.fine, stop, kit, load), folder, "power", stop, STEP_CAPS)
+    vectors = spice.run_stepped(deck(codes.band, codes.fine, stop, kit, load, start[0]), folder, "power", stop,
+                                STEP_CAPS)
+    start_errors = check_start(vectors, DTC_WAVES, start[1], REFERENCE_DELAY, REFERENCE_PERIOD, "power",
+                               SETTLE_CYCLES + CYCLES)
 
     time = vectors["time"]
     half = corner["vdd"] / 2
@@ -187,6 +222,8 @@ def main():
     print("tap_ghz = %.4f" % (tap / 1e9))
     print("divider_mhz = %.2f" % (divided / 1e6))
     print("total_mw = %.3f" % (power * 1e3))
+    print("dtc_start_amp_uv = %.2f" % (start_errors[0] * 1e6))
+    print("dtc_start_diode_uv = %.2f" % (start_errors[1] * 1e6))
 
 
 if __name__ == "__main__":
