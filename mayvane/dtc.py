@@ -226,12 +226,13 @@ def solve_preset(probe, target, start, jacobian=None, tolerance=PRESET_TOLERANCE
     return preset, jacobian
 
 
-def settle_reference(run, first=8, second=5):
+def settle_reference(run, first=8, second=5, passes=3):
     """Preset and settled state of the reference for one deck and code.
 
     run(preset, cycles) simulates the deck from power-up with the preset and returns the slow
     nodes' states before rising edges 0 to cycles. A first run from the capacitors' own start gives
-    a rough fixed point, a run from its preset a close one, and each is turned into a preset.
+    a rough fixed point, and runs from each preset closer ones, until a run stays within half of
+    START_TOLERANCE of the fixed point that it gives.
     """
     states = run(np.zeros(3), first)
     target = fixed_point(states[2:])
@@ -240,10 +241,14 @@ def settle_reference(run, first=8, second=5):
     # where the dump switch closes, so its first guess is no preset at all
     start = (target - states[0]) * [1, 1, 0]
     preset, jacobian = solve_preset(lambda trial: run(trial, 0)[0], target, start)
-    states = run(preset, second)
-    target = fixed_point(states)
-    preset, _ = solve_preset(lambda trial: run(trial, 0)[0], target, preset, jacobian)
-    return preset, target
+    for _ in range(passes):
+        states = run(preset, second)
+        target = fixed_point(states)
+        preset, jacobian = solve_preset(lambda trial: run(trial, 0)[0], target, preset, jacobian)
+        if np.all(start_error(states, target) < START_TOLERANCE / 2):
+            return preset, target
+    raise MeasurementError("the reference strays %s uV from its settled state after %d settle passes"
+                           % (np.array2string(start_error(states, target) * 1e6, precision=1), passes))
 
 
 def start_error(states, target):

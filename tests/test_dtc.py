@@ -197,6 +197,20 @@ def test_settle_reference_starts_settled():
     assert np.all(start_error(states, Reference.SETTLED) < 1e-5)
 
 
+def test_settle_reference_takes_another_pass_on_a_slow_pole():
+    # a slow pole and a bent map leave the first fixed point too far off for one pass
+    reference = Reference(poles=(0.85, 0.2, 0.0), curve=4.0)
+    preset, target = settle_reference(reference.run)
+    assert reference.runs.count(5) >= 2
+    assert target == pytest.approx(Reference.SETTLED, abs=2e-6)
+
+
+def test_settle_reference_that_never_settles_fails():
+    reference = Reference(poles=(0.85, 0.2, 0.0), curve=4.0)
+    with pytest.raises(MeasurementError):
+        settle_reference(reference.run, passes=1)
+
+
 def test_start_error_takes_the_worst_of_each_node_either_sign():
     states = np.array([[1.0, 2.0, 3.0], [1.2, 1.7, 3.0], [0.9, 2.1, 3.05]])
     assert start_error(states, [1.0, 2.0, 3.0]) == pytest.approx([0.2, 0.3, 0.05])

@@ -22,7 +22,7 @@ Each was run on short decks through the bench's deck (codes 0 and 255 alternatin
 
 ## Settling from power-up
 
-The reference learns the reference period only from its own cycles, so the preset cannot know the settled current. Its first cycle at code 255 was 413 ps long at slow and -40 C and 229 ps short at fast (the feed at its preset gave 0.58 to 1.96 times the settled current), and the loop then removes about two thirds of the error a cycle. The dtc bench runs 28 warm-up cycles at code 255 and fails unless the last four agree within 0.1 ps. It prints settle_ns, the time from the start of the supply ramp to the reference edge after which every warm-up delay stays within 1 ps of the last.
+The reference learns the reference period only from its own cycles, so the preset of the split capacitors cannot know the settled current. Its first cycle at code 255 was 413 ps long at slow and -40 C and 229 ps short at fast (the feed at its preset gave 0.58 to 1.96 times the settled current), and the loop then removes about two thirds of the error a cycle. settle_ns below is the time from the start of the supply ramp to the reference edge after which every delay at code 255 stays within 1 ps of the last, from the 28 warm-up cycles that the dtc bench then ran.
 
 | Run | settle_ns |
 |---|---|
@@ -33,7 +33,7 @@ The reference learns the reference period only from its own cycles, so the prese
 | fast at 125 C and 0.665 V | 30.02 |
 | fast with cap_scale and res_scale 1.2 | 26.01 |
 
-A cold deck that compares its first DTC edge in the third reference cycle therefore sees a DTC that is still tens of picoseconds from its settled delay at high codes. The loop bench's DTC fit, balance and transistor runs start that way, and this revision has not run them (see the pending list). The model's cold start waits 64 reference cycles for the bias, well past the DTC's settling.
+The benches now start the reference at its settled state instead, from initial conditions found at the corner (note: DTC reference started settled), and the dtc bench runs no warm-up cycles.
 
 ## Runs
 

@@ -6,7 +6,7 @@ The sign-off runs the dtc bench six times: at tt, slow and fast, and at the thre
 
 signoff passes a crossing to a command bench only as moved values of SIGNOFF_TEMP, SIGNOFF_VDD, SIGNOFF_CAP_SCALE and SIGNOFF_RES_SCALE, and SIGNOFF_CORNER keeps the corner's own name. No other variable marks it. This was read from the environment of a plain fast run and of runs with `--at` (s4_dtc_envprobe_plain, s4_dtc_envprobe_at). Note that `signoff sim` without `--at` runs the bench at the corner and at each crossing applied to that corner, and that `--at temp=125 --at vdd=0.665` alone also ran the passives crossing on top of it, so a single setting is run by giving all four values.
 
-The bench compares temperature, supply, cap_scale, res_scale and wire_scale with the corner's own values in the specification table. When any of them differs, it runs the warm-up cycle and the 256 codes only, and prints range, largest step, runts, LSB, delay at code 0, INL, fitted INL, power and detector errors. The jump cycles and the detector sweeps run only at the corner's own setting, where their figures are judged. A setting that equals the corner's own values is a plain corner run and makes every figure. A corner missing from the table, or a table that cannot be read, fails the bench.
+The bench compares temperature, supply, cap_scale, res_scale and wire_scale with the corner's own values in the specification table. When any of them differs, it runs its settle runs and the 256 codes only, and prints range, largest step, runts, LSB, delay at code 0, INL, fitted INL, power and detector errors. The jump cycles and the detector sweeps run only at the corner's own setting, where their figures are judged. A setting that equals the corner's own values is a plain corner run and makes every figure. A corner missing from the table, or a table that cannot be read, fails the bench.
 
 ## Detector data in the code sweep
 
