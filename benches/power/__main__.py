@@ -62,7 +62,7 @@ def dtc_start(folder, kit):
         ] + [kit.series(net, "logic" if level else "0") for net, level in dtc_bits()] + [
             preset_lines("xdtc", "i_dtc", preset, DTC_CODE),
             ".save %s" % " ".join(slow_waves("xdtc", "i_dtc")),
-            ".tran 1p %.6g 0 50p uic" % stop,
+            ".tran %s %.6g 0 %s uic" % (STEP, stop, STEP_CAPS[0]),
             ".end",
             "",
         ])

@@ -14,10 +14,13 @@ xunit_load i_unit vdd dac_reference_diode
 
 xdtc ref code7 code6 code5 code4 code3 code2 code1 code0 i_dtc dtc_out vdd 0 dtc
 
-* the divider's release stage and the detector on the output, held idle
+* the divider's release stage and the detector on the output, held idle, and the counter's
+* retiming on ref with its ring input still
 xlow 0 vdd low TIELOx1_ASAP7_75t_R
 xrelease dtc_out low low release_rst release_out release_out_b vdd 0 div_release
 xsaff dtc_out release_out release_out_b q q_b vdd 0 saff
+xcounter low ref ref_rt count5 count4 count3 count2 count1 count0 vdd 0 dco_counter
 
-* the dtc bench's set, which the reference's kit cell needs
-.options klu abstol=1e-10 chgtol=1e-17 trtol=1
+* The power deck's own set. Under the dtc bench's set sense reached the first edge 0.35 mV away
+* from where the power deck takes it, and the integrator carried that into the later cycles.
+.options abstol=1e-10 cshunt=1e-17

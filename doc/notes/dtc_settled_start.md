@@ -46,7 +46,13 @@ The LSB is taken from each setting's dtc run (1.47 to 1.90 ps). At slow and at s
 
 The first form preset share and sense to the same value. At fast and at fast, 125 C and 0.665 V its first guess carried share above the supply, the charge switch held it there, sense at the first edge stayed at 0.48 to 0.50 V whatever its preset, and the Newton steps on that flat map ran sense's preset to -1.5 V and beyond until a probe run stopped (scratch validation runs at fast and at fast, 125 C and 0.665 V, codes 0 and 255). Presetting sense alone left about a tenth of its preset at the first edge, since share takes the rest back through the dump switch, and ten probes did not reach 20 uV. Share now sits 0.1 V below sense, the first guess leaves sense unmoved, and each step is held within 50 mV. The runs in the table above are of that form.
 
+The power bench's first settle deck held the DTC, its bias and its loads under the dtc bench's solver set. The power deck, whose 2 ps cap and shunt the ring needs, then reached its first edge with amp and the diode node within 8 uV of the settled state but sense 0.45 mV high, the integrator carried that into amp (213 uV by the third edge) and the start check stopped the run (run p0_tt_benchset). A probe of the same preset under the power deck's set moved sense by 0.35 mV, so the settle deck now takes the power deck's set and step cap and the counter's retiming on ref, as in the analog top.
+
 Improving the circuit so that it settles from power-up within two or three cycles at every corner and crossing was not tried.
+
+## Power deck
+
+The power bench settles the DTC at its code (128) in benches/power/dtc_settle.sp, which holds the DTC, its bias with the stand-in loads, the release stage, the detector and the counter on the DTC's nets, the power deck's supplies and reference buffer, and the power deck's solver set. At tt (run p1_tt, schematic) that took 12 settle runs and 179 CPU-s, the analog top then started 2.5 uV (amp) and 1.2 uV (diode node) from the settled state, and the power was 6.057 mW with the DCO at 4.9843 GHz, band 18 and fine code 86. The bench took 385.1 CPU-s in all.
 
 ## Other decks
 
