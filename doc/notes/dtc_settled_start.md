@@ -21,9 +21,9 @@ The map from preset to first-edge state is therefore found by probing. Each prob
 1. A run of eight cycles from no preset (the split capacitors' own start).
 2. The fixed point of its states from the third on, from a second-order recurrence shared by the three nodes (the reference rings at the fast corners and settles on one slow pole at slow).
 3. The preset that puts the first-edge state on that fixed point: a probe with amp and the diode node moved by the fixed point's distance from the first state and sense unmoved, a Jacobian from three probes 2 mV apart, then Newton steps held within 50 mV with Broyden updates, until amp and the diode node are within 5 uV and sense within 20 uV.
-4. A run of five cycles from that preset, whose states give the fixed point again, now close enough for the recurrence to be linear, and a second preset from the first Jacobian.
+4. A run of five cycles from that preset, whose states give the fixed point again, now close enough for the recurrence to be linear, and a new preset from the same Jacobian. This is repeated, at most three times, until a run stays within half the start check below of the fixed point that it gives.
 
-That takes 10 to 12 runs, 13 reference cycles and about 20 ns of probes, 50.5 CPU-s at tt in the dtc bench's own deck (run b1_tt).
+In the dtc bench's own deck that took 11 to 14 runs and 39 to 70 CPU-s at every setting but slow at -40 C, where the slow pole left the first five-cycle run 1.7 mV out and a second one was needed (22 runs, 90.5 CPU-s). The runs are b1_tt and the others of the note on the DTC bench cost with the settled start.
 
 Every deck started from the preset reads its first four states and fails when one strays from the settled state by more than 50 uV on amp or the diode node or 150 uV on sense. 50 uV on amp is about 0.1 LSB at code 255 at slow and -40 C, and a start from the capacitors' own preset misses by millivolts.
 
