@@ -32,11 +32,11 @@ The cold start runs the steps below. Edges are counted from the first rising edg
    * - fine-gain counts
      - 2 x 146
      - 482
-     - found band, fine 32 and then 224
+     - found band, fine 0 and then 255
    * - division
      - 29
      - 511
-     - fine 224
+     - fine 255
    * - integrator load
      - 1
      - 512
@@ -71,21 +71,21 @@ The search thus keeps the band whose count at fine code 128 is nearest the targe
 Fine preset and tracking gain
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Two windows of W = 144 cycles count the found band at fine codes 32 and 224 (c32 and c224). The fine preset interpolates the target count W N.f / 2 between them.
+Two windows of W = 144 cycles count the found band at fine codes 0 and 255 (c0 and c255), the widest chord that the code range allows. The fine cell's gain falls linearly with the code, so the curve lies above the chord and its local gain at code c is
 
-    c = 32 + 192 (W N.f / 2 - c32) / (c224 - c32)
+    local / chord = s(c) = 1 + S (c - 127.5) / 128
 
-It is computed in 1/64 LSB, loaded with its six fraction bits and held in the range 0 to 255. The chord's fine gain K_DCO / f per LSB at the target is (c224 - c32) / (192 W N.f / 2). The local gain at the preset differs from the chord by the shape of the current-starved fine cell, which the logic takes as
+with S the localparam SHAPE of rtl/fine_gain.sv (-0.083, held in units of 2^-16), fitted on settled transistor runs at tt, slow and fast (see the note on the fine-gain chord and single-code runs). The chord's line reaches the target count W N.f / 2 at
 
-    local / chord = s(c) = 1 + S (c - 128) / 128
+    l = 255 (W N.f / 2 - c0) / (c255 - c0)
 
-with S the localparam SHAPE of rtl/fine_gain.sv (-0.14, held in units of 2^-16). The tracking gain that holds Kp x K_DCO / f at 5e-5 at the preset code follows, in the units of track_gain.
+and the curve reaches it S (127.5^2 - (l - 127.5)^2) / 256 codes from there, up to 5.3 codes below the line at mid range. The preset c is l moved by that bend, computed in 1/64 LSB, loaded with its six fraction bits and held in the range 0 to 255. The chord's fine gain K_DCO / f per LSB at the target is (c255 - c0) / (255 W N.f / 2), and the tracking gain that holds Kp x K_DCO / f at 5e-5 at the preset code follows, in the units of track_gain.
 
-    found_gain = round(19.6608 W N.f / ((c224 - c32) s(c)))
+    found_gain = round(26.112 W N.f / ((c255 - c0) s(c)))
 
-found_gain is held between 1 and 4095 (Kp = found_gain / 4096 LSB, a step of 0.2% at the typical 512, Ki = Kp / 32). The preset's division runs first and the gain's division after it, because the shape term needs the preset, and the division step takes 29 cycles. When c224 exceeds c32 by no more than 2 counts no gain can be measured, and the fine preset falls back to code 128 and the gain to track_gain.
+found_gain is held between 1 and 4095 (Kp = found_gain / 4096 LSB, a step of 0.2% at the typical 512, Ki = Kp / 32). The preset's division runs first and the gain's division after it, because the shape term needs the preset, and the division step takes 29 cycles. When c255 exceeds c0 by no more than 2 counts no gain can be measured, and the fine preset falls back to code 128 and the gain to track_gain.
 
-The error of found_gain is the sum of the terms below. The model bench measures S at each corner on transistors, and the value in the RTL is set from those figures.
+The error of found_gain is the sum of the terms below.
 
 .. list-table::
    :header-rows: 1
@@ -94,15 +94,15 @@ The error of found_gain is the sum of the terms below. The model bench measures 
    * - Term
      - Bound
    * - count of the span
-     - each window within one count, so 2 / (c224 - c32): 1.90 to 2.40% in the testbench's plant (0.038% a code), about 2.2 to 2.8% at a transistor fine gain of 0.033 to 0.036% a code
+     - each window within one count, so 2 / (c255 - c0): 1.4 to 1.8% in the testbench's plant (0.04% a code), about 1.45 to 1.9% at a transistor fine gain of 0.035 to 0.038% a code from 4.0 to 5.0 GHz
    * - rounding of found_gain
      - half a step, 0.1% at 512
    * - shape term
-     - the fine cell's local gain against the straight line in c at the preset code
+     - the fine cell's local gain against s(c) at the preset code: within -0.85 to +0.43% over lock codes 40 to 215 on held transistor runs at tt, slow and fast
    * - target count
-     - none, because the target W N.f / 2 is exact where the earlier chord took the mean of the two counts
+     - none, because the target W N.f / 2 is exact
 
-In the plant, whose fine law is linear so that its local gain is the chord, found_gain times s(c) came within -0.64 to +1.00% of the exact gain at the three corners and 16.0, 18.25 and 20.0 (tests/test_rtl_cold.py, the count-bound cases).
+The behavioural plant's fine law is straight unless its fine_bend plusarg gives it the shape, so there the preset sits up to 5.3 codes below the plant's code and found_gain times s(c) is the plant's exact gain (tests/test_rtl_cold.py, the count-bound cases).
 
 Gears and the integrator hold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -252,7 +252,7 @@ A strike on the ring moves its phase while its period and count stay right. In t
      - as above
      - the gear's own Ki throughout
 
-The first decision of the other sign returns the filter to tracking. A climb keeps the tracking Ki, so that a pure phase hit leaves the integrator within a fraction of a code of where it was (0.25 code at most after 200 ps, taken back out by tracking). A frequency error that tracking cannot take up climbs again with the same sign soon after it returns, or outlasts any phase hit that gear 1 pulls in, and then integrates at its gear's Ki. An error of more than about 0.35% is caught by the 64-cycle count. The ladder is held off when the tracking gain is 0 and has no setting.
+The first decision of the other sign returns the filter to tracking. A declared lock clears the ladder's memory of its last climb, because its 64-cycle span held no climb, so a start's own pull-in is never taken as a frequency error by a hit soon after the lock (see the note on a phase hit after the start's own climb). A climb keeps the tracking Ki, so that a pure phase hit leaves the integrator within a fraction of a code of where it was (0.25 code at most after 200 ps, taken back out by tracking). A frequency error that tracking cannot take up climbs again with the same sign soon after it returns, or outlasts any phase hit that gear 1 pulls in, and then integrates at its gear's Ki. An error of more than about 0.35% is caught by the 64-cycle count. The ladder is held off when the tracking gain is 0 and has no setting.
 
 In the testbench's plant (tb_lock, N.f 18.25, preset path, tracking gain 512, 1.5 ps rms compare jitter, seeds 3 and 5) the hits below were ridden out with no loss and lock held throughout. Back is the time from the hit to the first compare from which every mean of 20 compares stays under 5 ps (run of commit 790cd64: python3 -m pytest -s tests/test_rtl_lock.py, Icarus, behavioural DCO).
 

@@ -62,16 +62,16 @@ The bench measures each parameter on transistors through the corner's header and
      - tuning.band_table, two runs of 32 bands each, DCO with bias and its three tap loads
    * - band at 4.0, 4.5 and 5.0 GHz
      - the slowest band still at or above the target at code 128 and its two neighbours, run at codes 0 and 255 (one run a code), and among them the band that holds the target nearest the middle of its range, as the dco bench picks it
+   * - chord of the gain normalisation
+     - the lock band held at fine codes 0 and 255 from zero supply in the fine-step deck (benches/model/loop_delay.sp), each read over 10.5 to 14 ns once its bias has settled, as the logic's windows count it
    * - fine code and frequency
-     - the code on the straight line between the lock band's single-code runs at 32 and 224, run on its own with the divider, counter and clock buffer on the DCO's tap, and moved once by the chord's slope when it is more than a step off
+     - the code at which the logic places its preset from those two frequencies (section Gain that the logic finds), the frequency there interpolated between the fine step's two held codes
    * - fine_gain (local)
-     - a step of the lock band's code from 8 below the lock code to 8 above it and back, against a run with the code held (benches/model/loop_delay.sp, see Loop delay), from the mean of the two steps' frequency changes
+     - a step of the lock band's code from 8 below the lock code to 8 above it and back, against a run with the code held (benches/model/loop_delay.sp, see Loop delay), from the mean of the two steps' frequency changes, under the option set of the held ends
    * - band_gain
      - the neighbouring bands at codes 0 and 255, taken linear in period to the lock code
-   * - chord of the gain normalisation
-     - single-code runs at fine codes 32 and 224 of the lock band
    * - DCO fit (period_base, band_weight_i, band_bend2 to 4, fine_slope, fine_curve, fine_cube)
-     - least squares over the 64 bands at code 128 for the band terms. For the fine terms, a cubic in u through each lock band's single-code runs (codes 0, 32, 224 and 255 and the lock code), scaled to 1 at code 128, with the three lock bands' coefficients averaged
+     - least squares over the 64 bands at code 128 for the band terms. For the fine terms, a cubic in u through each lock band's held runs (codes 0 and 255 and the fine step's two codes), scaled to 1 at code 128, with the three lock bands' coefficients averaged
    * - dtc_delay, dtc_lsb
      - one DTC run at codes 0, 32, 64, 96, 128 and 160 with the detector and the release cell as load, straight line through the delays
    * - detector_offset, metastable window
@@ -108,19 +108,21 @@ The bench measures t_s on transistors at each corner and lock line. The ring run
 Gain that the logic finds
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The cold start counts the found band over 144 reference cycles at fine codes 32 and 224, places the fine preset between them and sets found_gain from the chord, corrected to the local gain at the preset by the shape term (rtl/fine_gain.sv, described in the logic document, section Fine preset and tracking gain). mayvane.model.logic_gain does the same integer arithmetic, and tests/test_rtl_cold.py holds it equal to the RTL's preset and found_gain over the Icarus cold starts. For L(z) the bench takes each window's count from the transistor frequencies of the lock band at codes 32 and 224 (144 T_ref f / 2 steps of two DCO cycles), read as the whole count below or above it as the window falls against the DCO's cycles. The span between the two is lowest with the low count read above and the high one below, and highest the other way round, and each gives the logic's preset and found_gain. model.count_error_40_pct, count_error_45_pct and count_error_50_pct are the span's bound of two counts, in percent of the span.
+The cold start counts the found band over 144 reference cycles at fine codes 0 and 255, places the fine preset on the bent fine curve between them and sets found_gain from the chord, corrected to the local gain at the preset by the shape term (rtl/fine_gain.sv, described in the logic document, section Fine preset and tracking gain). mayvane.model.logic_gain does the same integer arithmetic, and tests/test_rtl_cold.py holds it equal to the RTL's preset and found_gain over the Icarus cold starts. For L(z) the bench takes each window's count from the held frequencies of the lock band at codes 0 and 255 (144 T_ref f / 2 steps of two DCO cycles), read as the whole count below or above it as the window falls against the DCO's cycles. The span between the two is lowest with the low count read above and the high one below, and highest the other way round, and each gives the logic's preset and found_gain. model.count_error_40_pct, count_error_45_pct and count_error_50_pct are the span's bound of two counts, in percent of the span.
+
+The chord is read from held runs because single-code runs, read about 1 ns after the band steps from band 63, ran 0.28 to 0.55% fast against held runs of the same codes, by an amount that moves with the code (see the note on the fine-gain chord and single-code runs). The single-code runs still serve the choice of the band.
 
 Fine shape
 ~~~~~~~~~~
 
-The logic corrects the chord between codes 32 and 224 to the local gain at its preset code c by local / chord = 1 + s (c - 128) / 128, with one constant s for every corner and frequency (SHAPE in rtl/fine_gain.sv, -0.14). The bench fits s at its corner by least squares through the local over chord gains of its three lock lines (model.fine_shape), the local gain from the line's fine step and the chord from single-code runs of the same band at codes 32 and 224. model.shape_fit_error_XX_pct is the error of the chord corrected by the fitted s at the lock code, and model.shape_error_XX_pct that of the chord corrected by the logic's s at the logic's preset code with exact counts, which is what the loop gets. XX is 40, 45 or 50 for 4.0, 4.5 and 5.0 GHz.
+The logic takes the local gain at code c as 1 + s (c - 127.5) / 128 times the chord from code 0 to 255, with one constant s for every corner and frequency (SHAPE in rtl/fine_gain.sv, -0.083). Such a curve lies s ((c - 127.5)^2 - 127.5^2) / 256 chord steps off the chord, so the bench fits s at each line by least squares from where the fine step's two held frequencies lie against the chord of the held ends (model.fine_shape_40, 45 and 50), and model.fine_shape is their mean. model.shape_fit_error_XX_pct is the error of the chord corrected by the corner's s at the lock code, and model.shape_error_XX_pct that of the chord corrected by the logic's s at the logic's preset with exact counts, which is what the loop gets. XX is 40, 45 or 50 for 4.0, 4.5 and 5.0 GHz.
 
 Upsets in lock
 --------------
 
 The upset runs use the tracking run's deck and registers with +events=1, so the log gives every lock, unlock and loss that the logic declares. Lock is declared near edge 133 after the release of reset, and a run whose logic has not declared lock before its upset fails the bench.
 
-A band flip sets +flip_at=200 and +flip_mask, which XORs the mask into the logic's band register 5 ps after reference edge 200. The register keeps the flipped value until the logic writes the band again, as an upset of its flip-flops would. The band MSB (mask 32) and bit 0 (mask 1) are each flipped with the divider's releases after the upset at -0.5, 0 and +0.5 DCO period (restart_error), which makes six runs. A phase hit steps the DCO's excess phase by 200 ps either way (hit_cycles = +/-200 ps x fc, positive early) 100 ps after reference edge 400, and again after edge 200. A climb of the logic's phase ladder that repeats the sign of the last climb within 256 cycles of its return integrates at its gear's own Ki (logic document, section Phase hits), and the start's own pull-in from 10 ps ends with climbs near edge 40, so the hits at edge 400 meet a ladder with no recent climb and those at edge 200 one whose last climb had one of their signs.
+A band flip sets +flip_at=200 and +flip_mask, which XORs the mask into the logic's band register 5 ps after reference edge 200. The register keeps the flipped value until the logic writes the band again, as an upset of its flip-flops would. The band MSB (mask 32) and bit 0 (mask 1) are each flipped with the divider's releases after the upset at -0.5, 0 and +0.5 DCO period (restart_error), which makes six runs. A phase hit steps the DCO's excess phase by 200 ps either way (hit_cycles = +/-200 ps x fc, positive early) 100 ps after reference edge 400, and again after edge 200. The start's own pull-in from 10 ps ends with climbs of the logic's phase ladder near edge 40, before lock is declared, so the hits at edge 200 meet a ladder whose last climb had one of their signs. The declared lock clears that climb from the ladder's memory (logic document, section Phase hits).
 
 Each run follows the upset for 1.2 us and 84 compares more. Its time back is from the upset to the first compare after it from which every mean of 20 compares, ending there or later, stays within 5 ps, with 64 compares after it and no compare in any of those windows taken while the divider is held (the deck's lag there is only the restart error). A run that does not settle in its span prints no time, so the worst figure of its row is missing and the row fails.
 
@@ -144,7 +146,7 @@ Each run follows the upset for 1.2 us and 84 compares more. Its time back is fro
 Cold start
 ----------
 
-A cold run sets +cold=1, so the logic runs its own sequence from the release of reset, 2.01 ns into the deck. It waits 64 cycles for the bias, searches the bands (six SAR steps and the nearer of the last two bands, 18 cycles a step, counting at fine code 128), counts 144 cycles at each of fine codes 32 and 224 to set the fine preset and found_gain, releases the divider and runs gears 0, 1 and 2 for 48 cycles each before tracking. The deck runs to 3.5 us at N.f = 16.0, 18.25 and 20.0. Each word is run at three release phases (start_error of -0.5, 0 and +0.5 DCO periods, the span that the blocks bench's divider_release row allows) and three count phases (count_phase of 0, 2/3 and 4/3 DCO cycles against the counter's step of two), which makes 27 runs a corner. G is round(1 / (fc dtc_lsb)) at each word, and track_gain, which the logic uses only when the counts do not rise with the code, is the one of the 4.5 GHz line.
+A cold run sets +cold=1, so the logic runs its own sequence from the release of reset, 2.01 ns into the deck. It waits 64 cycles for the bias, searches the bands (six SAR steps and the nearer of the last two bands, 18 cycles a step, counting at fine code 128), counts 144 cycles at each of fine codes 0 and 255 to set the fine preset and found_gain, releases the divider and runs gears 0, 1 and 2 for 48 cycles each before tracking. The deck runs to 2.9 us at N.f = 16.0, 18.25 and 20.0, and a run that has not locked with its confirming compares by then, or whose logic has not reached tracking, is run again to 3.5 us. Each word is run at three release phases (start_error of -0.5, 0 and +0.5 DCO periods, the span that the blocks bench's divider_release row allows, with upset_time past the run's end so that the release takes start_error; see the note on cold starts blind to their release phase) and three count phases (count_phase of 0, 2/3 and 4/3 DCO cycles against the counter's step of two), which makes 27 runs a corner. G is round(1 / (fc dtc_lsb)) at each word, and track_gain, which the logic uses only when the counts do not rise with the code, is the one of the 4.5 GHz line.
 
 Lock is reached at the first compare from which every mean error over 20 compares ending there or later is within 5 ps, the mean phase error that the specification's lock rows hold, and from which no single error exceeds 10 ps, the bound of the project's own lock_max_error row. At least 64 compares must follow it in the run. A run that has not locked 64 compares before its end, or whose logic has not reached tracking, fails the bench.
 

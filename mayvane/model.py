@@ -141,16 +141,28 @@ def tracking_loop(sigma, track_gain, dco_gain, period, delay=LOOP_DELAY):
     return Loop(detector_gain(sigma), proportional, proportional * INTEGRAL_RATIO, float(dco_gain), period, delay)
 
 
-# rtl/fine_gain.sv: counts over FINE_GAIN_WINDOW reference cycles, the local gain over the chord
-# as 1 + SHAPE (c - 128) / 128 in 2^-16, and 4096 x 5e-5 x 96 FINE_GAIN_WINDOW in 2^-4
+# rtl/fine_gain.sv: counts over FINE_GAIN_WINDOW reference cycles at the ends of the fine range, the
+# local gain over the chord as 1 + SHAPE (c - 127.5) / 128 in 2^-16, and 4096 x 5e-5 x 127.5
+# FINE_GAIN_WINDOW in 2^-4
 FINE_GAIN_WINDOW = 144
-SHAPE = -9175
-GAIN_SCALE = 45298
+CHORD_CODES = (0, 255)
+CHORD_CENTRE = 8160
+SHAPE = -5440
+GAIN_SCALE = 60162
 
 
 def shape_term(preset):
     """Local over chord gain at a preset in 1/64 LSB, in 2^-16, as rtl/fine_gain.sv takes it."""
-    return 65536 + ((SHAPE * (preset - 8192)) >> 13)
+    return 65536 + ((SHAPE * (preset - CHORD_CENTRE)) >> 13)
+
+
+def bend_term(line):
+    """1/64 LSB from the chord's line to where the fine curve of SHAPE meets the target, at a code on the line
+    in 1/64 LSB."""
+    away = line - CHORD_CENTRE
+    if not -CHORD_CENTRE < away < CHORD_CENTRE:
+        return 0
+    return (SHAPE * (CHORD_CENTRE * CHORD_CENTRE - away * away)) >> 30
 
 
 def logic_gain(word, low, high):
@@ -164,8 +176,9 @@ def logic_gain(word, low, high):
         raise MeasurementError("counts %d and %d leave the logic no gain, so it falls back to track_gain"
                                % (low, high))
     distance = word * (FINE_GAIN_WINDOW // 2) - low * 65536
-    offset = min(3 * abs(distance) // (span * 16), 16383)
-    preset = min(max(2048 + (offset if distance >= 0 else -offset), 0), 16383)
+    offset = min(255 * abs(distance) // (span * 1024), 16383)
+    line = offset if distance >= 0 else -offset
+    preset = min(max(line + bend_term(line), 0), 16383)
     scaled = span * 16 * shape_term(preset)
     gain = min((word * GAIN_SCALE + scaled // 2) // scaled, TRACK_GAIN_TOP)
     return preset, max(gain, 1)
@@ -180,17 +193,39 @@ def window_count(frequency, period, cycles=FINE_GAIN_WINDOW, step=2):
     return count
 
 
-def fit_shape(codes, ratios):
-    """s of local / chord = 1 + s (c - 128) / 128 by least squares over lock codes and their gain ratios."""
+def placed_code(word, low, high):
+    """Preset in 1/64 LSB that the logic places from window counts, which may be fractional: the chord's
+    line to the target count, moved by the bend and held within the fine range."""
+    if not high > low:
+        raise MeasurementError("the count at code %d must exceed the one at code %d" % CHORD_CODES[::-1])
+    start, stop = CHORD_CODES
+    line = 64 * (start + (stop - start) * (word / 65536 * FINE_GAIN_WINDOW / 2 - low) / (high - low))
+    return min(max(line + bend_term(int(round(line))), 0), 16383)
+
+
+def curve_shape(low_end, high_end, codes, frequencies):
+    """s of a fine curve whose gain is 1 + s (c - m) / 128 times the chord's, from its frequencies at the
+    chord's two codes and at codes between them, by least squares.
+
+    Such a curve lies s ((c - m)^2 - h^2) / 256 chord steps off the chord, m being the chord's middle code
+    and h its half span.
+    """
     codes = np.asarray(codes, dtype=float)
-    ratios = np.asarray(ratios, dtype=float)
-    if codes.ndim != 1 or codes.shape != ratios.shape or not np.all(np.isfinite(codes)) \
-            or not np.all(np.isfinite(ratios)) or np.any(ratios <= 0):
-        raise MeasurementError("codes and positive gain ratios must be finite 1-D arrays of one length")
-    u = (codes - MID_CODE) / MID_CODE
-    if np.sum(u * u) < 1e-4:
-        raise MeasurementError("lock codes %s lie too near code 128 to fit a shape" % codes)
-    return float(np.sum(u * (ratios - 1)) / np.sum(u * u))
+    frequencies = np.asarray(frequencies, dtype=float)
+    values = np.concatenate(([low_end, high_end], frequencies))
+    if codes.ndim != 1 or codes.shape != frequencies.shape or not np.all(np.isfinite(codes)) \
+            or not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise MeasurementError("codes and positive frequencies must be finite 1-D arrays of one length")
+    start, stop = CHORD_CODES
+    step = (high_end - low_end) / (stop - start)
+    if not step > 0:
+        raise MeasurementError("the frequency does not rise over the chord")
+    middle, half = (start + stop) / 2, (stop - start) / 2
+    basis = step * ((codes - middle) ** 2 - half ** 2) / 256
+    if np.sum(basis * basis) < (0.1 * step * half ** 2 / 256) ** 2:
+        raise MeasurementError("codes %s lie too near the chord's ends to fit a shape" % codes)
+    away = frequencies - low_end - step * (codes - start)
+    return float(np.sum(basis * away) / np.sum(basis * basis))
 
 
 def nearest_limit(values, low, high):

@@ -12,23 +12,28 @@ module fine_gain (
   output logic        done
 );
 
-  localparam logic [7:0] LOW_CODE = 8'd32;
-  localparam logic [7:0] HIGH_CODE = 8'd224;
+  localparam logic [7:0] LOW_CODE = 8'd0;
+  localparam logic [7:0] HIGH_CODE = 8'd255;
   localparam logic [7:0] MID_CODE = 8'd128;
+
+  // middle of the chord, code 127.5 in 1/64 LSB
+  localparam int CENTRE = 8160;
 
   // Each window holds WINDOW N.f / 2 counts, and either end of one can be a
   // count off, so the span between the codes is within two counts.
   localparam int WINDOW = 144;
 
-  // Local gain at code c over the chord from 32 to 224 is 1 + SHAPE (c - 128) / 128
-  // for the current-starved fine cell, in units of 2^-16 (-0.14).
-  localparam int SHAPE = -9175;
+  // The fine cell's gain falls linearly with the code: local gain at code c over
+  // the chord is 1 + SHAPE (c - 127.5) / 128, in units of 2^-16 (-0.083, fitted
+  // on settled transistor runs at tt, slow and fast). The same bend puts the
+  // target SHAPE (127.5^2 - (c - 127.5)^2) / 256 codes off the chord's line.
+  localparam int SHAPE = -5440;
 
   // Kp K_DCO / f = 5e-5 at the preset code, with the chord's K_DCO / f of
-  // span / (192 WINDOW N.f / 2), gives track_gain (2^-12 LSB) of
-  // 4096 x 5e-5 x 96 WINDOW N.f / (span shape), taken as GAIN_SCALE / 16
+  // span / (255 WINDOW N.f / 2), gives track_gain (2^-12 LSB) of
+  // 4096 x 5e-5 x 127.5 WINDOW N.f / (span shape), taken as GAIN_SCALE / 16
   // against the ratio word and the shape in 2^-16.
-  localparam longint GAIN_SCALE = 45298;
+  localparam longint GAIN_SCALE = 60162;
 
   typedef enum logic [2:0] {IDLE, LOW, HIGH, LAUNCH, PLACE, SCALE, DONE} state_t;
 
@@ -57,17 +62,22 @@ module fine_gain (
   assign distance = $signed({11'd0, ratio} * 32'(WINDOW / 2)) - $signed({2'b00, low_count, 16'd0});
   assign distance_size = distance[31] ? 32'(-distance) : distance;
 
-  // fine offset from code 32 in 1/64 LSB: 192 x 64 x distance / (2^16 span) = 3 distance / (16 span)
-  serial_divider #(.NUMERATOR(34), .DENOMINATOR(18), .QUOTIENT(14)) offset_divider (
+  // fine offset from code 0 in 1/64 LSB: 255 x 64 x distance / (2^16 span) = 255 distance / (1024 span)
+  serial_divider #(.NUMERATOR(40), .DENOMINATOR(24), .QUOTIENT(14)) offset_divider (
     .clk, .rst_n, .start(state == LAUNCH),
-    .numerator(34'(distance_size) * 34'd3), .denominator({span[13:0], 4'd0}),
+    .numerator(40'(distance_size) * 40'd255), .denominator({span[13:0], 10'd0}),
     .quotient(offset), .busy(dividing_offset)
   );
 
-  logic signed [16:0] placed;
+  // the line's code moved by the bend to where the curve meets the target
+  logic signed [16:0] linear, placed, from_centre;
+  logic signed [63:0] bend;
 
-  assign placed = distance[31] ? 17'sd2048 - $signed({3'b000, offset})
-                               : 17'sd2048 + $signed({3'b000, offset});
+  assign linear = distance[31] ? -$signed({3'b000, offset}) : $signed({3'b000, offset});
+  assign from_centre = linear - 17'(CENTRE);
+  assign bend = (from_centre > -17'(CENTRE) && from_centre < 17'(CENTRE))
+              ? (64'(SHAPE) * (64'(CENTRE) * 64'(CENTRE) - 64'(from_centre) * 64'(from_centre))) >>> 30 : 64'sd0;
+  assign placed = linear + 17'(bend);
 
   // A count that does not rise with the code by more than the two counts
   // that the windows can err by gives no gain, so the mid code and the
@@ -84,12 +94,12 @@ module fine_gain (
   end
 
   // shape at the preset code in 2^-16, then the gain rounded to the nearest step
-  logic signed [31:0] bend;
+  logic signed [31:0] tilt;
   logic [16:0]        shape;
   logic [35:0]        scaled_span;
 
-  assign bend = 32'(SHAPE) * ($signed({16'd0, preset}) - 32'sd8192);
-  assign shape = 17'(32'sd65536 + (bend >>> 13));
+  assign tilt = 32'(SHAPE) * ($signed({16'd0, preset}) - 32'(CENTRE));
+  assign shape = 17'(32'sd65536 + (tilt >>> 13));
   assign scaled_span = {18'd0, span[13:0], 4'd0} * 36'(shape);
 
   serial_divider #(.NUMERATOR(38), .DENOMINATOR(36), .QUOTIENT(12)) gain_divider (

@@ -2,6 +2,7 @@ module phase_ladder (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       enable,
+  input  logic       locked,
   input  logic       bbpd,
   output logic       active,
   output logic [1:0] gear,
@@ -17,7 +18,7 @@ module phase_ladder (
   // a run of the last climb's sign that starts this soon after its return is a frequency error
   localparam int REPEAT_CYCLES = 256;
 
-  logic       sign, last_sign, learning, recent;
+  logic       sign, last_sign, learning, recent, was_locked;
   logic [6:0] length, length_next;
   logic [7:0] since_return;
 
@@ -43,20 +44,28 @@ module phase_ladder (
       last_sign <= 1'b0;
       learning <= 1'b0;
       since_return <= 8'(REPEAT_CYCLES - 1);
+      was_locked <= 1'b0;
     end else if (!enable) begin
       sign <= bbpd;
       length <= 7'd1;
       learning <= 1'b0;
       since_return <= 8'(REPEAT_CYCLES - 1);
+      was_locked <= locked;
     end else begin
       sign <= bbpd;
+      was_locked <= locked;
       length <= length_next;
       if (length_next == 7'(GEAR2_RUN + 1) || length_next > 7'(LEARN_RUN))
         learning <= !tracking_integral;
+      // A declared lock has passed its 64-cycle count with no climb in it, so a
+      // climb before it, such as the pull-in of the start, is not taken as a
+      // frequency error.
       if (length > 7'(GEAR2_RUN) && bbpd != sign) begin
         last_sign <= sign;
         since_return <= '0;
         learning <= 1'b0;
+      end else if (locked && !was_locked) begin
+        since_return <= 8'(REPEAT_CYCLES - 1);
       end else if (recent) begin
         since_return <= since_return + 8'd1;
       end

@@ -100,7 +100,8 @@ module pll_logic (
   // A run of one sign in tracking is taken as a phase hit, and the gain
   // climbs by run length; track_gain 0 keeps the loop open.
   phase_ladder phase_ladder (
-    .clk, .rst_n, .enable(run && gear == 2'd3 && start_gain != '0), .bbpd, .active(climbing),
+    .clk, .rst_n, .enable(run && gear == 2'd3 && start_gain != '0), .locked(loop_locked), .bbpd,
+    .active(climbing),
     .gear(ladder_gear), .tracking_integral
   );
 

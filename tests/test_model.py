@@ -334,27 +334,6 @@ def test_compares_of_a_run_never_held_or_too_short_fail():
         released_compares(vectors, stop, "short")
 
 
-def test_chord_code_on_a_known_line_in_either_order():
-    from benches.model.__main__ import chord_code
-
-    frequencies = {32: 4.00e9, 224: 4.192e9}
-    assert chord_code(frequencies, 4.100e9) == 132
-    assert chord_code(dict(reversed(list(frequencies.items()))), 4.011e9) == 43
-
-
-def test_chord_code_runs_on_past_the_chord_to_the_ends_and_rejects_a_falling_chord():
-    from benches.model.__main__ import chord_code
-    from mayvane.spice import SimulationError
-
-    frequencies = {32: 4.00e9, 224: 4.192e9}
-    assert chord_code(frequencies, 3.99e9) == 22
-    assert chord_code(frequencies, 3.9e9) == 0
-    assert chord_code(frequencies, 4.2e9) == 232
-    assert chord_code(frequencies, 4.5e9) == 255
-    with pytest.raises(SimulationError):
-        chord_code({32: 4.192e9, 224: 4.00e9}, 4.1e9)
-
-
 def settling_edges(frequency, steps, stop, grid=0.05e-12):
     """Rising edges of a clock at frequency whose frequency steps by (time, change, settling) each, the
     change settling exponentially with that time constant."""
@@ -510,47 +489,80 @@ def test_window_count_of_a_known_dco():
             window_count(*bad)
 
 
-def test_fit_shape_recovers_a_known_slope_in_any_order():
-    from mayvane.model import fit_shape
+def bent_curve(shape, target, code, step):
+    """Frequency against fine code of a curve whose gain is 1 + shape (c - 127.5) / 128 times its chord's
+    step over codes 0 to 255, at target at code."""
+    def frequency(fine):
+        return step * ((fine - 127.5) + shape * (fine - 127.5) ** 2 / 256)
 
-    # local over chord of 1 - 0.14 u at codes 64, 140 and 200
-    codes = [64, 140, 200]
-    ratios = [1 - 0.14 * (code - 128) / 128 for code in codes]
-    assert fit_shape(codes, ratios) == pytest.approx(-0.14)
-    assert fit_shape(codes[::-1], ratios[::-1]) == pytest.approx(-0.14)
-    assert fit_shape([64, 192], [1.07, 0.93]) == pytest.approx(-0.14)
-    assert fit_shape([64, 192], [0.93, 1.07]) == pytest.approx(0.14)
-    for bad in (([128, 128], [1.0, 1.01]), ([64, 140], [1.07]), ([64, 140], [1.07, float("nan")]),
-                ([64, 140], [1.07, -1.0])):
+    return lambda fine: target + frequency(fine) - frequency(code)
+
+
+def test_curve_shape_recovers_a_known_bend_in_any_order():
+    from mayvane.model import curve_shape
+
+    for shape in (-0.083, 0.05):
+        curve = bent_curve(shape, 4.5e9, 140, 1.6e6)
+        assert curve_shape(curve(0), curve(255), [132, 148], [curve(132), curve(148)]) == pytest.approx(shape)
+        assert curve_shape(curve(0), curve(255), [148, 132], [curve(148), curve(132)]) == pytest.approx(shape)
+    curve = bent_curve(-0.083, 4.5e9, 140, 1.6e6)
+    for bad in ((curve(0), curve(255), [0, 255], [curve(0), curve(255)]),
+                (curve(0), curve(255), [132, 148], [curve(132)]),
+                (curve(0), curve(255), [132, 148], [curve(132), float("nan")]),
+                (curve(0), curve(255), [132, 148], [curve(132), -1.0]),
+                (curve(255), curve(0), [132, 148], [curve(132), curve(148)])):
         with pytest.raises(MeasurementError):
-            fit_shape(*bad)
+            curve_shape(*bad)
 
 
-def known_line(target, band, fine, local, chord, f32):
-    """A dco_line result for fine_gains with the chord's two runs."""
-    return {"band": band, "fine": fine, "frequency": target, "local": local, "chord": chord,
-            "runs": {(band, 32): f32, (band, 224): f32 + 192 * chord}}
+def test_placed_code_follows_the_bent_curve():
+    from mayvane.model import SHAPE, placed_code, window_count
+
+    # counts of the curve that the logic assumes put the preset within the bend's own error of the
+    # target's code (0.16 code at 40), and a straight line puts it 5.27 codes low at the chord's middle
+    word = 18 * 65536 + 16384
+    target = word / 65536 / 4e-9
+    for code in (40, 127.5, 200):
+        curve = bent_curve(SHAPE / 65536, target, code, 1.7e6)
+        counts = [window_count(curve(end), 4e-9) for end in (0, 255)]
+        assert placed_code(word, *counts) / 64 == pytest.approx(code, abs=0.2)
+    line = bent_curve(0.0, target, 127.5, 1.7e6)
+    counts = [window_count(line(end), 4e-9) for end in (0, 255)]
+    assert placed_code(word, *counts) / 64 == pytest.approx(127.5 - 5.27, abs=0.03)
+    with pytest.raises(MeasurementError):
+        placed_code(word, counts[1], counts[0])
+
+
+def known_line(target, band, fine, local, curve):
+    """A dco_line result for fine_gains, its runs on curve at both ends of the chord and 8 codes each side
+    of fine."""
+    runs = {(band, code): curve(code) for code in (0, 255, fine - 8, fine + 8)}
+    return {"band": band, "fine": fine, "frequency": target, "local": local,
+            "chord": (curve(255) - curve(0)) / 255, "runs": runs, "step_codes": (fine - 8, fine + 8)}
 
 
 def test_fine_gains_of_known_lines():
     from benches.model.__main__ import fine_gains
-    from mayvane.model import TRACK_GAIN_UNIT
+    from mayvane.model import SHAPE, TRACK_GAIN_UNIT
 
-    # chords of 0.035 % of the target a code, local gains 1 - 0.14 u times them, each target at its
-    # line's code: the logic's s fits exactly, and its gain holds Kp K_DCO / f within the count bound
+    # curves of the logic's shape, chords of 0.035 % of the target a code, each target at its line's
+    # code: the shape fits, and the logic's gain holds Kp K_DCO / f within the count bound
     lines = {}
+    shape = SHAPE / 65536
     for target, fine in ((4.0e9, 80), (4.5e9, 140), (5.0e9, 200)):
-        chord = 3.5e-4 * target
-        local = chord * (1 - 0.14 * (fine - 128) / 128)
-        lines[target] = known_line(target, 20, fine, local, chord, target - (fine - 32) * chord)
-    cases, shape = fine_gains(lines)
-    assert shape == pytest.approx(-0.14)
+        step = 3.5e-4 * target
+        curve = bent_curve(shape, target, fine, step)
+        local = step * (1 + shape * (fine - 127.5) / 128)
+        lines[target] = known_line(target, 20, fine, local, curve)
+    cases, fitted = fine_gains(lines)
+    assert fitted == pytest.approx(shape, rel=1e-6)
     for target, line in lines.items():
-        assert line["preset"] == pytest.approx(line["fine"])
-        assert line["fit_error"] == pytest.approx(0, abs=1e-12)
+        # the bend is taken at the line's code, a few codes from the target's
+        assert line["preset"] == pytest.approx(line["fine"], abs=0.2)
+        assert line["fit_error"] == pytest.approx(0, abs=1e-9)
         assert line["shape_error"] == pytest.approx(0, abs=2e-4)
-        # 144 cycles of 4 ns over 192 codes of 0.035 %, in steps of two DCO cycles
-        assert line["span"] == pytest.approx(144 * 4e-9 * target * 192 * 3.5e-4 / 2)
+        # 144 cycles of 4 ns over 255 codes of 0.035 %, in steps of two DCO cycles
+        assert line["span"] == pytest.approx(144 * 4e-9 * target * 255 * 3.5e-4 / 2)
         (_, low_gain, low_error), (_, high_gain, high_error) = cases[(target, -1)], cases[(target, 1)]
         assert low_error < 0 < high_error
         assert low_gain > high_gain

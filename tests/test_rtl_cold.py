@@ -3,7 +3,9 @@ import re
 
 import pytest
 
+from mayvane.model import CHORD_CODES
 from mayvane.model import FINE_GAIN_WINDOW as WINDOW
+from mayvane.model import bend_term
 from mayvane.model import logic_gain as rtl_gain
 from mayvane.model import shape_term as shape
 from rtl_bench import compile_bench, run_image
@@ -125,31 +127,35 @@ def window_count(corner, band, fine):
 
 def count_bound(corner, band):
     """Worst relative error of the span between the two windows, each a count off."""
-    return 2 / (window_count(corner, band, 224) - window_count(corner, band, 32))
+    return 2 / (window_count(corner, band, CHORD_CODES[1]) - window_count(corner, band, CHORD_CODES[0]))
 
 
 def check_gain(result, corner, n_int, n_frac):
     """Preset and gain against the RTL's arithmetic and against the plant within the count bound.
 
-    The plant's fine law is linear in frequency, so its local gain is the chord, and the
-    logic's gain is the plant's exact one divided by the shape term at the preset.
+    The plant's fine law is linear in frequency, so its local gain is the chord, the logic's preset
+    is the chord's code moved by the bend, and its gain is the plant's exact one divided by the shape
+    term at the preset.
     """
     corner = CORNERS[corner] if isinstance(corner, str) else corner
     f0, band_step, fine_step = corner
     band, low, high = result["found"], result["low"], result["high"]
     word = ratio_word(n_int, n_frac)
-    exact_low, exact_high = window_count(corner, band, 32), window_count(corner, band, 224)
+    exact_low, exact_high = (window_count(corner, band, code) for code in CHORD_CODES)
     assert abs(low - exact_low) < 1 and abs(high - exact_high) < 1, (low, exact_low, high,
                                                                     exact_high)
     assert (result["preset"], result["gain"]) == rtl_gain(word, low, high)
 
     target_fine = ((word / 65536 / REFERENCE / f0) * (1 + band_step * band) - 1) / fine_step
     exact_gain = 4096 * TARGET_GAIN * (1 + target_fine * fine_step) / fine_step
-    fines = [32 + 192 * (word / 65536 * WINDOW / 2 - low_count) / (high_count - low_count)
+    low_code, high_code = CHORD_CODES
+    fines = [low_code + (high_code - low_code) * (word / 65536 * WINDOW / 2 - low_count) / (high_count - low_count)
              for low_count in (exact_low - 1, exact_low + 1)
              for high_count in (exact_high - 1, exact_high + 1)]
     assert min(fines) < target_fine < max(fines)
-    assert min(fines) - 1 / 64 <= result["preset"] / 64 <= max(fines) + 1 / 64
+    bend = bend_term(round(target_fine * 64)) / 64
+    assert -5.3 <= bend <= 0
+    assert min(fines) + bend - 2 / 64 <= result["preset"] / 64 <= max(fines) + bend + 2 / 64
 
     error = result["gain"] * shape(result["preset"]) / 65536 / exact_gain - 1
     bound = count_bound(corner, band)
@@ -311,13 +317,17 @@ def test_pull_in_never_trips_the_count_check(image, corner, n_int, n_frac):
 
 
 def test_shape_term_known_answers():
-    # the chord over the local gain at codes 64, 128 and 192: 1.07, 1 and 0.93
-    assert shape(64 * 64) == 65536 + 4587
-    assert shape(128 * 64) == 65536
-    assert shape(192 * 64) == 65536 - 4588
-    # 5e-5 at code 128 with a chord of 0.04 % a code is track_gain 512
+    # the local gain over the chord at codes 63.75, 127.5 and 191.25: 1.0413, 1 and 0.9587
+    assert shape(4080) == 65536 + 2709
+    assert shape(8160) == 65536
+    assert shape(12240) == 65536 - 2710
+    # the line meets the target 5.27 codes above the curve at the chord's middle, none at its ends
+    assert bend_term(8160) == -338
+    assert bend_term(0) == 0 and bend_term(16320) == 0
+    assert bend_term(4080) == bend_term(12240) == -254
+    # 5e-5 at code 127.5 with a chord of 0.04 % a code is track_gain 512
     word = 18 * 65536
-    low = round(WINDOW * 9 * (1 - 96 * 4e-4))
-    high = round(WINDOW * 9 * (1 + 96 * 4e-4))
+    low = round(WINDOW * 9 * (1 - 127.5 * 4e-4))
+    high = round(WINDOW * 9 * (1 + 127.5 * 4e-4))
     preset, gain = rtl_gain(word, low, high)
-    assert abs(preset - 8192) < 64 and abs(gain - 512) <= 2
+    assert abs(preset - 8160 + 338) < 64 and abs(gain - 512) <= 2

@@ -18,10 +18,6 @@ TARGETS = (4.0e9, 4.5e9, 5.0e9)
 # fine codes each side of the lock code for the local gain
 LOCAL_SPAN = 8
 
-# gain normalisation in the logic: two counts at fine codes 32 and 224, read by the counter in
-# steps of two DCO cycles
-COUNT_FINE = (32, 224)
-
 # detector timing noise at both ends of the window the loop is designed for
 SIGMAS = (1.6e-12, 2.9e-12)
 BANDWIDTH_LIMITS = (3.5e6, 6.5e6)
@@ -59,7 +55,10 @@ RELEASE_PHASES = (-0.5, 0.0, 0.5)
 COUNT_PHASES = (0.0, 2 / 3, 4 / 3)
 RESET_RELEASE = 2.01e-9
 
-# a lock up to about 240 ns past the row's 3 us still has its 64 confirming compares in the run
+# Each cold run first stops once a lock near the sequence's own time has its 64 confirming compares, and
+# only a run that has not locked by then runs again to COLD_STOP, where a lock up to about 240 ns past
+# the row's 3 us still has them.
+COLD_FIRST_STOP = 2.9e-6
 COLD_STOP = 3.5e-6
 
 # bias from power-up, settled to 1% within the sequencer's wait of 64 reference cycles
@@ -74,34 +73,19 @@ def parallel(jobs):
         return list(pool.map(lambda job: job(), jobs))
 
 
-def single_runs(labels, folder, estimate, kit):
-    """{(band, fine): frequency} of one transient for each setting in labels {(band, fine): label}."""
-    settings = list(labels)
-    jobs = [lambda setting=setting: tuning.measure([setting], folder, labels[setting], estimate, kit=kit)[1][0][0]
-            for setting in settings]
-    return dict(zip(settings, parallel(jobs)))
-
-
-def chord_code(frequencies, target, top=tuning.CODES - 1):
-    """Fine code nearest target on the straight line through {fine: frequency} at the chord's two codes,
-    within 0 to top."""
-    (low, f_low), (high, f_high) = sorted(frequencies.items())
-    if not f_low < f_high:
-        raise spice.SimulationError("frequency does not rise from code %d to %d" % (low, high))
-    return int(np.clip(round(low + (target - f_low) / (f_high - f_low) * (high - low)), 0, top))
-
-
 def dco_line(target, folder, estimate, middle, kit):
-    """Lock codes of target, the frequency there, the band, local and chord gains in Hz a code, band gain,
-    every single-code run as {(band, fine): frequency} and the ideal step times of the fine step.
+    """Band and lock code of target, the frequency there, local and chord gains in Hz a code, band gain,
+    the runs as {(band, fine): frequency} and the ideal step times of the fine step.
 
     The band is picked as the dco bench picks it, from codes 0 and 255 of the slowest band still at
-    or above the target at code 128 and its neighbours. The lock code is read off the chord between
-    codes 32 and 224 of that band, and moved once if its own run is more than a code off. The local
-    gain comes from a step of the code from 8 below the lock code to 8 above and back, against the
-    code held, and the band gain takes the neighbours linear in period to the lock code.
+    or above the target at code 128 and its neighbours. That band is then held at each end of the fine
+    range until its bias has settled, as the logic counts it, and the lock code is where the logic
+    places its preset from those two frequencies. The local gain comes from a step of the code from 8
+    below the lock code to 8 above and back, against the code held, under the option set of the held
+    ends, and the band gain takes the neighbours linear in period to the lock code.
     """
     top = tuning.CODES - 1
+    vdd = spice.corner()["vdd"]
     tag = "%.0fmhz" % (target / 1e6)
     fast = [band for band, frequency in middle.items() if frequency >= target]
     near = max(fast) if fast else 0
@@ -121,24 +105,17 @@ def dco_line(target, folder, estimate, middle, kit):
                                     [table[(band, top)] for band in candidates], target)]
     except MeasurementError as error:
         raise spice.SimulationError("dco %.1f GHz: %s" % (target / 1e9, error))
-    table.update(single_runs({(band, code): "chord_%s_%d" % (tag, code) for code in COUNT_FINE}, folder, estimate,
-                             kit))
 
-    chord = (table[(band, COUNT_FINE[1])] - table[(band, COUNT_FINE[0])]) / (COUNT_FINE[1] - COUNT_FINE[0])
-    try:
-        lock = chord_code({code: table[(band, code)] for code in COUNT_FINE}, target)
-    except spice.SimulationError as error:
-        raise spice.SimulationError("dco %.1f GHz, band %d: %s" % (target / 1e9, band, error))
-    table.update(single_runs({(band, lock): "lock_%s_%d" % (tag, lock)}, folder, estimate, kit))
-    if abs(table[(band, lock)] - target) > chord:
-        # the chord's line is a few codes off where the fine gain bends: one move by the chord's slope
-        guess = lock
-        lock = int(np.clip(round(lock + (target - table[(band, lock)]) / chord), 0, top))
-        if (band, lock) not in table:
-            table.update(single_runs({(band, lock): "lock_%s_%d" % (tag, lock)}, folder, estimate, kit))
-        del table[(band, guess)]
-    low, high = max(lock - LOCAL_SPAN, 0), min(lock + LOCAL_SPAN, top)
-    held, changes, offsets = fine_step.measure(folder, tag, band, low, high, kit, spice.corner()["vdd"])
+    # the single runs read a ring about 1 ns after its band has stepped, so they serve the band's pick alone
+    first = fine_step.first_attempt()
+    held_ends, first = fine_step.settled(folder, tag, band, model.CHORD_CODES, kit, vdd, first)
+    word = int(round(target * REFERENCE_PERIOD * 65536))
+    counts = [model.window_count(held_ends[code], REFERENCE_PERIOD) for code in model.CHORD_CODES]
+    lock = int(np.clip(round(model.placed_code(word, *counts) / 64), LOCAL_SPAN, top - LOCAL_SPAN))
+    low, high = lock - LOCAL_SPAN, lock + LOCAL_SPAN
+    held, changes, offsets, attempt = fine_step.measure(folder, tag, band, low, high, kit, vdd, first)
+    if attempt != first:
+        held_ends, _ = fine_step.settled(folder, tag, band, model.CHORD_CODES, kit, vdd, attempt)
     try:
         local = fine_step.local_gain(held, changes, high - low)
     except MeasurementError as error:
@@ -147,13 +124,18 @@ def dco_line(target, folder, estimate, middle, kit):
     periods = {candidate: 1 / table[(candidate, 0)] + (1 / table[(candidate, top)] - 1 / table[(candidate, 0)])
                * lock / top for candidate in candidates}
     band_gain = np.polyfit(candidates, [1 / periods[candidate] for candidate in candidates], 1)[0]
-    frequency = table[(band, lock)]
-    print("dco %.1f GHz: band %d, fine %d at %.4f GHz, local gain %.4g Hz (%.4f %%) a code, chord %.4g Hz, "
-          "band gain %.4g Hz (%.3f %%) a band"
-          % (target / 1e9, band, lock, frequency / 1e9, local, local / frequency * 100,
+    runs = dict(table)
+    runs.update({(band, code): frequency for code, frequency in held_ends.items()})
+    runs.update({(band, low): held, (band, high): held * (1 + changes[0])})
+    chord = (held_ends[top] - held_ends[0]) / top
+    frequency = held + (runs[(band, high)] - held) * (lock - low) / (high - low)
+    crossing = low + (target - held) / (runs[(band, high)] - held) * (high - low)
+    print("dco %.1f GHz: band %d, fine %d at %.4f GHz (target at code %.2f), local gain %.4g Hz (%.4f %%) a code, "
+          "chord %.4g Hz, band gain %.4g Hz (%.3f %%) a band"
+          % (target / 1e9, band, lock, frequency / 1e9, crossing, local, local / frequency * 100,
              chord, band_gain, band_gain / frequency * 100))
-    return {"band": band, "fine": lock, "frequency": frequency, "local": local,
-            "chord": chord, "band_gain": band_gain, "runs": table, "step_offsets": offsets}
+    return {"band": band, "fine": lock, "frequency": frequency, "local": local, "chord": chord,
+            "band_gain": band_gain, "runs": runs, "step_codes": (low, high), "step_offsets": offsets}
 
 
 def dco_fit(middle, lines):
@@ -206,30 +188,32 @@ def fine_gains(lines):
 
     Each window count is the DCO's count over the window, taken as the whole count below or above it,
     so the span between the codes is read lowest with the low count above and the high count below.
+    The shape is fitted at each line from where the frequencies of its fine step lie against the chord.
     """
     cases = {}
+    shapes = []
     for target, line in lines.items():
         word = int(round(target * REFERENCE_PERIOD * 65536))
-        exact = [model.window_count(line["runs"][(line["band"], code)], REFERENCE_PERIOD) for code in COUNT_FINE]
-        span = exact[1] - exact[0]
-        preset = COUNT_FINE[0] + (COUNT_FINE[1] - COUNT_FINE[0]) * (word / 65536 * model.FINE_GAIN_WINDOW / 2
-                                                                    - exact[0]) / span
-        line.update(span=span, preset=preset)
+        band = line["band"]
+        exact = [model.window_count(line["runs"][(band, code)], REFERENCE_PERIOD) for code in model.CHORD_CODES]
+        line.update(span=exact[1] - exact[0], preset=model.placed_code(word, *exact) / 64)
         for sign in (-1, 1):
             low, high = (math.ceil(exact[0]), math.floor(exact[1])) if sign < 0 else \
                 (math.floor(exact[0]), math.ceil(exact[1]))
-            cases[(target, sign)] = model.logic_gain(word, low, high) + ((high - low) / span - 1,)
+            cases[(target, sign)] = model.logic_gain(word, low, high) + ((high - low) / line["span"] - 1,)
+        ends = [line["runs"][(band, code)] for code in model.CHORD_CODES]
+        shapes.append(model.curve_shape(*ends, line["step_codes"],
+                                        [line["runs"][(band, code)] for code in line["step_codes"]]))
 
-    codes = [line["fine"] for line in lines.values()]
-    ratios = [line["local"] / line["chord"] for line in lines.values()]
-    shape = model.fit_shape(codes, ratios)
-    for line, ratio in zip(lines.values(), ratios):
-        line["fit_error"] = (1 + shape * (line["fine"] - model.MID_CODE) / model.MID_CODE) / ratio - 1
-        line["shape_error"] = (1 + model.SHAPE / 65536 * (line["preset"] - model.MID_CODE) / model.MID_CODE) / ratio - 1
-    for target, line in lines.items():
-        print("fine shape at %.1f GHz: lock code %d, local over chord %.4f, corrected by the fitted s %+.2f %%, "
-              "by the logic's s at its preset %.1f %+.2f %%; span %.2f counts"
-              % (target / 1e9, line["fine"], line["local"] / line["chord"], line["fit_error"] * 100, line["preset"],
+    shape = float(np.mean(shapes))
+    for (target, line), fitted in zip(lines.items(), shapes):
+        ratio = line["local"] / line["chord"]
+        line["shape"] = fitted
+        line["fit_error"] = (1 + shape * (line["fine"] - model.CHORD_CENTRE / 64) / 128) / ratio - 1
+        line["shape_error"] = model.shape_term(round(line["preset"] * 64)) / 65536 / ratio - 1
+        print("fine shape at %.1f GHz: lock code %d, local over chord %.4f, s %.4f, corrected by the corner's s "
+              "%+.2f %%, by the logic's s at its preset %.2f %+.2f %%; span %.2f counts"
+              % (target / 1e9, line["fine"], ratio, fitted, line["fit_error"] * 100, line["preset"],
                  line["shape_error"] * 100, line["span"]))
     print("fine shape: s %.4f fitted, %.4f in the logic" % (shape, model.SHAPE / 65536))
     return cases, shape
@@ -337,28 +321,35 @@ def cold_lock(folder, fit, word, release, count_phase, dtc_delay, lsb, offset, t
     """Cold start of the model at word; returns the lock time from the release of reset, or None for a run
     that has not locked before its end, and the run's traces."""
     fc = word / REFERENCE_PERIOD
+    # the release phase acts through start_error only while no upset is due
     parameters = dict(fit.parameters(), fc=fc, nword=word, dtc_delay=dtc_delay, dtc_lsb=lsb,
-                      detector_offset=offset, start_error=release / fc, count_phase=count_phase)
+                      detector_offset=offset, start_error=release / fc, count_phase=count_phase,
+                      upset_time=2 * COLD_STOP)
     registers = dict(word_registers(word), gain=dtc_gain(fc, lsb), kp=track_gain, cold=1)
     label = "cold_%d_release_%s_count_%03d" % (round(word * 100), phase_tag(release), round(count_phase * 100))
-    deck = model_deck(parameters, registers, vvp, osdi, COLD_STOP, label)
-    vectors = spice.run(deck, folder, label, stop=COLD_STOP)
-    edges, errors, codes, gears = released_compares(vectors, COLD_STOP, label)
-    if gears[-1] < TRACKING_GEAR - 0.1:
-        print("%s: the logic had not reached tracking by the end of the run" % label)
-        return None, (edges, errors, codes)
-    try:
-        index = model.lock_index(errors)
-    except MeasurementError as error:
-        print("%s: %s" % (label, error))
+    for stop in (COLD_FIRST_STOP, COLD_STOP):
+        deck = model_deck(parameters, registers, vvp, osdi, stop, label)
+        vectors = spice.run(deck, folder, label, stop=stop)
+        edges, errors, codes, gears = released_compares(vectors, stop, label)
+        if gears[-1] < TRACKING_GEAR - 0.1:
+            problem = "the logic had not reached tracking by the end of the run"
+            continue
+        try:
+            index = model.lock_index(errors)
+        except MeasurementError as error:
+            problem = str(error)
+            continue
+        break
+    else:
+        print("%s: %s" % (label, problem))
         return None, (edges, errors, codes)
     band = int(round(sum(np.interp(edges[-1], vectors["time"], vectors["v(band%d)" % bit]) * 2 ** bit
                          for bit in range(6))))
     print("cold N.f %g, release %+.2f DCO periods, count phase %.2f cycles: band %d, fine %d at the release, "
-          "first compare %+.1f ps, tracking from %.0f ns, lock at compare %d, %.1f ns after reset"
+          "first compare %+.1f ps, tracking from %.0f ns, lock at compare %d, %.1f ns after reset, run to %.1f us"
           % (word, release, count_phase, band, round(codes[0]), errors[0] * 1e12,
              (edges[np.argmax(gears > TRACKING_GEAR - 0.1)] - RESET_RELEASE) * 1e9, index,
-             (edges[index] - RESET_RELEASE) * 1e9))
+             (edges[index] - RESET_RELEASE) * 1e9, stop * 1e6))
     return edges[index] - RESET_RELEASE, (edges, errors, codes)
 
 
@@ -480,6 +471,7 @@ def main():
         print("fine_%s = %d" % (tag, line["fine"]))
         print("fine_gain_%s_pct = %.5f" % (tag, line["local"] / line["frequency"] * 100))
         print("band_gain_%s_pct = %.4f" % (tag, line["band_gain"] / line["frequency"] * 100))
+        print("fine_shape_%s = %.4f" % (tag, line["shape"]))
         print("shape_fit_error_%s_pct = %.3f" % (tag, line["fit_error"] * 100))
         print("shape_error_%s_pct = %.3f" % (tag, line["shape_error"] * 100))
         print("count_error_%s_pct = %.3f" % (tag, 2 / line["span"] * 100))

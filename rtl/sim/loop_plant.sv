@@ -23,6 +23,7 @@ module loop_plant #(
   real    band_step = 0.0417;
   real    fine_step = 4.0e-4;
   real    unary_step = 1.0;
+  real    fine_bend = 0.0;
   real    carry_dnl = 0.0;
   integer carry_code = 256;
   real    phase = 0.0;
@@ -62,6 +63,8 @@ module loop_plant #(
     real    code;
     used = (stuck_band >= 0) ? stuck_band : band_code;
     code = fine_code + ((fine_code >= carry_code) ? carry_dnl : 0.0) + unary_step * ($countones(cells) - 2);
+    // fine_bend gives the gain 1 + fine_bend (c - 127.5) / 128 times the chord's from code 0 to 255
+    code = code + fine_bend * ((code - 127.5) ** 2 - 127.5 ** 2) / 256.0;
     return f0 * (1.0 + fine_step * code) / (1.0 + band_step * used);
   endfunction
 
@@ -162,6 +165,7 @@ module loop_plant #(
     if ($value$plusargs("band_step=%f", band_step)) ;
     if ($value$plusargs("fine_step=%f", fine_step)) ;
     if ($value$plusargs("unary_step=%f", unary_step)) ;
+    if ($value$plusargs("fine_bend=%f", fine_bend)) ;
     if ($value$plusargs("carry_dnl=%f", carry_dnl)) ;
     if ($value$plusargs("carry_code=%d", value)) carry_code = value;
     if ($value$plusargs("phase=%f", phase)) ;
