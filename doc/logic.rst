@@ -573,7 +573,7 @@ Logic bench
 
 The logic bench (benches/logic, the bench named logic in signoff/mayvane.toml) runs the reset test and then closes the RTL around the phase-domain model in the cases below. Each case is one run of the model deck (benches/model/loop.sp, written by mayvane/model_deck.py as the model bench writes it) with its own checks. The bench compiles pll_cosim and rtl/ into its run folder, so it runs the RTL as it stands. It prints every check with its verdict and what it measured, one figure a case, and logic.failures, the number of failed checks, which the row logic_bench holds at 0. A run that stops early or leaves a log line the bench cannot read fails that case.
 
-The model's parameters are the tt ones of one model bench run, kept with the name of that run in tests/cases/model_tt.toml: the DCO fit, the DTC's delay and LSB and the detector's offset, all measured on transistors, the band of the 4.5 GHz line, its tracking gain and the bias's settling from power-up. The file is written by tests/make_model_parameters.py from that run's tracking deck and log, and is written again when the blocks change. No transistor corner bears on the RTL, so the bench runs at no corner. The present file comes from the model bench run at tt of commit 002c48f.
+The model's parameters are the tt ones of one model bench run, kept with the name of that run in tests/cases/model_tt.toml: the DCO fit, the DTC's delay and LSB and the detector's offset, all measured on transistors, the band of the 4.5 GHz line, its tracking gain and the bias's settling from power-up. The file is written by tests/make_model_parameters.py from that run's tracking deck and log, and is written again when the blocks change. No transistor corner bears on the RTL, so the bench runs at no corner. The present file comes from the model bench run tt_5 at tt, with the fine gain counted at codes 0 and 255.
 
 Upsets and register accesses reach the run through test-only plusargs of pll_cosim and parameters of the deck, all off by default.
 
