@@ -155,7 +155,9 @@ The cold-lock time of a run is the time of that compare after the release of res
 Results
 -------
 
-Measured parameters are from the schematic, the other figures from the model, each from the model bench runs tt_4, slow_4 and fast_4 of this revision (`signoff sim signoff/mayvane.toml model --corner CORNER`), made on a machine shared with other benches.
+With the fine gain counted at codes 0 and 255 and read from held runs, the model bench run tt_5 (tt only, schematic parameters, model figures) gave a bandwidth of 3.604 to 6.322 MHz with a margin of at least 57.93 deg, the logic's corrected gain -0.54 to -0.20% off the local gain with a fitted s of -0.0787 to -0.0806, count bounds of 1.49 to 1.89%, D of 2.082 to 2.094, relock at most 439.9 ns, phase hits back in 427.9 to 435.9 ns (the hits at edge 200 included), cold lock at most 2577.4 ns over 27 starts whose release phases now act, and 1337 CPU-s. Slow and fast have not been run with this logic. The table below is from the runs before these changes.
+
+Measured parameters are from the schematic, the other figures from the model, each from the model bench runs tt_4, slow_4 and fast_4 of the previous logic (`signoff sim signoff/mayvane.toml model --corner CORNER`), made on a machine shared with other benches.
 
 .. list-table::
    :header-rows: 1
