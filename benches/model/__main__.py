@@ -387,11 +387,12 @@ def main():
     lines = {target: dco_line(target, folder / "dco", estimate, middle, kit) for target in TARGETS}
     fit, fit_error = dco_fit(middle, lines)
     dco_cpu = spice.cpu_seconds()
-    delays, dtc_delay, lsb = blocks.dtc_line(folder, vdd)
+    start = blocks.reference_start(folder)
+    delays, dtc_delay, lsb = blocks.dtc_line(folder, vdd, start)
     print("dtc delays %s ps at codes %s: %.2f ps at code 0, lsb %.4f ps"
           % (", ".join("%.2f" % (delay * 1e12) for delay in delays), ", ".join(map(str, blocks.DTC_CODES)),
              dtc_delay * 1e12, lsb * 1e12))
-    offset, window = blocks.detector(dtc_delay, folder, vdd)
+    offset, window = blocks.detector(dtc_delay, folder, vdd, start)
     print("detector offset %.3f ps, metastable window %.3f ps" % (offset * 1e12, window * 1e12))
     bias_settle = bias_settling(folder, vdd)
     transistor_cpu = spice.cpu_seconds()
