@@ -593,3 +593,22 @@ def test_loop_delays_of_both_steps():
     # D = 2 + 0.4 / 4 and 2 + 0.8 / 4
     assert edges() == pytest.approx([9e-9, 15e-9])
     assert loop_delays([500e-12, 900e-12], 100e-12) == pytest.approx([2.1, 2.2])
+
+
+def test_fine_step_pair_starts_alike(monkeypatch):
+    from benches.model import fine_step
+    from mayvane.driver import Driver
+
+    monkeypatch.setattr(fine_step.spice, "header", lambda levels=(): "* header\n")
+    kit = Driver(edge=12.6e-12, resistance=6307.5)
+    held = fine_step.run_deck(10, 89, 105, kit, "", "3p", moved=False).splitlines()
+    stepped = fine_step.run_deck(10, 89, 105, kit, "", "3p").splitlines()
+    # 89 = 0b01011001 and 105 = 0b01101001 differ in bits 4 and 5: the held run drives them from
+    # the same sources at their starting level, and the decks differ in those sources' points alone
+    assert len(held) == len(stepped)
+    differ = [(a, b) for a, b in zip(held, stepped) if a != b]
+    assert [a.split()[0] for a, _ in differ] == ["vdrive_fine4", "vdrive_fine5"]
+    assert differ[0][0].endswith("pwl(0 {vdd})") and differ[1][0].endswith("pwl(0 0)")
+    assert "9.061e-09" in differ[0][1] and "1.5061e-08" in differ[0][1]
+    # a run held at its code alone, as the settled runs are, ties every bit to its level
+    assert not any(line.startswith("vdrive_fine") for line in fine_step.run_deck(10, 89, None, kit, "", "3p").splitlines())

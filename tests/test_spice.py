@@ -352,8 +352,10 @@ def test_run_stepped_without_caps_fails(tmp_path):
 
 def test_bench_main_prints_child_cpu(capsys):
     def main():
-        # a child that spins for about 0.3 s of CPU
-        subprocess.run([sys.executable, "-c", "import time\nend = time.process_time() + 0.3\n"
+        # a child that spins for 1.0 s of CPU; the bounds catch a factor of 2
+        # either way and leave room for the print's 0.1 s rounding and for
+        # children of earlier tests reaped while this one runs
+        subprocess.run([sys.executable, "-c", "import time\nend = time.process_time() + 1.0\n"
                         "while time.process_time() < end: pass"], check=True)
         return 0
     before = spice.cpu_seconds()
@@ -362,4 +364,4 @@ def test_bench_main_prints_child_cpu(capsys):
     line = capsys.readouterr().out.strip().splitlines()[-1]
     seconds = float(line.split()[1])
     assert line == "cpu %.1f s in ngspice" % seconds
-    assert 0.25 <= seconds - before <= 0.6
+    assert 0.9 <= seconds - before <= 1.6

@@ -38,16 +38,22 @@ def edges():
     return list(STEP_TIMES)
 
 
-def run_deck(band, low, high, kit, options, step, stop=STOP):
-    """The code stepping from low to high and back, or held at low when high is None."""
+def run_deck(band, low, high, kit, options, step, stop=STOP, moved=True):
+    """The code stepping from low to high and back, or held at low when high is None or moved is false.
+
+    A held run drives the bits that its pair moves from the same sources as the stepped run, held at
+    their level, so that both runs start alike: a bit tied to the logic supply starts with it from
+    zero, and at slow 5 GHz that alone put the pair's edges 1.1 ps apart before the first step.
+    """
     lines = ["* model bench, fine step for the loop delay and the local gain", spice.header().rstrip(),
              ".include %s" % DECK]
     lines += [kit.series("band%d" % bit, "logic" if level else "0")
               for bit, level in enumerate(stimulus.bits(band, 6))]
     stepped = stimulus.bits(low if high is None else high, 8)
-    for bit, (level, moved) in enumerate(zip(stimulus.bits(low, 8), stepped)):
-        if level != moved:
-            changes = [(edge + LOGIC_DELAY, moved if index % 2 == 0 else level) for index, edge in enumerate(edges())]
+    for bit, (level, other) in enumerate(zip(stimulus.bits(low, 8), stepped)):
+        if level != other:
+            changes = [(edge + LOGIC_DELAY, other if index % 2 == 0 else level)
+                       for index, edge in enumerate(edges())] if moved else []
             lines.append(kit.ramp("fine%d" % bit, changes, level, ground="0"))
         else:
             lines.append(kit.series("fine%d" % bit, "logic" if level else "0"))
@@ -121,7 +127,7 @@ def measure(folder, label, band, low, high, kit, vdd, first):
     def runs(options, step):
         def run(moved):
             name = "%s_%s" % ("step" if moved else "held", label)
-            return run_logged(run_deck(band, low, high if moved else None, kit, options, step), folder, name, STOP)
+            return run_logged(run_deck(band, low, high, kit, options, step, moved=moved), folder, name, STOP)
 
         with ThreadPoolExecutor(max_workers=2) as pool:
             return list(pool.map(run, (False, True)))
