@@ -130,10 +130,11 @@ def tap_loads():
     return [".include %s" % TAP_LOADS, "xtap_loads tap logic 0 tap_loads"]
 
 
-def deck(settings, windows, meters=False, saves=(), options=OPTIONS[0], step=STEP, overrun=0.0, kit=None):
+def deck(settings, windows, meters=False, saves=(), options=OPTIONS[0], step=STEP, overrun=0.0, kit=None,
+         fine_kit=False):
     """Bias, DCO and the tap's loads from zero supply, with band and fine codes stepping through settings,
     run for overrun past the last window. A bit that steps is driven by a BUFx2, or by the kit driver
-    when one is given."""
+    when one is given (band bits 0 to 3, and every fine bit with fine_kit)."""
     stop = stop_time(windows) + overrun
     times = [window[0] for window in windows]
     supply = "pwl(0 0 %.0fp {vdd})" % (SUPPLY_RAMP * 1e12)
@@ -153,15 +154,17 @@ def deck(settings, windows, meters=False, saves=(), options=OPTIONS[0], step=STE
         for bit in range(width):
             column = [level[bit] for level in levels]
             net = "%s%d" % (name, bit)
-            if len(set(column)) == 1:
-                ports[net] = "high" if column[0] else "low"
+            # Fine bits held high by the tie cell slow the fastest bands for several ns after the
+            # start, by 0.22% at band 0 (fast, code 255), so with fine_kit every fine bit is driven.
+            kit_driven = kit is not None and (name == "band" and bit in KIT_BITS or name == "fine" and fine_kit)
+            if len(set(column)) == 1 and not (name == "fine" and kit_driven):
+                net = "high" if column[0] else "low"
+            elif kit_driven:
+                lines.append(kit.ramp(net, list(zip(times[1:], column[1:])), column[0], ground="0"))
             else:
-                if kit is None or name != "band" or bit not in KIT_BITS:
-                    lines.append("v%s drive_%s 0 pwl(%s)" % (net, net, pwl(times, column)))
-                    lines.append("x%s 0 logic drive_%s %s BUFx2_ASAP7_75t_R" % (net, net, net))
-                else:
-                    lines.append(kit.ramp(net, list(zip(times[1:], column[1:])), column[0], ground="0"))
-                ports[net] = net
+                lines.append("v%s drive_%s 0 pwl(%s)" % (net, net, pwl(times, column)))
+                lines.append("x%s 0 logic drive_%s %s BUFx2_ASAP7_75t_R" % (net, net, net))
+            ports["%s%d" % (name, bit)] = net
 
     def meter(name, block_side, load_side):
         if meters:
@@ -198,7 +201,7 @@ def settle_times(kit):
 
 
 def measure(settings, folder, name, estimate=UNKNOWN, meters=False, saves=(), first_settle=START_SETTLE,
-            step=STEP, kit=None, lead=LEAD):
+            step=STEP, kit=None, lead=LEAD, fine_kit=False):
     """Simulate the settings in one transient; returns the vectors and, per setting, (frequency, share, window)."""
     corner = spice.corner()
 
@@ -217,7 +220,8 @@ def measure(settings, folder, name, estimate=UNKNOWN, meters=False, saves=(), fi
     attempts = [attempt for index, attempt in enumerate(attempts) if attempt not in attempts[:index]]
     for attempt, (options, step) in enumerate(attempts):
         try:
-            text = deck(run_settings, windows, meters, saves, options, step, overrun=attempt * 1e-12, kit=kit)
+            text = deck(run_settings, windows, meters, saves, options, step, overrun=attempt * 1e-12, kit=kit,
+                        fine_kit=fine_kit)
             vectors = spice.run(text, folder, name, stop=stop_time(windows))
             break
         except spice.SimulationError as error:
@@ -265,9 +269,28 @@ def band_step(band, estimate, corner=None):
     return "%.1fp" % (min(cap, shortest / 50) * 1e12)
 
 
-def band_table(folder, estimate, fine_codes=(CODES - 1, 0), kit=None, lead=LEAD):
-    """Frequency and share of every band at each fine code, bands in Gray order, two runs per code."""
+def band_table(folder, estimate, fine_codes=(CODES - 1, 0), kit=None, lead=LEAD, chained=False):
+    """Frequency and share of every band at each fine code, bands in Gray order, two runs per code.
+
+    With chained, each half runs both codes in one transient: the second code follows the first after
+    one fine step through the kit driver, its bands in reverse Gray order, timed with the estimate's
+    spread rather than the first code's periods.
+    """
     table = {}
+    if chained:
+        first, second = fine_codes
+
+        def run_chain(half):
+            settings = [(band, first) for band in half] + [(band, second) for band in reversed(half)]
+            results = measure(settings, folder, "bands_from%d" % half[0], estimate, step=band_step(half[0], estimate),
+                              kit=kit, lead=lead, fine_kit=True)[1]
+            return zip(settings, results)
+
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            for pairs in pool.map(run_chain, halves()):
+                table.update({setting: result[:2] for setting, result in pairs})
+        return table
+
     probed = estimate
     for fine in fine_codes:
         def run_half(half):
@@ -297,6 +320,77 @@ def search_band(target, folder, estimate, kit=None):
     return band
 
 
+@dataclass
+class Target:
+    """A target's band from the table, its codes 0 and 255 there and the runs of its codes so far."""
+    hz: float
+    band: int
+    f_low: float
+    f_high: float
+    runs: dict
+
+    @classmethod
+    def from_table(cls, target_hz, table):
+        bands = sorted({band for band, _ in table})
+        low = [table[(band, 0)][0] for band in bands]
+        high = [table[(band, CODES - 1)][0] for band in bands]
+        band = bands[pick_band(low, high, target_hz)]
+        return cls(target_hz, band, table[(band, 0)][0], table[(band, CODES - 1)][0], {})
+
+    @property
+    def mean_step(self):
+        return (self.f_high - self.f_low) / (CODES - 1)
+
+    @property
+    def label(self):
+        return "fine_%.0fmhz" % (self.hz / 1e6)
+
+    def predicted(self, bend):
+        top = CODES - 1
+        return int(np.clip(round(top * ((self.hz - self.f_low) / (self.f_high - self.f_low) - bend)), 0, top))
+
+    def frequency(self, fine):
+        return self.runs[fine][1][0]
+
+    def moved(self):
+        """The code one correction away from the only run, or None when that run is within the mean step."""
+        (fine, _), = self.runs.items()
+        miss = self.hz - self.frequency(fine)
+        if abs(miss) <= self.mean_step:
+            return None
+        moved = int(np.clip(round(fine + miss / self.mean_step), 0, CODES - 1))
+        return None if moved == fine else moved
+
+    def codes(self, power=False):
+        """Codes of the run nearer the target, which must lie within the mean step of it."""
+        fine = min(self.runs, key=lambda code: abs(self.frequency(code) - self.hz))
+        frequency = self.frequency(fine)
+        if abs(frequency - self.hz) > self.mean_step:
+            raise spice.SimulationError("%s: %.5g Hz at band %d, code %d is more than the band's mean step of "
+                                        "%.4g Hz from the target after %d runs"
+                                        % (self.label, frequency, self.band, fine, self.mean_step, len(self.runs)))
+        codes = Codes(band=self.band, fine=fine, frequency=frequency, step=self.mean_step / frequency,
+                      bend=(frequency - self.f_low) / (self.f_high - self.f_low) - fine / (CODES - 1))
+        if power:
+            vectors, result = self.runs[fine]
+            _, settled, stop = result[2]
+            codes.power = supply_power(vectors, settled, stop)
+        return codes
+
+
+def candidate_table(target_hz, folder, estimate, kit=None):
+    """Codes 0 and 255 of the bands about the one that a search finds for target_hz."""
+    near = search_band(target_hz, folder, estimate, kit)
+    candidates = [band for band in (near - 1, near, near + 1) if 0 <= band < BANDS]
+    table = {}
+    # one run per code, since a fine step through BUFx2 cells can stall the time step
+    for fine in (CODES - 1, 0):
+        settings = [(band, fine) for band in candidates]
+        _, results = measure(settings, folder, "candidates_%.0fmhz_%d" % (target_hz / 1e6, fine), estimate, kit=kit)
+        table.update({setting: result[:2] for setting, result in zip(settings, results)})
+    return table
+
+
 def find_codes(target_hz, folder, table=None, estimate=None, power=False, kit=None, bend=BEND):
     """Band and fine code for target_hz, the band chosen to put it nearest mid fine range.
 
@@ -307,53 +401,46 @@ def find_codes(target_hz, folder, table=None, estimate=None, power=False, kit=No
     bias and DCO at those codes. A code still more than a step off after its two runs raises.
     """
     estimate = estimate or probe(folder, kit=kit)
-    top = CODES - 1
     if table is None:
-        near = search_band(target_hz, folder, estimate, kit)
-        candidates = [band for band in (near - 1, near, near + 1) if 0 <= band < BANDS]
-        table = {}
-        # one run per code, since a fine step inside a transient can stall the time step
-        for fine in (top, 0):
-            settings = [(band, fine) for band in candidates]
-            _, results = measure(settings, folder, "candidates_%.0fmhz_%d" % (target_hz / 1e6, fine), estimate,
-                                 kit=kit)
-            table.update({setting: result[:2] for setting, result in zip(settings, results)})
-    bands = sorted({band for band, _ in table})
-    low = [table[(band, 0)][0] for band in bands]
-    high = [table[(band, top)][0] for band in bands]
-    band = bands[pick_band(low, high, target_hz)]
-
-    f_low, f_high = table[(band, 0)][0], table[(band, top)][0]
-    mean_step = (f_high - f_low) / top
-    label = "fine_%.0fmhz" % (target_hz / 1e6)
+        table = candidate_table(target_hz, folder, estimate, kit)
+    target = Target.from_table(target_hz, table)
 
     # each code starts from its own operating point, so no fine step has to settle
-    runs = {}
-
     def run(fine):
-        runs[fine] = measure([(band, fine)], folder, "%s_%d" % (label, fine), estimate,
-                             step=band_step(band, estimate), kit=kit)
-        return runs[fine][1][0][0]
+        vectors, results = measure([(target.band, fine)], folder, "%s_%d" % (target.label, fine), estimate,
+                                   step=band_step(target.band, estimate), kit=kit)
+        target.runs[fine] = (vectors, results[0])
 
-    fine = int(np.clip(round(top * ((target_hz - f_low) / (f_high - f_low) - bend)), 0, top))
-    frequency = run(fine)
-    if abs(frequency - target_hz) > mean_step:
-        moved = int(np.clip(round(fine + (target_hz - frequency) / mean_step), 0, top))
-        if moved != fine:
-            run(moved)
-    fine = min(runs, key=lambda code: abs(runs[code][1][0][0] - target_hz))
-    frequency = runs[fine][1][0][0]
-    if abs(frequency - target_hz) > mean_step:
-        raise spice.SimulationError("%s: %.5g Hz at band %d, code %d is more than the band's mean step of %.4g Hz "
-                                    "from the target after %d runs" % (label, frequency, band, fine, mean_step,
-                                                                       len(runs)))
-    codes = Codes(band=band, fine=fine, frequency=frequency, step=mean_step / frequency,
-                  bend=(frequency - f_low) / (f_high - f_low) - fine / top)
-    if power:
-        vectors, results = runs[fine]
-        _, settled, stop = results[0][2]
-        codes.power = supply_power(vectors, settled, stop)
-    return codes
+    run(target.predicted(bend))
+    moved = target.moved()
+    if moved is not None:
+        run(moved)
+    return target.codes(power)
+
+
+def chained_codes(targets_hz, folder, table, estimate, kit, power_hz=None, bend=BEND):
+    """Codes of every target as find_codes gives them, each predicted with the same bend, with the first
+    codes of all targets in one transient and the moved codes in a second, the fine bits stepping
+    through the kit driver between them. Targets whose bands run at different steps run apart."""
+    targets = [Target.from_table(target_hz, table) for target_hz in targets_hz]
+
+    def run(trials, name):
+        steps = {}
+        for target, fine in trials:
+            steps.setdefault(band_step(target.band, estimate), []).append((target, fine))
+        for step, group in steps.items():
+            tag = name if len(steps) == 1 else "%s_%s" % (name, step)
+            vectors, results = measure([(target.band, fine) for target, fine in group], folder, tag, estimate,
+                                       step=step, kit=kit, fine_kit=True)
+            for (target, fine), result in zip(group, results):
+                target.runs[fine] = (vectors, result)
+
+    run([(target, target.predicted(bend)) for target in targets], "codes_first")
+    moved = [(target, target.moved()) for target in targets]
+    moved = [(target, fine) for target, fine in moved if fine is not None]
+    if moved:
+        run(moved, "codes_moved")
+    return {target.hz: target.codes(power=target.hz == power_hz) for target in targets}
 
 
 def supply_power(vectors, start, stop):

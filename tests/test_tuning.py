@@ -369,3 +369,115 @@ def test_supply_power_over_whole_periods(corner, start, rising):
 def test_supply_power_fails_without_a_whole_period(corner):
     with pytest.raises(spice.SimulationError, match="fewer than two"):
         tuning.supply_power(ring_vectors(), 0.55e-9, 0.55e-9 + 0.9 * 200e-12)
+
+
+def test_kit_driver_on_the_fine_bits_of_a_chain(corner):
+    kit = driver.Driver(edge=8.17e-12, resistance=4266.0)
+    settings = [(63, 255), (18, 255), (18, 90)]
+    windows = tuning.schedule(settings, tuning.UNKNOWN, settle_times=tuning.settle_times(kit))
+    lines = tuning.deck(settings, windows, kit=kit, fine_kit=True).splitlines()
+    # 255 to 90 steps fine bits 0, 2, 5 and 7 at the start of the last window
+    for bit in (0, 2, 5, 7):
+        assert "rdrive_fine%d fine%d_drive fine%d 4266.0" % (bit, bit, bit) in lines
+        ramp = next(line for line in lines if line.startswith("vdrive_fine%d " % bit))
+        assert "%.12g {vdd}" % windows[2][0] in ramp and "%.12g 0" % (windows[2][0] + kit.edge) in ramp
+    # the bits that hold their level are driven too, never by a tie cell or a BUFx2
+    for bit in (1, 3, 4, 6):
+        assert "vdrive_fine%d fine%d_drive 0 pwl(0 {vdd})" % (bit, bit) in lines
+    assert not any(line.startswith("xfine") for line in lines)
+    xdco = next(line for line in lines if line.startswith("xdco")).split()
+    assert xdco[7:15] == ["fine%d" % bit for bit in range(7, -1, -1)]
+    assert xdco[1:7] == ["band5", "high", "band3", "band2", "high", "band0"]
+    assert "xband5 0 logic drive_band5 band5 BUFx2_ASAP7_75t_R" in lines
+    # without fine_kit the fine bits keep their BUFx2
+    plain = tuning.deck(settings, windows, kit=kit).splitlines()
+    assert "xfine7 0 logic drive_fine7 fine7 BUFx2_ASAP7_75t_R" in plain
+
+
+def stub_chains(monkeypatch, frequency):
+    runs = []
+
+    def measure(settings, folder, name, estimate=tuning.UNKNOWN, step=tuning.STEP, kit=None, fine_kit=False,
+                **ignored):
+        runs.append((name, list(settings), step, fine_kit))
+        results = [(frequency(band, fine), 0.40 + band / 1000 + fine / 100000, (0.0, 1e-9 * index, 2e-9))
+                   for index, (band, fine) in enumerate(settings)]
+        return {"name": name}, results
+
+    monkeypatch.setattr(tuning, "measure", measure)
+    return runs
+
+
+def test_chained_table_runs_each_half_once_with_both_codes(corner, monkeypatch):
+    # code 0 runs 9% below code 255, so a swap of the codes or of a half's order shows
+    runs = stub_chains(monkeypatch, lambda band, fine: (9.6e9 - 0.11e9 * band) * (1 - 0.09 * (fine == 0)))
+    table = tuning.band_table(".", ESTIMATE, kit=driver.Driver(8e-12, 4266.0), lead=0.0, chained=True)
+    assert sorted(name for name, _, _, _ in runs) == ["bands_from0", "bands_from48"]
+    for name, settings, step, fine_kit in runs:
+        half = tuning.halves()[name != "bands_from0"]
+        assert settings == [(band, 255) for band in half] + [(band, 0) for band in reversed(half)]
+        assert step == tuning.band_step(half[0], ESTIMATE) and fine_kit
+    assert len(table) == 2 * tuning.BANDS
+    for band in (0, 17, 48, 63):
+        assert table[(band, 255)] == (pytest.approx(9.6e9 - 0.11e9 * band), pytest.approx(0.40 + band / 1000 + 0.00255))
+        assert table[(band, 0)][0] == pytest.approx((9.6e9 - 0.11e9 * band) * 0.91)
+        assert table[(band, 0)][1] == pytest.approx(0.40 + band / 1000)
+
+
+def chained_curves():
+    """Bands 16 to 30 with a bend of 0.04 of their span, except band 18 at 0.075."""
+    return {band: fine_curve(4.80e9 - 0.14e9 * (band - 18), 5.28e9 - 0.16e9 * (band - 18),
+                             0.075 if band == 18 else 0.04) for band in range(16, 31)}
+
+
+def test_chained_codes_as_single_runs_give_them(corner, monkeypatch):
+    curves = chained_curves()
+    targets = (4.0e9, 4.5e9, 5.0e9)
+    single = stub_runs(monkeypatch, curves)
+    expected = {target: tuning.find_codes(target, ".", table=table_of(curves), estimate=ESTIMATE, bend=0.04)
+                for target in targets}
+    runs = stub_chains(monkeypatch, lambda band, fine: curves[band](fine))
+    monkeypatch.setattr(tuning, "supply_power", lambda vectors, start, stop: (vectors["name"], start))
+    found = tuning.chained_codes(targets, ".", table_of(curves), ESTIMATE, kit=None, power_hz=5.0e9)
+    for target in targets:
+        assert (found[target].band, found[target].fine) == (expected[target].band, expected[target].fine)
+        assert found[target].frequency == expected[target].frequency
+        assert found[target].bend == pytest.approx(expected[target].bend)
+    # one transient for the first codes, one for the single move (band 18, 96 to 87, as one run each gave)
+    assert [(name, len(settings)) for name, settings, _, _ in runs] == [("codes_first", 3), ("codes_moved", 1)]
+    assert runs[1][1] == [(18, 87)] and [fine for _, fine, _ in single][-2:] == [96, 87]
+    assert all(fine_kit for _, _, _, fine_kit in runs)
+    # power only at 5.0 GHz, from the moved run's window
+    assert found[5.0e9].power == ("codes_moved", 0.0)
+    assert np.isnan(found[4.0e9].power) and np.isnan(found[4.5e9].power)
+
+
+def test_chained_codes_split_by_the_halves_steps(corner, monkeypatch):
+    curves = {band: fine_curve(7.0e9 - 0.09e9 * band, 7.7e9 - 0.099e9 * band, 0.04) for band in range(64)}
+    runs = stub_chains(monkeypatch, lambda band, fine: curves[band](fine))
+    found = tuning.chained_codes((5.0e9, 3.0e9), ".", table_of(curves), ESTIMATE, kit=None)
+    assert found[5.0e9].band < 32 <= found[3.0e9].band
+    assert sorted((name, step) for name, _, step, _ in runs) == [("codes_first_2.1p", "2.1p"),
+                                                                 ("codes_first_3.0p", "3.0p")]
+
+
+def test_chained_codes_still_off_fail(corner, monkeypatch):
+    curves = chained_curves()
+
+    def steep(band, fine):
+        return 5.0e9 + 2 * 0.48e9 / 255 * (fine - 100) if band == 18 else curves[band](fine)
+
+    runs = stub_chains(monkeypatch, steep)
+    with pytest.raises(spice.SimulationError, match="fine_5013mhz.*after 2 runs"):
+        tuning.chained_codes((5.0e9 + 7 * 0.48e9 / 255,), ".", table_of(curves), ESTIMATE, kit=None, bend=0.5)
+    assert [name for name, _, _, _ in runs] == ["codes_first", "codes_moved"]
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_target_keeps_the_nearer_run_in_either_order(order):
+    target = tuning.Target(5.0e9, 18, 4.8e9, 5.28e9, {})
+    readings = [(96, 5.0012e9), (87, 4.9995e9)]
+    for index in order:
+        fine, frequency = readings[index]
+        target.runs[fine] = ({}, (frequency, 0.42, (0.0, 1e-9, 2e-9)))
+    assert target.codes().fine == 87

@@ -18,7 +18,7 @@ TABLE_LEAD = 0.0
 def startup(folder, kit):
     """Bias and DCO from zero supply, then the slowest and fastest bands at fine code 255."""
     settings = [(tuning.BANDS - 1, TOP), (0, TOP)]
-    vectors, results = tuning.measure(settings, folder, "startup", meters=True, kit=kit)
+    vectors, results = tuning.measure(settings, folder, "startup", meters=True, kit=kit, fine_kit=True)
     time = vectors["time"]
     currents = {}
     for name, sign in (("fine", 1), ("unit", -1), ("dtc", 1)):
@@ -75,7 +75,7 @@ def main():
     estimate, currents = startup(folder, kit)
     if full:
         steps = carries.measure(folder, currents)
-    table = tuning.band_table(folder, estimate, kit=kit, lead=TABLE_LEAD)
+    table = tuning.band_table(folder, estimate, kit=kit, lead=TABLE_LEAD, chained=True)
 
     # the band sweep must agree with the start-up run at the same setting
     fastest = table[(0, TOP)][0]
@@ -105,13 +105,7 @@ def main():
 
 def print_codes(folder, table, estimate, kit, steps):
     """Codes, fine steps and power at the targets, the carries' DNL and the unary cells' steps."""
-    # each target's code is predicted with the bend that the earlier targets' runs measured
-    found = {}
-    for target in TARGETS:
-        bends = [codes.bend for codes in found.values()]
-        found[target] = tuning.find_codes(target, folder, table=table, estimate=estimate,
-                                          power=target == TARGETS[-1], kit=kit,
-                                          bend=np.mean(bends) if bends else tuning.BEND)
+    found = tuning.chained_codes(TARGETS, folder, table, estimate, kit, power_hz=TARGETS[-1])
     for target, tag in ((4.0e9, "4g0"), (5.0e9, "5g0")):
         codes = found[target]
         print("band_%s = %d" % (tag, codes.band))

@@ -147,8 +147,8 @@ Every figure below is from one run, the sign-off in the clean-clone .ci/run of c
 
 | Bench | tt | slow | fast | All its runs, against its line of the plan's CI budget |
 |---|---|---|---|---|
-| dco (start-up, carries, 64 bands at two codes, codes at 4.0, 4.5 and 5.0 GHz), wire scale 1 | 282 s | 355 s | 280 s | |
-| dco, wire scale 2 (start-up and band table) | 192 s | 236 s | 199 s | 25.7 min against 30 |
+| dco (start-up, carries, 64 bands at two codes, codes at 4.0, 4.5 and 5.0 GHz), wire scale 1 | 326 s | 299 s | 331 s | |
+| dco, wire scale 2 (start-up and band table) | 286 s | 298 s | 239 s | 29.7 min against 30 |
 | dtc (281 reference cycles and the detector sweep) | 587 s | 521 s | 654 s | |
 | dtc at the crossings of its own rows (257 cycles) | | 416 s (-40 C) | 368 s (125 C, 0.665 V), 446 s (passives 20% high) | 49.8 min against 45 |
 | loop (kit driver, fits of the DTC, DCO and divider, balance, settling run of 817 ns, start run, ten transistor cycles), wire scale 1 | 1358 s | 1253 s | 1389 s | |
@@ -158,7 +158,7 @@ Every figure below is from one run, the sign-off in the clean-clone .ci/run of c
 | power (probe, three tuning runs, kit input, 13.2 ns of the whole analog top) | 185 s | | | 7.1 min with blocks, against 10 |
 | logic | under 5 s | | | |
 
-The benches add up to 204.8 CPU-minutes, against the 215 that the plan's CI budget gives what is built, and no bench took more than 1389 CPU-s (23.2 minutes) at one corner, against 30 minutes. The dtc bench is over its own line by 4.8 minutes and the loop bench by 4.4; the others are within theirs. The whole run took 29.0 minutes elapsed and 206.4 CPU-minutes (.ci/run's own count, with pytest, the builds and the benches' Python), and ended SIGNOFF OPEN with every failing item in signoff/pending.
+The dco rows are from the dco bench alone on a later revision, runs final_tt, final_slow and final_fast, each setting alone with two ngspice processes at most while about five others ran on the machine. That revision runs the codes of 4.0, 4.5 and 5.0 GHz and each half of the band table at both codes as chained transients, which took 14% off the same decks in paired runs at tt (note: DCO bench with chained tuning runs). In the sign-off run of bee7c1f the bench had taken 25.7 minutes before that change, and alone on a loaded machine 32.0 to 32.5, so its time moves with the load by more than the change saves. In that sign-off run the benches added up to 204.8 CPU-minutes, against the 215 that the plan's CI budget gives what is built, and no bench took more than 1389 CPU-s (23.2 minutes) at one corner, against 30 minutes. The dtc bench is over its own line by 4.8 minutes and the loop bench by 4.4; the others are within theirs. The whole run took 29.0 minutes elapsed and 206.4 CPU-minutes (.ci/run's own count, with pytest, the builds and the benches' Python), and ended SIGNOFF OPEN with every failing item in signoff/pending.
 
 The same benches in the clean-clone run of a7f99b6, just before, took 231.0 CPU-minutes and 33.8 minutes elapsed (loop 93.6, dtc 56.0, model 47.3, dco 26.6, power and blocks 7.5), with no bench over 1672 CPU-s at a corner: the machine's load alone moved the total by 13%, and the loop's transistor runs, the same decks with the same time points, by 38 to 45%. A total near the budget can so land on either side of it.
 

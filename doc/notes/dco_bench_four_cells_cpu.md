@@ -28,3 +28,5 @@ The bench with both kept levers, each setting run alone with `-j 1` (two ngspice
 A second tt run of the same revision, with the same figures, took 359.6 and 237.1 s, which puts the six at 1917.2 s (32.0 min). The six runs took 14 to 16% less than with eight cells, and are still 2.5 minutes over the line of 30 in this run. The paired decks above, which saw equal load, put the kept levers at 19% (fast half) to 26% (slow half) of a band-table half and 12% of every other deck that holds the DAC, about 1840 s over the figures with eight cells, so the bench stays near its line rather than inside it. Per-point CPU moved from 4.1 to 6.2 ms between decks of the same corner in these runs as the machine's load changed, which alone is as large as the excess. The codes of 4.0, 4.5 and 5.0 GHz took 4 to 6 single-code runs a corner (86 s of analysis at tt), about a quarter of each run at wire scale 1, and each spends 6 of its 8.5 ns settling the bias from zero supply.
 
 Runs: the pairs above by hand from the run decks of a bench run of the parent revision at tt (scratch, schematic), and the dco bench at tt, slow and fast at wire scales 1 and 2 on this revision (schematic).
+
+The bench later ran its codes and each half of its band table as chained transients (note: DCO bench with chained tuning runs).
