@@ -40,11 +40,49 @@ The figures of run final_tt against base_tt (tt, both wire scales, schematic):
 | fine step at 4.0 and 5.0 GHz | | 0.0360, 0.0365% | 0.0360, 0.0364% | |
 | DCO power at 5.0 GHz | | 5.726 mW | 5.731 mW | +0.09% |
 
-Every change is below a tenth of its row's margin. Across the table the median band moved by -5e-5 at code 0 and 1e-5 at code 255 (wire scale 1). The largest changes are at band 0, which reads 0.26% faster at code 255 and 0.66% slower at code 0, and band 1 (0.16% and 0.40%). At code 255 band 0 is still the first band after the start, and the fine bits on the kit driver let it run faster there than behind the tie cell. At code 0 band 0 is now the last band of its half, read 38 ns into the run, and its 8.744 GHz agrees with the 8.745 GHz of the held run in the note Fast bands of the band table read before the ring has settled, where the separate code-0 run read it 7 ns into the run.
+Across the table the median band moved by -5e-5 at code 0 and 1e-5 at code 255 (wire scale 1). The largest changes are at band 0, which reads 0.26% faster at code 255 and 0.66% slower at code 0, and band 1 (0.16% and 0.40%). At code 255 band 0 is still the first band after the start, and the fine bits on the kit driver let it run faster there than behind the tie cell. At code 0 band 0 is now the last band of its half, read 38 ns into the run, and its 8.744 GHz agrees with the 8.745 GHz of the held run in the note Fast bands of the band table read before the ring has settled, where the separate code-0 run read it 7 ns into the run.
 
 The codes moved by 4 and 5, about 0.15% in frequency, in opposite directions. A code's reading after a band step depends on the ring's phase when the switches open by up to about 0.2% (note: Tuning decks within the CI budget, section Band readings after a switch opens), and in the chain the 5.0 GHz band was still drifting by about 1e-4 every 0.2 ns through its window after the step from band 23, as a single run's band is after its step from band 63. Each code is still within one mean step of its target (4.0006, 4.5001 and 5.0007 GHz).
 
-SLOWFAST
+At slow (final_slow against base_slow, schematic) the code-0 readings of the fast bands moved most, because they are now read late in their chain: bands 0 to 12 read 0.06 to 0.78% lower at code 0 and within 0.21% at code 255. Their fine spans widen by that much, so the overlap grew, and the 5.0 GHz target moved from band 5, code 164, to band 4, code 69, as the band nearer mid range.
+
+| Figure | Limit | base_slow | final_slow | Change |
+|---|---|---|---|---|
+| f_low | at most 4.0 GHz | 1.3040 GHz | 1.3040 GHz | 0 |
+| f_high | at least 5.0 GHz | 6.4359 GHz | 6.4493 GHz | +0.21% |
+| band_overlap | at least 25% | 52.88% | 54.46% | +1.58 points |
+| fine_share | at least 36% | 41.61% | 41.51% | -0.10 points |
+| fine_dac_carry | within 0.1 LSB | -0.0026 LSB | -0.0026 LSB | 0 |
+| fine_dac_unary_step | 0.98 to 1.02 LSB | 0.9993 LSB | 0.9993 LSB | 0 |
+| f_low_wire2 | at most 4.0 GHz | 1.3038 GHz | 1.3038 GHz | 0 |
+| f_high_wire2 | at least 5.0 GHz | 6.3743 GHz | 6.3876 GHz | +0.21% |
+| band_overlap_wire2 | at least 25% | 51.62% | 54.19% | +2.57 points |
+| fine_share_wire2 | at least 36% | 41.63% | 41.50% | -0.13 points |
+| band and fine code of 4.0 GHz | | 10, 84 | 10, 81 | 3 codes |
+| band and fine code of 5.0 GHz | | 5, 164 | 4, 69 | another band |
+| fine step at 4.0 and 5.0 GHz | | 0.0372, 0.0361% | 0.0377, 0.0382% | |
+| DCO power at 5.0 GHz | | 3.719 mW | 3.642 mW | -2.1%, at another band and code |
+
+At fast (final_fast against base_fast, schematic) every figure but f_high moved by less than 0.12 points or one code:
+
+| Figure | Limit | base_fast | final_fast | Change |
+|---|---|---|---|---|
+| f_low | at most 4.0 GHz | 3.8297 GHz | 3.8297 GHz | 0 |
+| f_high | at least 5.0 GHz | 14.255 GHz | 14.283 GHz | +0.20% |
+| band_overlap | at least 25% | 84.31% | 84.26% | -0.05 points |
+| fine_share | at least 36% | 42.45% | 42.33% | -0.12 points |
+| fine_dac_carry | within 0.1 LSB | -0.0098 LSB | -0.0098 LSB | 0 |
+| fine_dac_unary_step | 0.98 to 1.02 LSB | 1.0001 LSB | 1.0001 LSB | 0 |
+| f_low_wire2 | at most 4.0 GHz | 3.8292 GHz | 3.8290 GHz | -0.005% |
+| f_high_wire2 | at least 5.0 GHz | 14.161 GHz | 14.187 GHz | +0.18% |
+| band_overlap_wire2 | at least 25% | 83.48% | 83.50% | +0.02 points |
+| fine_share_wire2 | at least 36% | 42.45% | 42.33% | -0.12 points |
+| band and fine code of 4.0 GHz | | 63, 113 | 63, 114 | 1 code |
+| band and fine code of 5.0 GHz | | 46, 132 | 46, 132 | 0 |
+| fine step at 4.0 and 5.0 GHz | | 0.0360, 0.0359% | 0.0360, 0.0358% | |
+| DCO power at 5.0 GHz | | 9.172 mW | 9.172 mW | 0 |
+
+The largest change of any row, band_overlap_wire2 at slow, is 2.57 points of its 26.6-point margin. Every other change is within 0.21% or 1.58 points, and every row stays met at each corner and wire scale.
 
 ## CPU
 
@@ -57,7 +95,7 @@ The dco bench on this revision, each setting alone with `-j 1` (two ngspice proc
 | final_fast | 331.2 s | 238.6 s |
 | all six | 1779.0 s (29.65 min) | |
 
-That is within the line of 30 CPU-minutes by 0.35 minutes, and short of the 27 that would leave room for a more loaded machine. The same revision's load moved a deck by as much as the levers save: the fast half at tt took 94.1 CPU-s in new_tt, 113.0 s in its pair and 115.4 s in final_tt, and base_tt's whole tt setting (577 s) took less than final_tt's (612 s), started an hour apart. The pairs above, which saw equal load, are the measure of the levers.
+The base runs of the parent revision, made on the same machine within the same two hours, took 577.0, 672.9 and 594.1 s at tt, slow and fast (1844.0 s, 30.7 minutes). The final runs are within the line of 30 CPU-minutes by 0.35 minutes, and short of the 27 that would leave room for a more loaded machine. The load moved a deck by as much as the levers save: the chained fast half at tt, nearly the same deck in each, took 94.1 CPU-s in new_tt, 113.0 s in its pair and 115.4 s in final_tt, and base_tt's whole tt setting (577 s) took less than final_tt's (612 s), started an hour apart. The pairs above, which saw equal load, are the measure of the levers.
 
 ## Levers not taken
 
