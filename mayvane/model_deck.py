@@ -28,8 +28,9 @@ def built(product, sources):
     return path
 
 
-def model_deck(parameters, registers, vvp, osdi, stop, name="model_loop"):
-    """The loop deck with this corner's parameters, registers, paths and stop time."""
+def model_deck(parameters, registers, vvp, osdi, stop, name="model_loop", saved=None):
+    """The loop deck with this corner's parameters, registers, paths and stop time, saving only the
+    vectors in saved where it is given."""
     text = DECK.read_text()
     for parameter, value in parameters.items():
         text, count = re.subn(r"(?m)(^\.param .*\b%s=)\S+" % parameter, r"\g<1>%.10g" % value, text)
@@ -42,6 +43,8 @@ def model_deck(parameters, registers, vvp, osdi, stop, name="model_loop"):
         (r"(?m)^write .*$", "write %s.raw" % name),
         (r"(?m)^\.tran .*$", ".tran 5p %.6g 0 20p" % stop),
     ]
+    if saved is not None:
+        replacements.append((r"(?m)^\.save .*(\n\+.*)*", ".save %s" % saved))
     for pattern, replacement in replacements:
         text, count = re.subn(pattern, lambda match: replacement, text)
         if count != 1:

@@ -3,7 +3,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from benches.model import blocks, fine_step
+from benches.model import blocks, fine_step, spur
 from mayvane import driver, model, spice, tuning
 from mayvane.bias import settling_time
 from mayvane.model_deck import (FIRST_EDGE, RECOVERY_CONFIRM, RECOVERY_WINDOW, REFERENCE_PERIOD, built, dtc_gain,
@@ -437,6 +437,9 @@ def main():
           "within %.2f ps from compare %s on" % (errors[0] * 1e12, LAST_COMPARES, np.mean(errors[-LAST_COMPARES:]) * 1e12,
                                                   LAST_COMPARES, np.max(np.abs(errors[-LAST_COMPARES:])) * 1e12,
                                                   limit * 1e12, settled))
+
+    # fractional spur after the DTC calibration
+    spur.measure(folder, vdd, kit, fit, lines, offset, vvp, osdi)
 
     # upsets in lock
     setup = tracking_setup(fit, lines[4.5e9], dtc_delay, lsb, offset)

@@ -12,6 +12,8 @@ mayvane phase-domain loop model
 .param band_bend2=79.570p band_bend3=-74.909p band_bend4=26.817p
 .param fine_slope=-0.043819 fine_curve=0.0038234 fine_cube=-0.00034323
 .param dtc_delay=108.17p dtc_lsb=1.6537p detector_offset=-0.118p start_error=-10p count_phase=0
+.param dtc_bit7=0 dtc_bit6=0 dtc_bit5=0 dtc_bit4=0 dtc_bit3=0 dtc_bit2=0 dtc_bit1=0 dtc_bit0=0
+.param dtc_square=0 dtc_cube=0 dtc_knee=0
 .param upset_time=1u restart_error=0 hit_cycles=0
 .param drift=0 drift_start=0 drift_span=1n
 
@@ -72,7 +74,9 @@ Acount1 total1_d ref_rt_d null null count1_d null register
 Acount0 total0_d ref_rt_d null null count0_d null register
 
 * DTC: its code register takes the code on the reference edge (its own output
-* edge follows by d + code x lsb) and sets the next compare; delay in ps
+* edge follows) and sets the next compare. The delay in ps is a straight line over
+* the code, each bit's weight beyond its share of that line, and a bow in the
+* code with a knee over the first dozen codes.
 Adtc7 code7_d ref_d null null dtc7_d null register
 Adtc6 code6_d ref_d null null dtc6_d null register
 Adtc5 code5_d ref_d null null dtc5_d null register
@@ -83,8 +87,12 @@ Adtc1 code1_d ref_d null null dtc1_d null register
 Adtc0 code0_d ref_d null null dtc0_d null register
 .model register d_dff clk_delay=1p set_delay=1p reset_delay=1p rise_delay=100p fall_delay=100p
 Adtc_levels [dtc7_d dtc6_d dtc5_d dtc4_d dtc3_d dtc2_d dtc1_d dtc0_d] [dtc7 dtc6 dtc5 dtc4 dtc3 dtc2 dtc1 dtc0] bridge_out
-Bdelay delay 0 V=1e12*dtc_delay + 1e12*dtc_lsb*(128*V(dtc7) + 64*V(dtc6) + 32*V(dtc5) + 16*V(dtc4)
-+ + 8*V(dtc3) + 4*V(dtc2) + 2*V(dtc1) + V(dtc0))
+Bcode dtc_code 0 V=128*V(dtc7) + 64*V(dtc6) + 32*V(dtc5) + 16*V(dtc4) + 8*V(dtc3) + 4*V(dtc2) + 2*V(dtc1) + V(dtc0)
+Bdelay delay 0 V=1e12*(dtc_delay + dtc_lsb*V(dtc_code)
++ + dtc_bit7*V(dtc7) + dtc_bit6*V(dtc6) + dtc_bit5*V(dtc5) + dtc_bit4*V(dtc4)
++ + dtc_bit3*V(dtc3) + dtc_bit2*V(dtc2) + dtc_bit1*V(dtc1) + dtc_bit0*V(dtc0)
++ + dtc_square*(V(dtc_code)/255)*(V(dtc_code)/255) + dtc_cube*(V(dtc_code)/255)*(V(dtc_code)/255)*(V(dtc_code)/255)
++ + dtc_knee*exp(-V(dtc_code)/12))
 
 * Divider: its next edge is due when the DCO's phase reaches threshold, which
 * is kept in cycles against fc times the reference edge, so it moves by
