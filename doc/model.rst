@@ -29,7 +29,7 @@ Phases are in DCO cycles and times in ps. The excess phase x is taken against fc
      - while it holds, Theta <- x + fc (tau + start_error), so the first free compare is start_error off, or restart_error off for a release after upset_time
    * - DTC
      - XSPICE d_dff code register (100 ps clock to output) and a behavioural source
-     - tau = dtc_delay + dtc_lsb x code, the code taken on the reference edge and used at the next compare
+     - tau = dtc_delay + dtc_lsb c + sum of dtc_bit_i b_i + dtc_square x^2 + dtc_cube x^3 + dtc_knee exp(-c / 12), with c the code, b_i its bits and x = c / 255, the code taken on the reference edge and used at the next compare. Only the spur runs set the terms after dtc_lsb, and the other runs leave them at 0
    * - Detector
      - behavioural comparator, XSPICE adc_bridge and d_dff (200 ps clock to output)
      - lag = (Theta - x) / fc - tau, and q = 1 when lag < detector_offset, sampled on the reference edge
@@ -74,6 +74,8 @@ The bench measures each parameter on transistors through the corner's header and
      - least squares over the 64 bands at code 128 for the band terms. For the fine terms, a cubic in u through each lock band's single-code runs (codes 0, 32, 224 and 255 and the lock code), scaled to 1 at code 128, with the three lock bands' coefficients averaged
    * - dtc_delay, dtc_lsb
      - one DTC run at codes 0, 32, 64, 96, 128 and 160 with the detector and the release cell as load, straight line through the delays
+   * - the DTC's law for the spur runs (every dtc_ term)
+     - one DTC run at 19 codes after the reference has settled, least squares (see Fractional spur)
    * - detector_offset, metastable window
      - the detector clocked by the DTC at code 0, data swept 13 points over +/-30 ps and 11 points across the balance, as the dtc bench does with more points
    * - bias settling
@@ -149,6 +151,38 @@ A cold run sets +cold=1, so the logic runs its own sequence from the release of 
 Lock is reached at the first compare from which every mean error over 20 compares ending there or later is within 5 ps, the mean phase error that the specification's lock rows hold, and from which no single error exceeds 10 ps, the bound of the project's own lock_max_error row. At least 64 compares must follow it in the run. A run that has not locked 64 compares before its end, or whose logic has not reached tracking, fails the bench.
 
 The cold-lock time of a run is the time of that compare after the release of reset, plus the bias's settling time from power-up. Adding the settling time counts the lock as if reset were released only once the bias had settled, which is the longer of the two readings, since the sequencer's wait of 256 ns covers it otherwise. A settling time beyond that wait fails the bench, because the model's search would then count a DCO whose bias has not settled. model.cold_lock_ns is the largest over the 27 runs, and model.cold_lock_16_ns, cold_lock_1825_ns and cold_lock_20_ns are the largest at each word.
+
+Fractional spur
+---------------
+
+The row spur (model.spur_dbc, at most -35 dBc) is the worst line of the output clock at a multiple of a word's fractional offset, after the DTC calibration has settled, over the words from 1/64 to 1/4 off each integer from 16 to 20. Every word of the sweep is predicted from its residue pattern, the DTC's law measured on transistors and the loop's linear response, and the model runs with the calibration on at 19 + 1/64, 19 + 63/64 and the word predicted worst. benches/model/spur.py holds the bench's part and mayvane/spur.py the arithmetic.
+
+A phase that moves the output's edges by a sinusoid of peak A seconds puts a line of 20 log10(pi f A) dBc on either side of a carrier f, so 1.13 ps at 5 GHz is -35 dBc. A word N + k / 2^16 repeats its residue every P = 2^16 / gcd(k, 2^16) reference cycles, and its lines lie at j f_ref / P for j = 1 to P / 2. A word 63/64 off an integer is 1/64 from the next, so its first line is at f_ref / 64 like that of a word 1/64 off.
+
+DTC law
+~~~~~~~
+
+One transient (benches/model/spur_dtc.sp) runs the dtc bench's own circuit, the DTC with its bias, the divider's release stage and the detector on its output, with the reference through its kit buffer and the code bits behind the kit buffer's measured edge and resistance. It holds code 255 for 16 cycles from power-up while the switched-capacitor reference settles (26 to 38 ns to within 1 ps at the three corners), and the last three of those delays must agree within 0.05 ps. It then takes one code a cycle: 0, every single bit, every bit but one, 63 and 255 (19 codes). A binary bank adds its bits' delays to first order, so a least-squares fit of
+
+    d(c) = d0 + lsb c + sum of e_i b_i + s x^2 + k x^3 + n exp(-c / 12),   x = c / 255
+
+gives every code from the bits' weights at both ends of the range and a bow in the code. The knee term takes the first steps, which are up to 4% short at slow (see the note on the DTC steps compressed at low codes). The model deck takes the twelve terms as its dtc_ parameters.
+
+Against the dtc bench's full sweep at tt (dtc bench run of commit bfb151e at tt, schematic, 256 codes one a cycle) the law from the 19 codes (model bench run at tt below) is within 0.146 ps at every code, 0.037 ps rms, and within 0.084 ps once a straight line and a square in the code are taken out, which the calibration does. It misses a bump of about 0.1 ps in the sweep over codes 190 to 210, and the history of the code: the sweep steps one code a cycle while the law's codes and the loop's jump, and the dtc bench's jump error at tt is 0.148 ps. The fitted law passes within 0.013 to 0.0XX ps of the 19 delays it is fitted to (model.spur_table_residual_ps).
+
+Predictions
+~~~~~~~~~~~
+
+The sweep takes the words in steps of 1/128 from 1/64 to 1/4 off each integer, 248 words whose residues repeat within 128 cycles, so their lines lie at least 1.95 MHz apart. The same predictions in steps of 1/256 and 1/512, made with the dtc bench's full sweep at tt as the table (scratch), gave a worst line within 0.2 dB of the steps of 1/128.
+
+For each word the codes of one residue period are formed as rtl/modulator.sv forms them, round(G (1 - r) + H r (1 - r)) with its integer arithmetic, and the error of each compare is d(code) - (1 - r) T_v, T_v being the DCO period. G and H are where the sign LMS of rtl/dtc_lms.sv comes to rest in the linear loop: the error that the detector sees is this error through 1 / (1 + L), and the calibration rests where that no longer correlates with its regressors, 1/2 - r and r (1 - r) - 1/6. The error's lines are carried to the output by |L / (1 + L)|, with L(z) at sigma_t of 1.6 and 2.9 ps and the track_gain, local fine gain and loop delay of the lock line nearest the word, and the larger of the two is kept for each line.
+
+Model runs
+~~~~~~~~~~
+
+Each run starts the loop deck in tracking at the band whose fitted fine code for fc lies nearest 128, with track_gain from the local fine gain of the nearest lock line, the port gain round(255 / (fc (d(255) - d(0)))), +lms=1 and the register reads every 64 edges. The calibration has 1024 tracking cycles to settle, and the window that follows holds at least two residue periods and 256 cycles. The output's phase over the window is sampled eight times a reference period, and a parabola and a sinusoid at every line are fitted together, so that a drift over the window does not leak into the lowest line. G and H are the DTC_GAIN and DTC_SQUARE reads in the window, and a run prints when the CALIBRATION register first read settled.
+
+The model has no timing noise, so its bang-bang limit cycle locks to the residue pattern and adds to some lines what the linear loop does not predict, up to about 0.15 ps in the runs. The most by which a run exceeds its prediction at the line predicted worst is therefore added, as an amplitude, to the worst line of every prediction, and model.spur_dbc is the worst of those and of the runs' own worst lines. model.spur_N_K_D_dbc, spur_N_K_D_gain and spur_N_K_D_square are each run's worst line and its mean G and H (codes) at N + K / D, and model.spur_excess_ps is the excess.
 
 Results
 -------

@@ -16,9 +16,10 @@ DECK = HERE / "spur_dtc.sp"
 # weight at both ends of the range, with the first codes closer for the knee
 TABLE_CODES = (0, 1, 2, 4, 8, 16, 32, 63, 64, 127, 128, 191, 223, 239, 247, 251, 253, 254, 255)
 
-# Cycles at code 255 from power-up while the switched-capacitor reference settles (26 to 38 ns to
-# within 1 ps at tt, slow and fast); the last SETTLED_CYCLES of them must agree within SETTLED_SPREAD.
-WARMUP = 16
+# Cycles at code 255 from power-up while the switched-capacitor reference settles; the last
+# SETTLED_CYCLES of them must agree within SETTLED_SPREAD. At slow it removes about a quarter of its
+# error a cycle, and after 16 cycles the delay still moved 0.05 ps a cycle.
+WARMUP = 24
 WARMUP_CODE = 255
 SETTLED_CYCLES = 3
 SETTLED_SPREAD = 0.05e-12
