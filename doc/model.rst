@@ -164,13 +164,13 @@ A phase that moves the output's edges by a sinusoid of peak A seconds puts a lin
 DTC law
 ~~~~~~~
 
-One transient (benches/model/spur_dtc.sp) runs the dtc bench's own circuit, the DTC with its bias, the divider's release stage and the detector on its output, with the reference through its kit buffer and the code bits behind the kit buffer's measured edge and resistance. It holds code 255 for 16 cycles from power-up while the switched-capacitor reference settles (26 to 38 ns to within 1 ps at the three corners), and the last three of those delays must agree within 0.05 ps. It then takes one code a cycle: 0, every single bit, every bit but one, 63 and 255 (19 codes). A binary bank adds its bits' delays to first order, so a least-squares fit of
+One transient (benches/model/spur_dtc.sp) runs the dtc bench's own circuit, the DTC with its bias, the divider's release stage and the detector on its output, with the reference through its kit buffer and the code bits behind the kit buffer's measured edge and resistance. It holds code 255 for 24 cycles (96 ns) from power-up while the switched-capacitor reference settles (26 to 62 ns to within 1 ps over the dtc bench's corners), and the last three of those delays must agree within 0.05 ps. A settled start from settle runs of this deck, as the other DTC decks of the bench take it, would cost at least as much as the warm-up, since each settle run spends a dozen cycles or more from power-up. It then takes one code a cycle: 0, every single bit, every bit but one, 63 and 255 (19 codes). A binary bank adds its bits' delays to first order, so a least-squares fit of
 
     d(c) = d0 + lsb c + sum of e_i b_i + s x^2 + k x^3 + n exp(-c / 12),   x = c / 255
 
 gives every code from the bits' weights at both ends of the range and a bow in the code. The knee term takes the first steps, which are up to 4% short at slow (see the note on the DTC steps compressed at low codes). The model deck takes the twelve terms as its dtc_ parameters.
 
-Against the dtc bench's full sweep at tt (dtc bench run of commit bfb151e at tt, schematic, 256 codes one a cycle) the law from the 19 codes (model bench run at tt below) is within 0.146 ps at every code, 0.037 ps rms, and within 0.084 ps once a straight line and a square in the code are taken out, which the calibration does. It misses a bump of about 0.1 ps in the sweep over codes 190 to 210, and the history of the code: the sweep steps one code a cycle while the law's codes and the loop's jump, and the dtc bench's jump error at tt is 0.148 ps. The fitted law passes within 0.013 to 0.0XX ps of the 19 delays it is fitted to (model.spur_table_residual_ps).
+Against the dtc bench's full sweep at tt (dtc bench run of commit bfb151e at tt, schematic, 256 codes one a cycle, the same circuit) the law from the 19 codes of model bench run tt_2 below is within 0.148 ps at every code, 0.058 ps rms, and within 0.084 ps (0.033 ps rms) once a straight line and a square in the code are taken out, which the calibration does. It misses a bump of about 0.1 ps in the sweep over codes 190 to 210, and the history of the code: the sweep steps one code a cycle while the law's codes and the loop's jump, and the dtc bench's jump error at tt is 0.148 ps. The fitted law passes within 0.014 to 0.03 ps of the 19 delays it is fitted to (model.spur_table_residual_ps).
 
 Predictions
 ~~~~~~~~~~~
@@ -184,7 +184,59 @@ Model runs
 
 Each run starts the loop deck in tracking at the band whose fitted fine code for fc lies nearest 128, with track_gain from the local fine gain of the nearest lock line, the port gain round(255 / (fc (d(255) - d(0)))), +lms=1 and the register reads every 64 edges. The calibration has 1024 tracking cycles to settle, and the window that follows holds at least two residue periods and 256 cycles. The output's phase over the window is sampled eight times a reference period, and a parabola and a sinusoid at every line are fitted together, so that a drift over the window does not leak into the lowest line. G and H are the DTC_GAIN and DTC_SQUARE reads in the window, and a run prints when the CALIBRATION register first read settled.
 
-The model has no timing noise, so its bang-bang limit cycle locks to the residue pattern and adds to some lines what the linear loop does not predict, up to about 0.15 ps in the runs. The most by which a run exceeds its prediction at the line predicted worst is therefore added, as an amplitude, to the worst line of every prediction, and model.spur_dbc is the worst of those and of the runs' own worst lines. model.spur_N_K_D_dbc, spur_N_K_D_gain and spur_N_K_D_square are each run's worst line and its mean G and H (codes) at N + K / D, and model.spur_excess_ps is the excess.
+The model has no timing noise, so its bang-bang limit cycle locks to the residue pattern and adds to some lines what the linear loop does not predict, and the sign LMS wanders with it (see the note on the spur of the noiseless model against its linear prediction). The most by which a run exceeds its prediction at the line predicted worst is therefore added, as an amplitude, to the worst line of every prediction, and model.spur_dbc is the worst of those and of the runs' own worst lines. model.spur_N_K_D_dbc, spur_N_K_D_gain and spur_N_K_D_square are each run's worst line and its mean G and H (codes) at N + K / D, and model.spur_excess_ps is the excess.
+
+Spur results
+~~~~~~~~~~~~
+
+The figures below are model figures with the DTC's law from the schematic, from model bench runs tt_2, slow_3 and fast_1 of merge commit 995c5c9. G and H are the calibration's own values, the means of its register reads over each run's window.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - DTC law: delay at code 0 (ps), line (ps a code)
+     - 141.57, 1.5710
+     - 177.44, 1.9061
+     - FAST_LAW
+   * - largest residual of the law at its 19 codes (ps)
+     - 0.0135
+     - 0.0292
+     - FAST_RESIDUAL
+   * - run at 19 + 1/64: worst line (dBc), G, H
+     - -49.28, 134.57, -1.54
+     - -51.23, 110.20, 0.39
+     - FAST_1_64
+   * - run at 19 + 63/64: worst line (dBc), G, H
+     - -39.73, 127.63, -1.66
+     - -53.60, 104.96, -0.13
+     - FAST_63_64
+   * - word predicted worst and its run: worst line (dBc), G, H
+     - 17 + 111/128: -42.95, 142.91, -0.75
+     - 19 + 27/128: -43.85, 109.42, 0.57
+     - FAST_WORST
+   * - worst prediction before the excess (dBc)
+     - -41.52 at 17 + 111/128
+     - -39.83 at 19 + 27/128
+     - FAST_PREDICTED
+   * - excess carried to the predictions (ps)
+     - 0.518
+     - 0.081
+     - FAST_EXCESS
+   * - model.spur_dbc (row: at most -35)
+     - -36.10 (met)
+     - -38.84 (met)
+     - FAST_SPUR
+   * - CPU of the DTC run, of the three model runs (s)
+     - 90, 91
+     - 76, 99
+     - FAST_CPU
+
+The three model runs each settled the calibration (CALIBRATION read settled at edge 580 to 836) without a loss.
 
 Results
 -------
