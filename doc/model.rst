@@ -170,14 +170,14 @@ One transient (benches/model/spur_dtc.sp) runs the dtc bench's own circuit, the 
 
 gives every code from the bits' weights at both ends of the range and a bow in the code. The knee term takes the first steps, which are up to 4% short at slow (see the note on the DTC steps compressed at low codes). The model deck takes the twelve terms as its dtc_ parameters.
 
-Against the dtc bench's full sweep at tt (dtc bench run of commit bfb151e at tt, schematic, 256 codes one a cycle, the same circuit) the law from the 19 codes of model bench run tt_2 below is within 0.148 ps at every code, 0.058 ps rms, and within 0.084 ps (0.033 ps rms) once a straight line and a square in the code are taken out, which the calibration does. It misses a bump of about 0.1 ps in the sweep over codes 190 to 210, and the history of the code: the sweep steps one code a cycle while the law's codes and the loop's jump, and the dtc bench's jump error at tt is 0.148 ps. The fitted law passes within 0.014 to 0.03 ps of the 19 delays it is fitted to (model.spur_table_residual_ps).
+Against the dtc bench's full sweep at tt (dtc bench run of commit bfb151e at tt, schematic, 256 codes one a cycle, the same circuit) the law from the 19 codes of model bench run tt_2 below is within 0.148 ps at every code, 0.058 ps rms, and within 0.084 ps (0.033 ps rms) once a straight line and a square in the code are taken out, which the calibration does. It misses a bump of about 0.1 ps in the sweep over codes 190 to 210, and the history of the code: the sweep steps one code a cycle while the law's codes and the loop's jump, and the dtc bench's jump error at tt is 0.148 ps. The fitted law passes within 0.014 to 0.035 ps of the 19 delays it is fitted to (model.spur_table_residual_ps).
 
 Predictions
 ~~~~~~~~~~~
 
 The sweep takes the words in steps of 1/128 from 1/64 to 1/4 off each integer, 248 words whose residues repeat within 128 cycles, so their lines lie at least 1.95 MHz apart. The same predictions in steps of 1/256 and 1/512, made with the dtc bench's full sweep at tt as the table (scratch), gave a worst line within 0.2 dB of the steps of 1/128.
 
-For each word the codes of one residue period are formed as rtl/modulator.sv forms them, round(G (1 - r) + H r (1 - r)) with its integer arithmetic, and the error of each compare is d(code) - (1 - r) T_v, T_v being the DCO period. G and H are where the sign LMS of rtl/dtc_lms.sv comes to rest in the linear loop: the error that the detector sees is this error through 1 / (1 + L), and the calibration rests where that no longer correlates with its regressors, 1/2 - r and r (1 - r) - 1/6. The error's lines are carried to the output by |L / (1 + L)|, with L(z) at sigma_t of 1.6 and 2.9 ps and the track_gain, local fine gain and loop delay of the lock line nearest the word, and the larger of the two is kept for each line.
+For each word the codes of one residue period are formed as rtl/modulator.sv forms them, round(G (1 - r) + H r (1 - r)) with its integer arithmetic, and the error of each compare is d(code) - (1 - r) T_v, T_v being the DCO period. G and H are where the sign LMS of rtl/dtc_lms.sv comes to rest in the linear loop: the error that the detector sees is this error through 1 / (1 + L), and the calibration rests where that no longer correlates with its regressors, 1/2 - r and r (1 - r) - 1/6. G is held to 32 to 255 codes and H to -16 to 16, as the LMS holds them, and a term that comes to rest on its rail leaves the other to rest alone. The error's lines are carried to the output by |L / (1 + L)|, with L(z) at sigma_t of 1.6 and 2.9 ps and the track_gain, local fine gain and loop delay of the lock line nearest the word, and the larger of the two is kept for each line.
 
 Model runs
 ~~~~~~~~~~
@@ -202,46 +202,101 @@ The figures below are model figures with the DTC's law from the schematic, from 
    * - DTC law: delay at code 0 (ps), line (ps a code)
      - 141.57, 1.5710
      - 177.44, 1.9061
-     - FAST_LAW
+     - 127.12, 1.4704
    * - largest residual of the law at its 19 codes (ps)
      - 0.0135
      - 0.0292
-     - FAST_RESIDUAL
+     - 0.0345
    * - run at 19 + 1/64: worst line (dBc), G, H
      - -49.28, 134.57, -1.54
      - -51.23, 110.20, 0.39
-     - FAST_1_64
+     - -49.52, 143.39, -1.97
    * - run at 19 + 63/64: worst line (dBc), G, H
      - -39.73, 127.63, -1.66
      - -53.60, 104.96, -0.13
-     - FAST_63_64
+     - -44.62, 135.76, -0.39
    * - word predicted worst and its run: worst line (dBc), G, H
      - 17 + 111/128: -42.95, 142.91, -0.75
      - 19 + 27/128: -43.85, 109.42, 0.57
-     - FAST_WORST
+     - 19 + 17/128: -44.83, 142.51, -0.74
    * - worst prediction before the excess (dBc)
      - -41.52 at 17 + 111/128
      - -39.83 at 19 + 27/128
-     - FAST_PREDICTED
+     - -42.35 at 19 + 17/128
    * - excess carried to the predictions (ps)
      - 0.518
      - 0.081
-     - FAST_EXCESS
+     - 0.087
    * - model.spur_dbc (row: at most -35)
      - -36.10 (met)
      - -38.84 (met)
-     - FAST_SPUR
+     - -40.98 (met)
    * - CPU of the DTC run, of the three model runs (s)
      - 90, 91
      - 76, 99
-     - FAST_CPU
+     - 116, 89
 
-The three model runs each settled the calibration (CALIBRATION read settled at edge 580 to 836) without a loss.
+No model run declared a loss. CALIBRATION first read settled 580 to 836 edges into eight of the nine runs, but at fast the run at 19 + 1/64 never read settled in its 1282 cycles, while G stayed within 143.29 to 143.54 and H within -2.23 to -1.69 over its window. At fast the run at 19 + 63/64 had its worst line at 3.906 MHz (-44.62 dBc), away from the line predicted worst (35.156 MHz), so its excess there is not carried to the predictions.
 
 Results
 -------
 
-With the fine gain counted at codes 0 and 255 and read from held runs, the model bench run tt_5 (tt only, schematic parameters, model figures) gave a bandwidth of 3.604 to 6.322 MHz with a margin of at least 57.93 deg, the logic's corrected gain -0.54 to -0.20% off the local gain with a fitted s of -0.0787 to -0.0806, count bounds of 1.49 to 1.89%, D of 2.082 to 2.094, relock at most 439.9 ns, phase hits back in 427.9 to 435.9 ns (the hits at edge 200 included), cold lock at most 2577.4 ns over 27 starts whose release phases now act, and 1337 CPU-s. Slow and fast have not been run with this logic. The table below is from the runs before these changes.
+With the fine gain counted at codes 0 and 255 and read from held runs, the model bench run tt_5 (tt only, schematic parameters, model figures) gave a bandwidth of 3.604 to 6.322 MHz with a margin of at least 57.93 deg, the logic's corrected gain -0.54 to -0.20% off the local gain with a fitted s of -0.0787 to -0.0806, count bounds of 1.49 to 1.89%, D of 2.082 to 2.094, relock at most 439.9 ns, phase hits back in 427.9 to 435.9 ns (the hits at edge 200 included), cold lock at most 2577.4 ns over 27 starts whose release phases now act, and 1337 CPU-s. The same logic with the spur runs added gave the figures below in model bench runs tt_2, slow_3 and fast_1 of merge commit 995c5c9 (schematic parameters, model figures, on a machine shared with other benches).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - model.bandwidth_mhz, lowest to highest (row: 3.5 to 6.5)
+     - 3.609 to 6.309 (met)
+     - 3.612 to 6.363 (met)
+     - 3.607 to 6.316 (met)
+   * - model.phase_margin_deg (row: at least 50)
+     - 57.90 (met)
+     - 57.66 (met)
+     - 58.10 (met)
+   * - fitted fine shape s, corrected gain off the local gain at 4.0, 4.5, 5.0 GHz (%)
+     - -0.0799; -0.34, -0.38, -0.20
+     - -0.0928; -0.23, -0.19, +0.54
+     - -0.0753; -0.41, -0.58, -0.46
+   * - span's count bound at 4.0, 4.5, 5.0 GHz (%)
+     - 1.90, 1.69, 1.49
+     - 1.81, 1.62, 1.49
+     - 1.89, 1.70, 1.52
+   * - loop delay D, largest
+     - 2.092
+     - 2.147
+     - 2.060
+   * - DTC LSB, detector offset, metastable window (ps)
+     - 1.565, 0.007, 2.58
+     - 1.903, -0.579, 10.23
+     - 1.465, 0.431, 0.57
+   * - model.relock_ns (row: at most 1000)
+     - 567.9 (met)
+     - 595.9 (met)
+     - 439.9 (met)
+   * - model.phase_hit_ns (own row: at most 1000), losses
+     - 427.9 (met), 0
+     - 427.9 (met), 0
+     - 435.9 (met), 0
+   * - model.cold_lock_ns (row: at most 3000)
+     - 2625.4 (met)
+     - 2628.4 (met)
+     - 2749.4 (met)
+   * - model.spur_dbc (row: at most -35)
+     - -36.10 (met)
+     - -38.84 (met)
+     - -40.98 (met)
+   * - ngspice CPU (s): transistor runs, spur, 10 upset runs, 27 cold runs, whole bench
+     - 1036, 181, 142, 454, 1818
+     - 789, 175, 167, 462, 1596
+     - 982, 205, 147, 542, 1880
+
+The table below is from the runs before these changes.
 
 Measured parameters are from the schematic, the other figures from the model, each from the model bench runs tt_4, slow_4 and fast_4 of the previous logic (`signoff sim signoff/mayvane.toml model --corner CORNER`), made on a machine shared with other benches.
 

@@ -191,7 +191,7 @@ def pattern_tones(errors):
     return amplitudes
 
 
-def calibrated(table, word, period, error_transfer, rounds=40):
+def calibrated(table, word, period, error_transfer, rounds=100):
     """G and H (codes) at which the sign LMS of rtl/dtc_lms.sv comes to rest in a linear loop.
 
     The detector sees the DTC's error through the loop's error transfer 1 / (1 + L), and the
@@ -212,7 +212,8 @@ def calibrated(table, word, period, error_transfer, rounds=40):
         errors = np.interp(point[0] * (1 - r) + point[1] * r * (1 - r), codes, table) - (1 - r) * period / word
         return regressors.T @ np.real(np.fft.ifft(np.fft.fft(errors) * transfer))
 
-    point = np.array([period / word * (CODES - 1) / (table[-1] - table[0]), 0.0])
+    lower, upper = np.array([32.0, -16.0]), np.array([255.0, 16.0])
+    point = np.clip(np.array([period / word * (CODES - 1) / (table[-1] - table[0]), 0.0]), lower, upper)
     for _ in range(rounds):
         value = correlation(point)
         slope = np.column_stack([(correlation(point + step) - value) / 1e-3 for step in np.eye(2) * 1e-3])
@@ -220,7 +221,23 @@ def calibrated(table, word, period, error_transfer, rounds=40):
             move = np.linalg.solve(slope, -value)
         except np.linalg.LinAlgError:
             raise MeasurementError("the calibration's rest point at word %.6f is singular" % word)
-        moved = np.clip(point + move, [32, -16], [255, 16])
+
+        # a term pushed against its rail stays there, as the LMS holds it, and the other is solved alone
+        free = ~(((point <= lower) & (move < 0)) | ((point >= upper) & (move > 0)))
+        if not free.any():
+            return tuple(point)
+        if not free.all():
+            move = np.zeros(2)
+            move[free] = -value[free] / slope[free, free]
+
+        # a slipped bank weight bends the table, and full steps can then cycle about the bend, so a step
+        # is halved until it lowers the free terms' correlation
+        scale = 1.0
+        moved = np.clip(point + move, lower, upper)
+        while (np.linalg.norm(correlation(moved)[free]) >= np.linalg.norm(value[free]) and scale > 1 / 1024
+               and np.max(np.abs(moved - point)) >= 1e-6):
+            scale /= 2
+            moved = np.clip(point + scale * move, lower, upper)
         if np.max(np.abs(moved - point)) < 1e-6:
             return tuple(moved)
         point = moved

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from benches.model import spur as bench
+from mayvane import model
 from mayvane.spur import (CODES, DtcLaw, calibrated, combined, dbc, dtc_codes, fit_law, line_offsets, pattern_period,
                           pattern_tones, phase_tones, register_values, residue_errors, residues, worst)
 from mayvane.waveform import MeasurementError
@@ -213,6 +214,28 @@ def test_rest_point_of_a_linear_and_a_bowed_dtc():
 
     # a DTC too short for the period drives G to its rail
     assert calibrated(100e-12 + 0.5 * period / 255 * codes, word, PERIOD, lambda f: 1)[0] == pytest.approx(255)
+
+
+@pytest.mark.parametrize("word", [16 + 9 / 128, 19 + 63 / 64])
+def test_rest_point_of_a_dtc_with_a_slipped_bank(word):
+    # bit 6 four LSB short: G rises above the true 150.3 by less than the slip, and H runs to its rail
+    period = PERIOD / word
+    lsb = period / 150.3
+    codes = np.arange(CODES)
+    gain, square = calibrated(100e-12 + lsb * codes - 4 * lsb * (codes >> 6 & 1), word, PERIOD, lambda f: 1)
+    assert 150.3 < gain < 154.3 and square == pytest.approx(16)
+
+
+def test_rest_point_with_a_slipped_bank_through_the_loop():
+    # delays of the table codes at tt with bit 6 given 120 fF: with H on its rail, G is solved alone,
+    # where full steps of both terms cycled at 16 + 9/128
+    delays = np.array([141.658, 143.206, 144.793, 147.925, 154.176, 166.694, 191.780, 240.427, 235.801, 334.359,
+                       342.133, 440.270, 483.771, 508.552, 520.917, 527.084, 530.167, 531.710, 533.262]) * 1e-12
+    table = fit_law(np.array(bench.TABLE_CODES), delays).table()
+    loop = model.tracking_loop(2.9e-12, model.tracking_gain(3.614e-4), 3.614e-4, PERIOD, 2.092)
+    word = 16 + 9 / 128
+    gain, square = calibrated(table, word, PERIOD, lambda f: 1 / (1 + loop.open_loop(f)))
+    assert square == pytest.approx(16) and 150 < gain < 170
 
 
 def test_register_values_hold_the_lms_ranges():

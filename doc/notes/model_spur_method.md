@@ -19,3 +19,7 @@ The DTC run held code 255 for 16 cycles from power-up, and at slow the bench sto
 ## Larger excess after the fine-gain change
 
 With the fine gain counted at codes 0 and 255 the run at 19 + 63/64 at tt gave -39.73 dBc at 3.906 MHz against -53.23 dBc predicted, an excess of 0.518 ps where the run of the previous logic (tt_1) gave -51.72 dBc and 0.15 ps. Its track_gain was the same (550 against 551), but over the window G moved 0.27 code and H 0.49 code, against 0.10 and 0.20 in tt_1, so the sign LMS wandered with the limit cycle and modulated the residue. The excess is carried to every word, and the worst word predicted (17 + 111/128, -41.52 dBc) came to -36.10 dBc, still within the row (model bench run tt_2). At slow the largest excess was 0.081 ps and the figure -38.84 dBc (run slow_3). No change was made, and the row's margin at tt is 1.1 dB.
+
+## Rest point with a slipped bank
+
+With the fault dtc_bank_weight planted (bit 6 of the DTC bank at 120 fF), the bench stopped at tt before any model run with "the calibration's rest point at word 16.070312 did not converge" (scratch copy of merge commit 995c5c9). The slipped bit bends the table by 4.6 ps at code 64, H runs to its rail of 16 codes, and full Newton steps of G and H, clipped at the rail, cycled about the bend. A crash is no catch, so the fault did not fail its row. A term that the step pushes against its rail is now held there and the other solved alone, and a step is halved until it lowers the correlation. The predictions of the clean tables at tt are unchanged (G and H within 1e-12 code over the 248 words), and every word of the faulty table converges, 239 of its 496 rest points with H on the rail.
