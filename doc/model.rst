@@ -238,6 +238,8 @@ The figures below are model figures with the DTC's law from the schematic, from 
 
 No model run declared a loss. CALIBRATION first read settled 580 to 836 edges into eight of the nine runs, but at fast the run at 19 + 1/64 never read settled in its 1282 cycles, while G stayed within 143.29 to 143.54 and H within -2.23 to -1.69 over its window. At fast the run at 19 + 63/64 had its worst line at 3.906 MHz (-44.62 dBc), away from the line predicted worst (35.156 MHz), so its excess there is not carried to the predictions.
 
+With the fault dtc_bank_weight planted in a scratch copy of merge commit 995c5c9 (bit 6 of the bank at 120 fF), the model bench at tt measured code 64 6.2 ps shorter than the clean design does (bit 6 4.6 ps below its share of the fitted line), predicted -30.03 dBc at 18 + 63/64, and its runs gave -24.94, -23.90 and -23.02 dBc at 19 + 1/64, 19 + 63/64 and 18 + 63/64, with H on its rail and cal_fail set at the last two, so model.spur_dbc read -23.02 dBc and the row failed.
+
 Results
 -------
 

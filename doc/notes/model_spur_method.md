@@ -22,4 +22,4 @@ With the fine gain counted at codes 0 and 255 the run at 19 + 63/64 at tt gave -
 
 ## Rest point with a slipped bank
 
-With the fault dtc_bank_weight planted (bit 6 of the DTC bank at 120 fF), the bench stopped at tt before any model run with "the calibration's rest point at word 16.070312 did not converge" (scratch copy of merge commit 995c5c9). The slipped bit bends the table by 4.6 ps at code 64, H runs to its rail of 16 codes, and full Newton steps of G and H, clipped at the rail, cycled about the bend. A crash is no catch, so the fault did not fail its row. A term that the step pushes against its rail is now held there and the other solved alone, and a step is halved until it lowers the correlation. The predictions of the clean tables at tt are unchanged (G and H within 1e-12 code over the 248 words), and every word of the faulty table converges, 239 of its 496 rest points with H on the rail.
+With the fault dtc_bank_weight planted (bit 6 of the DTC bank at 120 fF), the bench stopped at tt before any model run with "the calibration's rest point at word 16.070312 did not converge" (scratch copy of merge commit 995c5c9). The slipped bit bends the table by 4.6 ps at code 64, H runs to its rail of 16 codes, and full Newton steps of G and H, clipped at the rail, cycled about the bend. A crash is no catch, so the fault did not fail its row. A term that the step pushes against its rail is now held there and the other solved alone, and a step is halved until it lowers the correlation. The rest points of the clean tables of runs tt_2, slow_3 and fast_1 are unchanged (within 1e-12 code over the 248 words at both sigma_t), and every word of the faulty table converges, 239 of its 496 rest points with H on the rail.
