@@ -29,7 +29,7 @@ Phases are in DCO cycles and times in ps. The excess phase x is taken against fc
      - while it holds, Theta <- x + fc (tau + start_error), so the first free compare is start_error off, or restart_error off for a release after upset_time
    * - DTC
      - XSPICE d_dff code register (100 ps clock to output) and a behavioural source
-     - tau = dtc_delay + dtc_lsb x code, the code taken on the reference edge and used at the next compare
+     - tau = dtc_delay + dtc_lsb c + sum of dtc_bit_i b_i + dtc_square x^2 + dtc_cube x^3 + dtc_knee exp(-c / 12), with c the code, b_i its bits and x = c / 255, the code taken on the reference edge and used at the next compare. Only the spur runs set the terms after dtc_lsb, and the other runs leave them at 0
    * - Detector
      - behavioural comparator, XSPICE adc_bridge and d_dff (200 ps clock to output)
      - lag = (Theta - x) / fc - tau, and q = 1 when lag < detector_offset, sampled on the reference edge
@@ -74,6 +74,8 @@ The bench measures each parameter on transistors through the corner's header and
      - least squares over the 64 bands at code 128 for the band terms. For the fine terms, a cubic in u through each lock band's held runs (codes 0 and 255 and the fine step's two codes), scaled to 1 at code 128, with the three lock bands' coefficients averaged
    * - dtc_delay, dtc_lsb
      - one DTC run at codes 0, 32, 64, 96, 128 and 160 with the detector and the release cell as load, straight line through the delays
+   * - the DTC's law for the spur runs (every dtc_ term)
+     - one DTC run at 19 codes after the reference has settled, least squares (see Fractional spur)
    * - detector_offset, metastable window
      - the detector clocked by the DTC at code 0, data swept 13 points over +/-30 ps and 11 points across the balance, as the dtc bench does with more points
    * - bias settling
@@ -152,10 +154,151 @@ Lock is reached at the first compare from which every mean error over 20 compare
 
 The cold-lock time of a run is the time of that compare after the release of reset, plus the bias's settling time from power-up. Adding the settling time counts the lock as if reset were released only once the bias had settled, which is the longer of the two readings, since the sequencer's wait of 256 ns covers it otherwise. A settling time beyond that wait fails the bench, because the model's search would then count a DCO whose bias has not settled. model.cold_lock_ns is the largest over the 27 runs, and model.cold_lock_16_ns, cold_lock_1825_ns and cold_lock_20_ns are the largest at each word.
 
+Fractional spur
+---------------
+
+The row spur (model.spur_dbc, at most -35 dBc) is the worst line of the output clock at a multiple of a word's fractional offset, after the DTC calibration has settled, over the words from 1/64 to 1/4 off each integer from 16 to 20. Every word of the sweep is predicted from its residue pattern, the DTC's law measured on transistors and the loop's linear response, and the model runs with the calibration on at 19 + 1/64, 19 + 63/64 and the word predicted worst. benches/model/spur.py holds the bench's part and mayvane/spur.py the arithmetic.
+
+A phase that moves the output's edges by a sinusoid of peak A seconds puts a line of 20 log10(pi f A) dBc on either side of a carrier f, so 1.13 ps at 5 GHz is -35 dBc. A word N + k / 2^16 repeats its residue every P = 2^16 / gcd(k, 2^16) reference cycles, and its lines lie at j f_ref / P for j = 1 to P / 2. A word 63/64 off an integer is 1/64 from the next, so its first line is at f_ref / 64 like that of a word 1/64 off.
+
+DTC law
+~~~~~~~
+
+One transient (benches/model/spur_dtc.sp) runs the dtc bench's own circuit, the DTC with its bias, the divider's release stage and the detector on its output, with the reference through its kit buffer and the code bits behind the kit buffer's measured edge and resistance. It holds code 255 for 24 cycles (96 ns) from power-up while the switched-capacitor reference settles (26 to 62 ns to within 1 ps over the dtc bench's corners), and the last three of those delays must agree within 0.05 ps. A settled start from settle runs of this deck, as the other DTC decks of the bench take it, would cost at least as much as the warm-up, since each settle run spends a dozen cycles or more from power-up. It then takes one code a cycle: 0, every single bit, every bit but one, 63 and 255 (19 codes). A binary bank adds its bits' delays to first order, so a least-squares fit of
+
+    d(c) = d0 + lsb c + sum of e_i b_i + s x^2 + k x^3 + n exp(-c / 12),   x = c / 255
+
+gives every code from the bits' weights at both ends of the range and a bow in the code. The knee term takes the first steps, which are up to 4% short at slow (see the note on the DTC steps compressed at low codes). The model deck takes the twelve terms as its dtc_ parameters.
+
+Against the dtc bench's full sweep at tt (dtc bench run of commit bfb151e at tt, schematic, 256 codes one a cycle, the same circuit) the law from the 19 codes of model bench run tt_2 below is within 0.148 ps at every code, 0.058 ps rms, and within 0.084 ps (0.033 ps rms) once a straight line and a square in the code are taken out, which the calibration does. It misses a bump of about 0.1 ps in the sweep over codes 190 to 210, and the history of the code: the sweep steps one code a cycle while the law's codes and the loop's jump, and the dtc bench's jump error at tt is 0.148 ps. The fitted law passes within 0.014 to 0.035 ps of the 19 delays it is fitted to (model.spur_table_residual_ps).
+
+Predictions
+~~~~~~~~~~~
+
+The sweep takes the words in steps of 1/128 from 1/64 to 1/4 off each integer, 248 words whose residues repeat within 128 cycles, so their lines lie at least 1.95 MHz apart. The same predictions in steps of 1/256 and 1/512, made with the dtc bench's full sweep at tt as the table (scratch), gave a worst line within 0.2 dB of the steps of 1/128.
+
+For each word the codes of one residue period are formed as rtl/modulator.sv forms them, round(G (1 - r) + H r (1 - r)) with its integer arithmetic, and the error of each compare is d(code) - (1 - r) T_v, T_v being the DCO period. G and H are where the sign LMS of rtl/dtc_lms.sv comes to rest in the linear loop: the error that the detector sees is this error through 1 / (1 + L), and the calibration rests where that no longer correlates with its regressors, 1/2 - r and r (1 - r) - 1/6. G is held to 32 to 255 codes and H to -16 to 16, as the LMS holds them, and a term that comes to rest on its rail leaves the other to rest alone. The error's lines are carried to the output by |L / (1 + L)|, with L(z) at sigma_t of 1.6 and 2.9 ps and the track_gain, local fine gain and loop delay of the lock line nearest the word, and the larger of the two is kept for each line.
+
+Model runs
+~~~~~~~~~~
+
+Each run starts the loop deck in tracking at the band whose fitted fine code for fc lies nearest 128, with track_gain from the local fine gain of the nearest lock line, the port gain round(255 / (fc (d(255) - d(0)))), +lms=1 and the register reads every 64 edges. The calibration has 1024 tracking cycles to settle, and the window that follows holds at least two residue periods and 256 cycles. The output's phase over the window is sampled eight times a reference period, and a parabola and a sinusoid at every line are fitted together, so that a drift over the window does not leak into the lowest line. G and H are the DTC_GAIN and DTC_SQUARE reads in the window, and a run prints when the CALIBRATION register first read settled.
+
+The model has no timing noise, so its bang-bang limit cycle locks to the residue pattern and adds to some lines what the linear loop does not predict, and the sign LMS wanders with it (see the note on the spur of the noiseless model against its linear prediction). The most by which a run exceeds its prediction at the line predicted worst is therefore added, as an amplitude, to the worst line of every prediction, and model.spur_dbc is the worst of those and of the runs' own worst lines. model.spur_N_K_D_dbc, spur_N_K_D_gain and spur_N_K_D_square are each run's worst line and its mean G and H (codes) at N + K / D, and model.spur_excess_ps is the excess.
+
+Spur results
+~~~~~~~~~~~~
+
+The figures below are model figures with the DTC's law from the schematic, from model bench runs tt_2, slow_3 and fast_1 of merge commit 995c5c9. G and H are the calibration's own values, the means of its register reads over each run's window.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - DTC law: delay at code 0 (ps), line (ps a code)
+     - 141.57, 1.5710
+     - 177.44, 1.9061
+     - 127.12, 1.4704
+   * - largest residual of the law at its 19 codes (ps)
+     - 0.0135
+     - 0.0292
+     - 0.0345
+   * - run at 19 + 1/64: worst line (dBc), G, H
+     - -49.28, 134.57, -1.54
+     - -51.23, 110.20, 0.39
+     - -49.52, 143.39, -1.97
+   * - run at 19 + 63/64: worst line (dBc), G, H
+     - -39.73, 127.63, -1.66
+     - -53.60, 104.96, -0.13
+     - -44.62, 135.76, -0.39
+   * - word predicted worst and its run: worst line (dBc), G, H
+     - 17 + 111/128: -42.95, 142.91, -0.75
+     - 19 + 27/128: -43.85, 109.42, 0.57
+     - 19 + 17/128: -44.83, 142.51, -0.74
+   * - worst prediction before the excess (dBc)
+     - -41.52 at 17 + 111/128
+     - -39.83 at 19 + 27/128
+     - -42.35 at 19 + 17/128
+   * - excess carried to the predictions (ps)
+     - 0.518
+     - 0.081
+     - 0.087
+   * - model.spur_dbc (row: at most -35)
+     - -36.10 (met)
+     - -38.84 (met)
+     - -40.98 (met)
+   * - CPU of the DTC run, of the three model runs (s)
+     - 90, 91
+     - 76, 99
+     - 116, 89
+
+No model run declared a loss. CALIBRATION first read settled 580 to 836 edges into eight of the nine runs, but at fast the run at 19 + 1/64 never read settled in its 1282 cycles, while G stayed within 143.29 to 143.54 and H within -2.23 to -1.69 over its window. At fast the run at 19 + 63/64 had its worst line at 3.906 MHz (-44.62 dBc), away from the line predicted worst (35.156 MHz), so its excess there is not carried to the predictions.
+
+With the fault dtc_bank_weight planted in a scratch copy of merge commit 995c5c9 (bit 6 of the bank at 120 fF), the model bench at tt measured code 64 6.2 ps shorter than the clean design does (bit 6 4.6 ps below its share of the fitted line), predicted -30.03 dBc at 18 + 63/64, and its runs gave -24.94, -23.90 and -23.02 dBc at 19 + 1/64, 19 + 63/64 and 18 + 63/64, with H on its rail and cal_fail set at the last two, so model.spur_dbc read -23.02 dBc and the row failed.
+
 Results
 -------
 
-With the fine gain counted at codes 0 and 255 and read from held runs, the model bench run tt_5 (tt only, schematic parameters, model figures) gave a bandwidth of 3.604 to 6.322 MHz with a margin of at least 57.93 deg, the logic's corrected gain -0.54 to -0.20% off the local gain with a fitted s of -0.0787 to -0.0806, count bounds of 1.49 to 1.89%, D of 2.082 to 2.094, relock at most 439.9 ns, phase hits back in 427.9 to 435.9 ns (the hits at edge 200 included), cold lock at most 2577.4 ns over 27 starts whose release phases now act, and 1337 CPU-s. Slow and fast have not been run with this logic. The table below is from the runs before these changes.
+With the fine gain counted at codes 0 and 255 and read from held runs, the model bench run tt_5 (tt only, schematic parameters, model figures) gave a bandwidth of 3.604 to 6.322 MHz with a margin of at least 57.93 deg, the logic's corrected gain -0.54 to -0.20% off the local gain with a fitted s of -0.0787 to -0.0806, count bounds of 1.49 to 1.89%, D of 2.082 to 2.094, relock at most 439.9 ns, phase hits back in 427.9 to 435.9 ns (the hits at edge 200 included), cold lock at most 2577.4 ns over 27 starts whose release phases now act, and 1337 CPU-s. The same logic with the spur runs added gave the figures below in model bench runs tt_2, slow_3 and fast_1 of merge commit 995c5c9 (schematic parameters, model figures, on a machine shared with other benches).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - model.bandwidth_mhz, lowest to highest (row: 3.5 to 6.5)
+     - 3.609 to 6.309 (met)
+     - 3.612 to 6.363 (met)
+     - 3.607 to 6.316 (met)
+   * - model.phase_margin_deg (row: at least 50)
+     - 57.90 (met)
+     - 57.66 (met)
+     - 58.10 (met)
+   * - fitted fine shape s, corrected gain off the local gain at 4.0, 4.5, 5.0 GHz (%)
+     - -0.0799; -0.34, -0.38, -0.20
+     - -0.0928; -0.23, -0.19, +0.54
+     - -0.0753; -0.41, -0.58, -0.46
+   * - span's count bound at 4.0, 4.5, 5.0 GHz (%)
+     - 1.90, 1.69, 1.49
+     - 1.81, 1.62, 1.49
+     - 1.89, 1.70, 1.52
+   * - loop delay D, largest
+     - 2.092
+     - 2.147
+     - 2.060
+   * - DTC LSB, detector offset, metastable window (ps)
+     - 1.565, 0.007, 2.58
+     - 1.903, -0.579, 10.23
+     - 1.465, 0.431, 0.57
+   * - model.relock_ns (row: at most 1000)
+     - 567.9 (met)
+     - 595.9 (met)
+     - 439.9 (met)
+   * - model.phase_hit_ns (own row: at most 1000), losses
+     - 427.9 (met), 0
+     - 427.9 (met), 0
+     - 435.9 (met), 0
+   * - model.cold_lock_ns (row: at most 3000)
+     - 2625.4 (met)
+     - 2628.4 (met)
+     - 2749.4 (met)
+   * - model.spur_dbc (row: at most -35)
+     - -36.10 (met)
+     - -38.84 (met)
+     - -40.98 (met)
+   * - ngspice CPU (s): transistor runs, spur, 10 upset runs, 27 cold runs, whole bench
+     - 1036, 181, 142, 454, 1818
+     - 789, 175, 167, 462, 1596
+     - 982, 205, 147, 542, 1880
+
+The table below is from the runs before these changes.
 
 Measured parameters are from the schematic, the other figures from the model, each from the model bench runs tt_4, slow_4 and fast_4 of the previous logic (`signoff sim signoff/mayvane.toml model --corner CORNER`), made on a machine shared with other benches.
 
