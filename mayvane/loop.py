@@ -86,19 +86,9 @@ def divider_counts(divider_edges, dco_edges, dco_period):
 
 def ratio_sequence(word, steps):
     """Divider ratios a first-order accumulator gives for word N.f, steps 1 to steps."""
-    try:
-        word = float(word)
-    except (TypeError, ValueError):
-        raise MeasurementError("word %r is not a number" % (word,)) from None
-    if not 16.0 <= word <= 20.0:
-        raise MeasurementError("word %r is not within 16 to 20" % word)
+    whole, fraction = word_parts(word)
     if not isinstance(steps, (int, np.integer)) or steps < 1:
         raise MeasurementError("steps must be a whole number of one or more")
-
-    # 16 fraction bits, as in the modulator
-    whole = int(word)
-    fraction = round((word - whole) * 65536)
-
     carries = np.diff(np.arange(steps + 1, dtype=np.int64) * fraction // 65536)
     return whole + carries
 
@@ -200,6 +190,88 @@ def correction_errors(decisions, words, codes, periods):
     return int(np.count_nonzero(word_wrong | period_wrong))
 
 
+def ring_difference(gain_edges, zero_edges, at):
+    """Lag of one run's ring behind another's at the given times, from edges counted alike in both.
+
+    Both runs start from the same state, so the n-th ring edge of each is
+    the same cycle, and the lag between them is taken at the zero-gain
+    run's times. It is positive where the first run's ring is behind, as
+    its divider edge and detector error are.
+    """
+    gain_edges = _edges(gain_edges, "gain run's ring")
+    zero_edges = _edges(zero_edges, "zero-gain run's ring")
+    at = np.asarray(at, dtype=float)
+    count = min(gain_edges.size, zero_edges.size)
+    if at.ndim != 1 or at.size == 0 or not np.all(np.isfinite(at)):
+        raise MeasurementError("no times to read the rings at")
+    if at.min() < zero_edges[0] or at.max() > zero_edges[count - 1]:
+        raise MeasurementError("the rings' edges do not cover the times")
+    lag = gain_edges[:count] - zero_edges[:count]
+    if np.any(np.abs(np.diff(lag)) > 0.25 * np.median(np.diff(zero_edges[:count]))):
+        raise MeasurementError("the rings' edges do not pair up")
+    return np.interp(at, zero_edges[:count], lag)
+
+
+def unmoved_corrections(difference, decisions, least_move, delay=2):
+    """Decisions whose step does not show in the difference from the zero-gain run, and how many were judged.
+
+    difference[k] is the gain run's lag behind the zero-gain run after
+    compare k. Decision k is read by the logic on the next reference edge,
+    and the fine code it sets holds until the edge after, so it moves the
+    difference between readings k + delay - 1 and k + delay. A decision of
+    1 (DCO fast) lowers the code, so the gain run falls behind and the
+    difference must rise by least_move or more; a decision of 0 must lower
+    it as much. Decisions whose reading lies past the run are not judged.
+    """
+    difference = np.asarray(difference, dtype=float)
+    decisions = np.asarray(decisions)
+    if difference.ndim != 1 or decisions.shape != difference.shape:
+        raise MeasurementError("one decision for each reading of the difference")
+    if not np.all(np.isfinite(difference)):
+        raise MeasurementError("difference missing")
+    if not np.all(np.isin(decisions, (0, 1))):
+        raise MeasurementError("decisions must be 0 or 1")
+    if not (np.isfinite(least_move) and least_move > 0):
+        raise MeasurementError("least move must be above zero")
+    if not isinstance(delay, (int, np.integer)) or delay < 1:
+        raise MeasurementError("delay must be a whole number of one or more")
+    judged = difference.size - delay
+    if judged < 1:
+        raise MeasurementError("%d readings leave no decision to judge" % difference.size)
+    moves = difference[delay:] - difference[delay - 1:-1]
+    asked = np.where(decisions[:judged] == 1, 1.0, -1.0)
+    return int(np.count_nonzero(moves * asked < least_move)), judged
+
+
+def preset_error(frequency, target, fine_step):
+    """Ring's frequency error at the preset in fine codes, above zero when it runs fast."""
+    values = (frequency, target, fine_step)
+    if not (np.all(np.isfinite(values)) and target > 0 and fine_step > 0 and frequency > 0):
+        raise MeasurementError("frequency, target and fine step must be finite and above zero")
+    return float((frequency / target - 1) / fine_step)
+
+
+def word_parts(word):
+    """Whole part of word N.f and its fraction in the modulator's 16 bits."""
+    try:
+        word = float(word)
+    except (TypeError, ValueError):
+        raise MeasurementError("word %r is not a number" % (word,)) from None
+    if not 16.0 <= word <= 20.0:
+        raise MeasurementError("word %r is not within 16 to 20" % word)
+    return divmod(int(round(word * 65536)), 65536)
+
+
+def dtc_code(word, gain, step):
+    """DTC code round(G (1 - r)) that the modulator issues at a step after the release, r the residue then."""
+    if not isinstance(gain, (int, np.integer)) or not 0 <= gain < 256:
+        raise MeasurementError("gain must be a whole number from 0 to 255")
+    if not isinstance(step, (int, np.integer)) or step < 1:
+        raise MeasurementError("step must be a whole number of one or more")
+    residue = (step * word_parts(word)[1]) % 65536
+    return int(((gain * (65536 - residue) + 32768) >> 16) & 0xff)
+
+
 def sign_failures(opposed, wrong_corrections, decisions, judged, least=6):
     """The sign figure: decisions against their error, wrong corrections,
     one for each judged compare short of least, and one when every decision
@@ -227,36 +299,6 @@ def settle_time(time, errors, limit, cycles=20):
     if outside[-1] == means.size - 1:
         raise MeasurementError("not settled at the end of the run")
     return float(time[outside[-1] + cycles])
-
-
-def moved_edges(edges, anchor, ratio):
-    """Ring edges with every period after anchor scaled by ratio."""
-    edges = np.asarray(edges, dtype=float)
-    if not np.all(np.isfinite(edges)) or not np.isfinite(anchor) or not ratio > 0:
-        raise MeasurementError("edges, anchor and ratio must be finite and the ratio positive")
-    return np.where(edges > anchor, anchor + (edges - anchor) * ratio, edges)
-
-
-def count_kept(edges, moved, release, window, moved_release=None):
-    """True when no edge enters or crosses the window (low, high) about the release as it moves.
-
-    The moved edges are taken against moved_release when the release moves
-    too, and against the same release otherwise.
-    """
-    if moved_release is None:
-        moved_release = release
-    edges = np.asarray(edges, dtype=float) - release
-    moved = np.asarray(moved, dtype=float) - moved_release
-    low, high = window
-    if not (np.isfinite(release) and np.isfinite(moved_release)):
-        raise MeasurementError("release must be finite")
-    if edges.shape != moved.shape or edges.size == 0 or not low < high:
-        raise MeasurementError("need matching edges and a window with low below high")
-    if not (np.all(np.isfinite(edges)) and np.all(np.isfinite(moved))):
-        raise MeasurementError("edges must be finite")
-    first = np.minimum(edges, moved)
-    last = np.maximum(edges, moved)
-    return not np.any((first < high) & (last > low))
 
 
 def start_shift(edges, release, divider, target, edge_delay, period):

@@ -302,51 +302,6 @@ def test_sign_failures_garbled_fails():
         loop.sign_failures(0, 0.5, [1, 0], 7)
 
 
-def test_moved_edges_scale_after_the_anchor():
-    edges = np.array([1e-9, 5e-9, 9e-9])
-    moved = loop.moved_edges(edges, 3e-9, 0.5)
-    assert np.allclose(moved, [1e-9, 4e-9, 6e-9])
-
-
-def test_moved_edges_garbled_fails():
-    with pytest.raises(MeasurementError):
-        loop.moved_edges([1e-9, np.nan], 0.0, 1.0)
-    with pytest.raises(MeasurementError):
-        loop.moved_edges([1e-9], 0.0, -1.0)
-
-
-def test_count_kept_only_when_no_edge_meets_the_window():
-    window = (-20e-12, 20e-12)
-    release = 10e-9
-    assert loop.count_kept(release + np.array([-150e-12, 60e-12]), release + np.array([-170e-12, 40e-12]),
-                           release, window)
-    # an edge that lands inside the window, or passes right through it
-    assert not loop.count_kept(release + np.array([60e-12]), release + np.array([10e-12]), release, window)
-    assert not loop.count_kept(release + np.array([-30e-12]), release + np.array([30e-12]), release, window)
-
-
-def test_count_kept_against_a_moved_release():
-    window = (-20e-12, 20e-12)
-    release = 10e-9
-    edges = release + np.array([-150e-12, 30e-12])
-    moved = release + np.array([-170e-12, 10e-12])
-    assert not loop.count_kept(edges, moved, release, window)
-    assert loop.count_kept(edges, moved, release, window, release - 100e-12)
-    # the release moved past the edge before it
-    assert not loop.count_kept(edges, moved, release, window, release - 180e-12)
-
-
-def test_count_kept_garbled_fails():
-    with pytest.raises(MeasurementError):
-        loop.count_kept([1e-9, 2e-9], [1e-9], 0.0, (-1e-12, 1e-12))
-    with pytest.raises(MeasurementError):
-        loop.count_kept([1e-9], [1e-9], 0.0, (1e-12, -1e-12))
-    with pytest.raises(MeasurementError):
-        loop.count_kept([np.nan], [1e-9], 0.0, (-1e-12, 1e-12))
-    with pytest.raises(MeasurementError):
-        loop.count_kept([1e-9], [1e-9], 0.0, (-1e-12, 1e-12), np.nan)
-
-
 START_EDGES = np.arange(100) * DCO
 START_DELAY = 89e-12
 
@@ -389,3 +344,139 @@ def test_start_shift_counts_from_the_undelayed_edge():
 def test_start_shift_garbled_fails(edges):
     with pytest.raises(MeasurementError):
         loop.start_shift(edges, 0.1e-9, 0.5e-9, 0.4e-9, START_DELAY, DCO)
+
+
+STEP = 3.4e-4
+MOVE = 0.5 * STEP * PERIOD
+
+
+def lagging(decisions, lag=0.1):
+    """Gain run's lag behind its zero-gain pair, with the code one step for each decision two readings on."""
+    steps = np.r_[0.0, 0.0, np.where(np.asarray(decisions[:-2]) == 1, -1.0, 1.0)]
+    held = (1 - lag) * steps + lag * np.r_[0.0, steps[:-1]]
+    return -np.cumsum(held) * STEP * PERIOD
+
+
+def test_unmoved_corrections_clean_pair():
+    decisions = [1, 1, 1, 1, 1, 0, 0, 0, 0, 1, 0]
+    assert loop.unmoved_corrections(lagging(decisions), decisions, MOVE) == (0, 9)
+    # decisions that alternate still move the difference by 0.8 of a code each
+    decisions = [1, 0, 1, 0, 1, 0, 1, 0, 1, 0, 1]
+    assert loop.unmoved_corrections(lagging(decisions), decisions, MOVE) == (0, 9)
+
+
+def test_unmoved_corrections_swapped_sign_counts_every_decision():
+    decisions = np.array([1, 1, 1, 1, 1, 0, 0, 0, 0, 1, 0])
+    difference = lagging(decisions)
+    assert loop.unmoved_corrections(difference, 1 - decisions, MOVE) == (9, 9)
+    # the runs exchanged
+    assert loop.unmoved_corrections(-difference, decisions, MOVE) == (9, 9)
+
+
+def test_unmoved_corrections_judges_the_reading_two_on():
+    decisions = [1, 1, 1, 1, 1, 0, 0, 0, 0, 1, 0]
+    difference = lagging(decisions)
+    # a reading early or late, each change of decision is set against the step before or after it
+    assert loop.unmoved_corrections(difference, decisions, MOVE, delay=1) == (3, 10)
+    assert loop.unmoved_corrections(difference, decisions, MOVE, delay=3) == (1, 8)
+
+
+def test_unmoved_corrections_move_short_of_half_a_code():
+    decisions = [1, 0, 1, 0, 1, 0]
+    # moves of 0.6, -0.4, 0.4 and -0.6 of twice the least move, then the reverse
+    difference = np.cumsum([0.0, 0.0, 0.6, -0.4, 0.4, -0.6]) * 2 * MOVE
+    assert loop.unmoved_corrections(difference, decisions, MOVE) == (2, 4)
+    difference = np.cumsum([0.0, 0.0, 0.4, -0.6, 0.6, -0.4]) * 2 * MOVE
+    assert loop.unmoved_corrections(difference, decisions, MOVE) == (2, 4)
+    assert loop.unmoved_corrections(difference, decisions, 2 * MOVE) == (4, 4)
+
+
+def test_unmoved_corrections_garbled_fails():
+    decisions = [1, 1, 1, 1, 1, 0, 0, 0]
+    difference = lagging(decisions)
+    with pytest.raises(MeasurementError):
+        loop.unmoved_corrections(difference[:-1], decisions, MOVE)
+    with pytest.raises(MeasurementError):
+        loop.unmoved_corrections(np.r_[difference[:-1], np.nan], decisions, MOVE)
+    with pytest.raises(MeasurementError):
+        loop.unmoved_corrections(difference, [1, 1, 1, 1, 1, 0, 0, 2], MOVE)
+    for least in (0.0, -MOVE, np.nan):
+        with pytest.raises(MeasurementError):
+            loop.unmoved_corrections(difference, decisions, least)
+    with pytest.raises(MeasurementError):
+        loop.unmoved_corrections(difference[:2], decisions[:2], MOVE)
+    with pytest.raises(MeasurementError):
+        loop.unmoved_corrections(difference, decisions, MOVE, delay=0)
+
+
+def rings(lag):
+    """Ring edges of a zero-gain run at 4.5625 GHz and of a run that falls behind it by lag(t)."""
+    zero = 1e-9 + DCO * np.arange(400)
+    return zero + lag(zero), zero
+
+
+def test_ring_difference_known_lag():
+    gain, zero = rings(lambda t: 3e-12 * (t - 1e-9) / 40e-9)
+    at = np.array([5e-9, 21e-9, 41e-9])
+    assert np.allclose(loop.ring_difference(gain, zero, at), 3e-12 * (at - 1e-9) / 40e-9, atol=1e-16)
+    # a ring ahead gives the other sign
+    gain, zero = rings(lambda t: -2e-12 * np.ones_like(t))
+    assert np.allclose(loop.ring_difference(gain, zero, at), -2e-12)
+    assert np.allclose(loop.ring_difference(zero, gain, at), 2e-12)
+
+
+def test_ring_difference_short_or_garbled_fails():
+    gain, zero = rings(lambda t: 1e-12 * np.ones_like(t))
+    with pytest.raises(MeasurementError):
+        loop.ring_difference(gain, zero, [zero[-1] + 1e-9])
+    with pytest.raises(MeasurementError):
+        loop.ring_difference(gain, zero, [])
+    with pytest.raises(MeasurementError):
+        loop.ring_difference(np.r_[gain[:10], np.nan, gain[11:]], zero, [5e-9])
+    # an edge missing from one run leaves the counts a cycle apart
+    with pytest.raises(MeasurementError):
+        loop.ring_difference(np.delete(gain, 50), zero, [5e-9, 30e-9])
+
+
+@pytest.mark.parametrize("excess", [0.3, -0.3, 0.05, 0.0])
+def test_preset_error_in_codes(excess):
+    target = 4.5625e9
+    assert loop.preset_error(target * (1 + excess * STEP), target, STEP) == pytest.approx(excess, abs=1e-9)
+    # a ring 0.1% fast is about three codes high, and its inverse about as low
+    assert loop.preset_error(1.001 * target, target, STEP) == pytest.approx(2.94, abs=0.01)
+    assert loop.preset_error(target, 1.001 * target, STEP) == pytest.approx(-2.94, abs=0.01)
+
+
+@pytest.mark.parametrize("values", [(np.nan, 4.5e9, STEP), (4.5e9, 0.0, STEP), (4.5e9, 4.5e9, 0.0),
+                                    (4.5e9, 4.5e9, -STEP), (-4.5e9, 4.5e9, STEP), (4.5e9, np.inf, STEP)])
+def test_preset_error_garbled_fails(values):
+    with pytest.raises(MeasurementError):
+        loop.preset_error(*values)
+
+
+def test_word_parts_sixteen_bits():
+    assert loop.word_parts(18.25) == (18, 16384)
+    assert loop.word_parts(16 + 1 / 64) == (16, 1024)
+    assert loop.word_parts(18.2515) == (18, 16482)
+    assert loop.word_parts(18.9999999) == (19, 0)
+    for word in (np.nan, "18.25x", None, 15.99, 20.01):
+        with pytest.raises(MeasurementError):
+            loop.word_parts(word)
+
+
+def test_dtc_code_follows_the_residue():
+    # G (1 - r) at 18.25 with G = 133: r of 1/4, 1/2, 3/4 and 0, and again
+    assert [loop.dtc_code(18.25, 133, step) for step in range(1, 9)] == [100, 67, 33, 133] * 2
+    assert [loop.dtc_code(18.75, 133, step) for step in range(1, 5)] == [33, 67, 100, 133]
+    # a word a little above 18.25 leaves the residue higher, so the code lower, as the steps go on
+    assert loop.dtc_code(18.3, 133, 1) == 93
+    assert loop.dtc_code(18.2515, 104, 1) == 78
+    assert loop.dtc_code(18.0, 133, 3) == 133
+
+
+def test_dtc_code_garbled_fails():
+    for gain, step in ((256, 1), (-1, 1), (133.0, 1), (133, 0), (133, 1.5)):
+        with pytest.raises(MeasurementError):
+            loop.dtc_code(18.25, gain, step)
+    with pytest.raises(MeasurementError):
+        loop.dtc_code("x", 133, 1)

@@ -83,10 +83,18 @@ def test_stepped_bits_ramp_at_each_dwell():
     assert low == "vdrive_b0 b0_drive vss pwl(0 0 8e-09 0 8.025e-09 {vdd})"
 
 
-def test_start_runs_dither_with_zero_gains():
-    settings = bench.registers(18.25, 20, 100, 3, 150, bench.TRACKING_GEAR, kp=0)
-    assert settings["kp"] == 0 and settings["gear"] == 3 and settings["fraction"] == 3
+def test_start_and_zero_gain_runs_take_both_gains_to_zero():
+    settings = bench.registers(18.25, 20, 100, 0, 150, bench.TRACKING_GEAR, kp=0)
+    assert settings["kp"] == 0 and settings["gear"] == 3 and settings["fraction"] == 0
     assert bench.registers(18.25, 20, 100, 3, 150, 3)["kp"] == bench.TRACK_GAIN
+
+
+def test_gain_run_stays_in_gear_2():
+    settings = bench.registers(18.2875, 20, 100, 0, 150, bench.PAIR_GEAR)
+    assert settings["gear"] == 2 and settings["fraction"] == 0
+    assert settings["nfrac"] == 18842
+    # the sequencer holds each gear below tracking for at least 16 cycles, and the pair runs 13 from the release
+    assert settings["length"] >= max(16, bench.PRESET_CYCLES + bench.TRANSISTOR_CYCLES + 1)
 
 
 def dithered_vectors(frequency, codes, vdd=0.7):
@@ -103,19 +111,19 @@ def dithered_vectors(frequency, codes, vdd=0.7):
     return vectors
 
 
-def test_dithered_frequency_and_mean_code():
-    frequency, mean, codes = bench.dithered_frequency(dithered_vectors(4.5e9, [123, 124, 123, 124, 124]), 0.7,
+def test_running_frequency_and_mean_code():
+    frequency, mean, codes = bench.running_frequency(dithered_vectors(4.5e9, [123, 124, 123, 124, 124]), 0.7,
                                                      cycles=3)
     assert frequency == pytest.approx(4.5e9, rel=2e-4)
     assert list(codes) == [123, 124, 123]
     assert mean == pytest.approx(123 + 1 / 3)
 
 
-def test_dithered_frequency_fails_on_a_missing_bit():
+def test_running_frequency_fails_on_a_missing_bit():
     vectors = dithered_vectors(4.5e9, [123, 124, 123, 124])
     del vectors["v(fine3)"]
     with pytest.raises(SimulationError):
-        bench.dithered_frequency(Vectors(vectors, "start.raw"), 0.7, cycles=3)
+        bench.running_frequency(Vectors(vectors, "start.raw"), 0.7, cycles=3)
 
 
 def test_fast_runs_start_with_their_own_sets():
@@ -171,15 +179,20 @@ def test_a_step_failure_repeats_with_the_next_set(tmp_path, monkeypatch):
         (folder / (name + ".log")).write_text("doAnalyses: TRAN:  Timestep too small")
         if len(tried) < 3:
             raise SimulationError("stopped")
-        return {"time": [0.0, stop]}
+        return Vectors({"time": [0.0, stop]}, name)
 
     monkeypatch.setattr(bench.spice, "run", run)
     monkeypatch.setattr(bench.spice, "corner", lambda: {"corner": "fast"})
-    bench.simulate(lambda attempt: str(attempt), tmp_path, "settling", 1e-9)
+    assert bench.simulate(lambda attempt: str(attempt), tmp_path, "settling", 1e-9).solver_set == 3
     assert tried == ["6", "5", "3"]
     tried.clear()
     bench.simulate(lambda attempt: str(attempt), tmp_path, "dco_band16_fine128", 1e-9)
     assert tried == ["1", "2", "3"]
+
+    # the second run of a pair starts under the first one's set
+    tried.clear()
+    assert bench.simulate(lambda attempt: str(attempt), tmp_path, "transistor", 1e-9, first=2).solver_set == 4
+    assert tried == ["2", "3", "4"]
 
 
 def loop_result(errors, decisions):
@@ -199,51 +212,48 @@ def test_report_judges_signs_only_with_a_balance(capsys):
     assert "sign errors 1, judged compares 2" in judged
 
 
-def start_vectors(lead, error=-80e-12, frequency=4.5625e9, vdd=0.7):
-    """A start run's tap, with a tap edge lead after the release, and its DTC and divider edges."""
+def start_vectors(code, error=-80e-12, vdd=0.7):
+    """A start run's DTC and divider edges at the release and the first compare, with code on the DTC's bus."""
     release = bench.reference_edge(bench.RELEASE_EDGE) + 100e-12
     clock = bench.reference_edge(bench.FIRST_COMPARE) + 100e-12
-    time = np.arange(0, clock + 2e-9, 0.5e-12)
-    phase = frequency * (time - release - lead)
-    vectors = {"time": time, "v(tap)": vdd * ((phase % 1) < 0.5)}
+    time = np.arange(0, clock + 2e-9, 1e-12)
     pulses = ((time >= release) & (time < release + 1e-9)) | ((time >= clock) & (time < clock + 1e-9))
-    vectors["v(dtc_out)"] = vdd * pulses
-    vectors["v(div_out)"] = vdd * ((time >= clock + error) & (time < clock + error + 1e-9))
-    return vectors, clock
+    vectors = {"time": time, "v(dtc_out)": vdd * pulses,
+               "v(div_out)": vdd * ((time >= clock + error) & (time < clock + error + 1e-9))}
+    # the bus takes code at the falling edge before the release, and the next one after it
+    changes = release - 2.2e-9, release + 1.8e-9
+    applied = np.where((time >= changes[0]) & (time < changes[1]), code, 255 - code)
+    for bit in range(8):
+        vectors["v(code%d)" % bit] = vdd * ((applied >> bit) & 1)
+    return Vectors(vectors, "start.raw"), clock
 
 
-def test_moved_compare_scales_the_divider_edge():
-    vectors, _ = start_vectors(60e-12)
-    held = 4.5625e9
-    moved, release_moves = bench.moved_compare(vectors, 0.7, held, held * 1.003)
-    error, clock, _ = bench.first_compare(vectors, 0.7)
-    anchor = bench.reference_edge(0) + bench.PRESET_SETTLED
-    expected = anchor + (clock + error - anchor) / 1.003 - clock
-    assert error == pytest.approx(-80e-12, abs=1e-12)
-    assert moved == pytest.approx(expected, abs=0.01e-12)
-    assert not release_moves
-    # a faster ring brings the divider edge earlier
-    assert moved < -100e-12
-    assert bench.moved_compare(vectors, 0.7, held, held) == (pytest.approx(error, abs=1e-16), False)
+def test_release_code_reads_the_bus_before_the_release_edge():
+    vectors, clock = start_vectors(100)
+    assert bench.release_code(vectors, 0.7, clock) == 100
+    vectors, clock = start_vectors(33)
+    assert bench.release_code(vectors, 0.7, clock) == 33
 
 
-def test_moved_compare_moves_the_release_past_a_near_edge():
-    # the tap edge 30 ps after the release comes 9 ps after it, and 116 ps after the release moved by -107 ps
-    vectors, _ = start_vectors(30e-12)
-    moved, release_moves = bench.moved_compare(vectors, 0.7, 4.5625e9, 4.5625e9 * 1.003)
-    assert release_moves
-    assert moved == pytest.approx(-113e-12, abs=1.5e-12)
-
-
-def test_moved_compare_refuses_an_edge_near_the_release():
-    # a moved compare near LOCK_PHASE_ERROR leaves the release where the edge meets it
-    vectors, _ = start_vectors(30e-12, error=27e-12)
-    assert bench.moved_compare(vectors, 0.7, 4.5625e9, 4.5625e9 * 1.003) is None
-
-
-def test_moved_compare_without_a_release_fails():
-    vectors, _ = start_vectors(60e-12)
-    vectors["v(dtc_out)"] = np.where(vectors["time"] < bench.reference_edge(bench.FIRST_COMPARE), 0.0,
-                                     vectors["v(dtc_out)"])
+def test_release_code_without_a_release_fails():
+    vectors, clock = start_vectors(100)
+    vectors["v(dtc_out)"] = np.where(vectors["time"] < clock - 1e-9, 0.0, vectors["v(dtc_out)"])
     with pytest.raises(SimulationError):
-        bench.moved_compare(vectors, 0.7, 4.5625e9, 4.5625e9 * 1.003)
+        bench.release_code(vectors, 0.7, clock)
+    vectors, clock = start_vectors(100)
+    del vectors["v(code4)"]
+    with pytest.raises(SimulationError):
+        bench.release_code(vectors, 0.7, clock)
+
+
+def test_pair_word_in_sixteen_fraction_bits():
+    word = bench.pair_word(4.5723e9)
+    assert word * 65536 == int(word * 65536)
+    assert word == pytest.approx(4.5723e9 * deck.REFERENCE_PERIOD, abs=1e-5)
+    assert bench.pair_word(4.5625e9) == 18.25
+
+
+def test_klu_only_where_every_block_is_transistors(monkeypatch):
+    assert ".options abstol=1e-10 cshunt=1e-17 klu" in transistor_deck(monkeypatch).splitlines()
+    assert " klu" not in settling_deck(monkeypatch, 0)
+    assert deck.options(bench.SETTLING, 8).endswith("chgtol=1e-15")

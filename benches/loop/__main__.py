@@ -7,43 +7,54 @@ from mayvane import driver, spice, waveform
 
 # The loop is shown in two runs. The settling run has the DCO, divider and
 # counter as stand-ins fitted to this corner's transistors, and the DTC,
-# detector and bias as transistors. The transistor run has every analog
-# block as transistors for ten reference cycles, started in lock from the
-# settling run's codes.
+# detector and bias as transistors. The transistor pair has every analog
+# block as transistors for ten reference cycles, started in lock at the
+# settling run's code: one run in gear 2 and one with both gains at zero,
+# whose difference leaves the loop's correction alone.
 SETTLING = {"dco": "standin", "divider": "standin", "dtc": "transistor", "saff": "transistor",
             "dco_counter": "standin"}
 TRANSISTOR = {block: "transistor" for block in SETTLING}
 
 WORD = 18.25
 PHASE_ERROR = -30e-12
-# The transistor run's first compare, and a phase step after its fifth. From -3 ps alone the fast
-# loop held seven of its ten compares within 1 ps, and from -6 ps alone it had not crossed zero
-# after ten, so it steps the other way halfway and must correct both ways.
+# The pair's first compare, and a phase step after its fifth, so that the
+# detector must decide and the loop must correct in both directions within
+# the ten cycles.
 LOCK_PHASE_ERROR = -6e-12
 PHASE_STEP = 10e-12
 PHASE_STEP_AFTER = 5
 TRACK_GAIN = 8
 SETTLING_GEAR = 1
 TRACKING_GEAR = 3
-# the cold start's gear length, so that gear 2 has settled when its mean is handed to tracking
-GEAR_LENGTH = 64
+# Gear 2's Kp of one fine code a decision moves the phase about 1.4 ps a
+# cycle, clear of the DTC's rounding and the ring's drift. Its integrator's
+# 1/32 code a decision reaches the code through the dither, at cycles that
+# would differ between the two runs if the preset had fraction bits, so the
+# preset is a whole code and the word is set to the ring's frequency there.
+PAIR_GEAR = 2
+PAIR_KP = 1
+# Decision k sets the code on reference edge k + 1, so it moves the phase
+# between compares k + 1 and k + 2. The code reaches the ring about 0.1 ns
+# after its edge and settles with a time constant of about 0.5 ns, so a
+# reading of the rings 0.6 ns after each edge takes about as much of the
+# code before it as of the code after it.
+LOOP_DELAY = 2
+RING_READ = 0.6e-9
+# Gears 1 and 2 of the settling run, and gear 2 of the pair's gain run, last
+# GEAR_LENGTH cycles. The settling run is read over its last 64 compares
+# alone, and 40-cycle gears leave gear 2 settled when the mean of its last 16
+# cycles goes to tracking, where 16-cycle gears did not (note: Settling run
+# left tracking with a frequency error).
+GEAR_LENGTH = 40
 PRESET_CYCLES = 2
 LAST_CYCLES = 20
 LEAST_JUDGED = 6
 SETTLED_CYCLES = 64
 TRANSISTOR_CYCLES = 10
-START_RUNS = 4
-# A second start run is replaced by moving the first one's ring edges by
-# the fitted step when the new code lies within MOVED_CODES of its code and
-# no ring edge passes within COUNT_WINDOW periods of the release, in place or
-# moved with the reference, where the divider's first counted edge could
-# change. The preset code reaches the ring one nanosecond after reference
-# edge 0.
-MOVED_CODES = 16
-COUNT_WINDOW = (-0.1, 0.1)
-PRESET_SETTLED = 1e-9
-# cycles after the first compare over which a start run measures the ring with the code dithering
-DITHER_CYCLES = 3
+PRESET_TOLERANCE = 0.1
+# cycles after the first compare over which the start run measures the ring
+# while the DTC and the divider's ratio switch
+RUNNING_CYCLES = 3
 
 # the DCO is fitted FIT_SPAN either side of mid code; the band is chosen to
 # put the lock code inside FINE_WINDOW and clear of the major carry, where a
@@ -59,9 +70,10 @@ DCO_SETTLED = 4e-9
 # cap and a truncation tolerance of 2, and falls back to the plain
 # truncation tolerance at 5 ps and then to 3 ps. The transistor run has
 # stopped under the 2 ps cap and ran through at 1.75 ps, where it and its
-# start runs start. A retry at 1.5 ps leaves it off the ring frequency that
-# its start runs measured, because the ring's frequency moves with the step
-# cap, so the start runs always take the transistor run's set. The settling
+# start run start. The ring's frequency moves with the step cap, so the start
+# run takes the transistor runs' sets, each run of the pair starts under the
+# set that the run before it ended with, and the zero-gain run is repeated
+# where the gain run falls back further. The settling
 # start run only places the first compare, and takes the settling run's set
 # except at slow. There the settling run with the fitted stand-in divider
 # stops now and then just after a compare that the detector resolves near its
@@ -92,10 +104,16 @@ def built(product, sources):
     return path
 
 
-def simulate(make, folder, name, stop, solver=None):
-    """Run the deck that make(attempt) writes, again with the next solver set after a step failure."""
+def simulate(make, folder, name, stop, solver=None, first=None):
+    """Run the deck that make(attempt) writes, again with the next solver set after a step failure.
+
+    first starts the order at that set, so that a pair shares its set. The
+    vectors carry the set that ran as solver_set.
+    """
     corner = spice.corner()["corner"]
     order = list(RUN_SOLVER.get((corner, solver or name), range(deck.FIRST_SOLVER.get(corner, 0), deck.FALLBACK)))
+    if first is not None:
+        order = order[order.index(first):] if first in order else [first] + order
     for attempt, later in zip(order, order[1:] + [None]):
         spent = spice.cpu_seconds()
         try:
@@ -108,6 +126,7 @@ def simulate(make, folder, name, stop, solver=None):
             print("%s: step failure, repeated with %s and a %s step cap" % (name, *deck.SOLVER[later]))
             continue
         print("%s: %.1f CPU-s" % (name, spice.cpu_seconds() - spent))
+        vectors.solver_set = attempt
         return vectors
 
 
@@ -212,10 +231,11 @@ def registers(word, band, fine, fraction, gain, gear, kp=TRACK_GAIN):
     }
 
 
-def run_loop(folder, name, blocks, osdi, vvp, settings, dco, stop, kit, shifts=(), solver=None, divider=""):
+def run_loop(folder, name, blocks, osdi, vvp, settings, dco, stop, kit, shifts=(), solver=None, divider="",
+             first=None):
     return simulate(lambda attempt: deck.loop(name, blocks, osdi, vvp, settings, dco, "", stop, kit, shifts, attempt,
                                               divider),
-                    folder, name, stop, solver)
+                    folder, name, stop, solver, first)
 
 
 def divider_parameters(fit):
@@ -274,58 +294,19 @@ def settling_phase(folder, osdi, vvp, kit, vdd, settings, f0, fine_step, target,
     return shift / period
 
 
-def split_code(code):
-    """Preset fine code and its six fraction bits."""
-    whole = int(np.floor(code))
-    fraction = int(round((code - whole) * 64))
-    return (whole + 1, 0) if fraction == 64 else (whole, fraction)
+def transistor_start(folder, osdi, vvp, kit, band, fine, gain):
+    """Every block as transistors, from power-up to RUNNING_CYCLES after the first compare, with both gains at zero.
 
-
-def transistor_start(folder, osdi, vvp, kit, band, preset, gain):
-    """Every block as transistors, from power-up to DITHER_CYCLES after the first compare.
-
-    The tracking gains are zero, so the code dithers about the preset as
-    the transistor run's does, with the DTC and the ratio switching every
-    cycle, but no decision moves it.
+    The code holds its preset throughout, while the DTC and the ratio
+    switch every cycle from the release on as they do in the pair.
     """
-    settings = registers(WORD, band, preset[0], preset[1], gain, TRACKING_GEAR, kp=0)
-    stop = reference_edge(FIRST_COMPARE + DITHER_CYCLES) + 1.5e-9
-    name = "transistor_start_fine%d_%d" % preset
-    return run_loop(folder, name, TRANSISTOR, osdi, vvp, settings, "", stop, kit, solver="transistor")
+    settings = registers(WORD, band, fine, 0, gain, TRACKING_GEAR, kp=0)
+    stop = reference_edge(FIRST_COMPARE + RUNNING_CYCLES) + 1.5e-9
+    return run_loop(folder, "transistor_start_fine%d" % fine, TRANSISTOR, osdi, vvp, settings, "", stop, kit,
+                    solver="transistor")
 
 
-def preset_frequency(vectors, vdd):
-    """DCO frequency in a start run while the fine code holds its preset (no dither before the first decision)."""
-    return waveform.frequency(vectors["time"], vectors["v(tap)"], vdd / 2,
-                              start=reference_edge(1) + 1e-9, stop=reference_edge(FIRST_COMPARE))
-
-
-def moved_compare(vectors, vdd, held, moved):
-    """First compare of a start run with its held frequency moved, and whether the release must move with
-    the reference to keep the divider's count, or None when neither keeps it.
-
-    After the preset has reached the ring every period scales by
-    held / moved, and the divider edge stays the same ring edge. The
-    transistor run moves the reference by the moved compare's distance from
-    LOCK_PHASE_ERROR, from the first compare on or from the release on, and
-    the release is left in place where that keeps the count.
-    """
-    error, clock, _ = first_compare(vectors, vdd)
-    edges = waveform.crossings(vectors["time"], vectors["v(tap)"], vdd / 2, "rise")
-    anchor = reference_edge(0) + PRESET_SETTLED
-    ratio = held / moved
-    window = tuple(bound / held for bound in COUNT_WINDOW)
-    moved_error = measure.moved_edges([clock + error], anchor, ratio)[0] - clock
-    moved_edges = measure.moved_edges(edges, anchor, ratio)
-    release = release_edge(vectors, vdd, clock)
-    if measure.count_kept(edges, moved_edges, release, window):
-        return moved_error, False
-    if measure.count_kept(edges, moved_edges, release, window, release + moved_error - LOCK_PHASE_ERROR):
-        return moved_error, True
-    return None
-
-
-def dithered_frequency(vectors, vdd, cycles=DITHER_CYCLES):
+def running_frequency(vectors, vdd, cycles=RUNNING_CYCLES):
     """DCO frequency over the cycles after the first compare, and the mean fine code they applied.
 
     Each cycle is taken from 1 ns after its reference edge, once the code
@@ -338,7 +319,53 @@ def dithered_frequency(vectors, vdd, cycles=DITHER_CYCLES):
     return frequency, float(np.mean(codes)), codes
 
 
-def analyse(vectors, vdd, target):
+def pair_word(frequency):
+    """The word nearest a ring frequency, in the modulator's 16 fraction bits."""
+    whole, fraction = measure.word_parts(frequency * deck.REFERENCE_PERIOD)
+    return whole + fraction / 65536
+
+
+def release_code(vectors, vdd, clock):
+    """DTC code on the bus at the release edge, which the DTC takes for the first compare."""
+    release = release_edge(vectors, vdd, clock)
+    return int(measure.bus(vectors["time"], [vectors["v(code%d)" % k] for k in range(7, -1, -1)],
+                           release - 0.2e-9, vdd)[0])
+
+
+def pair_start(folder, osdi, vvp, kit, vdd, band, fine, gain, dtc_lsb):
+    """The pair's word, and its first compare, from one start run at the preset.
+
+    The ring's frequency after the first compare sets the word. Up to the
+    release the logic drives the same codes at any word, so the divider's
+    first edge stays, and only the DTC code of the first compare moves
+    with the word's first residue.
+    """
+    vectors = transistor_start(folder, osdi, vvp, kit, band, fine, gain)
+    held = preset_frequency(vectors, vdd)
+    frequency, _, codes = running_frequency(vectors, vdd)
+    if np.any(codes != fine):
+        raise spice.SimulationError("start run: the fine code left its preset (%s)" % " ".join(map(str, codes)))
+    word = pair_word(frequency)
+    error, clock, _ = first_compare(vectors, vdd)
+    taken = release_code(vectors, vdd, clock)
+    if taken != measure.dtc_code(WORD, gain, 1):
+        raise spice.SimulationError("start run: DTC code %d at the release, the modulator's first step gives %d"
+                                    % (taken, measure.dtc_code(WORD, gain, 1)))
+    moved = error + (taken - measure.dtc_code(word, gain, 1)) * dtc_lsb
+    print("transistor start at fine %d: held %.4f GHz, %.4f GHz over the %d cycles after the first compare; "
+          "word %.6f; first compare %.1f ps, %.1f ps at that word"
+          % (fine, held / 1e9, frequency / 1e9, len(codes), word, error * 1e12, moved * 1e12))
+    return word, moved, vectors.solver_set
+
+
+def preset_frequency(vectors, vdd):
+    """DCO frequency in a start run while the fine code holds its preset, before the first compare."""
+    return waveform.frequency(vectors["time"], vectors["v(tap)"], vdd / 2,
+                              start=reference_edge(1) + 1e-9, stop=reference_edge(FIRST_COMPARE))
+
+
+def analyse(vectors, vdd, word):
+    target = word / deck.REFERENCE_PERIOD
     time = vectors["time"]
     level = vdd / 2
     release = waveform.crossings(time, vectors["v(div_rst)"], level, "fall")
@@ -355,7 +382,7 @@ def analyse(vectors, vdd, target):
     decisions = measure.bus(time, [vectors["v(q)"]], clock + 1e-9, vdd)
     fine = measure.bus(time, [vectors["v(fine%d)" % k] for k in range(7, -1, -1)], clock + 1e-9, vdd)
     gear = measure.bus(time, [vectors["v(gear1)"], vectors["v(gear0)"]], clock + 1e-9, vdd)
-    word = measure.bus(time, [vectors["v(word%d)" % k] for k in range(13, -1, -1)], clock + 1e-9, vdd)
+    filter_word = measure.bus(time, [vectors["v(word%d)" % k] for k in range(13, -1, -1)], clock + 1e-9, vdd)
 
     # DCO period after each compare, once the new code has settled
     whole = clock[clock + deck.REFERENCE_PERIOD - 0.1e-9 <= time[-1]]
@@ -365,10 +392,10 @@ def analyse(vectors, vdd, target):
 
     # the first divider edge closes the interval of modulator step 1, so
     # counts[k] is the ratio of step k + 2
-    ratios = measure.ratio_sequence(WORD, counts.size + 1)[1:]
+    ratios = measure.ratio_sequence(word, counts.size + 1)[1:]
     return {
         "time": clock, "errors": errors, "decisions": decisions, "fine": fine, "gear": gear,
-        "word": word, "periods": periods, "counts": counts, "ratios": ratios,
+        "word": filter_word, "periods": periods, "counts": counts, "ratios": ratios,
     }
 
 
@@ -378,19 +405,36 @@ def corrections(result):
                                      result["fine"][:whole], result["periods"])
 
 
-def sign_figure(result, detector_balance):
-    errors, decisions = result["errors"], result["decisions"]
-    return measure.sign_failures(measure.sign_errors(errors, decisions, detector_balance), corrections(result),
-                                 decisions, measure.judged_compares(errors, detector_balance), LEAST_JUDGED)
+def ring_lag(transistor, zero):
+    """Gain run's ring behind the zero-gain run's, read RING_READ after each compare's reference edge.
+
+    The compares' own difference carries up to 0.2 ps of solver noise at
+    each DTC and divider edge, which the ring's edges do not.
+    """
+    return measure.ring_difference(transistor["ring"], zero["ring"], zero["reference"] + RING_READ)
 
 
-def report(run, result, detector_balance):
+def pair_corrections(transistor, zero, least_move):
+    return measure.unmoved_corrections(ring_lag(transistor, zero), transistor["decisions"], least_move, LOOP_DELAY)
+
+
+def sign_figure(transistor, zero, detector_balance, least_move):
+    """Decisions against their error, wrong words, decisions that do not move the pair's difference, short judgements
+    and one sign; the fewer of the judged compares and the judged decisions counts against LEAST_JUDGED."""
+    errors, decisions = transistor["errors"], transistor["decisions"]
+    unmoved, decided = pair_corrections(transistor, zero, least_move)
+    judged = min(measure.judged_compares(errors, detector_balance), decided)
+    return measure.sign_failures(measure.sign_errors(errors, decisions, detector_balance),
+                                 corrections(transistor) + unmoved, decisions, judged, LEAST_JUDGED)
+
+
+def report(run, result, detector_balance, corrected=True):
     errors = result["errors"]
-    line = ("%s run: %d compares, first %.2f ps, last %.2f ps, mean of the last %d %.3f ps, "
-            "count errors %d, correction errors %d"
+    line = ("%s run: %d compares, first %.2f ps, last %.2f ps, mean of the last %d %.3f ps, count errors %d"
             % (run, errors.size, errors[0] * 1e12, errors[-1] * 1e12, min(LAST_CYCLES, errors.size),
-               np.mean(errors[-LAST_CYCLES:]) * 1e12,
-               measure.count_errors(result["counts"], result["ratios"]), corrections(result)))
+               np.mean(errors[-LAST_CYCLES:]) * 1e12, measure.count_errors(result["counts"], result["ratios"])))
+    if corrected:
+        line += ", correction errors %d" % corrections(result)
     if detector_balance is not None:
         line += ", sign errors %d, judged compares %d" % (
             measure.sign_errors(errors, result["decisions"], detector_balance),
@@ -398,7 +442,7 @@ def report(run, result, detector_balance):
     print(line)
 
 
-def plot(settling, transistor, path):
+def plot(settling, transistor, zero, path):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
@@ -415,11 +459,15 @@ def plot(settling, transistor, path):
     middle.set_xlabel("time (ns)")
     if transistor is not None:
         bottom = axes[2]
-        bottom.plot(transistor["time"] * 1e9, transistor["errors"] * 1e12, "o-", linewidth=1.0)
+        time = transistor["time"] * 1e9
+        bottom.plot(time, transistor["errors"] * 1e12, "o-", linewidth=1.0, label="gear 2")
+        bottom.plot(time, zero["errors"] * 1e12, "s--", linewidth=1.0, label="zero gain")
+        bottom.plot(time, (transistor["errors"] - zero["errors"]) * 1e12, "^-", linewidth=1.0, label="difference")
         bottom.axhline(0, color="grey", linewidth=0.5)
         bottom.set_ylabel("detector error (ps)")
         bottom.set_xlabel("time (ns)")
-        bottom.set_title("transistor run: every analog block as transistors", fontsize=9)
+        bottom.legend(fontsize=8)
+        bottom.set_title("transistor pair: every analog block as transistors", fontsize=9)
     figure.suptitle("N.f = %g" % WORD, fontsize=10)
     figure.tight_layout()
     figure.savefig(path)
@@ -469,7 +517,7 @@ def main():
     vectors = run_loop(folder, "settling", SETTLING, osdi, vvp, settings,
                        dco_parameters(f0, fine_step, phase, target), stop, kit,
                        divider=divider_parameters(divider))
-    settling = analyse(vectors, vdd, target)
+    settling = analyse(vectors, vdd, WORD)
     report("settling", settling, detector_balance)
     if settling["gear"][-1] != TRACKING_GEAR:
         raise spice.SimulationError("settling run ended in gear %d" % settling["gear"][-1])
@@ -477,101 +525,116 @@ def main():
     print("settling run: mean fine code over the last %d cycles %.3f" % (SETTLED_CYCLES, lock_code))
 
     # Only the settling run is read with the wires doubled (lock_wire2), so
-    # the start runs and the transistor run are made at wire scale 1 alone.
+    # the start run and the transistor pair are made at wire scale 1 alone.
     if env["wire_scale"] != 1:
         finish(folder, settling, None, detector_balance)
         return 0
 
-    # Transistor run. Start runs of its deck hold the preset code until the
-    # first compare and then dither it with the tracking gains at zero. The
-    # ring's frequency over the dithered cycles moves the preset, by the fitted
-    # step and then by the secant of the last two, until a start run holds
-    # the whole code that the preset needs or the first one's edges can be
-    # moved to it.
-    starts, frequencies = {}, {}
-    code = lock_code
-    moved = None
-    while split_code(code)[0] not in starts and moved is None:
-        if len(starts) == START_RUNS:
-            raise spice.SimulationError("transistor start: no fine code found in %d start runs" % START_RUNS)
-        preset = split_code(code)
-        whole = preset[0]
-        starts[whole] = transistor_start(folder, osdi, vvp, kit, band, preset, gain)
-        held = preset_frequency(starts[whole], vdd)
-        frequency, mean_code, codes = dithered_frequency(starts[whole], vdd)
-        step = fine_step * f0
-        frequencies[mean_code] = frequency
-        if len(frequencies) > 1:
-            (low, f_low), (high, f_high) = sorted(list(frequencies.items())[-2:])
-            if high > low:
-                step = (f_high - f_low) / (high - low)
-        if step <= 0:
-            raise spice.SimulationError("transistor start: DCO frequency does not rise with the fine code")
-        code = mean_code + (target - frequency) / step
-        if not 0 <= code < 255:
-            raise spice.SimulationError("transistor start: fine %.2f is out of range" % code)
-        print("transistor start at fine %d and %d/64: held %.4f GHz (%.3f%% off its fit), dithering over %s "
-              "%.4f GHz, %.2f codes below the held code's line; fine %.3f needed"
-              % (whole, preset[1], held / 1e9, (held / (f0 * (1 + fine_step * whole)) - 1) * 100,
-                 " ".join(str(c) for c in codes), frequency / 1e9,
-                 (held + step * (mean_code - whole) - frequency) / step, code))
-
-        # one start run, moved to the new code
-        moved_to = split_code(code)[0]
-        if len(starts) == 1 and moved_to != whole and abs(moved_to - whole) <= MOVED_CODES:
-            moved = moved_compare(starts[whole], vdd, held, held + fine_step * f0 * (moved_to - whole))
-            if moved is None:
-                print("transistor start: a ring edge near the release, fine %d needs its own start run" % moved_to)
-            else:
-                print("transistor start: first compare %.1f ps at fine %d moved to %.1f ps at fine %d%s"
-                      % (first_compare(starts[whole], vdd)[0] * 1e12, whole, moved[0] * 1e12, moved_to,
-                         ", the release moved with the reference" if moved[1] else ""))
-    preset = split_code(code)
-    settings = registers(WORD, band, preset[0], preset[1], gain, TRACKING_GEAR)
-    if preset[0] in starts:
-        start_error, _, _ = first_compare(starts[preset[0]], vdd)
-        release_moves = False
-    else:
-        start_error, release_moves = moved
+    # Transistor pair, preset to the settling run's code
+    fine = int(round(lock_code))
+    word, start_error, start_set = pair_start(folder, osdi, vvp, kit, vdd, band, fine, gain, dtc_lsb)
     shift = start_error - LOCK_PHASE_ERROR
-
-    # A quarter period after the release edge moves the first compare alone,
-    # and a quarter period before it moves the release too.
-    shift_from = reference_edge(RELEASE_EDGE) + (-1 if release_moves else 1) * deck.REFERENCE_PERIOD / 4
-    print("transistor start: first compare %.1f ps, reference moved %.1f ps %s the release"
-          % (start_error * 1e12, shift * 1e12, "from" if release_moves else "after"))
+    print("transistor pair: reference moved %.1f ps after the release" % (shift * 1e12))
 
     # a later reference edge gives a more negative error, so the step moves the reference earlier
+    shift_from = reference_edge(RELEASE_EDGE) + deck.REFERENCE_PERIOD / 4
     step_from = reference_edge(FIRST_COMPARE + PHASE_STEP_AFTER) - deck.REFERENCE_PERIOD / 2
     shifts = [(shift_from, shift), (step_from, -PHASE_STEP)]
-    stop = reference_edge(FIRST_COMPARE) + (TRANSISTOR_CYCLES + 0.5) * deck.REFERENCE_PERIOD + 1.5e-9
-    vectors = run_loop(folder, "transistor", TRANSISTOR, osdi, vvp, settings, "", stop, kit, shifts)
-    transistor = analyse(vectors, vdd, target)
+
+    def pair(name, word, gear, kp, first):
+        settings = registers(word, band, fine, 0, gain, gear, kp=kp)
+        return pair_run(folder, osdi, vvp, kit, vdd, name, settings, shifts, word, first)
+
+    # the zero-gain run measures the preset's residual error, and a second one follows a retrimmed word
+    zero = pair("transistor_zero", word, TRACKING_GEAR, 0, start_set)
+    residual = zero_residual(zero, word, fine, fine_step)
+    if abs(residual) > PRESET_TOLERANCE:
+        word = pair_word(word / deck.REFERENCE_PERIOD * (1 + residual * fine_step))
+        print("transistor pair: word retrimmed to %.6f" % word)
+        zero = pair("transistor_zero_retrimmed", word, TRACKING_GEAR, 0, zero["set"])
+        residual = zero_residual(zero, word, fine, fine_step)
+
+    transistor = pair("transistor", word, PAIR_GEAR, TRACK_GAIN, zero["set"])
+    if transistor["set"] != zero["set"]:
+        print("transistor pair: zero-gain run repeated under the gain run's solver set")
+        zero = pair("transistor_zero_repeated", word, TRACKING_GEAR, 0, transistor["set"])
+        residual = zero_residual(zero, word, fine, fine_step)
+    if transistor["set"] != zero["set"]:
+        raise spice.SimulationError("transistor pair: the runs ended under solver sets %d and %d"
+                                    % (transistor["set"], zero["set"]))
     report("transistor", transistor, detector_balance)
-    if transistor["errors"].size < TRANSISTOR_CYCLES:
-        raise spice.SimulationError("transistor run: %d compares, %d needed"
-                                    % (transistor["errors"].size, TRANSISTOR_CYCLES))
-    finish(folder, settling, transistor, detector_balance)
+    report("zero-gain", zero, detector_balance, corrected=False)
+    least_move = PAIR_KP * fine_step * deck.REFERENCE_PERIOD / 2
+    finish(folder, settling, transistor, detector_balance, zero, residual, least_move)
     return 0
 
 
-def finish(folder, settling, transistor, detector_balance):
-    """Results, plot and figures: lock error from the settling run, count and sign from the transistor run."""
-    runs = [("settling", settling)] + ([("transistor", transistor)] if transistor is not None else [])
+def pair_run(folder, osdi, vvp, kit, vdd, name, settings, shifts, word, first):
+    """One run of the transistor pair, its first TRANSISTOR_CYCLES + 1 compares and the solver set it ran under."""
+    stop = reference_edge(FIRST_COMPARE) + (TRANSISTOR_CYCLES + 0.5) * deck.REFERENCE_PERIOD + 1.5e-9
+    vectors = run_loop(folder, name, TRANSISTOR, osdi, vvp, settings, "", stop, kit, shifts, solver="transistor",
+                       first=first)
+    result = analyse(vectors, vdd, word)
+    compares = TRANSISTOR_CYCLES + 1
+    if result["errors"].size < compares:
+        raise spice.SimulationError("%s run: %d compares, %d needed" % (name, result["errors"].size, compares))
+    result = {key: value[:compares] if key in ("time", "errors", "decisions", "fine", "gear", "word", "periods")
+              else value for key, value in result.items()}
+    result["set"] = vectors.solver_set
+    result["ring"] = waveform.crossings(vectors["time"], vectors["v(tap)"], vdd / 2, "rise")
+    reference = waveform.crossings(vectors["time"], vectors["v(ref)"], vdd / 2, "rise")
+    result["reference"] = reference[np.searchsorted(reference, result["time"]) - 1]
+    result["frequency"] = waveform.frequency(vectors["time"], vectors["v(tap)"], vdd / 2,
+                                             start=result["time"][0] + 1e-9, stop=result["time"][-1])
+    return result
+
+
+def zero_residual(zero, word, fine, fine_step):
+    """The preset's error in codes from the zero-gain run's ring, which holds the preset throughout."""
+    if np.any(zero["fine"] != fine):
+        raise spice.SimulationError("zero-gain run: the fine code left its preset (%s)"
+                                    % " ".join(map(str, zero["fine"])))
+    residual = measure.preset_error(zero["frequency"], word / deck.REFERENCE_PERIOD, fine_step)
+    print("zero-gain run: ring %.6f GHz over its compares at fine %d, %.3f codes from the word's %.6f GHz"
+          % (zero["frequency"] / 1e9, fine, residual, word / deck.REFERENCE_PERIOD / 1e9))
+    return residual
+
+
+def sequence(values):
+    return " ".join("%.2f" % (value * 1e12) for value in values)
+
+
+def finish(folder, settling, transistor, detector_balance, zero=None, residual=None, least_move=None):
+    """Results, plot and figures: lock error from the settling run, count and sign from the transistor pair."""
+    runs = [("settling", settling)] + ([("transistor", transistor), ("zero", zero)] if transistor is not None else [])
     np.savez(folder / "loop.npz", **{"%s_%s" % (run, key): value
                                      for run, result in runs for key, value in result.items()})
-    plot(settling, transistor, folder / "lock_transient.png")
+    plot(settling, transistor, zero, folder / "lock_transient.png")
 
     print("lock_error_ps = %.3f" % (measure.lock_error(settling["errors"], LAST_CYCLES) * 1e12))
     print("max_error_ps = %.3f" % (measure.max_error(settling["errors"], SETTLED_CYCLES) * 1e12))
     if transistor is not None:
-        errors = transistor["errors"]
+        errors, decisions = transistor["errors"], transistor["decisions"]
+        unmoved, decided = pair_corrections(transistor, zero, least_move)
+        print("gear-2 run errors (ps): %s" % sequence(errors))
+        print("zero-gain run errors (ps): %s" % sequence(zero["errors"]))
+        print("difference (ps): %s" % sequence(errors - zero["errors"]))
+        print("gear-2 run's ring behind the zero-gain run's, %.1f ns after each reference edge (ps): %s"
+              % (RING_READ * 1e9, sequence(ring_lag(transistor, zero))))
+        print("decisions: %s" % " ".join(map(str, decisions)))
+        print("fine codes, gear-2 run: %s; zero-gain run: %s"
+              % (" ".join(map(str, transistor["fine"])), " ".join(map(str, zero["fine"]))))
         print("transistor_max_error_ps = %.3f" % (measure.max_error(errors, errors.size) * 1e12))
-        print("count_errors = %d" % measure.count_errors(transistor["counts"], transistor["ratios"]))
-        print("sign_errors = %d" % sign_figure(transistor, detector_balance))
-        print("detector_sign_errors = %d" % measure.sign_errors(errors, transistor["decisions"], detector_balance))
+        print("count_errors = %d" % (measure.count_errors(transistor["counts"], transistor["ratios"])
+                                     + measure.count_errors(zero["counts"], zero["ratios"])))
+        print("sign_errors = %d" % sign_figure(transistor, zero, detector_balance, least_move))
+        print("detector_sign_errors = %d" % measure.sign_errors(errors, decisions, detector_balance))
         print("correction_errors = %d" % corrections(transistor))
+        print("unmoved_corrections = %d" % unmoved)
+        print("judged_decisions = %d" % decided)
         print("judged_compares = %d" % measure.judged_compares(errors, detector_balance))
+        print("least_move_ps = %.3f" % (least_move * 1e12))
+        print("preset_error_codes = %.3f" % residual)
         print("transistor_mean_error_ps = %.3f" % (np.mean(errors) * 1e12))
     print("settling_count_errors = %d" % measure.count_errors(settling["counts"], settling["ratios"]))
     print("settling_correction_errors = %d" % corrections(settling))

@@ -5,6 +5,7 @@ import numpy as np
 from mayvane import spice, stimulus
 from mayvane.detector import balance, decisions
 from mayvane.dtc import pair_delays
+from mayvane.loop import dtc_code, word_parts
 from mayvane.waveform import MeasurementError, crossings
 
 HERE = Path(__file__).resolve().parent
@@ -25,18 +26,13 @@ def loop_codes(word, gain):
     """DTC codes of one modulator cycle at word N.f, as rtl/modulator.sv forms them."""
     if not isinstance(word, (int, float, np.floating)) or not np.isfinite(word):
         raise MeasurementError("word %r is not a number" % (word,))
-    whole = int(word)
-    fraction = int(round((word - whole) * 65536))
-    if not 16 <= whole <= 20 or not 0 < fraction < 65536:
+    fraction = word_parts(word)[1]
+    if not 0 < fraction < 65536:
         raise MeasurementError("word %r has no fraction for the DTC to cancel" % (word,))
     if not isinstance(gain, (int, np.integer)) or not 0 < gain < 256:
         raise MeasurementError("gain %r is not an 8-bit code" % (gain,))
-    codes, residue = [], 0
-    while True:
-        residue = (residue + fraction) % 65536
-        codes.append((gain * (65536 - residue) + 32768) >> 16 & 0xFF)
-        if residue == 0 or len(codes) == 65536:
-            return codes
+    cycle = 65536 // np.gcd(fraction, 65536)
+    return [dtc_code(word, gain, step) for step in range(1, cycle + 1)]
 
 
 def code_drive(codes, kit):

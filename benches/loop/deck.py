@@ -77,7 +77,12 @@ def options(blocks, attempt=0):
     # The kit's BUFx2 with its input low needs a looser current tolerance
     # (see the note on kit buffer convergence). xmu=0.3 damps the steps while
     # only stand-ins are fed; once a transistor block is, the TSPC and OSDI
-    # step failures need the 0.01 fF shunt and a 3 ps cap on the step.
+    # step failures need the 0.01 fF shunt and a 3 ps cap on the step. KLU
+    # takes about 13% off the deck with every block as transistors, with the
+    # same edges within 0.04 ps. Decks with stand-ins gain under 3% from it, and
+    # a settling run under KLU stopped where the same run under Sparse did not.
+    if set(blocks.values()) == {"transistor"}:
+        return SOLVER[attempt][0] + " klu"
     if "transistor" in blocks.values():
         return SOLVER[attempt][0]
     return ".options abstol=1e-10 xmu=0.3"
@@ -227,7 +232,8 @@ def logic(vvp, registers, blocks, kit):
 
 def loop(name, blocks, osdi, vvp, registers, dco_parameters, dtc_parameters, stop, kit, shifts=(), attempt=0,
          divider_parameters=""):
-    saved = ["tap", "div_out", "dtc_out", "q", "ref", "div_rst"] + OBSERVED + bits("p", 4) + bits("fine", 8)
+    saved = (["tap", "div_out", "dtc_out", "q", "ref", "div_rst"] + OBSERVED + bits("p", 4) + bits("fine", 8)
+             + bits("code", 8))
     return "\n".join([
         "mayvane loop closed through the logic",
         header(blocks),

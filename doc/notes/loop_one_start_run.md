@@ -20,4 +20,6 @@ At slow (s4_loop_slow_1, schematic) the start run at 159 and 55/64 predicted a f
 
 The one-run code misses the secant's by 0.21 codes at tt, which is about 0.27 ps a cycle of drift at the preset that tracking takes up. The bench prints the predicted first compare, and the transistor run's own first compare shows whether the -6 ps aimed at was met.
 
+The transistor pair that replaced the transistor run is preset at the start run's own code, with the word set to the ring's frequency there, so its edges are no longer moved (note: Transistor run paired with a zero-gain run).
+
 Runs: s4_loop_slow_1, loop bench at tt, slow and fast of the previous revision (schematic), both start runs' raw files read again, and single-code DCO decks at the start codes written from that run's fit decks (scratch, schematic).

@@ -21,4 +21,6 @@ With the preset from dithered start runs the transistor runs no longer run away.
 
 The slow start deck at 148 and 51/64 was run once more with the 1.5 ps cap in place of 3 ps. The ring ran 0.12 % faster throughout (held 4.56803 against 4.56257 GHz, the first compare 112.1 against 125.4 ps), but the dithered cycles fell short of the held line by 0.88 codes at 1.5 ps and 0.85 codes at 3 ps. The step cap moves the ring's frequency as a whole, which the start runs take up because they use the transistor run's solver set, and it accounts for about 0.03 of the 0.85 codes by which the ring slows after the first compare. The rest is the circuit's.
 
+The transistor pair that replaced the transistor run is preset at a whole code, so neither its zero-gain run nor its start run dithers, and the start run measures the ring at the preset code itself (note: Transistor run paired with a zero-gain run).
+
 Runs: loop bench at tt and slow, an earlier working state of this revision (not kept as a commit) (kit driver), at tt with the former BUFx2 and tie cells in a scratch copy of the same tree, and the slow start deck at 148 and 51/64 with the 1.5 ps cap (scratch), all schematic.

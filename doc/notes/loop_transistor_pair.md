@@ -1,0 +1,39 @@
+# Transistor run paired with a zero-gain run
+
+The ten transistor cycles of the loop bench ran in tracking, where a decision moves the fine code by 1/8 of a code and the phase by about 0.17 ps a cycle at tt (0.19 at slow, 0.18 at fast). A fine code held for a cycle by the dither moves it by up to 1.4 ps, the DTC's rounding by up to 0.8 ps, and the ring drifted by 0.6 to 0.8 ps a cycle, so the run could not show its correction. After the +10 ps step its error moved away from zero (+8.77 to +11.88 ps at slow and +5.97 to +9.22 ps at fast, clean-clone run of a7f99b6), and lock_sign was met on the filter word and on period moves below the period noise of the step cap.
+
+The ten cycles now run in gear 2, whose Kp of one code a decision moves the phase about 1.4 ps a cycle, beside a run of the same deck, preset, word and reference steps with both gains at zero. The difference of the two runs cancels the DTC's rounding, the divider's ratio pattern and the ring's drift, and leaves the loop's correction. Each decision is judged on the difference, and the zero-gain run gives the preset's residual frequency error.
+
+## Preset with no fraction bits
+
+The first pair at tt was preset to 183 and 49/64 at N.f = 18.25. The difference followed the two runs' code difference within 0.4 ps in every interval, but gear 2's integrator (1/32 code a decision) reaches the code through the dither of its fraction, at cycles that differ between the two runs. In two of the nine judged intervals one run carried and the other did not, so both held the same code where the decision asked for a step, and the difference moved by -0.04 and -0.16 ps.
+
+| Interval after compare | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| gear-2 run's code less the zero-gain run's | -1 | -1 | -1 | -2 | 0 | +1 | 0 | +1 | +2 |
+| move of the difference (ps) | +1.07 | +1.32 | +1.36 | +2.35 | -0.04 | -1.22 | -0.16 | -1.17 | -2.63 |
+
+With a whole preset code the zero-gain run holds one code throughout, and the gear-2 run's code differs from it by exactly one code each cycle in the direction of the decision, and by two after the first decision, whose integrator step takes the code below the preset's whole part. The integrator's fraction stays within one code over the ten cycles, so no later carry differs. The preset is therefore the settling run's mean code rounded, and the word is set to the ring's frequency there instead of the code to the word.
+
+## Word from the start run
+
+One start run at the preset code, with both gains at zero, measures the ring over the three cycles after its first compare, where the DTC and the ratio switch as in the pair. The word nearest that frequency in the modulator's 16 fraction bits is the pair's. Up to the divider's release the logic drives the same codes at any word, so the release and the divider's first edge stay where the start run had them. Only the DTC code of the first compare moves, with the modulator's first residue, and the reference step that places the first compare at -6 ps takes the code's change times the DTC's LSB into account. The bench checks that the start run's DTC took the code of the modulator's first step.
+
+Moving the code to the word instead, by the fitted fine step from a start run at another code, left the zero-gain run's ring 0.11 codes fast at tt (start run at 189, pair at 184) and 0.22 codes slow at slow (159 and 149). The fitted step is taken at codes 112 and 144, and the moves were 5 and 10 codes. With the word set at the preset code, the tt pair's ring was 0.038 codes slow. A residual over a tenth of a code makes the bench trim the word again from the zero-gain run's ring and repeat that run once.
+
+## Reading the correction
+
+Decision k is read by the logic on reference edge k + 1, and the fine code it sets holds until edge k + 2, so it moves the phase between compares k + 1 and k + 2. The detector's own errors carry solver noise at their DTC and divider edges: over the tt pair at 184 the two runs' DTC edges differed by up to 0.17 ps, and the divider edges by up to 0.2 ps against the ring's own edges. The ring's edges are counted alike in both runs, because both start from the same state, so the lag of the gear-2 run's ring behind the zero-gain run's is read on them, at a fixed time after each reference edge.
+
+The code reaches the ring about 0.1 ns after its edge and settles with a time constant of about 0.5 ns, so some of each code's step falls into the next interval. The table gives, for the tt pair at 184 and the slow pair at 149 (both with the word trimmed after moving the code), the move of the lag for the last decision before the change of sign, for the change itself, and the steady move, against the half code (0.69 and 0.70 ps) that a decision must move.
+
+| Reading after each reference edge | tt, before | tt, change | tt, steady | slow, before | slow, change | slow, steady |
+| --- | --- | --- | --- | --- | --- | --- |
+| at the compare (0.2 ns) | +1.28 | -1.00 | 1.31 to 1.49 | +1.45 | -1.03 | 1.43 to 1.48 |
+| 0.6 ns | +1.25 | -1.17 | 1.26 to 1.45 | +1.41 | -1.29 | 1.40 to 1.48 |
+| 1.0 ns | +1.03 | -1.24 | 1.27 to 1.49 | +1.17 | -1.37 | 1.41 to 1.47 |
+| compares' own difference | +0.93 | -0.73 | 1.05 to 1.55 | +1.44 | -1.09 | 1.27 to 1.74 |
+
+At 0.6 ns a reading takes about as much of the code before as of the code after, and the smallest move is 1.17 ps at tt. On the compares' own difference the change of sign at tt moved by 0.73 ps, 0.04 ps over the bound. The bench reads the lag 0.6 ns after each reference edge and prints the compares' errors of both runs and their difference beside it.
+
+Runs: loop bench start and pair decks at tt and slow with the preset's fraction, with a whole code moved from the start run and the word trimmed, and with the word set at the preset code (scratch, schematic), and the loop bench at tt (schematic).
