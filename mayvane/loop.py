@@ -212,35 +212,64 @@ def ring_difference(gain_edges, zero_edges, at):
     return np.interp(at, zero_edges[:count], lag)
 
 
-def unmoved_corrections(difference, decisions, least_move, delay=2):
-    """Decisions whose step does not show in the difference from the zero-gain run, and how many were judged.
+def settled_moves(gain_edges, zero_edges, reference_edges, settle, period):
+    """Lag the gain run's ring gains on the zero-gain run's in each interval between reference edges, from settle
+    after its first edge to its second, scaled to one period: the move of the code that holds over it, once settled."""
+    reference_edges = _edges(reference_edges, "reference")
+    if reference_edges.size < 2:
+        raise MeasurementError("fewer than two reference edges")
+    if not (np.isfinite(settle) and np.isfinite(period) and period > 0 and 0 <= settle):
+        raise MeasurementError("settle and period must be finite, the period above zero")
+    starts, stops = reference_edges[:-1] + settle, reference_edges[1:]
+    if np.any(stops <= starts):
+        raise MeasurementError("settle must be shorter than each interval")
+    lag = ring_difference(gain_edges, zero_edges, np.concatenate([starts, stops]))
+    return (lag[starts.size:] - lag[:starts.size]) * period / (stops - starts)
 
-    difference[k] is the gain run's lag behind the zero-gain run after
-    compare k. Decision k is read by the logic on the next reference edge,
-    and the fine code it sets holds until the edge after, so it moves the
-    difference between readings k + delay - 1 and k + delay. A decision of
-    1 (DCO fast) lowers the code, so the gain run falls behind and the
-    difference must rise by least_move or more; a decision of 0 must lower
-    it as much. Decisions whose reading lies past the run are not judged.
+
+def unmoved_corrections(moves, decisions, least_move, delay=1):
+    """Decisions whose step does not move the gain run against the zero-gain run, and how many were judged.
+
+    moves[j] is the gain run's lag gained on the zero-gain run over
+    interval j, and decision k sets the code of interval k + delay. A
+    decision of 1 (DCO fast) lowers the code, so the gain run must fall
+    behind by least_move or more; a decision of 0 must bring it ahead as
+    much. Decisions whose interval lies past the run are not judged.
     """
-    difference = np.asarray(difference, dtype=float)
+    moves = np.asarray(moves, dtype=float)
     decisions = np.asarray(decisions)
-    if difference.ndim != 1 or decisions.shape != difference.shape:
-        raise MeasurementError("one decision for each reading of the difference")
-    if not np.all(np.isfinite(difference)):
-        raise MeasurementError("difference missing")
+    if moves.ndim != 1 or decisions.ndim != 1 or moves.size == 0:
+        raise MeasurementError("moves and decisions must be sequences")
+    if not np.all(np.isfinite(moves)):
+        raise MeasurementError("move missing")
     if not np.all(np.isin(decisions, (0, 1))):
         raise MeasurementError("decisions must be 0 or 1")
     if not (np.isfinite(least_move) and least_move > 0):
         raise MeasurementError("least move must be above zero")
-    if not isinstance(delay, (int, np.integer)) or delay < 1:
-        raise MeasurementError("delay must be a whole number of one or more")
-    judged = difference.size - delay
+    if not isinstance(delay, (int, np.integer)) or delay < 0:
+        raise MeasurementError("delay must be a whole number of zero or more")
+    judged = min(decisions.size, moves.size - delay)
     if judged < 1:
-        raise MeasurementError("%d readings leave no decision to judge" % difference.size)
-    moves = difference[delay:] - difference[delay - 1:-1]
+        raise MeasurementError("%d moves leave no decision to judge" % moves.size)
     asked = np.where(decisions[:judged] == 1, 1.0, -1.0)
-    return int(np.count_nonzero(moves * asked < least_move)), judged
+    return int(np.count_nonzero(moves[delay:delay + judged] * asked < least_move)), judged
+
+
+def ring_frequency(edges, start, stop):
+    """Ring frequency from a least-squares line through its rising edges between start and stop.
+
+    The solver's interpolation moves single edges by up to half a
+    picosecond, about 0.1 of a fine code over 16 ns when the first and last
+    edges alone are taken.
+    """
+    edges = _edges(edges, "ring")
+    if not (np.isfinite(start) and np.isfinite(stop) and stop > start):
+        raise MeasurementError("the window must be finite and forward")
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < 3:
+        raise MeasurementError("fewer than three ring edges in the window")
+    slope = np.polyfit(np.arange(inside.size), inside, 1)[0]
+    return float(1 / slope)
 
 
 def preset_error(frequency, target, fine_step):

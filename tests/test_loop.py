@@ -350,63 +350,63 @@ STEP = 3.4e-4
 MOVE = 0.5 * STEP * PERIOD
 
 
-def lagging(decisions, lag=0.1):
-    """Gain run's lag behind its zero-gain pair, with the code one step for each decision two readings on."""
-    steps = np.r_[0.0, 0.0, np.where(np.asarray(decisions[:-2]) == 1, -1.0, 1.0)]
-    held = (1 - lag) * steps + lag * np.r_[0.0, steps[:-1]]
-    return -np.cumsum(held) * STEP * PERIOD
+def stepped(decisions, lag=0.1):
+    """Moves of a gain run against its zero-gain pair, the code one step for each decision an interval on,
+    a tenth of each step still settling into the interval after."""
+    steps = np.r_[0.0, np.where(np.asarray(decisions[:-1]) == 1, 1.0, -1.0)]
+    return ((1 - lag) * steps + lag * np.r_[0.0, steps[:-1]]) * STEP * PERIOD
 
 
 def test_unmoved_corrections_clean_pair():
     decisions = [1, 1, 1, 1, 1, 0, 0, 0, 0, 1, 0]
-    assert loop.unmoved_corrections(lagging(decisions), decisions, MOVE) == (0, 9)
-    # decisions that alternate still move the difference by 0.8 of a code each
+    assert loop.unmoved_corrections(stepped(decisions)[:10], decisions, MOVE) == (0, 9)
+    # decisions that alternate still move the ring by 0.8 of a code each
     decisions = [1, 0, 1, 0, 1, 0, 1, 0, 1, 0, 1]
-    assert loop.unmoved_corrections(lagging(decisions), decisions, MOVE) == (0, 9)
+    assert loop.unmoved_corrections(stepped(decisions)[:10], decisions, MOVE) == (0, 9)
 
 
 def test_unmoved_corrections_swapped_sign_counts_every_decision():
     decisions = np.array([1, 1, 1, 1, 1, 0, 0, 0, 0, 1, 0])
-    difference = lagging(decisions)
-    assert loop.unmoved_corrections(difference, 1 - decisions, MOVE) == (9, 9)
+    moves = stepped(decisions)[:10]
+    assert loop.unmoved_corrections(moves, 1 - decisions, MOVE) == (9, 9)
     # the runs exchanged
-    assert loop.unmoved_corrections(-difference, decisions, MOVE) == (9, 9)
+    assert loop.unmoved_corrections(-moves, decisions, MOVE) == (9, 9)
 
 
-def test_unmoved_corrections_judges_the_reading_two_on():
+def test_unmoved_corrections_judges_the_interval_one_on():
     decisions = [1, 1, 1, 1, 1, 0, 0, 0, 0, 1, 0]
-    difference = lagging(decisions)
-    # a reading early or late, each change of decision is set against the step before or after it
-    assert loop.unmoved_corrections(difference, decisions, MOVE, delay=1) == (3, 10)
-    assert loop.unmoved_corrections(difference, decisions, MOVE, delay=3) == (1, 8)
+    moves = stepped(decisions)[:10]
+    # an interval early or late, each change of decision is set against the step before or after it
+    assert loop.unmoved_corrections(moves, decisions, MOVE, delay=0) == (3, 10)
+    assert loop.unmoved_corrections(moves, decisions, MOVE, delay=2) == (1, 8)
 
 
 def test_unmoved_corrections_move_short_of_half_a_code():
-    decisions = [1, 0, 1, 0, 1, 0]
+    decisions = [1, 0, 1, 0, 0]
     # moves of 0.6, -0.4, 0.4 and -0.6 of twice the least move, then the reverse
-    difference = np.cumsum([0.0, 0.0, 0.6, -0.4, 0.4, -0.6]) * 2 * MOVE
-    assert loop.unmoved_corrections(difference, decisions, MOVE) == (2, 4)
-    difference = np.cumsum([0.0, 0.0, 0.4, -0.6, 0.6, -0.4]) * 2 * MOVE
-    assert loop.unmoved_corrections(difference, decisions, MOVE) == (2, 4)
-    assert loop.unmoved_corrections(difference, decisions, 2 * MOVE) == (4, 4)
+    moves = np.array([0.0, 0.6, -0.4, 0.4, -0.6]) * 2 * MOVE
+    assert loop.unmoved_corrections(moves, decisions, MOVE) == (2, 4)
+    moves = np.array([0.0, 0.4, -0.6, 0.6, -0.4]) * 2 * MOVE
+    assert loop.unmoved_corrections(moves, decisions, MOVE) == (2, 4)
+    assert loop.unmoved_corrections(moves, decisions, 2 * MOVE) == (4, 4)
 
 
 def test_unmoved_corrections_garbled_fails():
     decisions = [1, 1, 1, 1, 1, 0, 0, 0]
-    difference = lagging(decisions)
+    moves = stepped(decisions)
     with pytest.raises(MeasurementError):
-        loop.unmoved_corrections(difference[:-1], decisions, MOVE)
+        loop.unmoved_corrections(np.r_[moves[:-1], np.nan], decisions, MOVE)
     with pytest.raises(MeasurementError):
-        loop.unmoved_corrections(np.r_[difference[:-1], np.nan], decisions, MOVE)
-    with pytest.raises(MeasurementError):
-        loop.unmoved_corrections(difference, [1, 1, 1, 1, 1, 0, 0, 2], MOVE)
+        loop.unmoved_corrections(moves, [1, 1, 1, 1, 1, 0, 0, 2], MOVE)
     for least in (0.0, -MOVE, np.nan):
         with pytest.raises(MeasurementError):
-            loop.unmoved_corrections(difference, decisions, least)
+            loop.unmoved_corrections(moves, decisions, least)
     with pytest.raises(MeasurementError):
-        loop.unmoved_corrections(difference[:2], decisions[:2], MOVE)
+        loop.unmoved_corrections(moves[:1], decisions, MOVE)
     with pytest.raises(MeasurementError):
-        loop.unmoved_corrections(difference, decisions, MOVE, delay=0)
+        loop.unmoved_corrections(moves, decisions, MOVE, delay=-1)
+    with pytest.raises(MeasurementError):
+        loop.unmoved_corrections([], decisions, MOVE)
 
 
 def rings(lag):
@@ -436,6 +436,68 @@ def test_ring_difference_short_or_garbled_fails():
     # an edge missing from one run leaves the counts a cycle apart
     with pytest.raises(MeasurementError):
         loop.ring_difference(np.delete(gain, 50), zero, [5e-9, 30e-9])
+
+
+def test_settled_moves_known_steps():
+    # the gain run falls behind at 1.0, 1.0, then gains at 0.5 of 1.36 ps a period, each change settling over 1 ns
+    reference = 2e-9 + PERIOD * np.arange(4)
+    rates = np.array([1.0, 1.0, -0.5]) * 1.36e-12 / PERIOD
+
+    def lag(t):
+        held = np.zeros_like(t)
+        for edge, rate, before in zip(reference[:-1], rates, np.r_[0.0, rates[:-1]]):
+            inside = (t > edge) & (t <= edge + PERIOD)
+            ramp = np.clip((t - edge) / 1e-9, 0, 1)
+            held[inside] = (before + (rate - before) * ramp[inside])
+        return np.cumsum(held) * DCO
+
+    gain, zero = rings(lag)
+    moves = loop.settled_moves(gain, zero, reference, 1.5e-9, PERIOD)
+    assert np.allclose(moves, np.array([1.0, 1.0, -0.5]) * 1.36e-12, atol=0.03e-12)
+    # read from the edge itself, the settling of each change leaks into the move
+    early = loop.settled_moves(gain, zero, reference, 0.0, PERIOD)
+    assert abs(early[2] - (-0.5 * 1.36e-12)) > 0.1e-12
+    assert np.allclose(loop.settled_moves(zero, gain, reference, 1.5e-9, PERIOD), -moves, atol=0.03e-12)
+
+
+def test_settled_moves_garbled_fails():
+    gain, zero = rings(lambda t: 1e-12 * np.ones_like(t))
+    reference = 2e-9 + PERIOD * np.arange(4)
+    for settle in (PERIOD, np.nan, -1e-9):
+        with pytest.raises(MeasurementError):
+            loop.settled_moves(gain, zero, reference, settle, PERIOD)
+    with pytest.raises(MeasurementError):
+        loop.settled_moves(gain, zero, reference[:1], 1.5e-9, PERIOD)
+    with pytest.raises(MeasurementError):
+        loop.settled_moves(gain, zero, reference[::-1], 1.5e-9, PERIOD)
+    with pytest.raises(MeasurementError):
+        loop.settled_moves(gain, zero, reference, 1.5e-9, 0.0)
+    with pytest.raises(MeasurementError):
+        loop.settled_moves(gain, zero, 2e-9 + PERIOD * np.arange(40), 1.5e-9, PERIOD)
+
+
+def test_ring_frequency_through_alternating_edges():
+    # every other edge half a picosecond early, as the solver's interpolation left them
+    edges = 10e-9 + DCO * np.arange(200) - 0.45e-12 * (np.arange(200) % 2)
+    window = (10e-9 + 3.2 * DCO, 10e-9 + 75.5 * DCO)
+    assert loop.ring_frequency(edges, *window) == pytest.approx(1 / DCO, rel=5e-6)
+    # first and last edges alone miss by about 0.1 of a code of 0.034%
+    inside = edges[(edges >= window[0]) & (edges <= window[1])]
+    assert abs((inside.size - 1) / (inside[-1] - inside[0]) * DCO - 1) > 2.5e-5
+    slower = 10e-9 + 1.001 * DCO * np.arange(200)
+    assert loop.ring_frequency(slower, *window) == pytest.approx(1 / (1.001 * DCO), rel=1e-9)
+
+
+def test_ring_frequency_garbled_fails():
+    edges = 10e-9 + DCO * np.arange(50)
+    with pytest.raises(MeasurementError):
+        loop.ring_frequency(edges, 20e-9, 10e-9)
+    with pytest.raises(MeasurementError):
+        loop.ring_frequency(edges, 10e-9, 10.3e-9)
+    with pytest.raises(MeasurementError):
+        loop.ring_frequency(np.r_[edges[:5], np.nan, edges[6:]], 10e-9, 20e-9)
+    with pytest.raises(MeasurementError):
+        loop.ring_frequency(edges, np.nan, 20e-9)
 
 
 @pytest.mark.parametrize("excess", [0.3, -0.3, 0.05, 0.0])

@@ -112,11 +112,15 @@ def dithered_vectors(frequency, codes, vdd=0.7):
 
 
 def test_running_frequency_and_mean_code():
-    frequency, mean, codes = bench.running_frequency(dithered_vectors(4.5e9, [123, 124, 123, 124, 124]), 0.7,
-                                                     cycles=3)
+    vectors = dithered_vectors(4.5e9, [123, 124, 123, 124, 124])
+    frequency, mean, codes = bench.running_frequency(vectors, 0.7, cycles=3, skipped=0)
     assert frequency == pytest.approx(4.5e9, rel=2e-4)
     assert list(codes) == [123, 124, 123]
     assert mean == pytest.approx(123 + 1 / 3)
+    # the first cycle left out
+    frequency, mean, codes = bench.running_frequency(vectors, 0.7, cycles=4, skipped=1)
+    assert list(codes) == [124, 123, 124]
+    assert mean == pytest.approx(123 + 2 / 3)
 
 
 def test_running_frequency_fails_on_a_missing_bit():
@@ -128,11 +132,13 @@ def test_running_frequency_fails_on_a_missing_bit():
 
 def test_fast_runs_start_with_their_own_sets():
     settling = [deck.SOLVER[attempt] for attempt in bench.RUN_SOLVER[("fast", "settling")]]
-    assert "chgtol=1e-16" in settling[0][0] and settling[0][1] == "7p"
-    # its fallbacks are the same tolerance at 5 and 3 ps, then the tighter one
-    assert "chgtol=1e-16" in settling[1][0] and settling[1][1] == "5p"
-    assert "chgtol=1e-16" in settling[2][0] and settling[2][1] == "3p"
-    assert "chgtol=1e-17" in settling[3][0]
+    assert "chgtol=1e-16" in settling[0][0] and settling[0][1] == "5p"
+    # its fallbacks are the same tolerance at 3 ps, then the tighter one
+    assert "chgtol=1e-16" in settling[1][0] and settling[1][1] == "3p"
+    assert "chgtol=1e-17" in settling[2][0]
+    # its start run places the first compare under the 7 ps set, falling back as the run did before
+    start = [deck.SOLVER[attempt] for attempt in bench.RUN_SOLVER[("fast", "settling_start")]]
+    assert "chgtol=1e-16" in start[0][0] and start[0][1] == "7p" and start[1][1] == "5p"
     transistor = deck.SOLVER[bench.RUN_SOLVER[("fast", "transistor")][0]]
     assert "chgtol" not in transistor[0] and transistor[1] == "1.75p"
 
@@ -145,11 +151,12 @@ def test_the_corners_first_sets_are_never_a_fallback():
     slow = bench.RUN_SOLVER[("slow", "settling")]
     assert slow[0] == deck.FALLBACK + 3 and "chgtol=1e-15" in deck.SOLVER[slow[0]][0]
     assert list(slow[1:]) == list(range(deck.FALLBACK))
-    # the slow start run under the fourth set, the fast one under the settling run's own
+    # the slow start run under the fourth set, the fast one under the 7 ps set and the fast run under 5 ps
     assert "chgtol=1e-16" in deck.SOLVER[bench.RUN_SOLVER[("slow", "settling_start")][0]][0]
-    assert bench.RUN_SOLVER[("fast", "settling_start")] == bench.RUN_SOLVER[("fast", "settling")]
+    assert bench.RUN_SOLVER[("fast", "settling_start")][1:] == bench.RUN_SOLVER[("fast", "settling")]
     assert ("tt", "settling_start") not in bench.RUN_SOLVER
-    assert bench.RUN_SOLVER[("fast", "settling")][:2] == (deck.FALLBACK + 1, deck.FALLBACK)
+    assert bench.RUN_SOLVER[("fast", "settling_start")][:2] == (deck.FALLBACK + 1, deck.FALLBACK)
+    assert bench.RUN_SOLVER[("fast", "settling")][0] == deck.FALLBACK
     assert bench.RUN_SOLVER[("fast", "transistor")][:2] == (deck.FALLBACK + 2, 2)
 
 
@@ -183,7 +190,7 @@ def test_a_step_failure_repeats_with_the_next_set(tmp_path, monkeypatch):
 
     monkeypatch.setattr(bench.spice, "run", run)
     monkeypatch.setattr(bench.spice, "corner", lambda: {"corner": "fast"})
-    assert bench.simulate(lambda attempt: str(attempt), tmp_path, "settling", 1e-9).solver_set == 3
+    assert bench.simulate(lambda attempt: str(attempt), tmp_path, "settling_start", 1e-9).solver_set == 3
     assert tried == ["6", "5", "3"]
     tried.clear()
     bench.simulate(lambda attempt: str(attempt), tmp_path, "dco_band16_fine128", 1e-9)

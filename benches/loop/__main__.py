@@ -33,13 +33,13 @@ TRACKING_GEAR = 3
 # preset is a whole code and the word is set to the ring's frequency there.
 PAIR_GEAR = 2
 PAIR_KP = 1
-# Decision k sets the code on reference edge k + 1, so it moves the phase
-# between compares k + 1 and k + 2. The code reaches the ring about 0.1 ns
-# after its edge and settles with a time constant of about 0.5 ns, so a
-# reading of the rings 0.6 ns after each edge takes about as much of the
-# code before it as of the code after it.
-LOOP_DELAY = 2
-RING_READ = 0.6e-9
+# Decision k sets the code on reference edge k + 1, which holds until edge
+# k + 2, so it moves the phase between compares k + 1 and k + 2. Its move is
+# read on the rings from FINE_SETTLE after that edge, once the fine path has
+# settled within 0.04% (note: Fine steps settled slowly through the PMOS bias
+# filter), to the next edge, and scaled to the whole period.
+LOOP_DELAY = 1
+FINE_SETTLE = 1.5e-9
 # Gears 1 and 2 of the settling run, and gear 2 of the pair's gain run, last
 # GEAR_LENGTH cycles. The settling run is read over its last 64 compares
 # alone, and 40-cycle gears leave gear 2 settled when the mean of its last 16
@@ -52,9 +52,12 @@ LEAST_JUDGED = 6
 SETTLED_CYCLES = 64
 TRANSISTOR_CYCLES = 10
 PRESET_TOLERANCE = 0.1
-# cycles after the first compare over which the start run measures the ring
-# while the DTC and the divider's ratio switch
-RUNNING_CYCLES = 3
+# The start run measures the ring over the cycles after the first compare,
+# while the DTC and the divider's ratio switch, leaving out the first. At slow
+# the ring slows by about 0.2 of a code over the first two cycles after the
+# release, which a mean over the first three carried into the word.
+RUNNING_CYCLES = 5
+SKIPPED_CYCLES = 1
 
 # the DCO is fitted FIT_SPAN either side of mid code; the band is chosen to
 # put the lock code inside FINE_WINDOW and clear of the major carry, where a
@@ -66,24 +69,26 @@ DCO_STOP = 6e-9
 DCO_SETTLED = 4e-9
 
 # At fast the settling run stops under every cap without an added charge
-# tolerance, at 9 to 250 ns, so it starts with the looser one at the 7 ps
-# cap and a truncation tolerance of 2, and falls back to the plain
-# truncation tolerance at 5 ps and then to 3 ps. The transistor run has
+# tolerance, at 9 to 250 ns, so it runs with the looser one. With 40-cycle
+# gears it stopped at 559 ns at the 7 ps cap with a truncation tolerance of
+# 2, and ran through at 5 ps with the plain truncation tolerance, where it
+# now starts, falling back to 3 ps. Its start run keeps the 7 ps set, which
+# put the 5 ps run's first compare at -28.8 ps. The transistor run has
 # stopped under the 2 ps cap and ran through at 1.75 ps, where it and its
 # start run start. The ring's frequency moves with the step cap, so the start
 # run takes the transistor runs' sets, each run of the pair starts under the
 # set that the run before it ended with, and the zero-gain run is repeated
 # where the gain run falls back further. The settling
 # start run only places the first compare, and takes the settling run's set
-# except at slow. There the settling run with the fitted stand-in divider
-# stops now and then just after a compare that the detector resolves near its
-# balance, at a point that moves with the start run's phase: from the phase
-# of a start run under the fourth set it ran through with the charge
+# except at slow and fast. At slow the settling run with the fitted stand-in
+# divider stops now and then just after a compare that the detector resolves
+# near its balance, at a point that moves with the start run's phase: from
+# the phase of a start run under the fourth set it ran through with the charge
 # tolerance at a tenth of its default (1e-15 C) in 1.6% more points than the
 # first set takes, and stopped under the first set (note: Slow settling run
 # stopping under the first solver set). Each entry lists the sets in the
 # order tried.
-RUN_SOLVER = {("fast", "settling"): (6, 5, 3, 4), ("fast", "settling_start"): (6, 5, 3, 4),
+RUN_SOLVER = {("fast", "settling"): (5, 3, 4), ("fast", "settling_start"): (6, 5, 3, 4),
               ("fast", "transistor"): (7, 2, 3, 4),
               ("slow", "settling"): (8, 0, 1, 2, 3, 4), ("slow", "settling_start"): (3, 0, 1, 2, 4)}
 
@@ -306,16 +311,18 @@ def transistor_start(folder, osdi, vvp, kit, band, fine, gain):
                     solver="transistor")
 
 
-def running_frequency(vectors, vdd, cycles=RUNNING_CYCLES):
-    """DCO frequency over the cycles after the first compare, and the mean fine code they applied.
+def running_frequency(vectors, vdd, cycles=RUNNING_CYCLES, skipped=SKIPPED_CYCLES):
+    """DCO frequency over the cycles after the first compare, less the first skipped, and the mean fine code they
+    applied.
 
     Each cycle is taken from 1 ns after its reference edge, once the code
     that the edge set has reached the ring.
     """
-    starts = [reference_edge(FIRST_COMPARE + k) + 1e-9 for k in range(cycles + 1)]
+    starts = [reference_edge(FIRST_COMPARE + k) + 1e-9 for k in range(skipped, cycles + 1)]
     time = vectors["time"]
     codes = measure.bus(time, [vectors["v(fine%d)" % k] for k in range(7, -1, -1)], starts[:-1], vdd)
-    frequency = waveform.frequency(time, vectors["v(tap)"], vdd / 2, start=starts[0], stop=starts[-1])
+    frequency = measure.ring_frequency(waveform.crossings(time, vectors["v(tap)"], vdd / 2, "rise"), starts[0],
+                                       starts[-1])
     return frequency, float(np.mean(codes)), codes
 
 
@@ -352,8 +359,8 @@ def pair_start(folder, osdi, vvp, kit, vdd, band, fine, gain, dtc_lsb):
         raise spice.SimulationError("start run: DTC code %d at the release, the modulator's first step gives %d"
                                     % (taken, measure.dtc_code(WORD, gain, 1)))
     moved = error + (taken - measure.dtc_code(word, gain, 1)) * dtc_lsb
-    print("transistor start at fine %d: held %.4f GHz, %.4f GHz over the %d cycles after the first compare; "
-          "word %.6f; first compare %.1f ps, %.1f ps at that word"
+    print("transistor start at fine %d: held %.4f GHz, %.4f GHz over %d cycles from the second after the first "
+          "compare; word %.6f; first compare %.1f ps, %.1f ps at that word"
           % (fine, held / 1e9, frequency / 1e9, len(codes), word, error * 1e12, moved * 1e12))
     return word, moved, vectors.solver_set
 
@@ -405,17 +412,16 @@ def corrections(result):
                                      result["fine"][:whole], result["periods"])
 
 
-def ring_lag(transistor, zero):
-    """Gain run's ring behind the zero-gain run's, read RING_READ after each compare's reference edge.
-
-    The compares' own difference carries up to 0.2 ps of solver noise at
-    each DTC and divider edge, which the ring's edges do not.
-    """
-    return measure.ring_difference(transistor["ring"], zero["ring"], zero["reference"] + RING_READ)
+def pair_moves(transistor, zero):
+    """Lag the gain run's ring gains on the zero-gain run's over each interval between the compares' reference
+    edges, once the code has settled; the compares' own difference carries up to 0.2 ps of solver noise at each
+    DTC and divider edge, which the ring's edges do not."""
+    return measure.settled_moves(transistor["ring"], zero["ring"], zero["reference"], FINE_SETTLE,
+                                 deck.REFERENCE_PERIOD)
 
 
 def pair_corrections(transistor, zero, least_move):
-    return measure.unmoved_corrections(ring_lag(transistor, zero), transistor["decisions"], least_move, LOOP_DELAY)
+    return measure.unmoved_corrections(pair_moves(transistor, zero), transistor["decisions"], least_move, LOOP_DELAY)
 
 
 def sign_figure(transistor, zero, detector_balance, least_move):
@@ -584,8 +590,7 @@ def pair_run(folder, osdi, vvp, kit, vdd, name, settings, shifts, word, first):
     result["ring"] = waveform.crossings(vectors["time"], vectors["v(tap)"], vdd / 2, "rise")
     reference = waveform.crossings(vectors["time"], vectors["v(ref)"], vdd / 2, "rise")
     result["reference"] = reference[np.searchsorted(reference, result["time"]) - 1]
-    result["frequency"] = waveform.frequency(vectors["time"], vectors["v(tap)"], vdd / 2,
-                                             start=result["time"][0] + 1e-9, stop=result["time"][-1])
+    result["frequency"] = measure.ring_frequency(result["ring"], result["time"][0] + 1e-9, result["time"][-1])
     return result
 
 
@@ -619,8 +624,8 @@ def finish(folder, settling, transistor, detector_balance, zero=None, residual=N
         print("gear-2 run errors (ps): %s" % sequence(errors))
         print("zero-gain run errors (ps): %s" % sequence(zero["errors"]))
         print("difference (ps): %s" % sequence(errors - zero["errors"]))
-        print("gear-2 run's ring behind the zero-gain run's, %.1f ns after each reference edge (ps): %s"
-              % (RING_READ * 1e9, sequence(ring_lag(transistor, zero))))
+        print("gear-2 run's ring falling behind the zero-gain run's over each interval, settled (ps): %s"
+              % sequence(pair_moves(transistor, zero)))
         print("decisions: %s" % " ".join(map(str, decisions)))
         print("fine codes, gear-2 run: %s; zero-gain run: %s"
               % (" ".join(map(str, transistor["fine"])), " ".join(map(str, zero["fine"]))))
