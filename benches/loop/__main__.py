@@ -536,8 +536,9 @@ def main():
         finish(folder, settling, None, detector_balance)
         return 0
 
-    # Transistor pair, preset to the settling run's code
+    # transistor pair at the settling run's code, with the fine step as a share of the lock frequency
     fine = int(round(lock_code))
+    local_step = fine_step * f0 / target
     word, start_error, start_set = pair_start(folder, osdi, vvp, kit, vdd, band, fine, gain, dtc_lsb)
     shift = start_error - LOCK_PHASE_ERROR
     print("transistor pair: reference moved %.1f ps after the release" % (shift * 1e12))
@@ -553,24 +554,24 @@ def main():
 
     # the zero-gain run measures the preset's residual error, and a second one follows a retrimmed word
     zero = pair("transistor_zero", word, TRACKING_GEAR, 0, start_set)
-    residual = zero_residual(zero, word, fine, fine_step)
+    residual = zero_residual(zero, word, fine, local_step)
     if abs(residual) > PRESET_TOLERANCE:
-        word = pair_word(word / deck.REFERENCE_PERIOD * (1 + residual * fine_step))
+        word = pair_word(word / deck.REFERENCE_PERIOD * (1 + residual * local_step))
         print("transistor pair: word retrimmed to %.6f" % word)
         zero = pair("transistor_zero_retrimmed", word, TRACKING_GEAR, 0, zero["set"])
-        residual = zero_residual(zero, word, fine, fine_step)
+        residual = zero_residual(zero, word, fine, local_step)
 
     transistor = pair("transistor", word, PAIR_GEAR, TRACK_GAIN, zero["set"])
     if transistor["set"] != zero["set"]:
         print("transistor pair: zero-gain run repeated under the gain run's solver set")
         zero = pair("transistor_zero_repeated", word, TRACKING_GEAR, 0, transistor["set"])
-        residual = zero_residual(zero, word, fine, fine_step)
+        residual = zero_residual(zero, word, fine, local_step)
     if transistor["set"] != zero["set"]:
         raise spice.SimulationError("transistor pair: the runs ended under solver sets %d and %d"
                                     % (transistor["set"], zero["set"]))
     report("transistor", transistor, detector_balance)
     report("zero-gain", zero, detector_balance, corrected=False)
-    least_move = PAIR_KP * fine_step * deck.REFERENCE_PERIOD / 2
+    least_move = PAIR_KP * local_step * deck.REFERENCE_PERIOD / 2
     finish(folder, settling, transistor, detector_balance, zero, residual, least_move)
     return 0
 
@@ -594,12 +595,12 @@ def pair_run(folder, osdi, vvp, kit, vdd, name, settings, shifts, word, first):
     return result
 
 
-def zero_residual(zero, word, fine, fine_step):
+def zero_residual(zero, word, fine, step):
     """The preset's error in codes from the zero-gain run's ring, which holds the preset throughout."""
     if np.any(zero["fine"] != fine):
         raise spice.SimulationError("zero-gain run: the fine code left its preset (%s)"
                                     % " ".join(map(str, zero["fine"])))
-    residual = measure.preset_error(zero["frequency"], word / deck.REFERENCE_PERIOD, fine_step)
+    residual = measure.preset_error(zero["frequency"], word / deck.REFERENCE_PERIOD, step)
     print("zero-gain run: ring %.6f GHz over its compares at fine %d, %.3f codes from the word's %.6f GHz"
           % (zero["frequency"] / 1e9, fine, residual, word / deck.REFERENCE_PERIOD / 1e9))
     return residual

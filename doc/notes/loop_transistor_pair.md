@@ -17,23 +17,23 @@ With a whole preset code the zero-gain run holds one code throughout, and the ge
 
 ## Word from the start run
 
-One start run at the preset code, with both gains at zero, measures the ring over the three cycles after its first compare, where the DTC and the ratio switch as in the pair. The word nearest that frequency in the modulator's 16 fraction bits is the pair's. Up to the divider's release the logic drives the same codes at any word, so the release and the divider's first edge stay where the start run had them. Only the DTC code of the first compare moves, with the modulator's first residue, and the reference step that places the first compare at -6 ps takes the code's change times the DTC's LSB into account. The bench checks that the start run's DTC took the code of the modulator's first step.
+One start run at the preset code, with both gains at zero, measures the ring over four cycles from the second after its first compare, where the DTC and the ratio switch as in the pair. The word nearest that frequency in the modulator's 16 fraction bits is the pair's. Up to the divider's release the logic drives the same codes at any word, so the release and the divider's first edge stay where the start run had them. Only the DTC code of the first compare moves, with the modulator's first residue, and the reference step that places the first compare at -6 ps takes the code's change times the DTC's LSB into account. The bench checks that the start run's DTC took the code of the modulator's first step.
 
-Moving the code to the word instead, by the fitted fine step from a start run at another code, left the zero-gain run's ring 0.11 codes fast at tt (start run at 189, pair at 184) and 0.22 codes slow at slow (159 and 149). The fitted step is taken at codes 112 and 144, and the moves were 5 and 10 codes. With the word set at the preset code, the tt pair's ring was 0.038 codes slow. A residual over a tenth of a code makes the bench trim the word again from the zero-gain run's ring and repeat that run once.
+Moving the code to the word instead, by the fitted fine step from a start run at another code, left the zero-gain run's ring 0.11 codes fast at tt (start run at 189, pair at 184) and 0.22 codes slow at slow (159 and 149). The fitted step is taken at codes 112 and 144, and the moves were 5 and 10 codes. With the word set at the preset code from the first three cycles after the first compare, the zero-gain run's ring was 0.04 codes slow at tt, 0.19 codes slow at slow and 0.11 codes slow at fast. At slow the ring slows by about 0.2 of a code over the first two cycles after the release (4.5815, 4.5808 and 4.5803 GHz in the start run's first three cycles), and the word of the pair moves the DTC's codes and the ratio pattern, which moves the ring by up to about 0.1 of a code in single cycles. Taking the ring's frequency from the first and last edges of a window also left up to 0.1 of a code, because the solver's interpolation moves single edges by up to 0.45 ps, so every ring frequency is now taken from a least-squares line through the edges, and the start run skips its first cycle. Where the zero-gain run still finds the ring more than a tenth of a code off, the bench trims the word by that residual and repeats the zero-gain run once.
 
 ## Reading the correction
 
-Decision k is read by the logic on reference edge k + 1, and the fine code it sets holds until edge k + 2, so it moves the phase between compares k + 1 and k + 2. The detector's own errors carry solver noise at their DTC and divider edges: over the tt pair at 184 the two runs' DTC edges differed by up to 0.17 ps, and the divider edges by up to 0.2 ps against the ring's own edges. The ring's edges are counted alike in both runs, because both start from the same state, so the lag of the gear-2 run's ring behind the zero-gain run's is read on them, at a fixed time after each reference edge.
+Decision k is read by the logic on reference edge k + 1, and the fine code it sets holds until edge k + 2, so it moves the phase between compares k + 1 and k + 2. The detector's own errors carry solver noise at their DTC and divider edges: over the tt pair at 184 the two runs' DTC edges differed by up to 0.17 ps, and the divider edges by up to 0.2 ps against the ring's own edges. The ring's edges are counted alike in both runs, because both start from the same state, so the lag of the gain run's ring behind the zero-gain run's is read on them.
 
-The code reaches the ring about 0.1 ns after its edge and settles with a time constant of about 0.5 ns, so some of each code's step falls into the next interval. The table gives, for the tt pair at 184 and the slow pair at 149 (both with the word trimmed after moving the code), the move of the lag for the last decision before the change of sign, for the change itself, and the steady move, against the half code (0.69 and 0.70 ps) that a decision must move.
+The code reaches the ring about 0.1 ns after its edge and settles with a time constant of about 0.5 ns, and more slowly across a carry of the fine DAC: at slow the step from 159 to 161, across the carry into bit 5, took about 1.5 ns. Read at the same time after each edge, some of each step falls into the next interval. The table gives the moves for the last decision before the change of sign, for the change itself, and for the other decisions, against the half code (0.69 ps at tt and 0.70 ps at slow, at 0.034% and 0.035% of the frequency a code) that a decision must move.
 
-| Reading after each reference edge | tt, before | tt, change | tt, steady | slow, before | slow, change | slow, steady |
+| Reading | tt, before | tt, change | tt, others | slow, before | slow, change | slow, others |
 | --- | --- | --- | --- | --- | --- | --- |
-| at the compare (0.2 ns) | +1.28 | -1.00 | 1.31 to 1.49 | +1.45 | -1.03 | 1.43 to 1.48 |
-| 0.6 ns | +1.25 | -1.17 | 1.26 to 1.45 | +1.41 | -1.29 | 1.40 to 1.48 |
-| 1.0 ns | +1.03 | -1.24 | 1.27 to 1.49 | +1.17 | -1.37 | 1.41 to 1.47 |
-| compares' own difference | +0.93 | -0.73 | 1.05 to 1.55 | +1.44 | -1.09 | 1.27 to 1.74 |
+| compares' own difference | +0.93 | -0.73 | 1.05 to 1.55 | +1.28 | +0.13 | 1.28 to 1.83 |
+| lag at 0.6 ns after each edge | +1.25 | -1.17 | 1.26 to 1.45 | +2.11 | -0.75 | 1.28 to 1.50 |
+| lag at 1.0 ns after each edge | +1.03 | -1.24 | 1.27 to 1.49 | +2.20 | -1.10 | 1.31 to 1.49 |
+| lag gained from 1.5 ns after each edge to the next, per period | +1.24 | -1.31 | 1.31 to 1.48 | +1.51 | -1.37 | 1.36 to 1.52 |
 
-At 0.6 ns a reading takes about as much of the code before as of the code after, and the smallest move is 1.17 ps at tt. On the compares' own difference the change of sign at tt moved by 0.73 ps, 0.04 ps over the bound. The bench reads the lag 0.6 ns after each reference edge and prints the compares' errors of both runs and their difference beside it.
+The tt columns are the pair at 184 (word 18.251480) and the slow columns the slow bench run's pair at 160 (word 18.322159). The bench takes each decision's move from the last row: the lag gained over the part of its interval after the fine path has settled within 0.04% (1.5 ns), scaled to the whole period. It prints the compares' errors of both runs and their difference beside it.
 
-Runs: loop bench start and pair decks at tt and slow with the preset's fraction, with a whole code moved from the start run and the word trimmed, and with the word set at the preset code (scratch, schematic), and the loop bench at tt (schematic).
+Runs: loop bench start and pair decks at tt and slow with the preset's fraction, and with a whole code moved from the start run and the word trimmed (scratch, schematic), the loop bench at tt, slow and fast with the word set at the preset code from three cycles and the pair read 0.6 ns after each edge (schematic), and their raw files read again.
