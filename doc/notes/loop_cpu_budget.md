@@ -43,3 +43,23 @@ The clean-clone .ci/run of commit bee7c1f ran the fit of the stand-in divider (n
 | bench total | 1358 s | 1253 s | 1389 s | 764 s |
 
 The four runs took 4764 CPU-s (79.4 minutes), against 4310 s (71.8 minutes) in the clean-clone run of 009cef2; the divider fit is 383 s of the difference. The loop is over its line of 75 minutes by 4.4 minutes. In the clean-clone run of a7f99b6, with the same decks, the four runs took 5617 s (1563, 1475, 1672 and 907 s) on a more loaded machine.
+
+## With the transistor pair
+
+The ten transistor cycles became a pair of runs, a gear-2 run and a zero-gain run of the same deck (note: Transistor run paired with a zero-gain run), and the zero-gain run is repeated once at a retrimmed word where it finds the ring more than a tenth of a code off. To make room, the settling run's gears were cut from 64 to 40 cycles, 48 fewer cycles of the 200 it ran, since only its last 64 compares are read (note: Settling runs with 40-cycle gears), and the start run and the pair, whose blocks are all transistors, run under KLU, which took 13.5% off a zero-gain run at tt with the ring's edges within 0.04 ps. The fast settling run starts under the 5 ps set, where it ran through after stopping under the 7 ps set.
+
+| Run (schematic) | tt, wire scale 1 | slow, wire scale 1 | fast, wire scale 1 | tt, wire scale 2 |
+| --- | --- | --- | --- | --- |
+| kit driver and DTC table | 19 s | 18 s | 24 s | 20 s |
+| detector balance | 158 s | 109 s | 137 s | |
+| DCO fit | 112 s (6 runs) | 71 s (4 runs) | 105 s (4 runs) | 125 s (6 runs) |
+| divider fit (release and read runs) | 103 s | 111 s | 121 s | 105 s |
+| settling start and settling run | 582 s | 540 s | 501 s | 593 s |
+| transistor start run | 200 s | 183 s | 234 s | |
+| zero-gain run | 349 s | 238 s | 412 s | |
+| gear-2 run | 313 s | 241 s | 435 s | |
+| bench total | 1835 s | 1510 s | 1970 s | 843 s |
+
+Runs: r4_tt (tt at both wire scales) and r4_slow and r4_fast (wire scale 1), the loop bench by `signoff sim` at commit e547b64. The machine carried a load average of 4 to 8 from other runs throughout, and the same decks cost 12 to 21% more here than in the earlier runs of this revision: the tt settling run took 560.6 CPU-s against 492.2 s in r1_tt and the wire scale 2 bench 843 s against 699 s, with the same figures. The four runs took 6157 CPU-s (102.6 minutes), over the 80 minutes that the bench is held to. Against the clean-clone run of bee7c1f (4764 s on a loaded machine), the pair adds a zero-gain run at each corner of wire scale 1 (238 to 412 s), and a start run measures four cycles after its first compare in place of three, while the shorter gears take about 100 to 130 s off each settling run.
+
+Earlier runs of this revision, with the pair read 0.6 ns after each reference edge (the same decks but for the start run's window and the fast settling run's first set): r1_tt took 1682.8 CPU-s at tt and 698.7 s at wire scale 2. r3_slow took 1881.5 s, of which 278.0 s went to a zero-gain run repeated at a retrimmed word, and r3_fast 3125.9 s, of which 373.6 s went to a settling run that stopped at 559 ns under the 7 ps set and 562.1 s to a repeated zero-gain run.

@@ -7,7 +7,7 @@ The settling run spent 128 of its 200 reference cycles in gears 1 and 2, 64 each
 | lock_error_ps, 64-cycle gears (clean-clone run of a7f99b6) | -0.570 | -1.067 | -0.753 | -0.044 |
 | lock_error_ps, 40-cycle gears | -0.365 | -1.223 | -0.638 | 0.156 |
 | max_error_ps, 64-cycle gears | 1.94 | 3.24 | 3.21 | 2.02 |
-| max_error_ps, 40-cycle gears | 1.86 | 3.13 | see the loop bench run | 2.16 |
+| max_error_ps, 40-cycle gears | 1.86 | 3.13 | 2.18 | 2.16 |
 
 A behavioural model of the gears, with the tracking gain of 1/8 code, a loop delay of 2.1 cycles and up to 1 ps of detector noise, settled from -30 ps in 40-cycle gears in every case of presets up to 0.45 code off, and left a mean over 2 ps in a third of the cases with 32-cycle gears, so the gears were not shortened further.
 
