@@ -40,7 +40,7 @@ def transistor_deck(monkeypatch, kit=KIT):
     monkeypatch.setattr(deck.spice, "header", lambda levels=(): "* header\n")
     blocks = {block: "transistor" for block in ("dco", "divider", "dtc", "saff", "dco_counter")}
     settings = bench.registers(18.25, 20, 100, 3, 150, 3, kp=0)
-    return deck.loop("start", blocks, None, "logic.vvp", settings, "", "", 40e-9, kit)
+    return deck.loop("start", blocks, None, "logic.vvp", settings, "", 40e-9, kit)
 
 
 def test_logic_bits_into_transistor_blocks_take_the_kit_driver(monkeypatch):
@@ -59,7 +59,7 @@ def test_logic_bits_into_transistor_blocks_take_the_kit_driver(monkeypatch):
 def test_stand_in_blocks_keep_plain_bridge_outputs(monkeypatch):
     monkeypatch.setattr(deck.spice, "header", lambda levels=(): "* header\n")
     settings = bench.registers(18.25, 20, 100, 0, 150, 1)
-    text = deck.loop("settling", bench.SETTLING, None, "logic.vvp", settings, "", "", 40e-9, KIT)
+    text = deck.loop("settling", bench.SETTLING, None, "logic.vvp", settings, "f0=5e9 read=0", 40e-9, KIT)
     outputs = re.search(r"Aoutputs \[(.*?)\] \[(.*?)\] logic_out", text).group(2).split()
     assert "fine0" in outputs and "p3" in outputs and "div_rst" in outputs
     assert "rdrive_code0 code0_l code0 1500.0" in text
@@ -158,7 +158,7 @@ def test_the_corners_first_sets_are_never_a_fallback():
     # the slow start run under the fourth set, the fast one under the 7 ps set and the fast run under 5 ps
     assert "chgtol=1e-16" in deck.SOLVER[bench.RUN_SOLVER[("slow", "settling_start")][0]][0]
     assert bench.RUN_SOLVER[("fast", "settling_start")][1:] == bench.RUN_SOLVER[("fast", "settling")]
-    assert ("tt", "settling_start") not in bench.RUN_SOLVER
+    assert bench.RUN_SOLVER[("tt", "settling_start")] == bench.RUN_SOLVER[("tt", "settling")] == (slow[0], 3, 4)
     assert bench.RUN_SOLVER[("fast", "settling_start")][:2] == (deck.FALLBACK + 1, deck.FALLBACK)
     assert bench.RUN_SOLVER[("fast", "settling")][0] == deck.FALLBACK
     assert bench.RUN_SOLVER[("fast", "transistor")][:2] == (deck.FALLBACK + 2, 2)
@@ -167,7 +167,7 @@ def test_the_corners_first_sets_are_never_a_fallback():
 def settling_deck(monkeypatch, attempt):
     monkeypatch.setattr(deck.spice, "header", lambda levels=(): "* header\n")
     settings = bench.registers(18.25, 20, 100, 3, 150, 1)
-    return deck.loop("settling", bench.SETTLING, "dco.osdi", "logic.vvp", settings, "", "", 40e-9, KIT,
+    return deck.loop("settling", bench.SETTLING, "dco.osdi", "logic.vvp", settings, "", 40e-9, KIT,
                      attempt=attempt)
 
 
@@ -276,5 +276,97 @@ def test_dco_fit_deck_holds_two_unit_cells_on(monkeypatch):
     levels = {line.split()[0][len("vdrive_"):]: line.split("pwl(0 ")[1].rstrip(")") for line in lines
               if line.startswith("vdrive_unary")}
     assert levels == {"unary%d" % cell: "{vdd}" if cell < 2 else "0" for cell in range(4)}
-    instance = next(line for line in lines if line.startswith("Xdco "))
-    assert instance.split()[15:19] == deck.bits("unary", 4)
+    assert ".include %s" % (deck.HERE / "dco_code.sp") in lines
+
+
+def instance(circuit, name):
+    """The ports of one instance in a circuit deck of the bench, continuation lines joined."""
+    text = (deck.HERE / (circuit + ".sp")).read_text().replace("\n+", "")
+    line = next(line for line in text.splitlines() if line.split() and line.split()[0] == name)
+    return line.split()[1:]
+
+
+@pytest.mark.parametrize("circuit", ["settling", "transistor", "dco_code"])
+def test_every_dco_holds_its_unit_cells(circuit):
+    assert instance(circuit, "Xdco")[14:18] == deck.bits("unary", 4)
+
+
+def test_loop_decks_pick_their_circuit(monkeypatch):
+    text = transistor_deck(monkeypatch)
+    assert ".include %s" % (deck.HERE / "transistor.sp") in text.splitlines()
+    monkeypatch.setattr(deck.spice, "header", lambda levels=(): "* header\n")
+    settings = bench.registers(18.25, 20, 100, 0, 150, 1)
+    text = deck.loop("settling", bench.SETTLING, None, "logic.vvp", settings, "f0=5e9 read=0", 40e-9, KIT)
+    assert ".include %s" % (deck.HERE / "settling.sp") in text.splitlines()
+    assert ".param f0=5e9 read=0" in text.splitlines()
+    mixed = dict(bench.SETTLING, divider="transistor")
+    with pytest.raises(SimulationError):
+        deck.loop("mixed", mixed, None, "logic.vvp", settings, "", 40e-9, KIT)
+
+
+def test_settling_stand_ins_take_their_fitted_parameters():
+    assert instance("settling", "Xdco")[-4:] == ["f0={f0}", "band_step=0", "fine_step={fine_step}", "fc={fc}",
+                                                "phase0={phase0}"][-4:]
+    assert instance("settling", "Xdivider")[-2:] == ["edge_delay={edge_delay}", "read={read}"]
+    assert bench.divider_parameters({"delay": 89.18e-12, "read": 0}) == "edge_delay=8.918e-11 read=0"
+    names = [item.split("=")[0] for item in bench.dco_parameters(4.5e9, 3.5e-4, 0.1, 4.5625e9).split()]
+    assert names == ["f0", "fine_step", "fc", "phase0"]
+
+
+PRESET = (0.0216, 0.0104, -0.0469)
+
+
+def test_dtc_decks_start_the_reference_at_its_preset(monkeypatch):
+    monkeypatch.setattr(deck.spice, "header", lambda levels=(): "* header\n")
+    settings = bench.registers(18.25, 20, 100, 0, 150, 3, kp=0)
+    lines = deck.loop("start", bench.TRANSISTOR, None, "logic.vvp", settings, "", 40e-9, KIT,
+                      preset=PRESET).splitlines()
+    preset = next(line for line in lines if line.startswith(".ic v(xdtc.amp)"))
+    assert "v(i_dtc)=0.0104" in preset and "v(xdtc.sense)=-0.0469" in preset
+    # the loop decks hold code 0 in the capture latches up to the release
+    assert "v(xdtc.hold7)=0" in preset and "{vdd}" not in preset
+    saved = next(line for line in lines if line.startswith(".save")).split()
+    assert {"v(xdtc.amp)", "v(i_dtc)", "v(xdtc.sense)"} <= set(saved)
+    lines = deck.dtc_sweep("table", [255, 0, 128], KIT, preset=PRESET).splitlines()
+    preset = next(line for line in lines if line.startswith(".ic v(xdtc.amp)"))
+    assert all("v(xdtc.hold%d)={vdd}" % bit in preset for bit in range(8))
+    assert not any(line.startswith(".ic v(xdtc") for line in deck.dtc_sweep("table", [0], KIT).splitlines())
+
+
+def reference_states(errors):
+    """A run whose slow nodes sit at the settled state plus errors (volts, one row a cycle) before each edge."""
+    time = np.arange(0, 30e-9, 10e-12)
+    settled = np.array([0.3378, 0.3096, 0.3884])
+    values = np.tile(settled, (time.size, 1))
+    for cycle, error in enumerate(errors):
+        edge = deck.REFERENCE_DELAY + cycle * deck.REFERENCE_PERIOD
+        values[(time > edge - 1e-9) & (time <= edge + 1e-9)] += error
+    vectors = {"time": time}
+    vectors.update({wave: values[:, k] for k, wave in enumerate(deck.DTC_WAVES)})
+    return Vectors(vectors, "run.raw"), (np.zeros(3), settled)
+
+
+def test_a_run_starting_off_the_settled_state_fails():
+    vectors, start = reference_states([[10e-6, 0, 20e-6], [0, -30e-6, 0]])
+    assert bench.started(vectors, start, "run") is vectors
+    for error in ([80e-6, 0, 0], [0, -60e-6, 0], [0, 0, 200e-6]):
+        vectors, start = reference_states([[0, 0, 0], [0, 0, 0], error])
+        with pytest.raises(SimulationError):
+            bench.started(vectors, start, "run")
+    vectors, start = reference_states([])
+    del vectors["v(xdtc.sense)"]
+    with pytest.raises(SimulationError):
+        bench.started(vectors, start, "run")
+
+
+def test_first_band_fitted_lies_clear_of_the_carry():
+    # the tt run's two band frequencies at mid code, the target at 4.5625 GHz
+    periods = [1 / 5.3160e9, 1 / 3.1942e9]
+    band = bench.first_band(periods, (16, 40), 4.5625e9)
+    slope = (periods[1] - periods[0]) / 24
+    code = 128 + (4.5625e9 * (periods[0] + slope * (band - 16)) - 1) / bench.NOMINAL_STEP
+    assert band == 21 and abs(code - 62.4) < 0.1
+    # a faster ring at both bands moves the target to slower bands
+    assert bench.first_band([p * 0.9 for p in periods], (16, 40), 4.5625e9) > band
+    with pytest.raises(SimulationError):
+        bench.first_band(periods[::-1], (16, 40), 4.5625e9)

@@ -316,3 +316,17 @@ def test_code_drive_without_codes_fails():
         code_drive([], Driver(edge=8e-12, resistance=4000.0))
     with pytest.raises(MeasurementError):
         code_drive([300], Driver(edge=8e-12, resistance=4000.0))
+
+
+def test_balance_deck_starts_the_reference_at_its_first_code(monkeypatch):
+    from benches.loop import balance
+    from mayvane.driver import Driver
+
+    monkeypatch.setattr(balance.spice, "header", lambda: "* header\n")
+    kit = Driver(edge=8e-12, resistance=4000.0)
+    lines = balance.deck([5, 4], [0.0, 1e-12], [150e-12] * 2, 20e-12, 10e-9, kit, (0.02, 0.01, -0.05)).splitlines()
+    preset = next(line for line in lines if line.startswith(".ic"))
+    assert "v(xdtc.amp)=0.02" in preset and "v(xdtc.hold0)={vdd}" in preset and "v(xdtc.hold1)=0" in preset
+    assert "v(xdtc.sense)" in next(line for line in lines if line.startswith(".save"))
+    assert not any(line.startswith(".ic") for line in balance.deck([5], [0.0], [0.0], 0.0, 6e-9, kit).splitlines())
+    assert balance.FIRST_EDGE == balance.START - 10e-12

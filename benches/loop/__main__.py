@@ -4,6 +4,7 @@ import numpy as np
 from benches.loop import balance, deck, divider_fit
 from mayvane import loop as measure
 from mayvane import driver, spice, waveform
+from mayvane.dtc import check_start, settled_start
 from mayvane.dac import UNARY_CELLS, dco_code
 
 # The loop is shown in two runs. The settling run has the DCO, divider and
@@ -12,9 +13,8 @@ from mayvane.dac import UNARY_CELLS, dco_code
 # block as transistors for ten reference cycles, started in lock at the
 # settling run's code: one run in gear 2 and one with both gains at zero,
 # whose difference leaves the loop's correction alone.
-SETTLING = {"dco": "standin", "divider": "standin", "dtc": "transistor", "saff": "transistor",
-            "dco_counter": "standin"}
-TRANSISTOR = {block: "transistor" for block in SETTLING}
+SETTLING = deck.SETTLING
+TRANSISTOR = deck.TRANSISTOR
 
 WORD = 18.25
 PHASE_ERROR = -30e-12
@@ -25,7 +25,7 @@ LOCK_PHASE_ERROR = -6e-12
 PHASE_STEP = 10e-12
 PHASE_STEP_AFTER = 5
 TRACK_GAIN = 512
-SETTLING_GEAR = 1
+SETTLING_GEAR = 2
 TRACKING_GEAR = 3
 # Gear 2's Kp of one fine code a decision moves the phase about 1.4 ps a
 # cycle, clear of the DTC's rounding and the ring's drift. Its integrator's
@@ -41,23 +41,31 @@ PAIR_KP = 1
 # filter), to the next edge, and scaled to the whole period.
 LOOP_DELAY = 1
 FINE_SETTLE = 1.5e-9
-# Gears 1 and 2 of the settling run, and gear 2 of the pair's gain run, last
-# GEAR_LENGTH cycles. The settling run is read over its last 64 compares
-# alone, and 40-cycle gears leave gear 2 settled when the mean of its last 16
-# cycles goes to tracking, where 16-cycle gears did not (note: Settling run
-# left tracking with a frequency error).
-GEAR_LENGTH = 40
-PRESET_CYCLES = 2
+# The settling run starts in gear 2, which takes the first compare's -30 ps
+# in about 22 cycles and then settles its integrator, and hands tracking the
+# mean of its last 32 cycles. Only the last 64 compares are read, and gear 2
+# alone for 64 cycles costs 16 cycles fewer than gears 1 and 2 of 40 each
+# (note: Settling run from gear 2). The pair's gain run stays in gear 2.
+GEAR_LENGTH = 64
+PRESET_CYCLES = 1
 LAST_CYCLES = 20
 LEAST_JUDGED = 6
 SETTLED_CYCLES = 64
 TRANSISTOR_CYCLES = 10
+# the pair runs past its last compare's reference edge until that compare's
+# decision and code are read, 1 ns after a DTC edge of up to about 0.6 ns,
+# with 1.5 ns of margin that the analysis leaves at the end
+PAIR_TAIL = 2.5e-9
 PRESET_TOLERANCE = 0.1
+# code cycles of the settle runs' deck, enough for the longest of them
+SETTLE_CODES = 12
 # The start run measures the ring over the cycles after the first compare,
 # while the DTC and the divider's ratio switch, leaving out the first. At slow
 # the ring slows by about 0.2 of a code over the first two cycles after the
 # release, which a mean over the first three carried into the word.
 RUNNING_CYCLES = 5
+# the last cycle measured ends 1 ns after its reference edge
+START_TAIL = 1.2e-9
 SKIPPED_CYCLES = 1
 
 # the DCO is fitted FIT_SPAN either side of mid code; the band is chosen to
@@ -66,6 +74,8 @@ SKIPPED_CYCLES = 1
 FIT_SPAN = 16
 FINE_WINDOW = (40, 216)
 CARRY_CLEARANCE = 16
+# fine step that places the first band fitted; the fit measures the band's own
+NOMINAL_STEP = 3.5e-4
 DCO_STOP = 6e-9
 DCO_SETTLED = 4e-9
 
@@ -87,9 +97,14 @@ DCO_SETTLED = 4e-9
 # the phase of a start run under the fourth set it ran through with the charge
 # tolerance at a tenth of its default (1e-15 C) in 1.6% more points than the
 # first set takes, and stopped under the first set (note: Slow settling run
-# stopping under the first solver set). Each entry lists the sets in the
-# order tried.
-RUN_SOLVER = {("fast", "settling"): (5, 3, 4), ("fast", "settling_start"): (6, 5, 3, 4),
+# stopping under the first solver set). With the DTC's switched-capacitor
+# reference and the fine DAC's unit cells the tt settling run stopped the same
+# way under the 3, 2 and 1.5 ps caps at both wire scales, and ran through with
+# the slow corner's set, which its start run shares (note: Settling run
+# stopping at compares near balance). Each entry lists the sets in the order
+# tried.
+RUN_SOLVER = {("tt", "settling"): (8, 3, 4), ("tt", "settling_start"): (8, 3, 4),
+              ("fast", "settling"): (5, 3, 4), ("fast", "settling_start"): (6, 5, 3, 4),
               ("fast", "transistor"): (7, 2, 3, 4),
               ("slow", "settling"): (8, 0, 1, 2, 3, 4), ("slow", "settling_start"): (3, 0, 1, 2, 4)}
 
@@ -142,12 +157,44 @@ def reference_edge(index):
     return edges[index]
 
 
-def dtc_table(folder, vdd, kit):
+def dtc_start(folder, kit):
+    """Preset and settled state of the DTC's reference at code 0, from settle runs of the DTC table's deck.
+
+    Every deck of the bench that holds the transistor DTC drives the
+    reference as this deck does and holds code 0 up to its release, so the
+    one preset serves them all, and each checks its own first cycles.
+    """
+    attempt = deck.FIRST_SOLVER.get(spice.corner()["corner"], 0)
+
+    def run(preset, stop, name):
+        text = deck.dtc_sweep(name, [0] * SETTLE_CODES, kit, attempt, preset=preset, stop=stop)
+        return spice.run(text, folder, name, stop=stop)
+
+    spent = spice.cpu_seconds()
+    preset, target, runs = settled_start(run, deck.DTC_WAVES, deck.REFERENCE_DELAY, deck.REFERENCE_PERIOD)
+    print("DTC settled start: preset %s V, settled %s V, %d settle runs: %.1f CPU-s"
+          % (" ".join("%.6f" % value for value in preset), " ".join("%.6f" % value for value in target), runs,
+             spice.cpu_seconds() - spent))
+    return preset, target
+
+
+def started(vectors, start, name):
+    """The run's vectors, once its DTC's first cycles are found at the settled state."""
+    try:
+        error = check_start(vectors, deck.DTC_WAVES, start[1], deck.REFERENCE_DELAY, deck.REFERENCE_PERIOD, name)
+    except waveform.MeasurementError as failure:
+        raise spice.SimulationError(str(failure)) from None
+    print("%s: DTC start within %s uV of settled (amp, diode, sense)" % (name, " ".join("%.1f" % (value * 1e6)
+                                                                                   for value in error)))
+    return vectors
+
+
+def dtc_table(folder, vdd, kit, start):
     """Transistor DTC's delay at code 0 and its mean LSB."""
-    blocks = dict(SETTLING)
     codes = [0, 255, 0, 255, 128]
-    vectors = simulate(lambda attempt: deck.dtc_sweep("dtc_table", blocks, None, codes, "", kit, attempt),
+    vectors = simulate(lambda attempt: deck.dtc_sweep("dtc_table", codes, kit, attempt, preset=start[0]),
                        folder, "dtc_table", deck.REFERENCE_DELAY + 6 * deck.REFERENCE_PERIOD)
+    started(vectors, start, "dtc_table")
     time = vectors["time"]
     reference = waveform.crossings(time, vectors["v(ref)"], vdd / 2, "rise")
     output = waveform.crossings(time, vectors["v(dtc_out)"], vdd / 2, "rise")
@@ -191,20 +238,38 @@ def fine_line(folder, vdd, kit, band, low, high):
     return frequencies[0], step
 
 
+def first_band(periods, bands, target):
+    """Band whose code for target, predicted from the periods at two bands at mid code and NOMINAL_STEP, lies
+    nearest the middle of a span between the major carry and an end of FINE_WINDOW."""
+    slope = (periods[1] - periods[0]) / (bands[1] - bands[0])
+    if not slope > 0:
+        raise spice.SimulationError("DCO fit: the period does not grow from band %d to band %d" % bands)
+    centres = ((FINE_WINDOW[0] + 128 - CARRY_CLEARANCE) / 2, (128 + CARRY_CLEARANCE + FINE_WINDOW[1]) / 2)
+
+    def distance(band):
+        code = 128 + (target * (periods[0] + slope * (band - bands[0])) - 1) / NOMINAL_STEP
+        return min(abs(code - centre) for centre in centres)
+
+    return min(range(64), key=distance)
+
+
 def dco_fit(folder, vdd, kit, target):
     """Band for the target, its fine code and the fine line there.
 
     The period is close to linear in the band, so two bands at mid code
-    place the target. A band step is 60 to 125 codes, so of the band found
-    and its neighbour the one whose code lies in FINE_WINDOW farther from
-    the major carry at 127/128 is kept. The line's offset in the whole
-    transistor deck is measured again by the transistor run's start run.
+    place the target, and the band first fitted is the one whose code,
+    at NOMINAL_STEP, falls nearest the middle of either span between the
+    major carry at 127/128 and the ends of FINE_WINDOW. A band step is 60 to
+    125 codes. Where the fitted code still lies outside the window or near
+    the carry, the neighbour is fitted, and of the bands fitted the one whose
+    code lies in FINE_WINDOW farther from the carry is kept. The line's
+    offset in the whole transistor deck is measured again by the transistor
+    run's start run.
     """
     middle = 128
     first, second = 16, 40
     periods = [1 / dco_frequency(folder, vdd, kit, band, middle) for band in (first, second)]
-    slope = (periods[1] - periods[0]) / (second - first)
-    band = min(63, max(0, int(round(first + (1 / target - periods[0]) / slope))))
+    band = first_band(periods, (first, second), target)
 
     codes, lines = {}, {}
     while band not in codes:
@@ -232,7 +297,7 @@ def dco_fit(folder, vdd, kit, target):
 
 
 def dco_parameters(f0, fine_step, phase, target):
-    values = {"f0": f0, "band_step": 0.0, "fine_step": fine_step, "fc": target, "phase0": phase}
+    values = {"f0": f0, "fine_step": fine_step, "fc": target, "phase0": phase}
     return " ".join("%s=%.10g" % item for item in values.items())
 
 
@@ -244,11 +309,13 @@ def registers(word, band, fine, fraction, gain, gear, kp=TRACK_GAIN):
     }
 
 
-def run_loop(folder, name, blocks, osdi, vvp, settings, dco, stop, kit, shifts=(), solver=None, divider="",
+def run_loop(folder, name, blocks, osdi, vvp, settings, dco, stop, kit, start, shifts=(), solver=None, divider="",
              first=None):
-    return simulate(lambda attempt: deck.loop(name, blocks, osdi, vvp, settings, dco, "", stop, kit, shifts, attempt,
-                                              divider),
-                    folder, name, stop, solver, first)
+    standins = " ".join(part for part in (dco, divider) if part)
+    vectors = simulate(lambda attempt: deck.loop(name, blocks, osdi, vvp, settings, standins, stop, kit, shifts,
+                                                 attempt, start[0]),
+                       folder, name, stop, solver, first)
+    return started(vectors, start, name)
 
 
 def divider_parameters(fit):
@@ -280,7 +347,7 @@ def release_edge(vectors, vdd, clock):
     return release[0]
 
 
-def settling_phase(folder, osdi, vvp, kit, vdd, settings, f0, fine_step, target, divider):
+def settling_phase(folder, osdi, vvp, kit, start, vdd, settings, f0, fine_step, target, divider):
     """Stand-in DCO phase that puts the first compare PHASE_ERROR off.
 
     A start run with the phase at zero gives the DCO's edges, the release
@@ -292,7 +359,7 @@ def settling_phase(folder, osdi, vvp, kit, vdd, settings, f0, fine_step, target,
     """
     stop = reference_edge(FIRST_COMPARE) + deck.REFERENCE_PERIOD / 4
     dco = dco_parameters(f0, fine_step, 0.0, target)
-    vectors = run_loop(folder, "settling_start", SETTLING, osdi, vvp, settings, dco, stop, kit,
+    vectors = run_loop(folder, "settling_start", SETTLING, osdi, vvp, settings, dco, stop, kit, start,
                        divider=divider_parameters(divider))
     error, clock, _ = first_compare(vectors, vdd)
     edges = waveform.crossings(vectors["time"], vectors["v(tap)"], vdd / 2, "rise")
@@ -307,15 +374,15 @@ def settling_phase(folder, osdi, vvp, kit, vdd, settings, f0, fine_step, target,
     return shift / period
 
 
-def transistor_start(folder, osdi, vvp, kit, band, fine, gain):
+def transistor_start(folder, osdi, vvp, kit, start, band, fine, gain):
     """Every block as transistors, from power-up to RUNNING_CYCLES after the first compare, with both gains at zero.
 
     The code holds its preset throughout, while the DTC and the ratio
     switch every cycle from the release on as they do in the pair.
     """
     settings = registers(WORD, band, fine, 0, gain, TRACKING_GEAR, kp=0)
-    stop = reference_edge(FIRST_COMPARE + RUNNING_CYCLES) + 1.5e-9
-    return run_loop(folder, "transistor_start_fine%d" % fine, TRANSISTOR, osdi, vvp, settings, "", stop, kit,
+    stop = reference_edge(FIRST_COMPARE + RUNNING_CYCLES) + START_TAIL
+    return run_loop(folder, "transistor_start_fine%d" % fine, TRANSISTOR, osdi, vvp, settings, "", stop, kit, start,
                     solver="transistor")
 
 
@@ -347,7 +414,7 @@ def release_code(vectors, vdd, clock):
                            release - 0.2e-9, vdd)[0])
 
 
-def pair_start(folder, osdi, vvp, kit, vdd, band, fine, gain, dtc_lsb):
+def pair_start(folder, osdi, vvp, kit, start, vdd, band, fine, gain, dtc_lsb):
     """The pair's word, and its first compare, from one start run at the preset.
 
     The ring's frequency after the first compare sets the word. Up to the
@@ -355,7 +422,7 @@ def pair_start(folder, osdi, vvp, kit, vdd, band, fine, gain, dtc_lsb):
     first edge stays, and only the DTC code of the first compare moves
     with the word's first residue.
     """
-    vectors = transistor_start(folder, osdi, vvp, kit, band, fine, gain)
+    vectors = transistor_start(folder, osdi, vvp, kit, start, band, fine, gain)
     held = preset_frequency(vectors, vdd)
     frequency, _, codes = running_frequency(vectors, vdd)
     if np.any(codes != fine):
@@ -501,7 +568,8 @@ def main():
     spent = spice.cpu_seconds()
     kit = driver.measure(folder)
     print("kit_driver: %.1f CPU-s" % (spice.cpu_seconds() - spent))
-    dtc_low, dtc_lsb = dtc_table(folder, vdd, kit)
+    start = dtc_start(folder / "dtc_settle", kit)
+    dtc_low, dtc_lsb = dtc_table(folder, vdd, kit, start)
     gain = int(round(1 / (target * dtc_lsb)))
     if gain > 255:
         raise spice.SimulationError("DTC gain %d does not fit 8 bits" % gain)
@@ -526,10 +594,11 @@ def main():
 
     # settling run
     settings = registers(WORD, band, int(round(code)), 0, gain, SETTLING_GEAR)
-    phase = settling_phase(folder, osdi, vvp, kit, vdd, settings, f0, fine_step, target, divider)
-    stop = reference_edge(FIRST_COMPARE) + (2 * GEAR_LENGTH + SETTLED_CYCLES + 8) * deck.REFERENCE_PERIOD
+    phase = settling_phase(folder, osdi, vvp, kit, start, vdd, settings, f0, fine_step, target, divider)
+    gears = (TRACKING_GEAR - SETTLING_GEAR) * GEAR_LENGTH
+    stop = reference_edge(FIRST_COMPARE) + (gears + SETTLED_CYCLES + 8) * deck.REFERENCE_PERIOD
     vectors = run_loop(folder, "settling", SETTLING, osdi, vvp, settings,
-                       dco_parameters(f0, fine_step, phase, target), stop, kit,
+                       dco_parameters(f0, fine_step, phase, target), stop, kit, start,
                        divider=divider_parameters(divider))
     settling = analyse(vectors, vdd, WORD)
     report("settling", settling, detector_balance)
@@ -547,7 +616,7 @@ def main():
     # transistor pair at the settling run's code, with the fine step as a share of the lock frequency
     fine = int(round(lock_code))
     local_step = fine_step * f0 / target
-    word, start_error, start_set = pair_start(folder, osdi, vvp, kit, vdd, band, fine, gain, dtc_lsb)
+    word, start_error, start_set = pair_start(folder, osdi, vvp, kit, start, vdd, band, fine, gain, dtc_lsb)
     shift = start_error - LOCK_PHASE_ERROR
     print("transistor pair: reference moved %.1f ps after the release" % (shift * 1e12))
 
@@ -558,7 +627,7 @@ def main():
 
     def pair(name, word, gear, kp, first):
         settings = registers(word, band, fine, 0, gain, gear, kp=kp)
-        return pair_run(folder, osdi, vvp, kit, vdd, name, settings, shifts, word, first)
+        return pair_run(folder, osdi, vvp, kit, start, vdd, name, settings, shifts, word, first)
 
     # the zero-gain run measures the preset's residual error, and a second one follows a retrimmed word
     zero = pair("transistor_zero", word, TRACKING_GEAR, 0, start_set)
@@ -584,10 +653,10 @@ def main():
     return 0
 
 
-def pair_run(folder, osdi, vvp, kit, vdd, name, settings, shifts, word, first):
+def pair_run(folder, osdi, vvp, kit, start, vdd, name, settings, shifts, word, first):
     """One run of the transistor pair, its first TRANSISTOR_CYCLES + 1 compares and the solver set it ran under."""
-    stop = reference_edge(FIRST_COMPARE) + (TRANSISTOR_CYCLES + 0.5) * deck.REFERENCE_PERIOD + 1.5e-9
-    vectors = run_loop(folder, name, TRANSISTOR, osdi, vvp, settings, "", stop, kit, shifts, solver="transistor",
+    stop = reference_edge(FIRST_COMPARE + TRANSISTOR_CYCLES) + PAIR_TAIL
+    vectors = run_loop(folder, name, TRANSISTOR, osdi, vvp, settings, "", stop, kit, start, shifts, solver="transistor",
                        first=first)
     result = analyse(vectors, vdd, word)
     compares = TRANSISTOR_CYCLES + 1

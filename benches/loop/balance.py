@@ -4,7 +4,7 @@ import numpy as np
 
 from mayvane import spice, stimulus
 from mayvane.detector import balance, decisions
-from mayvane.dtc import pair_delays
+from mayvane.dtc import check_start, pair_delays, preset_lines, settled_start, slow_waves
 from mayvane.loop import dtc_code, word_parts
 from mayvane.waveform import MeasurementError, crossings
 
@@ -15,6 +15,9 @@ START = 2e-9
 WARMUP = 1
 MAX_STEP = 50e-12
 SEED = 7
+DTC_WAVES = slow_waves("xdtc", "i_dtc")
+# the reference's source edge is centred on START, so its rise begins half an edge before
+FIRST_EDGE = START - stimulus.EDGE / 2
 
 # data lags asked for about each code's clock edge: a coarse pass, then a fine one across its split
 COARSE_LAGS = np.linspace(-4e-12, 4e-12, 5)
@@ -47,8 +50,9 @@ def code_drive(codes, kit):
     return lines
 
 
-def deck(codes, lags, clock_delays, data_delay, stop, kit):
-    """Code n in force at reference edge n, with the data edge lags[n] after that edge's expected clock."""
+def deck(codes, lags, clock_delays, data_delay, stop, kit, preset=None):
+    """Code n in force at reference edge n, with the data edge lags[n] after that edge's expected clock,
+    and the DTC's reference started at preset where one is given."""
     reference, data = [(0, "0")], [(0, "0")]
     for n, (lag, delay) in enumerate(zip(lags, clock_delays)):
         rise = START + n * PERIOD
@@ -60,21 +64,37 @@ def deck(codes, lags, clock_delays, data_delay, stop, kit):
          "vref ref_src 0 %s" % stimulus.pwl(reference),
          "vfo fo_src 0 %s" % stimulus.pwl(data)]
         + code_drive(codes, kit)
-        + [".include %s" % (HERE / "balance.sp"),
-           ".save v(ref) v(dtc_out) v(div_out) v(xsaff.set_b) v(xsaff.reset_b)",
+        + [".include %s" % (HERE / "balance.sp")]
+        + ([preset_lines("xdtc", "i_dtc", preset, codes[0])] if preset is not None else [])
+        + [".save v(ref) v(dtc_out) v(div_out) v(xsaff.set_b) v(xsaff.reset_b) %s" % " ".join(DTC_WAVES),
            ".tran 1p %g 0 %g uic" % (stop, MAX_STEP), ".end", ""])
 
 
-def sweep(folder, name, vdd, kit, codes, lags, clock_delays, data_delay):
+def settle(folder, kit, code):
+    """Preset and settled state of the DTC's reference in this deck, at a code held from the start."""
+    def run(preset, stop, name):
+        count = int(np.ceil((stop - START) / PERIOD)) + 1
+        text = deck([code] * count, [CALIBRATION_LAG] * count, [0.0] * count, 0.0, stop, kit, preset)
+        return spice.run(text, folder, name, stop=stop)
+
+    spent = spice.cpu_seconds()
+    preset, target, runs = settled_start(run, DTC_WAVES, FIRST_EDGE, PERIOD)
+    print("balance settled start at code %d: %d settle runs, %.1f CPU-s" % (code, runs, spice.cpu_seconds() - spent))
+    return preset, target
+
+
+def sweep(folder, name, vdd, kit, codes, lags, clock_delays, data_delay, start):
     """Clock and data edges from their sources' edges, lags (div_out minus dtc_out), decisions and
-    resolution times, one for each code given."""
+    resolution times, one for each code given, from the DTC's settled start."""
     codes = [codes[0]] * WARMUP + list(codes)
     lags = [CALIBRATION_LAG] * WARMUP + list(lags)
     clock_delays = [clock_delays[0]] * WARMUP + list(clock_delays)
     stop = START + len(codes) * PERIOD
     spent = spice.cpu_seconds()
-    vectors = spice.run(deck(codes, lags, clock_delays, data_delay, stop, kit), folder, name, stop=stop)
-    print("%s: %.1f CPU-s" % (name, spice.cpu_seconds() - spent))
+    vectors = spice.run(deck(codes, lags, clock_delays, data_delay, stop, kit, start[0]), folder, name, stop=stop)
+    error = check_start(vectors, DTC_WAVES, start[1], FIRST_EDGE, PERIOD, name)
+    print("%s: %.1f CPU-s, DTC start within %s uV of settled" % (name, spice.cpu_seconds() - spent,
+                                                                 " ".join("%.1f" % (value * 1e6) for value in error)))
     time = vectors["time"]
     starts = START + np.arange(len(codes)) * PERIOD
     clocks = pair_delays(starts, crossings(time, vectors["v(dtc_out)"], vdd / 2, "rise"), PERIOD / 2) + starts
@@ -138,9 +158,12 @@ def loop_balance(word, gain, folder, vdd, kit):
     codes = loop_codes(word, gain)
     used = sorted(set(codes))
 
+    # one settled state serves every sweep, its codes moving it by a few microvolts
+    start = settle(folder / "balance_settle", kit, int(round(np.mean(codes))))
+
     # the clock edge of each code, and the data path's delay
     delays, data, _, _, _ = sweep(folder, "balance_calibration", vdd, kit, used, [CALIBRATION_LAG] * len(used),
-                                     [0.0] * len(used), 0.0)
+                                     [0.0] * len(used), 0.0, start)
     clock = dict(zip(used, delays))
     data_delay = float(np.mean(data - CALIBRATION_LAG))
 
@@ -158,7 +181,7 @@ def loop_balance(word, gain, folder, vdd, kit):
                     asked_lags.append(order[code].pop())
             order = {code: order[code] for code in used}
         _, _, measured, verdicts, resolution = sweep(folder, name, vdd, kit, asked_codes, asked_lags,
-                                                     [clock[c] for c in asked_codes], data_delay)
+                                                     [clock[c] for c in asked_codes], data_delay, start)
         record["codes"] += asked_codes
         record["lags"] += list(measured)
         record["verdicts"] += list(verdicts)

@@ -1,5 +1,10 @@
+from pathlib import Path
+
 from mayvane import spice
 from mayvane.dac import MID_COUNT, UNARY_CELLS
+from mayvane.dtc import preset_lines, slow_waves
+
+HERE = Path(__file__).resolve().parent
 
 REFERENCE_PERIOD = 4e-9
 REFERENCE_DELAY = 1e-9
@@ -15,8 +20,29 @@ RESET_RELEASE = 2e-9
 RAMP = 100e-12
 
 
+# the two mixes of the loop's blocks: the settling run's and the transistor runs'
+SETTLING = {"dco": "standin", "divider": "standin", "dtc": "transistor", "saff": "transistor",
+            "dco_counter": "standin"}
+TRANSISTOR = {block: "transistor" for block in SETTLING}
+
 # unit cells of the fine DAC on wherever a deck sets only the binary code
 MID_CELLS = (1 << MID_COUNT) - 1
+
+# the DTC's instance and the net of its i_dtc port in every deck that holds it
+DTC_INSTANCE = "xdtc"
+DTC_DIODE = "i_dtc"
+DTC_WAVES = slow_waves(DTC_INSTANCE, DTC_DIODE)
+
+
+def dtc_start(blocks, preset, code=0):
+    """Initial conditions of a transistor DTC's reference at its settled state, holding code."""
+    if blocks["dtc"] != "transistor" or preset is None:
+        return ""
+    return preset_lines(DTC_INSTANCE, DTC_DIODE, preset, code)
+
+
+def dtc_saved(blocks):
+    return DTC_WAVES if blocks["dtc"] == "transistor" else []
 
 
 def bits(name, width):
@@ -27,24 +53,12 @@ def bits(name, width):
 OBSERVED = bits("gear", 2) + bits("word", 14)
 
 
-def ports(block):
-    """Port list of each block, as the transistor cells have them."""
-    return {
-        "dco": bits("band", 6) + bits("fine", 8) + bits("unary", UNARY_CELLS) + ["i_fine", "i_unit", "tap", "vdd", "vss"],
-        "divider": ["tap"] + bits("p", 4) + ["dtc_out", "div_rst", "div_out", "div_out_b", "vdd", "vss"],
-        "dtc": ["ref"] + bits("code", 8) + ["i_dtc", "dtc_out", "vdd", "vss"],
-        "saff": ["dtc_out", "div_out", "div_out_b", "q", "q_b", "vdd", "vss"],
-        "dco_counter": ["tap", "ref", "ref_rt"] + bits("count", 6) + ["vdd", "vss"],
-    }[block]
+def circuit(name):
+    return ".include %s" % (HERE / (name + ".sp"))
 
 
-def levels(blocks):
-    """Levels above the leaves that the transistor choices need."""
-    return [name for name in ("dco", "divider") if blocks[name] == "transistor"]
-
-
-def header(blocks):
-    return spice.header(levels(blocks)) + ".include %s\n" % (spice.ROOT / "model" / "standins.sp")
+def bias_enable(kit):
+    return static_bits(["bias_en"], 1, kit)
 
 
 # Transistor decks die now and then with "timestep too small" at a point
@@ -110,12 +124,6 @@ def control(blocks, osdi, name, attempt=0):
     return "\n".join(lines)
 
 
-def instance(block, blocks, parameters=""):
-    name = block if blocks[block] == "transistor" else block + "_model"
-    line = "X%s %s %s" % (block, " ".join(ports(block)), name)
-    return line + (" " + parameters if parameters and blocks[block] == "standin" else "")
-
-
 def reference_edges(stop):
     """Rising crossings of the reference at vdd/2 up to stop."""
     count = int((stop - REFERENCE_DELAY) / REFERENCE_PERIOD) + 2
@@ -138,27 +146,6 @@ def supplies(stop, shifts=()):
         "Vref ref_source vss PWL(%s)" % " ".join(points),
         "Rref ref_source ref {100*res_scale}",
     ])
-
-
-def bias(blocks, kit):
-    """Bias block when a transistor DCO or DTC needs its currents."""
-    if blocks["dco"] != "transistor" and blocks["dtc"] != "transistor":
-        return ""
-    return static_bits(["bias_en"], 1, kit) + "\nXbias bias_en i_fine i_unit i_dtc vdd vss bias"
-
-
-def kick(blocks):
-    """Unequal start on two ring nodes of a transistor DCO (names from spice/ring.sp)."""
-    if blocks["dco"] != "transistor":
-        return ""
-    return ".ic v(xdco.xring.n1)=0 v(xdco.xring.n2)={vdd}"
-
-
-def output_load(blocks):
-    """Output buffer and converter load behind a transistor DCO."""
-    if blocks["dco"] != "transistor":
-        return ""
-    return "Xclk_buffer tap clk_out vdd vss clk_buffer\nCclk_load clk_out vss {50f*cap_scale}"
 
 
 def bit_levels(value, width):
@@ -230,29 +217,27 @@ def logic(vvp, registers, blocks, kit):
             % (kit.edge, kit.edge),
         ]
         lines += [kit.series(net, net + "_l") for net in driven]
-    lines.append("\n".join("C%s_pin %s vss {1f*cap_scale}" % (n, n)
-                           for n in ["q", "q_b", "ref_rt"] + bits("count", 6)))
     return "\n".join(lines)
 
 
-def loop(name, blocks, osdi, vvp, registers, dco_parameters, dtc_parameters, stop, kit, shifts=(), attempt=0,
-         divider_parameters=""):
-    saved = (["tap", "div_out", "dtc_out", "q", "ref", "div_rst"] + OBSERVED + bits("p", 4) + bits("fine", 8)
-             + bits("unary", UNARY_CELLS) + bits("code", 8))
+def loop(name, blocks, osdi, vvp, registers, standins, stop, kit, shifts=(), attempt=0, preset=None):
+    """The loop closed through the logic: the settling circuit with the stand-ins' parameters standins
+    ("f0=... read=0"), or the transistor circuit."""
+    circuits = [kind for kind, mix in (("settling", SETTLING), ("transistor", TRANSISTOR)) if mix == blocks]
+    if not circuits:
+        raise spice.SimulationError("no loop circuit has the blocks %s" % blocks)
+    saved = (["v(%s)" % net for net in ["tap", "div_out", "dtc_out", "q", "ref", "div_rst"] + OBSERVED + bits("p", 4)
+              + bits("fine", 8) + bits("unary", UNARY_CELLS) + bits("code", 8)] + dtc_saved(blocks))
     return "\n".join([
         "mayvane loop closed through the logic",
-        header(blocks),
+        spice.header().rstrip(),
+        ".param %s" % standins if standins else "",
         supplies(stop, shifts),
-        bias(blocks, kit),
+        bias_enable(kit),
         logic(vvp, registers, blocks, kit),
-        instance("dco", blocks, dco_parameters),
-        kick(blocks),
-        output_load(blocks),
-        instance("divider", blocks, divider_parameters),
-        instance("dtc", blocks, dtc_parameters),
-        instance("saff", blocks),
-        instance("dco_counter", blocks),
-        ".save %s" % " ".join("v(%s)" % n for n in saved),
+        circuit(circuits[0]),
+        dtc_start(blocks, preset),
+        ".save %s" % " ".join(saved),
         options(blocks, attempt),
         transient(blocks, stop, attempt),
         control(blocks, osdi, name, attempt),
@@ -260,50 +245,43 @@ def loop(name, blocks, osdi, vvp, registers, dco_parameters, dtc_parameters, sto
     ]) + "\n"
 
 
-def dtc_sweep(name, blocks, osdi, codes, dtc_parameters, kit, attempt=0):
-    """DTC alone stepping its code each reference cycle, loaded by a detector clock input."""
-    nets = bits("code", 8)
-    stop = REFERENCE_DELAY + (len(codes) + 1.5) * REFERENCE_PERIOD
+def dtc_sweep(name, codes, kit, attempt=0, preset=None, stop=None):
+    """Transistor DTC alone stepping its code each reference cycle, loaded by a detector clock input."""
+    if stop is None:
+        stop = REFERENCE_DELAY + (len(codes) + 1.5) * REFERENCE_PERIOD
     dwell_codes = [codes[0]] + list(codes)
     return "\n".join([
         "mayvane loop DTC gain",
-        header(blocks),
+        spice.header().rstrip(),
         supplies(stop),
-        bias(blocks, kit),
-        stepped_bits(nets, dwell_codes, REFERENCE_PERIOD, kit if blocks["dtc"] == "transistor" else None),
-        instance("dtc", blocks, dtc_parameters),
-        "Xload_saff dtc_out div_out div_out_b q q_b vdd vss %s" % (
-            "saff" if blocks["saff"] == "transistor" else "saff_model"),
-        static_bits(["div_out", "div_out_b"], 1, kit if blocks["saff"] == "transistor" else None),
-        ".save v(ref) v(dtc_out)",
-        options(blocks, attempt),
-        transient(blocks, stop, attempt),
-        control(blocks, osdi, name),
+        bias_enable(kit),
+        stepped_bits(bits("code", 8), dwell_codes, REFERENCE_PERIOD, kit),
+        static_bits(["div_out", "div_out_b"], 1, kit),
+        circuit("dtc_table"),
+        dtc_start(SETTLING, preset, codes[0]),
+        ".save %s" % " ".join(["v(ref)", "v(dtc_out)"] + DTC_WAVES),
+        options(SETTLING, attempt),
+        transient(SETTLING, stop, attempt),
+        control(SETTLING, None, name),
         ".end",
     ]) + "\n"
 
 
 def dco_code(name, band, fine, stop, kit, attempt=0):
     """Transistor DCO at one band and fine code, with the divider, counter and clock buffer on its tap."""
-    blocks = {"dco": "transistor", "divider": "transistor", "dtc": "standin", "saff": "standin",
-              "dco_counter": "transistor"}
     return "\n".join([
         "mayvane loop DCO at one setting",
-        header(blocks),
+        spice.header().rstrip(),
         supplies(stop),
-        bias(blocks, kit),
+        bias_enable(kit),
         static_bits(bits("band", 6), band, kit),
         static_bits(bits("fine", 8), fine, kit),
         static_bits(bits("unary", UNARY_CELLS), MID_CELLS, kit),
-        instance("dco", blocks),
-        kick(blocks),
-        output_load(blocks),
         static_bits(bits("p", 4) + ["div_rst", "dtc_out"], 2 << 2, kit),
-        instance("divider", blocks),
-        instance("dco_counter", blocks),
+        circuit("dco_code"),
         ".save v(tap)",
-        options(blocks, attempt),
-        transient(blocks, stop, attempt),
-        control(blocks, None, name),
+        options(TRANSISTOR, attempt),
+        transient(TRANSISTOR, stop, attempt),
+        control(TRANSISTOR, None, name),
         ".end",
     ]) + "\n"
