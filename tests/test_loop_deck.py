@@ -370,3 +370,16 @@ def test_first_band_fitted_lies_clear_of_the_carry():
     assert bench.first_band([p * 0.9 for p in periods], (16, 40), 4.5625e9) > band
     with pytest.raises(SimulationError):
         bench.first_band(periods[::-1], (16, 40), 4.5625e9)
+
+
+def test_start_check_stops_before_the_first_moved_edge():
+    # the second cycle's state is off, so a check that reads it must fail
+    vectors, start = reference_states([[0, 0, 0], [0, 0, 400e-6]])
+    with pytest.raises(SimulationError):
+        bench.started(vectors, start, "run")
+    first_move = deck.REFERENCE_DELAY + deck.REFERENCE_PERIOD / 4
+    assert bench.started(vectors, start, "run", [(first_move, -70e-12)]) is vectors
+    with pytest.raises(SimulationError):
+        bench.started(vectors, start, "run", [(first_move + deck.REFERENCE_PERIOD, -70e-12)])
+    with pytest.raises(SimulationError):
+        bench.started(vectors, start, "run", [(0.0, 50e-12)])

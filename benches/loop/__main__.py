@@ -4,7 +4,7 @@ import numpy as np
 from benches.loop import balance, deck, divider_fit
 from mayvane import loop as measure
 from mayvane import driver, spice, waveform
-from mayvane.dtc import check_start, settled_start
+from mayvane.dtc import START_CYCLES, check_start, settled_start
 from mayvane.dac import UNARY_CELLS, dco_code
 
 # The loop is shown in two runs. The settling run has the DCO, divider and
@@ -98,11 +98,11 @@ DCO_SETTLED = 4e-9
 # tolerance at a tenth of its default (1e-15 C) in 1.6% more points than the
 # first set takes, and stopped under the first set (note: Slow settling run
 # stopping under the first solver set). With the DTC's switched-capacitor
-# reference and the fine DAC's unit cells the tt settling run stopped the same
-# way under the 3, 2 and 1.5 ps caps at both wire scales, and ran through with
-# the slow corner's set, which its start run shares (note: Settling run
-# stopping at compares near balance). Each entry lists the sets in the order
-# tried.
+# reference and the fine DAC's unit cells the tt settling run stopped under
+# the first sets at both wire scales and ran through under the slow
+# corner's set, which its start run shares (note: Settling run at tt
+# stopping with the DTC reference and the unit cells). Each entry lists the
+# sets in the order tried.
 RUN_SOLVER = {("tt", "settling"): (8, 3, 4), ("tt", "settling_start"): (8, 3, 4),
               ("fast", "settling"): (5, 3, 4), ("fast", "settling_start"): (6, 5, 3, 4),
               ("fast", "transistor"): (7, 2, 3, 4),
@@ -178,10 +178,21 @@ def dtc_start(folder, kit):
     return preset, target
 
 
-def started(vectors, start, name):
-    """The run's vectors, once its DTC's first cycles are found at the settled state."""
+def started(vectors, start, name, shifts=()):
+    """The run's vectors, once its DTC's first cycles are found at the settled state.
+
+    Only the cycles before the first moved reference edge are checked,
+    because the states are sampled just before each edge's unmoved time.
+    """
+    cycles = START_CYCLES
+    if shifts:
+        first_move = min(begin for begin, _ in shifts)
+        cycles = min(cycles, sum(edge <= first_move for edge in deck.reference_edges(first_move)))
     try:
-        error = check_start(vectors, deck.DTC_WAVES, start[1], deck.REFERENCE_DELAY, deck.REFERENCE_PERIOD, name)
+        if cycles < 1:
+            raise waveform.MeasurementError("%s: the reference moves before its first edge" % name)
+        error = check_start(vectors, deck.DTC_WAVES, start[1], deck.REFERENCE_DELAY, deck.REFERENCE_PERIOD, name,
+                            cycles)
     except waveform.MeasurementError as failure:
         raise spice.SimulationError(str(failure)) from None
     print("%s: DTC start within %s uV of settled (amp, diode, sense)" % (name, " ".join("%.1f" % (value * 1e6)
@@ -315,7 +326,7 @@ def run_loop(folder, name, blocks, osdi, vvp, settings, dco, stop, kit, start, s
     vectors = simulate(lambda attempt: deck.loop(name, blocks, osdi, vvp, settings, standins, stop, kit, shifts,
                                                  attempt, start[0]),
                        folder, name, stop, solver, first)
-    return started(vectors, start, name)
+    return started(vectors, start, name, shifts)
 
 
 def divider_parameters(fit):
