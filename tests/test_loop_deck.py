@@ -152,13 +152,15 @@ def test_the_corners_first_sets_are_never_a_fallback():
     assert [cap for _, cap in deck.SOLVER[deck.FALLBACK:]] == ["5p", "7p", "1.75p", "3p"]
     for order in bench.RUN_SOLVER.values():
         assert not set(order[1:]) & {deck.FALLBACK + 1, deck.FALLBACK + 2, deck.FALLBACK + 3}
+    # tt's settling run under a tenth of the default charge tolerance, slow's under the fourth set
+    tt = bench.RUN_SOLVER[("tt", "settling")]
+    assert tt[0] == deck.FALLBACK + 3 and "chgtol=1e-15" in deck.SOLVER[tt[0]][0]
     slow = bench.RUN_SOLVER[("slow", "settling")]
-    assert slow[0] == deck.FALLBACK + 3 and "chgtol=1e-15" in deck.SOLVER[slow[0]][0]
-    assert list(slow[1:]) == list(range(deck.FALLBACK))
+    assert slow == (3, 0, 1, 2, 4) and "chgtol=1e-16" in deck.SOLVER[slow[0]][0]
     # the slow start run under the fourth set, the fast one under the 7 ps set and the fast run under 5 ps
     assert "chgtol=1e-16" in deck.SOLVER[bench.RUN_SOLVER[("slow", "settling_start")][0]][0]
     assert bench.RUN_SOLVER[("fast", "settling_start")][1:] == bench.RUN_SOLVER[("fast", "settling")]
-    assert bench.RUN_SOLVER[("tt", "settling_start")] == bench.RUN_SOLVER[("tt", "settling")] == (slow[0], 3, 4)
+    assert bench.RUN_SOLVER[("tt", "settling_start")] == tt == (deck.FALLBACK + 3, 3, 4)
     assert bench.RUN_SOLVER[("fast", "settling_start")][:2] == (deck.FALLBACK + 1, deck.FALLBACK)
     assert bench.RUN_SOLVER[("fast", "settling")][0] == deck.FALLBACK
     assert bench.RUN_SOLVER[("fast", "transistor")][:2] == (deck.FALLBACK + 2, 2)

@@ -100,13 +100,15 @@ DCO_SETTLED = 4e-9
 # stopping under the first solver set). With the DTC's switched-capacitor
 # reference and the fine DAC's unit cells the tt settling run stopped under
 # the first sets at both wire scales and ran through under the slow
-# corner's set, which its start run shares (note: Settling run at tt
+# corner's set, which its start run shares, while the slow settling run
+# stopped under that set and the 3, 2 and 1.5 ps caps and ran through under
+# the fourth set, where it now starts (note: Settling runs at tt and slow
 # stopping with the DTC reference and the unit cells). Each entry lists the
 # sets in the order tried.
 RUN_SOLVER = {("tt", "settling"): (8, 3, 4), ("tt", "settling_start"): (8, 3, 4),
               ("fast", "settling"): (5, 3, 4), ("fast", "settling_start"): (6, 5, 3, 4),
               ("fast", "transistor"): (7, 2, 3, 4),
-              ("slow", "settling"): (8, 0, 1, 2, 3, 4), ("slow", "settling_start"): (3, 0, 1, 2, 4)}
+              ("slow", "settling"): (3, 0, 1, 2, 4), ("slow", "settling_start"): (3, 0, 1, 2, 4)}
 
 # reference edges after the release: the first compare follows the DTC edge
 # that releases the divider

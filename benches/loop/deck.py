@@ -70,7 +70,7 @@ def bias_enable(kit):
 # trtol to 1 itself in any deck with XSPICE devices, so the fifth set's
 # trtol only matters without them. The sets after those belong to the fast
 # settling runs (5 and 7 ps), the fast transistor runs (1.75 ps) and the
-# slow settling runs (a tenth of the default charge tolerance at 3 ps), and no
+# tt settling runs (a tenth of the default charge tolerance at 3 ps), and no
 # other run falls back to them.
 SOLVER = (
     (".options abstol=1e-10 cshunt=1e-17", "3p"),
