@@ -140,9 +140,8 @@ def test_fast_runs_start_with_their_own_sets():
     # its fallbacks are the same tolerance at 3 ps, then the tighter one
     assert "chgtol=1e-16" in settling[1][0] and settling[1][1] == "3p"
     assert "chgtol=1e-17" in settling[2][0]
-    # its start run places the first compare under the 7 ps set, falling back as the run did before
-    start = [deck.SOLVER[attempt] for attempt in bench.RUN_SOLVER[("fast", "settling_start")]]
-    assert "chgtol=1e-16" in start[0][0] and start[0][1] == "7p" and start[1][1] == "5p"
+    # its start run places the first compare under the run's own sets
+    assert bench.RUN_SOLVER[("fast", "settling_start")] == bench.RUN_SOLVER[("fast", "settling")]
     transistor = deck.SOLVER[bench.RUN_SOLVER[("fast", "transistor")][0]]
     assert "chgtol" not in transistor[0] and transistor[1] == "1.75p"
 
@@ -159,9 +158,7 @@ def test_the_corners_first_sets_are_never_a_fallback():
     assert slow == (3, 0, 1, 2, 4) and "chgtol=1e-16" in deck.SOLVER[slow[0]][0]
     # the slow start run under the fourth set, the fast one under the 7 ps set and the fast run under 5 ps
     assert "chgtol=1e-16" in deck.SOLVER[bench.RUN_SOLVER[("slow", "settling_start")][0]][0]
-    assert bench.RUN_SOLVER[("fast", "settling_start")][1:] == bench.RUN_SOLVER[("fast", "settling")]
     assert bench.RUN_SOLVER[("tt", "settling_start")] == tt == (deck.FALLBACK + 3, 3, 4)
-    assert bench.RUN_SOLVER[("fast", "settling_start")][:2] == (deck.FALLBACK + 1, deck.FALLBACK)
     assert bench.RUN_SOLVER[("fast", "settling")][0] == deck.FALLBACK
     assert bench.RUN_SOLVER[("fast", "transistor")][:2] == (deck.FALLBACK + 2, 2)
 
@@ -196,8 +193,8 @@ def test_a_step_failure_repeats_with_the_next_set(tmp_path, monkeypatch):
 
     monkeypatch.setattr(bench.spice, "run", run)
     monkeypatch.setattr(bench.spice, "corner", lambda: {"corner": "fast"})
-    assert bench.simulate(lambda attempt: str(attempt), tmp_path, "settling_start", 1e-9).solver_set == 3
-    assert tried == ["6", "5", "3"]
+    assert bench.simulate(lambda attempt: str(attempt), tmp_path, "settling_start", 1e-9).solver_set == 4
+    assert tried == ["5", "3", "4"]
     tried.clear()
     bench.simulate(lambda attempt: str(attempt), tmp_path, "dco_band16_fine128", 1e-9)
     assert tried == ["1", "2", "3"]
