@@ -147,20 +147,20 @@ def test_fast_runs_start_with_their_own_sets():
 
 
 def test_the_corners_first_sets_are_never_a_fallback():
-    assert deck.FALLBACK == len(deck.SOLVER) - 4
-    assert [cap for _, cap in deck.SOLVER[deck.FALLBACK:]] == ["5p", "7p", "1.75p", "3p"]
+    assert deck.FALLBACK == len(deck.SOLVER) - 3
+    assert [cap for _, cap in deck.SOLVER[deck.FALLBACK:]] == ["5p", "1.75p", "3p"]
     for order in bench.RUN_SOLVER.values():
-        assert not set(order[1:]) & {deck.FALLBACK + 1, deck.FALLBACK + 2, deck.FALLBACK + 3}
+        assert not set(order[1:]) & {deck.FALLBACK + 1, deck.FALLBACK + 2}
     # tt's settling run under a tenth of the default charge tolerance, slow's under the fourth set
     tt = bench.RUN_SOLVER[("tt", "settling")]
-    assert tt[0] == deck.FALLBACK + 3 and "chgtol=1e-15" in deck.SOLVER[tt[0]][0]
+    assert tt[0] == deck.FALLBACK + 2 and "chgtol=1e-15" in deck.SOLVER[tt[0]][0]
     slow = bench.RUN_SOLVER[("slow", "settling")]
     assert slow == (3, 0, 1, 2, 4) and "chgtol=1e-16" in deck.SOLVER[slow[0]][0]
-    # the slow start run under the fourth set, the fast one under the 7 ps set and the fast run under 5 ps
+    # the slow start run under the fourth set and the fast settling run under 5 ps
     assert "chgtol=1e-16" in deck.SOLVER[bench.RUN_SOLVER[("slow", "settling_start")][0]][0]
-    assert bench.RUN_SOLVER[("tt", "settling_start")] == tt == (deck.FALLBACK + 3, 3, 4)
+    assert bench.RUN_SOLVER[("tt", "settling_start")] == tt == (deck.FALLBACK + 2, 3, 4)
     assert bench.RUN_SOLVER[("fast", "settling")][0] == deck.FALLBACK
-    assert bench.RUN_SOLVER[("fast", "transistor")][:2] == (deck.FALLBACK + 2, 2)
+    assert bench.RUN_SOLVER[("fast", "transistor")][:2] == (deck.FALLBACK + 1, 2)
 
 
 def settling_deck(monkeypatch, attempt):
@@ -168,17 +168,6 @@ def settling_deck(monkeypatch, attempt):
     settings = bench.registers(18.25, 20, 100, 3, 150, 1)
     return deck.loop("settling", bench.SETTLING, "dco.osdi", "logic.vvp", settings, "", 40e-9, KIT,
                      attempt=attempt)
-
-
-def test_only_the_first_fast_settling_set_raises_the_truncation_tolerance(monkeypatch):
-    text = settling_deck(monkeypatch, 6)
-    control = text[text.index(".control"):].splitlines()
-    assert control.index("set xtrtol=2") < control.index("run")
-    assert ".tran 2p 4e-08 0 7p uic" in text
-    for attempt in range(6):
-        assert "xtrtol" not in settling_deck(monkeypatch, attempt)
-    blocks = {block: "standin" for block in bench.SETTLING}
-    assert "xtrtol" not in deck.control(blocks, "dco.osdi", "fit", 6)
 
 
 def test_a_step_failure_repeats_with_the_next_set(tmp_path, monkeypatch):
@@ -266,7 +255,7 @@ def test_pair_word_in_sixteen_fraction_bits():
 def test_klu_only_where_every_block_is_transistors(monkeypatch):
     assert ".options abstol=1e-10 cshunt=1e-17 klu" in transistor_deck(monkeypatch).splitlines()
     assert " klu" not in settling_deck(monkeypatch, 0)
-    assert deck.options(bench.SETTLING, 8).endswith("chgtol=1e-15")
+    assert deck.options(bench.SETTLING, 7).endswith("chgtol=1e-15")
 
 
 def test_dco_fit_deck_holds_two_unit_cells_on(monkeypatch):

@@ -83,10 +83,10 @@ DCO_SETTLED = 4e-9
 # tolerance, at 9 to 250 ns, so it runs with the looser one. With 40-cycle
 # gears it stopped at 559 ns at the 7 ps cap with a truncation tolerance of
 # 2, and ran through at 5 ps with the plain truncation tolerance, where it
-# now starts, falling back to 3 ps. Its start run takes the same set: under
-# the 7 ps set with a truncation tolerance of 2 the DTC's reference drifted
-# 276 uV from its settled state within four cycles (note: Fast settling start
-# drifting off the DTC's settled state). The transistor run has
+# now starts, falling back to 3 ps. Its start run takes the same sets,
+# because under the 7 ps set the DTC's reference drifted 276 uV from its
+# settled state within four cycles (note: Fast settling start drifting off
+# the DTC's settled state). The transistor run has
 # stopped under the 2 ps cap and ran through at 1.75 ps, where it and its
 # start run start. The ring's frequency moves with the step cap, so the start
 # run takes the transistor runs' sets, each run of the pair starts under the
@@ -107,9 +107,9 @@ DCO_SETTLED = 4e-9
 # the fourth set, where it now starts (note: Settling runs at tt and slow
 # stopping with the DTC reference and the unit cells). Each entry lists the
 # sets in the order tried.
-RUN_SOLVER = {("tt", "settling"): (8, 3, 4), ("tt", "settling_start"): (8, 3, 4),
+RUN_SOLVER = {("tt", "settling"): (7, 3, 4), ("tt", "settling_start"): (7, 3, 4),
               ("fast", "settling"): (5, 3, 4), ("fast", "settling_start"): (5, 3, 4),
-              ("fast", "transistor"): (7, 2, 3, 4),
+              ("fast", "transistor"): (6, 2, 3, 4),
               ("slow", "settling"): (3, 0, 1, 2, 4), ("slow", "settling_start"): (3, 0, 1, 2, 4)}
 
 # reference edges after the release: the first compare follows the DTC edge

@@ -69,7 +69,7 @@ def bias_enable(kit):
 # last because they cost about twice and four times as much. ngspice sets
 # trtol to 1 itself in any deck with XSPICE devices, so the fifth set's
 # trtol only matters without them. The sets after those belong to the fast
-# settling runs (5 and 7 ps), the fast transistor runs (1.75 ps) and the
+# settling runs (5 ps), the fast transistor runs (1.75 ps) and the
 # tt settling runs (a tenth of the default charge tolerance at 3 ps), and no
 # other run falls back to them.
 SOLVER = (
@@ -79,18 +79,11 @@ SOLVER = (
     (".options abstol=1e-10 cshunt=1e-17 chgtol=1e-16", "3p"),
     (".options abstol=1e-10 cshunt=1e-17 chgtol=1e-17 trtol=1", "3p"),
     (".options abstol=1e-10 cshunt=1e-17 chgtol=1e-16", "5p"),
-    (".options abstol=1e-10 cshunt=1e-17 chgtol=1e-16", "7p"),
     (".options abstol=1e-10 cshunt=1e-17", "1.75p"),
     (".options abstol=1e-10 cshunt=1e-17 chgtol=1e-15", "3p"),
 )
 FALLBACK = 5
 FIRST_SOLVER = {"fast": 1}
-
-# ngspice lowers trtol to 1 in any deck with XSPICE devices, and only the
-# control variable xtrtol raises it again. The fast settling deck stopped
-# under 3 and 7 within 10 ns, so its first set takes 2.
-TRUNCATION = {6: 2}
-
 
 def options(blocks, attempt=0):
     # The kit's BUFx2 with its input low needs a looser current tolerance
@@ -118,8 +111,6 @@ def control(blocks, osdi, name, attempt=0):
     lines = [".control"]
     if blocks["dco"] == "standin" and osdi is not None:
         lines.append("pre_osdi %s" % osdi)
-    if "transistor" in blocks.values() and attempt in TRUNCATION:
-        lines.append("set xtrtol=%g" % TRUNCATION[attempt])
     lines += ["run", "write %s.raw" % name, ".endc"]
     return "\n".join(lines)
 
