@@ -63,3 +63,31 @@ The ten transistor cycles became a pair of runs, a gear-2 run and a zero-gain ru
 Runs: r4_tt (tt at both wire scales) and r4_slow and r4_fast (wire scale 1), the loop bench by `signoff sim` at commit e547b64. The machine carried a load average of 4 to 8 from other runs throughout, and the same decks cost 12 to 21% more here than in the earlier runs of this revision: the tt settling run took 560.6 CPU-s against 492.2 s in r1_tt and the wire scale 2 bench 843 s against 699 s, with the same figures. The four runs took 6157 CPU-s (102.6 minutes), over the 80 minutes that the bench is held to. Against the clean-clone run of bee7c1f (4764 s on a loaded machine), the pair adds a zero-gain run at each corner of wire scale 1 (238 to 412 s), and a start run measures four cycles after its first compare in place of three, while the shorter gears take about 100 to 130 s off each settling run.
 
 Earlier runs of this revision, with the pair read 0.6 ns after each reference edge (the same decks but for the start run's window and the fast settling run's first set): r1_tt took 1682.8 CPU-s at tt and 698.7 s at wire scale 2. r3_slow took 1881.5 s, of which 278.0 s went to a zero-gain run repeated at a retrimmed word, and r3_fast 3125.9 s, of which 373.6 s went to a settling run that stopped at 559 ns under the 7 ps set and 562.1 s to a repeated zero-gain run.
+
+## With the unit cells and the DTC's settled start
+
+Every loop deck now holds the fine DAC's four unit cells, and every deck with the transistor DTC starts its switched-capacitor reference at the settled state found by settle runs of the DTC table's deck (or, for the detector balance, of its own deck), each run checked over its first cycles. The levers taken against the cost of those are these:
+
+| Lever | CPU at tt | Effect on the figures |
+| --- | --- | --- |
+| settling run from gear 2 for 64 cycles (note: Settling run from gear 2) | 16 of 152 cycles, about 60 s of each settling run (estimated from its rate) | lock_error_ps -0.559, -1.357 and 0.224 ps at tt, slow and tt at wire scale 2 (against -0.365, -1.223 and 0.156), max_error_ps 3.681, 3.078 and 2.191 ps (against 1.86, 3.13 and 2.16) |
+| one preset cycle before the release in place of two | 4 ns off the settling, start and pair runs, about 80 s at tt (estimated) | none seen |
+| start run and pair stopped 1.2 and 2.5 ns after their last read edge (1.5 and 3.5 ns before) | about 15 s (estimated) | none |
+| first band fitted from the nominal fine step | two DCO runs, about 45 s at tt at both wire scales | moved the tt pair to code 55 of band 21, where lock_transistor_max_error came to 15.04 ps (note: Transistor pair over its largest error at tt) |
+| slow settling run under the fourth set first (note: Settling runs at tt and slow stopping with the DTC reference and the unit cells) | 1369 s of failed attempts at slow | none, the same deck |
+
+| Run (schematic) | tt, wire scale 1 | slow, wire scale 1 | tt, wire scale 2 |
+| --- | --- | --- | --- |
+| kit driver, DTC settle runs and DTC table | 63 s (44 s settling) | 58 s (40 s) | 67 s (48 s) |
+| detector balance with its settle runs | 189 s (47 s settling) | 220 s (76 s) | |
+| DCO fit | 98 s (4 runs) | 71 s (4 runs) | 103 s (4 runs) |
+| divider fit | 114 s | 99 s | 102 s |
+| settling start and settling run | 606 s | 783 s, and 1369 s in four failed attempts | 563 s |
+| transistor start run | 220 s | 196 s | |
+| zero-gain run | 374 s | 288 s | |
+| gear-2 run | 424 s | 269 s | |
+| bench total | 2087 s | 3354 s (1984 s without the failed attempts) | 835 s |
+
+Runs: d_tt (tt), c_slow (slow) and c_tt (tt at wire scale 2), the loop bench by `signoff sim`, two at a time on a machine at a load average of about 4 from other runs. The fast run stopped at its settling start (note: Fast settling start drifting off the DTC's settled state) after 590.6 CPU-s and was run again as e_fast.
+
+Against the runs of commit e547b64 (1835, 1510 and 843 s), the settle runs add 91 to 116 s at each corner of wire scale 1 and 48 s at wire scale 2, and the tt settling run under `chgtol=1e-15` costs about what the 152-cycle run cost under the first set. The pair's transistor runs at tt cost 1017 s against 862 s: the DTC's reference and the unit cells add to every transistor deck, and at code 55 the gear-2 run took 424 s against 308 s for the same run at code 187 of band 23. With slow's settling run under its new first set, the three settings that ran come to about 4906 s, so the bench is well over the 80 minutes with fast added. Cuts that stay open, none of them measured: one settle run series for the balance started from the DTC table's preset in place of its own 11 to 18 runs, and a cheaper tt settling set than `chgtol=1e-15` once a run goes through under one. The three transistor runs of the pair, about half of each corner, are what the line turns on.
