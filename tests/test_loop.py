@@ -302,51 +302,6 @@ def test_sign_failures_garbled_fails():
         loop.sign_failures(0, 0.5, [1, 0], 7)
 
 
-def test_moved_edges_scale_after_the_anchor():
-    edges = np.array([1e-9, 5e-9, 9e-9])
-    moved = loop.moved_edges(edges, 3e-9, 0.5)
-    assert np.allclose(moved, [1e-9, 4e-9, 6e-9])
-
-
-def test_moved_edges_garbled_fails():
-    with pytest.raises(MeasurementError):
-        loop.moved_edges([1e-9, np.nan], 0.0, 1.0)
-    with pytest.raises(MeasurementError):
-        loop.moved_edges([1e-9], 0.0, -1.0)
-
-
-def test_count_kept_only_when_no_edge_meets_the_window():
-    window = (-20e-12, 20e-12)
-    release = 10e-9
-    assert loop.count_kept(release + np.array([-150e-12, 60e-12]), release + np.array([-170e-12, 40e-12]),
-                           release, window)
-    # an edge that lands inside the window, or passes right through it
-    assert not loop.count_kept(release + np.array([60e-12]), release + np.array([10e-12]), release, window)
-    assert not loop.count_kept(release + np.array([-30e-12]), release + np.array([30e-12]), release, window)
-
-
-def test_count_kept_against_a_moved_release():
-    window = (-20e-12, 20e-12)
-    release = 10e-9
-    edges = release + np.array([-150e-12, 30e-12])
-    moved = release + np.array([-170e-12, 10e-12])
-    assert not loop.count_kept(edges, moved, release, window)
-    assert loop.count_kept(edges, moved, release, window, release - 100e-12)
-    # the release moved past the edge before it
-    assert not loop.count_kept(edges, moved, release, window, release - 180e-12)
-
-
-def test_count_kept_garbled_fails():
-    with pytest.raises(MeasurementError):
-        loop.count_kept([1e-9, 2e-9], [1e-9], 0.0, (-1e-12, 1e-12))
-    with pytest.raises(MeasurementError):
-        loop.count_kept([1e-9], [1e-9], 0.0, (1e-12, -1e-12))
-    with pytest.raises(MeasurementError):
-        loop.count_kept([np.nan], [1e-9], 0.0, (-1e-12, 1e-12))
-    with pytest.raises(MeasurementError):
-        loop.count_kept([1e-9], [1e-9], 0.0, (-1e-12, 1e-12), np.nan)
-
-
 START_EDGES = np.arange(100) * DCO
 START_DELAY = 89e-12
 
@@ -389,3 +344,201 @@ def test_start_shift_counts_from_the_undelayed_edge():
 def test_start_shift_garbled_fails(edges):
     with pytest.raises(MeasurementError):
         loop.start_shift(edges, 0.1e-9, 0.5e-9, 0.4e-9, START_DELAY, DCO)
+
+
+STEP = 3.4e-4
+MOVE = 0.5 * STEP * PERIOD
+
+
+def stepped(decisions, lag=0.1):
+    """Moves of a gain run against its zero-gain pair, the code one step for each decision an interval on,
+    a tenth of each step still settling into the interval after."""
+    steps = np.r_[0.0, np.where(np.asarray(decisions[:-1]) == 1, 1.0, -1.0)]
+    return ((1 - lag) * steps + lag * np.r_[0.0, steps[:-1]]) * STEP * PERIOD
+
+
+def test_unmoved_corrections_clean_pair():
+    decisions = [1, 1, 1, 1, 1, 0, 0, 0, 0, 1, 0]
+    assert loop.unmoved_corrections(stepped(decisions)[:10], decisions, MOVE) == (0, 9)
+    # decisions that alternate still move the ring by 0.8 of a code each
+    decisions = [1, 0, 1, 0, 1, 0, 1, 0, 1, 0, 1]
+    assert loop.unmoved_corrections(stepped(decisions)[:10], decisions, MOVE) == (0, 9)
+
+
+def test_unmoved_corrections_swapped_sign_counts_every_decision():
+    decisions = np.array([1, 1, 1, 1, 1, 0, 0, 0, 0, 1, 0])
+    moves = stepped(decisions)[:10]
+    assert loop.unmoved_corrections(moves, 1 - decisions, MOVE) == (9, 9)
+    # the runs exchanged
+    assert loop.unmoved_corrections(-moves, decisions, MOVE) == (9, 9)
+
+
+def test_unmoved_corrections_judges_the_interval_one_on():
+    decisions = [1, 1, 1, 1, 1, 0, 0, 0, 0, 1, 0]
+    moves = stepped(decisions)[:10]
+    # an interval early or late, each change of decision is set against the step before or after it
+    assert loop.unmoved_corrections(moves, decisions, MOVE, delay=0) == (3, 10)
+    assert loop.unmoved_corrections(moves, decisions, MOVE, delay=2) == (1, 8)
+
+
+def test_unmoved_corrections_move_short_of_half_a_code():
+    decisions = [1, 0, 1, 0, 0]
+    # moves of 0.6, -0.4, 0.4 and -0.6 of twice the least move, then the reverse
+    moves = np.array([0.0, 0.6, -0.4, 0.4, -0.6]) * 2 * MOVE
+    assert loop.unmoved_corrections(moves, decisions, MOVE) == (2, 4)
+    moves = np.array([0.0, 0.4, -0.6, 0.6, -0.4]) * 2 * MOVE
+    assert loop.unmoved_corrections(moves, decisions, MOVE) == (2, 4)
+    assert loop.unmoved_corrections(moves, decisions, 2 * MOVE) == (4, 4)
+
+
+def test_unmoved_corrections_garbled_fails():
+    decisions = [1, 1, 1, 1, 1, 0, 0, 0]
+    moves = stepped(decisions)
+    with pytest.raises(MeasurementError):
+        loop.unmoved_corrections(np.r_[moves[:-1], np.nan], decisions, MOVE)
+    with pytest.raises(MeasurementError):
+        loop.unmoved_corrections(moves, [1, 1, 1, 1, 1, 0, 0, 2], MOVE)
+    for least in (0.0, -MOVE, np.nan):
+        with pytest.raises(MeasurementError):
+            loop.unmoved_corrections(moves, decisions, least)
+    with pytest.raises(MeasurementError):
+        loop.unmoved_corrections(moves[:1], decisions, MOVE)
+    with pytest.raises(MeasurementError):
+        loop.unmoved_corrections(moves, decisions, MOVE, delay=-1)
+    with pytest.raises(MeasurementError):
+        loop.unmoved_corrections([], decisions, MOVE)
+
+
+def rings(lag):
+    """Ring edges of a zero-gain run at 4.5625 GHz and of a run that falls behind it by lag(t)."""
+    zero = 1e-9 + DCO * np.arange(400)
+    return zero + lag(zero), zero
+
+
+def test_ring_difference_known_lag():
+    gain, zero = rings(lambda t: 3e-12 * (t - 1e-9) / 40e-9)
+    at = np.array([5e-9, 21e-9, 41e-9])
+    assert np.allclose(loop.ring_difference(gain, zero, at), 3e-12 * (at - 1e-9) / 40e-9, atol=1e-16)
+    # a ring ahead gives the other sign
+    gain, zero = rings(lambda t: -2e-12 * np.ones_like(t))
+    assert np.allclose(loop.ring_difference(gain, zero, at), -2e-12)
+    assert np.allclose(loop.ring_difference(zero, gain, at), 2e-12)
+
+
+def test_ring_difference_short_or_garbled_fails():
+    gain, zero = rings(lambda t: 1e-12 * np.ones_like(t))
+    with pytest.raises(MeasurementError):
+        loop.ring_difference(gain, zero, [zero[-1] + 1e-9])
+    with pytest.raises(MeasurementError):
+        loop.ring_difference(gain, zero, [])
+    with pytest.raises(MeasurementError):
+        loop.ring_difference(np.r_[gain[:10], np.nan, gain[11:]], zero, [5e-9])
+    # an edge missing from one run leaves the counts a cycle apart
+    with pytest.raises(MeasurementError):
+        loop.ring_difference(np.delete(gain, 50), zero, [5e-9, 30e-9])
+
+
+def test_settled_moves_known_steps():
+    # the gain run falls behind at 1.0, 1.0, then gains at 0.5 of 1.36 ps a period, each change settling over 1 ns
+    reference = 2e-9 + PERIOD * np.arange(4)
+    rates = np.array([1.0, 1.0, -0.5]) * 1.36e-12 / PERIOD
+
+    def lag(t):
+        held = np.zeros_like(t)
+        for edge, rate, before in zip(reference[:-1], rates, np.r_[0.0, rates[:-1]]):
+            inside = (t > edge) & (t <= edge + PERIOD)
+            ramp = np.clip((t - edge) / 1e-9, 0, 1)
+            held[inside] = (before + (rate - before) * ramp[inside])
+        return np.cumsum(held) * DCO
+
+    gain, zero = rings(lag)
+    moves = loop.settled_moves(gain, zero, reference, 1.5e-9, PERIOD)
+    assert np.allclose(moves, np.array([1.0, 1.0, -0.5]) * 1.36e-12, atol=0.03e-12)
+    # read from the edge itself, the settling of each change leaks into the move
+    early = loop.settled_moves(gain, zero, reference, 0.0, PERIOD)
+    assert abs(early[2] - (-0.5 * 1.36e-12)) > 0.1e-12
+    assert np.allclose(loop.settled_moves(zero, gain, reference, 1.5e-9, PERIOD), -moves, atol=0.03e-12)
+
+
+def test_settled_moves_garbled_fails():
+    gain, zero = rings(lambda t: 1e-12 * np.ones_like(t))
+    reference = 2e-9 + PERIOD * np.arange(4)
+    for settle in (PERIOD, np.nan, -1e-9):
+        with pytest.raises(MeasurementError):
+            loop.settled_moves(gain, zero, reference, settle, PERIOD)
+    with pytest.raises(MeasurementError):
+        loop.settled_moves(gain, zero, reference[:1], 1.5e-9, PERIOD)
+    with pytest.raises(MeasurementError):
+        loop.settled_moves(gain, zero, reference[::-1], 1.5e-9, PERIOD)
+    with pytest.raises(MeasurementError):
+        loop.settled_moves(gain, zero, reference, 1.5e-9, 0.0)
+    with pytest.raises(MeasurementError):
+        loop.settled_moves(gain, zero, 2e-9 + PERIOD * np.arange(40), 1.5e-9, PERIOD)
+
+
+def test_ring_frequency_through_alternating_edges():
+    # every other edge half a picosecond early, as the solver's interpolation left them
+    edges = 10e-9 + DCO * np.arange(200) - 0.45e-12 * (np.arange(200) % 2)
+    window = (10e-9 + 3.2 * DCO, 10e-9 + 75.5 * DCO)
+    assert loop.ring_frequency(edges, *window) == pytest.approx(1 / DCO, rel=5e-6)
+    # first and last edges alone miss by about 0.1 of a code of 0.034%
+    inside = edges[(edges >= window[0]) & (edges <= window[1])]
+    assert abs((inside.size - 1) / (inside[-1] - inside[0]) * DCO - 1) > 2.5e-5
+    slower = 10e-9 + 1.001 * DCO * np.arange(200)
+    assert loop.ring_frequency(slower, *window) == pytest.approx(1 / (1.001 * DCO), rel=1e-9)
+
+
+def test_ring_frequency_garbled_fails():
+    edges = 10e-9 + DCO * np.arange(50)
+    with pytest.raises(MeasurementError):
+        loop.ring_frequency(edges, 20e-9, 10e-9)
+    with pytest.raises(MeasurementError):
+        loop.ring_frequency(edges, 10e-9, 10.3e-9)
+    with pytest.raises(MeasurementError):
+        loop.ring_frequency(np.r_[edges[:5], np.nan, edges[6:]], 10e-9, 20e-9)
+    with pytest.raises(MeasurementError):
+        loop.ring_frequency(edges, np.nan, 20e-9)
+
+
+@pytest.mark.parametrize("excess", [0.3, -0.3, 0.05, 0.0])
+def test_preset_error_in_codes(excess):
+    target = 4.5625e9
+    assert loop.preset_error(target * (1 + excess * STEP), target, STEP) == pytest.approx(excess, abs=1e-9)
+    # a ring 0.1% fast is about three codes high, and its inverse about as low
+    assert loop.preset_error(1.001 * target, target, STEP) == pytest.approx(2.94, abs=0.01)
+    assert loop.preset_error(target, 1.001 * target, STEP) == pytest.approx(-2.94, abs=0.01)
+
+
+@pytest.mark.parametrize("values", [(np.nan, 4.5e9, STEP), (4.5e9, 0.0, STEP), (4.5e9, 4.5e9, 0.0),
+                                    (4.5e9, 4.5e9, -STEP), (-4.5e9, 4.5e9, STEP), (4.5e9, np.inf, STEP)])
+def test_preset_error_garbled_fails(values):
+    with pytest.raises(MeasurementError):
+        loop.preset_error(*values)
+
+
+def test_word_parts_sixteen_bits():
+    assert loop.word_parts(18.25) == (18, 16384)
+    assert loop.word_parts(16 + 1 / 64) == (16, 1024)
+    assert loop.word_parts(18.2515) == (18, 16482)
+    assert loop.word_parts(18.9999999) == (19, 0)
+    for word in (np.nan, "18.25x", None, 15.99, 20.01):
+        with pytest.raises(MeasurementError):
+            loop.word_parts(word)
+
+
+def test_dtc_code_follows_the_residue():
+    # G (1 - r) at 18.25 with G = 133: r of 1/4, 1/2, 3/4 and 0, and again
+    assert [loop.dtc_code(18.25, 133, step) for step in range(1, 9)] == [100, 67, 33, 133] * 2
+    assert [loop.dtc_code(18.75, 133, step) for step in range(1, 5)] == [33, 67, 100, 133]
+    # a word a little above 18.25 leaves the residue higher, so the code lower, as the steps go on
+    assert loop.dtc_code(18.3, 133, 1) == 93
+    assert loop.dtc_code(18.2515, 104, 1) == 78
+    assert loop.dtc_code(18.0, 133, 3) == 133
+
+
+def test_dtc_code_garbled_fails():
+    for gain, step in ((256, 1), (-1, 1), (133.0, 1), (133, 0), (133, 1.5)):
+        with pytest.raises(MeasurementError):
+            loop.dtc_code(18.25, gain, step)
+    with pytest.raises(MeasurementError):
+        loop.dtc_code("x", 133, 1)

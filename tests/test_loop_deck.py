@@ -40,7 +40,7 @@ def transistor_deck(monkeypatch, kit=KIT):
     monkeypatch.setattr(deck.spice, "header", lambda levels=(): "* header\n")
     blocks = {block: "transistor" for block in ("dco", "divider", "dtc", "saff", "dco_counter")}
     settings = bench.registers(18.25, 20, 100, 3, 150, 3, kp=0)
-    return deck.loop("start", blocks, None, "logic.vvp", settings, "", "", 40e-9, kit)
+    return deck.loop("start", blocks, None, "logic.vvp", settings, "", 40e-9, kit)
 
 
 def test_logic_bits_into_transistor_blocks_take_the_kit_driver(monkeypatch):
@@ -59,7 +59,7 @@ def test_logic_bits_into_transistor_blocks_take_the_kit_driver(monkeypatch):
 def test_stand_in_blocks_keep_plain_bridge_outputs(monkeypatch):
     monkeypatch.setattr(deck.spice, "header", lambda levels=(): "* header\n")
     settings = bench.registers(18.25, 20, 100, 0, 150, 1)
-    text = deck.loop("settling", bench.SETTLING, None, "logic.vvp", settings, "", "", 40e-9, KIT)
+    text = deck.loop("settling", bench.SETTLING, None, "logic.vvp", settings, "f0=5e9 read=0", 40e-9, KIT)
     outputs = re.search(r"Aoutputs \[(.*?)\] \[(.*?)\] logic_out", text).group(2).split()
     assert "fine0" in outputs and "p3" in outputs and "div_rst" in outputs
     assert "rdrive_code0 code0_l code0 1500.0" in text
@@ -83,10 +83,18 @@ def test_stepped_bits_ramp_at_each_dwell():
     assert low == "vdrive_b0 b0_drive vss pwl(0 0 8e-09 0 8.025e-09 {vdd})"
 
 
-def test_start_runs_dither_with_zero_gains():
-    settings = bench.registers(18.25, 20, 100, 3, 150, bench.TRACKING_GEAR, kp=0)
-    assert settings["kp"] == 0 and settings["gear"] == 3 and settings["fraction"] == 3
+def test_start_and_zero_gain_runs_take_both_gains_to_zero():
+    settings = bench.registers(18.25, 20, 100, 0, 150, bench.TRACKING_GEAR, kp=0)
+    assert settings["kp"] == 0 and settings["gear"] == 3 and settings["fraction"] == 0
     assert bench.registers(18.25, 20, 100, 3, 150, 3)["kp"] == bench.TRACK_GAIN
+
+
+def test_gain_run_stays_in_gear_2():
+    settings = bench.registers(18.2875, 20, 100, 0, 150, bench.PAIR_GEAR)
+    assert settings["gear"] == 2 and settings["fraction"] == 0
+    assert settings["nfrac"] == 18842
+    # the sequencer holds each gear below tracking for at least 16 cycles, and the pair runs 13 from the release
+    assert settings["length"] >= max(16, bench.PRESET_CYCLES + bench.TRANSISTOR_CYCLES + 1)
 
 
 def dithered_vectors(frequency, codes, vdd=0.7, binary=122):
@@ -106,65 +114,60 @@ def dithered_vectors(frequency, codes, vdd=0.7, binary=122):
     return vectors
 
 
-def test_dithered_frequency_and_mean_code():
-    frequency, mean, codes = bench.dithered_frequency(dithered_vectors(4.5e9, [123, 124, 123, 124, 124]), 0.7,
-                                                     cycles=3)
+def test_running_frequency_and_mean_code():
+    vectors = dithered_vectors(4.5e9, [123, 124, 123, 124, 124])
+    frequency, mean, codes = bench.running_frequency(vectors, 0.7, cycles=3, skipped=0)
     assert frequency == pytest.approx(4.5e9, rel=2e-4)
     assert list(codes) == [123, 124, 123]
     assert mean == pytest.approx(123 + 1 / 3)
+    # the first cycle left out
+    frequency, mean, codes = bench.running_frequency(vectors, 0.7, cycles=4, skipped=1)
+    assert list(codes) == [124, 123, 124]
+    assert mean == pytest.approx(123 + 2 / 3)
 
 
 @pytest.mark.parametrize("missing", ["v(fine3)", "v(unary3)"])
-def test_dithered_frequency_fails_on_a_missing_bit(missing):
+def test_running_frequency_fails_on_a_missing_bit(missing):
     vectors = dithered_vectors(4.5e9, [123, 124, 123, 124])
     del vectors[missing]
     with pytest.raises(SimulationError):
-        bench.dithered_frequency(Vectors(vectors, "start.raw"), 0.7, cycles=3)
+        bench.running_frequency(Vectors(vectors, "start.raw"), 0.7, cycles=3)
 
 
 def test_fast_runs_start_with_their_own_sets():
     settling = [deck.SOLVER[attempt] for attempt in bench.RUN_SOLVER[("fast", "settling")]]
-    assert "chgtol=1e-16" in settling[0][0] and settling[0][1] == "7p"
-    # its fallbacks are the same tolerance at 5 and 3 ps, then the tighter one
-    assert "chgtol=1e-16" in settling[1][0] and settling[1][1] == "5p"
-    assert "chgtol=1e-16" in settling[2][0] and settling[2][1] == "3p"
-    assert "chgtol=1e-17" in settling[3][0]
+    assert "chgtol=1e-16" in settling[0][0] and settling[0][1] == "5p"
+    # its fallbacks are the same tolerance at 3 ps, then the tighter one
+    assert "chgtol=1e-16" in settling[1][0] and settling[1][1] == "3p"
+    assert "chgtol=1e-17" in settling[2][0]
+    # its start run places the first compare under the run's own sets
+    assert bench.RUN_SOLVER[("fast", "settling_start")] == bench.RUN_SOLVER[("fast", "settling")]
     transistor = deck.SOLVER[bench.RUN_SOLVER[("fast", "transistor")][0]]
     assert "chgtol" not in transistor[0] and transistor[1] == "1.75p"
 
 
 def test_the_corners_first_sets_are_never_a_fallback():
-    assert deck.FALLBACK == len(deck.SOLVER) - 4
-    assert [cap for _, cap in deck.SOLVER[deck.FALLBACK:]] == ["5p", "7p", "1.75p", "3p"]
+    assert deck.FALLBACK == len(deck.SOLVER) - 3
+    assert [cap for _, cap in deck.SOLVER[deck.FALLBACK:]] == ["5p", "1.75p", "3p"]
     for order in bench.RUN_SOLVER.values():
-        assert not set(order[1:]) & {deck.FALLBACK + 1, deck.FALLBACK + 2, deck.FALLBACK + 3}
+        assert not set(order[1:]) & {deck.FALLBACK + 1, deck.FALLBACK + 2}
+    # tt's settling run under a tenth of the default charge tolerance, slow's under the fourth set
+    tt = bench.RUN_SOLVER[("tt", "settling")]
+    assert tt[0] == deck.FALLBACK + 2 and "chgtol=1e-15" in deck.SOLVER[tt[0]][0]
     slow = bench.RUN_SOLVER[("slow", "settling")]
-    assert slow[0] == deck.FALLBACK + 3 and "chgtol=1e-15" in deck.SOLVER[slow[0]][0]
-    assert list(slow[1:]) == list(range(deck.FALLBACK))
-    # the slow start run under the fourth set, the fast one under the settling run's own
+    assert slow == (3, 0, 1, 2, 4) and "chgtol=1e-16" in deck.SOLVER[slow[0]][0]
+    # the slow start run under the fourth set and the fast settling run under 5 ps
     assert "chgtol=1e-16" in deck.SOLVER[bench.RUN_SOLVER[("slow", "settling_start")][0]][0]
-    assert bench.RUN_SOLVER[("fast", "settling_start")] == bench.RUN_SOLVER[("fast", "settling")]
-    assert ("tt", "settling_start") not in bench.RUN_SOLVER
-    assert bench.RUN_SOLVER[("fast", "settling")][:2] == (deck.FALLBACK + 1, deck.FALLBACK)
-    assert bench.RUN_SOLVER[("fast", "transistor")][:2] == (deck.FALLBACK + 2, 2)
+    assert bench.RUN_SOLVER[("tt", "settling_start")] == tt == (deck.FALLBACK + 2, 3, 4)
+    assert bench.RUN_SOLVER[("fast", "settling")][0] == deck.FALLBACK
+    assert bench.RUN_SOLVER[("fast", "transistor")][:2] == (deck.FALLBACK + 1, 2)
 
 
 def settling_deck(monkeypatch, attempt):
     monkeypatch.setattr(deck.spice, "header", lambda levels=(): "* header\n")
     settings = bench.registers(18.25, 20, 100, 3, 150, 1)
-    return deck.loop("settling", bench.SETTLING, "dco.osdi", "logic.vvp", settings, "", "", 40e-9, KIT,
+    return deck.loop("settling", bench.SETTLING, "dco.osdi", "logic.vvp", settings, "", 40e-9, KIT,
                      attempt=attempt)
-
-
-def test_only_the_first_fast_settling_set_raises_the_truncation_tolerance(monkeypatch):
-    text = settling_deck(monkeypatch, 6)
-    control = text[text.index(".control"):].splitlines()
-    assert control.index("set xtrtol=2") < control.index("run")
-    assert ".tran 2p 4e-08 0 7p uic" in text
-    for attempt in range(6):
-        assert "xtrtol" not in settling_deck(monkeypatch, attempt)
-    blocks = {block: "standin" for block in bench.SETTLING}
-    assert "xtrtol" not in deck.control(blocks, "dco.osdi", "fit", 6)
 
 
 def test_a_step_failure_repeats_with_the_next_set(tmp_path, monkeypatch):
@@ -175,15 +178,20 @@ def test_a_step_failure_repeats_with_the_next_set(tmp_path, monkeypatch):
         (folder / (name + ".log")).write_text("doAnalyses: TRAN:  Timestep too small")
         if len(tried) < 3:
             raise SimulationError("stopped")
-        return {"time": [0.0, stop]}
+        return Vectors({"time": [0.0, stop]}, name)
 
     monkeypatch.setattr(bench.spice, "run", run)
     monkeypatch.setattr(bench.spice, "corner", lambda: {"corner": "fast"})
-    bench.simulate(lambda attempt: str(attempt), tmp_path, "settling", 1e-9)
-    assert tried == ["6", "5", "3"]
+    assert bench.simulate(lambda attempt: str(attempt), tmp_path, "settling_start", 1e-9).solver_set == 4
+    assert tried == ["5", "3", "4"]
     tried.clear()
     bench.simulate(lambda attempt: str(attempt), tmp_path, "dco_band16_fine128", 1e-9)
     assert tried == ["1", "2", "3"]
+
+    # the second run of a pair starts under the first one's set
+    tried.clear()
+    assert bench.simulate(lambda attempt: str(attempt), tmp_path, "transistor", 1e-9, first=2).solver_set == 4
+    assert tried == ["2", "3", "4"]
 
 
 def loop_result(errors, decisions):
@@ -203,54 +211,51 @@ def test_report_judges_signs_only_with_a_balance(capsys):
     assert "sign errors 1, judged compares 2" in judged
 
 
-def start_vectors(lead, error=-80e-12, frequency=4.5625e9, vdd=0.7):
-    """A start run's tap, with a tap edge lead after the release, and its DTC and divider edges."""
+def start_vectors(code, error=-80e-12, vdd=0.7):
+    """A start run's DTC and divider edges at the release and the first compare, with code on the DTC's bus."""
     release = bench.reference_edge(bench.RELEASE_EDGE) + 100e-12
     clock = bench.reference_edge(bench.FIRST_COMPARE) + 100e-12
-    time = np.arange(0, clock + 2e-9, 0.5e-12)
-    phase = frequency * (time - release - lead)
-    vectors = {"time": time, "v(tap)": vdd * ((phase % 1) < 0.5)}
+    time = np.arange(0, clock + 2e-9, 1e-12)
     pulses = ((time >= release) & (time < release + 1e-9)) | ((time >= clock) & (time < clock + 1e-9))
-    vectors["v(dtc_out)"] = vdd * pulses
-    vectors["v(div_out)"] = vdd * ((time >= clock + error) & (time < clock + error + 1e-9))
-    return vectors, clock
+    vectors = {"time": time, "v(dtc_out)": vdd * pulses,
+               "v(div_out)": vdd * ((time >= clock + error) & (time < clock + error + 1e-9))}
+    # the bus takes code at the falling edge before the release, and the next one after it
+    changes = release - 2.2e-9, release + 1.8e-9
+    applied = np.where((time >= changes[0]) & (time < changes[1]), code, 255 - code)
+    for bit in range(8):
+        vectors["v(code%d)" % bit] = vdd * ((applied >> bit) & 1)
+    return Vectors(vectors, "start.raw"), clock
 
 
-def test_moved_compare_scales_the_divider_edge():
-    vectors, _ = start_vectors(60e-12)
-    held = 4.5625e9
-    moved, release_moves = bench.moved_compare(vectors, 0.7, held, held * 1.003)
-    error, clock, _ = bench.first_compare(vectors, 0.7)
-    anchor = bench.reference_edge(0) + bench.PRESET_SETTLED
-    expected = anchor + (clock + error - anchor) / 1.003 - clock
-    assert error == pytest.approx(-80e-12, abs=1e-12)
-    assert moved == pytest.approx(expected, abs=0.01e-12)
-    assert not release_moves
-    # a faster ring brings the divider edge earlier
-    assert moved < -100e-12
-    assert bench.moved_compare(vectors, 0.7, held, held) == (pytest.approx(error, abs=1e-16), False)
+def test_release_code_reads_the_bus_before_the_release_edge():
+    vectors, clock = start_vectors(100)
+    assert bench.release_code(vectors, 0.7, clock) == 100
+    vectors, clock = start_vectors(33)
+    assert bench.release_code(vectors, 0.7, clock) == 33
 
 
-def test_moved_compare_moves_the_release_past_a_near_edge():
-    # the tap edge 30 ps after the release comes 9 ps after it, and 116 ps after the release moved by -107 ps
-    vectors, _ = start_vectors(30e-12)
-    moved, release_moves = bench.moved_compare(vectors, 0.7, 4.5625e9, 4.5625e9 * 1.003)
-    assert release_moves
-    assert moved == pytest.approx(-113e-12, abs=1.5e-12)
-
-
-def test_moved_compare_refuses_an_edge_near_the_release():
-    # a moved compare near LOCK_PHASE_ERROR leaves the release where the edge meets it
-    vectors, _ = start_vectors(30e-12, error=27e-12)
-    assert bench.moved_compare(vectors, 0.7, 4.5625e9, 4.5625e9 * 1.003) is None
-
-
-def test_moved_compare_without_a_release_fails():
-    vectors, _ = start_vectors(60e-12)
-    vectors["v(dtc_out)"] = np.where(vectors["time"] < bench.reference_edge(bench.FIRST_COMPARE), 0.0,
-                                     vectors["v(dtc_out)"])
+def test_release_code_without_a_release_fails():
+    vectors, clock = start_vectors(100)
+    vectors["v(dtc_out)"] = np.where(vectors["time"] < clock - 1e-9, 0.0, vectors["v(dtc_out)"])
     with pytest.raises(SimulationError):
-        bench.moved_compare(vectors, 0.7, 4.5625e9, 4.5625e9 * 1.003)
+        bench.release_code(vectors, 0.7, clock)
+    vectors, clock = start_vectors(100)
+    del vectors["v(code4)"]
+    with pytest.raises(SimulationError):
+        bench.release_code(vectors, 0.7, clock)
+
+
+def test_pair_word_in_sixteen_fraction_bits():
+    word = bench.pair_word(4.5723e9)
+    assert word * 65536 == int(word * 65536)
+    assert word == pytest.approx(4.5723e9 * deck.REFERENCE_PERIOD, abs=1e-5)
+    assert bench.pair_word(4.5625e9) == 18.25
+
+
+def test_klu_only_where_every_block_is_transistors(monkeypatch):
+    assert ".options abstol=1e-10 cshunt=1e-17 klu" in transistor_deck(monkeypatch).splitlines()
+    assert " klu" not in settling_deck(monkeypatch, 0)
+    assert deck.options(bench.SETTLING, 7).endswith("chgtol=1e-15")
 
 
 def test_dco_fit_deck_holds_two_unit_cells_on(monkeypatch):
@@ -259,5 +264,110 @@ def test_dco_fit_deck_holds_two_unit_cells_on(monkeypatch):
     levels = {line.split()[0][len("vdrive_"):]: line.split("pwl(0 ")[1].rstrip(")") for line in lines
               if line.startswith("vdrive_unary")}
     assert levels == {"unary%d" % cell: "{vdd}" if cell < 2 else "0" for cell in range(4)}
-    instance = next(line for line in lines if line.startswith("Xdco "))
-    assert instance.split()[15:19] == deck.bits("unary", 4)
+    assert ".include %s" % (deck.HERE / "dco_code.sp") in lines
+
+
+def instance(circuit, name):
+    """The ports of one instance in a circuit deck of the bench, continuation lines joined."""
+    text = (deck.HERE / (circuit + ".sp")).read_text().replace("\n+", "")
+    line = next(line for line in text.splitlines() if line.split() and line.split()[0] == name)
+    return line.split()[1:]
+
+
+@pytest.mark.parametrize("circuit", ["settling", "transistor", "dco_code"])
+def test_every_dco_holds_its_unit_cells(circuit):
+    assert instance(circuit, "Xdco")[14:18] == deck.bits("unary", 4)
+
+
+def test_loop_decks_pick_their_circuit(monkeypatch):
+    text = transistor_deck(monkeypatch)
+    assert ".include %s" % (deck.HERE / "transistor.sp") in text.splitlines()
+    monkeypatch.setattr(deck.spice, "header", lambda levels=(): "* header\n")
+    settings = bench.registers(18.25, 20, 100, 0, 150, 1)
+    text = deck.loop("settling", bench.SETTLING, None, "logic.vvp", settings, "f0=5e9 read=0", 40e-9, KIT)
+    assert ".include %s" % (deck.HERE / "settling.sp") in text.splitlines()
+    assert ".param f0=5e9 read=0" in text.splitlines()
+    mixed = dict(bench.SETTLING, divider="transistor")
+    with pytest.raises(SimulationError):
+        deck.loop("mixed", mixed, None, "logic.vvp", settings, "", 40e-9, KIT)
+
+
+def test_settling_stand_ins_take_their_fitted_parameters():
+    assert instance("settling", "Xdco")[-4:] == ["f0={f0}", "band_step=0", "fine_step={fine_step}", "fc={fc}",
+                                                "phase0={phase0}"][-4:]
+    assert instance("settling", "Xdivider")[-2:] == ["edge_delay={edge_delay}", "read={read}"]
+    assert bench.divider_parameters({"delay": 89.18e-12, "read": 0}) == "edge_delay=8.918e-11 read=0"
+    names = [item.split("=")[0] for item in bench.dco_parameters(4.5e9, 3.5e-4, 0.1, 4.5625e9).split()]
+    assert names == ["f0", "fine_step", "fc", "phase0"]
+
+
+PRESET = (0.0216, 0.0104, -0.0469)
+
+
+def test_dtc_decks_start_the_reference_at_its_preset(monkeypatch):
+    monkeypatch.setattr(deck.spice, "header", lambda levels=(): "* header\n")
+    settings = bench.registers(18.25, 20, 100, 0, 150, 3, kp=0)
+    lines = deck.loop("start", bench.TRANSISTOR, None, "logic.vvp", settings, "", 40e-9, KIT,
+                      preset=PRESET).splitlines()
+    preset = next(line for line in lines if line.startswith(".ic v(xdtc.amp)"))
+    assert "v(i_dtc)=0.0104" in preset and "v(xdtc.sense)=-0.0469" in preset
+    # the loop decks hold code 0 in the capture latches up to the release
+    assert "v(xdtc.hold7)=0" in preset and "{vdd}" not in preset
+    saved = next(line for line in lines if line.startswith(".save")).split()
+    assert {"v(xdtc.amp)", "v(i_dtc)", "v(xdtc.sense)"} <= set(saved)
+    lines = deck.dtc_sweep("table", [255, 0, 128], KIT, preset=PRESET).splitlines()
+    preset = next(line for line in lines if line.startswith(".ic v(xdtc.amp)"))
+    assert all("v(xdtc.hold%d)={vdd}" % bit in preset for bit in range(8))
+    assert not any(line.startswith(".ic v(xdtc") for line in deck.dtc_sweep("table", [0], KIT).splitlines())
+
+
+def reference_states(errors):
+    """A run whose slow nodes sit at the settled state plus errors (volts, one row a cycle) before each edge."""
+    time = np.arange(0, 30e-9, 10e-12)
+    settled = np.array([0.3378, 0.3096, 0.3884])
+    values = np.tile(settled, (time.size, 1))
+    for cycle, error in enumerate(errors):
+        edge = deck.REFERENCE_DELAY + cycle * deck.REFERENCE_PERIOD
+        values[(time > edge - 1e-9) & (time <= edge + 1e-9)] += error
+    vectors = {"time": time}
+    vectors.update({wave: values[:, k] for k, wave in enumerate(deck.DTC_WAVES)})
+    return Vectors(vectors, "run.raw"), (np.zeros(3), settled)
+
+
+def test_a_run_starting_off_the_settled_state_fails():
+    vectors, start = reference_states([[10e-6, 0, 20e-6], [0, -30e-6, 0]])
+    assert bench.started(vectors, start, "run") is vectors
+    for error in ([80e-6, 0, 0], [0, -60e-6, 0], [0, 0, 200e-6]):
+        vectors, start = reference_states([[0, 0, 0], [0, 0, 0], error])
+        with pytest.raises(SimulationError):
+            bench.started(vectors, start, "run")
+    vectors, start = reference_states([])
+    del vectors["v(xdtc.sense)"]
+    with pytest.raises(SimulationError):
+        bench.started(vectors, start, "run")
+
+
+def test_first_band_fitted_lies_clear_of_the_carry():
+    # the tt run's two band frequencies at mid code, the target at 4.5625 GHz
+    periods = [1 / 5.3160e9, 1 / 3.1942e9]
+    band = bench.first_band(periods, (16, 40), 4.5625e9)
+    slope = (periods[1] - periods[0]) / 24
+    code = 128 + (4.5625e9 * (periods[0] + slope * (band - 16)) - 1) / bench.NOMINAL_STEP
+    assert band == 21 and abs(code - 62.4) < 0.1
+    # a faster ring at both bands moves the target to slower bands
+    assert bench.first_band([p * 0.9 for p in periods], (16, 40), 4.5625e9) > band
+    with pytest.raises(SimulationError):
+        bench.first_band(periods[::-1], (16, 40), 4.5625e9)
+
+
+def test_start_check_stops_before_the_first_moved_edge():
+    # the second cycle's state is off, so a check that reads it must fail
+    vectors, start = reference_states([[0, 0, 0], [0, 0, 400e-6]])
+    with pytest.raises(SimulationError):
+        bench.started(vectors, start, "run")
+    first_move = deck.REFERENCE_DELAY + deck.REFERENCE_PERIOD / 4
+    assert bench.started(vectors, start, "run", [(first_move, -70e-12)]) is vectors
+    with pytest.raises(SimulationError):
+        bench.started(vectors, start, "run", [(first_move + deck.REFERENCE_PERIOD, -70e-12)])
+    with pytest.raises(SimulationError):
+        bench.started(vectors, start, "run", [(0.0, 50e-12)])
