@@ -187,17 +187,17 @@ The two-run transistor loop, the phase-domain model, the cold start, lock detect
      - A band MSB flip in gear 1 of a cold start (lock testbench, Icarus) left the loop on band 61, 37% slow, for 8.4 us and on. Loss of lock is armed only once lock is declared, detection runs only in tracking, and the stall watchdog covers warm starts alone. The same flip just before the first lock on the preset path also strands the loop.
      - high
      - Loss of lock armed from the first release after every start by the count check in gears 1 to 3, and a watchdog on every start.
-     - Not built yet. Icarus and logic-bench cases of a band MSB flip in gear 1, in gear 2 and just before the first lock, each relocked within the relock limit, and a start that never locks.
+     - The count checks run from gear 1 after every release, and a start watchdog restarts a cold, full or preset start without lock after 1024 cycles and a warm restart after 384, with the cause and count in STATUS (rtl/lock_detect.sv, rtl/sequencer.sv). tests/test_rtl_lock.py (Icarus, behavioural DCO): band MSB and bit-0 flips in gear 1, in gear 2 and in tracking before the first lock, at release phases of -0.5, 0 and +0.5 DCO period, each relocked within 1 us (164 to 684 ns over every flip case, same run), a start that never locks and a DCO held off its band, each restarted by the watchdog and reported. The logic bench closed around the model runs a flip in gear 1, in gear 2 and just before the first lock and the watchdog case (relock_gear1 231.9 ns, relock_gear2 199.9 ns, relock_first_lock 183.9 ns, and the watchdog's restart at reference edge 1024, with no failed check, logic bench in the clean-clone .ci/run of commit 5f4e4bd, model parameters of tt).
    * - 2
      - Bandwidth of 7.09 MHz at tt against 6.5. With an exact gain the sigma_t window alone spans 3.62 to 6.16 MHz, so the other factors may be off by only -4.1% to +5.5%, while the two 32-cycle counts are off by 9 to 12%, the Kp step by 4.5 to 6%, the chord between codes 32 and 224 differs from the local gain by -4% to +7%, and D is taken as 2 where the transistor fine path settles in about 1.5 ns.
      - high
      - Kp in steps of 1% or finer, count windows of at least 140 cycles or a counter of every DCO cycle, the chord corrected to the local gain by the fitted fine shape, and D measured on transistors.
-     - Not built yet. The model's bandwidth and phase margin at every corner and at 4.0, 4.5 and 5.0 GHz, with the count error and D printed.
+     - track_gain and found_gain in 2^-12 code (a step of 0.2% at Kp of 1/8 code), fine-gain counts of 144 cycles at codes 0 and 255 with the preset on the bent fine curve and the shape -0.083 (rtl/fine_gain.sv), and D measured on transistors by a paired fine-code step. The model bench at 4.0, 4.5 and 5.0 GHz and both ends of the sigma_t window gave bandwidths of 3.609 to 6.309, 3.612 to 6.363 and 3.607 to 6.316 MHz and margins of at least 57.90, 57.66 and 58.10 deg at tt, slow and fast, with count errors of 1.49 to 1.90%, shape-corrected gain errors of -0.58 to +0.54% and D of 2.05 to 2.15 cycles (model bench runs tt_2, slow_3 and fast_1 of merge commit 995c5c9, model with schematic parameters).
    * - 3
      - Relock was measured only from a divider release with zero phase error. With the release 0.45 DCO period off, a bit-0 flip took 1056 ns to a 20-compare mean under 5 ps, over the 1 us row, because the integrator's 16-cycle mean handed tracking a biased value.
      - high
      - The handover loads the mean of the whole filter output, and relock and cold lock are run at release phases of -0.5, 0 and +0.5 DCO period.
-     - Not built yet. The model's relock at each release phase after band MSB and bit-0 flips.
+     - Each handover loads the mean of the whole filter output over 32 cycles (rtl/loop_filter.sv, tests/test_rtl_cold.py). The model's relock after band MSB and bit-0 flips at release phases of -0.5, 0 and +0.5 DCO period, worst 567.9, 595.9 and 439.9 ns at tt, slow and fast (same runs), and the Icarus relock cases at the same three phases (tests/test_rtl_lock.py).
    * - 4
      - A 1 pC strike on the fine DAC's gate line (i_unit, the drain of its PMOS reference diode) pushed the 0.55 pF line up, and only the bias sink's 76 uA (49.6 uA at slow) pulled it back, so the DCO period was still 4.9 to 5.2% off at slow 10 ns after onset. A 1 pC strike on pgate turned the fine cell's head off for about nine DCO cycles. The kit's cards have no junctions, so a struck node swung to several volts and some strikes stopped the simulator.
      - high
@@ -212,7 +212,7 @@ The two-run transistor loop, the phase-domain model, the cold start, lock detect
      - CI cost. The rows built so far cost 428 CPU-minutes and 71 minutes elapsed on eight cores in a clean-clone run, the dco bench at slow with doubled wires did not finish in its 30 minutes, and the strike, mismatch, jitter, spur, logic and flow benches sized as first planned add about 1,100 CPU-minutes. Tap loads of whole next blocks cost 3.9 to 6.9 times a first stage, and the model and power benches redo searches that other runs make.
      - high
      - The CI budget table of the plan, met by cheaper decks and never by a dropped row, corner or check.
-     - Tap loads of first gates (benches/tap_loads.sp) in every DCO tuning deck, each next stage loaded by the gates that the real one drives. Against the whole blocks in the same band table at tt, every band's frequency moved by less than 0.07%, its share by less than 0.1%, f_low, f_high and fine_share by less than 0.03%, and each band's mean fine step over 40 periods by at most 0.024% (note: DCO tuning decks with the tap on first gates). Band bits 0 to 3 of the tuning decks, the loop's code, ratio and reset bits, the balance's code bits, the dtc sweep's detector data and the power deck's static bits come from the kit driver (mayvane/driver.py, tests/test_driver.py), each compared once at tt with the kit cells it replaced (notes: Logic bits into the loop's transistor blocks by the kit driver, Tuning decks within the CI budget, Detector balance with its code bits on the kit driver, DTC bench cost at the corners and crossings, Power bench CPU time), and the power deck's logic inputs are loaded by the kit input's capacitance, which the bench measures (tests/test_power.py). Each corner starts with the solver set that runs it, tuning decks take 50 steps a period of their fastest band, and a code run shares its band's step (note: Time steps of the band table). The dco, power and model benches take their codes from a probe and their own few runs (note: Codes of 4.0, 4.5 and 5.0 GHz from the band table). Runs that no row judges are not made: the dco bench at wire scale 2 runs only its band table, the loop bench there only its settling run, and the dtc bench at the crossings only its code sweep. In the clean-clone run of commit 009cef2 the benches took 201.3 CPU-minutes and the whole run 28.0 minutes elapsed, no bench more than 1289 CPU-s at a corner, with every row met before met again; the dtc bench was 6.5 minutes over its own line of 45. In the clean-clone run of commit bee7c1f, with the loop's divider fit (6.4 CPU-minutes), the benches took 204.8 CPU-minutes and the whole run 29.0 minutes, no bench more than 1389 CPU-s at a corner, with the dtc bench 4.8 minutes over its line of 45 and the loop 4.4 over its line of 75; the same benches took 231.0 CPU-minutes in the run of a7f99b6 just before, on a more loaded machine (README, section CPU time).
+     - Tap loads of first gates (benches/tap_loads.sp) in every DCO tuning deck, each next stage loaded by the gates that the real one drives. Against the whole blocks in the same band table at tt, every band's frequency moved by less than 0.07%, its share by less than 0.1%, f_low, f_high and fine_share by less than 0.03%, and each band's mean fine step over 40 periods by at most 0.024% (note: DCO tuning decks with the tap on first gates). Band bits 0 to 3 of the tuning decks, the loop's code, ratio and reset bits, the balance's code bits, the dtc sweep's detector data and the power deck's static bits come from the kit driver (mayvane/driver.py, tests/test_driver.py), each compared once at tt with the kit cells it replaced (notes: Logic bits into the loop's transistor blocks by the kit driver, Tuning decks within the CI budget, Detector balance with its code bits on the kit driver, DTC bench cost at the corners and crossings, Power bench CPU time), and the power deck's logic inputs are loaded by the kit input's capacitance, which the bench measures (tests/test_power.py). Each corner starts with the solver set that runs it, tuning decks take 50 steps a period of their fastest band, and a code run shares its band's step (note: Time steps of the band table). The dco, power and model benches take their codes from a probe and their own few runs (note: Codes of 4.0, 4.5 and 5.0 GHz from the band table). Runs that no row judges are not made: the dco bench at wire scale 2 runs only its band table, the loop bench there only its settling run, and the dtc bench at the crossings only its code sweep. In the clean-clone run of commit 009cef2 the benches took 201.3 CPU-minutes and the whole run 28.0 minutes elapsed, no bench more than 1289 CPU-s at a corner, with every row met before met again; the dtc bench was 6.5 minutes over its own line of 45. In the clean-clone run of commit bee7c1f, with the loop's divider fit (6.4 CPU-minutes), the benches took 204.8 CPU-minutes and the whole run 29.0 minutes, no bench more than 1389 CPU-s at a corner, with the dtc bench 4.8 minutes over its line of 45 and the loop 4.4 over its line of 75; the same benches took 231.0 CPU-minutes in the run of a7f99b6 just before, on a more loaded machine (README, section CPU time). With the DTC's switched-capacitor reference, the fine DAC's unit cells, the loop's transistor pair and the model's spur added, the benches took 336.7 CPU-minutes in the clean-clone run of commit 5f4e4bd, the dco bench 28.6 within its 30 but the dtc (75.7 against 45), loop (129.2 against 80), model (85.5 against 55) and power with blocks (13.1 against 10) over, and its spec stage 54.7 minutes elapsed. These stand open in signoff/pending.
    * - 7
      - The settling runs count detector decisions against errors over 1 ps about zero, while the loop settles about the detector's balance (settling mean -1.30 ps at tt against a balance of +0.03 ps), so 31 of 95 compares at tt counted against. At slow the transistor run's error climbed from -3.2 to +21.8 ps in ten cycles, because its preset came from start runs with the code held while the run dithers.
      - medium
@@ -222,9 +222,34 @@ The two-run transistor loop, the phase-domain model, the cold start, lock detect
      - The DTC's LSB follows R times C. The four crossings span 3.34 times in mean LSB where 3.0 fits a 250 ps range and a 3 ps step, so two crossing rows cannot both be met with any trim of the present tail.
      - high
      - A switched-capacitor reference for the tail current, so that the LSB is a ratio of capacitors times the reference period.
-     - Not built yet. The dtc crossing rows at all four crossings.
+     - The DTC's tail now follows a switched-capacitor reference, with every device at 20 nm (spice/dtc.sp, note: DTC tail current from a switched-capacitor reference). The dtc rows are met at tt, slow and fast and at all four crossings: ranges of 397.8, 483.8 and 372.7 ps and largest steps of 1.58, 1.93 and 1.50 ps at tt, slow and fast, 441.3 ps and 1.77 ps at slow and -40 C, 405.3 ps and 1.60 ps at fast, 125 C and 0.665 V, and 373.0 ps and 1.48 ps at fast with both passives 1.2, a spread of 1.30 times in LSB over the six settings (dtc bench runs b1 of the settled start's revision and again in the clean-clone .ci/run of commit 5f4e4bd, schematic; note: DTC bench cost with the settled start).
    * - 9
      - `make`, the main job, runs the loop bench at tt (about 25 CPU-minutes) and exits non-zero while two loop rows are unbuilt. Two pending reasons describe the model as unbuilt and cite a test for relock figures that it does not make.
      - low
      - A default target that runs and passes on a fresh machine, and exact pending reasons.
      - `make` builds the RTL and the model and runs the blocks bench at tt, whose rows are all met (65 CPU-s and about a minute in a fresh clone of commit 21bba97); the loop is `make bench-loop`. The pending reasons of model_phase_step, model_freq_step and relock name what is missing and the runs behind their figures. The clean-clone .ci/run named in the README ran `make test`, not `make`.
+
+Review of the repaired blocks and the cheaper sign-off
+-----------------------------------------------------
+
+The repaired blocks, the cheaper benches and the README's figures were read, the bias and the fine DAC were taken to DC at every corner and at both crossings, the lock testbench was run with phase hits, and 1 pC strikes were run on two ring nodes at tt. Each finding was shown by a failing case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A phase hit in lock is declared a loss. Loss followed 32 decisions of one sign, while one tracking decision moves the phase by about 0.17 to 0.2 ps, so the loop reaches only 8 to 10 ps in 32 cycles. In the lock testbench's plant phase steps of +/-10 to +/-200 ps in lock declared loss 32 or 33 cycles later and held locked low for 0.6 to 1.1 us through a warm restart. A 1 pC strike on a ring node at tt moved the phase by 4 to 201 ps 10 ns after onset with the period back within 0.21%, so nearly every strike would have flagged a loss and restarted the loop.
+     - high
+     - A run of decisions of one sign, while the count check passes, is a phase hit: the phase-hit ladder raises the filter's gains to gear 2 after 16 equal decisions and to gear 1 after 48, back to tracking at the first decision of the other sign, with no loss and no divider release (rtl/phase_ladder.sv, doc/logic.rst section Phase hits in lock). Loss stays with the count check, the rail and the start watchdog.
+     - tests/test_rtl_lock.py (Icarus, behavioural DCO): phase hits of +/-10, +/-50 and +/-200 ps and one DCO period in lock at seeds 3 and 5, each with no loss and the 20-compare mean back under 5 ps within 1 us (84 to 116 ns at +/-10 ps, 200 to 220 ns at +/-50 ps, 404 to 420 ns at +/-200 ps and 412 to 416 ns at one DCO period, in the pytest of the clean-clone .ci/run of commit 5f4e4bd), the ladder's steps at runs of 16, 17, 48 and 49 of both signs, and the band MSB and bit-0 flips still relocked within 1 us. The model bench's 200 ps phase hit in lock: model.phase_hit_ns of 427.9, 427.9 and 435.9 ns at tt, slow and fast against the project's row phase_hit of 1000 ns, no loss declared (model bench runs tt_2, slow_3 and fast_1 of merge commit 995c5c9, model). The logic bench's phase-hit case (phase_hit 427.9 ns with no loss, same logic bench run). A reference phase step (model_phase_step) is not built yet, so its freedom from loss is not shown.
+   * - 2
+     - The ten transistor cycles cannot show the loop's correction. A tracking decision moves the phase by about 0.17 ps, while a fine code held for a cycle moves it by up to 1.4 ps, DTC rounding by up to 0.8 ps and the ring's drift by 0.6 to 0.8 ps a cycle, so after the +10 ps step the error moved away from zero (+8.77 to +11.88 ps at slow). lock_sign was met on the filter word alone, the run did not start in lock, and lock_transistor_max_error was met at slow only because the run stopped.
+     - high
+     - The ten cycles run in gear 2 (one code a decision, about 1.4 ps a cycle) beside a zero-gain run of the same deck through the same cycles and reference steps, and each decision is judged on the difference of the two runs' errors, which cancels the dither, the rounding and the drift, by at least half of Kp times the fine step times the reference period. The preset's frequency error is trimmed by N.f to within a tenth of a code from the start run's ring.
+     - The loop bench at every corner (benches/loop, tests/test_loop_deck.py, tests/test_loop_fits.py). The difference rose from 0 to a peak of 8.91 ps at tt and 8.57 ps at slow after the +10 ps step and came back to 2.95 and 3.30 ps by the tenth cycle, with the presets 0.026 and 0.062 codes off and no count, sign or correction error in 9 and 11 judged compares (loop bench runs d_tt and c_slow, schematic). At fast the difference grew to 5.37 ps and came back to 0.13 ps, with the preset 0.015 codes off and nothing wrong in 11 judged compares (loop bench in the clean-clone .ci/run of commit 5f4e4bd, which gave the tt and slow figures above again). The gear-2 run's largest error was 15.04 ps at tt and 15.19 ps at fast, over the 14 ps of lock_transistor_max_error, and 11.82 ps at slow. At fast it came at the second compare, before any correction, with both runs swinging about 6 ps from compare to compare with the modulator's residue, for a cause not found yet. At tt the zero-gain run's own error reached 6.13 ps, where the DTC's delay at code 65 falls 3.2 ps short of the line fitted between codes 0 and 255 (note: Transistor pair over its largest error at tt). That row stands pending with its figure.

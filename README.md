@@ -19,51 +19,63 @@ ref 250 MHz --+--------------> DTC (8 b, switched-cap load) --clk--> SAFF --bbpd
 
 ## Results
 
-Figures are from the schematic (transistors with estimated wire loads) unless marked model, each from the run named beside it, with the stock ngspice. Most come from the sign-off in the clean-clone .ci/run of commit a7f99b6; the same benches run alone with `signoff sim signoff/mayvane.toml BENCH --corner CORNER` give the same figures, since every run is deterministic. The whole sign-off, `signoff run signoff/mayvane.toml`, ends SIGNOFF OPEN: every row that is not met or not built stands in signoff/pending with its reason.
+Figures are from the schematic (transistors with estimated wire loads) unless marked model, and all come from the sign-off in the clean-clone .ci/run of commit 5f4e4bd (eight cores), each from the bench named beside it. The same benches run alone with `signoff sim signoff/mayvane.toml BENCH --corner CORNER` give the same figures, since every run is deterministic. The whole sign-off, `signoff run signoff/mayvane.toml`, ends SIGNOFF OPEN: every row that is not met or not built stands in signoff/pending with its reason.
 
-| Row | Limit | tt | slow | fast | Run | Status |
+| Row | Limit | tt | slow | fast | Bench | Status |
 |---|---|---|---|---|---|---|
-| f_low | at most 4.0 GHz | 2.195 | 1.303 | 3.827 | dco, each corner (clean-clone .ci/run of commit a7f99b6, wire scale 1, the tap on the first gates of the divider, counter and clock buffer) | met |
-| f_high | at least 5.0 GHz | 9.603 | 6.423 | 14.24 | dco, each corner (same runs) | met |
-| band_overlap | at least 25% | 72.5 | 52.8 | 84.4 | dco, each corner (same runs) | met |
-| fine_share | at least 36% | 42.1 | 41.7 | 42.5 | dco, each corner (same runs) | met |
-| fine_dac_carry (own row) | within 0.1 LSB | -0.0053 | -0.0026 | -0.0098 | dco, each corner (same runs) | met |
-| band and fine code of 4.0 GHz | | 28, 117 | 10, 86 | 63, 115 | dco, each corner (same runs) | |
-| band and fine code of 5.0 GHz | | 18, 92 | 4, 58 | 46, 134 | dco, each corner (same runs) | |
-| fine step at 5.0 GHz (the band's mean over codes 0 to 255) | | 0.036%/LSB | 0.038%/LSB | 0.036%/LSB | dco, each corner (same runs) | |
-| the doubled-wire rows f_low_wire2, f_high_wire2, band_overlap_wire2, fine_share_wire2 (stretch) | as above | 2.194, 9.526, 72.6, 42.1 | 1.303, 6.364, 51.7, 41.7 | 3.826, 14.14, 83.6, 42.5 | dco at wire scale 2, each corner (same runs) | met |
-| dtc_range | at least 250 ps | 419.5 | 538.5 | 331.2 | dtc, each corner (same run) | met |
-| dtc_step | at most 3 ps | 1.68 | 2.17 | 1.32 | dtc, each corner (same runs) | met |
-| DTC runts | none | 0 | 0 | 0 | dtc, each corner (same runs) | met |
-| DTC INL after the gain and square-term fit | 0.5 ps (spur budget) | 0.26 | 0.49 | 0.17 | dtc, each corner (same runs) | |
-| detector offset (data lag at balance) | | +0.03 ps | -0.74 ps | +0.50 ps | dtc, each corner (same runs) | |
-| detector metastability window | | 3.6 ps | 10.0 ps | 0.5 ps | dtc, each corner (same runs) | |
-| dtc_range_slow_cold, dtc_step_slow_cold (own rows) | 250 ps, 3 ps | | 725.3, 2.90 | | dtc at slow and -40 C (same run) | met |
-| dtc_range_fast_hot_low, dtc_step_fast_hot_low (own rows) | 250 ps, 3 ps | | | 236.7, 0.95 | dtc at fast, 125 C and 0.665 V (same run) | range pending |
-| dtc_range_fast_passives, dtc_step_fast_passives (own rows) | 250 ps, 3 ps | | | 789.7, 3.15 | dtc at fast with cap_scale and res_scale 1.2 (same run) | step pending |
-| power | at most 32 mW | 5.97 | | | power at tt (same run), DCO at 4.984 GHz, divider at 249.3 MHz, averaged over 2 reference cycles | met |
+| f_low | at most 4.0 GHz | 2.196 | 1.304 | 3.830 | dco, wire scale 1, the tap on the first gates of the divider, counter and clock buffer | met |
+| f_high | at least 5.0 GHz | 9.637 | 6.449 | 14.28 | dco | met |
+| band_overlap | at least 25% | 71.9 | 54.5 | 84.3 | dco | met |
+| fine_share | at least 36% | 41.9 | 41.5 | 42.3 | dco | met |
+| fine_dac_carry (own row) | within 0.1 LSB | -0.0053 | -0.0026 | -0.0098 | dco | met |
+| fine_dac_unary_step (own row, the unit cells' mean step) | 0.98 to 1.02 LSB | 1.0000 | 0.9993 | 1.0001 | dco | met |
+| band and fine code of 4.0 GHz | | 28, 111 | 10, 81 | 63, 114 | dco | |
+| band and fine code of 5.0 GHz | | 18, 94 | 4, 69 | 46, 132 | dco | |
+| fine step at 5.0 GHz (the band's mean over codes 0 to 255) | | 0.036%/LSB | 0.038%/LSB | 0.036%/LSB | dco | |
+| the doubled-wire rows f_low_wire2, f_high_wire2, band_overlap_wire2, fine_share_wire2 (stretch) | as above | 2.196, 9.560, 72.6, 41.9 | 1.304, 6.388, 54.2, 41.5 | 3.829, 14.19, 83.5, 42.3 | dco at wire scale 2 | met |
+| dtc_range | at least 250 ps | 397.8 | 483.8 | 372.7 | dtc | met |
+| dtc_step | at most 3 ps | 1.58 | 1.93 | 1.50 | dtc | met |
+| DTC runts | none | 0 | 0 | 0 | dtc | met |
+| DTC LSB | | 1.560 ps | 1.897 ps | 1.462 ps | dtc | |
+| DTC INL after the gain and square-term fit | 0.5 ps (spur budget) | 0.17 | 0.40 | 0.03 | dtc | |
+| detector offset (data lag at balance) | | +0.06 ps | -0.78 ps | +0.43 ps | dtc | |
+| detector metastability window | | 2.5 ps | 9.8 ps | 0.4 ps | dtc | |
+| dtc_range_slow_cold, dtc_step_slow_cold (own rows) | 250 ps, 3 ps | | 441.3, 1.77 | | dtc at slow and -40 C | met |
+| dtc_range_fast_hot_low, dtc_step_fast_hot_low (own rows) | 250 ps, 3 ps | | | 405.3, 1.60 | dtc at fast, 125 C and 0.665 V | met |
+| dtc_range_fast_passives, dtc_step_fast_passives (own rows) | 250 ps, 3 ps | | | 373.0, 1.48 | dtc at fast with cap_scale and res_scale 1.2 | met |
+| power | at most 32 mW | 6.05 | | | power at tt, DCO at 4.984 GHz, divider at 249.3 MHz | met |
+| divider_ratio, divider_release, counter_increments (own rows) | 0, 0.5 DCO periods, 0 | 0, 0.29, 0 | 0, 0.48, 0 | 0, 0.17, 0 | blocks | met |
 | logic_reset | 0 unknown outputs | 0 | | | logic (Icarus, no corners) | met |
-| lock_typical, lock | at most 5 ps | -0.570 | -1.067 | -0.753 | loop, settling run of each corner (same run, wire scale 1) | met |
-| lock_max_error (own row, largest error over 64 settled cycles) | at most 10 ps | 1.94 | 3.24 | 3.21 | loop, settling run of each corner (same runs) | met |
-| lock_count | 0 cycles | 0 | 0 | 0 | loop, transistor run of each corner (same runs) | met |
-| lock_transistor_max_error (own row, largest error over the transistor run's compares) | at most 14 ps | 7.38 | 11.88 | 9.22 | loop, transistor run of each corner (same runs) | met |
-| lock_sign | 0 cycles | 0 (11 judged) | 0 (11 judged) | 0 (11 judged) | loop, transistor run of each corner (same runs) | met |
-| detector error in the transistor run, before and after the +10 ps step | | -5.97 to -3.37, +6.25 to +7.23 ps | -5.39 to -2.11, +8.77 to +11.88 ps | -5.82 to -3.37, +5.97 to +9.22 ps | loop, transistor run of each corner (same runs) | |
-| divider_ratio, divider_release, counter_increments (own rows) | 0, 0.5 DCO periods, 0 | 0, 0.29, 0 | 0, 0.48, 0 | 0, 0.17, 0 | blocks, each corner (same run) | met |
-| bandwidth | 3.5 to 6.5 MHz | 6.953 | 6.952 | 7.015 | model, each corner (same run, L(z) from schematic parameters; the figure is the evaluated case nearest or farthest past a limit) | pending |
-| bandwidth, lowest and highest case | | 3.258 to 6.953 | 3.268 to 6.952 | 3.308 to 7.015 | model, each corner (same runs) | |
-| phase_margin | at least 50 deg | 56.36 | 56.42 | 56.67 | model, each corner (same runs) | met |
-| closed-loop model at 18.25, mean of the last 32 compares | | -0.142 ps | -0.695 ps | +0.648 ps | model, each corner (same runs; the model's deck, not a row) | |
-| cold_lock | at most 3000 ns | 1713.3 | 1768.3 | 1709.4 | model, each corner (same runs), worst of 27 cold starts at N.f = 16.0, 18.25 and 20.0, with the bias's settling from power-up (schematic, 2.35, 1.32 and 2.39 ns) added | met |
-| model_phase_step, model_freq_step, relock, jitter, spur, strike, mismatch, logic bench and flow rows | | not built | | | | pending |
+| logic_bench (own row, failed checks of the logic bench closed around the model) | 0 | 0 | | | logic (model parameters of tt) | met |
+| lock_typical, lock | at most 5 ps | -0.559 | -1.357 | -0.663 | loop, settling run (wire scale 1) | met |
+| lock_max_error (own row, largest error over 64 settled cycles) | at most 10 ps | 3.68 | 3.08 | 2.55 | loop, settling run | met |
+| lock_wire2 (stretch) | at most 5 ps | 0.224 | | | loop at wire scale 2, settling run | met |
+| lock_count | 0 cycles | 0 | 0 | 0 | loop, transistor pair | met |
+| lock_sign | 0 cycles | 0 (9 judged) | 0 (11 judged) | 0 (11 judged) | loop, transistor pair, judged on the difference from its zero-gain run | met |
+| lock_transistor_max_error (own row, the gear-2 run's largest error) | at most 14 ps | 15.04 | 11.82 | 15.19 | loop, transistor pair | pending |
+| pair's preset off the ring's frequency | within 0.1 code | -0.026 | -0.062 | -0.015 | loop, transistor pair | |
+| the pair's difference (gear-2 run less zero-gain run) over its eleven compares | | 0 to 8.91, then 2.95 ps | 0 to 8.57, then 3.30 ps | 0 to 5.37, then 0.13 ps | loop, transistor pair | |
+| bandwidth | 3.5 to 6.5 MHz | 3.609 to 6.309 | 3.612 to 6.363 | 3.607 to 6.316 | model (L(z) from schematic parameters, at 4.0, 4.5 and 5.0 GHz, both ends of the sigma_t window of 1.6 to 2.9 ps and of the fine gain's count error) | met |
+| phase_margin | at least 50 deg | 57.90 | 57.66 | 58.10 | model (same cases) | met |
+| fine gain's count error, shape-corrected gain error, loop delay D | | 1.49 to 1.90%, -0.38 to -0.20%, 2.09 cycles | 1.49 to 1.81%, -0.23 to +0.54%, 2.13 to 2.15 | 1.52 to 1.89%, -0.58 to -0.41%, 2.05 to 2.06 | model, from the bench's own transistor runs | |
+| cold_lock | at most 3000 ns | 2625.4 | 2628.4 | 2749.4 | model, worst of the cold starts at N.f = 16.0, 18.25 and 20.0 and three release phases, with the bias's settling from power-up added | met |
+| relock | at most 1000 ns | 567.9 | 595.9 | 439.9 | model, worst of band MSB and bit-0 flips at release phases of -0.5, 0 and +0.5 DCO period | met |
+| phase_hit (own row, 200 ps hit in lock, back to a 20-compare mean under 5 ps) | at most 1000 ns | 427.9 (0 losses) | 427.9 (0 losses) | 435.9 (0 losses) | model | met |
+| spur | at most -35 dBc | -36.10 | -38.84 | -40.98 | model, DTC law from 19 transistor codes, calibration on, 248 words predicted and three run | met |
+| closed-loop model at 18.25, mean of the last 20 compares | | -0.056 ps | -1.053 ps | +0.606 ps | model (the model's deck, not a row) | |
+| model_phase_step, model_freq_step, jitter, strike, mismatch and flow rows | | not built | | | | pending |
 
-The closed loop runs in the two-run form that the specification allows, because the whole analog top costs 7 to 13 CPU-s a simulated nanosecond at tt and a settling run from -30 ps would take hours a corner. The loop bench first fits its stand-ins on transistors at the corner: the DTC's delay and LSB (which set the register gain G), and the DCO's frequency at fine codes 112 and 144 with the divider, counter and clock buffer on its tap, at the band that puts 4.5625 GHz farthest from the fine code's major carry; and the divider's output edge delay and the count at which it takes p, from a release run and a read run of the transistor divider that move p in ten intervals about the stand-in's read point (benches/loop/divider_fit.py), which the stand-in divider then takes (note: Stand-in divider read point against the transistor divider). The settling run then has the DCO (Verilog-A, fitted), the divider and the counter as stand-ins and the DTC, detector and bias as transistors, with the RTL acting through d_cosim. It starts from the preset band and fine code with -30 ps at the first compare at N.f = 18.25, runs gears 1 and 2 for 64 cycles each, as the cold start does, and ends with 64 settled cycles in tracking. Its last 20 compares give loop.lock_error_ps. The transistor run has every analog block as transistors and the same RTL, started in tracking from the settling run's mean fine code over its last 64 cycles (with its six fraction bits), for ten reference cycles after the first compare. Start runs of that deck run from power-up to three cycles past the first compare, with the tracking gains at zero, so the code dithers about the preset as it does in the transistor run but no decision moves it. The ring's frequency over the dithered cycles moves the preset, by the fitted step and then by the secant of the last two start runs. The first start run's edges are then moved to the new code's predicted frequency instead of making a second start run. Where a moved ring edge would meet the divider's release, the reference move of the transistor run starts a quarter period before the release, so that the release moves with the first compare, and a second start run is made only where a ring edge meets the release both in place and moved. A step of the reference after the release, set from that start run, puts the first compare at -6 ps, and a second step after the fifth compare moves the phase by +10 ps, so that the detector must decide and the loop must correct in both directions within the ten cycles. Its counts give loop.count_errors, against the ratios computed from the word, with two carries in the ten cycles. loop.sign_errors counts the decisions against an error over 1 ps about the detector's balance, which the bench measures on transistors at the loop's own DTC codes (benches/loop/balance.py), the corrections against their decision (the loop filter's word, read out of the logic, must move as the decision asks, and where the fine code moves the DCO period must move the other way), one for each judged compare short of six, and one for a run whose decisions all have one sign. loop.transistor_max_error_ps, the largest error over the transistor run's compares, is held to 14 ps by the project's row lock_transistor_max_error, which allows the 10 ps step, one fine code held for a cycle, one DTC step and the tracking limit cycle. The start runs and the transistor run use the same step cap, because the ring's frequency moves with it by about 0.03% between 2 and 1.5 ps.
+The closed loop runs in the two-run form that the specification allows, because the whole analog top costs 7 to 13 CPU-s a simulated nanosecond at tt and a settling run from -30 ps would take hours a corner. The loop bench first fits its stand-ins on transistors at the corner: the DTC's delay and LSB (which set the register gain G), the DCO's frequency at two fine codes of the band chosen for 4.5625 GHz with the divider, counter and clock buffer on its tap, and the divider's output edge delay and the count at which it takes p (benches/loop/divider_fit.py). Every deck that holds the transistor DTC starts its switched-capacitor reference settled, from settle runs of the DTC table's deck, and each run checks its first cycles against the settled state. The circuits are plain decks (benches/loop/settling.sp, transistor.sp, dco_code.sp, dtc_table.sp) and the bench writes only the corner's sources, codes and analysis.
 
-At tt (loop run in the clean-clone .ci/run of commit a7f99b6, schematic) the fit chose band 23, where 4.5625 GHz falls at fine code 189.6 with a fine step of 0.034% a code, the DTC gave 110.8 ps at code 0 and 1.644 ps a code, the detector's balance was +0.39 ps (+0.43, +0.26, +0.46 and +0.43 ps at DTC codes 33, 67, 100 and 133), and the transistor divider's output edge followed its DCO edge by 89.18 ps and took p where the stand-in at read count 0 does, 22.4 ps from it. The settling run gave -0.570 ps over its last 20 compares and at most 1.94 ps over its last 64. In the whole transistor deck the ring ran 0.20% faster than its fit, and one start run at code 189 moved the preset to 183.76. The ten transistor cycles counted as the word asks, the error went from -5.97 to -3.37 ps over the first five compares and, after the +10 ps step, from +6.25 to +7.23 ps, with decisions of both signs, no decision opposed an error over 1 ps about the balance, and every correction went the way its decision asked (eleven judged compares). At slow (same run) the fit chose band 7 (code 159.85), the balance was +0.14 ps, the divider's edge delay 125.54 ps (read count 0), and the ring ran 0.43% faster in the whole deck than its fit, so one start run at code 159 set the preset at 148.79. A ring edge moved to that code would have met the release, so the reference move started before the release and took it along. The settling run gave -1.067 ps and at most 3.24 ps, and the transistor run went from -5.39 to -2.11 ps and, after the step, from +8.77 to +11.88 ps. With start runs that held the code, the slow transistor run had climbed to +31.47 ps (clean-clone run of commit 466b3cd), because a dithering code runs the ring slower than the held code that those start runs measured (note: Start runs that dither the preset as the transistor run does). At fast (same run) the fit chose band 53 (code 144.59), the balance was +0.52 ps, the divider's edge delay 65.72 ps (read count 0), one start run at code 144 found the ring within 0.043% of its fit and moved the preset to 143.41, the settling run gave -0.753 ps and at most 3.21 ps, and the transistor run went from -5.82 to -3.37 ps before the step and from +5.97 to +9.22 ps after it. Every count and correction was right at each corner. The settling runs' detectors, fed by the stand-in divider's edges, decided against errors over 1 ps about the balance in 4 of 130 judged compares at tt, 15 of 155 at slow and 5 of 157 at fast (settling_sign_errors; no row reads these). Before the stand-in divider was fitted they did so in 38 of 166, 43 of 178 and 43 of 168, with settling means of -1.70, -2.23 and -1.27 ps (clean-clone run of commit 009cef2; note: Stand-in divider read point against the transistor divider). At fast the settling run starts at a 7 ps cap with `chgtol=1e-16` added and the truncation tolerance that ngspice lowers to 1 for XSPICE decks raised to 2 (`set xtrtol=2`), and the start and transistor runs both at a 1.75 ps cap, the sets that ran them through (notes: Truncation tolerance and step caps for the fast loop runs, Transistor start runs at a different step cap from the transistor run). At slow the settling run stopped with the time step too small just after compares resolved near the detector's balance, at points that move with the start run's phase, so its start run takes `chgtol=1e-16` and the run itself `chgtol=1e-15`, the pair that ran through (note: Slow settling run stopping under the first solver set). The stretch row lock_wire2 (wire scale 2) reads the settling run alone, so at wire scale 2 the bench makes no balance, start or transistor run. It gave -0.044 ps at tt (at most 2.02 ps over the last 64 compares, same run), with the divider's edge delay at 112.67 ps.
+The settling run has the DCO (Verilog-A, fitted), the divider and the counter as stand-ins and the DTC, detector and bias as transistors, with the RTL acting through d_cosim. It starts from the preset band and fine code with -30 ps at the first compare at N.f = 18.25, runs gear 2 for 64 cycles and then 64 cycles of tracking. Its last 20 compares give loop.lock_error_ps and its last 64 loop.max_error_ps (note: Settling run from gear 2).
+
+The transistor pair has every analog block as transistors and the same RTL for ten reference cycles, started at the settling run's mean fine code rounded to a whole code. A start run at that code, with both gains at zero, measures the ring, and the word nearest its frequency is the pair's, so the pair starts within a tenth of a code of lock (loop.preset_error_codes). One run of the pair is in gear 2 (Kp of one code a decision, about 1.4 ps a cycle) and the other has both gains at zero, with the same deck, preset, word and reference steps: the first compare at -6 ps and a step of +10 ps after the fifth. The difference of the two runs' ring lags cancels the DTC's rounding, the divider's ratio pattern and the ring's drift, and leaves the loop's correction. loop.sign_errors counts the decisions against an error over 1 ps about the detector's balance (measured on transistors at the loop's own DTC codes, benches/loop/balance.py), each decision whose difference does not move the way it asks by at least half of Kp times the fine step times the reference period, the filter words that do not move as their decision asks, one for each judged compare short of six, and one for a run whose decisions all have one sign. loop.count_errors compares the counts with the ratios computed from the word, with two carries in the ten cycles, and loop.transistor_max_error_ps, the gear-2 run's largest error, is held to 14 ps by the project's row lock_transistor_max_error (note: Transistor run paired with a zero-gain run). The stretch row lock_wire2 reads the settling run alone, so at wire scale 2 the bench makes no balance, start or pair run.
+
+At tt (loop in the clean-clone .ci/run of commit 5f4e4bd, schematic) the fit chose band 21, where 4.5625 GHz falls at fine code 54.75 with a fine step of 0.036% a code, the DTC gave 144.2 ps at code 0 and 1.563 ps a code, the detector's balance was +0.29 ps, and the transistor divider's output edge followed its DCO edge by 89.18 ps. The settling run took the first compare's -28.9 ps to -0.559 ps over its last 20 compares, at most 3.68 ps over its last 64. The start run at code 55 set the pair's word to 18.267151, and its zero-gain run stayed 0.026 codes from that word's frequency. The gear-2 run's errors were -6.02, -1.00, -1.08, 0.15, 0.76, then after the +10 ps step 12.08, 15.04, 12.34, 11.91, 9.85 and 8.08 ps, and the zero-gain run's -6.02 to -5.35 and then 4.49 to 6.13 ps. Their difference, the loop's own correction, grew to 8.91 ps and came back to 2.95 ps, and every count, decision and correction was right in nine judged compares. The largest error, 15.04 ps, is over the 14 ps of lock_transistor_max_error, because the zero-gain run's own error follows the DTC's delay at the pair's codes, which the pair takes from a line between codes 0 and 255 with the calibration off (note: Transistor pair over its largest error at tt); that row stands pending. At slow (same run) the fit chose band 7 (code 158.08), the balance was +0.16 ps and the divider's edge delay 125.54 ps; the settling run gave -1.357 ps and at most 3.08 ps, the pair's word 18.322693 left the zero-gain run 0.062 codes off, the gear-2 run went from -5.89 to -1.24 ps before the step and reached 11.82 ps after it, and the difference grew to 8.57 ps and came back to 3.30 ps, with eleven judged compares and nothing wrong. At fast (same run) the fit chose band 54 (code 178.96), the balance was +0.56 ps and the divider's edge delay 65.72 ps; the settling run gave -0.663 ps and at most 2.55 ps, and the pair's word 18.252808 left the zero-gain run 0.015 codes off. Both runs of the fast pair swing by about 6 ps from compare to compare with the modulator's residue before any correction acts (-6.15, -15.08, -0.22 and -12.37 ps in the zero-gain run), so the gear-2 run's largest error, 15.19 ps at the second compare, is over the row there too; the cause is not found yet. The difference grew to 5.37 ps after the step and came back to 0.13 ps, with eleven judged compares and nothing wrong. The stretch row lock_wire2 gave 0.224 ps at tt (at most 2.19 ps over the last 64 compares, same run).
 
 The blocks, power and bias benches keep each circuit as a plain ngspice deck in the bench's folder (benches/blocks/divider.sp, counter.sp and buffer.sp, benches/power/power.sp, benches/bias/noise.sp and startup.sp). Such a deck holds the block under test, its loads, supplies, kit drivers and tie cells and the solver options that stay the same between attempts, and includes the project's levels (spice/) and the folder's common parts (tap.sp, loads.sp) by paths relative to itself. The bench's Python writes only what changes between runs (the corner's header, clock and PWL sources, codes and the analysis) into a run deck in the run folder, which includes the circuit deck, and measures the results. A run deck can be rerun by hand with `SPICE_USERINIT_DIR=RUN/spice ngspice -b DECK.sp`, RUN being the folder given to `--out`, whose spice/.spiceinit loads bsimcmg.osdi. The run deck holds absolute paths, so it runs from any folder. Source text that several benches write (PWL levels, clocks, supply ramps, code bits through kit buffers and tie cells) comes from mayvane/stimulus.py, and the edge measurements (crossings, cycle counts, pulse widths, duty cycle, transition times and full logic transitions with runts) are in mayvane/waveform.py.
 
-The blocks bench (`make bench-blocks`) checks the divider, the DCO counter and the output buffer, and gave at every corner: no ratio error over ratios 16 to 21 with p changing on the reference's falling edge, the first divider edge after a release within 0.5 DCO periods of the compare edge, divider pulses of at least 1.59 ns, no counter error over three reference edges at 5 GHz and at the top frequency (blocks runs of this revision at each corner), and a buffer duty cycle of 50.3 to 51.2% into 50 fF (blocks, each corner).
+The blocks bench (`make bench-blocks`) checks the divider, the DCO counter and the output buffer, and gave at every corner: no ratio error over ratios 16 to 21 with p changing on the reference's falling edge, the first divider edge after a release within 0.5 DCO periods of the compare edge, divider pulses of at least 1.59 ns, no counter error over three reference edges at 5 GHz and at the top frequency, and a buffer duty cycle of 50.3 to 51.2% into 50 fF (blocks at each corner in the clean-clone .ci/run of commit 5f4e4bd).
 
 The bias bench (`make bench-bias`) checks the noise and start-up of the bias with its real loads: the ring's fine diode, the fine DAC at code 128 and the DTC's diode. Two .noise runs give the density of the current of i_fine and of the DAC's output, and each jitter figure is that noise carried to the DCO with d ln f / d ln i_fine = 0.39 (a fixed input, not measured by the bench), shaped by the error transfer 1 / (1 + L(z)) of the linearised bang-bang loop (sigma_t 2.2 ps, Kp K_DCO / f = 5e-5, Ki = Kp / 32, a delay of 2 reference cycles at 250 MHz, crossover near 3 MHz), and integrated from 10 kHz to 100 MHz. A transient that brings the supply up from zero with en low and raises en 20 ns later gives each current's settling time to within 1%, counted from en's midpoint. It starts with uic, because the operating point with en low fails once the DAC and the ring's diode are stacks (note: Operating point of the DCO under the OSDI model). No specification row reads these figures. Its run decks are noise_vfine.sp, noise_vdac.sp and startup.sp.
 
@@ -101,11 +113,11 @@ The bias strike bench (`make bench-bias_strike`, and `signoff sim signoff/mayvan
 
 These are from the bias_strike runs of commit 466b3cd at tt (262 CPU-s) and slow (254 CPU-s), schematic, whose tap loads had three-fin next stages. The deck now includes the tuning decks' benches/tap_loads.sp, with the next stages at their blocks' own fins, and has not been run again since. Every struck line is back within 2% well before 10 ns, and 10 ns after onset the period differs from the unstruck run's own drift by at most 0.009 points. The previous circuits (a 76 uA sink on i_unit, pgate on a sixth of i_fine), run through the same bench, also recovered within 2% by 10 ns (worst 0.009% at tt and 0.032% at slow), because the junction diodes dump most of the charge into the rail. The 4.9 to 5.2% at slow that the design review found came from strike decks with no junction, in which the struck line swings to several volts and keeps the charge. With the junctions the redesign shows in the recovery: after an i_unit strike pulling the line down, the period is back within 0.1% after 2.56 ns at tt and 4.11 ns at slow, against 4.37 and 5.74 ns before, and after a pgate strike pushing it up within 2% after 1.37 and 1.65 ns, against 1.98 and 2.63 ns. An i_unit strike pushing the line up now takes 6.53 ns to come within 0.1% at slow, against 5.89 ns before, and is the slowest case. Right after onset single periods move much more than 2%: a pgate strike pushing it up stretches one period by 230 to 330%, a phase step of several hundred picoseconds that a strike row on the loop's phase must cover.
 
-The DTC captures its code on its own output edge through a latch in each bit whose keeper is cut while the capture pulse is high, so every bit takes its code at every corner and crossing run, including slow at -40 C, where the earlier ratioed latch lost bits 4 to 7. An 80 fF base capacitor on the ramp keeps the first codes' steps even, and the INL after the gain and square-term fit is 0.17 to 0.49 ps in every dtc run of this revision. The tail current still follows the resistor reference, so the LSB follows R times C: the range at fast, 125 C and 0.665 V (236.7 ps) and the largest step at fast with both passives 20% high (3.15 ps) miss, and the tail's jitter at code 255 is 2.91 ps rms at tt (dtc_noise deck, an upper bound). These stand in signoff/pending. The dtc bench hangs the divider's release cell on the DTC output and sweeps the data lag at code 0 through the detector's balance, which gives the offset and the metastability window in the table above. In the code sweep the detector's data comes from ramps behind the kit buffer's measured output resistance, since none of its edges is timed there, while the reference and the detector sweep's data keep their kit cells. At a crossing of the specification's ranges, where only the range and the largest step are judged, the bench runs the warm-up and the 256-code sweep alone, without the jump cycles and the detector sweeps (note: DTC bench cost at the corners and crossings).
+The DTC captures its code on its own output edge through a latch in each bit whose keeper is cut while the capture pulse is high, so every bit takes its code at every corner and crossing run, including slow at -40 C, where the earlier ratioed latch lost bits 4 to 7. The tail current follows a switched-capacitor reference clocked by the reference, so the LSB is a ratio of capacitors times the reference period, and it spreads 1.30 times over tt, slow, fast and the three crossings (1.462 to 1.897 ps), where the resistor reference spread 3.21 times and missed two crossing rows (note: DTC tail current from a switched-capacitor reference). The reference needs 26 to 62 ns from power-up to settle, so every bench that holds the DTC starts it from the settled state found by settle runs of its own deck and checks each run's first cycles against it (mayvane/dtc.py, note: DTC reference started settled). A 120 fF base capacitor on the ramp keeps the first codes' steps even, and the INL after the gain and square-term fit is 0.03 to 0.40 ps at tt, slow and fast (same run). The dtc bench hangs the divider's release cell on the DTC output and sweeps the data lag at code 0 through the detector's balance, which gives the offset and the metastability window in the table above. In the code sweep the detector's data comes from ramps behind the kit buffer's measured output resistance, since none of its edges is timed there, while the reference and the detector sweep's data keep their kit cells. At a crossing of the specification's ranges, where only the range and the largest step are judged, the bench runs the 256-code sweep alone, without the jump cycles and the detector sweeps (note: DTC bench cost at the corners and crossings).
 
 The fine DAC steers each unit through its own switch fin, so every switch that feeds the output runs at the same current density and every unit source steered there sits at the same drain voltage. The major carries' systematic DNL is within 0.01 LSB at each corner, where it was -0.16 to -0.33 LSB with the switches at unequal current densities. The dco bench prints the DNL of each major carry from the DAC's current into the fine cell at codes on both sides of the carry, and the Fine DAC document lists them by corner (section Carries). The DCO tuning decks of the dco, power and model benches load the tap with the first gate of the divider, the DCO counter and the clock buffer, each driving its own next stage, whose output carries the gates that the real next stage drives as a capacitance (benches/tap_loads.sp). Against the whole blocks in the same decks at tt (band table at codes 0 and 255, schematic), every band's frequency moved by less than 0.07% and its fine share by less than 0.1%, f_low, f_high and fine_share by less than 0.03%, and each band's mean fine step, taken over 40 periods at codes 0 and 255, by at most 0.024%, while the whole blocks cost the band table 2.75 times its CPU time (note: DCO tuning decks with the tap on first gates). Band bits 0 to 3, which step most often in the band table, are driven by the kit driver, a ramp with the kit buffer's measured edge through its measured output resistance (mayvane/driver.py), and bits 4 and 5 keep their BUFx2 (note: Tuning decks within the CI budget). Each half of the band table runs at 50 steps a period of its fastest band, capped at 3 ps (2 ps at fast, where larger caps stop at the tie cell), and each code run at its band's step, so that a prediction and the run that checks it share one step (note: Time steps of the band table). The codes for 4.0, 4.5 and 5.0 GHz come from the band table's two codes and at most two runs each (note: Codes of 4.0, 4.5 and 5.0 GHz from the band table). The band table's fast bands read before some slow state of the ring has settled, by up to 0.45% at band 0, which no row comes near (note: Fast bands of the band table read before the ring has settled).
 
-doc/plots holds three plots generated by the benches and copied from their tt runs in the clean-clone .ci/run of commit a7f99b6: dco_tuning.png, written by the dco bench (benches/dco, schematic), lock_transient.png, written by the loop bench (benches/loop, schematic) from its settling and transistor runs, and model_cold_lock.png, the model bench's slowest cold start at tt (benches/model, model).
+doc/plots holds three plots generated by the benches and copied from their tt runs in the clean-clone .ci/run of commit 5f4e4bd: dco_tuning.png, written by the dco bench (benches/dco, schematic), lock_transient.png, written by the loop bench (benches/loop, schematic) from its settling run and its transistor pair, and model_cold_lock.png, the model bench's slowest cold start at tt, which the bench writes as model_cold.png (benches/model, model).
 
 ## Running
 
@@ -143,26 +155,22 @@ The benches read the kit only through $SIGNOFF_HEADER and $SIGNOFF_NETLIST. .ci/
 
 ## CPU time
 
-Every figure below is from one run, the sign-off in the clean-clone .ci/run of commit bee7c1f, with the stock ngspice, one thread a run, on an eight-core machine that ran nothing else of this project. That commit changes only documents and a plot against a7f99b6, whose run gave every figure of the Results section again. Each bench prints the user and system time of its finished child processes (ngspice, and Icarus inside it) on its last line. signoff runs the benches side by side, so for most of the run more ngspice processes than cores were running, and a bench's CPU time is higher than the same bench run alone. The bias and bias_strike benches have no row, so the sign-off does not run them. The wall time of a whole run is set by its longest bench and the machine's cores.
+Every figure below is from one run, the sign-off in the clean-clone .ci/run of commit 5f4e4bd, with the stock ngspice, one thread a run, on an eight-core machine that ran nothing else. Each bench prints the user and system time of its finished child processes (ngspice, and Icarus inside it) on its last line. signoff runs the benches side by side, and for most of that run ten or more ngspice processes shared the eight cores, so a bench's CPU time is higher than the same bench run alone. The bias and bias_strike benches have no row, so the sign-off does not run them.
 
 | Bench | tt | slow | fast | All its runs, against its line of the plan's CI budget |
 |---|---|---|---|---|
-| dco (start-up, carries, 64 bands at two codes, codes at 4.0, 4.5 and 5.0 GHz), wire scale 1 | 326 s | 299 s | 331 s | |
-| dco, wire scale 2 (start-up and band table) | 286 s | 298 s | 239 s | 29.7 min against 30 |
-| dtc (281 reference cycles and the detector sweep) | 587 s | 521 s | 654 s | |
-| dtc at the crossings of its own rows (257 cycles) | | 416 s (-40 C) | 368 s (125 C, 0.665 V), 446 s (passives 20% high) | 49.8 min against 45 |
-| loop (kit driver, fits of the DTC, DCO and divider, balance, settling run of 817 ns, start run, ten transistor cycles), wire scale 1 | 1358 s | 1253 s | 1389 s | |
-| loop, wire scale 2 (fits and settling run) | 764 s | | | 79.4 min against 75 |
-| model (DCO probe, band table and chord runs, DTC, detector, bias from power-up, tracking run, 27 cold starts of 3.3 us) | 852 s | 914 s | 799 s | 42.8 min against 55 |
-| blocks | 79 s | 65 s | 96 s | |
-| power (probe, three tuning runs, kit input, 13.2 ns of the whole analog top) | 185 s | | | 7.1 min with blocks, against 10 |
-| logic | under 5 s | | | |
+| dco (start-up, carries, 64 bands at two codes as chained runs, codes at 4.0, 4.5 and 5.0 GHz), wire scale 1 | 291 s | 348 s | 304 s | |
+| dco, wire scale 2 (start-up and band table) | 235 s | 292 s | 245 s | 28.6 min against 30 |
+| dtc (settle runs, 256-code sweep, jump cycles and detector sweeps) | 830 s | 757 s | 963 s | |
+| dtc at the crossings of its own rows (settle runs and code sweep) | | 704 s (-40 C) | 590 s (125 C, 0.665 V), 697 s (passives 20% high) | 75.7 min against 45 |
+| loop (kit driver, DTC settle runs and table, detector balance, DCO and divider fits, settling run of 136 cycles, start run, transistor pair), wire scale 1 | 2061 s | 2117 s | 2724 s | |
+| loop, wire scale 2 (fits and settling run) | 848 s | | | 129.2 min against 80 |
+| model (DCO probe, band table, chord and fine-step runs, DTC settle runs, DTC and detector, bias from power-up, tracking run, cold starts, upsets, phase hits, spur) | 1787 s | 1566 s | 1774 s | 85.5 min against 55 |
+| blocks | 106 s | 110 s | 146 s | |
+| power (probe, three tuning runs, DTC settle runs, kit input, the whole analog top) | 426 s | | | 13.1 min with blocks, against 10 |
+| logic (Icarus, 16 closed-loop cases and the reset test) | 281 s | | | 4.7 min |
 
-The dco rows are from the dco bench alone on a later revision, runs final_tt, final_slow and final_fast, each setting alone with two ngspice processes at most while about five others ran on the machine. That revision runs the codes of 4.0, 4.5 and 5.0 GHz and each half of the band table at both codes as chained transients, which took 14% off the same decks in paired runs at tt (note: DCO bench with chained tuning runs). In the sign-off run of bee7c1f the bench had taken 25.7 minutes before that change, and alone on a loaded machine 32.0 to 32.5, so its time moves with the load by more than the change saves. In that sign-off run the benches added up to 204.8 CPU-minutes, against the 215 that the plan's CI budget gives what is built, and no bench took more than 1389 CPU-s (23.2 minutes) at one corner, against 30 minutes. The dtc bench is over its own line by 4.8 minutes and the loop bench by 4.4; the others are within theirs. The whole run took 29.0 minutes elapsed and 206.4 CPU-minutes (.ci/run's own count, with pytest, the builds and the benches' Python), and ended SIGNOFF OPEN with every failing item in signoff/pending.
-
-The same benches in the clean-clone run of a7f99b6, just before, took 231.0 CPU-minutes and 33.8 minutes elapsed (loop 93.6, dtc 56.0, model 47.3, dco 26.6, power and blocks 7.5), with no bench over 1672 CPU-s at a corner: the machine's load alone moved the total by 13%, and the loop's transistor runs, the same decks with the same time points, by 38 to 45%. A total near the budget can so land on either side of it.
-
-Against the clean-clone run of commit 009cef2 (201.3 CPU-minutes for the benches, 28.0 minutes elapsed), the loop bench now fits the stand-in divider to the transistor divider at each corner and wire scale, from a release run and a read run that took 87.8, 81.3, 124.1 and 89.8 CPU-s at tt, slow, fast and tt with doubled wires, 6.4 minutes in all (note: Stand-in divider read point against the transistor divider), and the slow settling run takes 1.6% more time points at a tenth of the default charge tolerance (note: Slow settling run stopping under the first solver set). The loop bench's own table by run and corner is in the note Loop bench CPU against its budget.
+The benches took 336.7 CPU-minutes against the 215 that the plan's CI budget gives what is built, and the sign-off's spec stage took 54.7 minutes elapsed, the loop at fast (2724 CPU-s) setting its end. The dtc, loop, model and power lines are over, and signoff/pending holds them (cpu_budget_lines, model_cpu_budget) with the levers measured. The DTC's switched-capacitor reference with its settle runs, the fine DAC's unit cells, the transistor pair of the loop and the model's fine-step pairs and spur runs are what grew since the clean-clone run of commit bee7c1f, in which the same benches took 204.8 CPU-minutes and the whole run 29.0 minutes. After the spec stage the sign-off runs each planted fault on a patched copy, which runs the model bench again at every corner for dtc_bank_weight and the logic bench for dtc_code_late. The run of 5f4e4bd was stopped during those fault runs, so its whole elapsed time is not recorded here. The dco bench's levers are in the note DCO bench with chained tuning runs, and the loop bench's table by run and corner in the note Loop bench CPU against its budget.
 
 ## Ports
 
@@ -173,7 +181,8 @@ pll_analog (spice/pll_analog.sp), the analog top. Buses are listed MSB first in 
 | ref | input | 1 | 250 MHz reference, into the DTC and the DCO counter's retiming |
 | en | input | 1 | bias enable, high on (the benches tie it high) |
 | band5..band0 | input | 6 | DCO band, the capacitor banks of the ring: band 0 is the fastest, band 63 the slowest |
-| fine7..fine0 | input | 8 | DCO fine code, through the fine DAC into the current-starved fine cell: a higher code runs faster |
+| fine7..fine0 | input | 8 | DCO fine code, binary part, through the fine DAC into the current-starved fine cell: a higher code runs faster |
+| unary3..unary0 | input | 4 | the fine DAC's four unit cells of one LSB each, beside the binary code (two on at mid) |
 | p3..p0 | input | 4 | divider ratio minus 16 |
 | div_rst | input | 1 | high holds the divider in reset; it is released on the first rising DTC output edge after div_rst falls |
 | code7..code0 | input | 8 | DTC code; the delay grows with it, about 1.65 ps a code at tt |
@@ -194,27 +203,29 @@ pll_logic (rtl/pll_logic.sv), the logic top. It takes most of its settings as po
 | count | input | 6 | DCO counter word from pll_analog, one count every two DCO periods; read by the band search and the fine-gain measurement of the cold start |
 | n_int | input | 5 | integer part of N.f until N_INT is written; the ratio is 16 + n_int[3:0] when n_int[4] is set, and words below 16 are taken as 16 |
 | n_frac | input | 16 | fractional part of N.f, in units of 2^-16, until N_INT is written |
-| dtc_gain | input | 8 | G, the DCO period in DTC codes, which scales the DTC code round(G (1 - r)) |
+| dtc_gain | input | 8 | G, the DCO period in DTC codes, which scales the DTC code round(G (1 - r) + H r (1 - r)); the calibration's start value |
+| calibrate | input | 1 | 1 runs the DTC gain calibration (sign LMS of G and the square term H) in tracking, and lock is reported only once it has settled |
 | preset_band | input | 6 | band loaded while presetting |
 | preset_fine | input | 8 | fine code loaded while presetting, and the integrator's whole part |
 | preset_fraction | input | 6 | the integrator's six bits below the fine code at the preset |
 | preset_length | input | 8 | reference cycles of presetting before the divider's release (0 counts as 1) |
-| track_gain | input | 8 | gains of gear 3 (tracking) on the preset path: Kp of track_gain x 2^-6 and Ki of track_gain x 2^-11 fine codes a decision; the cold start uses found_gain |
+| track_gain | input | 12 | gains of gear 3 (tracking) on the preset path: Kp of track_gain x 2^-12 and Ki of track_gain x 2^-17 fine codes a decision (512 is Kp of 1/8 code); the cold start uses found_gain |
 | first_gear | input | 2 | gear at the release: 0 to 2 are the cold-start gears, 3 is tracking |
 | gear_length | input | 8 | reference cycles in each gear below 3 on the preset path's first start, at least 16 |
 | reg_write | input | 1 | register write, taken on the rising edge of clk |
-| reg_address | input | 3 | register address (map in doc/logic.rst) |
+| reg_address | input | 4 | register address (map in doc/logic.rst) |
 | reg_write_data | input | 16 | data written |
 | reg_read_data | output | 16 | the register addressed on the previous rising edge (0 from reset) |
 | band | output | 6 | DCO band: 63 (slowest) from reset, then each band the search tries and the one it keeps (cold start) or preset_band (preset path), or the override band |
-| fine | output | 8 | DCO fine code: the filter's output, with first-order dither of the six bits below it, or the override code |
+| fine | output | 8 | DCO fine code, binary part: held within one code of the filter's integrator in tracking, or the override code |
+| unary | output | 4 | the fine DAC's unit cells, thermometer coded, each one LSB: the filter's proportional term, dither and residue; the code that the DCO sees is fine + cells on - 2 |
 | p | output | 4 | divider ratio minus 16, from the first-order modulator |
-| dtc_code | output | 8 | DTC code round(G (1 - r)), r the modulator's residue; with n_frac = 0 it keeps its value (0 from reset); or the override code |
+| dtc_code | output | 8 | DTC code round(G (1 - r) + H r (1 - r)), r the modulator's residue; with n_frac = 0 it keeps its value (0 from reset); or the override code |
 | div_rst | output | 1 | divider reset: high from reset through presetting, low from the release |
 | gear | output | 2 | the loop filter's gear, 3 in tracking |
 | locked | output | 1 | lock declared in tracking, low from reset and from every loss or restart |
 | found_band | output | 6 | band kept by the last search, held apart from band (63 from reset) |
-| found_gain | output | 8 | tracking gain measured by the cold start, in the units of track_gain (0 from reset) |
+| found_gain | output | 12 | tracking gain measured by the cold start, in the units of track_gain (0 from reset) |
 
 ## Layout
 

@@ -19,6 +19,6 @@ The same pair made at band 23 and fine code 187, where the DCO fit of the previo
 
 Its largest error was 11.46 ps at word 18.283142, the difference peaked at 7.75 ps and the zero-gain run stayed at 3.36 to 3.92 ps after the step. The start, zero-gain and gear-2 runs took 201.4, 320.7 and 308.2 CPU-s. The second compare again stood about 2.8 ps above the first in both runs, so the DTC's delay at that compare's code is off its line at either word.
 
-The band that the DCO fit now chooses first (the one whose predicted code lies nearest the middle of a span clear of the major carry) saves two DCO runs of about 22 CPU-s each, but at tt it moved the pair from code 187 of band 23 to code 55 of band 21, and that move is what put the row out. The figure stays open in signoff/pending until the band choice is revised and the bench is run again at tt.
+The band that the DCO fit now chooses first (the one whose predicted code lies nearest the middle of a span clear of the major carry) saves two DCO runs of about 22 CPU-s each, and at tt it moved the pair from code 187 of band 23 to code 55 of band 21, where the DTC's own nonlinearity at the pair's codes is larger. Going back to the old band choice would only move the case to codes where the row passes, so the bench keeps the new choice and the figure stays open in signoff/pending. The cause to repair is the pair's DTC law: its codes come from a line fitted between codes 0 and 255 with the calibration off, so the DTC's INL at the codes in use adds straight to the error. Not repaired yet.
 
 Runs: loop bench at tt (d_tt, schematic), against r4_tt of commit e547b64, and the pair alone at band 23 and code 187 at tt (scratch, schematic).
