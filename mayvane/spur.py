@@ -241,6 +241,32 @@ def calibrated(table, word, period, error_transfer, rounds=100):
         if np.max(np.abs(moved - point)) < 1e-6:
             return tuple(moved)
         point = moved
+    return sign_walk(correlation, point, lower, upper, word)
+
+
+def sign_walk(correlation, point, lower, upper, word, step=4.0, least=1e-4, rounds=2000):
+    """Rest point found as the sign LMS finds it: each term walks against the sign of its own
+    correlation, and its step halves at each reversal and grows by half again while it keeps its
+    direction (up to the first step).
+
+    Serves where the damped steps still cycle about the bend of a slipped bank weight.
+    """
+    value = correlation(point)
+    signs = np.sign([(correlation(point + delta)[index] - value[index])
+                     for index, delta in enumerate(np.eye(2) * 1e-3)])
+    if not np.all(signs):
+        raise MeasurementError("the calibration's rest point at word %.6f is singular" % word)
+    steps = np.full(2, step)
+    last = np.zeros(2)
+    for _ in range(rounds):
+        direction = -np.sign(correlation(point)) * signs
+        steps[(direction != last) & (last != 0)] /= 2
+        steps[direction == last] = np.minimum(steps[direction == last] * 1.5, step)
+        last = direction
+        railed = ((point <= lower) & (direction < 0)) | ((point >= upper) & (direction > 0))
+        if np.all(railed | (steps < least)):
+            return tuple(point)
+        point = np.clip(point + steps * direction, lower, upper)
     raise MeasurementError("the calibration's rest point at word %.6f did not converge" % word)
 
 

@@ -288,3 +288,19 @@ def test_sweep_words_cover_the_specification_range():
     assert min(offsets) == pytest.approx(1 / 64) and max(offsets) == pytest.approx(1 / 4)
     assert bench.tag(19 + 63 / 64) == "19_63_64"
     assert bench.tag(17 + 111 / 128) == "17_111_128"
+
+
+def test_sign_walk_finds_the_rest_point_of_a_linear_and_a_bowed_dtc():
+    # with no damped steps at all the walk alone must land where they do
+    word = 17 + 1 / 64
+    period = PERIOD / word
+    lsb = period / 150.3
+    codes = np.arange(CODES)
+    assert calibrated(100e-12 + lsb * codes, word, PERIOD, lambda f: 1, rounds=0) == \
+        pytest.approx((150.3, 0), abs=1e-3)
+    bowed = 100e-12 + lsb * codes + 2.0 / 150.3 ** 2 * lsb * codes ** 2
+    assert calibrated(bowed, word, PERIOD, lambda f: 1, rounds=0) == \
+        pytest.approx(calibrated(bowed, word, PERIOD, lambda f: 1), abs=1e-3)
+    # a DTC too short for the period walks G to its rail
+    assert calibrated(100e-12 + 0.5 * period / 255 * codes, word, PERIOD, lambda f: 1, rounds=0)[0] == \
+        pytest.approx(255)

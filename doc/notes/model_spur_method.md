@@ -23,3 +23,7 @@ With the fine gain counted at codes 0 and 255 the run at 19 + 63/64 at tt gave -
 ## Rest point with a slipped bank
 
 With the fault dtc_bank_weight planted (bit 6 of the DTC bank at 120 fF), the bench stopped at tt before any model run with "the calibration's rest point at word 16.070312 did not converge" (scratch copy of merge commit 995c5c9). The slipped bit bends the table by 4.6 ps at code 64, H runs to its rail of 16 codes, and full Newton steps of G and H, clipped at the rail, cycled about the bend. A crash is no catch, so the fault did not fail its row. A term that the step pushes against its rail is now held there and the other solved alone, and a step is halved until it lowers the correlation. The rest points of the clean tables of runs tt_2, slow_3 and fast_1 are unchanged (within 1e-12 code over the 248 words at both sigma_t), and every word of the faulty table converges, 239 of its 496 rest points with H on the rail.
+
+## Rest point at slow with the slipped bank
+
+With the fault's patch applied, the model bench at slow stopped with "the calibration's rest point at word 17.250000 did not converge" (fault run of the clean-clone .ci/run of commit e02fbef), so the spur row gave no value there and the sign-off could not count the fault as caught. At that word the square term sits on its rail and G's correlation crosses zero so gently that the damped steps crept toward it and ran out of rounds. Where they do not settle, the rest point is now found as the sign LMS finds it: each term walks against the sign of its own correlation, halving its step at each reversal and growing it while the sign holds. On the delays of that run's 19 codes all 248 words now give a rest point (17.25: G 127.6, H on its rail at sigma_t 1.6 ps; scratch, Python alone, no new transistor run). The clean laws still settle under the damped steps, so their figures do not change. Test: tests/test_spur.py, the walk alone against the damped steps' answers.
