@@ -253,3 +253,8 @@ The repaired blocks, the cheaper benches and the README's figures were read, the
      - high
      - The ten cycles run in gear 2 (one code a decision, about 1.4 ps a cycle) beside a zero-gain run of the same deck through the same cycles and reference steps, and each decision is judged on the difference of the two runs' errors, which cancels the dither, the rounding and the drift, by at least half of Kp times the fine step times the reference period. The preset's frequency error is trimmed by N.f to within a tenth of a code from the start run's ring.
      - The loop bench at every corner (benches/loop, tests/test_loop_deck.py, tests/test_loop_fits.py). The difference rose from 0 to a peak of 8.91 ps at tt and 8.57 ps at slow after the +10 ps step and came back to 2.95 and 3.30 ps by the tenth cycle, with the presets 0.026 and 0.062 codes off and no count, sign or correction error in 9 and 11 judged compares (loop bench runs d_tt and c_slow, schematic). At fast the difference grew to 5.37 ps and came back to 0.13 ps, with the preset 0.015 codes off and nothing wrong in 11 judged compares (loop bench in the clean-clone .ci/run of commit 5f4e4bd, which gave the tt and slow figures above again). The gear-2 run's largest error was 15.04 ps at tt and 15.19 ps at fast, over the 14 ps of lock_transistor_max_error, and 11.82 ps at slow. At fast it came at the second compare, before any correction, with both runs swinging about 6 ps from compare to compare with the modulator's residue, for a cause not found yet. At tt the zero-gain run's own error reached 6.13 ps, where the DTC's delay at code 65 falls 3.2 ps short of the line fitted between codes 0 and 255 (note: Transistor pair over its largest error at tt). That row stands pending with its figure.
+   * - 3
+     - Bandwidth and phase_margin were marked met at an assumed sigma_t, not the detector's jitter; count's timing against clk was stated nowhere.
+     - medium
+     - State the condition; constrain count's input delay.
+     - README tables; Logic not built yet.

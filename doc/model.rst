@@ -253,14 +253,14 @@ With the fine gain counted at codes 0 and 255 and read from held runs, the model
      - tt
      - slow
      - fast
-   * - model.bandwidth_mhz, lowest to highest (row: 3.5 to 6.5)
-     - 3.609 to 6.309 (met)
-     - 3.612 to 6.363 (met)
-     - 3.607 to 6.316 (met)
-   * - model.phase_margin_deg (row: at least 50)
-     - 57.90 (met)
-     - 57.66 (met)
-     - 58.10 (met)
+   * - model.bandwidth_mhz, lowest to highest (row: 3.5 to 6.5): met for sigma_t of 1.6 to 2.9 ps (assumed); not yet shown at the detector's jitter, which waits for the jitter budget
+     - 3.609 to 6.309
+     - 3.612 to 6.363
+     - 3.607 to 6.316
+   * - model.phase_margin_deg (row: at least 50): met for sigma_t of 1.6 to 2.9 ps (assumed); not yet shown at the detector's jitter, which waits for the jitter budget
+     - 57.90
+     - 57.66
+     - 58.10
    * - fitted fine shape s, corrected gain off the local gain at 4.0, 4.5, 5.0 GHz (%)
      - -0.0799; -0.34, -0.38, -0.20
      - -0.0928; -0.23, -0.19, +0.54
@@ -298,7 +298,7 @@ With the fine gain counted at codes 0 and 255 and read from held runs, the model
      - 789, 175, 167, 462, 1596
      - 982, 205, 147, 542, 1880
 
-The table below is from the runs before these changes.
+The table below is from the runs before these changes. Its marks of met and missed for bandwidth and phase margin are judged over the same assumed sigma_t window of 1.6 to 2.9 ps.
 
 Measured parameters are from the schematic, the other figures from the model, each from the model bench runs tt_4, slow_4 and fast_4 of the previous logic (`signoff sim signoff/mayvane.toml model --corner CORNER`), made on a machine shared with other benches.
 

@@ -55,8 +55,8 @@ Figures are from the schematic (transistors with estimated wire loads) unless ma
 | lock_transistor_max_error (own row, the gear-2 run's largest error) | at most 14 ps | 15.04 | 11.82 | 15.19 | loop, transistor pair | pending |
 | pair's preset off the ring's frequency | within 0.1 code | -0.026 | -0.062 | -0.015 | loop, transistor pair | |
 | the pair's difference (gear-2 run less zero-gain run) over its eleven compares | | 0 to 8.91, then 2.95 ps | 0 to 8.57, then 3.30 ps | 0 to 5.37, then 0.13 ps | loop, transistor pair | |
-| bandwidth | 3.5 to 6.5 MHz | 3.609 to 6.309 | 3.612 to 6.363 | 3.607 to 6.316 | model (L(z) from schematic parameters, at 4.0, 4.5 and 5.0 GHz, both ends of the sigma_t window of 1.6 to 2.9 ps and of the fine gain's count error) | met |
-| phase_margin | at least 50 deg | 57.90 | 57.66 | 58.10 | model (same cases) | met |
+| bandwidth | 3.5 to 6.5 MHz | 3.609 to 6.309 | 3.612 to 6.363 | 3.607 to 6.316 | model (L(z) from schematic parameters, at 4.0, 4.5 and 5.0 GHz, both ends of the sigma_t window of 1.6 to 2.9 ps and of the fine gain's count error) | met for sigma_t of 1.6 to 2.9 ps (assumed); not yet shown at the detector's jitter, which waits for the jitter budget |
+| phase_margin | at least 50 deg | 57.90 | 57.66 | 58.10 | model (same cases) | met for sigma_t of 1.6 to 2.9 ps (assumed); not yet shown at the detector's jitter, which waits for the jitter budget |
 | fine gain's count error, shape-corrected gain error, loop delay D | | 1.49 to 1.90%, -0.38 to -0.20%, 2.09 cycles | 1.49 to 1.81%, -0.23 to +0.54%, 2.13 to 2.15 | 1.52 to 1.89%, -0.58 to -0.41%, 2.05 to 2.06 | model, from the bench's own transistor runs | |
 | cold_lock | at most 3000 ns | 2625.4 | 2628.4 | 2749.4 | model, worst of the cold starts at N.f = 16.0, 18.25 and 20.0 and three release phases, with the bias's settling from power-up added | met |
 | relock | at most 1000 ns | 567.9 | 595.9 | 439.9 | model, worst of band MSB and bit-0 flips at release phases of -0.5, 0 and +0.5 DCO period | met |
@@ -188,7 +188,7 @@ pll_analog (spice/pll_analog.sp), the analog top. Buses are listed MSB first in 
 | code7..code0 | input | 8 | DTC code; the delay grows with it, about 1.65 ps a code at tt |
 | clk_out | output | 1 | the DCO tap through the output buffer, into the converter's 50 fF clock load |
 | bbpd, bbpd_b | output | 1 each | the SAFF's decision and its complement, taken on the DTC output edge: 1 when the divider edge came first (DCO fast) |
-| count5..count0 | output | 6 | DCO counter: half the DCO cycles modulo 64, binary, sampled on the rising edge of ref_rt |
+| count5..count0 | output | 6 | DCO counter: half the DCO cycles modulo 64, binary, sampled on the rising edge of ref_rt; the word changes after the reference's rising edge, by up to about two DCO periods plus the counter's clock-to-output, so the flow constrains its input delay against clk (Logic not built yet, section DTC code and count timing in the flow) |
 | ref_rt | output | 1 | the reference retimed to the counter's first stage, on which count is sampled |
 | vdd, vss | supply | 1 each | supply (0.7 V at tt) and ground |
 
