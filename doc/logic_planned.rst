@@ -23,4 +23,4 @@ DTC code and count timing in the flow
 
 The DTC code leaves the logic on the reference's falling edge. The flow constrains that output's delay against the earliest and latest DTC output edges, so that the code is stable at every DTC capture edge.
 
-The DCO counter's word count changes on ref_rt's rising edge, and ref_rt is the reference retimed to a falling edge of the counter's first stage, so the word changes from one clock-to-output of the counter's flops to about two DCO periods plus that clock-to-output after the reference's rising edge that reads it, at a point that moves from cycle to cycle with the ring's phase. The flow constrains count's input delay against clk, minimum and maximum, so that every flop that reads count on clk's rising edge (rtl/count_window.sv, rtl/lock_detect.sv) takes the word of the edge before, since a flop whose clock arrives inside that span takes the old word in some cycles and the new one in others. The span itself is not measured: the blocks bench reads only the largest delay from a reference edge to the next rise of ref_rt, at the top frequency (its counter_settle_ns), not the word's change. Two DCO periods are longest at f_low, 1.53 ns at slow (f_low of 1.304 GHz, dco in the clean-clone .ci/run of commit 5f4e4bd, schematic).
+The DCO counter's word count changes on ref_rt's rising edge, and ref_rt is the reference retimed to a falling edge of the counter's first stage, so the word changes from the counter's own delay (the retiming flop's and then the sampler's clock-to-output, with the buffer between them) to about two DCO periods plus that delay after the reference's rising edge that reads it, at a point that moves from cycle to cycle with the ring's phase. The flow constrains count's input delay against clk, minimum and maximum, so that every flop that reads count on clk's rising edge (rtl/count_window.sv, rtl/lock_detect.sv) takes the word of the edge before, since a flop whose clock arrives inside that span takes the old word in some cycles and the new one in others. The span itself is not measured: the blocks bench reads only the largest delay from a reference edge to the next rise of ref_rt, at the top frequency (its counter_settle_ns), not the word's change. Two DCO periods are longest at f_low, 1.53 ns at slow (f_low of 1.304 GHz, dco in the clean-clone .ci/run of commit 5f4e4bd, schematic).

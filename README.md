@@ -188,7 +188,7 @@ pll_analog (spice/pll_analog.sp), the analog top. Buses are listed MSB first in 
 | code7..code0 | input | 8 | DTC code; the delay grows with it, about 1.65 ps a code at tt |
 | clk_out | output | 1 | the DCO tap through the output buffer, into the converter's 50 fF clock load |
 | bbpd, bbpd_b | output | 1 each | the SAFF's decision and its complement, taken on the DTC output edge: 1 when the divider edge came first (DCO fast) |
-| count5..count0 | output | 6 | DCO counter: half the DCO cycles modulo 64, binary, sampled on the rising edge of ref_rt; the word changes after the reference's rising edge, by up to about two DCO periods plus the counter's clock-to-output, so the flow constrains its input delay against clk (Logic not built yet, section DTC code and count timing in the flow) |
+| count5..count0 | output | 6 | DCO counter: half the DCO cycles modulo 64, binary, sampled on the rising edge of ref_rt; the word changes after the reference's rising edge, by up to about two DCO periods plus the counter's own delay through its retiming and sampling flops, so the flow constrains its input delay against clk (Logic not built yet, section DTC code and count timing in the flow) |
 | ref_rt | output | 1 | the reference retimed to the counter's first stage, on which count is sampled |
 | vdd, vss | supply | 1 each | supply (0.7 V at tt) and ground |
 
